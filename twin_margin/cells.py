@@ -1,0 +1,165 @@
+from dataclasses import dataclass
+
+from liberty.types import Group
+
+from twin_margin import CharacterisationError
+from twin_margin import kits
+
+CONSTRAINT_TYPES = {
+    "setup_rising": "setup",
+    "hold_rising": "hold",
+    "setup_falling": "setup",
+    "hold_falling": "hold",
+}
+DELAY_TYPES = ("rising_edge", "falling_edge")
+
+Axes = tuple[list[float], list[float]]
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pins: dict[str, str]
+    clock: str
+    edge: str
+    ff: Group
+    functions: dict[str, str]
+    clear: str | None
+    preset: str | None
+    constrained: list[str]
+    constraint_tables: dict[str, dict[str, Axes]]
+    delay_tables: dict[str, Axes]
+
+    def constraint_axes(self, pin: str, check: str) -> Axes:
+        try:
+            return self.constraint_tables[pin][check]
+        except KeyError:
+            raise CharacterisationError(
+                f"cell {self.name} has no {check} timing group on pin {pin}"
+            ) from None
+
+    def delay_axes(self, output: str) -> Axes:
+        if output not in self.delay_tables:
+            raise CharacterisationError(
+                f"cell {self.name} has no clock-to-output timing group on pin {output}"
+            )
+        return self.delay_tables[output]
+
+
+def _one(group: Group, key: str, where: str):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise CharacterisationError(f"{where}: expected one {key}, found {len(values)}")
+    return kits.plain(values[0])
+
+
+def _text(group: Group, key: str, where: str) -> str:
+    return str(_one(group, key, where))
+
+
+# The timing groups of one arc may be split by `when` (hdll gives cell_rise and
+# cell_fall of clock-to-Q in separate groups), so the tables of every group are
+# gathered and must all share one pair of axes.
+def _table_axes(timings: list[Group], tables: tuple[str, ...], where: str) -> Axes:
+    found = []
+    for timing in timings:
+        for table in tables:
+            for group in timing.get_groups(table):
+                place = f"{where} {table}"
+                if "index_1" not in group or "index_2" not in group:
+                    raise CharacterisationError(f"{place}: index_1 or index_2 missing")
+                found.append((kits.axis(group["index_1"], place), kits.axis(group["index_2"], place)))
+    if not found:
+        raise CharacterisationError(f"{where}: none of {', '.join(tables)}")
+    if any(other != found[0] for other in found[1:]):
+        raise CharacterisationError(f"{where}: tables differ in their axes")
+    return found[0]
+
+
+def describe(group: Group, full_name: str) -> Cell:
+    if group.group_name != "cell" or not group.args or kits.plain(group.args[0]) != full_name:
+        raise CharacterisationError(f"group given for {full_name} is not its cell group")
+
+    # pins
+    pins = {}
+    pin_groups = {}
+    for pin in group.get_groups("pin"):
+        name = kits.plain(pin.args[0])
+        pins[name] = _text(pin, "direction", f"cell {full_name} pin {name}")
+        pin_groups[name] = pin
+
+    # ff group
+    flops = group.get_groups("ff")
+    if len(flops) != 1:
+        raise CharacterisationError(f"cell {full_name}: expected one ff group, found {len(flops)}")
+    ff = flops[0]
+    clocked_on = _text(ff, "clocked_on", f"cell {full_name} ff")
+    clock = clocked_on.removeprefix("!")
+    if clock not in pins:
+        raise CharacterisationError(
+            f"cell {full_name}: clocked_on {clocked_on!r} does not name one pin"
+        )
+    edge = "falling" if clocked_on.startswith("!") else "rising"
+    clear = kits.plain(ff.get("clear"))
+    preset = kits.plain(ff.get("preset"))
+
+    # outputs
+    functions = {}
+    delay_tables = {}
+    for name, pin in pin_groups.items():
+        if pins[name] != "output":
+            continue
+        functions[name] = _text(pin, "function", f"cell {full_name} pin {name}")
+        timings = [
+            timing for timing in pin.get_groups("timing")
+            if kits.plain(timing.get("related_pin")) == clock
+            and kits.plain(timing.get("timing_type")) in DELAY_TYPES
+        ]
+        if timings:
+            where = f"cell {full_name} pin {name} clock-to-output"
+            delay_tables[name] = _table_axes(timings, ("cell_rise", "cell_fall"), where)
+
+    # constrained inputs
+    constrained = []
+    constraint_tables = {}
+    for name, pin in pin_groups.items():
+        if pins[name] != "input":
+            continue
+        checks = {}
+        for timing in pin.get_groups("timing"):
+            timing_type = kits.plain(timing.get("timing_type"))
+            if kits.plain(timing.get("related_pin")) == clock and timing_type in CONSTRAINT_TYPES:
+                checks.setdefault(CONSTRAINT_TYPES[timing_type], []).append(timing)
+        if checks:
+            constrained.append(name)
+            constraint_tables[name] = {
+                check: _table_axes(timings, ("rise_constraint", "fall_constraint"),
+                                   f"cell {full_name} pin {name} {check}")
+                for check, timings in checks.items()
+            }
+
+    area = _one(group, "area", f"cell {full_name}")
+    if not isinstance(area, (int, float)):
+        raise CharacterisationError(f"cell {full_name}: area {area!r} is not a number")
+
+    return Cell(
+        name=full_name,
+        area=float(area),
+        pins=pins,
+        clock=clock,
+        edge=edge,
+        ff=ff,
+        functions=functions,
+        clear=clear,
+        preset=preset,
+        constrained=constrained,
+        constraint_tables=constraint_tables,
+        delay_tables=delay_tables,
+    )
+
+
+def read(kit: kits.Kit, corner: str, cell: str) -> Cell:
+    full_name = kit.cell_name(cell)
+    library = kits.read_library(kit, corner, cell)
+    return describe(library.get_group("cell", full_name), full_name)
