@@ -1,0 +1,220 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+from . import CharacterisationError
+
+DECKS = Path(__file__).resolve().parent / "decks"
+OPTIONS = "method=trap"
+SETTLE = 50e-12
+RAMP_SHARE = 0.6
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+def models_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacterisationError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not path.is_file():
+        raise CharacterisationError(f"model library {path} is missing")
+    return path
+
+
+def template(name):
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise CharacterisationError(f"deck template {name} is missing")
+    return Template(path.read_text())
+
+
+def ports(netlist, cell):
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CharacterisationError(f"netlist has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def seconds(value):
+    return f"{value * 1e12:.4f}p"
+
+
+def wave(points):
+    text = []
+    last = None
+    for time, volts in points:
+        if last is not None and time <= last:
+            raise CharacterisationError(f"stimulus time {time:.4g} s does not increase")
+        last = time
+        text.append(f"{seconds(time)} {volts:.6g}")
+    return " ".join(text)
+
+
+def ramp(start_level, end_level, middle, full):
+    return [(middle - full / 2, start_level), (middle + full / 2, end_level)]
+
+
+@dataclass
+class Bench:
+    """What every deck of one cell at one corner shares."""
+
+    cell: str
+    netlist: str
+    corner: object
+    clock: str = "CLK"
+    edge: str = "rising"
+    output: str = "Q"
+    data_pin: str = "D"
+    static: dict = field(default_factory=dict)
+    max_step: float = 2e-12
+    options: str = OPTIONS
+
+    def __post_init__(self):
+        self.ports = ports(self.netlist, self.cell)
+        for pin in (self.clock, self.output, *self.static):
+            if pin not in self.ports:
+                raise CharacterisationError(f"{self.cell} has no pin {pin}")
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def clock_level(self, high):
+        active_high = high if self.edge == "rising" else not high
+        return self.vdd if active_high else 0.0
+
+    def connections(self):
+        return " ".join(SUPPLIES.get(port, port.lower()) for port in self.ports)
+
+    def side(self, extra=None):
+        levels = dict(self.static)
+        levels.update(extra or {})
+        lines = []
+        for pin, level in levels.items():
+            volts = self.vdd if level else 0.0
+            lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {volts:.6g}")
+        return "\n".join(lines)
+
+    def fill(self, name, **values):
+        common = dict(
+            cell=self.cell, corner=self.corner.name, models=models_path(),
+            process=self.corner.process, temperature=f"{self.corner.temperature:g}",
+            options=self.options, netlist=self.netlist.strip(), vdd=f"{self.vdd:.6g}",
+            clock=self.clock.lower(), output=self.output.lower(),
+            connections=self.connections(), step=seconds(self.max_step / 2),
+            max_step=seconds(self.max_step))
+        common.update(values)
+        try:
+            return template(name).substitute(common)
+        except KeyError as missing:
+            raise CharacterisationError(f"deck {name} needs {missing}") from None
+
+
+@dataclass
+class Deck:
+    text: str
+    stop: float
+    edge: float
+    expect: int
+    vectors: tuple
+
+
+def full_ramp(transition):
+    return transition / RAMP_SHARE
+
+
+def constraint_window(kind, offset, lead, estimate, clock_ramp, data_ramp):
+    high = 3 * estimate + clock_ramp
+    if kind == "setup":
+        low = max(3 * estimate, offset + data_ramp / 2 - clock_ramp / 2 + estimate)
+    else:
+        low = max(3 * estimate, lead + data_ramp / 2 - clock_ramp / 2 + estimate)
+    first = SETTLE
+    fall = first + clock_ramp + high
+    rise = fall + clock_ramp + low
+    edge = rise + clock_ramp / 2
+    stop = edge + 3 * estimate + clock_ramp
+    return first, fall, rise, edge, stop
+
+
+def clock_points(bench, starts, clock_ramp):
+    low, high = bench.clock_level(False), bench.clock_level(True)
+    points = [(0.0, low)]
+    level = low
+    for start in starts:
+        other = high if level == low else low
+        points += [(start, level), (start + clock_ramp, other)]
+        level = other
+    return points
+
+
+def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
+                    data_transition, load):
+    """Setup or hold deck; sense is the edge of the constrained pin ('rise' or 'fall')."""
+    clock_ramp, data_ramp = full_ramp(clock_transition), full_ramp(data_transition)
+    first, fall, rise, edge, stop = constraint_window(kind, offset, lead, estimate, clock_ramp,
+                                                      data_ramp)
+    clock = wave(clock_points(bench, (first, fall, rise), clock_ramp))
+    vdd = bench.vdd
+    if kind == "setup":
+        start, end = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
+        data = wave([(0.0, start)] + ramp(start, end, edge - offset, data_ramp))
+        text = bench.fill("setup", pin=pin.lower(), sense=sense, clock_wave=clock,
+                          data_wave=data, side=bench.side(), load=f"{load:.6g}",
+                          stop=seconds(stop))
+        expect = 1 if sense == "rise" else -1
+    elif kind == "hold":
+        captured = 0.0 if sense == "rise" else vdd
+        start = vdd - captured
+        data = wave([(0.0, start)] + ramp(start, captured, edge - lead, data_ramp))
+        back = wave([(0.0, 0.0)] + ramp(0.0, start - captured, edge + offset, data_ramp))
+        text = bench.fill("hold", pin=pin.lower(), sense=sense, clock_wave=clock,
+                          data_wave=data, return_wave=back, side=bench.side(),
+                          load=f"{load:.6g}", stop=seconds(stop))
+        expect = -1 if sense == "rise" else 1
+    else:
+        raise CharacterisationError(f"unknown constraint kind {kind}")
+    return Deck(text, stop, edge, expect, (f"v({bench.clock.lower()})", f"v({bench.output.lower()})"))
+
+
+def delay_estimate(clock_transition, load):
+    """Upper bound of clock-to-Q used to time a delay deck; independent of corner."""
+    return 1.5e-9 + 20e-9 * (load / 1e-12) + 0.5 * clock_transition
+
+
+def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
+    """Q rises at the second active edge and falls at the third."""
+    clock_ramp, data_ramp = full_ramp(clock_transition), full_ramp(data_transition)
+    estimate = delay_estimate(clock_transition, load)
+    lead = 3 * (estimate + clock_ramp + data_ramp)
+    half = lead + clock_ramp + data_ramp
+    starts = [SETTLE + i * (half + clock_ramp) for i in range(5)]
+    edges = (starts[2] + clock_ramp / 2, starts[4] + clock_ramp / 2)
+    vdd = bench.vdd
+    data = [(0.0, 0.0)] + ramp(0.0, vdd, edges[0] - lead, data_ramp)
+    data += ramp(vdd, 0.0, edges[1] - lead, data_ramp)
+    stop = edges[1] + 3 * estimate + clock_ramp
+    text = bench.fill("clock_to_q", pin=pin.lower(), clock_wave=wave(clock_points(bench, starts, clock_ramp)),
+                      data_wave=wave(data), side=bench.side(), load=f"{load:.6g}",
+                      stop=seconds(stop))
+    deck = Deck(text, stop, edges[0], 1, (f"v({bench.clock.lower()})", f"v({bench.output.lower()})"))
+    deck.edges = edges
+    return deck
+
+
+def capacitance_deck(bench, pin, transition, others, window=2e-9):
+    """Pin driven up then down; the charge of each transition over the swing."""
+    ramp_time = full_ramp(transition)
+    vdd = bench.vdd
+    rise = SETTLE + ramp_time / 2
+    fall = rise + ramp_time + window
+    points = [(0.0, 0.0)] + ramp(0.0, vdd, rise, ramp_time) + ramp(vdd, 0.0, fall, ramp_time)
+    stop = fall + ramp_time / 2 + window
+    text = bench.fill("capacitance", pin=pin.lower(), pin_wave=wave(points),
+                      side=bench.side(others), load="0.5f", stop=seconds(stop))
+    deck = Deck(text, stop, rise, 0, (f"i(vpin)",))
+    deck.windows = ((rise - ramp_time / 2, fall - ramp_time / 2),
+                    (fall - ramp_time / 2, stop - window / 4))
+    return deck

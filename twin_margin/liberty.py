@@ -1,0 +1,615 @@
+import json
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.types import EscapedString, Group
+
+from twin_margin import BUILD, CharacterisationError
+from twin_margin import cells, corners, kits
+
+REFERENCE_CORNER = "tt_025C_1v80"
+
+CONSTRAINT_TEMPLATE = "vio_3_3_1"
+DELAY_TEMPLATE = "del_1_7_7"
+
+CHECKS = ("setup", "hold")
+SENSES = ("rise", "fall")
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+HEADER_COPIED = (
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "capacitive_load_unit",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+    "default_max_transition",
+)
+DEFINES = ("violation_delay_degrade_pct",)
+POWER_SUPPLIES = ("VPWR", "VPB")
+GROUND_SUPPLIES = ("VGND", "VNB")
+PG_PIN_COPIED = ("pg_type", "voltage_name", "related_bias_pin")
+
+INDENT = "    "
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    rows: list[list[float]]
+
+
+def library_name(kit_short: str, corner_name: str) -> str:
+    return f"{kits.kit(kit_short).library}__{corner_name}"
+
+
+def results_folder(kit_short: str, corner_name: str, cell: str) -> Path:
+    return BUILD / "results" / kit_short / corner_name / kits.kit(kit_short).cell_name(cell)
+
+
+def fragment_path(kit_short: str, corner_name: str, cell: str) -> Path:
+    full_name = kits.kit(kit_short).cell_name(cell)
+    return BUILD / "lib" / kit_short / corner_name / f"{full_name}.lib"
+
+
+def library_path(kit_short: str, corner_name: str) -> Path:
+    return BUILD / "lib" / f"{library_name(kit_short, corner_name)}.lib"
+
+
+# formatting
+
+def _number(value: float) -> str:
+    return f"{value:.10f}"
+
+
+def _value(value) -> str:
+    if isinstance(value, EscapedString):
+        return f'"{value.value}"'
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (int, float)):
+        return _number(value)
+    raise CharacterisationError(f"cannot print Liberty value {value!r}")
+
+
+def _attribute(depth: int, name: str, value) -> str:
+    return f"{INDENT * depth}{name} : {_value(value)};"
+
+
+def _row(values) -> str:
+    return ", ".join(_number(value) for value in values)
+
+
+def _table_lines(depth: int, name: str, template: str, table: Table) -> list[str]:
+    pad = INDENT * depth
+    rows = [f'"{_row(row)}"' for row in table.rows]
+    values = (", \\\n" + pad + INDENT * 2).join(rows)
+    return [
+        f'{pad}{name} ("{template}") {{',
+        f'{pad}{INDENT}index_1("{_row(table.index_1)}");',
+        f'{pad}{INDENT}index_2("{_row(table.index_2)}");',
+        f"{pad}{INDENT}values({values});",
+        f"{pad}}}",
+    ]
+
+
+# The ff group is printed as shipped. It holds simple attributes only, so
+# anything else is refused rather than reformatted.
+def _group_lines(depth: int, group: Group) -> list[str]:
+    pad = INDENT * depth
+    arguments = ", ".join(f'"{kits.plain(argument)}"' for argument in group.args)
+    lines = [f"{pad}{group.group_name} ({arguments}) {{"]
+    for attribute in group.attributes:
+        if isinstance(attribute.value, list):
+            raise CharacterisationError(
+                f"{group.group_name} group holds complex attribute {attribute.name}"
+            )
+        lines.append(_attribute(depth + 1, attribute.name, attribute.value))
+    for inner in group.groups:
+        lines.extend(_group_lines(depth + 1, inner))
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _template_name(base: str, table: Table) -> str:
+    sizes = (len(table.index_1), len(table.index_2))
+    if base == CONSTRAINT_TEMPLATE:
+        return f"vio_{sizes[0]}_{sizes[1]}_1"
+    return f"del_1_{sizes[0]}_{sizes[1]}"
+
+
+def _template_lines(name: str, base: dict, table: Table) -> list[str]:
+    lines = [f'{INDENT}lu_table_template ("{name}") {{']
+    for key in ("variable_1", "variable_2"):
+        lines.append(_attribute(2, key, base[key]))
+    for key, index in (("index_1", table.index_1), ("index_2", table.index_2)):
+        placeholders = ", ".join(str(position + 1) for position in range(len(index)))
+        lines.append(f'{INDENT * 2}{key}("{placeholders}");')
+    lines.append(f"{INDENT}}}")
+    return lines
+
+
+# result files
+
+def _load(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CharacterisationError(f"{path}: cannot read results: {error}") from error
+    if not isinstance(data, dict):
+        raise CharacterisationError(f"{path}: results are not a JSON object")
+    return data
+
+
+def _field(data: dict, key: str, path: Path):
+    if key not in data:
+        raise CharacterisationError(f"{path}: missing key {key!r}")
+    return data[key]
+
+
+def _finite(value, path: Path, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacterisationError(f"{path}: {what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def _axis(data: dict, key: str, path: Path) -> list[float]:
+    values = _field(data, key, path)
+    if not isinstance(values, list) or not values:
+        raise CharacterisationError(f"{path}: {key} is not a list of numbers")
+    axis = [_finite(value, path, f"{key} entry") for value in values]
+    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        raise CharacterisationError(f"{path}: {key} {axis} is not strictly increasing")
+    return axis
+
+
+def _position(axis: list[float], value: float, path: Path, what: str) -> int:
+    for position, entry in enumerate(axis):
+        if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-15):
+            return position
+    raise CharacterisationError(f"{path}: {what} {value} is not on the axis {axis}")
+
+
+def _check_identity(data: dict, expected: dict, path: Path):
+    for key, value in expected.items():
+        found = _field(data, key, path)
+        if found != value:
+            raise CharacterisationError(f"{path}: {key} is {found!r}, expected {value!r}")
+
+
+def _constraint(path: Path, data: dict, expected: dict) -> tuple[Table, float]:
+    _check_identity(data, expected, path)
+
+    fraction = _finite(_field(data, "fraction", path), path, "fraction")
+    if not 0.0 < fraction < 1.0:
+        raise CharacterisationError(f"{path}: fraction {fraction} lies outside 0 to 1")
+
+    index_1 = _axis(data, "index_1", path)
+    index_2 = _axis(data, "index_2", path)
+    points = _field(data, "points", path)
+    if not isinstance(points, list):
+        raise CharacterisationError(f"{path}: points is not a list")
+
+    # grid points
+    rows: list[list[float | None]] = [[None] * len(index_2) for _ in index_1]
+    for number, point in enumerate(points):
+        what = f"point {number}"
+        if not isinstance(point, dict):
+            raise CharacterisationError(f"{path}: {what} is not an object")
+        clock = _finite(_field(point, "clock_transition", path), path, f"{what} clock_transition")
+        data_transition = _finite(_field(point, "data_transition", path), path,
+                                  f"{what} data_transition")
+        i = _position(index_1, clock, path, f"{what} clock_transition")
+        j = _position(index_2, data_transition, path, f"{what} data_transition")
+        if rows[i][j] is not None:
+            raise CharacterisationError(
+                f"{path}: grid point ({clock}, {data_transition}) is given twice"
+            )
+        rows[i][j] = _finite(_field(point, "pushout", path), path, f"{what} pushout")
+
+    missing = [
+        (index_1[i], index_2[j])
+        for i, row in enumerate(rows) for j, value in enumerate(row) if value is None
+    ]
+    if missing:
+        raise CharacterisationError(f"{path}: grid points {missing} are missing")
+    return Table(index_1, index_2, rows), fraction
+
+
+def _matrix(data: dict, key: str, table: tuple[list[float], list[float]], path: Path):
+    index_1, index_2 = table
+    rows = _field(data, key, path)
+    if (not isinstance(rows, list) or len(rows) != len(index_1)
+            or any(not isinstance(row, list) or len(row) != len(index_2) for row in rows)):
+        raise CharacterisationError(
+            f"{path}: {key} is not {len(index_1)} rows of {len(index_2)} values"
+        )
+    return [[_finite(value, path, f"{key} entry") for value in row] for row in rows]
+
+
+def _delay(path: Path, data: dict, expected: dict) -> dict[str, Table]:
+    _check_identity(data, expected, path)
+    index_1 = _axis(data, "index_1", path)
+    index_2 = _axis(data, "index_2", path)
+    return {
+        name: Table(index_1, index_2, _matrix(data, name, (index_1, index_2), path))
+        for name in DELAY_TABLES
+    }
+
+
+def _capacitance(path: Path, data: dict, expected: dict,
+                 inputs: list[str]) -> dict[str, dict[str, float]]:
+    _check_identity(data, expected, path)
+    pins = _field(data, "pins", path)
+    if not isinstance(pins, dict):
+        raise CharacterisationError(f"{path}: pins is not an object")
+    unknown = sorted(set(pins) - set(inputs))
+    if unknown:
+        raise CharacterisationError(f"{path}: pins {unknown} are not inputs of the cell")
+
+    found = {}
+    for pin in inputs:
+        entry = _field(pins, pin, path)
+        if not isinstance(entry, dict):
+            raise CharacterisationError(f"{path}: pin {pin} is not an object")
+        found[pin] = {}
+        for sense in SENSES:
+            value = _finite(_field(entry, sense, path), path, f"pin {pin} {sense}")
+            if value <= 0.0:
+                raise CharacterisationError(
+                    f"{path}: pin {pin} {sense} capacitance {value} is not positive"
+                )
+            found[pin][sense] = value
+    return found
+
+
+# header
+
+def _shipped_attribute(library: Group, name: str):
+    values = library.get_attributes(name)
+    if len(values) != 1:
+        raise CharacterisationError(
+            f"library {kits.plain(library.args[0])}: expected one {name}, found {len(values)}"
+        )
+    return kits.plain(values[0])
+
+
+def _comment(command: str, corner: corners.Corner) -> str:
+    if any(character in command for character in '"\\\n'):
+        raise CharacterisationError(f"command {command!r} holds a quote, backslash or line break")
+    text = f"twin-margin: {command}"
+    if corner.extrapolated:
+        text += f". {corner.extrapolation_note}"
+    return text
+
+
+def _header_lines(shipped: Group, corner: corners.Corner,
+                  templates: dict[str, list[str]]) -> list[str]:
+    shipped_name = kits.plain(shipped.args[0])
+    lines = []
+
+    # defines
+    defines = {define.attribute_name: define for define in shipped.defines}
+    for name in DEFINES:
+        if name not in defines:
+            raise CharacterisationError(f"library {shipped_name} does not define {name}")
+        define = defines[name]
+        lines.append(f"{INDENT}define({name},{define.group_name},{define.attribute_type});")
+
+    # corner-free attributes
+    technology = _shipped_attribute(shipped, "technology")
+    lines.append(f'{INDENT}technology("{technology[0]}");')
+    for name in HEADER_COPIED:
+        value = _shipped_attribute(shipped, name)
+        if name == "capacitive_load_unit":
+            size, unit = value
+            lines.append(f'{INDENT}{name}({_number(size)}, "{unit}");')
+        else:
+            lines.append(_attribute(1, name, value))
+
+    # corner
+    lines.append(_attribute(1, "nom_process", 1.0))
+    lines.append(_attribute(1, "nom_voltage", corner.vdd))
+    lines.append(_attribute(1, "nom_temperature", corner.temperature))
+    lines.append(f'{INDENT}operating_conditions ("{corner.name}") {{')
+    lines.append(_attribute(2, "voltage", corner.vdd))
+    lines.append(_attribute(2, "process", 1.0))
+    lines.append(_attribute(2, "temperature", corner.temperature))
+    lines.append(_attribute(2, "tree_type", "balanced_tree"))
+    lines.append(f"{INDENT}}}")
+    lines.append(_attribute(1, "default_operating_conditions", corner.name))
+
+    # supplies
+    shipped_supplies = [name for name, _ in kits.voltage_map(shipped)]
+    volts = {name: corner.vdd for name in POWER_SUPPLIES}
+    volts.update({name: 0.0 for name in GROUND_SUPPLIES})
+    for name in volts:
+        if name not in shipped_supplies:
+            raise CharacterisationError(f"library {shipped_name} has no voltage_map for {name}")
+    for name in shipped_supplies:
+        if name in volts:
+            lines.append(f'{INDENT}voltage_map("{name}", {_number(volts[name])});')
+
+    for name in sorted(templates):
+        lines.extend(templates[name])
+    return lines
+
+
+# cell group
+
+def _constraint_group(clock: str, timing_type: str, fraction: float,
+                      tables: dict[str, Table]) -> list[str]:
+    lines = [
+        f"{INDENT * 3}timing () {{",
+        _attribute(4, "related_pin", clock),
+        _attribute(4, "timing_type", timing_type),
+        _attribute(4, "violation_delay_degrade_pct", fraction * 100.0),
+    ]
+    for sense in SENSES:
+        if sense in tables:
+            template = _template_name(CONSTRAINT_TEMPLATE, tables[sense])
+            lines.extend(_table_lines(4, f"{sense}_constraint", template, tables[sense]))
+    lines.append(f"{INDENT * 3}}}")
+    return lines
+
+
+def _delay_group(clock: str, timing_type: str, tables: dict[str, Table]) -> list[str]:
+    lines = [
+        f"{INDENT * 3}timing () {{",
+        _attribute(4, "related_pin", clock),
+        _attribute(4, "timing_type", timing_type),
+        _attribute(4, "timing_sense", "non_unate"),
+    ]
+    for name in DELAY_TABLES:
+        template = _template_name(DELAY_TEMPLATE, tables[name])
+        lines.extend(_table_lines(4, name, template, tables[name]))
+    lines.append(f"{INDENT * 3}}}")
+    return lines
+
+
+def _related_supplies(pin: Group) -> list[str]:
+    return [
+        _attribute(3, name, kits.plain(pin.get(name)))
+        for name in ("related_power_pin", "related_ground_pin")
+        if pin.get(name) is not None
+    ]
+
+
+def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
+    left_out = []
+    netlists = {}
+
+    def load(path: Path) -> dict:
+        data = _load(path)
+        netlists[path.name] = data.get("netlist")
+        return data
+
+    # delay arcs
+    delays = {}
+    for output in described.delay_tables:
+        path = results_dir / f"delay_{output}.json"
+        if path.exists():
+            expected = identity | {"output": output, "related_pin": described.clock}
+            delays[output] = _delay(path, load(path), expected)
+        else:
+            left_out.append(path.stem)
+    if not delays:
+        raise CharacterisationError(
+            f"cell {described.name} at {identity['corner']}: no delay results in {results_dir}"
+        )
+
+    # constraint arcs
+    constraints = {}
+    for pin in described.constrained:
+        for check in CHECKS:
+            if check not in described.constraint_tables[pin]:
+                continue
+            tables = {}
+            fractions = {}
+            for sense in SENSES:
+                path = results_dir / f"{check}_{pin}_{sense}.json"
+                if not path.exists():
+                    left_out.append(path.stem)
+                    continue
+                expected = identity | {"kind": check, "pin": pin, "sense": sense,
+                                       "related_pin": described.clock}
+                tables[sense], fractions[path.name] = _constraint(path, load(path), expected)
+            if len(set(fractions.values())) > 1:
+                raise CharacterisationError(
+                    f"cell {described.name}: {check} on {pin} mixes fractions {fractions}"
+                )
+            if tables:
+                constraints[pin, check] = (tables, next(iter(fractions.values())))
+
+    # capacitance
+    inputs = [name for name, direction in described.pins.items() if direction == "input"]
+    path = results_dir / "capacitance.json"
+    capacitances = {}
+    if path.exists():
+        capacitances = _capacitance(path, load(path), identity, inputs)
+    else:
+        left_out.append(path.stem)
+
+    # A library holds the results of one netlist kind, so plain and extracted
+    # runs left side by side in one folder must not be mixed.
+    if len(set(netlists.values())) > 1:
+        raise CharacterisationError(
+            f"cell {described.name}: results in {results_dir} mix netlist kinds {netlists}"
+        )
+
+    return delays, constraints, capacitances, left_out
+
+
+def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
+                constraints: dict, capacitances: dict) -> list[str]:
+    lines = [f'{INDENT}cell ("{described.name}") {{', _attribute(2, "area", area)]
+    lines.extend(_group_lines(2, described.ff))
+
+    # supply pins
+    for pg_pin in group.get_groups("pg_pin"):
+        lines.append(f'{INDENT * 2}pg_pin ("{kits.plain(pg_pin.args[0])}") {{')
+        for name in PG_PIN_COPIED:
+            if pg_pin.get(name) is not None:
+                lines.append(_attribute(3, name, kits.plain(pg_pin.get(name))))
+        lines.append(f"{INDENT * 2}}}")
+
+    # signal pins
+    for pin in group.get_groups("pin"):
+        name = kits.plain(pin.args[0])
+        lines.append(f'{INDENT * 2}pin ("{name}") {{')
+        lines.append(_attribute(3, "direction", described.pins[name]))
+        if name == described.clock:
+            lines.append(_attribute(3, "clock", "true"))
+        if name in capacitances:
+            rise, fall = capacitances[name]["rise"], capacitances[name]["fall"]
+            lines.append(_attribute(3, "capacitance", (rise + fall) / 2.0))
+            lines.append(_attribute(3, "rise_capacitance", rise))
+            lines.append(_attribute(3, "fall_capacitance", fall))
+        if name in described.functions:
+            lines.append(_attribute(3, "function", described.functions[name]))
+        lines.extend(_related_supplies(pin))
+        for check in CHECKS:
+            if (name, check) in constraints:
+                tables, fraction = constraints[name, check]
+                timing_type = f"{check}_{described.edge}"
+                lines.extend(_constraint_group(described.clock, timing_type, fraction, tables))
+        if name in delays:
+            timing_type = f"{described.edge}_edge"
+            lines.extend(_delay_group(described.clock, timing_type, delays[name]))
+        lines.append(f"{INDENT * 2}}}")
+
+    lines.append(f"{INDENT}}}")
+    return lines
+
+
+def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out_path,
+                   command: str | None = None) -> list[str]:
+    kit = kits.kit(kit_short)
+    corner = corners.parse(corner_name)
+    full_name = kit.cell_name(cell)
+    if command is None:
+        command = f"write_fragment {kit_short} {corner_name} {full_name}"
+    comment = _comment(command, corner)
+
+    shipped = kits.read_library(kit, REFERENCE_CORNER, full_name)
+    group = shipped.get_group("cell", full_name)
+    described = cells.describe(group, full_name)
+    identity = {"kit": kit_short, "cell": full_name, "corner": corner_name}
+    results = _read_results(described, identity, Path(results_dir))
+    delays, constraints, capacitances, left_out = results
+
+    # templates
+    shipped_templates = kits.templates(shipped)
+    used = [(CONSTRAINT_TEMPLATE, table)
+            for tables, _ in constraints.values() for table in tables.values()]
+    used += [(DELAY_TEMPLATE, table) for tables in delays.values() for table in tables.values()]
+    templates = {}
+    for base, table in used:
+        if base not in shipped_templates:
+            raise CharacterisationError(
+                f"library {kits.plain(shipped.args[0])} has no lu_table_template {base}"
+            )
+        name = _template_name(base, table)
+        templates.setdefault(name, _template_lines(name, shipped_templates[base], table))
+
+    header = _header_lines(shipped, corner, templates)
+    area = kits.lef_area(kit, full_name)
+    cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, capacitances))
+    _write_library(out_path, f"{kit.library}__{corner_name}", comment, header, [cell_text])
+    return left_out
+
+
+def _write_library(out_path, name: str, comment: str, header: list[str], cell_texts: list[str]):
+    text = "\n".join(
+        [f'library ("{name}") {{', _attribute(1, "comment", comment), *header, *cell_texts, "}"]
+    ) + "\n"
+
+    # written under a temporary name so that a reader never sees half a library
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = out_path.with_name(f".{out_path.name}.{os.getpid()}")
+    temporary.write_text(text, encoding="utf-8")
+    temporary.replace(out_path)
+
+
+# merge
+
+# Fragments are split by pattern rather than parsed, because merge accepts only
+# fragments in the fixed layout that write_fragment prints.
+_FRAGMENT = re.compile(
+    r'library \("(?P<name>[^"]+)"\) \{\n'
+    r'    comment : "[^"\n]*";\n'
+    r"(?P<header>.*?)"
+    r'(?P<cell>    cell \("(?P<cell_name>[^"]+)"\) \{\n.*\n    \}\n)'
+    r"\}\n\Z",
+    re.S,
+)
+_TEMPLATE = re.compile(r'    lu_table_template \("(?P<name>[^"]+)"\) \{\n.*?\n    \}\n', re.S)
+
+
+def merge(fragment_paths, out_path, command: str | None = None):
+    fragment_paths = [Path(path) for path in fragment_paths]
+    if not fragment_paths:
+        raise CharacterisationError(f"no fragments to merge into {out_path}")
+
+    name = None
+    common = None
+    templates = {}
+    cell_texts = {}
+    for path in fragment_paths:
+        try:
+            text = path.read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            raise CharacterisationError(f"cannot read fragment {path}: {error}") from error
+        found = _FRAGMENT.match(text)
+        if found is None or found["cell"].count('\n    cell ("'):
+            raise CharacterisationError(
+                f"{path} is not a fragment of one cell written by this project"
+            )
+
+        # header
+        header = found["header"]
+        for template in _TEMPLATE.finditer(header):
+            known = templates.setdefault(template["name"], template.group())
+            if known != template.group():
+                raise CharacterisationError(
+                    f"{path}: lu_table_template {template['name']} differs from another fragment's"
+                )
+        rest = _TEMPLATE.sub("", header)
+        if name is None:
+            name, common = found["name"], rest
+        elif found["name"] != name:
+            raise CharacterisationError(f"{path} holds library {found['name']}, not {name}")
+        elif rest != common:
+            raise CharacterisationError(f"{path}: header differs from that of {fragment_paths[0]}")
+
+        # cell
+        if found["cell_name"] in cell_texts:
+            raise CharacterisationError(f"{path}: cell {found['cell_name']} is given twice")
+        cell_texts[found["cell_name"]] = found["cell"].rstrip("\n")
+
+    try:
+        corner = corners.parse(name.rsplit("__", 1)[-1])
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{fragment_paths[0]}: library {name}: {error}") from None
+    if command is None:
+        command = f"merge of {len(fragment_paths)} fragments"
+    header = common.rstrip("\n").split("\n")
+    for template in sorted(templates):
+        header.extend(templates[template].rstrip("\n").split("\n"))
+    cells_in_order = [cell_texts[cell] for cell in sorted(cell_texts)]
+    _write_library(out_path, name, _comment(command, corner), header, cells_in_order)

@@ -1,0 +1,70 @@
+import logging
+import os
+import sys
+import time
+
+from joblib import Parallel, delayed
+
+from . import BUILD, CharacterisationError
+from .ngspice import Simulator
+
+log = logging.getLogger(__name__)
+
+RUN = BUILD / "run"
+_simulator = None
+_folder = None
+
+
+def enter_run_folder():
+    """Claim build/run/worker-N for this process, N the lowest free number."""
+    global _folder
+    if _folder is not None:
+        return _folder
+    RUN.mkdir(parents=True, exist_ok=True)
+    for number in range(256):
+        folder = RUN / f"worker-{number}"
+        claim = RUN / f"worker-{number}.pid"
+        try:
+            descriptor = os.open(claim, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            continue
+        os.write(descriptor, str(os.getpid()).encode())
+        os.close(descriptor)
+        folder.mkdir(exist_ok=True)
+        os.chdir(folder)
+        _folder = folder
+        return folder
+    raise CharacterisationError("no free run folder under build/run")
+
+
+def release_run_folders():
+    if RUN.is_dir():
+        for claim in RUN.glob("worker-*.pid"):
+            claim.unlink()
+
+
+def simulator():
+    global _simulator
+    if _simulator is None:
+        _simulator = Simulator(name=_folder.name if _folder else "main")
+    return _simulator
+
+
+def characterise(jobs_list, jobs=2):
+    """Run (kit, cell, corner, netlist kind, task) jobs, one arc each, printing progress per arc."""
+    from .tables import run_task, task_name
+    release_run_folders()
+    started = time.time()
+    failures = []
+    calls = [delayed(run_task)(*job) for job in jobs_list]
+    runner = Parallel(n_jobs=jobs, backend="loky", return_as="generator_unordered")
+    done = 0
+    for name, passed, note in runner(calls):
+        done += 1
+        state = "done" if passed else "FAILED"
+        print(f"[{done}/{len(calls)} {time.time() - started:6.0f} s] {state} {name}: {note}",
+              flush=True)
+        if not passed:
+            failures.append(note)
+    release_run_folders()
+    return failures

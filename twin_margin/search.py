@@ -1,0 +1,212 @@
+import logging
+from dataclasses import dataclass, field
+
+from . import CharacterisationError
+from . import decks
+from . import waveforms
+
+log = logging.getLogger(__name__)
+
+LIMIT = 64
+RESOLUTION = 0.5e-12
+PUSHOUT = 0.05
+PUSHOUT_STEP = 0.2e-12
+PUSHOUT_TOLERANCE = 0.0005
+FLATNESS = 0.001
+LEAD_DOUBLINGS = 2
+CONSTRAINT_LOAD = 0.5e-15
+FIRST_ESTIMATE = 0.6e-9
+
+
+class SearchFailed(CharacterisationError):
+    pass
+
+
+@dataclass
+class Arc:
+    kind: str
+    pin: str
+    sense: str
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.pin}_{self.sense}"
+
+
+@dataclass
+class Outcome:
+    offset: float
+    passed: bool
+    clock_to_q: float | None
+
+
+@dataclass
+class Result:
+    arc: str
+    clock_transition: float
+    data_transition: float
+    lead: float
+    estimate: float
+    nominal: float
+    pass_fail: float
+    pushout: float
+    pushout_clock_to_q: float
+    fraction: float
+    simulations: int
+    tried: list = field(default_factory=list)
+
+    @property
+    def gap(self):
+        return self.pushout - self.pass_fail
+
+    @property
+    def growth(self):
+        return self.pushout_clock_to_q / self.nominal - 1
+
+
+class Search:
+    """Pass-fail and pushout offsets of one arc at one grid point."""
+
+    def __init__(self, simulator, bench, arc, clock_transition, data_transition,
+                 fraction=PUSHOUT, load=CONSTRAINT_LOAD, estimate=FIRST_ESTIMATE):
+        self.simulator = simulator
+        self.bench = bench
+        self.arc = arc
+        self.clock_transition = clock_transition
+        self.data_transition = data_transition
+        self.fraction = fraction
+        self.load = load
+        self.estimate = estimate
+        self.lead = None
+        self.tried = []
+        self.successes = []
+        self.count = 0
+
+    def label(self):
+        return (f"{self.bench.cell} {self.arc.name} at {self.bench.corner.name}, "
+                f"clock {self.clock_transition * 1e9:g} ns, data {self.data_transition * 1e9:g} ns")
+
+    def fail(self, reason):
+        offsets = ", ".join(f"{o.offset * 1e12:.2f}" for o in self.tried)
+        raise SearchFailed(f"{self.label()}: {reason}; offsets tried (ps): {offsets}")
+
+    def simulate(self, offset):
+        if self.count >= LIMIT:
+            self.fail(f"no result within {LIMIT} simulations")
+        deck = decks.constraint_deck(
+            self.bench, self.arc.kind, self.arc.pin, self.arc.sense, offset, self.lead,
+            self.estimate, self.clock_transition, self.data_transition, self.load)
+        clock, output = deck.vectors
+        data = self.simulator.run(deck.text, deck.vectors)
+        time = data["time"]
+        vdd = self.bench.vdd
+        clock_direction = 1 if self.bench.edge == "rising" else -1
+        edge = waveforms.edge_time(time, data[clock], vdd, clock_direction,
+                                   deck.edge - decks.full_ramp(self.clock_transition))
+        start = waveforms._check(time, data[output])[1][time < edge]
+        if start.size == 0 or abs(start[-1] - (vdd if deck.expect < 0 else 0.0)) > 0.1 * vdd:
+            self.fail(f"the output was not at its starting rail before the edge at {offset * 1e12:.2f} ps")
+        passed = waveforms.transitioned(time, data[output], vdd, deck.expect, edge)
+        delay = None
+        if passed:
+            delay = waveforms.last_crossing(time, data[output], vdd / 2, deck.expect, edge) - edge
+        self.count += 1
+        outcome = Outcome(offset, passed, delay)
+        self.tried.append(outcome)
+        if passed:
+            self.successes.append(outcome)
+        return outcome
+
+    def reference(self):
+        return self.successes[0].clock_to_q
+
+    def nominal(self):
+        """Clock-to-Q with D a lead ahead, the lead doubled until L and L/2 agree."""
+        ramps = decks.full_ramp(self.clock_transition) + decks.full_ramp(self.data_transition)
+        self.lead = 3 * (self.estimate + ramps)
+        first = self.simulate(self.lead)
+        if not first.passed:
+            self.fail("the output did not transition at the lead")
+        if abs(first.clock_to_q - self.estimate) > 0.25 * self.estimate:
+            self.estimate = first.clock_to_q
+            self.lead = 3 * (self.estimate + ramps)
+            self.successes.clear()
+            first = self.simulate(self.lead)
+            if not first.passed:
+                self.fail("the output did not transition at the lead")
+        for _ in range(LEAD_DOUBLINGS + 1):
+            half = self.simulate(self.lead / 2)
+            if half.passed and abs(half.clock_to_q - first.clock_to_q) <= FLATNESS * first.clock_to_q:
+                return first.clock_to_q
+            if self.lead >= 3 * (self.estimate + ramps) * 2 ** LEAD_DOUBLINGS:
+                break
+            self.lead *= 2
+            self.successes.clear()
+            first = self.simulate(self.lead)
+            if not first.passed:
+                self.fail("the output did not transition at the doubled lead")
+        figures = f"{first.clock_to_q * 1e12:.3f} ps at L, " + (
+            f"{half.clock_to_q * 1e12:.3f} ps at L/2" if half.passed else "no transition at L/2")
+        self.fail(f"clock-to-Q is not flat in the lead ({figures})")
+
+    def pass_fail(self):
+        """Bisection between a failing and a passing offset, both simulated, to the resolution."""
+        low, high = self.simulate(-self.lead), self.successes[0]
+        if low.passed:
+            self.fail("the failing end -L passes")
+        while high.offset - low.offset > RESOLUTION:
+            middle = self.simulate((low.offset + high.offset) / 2)
+            if middle.passed:
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def pushout(self, failing_side):
+        """Offset at which clock-to-Q is (1 + f) times the reference, by false position."""
+        target = (1 + self.fraction) * self.reference()
+        near, far = failing_side, self.successes[0]
+        if near.clock_to_q <= target:
+            self.fail(f"clock-to-Q at the pass-fail offset ({near.clock_to_q * 1e12:.2f} ps) "
+                      f"is within the pushout target ({target * 1e12:.2f} ps)")
+        if far.clock_to_q > target:
+            self.fail("clock-to-Q at the lead exceeds the pushout target")
+        moved, repeats = None, 0
+        while far.offset - near.offset > PUSHOUT_STEP:
+            span = far.offset - near.offset
+            if repeats >= 2:
+                guess = near.offset + span / 2
+                repeats = 0
+            else:
+                slope = (far.clock_to_q - near.clock_to_q) / span
+                guess = near.offset + (target - near.clock_to_q) / slope
+                guess = min(max(guess, near.offset + 0.05 * span), far.offset - 0.05 * span)
+            probe = self.simulate(guess)
+            if not probe.passed:
+                self.fail(f"the output failed at {guess * 1e12:.2f} ps inside the pushout bracket")
+            if abs(probe.clock_to_q - target) <= PUSHOUT_TOLERANCE * target:
+                return probe
+            side = "near" if probe.clock_to_q > target else "far"
+            if side == "near":
+                near = probe
+            else:
+                far = probe
+            repeats = repeats + 1 if side == moved else 1
+            moved = side
+        return far
+
+    def run(self):
+        self.nominal()
+        failing = self.pass_fail()
+        pushed = self.pushout(failing)
+        result = Result(
+            arc=self.arc.name, clock_transition=self.clock_transition,
+            data_transition=self.data_transition, lead=self.lead,
+            estimate=self.estimate, nominal=self.reference(),
+            pass_fail=failing.offset, pushout=pushed.offset,
+            pushout_clock_to_q=pushed.clock_to_q, fraction=self.fraction,
+            simulations=self.count,
+            tried=[(o.offset, o.passed, o.clock_to_q) for o in self.tried])
+        log.info("%s: pass-fail %.2f ps, pushout %.2f ps, %d runs", self.label(),
+                 result.pass_fail * 1e12, result.pushout * 1e12, result.simulations)
+        return result

@@ -1,0 +1,202 @@
+import json
+import logging
+import os
+from bisect import bisect_right
+from pathlib import Path
+
+from . import BUILD, CharacterisationError
+from . import cells, corners, decks, kits, netlists, waveforms
+from .ngspice import Simulator
+from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
+
+log = logging.getLogger(__name__)
+
+NS = 1e-9
+PF = 1e-12
+CAPACITANCE_TRANSITION = 0.1e-9
+MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 5e-12}
+
+
+def results_dir(kit, corner, cell):
+    return BUILD / "results" / kit / corner / cell
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Liberty lookup: bilinear inside the grid, linear beyond its last intervals."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise CharacterisationError("a table needs two points on each axis")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise CharacterisationError("table values do not match its axes")
+
+    def interval(axis, value):
+        return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
+
+    i, j = interval(index_1, x), interval(index_2, y)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def netlist_path(kit, cell, kind):
+    if kind == "extracted":
+        return netlists.extracted(kit, cell)
+    if kind == "plain":
+        return netlists.plain(kit, cell)
+    raise CharacterisationError(f"unknown netlist kind {kind}")
+
+
+def bench_for(kit, cell, corner_name, kind, description=None):
+    corner = corners.parse(corner_name)
+    kit_info = kits.kit(kit)
+    full = kit_info.cell_name(cell)
+    description = description or cells.read(kit_info, "tt_025C_1v80", full)
+    netlist = netlists.subckt_text(netlist_path(kit, full, kind))
+    outputs = [pin for pin, function in description.functions.items()]
+    data_pin = description.constrained[0] if description.constrained else None
+    return decks.Bench(full, netlist, corner, clock=description.clock, edge=description.edge,
+                       output=outputs[0], data_pin=data_pin,
+                       max_step=MAX_STEP[corner.process]), description
+
+
+def tasks(description):
+    """One task per arc: each constrained pin's setup and hold in both senses, delays, capacitance."""
+    found = []
+    for pin in description.constrained:
+        for kind in ("setup", "hold"):
+            for sense in ("rise", "fall"):
+                found.append(("constraint", kind, pin, sense))
+    for output in description.delay_tables:
+        found.append(("delay", output))
+    found.append(("capacitance",))
+    return found
+
+
+def task_name(task):
+    if task[0] == "constraint":
+        return f"{task[1]}_{task[2]}_{task[3]}"
+    if task[0] == "delay":
+        return f"delay_{task[1]}"
+    return "capacitance"
+
+
+def constraint_table(simulator, bench, description, kit, task, fraction, points=None):
+    _, kind, pin, sense = task
+    index_1, index_2 = description.constraint_axes(pin, kind)
+    arc = Arc(kind, pin, sense)
+    grid = points or [(x, y) for x in index_1 for y in index_2]
+    results = []
+    estimate = None
+    for clock_transition, data_transition in grid:
+        search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
+                        fraction=fraction, **({"estimate": estimate} if estimate else {}))
+        result = search.run()
+        estimate = result.nominal
+        results.append({
+            "clock_transition": clock_transition, "data_transition": data_transition,
+            "pass_fail": result.pass_fail / NS, "pushout": result.pushout / NS,
+            "nominal": result.nominal / NS, "pushout_clock_to_q": result.pushout_clock_to_q / NS,
+            "lead": result.lead / NS, "estimate": result.estimate / NS,
+            "simulations": result.simulations})
+    return {"kind": kind, "pin": pin, "sense": sense, "related_pin": description.clock,
+            "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1, "index_2": index_2, "points": results}
+
+
+def delay_point(simulator, bench, output, clock_transition, load, lower, upper):
+    deck = decks.delay_deck(bench, bench.data_pin, clock_transition, load)
+    data = simulator.run(deck.text, deck.vectors)
+    time, clock, out = data["time"], data[deck.vectors[0]], data[deck.vectors[1]]
+    vdd = bench.vdd
+    direction = 1 if bench.edge == "rising" else -1
+    ramp = decks.full_ramp(clock_transition)
+    middle = (deck.edges[0] + deck.edges[1]) / 2
+    figures = {}
+    for window, edge, sense, expect in ((time < middle, deck.edges[0], "rise", 1),
+                                        (time >= middle, deck.edges[1], "fall", -1)):
+        start = waveforms.edge_time(time[window], clock[window], vdd, direction, edge - ramp)
+        if not waveforms.transitioned(time[window], out[window], vdd, expect, start):
+            raise CharacterisationError(
+                f"{bench.cell} {output} did not {sense} after the clock edge "
+                f"(clock {clock_transition / NS:g} ns, load {load / PF:g} pF)")
+        delay, _ = waveforms.delay(time[window], clock[window], out[window], vdd, direction,
+                                   expect, edge - ramp)
+        figures[f"cell_{sense}"] = delay
+        figures[f"{sense}_transition"] = waveforms.transition(
+            time[window], out[window], vdd, expect, start, lower, upper)
+    return figures
+
+
+def delay_table(simulator, bench, description, header, task):
+    _, output = task
+    index_1, index_2 = description.delay_axes(output)
+    lower = header["slew_lower_threshold_pct_rise"] / 100
+    upper = header["slew_upper_threshold_pct_rise"] / 100
+    tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for clock_transition in index_1:
+        rows = {name: [] for name in tables}
+        for load in index_2:
+            figures = delay_point(simulator, bench, output, clock_transition * NS, load * PF,
+                                  lower, upper)
+            for name in tables:
+                rows[name].append(figures[name] / NS)
+        for name in tables:
+            tables[name].append(rows[name])
+    return {"output": output, "related_pin": description.clock, "index_1": index_1,
+            "index_2": index_2, **tables}
+
+
+def capacitance(simulator, bench, description, pins=None):
+    result = {}
+    inputs = pins or [pin for pin, direction in description.pins.items() if direction == "input"]
+    for pin in inputs:
+        others = {other: False for other, direction in description.pins.items()
+                  if direction == "input" and other != pin and other not in bench.static}
+        deck = decks.capacitance_deck(bench, pin, CAPACITANCE_TRANSITION, others)
+        data = simulator.run(deck.text, deck.vectors)
+        current = data[deck.vectors[0]]
+        (rise_start, rise_stop), (fall_start, fall_stop) = deck.windows
+        # the source's current flows into its positive node, so the charge it delivers is -i
+        rise = -waveforms.charge(data["time"], current, rise_start, rise_stop) / bench.vdd
+        fall = waveforms.charge(data["time"], current, fall_start, fall_stop) / bench.vdd
+        if rise <= 0 or fall <= 0:
+            raise CharacterisationError(f"{bench.cell} {pin}: charge of the wrong sign "
+                                        f"(rise {rise:.3g} F, fall {fall:.3g} F)")
+        result[pin] = {"rise": rise / PF, "fall": fall / PF}
+    return {"pins": result}
+
+
+def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None):
+    """Characterise one arc and write its result file; a failed search writes a .failed note."""
+    from . import pool
+    pool.enter_run_folder()
+    simulator = pool.simulator()
+    bench, description = bench_for(kit, cell, corner_name, kind)
+    header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", bench.cell))
+    folder = results_dir(kit, corner_name, bench.cell)
+    name = task_name(task)
+    target, failed = folder / f"{name}.json", folder / f"{name}.failed"
+    for path in (target, failed):
+        path.unlink(missing_ok=True)
+    common = {"kit": kit, "cell": bench.cell, "corner": corner_name, "netlist": kind,
+              "ngspice": simulator.session.version}
+    try:
+        if task[0] == "constraint":
+            data = constraint_table(simulator, bench, description, kit, task, fraction, points)
+        elif task[0] == "delay":
+            data = delay_table(simulator, bench, description, header, task)
+        else:
+            data = capacitance(simulator, bench, description)
+    except CharacterisationError as error:
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        failed.write_text(f"{error}\n")
+        log.error("%s", error)
+        return f"{kit}/{corner_name}/{bench.cell}/{name}", False, str(error)
+    write_json(target, {**common, **data})
+    return f"{kit}/{corner_name}/{bench.cell}/{name}", True, f"{simulator.runs} runs in this worker"
