@@ -3,26 +3,36 @@ JOBS ?= 2
 KIT ?= hd
 SAMPLE_CELLS = dfxtp_1
 SAMPLE_CORNERS = tt_025C_1v80 ss_n55C_1v60
+FAULT_CORNER = tt_025C_1v80
+FAULT_ARC = setup_D_rise
 TM = $(PYTHON) -m twin_margin.cli
 
 cells = $(foreach cell,$(SAMPLE_CELLS),--cell $(cell))
-corners = $(foreach corner,$(SAMPLE_CORNERS),--corner $(corner))
+corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: sample characterise liberty merge validate sample-copy test clean
+.PHONY: sample characterise libraries validate sample-copy fault-search test clean
 
-sample: merge
+sample: characterise
+	$(MAKE) libraries
 
 characterise:
-	$(TM) characterise --kit $(KIT) $(cells) $(corners) --jobs $(JOBS)
+	$(TM) characterise --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 
-liberty: characterise
-	$(TM) liberty --kit $(KIT) $(cells) $(corners) --made-by "make sample"
-
-merge: liberty
-	$(TM) merge --kit $(KIT) $(corners)
+libraries:
+	$(TM) liberty --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
+	$(TM) merge --kit $(KIT) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
 
 validate:
-	$(TM) validate --kit $(KIT) $(cells) $(corners)
+	$(TM) validate --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS))
+
+validate-fault:
+	$(TM) validate --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER))
+
+# the search fault remakes one table at one corner, then only what the pushout check reads
+fault-search:
+	$(TM) characterise --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
+	$(TM) liberty --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
+	$(TM) merge --kit $(KIT) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 
 sample-copy:
 	mkdir -p lib/sample

@@ -60,7 +60,7 @@ def merge(args):
         if not fragments:
             raise CharacterisationError(f"no fragment of {args.kit} at {corner}")
         out = BUILD / "lib" / f"{kit.library}__{corner}.lib"
-        liberty.merge(fragments, out)
+        liberty.merge(fragments, out, command=args.made_by)
         print(f"wrote {out.relative_to(ROOT)} from {len(fragments)} fragments")
     return 0
 
@@ -127,7 +127,7 @@ def main(argv=None):
         command.add_argument("--corner", required=True, action="append")
         if name != "merge":
             command.add_argument("--cell", required=True, action="append")
-        if name == "liberty":
+        if name in ("liberty", "merge"):
             command.add_argument("--made-by", default="twin-margin liberty",
                                  help="command named in the library comment")
         if name == "validate":

@@ -68,6 +68,7 @@ class Session:
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self._lib.ngSpice_Reset.restype = ctypes.c_int
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self._lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
         self._lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
@@ -83,6 +84,18 @@ class Session:
             self.command(line)
         self.deck = None
         self._started = True
+
+    def restart(self):
+        """Reset and initialise the library again before another circuit is loaded.
+
+        A circuit removed with remcirc leaves state behind, and each later load took
+        longer (7, 16 and 41 s for the third), so the library is reset instead."""
+        self._lib.ngSpice_Reset()
+        self.exited = False
+        self._lib.ngSpice_Init(*self._callbacks, None)
+        for line in SETTINGS:
+            self.command(line)
+        self.deck = None
 
     def _on_char(self, text, ident, user):
         self.output.append(text.decode(errors="replace"))
@@ -114,9 +127,7 @@ class Session:
     def load(self, deck_text):
         """Load a circuit; the previous one and every plot are removed first."""
         if self.deck is not None:
-            self.command("destroy all")
-            self.command("remcirc")
-        self.deck = None
+            self.restart()
         self.output.clear()
         lines = [line for line in deck_text.splitlines() if line.strip()]
         array = (ctypes.c_char_p * (len(lines) + 1))()

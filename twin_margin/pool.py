@@ -38,9 +38,17 @@ def enter_run_folder():
 
 
 def release_run_folders():
-    if RUN.is_dir():
-        for claim in RUN.glob("worker-*.pid"):
-            claim.unlink()
+    """Drop the claims of processes that have ended."""
+    if not RUN.is_dir():
+        return
+    for claim in RUN.glob("worker-*.pid"):
+        try:
+            pid = int(claim.read_text())
+            os.kill(pid, 0)
+        except (ValueError, ProcessLookupError, FileNotFoundError):
+            claim.unlink(missing_ok=True)
+        except PermissionError:
+            continue
 
 
 def simulator():

@@ -16,6 +16,7 @@ FLATNESS = 0.001
 LEAD_DOUBLINGS = 2
 CONSTRAINT_LOAD = 0.5e-15
 FIRST_ESTIMATE = 0.6e-9
+WARM_WIDTH = 100e-12
 
 
 class SearchFailed(CharacterisationError):
@@ -149,11 +150,34 @@ class Search:
             f"{half.clock_to_q * 1e12:.3f} ps at L/2" if half.passed else "no transition at L/2")
         self.fail(f"clock-to-Q is not flat in the lead ({figures})")
 
-    def pass_fail(self):
+    def pass_fail(self, prediction=None):
         """Bisection between a failing and a passing offset, both simulated, to the resolution."""
-        low, high = self.simulate(-self.lead), self.successes[0]
-        if low.passed:
-            self.fail("the failing end -L passes")
+        lead = self.lead
+        low, high = None, None
+        if prediction is None or not -lead < prediction < lead:
+            low, high = self.simulate(-lead), self.successes[0]
+            if low.passed:
+                self.fail("the failing end -L passes")
+        width = WARM_WIDTH
+        while low is None or high is None:
+            if low is None:
+                probe = self.simulate(max(prediction - width, -lead))
+                if not probe.passed:
+                    low = probe
+                elif probe.offset <= -lead:
+                    self.fail("the failing end -L passes")
+                else:
+                    high = probe
+            if high is None or (low is None and high.offset >= prediction):
+                probe = self.successes[0] if prediction + width >= lead else self.simulate(prediction + width)
+                if probe.passed:
+                    high = probe if high is None or probe.offset < high.offset else high
+                elif low is None or probe.offset > low.offset:
+                    low = probe
+            width *= 4
+        if low.offset >= high.offset:
+            self.fail(f"the pass set is not one interval (fails at {low.offset * 1e12:.2f} ps, "
+                      f"passes at {high.offset * 1e12:.2f} ps)")
         while high.offset - low.offset > RESOLUTION:
             middle = self.simulate((low.offset + high.offset) / 2)
             if middle.passed:
@@ -162,15 +186,20 @@ class Search:
                 low = middle
         return high
 
-    def pushout(self, failing_side):
+    def pushout(self, edge):
         """Offset at which clock-to-Q is (1 + f) times the reference, by false position."""
         target = (1 + self.fraction) * self.reference()
-        near, far = failing_side, self.successes[0]
-        if near.clock_to_q <= target:
-            self.fail(f"clock-to-Q at the pass-fail offset ({near.clock_to_q * 1e12:.2f} ps) "
+        if edge.clock_to_q <= target:
+            self.fail(f"clock-to-Q at the pass-fail offset ({edge.clock_to_q * 1e12:.2f} ps) "
                       f"is within the pushout target ({target * 1e12:.2f} ps)")
-        if far.clock_to_q > target:
+        if self.successes[0].clock_to_q > target:
             self.fail("clock-to-Q at the lead exceeds the pushout target")
+
+        # tightest bracket among the runs already made between the pass-fail offset and L
+        inside = [o for o in self.successes if edge.offset <= o.offset <= self.lead]
+        near = max((o for o in inside if o.clock_to_q > target), key=lambda o: o.offset)
+        far = min((o for o in inside if o.clock_to_q <= target and o.offset > near.offset),
+                  key=lambda o: o.offset)
         moved, repeats = None, 0
         while far.offset - near.offset > PUSHOUT_STEP:
             span = far.offset - near.offset
@@ -195,15 +224,15 @@ class Search:
             moved = side
         return far
 
-    def run(self):
+    def run(self, prediction=None):
         self.nominal()
-        failing = self.pass_fail()
-        pushed = self.pushout(failing)
+        edge = self.pass_fail(prediction)
+        pushed = self.pushout(edge)
         result = Result(
             arc=self.arc.name, clock_transition=self.clock_transition,
             data_transition=self.data_transition, lead=self.lead,
             estimate=self.estimate, nominal=self.reference(),
-            pass_fail=failing.offset, pushout=pushed.offset,
+            pass_fail=edge.offset, pushout=pushed.offset,
             pushout_clock_to_q=pushed.clock_to_q, fraction=self.fraction,
             simulations=self.count,
             tried=[(o.offset, o.passed, o.clock_to_q) for o in self.tried])

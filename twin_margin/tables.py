@@ -14,7 +14,8 @@ log = logging.getLogger(__name__)
 NS = 1e-9
 PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
-MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 5e-12}
+# largest transient step from the step study; corners not yet studied take the smallest
+MAX_STEP = {"tt_025C_1v80": 10e-12, "ss_n55C_1v60": 5e-12}
 
 
 def results_dir(kit, corner, cell):
@@ -63,7 +64,7 @@ def bench_for(kit, cell, corner_name, kind, description=None):
     data_pin = description.constrained[0] if description.constrained else None
     return decks.Bench(full, netlist, corner, clock=description.clock, edge=description.edge,
                        output=outputs[0], data_pin=data_pin,
-                       max_step=MAX_STEP[corner.process]), description
+                       max_step=MAX_STEP.get(corner.name, min(MAX_STEP.values()))), description
 
 
 def tasks(description):
@@ -87,6 +88,16 @@ def task_name(task):
     return "capacitance"
 
 
+def prediction(done, clock_transition):
+    """Pass-fail offset expected at the next point of a row, from the trend of the row so far."""
+    row = [entry["pass_fail"] * NS for entry in done if entry["clock_transition"] == clock_transition]
+    if not row:
+        return None
+    if len(row) == 1:
+        return row[-1]
+    return 2 * row[-1] - row[-2]
+
+
 def constraint_table(simulator, bench, description, kit, task, fraction, points=None):
     _, kind, pin, sense = task
     index_1, index_2 = description.constraint_axes(pin, kind)
@@ -97,7 +108,7 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
     for clock_transition, data_transition in grid:
         search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
                         fraction=fraction, **({"estimate": estimate} if estimate else {}))
-        result = search.run()
+        result = search.run(prediction(results, clock_transition))
         estimate = result.nominal
         results.append({
             "clock_transition": clock_transition, "data_transition": data_transition,
@@ -109,7 +120,7 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
             "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1, "index_2": index_2, "points": results}
 
 
-def delay_point(simulator, bench, output, clock_transition, load, lower, upper):
+def delay_point(simulator, bench, output, clock_transition, load, thresholds):
     deck = decks.delay_deck(bench, bench.data_pin, clock_transition, load)
     data = simulator.run(deck.text, deck.vectors)
     time, clock, out = data["time"], data[deck.vectors[0]], data[deck.vectors[1]]
@@ -129,21 +140,22 @@ def delay_point(simulator, bench, output, clock_transition, load, lower, upper):
                                    expect, edge - ramp)
         figures[f"cell_{sense}"] = delay
         figures[f"{sense}_transition"] = waveforms.transition(
-            time[window], out[window], vdd, expect, start, lower, upper)
+            time[window], out[window], vdd, expect, start, *thresholds[sense])
     return figures
 
 
 def delay_table(simulator, bench, description, header, task):
     _, output = task
     index_1, index_2 = description.delay_axes(output)
-    lower = header["slew_lower_threshold_pct_rise"] / 100
-    upper = header["slew_upper_threshold_pct_rise"] / 100
+    thresholds = {sense: (header[f"slew_lower_threshold_pct_{sense}"] / 100,
+                          header[f"slew_upper_threshold_pct_{sense}"] / 100)
+                  for sense in ("rise", "fall")}
     tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     for clock_transition in index_1:
         rows = {name: [] for name in tables}
         for load in index_2:
             figures = delay_point(simulator, bench, output, clock_transition * NS, load * PF,
-                                  lower, upper)
+                                  thresholds)
             for name in tables:
                 rows[name].append(figures[name] / NS)
         for name in tables:

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The table keeps the findings of the design review of the architecture, in the
+numbering of that review. Each row gives the failing case that was shown, the
+severity as given, the fix as it is built or the reason that none is built yet,
+and the test or run that covers it. The failing cases of findings 15 and 16
+come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 1
+     - A hold deck with a single D switch cannot make Q transition.
+     - dfxtp_1 hold rise at 0.01 ns holds D low at both edges, so Q stays low
+       at the passing end and every hold search fails its end check.
+     - high
+     - The hold deck has two D sources in series. They cancel at ``-L``, which
+       is the failing end.
+     - tests/test_search_spice.py runs one setup and one hold search each way
+       at tt and checks the signs and both ends.
+   * - 2
+     - No hdll netlist runs in ngspice.
+     - The hdll CDL gives ``nfet_01v8`` at 0.36 um, which has no model bin, and
+       ngspice stops with "could not find a valid modelname".
+     - high
+     - hdll is characterised from the Magic extraction only, and a plain hdll
+       netlist is refused with that reason. The hdll library and its signoff
+       configuration are not yet built.
+     - tests/test_netlists.py runs the hdll extraction of dfrtp_4 in ngspice
+       and checks the refusal of a plain hdll netlist.
+   * - 3
+     - The cache key leaves out the cell netlist.
+     - An edited netlist still hits every entry, so the clean Liberty is
+       written again, and a plain run serves an extracted one.
+     - high
+     - Not yet built, because the cache comes later. The netlist is already
+       inlined in the deck text.
+     - Not yet built.
+   * - 4
+     - CI does not end within its time.
+     - Windows of 36 ns to 48 ns take 1.7 s to 2.6 s a transient, brackets of
+       a clock period need 35 to 39 runs a pair, and each fault rebuilds a cell
+       and corner.
+     - high
+     - Windows are timed from the clock-to-Q estimate, ``L`` is set per grid
+       point, the pushout fault remakes one table at one corner, and the
+       re-simulation runs one batch deck per cell and corner.
+     - doc/budget.rst and the CI wall time.
+   * - 5
+     - Grid refinement has no budget and reaches its point cap.
+     - The shipped setup table bends by 104 ps/ns², a 3 by 3 grid misses its
+       midpoint by 26 ps, and 1.5 ps needs 13 points an axis against a cap of
+       12.
+     - high
+     - Not yet built. Tables use the shipped axes.
+     - Not yet built (refinement and the unseen-point check).
+   * - 6
+     - A run in which Q does not switch is taken for a failed run.
+     - At ss_n55C_1v60 with a 0.2 ns setup offset ``.meas`` reports "out of
+       interval", so no bracket end can ever fail.
+     - medium
+     - Pass and fail are read from the saved vectors. Only an ngspice error, a
+       short transient or a missing vector makes a failed run.
+     - tests/test_ngspice.py tells a passing, a failing and a failed run apart.
+   * - 7
+     - A libngspice session keeps every plot.
+     - Resident memory grows by 5 MB a run at ss_n55C_1v60, which is 3.4 GB a
+       worker over one arc of 666 runs.
+     - medium
+     - Each plot is destroyed once its vectors are read, and the old circuit
+       is removed before a new one loads.
+     - tests/test_ngspice.py measures resident memory over 50 runs.
+   * - 8
+     - ``default_operating_conditions`` names a corner other than the
+       library's.
+     - The ss_n55C_1v60 library gave tt_025C_1v80 as its default, and
+       OpenSTA printed Warning 1144.
+     - medium
+     - The corner attributes are written from the corner, in the fragment and
+       in the merged library.
+     - The signoff liberty items at both sample corners (``signoff run
+       signoff/hd.toml`` in CI), and tests/test_liberty.py.
+   * - 9
+     - Yosys cannot map an asynchronous reset onto dfxtp_1.
+     - dfflibmap stops with "dffs with async set or reset are not supported"
+       on a library of dfxtp_1 alone.
+     - medium
+     - Not yet built (the Yosys mapping).
+     - Not yet built.
+   * - 10
+     - Two faults move no arc.
+     - The cache fault compared corners whose decks differed in period, so
+       nothing was reused, and the pushout fault left a bracket with no sign
+       change, so nothing was written.
+     - medium
+     - Clock-to-Q decks depend on the clock transition and load only, and the
+       pushout check fails by name on a missing point. The cache fault is not
+       yet built.
+     - The pushout fault entry in signoff/hd.toml.
+   * - 11
+     - The first device chosen for the latch fault has no model at twice its
+       length.
+     - ``special_nfet_01v8`` bins stop at 0.18 um, so ngspice stops at a
+       length of 0.30 um, which is a crash rather than a catch.
+     - medium
+     - Not yet built (the latch fault).
+     - Not yet built.
+   * - 12
+     - sdfrtp_1 needs twice the searches that were counted.
+     - Three pins with two side states each give 216 search pairs a corner,
+       about 75 minutes at tt on two workers.
+     - medium
+     - Not yet built (sdfrtp_1).
+     - Not yet built.
+   * - 13
+     - The pushout re-simulation bound is tighter than the search can meet.
+     - A 0.1 ps bracket at a slope of 1.75 ps per ps moves the growth by 0.075
+       points, and the step alone moves it by 0.024.
+     - medium
+     - The bound is clock-to-Q within 0.5 % of ``(1 + f)`` times nominal, and
+       the pushout search stops at 0.2 ps or 0.05 %.
+     - The pushout re-simulation check (``make validate``, run in CI).
+   * - 14
+     - The corner list counts ``_ccsnoise`` files and misses ``.lib.gz``.
+     - hd holds 18 files for 16 corners, and hdll ships gzip files.
+     - low
+     - Both are handled when the shipped list is read.
+     - tests/test_kits.py checks the shipped lists of both kits.
+   * - 15
+     - The plain netlist misses its 25 % bound against the kit.
+     - Clock-to-Q of the plain kit SPICE lay 34 % from the kit's tables at the
+       median and 50 % at worst, against 3.3 % and 12 % for the Magic
+       extraction.
+     - high
+     - The extracted kind is the product's. The plain kind is not yet built.
+     - signoff's reference check on the sample libraries in CI.
+   * - 16
+     - The kit's constraint definition matches none of the method's criteria.
+     - Setup of the extracted netlist lay 13 % from the kit at the median for
+       pass-fail, 16 % for a 10 % pushout and 28 % for a 5 % pushout, so a
+       10 % bound at the default criterion fails.
+     - high
+     - The constraint median is recorded with no bound until a study sets
+       one.
+     - The ``[[goal]]`` on ``kit_median_error_tt_025C_1v80_constraints_pct``
+       in signoff/hd.toml, recorded with no bound.
+
+A transient at 1.5 ns clock and D transitions stopped short once in the same
+direct runs, so a failed run is retried once with half the step and Gear
+integration before its search fails.
+
+Cases from a second review of the plan
+--------------------------------------
+
+The cases of the second review are entered here as they are checked.

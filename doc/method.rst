@@ -1,0 +1,479 @@
+Characterisation method
+=======================
+
+twin-margin characterises one flip-flop of one kit at one named corner from the
+project's own extraction of the kit layout. The work of a cell and corner is
+split into tasks, one for each arc. A task fills SPICE deck templates with the
+cell netlist inlined, runs them in the libngspice session of its worker, and
+reads pass or fail and crossing times from the saved vectors. Setup and hold are
+searched at every point of the shipped index axes for two offsets, the
+pass-fail offset and the pushout offset, and the pushout offset is the value
+that is written. Each task writes one result file. The Liberty writer turns the
+result files of a cell into one fragment per corner, and the fragments of a kit
+and corner are merged into one library. A batch ngspice deck then re-runs every
+written pushout point apart from the libngspice session.
+
+.. list-table:: Commands
+   :header-rows: 1
+   :widths: 40 60
+
+   * - command
+     - action
+   * - ``twin-margin characterise``
+     - runs the tasks of the given kit, cells, corners and netlist kind
+       (``--jobs``, ``--fraction``, ``--arc`` and ``--points`` narrow or
+       change the run)
+   * - ``twin-margin liberty``
+     - writes one fragment per cell and corner from the result files
+   * - ``twin-margin merge``
+     - merges the fragments of a kit and corner
+   * - ``twin-margin validate``
+     - runs the pushout re-simulation check on a merged library
+   * - ``twin-margin step-study``
+     - finds the largest transient step of a corner
+   * - ``make sample``
+     - characterises dfxtp_1 of hd at tt_025C_1v80 and ss_n55C_1v60, then
+       writes and merges the libraries
+   * - ``make validate``
+     - runs the pushout re-simulation check on the sample
+
+Kits and corners
+----------------
+
+The shipped corner list of a kit is read from the Liberty files of its ``lib``
+folder (hd) or ``nldm`` folder (hdll). A file counts when its name starts with
+the library name and ends in ``.lib`` or ``.lib.gz``, and the ``_ccsnoise``
+variants are left out. hd ships 16 corners and hdll ships three. A corner that
+is not on the list of its kit is a target corner.
+
+A corner name gives the process, temperature and supply in the spelling of the
+kit file names (``tt_025C_1v80``, ``ss_n55C_1v60``). The process is one of tt,
+ss, ff, sf and fs, and it selects the section of the same name in the combined
+sky130 model library. The supply sets VPWR and VPB, and VGND and VNB are held at
+0 V. A name of any other form is refused with the name in the message.
+
+The sky130 device models are qualified from -40 C to 125 C (the specification,
+The problem). The range is a constant of the corner module with that source
+named beside it. A corner outside the range is flagged as extrapolated, and the
+``comment`` of every library written at that corner states that the device
+models extrapolate there.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - corner
+     - role
+     - state
+   * - tt_025C_1v80
+     - shipped in both kits
+     - characterised in the CI sample
+   * - ss_n55C_1v60
+     - target, cold and low supply, setup side
+     - characterised in the CI sample
+   * - ss_150C_1v60
+     - target, hot and low supply, setup side
+     - not yet characterised
+   * - ff_n55C_1v95
+     - target, cold, hold side
+     - not yet characterised
+   * - ff_150C_1v95
+     - target, hot, hold side
+     - not yet characterised
+
+The header, the index axes and the cell group are always read from the shipped
+tt_025C_1v80 library of the kit, whatever the corner being characterised. Only
+the header and the one cell group are handed to the Liberty parser, to keep
+reading fast.
+
+Netlists
+--------
+
+The extracted netlist is the product's netlist kind. It is the project's own
+extraction of the kit GDS with Magic, run in batch with the kit's magicrc. The
+extraction keeps capacitance and coupling capacitance with no resistance,
+writes a flat subcircuit and keeps every capacitor. The subcircuit ports are
+put in the kit's port order (the kit SPICE for hd, the CDL for hdll), and a
+netlist whose ports differ from the kit's is refused. A netlist must also hold
+an ``.ends`` and flat sky130 devices that each carry a width and a length. The
+extraction of dfxtp_1 is compared once with that of ``signoff extract`` for
+device count, device sizes and total capacitance (within 1 %).
+
+The plain kind is the kit SPICE subcircuit with no wiring capacitance. It
+exists for hd only, because hdll ships CDL only and its devices (``nfet_01v8``
+at 0.36 um) have no model bin. The plain kind is not yet characterised.
+
+Stimulus
+--------
+
+Every deck drives the cell through ideal sources with straight ramps. A
+transition ``t`` of the tables is the 20 % to 80 % time of the kit header, so a
+full ramp lasts ``t / 0.6``. Times are measured between 50 % crossings. The
+output drives an ideal capacitor, which is 0.5 fF in every constraint deck.
+
+.. list-table:: Quantities
+   :header-rows: 1
+   :widths: 30 70
+
+   * - quantity
+     - definition
+   * - setup offset
+     - time of the clock's 50 % crossing minus that of D, positive when D
+       leads the edge
+   * - hold offset
+     - time of D's 50 % crossing minus that of the clock, positive when D lags
+       the edge
+   * - clock-to-Q
+     - time of the last 50 % crossing of Q after the measured edge, in the
+       expected direction, minus the time of the clock's 50 % crossing
+   * - lead ``L``
+     - largest offset of a search, set per grid point as described below
+   * - nominal clock-to-Q
+     - clock-to-Q with the offset at ``L``
+
+Deck templates
+--------------
+
+The templates lie in ``twin_margin/decks``. Each starts with a title line that
+names the cell, pin, sense and corner, then loads the model section of the
+corner, sets the temperature and ``method=trap``, and holds the cell netlist
+inline. The ``.tran`` line prints at half the largest step of the corner.
+
+.. list-table:: Templates
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - template
+     - sources
+     - result
+   * - ``setup.sp``
+     - clock, one D source
+     - setup pass or fail, clock-to-Q
+   * - ``hold.sp``
+     - clock, two D sources in series
+     - hold pass or fail, clock-to-Q
+   * - ``clock_to_q.sp``
+     - clock, D
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - ``capacitance.sp``
+     - the measured pin, the other inputs held low
+     - rise and fall capacitance
+
+A constraint deck has two active edges. The first loads the opposite of the
+value that the second, the measured edge, is to capture. In a setup deck D
+switches once, to the value under test, at the offset before the measured edge.
+In a hold deck D is the sum of two sources. The first takes D to the value to
+be captured ``L`` before the measured edge, and the second makes the transition
+under test at the offset after it. At an offset of ``-L`` the two ramps
+coincide and cancel, so D never leaves its first level. That is the failing end
+of every hold search.
+
+.. list-table:: Constraint arcs
+   :header-rows: 1
+   :widths: 20 25 30 25
+
+   * - arc
+     - D at the first edge
+     - D around the measured edge
+     - Q at the measured edge
+   * - setup rise
+     - low
+     - rises at the offset before it
+     - rises
+   * - setup fall
+     - high
+     - falls at the offset before it
+     - falls
+   * - hold rise
+     - high
+     - falls ``L`` before it, rises at the offset after it
+     - falls
+   * - hold fall
+     - low
+     - rises ``L`` before it, falls at the offset after it
+     - rises
+
+The clock-to-Q deck runs over two clock periods. D rises ``L`` before the
+second active edge and falls ``L`` before the third, so Q rises at the second
+edge and falls at the third. Its D transition is 10 ps. Its clock-to-Q estimate
+is fixed at 1.5 ns plus 20 ns per pF of load plus half the clock transition, for
+every corner, so its stimulus depends on the clock transition and load only.
+Its ``L`` follows the rule of the constraint decks (see Lead and flatness)
+with no flatness run, and each clock phase lasts ``L`` plus both full ramps.
+
+The capacitance deck drives the measured pin up and then down with 0.1 ns
+transitions and 2 ns between them. The pin capacitance of each edge is the
+charge that the source delivers over that transition divided by the swing.
+
+Window timing
+-------------
+
+The window of a constraint deck is set from the search's estimate of
+clock-to-Q, so that it is only as long as the offset needs. The clock starts
+inactive and D starts at its first level.
+
+.. list-table:: Constraint deck window
+   :header-rows: 1
+   :widths: 30 70
+
+   * - interval
+     - length
+   * - settle, before the first clock ramp
+     - 50 ps
+   * - clock active phase, between ramps
+     - three times the estimate plus the full clock ramp
+   * - clock inactive phase, between ramps
+     - the larger of three times the estimate and the sum of the offset
+       (setup) or ``L`` (hold), half the full D ramp and the estimate, less half
+       the full clock ramp
+   * - observation, after the measured edge
+     - three times the estimate plus the full clock ramp
+
+The inactive phase places the start of D's ramp at least one estimate after
+the clock has reached its inactive level. In a setup deck it grows with the
+offset, so the window shrinks as the search moves the offset towards and past
+the edge. The window of a hold deck is set by ``L``.
+
+Lead and flatness
+-----------------
+
+The lead ``L`` is set per grid point as three times the sum of the estimated
+clock-to-Q, the full clock ramp and the full D ramp. The first grid point of a
+task starts from an estimate of 0.6 ns, and every later point starts from the
+nominal clock-to-Q of the point before it. When the first nominal differs from
+the estimate by more than 25 %, the estimate is replaced by that nominal, ``L``
+is recomputed and the nominal is run again.
+
+The nominal run is then repeated at ``L / 2``. The lead is flat when that run
+passes and its clock-to-Q lies within 0.1 % of the nominal. Otherwise ``L`` is
+doubled and the nominal run again, at most twice. A point that is still not
+flat fails its search with both figures.
+
+Pass and fail
+-------------
+
+Pass and fail are read from the saved vectors of Q and the clock, never from a
+``.meas``. A run passes when Q crosses 50 % after the measured edge in the
+expected direction and ends the window within 10 % of the far rail. Before the
+measured edge Q must lie within the same margin of its starting rail, otherwise
+the search fails, because the deck did not set the cell up. A run in which Q
+does not transition is a valid fail. A run that ngspice could not finish is a
+failed run (see Simulation engine) and is never given a value.
+
+Searches
+--------
+
+Each constraint arc is searched at every grid point in three steps.
+
+1. Nominal. The offset is ``L`` and Q must transition. The reference
+   clock-to-Q is that of the first successful run at the final ``L``, which is
+   the nominal run.
+2. Pass-fail. Bisection runs between a failing and a passing offset, both
+   simulated before it starts. At the first point of a table row the bracket
+   is ``[-L, L]``. At later points of the row it starts at the row's trend
+   (the last pass-fail offset, extended linearly from the two before it) with
+   ends 100 ps either side, and an end that does not behave as assumed is moved
+   out fourfold until the bracket holds, at most to ``-L`` and ``L``. Bisection
+   stops when the last passing and the first failing offset lie within 0.5 ps,
+   and the result is the passing one. A failing offset above a passing one ends
+   the search, because the pass set is then not one interval.
+3. Pushout. The target is ``(1 + f)`` times the reference, with ``f = 0.05``
+   unless ``--fraction`` sets it. The pass-fail offset, whose clock-to-Q must
+   exceed the target, and ``L``, whose clock-to-Q must not, bound the search.
+   The starting bracket is the tightest pair of runs already made between
+   them, one above the target and one at or below it. Each step takes the
+   false-position offset, kept within the middle 90 % of the bracket. When the
+   same end has been kept twice running, the next step bisects. The search
+   stops when a run lies within 0.05 % of the target or the bracket is under
+   0.2 ps, in which case the end on the ``L`` side is the result.
+
+Hold runs the same steps in the hold deck. The passing end lies ``L`` after the
+edge and the search moves D's transition towards and past the edge, so a
+negative hold is found where the cell allows it.
+
+A search is bounded by count, at 64 simulations, never by time. It fails when
+an end does not behave as assumed, when a run fails inside the pushout bracket,
+when the lead is not flat, or when the bound is reached. The failure names the
+cell, arc, corner, both transitions and every offset tried, and no result is
+written for the arc.
+
+Simulation engine
+-----------------
+
+Every worker process holds one libngspice session, started with
+``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. A circuit is loaded once
+and kept while the decks that follow differ from it only in the values of
+``pwl`` sources or of the load capacitor. Those differences are applied with
+``alter`` commands. Any other difference loads the new circuit, after every
+plot and the old circuit have been removed. Each run issues its own ``tran``
+command, and its plot is destroyed as soon as the vectors are read.
+
+A run has failed when ngspice prints an error, exits, leaves a vector missing,
+or stops its transient more than half the largest step short of the end. A
+failed run is retried once with ``method=gear`` and the step halved, and the
+retry is logged with the deck's title line. A second failure raises an error
+that names the deck, and the next deck loads its circuit afresh. The ngspice
+version line of the session is recorded in every result file.
+
+Pool
+----
+
+Tasks are run by joblib on the loky backend with two workers by default
+(``--jobs``). There is one task for each cell, corner and arc: setup and hold of
+each constrained pin in each sense, clock-to-Q of each output, and the
+capacitance of the cell's inputs. Each worker claims a run folder
+``build/run/worker-N`` (the lowest free N) through a process-id file and works
+in it, and the claims of ended processes are released at the start and end of
+a run. A progress line is printed as each task ends, and the failed tasks are
+listed at the end.
+
+Tables and results
+------------------
+
+Constraint tables are indexed by clock transition (``related_pin_transition``)
+and D transition (``constrained_pin_transition``). Clock-to-Q and output
+transition tables are indexed by clock transition (``input_net_transition``)
+and load (``total_output_net_capacitance``). The axes are those of the shipped
+cell group, and its values are never read. Output transitions are measured
+between the slew thresholds of the kit header. Grid refinement is not yet built.
+
+Each task writes ``build/results/KIT/CORNER/CELL/ARC.json``, through a
+temporary name, and removes its earlier result or failure note when it starts.
+Every file records the kit, cell, corner, netlist kind and ngspice version line.
+A task that fails writes ``ARC.failed`` with its error instead.
+
+.. list-table:: Result files
+   :header-rows: 1
+   :widths: 25 75
+
+   * - file
+     - contents
+   * - ``setup_PIN_SENSE.json``, ``hold_PIN_SENSE.json``
+     - fraction, load and axes, then for each grid point the pass-fail and
+       pushout offsets, the nominal clock-to-Q, the clock-to-Q at the pushout
+       offset, ``L``, the final estimate and the simulation count
+   * - ``delay_OUTPUT.json``
+     - axes, cell_rise, cell_fall, rise_transition and fall_transition
+   * - ``capacitance.json``
+     - rise and fall capacitance of each input
+   * - ``ARC.failed``
+     - the error of a failed task
+
+Times are in ns and capacitances in pF, as in the kit.
+
+Liberty
+-------
+
+The writer reads the result files of a cell and writes
+``build/lib/KIT/CORNER/CELL.lib``. A missing result file leaves its table out
+and is printed as left out, and a cell with no clock-to-Q results is refused.
+Results of mixed netlist kinds, or groups whose two tables carry different
+fractions, are refused.
+
+.. list-table:: Written attributes
+   :header-rows: 1
+   :widths: 50 50
+
+   * - attribute
+     - source
+   * - ``nom_voltage``, ``nom_temperature``, ``operating_conditions``,
+       ``default_operating_conditions``, ``voltage_map`` of VPWR and VPB
+     - the corner
+   * - ``voltage_map`` of VGND and VNB
+     - 0 V
+   * - ``nom_process``, ``process``, ``tree_type``
+     - 1, 1 and ``balanced_tree``
+   * - ``comment``
+     - the command that made the library, and the extrapolation sentence of a
+       flagged corner
+   * - ``technology``, the ``violation_delay_degrade_pct`` define, units,
+       thresholds, ``slew_derate_from_library``, ``delay_model``,
+       ``default_max_transition``
+     - the shipped tt_025C_1v80 header, which carries no corner in these
+   * - ``lu_table_template``
+     - the shipped ``vio_3_3_1`` and ``del_1_7_7`` variables, named in the
+       kit's pattern for the table size
+   * - ``ff`` group, ``function``, pin directions, ``pg_pin`` groups, related
+       supply pins
+     - the shipped cell group, unchanged
+   * - ``area``
+     - the macro size in the kit LEF
+   * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
+     - the capacitance results, ``capacitance`` being the mean of both edges
+   * - ``setup_rising`` and ``hold_rising`` groups (``setup_falling`` and
+       ``hold_falling`` for a falling-edge cell)
+     - the pushout offsets, in ``rise_constraint`` for a rising constrained pin
+       and ``fall_constraint`` for a falling one
+   * - ``violation_delay_degrade_pct``
+     - the fraction in percent, in every constraint group
+   * - ``rising_edge`` (or ``falling_edge``) group, ``non_unate``
+     - the clock-to-Q results
+
+Merge joins the fragments of a kit and corner into
+``build/lib/LIBRARY__CORNER.lib`` (``sky130_fd_sc_hd__ss_n55C_1v60``). The
+fragments must name the same library and carry the same header apart from
+their templates. Templates of the same name must agree, and their union is
+written. Cells are written in name order, and a cell given twice is refused.
+Fragments and libraries are written under a temporary name and renamed.
+
+Transient step
+--------------
+
+The largest transient step is fixed per process from a step study of dfxtp_1.
+The study runs the nominal setup deck for both senses at transitions of
+0.01 ns and 1.5 ns with steps from 20 ps down to 1.25 ps, halving each time.
+The chosen step is the largest at which clock-to-Q agrees within 0.1 % with the
+result at half that step, at that step and every smaller one. The study and its
+figures, and the run times and simulation counts of the sample, are kept in
+doc/budget.rst.
+
+.. list-table:: Largest step
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - process
+     - step
+     - basis
+   * - tt
+     - 10 ps
+     - step study at tt_025C_1v80
+   * - ss
+     - 5 ps
+     - step study at ss_n55C_1v60
+   * - ff
+     - 5 ps
+     - not yet studied
+
+Corners of the sf and fs processes have no step and cannot be characterised
+yet.
+
+Pushout re-simulation
+---------------------
+
+The pushout check re-runs, outside the libngspice session, the nominal and
+every written pushout point of a library. Each cell and corner gets one batch
+ngspice deck, run with the same settings as the session. Its circuit is that of
+the hold template, with the second D source held at 0 V for setup points. Each
+point is set with ``alter`` commands on the sources and the load capacitor,
+using ``L``, the estimate and the load from the search's result file, so that
+its stimulus is that of the search. Clock-to-Q is measured by ``.meas`` from
+the clock's 50 % crossing at the second active edge to the last 50 % crossing
+of Q in the expected direction.
+
+A point passes when its clock-to-Q at the pushout offset lies within 0.5 % of
+``(1 + f)`` times the nominal of the same batch run, with ``f`` read from the
+point's ``violation_delay_degrade_pct``. Every grid point of the shipped axes
+must be present in the library. A missing point, or a point whose ``.meas``
+gave no value, fails by name. The check prints one line per point and ends
+with ``PUSHOUT CHECK PASS`` or ``PUSHOUT CHECK FAIL``, and a failure gives a
+non-zero exit status. CI runs it on the sample. The check runs on the extracted
+netlist.
+
+Not yet built
+-------------
+
+The parts below are not yet built, and each stands on ``signoff/pending``: the
+cells other than dfxtp_1, side states with their ``when`` and ``sdf_cond``,
+the asynchronous arcs, the hdll libraries, the remaining target corners, the
+plain kind, the deck cache, grid refinement, the unseen-point check, the
+reports and the twins page.

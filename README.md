@@ -1,0 +1,65 @@
+# twin-margin
+
+twin-margin re-characterises the flip-flops of sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice at
+corners for which the kits ship no Liberty, such as -55 C and 150 C on a low supply, and writes
+Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on
+the project's own Magic extraction of the kit layout. Setup and hold are searched by bisection on the
+D-to-clock offset with both criteria (pass-fail and clock-to-Q pushout), and the pushout value is
+written.
+
+The method is described in `doc/method.rst`, the measured budget in `doc/budget.rst` and the design
+review in `doc/design_review.rst`.
+
+## Set up and run
+
+On a fresh machine, from the project's root:
+
+```
+bash .ci/run
+```
+
+installs what the project uses (Debian and Python packages), runs the tests, builds the sample and
+signs it off. The two commands underneath are:
+
+| purpose | command |
+| --- | --- |
+| main job on the default sample (dfxtp_1 of hd at tt_025C_1v80 and ss_n55C_1v60) | `make sample` |
+| tests | `python3 -m pytest -q tests` |
+
+`make sample` writes `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` and
+`build/lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`. Committed copies lie in `lib/sample/`.
+`make validate` re-simulates every written pushout point in one batch ngspice run per cell and
+corner.
+
+A single arc is characterised with
+
+```
+twin-margin characterise --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --netlist extracted
+```
+
+followed by `twin-margin liberty` and `twin-margin merge` with the same kit, cells and corners.
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| ngspice 45 with libngspice | every simulation; the device models of `$PDK_ROOT/sky130A/libs.tech/combined` |
+| Magic | extraction (C only) of the kit GDS, with the kit's magicrc |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| `signoff` | the project's sign-off, configured in `signoff/*.toml` |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN`
+means that everything that failed stands on `signoff/pending`, which CI prints.
+
+## Python packages
+
+| package | use |
+| --- | --- |
+| liberty-parser | reading the header and cell groups of the shipped Liberty |
+| joblib | the worker pool (two workers by default, `--jobs`) |
+| numpy | waveform arithmetic |
+| psutil | the resident-memory test |
+| pytest | tests |
+
+Every package named in the specification was served, so no substitute is used. libngspice is bound
+with ctypes from the standard library.
