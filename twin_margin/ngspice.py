@@ -83,6 +83,7 @@ class Session:
         for line in SETTINGS:
             self.command(line)
         self.deck = None
+        self.loaded = None
         self._started = True
 
     def restart(self):
@@ -128,6 +129,7 @@ class Session:
         """Load a circuit; the previous one and every plot are removed first."""
         if self.deck is not None:
             self.restart()
+        self.loaded = None
         self.output.clear()
         lines = [line for line in deck_text.splitlines() if line.strip()]
         array = (ctypes.c_char_p * (len(lines) + 1))()
@@ -136,7 +138,8 @@ class Session:
         self._lib.ngSpice_Circ(array)
         problems = self.errors()
         if problems or self.exited:
-            raise RunFailed("circuit did not load: " + " | ".join(problems[:3]))
+            title = lines[0].lstrip("* ").strip() if lines else "empty deck"
+            raise RunFailed(f"deck '{title}' did not load: " + " | ".join(problems[:3]))
         self.deck = deck_text
 
     def vector(self, name):
@@ -222,20 +225,21 @@ class Simulator:
     def __init__(self, name="worker"):
         self.session = Session()
         self.name = name
-        self.loaded = None
         self.runs = 0
         self.retries = 0
         self.loads = 0
 
     def _prepare(self, circuit):
-        commands = None if self.loaded is None else alterations(self.loaded, circuit)
+        # the circuit in the library is the session's, shared by every simulator of the process
+        loaded = self.session.loaded
+        commands = None if loaded is None else alterations(loaded, circuit)
         if commands is None:
             self.session.load("\n".join(circuit + [".end"]))
             self.loads += 1
         else:
             for command in commands:
                 self.session.command(command)
-        self.loaded = circuit
+        self.session.loaded = circuit
 
     def run(self, deck_text, vectors):
         circuit, step, stop, max_step = split_deck(deck_text)
@@ -252,8 +256,8 @@ class Simulator:
         try:
             return self.session.transient(step / 2, stop, max_step / 2, vectors)
         except RunFailed as second:
-            self.loaded = None
+            self.session.loaded = None
             raise RunFailed(f"deck '{title}' failed twice: {second}") from None
         finally:
-            if self.loaded is not None:
+            if self.session.loaded is not None:
                 self.session.command("option method=trap")

@@ -24,12 +24,15 @@ def enter_run_folder():
     for number in range(256):
         folder = RUN / f"worker-{number}"
         claim = RUN / f"worker-{number}.pid"
+        # the claim is written whole under another name and linked, so it is never seen empty
+        draft = RUN / f".claim-{os.getpid()}"
+        draft.write_text(str(os.getpid()))
         try:
-            descriptor = os.open(claim, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+            os.link(draft, claim)
         except FileExistsError:
             continue
-        os.write(descriptor, str(os.getpid()).encode())
-        os.close(descriptor)
+        finally:
+            draft.unlink()
         folder.mkdir(exist_ok=True)
         os.chdir(folder)
         _folder = folder

@@ -35,6 +35,9 @@ def interpolate(index_1, index_2, values, x, y):
         raise CharacterisationError("a table needs two points on each axis")
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise CharacterisationError("table values do not match its axes")
+    for axis in (index_1, index_2):
+        if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise CharacterisationError(f"table axis {list(axis)} does not increase")
 
     def interval(axis, value):
         return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)

@@ -42,9 +42,10 @@ def written_points(library_path, cell):
         library = parse_liberty(Path(library_path).read_text())
     except (OSError, Exception) as error:
         raise CharacterisationError(f"cannot read {library_path}: {error}") from None
-    group = library.get_group("cell", cell)
-    if group is None:
+    cells = [group for group in library.get_groups("cell") if kits.plain(group.args[0]) == cell]
+    if not cells:
         return {}
+    group = cells[0]
     found = {}
     for pin in group.get_groups("pin"):
         pin_name = kits.plain(pin.args[0])
@@ -58,14 +59,19 @@ def written_points(library_path, cell):
                     f"{cell} {pin_name} {kind}: violation_delay_degrade_pct is missing")
             for table_name, sense in SENSES.items():
                 for table in timing.get_groups(table_name):
-                    index_1 = kits.axis(table["index_1"], f"{cell} {pin_name} {kind}")
-                    index_2 = kits.axis(table["index_2"], f"{cell} {pin_name} {kind}")
-                    values = table.get_array("values")
-                    for i, clock in enumerate(index_1):
-                        for j, data in enumerate(index_2):
-                            point = Point(cell, kind, pin_name, sense, clock, data,
-                                          float(values[i][j]), float(degrade) / 100)
-                            found[(kind, pin_name, sense, clock, data)] = point
+                    where = f"{cell} {pin_name} {kind} {table_name}"
+                    index_1 = kits.axis(table["index_1"], where)
+                    index_2 = kits.axis(table["index_2"], where)
+                    try:
+                        values = table.get_array("values")
+                        for i, clock in enumerate(index_1):
+                            for j, data in enumerate(index_2):
+                                point = Point(cell, kind, pin_name, sense, clock, data,
+                                              float(values[i][j]), float(degrade) / 100)
+                                found[(kind, pin_name, sense, clock, data)] = point
+                    except (IndexError, ValueError, TypeError) as error:
+                        raise CharacterisationError(f"{where}: values do not fit the axes "
+                                                    f"({error})") from None
     return found
 
 

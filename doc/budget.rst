@@ -1,0 +1,165 @@
+Budget
+======
+
+The CI budget is 45 minutes on two workers, against the 60 minutes that the
+specification allows. The figures below were measured on this project's
+machine of kind ``chip`` (8 cores) while other jobs shared it, so they are upper
+figures for the work itself. Each table names the run that made it.
+
+Transient step
+--------------
+
+The largest transient step is fixed per corner by a step study. Nominal
+clock-to-Q of dfxtp_1 is simulated at steps of 20, 10, 5, 2.5 and 1.25 ps, at
+clock and data transitions of 0.01 and 1.5 ns, for Q rising and falling. A step
+is accepted when every result at that step or below agrees with the result at
+half the step within 0.1 % of clock-to-Q. The run is
+``twin-margin step-study --kit hd --cell dfxtp_1 --corner CORNER``.
+
+.. list-table:: Difference from the half step (%)
+   :header-rows: 1
+
+   * - corner
+     - transition (ns)
+     - Q
+     - 20 ps
+     - 10 ps
+     - 5 ps
+     - 2.5 ps
+   * - tt_025C_1v80
+     - 0.01
+     - rise
+     - 0.581
+     - 0.006
+     - 0.012
+     - 0.010
+   * - tt_025C_1v80
+     - 0.01
+     - fall
+     - 0.192
+     - 0.046
+     - 0.028
+     - 0.012
+   * - tt_025C_1v80
+     - 1.5
+     - rise
+     - 0.121
+     - 0.040
+     - 0.015
+     - 0.003
+   * - tt_025C_1v80
+     - 1.5
+     - fall
+     - 0.172
+     - 0.015
+     - 0.004
+     - 0.004
+   * - ss_n55C_1v60
+     - 0.01
+     - rise
+     - 0.283
+     - 0.083
+     - 0.052
+     - 0.009
+   * - ss_n55C_1v60
+     - 0.01
+     - fall
+     - 0.079
+     - 0.111
+     - 0.050
+     - 0.013
+   * - ss_n55C_1v60
+     - 1.5
+     - rise
+     - 0.074
+     - 0.015
+     - 0.001
+     - 0.003
+   * - ss_n55C_1v60
+     - 1.5
+     - fall
+     - 0.011
+     - 0.001
+     - 0.002
+     - 0.009
+
+The accepted step is 10 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60, where
+10 ps misses by 0.011 points. A corner that has not been studied takes the
+smallest accepted step, 5 ps.
+
+Simulation cost
+---------------
+
+.. list-table:: Cost of one simulation
+   :header-rows: 1
+
+   * - item
+     - tt_025C_1v80
+     - ss_n55C_1v60
+     - run
+   * - model load (combined library, extracted dfxtp_1)
+     - 5.0 to 8.6 s
+     - 8.2 s
+     - a fresh libngspice session loading one setup deck
+   * - transient, 6.2 ns window, 0.01 ns transitions
+     - 0.09 to 0.20 s at 10 ps
+     - 0.15 to 0.17 s at 5 ps
+     - the step study
+   * - transient, 32.3 ns window, 1.5 ns transitions
+     - 0.36 to 0.43 s at 10 ps
+     - 0.70 to 0.94 s at 5 ps
+     - the step study
+
+A libngspice session that loaded a second circuit after ``remcirc`` took 7, 16,
+41 and 47 s for four loads of the same deck. The session is therefore reset
+(``ngSpice_Reset`` and ``ngSpice_Init``) before each new circuit, after which
+four loads took 5.0, 6.7, 8.0 and 8.2 s with resident memory flat at 155 to
+158 MB.
+
+.. list-table:: Simulations per search (``make sample``)
+   :header-rows: 1
+
+   * - corner
+     - searches
+     - median
+     - least
+     - most
+     - total
+   * - tt_025C_1v80
+     - 36
+     - 20
+     - 14
+     - 33
+     - 749
+   * - ss_n55C_1v60
+     - 36
+     - 22
+     - 16
+     - 30
+     - 818
+
+A search counts the nominal runs with the lead check, both bracket ends, the
+pass-fail bisection and the pushout steps. The first point of each table row
+starts cold from ``[-L, L]``, and later points start from the row's trend.
+
+Wall time
+---------
+
+.. list-table:: Wall time on two workers
+   :header-rows: 1
+
+   * - step
+     - time
+     - run
+   * - ``make sample`` (12 arcs, two corners)
+     - 6 min 49 s
+     - ``make sample JOBS=2``; tt_025C_1v80 took 152 s and ss_n55C_1v60 254 s
+   * - ``make validate`` (72 points, two batch decks)
+     - 1 min 45 s
+     - ``make validate``
+   * - ``signoff run signoff/hd.toml`` with three faults
+     - about 1 min
+     - ``signoff run signoff/hd.toml``
+   * - CI total
+     - see below
+     - ``CI=true bash .ci/run`` on a clean clone
