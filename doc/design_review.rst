@@ -148,10 +148,11 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        pass-fail, 16 % for a 10 % pushout and 28 % for a 5 % pushout, so a
        10 % bound at the default criterion fails.
      - high
-     - The constraint median is recorded with no bound until a study sets
-       one.
+     - The constraint median is held to 20 %, twice the specification's bound,
+       as one figure for the class of constraint arcs. The study of every
+       criterion against the kit, which may tighten it, is not yet made.
      - The ``[[goal]]`` on ``kit_median_error_tt_025C_1v80_constraints_pct``
-       in signoff/hd.toml, recorded with no bound.
+       in signoff/hd.toml, with ``max = 20``.
 
 A transient at 1.5 ns clock and D transitions stopped short once in the same
 direct runs, so a failed run is retried once with half the step and Gear
@@ -160,4 +161,44 @@ integration before its search fails.
 Cases from a second review of the plan
 --------------------------------------
 
-The cases of the second review are entered here as they are checked.
+The second review worked cases through the plan without simulating them. Each
+case was checked against the first sample build (``make sample`` and
+``signoff run signoff/hd.toml``) before it was entered.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 22 26 26 22
+
+   * - no.
+     - case
+     - what was run
+     - fix as built, or reason for none
+     - test or run
+   * - 1
+     - Constraints are never gated against the kit, and the 5 % pushout
+       values were expected to lie 28 % from it, past any allowed bound.
+     - signoff's reference check on the tt_025C_1v80 sample library put the
+       written 5 % pushout constraints 19.3 % from the kit at the median.
+     - The median is gated now at 20 %, the widest bound the specification
+       allows for a class of arcs. The 5 % criterion stays in the product.
+       The study of every criterion is on the pending list.
+     - The ``[[goal]]`` with ``max = 20`` in signoff/hd.toml, run in CI.
+   * - 2
+     - The locked release limits name two corners, so libraries of the other
+       three corners could ship unjudged.
+     - Nothing was simulated. The release configurations are not yet built,
+       and the locked limits cannot be changed by the project.
+     - CI fails when lib/ holds a library that no limits file names, so a
+       library of a corner without a locked row cannot be released. The
+       three corners stand on the pending list with that reason.
+     - tests/test_release.py and the released-libraries step of .ci/run.
+   * - 3
+     - Grid refinement of every table in CI would take 43 to 97 minutes on two
+       workers.
+     - ``make sample`` took 6 min 49 s on two workers without refinement, at
+       20 and 22 simulations a search (see the budget).
+     - Searches start from the trend of the table row with a 100 ps bracket.
+       Refinement is not yet built. Its rule is on the pending list:
+       refinement runs in release builds, and CI simulates the committed axes
+       from brackets near the committed offsets.
+     - The CI wall time in the budget.

@@ -304,8 +304,10 @@ Every worker process holds one libngspice session, started with
 ``ngbehavior=hsa``, ``ng_nomodcheck`` and one thread. A circuit is loaded once
 and kept while the decks that follow differ from it only in the values of
 ``pwl`` sources or of the load capacitor. Those differences are applied with
-``alter`` commands. Any other difference loads the new circuit, after every
-plot and the old circuit have been removed. Each run issues its own ``tran``
+``alter`` commands. Any other difference loads the new circuit into a
+library that has been reset and initialised again (``ngSpice_Reset`` and
+``ngSpice_Init``), because a load after ``remcirc`` grew slower with every
+circuit that had been removed (see the budget). Each run issues its own ``tran``
 command, and its plot is destroyed as soon as the vectors are read.
 
 A run has failed when ngspice prints an error, exits, leaves a vector missing,
