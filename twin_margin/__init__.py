@@ -1,7 +1,8 @@
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+BUILD = Path(os.environ.get("TWIN_MARGIN_BUILD") or ROOT / "build")
 
 
 class CharacterisationError(Exception):

@@ -26,7 +26,7 @@ def characterise(args):
         for corner in args.corner:
             for task in selected:
                 jobs.append((args.kit, full, corner, args.netlist, task, args.fraction,
-                             args.points))
+                             args.points, not args.no_cache))
     failures = pool.characterise(jobs, jobs=args.jobs)
     for failure in failures:
         print(f"FAILED {failure}")
@@ -118,6 +118,7 @@ def main(argv=None):
     run.add_argument("--fraction", type=float, default=PUSHOUT)
     run.add_argument("--arc", action="append", help="only these arcs (setup_D_rise, delay_Q, ...)")
     run.add_argument("--points", type=points, help="only these clock:data transitions, ns")
+    run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
     for name, text in (("liberty", "write one Liberty fragment per cell and corner"),
                        ("merge", "merge the fragments of a kit and corner"),
                        ("validate", "re-simulate every written pushout point"),

@@ -222,8 +222,9 @@ def alterations(old, new):
 class Simulator:
     """Runs decks in one session, reloading only when more than the stimulus changes."""
 
-    def __init__(self, name="worker"):
+    def __init__(self, name="worker", cache=None):
         self.session = Session()
+        self.cache = cache
         self.name = name
         self.runs = 0
         self.retries = 0
@@ -261,3 +262,19 @@ class Simulator:
         finally:
             if self.session.loaded is not None:
                 self.session.command("option method=trap")
+
+
+def measure(simulator, deck_text, vectors, measurement):
+    """Measured figures of a deck, from the simulator's cache when an entry holds them."""
+    from . import cache
+    store = getattr(simulator, "cache", None)
+    entry_key = None
+    if store is not None:
+        entry_key = cache.key(deck_text, simulator.session.version)
+        value = store.lookup(entry_key)
+        if value is not None:
+            return value
+    value = measurement(simulator.run(deck_text, vectors))
+    if entry_key is not None:
+        store.store(entry_key, value)
+    return value

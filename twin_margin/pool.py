@@ -6,6 +6,7 @@ import time
 from joblib import Parallel, delayed
 
 from . import BUILD, CharacterisationError
+from .cache import Cache
 from .ngspice import Simulator
 
 log = logging.getLogger(__name__)
@@ -54,10 +55,11 @@ def release_run_folders():
             continue
 
 
-def simulator():
+def simulator(use_cache=True):
     global _simulator
     if _simulator is None:
         _simulator = Simulator(name=_folder.name if _folder else "main")
+    _simulator.cache = Cache() if use_cache else None
     return _simulator
 
 

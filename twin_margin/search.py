@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 from . import CharacterisationError
 from . import decks
+from . import ngspice
 from . import waveforms
 
 log = logging.getLogger(__name__)
@@ -97,26 +98,33 @@ class Search:
         deck = decks.constraint_deck(
             self.bench, self.arc.kind, self.arc.pin, self.arc.sense, offset, self.lead,
             self.estimate, self.clock_transition, self.data_transition, self.load)
-        clock, output = deck.vectors
-        data = self.simulator.run(deck.text, deck.vectors)
-        time = data["time"]
-        vdd = self.bench.vdd
-        clock_direction = 1 if self.bench.edge == "rising" else -1
-        edge = waveforms.edge_time(time, data[clock], vdd, clock_direction,
-                                   deck.edge - decks.full_ramp(self.clock_transition))
-        start = waveforms._check(time, data[output])[1][time < edge]
-        if start.size == 0 or abs(start[-1] - (vdd if deck.expect < 0 else 0.0)) > 0.1 * vdd:
+        figures = ngspice.measure(self.simulator, deck.text, deck.vectors,
+                                  lambda data: self.judge(deck, data))
+        if not figures["started"]:
             self.fail(f"the output was not at its starting rail before the edge at {offset * 1e12:.2f} ps")
-        passed = waveforms.transitioned(time, data[output], vdd, deck.expect, edge)
-        delay = None
-        if passed:
-            delay = waveforms.last_crossing(time, data[output], vdd / 2, deck.expect, edge) - edge
+        passed, delay = figures["passed"], figures["clock_to_q"]
         self.count += 1
         outcome = Outcome(offset, passed, delay)
         self.tried.append(outcome)
         if passed:
             self.successes.append(outcome)
         return outcome
+
+    def judge(self, deck, data):
+        clock, output = deck.vectors
+        time = data["time"]
+        vdd = self.bench.vdd
+        clock_direction = 1 if self.bench.edge == "rising" else -1
+        edge = waveforms.edge_time(time, data[clock], vdd, clock_direction,
+                                   deck.edge - decks.full_ramp(self.clock_transition))
+        start = waveforms._check(time, data[output])[1][time < edge]
+        started = bool(start.size) and abs(start[-1] - (vdd if deck.expect < 0 else 0.0)) <= 0.1 * vdd
+        passed = waveforms.transitioned(time, data[output], vdd, deck.expect, edge)
+        delay = None
+        if passed:
+            delay = waveforms.last_crossing(time, data[output], vdd / 2, deck.expect, edge) - edge
+        return {"started": bool(started), "passed": bool(passed),
+                "clock_to_q": None if delay is None else float(delay)}
 
     def reference(self):
         return self.successes[0].clock_to_q

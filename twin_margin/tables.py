@@ -5,7 +5,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from . import BUILD, CharacterisationError
-from . import cells, corners, decks, kits, netlists, waveforms
+from . import cells, corners, decks, kits, netlists, ngspice, waveforms
 from .ngspice import Simulator
 from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
 
@@ -125,7 +125,12 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
 
 def delay_point(simulator, bench, output, clock_transition, load, thresholds):
     deck = decks.delay_deck(bench, bench.data_pin, clock_transition, load)
-    data = simulator.run(deck.text, deck.vectors)
+    return ngspice.measure(simulator, deck.text, deck.vectors,
+                           lambda data: delay_figures(bench, deck, data, output, clock_transition,
+                                                      load, thresholds))
+
+
+def delay_figures(bench, deck, data, output, clock_transition, load, thresholds):
     time, clock, out = data["time"], data[deck.vectors[0]], data[deck.vectors[1]]
     vdd = bench.vdd
     direction = 1 if bench.edge == "rising" else -1
@@ -167,6 +172,14 @@ def delay_table(simulator, bench, description, header, task):
             "index_2": index_2, **tables}
 
 
+def charge_figures(deck, data):
+    (rise_start, rise_stop), (fall_start, fall_stop) = deck.windows
+    current = data[deck.vectors[0]]
+    # the source's current flows into its positive node, so the charge it delivers is -i
+    return {"rise": -waveforms.charge(data["time"], current, rise_start, rise_stop),
+            "fall": waveforms.charge(data["time"], current, fall_start, fall_stop)}
+
+
 def capacitance(simulator, bench, description, pins=None):
     result = {}
     inputs = pins or [pin for pin, direction in description.pins.items() if direction == "input"]
@@ -174,12 +187,9 @@ def capacitance(simulator, bench, description, pins=None):
         others = {other: False for other, direction in description.pins.items()
                   if direction == "input" and other != pin and other not in bench.static}
         deck = decks.capacitance_deck(bench, pin, CAPACITANCE_TRANSITION, others)
-        data = simulator.run(deck.text, deck.vectors)
-        current = data[deck.vectors[0]]
-        (rise_start, rise_stop), (fall_start, fall_stop) = deck.windows
-        # the source's current flows into its positive node, so the charge it delivers is -i
-        rise = -waveforms.charge(data["time"], current, rise_start, rise_stop) / bench.vdd
-        fall = waveforms.charge(data["time"], current, fall_start, fall_stop) / bench.vdd
+        charges = ngspice.measure(simulator, deck.text, deck.vectors,
+                                  lambda data: charge_figures(deck, data))
+        rise, fall = charges["rise"] / bench.vdd, charges["fall"] / bench.vdd
         if rise <= 0 or fall <= 0:
             raise CharacterisationError(f"{bench.cell} {pin}: charge of the wrong sign "
                                         f"(rise {rise:.3g} F, fall {fall:.3g} F)")
@@ -187,11 +197,11 @@ def capacitance(simulator, bench, description, pins=None):
     return {"pins": result}
 
 
-def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None):
+def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True):
     """Characterise one arc and write its result file; a failed search writes a .failed note."""
     from . import pool
     pool.enter_run_folder()
-    simulator = pool.simulator()
+    simulator = pool.simulator(use_cache)
     bench, description = bench_for(kit, cell, corner_name, kind)
     header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", bench.cell))
     folder = results_dir(kit, corner_name, bench.cell)

@@ -1,4 +1,4 @@
-* twin-margin pin capacitance, charge over swing: ${cell} ${pin} at ${corner}
+* twin-margin pin capacitance, charge over swing: ${cell} ${pin}
 .lib "${models}" ${process}
 .temp ${temperature}
 .option ${options}

@@ -1,4 +1,4 @@
-* twin-margin clock to output over two periods: ${cell} ${output} at ${corner}
+* twin-margin clock to output over two periods: ${cell} ${output}
 .lib "${models}" ${process}
 .temp ${temperature}
 .option ${options}

@@ -1,4 +1,4 @@
-* twin-margin hold, two D switches: ${cell} ${pin} ${sense} at ${corner}
+* twin-margin hold, two D switches: ${cell} ${pin} ${sense}
 .lib "${models}" ${process}
 .temp ${temperature}
 .option ${options}

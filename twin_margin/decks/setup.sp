@@ -1,4 +1,4 @@
-* twin-margin setup, one D switch: ${cell} ${pin} ${sense} at ${corner}
+* twin-margin setup, one D switch: ${cell} ${pin} ${sense}
 .lib "${models}" ${process}
 .temp ${temperature}
 .option ${options}
