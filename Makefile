@@ -10,7 +10,7 @@ TM = $(PYTHON) -m twin_margin.cli
 cells = $(foreach cell,$(SAMPLE_CELLS),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: sample characterise libraries validate sample-copy fault-search test clean
+.PHONY: sample characterise libraries validate sample-copy fault-search report test clean
 
 sample: characterise
 	$(MAKE) libraries
@@ -34,9 +34,19 @@ fault-search:
 	$(TM) liberty --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 	$(TM) merge --kit $(KIT) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 
+# the latch fault remakes only the clock-to-Q table of dfxtp_1 at tt, then its library
+.PHONY: fault-latch
+fault-latch:
+	$(TM) characterise --kit $(KIT) --cell dfxtp_1 --corner tt_025C_1v80 --arc delay_Q --jobs $(JOBS) --no-cache
+	$(TM) liberty --kit $(KIT) --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
+	$(TM) merge --kit $(KIT) --corner tt_025C_1v80 --made-by "make fault-latch"
+
 sample-copy:
 	mkdir -p lib/sample
 	cp $(foreach corner,$(SAMPLE_CORNERS),build/lib/sky130_fd_sc_$(KIT)__$(corner).lib) lib/sample/
+
+report:
+	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(SAMPLE_CORNERS))
 
 test:
 	$(PYTHON) -m pytest -q tests

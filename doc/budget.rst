@@ -116,6 +116,32 @@ A libngspice session that loaded a second circuit after ``remcirc`` took 7, 16,
 four loads took 5.0, 6.7, 8.0 and 8.2 s with resident memory flat at 155 to
 158 MB.
 
+One model load per session and the cache of measured decks were set against
+one batch ngspice process per run, side by side in one run on the same setup
+search (D rising, clock and data transitions 0.5 ns) at each sample corner.
+All three engines gave the same pass-fail and pushout offsets to 0.01 ps. The
+run is ``twin-margin speed-study --kit hd --cell dfxtp_1 --corner tt_025C_1v80
+--corner ss_n55C_1v60``.
+
+.. list-table:: Speed-up of one model load per session
+   :header-rows: 1
+
+   * - corner
+     - simulations
+     - one process per run
+     - session, cache cold
+     - session, cache warm
+   * - tt_025C_1v80
+     - 25
+     - 162.5 s
+     - 9.9 s (16.4 times)
+     - 0.1 s (about 1,700 times)
+   * - ss_n55C_1v60
+     - 25
+     - 149.2 s
+     - 11.8 s (12.6 times)
+     - 0.1 s (about 1,200 times)
+
 .. list-table:: Simulations per search (``make sample``)
    :header-rows: 1
 

@@ -41,9 +41,11 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
      - An edited netlist still hits every entry, so the clean Liberty is
        written again, and a plain run serves an extracted one.
      - high
-     - Not yet built, because the cache comes later. The netlist is already
-       inlined in the deck text.
-     - Not yet built.
+     - The key hashes the full deck text with the cell netlist inlined, the
+       contents of every model file that the deck loads and the ngspice
+       version line.
+     - tests/test_cache.py changes one device's length, the temperature line,
+       one model file and the version line, each alone, and sees a new key.
    * - 4
      - CI does not end within its time.
      - Windows of 36 ns to 48 ns take 1.7 s to 2.6 s a transient, brackets of
@@ -101,18 +103,24 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        nothing was reused, and the pushout fault left a bracket with no sign
        change, so nothing was written.
      - medium
-     - Clock-to-Q decks depend on the clock transition and load only, and the
-       pushout check fails by name on a missing point. The cache fault is not
-       yet built.
-     - The pushout fault entry in signoff/hd.toml.
+     - Clock-to-Q decks depend on the clock transition and load only, and
+       deck titles carry no corner, so two corners of one process and supply
+       give decks that differ in their ``.temp`` line alone. The cache fault
+       is caught by an own check at fixed stimulus (tt_025C_1v80 against
+       tt_n55C_1v80), and the pushout check fails by name on a missing point.
+     - The cache and pushout fault entries in signoff/hd.toml, run in CI.
    * - 11
      - The first device chosen for the latch fault has no model at twice its
        length.
      - ``special_nfet_01v8`` bins stop at 0.18 um, so ngspice stops at a
        length of 0.30 um, which is a crash rather than a catch.
      - medium
-     - Not yet built (the latch fault).
-     - Not yet built.
+     - The fault doubles the length of X7 of the project's extraction, the
+       ``pfet_01v8_hvt`` pull-up of the slave's forward inverter, which lies
+       on continuous models. X1 of this extraction is a ``special_nfet_01v8``
+       of the slave gate and was not used.
+     - The latch fault entry in signoff/hd.toml, caught by signoff's arcs
+       check in CI; the confirmation run is in the validation document.
    * - 12
      - sdfrtp_1 needs twice the searches that were counted.
      - Three pins with two side states each give 216 search pairs a corner,

@@ -317,6 +317,22 @@ retry is logged with the deck's title line. A second failure raises an error
 that names the deck, and the next deck loads its circuit afresh. The ngspice
 version line of the session is recorded in every result file.
 
+Deck cache
+----------
+
+The figures measured from a deck (pass or fail and clock-to-Q of a constraint
+run, the delays and transitions of a clock-to-Q run, the charges of a
+capacitance run) are kept in ``build/cache`` as one JSON entry per deck. The
+key is the SHA-256 of the full deck text, in which the cell netlist is inlined
+and every value is resolved, of the contents of every model file that the deck
+loads (the combined library and each file that it includes, 307 files for
+sky130A) and of the ngspice version line. An entry is written under a
+temporary name and renamed, so two workers that write one key leave one whole
+entry. An entry that cannot be read, or that holds another key, is a miss and
+is written again. Deck titles name no corner, so two corners of one process
+and supply give decks that differ only in their ``.temp`` line.
+``--no-cache`` simulates every deck again.
+
 Pool
 ----
 
@@ -471,11 +487,22 @@ with ``PUSHOUT CHECK PASS`` or ``PUSHOUT CHECK FAIL``, and a failure gives a
 non-zero exit status. CI runs it on the sample. The check runs on the extracted
 netlist.
 
+Reports
+-------
+
+``make report`` writes ``reports/KIT/CORNER.md`` and ``reports/KIT/CORNER.csv``
+from the result files. For each cell, constrained pin, group, D edge and side
+state they give the pushout and pass-fail offsets, their gap (pushout minus
+pass-fail), and the clock-to-Q at the pushout offset with its growth over
+nominal. The Markdown gives the smallest and the largest slews of each table,
+and the CSV every grid point. The first line names the generator, the report
+names the commit and command of the characterisation run, and the report of an
+extrapolated corner opens with the extrapolation statement.
+
 Not yet built
 -------------
 
 The parts below are not yet built, and each stands on ``signoff/pending``: the
 cells other than dfxtp_1, side states with their ``when`` and ``sdf_cond``,
 the asynchronous arcs, the hdll libraries, the remaining target corners, the
-plain kind, the deck cache, grid refinement, the unseen-point check, the
-reports and the twins page.
+plain kind, grid refinement, the unseen-point check and the twins page.

@@ -1,16 +1,20 @@
 import argparse
 import logging
+import os
 import sys
 
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
-from . import cells, kits, netlists, pool, tables
+from . import cells, corners, decks, kits, netlists, pool, tables
 from .search import PUSHOUT
 
 
 def characterise(args):
     kit = kits.kit(args.kit)
+    for corner in args.corner:
+        corners.parse(corner)
+    decks.models_path()
     jobs = []
     for cell in args.cell:
         full = kit.cell_name(cell)
@@ -27,6 +31,7 @@ def characterise(args):
             for task in selected:
                 jobs.append((args.kit, full, corner, args.netlist, task, args.fraction,
                              args.points, not args.no_cache))
+    os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     failures = pool.characterise(jobs, jobs=args.jobs)
     for failure in failures:
         print(f"FAILED {failure}")
@@ -98,6 +103,27 @@ def step_study(args):
     return 0
 
 
+def speed_study(args):
+    from . import study
+    kit = kits.kit(args.kit)
+    rows = study.speed_study(args.kit, kit.cell_name(args.cell[0]), args.corner)
+    print("corner arc engine seconds simulations pass_fail_ps pushout_ps")
+    for row in rows:
+        print(f"{row['corner']} {row['arc']} '{row['engine']}' {row['seconds']:.1f} "
+              f"{row['simulations']} {row['pass_fail'] * 1e12:.2f} {row['pushout'] * 1e12:.2f}")
+    for corner in args.corner:
+        times = {row["engine"]: row["seconds"] for row in rows if row["corner"] == corner}
+        base = times["one ngspice process per run"]
+        for engine, seconds in times.items():
+            print(f"{corner}: {engine} is {base / seconds:.1f} times as fast as one process per run")
+    return 0
+
+
+def cache_check(args):
+    from . import cachecheck
+    return cachecheck.main()
+
+
 def points(text):
     result = []
     for item in text.split(","):
@@ -122,7 +148,8 @@ def main(argv=None):
     for name, text in (("liberty", "write one Liberty fragment per cell and corner"),
                        ("merge", "merge the fragments of a kit and corner"),
                        ("validate", "re-simulate every written pushout point"),
-                       ("step-study", "largest transient step for clock-to-Q")):
+                       ("step-study", "largest transient step for clock-to-Q"),
+                       ("speed-study", "one session with the cache against one process per run")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", required=True)
         command.add_argument("--corner", required=True, action="append")
@@ -133,11 +160,13 @@ def main(argv=None):
                                  help="command named in the library comment")
         if name == "validate":
             command.add_argument("--library", help="library to check (default: the merged build)")
+    commands.add_parser("cache-check", help="a cached clock-to-Q at -55 C against a direct run")
     args = parser.parse_args(argv)
     logging.basicConfig(level=logging.WARNING, format="%(levelname)s %(name)s: %(message)s")
     try:
         actions = {"characterise": characterise, "liberty": write_liberty, "merge": merge,
-                   "validate": validate_pushout, "step-study": step_study}
+                   "validate": validate_pushout, "step-study": step_study,
+                   "speed-study": speed_study, "cache-check": cache_check}
         return actions[args.command](args)
     except CharacterisationError as error:
         print(f"twin-margin: {error}", file=sys.stderr)

@@ -1,8 +1,14 @@
+import subprocess
+import tempfile
 import time
+from pathlib import Path
+
+import numpy as np
 
 from . import decks, tables, waveforms
-from .ngspice import Simulator
-from .search import CONSTRAINT_LOAD, FIRST_ESTIMATE
+from .cache import Cache
+from .ngspice import SETTINGS, RunFailed, Simulator, split_deck
+from .search import CONSTRAINT_LOAD, FIRST_ESTIMATE, Arc, Search
 
 STEPS = (20e-12, 10e-12, 5e-12, 2.5e-12, 1.25e-12)
 AGREEMENT = 0.001
@@ -43,3 +49,55 @@ def step_study(kit, cell, corner, transitions=(0.01e-9, 1.5e-9)):
                    if all(row["difference"] <= AGREEMENT for row in rows if row["step"] <= step)),
                   default=None)
     return rows, largest
+
+
+class ProcessPerRun:
+    """Runs every deck in a fresh batch ngspice process, loading the models each time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("\n".join(SETTINGS) + "\n")
+        self.runs = 0
+        self.cache = None
+
+    def run(self, deck_text, vectors):
+        circuit, step, stop, max_step = split_deck(deck_text)
+        names = " ".join(vectors)
+        control = [".control", f"tran {step:.6g} {stop:.6g} 0 {max_step:.6g}",
+                   f"wrdata vectors.txt {names}", "quit", ".endc", ".end"]
+        (self.folder / "deck.sp").write_text("\n".join(circuit + control) + "\n")
+        (self.folder / "vectors.txt").unlink(missing_ok=True)
+        completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=self.folder,
+                                   capture_output=True, text=True)
+        self.runs += 1
+        if completed.returncode != 0 or not (self.folder / "vectors.txt").is_file():
+            raise RunFailed(f"batch run of '{circuit[0]}' failed: {completed.stderr[-300:]}")
+        table = np.loadtxt(self.folder / "vectors.txt", ndmin=2)
+        data = {"time": table[:, 0]}
+        for index, name in enumerate(vectors):
+            data[name] = table[:, 2 * index + 1]
+        return data
+
+
+def speed_study(kit, cell, corners, point=(0.5e-9, 0.5e-9), arcs=(("setup", "rise"),),
+                folder=None):
+    """One search per corner and arc in three engines, side by side."""
+    folder = Path(folder or tempfile.mkdtemp(prefix="speed-"))
+    session = Simulator("study")
+    rows = []
+    for corner in corners:
+        bench, description = tables.bench_for(kit, cell, corner, "extracted")
+        for kind, sense in arcs:
+            arc = Arc(kind, bench.data_pin, sense)
+            engines = (("one ngspice process per run", ProcessPerRun(folder / corner), None),
+                       ("libngspice session, cache cold", session, Cache(folder / "cache" / corner)),
+                       ("libngspice session, cache warm", session, Cache(folder / "cache" / corner)))
+            for name, simulator, cache in engines:
+                simulator.cache = cache
+                started = time.time()
+                result = Search(simulator, bench, arc, *point).run()
+                rows.append({"corner": corner, "arc": arc.name, "engine": name,
+                             "seconds": time.time() - started, "simulations": result.simulations,
+                             "pushout": result.pushout, "pass_fail": result.pass_fail})
+    return rows

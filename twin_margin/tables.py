@@ -4,7 +4,7 @@ import os
 from bisect import bisect_right
 from pathlib import Path
 
-from . import BUILD, CharacterisationError
+from . import BUILD, CharacterisationError, provenance
 from . import cells, corners, decks, kits, netlists, ngspice, waveforms
 from .ngspice import Simulator
 from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
@@ -210,7 +210,8 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     for path in (target, failed):
         path.unlink(missing_ok=True)
     common = {"kit": kit, "cell": bench.cell, "corner": corner_name, "netlist": kind,
-              "ngspice": simulator.session.version}
+              "ngspice": simulator.session.version, "commit": provenance(),
+              "command": os.environ.get("TWIN_MARGIN_COMMAND", "twin-margin characterise")}
     try:
         if task[0] == "constraint":
             data = constraint_table(simulator, bench, description, kit, task, fraction, points)

@@ -1,0 +1,203 @@
+Validation
+==========
+
+Each planted fault is confirmed against the circuit before it is relied on.
+
+Cache key without temperature
+-----------------------------
+
+The fault is a patch on ``cache.key`` that removes every ``.temp`` line from the
+hashed deck text, so a deck at -55 C is served the entry of the same deck at
+25 C. It is caught by its own check, ``python3 -m twin_margin.cachecheck``
+(``twin-margin cache-check``). The check measures one clock-to-Q point of the
+extracted dfxtp_1 at tt_025C_1v80 through an empty cache, then the same
+stimulus at tt_n55C_1v80 through that cache, and compares the second with a
+direct run. Both corners run at a largest step of 5 ps, so the two decks differ
+in their ``.temp`` line alone. The check fails when a cached figure lies more
+than 0.1 % from the direct one, or when no figure moves by more than 0.1 %
+between the two corners.
+
+The figures below were made by ``python3 -m twin_margin.cachecheck`` on the
+clean tree, at a clock transition of 0.01 ns and a load of 0.5 fF (tt, 1.80 V).
+The 25 C figures come from the first lookup, which misses in the empty cache
+and is simulated, and the -55 C figures from the direct run. A batch ngspice run
+of the same two decks outside the libngspice session gave the same clock-to-Q
+within 0.001 ps.
+
+.. list-table:: Direct figures of dfxtp_1 at 0.01 ns and 0.5 fF
+   :header-rows: 1
+
+   * - figure
+     - 25 C (ps)
+     - -55 C (ps)
+     - move (%)
+   * - cell_rise
+     - 271.949
+     - 273.435
+     - 0.55
+   * - cell_fall
+     - 286.876
+     - 292.687
+     - 2.03
+   * - rise_transition
+     - 25.823
+     - 25.681
+     - -0.55
+   * - fall_transition
+     - 18.506
+     - 17.516
+     - -5.35
+
+Clock-to-Q moves by 0.55 % (rise) and 2.0 % (fall), which is less than the
+6 % that the design review gave for this point. Only fall_transition comes near
+that figure. Every move is still at least five times the tolerance of the check.
+With the patch applied, the -55 C lookup is a hit, each cached figure equals
+the 25 C one and lies 0.54 % to 5.6 % from the direct run, and the check prints
+``CACHE CHECK FAIL``. The clean tree prints ``CACHE CHECK PASS``.
+
+Latch transistor length
+-----------------------
+
+The fault is a build step, ``tests/faults/latch_length.py``, that doubles the
+length of X7 in the built netlist of dfxtp_1
+(``build/netlists/hd/sky130_fd_sc_hd__dfxtp_1.spice``). It stops with an error
+when X7 is missing, is not a ``sky130_fd_pr__pfet_01v8_hvt``, has another gate
+net or has a length other than the drawn 0.15 um. ``make fault-latch`` then
+rebuilds the delay_Q table of dfxtp_1 at tt_025C_1v80 and the merged library
+of that corner. Signoff's arcs check simulates its own extraction of the
+layout, so it sees the undamaged cell and must find the table too slow.
+
+In this extraction the slave transmission gate (X15 and X1, gated by
+``a_27_47#`` and ``a_193_47#``) passes ``a_634_159#`` to the slave storage
+node ``a_891_413#``. The forward inverter (X7 and X21) drives
+``a_1059_315#``, which drives the output inverter (X4 and X0) and the feedback
+stack X17, X12, X18 and X13 back to the storage node. Note that X1 is a
+``special_nfet_01v8`` here, whose bins stop at 0.18 um, so it cannot take the
+fault.
+
+.. list-table:: Device under the fault
+   :header-rows: 1
+
+   * - instance
+     - model
+     - w (um)
+     - l (um)
+     - role
+   * - X7
+     - sky130_fd_pr__pfet_01v8_hvt
+     - 1.0
+     - 0.15, 0.30 under the fault
+     - pull-up of the slave forward inverter (gate ``a_891_413#``, drain ``a_1059_315#``)
+
+Each continuous-model device of the forward inverter and the feedback was
+doubled in turn, and clock-to-Q was simulated with ``tables.delay_point`` at
+the four tt_025C_1v80 points that the arcs check judges. X7 was chosen because
+it moves Q falling the most and Q rising past the tolerance as well. The
+feedback devices move clock-to-Q by 2 % or less, which the check could miss.
+
+.. list-table:: Move of clock-to-Q with one length doubled, at the four judged points (%)
+   :header-rows: 1
+
+   * - device
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - X7
+     - 5.1 to 10.7
+     - 16.1 to 23.2
+     - 0.0 to 0.9
+     - 8.2 to 34.7
+   * - X21
+     - 6.7 to 12.9
+     - 1.9 to 3.2
+     - 0.4 to 9.5
+     - -0.6 to 0.1
+   * - X17
+     - 0.4 to 0.7
+     - 0.7 to 0.9
+     - 0.0 to 1.6
+     - 0.4 to 2.7
+   * - X13
+     - 0.7 to 1.6
+     - 0.7 to 1.0
+     - -2.5 to 1.1
+     - 0.8 to 4.9
+   * - X12
+     - -0.1 to 0.0
+     - 1.1 to 2.0
+     - -0.2 to 0.0
+     - -2.8 to 0.9
+
+The confirmation run is ``signoff run signoff/hd.toml --only faults``, which
+plants the fault in a copy of the project with
+``python3 tests/faults/latch_length.py && make fault-latch``. The rebuild of
+the table takes about 50 s. The arcs check then fails 6 of its 28 items, all at
+tt_025C_1v80, and the fault is reported as caught by
+``arcs:sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/delay/CLK-Q/fall``. The table
+below gives the written table before and after the fault, and the move against
+signoff's own ngspice figure. The tolerance is 5 % or 2 ps, whichever is
+larger.
+
+.. list-table:: Written clock-to-Q of dfxtp_1 at tt_025C_1v80 before and after the fault
+   :header-rows: 1
+
+   * - item
+     - clock (ps)
+     - load (fF)
+     - before (ps)
+     - after (ps)
+     - ngspice (ps)
+     - move (%)
+     - allowed (ps)
+   * - cell_fall
+     - 122.5
+     - 3.435
+     - 343.9
+     - 417.4
+     - 343.7
+     - 21.4
+     - 17.2
+   * - fall_transition
+     - 122.5
+     - 3.435
+     - 31.7
+     - 40.5
+     - 30.8
+     - 31.4
+     - 2.0
+   * - cell_fall
+     - 466.5
+     - 2.372
+     - 412.6
+     - 484.7
+     - 417.1
+     - 16.2
+     - 20.9
+   * - fall_transition
+     - 466.5
+     - 2.372
+     - 27.7
+     - 35.7
+     - 26.5
+     - 34.8
+     - 2.0
+   * - cell_rise
+     - 650.7
+     - 23.59
+     - 596.9
+     - 627.3
+     - 596.7
+     - 5.1
+     - 29.8
+   * - cell_rise
+     - 38.09
+     - 0.9052
+     - 286.0
+     - 316.4
+     - 286.0
+     - 10.6
+     - 14.3
+
+The two rise_transition items pass, because X7 is off while Q rises. The
+ss_n55C_1v60 library is not rebuilt, so its items pass as before.
