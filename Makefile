@@ -1,45 +1,59 @@
 PYTHON ?= python3
 JOBS ?= 2
 KIT ?= hd
-SAMPLE_CELLS = dfxtp_1
-SAMPLE_CORNERS = tt_025C_1v80 ss_n55C_1v60
-FAULT_CORNER = tt_025C_1v80
-FAULT_ARC = setup_D_rise
 TM = $(PYTHON) -m twin_margin.cli
 
-cells = $(foreach cell,$(SAMPLE_CELLS),--cell $(cell))
+# the CI sample of each kit
+SAMPLE_CELLS_hd = dfxtp_1
+SAMPLE_CORNERS_hd = tt_025C_1v80 ss_n55C_1v60
+SAMPLE_CELLS_hdll = dfrtp_4
+SAMPLE_CORNERS_hdll = tt_025C_1v80
+SAMPLE_CELLS = $(SAMPLE_CELLS_$(KIT))
+SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
+
+# the release, committed in lib/ and signed off without rebuilding
+RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2
+RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
+RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60
+RELEASE_KITS = hd hdll
+COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
+
+FAULT_CORNER = tt_025C_1v80
+FAULT_ARC = setup_D_rise
+
+cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: sample characterise libraries validate sample-copy fault-search report test clean
+.PHONY: sample characterise libraries validate validate-fault sample-copy fault-search fault-latch \
+	report libs release-kit test clean
 
 sample: characterise
 	$(MAKE) libraries
 
 characterise:
-	$(TM) characterise --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 
 libraries:
-	$(TM) liberty --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
-	$(TM) merge --kit $(KIT) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
+	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
+	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
 
 validate:
-	$(TM) validate --kit $(KIT) $(cells) $(call corners,$(SAMPLE_CORNERS))
+	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS))
 
 validate-fault:
-	$(TM) validate --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER))
+	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER))
 
 # the search fault remakes one table at one corner, then only what the pushout check reads
 fault-search:
-	$(TM) characterise --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
-	$(TM) liberty --kit $(KIT) $(cells) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
-	$(TM) merge --kit $(KIT) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
+	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
+	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
+	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 
 # the latch fault remakes only the clock-to-Q table of dfxtp_1 at tt, then its library
-.PHONY: fault-latch
 fault-latch:
-	$(TM) characterise --kit $(KIT) --cell dfxtp_1 --corner tt_025C_1v80 --arc delay_Q --jobs $(JOBS) --no-cache
-	$(TM) liberty --kit $(KIT) --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
-	$(TM) merge --kit $(KIT) --corner tt_025C_1v80 --made-by "make fault-latch"
+	$(TM) characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --arc delay_Q --jobs $(JOBS) --no-cache
+	$(TM) liberty --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
+	$(TM) merge --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
 
 sample-copy:
 	mkdir -p lib/sample
@@ -47,6 +61,15 @@ sample-copy:
 
 report:
 	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(SAMPLE_CORNERS))
+
+libs:
+	for kit in $(RELEASE_KITS); do $(MAKE) release-kit KIT=$$kit || exit 1; done
+
+release-kit:
+	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS)
+	$(TM) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)"
+	$(TM) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir lib
+	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS))
 
 test:
 	$(PYTHON) -m pytest -q tests

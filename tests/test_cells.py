@@ -208,3 +208,197 @@ def test_area_not_a_number():
     text = SMALL_FLOP.replace("area : 5.0;", 'area : "wide";')
     with pytest.raises(CharacterisationError, match="small_flop.*area"):
         cells.describe(small(text), "small_flop")
+
+
+# side states and asynchronous arcs
+
+SMALL_RESET = """library ("small") {
+    cell ("small_reset") {
+        area : 6.0;
+        ff ("IQ", "IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            direction : "input";
+        }
+        pin ("D") {
+            direction : "input";
+        }
+        pin ("RESET_B") {
+            direction : "input";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "rising_edge";
+                cell_rise ("del_1_7_7") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.0005, 0.01");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                when : "!CLK";
+                cell_fall ("del_1_7_7") {
+                    index_1 ("0.01, 0.2");
+                    index_2 ("0.0005, 0.02");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                when : "CLK";
+                fall_transition ("del_1_7_7") {
+                    index_1 ("0.01, 0.2");
+                    index_2 ("0.0005, 0.02");
+                }
+            }
+        }
+    }
+}
+"""
+
+
+def reset(text: str = SMALL_RESET) -> cells.Cell:
+    return cells.describe(parse_liberty(text).get_group("cell"), "small_reset")
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_dfrtp_4_side_state(kit_name):
+    cell = shipped(kit_name, "dfrtp_4")
+    assert cell.side_state == {"RESET_B": 1}
+    assert list(cell.async_tables) == ["RESET_B"]
+    arc = cell.async_tables["RESET_B"]
+    assert (arc["kind"], arc["output"]) == ("clear", "Q")
+    transitions, loads = arc["axes"]
+    assert (len(transitions), len(loads)) == (7, 7)
+    assert transitions[0] == 0.01
+    assert arc["axes"] == cell.delay_axes("Q")
+
+
+@pytest.mark.parametrize("kit_name", ["hd", "hdll"])
+def test_dfstp_2_side_state(kit_name):
+    cell = shipped(kit_name, "dfstp_2")
+    assert cell.side_state == {"SET_B": 1}
+    arc = cell.async_tables["SET_B"]
+    assert (arc["kind"], arc["output"]) == ("preset", "Q")
+    assert [len(axis) for axis in arc["axes"]] == [7, 7]
+    assert list(cell.async_tables) == ["SET_B"]
+
+
+def test_dfxtp_1_no_side_state():
+    cell = shipped("hd", "dfxtp_1")
+    assert cell.side_state == {}
+    assert cell.async_tables == {}
+
+
+def test_small_reset():
+    cell = reset()
+    assert cell.side_state == {"RESET_B": 1}
+    assert cell.async_tables == {
+        "RESET_B": {"kind": "clear", "output": "Q", "axes": ([0.01, 0.2], [0.0005, 0.02])},
+    }
+    assert cell.delay_axes("Q") == ([0.01, 0.1], [0.0005, 0.01])
+
+
+def test_active_high_clear():
+    text = SMALL_RESET.replace('clear : "!RESET_B";', 'clear : "RESET_B";')
+    assert reset(text).side_state == {"RESET_B": 0}
+
+
+def test_preset_on_its_own_pin():
+    text = (SMALL_RESET.replace('clear : "!RESET_B";', 'preset : "!SET_B";')
+            .replace('pin ("RESET_B")', 'pin ("SET_B")')
+            .replace('related_pin : "RESET_B";\n                timing_type : "clear";',
+                     'related_pin : "SET_B";\n                timing_type : "preset";'))
+    cell = reset(text)
+    assert cell.side_state == {"SET_B": 1}
+    assert cell.async_tables["SET_B"]["kind"] == "preset"
+
+
+@pytest.mark.parametrize("old, new", [
+    ('clear : "!RESET_B";', ""),
+    ('clear : "!RESET_B";', 'clear : "!D";'),
+])
+def test_clear_attribute_missing(old, new):
+    with pytest.raises(CharacterisationError,
+                       match="cell small_reset: ff group has no clear attribute for RESET_B"):
+        reset(SMALL_RESET.replace(old, new))
+
+
+def test_clear_missing_without_timing():
+    text = SMALL_FLOP.replace('pin ("CLK")', 'pin ("RESET_B") {\n direction : "input";\n }\n pin ("CLK")')
+    with pytest.raises(CharacterisationError,
+                       match="cell small_flop: ff group has no clear attribute for RESET_B"):
+        cells.describe(small(text), "small_flop")
+
+
+def test_preset_missing_without_timing():
+    text = SMALL_RESET.replace('pin ("D")', 'pin ("SET_B") {\n direction : "input";\n }\n pin ("D")')
+    with pytest.raises(CharacterisationError,
+                       match="cell small_reset: ff group has no preset attribute for SET_B"):
+        reset(text)
+
+
+def test_preset_timing_without_attribute():
+    text = SMALL_RESET.replace('timing_type : "clear";\n                when : "CLK";',
+                               'timing_type : "preset";\n                when : "CLK";')
+    with pytest.raises(CharacterisationError,
+                       match="cell small_reset: ff group has no preset attribute for RESET_B"):
+        reset(text)
+
+
+@pytest.mark.parametrize("expression", ["!RESET_B&D", "RESET_B'", "!NOPIN", "!Q", "", "!!RESET_B"])
+def test_clear_not_simple(expression):
+    text = SMALL_RESET.replace('clear : "!RESET_B";', f'clear : "{expression}";')
+    with pytest.raises(CharacterisationError, match="cell small_reset: ff clear"):
+        reset(text)
+
+
+def test_preset_not_simple():
+    text = SMALL_RESET.replace('clear : "!RESET_B";', 'clear : "!RESET_B";\n preset : "!D|CLK";')
+    with pytest.raises(CharacterisationError, match="cell small_reset: ff preset '!D|CLK'"):
+        reset(text)
+
+
+@pytest.mark.parametrize("first, second", [("0.01, 0.2", "0.01, 0.3"), ("0.01, 0.3", "0.01, 0.2")])
+def test_split_clear_axes_differ(first, second):
+    text = SMALL_RESET.replace(
+        'cell_fall ("del_1_7_7") {\n                    index_1 ("0.01, 0.2");',
+        f'cell_fall ("del_1_7_7") {{\n                    index_1 ("{first}");',
+    ).replace(
+        'fall_transition ("del_1_7_7") {\n                    index_1 ("0.01, 0.2");',
+        f'fall_transition ("del_1_7_7") {{\n                    index_1 ("{second}");',
+    )
+    with pytest.raises(CharacterisationError, match="small_reset pin Q clear: tables differ"):
+        reset(text)
+
+
+def test_clear_table_without_index():
+    text = SMALL_RESET.replace('index_2 ("0.0005, 0.02");', "", 1)
+    with pytest.raises(CharacterisationError, match="small_reset pin Q clear cell_fall.*index_2"):
+        reset(text)
+
+
+def test_clear_reaches_two_outputs():
+    second = """pin ("Q_N") {
+            direction : "output";
+            function : "IQ_N";
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                cell_fall ("del_1_7_7") {
+                    index_1 ("0.01, 0.2");
+                    index_2 ("0.0005, 0.02");
+                }
+            }
+        }
+        pin ("Q") {"""
+    text = SMALL_RESET.replace('pin ("Q") {', second)
+    with pytest.raises(CharacterisationError, match="small_reset: clear arcs of RESET_B reach both"):
+        reset(text)

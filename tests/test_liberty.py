@@ -7,11 +7,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from twin_margin import CharacterisationError
-from twin_margin import kits, liberty
+from twin_margin import cells, kits, liberty
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+DFSTP = "sky130_fd_sc_hd__dfstp_2"
 
 CONSTRAINT_AXIS = [0.01, 0.5, 1.5]
 CLOCK_AXIS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
@@ -38,11 +40,20 @@ CAPACITANCE = {
     "CLK_N": {"rise": 0.001792, "fall": 0.001704},
     "D": {"rise": 0.001684, "fall": 0.001662},
     "RESET_B": {"rise": 0.003521, "fall": 0.003477},
+    "SET_B": {"rise": 0.002934, "fall": 0.002871},
 }
+# asynchronous arcs at (transition t, load), every value of a table different
+ASYNC = {
+    "cell_fall": lambda t, load: 0.357 + 0.094 * t + 4.71 * load,
+    "fall_transition": lambda t, load: 0.041 + 0.017 * t + 6.13 * load,
+    "cell_rise": lambda t, load: 0.402 + 0.118 * t + 5.86 * load,
+    "rise_transition": lambda t, load: 0.047 + 0.021 * t + 7.09 * load,
+}
+ASYNC_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
 
 
 def constraint_results(cell, corner, check, pin, sense, clock="CLK",
-                       index_1=CONSTRAINT_AXIS, index_2=CONSTRAINT_AXIS, fraction=0.05):
+                       index_1=CONSTRAINT_AXIS, index_2=CONSTRAINT_AXIS, fraction=0.05, kit="hd"):
     scale = SCALE[corner]
     points = []
     for c in index_1:
@@ -61,39 +72,76 @@ def constraint_results(cell, corner, check, pin, sense, clock="CLK",
     # the search hands points back in no set order
     points.reverse()
     return {
-        "kit": "hd", "cell": cell, "corner": corner, "netlist": "extracted",
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
         "kind": check, "pin": pin, "sense": sense, "related_pin": clock, "fraction": fraction,
         "index_1": index_1, "index_2": index_2, "points": points,
     }
 
 
-def delay_results(cell, corner, clock="CLK"):
+def delay_results(cell, corner, clock="CLK", index_1=CLOCK_AXIS, index_2=LOAD_AXIS, kit="hd"):
     scale = SCALE[corner]
     found = {
-        "kit": "hd", "cell": cell, "corner": corner, "netlist": "extracted",
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
         "output": "Q", "related_pin": clock,
-        "index_1": CLOCK_AXIS, "index_2": LOAD_AXIS,
+        "index_1": index_1, "index_2": index_2,
     }
     for name, model in DELAY.items():
-        found[name] = [[scale * model(c, load) for load in LOAD_AXIS] for c in CLOCK_AXIS]
+        found[name] = [[scale * model(c, load) for load in index_2] for c in index_1]
     return found
 
 
-def capacitance_results(cell, corner, inputs):
+def async_results(cell, corner, pin, kind, index_1=CLOCK_AXIS, index_2=LOAD_AXIS, kit="hd"):
+    scale = SCALE[corner]
+    found = {
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
+        "kind": kind, "pin": pin, "output": "Q", "related_pin": pin, "timing_type": kind,
+        "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
+        "index_1": index_1, "index_2": index_2,
+        "clock_state": [["high" if (i + j) % 3 else "low" for j in range(len(index_2))]
+                        for i in range(len(index_1))],
+    }
+    for name in ASYNC_TABLES[kind]:
+        found[name] = [[scale * ASYNC[name](t, load) for load in index_2] for t in index_1]
+    return found
+
+
+def capacitance_results(cell, corner, inputs, kit="hd"):
     scale = SCALE[corner]
     pins = {pin: {sense: scale * value for sense, value in CAPACITANCE[pin].items()}
             for pin in inputs}
-    return {"kit": "hd", "cell": cell, "corner": corner, "netlist": "extracted", "pins": pins}
+    return {"kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "pins": pins}
 
 
-def write_results(folder, cell=DFXTP, corner=TT, clock="CLK", inputs=("CLK", "D")):
+def condition_fields(side_state):
+    if not side_state:
+        return {}
+    return {
+        "side_state": side_state,
+        "when": "&".join(pin if level else f"!{pin}" for pin, level in sorted(side_state.items())),
+        "sdf_cond": " && ".join(f"{pin} == 1'b{level}" for pin, level in sorted(side_state.items())),
+    }
+
+
+# results shaped after the shipped cell
+def write_results(folder, cell=DFXTP, corner=TT, clock="CLK", inputs=None, kit="hd",
+                  conditions=True):
+    described = cells.read(kits.kit(kit), TT, cell)
+    if inputs is None:
+        inputs = [pin for pin, direction in described.pins.items() if direction == "input"]
+    extra = condition_fields(described.side_state) if conditions else {}
     folder.mkdir(parents=True, exist_ok=True)
     for check in ("setup", "hold"):
         for sense in ("rise", "fall"):
-            data = constraint_results(cell, corner, check, "D", sense, clock)
+            data = constraint_results(cell, corner, check, "D", sense, clock, kit=kit) | extra
             (folder / f"{check}_D_{sense}.json").write_text(json.dumps(data))
-    (folder / "delay_Q.json").write_text(json.dumps(delay_results(cell, corner, clock)))
-    (folder / "capacitance.json").write_text(json.dumps(capacitance_results(cell, corner, inputs)))
+    index_1, index_2 = described.delay_axes("Q")
+    data = delay_results(cell, corner, clock, index_1, index_2, kit=kit) | extra
+    (folder / "delay_Q.json").write_text(json.dumps(data))
+    for pin, arc in described.async_tables.items():
+        data = async_results(cell, corner, pin, arc["kind"], *arc["axes"], kit=kit)
+        (folder / f"{arc['kind']}_{pin}.json").write_text(json.dumps(data))
+    data = capacitance_results(cell, corner, inputs, kit=kit)
+    (folder / "capacitance.json").write_text(json.dumps(data))
     return folder
 
 
@@ -104,10 +152,10 @@ def edit(folder, name, change):
     path.write_text(json.dumps(data))
 
 
-def fragment(tmp_path, corner=TT, cell=DFXTP, **options):
-    results = write_results(tmp_path / "results" / corner / cell, cell, corner, **options)
+def fragment(tmp_path, corner=TT, cell=DFXTP, kit="hd", **options):
+    results = write_results(tmp_path / "results" / corner / cell, cell, corner, kit=kit, **options)
     out = tmp_path / "lib" / corner / f"{cell}.lib"
-    left_out = liberty.write_fragment("hd", corner, cell, results, out)
+    left_out = liberty.write_fragment(kit, corner, cell, results, out)
     return out, left_out
 
 
@@ -330,6 +378,104 @@ def test_refined_axes(tmp_path):
     assert rows[1][3] == pytest.approx(PUSHOUT["setup", "rise"](0.25, 0.5), abs=1e-9)
 
 
+# side states and asynchronous arcs
+
+@pytest.mark.parametrize("cell, pin, kind, names, others, sense", [
+    (DFRTP, "RESET_B", "clear", ("cell_fall", "fall_transition"), ("cell_rise", "rise_transition"),
+     "positive_unate"),
+    (DFSTP, "SET_B", "preset", ("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"),
+     "negative_unate"),
+])
+def test_async_table(tmp_path, cell, pin, kind, names, others, sense):
+    path, left_out = fragment(tmp_path, SS, cell)
+    assert left_out == []
+    group = timing(read_back(path), "Q", kind, cell)
+    assert kits.plain(group["related_pin"]) == pin
+    assert kits.plain(group["timing_sense"]) == sense
+    assert group.get("when") is None
+    for name in others:
+        assert group.get_groups(name) == []
+
+    # off the diagonal, on tables whose 49 values all differ
+    index_1, index_2 = cells.read(kits.kit("hd"), TT, cell).async_tables[pin]["axes"]
+    for name in names:
+        found_1, found_2, rows = table(group, name)
+        assert (found_1, found_2) == (index_1, index_2)
+        assert len({value for row in rows for value in row}) == 49
+        assert group.get_group(name).args[0] == "del_1_7_7"
+        assert rows[1][5] == pytest.approx(1.73 * ASYNC[name](index_1[1], index_2[5]), abs=1e-9)
+        assert rows[5][1] == pytest.approx(1.73 * ASYNC[name](index_1[5], index_2[1]), abs=1e-9)
+        for other in ASYNC:
+            if other != name:
+                assert rows[1][5] != pytest.approx(1.73 * ASYNC[other](index_1[1], index_2[5]),
+                                                   abs=1e-6)
+
+
+def test_async_refined_axes(tmp_path):
+    results = write_results(tmp_path / "results", DFRTP)
+    index_1 = CLOCK_AXIS[:3] + [0.09] + CLOCK_AXIS[3:]
+    data = async_results(DFRTP, TT, "RESET_B", "clear", index_1, LOAD_AXIS)
+    (results / "clear_RESET_B.json").write_text(json.dumps(data))
+    out = tmp_path / "out.lib"
+    liberty.write_fragment("hd", TT, DFRTP, results, out)
+    library = read_back(out)
+    group = timing(library, "Q", "clear", DFRTP)
+    assert group.get_group("cell_fall").args[0] == "del_1_8_7"
+    assert timing(library, "Q", "rising_edge", DFRTP).get_group("cell_fall").args[0] == "del_1_7_7"
+    template = kits.templates(library)["del_1_8_7"]
+    assert template["variable_1"] == "input_net_transition"
+    assert len(template["index_1"]) == 8
+    _, _, rows = table(group, "fall_transition")
+    assert rows[3][4] == pytest.approx(ASYNC["fall_transition"](0.09, LOAD_AXIS[4]), abs=1e-9)
+
+
+@pytest.mark.parametrize("cell, pin", [(DFRTP, "RESET_B"), (DFSTP, "SET_B")])
+def test_conditions_written(tmp_path, cell, pin):
+    path, _ = fragment(tmp_path, SS, cell)
+    library = read_back(path)
+    for pin_name, timing_type in (("D", "setup_rising"), ("D", "hold_rising"), ("Q", "rising_edge")):
+        group = timing(library, pin_name, timing_type, cell)
+        assert kits.plain(group["when"]) == pin
+        assert kits.plain(group["sdf_cond"]) == f"{pin} == 1'b1"
+
+
+def test_no_conditions_without_side_state(tmp_path):
+    path, _ = fragment(tmp_path, SS)
+    text = path.read_text()
+    assert "when" not in text
+    assert "sdf_cond" not in text
+
+
+def test_conditions_optional(tmp_path):
+    path, _ = fragment(tmp_path, SS, DFRTP, conditions=False)
+    library = read_back(path)
+    for pin_name, timing_type in (("D", "setup_rising"), ("Q", "rising_edge")):
+        group = timing(library, pin_name, timing_type, DFRTP)
+        assert group.get("when") is None
+        assert group.get("sdf_cond") is None
+
+
+@pytest.mark.parametrize("cell, pin", [(DFRTP, "RESET_B"), (DFSTP, "SET_B")])
+def test_async_pin(tmp_path, cell, pin):
+    path, _ = fragment(tmp_path, SS, cell)
+    group = cell_group(read_back(path), cell).get_group("pin", pin)
+    assert kits.plain(group["direction"]) == "input"
+    assert group["rise_capacitance"] == pytest.approx(1.73 * CAPACITANCE[pin]["rise"])
+    assert group["fall_capacitance"] == pytest.approx(1.73 * CAPACITANCE[pin]["fall"])
+    assert kits.plain(group["related_power_pin"]) == "VPWR"
+    assert kits.plain(group["related_ground_pin"]) == "VGND"
+    assert group.get_groups("timing") == []
+
+
+def test_missing_async_left_out(tmp_path):
+    results = write_results(tmp_path / "results", DFSTP)
+    (results / "preset_SET_B.json").unlink()
+    out = tmp_path / "out.lib"
+    assert liberty.write_fragment("hd", TT, DFSTP, results, out) == ["preset_SET_B"]
+    pin = cell_group(read_back(out), DFSTP).get_group("pin", "Q")
+    assert [kits.plain(group["timing_type"]) for group in pin.get_groups("timing")] == ["rising_edge"]
+
+
 # missing arcs
 
 def test_missing_table_left_out(tmp_path):
@@ -495,6 +641,76 @@ def test_command_with_quote(tmp_path):
         liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "out.lib", command='say "hi"')
 
 
+def set_state(row, column, value):
+    def change(data):
+        data["clock_state"][row][column] = value
+    return change
+
+
+def drop_state_row(data):
+    data["clock_state"].pop()
+
+
+@pytest.mark.parametrize("cell, name, change, message", [
+    (DFRTP, "clear_RESET_B.json", drop_key("cell_fall"), "missing key 'cell_fall'"),
+    (DFRTP, "clear_RESET_B.json", drop_key("clock_state"), "missing key 'clock_state'"),
+    (DFRTP, "clear_RESET_B.json", drop_key("index_1"), "missing key 'index_1'"),
+    (DFRTP, "clear_RESET_B.json", set_entry("fall_transition", 4, 1, float("inf")),
+     "fall_transition entry is inf"),
+    (DFRTP, "clear_RESET_B.json", set_entry("cell_fall", 0, 6, "0.3"), "not a finite number"),
+    (DFRTP, "clear_RESET_B.json", short_row, "cell_fall is not 7 rows of 7 values"),
+    (DFRTP, "clear_RESET_B.json", set_state(2, 3, "middle"), "clock_state entry 'middle'"),
+    (DFRTP, "clear_RESET_B.json", set_state(6, 6, None), "clock_state entry None"),
+    (DFRTP, "clear_RESET_B.json", drop_state_row, "clock_state is not 7 rows"),
+    (DFRTP, "clear_RESET_B.json", set_key("timing_sense", "negative_unate"), "timing_sense is"),
+    (DFRTP, "clear_RESET_B.json", set_key("timing_type", "preset"), "timing_type is"),
+    (DFRTP, "clear_RESET_B.json", set_key("output", "Q_N"), "output is"),
+    (DFRTP, "clear_RESET_B.json", set_key("corner", SS), "corner is"),
+    (DFRTP, "clear_RESET_B.json", set_key("netlist", "plain"), "mix netlist kinds"),
+    (DFSTP, "preset_SET_B.json", drop_key("rise_transition"), "missing key 'rise_transition'"),
+    (DFSTP, "preset_SET_B.json", set_entry("cell_rise", 5, 2, float("nan")), "cell_rise entry is nan"),
+    (DFSTP, "preset_SET_B.json", set_state(0, 0, "LOW"), "clock_state entry 'LOW'"),
+    (DFSTP, "preset_SET_B.json", set_key("timing_sense", "positive_unate"), "timing_sense is"),
+    (DFSTP, "preset_SET_B.json", set_key("related_pin", "CLK"), "related_pin is"),
+    (DFRTP, "delay_Q.json", set_key("side_state", {"RESET_B": 0}), "side_state is"),
+    (DFRTP, "delay_Q.json", set_key("side_state", {"RESET_B": True}), "side_state is"),
+    (DFRTP, "delay_Q.json", set_key("side_state", {"RESET_B": 1.0}), "side_state is"),
+    (DFRTP, "delay_Q.json", set_key("side_state", ["RESET_B"]), "side_state is"),
+    (DFRTP, "setup_D_rise.json", set_key("side_state", {"SET_B": 1}), "side_state is"),
+    (DFSTP, "hold_D_fall.json", set_key("side_state", {}), "side_state is"),
+    (DFRTP, "delay_Q.json", drop_key("sdf_cond"), "when is given without sdf_cond"),
+    (DFRTP, "hold_D_rise.json", drop_key("when"), "sdf_cond is given without when"),
+    (DFRTP, "hold_D_rise.json", drop_key("side_state"), "without a side_state"),
+    (DFRTP, "setup_D_fall.json", set_key("when", "SET_B"), "when 'SET_B' does not name RESET_B"),
+    (DFRTP, "setup_D_fall.json", set_key("sdf_cond", 'RESET_B == "1"'), "not a printable"),
+    (DFRTP, "setup_D_fall.json", set_key("when", ""), "not a printable"),
+    (DFRTP, "setup_D_fall.json", set_key("when", "!RESET_B"), "mixes conditions"),
+    (DFSTP, "delay_Q.json", set_key("when", 1), "when 1 is not a printable"),
+    (DFXTP, "delay_Q.json", set_key("side_state", {"RESET_B": 1}), "side_state is"),
+])
+def test_garbled_async(tmp_path, cell, name, change, message):
+    results = write_results(tmp_path / "results", cell)
+    edit(results, name, change)
+    with pytest.raises(CharacterisationError, match=message) as caught:
+        liberty.write_fragment("hd", TT, cell, results, tmp_path / "out.lib")
+    assert name in str(caught.value)
+
+
+def test_conditions_on_cell_without_side_state(tmp_path):
+    results = write_results(tmp_path / "results")
+    edit(results, "delay_Q.json", lambda data: data.update(when="RESET_B", sdf_cond="RESET_B == 1'b1"))
+    with pytest.raises(CharacterisationError, match="delay_Q.json: when and sdf_cond are given"):
+        liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "out.lib")
+
+
+@pytest.mark.parametrize("cell, name", [(DFRTP, "clear_RESET_B.json"), (DFSTP, "preset_SET_B.json")])
+def test_async_bad_json(tmp_path, cell, name):
+    results = write_results(tmp_path / "results", cell)
+    (results / name).write_text('{"kind": ')
+    with pytest.raises(CharacterisationError, match=f"{name}: cannot read results"):
+        liberty.write_fragment("hd", TT, cell, results, tmp_path / "out.lib")
+
+
 # merge
 
 def test_merge(tmp_path):
@@ -619,6 +835,60 @@ def test_opensta_reads(tmp_path, corner):
 def test_yosys_reads(tmp_path, corner):
     assert shutil.which("yosys"), "Yosys is not on PATH"
     for path, count in libraries(tmp_path, corner):
+        run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
+                             capture_output=True, text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0, output
+        assert complaints(output) == [], output
+        assert f"Imported {count} cell types from liberty file." in output, output
+
+
+def reset_libraries(tmp_path, kit):
+    kit_info = kits.kit(kit)
+    paths = []
+    for cell in ("dfrtp_4", "dfstp_2"):
+        path, left_out = fragment(tmp_path, SS, kit_info.cell_name(cell), kit=kit)
+        assert left_out == []
+        paths.append((path, 1))
+    merged = tmp_path / f"{kit_info.library}__{SS}.lib"
+    liberty.merge([path for path, _ in paths], merged)
+    return paths + [(merged, 2)]
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_opensta_reads_reset_cells(tmp_path, kit):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    for path, count in reset_libraries(tmp_path, kit):
+        script = tmp_path / "read.tcl"
+        script.write_text(
+            f"read_liberty {path}\n"
+            f"puts \"cells [llength [get_lib_cells */*]]\"\n"
+            "foreach cell [get_lib_cells */*] { report_lib_cell [get_full_name $cell] }\n"
+        )
+        run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0, output
+        assert complaints(output) == [], output
+        assert f"cells {count}" in output, output
+
+        # each cell reports its asynchronous arc and three arcs under its side state
+        reported = 0
+        for cell, pin, edges in (("dfrtp_4", "RESET_B", "v -> v"), ("dfstp_2", "SET_B", "v -> ^")):
+            heading = f"Cell {kits.kit(kit).cell_name(cell)}\n"
+            if heading not in output:
+                continue
+            report = output.split(heading)[1].split("\nCell ")[0]
+            assert f" {pin} -> Q\n  Reg Set/Clr\n  {edges}" in report, report
+            assert report.count(f"  when {pin}\n") == 3, report
+            reported += 1
+        assert reported == count, output
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_yosys_reads_reset_cells(tmp_path, kit):
+    assert shutil.which("yosys"), "Yosys is not on PATH"
+    for path, count in reset_libraries(tmp_path, kit):
         run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"],
                              capture_output=True, text=True, timeout=120)
         output = run.stdout + run.stderr

@@ -1,7 +1,7 @@
 import pytest
 
 from twin_margin import CharacterisationError
-from twin_margin.release import named_libraries, unnamed_libraries
+from twin_margin.release import named_libraries, stale_libraries, unnamed_libraries
 
 LIMITS = '''kind = "models"
 kit = "sky130hd"
@@ -33,3 +33,57 @@ def test_project_libraries_are_all_named():
 def test_missing_configuration_folder_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="no configuration folder"):
         unnamed_libraries(tmp_path, tmp_path / "signoff")
+
+
+def git(folder, *arguments):
+    import subprocess
+    return subprocess.run(["git", *arguments], cwd=folder, check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def repository(tmp_path):
+    folder = tmp_path / "project"
+    (folder / "twin_margin").mkdir(parents=True)
+    (folder / "lib").mkdir()
+    git(folder, "init", "-q")
+    git(folder, "config", "user.email", "ci@example.invalid")
+    git(folder, "config", "user.name", "ci")
+    (folder / "twin_margin" / "search.py").write_text("LIMIT = 64\n")
+    (folder / "README.md").write_text("first\n")
+    git(folder, "add", "-A")
+    git(folder, "commit", "-qm", "first")
+    return folder
+
+
+def library(folder, name, comment):
+    (folder / "lib" / name).write_text(f'library ("{name[:-4]}") {{\n    comment : "{comment}";\n}}\n')
+
+
+def test_library_made_at_head_is_fresh_and_a_source_change_makes_it_stale(tmp_path):
+    folder = repository(tmp_path)
+    head = git(folder, "rev-parse", "--short=12", "HEAD")
+    library(folder, "a.lib", f"twin-margin: make libs at commit {head}")
+    assert stale_libraries(folder / "lib", folder) == []
+
+    (folder / "README.md").write_text("second\n")
+    git(folder, "commit", "-qam", "document")
+    assert stale_libraries(folder / "lib", folder) == []
+
+    (folder / "twin_margin" / "search.py").write_text("LIMIT = 65\n")
+    git(folder, "commit", "-qam", "source")
+    assert stale_libraries(folder / "lib", folder) == [("a.lib", f"sources changed since commit {head}")]
+
+
+def test_library_without_clean_commit_is_stale(tmp_path):
+    folder = repository(tmp_path)
+    head = git(folder, "rev-parse", "--short=12", "HEAD")
+    library(folder, "a.lib", "twin-margin: make libs")
+    library(folder, "b.lib", f"twin-margin: make libs at commit {head} with uncommitted changes")
+    assert [name for name, _ in stale_libraries(folder / "lib", folder)] == ["a.lib", "b.lib"]
+
+
+def test_unknown_commit_fails(tmp_path):
+    folder = repository(tmp_path)
+    library(folder, "a.lib", "twin-margin: make libs at commit 0123456789ab")
+    with pytest.raises(CharacterisationError, match="cannot compare commit 0123456789ab"):
+        stale_libraries(folder / "lib", folder)

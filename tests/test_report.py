@@ -146,10 +146,17 @@ def test_older_files_say_commit_not_recorded(tmp_path):
 
 
 def test_side_state_is_carried(tmp_path):
-    make(tmp_path, side_state="RESET_B high")
+    make(tmp_path, side_state={"RESET_B": 1})
     md, table = run(tmp_path)
     assert {row[3] for row in table_rows(md)} == {"RESET_B high"}
     assert {row["side_state"] for row in csv_rows(table)} == {"RESET_B high"}
+
+
+@pytest.mark.parametrize("state", ["RESET_B high", {"RESET_B": 2}, {}])
+def test_garbled_side_state_fails(tmp_path, state):
+    make(tmp_path, side_state=state)
+    with pytest.raises(CharacterisationError, match="side_state"):
+        run(tmp_path)
 
 
 def test_missing_arc_is_listed_with_its_failed_note(tmp_path):

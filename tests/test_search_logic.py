@@ -22,7 +22,7 @@ SETUP_RISE = Arc("setup", "D", "rise")
 LEAD = 3 * (C0 + 2 * TRANSITION / 0.6)
 
 BENCH = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(name="tt_025C_1v80"),
-                        vdd=VDD, edge="rising")
+                        vdd=VDD, edge="rising", full_ramp=lambda transition: transition / 0.6)
 
 
 def fake_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition, data_transition,

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 from liberty.types import Group
@@ -12,6 +13,11 @@ CONSTRAINT_TYPES = {
     "hold_falling": "hold",
 }
 DELAY_TYPES = ("rising_edge", "falling_edge")
+ASYNC_KINDS = ("clear", "preset")
+ASYNC_PINS = {"RESET_B": "clear", "SET_B": "preset"}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+_SIMPLE_LEVEL = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
 
 Axes = tuple[list[float], list[float]]
 
@@ -30,6 +36,8 @@ class Cell:
     constrained: list[str]
     constraint_tables: dict[str, dict[str, Axes]]
     delay_tables: dict[str, Axes]
+    side_state: dict[str, int]
+    async_tables: dict[str, dict]
 
     def constraint_axes(self, pin: str, check: str) -> Axes:
         try:
@@ -77,6 +85,45 @@ def _table_axes(timings: list[Group], tables: tuple[str, ...], where: str) -> Ax
     return found[0]
 
 
+# An active-low pin is held at 1 during the synchronous arcs and an active-high
+# one at 0. Any other expression is refused, because no single level follows from it.
+def _held_level(full_name: str, kind: str, expression, pins: dict[str, str]) -> tuple[str, int]:
+    found = _SIMPLE_LEVEL.fullmatch(expression) if isinstance(expression, str) else None
+    if found is None or pins.get(found[2]) != "input":
+        raise CharacterisationError(
+            f"cell {full_name}: ff {kind} {expression!r} is not one input pin or its complement"
+        )
+    return found[2], 1 if found[1] else 0
+
+
+def _async_arcs(full_name: str, pin_groups: dict[str, Group], pins: dict[str, str],
+                asynchronous: dict[str, str]) -> dict[str, dict]:
+    arcs = {}
+    for name, pin in pin_groups.items():
+        if pins[name] != "output":
+            continue
+        found = {}
+        for timing in pin.get_groups("timing"):
+            kind = kits.plain(timing.get("timing_type"))
+            if kind in ASYNC_KINDS:
+                related = kits.plain(timing.get("related_pin"))
+                found.setdefault((related, kind), []).append(timing)
+        for (related, kind), timings in found.items():
+            if asynchronous.get(kind) != related:
+                raise CharacterisationError(
+                    f"cell {full_name}: ff group has no {kind} attribute for {related}"
+                )
+            if related in arcs:
+                raise CharacterisationError(
+                    f"cell {full_name}: {kind} arcs of {related} reach both "
+                    f"{arcs[related]['output']} and {name}"
+                )
+            where = f"cell {full_name} pin {name} {kind}"
+            arcs[related] = {"kind": kind, "output": name,
+                             "axes": _table_axes(timings, DELAY_TABLES, where)}
+    return arcs
+
+
 def describe(group: Group, full_name: str) -> Cell:
     if group.group_name != "cell" or not group.args or kits.plain(group.args[0]) != full_name:
         raise CharacterisationError(f"group given for {full_name} is not its cell group")
@@ -103,6 +150,20 @@ def describe(group: Group, full_name: str) -> Cell:
     edge = "falling" if clocked_on.startswith("!") else "rising"
     clear = kits.plain(ff.get("clear"))
     preset = kits.plain(ff.get("preset"))
+
+    # side states
+    side_state = {}
+    asynchronous = {}
+    for kind, expression in (("clear", clear), ("preset", preset)):
+        if expression is None:
+            continue
+        pin, level = _held_level(full_name, kind, expression, pins)
+        asynchronous[kind] = pin
+        side_state[pin] = level
+    for pin, kind in ASYNC_PINS.items():
+        if pins.get(pin) == "input" and asynchronous.get(kind) != pin:
+            raise CharacterisationError(f"cell {full_name}: ff group has no {kind} attribute for {pin}")
+    async_tables = _async_arcs(full_name, pin_groups, pins, asynchronous)
 
     # outputs
     functions = {}
@@ -156,6 +217,8 @@ def describe(group: Group, full_name: str) -> Cell:
         constrained=constrained,
         constraint_tables=constraint_tables,
         delay_tables=delay_tables,
+        side_state=side_state,
+        async_tables=async_tables,
     )
 
 

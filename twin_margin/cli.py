@@ -61,12 +61,16 @@ def merge(args):
     from . import liberty
     kit = kits.kit(args.kit)
     for corner in args.corner:
-        fragments = sorted((BUILD / "lib" / args.kit / corner).glob("*.lib"))
-        if not fragments:
-            raise CharacterisationError(f"no fragment of {args.kit} at {corner}")
-        out = BUILD / "lib" / f"{kit.library}__{corner}.lib"
+        folder = BUILD / "lib" / args.kit / corner
+        fragments = [folder / f"{kit.cell_name(cell)}.lib" for cell in args.cell]
+        missing = [path.name for path in fragments if not path.is_file()]
+        if missing:
+            raise CharacterisationError(f"no fragment of {', '.join(missing)} at {corner}")
+        out_dir = Path(args.out_dir) if args.out_dir else BUILD / "lib"
+        out_dir.mkdir(parents=True, exist_ok=True)
+        out = out_dir / f"{kit.library}__{corner}.lib"
         liberty.merge(fragments, out, command=args.made_by)
-        print(f"wrote {out.relative_to(ROOT)} from {len(fragments)} fragments")
+        print(f"wrote {out} from {len(fragments)} fragments")
     return 0
 
 
@@ -153,8 +157,9 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", required=True)
         command.add_argument("--corner", required=True, action="append")
-        if name != "merge":
-            command.add_argument("--cell", required=True, action="append")
+        command.add_argument("--cell", required=True, action="append")
+        if name == "merge":
+            command.add_argument("--out-dir", help="folder of the merged library (default: build/lib)")
         if name in ("liberty", "merge"):
             command.add_argument("--made-by", default="twin-margin liberty",
                                  help="command named in the library comment")

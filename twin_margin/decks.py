@@ -70,6 +70,8 @@ class Bench:
     static: dict = field(default_factory=dict)
     max_step: float = 2e-12
     options: str = OPTIONS
+    slew_derate: float = 1.0
+    slew_share: float = RAMP_SHARE
 
     def __post_init__(self):
         self.ports = ports(self.netlist, self.cell)
@@ -81,6 +83,10 @@ class Bench:
     def vdd(self):
         return self.corner.vdd
 
+    def full_ramp(self, transition):
+        """A Liberty transition derated to the slew thresholds, stretched to the whole ramp."""
+        return transition * self.slew_derate / self.slew_share
+
     def clock_level(self, high):
         active_high = high if self.edge == "rising" else not high
         return self.vdd if active_high else 0.0
@@ -88,9 +94,11 @@ class Bench:
     def connections(self):
         return " ".join(SUPPLIES.get(port, port.lower()) for port in self.ports)
 
-    def side(self, extra=None):
+    def side(self, extra=None, driven=()):
         levels = dict(self.static)
         levels.update(extra or {})
+        for pin in driven:
+            levels.pop(pin, None)
         lines = []
         for pin, level in levels.items():
             volts = self.vdd if level else 0.0
@@ -122,6 +130,7 @@ class Deck:
 
 
 def full_ramp(transition):
+    """The whole ramp of a transition between 20 % and 80 % with no derate."""
     return transition / RAMP_SHARE
 
 
@@ -153,7 +162,7 @@ def clock_points(bench, starts, clock_ramp):
 def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
                     data_transition, load):
     """Setup or hold deck; sense is the edge of the constrained pin ('rise' or 'fall')."""
-    clock_ramp, data_ramp = full_ramp(clock_transition), full_ramp(data_transition)
+    clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     first, fall, rise, edge, stop = constraint_window(kind, offset, lead, estimate, clock_ramp,
                                                       data_ramp)
     clock = wave(clock_points(bench, (first, fall, rise), clock_ramp))
@@ -186,7 +195,7 @@ def delay_estimate(clock_transition, load):
 
 def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
     """Q rises at the second active edge and falls at the third."""
-    clock_ramp, data_ramp = full_ramp(clock_transition), full_ramp(data_transition)
+    clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     estimate = delay_estimate(clock_transition, load)
     lead = 3 * (estimate + clock_ramp + data_ramp)
     half = lead + clock_ramp + data_ramp
@@ -206,15 +215,43 @@ def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
 
 def capacitance_deck(bench, pin, transition, others, window=2e-9):
     """Pin driven up then down; the charge of each transition over the swing."""
-    ramp_time = full_ramp(transition)
+    ramp_time = bench.full_ramp(transition)
     vdd = bench.vdd
     rise = SETTLE + ramp_time / 2
     fall = rise + ramp_time + window
     points = [(0.0, 0.0)] + ramp(0.0, vdd, rise, ramp_time) + ramp(vdd, 0.0, fall, ramp_time)
     stop = fall + ramp_time / 2 + window
     text = bench.fill("capacitance", pin=pin.lower(), pin_wave=wave(points),
-                      side=bench.side(others), load="0.5f", stop=seconds(stop))
+                      side=bench.side(others, driven=(pin,)), load="0.5f", stop=seconds(stop))
     deck = Deck(text, stop, rise, 0, (f"i(vpin)",))
     deck.windows = ((rise - ramp_time / 2, fall - ramp_time / 2),
                     (fall - ramp_time / 2, stop - window / 4))
+    return deck
+
+
+def asynchronous_deck(bench, pin, kind, transition, load, clock_state, clock_transition=10e-12):
+    """The output is loaded by one clock edge, then the asynchronous pin is asserted.
+
+    clear takes Q from 1 to 0 and preset from 0 to 1; the clock stays high after the
+    edge, or falls again before the assertion, as clock_state says."""
+    if kind not in ("clear", "preset") or clock_state not in ("low", "high"):
+        raise CharacterisationError(f"unknown asynchronous arc {kind} with clock {clock_state}")
+    clock_ramp, pin_ramp = bench.full_ramp(clock_transition), bench.full_ramp(transition)
+    settle = 3 * delay_estimate(clock_transition, load) + clock_ramp
+    starts = [SETTLE] if clock_state == "high" else [SETTLE, SETTLE + clock_ramp + settle]
+    quiet = starts[-1] + clock_ramp + settle
+    vdd = bench.vdd
+    loaded = vdd if kind == "clear" else 0.0
+    active_low = bench.static.get(pin, 1) == 1
+    inactive, active = (vdd, 0.0) if active_low else (0.0, vdd)
+    middle = quiet + pin_ramp / 2
+    stop = middle + pin_ramp / 2 + 3 * delay_estimate(transition, load)
+    text = bench.fill(
+        "asynchronous", pin=pin, state=clock_state, data=bench.data_pin.lower(),
+        async_pin=pin.lower(), clock_wave=wave(clock_points(bench, starts, clock_ramp)),
+        data_wave=wave([(0.0, loaded)]), async_wave=wave([(0.0, inactive)] + ramp(inactive, active, middle, pin_ramp)),
+        side=bench.side(driven=(pin,)), load=f"{load:.6g}", stop=seconds(stop))
+    deck = Deck(text, stop, middle, -1 if kind == "clear" else 1,
+                (f"v({pin.lower()})", f"v({bench.output.lower()})"))
+    deck.active_low = active_low
     return deck

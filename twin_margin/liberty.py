@@ -18,6 +18,9 @@ DELAY_TEMPLATE = "del_1_7_7"
 CHECKS = ("setup", "hold")
 SENSES = ("rise", "fall")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ASYNC_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
+CLOCK_STATES = ("low", "high")
+CONDITIONS = ("when", "sdf_cond")
 
 HEADER_COPIED = (
     "delay_model",
@@ -251,6 +254,66 @@ def _delay(path: Path, data: dict, expected: dict) -> dict[str, Table]:
     }
 
 
+def _async(path: Path, data: dict, expected: dict) -> dict[str, Table]:
+    _check_identity(data, expected, path)
+    index_1 = _axis(data, "index_1", path)
+    index_2 = _axis(data, "index_2", path)
+    tables = {
+        name: Table(index_1, index_2, _matrix(data, name, (index_1, index_2), path))
+        for name in ASYNC_TABLES[expected["kind"]]
+    }
+
+    # clock state of each kept point
+    states = _field(data, "clock_state", path)
+    if (not isinstance(states, list) or len(states) != len(index_1)
+            or any(not isinstance(row, list) or len(row) != len(index_2) for row in states)):
+        raise CharacterisationError(
+            f"{path}: clock_state is not {len(index_1)} rows of {len(index_2)} values"
+        )
+    for row in states:
+        for state in row:
+            if state not in CLOCK_STATES:
+                raise CharacterisationError(f"{path}: clock_state entry {state!r} is not low or high")
+    return tables
+
+
+# An active-low clear pulls Q down as its pin falls, so it is positive unate,
+# and each change of polarity or of kind flips the sense.
+def _async_sense(kind: str, held: int) -> str:
+    return "positive_unate" if (kind == "clear") == (held == 1) else "negative_unate"
+
+
+def _condition(data: dict, side_state: dict[str, int], path: Path) -> tuple[str, str] | None:
+    if "side_state" in data:
+        found = data["side_state"]
+        if (not isinstance(found, dict) or found != side_state
+                or any(type(level) is not int for level in found.values())):
+            raise CharacterisationError(
+                f"{path}: side_state is {found!r}, expected {side_state!r}"
+            )
+
+    given = [key for key in CONDITIONS if key in data]
+    if not given:
+        return None
+    if len(given) == 1:
+        other = next(key for key in CONDITIONS if key not in data)
+        raise CharacterisationError(f"{path}: {given[0]} is given without {other}")
+    if not data.get("side_state"):
+        raise CharacterisationError(f"{path}: when and sdf_cond are given without a side_state")
+
+    texts = []
+    for key in CONDITIONS:
+        text = data[key]
+        if (not isinstance(text, str) or not text.strip()
+                or any(character in text for character in '"\\\n')):
+            raise CharacterisationError(f"{path}: {key} {text!r} is not a printable condition")
+        for pin in side_state:
+            if not re.search(rf"\b{re.escape(pin)}\b", text):
+                raise CharacterisationError(f"{path}: {key} {text!r} does not name {pin}")
+        texts.append(text)
+    return texts[0], texts[1]
+
+
 def _capacitance(path: Path, data: dict, expected: dict,
                  inputs: list[str]) -> dict[str, dict[str, float]]:
     _check_identity(data, expected, path)
@@ -351,12 +414,19 @@ def _header_lines(shipped: Group, corner: corners.Corner,
 
 # cell group
 
-def _constraint_group(clock: str, timing_type: str, fraction: float,
-                      tables: dict[str, Table]) -> list[str]:
+def _condition_lines(condition: tuple[str, str] | None) -> list[str]:
+    if condition is None:
+        return []
+    return [_attribute(4, key, text) for key, text in zip(CONDITIONS, condition)]
+
+
+def _constraint_group(clock: str, timing_type: str, fraction: float, tables: dict[str, Table],
+                      condition: tuple[str, str] | None) -> list[str]:
     lines = [
         f"{INDENT * 3}timing () {{",
         _attribute(4, "related_pin", clock),
         _attribute(4, "timing_type", timing_type),
+        *_condition_lines(condition),
         _attribute(4, "violation_delay_degrade_pct", fraction * 100.0),
     ]
     for sense in SENSES:
@@ -367,16 +437,18 @@ def _constraint_group(clock: str, timing_type: str, fraction: float,
     return lines
 
 
-def _delay_group(clock: str, timing_type: str, tables: dict[str, Table]) -> list[str]:
+def _delay_group(related_pin: str, timing_type: str, timing_sense: str, tables: dict[str, Table],
+                 condition: tuple[str, str] | None = None) -> list[str]:
     lines = [
         f"{INDENT * 3}timing () {{",
-        _attribute(4, "related_pin", clock),
+        _attribute(4, "related_pin", related_pin),
         _attribute(4, "timing_type", timing_type),
-        _attribute(4, "timing_sense", "non_unate"),
+        _attribute(4, "timing_sense", timing_sense),
+        *_condition_lines(condition),
     ]
-    for name in DELAY_TABLES:
-        template = _template_name(DELAY_TEMPLATE, tables[name])
-        lines.extend(_table_lines(4, name, template, tables[name]))
+    for name, table in tables.items():
+        template = _template_name(DELAY_TEMPLATE, table)
+        lines.extend(_table_lines(4, name, template, table))
     lines.append(f"{INDENT * 3}}}")
     return lines
 
@@ -404,7 +476,9 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
         path = results_dir / f"delay_{output}.json"
         if path.exists():
             expected = identity | {"output": output, "related_pin": described.clock}
-            delays[output] = _delay(path, load(path), expected)
+            data = load(path)
+            delays[output] = (_delay(path, data, expected),
+                              _condition(data, described.side_state, path))
         else:
             left_out.append(path.stem)
     if not delays:
@@ -420,6 +494,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
                 continue
             tables = {}
             fractions = {}
+            conditions = {}
             for sense in SENSES:
                 path = results_dir / f"{check}_{pin}_{sense}.json"
                 if not path.exists():
@@ -427,13 +502,37 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
                     continue
                 expected = identity | {"kind": check, "pin": pin, "sense": sense,
                                        "related_pin": described.clock}
-                tables[sense], fractions[path.name] = _constraint(path, load(path), expected)
+                data = load(path)
+                tables[sense], fractions[path.name] = _constraint(path, data, expected)
+                conditions[path.name] = _condition(data, described.side_state, path)
+
+            # both senses share one timing group
             if len(set(fractions.values())) > 1:
                 raise CharacterisationError(
                     f"cell {described.name}: {check} on {pin} mixes fractions {fractions}"
                 )
+            if len(set(conditions.values())) > 1:
+                raise CharacterisationError(
+                    f"cell {described.name}: {check} on {pin} mixes conditions {conditions}"
+                )
             if tables:
-                constraints[pin, check] = (tables, next(iter(fractions.values())))
+                constraints[pin, check] = (tables, next(iter(fractions.values())),
+                                           next(iter(conditions.values())))
+
+    # asynchronous arcs
+    asyncs = {}
+    for pin, arc in described.async_tables.items():
+        kind = arc["kind"]
+        path = results_dir / f"{kind}_{pin}.json"
+        if not path.exists():
+            left_out.append(path.stem)
+            continue
+        sense = _async_sense(kind, described.side_state[pin])
+        expected = identity | {"kind": kind, "pin": pin, "output": arc["output"],
+                               "related_pin": pin, "timing_type": kind, "timing_sense": sense}
+        asyncs.setdefault(arc["output"], []).append(
+            (pin, kind, sense, _async(path, load(path), expected))
+        )
 
     # capacitance
     inputs = [name for name, direction in described.pins.items() if direction == "input"]
@@ -451,11 +550,11 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
             f"cell {described.name}: results in {results_dir} mix netlist kinds {netlists}"
         )
 
-    return delays, constraints, capacitances, left_out
+    return delays, constraints, asyncs, capacitances, left_out
 
 
 def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
-                constraints: dict, capacitances: dict) -> list[str]:
+                constraints: dict, asyncs: dict, capacitances: dict) -> list[str]:
     lines = [f'{INDENT}cell ("{described.name}") {{', _attribute(2, "area", area)]
     lines.extend(_group_lines(2, described.ff))
 
@@ -484,12 +583,16 @@ def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
         lines.extend(_related_supplies(pin))
         for check in CHECKS:
             if (name, check) in constraints:
-                tables, fraction = constraints[name, check]
+                tables, fraction, condition = constraints[name, check]
                 timing_type = f"{check}_{described.edge}"
-                lines.extend(_constraint_group(described.clock, timing_type, fraction, tables))
+                lines.extend(_constraint_group(described.clock, timing_type, fraction, tables,
+                                               condition))
         if name in delays:
+            tables, condition = delays[name]
             timing_type = f"{described.edge}_edge"
-            lines.extend(_delay_group(described.clock, timing_type, delays[name]))
+            lines.extend(_delay_group(described.clock, timing_type, "non_unate", tables, condition))
+        for pin, kind, sense, tables in asyncs.get(name, []):
+            lines.extend(_delay_group(pin, kind, sense, tables))
         lines.append(f"{INDENT * 2}}}")
 
     lines.append(f"{INDENT}}}")
@@ -510,13 +613,15 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     described = cells.describe(group, full_name)
     identity = {"kit": kit_short, "cell": full_name, "corner": corner_name}
     results = _read_results(described, identity, Path(results_dir))
-    delays, constraints, capacitances, left_out = results
+    delays, constraints, asyncs, capacitances, left_out = results
 
     # templates
     shipped_templates = kits.templates(shipped)
     used = [(CONSTRAINT_TEMPLATE, table)
-            for tables, _ in constraints.values() for table in tables.values()]
-    used += [(DELAY_TEMPLATE, table) for tables in delays.values() for table in tables.values()]
+            for tables, _, _ in constraints.values() for table in tables.values()]
+    used += [(DELAY_TEMPLATE, table) for tables, _ in delays.values() for table in tables.values()]
+    used += [(DELAY_TEMPLATE, table)
+             for arcs in asyncs.values() for *_, tables in arcs for table in tables.values()]
     templates = {}
     for base, table in used:
         if base not in shipped_templates:
@@ -528,7 +633,8 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
 
     header = _header_lines(shipped, corner, templates)
     area = kits.lef_area(kit, full_name)
-    cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, capacitances))
+    cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, asyncs,
+                                       capacitances))
     _write_library(out_path, f"{kit.library}__{corner_name}", comment, header, [cell_text])
     return left_out
 

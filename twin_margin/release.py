@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 from . import CharacterisationError
@@ -21,3 +22,39 @@ def unnamed_libraries(library_folder, configuration_folder):
         raise CharacterisationError(f"no configuration folder {configuration_folder}")
     named = named_libraries(configuration_folder)
     return sorted(path.name for path in folder.glob("*.lib") if path.name not in named)
+
+
+# every source that a characterisation or the written library depends on
+SOURCES = ("twin_margin/__init__.py", "twin_margin/cache.py", "twin_margin/cells.py",
+           "twin_margin/corners.py", "twin_margin/decks.py", "twin_margin/decks",
+           "twin_margin/extract.tcl", "twin_margin/kits.py", "twin_margin/liberty.py",
+           "twin_margin/netlists.py", "twin_margin/ngspice.py", "twin_margin/pool.py",
+           "twin_margin/search.py", "twin_margin/sidestates.py", "twin_margin/tables.py",
+           "twin_margin/waveforms.py")
+MADE_AT = re.compile(r'comment : "[^"]*\bat commit ([0-9a-f]{7,40})( with uncommitted changes)?')
+
+
+def made_at(library):
+    """The commit named in a library's comment, or None when it names none."""
+    match = MADE_AT.search(Path(library).read_text(errors="replace")[:20000])
+    if not match or match.group(2):
+        return None
+    return match.group(1)
+
+
+def stale_libraries(library_folder, root, sources=SOURCES):
+    """Released libraries made before the last change to a characterisation source."""
+    stale = []
+    for path in sorted(Path(library_folder).glob("*.lib")):
+        commit = made_at(path)
+        if commit is None:
+            stale.append((path.name, "its comment names no clean commit"))
+            continue
+        completed = subprocess.run(["git", "diff", "--quiet", commit, "HEAD", "--", *sources],
+                                   cwd=root, capture_output=True, text=True)
+        if completed.returncode == 1:
+            stale.append((path.name, f"sources changed since commit {commit}"))
+        elif completed.returncode != 0:
+            raise CharacterisationError(f"{path.name}: cannot compare commit {commit} with HEAD "
+                                        f"({completed.stderr.strip()})")
+    return stale

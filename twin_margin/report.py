@@ -104,6 +104,16 @@ def _text(data: dict, key: str, path: Path, default: str | None = None) -> str:
     return value
 
 
+def _side_state(data: dict, path: Path) -> str:
+    """The held levels of a synchronous arc, as RESET_B high, or none."""
+    state = data.get("side_state")
+    if state is None:
+        return "none"
+    if not isinstance(state, dict) or not state or any(level not in (0, 1) for level in state.values()):
+        raise CharacterisationError(f"{path}: side_state is {state!r}, not pins held at 0 or 1")
+    return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in sorted(state.items()))
+
+
 def _axis(data: dict, key: str, path: Path) -> list[float]:
     values = _field(data, key, path)
     if not isinstance(values, list) or not values:
@@ -164,7 +174,7 @@ def read_arc(path: Path, expected: dict) -> Arc:
     # older result files carry no commit or command
     run = (_text(data, "commit", path, ""), _text(data, "command", path, ""))
     return Arc(expected["pin"], expected["kind"], expected["sense"],
-               _text(data, "side_state", path, "none"), fraction, _text(data, "netlist", path),
+               _side_state(data, path), fraction, _text(data, "netlist", path),
                run, grid)
 
 

@@ -116,7 +116,7 @@ class Search:
         vdd = self.bench.vdd
         clock_direction = 1 if self.bench.edge == "rising" else -1
         edge = waveforms.edge_time(time, data[clock], vdd, clock_direction,
-                                   deck.edge - decks.full_ramp(self.clock_transition))
+                                   deck.edge - self.bench.full_ramp(self.clock_transition))
         start = waveforms._check(time, data[output])[1][time < edge]
         started = bool(start.size) and abs(start[-1] - (vdd if deck.expect < 0 else 0.0)) <= 0.1 * vdd
         passed = waveforms.transitioned(time, data[output], vdd, deck.expect, edge)
@@ -131,7 +131,7 @@ class Search:
 
     def nominal(self):
         """Clock-to-Q with D a lead ahead, the lead doubled until L and L/2 agree."""
-        ramps = decks.full_ramp(self.clock_transition) + decks.full_ramp(self.data_transition)
+        ramps = self.bench.full_ramp(self.clock_transition) + self.bench.full_ramp(self.data_transition)
         self.lead = 3 * (self.estimate + ramps)
         first = self.simulate(self.lead)
         if not first.passed:

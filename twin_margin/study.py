@@ -16,7 +16,7 @@ AGREEMENT = 0.001
 
 def nominal(simulator, bench, kind, sense, clock_transition, data_transition, step):
     bench.max_step = step
-    ramps = decks.full_ramp(clock_transition) + decks.full_ramp(data_transition)
+    ramps = bench.full_ramp(clock_transition) + bench.full_ramp(data_transition)
     lead = 3 * (FIRST_ESTIMATE + ramps)
     deck = decks.constraint_deck(bench, kind, bench.data_pin, sense, lead, lead, FIRST_ESTIMATE,
                                  clock_transition, data_transition, CONSTRAINT_LOAD)
@@ -26,7 +26,7 @@ def nominal(simulator, bench, kind, sense, clock_transition, data_transition, st
     clock, output = (data[name] for name in deck.vectors)
     direction = 1 if bench.edge == "rising" else -1
     delay, _ = waveforms.delay(data["time"], clock, output, bench.vdd, direction, deck.expect,
-                               deck.edge - decks.full_ramp(clock_transition))
+                               deck.edge - bench.full_ramp(clock_transition))
     return delay, elapsed, deck.stop
 
 

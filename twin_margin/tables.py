@@ -5,7 +5,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from . import BUILD, CharacterisationError, provenance
-from . import cells, corners, decks, kits, netlists, ngspice, waveforms
+from . import cells, corners, decks, kits, netlists, ngspice, sidestates, waveforms
 from .ngspice import Simulator
 from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
 
@@ -65,9 +65,27 @@ def bench_for(kit, cell, corner_name, kind, description=None):
     netlist = netlists.subckt_text(netlist_path(kit, full, kind))
     outputs = [pin for pin, function in description.functions.items()]
     data_pin = description.constrained[0] if description.constrained else None
+    static = {pin: bool(level) for pin, level in getattr(description, "side_state", {}).items()}
+    header = kits.header_attributes(kits.read_library(kit_info, "tt_025C_1v80", full))
+    share = {(header[f"slew_upper_threshold_pct_{sense}"] - header[f"slew_lower_threshold_pct_{sense}"]) / 100
+             for sense in ("rise", "fall")}
+    if len(share) != 1:
+        raise CharacterisationError(f"{kit_info.library}: rise and fall slew thresholds differ")
     return decks.Bench(full, netlist, corner, clock=description.clock, edge=description.edge,
-                       output=outputs[0], data_pin=data_pin,
-                       max_step=MAX_STEP.get(corner.name, min(MAX_STEP.values()))), description
+                       output=outputs[0], data_pin=data_pin, static=static,
+                       max_step=MAX_STEP.get(corner.name, min(MAX_STEP.values())),
+                       slew_derate=header["slew_derate_from_library"],
+                       slew_share=share.pop()), description
+
+
+def side_state_fields(description):
+    """The side state of synchronous arcs, with its Liberty when and sdf_cond."""
+    state = getattr(description, "side_state", {})
+    if not state:
+        return {}
+    when = "&".join(pin if level else f"!{pin}" for pin, level in sorted(state.items()))
+    sdf_cond = " && ".join(f"{pin} == 1'b{level}" for pin, level in sorted(state.items()))
+    return {"side_state": dict(state), "when": when, "sdf_cond": sdf_cond}
 
 
 def tasks(description):
@@ -79,6 +97,8 @@ def tasks(description):
                 found.append(("constraint", kind, pin, sense))
     for output in description.delay_tables:
         found.append(("delay", output))
+    for pin, arc in sorted(getattr(description, "async_tables", {}).items()):
+        found.append(("async", pin, arc["kind"]))
     found.append(("capacitance",))
     return found
 
@@ -88,6 +108,8 @@ def task_name(task):
         return f"{task[1]}_{task[2]}_{task[3]}"
     if task[0] == "delay":
         return f"delay_{task[1]}"
+    if task[0] == "async":
+        return f"{task[2]}_{task[1]}"
     return "capacitance"
 
 
@@ -134,7 +156,7 @@ def delay_figures(bench, deck, data, output, clock_transition, load, thresholds)
     time, clock, out = data["time"], data[deck.vectors[0]], data[deck.vectors[1]]
     vdd = bench.vdd
     direction = 1 if bench.edge == "rising" else -1
-    ramp = decks.full_ramp(clock_transition)
+    ramp = bench.full_ramp(clock_transition)
     middle = (deck.edges[0] + deck.edges[1]) / 2
     figures = {}
     for window, edge, sense, expect in ((time < middle, deck.edges[0], "rise", 1),
@@ -148,7 +170,7 @@ def delay_figures(bench, deck, data, output, clock_transition, load, thresholds)
                                    expect, edge - ramp)
         figures[f"cell_{sense}"] = delay
         figures[f"{sense}_transition"] = waveforms.transition(
-            time[window], out[window], vdd, expect, start, *thresholds[sense])
+            time[window], out[window], vdd, expect, start, *thresholds[sense]) / bench.slew_derate
     return figures
 
 
@@ -170,6 +192,55 @@ def delay_table(simulator, bench, description, header, task):
             tables[name].append(rows[name])
     return {"output": output, "related_pin": description.clock, "index_1": index_1,
             "index_2": index_2, **tables}
+
+
+def async_figures(bench, deck, data, thresholds):
+    time, trigger, out = data["time"], data[deck.vectors[0]], data[deck.vectors[1]]
+    vdd = bench.vdd
+    sense = "rise" if deck.expect > 0 else "fall"
+    trigger_direction = -1 if deck.active_low else 1
+    start = waveforms.edge_time(time, trigger, vdd, trigger_direction, deck.edge - deck.stop)
+    if not waveforms.transitioned(time, out, vdd, deck.expect, start):
+        raise CharacterisationError(f"{bench.cell} {bench.output} did not {sense} after the "
+                                    f"asynchronous edge")
+    delay, _ = waveforms.delay(time, trigger, out, vdd, trigger_direction, deck.expect)
+    return {f"cell_{sense}": delay,
+            f"{sense}_transition": waveforms.transition(time, out, vdd, deck.expect, start,
+                                                        *thresholds[sense]) / bench.slew_derate}
+
+
+def async_table(simulator, bench, description, header, task):
+    _, pin, kind = task
+    arc = description.async_tables[pin]
+    index_1, index_2 = arc["axes"]
+    thresholds = {sense: (header[f"slew_lower_threshold_pct_{sense}"] / 100,
+                          header[f"slew_upper_threshold_pct_{sense}"] / 100)
+                  for sense in ("rise", "fall")}
+    sense = "fall" if kind == "clear" else "rise"
+    names = (f"cell_{sense}", f"{sense}_transition")
+    tables = {name: [] for name in names}
+    states = []
+    for transition in index_1:
+        rows = {name: [] for name in names}
+        row_states = []
+        for load in index_2:
+            measured = {}
+            for state in ("low", "high"):
+                deck = decks.asynchronous_deck(bench, pin, kind, transition * NS, load * PF, state)
+                measured[state] = ngspice.measure(
+                    simulator, deck.text, deck.vectors,
+                    lambda data, deck=deck: async_figures(bench, deck, data, thresholds))
+            figures, state = sidestates.slower(measured["low"], measured["high"], names[0])
+            for name in names:
+                rows[name].append(figures[name] / NS)
+            row_states.append(state)
+        for name in names:
+            tables[name].append(rows[name])
+        states.append(row_states)
+    return {"kind": kind, "pin": pin, "output": arc["output"], "related_pin": pin,
+            "timing_type": kind,
+            "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
+            "index_1": index_1, "index_2": index_2, **tables, "clock_state": states}
 
 
 def charge_figures(deck, data):
@@ -215,8 +286,12 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     try:
         if task[0] == "constraint":
             data = constraint_table(simulator, bench, description, kit, task, fraction, points)
+            data.update(side_state_fields(description))
         elif task[0] == "delay":
             data = delay_table(simulator, bench, description, header, task)
+            data.update(side_state_fields(description))
+        elif task[0] == "async":
+            data = async_table(simulator, bench, description, header, task)
         else:
             data = capacitance(simulator, bench, description)
     except CharacterisationError as error:
