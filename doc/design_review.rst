@@ -32,10 +32,11 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        ngspice stops with "could not find a valid modelname".
      - high
      - hdll is characterised from the Magic extraction only, and a plain hdll
-       netlist is refused with that reason. The hdll library and its signoff
-       configuration are not yet built.
+       netlist is refused with that reason. The hdll sample (dfrtp_4) is
+       rebuilt in CI with ``parasitics = "c"``.
      - tests/test_netlists.py runs the hdll extraction of dfrtp_4 in ngspice
-       and checks the refusal of a plain hdll netlist.
+       and checks the refusal of a plain hdll netlist; signoff's logic and arcs
+       items of signoff/hdll.toml and signoff/hdll_release.toml in CI.
    * - 3
      - The cache key leaves out the cell netlist.
      - An edited netlist still hits every entry, so the clean Liberty is
@@ -194,8 +195,9 @@ case was checked against the first sample build (``make sample`` and
    * - 2
      - The locked release limits name two corners, so libraries of the other
        three corners could ship unjudged.
-     - Nothing was simulated. The release configurations are not yet built,
-       and the locked limits cannot be changed by the project.
+     - Nothing was simulated. The release configurations sign off
+       tt_025C_1v80 and ss_n55C_1v60 as locked, and the locked limits cannot
+       be changed by the project.
      - CI fails when lib/ holds a library that no limits file names, so a
        library of a corner without a locked row cannot be released. The
        three corners stand on the pending list with that reason.

@@ -107,9 +107,21 @@ Stimulus
 --------
 
 Every deck drives the cell through ideal sources with straight ramps. A
-transition ``t`` of the tables is the 20 % to 80 % time of the kit header, so a
-full ramp lasts ``t / 0.6``. Times are measured between 50 % crossings. The
-output drives an ideal capacitor, which is 0.5 fF in every constraint deck.
+transition ``t`` of the tables, multiplied by the header's
+``slew_derate_from_library``, is the time between the slew thresholds (20 % and
+80 % in both kits), so a full ramp lasts ``t`` times the derate divided by 0.6.
+That is ``t / 0.6`` for hd, whose derate is 1, and ``1.25 t`` for hdll, whose
+derate is 0.75. An output transition is written as the measured time between
+the thresholds divided by the derate. Times are measured between 50 %
+crossings. The output drives an ideal capacitor, which is 0.5 fF in every
+constraint deck.
+
+Asynchronous pins are held at their inactive level in every synchronous deck
+(RESET_B or SET_B high). The level is read from the ``clear`` or ``preset``
+attribute of the shipped ``ff`` group, and the timing groups of the constraint
+and clock-to-Q arcs of such a cell carry it as ``when`` and ``sdf_cond``
+(``RESET_B`` and ``RESET_B == 1'b1``). A cell whose group has an asynchronous
+pin or arc but no matching attribute fails by name.
 
 .. list-table:: Quantities
    :header-rows: 1
@@ -156,8 +168,13 @@ inline. The ``.tran`` line prints at half the largest step of the corner.
      - clock, D
      - cell_rise, cell_fall, rise_transition, fall_transition
    * - ``capacitance.sp``
-     - the measured pin, the other inputs held low
+     - the measured pin, the other inputs held low and asynchronous pins held
+       inactive
      - rise and fall capacitance
+   * - ``asynchronous.sp``
+     - clock, D held, the asynchronous pin
+     - cell_fall and fall_transition of ``clear``, cell_rise and
+       rise_transition of ``preset``
 
 A constraint deck has two active edges. The first loads the opposite of the
 value that the second, the measured edge, is to capture. In a setup deck D
@@ -200,6 +217,15 @@ is fixed at 1.5 ns plus 20 ns per pF of load plus half the clock transition, for
 every corner, so its stimulus depends on the clock transition and load only.
 Its ``L`` follows the rule of the constraint decks (see Lead and flatness)
 with no flatness run, and each clock phase lasts ``L`` plus both full ramps.
+
+The asynchronous deck loads Q with one clock edge of 10 ps (D high before a
+clear, low before a preset). The clock then stays high, or falls again, and
+after three estimates of clock-to-Q the asynchronous pin is asserted with a
+ramp of the table's transition. The delay runs from the pin's 50 % crossing to
+Q's. Every point of the table, indexed by the pin's transition and the load on
+the kit's axes, is simulated with the clock low and with the clock high, and
+the slower of the two is kept. The result file records which state was kept at
+each point.
 
 The capacitance deck drives the measured pin up and then down with 0.1 ns
 transitions and 2 ns between them. The pin capacitance of each edge is the
@@ -499,10 +525,58 @@ and the CSV every grid point. The first line names the generator, the report
 names the commit and command of the characterisation run, and the report of an
 extrapolated corner opens with the extrapolation statement.
 
+Sample and release
+------------------
+
+The CI sample of each kit is rebuilt on every landing and held equal to the
+copies committed in ``lib/sample`` by signoff's rebuilt check.
+
+.. list-table:: Libraries
+   :header-rows: 1
+
+   * - set
+     - kit
+     - cells
+     - corners
+     - made by
+     - signoff configuration
+   * - sample
+     - hd
+     - dfxtp_1
+     - tt_025C_1v80, ss_n55C_1v60
+     - ``make sample``
+     - ``signoff/hd.toml``
+   * - sample
+     - hdll
+     - dfrtp_4
+     - tt_025C_1v80
+     - ``make sample KIT=hdll``
+     - ``signoff/hdll.toml``
+   * - release
+     - hd
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - tt_025C_1v80, ss_n55C_1v60
+     - ``make libs``
+     - ``signoff/hd_release.toml``
+   * - release
+     - hdll
+     - dfrtp_4, dfstp_2
+     - tt_025C_1v80, ss_n55C_1v60
+     - ``make libs``
+     - ``signoff/hdll_release.toml``
+
+The release libraries are committed in ``lib/`` with their reports and are
+signed off without being rebuilt. Each names in its ``comment`` the command and
+the commit that made it. A library is stale when a source that the
+characterisation reads (the modules of the package that build decks, run,
+measure, search and write, the deck templates and the extraction script) has
+changed since that commit, or when its commit had uncommitted changes. CI
+prints every stale library and fails unless it stands on ``signoff/pending``.
+CI also fails when ``lib/`` holds a library that no limits file names.
+
 Not yet built
 -------------
 
-The parts below are not yet built, and each stands on ``signoff/pending``: the
-cells other than dfxtp_1, side states with their ``when`` and ``sdf_cond``,
-the asynchronous arcs, the hdll libraries, the remaining target corners, the
-plain kind, grid refinement, the unseen-point check and the twins page.
+The parts below are not yet built, and each stands on ``signoff/pending``:
+sdfrtp_1 and dfrtn_1, the remaining target corners, the plain kind, grid
+refinement, the unseen-point check, recovery and removal, and the twins page.

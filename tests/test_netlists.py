@@ -317,3 +317,17 @@ def test_summary_hierarchical_instance():
 def test_summary_without_devices():
     with pytest.raises(CharacterisationError, match="no devices"):
         netlists.summary(".subckt cell A Y\nC0 A Y 1f\n.ends\n")
+
+
+def test_capacitor_order_does_not_change_the_text():
+    head = ".subckt cell A B VGND\nX0 A B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    first = head + "C0 B A 0.1f\nC1 A VGND 0.2f $ **FLOATING\n.ends cell\n"
+    second = head + "C0 VGND A 0.2f $ **FLOATING\nC1 A B 0.1f\n.ends cell\n"
+    assert netlists._canonical(first) == netlists._canonical(second)
+    assert "C0 A B 0.1f\nC1 A VGND 0.2f $ **FLOATING\n.ends cell" in netlists._canonical(first)
+
+
+def test_garbled_capacitor_line_fails():
+    text = ".subckt cell A B\nC0 A B 0.1f extra\n.ends cell\n"
+    with pytest.raises(CharacterisationError, match="capacitor line"):
+        netlists._canonical(text)

@@ -109,6 +109,29 @@ def _check(text, cell, ports):
         raise CharacterisationError(f"{cell}: {error}") from None
 
 
+def _canonical(text):
+    """Capacitors in node order and numbered again.
+
+    Magic writes the coupling capacitors in a different order on every run, which
+    changes the deck text, and with it the cache key, for the same layout."""
+    lines = text.splitlines()
+    capacitors = [line for line in lines if re.match(r"^C\S*\s", line)]
+    if not capacitors:
+        return text
+    first = lines.index(capacitors[0])
+    rest = [line for line in lines[first:] if line not in capacitors]
+    entries = []
+    for line in capacitors:
+        fields = line.split()
+        if len(fields) < 4 or (len(fields) > 4 and not fields[4].startswith("$")):
+            raise CharacterisationError(f"cannot read the capacitor line '{line}'")
+        entries.append((tuple(sorted(fields[1:3])), " ".join(fields[3:])))
+    ordered = [f"C{index} {nodes[0]} {nodes[1]} {value}"
+               for index, (nodes, value) in enumerate(sorted(entries))]
+    body = [line for line in lines[:first] if line not in capacitors]
+    return "\n".join(body + ordered + rest) + "\n"
+
+
 def _write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
@@ -158,7 +181,7 @@ def extracted(kit_short, cell, force=False):
 
     if force or not target.is_file():
         work = BUILD / "netlists" / "work" / kit.name / cell
-        text = _with_ports(_run_magic(kit, cell, work), cell, ports)
+        text = _canonical(_with_ports(_run_magic(kit, cell, work), cell, ports))
         _check(text, cell, ports)
         _write(target, text)
         return target
