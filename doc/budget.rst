@@ -85,7 +85,55 @@ half the step within 0.1 % of clock-to-Q. The run is
 
 The accepted step is 10 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60, where
 10 ps misses by 0.011 points. A corner that has not been studied takes the
-smallest accepted step, 5 ps.
+smallest accepted step, 5 ps. These steps serve the constraint decks, which
+measure clock-to-Q only.
+
+Output transitions of 20 to 40 ps need a finer step. A second study measured
+the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and
+3.4 fF) at 10, 5, 2, 1 and 0.5 ps and accepted a step when every transition at
+that step or below agreed with the next finer step within 0.5 %. It accepted
+2 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60. Every clock-to-Q and
+asynchronous deck, which give the delay and transition tables, runs at 2 ps.
+The study was run by ``study.slew_study`` for each corner.
+
+.. list-table:: Transition of Q at 0.5 fF against the next finer step (%)
+   :header-rows: 1
+
+   * - corner
+     - Q
+     - 10 ps
+     - 5 ps
+     - 2 ps
+     - 1 ps
+   * - tt_025C_1v80
+     - rise
+     - 4.389
+     - 1.241
+     - 0.075
+     - 0.037
+   * - tt_025C_1v80
+     - fall
+     - 8.752
+     - 2.333
+     - 0.280
+     - 0.021
+   * - ss_n55C_1v60
+     - rise
+     - 1.895
+     - 0.449
+     - 0.030
+     - 0.029
+   * - ss_n55C_1v60
+     - fall
+     - 3.277
+     - 0.423
+     - 0.024
+     - 0.021
+
+The first release build wrote the transitions at the corner's clock-to-Q step,
+and signoff's arcs check found the fall transition of dfstp_2 at tt_025C_1v80
+(0.023 ns, 0.5 fF) 20.13 ps against 18.08 ps in its own run, 2.05 ps apart
+against a bound of 2 ps. That build was discarded and the study above was made.
 
 Simulation cost
 ---------------

@@ -147,9 +147,12 @@ Deck templates
 --------------
 
 The templates lie in ``twin_margin/decks``. Each starts with a title line that
-names the cell, pin, sense and corner, then loads the model section of the
-corner, sets the temperature and ``method=trap``, and holds the cell netlist
-inline. The ``.tran`` line prints at half the largest step of the corner.
+names the cell and pin (and the sense of a constraint deck), then loads the
+model section of the corner, sets the temperature and ``method=trap``, and
+holds the cell netlist inline. The title names no corner. The ``.tran`` line
+prints at half the largest step. That step is the corner's clock-to-Q step in
+a constraint deck and 2 ps in a clock-to-Q, asynchronous or capacitance deck's
+transition tables (see the budget).
 
 .. list-table:: Templates
    :header-rows: 1
@@ -463,33 +466,32 @@ Fragments and libraries are written under a temporary name and renamed.
 Transient step
 --------------
 
-The largest transient step is fixed per process from a step study of dfxtp_1.
-The study runs the nominal setup deck for both senses at transitions of
-0.01 ns and 1.5 ns with steps from 20 ps down to 1.25 ps, halving each time.
-The chosen step is the largest at which clock-to-Q agrees within 0.1 % with the
-result at half that step, at that step and every smaller one. The study and its
-figures, and the run times and simulation counts of the sample, are kept in
-doc/budget.rst.
+The largest transient step of a constraint deck is fixed per corner from a step
+study of dfxtp_1. The study runs the nominal setup deck for both senses at
+transitions of 0.01 ns and 1.5 ns with steps from 20 ps down to 1.25 ps,
+halving each time. The chosen step is the largest at which clock-to-Q agrees
+within 0.1 % with the result at half that step, at that step and every smaller
+one. Delay, asynchronous and capacitance decks, which also measure output
+transitions, run at 2 ps from a second study of transitions. The studies and
+their figures, and the run times and simulation counts of the sample, are kept
+in doc/budget.rst.
 
-.. list-table:: Largest step
+.. list-table:: Largest step of a constraint deck
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 30 20 50
 
-   * - process
+   * - corner
      - step
      - basis
-   * - tt
+   * - tt_025C_1v80
      - 10 ps
-     - step study at tt_025C_1v80
-   * - ss
+     - step study
+   * - ss_n55C_1v60
      - 5 ps
-     - step study at ss_n55C_1v60
-   * - ff
+     - step study
+   * - any other
      - 5 ps
-     - not yet studied
-
-Corners of the sf and fs processes have no step and cannot be characterised
-yet.
+     - not yet studied; the smallest studied step
 
 Pushout re-simulation
 ---------------------

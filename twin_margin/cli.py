@@ -104,6 +104,15 @@ def step_study(args):
                   f"{row['difference'] * 100:.4f} {row['seconds']:.2f} {row['window'] * 1e9:.2f}")
         print(f"largest step within {study.AGREEMENT * 100:g} %: "
               + (f"{largest * 1e12:g} ps" if largest else "none of the steps tried"))
+        rows, largest = study.slew_study(args.kit, kit.cell_name(args.cell[0]), corner)
+        print(f"slew study of {kit.cell_name(args.cell[0])} at {corner}")
+        print("load_fF sense step_ps transition_ps finer_step_ps difference_pct run_s")
+        for row in rows:
+            print(f"{row['load'] * 1e15:g} {row['sense']} {row['step'] * 1e12:g} "
+                  f"{row['transition'] * 1e12:.3f} {row['finer'] * 1e12:.3f} "
+                  f"{row['difference'] * 100:.3f} {row['seconds']:.2f}")
+        print(f"largest step within {study.SLEW_AGREEMENT * 100:g} %: "
+              + (f"{largest * 1e12:g} ps" if largest else "none of the steps tried"))
     return 0
 
 

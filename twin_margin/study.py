@@ -101,3 +101,34 @@ def speed_study(kit, cell, corners, point=(0.5e-9, 0.5e-9), arcs=(("setup", "ris
                              "seconds": time.time() - started, "simulations": result.simulations,
                              "pushout": result.pushout, "pass_fail": result.pass_fail})
     return rows
+
+
+SLEW_STEPS = (10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12)
+SLEW_AGREEMENT = 0.005
+
+
+def slew_study(kit, cell, corner, clock_transition=0.0230506e-9, loads=(0.0005e-12, 0.0034345e-12)):
+    """Largest step at which output transitions agree with the result at the next finer step."""
+    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+    simulator = Simulator("study")
+    thresholds = {sense: (0.2, 0.8) for sense in ("rise", "fall")}
+    rows = []
+    for load in loads:
+        results = []
+        for step in SLEW_STEPS:
+            bench.max_step = step
+            started = time.time()
+            figures = tables.delay_point(simulator, bench, bench.output, clock_transition, load,
+                                         thresholds)
+            results.append((step, figures, time.time() - started))
+        for (step, figures, seconds), (_, finer, _) in zip(results, results[1:]):
+            for sense in ("rise", "fall"):
+                name = f"{sense}_transition"
+                rows.append({"load": load, "sense": sense, "step": step, "transition": figures[name],
+                             "finer": finer[name],
+                             "difference": abs(figures[name] - finer[name]) / finer[name],
+                             "seconds": seconds})
+    largest = max((step for step in SLEW_STEPS[:-1]
+                   if all(row["difference"] <= SLEW_AGREEMENT for row in rows if row["step"] <= step)),
+                  default=None)
+    return rows, largest

@@ -16,6 +16,8 @@ PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
 # largest transient step from the step study; corners not yet studied take the smallest
 MAX_STEP = {"tt_025C_1v80": 10e-12, "ss_n55C_1v60": 5e-12}
+# output transitions of 20 ps need a finer step than clock-to-Q (the slew study)
+SLEW_STEP = 2e-12
 
 
 def results_dir(kit, corner, cell):
@@ -288,11 +290,14 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
             data = constraint_table(simulator, bench, description, kit, task, fraction, points)
             data.update(side_state_fields(description))
         elif task[0] == "delay":
+            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = delay_table(simulator, bench, description, header, task)
             data.update(side_state_fields(description))
         elif task[0] == "async":
+            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = async_table(simulator, bench, description, header, task)
         else:
+            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = capacitance(simulator, bench, description)
     except CharacterisationError as error:
         failed.parent.mkdir(parents=True, exist_ok=True)

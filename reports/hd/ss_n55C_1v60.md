@@ -3,10 +3,44 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit 05bc4b1940f5, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`.
+Characterisation runs:
+
+- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
+- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`
+
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
+
+## sky130_fd_sc_hd__dfrtp_4
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 199.29 | 95.56 | 103.74 | 699.97 | 4.98 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.08 | 249.62 | 55.46 | 1262.17 | 5.03 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.55 | 221.07 | 50.49 | 972.46 | 4.97 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.30 | 627.80 | 38.51 | 1523.58 | 4.99 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.56 | -74.86 | 6.30 | 973.03 | 5.03 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -227.17 | 16.09 | 1523.65 | 5.00 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.22 | -144.26 | 124.05 | 699.92 | 4.97 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.79 | -558.15 | 178.37 | 1261.70 | 4.99 |
+
+## sky130_fd_sc_hd__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 116.70 | 85.04 | 31.66 | 1024.83 | 4.97 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.05 | 143.83 | 39.22 | 1574.89 | 4.99 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 222.17 | 140.09 | 82.09 | 679.50 | 4.98 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 575.75 | 524.49 | 51.26 | 1235.21 | 4.98 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -54.93 | -79.79 | 24.85 | 679.38 | 4.97 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.66 | -146.19 | 31.52 | 1234.86 | 4.95 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 2.16 | -123.12 | 125.29 | 1024.66 | 4.95 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -302.18 | -507.10 | 204.92 | 1574.60 | 4.97 |
 
 ## sky130_fd_sc_hd__dfxtp_1
 

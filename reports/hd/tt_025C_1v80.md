@@ -2,10 +2,44 @@
 
 # Setup and hold criteria of hd at tt_025C_1v80
 
-Characterisation run: commit 05bc4b1940f5, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`.
+Characterisation runs:
+
+- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
+- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`
+
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
+
+## sky130_fd_sc_hd__dfrtp_4
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 89.71 | 46.41 | 43.31 | 388.63 | 4.99 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.22 | 125.22 | 38.00 | 623.92 | 4.96 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.25 | 95.56 | 22.69 | 488.52 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 486.08 | 459.40 | 26.68 | 714.24 | 5.02 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.21 | -40.36 | 4.15 | 488.38 | 4.97 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.32 | -118.75 | 6.43 | 714.06 | 5.00 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -14.60 | -59.71 | 45.11 | 388.51 | 4.96 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.92 | -396.80 | 93.88 | 624.09 | 4.99 |
+
+## sky130_fd_sc_hd__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 55.69 | 44.53 | 11.16 | 512.98 | 4.99 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.18 | 90.88 | 17.30 | 739.38 | 4.96 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 81.82 | 51.24 | 30.58 | 373.13 | 5.01 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 364.09 | 323.46 | 40.63 | 601.25 | 4.96 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -28.68 | -44.41 | 15.73 | 373.10 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.86 | -97.09 | 17.24 | 601.38 | 4.98 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 7.32 | -45.46 | 52.78 | 513.04 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -184.54 | -308.76 | 124.23 | 739.68 | 5.00 |
 
 ## sky130_fd_sc_hd__dfxtp_1
 

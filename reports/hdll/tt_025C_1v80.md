@@ -2,8 +2,12 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation run: commit 858492683ebb, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --jobs 2`.
-Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80`.
+Characterisation runs:
+
+- commit 5abce97485ba, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
+- commit 5abce97485ba with uncommitted changes, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
+
+Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
 
@@ -19,7 +23,20 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | setup | fall | RESET_B high | 1.5 | 1.5 | 433.06 | 407.80 | 25.26 | 765.33 | 4.99 |
 | D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.94 | -44.86 | 3.92 | 556.89 | 5.02 |
 | D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.43 | -117.65 | 6.21 | 765.32 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.52 | -65.77 | 50.25 | 435.95 | 5.03 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.48 | -347.68 | 91.20 | 649.60 | 4.96 |
 
-Not characterised:
+## sky130_fd_sc_hdll__dfstp_2
 
-- hold_D_fall: no result file
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 61.13 | 48.52 | 12.60 | 580.82 | 4.98 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.81 | 92.37 | 19.44 | 785.23 | 4.95 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 90.54 | 60.37 | 30.17 | 424.52 | 5.00 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 362.00 | 324.55 | 37.45 | 635.19 | 4.95 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -33.68 | -48.42 | 14.75 | 424.35 | 4.96 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -81.44 | -97.41 | 15.97 | 635.79 | 5.05 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 3.51 | -54.93 | 58.44 | 581.11 | 5.04 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.43 | -312.04 | 120.61 | 785.56 | 5.00 |
