@@ -234,6 +234,15 @@ Wall time
    * - ``signoff run signoff/hd.toml`` with three faults
      - about 1 min
      - ``signoff run signoff/hd.toml``
+   * - ``make sample KIT=hdll`` (7 arcs, one corner)
+     - 4 min 37 s
+     - ``make sample KIT=hdll JOBS=2`` at commit 5abce97, clock-to-Q step 2 ps not yet in use
+   * - ``make libs`` (5 cells, two kits, two corners, 68 arcs)
+     - 28 min 20 s
+     - ``make libs JOBS=4`` at commit 5abce97 with an empty cache
+   * - ``make libs`` again
+     - 18 min 31 s
+     - ``make libs JOBS=7`` at commit 37c9d6c, constraint decks served by the cache
    * - CI total
      - see below
      - ``CI=true bash .ci/run`` on a clean clone

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit 5abce97485ba. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit 37c9d6c0ea83. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
     delay_model : "table_lookup";
@@ -73,17 +73,17 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019361567;
-            rise_capacitance : 0.0019361052;
-            fall_capacitance : 0.0019362082;
+            capacitance : 0.0019362009;
+            rise_capacitance : 0.0019362088;
+            fall_capacitance : 0.0019361929;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0020510935;
-            rise_capacitance : 0.0020512109;
-            fall_capacitance : 0.0020509762;
+            capacitance : 0.0020510888;
+            rise_capacitance : 0.0020511465;
+            fall_capacitance : 0.0020510311;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -143,46 +143,46 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.6673731829, 0.6755100210, 0.6975989698, 0.7529153642, 0.8978449759, 1.3337135939, 2.7216171397", \
-                        "0.6738509820, 0.6819885833, 0.7040759798, 0.7593954036, 0.9043177639, 1.3401812782, 2.7280840507", \
-                        "0.6883277870, 0.6964637807, 0.7185500857, 0.7738630338, 0.9187732696, 1.3546240623, 2.7425201844", \
-                        "0.7215495942, 0.7296853577, 0.7517665062, 0.8070665387, 0.9519486665, 1.3877657828, 2.7756409997", \
-                        "0.7983127370, 0.8064437597, 0.8285236413, 0.8838019481, 1.0286486804, 1.4644178420, 2.8522620248", \
-                        "0.9446274904, 0.9527578020, 0.9748370489, 1.0301079695, 1.1749194261, 1.6106429888, 2.9984560542", \
-                        "1.2023540202, 1.2104859453, 1.2325687026, 1.2878362681, 1.4326253825, 1.8683052728, 3.2560887091");
+                    values("0.6676691605, 0.6758060083, 0.6978979129, 0.7532173823, 0.8981461168, 1.3340170491, 2.7219220972", \
+                        "0.6739399689, 0.6820767090, 0.7041678635, 0.7594847995, 0.9044086633, 1.3402756901, 2.7281797367", \
+                        "0.6883553055, 0.6964912582, 0.7185789120, 0.7738916874, 0.9188039448, 1.3546566248, 2.7425552686", \
+                        "0.7215479981, 0.7296826043, 0.7517658620, 0.8070647068, 0.9519505662, 1.3877713816, 2.7756472689", \
+                        "0.7982973999, 0.8064308563, 0.8285097039, 0.8837929552, 1.0286398513, 1.4644131445, 2.8522594236", \
+                        "0.9446061395, 0.9527394640, 0.9748169950, 1.0300893901, 1.1749037915, 1.6106283363, 2.9984433569", \
+                        "1.2023793653, 1.2105143261, 1.2325964555, 1.2878651955, 1.4326560352, 1.8683370593, 3.2561217928");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0574495546, 0.0637489979, 0.0822657002, 0.1365389731, 0.3098648371, 0.8895671412, 2.7711816168", \
-                        "0.0574777907, 0.0637571840, 0.0822706450, 0.1365590825, 0.3098674332, 0.8895687932, 2.7711848442", \
-                        "0.0574510880, 0.0637505336, 0.0822676574, 0.1365508106, 0.3098677564, 0.8895673971, 2.7711841191", \
-                        "0.0574756781, 0.0637603652, 0.0822752020, 0.1365608175, 0.3098690862, 0.8895682551, 2.7711839201", \
-                        "0.0574834154, 0.0637210124, 0.0822826672, 0.1365441633, 0.3098634673, 0.8895686269, 2.7711844439", \
-                        "0.0574960087, 0.0637270331, 0.0822879845, 0.1365602625, 0.3098633423, 0.8895702873, 2.7711849542", \
-                        "0.0575092940, 0.0637432319, 0.0823075865, 0.1365649478, 0.3098694034, 0.8895712579, 2.7711852875");
+                    values("0.0574142874, 0.0636615106, 0.0822049701, 0.1365133703, 0.3098500009, 0.8895655993, 2.7711840722", \
+                        "0.0574093663, 0.0636681768, 0.0822055299, 0.1365154008, 0.3098521840, 0.8895661063, 2.7711842044", \
+                        "0.0574092573, 0.0636717061, 0.0821987107, 0.1365145227, 0.3098527753, 0.8895656146, 2.7711840641", \
+                        "0.0574172691, 0.0636674069, 0.0822110351, 0.1365215821, 0.3098526839, 0.8895663455, 2.7711840840", \
+                        "0.0574223956, 0.0636741606, 0.0822203442, 0.1365278205, 0.3098560158, 0.8895661957, 2.7711840528", \
+                        "0.0574220002, 0.0636896754, 0.0822242631, 0.1365328151, 0.3098592611, 0.8895661988, 2.7711841019", \
+                        "0.0574348785, 0.0637062678, 0.0822458559, 0.1365475057, 0.3098651172, 0.8895671169, 2.7711841175");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.9263952089, 0.9344758045, 0.9552059719, 0.9994324614, 1.0835368090, 1.2492593799, 1.6472306007", \
-                        "0.9328547325, 0.9409373532, 0.9616691904, 1.0058960420, 1.0900003004, 1.2557221624, 1.6537109766", \
-                        "0.9470590290, 0.9551393812, 0.9758699251, 1.0201003805, 1.1042051000, 1.2699249168, 1.6679242540", \
-                        "0.9791181536, 0.9871992649, 1.0079293739, 1.0521652486, 1.1362695115, 1.3019807734, 1.6999750999", \
-                        "1.0537237010, 1.0618082046, 1.0825432360, 1.1267853127, 1.2108844371, 1.3765916991, 1.7745767569", \
-                        "1.1973374420, 1.2054261196, 1.2261590681, 1.2704186170, 1.3545188522, 1.5202218270, 1.9182066920", \
-                        "1.4511665757, 1.4592555562, 1.4799935391, 1.5242677695, 1.6083723482, 1.7740678855, 2.1720372954");
+                    values("0.9267798661, 0.9348626123, 0.9555956475, 0.9998277051, 1.0839313206, 1.2496441333, 1.6476616645", \
+                        "0.9330153769, 0.9410984503, 0.9618323034, 1.0060649405, 1.0901734443, 1.2558831190, 1.6539005673", \
+                        "0.9471172479, 0.9552009430, 0.9759342255, 1.0201699058, 1.1042719282, 1.2699873816, 1.6680061702", \
+                        "0.9791244624, 0.9872098326, 1.0079433785, 1.0521852196, 1.1362890950, 1.3019968880, 1.7000127591", \
+                        "1.0537277582, 1.0618144863, 1.0825509120, 1.1267982461, 1.2108986942, 1.3766011527, 1.7746093821", \
+                        "1.1973377745, 1.2054262611, 1.2261645638, 1.2704248499, 1.3545252076, 1.5202168775, 1.9182130564", \
+                        "1.4512549260, 1.4593452916, 1.4800900895, 1.5243651817, 1.6084658999, 1.7741437797, 2.1721271121");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0882467400, 0.0915373713, 0.1005032551, 0.1221920070, 0.1734423713, 0.3098314118, 0.7558624532", \
-                        "0.0882538784, 0.0915414594, 0.1005100910, 0.1221924257, 0.1734401108, 0.3098332922, 0.7558693554", \
-                        "0.0882483861, 0.0915406132, 0.1005084013, 0.1222005026, 0.1734462551, 0.3098308380, 0.7558718648", \
-                        "0.0882668656, 0.0915388412, 0.1005074057, 0.1222089328, 0.1734477446, 0.3098240662, 0.7558685068", \
-                        "0.0882725816, 0.0915619745, 0.1005415373, 0.1222229308, 0.1734526350, 0.3098354988, 0.7558727025", \
-                        "0.0882980018, 0.0915718780, 0.1005645508, 0.1222432985, 0.1734514956, 0.3098360540, 0.7558865582", \
-                        "0.0883213417, 0.0915891439, 0.1005829355, 0.1222733942, 0.1734683372, 0.3098271703, 0.7558838850");
+                    values("0.0882354984, 0.0915121763, 0.1004768378, 0.1221609912, 0.1733967918, 0.3098008466, 0.7558774164", \
+                        "0.0882382812, 0.0915156599, 0.1004795301, 0.1221640443, 0.1733964498, 0.3097994828, 0.7558786668", \
+                        "0.0882426336, 0.0915189809, 0.1004835510, 0.1221703145, 0.1734008476, 0.3098039458, 0.7558798548", \
+                        "0.0882495907, 0.0915265372, 0.1004930596, 0.1221801168, 0.1734054177, 0.3098048860, 0.7558802584", \
+                        "0.0882575551, 0.0915347945, 0.1005116935, 0.1221936119, 0.1734101920, 0.3098061463, 0.7558796354", \
+                        "0.0882752722, 0.0915529471, 0.1005343660, 0.1222192952, 0.1734208557, 0.3098089398, 0.7558804867", \
+                        "0.0882961865, 0.0915744802, 0.1005663427, 0.1222516625, 0.1734335981, 0.3098114247, 0.7558808657");
                 }
             }
             timing () {
@@ -192,32 +192,32 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.5422977792, 0.5503880241, 0.5710723900, 0.6157893009, 0.7061952712, 0.8697776876, 1.2489552288", \
-                        "0.5495750608, 0.5576684286, 0.5783598170, 0.6234086449, 0.7135171301, 0.8769895130, 1.2560698359", \
-                        "0.5667260018, 0.5748137439, 0.5955081734, 0.6405777587, 0.7306950508, 0.8940226044, 1.2729922128", \
-                        "0.6071766051, 0.6152660132, 0.6359484242, 0.6810017376, 0.7711168911, 0.9343195030, 1.3131791126", \
-                        "0.7028457375, 0.7109296465, 0.7316120386, 0.7766509060, 0.8667294275, 1.0295789838, 1.4082902628", \
-                        "0.9277664398, 0.9358533548, 0.9565276881, 1.0015430700, 1.0915642892, 1.2531523027, 1.6306184188", \
-                        "1.4528221517, 1.4609885242, 1.4817080324, 1.5260707376, 1.6164747735, 1.7756283683, 2.1520485402");
+                    values("0.5427774238, 0.5508735764, 0.5715504441, 0.6165927497, 0.7066727537, 0.8702249193, 1.2494103267", \
+                        "0.5498020902, 0.5578944881, 0.5785928146, 0.6236477528, 0.7137409500, 0.8771923161, 1.2562727264", \
+                        "0.5668231071, 0.5749156168, 0.5956110068, 0.6406784377, 0.7307922733, 0.8941110294, 1.2730741848", \
+                        "0.6072183598, 0.6153066836, 0.6359918448, 0.6810467681, 0.7711596293, 0.9343556469, 1.3132102911", \
+                        "0.7028666839, 0.7109547903, 0.7316380804, 0.7766775436, 0.8667542280, 1.0295967503, 1.4083004275", \
+                        "0.9277772124, 0.9358643477, 0.9565447751, 1.0015628062, 1.0915814526, 1.2531662142, 1.6306182476", \
+                        "1.4528200580, 1.4609917286, 1.4817110551, 1.5260709310, 1.6165024306, 1.7756265495, 2.1520440284");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0890923344, 0.0922885994, 0.1015345440, 0.1261716759, 0.1852431003, 0.3010691831, 0.7292367474", \
-                        "0.0891150211, 0.0922916512, 0.1015343005, 0.1261614081, 0.1852668991, 0.3007219376, 0.7291382368", \
-                        "0.0891157785, 0.0922906735, 0.1015346398, 0.1261802439, 0.1852873093, 0.3002817824, 0.7290277952", \
-                        "0.0891341550, 0.0923132033, 0.1015592769, 0.1261799307, 0.1853200936, 0.2997817726, 0.7289057414", \
-                        "0.0891379098, 0.0923171722, 0.1015608650, 0.1262015237, 0.1853615483, 0.2988222916, 0.7287018757", \
-                        "0.0891433860, 0.0923198361, 0.1015615440, 0.1262045490, 0.1854085296, 0.2891241893, 0.7279228880", \
-                        "0.0915580444, 0.0945345928, 0.1033437376, 0.1293428353, 0.1748786179, 0.2888458296, 0.7270295422");
+                    values("0.0890835154, 0.0922612997, 0.1015036113, 0.1261341413, 0.1852395182, 0.3010841950, 0.7292423335", \
+                        "0.0890874315, 0.0922655748, 0.1015088083, 0.1261376214, 0.1852500835, 0.3007075363, 0.7291395107", \
+                        "0.0890963737, 0.0922747880, 0.1015178771, 0.1261439751, 0.1852707947, 0.3002510664, 0.7290193821", \
+                        "0.0891096493, 0.0922899823, 0.1015307225, 0.1261580272, 0.1853041206, 0.2997644496, 0.7289002561", \
+                        "0.0891208646, 0.0923025015, 0.1015391400, 0.1261691342, 0.1853432045, 0.2987933371, 0.7286919809", \
+                        "0.0891156403, 0.0922965595, 0.1015343401, 0.1261845407, 0.1853907785, 0.2890923216, 0.7279133750", \
+                        "0.0915414580, 0.0945202136, 0.1033152466, 0.1293291059, 0.1748374083, 0.2888160497, 0.7270244260");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.0035832834;
-            rise_capacitance : 0.0035973714;
-            fall_capacitance : 0.0035691955;
+            capacitance : 0.0035832804;
+            rise_capacitance : 0.0035974025;
+            fall_capacitance : 0.0035691584;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -250,17 +250,17 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019270250;
-            rise_capacitance : 0.0019269679;
-            fall_capacitance : 0.0019270822;
+            capacitance : 0.0019270799;
+            rise_capacitance : 0.0019270727;
+            fall_capacitance : 0.0019270871;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0023031178;
-            rise_capacitance : 0.0023031638;
-            fall_capacitance : 0.0023030718;
+            capacitance : 0.0023031256;
+            rise_capacitance : 0.0023031601;
+            fall_capacitance : 0.0023030911;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -320,46 +320,46 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.9815390683, 0.9908730788, 1.0142863853, 1.0760416520, 1.2526733795, 1.7657820497, 3.2611510495", \
-                        "0.9881421755, 0.9974785546, 1.0208917845, 1.0826515785, 1.2592824168, 1.7723907794, 3.2677608607", \
-                        "1.0027403790, 1.0120753543, 1.0354886353, 1.0972454855, 1.2738770983, 1.7869835996, 3.2823515396", \
-                        "1.0299216565, 1.0392525506, 1.0626691814, 1.1244261938, 1.3010645278, 1.8141813073, 3.3095603409", \
-                        "1.1046884916, 1.1140262179, 1.1374416705, 1.1992050651, 1.3758392615, 1.8889556595, 3.3843343110", \
-                        "1.2472098954, 1.2565480117, 1.2799632210, 1.3417289296, 1.5183619721, 2.0314786419, 3.5268570189", \
-                        "1.5015732749, 1.5109074939, 1.5343287368, 1.5960891997, 1.7727204257, 2.2858374913, 3.7812162250");
+                    values("0.9819970282, 0.9913240029, 1.0147309110, 1.0764942253, 1.2531268731, 1.7662379064, 3.2616068574", \
+                        "0.9883732932, 0.9976986424, 1.0211064341, 1.0828697115, 1.2595034778, 1.7726145967, 3.2679848830", \
+                        "1.0028675947, 1.0121935954, 1.0356010516, 1.0973625384, 1.2739963729, 1.7871059115, 3.2824737576", \
+                        "1.0299761167, 1.0393035995, 1.0627117367, 1.1244776386, 1.3011160955, 1.8142357533, 3.3096150505", \
+                        "1.1047319506, 1.1140589097, 1.1374674713, 1.1992332197, 1.3758714959, 1.8889906393, 3.3843694660", \
+                        "1.2472872218, 1.2566127391, 1.2800219940, 1.3417875880, 1.5184261380, 2.0315449298, 3.5269236384", \
+                        "1.5017403546, 1.5110685906, 1.5344775019, 1.5962432801, 1.7728764462, 2.2859984971, 3.7813746825");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0409503656, 0.0488044751, 0.0729408073, 0.1499592553, 0.3858401225, 1.0794905416, 3.1091527060", \
-                        "0.0410029937, 0.0487825927, 0.0729506378, 0.1499693414, 0.3858471523, 1.0794940138, 3.1091528404", \
-                        "0.0409616430, 0.0487985339, 0.0729464500, 0.1499635038, 0.3858479313, 1.0794882596, 3.1091524753", \
-                        "0.0409270874, 0.0488108886, 0.0729299792, 0.1499527074, 0.3858404277, 1.0794807573, 3.1091530173", \
-                        "0.0410364841, 0.0488097178, 0.0729473998, 0.1499731838, 0.3858498552, 1.0794939170, 3.1091574103", \
-                        "0.0410529631, 0.0488544468, 0.0729356043, 0.1499741831, 0.3858519193, 1.0794853368, 3.1091533846", \
-                        "0.0410090635, 0.0488909429, 0.0729228406, 0.1499577432, 0.3858520851, 1.0794922014, 3.1091540157");
+                    values("0.0408306933, 0.0486855971, 0.0728407494, 0.1499321123, 0.3858332718, 1.0794863846, 3.1091591168", \
+                        "0.0408198026, 0.0486980886, 0.0728401525, 0.1499353575, 0.3858461009, 1.0794931089, 3.1091602800", \
+                        "0.0408335995, 0.0486983542, 0.0728379423, 0.1499360964, 0.3858457165, 1.0794910501, 3.1091599416", \
+                        "0.0408321969, 0.0486922995, 0.0728432667, 0.1499317266, 0.3858465379, 1.0794891103, 3.1091590233", \
+                        "0.0408289243, 0.0486930629, 0.0728415992, 0.1499340781, 0.3858470519, 1.0794906189, 3.1091603041", \
+                        "0.0408281850, 0.0487024320, 0.0728406901, 0.1499366441, 0.3858465652, 1.0794931743, 3.1091601784", \
+                        "0.0408381793, 0.0486935298, 0.0728459604, 0.1499330718, 0.3858473740, 1.0794933047, 3.1091602422");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.6473288514, 0.6528838405, 0.6654477398, 0.6911403126, 0.7461234578, 0.8860573455, 1.2884690683", \
-                        "0.6537750861, 0.6593326136, 0.6719022116, 0.6975867849, 0.7525740573, 0.8925087972, 1.2949204923", \
-                        "0.6679966793, 0.6735505566, 0.6861083156, 0.7118075662, 0.7667885990, 0.9067226170, 1.3091354013", \
-                        "0.7001265229, 0.7056787291, 0.7182224645, 0.7439236064, 0.7989097677, 0.9388443532, 1.3412557923", \
-                        "0.7751993235, 0.7807584559, 0.7933222232, 0.8190087949, 0.8739972251, 1.0139311175, 1.4163410152", \
-                        "0.9204327331, 0.9259845745, 0.9385291235, 0.9642290601, 1.0192131942, 1.1591453372, 1.5615534160", \
-                        "1.1766878841, 1.1822579042, 1.1947852159, 1.2204827210, 1.2754729378, 1.4154064477, 1.8178125848");
+                    values("0.6476764544, 0.6532420097, 0.6657904196, 0.6914769799, 0.7464553324, 0.8863928900, 1.2888063683", \
+                        "0.6538946185, 0.6594570113, 0.6720097169, 0.6976941306, 0.7526735882, 0.8926113291, 1.2950249499", \
+                        "0.6680425165, 0.6736080111, 0.6861566947, 0.7118432720, 0.7668227532, 0.9067607084, 1.3091744965", \
+                        "0.7001168480, 0.7056813152, 0.7182310676, 0.7439170763, 0.7988966283, 0.9388339566, 1.3412473544", \
+                        "0.7751985666, 0.7807632318, 0.7933121514, 0.8189978652, 0.8739766411, 1.0139132698, 1.4163255925", \
+                        "0.9204274393, 0.9259911915, 0.9385405745, 0.9642253896, 1.0192035254, 1.1591386369, 1.5615485386", \
+                        "1.1766945144, 1.1822560273, 1.1948072806, 1.2204900085, 1.2754678287, 1.4154045939, 1.8178132321");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0263873012, 0.0296072408, 0.0375903286, 0.0574266672, 0.1126289334, 0.2839485537, 0.8039943617", \
-                        "0.0263613086, 0.0296347839, 0.0375698179, 0.0574372209, 0.1126247332, 0.2839451013, 0.8039954408", \
-                        "0.0263975307, 0.0295827239, 0.0376017092, 0.0574308324, 0.1126286517, 0.2839502287, 0.8039961613", \
-                        "0.0264133043, 0.0294950223, 0.0376080433, 0.0574451896, 0.1126218756, 0.2839544089, 0.8039948333", \
-                        "0.0263397972, 0.0296378188, 0.0375754245, 0.0574383307, 0.1126185457, 0.2839430662, 0.8039972012", \
-                        "0.0264098062, 0.0295030921, 0.0376068283, 0.0574430429, 0.1126227553, 0.2839540127, 0.8039950171", \
-                        "0.0263984314, 0.0295602624, 0.0375505828, 0.0574074033, 0.1126166562, 0.2839558755, 0.8039946734");
+                    values("0.0262649341, 0.0294410765, 0.0374444687, 0.0573221577, 0.1125690959, 0.2839365590, 0.8039915169", \
+                        "0.0262503960, 0.0294490396, 0.0374501207, 0.0573277254, 0.1125682482, 0.2839388801, 0.8039914210", \
+                        "0.0262656266, 0.0294452825, 0.0374516765, 0.0573216277, 0.1125657796, 0.2839381857, 0.8039911980", \
+                        "0.0262617504, 0.0294511351, 0.0374552161, 0.0573192395, 0.1125654743, 0.2839388362, 0.8039914832", \
+                        "0.0262626972, 0.0294484258, 0.0374534321, 0.0573199515, 0.1125645707, 0.2839386489, 0.8039913407", \
+                        "0.0262579920, 0.0294498594, 0.0374535870, 0.0573191367, 0.1125654608, 0.2839390417, 0.8039914919", \
+                        "0.0262457845, 0.0294443678, 0.0374460374, 0.0573253802, 0.1125694182, 0.2839386519, 0.8039916757");
                 }
             }
             timing () {
@@ -369,32 +369,32 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.6221957405, 0.6303683524, 0.6525393699, 0.7143677711, 0.8915606202, 1.4047842745, 2.9001381622", \
-                        "0.6289666383, 0.6371363006, 0.6593042788, 0.7211276533, 0.8983219407, 1.4115454148, 2.9068985785", \
-                        "0.6455858584, 0.6537693323, 0.6759198519, 0.7377468210, 0.9149382612, 1.4281611058, 2.9235127884", \
-                        "0.6866379532, 0.6948026379, 0.7169688789, 0.7787866659, 0.9559742228, 1.4691942136, 2.9645446448", \
-                        "0.7842048101, 0.7923704426, 0.8145334311, 0.8763509913, 1.0535290015, 1.5667428659, 3.0620854657", \
-                        "1.0106418000, 1.0188145665, 1.0409676687, 1.1027819865, 1.2799447001, 1.7931409122, 3.2884687311", \
-                        "1.5212155545, 1.5293935165, 1.5515345177, 1.6133382218, 1.7904856211, 2.3036444399, 3.7989339895");
+                    values("0.6226483210, 0.6308351439, 0.6530060485, 0.7148464492, 0.8920486486, 1.4052676193, 2.9006216928", \
+                        "0.6291057798, 0.6372900840, 0.6594591288, 0.7212949418, 0.8984906082, 1.4117149578, 2.9070692629", \
+                        "0.6456093327, 0.6537922965, 0.6759593121, 0.7377925258, 0.9149868960, 1.4282102163, 2.9235634477", \
+                        "0.6866048384, 0.6947858267, 0.7169506986, 0.7787827977, 0.9559744470, 1.4691942288, 2.9645450557", \
+                        "0.7841471336, 0.7923276417, 0.8144918421, 0.8763194964, 1.0535051260, 1.5667169969, 3.0620609887", \
+                        "1.0105748178, 1.0187540478, 1.0409143216, 1.1027357013, 1.2799074111, 1.7931013136, 3.2884292539", \
+                        "1.5211628246, 1.5293411719, 1.5514979737, 1.6133089505, 1.7904604293, 2.3036200729, 3.7989082678");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0313725250, 0.0402158757, 0.0670051448, 0.1473489682, 0.3844899181, 1.0789647043, 3.1091285946", \
-                        "0.0313251617, 0.0402618143, 0.0669836123, 0.1473305244, 0.3844821981, 1.0789541194, 3.1091279829", \
-                        "0.0311863654, 0.0402517485, 0.0669276854, 0.1473336304, 0.3844686501, 1.0789546093, 3.1091283514", \
-                        "0.0313209376, 0.0402379964, 0.0669740784, 0.1473296385, 0.3844712756, 1.0789734976, 3.1091282065", \
-                        "0.0313397375, 0.0401901983, 0.0669777226, 0.1473352155, 0.3844750324, 1.0789721295, 3.1091284815", \
-                        "0.0313354772, 0.0401235510, 0.0669734014, 0.1473381146, 0.3844759651, 1.0789760998, 3.1091299752", \
-                        "0.0311649774, 0.0402429682, 0.0669126260, 0.1473221680, 0.3844809678, 1.0789784590, 3.1091324489");
+                    values("0.0311442435, 0.0401258448, 0.0669292637, 0.1473313662, 0.3844842525, 1.0789713325, 3.1091354104", \
+                        "0.0311330056, 0.0400972194, 0.0669192163, 0.1473219834, 0.3844809900, 1.0789718192, 3.1091350338", \
+                        "0.0311244547, 0.0400902156, 0.0669094423, 0.1473118226, 0.3844776376, 1.0789777693, 3.1091350719", \
+                        "0.0311048947, 0.0400965657, 0.0668995108, 0.1473088106, 0.3844748082, 1.0789725006, 3.1091354442", \
+                        "0.0311010166, 0.0400927312, 0.0668969167, 0.1473030467, 0.3844732854, 1.0789758707, 3.1091354284", \
+                        "0.0311086389, 0.0400887992, 0.0668989666, 0.1473049103, 0.3844727803, 1.0789714922, 3.1091354578", \
+                        "0.0311076339, 0.0400827320, 0.0668965711, 0.1472979057, 0.3844718943, 1.0789767778, 3.1091354007");
                 }
             }
         }
         pin ("SET_B") {
             direction : "input";
-            capacitance : 0.0036494181;
-            rise_capacitance : 0.0036622766;
-            fall_capacitance : 0.0036365597;
+            capacitance : 0.0036494483;
+            rise_capacitance : 0.0036622969;
+            fall_capacitance : 0.0036365997;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -426,17 +426,17 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019023195;
-            rise_capacitance : 0.0019022644;
-            fall_capacitance : 0.0019023746;
+            capacitance : 0.0019023630;
+            rise_capacitance : 0.0019023633;
+            fall_capacitance : 0.0019023627;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0017282802;
-            rise_capacitance : 0.0017283865;
-            fall_capacitance : 0.0017281739;
+            capacitance : 0.0017282841;
+            rise_capacitance : 0.0017283330;
+            fall_capacitance : 0.0017282351;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -490,46 +490,46 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4965142355, 0.5094291331, 0.5419031596, 0.6250885771, 0.8402222639, 1.3999838726, 2.8635854251", \
-                        "0.5030307003, 0.5159375252, 0.5484163033, 0.6315929421, 0.8467252560, 1.4064846017, 2.8700818101", \
-                        "0.5175233561, 0.5304364259, 0.5629081617, 0.6460825332, 0.8612043136, 1.4209481671, 2.8845322664", \
-                        "0.5508114138, 0.5637170452, 0.5961885800, 0.6793510176, 0.8944460938, 1.4541578986, 2.9177028258", \
-                        "0.6270318330, 0.6399469794, 0.6724013305, 0.7555577100, 0.9706203220, 1.5302824448, 2.9937714804", \
-                        "0.7714630827, 0.7843624253, 0.8168277975, 0.8999610072, 1.1149983637, 1.6746184612, 3.1380576234", \
-                        "1.0272092458, 1.0401295154, 1.0725760737, 1.1557025128, 1.3707200139, 1.9303159511, 3.3937258025");
+                    values("0.4967869047, 0.5097030804, 0.5421864751, 0.6253752642, 0.8405109724, 1.4002760337, 2.8638792375", \
+                        "0.5030912865, 0.5160062013, 0.5484885742, 0.6316766197, 0.8468069281, 1.4065666288, 2.8701650343", \
+                        "0.5175258155, 0.5304424704, 0.5629218010, 0.6461049335, 0.8612250764, 1.4209705734, 2.8845549618", \
+                        "0.5507792424, 0.5636942643, 0.5961697326, 0.6793404469, 0.8944382224, 1.4541483198, 2.9176936224", \
+                        "0.6269946347, 0.6399065186, 0.6723755836, 0.7555326106, 0.9705995182, 1.5302621736, 2.9937521495", \
+                        "0.7714400682, 0.7843538314, 0.8168185230, 0.8999615246, 1.1150012756, 1.6746224281, 3.1380618984", \
+                        "1.0272145788, 1.0401304345, 1.0725917384, 1.1557199598, 1.3707357031, 1.9303331382, 3.3937454370");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0430560249, 0.0583517899, 0.0994991362, 0.2091799678, 0.4978598119, 1.2557379872, 3.2431249559", \
-                        "0.0430363652, 0.0583586505, 0.0995091508, 0.2091762749, 0.4978598728, 1.2557382658, 3.2431254004", \
-                        "0.0430555167, 0.0583497569, 0.0994979842, 0.2091768261, 0.4978584005, 1.2557380797, 3.2431249602", \
-                        "0.0430444249, 0.0583580108, 0.0995091135, 0.2091892887, 0.4978759454, 1.2557462527, 3.2431252496", \
-                        "0.0431028302, 0.0584058306, 0.0995399689, 0.2091959156, 0.4978758508, 1.2557466826, 3.2431261170", \
-                        "0.0430409123, 0.0583996913, 0.0995305368, 0.2092019352, 0.4978720355, 1.2557535944, 3.2431253252", \
-                        "0.0431414374, 0.0584327690, 0.0995468723, 0.2091925919, 0.4978860790, 1.2557518678, 3.2431259226");
+                    values("0.0429211676, 0.0583142626, 0.0994899643, 0.2091749830, 0.4978626204, 1.2557515739, 3.2431312741", \
+                        "0.0429329046, 0.0583166112, 0.0994841549, 0.2091784802, 0.4978735725, 1.2557515904, 3.2431311616", \
+                        "0.0429358267, 0.0583082225, 0.0994903699, 0.2091795289, 0.4978770212, 1.2557538678, 3.2431312064", \
+                        "0.0429351830, 0.0583146614, 0.0994937262, 0.2091811748, 0.4978777805, 1.2557541026, 3.2431312821", \
+                        "0.0429478245, 0.0583265296, 0.0994924957, 0.2091841862, 0.4978805031, 1.2557553924, 3.2431311453", \
+                        "0.0429563249, 0.0583244657, 0.0995015702, 0.2091831296, 0.4978772059, 1.2557525004, 3.2431312911", \
+                        "0.0429918860, 0.0583559164, 0.0995151003, 0.2091879781, 0.4978813938, 1.2557562702, 3.2431312936");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5661969414, 0.5733427589, 0.5880432555, 0.6171199478, 0.6790907821, 0.8302378535, 1.2241409002", \
-                        "0.5726398632, 0.5797996265, 0.5944989111, 0.6235753103, 0.6855468656, 0.8366931942, 1.2305957083", \
-                        "0.5868488193, 0.5939897823, 0.6086916218, 0.6377686415, 0.6997383970, 0.8508841799, 1.2447861295", \
-                        "0.6188289686, 0.6259956293, 0.6406975766, 0.6697722610, 0.7317387760, 0.8828835804, 1.2767824364", \
-                        "0.6930994423, 0.7002491026, 0.7149540219, 0.7440326300, 0.8060016937, 0.9571435499, 1.3510402712", \
-                        "0.8354488099, 0.8426085964, 0.8573156999, 0.8863956993, 0.9483646027, 1.0995032918, 1.4933962933", \
-                        "1.0877352891, 1.0948891354, 1.1096005552, 1.1386842100, 1.2006528918, 1.3517902010, 1.7456783821");
+                    values("0.5665290421, 0.5737009375, 0.5883827922, 0.6174414343, 0.6794074210, 0.8305580465, 1.2244617215", \
+                        "0.5727527055, 0.5799241661, 0.5946071924, 0.6236640586, 0.6856307358, 0.8367815431, 1.2306849946", \
+                        "0.5868839688, 0.5940528122, 0.6087382163, 0.6377960381, 0.6997623269, 0.8509126853, 1.2448153253", \
+                        "0.6188282641, 0.6259966149, 0.6406841007, 0.6697416878, 0.7317075489, 0.8828558031, 1.2767563937", \
+                        "0.6930826387, 0.7002616272, 0.7149447626, 0.7440044509, 0.8059690034, 0.9571151377, 1.3510125010", \
+                        "0.8354547893, 0.8426275796, 0.8573213639, 0.8863792040, 0.9483437036, 1.0994869537, 1.4933798095", \
+                        "1.0877659911, 1.0949556625, 1.1096599622, 1.1387238332, 1.2006883508, 1.3518304290, 1.7457191547");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0265330739, 0.0312294711, 0.0419751663, 0.0679017988, 0.1363091732, 0.3262988796, 0.8362398407", \
-                        "0.0265190660, 0.0312407797, 0.0419892696, 0.0678917151, 0.1363074983, 0.3262976726, 0.8362379276", \
-                        "0.0265356240, 0.0312178957, 0.0419866691, 0.0679060372, 0.1363090014, 0.3262982543, 0.8362407633", \
-                        "0.0265076745, 0.0311810889, 0.0419845844, 0.0679043813, 0.1363020786, 0.3262935309, 0.8362418564", \
-                        "0.0265445828, 0.0312419221, 0.0419885237, 0.0679081095, 0.1363111141, 0.3262989915, 0.8362395762", \
-                        "0.0265440485, 0.0312603445, 0.0419981097, 0.0679068785, 0.1363119041, 0.3263018966, 0.8362448005", \
-                        "0.0265633564, 0.0312586238, 0.0420031281, 0.0679190863, 0.1363134469, 0.3263009291, 0.8362467591");
+                    values("0.0263229282, 0.0310348575, 0.0418342703, 0.0678147863, 0.1362591371, 0.3262895805, 0.8362424900", \
+                        "0.0263238127, 0.0310249854, 0.0418192299, 0.0678085296, 0.1362614785, 0.3262890202, 0.8362436393", \
+                        "0.0263149857, 0.0310325673, 0.0418401912, 0.0678136192, 0.1362565052, 0.3262909211, 0.8362443647", \
+                        "0.0263125383, 0.0310381989, 0.0418427208, 0.0678130252, 0.1362576548, 0.3262906176, 0.8362443947", \
+                        "0.0263373620, 0.0310456723, 0.0418358303, 0.0678185837, 0.1362628933, 0.3262904417, 0.8362439056", \
+                        "0.0263300765, 0.0310525651, 0.0418487702, 0.0678123792, 0.1362632021, 0.3262899368, 0.8362443862", \
+                        "0.0263561208, 0.0310669144, 0.0418539684, 0.0678280652, 0.1362664912, 0.3262914565, 0.8362440517");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit 5abce97485ba";
+    comment : "twin-margin: make libs at commit 37c9d6c0ea83";
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
     delay_model : "table_lookup";
@@ -73,17 +73,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0020708846;
-            rise_capacitance : 0.0020705801;
-            fall_capacitance : 0.0020711890;
+            capacitance : 0.0020710996;
+            rise_capacitance : 0.0020711133;
+            fall_capacitance : 0.0020710858;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0021523404;
-            rise_capacitance : 0.0021525685;
-            fall_capacitance : 0.0021521123;
+            capacitance : 0.0021523652;
+            rise_capacitance : 0.0021524435;
+            fall_capacitance : 0.0021522869;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -143,46 +143,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.3703535025, 0.3758537775, 0.3904136408, 0.4247356615, 0.5053680206, 0.7281734402, 1.4281583703", \
-                        "0.3751405192, 0.3805656433, 0.3951776040, 0.4294600614, 0.5101046289, 0.7328976014, 1.4328930485", \
-                        "0.3863543787, 0.3918533529, 0.4064138230, 0.4407342940, 0.5213636609, 0.7441651088, 1.4441518147", \
-                        "0.4117187678, 0.4172426113, 0.4317686716, 0.4660872228, 0.5467073687, 0.7695215252, 1.4694760620", \
-                        "0.4581848314, 0.4636661367, 0.4782421487, 0.5125519595, 0.5931756875, 0.8159721089, 1.5159446341", \
-                        "0.5215223128, 0.5269798337, 0.5415808123, 0.5758588930, 0.6564817994, 0.8792779519, 1.5792560181", \
-                        "0.5945044123, 0.5999397630, 0.6145574162, 0.6488530570, 0.7294794126, 0.9522385748, 1.6522240516");
+                    values("0.3705898267, 0.3760684265, 0.3906353976, 0.4249179194, 0.5055522864, 0.7284000047, 1.4284040858", \
+                        "0.3753555784, 0.3808352205, 0.3954020326, 0.4296869567, 0.5103224192, 0.7331668532, 1.4331712398", \
+                        "0.3863784293, 0.3918571212, 0.4064249827, 0.4407089870, 0.5213432024, 0.7441853470, 1.4441859120", \
+                        "0.4117215610, 0.4172017392, 0.4317698893, 0.4660514807, 0.5466775081, 0.7695127303, 1.4695078665", \
+                        "0.4580690298, 0.4635459075, 0.4781166981, 0.5123979995, 0.5930209748, 0.8158475032, 1.5158385525", \
+                        "0.5213954807, 0.5268744057, 0.5414404051, 0.5757229279, 0.6563438931, 0.8791625198, 1.5791576678", \
+                        "0.5943616316, 0.5998408007, 0.6144138594, 0.6487061756, 0.7293219344, 0.9521308948, 1.6521304428");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0413084543, 0.0449419339, 0.0554494452, 0.0842465177, 0.1725070822, 0.4720274529, 1.4652350167", \
-                        "0.0407109296, 0.0448520920, 0.0553516768, 0.0842890081, 0.1724892467, 0.4720462331, 1.4652502224", \
-                        "0.0413022971, 0.0449368285, 0.0554481086, 0.0842465391, 0.1725086147, 0.4720269126, 1.4652393949", \
-                        "0.0414272728, 0.0449169391, 0.0553629110, 0.0841989491, 0.1724494781, 0.4720565292, 1.4652504385", \
-                        "0.0411910560, 0.0448978254, 0.0553954482, 0.0842472950, 0.1725242430, 0.4720231162, 1.4652372768", \
-                        "0.0409861209, 0.0444264336, 0.0550847909, 0.0840750536, 0.1724609385, 0.4720637686, 1.4652517803", \
-                        "0.0409537644, 0.0449716417, 0.0554273645, 0.0843505662, 0.1725471524, 0.4720389070, 1.4652477256");
+                    values("0.0403578087, 0.0440960835, 0.0546949521, 0.0838050903, 0.1723104302, 0.4720175736, 1.4652386538", \
+                        "0.0403533152, 0.0441009198, 0.0546968781, 0.0838115566, 0.1723162354, 0.4720186575, 1.4652388749", \
+                        "0.0403514377, 0.0441031125, 0.0546980240, 0.0838126754, 0.1723165236, 0.4720187395, 1.4652387918", \
+                        "0.0403483618, 0.0441181165, 0.0547019182, 0.0838161092, 0.1723146695, 0.4720181951, 1.4652388076", \
+                        "0.0403739269, 0.0441087069, 0.0546956818, 0.0838096935, 0.1723251420, 0.4720181876, 1.4652380137", \
+                        "0.0403640366, 0.0441340675, 0.0547144174, 0.0838301321, 0.1723328582, 0.4720210791, 1.4652392428", \
+                        "0.0404184536, 0.0441488716, 0.0547506319, 0.0838617804, 0.1723420040, 0.4720235317, 1.4652384764");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.4651052661, 0.4705411283, 0.4849569288, 0.5168731139, 0.5795870266, 0.7071602249, 1.0265948558", \
-                        "0.4698452732, 0.4753174718, 0.4896803680, 0.5216320618, 0.5843693944, 0.7119141159, 1.0313468379", \
-                        "0.4809053625, 0.4863300671, 0.5007506590, 0.5326653545, 0.5953770320, 0.7229492641, 1.0423816275", \
-                        "0.5058452482, 0.5112642610, 0.5256834815, 0.5576387323, 0.6203168555, 0.7478863572, 1.0673120912", \
-                        "0.5508282710, 0.5562385409, 0.5706839586, 0.6025897832, 0.6652892995, 0.7928572103, 1.1122830377", \
-                        "0.6115406920, 0.6170233880, 0.6313836391, 0.6633348220, 0.7260652838, 0.8536094550, 1.1730293062", \
-                        "0.6799675489, 0.6854499650, 0.6998177752, 0.7317750733, 0.7945150572, 0.9220473189, 1.2414584655");
+                    values("0.4652691327, 0.4707325972, 0.4851468584, 0.5171023083, 0.5798018771, 0.7073446808, 1.0267759024", \
+                        "0.4699898729, 0.4754534877, 0.4898676487, 0.5218233016, 0.5845232360, 0.7120651228, 1.0314958848", \
+                        "0.4808498669, 0.4863141728, 0.5007294025, 0.5326837517, 0.5953837978, 0.7229235929, 1.0423531843", \
+                        "0.5057088288, 0.5111751238, 0.5255901019, 0.5575460163, 0.6202440863, 0.7477820954, 1.0672111663", \
+                        "0.5505969300, 0.5560640166, 0.5704813699, 0.6024386458, 0.6651351594, 0.7926692251, 1.1120935622", \
+                        "0.6113461645, 0.6168103031, 0.6312330279, 0.6631936097, 0.7258900316, 0.8534200617, 1.1728378390", \
+                        "0.6797782677, 0.6852462972, 0.6996742939, 0.7316408188, 0.7943419632, 0.9218668958, 1.2412763733");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0535813216, 0.0565226335, 0.0642873979, 0.0822435753, 0.1237165996, 0.2373196601, 0.6137082416", \
-                        "0.0535802481, 0.0563681892, 0.0642002007, 0.0823405264, 0.1237651291, 0.2373996843, 0.6136869060", \
-                        "0.0535807702, 0.0565322294, 0.0642872878, 0.0822441695, 0.1237210517, 0.2373164854, 0.6137081265", \
-                        "0.0534969201, 0.0564986876, 0.0642689292, 0.0823271994, 0.1236885632, 0.2373469211, 0.6137000027", \
-                        "0.0535723731, 0.0565653672, 0.0642579279, 0.0822621534, 0.1237340029, 0.2373344191, 0.6137052217", \
-                        "0.0535757739, 0.0563421364, 0.0642233638, 0.0823093827, 0.1237675373, 0.2373909297, 0.6136999076", \
-                        "0.0536085193, 0.0563834222, 0.0642140260, 0.0823567988, 0.1237810310, 0.2374021024, 0.6136952115");
+                    values("0.0532957644, 0.0561898711, 0.0639863387, 0.0820162968, 0.1234726619, 0.2372165851, 0.6136592246", \
+                        "0.0532990456, 0.0561928141, 0.0639877054, 0.0820163726, 0.1234740415, 0.2372153575, 0.6136593185", \
+                        "0.0533042291, 0.0561968984, 0.0639897850, 0.0820164149, 0.1234753626, 0.2372143630, 0.6136592126", \
+                        "0.0533083454, 0.0561977279, 0.0639861529, 0.0820185431, 0.1234716229, 0.2372177063, 0.6136602771", \
+                        "0.0533140956, 0.0561999501, 0.0639982960, 0.0820265348, 0.1234741305, 0.2372186617, 0.6136596822", \
+                        "0.0533215590, 0.0562144647, 0.0640127407, 0.0820365459, 0.1234785781, 0.2372192154, 0.6136594883", \
+                        "0.0533454063, 0.0562376044, 0.0640235429, 0.0820464529, 0.1234850541, 0.2372211925, 0.6136608636");
                 }
             }
             timing () {
@@ -192,32 +192,32 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.2752183228, 0.2809244315, 0.2960295424, 0.3293051682, 0.3957320767, 0.5158306088, 0.8231035935", \
-                        "0.2814219469, 0.2871499439, 0.3022535023, 0.3355558026, 0.4019514223, 0.5219743117, 0.8292485849", \
-                        "0.2948620827, 0.3005947940, 0.3156795237, 0.3490288776, 0.4153151709, 0.5351139953, 0.8423854425", \
-                        "0.3264798625, 0.3321657062, 0.3473279899, 0.3805910204, 0.4467629090, 0.5658475978, 0.8731295047", \
-                        "0.4016222077, 0.4073372126, 0.4224966385, 0.4558189653, 0.5216926262, 0.6377863164, 0.9450776629", \
-                        "0.5790526960, 0.5846744771, 0.5997130534, 0.6338589773, 0.6962927375, 0.8125580743, 1.1192707730", \
-                        "0.9228441140, 0.9277056742, 0.9401762707, 0.9798363803, 1.0576936479, 1.1763644357, 1.4824186744");
+                    values("0.2764160482, 0.2821394223, 0.2972771064, 0.3305634700, 0.3970751326, 0.5171341841, 0.8244221013", \
+                        "0.2818853202, 0.2876118085, 0.3027569798, 0.3360650397, 0.4025452556, 0.5224173419, 0.8296926097", \
+                        "0.2950436790, 0.3007722636, 0.3159189542, 0.3492342041, 0.4156448993, 0.5352889070, 0.8425617757", \
+                        "0.3264887870, 0.3322262955, 0.3473865698, 0.3807105024, 0.4469099026, 0.5658840308, 0.8731698555", \
+                        "0.4015957832, 0.4073561080, 0.4225338056, 0.4558746777, 0.5218185079, 0.6377693963, 0.9450654136", \
+                        "0.5790216441, 0.5846660683, 0.5997034856, 0.6339757238, 0.6963690347, 0.8125301785, 1.1192480880", \
+                        "0.9231560295, 0.9279994801, 0.9404329299, 0.9798757889, 1.0578396698, 1.1763399258, 1.4823974051");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0562856664, 0.0594737024, 0.0676484390, 0.0863454592, 0.1247224372, 0.2209305946, 0.5971606627", \
-                        "0.0563812353, 0.0593796272, 0.0675112222, 0.0863756112, 0.1247276078, 0.2208946368, 0.5971580850", \
-                        "0.0565001632, 0.0593059260, 0.0675083305, 0.0864235150, 0.1246941062, 0.2204412107, 0.5971115977", \
-                        "0.0564368644, 0.0597247061, 0.0678342559, 0.0867476299, 0.1247933216, 0.2194760325, 0.5970686099", \
-                        "0.0570207856, 0.0602002384, 0.0682529871, 0.0875257771, 0.1229333207, 0.2162166603, 0.5968518523", \
-                        "0.0582131223, 0.0614731026, 0.0701763890, 0.0860010087, 0.1249536953, 0.2165166004, 0.5968436604", \
-                        "0.0650841040, 0.0649007133, 0.0652925170, 0.1158592368, 0.1462272656, 0.2223007942, 0.5974913443");
+                    values("0.0560621446, 0.0591435317, 0.0673052601, 0.0860440746, 0.1244407063, 0.2208902729, 0.5971363175", \
+                        "0.0561140693, 0.0591853806, 0.0673434182, 0.0861040835, 0.1244481812, 0.2205841426, 0.5971155756", \
+                        "0.0561812459, 0.0592493427, 0.0674014443, 0.0861812403, 0.1244673256, 0.2201910856, 0.5970891338", \
+                        "0.0563505742, 0.0594144914, 0.0675461007, 0.0863989794, 0.1244974016, 0.2191577482, 0.5970230250", \
+                        "0.0568819280, 0.0598981886, 0.0679193838, 0.0872915269, 0.1226085340, 0.2159194810, 0.5968138900", \
+                        "0.0580938398, 0.0611756216, 0.0699337260, 0.0857134021, 0.1246458013, 0.2162558215, 0.5968231593", \
+                        "0.0648253864, 0.0646688047, 0.0647078988, 0.1157503488, 0.1459927339, 0.2220143212, 0.5974435337");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.0037781876;
-            rise_capacitance : 0.0037912990;
-            fall_capacitance : 0.0037650762;
+            capacitance : 0.0037782054;
+            rise_capacitance : 0.0037915649;
+            fall_capacitance : 0.0037648460;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -250,17 +250,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0020617349;
-            rise_capacitance : 0.0020614260;
-            fall_capacitance : 0.0020620437;
+            capacitance : 0.0020619722;
+            rise_capacitance : 0.0020619572;
+            fall_capacitance : 0.0020619872;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0024772804;
-            rise_capacitance : 0.0024771995;
-            fall_capacitance : 0.0024773614;
+            capacitance : 0.0024772360;
+            rise_capacitance : 0.0024772478;
+            fall_capacitance : 0.0024772242;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -320,46 +320,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.4917119657, 0.4980665180, 0.5126094677, 0.5455995587, 0.6348382670, 0.8935460111, 1.6471168225", \
-                        "0.4958814794, 0.5021958981, 0.5167491917, 0.5497634971, 0.6390689807, 0.8979044117, 1.6516350567", \
-                        "0.5045552340, 0.5110244018, 0.5254923753, 0.5585266102, 0.6478989786, 0.9068878181, 1.6609206435", \
-                        "0.5290102482, 0.5353434712, 0.5498911336, 0.5829246961, 0.6722822235, 0.9312535720, 1.6852762892", \
-                        "0.5731736023, 0.5795786165, 0.5940712259, 0.6271069515, 0.7164639937, 0.9754314336, 1.7294443352", \
-                        "0.6344062174, 0.6408270787, 0.6553465906, 0.6883787220, 0.7777274133, 1.0366954171, 1.7907129448", \
-                        "0.7054494444, 0.7117175171, 0.7263086358, 0.7593311707, 0.8486681074, 1.1076125791, 1.8616202665");
+                    values("0.4920778706, 0.4984454191, 0.5128488651, 0.5457617626, 0.6350600124, 0.8937952662, 1.6473578612", \
+                        "0.4962419719, 0.5026102200, 0.5170216636, 0.5499613135, 0.6393293197, 0.8981967297, 1.6519299551", \
+                        "0.5048237971, 0.5112001026, 0.5256171564, 0.5585778350, 0.6480026695, 0.9070166963, 1.6610528516", \
+                        "0.5292314108, 0.5356021275, 0.5500201855, 0.5829778257, 0.6723993013, 0.9314062144, 1.6854348686", \
+                        "0.5733061143, 0.5796796482, 0.5940976647, 0.6270532870, 0.7164671384, 0.9754666938, 1.7294886644", \
+                        "0.6345910334, 0.6409674749, 0.6553871543, 0.6883417747, 0.7777493552, 1.0367395624, 1.7907557144", \
+                        "0.7055093203, 0.7118840251, 0.7263065476, 0.7592616371, 0.8486658631, 1.1076484508, 1.8616583092");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0309881480, 0.0347171744, 0.0458968122, 0.0825015055, 0.2045766627, 0.5712708530, 1.6446414995", \
-                        "0.0311180869, 0.0347914396, 0.0457992098, 0.0822796617, 0.2045012281, 0.5712784265, 1.6446586630", \
-                        "0.0300465121, 0.0347594254, 0.0457221039, 0.0824615312, 0.2045832523, 0.5712561952, 1.6446485676", \
-                        "0.0310763632, 0.0348100723, 0.0457803941, 0.0822963166, 0.2045093185, 0.5712773895, 1.6446538949", \
-                        "0.0308725739, 0.0348800066, 0.0458236181, 0.0823236669, 0.2045405350, 0.5712763207, 1.6446533472", \
-                        "0.0306363566, 0.0344540954, 0.0457269363, 0.0825217070, 0.2045860671, 0.5712708919, 1.6446426128", \
-                        "0.0312193395, 0.0348722284, 0.0459594774, 0.0823859169, 0.2045383707, 0.5712803061, 1.6446657801");
+                    values("0.0294814963, 0.0335845565, 0.0448902012, 0.0820061604, 0.2044703745, 0.5712554901, 1.6446515887", \
+                        "0.0294442446, 0.0335719792, 0.0448974953, 0.0820005980, 0.2044808141, 0.5712557597, 1.6446513490", \
+                        "0.0294597624, 0.0335542438, 0.0448945735, 0.0819917169, 0.2044776727, 0.5712570402, 1.6446513993", \
+                        "0.0294433515, 0.0335775632, 0.0448977751, 0.0820029522, 0.2044824911, 0.5712562169, 1.6446584266", \
+                        "0.0294807130, 0.0335712976, 0.0448871594, 0.0820025579, 0.2044834758, 0.5712582139, 1.6446561388", \
+                        "0.0294881495, 0.0335735224, 0.0449052819, 0.0820034928, 0.2044818341, 0.5712585654, 1.6446585951", \
+                        "0.0294929539, 0.0336074017, 0.0449136975, 0.0820151242, 0.2044789754, 0.5712580398, 1.6446591671");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.3553665439, 0.3593527125, 0.3688179547, 0.3886252748, 0.4322459828, 0.5460936668, 0.8749429615", \
-                        "0.3599551892, 0.3642878378, 0.3736534489, 0.3933868235, 0.4369916869, 0.5508314553, 0.8796812648", \
-                        "0.3711674277, 0.3751451576, 0.3846110235, 0.4044184181, 0.4480387617, 0.5618862391, 0.8907355866", \
-                        "0.3962051433, 0.4002712333, 0.4097215665, 0.4295067141, 0.4731077811, 0.5869383015, 0.9157948549", \
-                        "0.4417811860, 0.4457401606, 0.4552067068, 0.4750131367, 0.5186301429, 0.6324743177, 0.9613220665", \
-                        "0.5035461435, 0.5074865558, 0.5169738568, 0.5367559373, 0.5803651297, 0.6942070225, 1.0230550838", \
-                        "0.5729057239, 0.5771087770, 0.5865379426, 0.6063028273, 0.6499015242, 0.7637368679, 1.0925889784");
+                    values("0.3555464721, 0.3596785683, 0.3690809389, 0.3887846883, 0.4323679606, 0.5462366792, 0.8750990427", \
+                        "0.3602680779, 0.3644008353, 0.3738011635, 0.3935057613, 0.4370892087, 0.5509574796, 0.8798196162", \
+                        "0.3711376451, 0.3752738379, 0.3846690191, 0.4043744084, 0.4479578362, 0.5618261331, 0.8906885602", \
+                        "0.3961181160, 0.4002515803, 0.4096566332, 0.4293619837, 0.4729441200, 0.5868126207, 0.9156748916", \
+                        "0.4415740991, 0.4457055104, 0.4551082249, 0.4748136492, 0.5183958406, 0.6322631284, 0.9611238427", \
+                        "0.5033031141, 0.5074354646, 0.5168423052, 0.5365458511, 0.5801278325, 0.6939949415, 1.0228544944", \
+                        "0.5728502334, 0.5769873540, 0.5863842782, 0.6060921687, 0.6496782332, 0.7635475253, 1.0924084467");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0191549969, 0.0222382017, 0.0276008548, 0.0439100326, 0.0899795864, 0.2333928083, 0.6649236075", \
-                        "0.0201287858, 0.0211767365, 0.0281960500, 0.0436632064, 0.0897901284, 0.2333465338, 0.6648992143", \
-                        "0.0190390643, 0.0222609537, 0.0276106089, 0.0439112101, 0.0899802326, 0.2333944852, 0.6649241810", \
-                        "0.0189692063, 0.0222247277, 0.0281508614, 0.0437760639, 0.0898838906, 0.2333970156, 0.6649236362", \
-                        "0.0187103696, 0.0223090943, 0.0276332945, 0.0439099646, 0.0899780242, 0.2333979098, 0.6649254582", \
-                        "0.0185944012, 0.0223582183, 0.0278382741, 0.0434899716, 0.0898123992, 0.2333571789, 0.6649024568", \
-                        "0.0195350557, 0.0218848033, 0.0283206999, 0.0438154076, 0.0897904123, 0.2333874873, 0.6649176726");
+                    values("0.0180946130, 0.0205704574, 0.0268162791, 0.0430372785, 0.0895588935, 0.2332958122, 0.6648873302", \
+                        "0.0180869412, 0.0205778677, 0.0268101330, 0.0430329023, 0.0895589070, 0.2332953445, 0.6648871295", \
+                        "0.0180713379, 0.0205848906, 0.0268113647, 0.0430322106, 0.0895580400, 0.2332951055, 0.6648868119", \
+                        "0.0180837060, 0.0205820640, 0.0268240576, 0.0430384073, 0.0895517858, 0.2332941354, 0.6648874431", \
+                        "0.0180681480, 0.0205893900, 0.0268247317, 0.0430399048, 0.0895505719, 0.2332935161, 0.6648871102", \
+                        "0.0181003731, 0.0205744721, 0.0268215738, 0.0430288559, 0.0895575092, 0.2332961203, 0.6648871617", \
+                        "0.0180786800, 0.0205934583, 0.0268199624, 0.0430395235, 0.0895602381, 0.2332967620, 0.6648867751");
                 }
             }
             timing () {
@@ -369,32 +369,32 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.3321078918, 0.3371077950, 0.3493299158, 0.3811106426, 0.4707614209, 0.7296474009, 1.4836630791", \
-                        "0.3379169185, 0.3426961015, 0.3549873798, 0.3867983181, 0.4764402454, 0.7353245462, 1.4893504520", \
-                        "0.3509918625, 0.3557371864, 0.3679829111, 0.3997695558, 0.4894324315, 0.7483307271, 1.5023540556", \
-                        "0.3831335375, 0.3881157047, 0.4003370377, 0.4320995392, 0.5217371465, 0.7806144813, 1.5346327370", \
-                        "0.4584259705, 0.4634410367, 0.4756321061, 0.5073933414, 0.5970400074, 0.8559195238, 1.6099237717", \
-                        "0.6183567366, 0.6231259360, 0.6353512141, 0.6671050690, 0.7567762069, 1.0156503897, 1.7696478551", \
-                        "0.9081416650, 0.9130942169, 0.9256050690, 0.9574622543, 1.0470948882, 1.3060758923, 2.0602172463");
+                    values("0.3330709525, 0.3379246593, 0.3501621782, 0.3820478488, 0.4717735634, 0.7306884188, 1.4847085715", \
+                        "0.3378958287, 0.3427423551, 0.3549695390, 0.3868493313, 0.4765728519, 0.7354895305, 1.4895099069", \
+                        "0.3507068496, 0.3555484206, 0.3677682283, 0.3996437019, 0.4893661925, 0.7482829120, 1.5023028498", \
+                        "0.3828239495, 0.3876621690, 0.3998777178, 0.4317498684, 0.5214703590, 0.7803846044, 1.5344023055", \
+                        "0.4581454521, 0.4629805595, 0.4751923287, 0.5070613054, 0.5967785208, 0.8556889723, 1.6097003197", \
+                        "0.6179409518, 0.6227724169, 0.6349781618, 0.6668417157, 0.7565530474, 1.0154531367, 1.7694521587", \
+                        "0.9078764721, 0.9128760145, 0.9252812795, 0.9571870210, 1.0468915298, 1.3059061249, 2.0600459560");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0213401401, 0.0259758614, 0.0385983226, 0.0789577057, 0.2036931002, 0.5708520798, 1.6446035222", \
-                        "0.0223774549, 0.0261056011, 0.0383836539, 0.0790173101, 0.2036954571, 0.5708669514, 1.6445954305", \
-                        "0.0218864382, 0.0256257589, 0.0381233988, 0.0790494175, 0.2037178055, 0.5708428775, 1.6445923528", \
-                        "0.0222204113, 0.0261370477, 0.0386964431, 0.0788141769, 0.2036378430, 0.5708614062, 1.6446011230", \
-                        "0.0215458014, 0.0259156806, 0.0386097184, 0.0788749919, 0.2036722967, 0.5708638909, 1.6446050846", \
-                        "0.0215944231, 0.0257037377, 0.0381506613, 0.0790231923, 0.2037212255, 0.5708344655, 1.6445948491", \
-                        "0.0234487655, 0.0272519412, 0.0391984527, 0.0793684589, 0.2038005569, 0.5708930567, 1.6446129641");
+                    values("0.0201427619, 0.0245716758, 0.0376862408, 0.0787341043, 0.2036279186, 0.5708479991, 1.6445999996", \
+                        "0.0201013869, 0.0245330762, 0.0376572867, 0.0787204035, 0.2036243200, 0.5708475258, 1.6446000007", \
+                        "0.0201064445, 0.0245071348, 0.0376385501, 0.0787098285, 0.2036218460, 0.5708470462, 1.6446021576", \
+                        "0.0200487633, 0.0244900780, 0.0376236702, 0.0787057139, 0.2036201372, 0.5708469387, 1.6446019777", \
+                        "0.0200510417, 0.0244739257, 0.0376107984, 0.0787015616, 0.2036175064, 0.5708465219, 1.6446050841", \
+                        "0.0200972152, 0.0244304194, 0.0375797283, 0.0786928545, 0.2036139530, 0.5708453930, 1.6446077264", \
+                        "0.0213872683, 0.0256502242, 0.0384340334, 0.0790346228, 0.2037115380, 0.5708686642, 1.6446078637");
                 }
             }
         }
         pin ("SET_B") {
             direction : "input";
-            capacitance : 0.0038610668;
-            rise_capacitance : 0.0038747662;
-            fall_capacitance : 0.0038473673;
+            capacitance : 0.0038612141;
+            rise_capacitance : 0.0038751092;
+            fall_capacitance : 0.0038473190;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -426,17 +426,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0020370504;
-            rise_capacitance : 0.0020367660;
-            fall_capacitance : 0.0020373347;
+            capacitance : 0.0020372487;
+            rise_capacitance : 0.0020372482;
+            fall_capacitance : 0.0020372492;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0018295078;
-            rise_capacitance : 0.0018297148;
-            fall_capacitance : 0.0018293008;
+            capacitance : 0.0018295145;
+            rise_capacitance : 0.0018295532;
+            fall_capacitance : 0.0018294759;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -490,46 +490,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2719329733, 0.2792301486, 0.2963433888, 0.3386314922, 0.4472962429, 0.7295335707, 1.4674151056", \
-                        "0.2768346867, 0.2839704949, 0.3011208914, 0.3433820779, 0.4520710183, 0.7343078682, 1.4721945732", \
-                        "0.2879176436, 0.2952138093, 0.3123293809, 0.3546164393, 0.4632763496, 0.7455144838, 1.4833910750", \
-                        "0.3132248073, 0.3205221982, 0.3375495683, 0.3798771676, 0.4885435867, 0.7707723575, 1.5086445633", \
-                        "0.3589177802, 0.3662140030, 0.3833299607, 0.4256109873, 0.5342771255, 0.8164866181, 1.5543550524", \
-                        "0.4215393377, 0.4288364992, 0.4459076881, 0.4882354143, 0.5968825236, 0.8791093667, 1.6169741934", \
-                        "0.4943535088, 0.5016446447, 0.5187958275, 0.5610524664, 0.6697145532, 0.9519303663, 1.6898119156");
+                    values("0.2719984275, 0.2792165481, 0.2963542880, 0.3387255005, 0.4474640283, 0.7297123029, 1.4675953000", \
+                        "0.2767598712, 0.2839784077, 0.3011156799, 0.3434859164, 0.4522241178, 0.7344717020, 1.4723545907", \
+                        "0.2877770374, 0.2949957988, 0.3121328343, 0.3545034811, 0.4632387385, 0.7454844259, 1.4833657676", \
+                        "0.3130078170, 0.3202294116, 0.3373637316, 0.3797335866, 0.4884658247, 0.7707060138, 1.5085816683", \
+                        "0.3586199806, 0.3658401465, 0.3829765317, 0.4253425002, 0.5340678200, 0.8163030712, 1.5541740982", \
+                        "0.4212560210, 0.4284807357, 0.4456222020, 0.4879816161, 0.5967019459, 0.8789380109, 1.6168110834", \
+                        "0.4940762886, 0.5013141268, 0.5184605589, 0.5608087458, 0.6695215243, 0.9517697473, 1.6896572717");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0272692499, 0.0341475616, 0.0543408921, 0.1109961659, 0.2633699598, 0.6640792728, 1.7151643497", \
-                        "0.0268660185, 0.0342167909, 0.0543655065, 0.1109569539, 0.2633784089, 0.6641053716, 1.7151763590", \
-                        "0.0272764096, 0.0341538174, 0.0543438280, 0.1109957103, 0.2633678494, 0.6640801694, 1.7151644857", \
-                        "0.0265659862, 0.0341055346, 0.0541433870, 0.1110437970, 0.2633277520, 0.6640939204, 1.7151729916", \
-                        "0.0272874843, 0.0341634698, 0.0543483766, 0.1109965084, 0.2633841794, 0.6640785644, 1.7151700246", \
-                        "0.0273617824, 0.0342245269, 0.0541951802, 0.1109573655, 0.2633868024, 0.6641227053, 1.7151931159", \
-                        "0.0275299010, 0.0343548415, 0.0544310798, 0.1109974760, 0.2634188784, 0.6640895859, 1.7151851427");
+                    values("0.0255651039, 0.0331556750, 0.0538305365, 0.1108393204, 0.2633302047, 0.6640913299, 1.7151887936", \
+                        "0.0255657832, 0.0331573195, 0.0538293891, 0.1108370973, 0.2633293216, 0.6640920338, 1.7151887199", \
+                        "0.0255685071, 0.0331582922, 0.0538292139, 0.1108399845, 0.2633282826, 0.6640825649, 1.7151886802", \
+                        "0.0255967172, 0.0331668220, 0.0538169393, 0.1108427117, 0.2633283632, 0.6640906284, 1.7151888870", \
+                        "0.0255815544, 0.0331664971, 0.0538329648, 0.1108431712, 0.2633271464, 0.6640758997, 1.7151886077", \
+                        "0.0256171875, 0.0332027571, 0.0538605264, 0.1108498133, 0.2633322250, 0.6640942326, 1.7151936088", \
+                        "0.0257539952, 0.0332794196, 0.0539171274, 0.1108660964, 0.2633358088, 0.6640842996, 1.7151935320");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2867434060, 0.2920979197, 0.3033236776, 0.3258947978, 0.3755019802, 0.4987728448, 0.8206514271", \
-                        "0.2914090562, 0.2968312634, 0.3079710505, 0.3306131325, 0.3802402107, 0.5035005041, 0.8253840289", \
-                        "0.3025372581, 0.3078745487, 0.3190914614, 0.3416790546, 0.3912878468, 0.5145585002, 0.8364364066", \
-                        "0.3275005684, 0.3326465404, 0.3438504328, 0.3665223102, 0.4161254423, 0.5393983431, 0.8612783051", \
-                        "0.3718265677, 0.3770049944, 0.3882219678, 0.4108810437, 0.4604744164, 0.5837508784, 0.9056270680", \
-                        "0.4317661565, 0.4370264051, 0.4482542033, 0.4708823173, 0.5204979168, 0.6437649855, 0.9656372317", \
-                        "0.4992761784, 0.5047493828, 0.5158794667, 0.5384726872, 0.5880910661, 0.7113534805, 1.0332185231");
+                    values("0.2869657108, 0.2922614955, 0.3033653696, 0.3259487048, 0.3755729731, 0.4988658279, 0.8207548210", \
+                        "0.2916828796, 0.2969814219, 0.3080837924, 0.3306679231, 0.3802918655, 0.5035847141, 0.8254732417", \
+                        "0.3025389870, 0.3078401972, 0.3189405842, 0.3415261285, 0.3911497396, 0.5144418918, 0.8363296983", \
+                        "0.3273023244, 0.3325991559, 0.3436987062, 0.3662848812, 0.4159089987, 0.5391996568, 0.8610854750", \
+                        "0.3715835081, 0.3768852875, 0.3879863711, 0.4105719239, 0.4601944015, 0.5834847701, 0.9053695362", \
+                        "0.4315841895, 0.4368919765, 0.4479905588, 0.4705789838, 0.5202021544, 0.6434906971, 0.9653729007", \
+                        "0.4991792767, 0.5044801655, 0.5155864396, 0.5381774615, 0.5878031561, 0.7110906889, 1.0329725167");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0201539999, 0.0229655435, 0.0320602620, 0.0530157244, 0.1103609640, 0.2691732311, 0.6921373915", \
-                        "0.0200826189, 0.0234218161, 0.0316703586, 0.0530201400, 0.1105461456, 0.2692043900, 0.6921187285", \
-                        "0.0201033225, 0.0230075097, 0.0320585462, 0.0530326463, 0.1103739430, 0.2691767181, 0.6921379564", \
-                        "0.0189430553, 0.0235695374, 0.0316762920, 0.0531761388, 0.1105368542, 0.2692159428, 0.6921394657", \
-                        "0.0191802312, 0.0234093879, 0.0318960975, 0.0531522635, 0.1104905225, 0.2692063826, 0.6921409121", \
-                        "0.0194001473, 0.0236330101, 0.0318346190, 0.0531549621, 0.1104430447, 0.2691511911, 0.6921326112", \
-                        "0.0203796579, 0.0229687487, 0.0320725073, 0.0529271019, 0.1103959442, 0.2691530215, 0.6921344930");
+                    values("0.0182837893, 0.0220036379, 0.0307578632, 0.0524682449, 0.1102625037, 0.2691256144, 0.6921037975", \
+                        "0.0182797417, 0.0220068859, 0.0307595606, 0.0524649027, 0.1102644366, 0.2691266221, 0.6921041633", \
+                        "0.0182967642, 0.0220075918, 0.0307586297, 0.0524619694, 0.1102663508, 0.2691268395, 0.6920996657", \
+                        "0.0183237596, 0.0219727045, 0.0307680435, 0.0524724605, 0.1102637463, 0.2691261879, 0.6921038341", \
+                        "0.0182966271, 0.0220126197, 0.0307627642, 0.0524637630, 0.1102663069, 0.2691268355, 0.6921038592", \
+                        "0.0183289658, 0.0220049687, 0.0307571136, 0.0524624311, 0.1102679669, 0.2691270581, 0.6921041569", \
+                        "0.0183449881, 0.0220014761, 0.0307863030, 0.0524834697, 0.1102684578, 0.2691277986, 0.6921019857");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit 5abce97485ba. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit 37c9d6c0ea83 with uncommitted changes. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -73,17 +73,17 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019972117;
-            rise_capacitance : 0.0019971197;
-            fall_capacitance : 0.0019973037;
+            capacitance : 0.0019972582;
+            rise_capacitance : 0.0019972693;
+            fall_capacitance : 0.0019972471;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0021491983;
-            rise_capacitance : 0.0021493684;
-            fall_capacitance : 0.0021490282;
+            capacitance : 0.0021491419;
+            rise_capacitance : 0.0021492167;
+            fall_capacitance : 0.0021490671;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -143,46 +143,46 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.7263695583, 0.7346737699, 0.7559722710, 0.8072430574, 0.9329600674, 1.2820421975, 2.3194324503", \
-                        "0.7312405501, 0.7394343818, 0.7607342536, 0.8120039124, 0.9378964465, 1.2867936747, 2.3241842233", \
-                        "0.7421747717, 0.7503716325, 0.7716683812, 0.8229312076, 0.9488171469, 1.2977035429, 2.3350863057", \
-                        "0.7673124217, 0.7755078366, 0.7968018281, 0.8480588054, 0.9739208084, 1.3227818503, 2.3601439570", \
-                        "0.8257157164, 0.8339119768, 0.8551998294, 0.9064423358, 1.0322686640, 1.3810722071, 2.4183929637", \
-                        "0.9472427254, 0.9554368916, 0.9767241530, 1.0279559690, 1.1537453735, 1.5024936781, 2.5397666421", \
-                        "1.1623618280, 1.1705585068, 1.1918462552, 1.2430723320, 1.3688369751, 1.7175314955, 2.7547566306");
+                    values("0.7266497556, 0.7348462953, 0.7561522872, 0.8074166643, 0.9333129895, 1.2822176385, 2.3196108171", \
+                        "0.7313719312, 0.7395679934, 0.7608730134, 0.8121350709, 0.9380270829, 1.2869287140, 2.3243198771", \
+                        "0.7422214120, 0.7504169218, 0.7717179450, 0.8229786673, 0.9488623505, 1.2977522667, 2.3351364201", \
+                        "0.7673249225, 0.7755195389, 0.7968145479, 0.8480661481, 0.9739332456, 1.3227954736, 2.3601593343", \
+                        "0.8257041830, 0.8338976993, 0.8551883014, 0.9064255366, 1.0322573454, 1.3810641960, 2.4183859138", \
+                        "0.9472285460, 0.9554221337, 0.9767102593, 1.0279364408, 1.1537315738, 1.5024811341, 2.5397569057", \
+                        "1.1624094981, 1.1706042650, 1.1918951040, 1.2431175153, 1.3688828255, 1.7175791494, 2.7548068145");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0833845647, 0.0918127281, 0.1153939228, 0.1803428358, 0.3716333514, 0.9705422004, 2.8048210155", \
-                        "0.0834129512, 0.0918783459, 0.1154120917, 0.1803613812, 0.3716532071, 0.9705379880, 2.8048180140", \
-                        "0.0834631255, 0.0918506853, 0.1154342848, 0.1803036409, 0.3716427913, 0.9705404914, 2.8048226460", \
-                        "0.0834489261, 0.0918282894, 0.1153974100, 0.1803628264, 0.3716449402, 0.9705417051, 2.8048216717", \
-                        "0.0834716272, 0.0918539242, 0.1154476698, 0.1803248321, 0.3716490006, 0.9705419995, 2.8048226753", \
-                        "0.0834838817, 0.0918431273, 0.1154209866, 0.1803854783, 0.3716517926, 0.9705442224, 2.8048221741", \
-                        "0.0835109789, 0.0918828412, 0.1154771569, 0.1803879439, 0.3716601565, 0.9705449455, 2.8048227718");
+                    values("0.0833557081, 0.0917684883, 0.1153416860, 0.1802856093, 0.3716283032, 0.9705343463, 2.8048184101", \
+                        "0.0833622375, 0.0917620828, 0.1153320276, 0.1802896333, 0.3716282701, 0.9705344422, 2.8048180897", \
+                        "0.0833638850, 0.0917622553, 0.1153332049, 0.1802914146, 0.3716289594, 0.9705346482, 2.8048190018", \
+                        "0.0833685695, 0.0917676224, 0.1153384774, 0.1802949876, 0.3716309010, 0.9705351145, 2.8048191570", \
+                        "0.0833849723, 0.0917845194, 0.1153544221, 0.1803105366, 0.3716398998, 0.9705362540, 2.8048192134", \
+                        "0.0833941786, 0.0918073937, 0.1153802212, 0.1803209281, 0.3716447659, 0.9705365884, 2.8048192248", \
+                        "0.0834188647, 0.0918271413, 0.1154023168, 0.1803434659, 0.3716505295, 0.9705381851, 2.8048192594");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("1.0353999416, 1.0427451982, 1.0607225854, 1.0985633466, 1.1684013070, 1.2989898498, 1.5794772888", \
-                        "1.0402536888, 1.0475388615, 1.0655153083, 1.1033508746, 1.1733712616, 1.3037711321, 1.5842648130", \
-                        "1.0510143291, 1.0582950388, 1.0762772557, 1.1141117648, 1.1841325778, 1.3145317934, 1.5950258465", \
-                        "1.0750121129, 1.0822971929, 1.1002781589, 1.1381195955, 1.2081398096, 1.3385392245, 1.6190254703", \
-                        "1.1304295143, 1.1377141845, 1.1556949459, 1.1935464439, 1.2635655002, 1.3939531349, 1.6744328442", \
-                        "1.2491881433, 1.2564713394, 1.2744587930, 1.3123101372, 1.3823309020, 1.5127126619, 1.7931892232", \
-                        "1.4622971666, 1.4695876935, 1.4875711308, 1.5254459126, 1.5954695042, 1.7258413478, 2.0063080523");
+                    values("1.0357583275, 1.0430404120, 1.0610184783, 1.0988566102, 1.1688708455, 1.2992667104, 1.5797563572", \
+                        "1.0404521025, 1.0477360930, 1.0657192158, 1.1035559720, 1.1735757119, 1.3039657411, 1.5844614011", \
+                        "1.0511019293, 1.0583863650, 1.0763677980, 1.1142103758, 1.1842283946, 1.3146224448, 1.5951156451", \
+                        "1.0750730464, 1.0823577473, 1.1003410007, 1.1381861521, 1.2082040579, 1.3385959021, 1.6190854665", \
+                        "1.1304583792, 1.1377442293, 1.1557276787, 1.1935794493, 1.2635965587, 1.3939825632, 1.6744671704", \
+                        "1.2491975067, 1.2564854734, 1.2744706872, 1.3123313925, 1.3823504239, 1.5127281226, 1.7932014786", \
+                        "1.4623453407, 1.4696342526, 1.4876226639, 1.5254965831, 1.5955169141, 1.7258886438, 2.0063485775");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.1167426467, 0.1206191721, 0.1308473534, 0.1548674900, 0.2088977871, 0.3414351964, 0.7281031813", \
-                        "0.1167716042, 0.1206102238, 0.1308658537, 0.1548591981, 0.2089086757, 0.3414508122, 0.7281087930", \
-                        "0.1167604138, 0.1206088626, 0.1308705694, 0.1548617098, 0.2089058474, 0.3414454153, 0.7281033230", \
-                        "0.1167770204, 0.1206257503, 0.1308685819, 0.1548812942, 0.2089090227, 0.3414362000, 0.7281000030", \
-                        "0.1167914397, 0.1206418833, 0.1308795512, 0.1549048467, 0.2089167596, 0.3414400078, 0.7281031862", \
-                        "0.1167902115, 0.1206370961, 0.1309295818, 0.1549124381, 0.2089389436, 0.3414569290, 0.7281101472", \
-                        "0.1168303744, 0.1206826152, 0.1309546044, 0.1549717829, 0.2089470679, 0.3414545939, 0.7281198649");
+                    values("0.1167387289, 0.1205812172, 0.1308264681, 0.1548241367, 0.2088529005, 0.3413983976, 0.7280988120", \
+                        "0.1167369421, 0.1205804071, 0.1308330207, 0.1548264582, 0.2088563265, 0.3414027157, 0.7281021210", \
+                        "0.1167408766, 0.1205849978, 0.1308377868, 0.1548326035, 0.2088592407, 0.3414037597, 0.7281019303", \
+                        "0.1167513602, 0.1205907000, 0.1308482753, 0.1548379222, 0.2088628220, 0.3414036910, 0.7281018635", \
+                        "0.1167590702, 0.1206024147, 0.1308667989, 0.1548614127, 0.2088740719, 0.3414074009, 0.7281026299", \
+                        "0.1167788595, 0.1206173341, 0.1308939577, 0.1548860827, 0.2088861046, 0.3414105209, 0.7281032165", \
+                        "0.1168047479, 0.1206427357, 0.1309279068, 0.1549244882, 0.2089077313, 0.3414153807, 0.7281036546");
                 }
             }
             timing () {
@@ -192,32 +192,32 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.5641543562, 0.5715957247, 0.5900206044, 0.6291438713, 0.7013479239, 0.8377566362, 1.1001773690", \
-                        "0.5699293393, 0.5773836506, 0.5958312721, 0.6349869190, 0.7070869688, 0.8435255824, 1.1057479169", \
-                        "0.5829412846, 0.5904036859, 0.6088727233, 0.6480689511, 0.7201531965, 0.8565132076, 1.1184916724", \
-                        "0.6134113481, 0.6208753929, 0.6393581298, 0.6785769661, 0.7506701973, 0.8868650965, 1.1485807343", \
-                        "0.6851521711, 0.6926269236, 0.7111285050, 0.7503610210, 0.8224427678, 0.9583409051, 1.2197261183", \
-                        "0.8540723382, 0.8615929811, 0.8801980750, 0.9195062101, 0.9917112144, 1.1262239330, 1.3862518688", \
-                        "1.2488504409, 1.2564379488, 1.2750739195, 1.3140594027, 1.3890862266, 1.5189151251, 1.7777060167");
+                    values("0.5650142329, 0.5724415549, 0.5908679097, 0.6299937796, 0.7020378079, 0.8386214315, 1.1010472640", \
+                        "0.5702264465, 0.5776806077, 0.5961305235, 0.6352941132, 0.7073456880, 0.8438418389, 1.1060590132", \
+                        "0.5830512414, 0.5905138297, 0.6089865063, 0.6481915473, 0.7202685052, 0.8566358757, 1.1186039343", \
+                        "0.6134568041, 0.6209226000, 0.6394060147, 0.6786303285, 0.7507227918, 0.8869255219, 1.1486242527", \
+                        "0.6851689664, 0.6926452636, 0.7111498273, 0.7503889796, 0.8224661179, 0.9583681994, 1.2197409578", \
+                        "0.8540759985, 0.8616042421, 0.8802066178, 0.9195180091, 0.9917282548, 1.1262517730, 1.3862554822", \
+                        "1.2488509035, 1.2564403060, 1.2750742047, 1.3140885534, 1.3891144794, 1.5189342440, 1.7777017403");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.1202767558, 0.1244757431, 0.1358027964, 0.1611148651, 0.2204523248, 0.3370558632, 0.6896790453", \
-                        "0.1204054619, 0.1246009718, 0.1358999736, 0.1611950612, 0.2206142912, 0.3366367042, 0.6893997723", \
-                        "0.1205245482, 0.1247223544, 0.1360105898, 0.1612741601, 0.2209139701, 0.3361022509, 0.6890472283", \
-                        "0.1206834366, 0.1248902956, 0.1361855116, 0.1613470805, 0.2212552940, 0.3354745021, 0.6886590233", \
-                        "0.1209120734, 0.1251268489, 0.1364070107, 0.1614935816, 0.2217107921, 0.3345658560, 0.6881421831", \
-                        "0.1218238478, 0.1260042777, 0.1371108860, 0.1619750241, 0.2228745782, 0.3324710748, 0.6862776679", \
-                        "0.1234625022, 0.1273393526, 0.1380423173, 0.1655757091, 0.2189476576, 0.3324299852, 0.6854180205");
+                    values("0.1181833978, 0.1244565176, 0.1357686789, 0.1610902645, 0.2232033186, 0.3370418111, 0.6896875889", \
+                        "0.1203647654, 0.1245597555, 0.1358701950, 0.1611546002, 0.2205863575, 0.3366066117, 0.6893899195", \
+                        "0.1204954530, 0.1246937089, 0.1359994595, 0.1612326325, 0.2208898993, 0.3360594117, 0.6890281080", \
+                        "0.1206531726, 0.1248581222, 0.1361553865, 0.1613210801, 0.2212322292, 0.3354252070, 0.6886282892", \
+                        "0.1209068527, 0.1251140202, 0.1363824677, 0.1614574293, 0.2217095995, 0.3345105613, 0.6881217359", \
+                        "0.1218034756, 0.1259779450, 0.1370830984, 0.1619448817, 0.2228583705, 0.3324448708, 0.6862500988", \
+                        "0.1234399556, 0.1273031415, 0.1380195515, 0.1655242976, 0.2189037997, 0.3323748278, 0.6853901302");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.0037818450;
-            rise_capacitance : 0.0037961741;
-            fall_capacitance : 0.0037675160;
+            capacitance : 0.0037817844;
+            rise_capacitance : 0.0037961716;
+            fall_capacitance : 0.0037673971;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -250,17 +250,17 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019650894;
-            rise_capacitance : 0.0019649938;
-            fall_capacitance : 0.0019651849;
+            capacitance : 0.0019651449;
+            rise_capacitance : 0.0019651425;
+            fall_capacitance : 0.0019651473;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0024499810;
-            rise_capacitance : 0.0024499944;
-            fall_capacitance : 0.0024499676;
+            capacitance : 0.0024499872;
+            rise_capacitance : 0.0024500423;
+            fall_capacitance : 0.0024499322;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -320,81 +320,54 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("1.0092313309, 1.0183811042, 1.0404164465, 1.0956790583, 1.2437653296, 1.6457370266, 2.7416201973", \
-                        "1.0142581708, 1.0233033670, 1.0453197011, 1.1007159146, 1.2486842233, 1.6506501369, 2.7465308359", \
-                        "1.0254352929, 1.0344725023, 1.0565056730, 1.1118805075, 1.2598400578, 1.6617964366, 2.7576701282", \
-                        "1.0496405200, 1.0586777028, 1.0807065066, 1.1360721418, 1.2840092325, 1.6859384549, 2.7817859300", \
-                        "1.1027734079, 1.1118117270, 1.1338337115, 1.1891855233, 1.3371020487, 1.7389885702, 2.8348022732", \
-                        "1.2212017589, 1.2302405156, 1.2522585246, 1.3075972042, 1.4554811503, 1.8573208842, 2.9530839447", \
-                        "1.4322425335, 1.4412801425, 1.4632947595, 1.5186242760, 1.6664873299, 2.0682861370, 3.1639978020");
+                    values("1.0096710224, 1.0187079711, 1.0407386936, 1.0961234964, 1.2440988652, 1.6460744921, 2.7419537510", \
+                        "1.0144988502, 1.0235363483, 1.0455601170, 1.1009432098, 1.2489209090, 1.6508867417, 2.7467668945", \
+                        "1.0255489819, 1.0345855072, 1.0566134133, 1.1119917184, 1.2599558654, 1.6619176626, 2.7577907943", \
+                        "1.0496756036, 1.0587098342, 1.0807340643, 1.1361031342, 1.2840473435, 1.6859806900, 2.7818285964", \
+                        "1.1027970195, 1.1118299905, 1.1338517453, 1.1892073405, 1.3371245666, 1.7390098535, 2.8348235300", \
+                        "1.2212329143, 1.2302636279, 1.2522770795, 1.3076192870, 1.4555036331, 1.8573439647, 2.9531076752", \
+                        "1.4323613643, 1.4413898871, 1.4634001781, 1.5187334380, 1.6666003495, 2.0684014988, 3.1641153010");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0579610701, 0.0688854692, 0.0996747390, 0.1898846377, 0.4469105547, 1.1552918089, 3.0970934472", \
-                        "0.0580670737, 0.0689683270, 0.0997886914, 0.1898966387, 0.4469040579, 1.1553061056, 3.0970942188", \
-                        "0.0581325825, 0.0689168708, 0.0997280827, 0.1899160826, 0.4469073077, 1.1552970203, 3.0970941178", \
-                        "0.0581727572, 0.0688845288, 0.0996734686, 0.1899155400, 0.4469033575, 1.1552956972, 3.0970935434", \
-                        "0.0580027802, 0.0689733946, 0.0997785479, 0.1899062536, 0.4469115629, 1.1553061633, 3.0970937792", \
-                        "0.0580928184, 0.0689443229, 0.0997760348, 0.1899057216, 0.4469157270, 1.1552972620, 3.0970920595", \
-                        "0.0580685374, 0.0689620002, 0.0997855966, 0.1899014258, 0.4469263665, 1.1553002526, 3.0970918821");
+                    values("0.0578650141, 0.0687614186, 0.0996317081, 0.1898651499, 0.4468809087, 1.1553081366, 3.0971077010", \
+                        "0.0578715573, 0.0687437646, 0.0996354854, 0.1898675752, 0.4469068938, 1.1553071140, 3.0971118123", \
+                        "0.0578795546, 0.0687370958, 0.0996360622, 0.1898665218, 0.4469053234, 1.1553075850, 3.0971116466", \
+                        "0.0578654732, 0.0687614743, 0.0996331077, 0.1898640981, 0.4469038280, 1.1553081295, 3.0971116606", \
+                        "0.0578796071, 0.0687367354, 0.0996361710, 0.1898667921, 0.4469055697, 1.1553073336, 3.0971118927", \
+                        "0.0578813256, 0.0687435044, 0.0996383561, 0.1898659400, 0.4469054747, 1.1553076147, 3.0971107662", \
+                        "0.0578782679, 0.0687572208, 0.0996402278, 0.1898628494, 0.4469050044, 1.1553083904, 3.0971118437");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.7580711589, 0.7634342215, 0.7749059084, 0.7974523322, 0.8423024756, 0.9429437638, 1.2054883718", \
-                        "0.7629318068, 0.7682030778, 0.7796621591, 0.8023178679, 0.8470846524, 0.9477239002, 1.2102690419", \
-                        "0.7736810020, 0.7789560682, 0.7904549003, 0.8130660498, 0.8578404539, 0.9584831537, 1.2210270582", \
-                        "0.7977509274, 0.8030311500, 0.8145215082, 0.8371328648, 0.8819090710, 0.9825514725, 1.2450958469", \
-                        "0.8534154097, 0.8586951093, 0.8701648984, 0.8927905051, 0.9375610840, 1.0382020909, 1.3007466125", \
-                        "0.9732363295, 0.9785136117, 0.9899952841, 1.0126131810, 1.0573848553, 1.1580253658, 1.4205678620", \
-                        "1.1882023868, 1.1934773651, 1.2049780004, 1.2275833463, 1.2723563871, 1.3729972630, 1.6355380463");
+                    values("0.7583876004, 0.7636668545, 0.7751534351, 0.7977716985, 0.8425322048, 0.9431716676, 1.2057193391", \
+                        "0.7631239627, 0.7684001535, 0.7798861122, 0.8025057793, 0.8472673851, 0.9479068820, 1.2104546859", \
+                        "0.7737677948, 0.7790448225, 0.7905312735, 0.8131502101, 0.8579115498, 0.9585514724, 1.2210994582", \
+                        "0.7978076872, 0.8030867187, 0.8145693647, 0.8371913989, 0.8819506927, 0.9825906652, 1.2451368938", \
+                        "0.8534301923, 0.8587046747, 0.8701891352, 0.8928092905, 0.9375699136, 1.0382093024, 1.3007566105", \
+                        "0.9732453803, 0.9785223547, 0.9900078711, 1.0126255378, 1.0573855041, 1.1580236713, 1.4205693046", \
+                        "1.1882255845, 1.1935011214, 1.2049858703, 1.2276041329, 1.2723641959, 1.3730022453, 1.6355469076");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0386295311, 0.0425995747, 0.0519098480, 0.0737714801, 0.1287653007, 0.2831787145, 0.7300160219", \
-                        "0.0386606641, 0.0426439320, 0.0520049792, 0.0738590970, 0.1287877157, 0.2831748629, 0.7300252497", \
-                        "0.0388072944, 0.0426379190, 0.0519955837, 0.0738728645, 0.1287723717, 0.2831802393, 0.7300226411", \
-                        "0.0387848431, 0.0426238157, 0.0519364124, 0.0738378159, 0.1287499994, 0.2831820097, 0.7300189067", \
-                        "0.0387276838, 0.0425947536, 0.0519085119, 0.0737820963, 0.1287655057, 0.2831781756, 0.7300170413", \
-                        "0.0387628862, 0.0426112199, 0.0519022770, 0.0738155002, 0.1287580084, 0.2831810563, 0.7300169248", \
-                        "0.0387997430, 0.0426308063, 0.0519755135, 0.0738611383, 0.1287637496, 0.2831814143, 0.7300217203");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "preset";
-                timing_sense : "negative_unate";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.6385674175, 0.6467598021, 0.6678410198, 0.7231667862, 0.8715390184, 1.2734970166, 2.3690182785", \
-                        "0.6438159994, 0.6519859959, 0.6730757188, 0.7283997261, 0.8767648258, 1.2787271359, 2.3742482189", \
-                        "0.6561767143, 0.6643592725, 0.6854335961, 0.7407562942, 0.8891254285, 1.2910840305, 2.3866068775", \
-                        "0.6865938436, 0.6947663113, 0.7158484903, 0.7711669620, 0.9195281893, 1.3214872731, 2.4170052402", \
-                        "0.7597265262, 0.7679032972, 0.7889742605, 0.8442950261, 0.9926549617, 1.3946051078, 2.4901203943", \
-                        "0.9300483017, 0.9382233349, 0.9592927153, 1.0146083057, 1.1629583506, 1.5648939790, 2.6603964671", \
-                        "1.3200313633, 1.3282156771, 1.3492821013, 1.4045856535, 1.5529194168, 1.9548328575, 3.0503053116");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0471906779, 0.0592072719, 0.0927037241, 0.1863455776, 0.4449517639, 1.1543656952, 3.0969941991", \
-                        "0.0469889959, 0.0591792044, 0.0927092112, 0.1863468821, 0.4449485468, 1.1543672138, 3.0969977400", \
-                        "0.0470966926, 0.0592005032, 0.0926975428, 0.1863169587, 0.4449408992, 1.1543617200, 3.0970027610", \
-                        "0.0470786562, 0.0590988991, 0.0926651708, 0.1863474043, 0.4449411469, 1.1543885998, 3.0969985060", \
-                        "0.0470455117, 0.0591922349, 0.0926920837, 0.1863095699, 0.4449507474, 1.1543854536, 3.0970097434", \
-                        "0.0470358562, 0.0591888393, 0.0926900534, 0.1863085400, 0.4449472126, 1.1543836569, 3.0970134883", \
-                        "0.0471220315, 0.0591653865, 0.0926653826, 0.1863163898, 0.4449416639, 1.1543710351, 3.0969948533");
+                    values("0.0385827517, 0.0424746486, 0.0518125398, 0.0737052954, 0.1286830275, 0.2831458994, 0.7300148764", \
+                        "0.0385863935, 0.0424582141, 0.0518179346, 0.0737035277, 0.1286890388, 0.2831449313, 0.7300145156", \
+                        "0.0385854728, 0.0424589771, 0.0518179835, 0.0737053456, 0.1286880912, 0.2831443878, 0.7300147260", \
+                        "0.0385851535, 0.0424801749, 0.0518189510, 0.0736981624, 0.1286838267, 0.2831482250, 0.7300140453", \
+                        "0.0385835328, 0.0424675702, 0.0518124003, 0.0736968731, 0.1286887162, 0.2831465968, 0.7300138355", \
+                        "0.0385821210, 0.0424570092, 0.0518147912, 0.0737034473, 0.1286870055, 0.2831443024, 0.7300149171", \
+                        "0.0385816579, 0.0424533942, 0.0518132334, 0.0737002714, 0.1286880061, 0.2831452629, 0.7300146464");
                 }
             }
         }
         pin ("SET_B") {
             direction : "input";
-            capacitance : 0.0038008734;
-            rise_capacitance : 0.0038140513;
-            fall_capacitance : 0.0037876956;
+            capacitance : 0.0038008367;
+            rise_capacitance : 0.0038140336;
+            fall_capacitance : 0.0037876399;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

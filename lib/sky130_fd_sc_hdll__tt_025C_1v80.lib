@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit 5abce97485ba";
+    comment : "twin-margin: make libs at commit 37c9d6c0ea83 with uncommitted changes";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -73,17 +73,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0021486530;
-            rise_capacitance : 0.0021481858;
-            fall_capacitance : 0.0021491202;
+            capacitance : 0.0021489782;
+            rise_capacitance : 0.0021489909;
+            fall_capacitance : 0.0021489655;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0022565523;
-            rise_capacitance : 0.0022567704;
-            fall_capacitance : 0.0022563342;
+            capacitance : 0.0022565331;
+            rise_capacitance : 0.0022565681;
+            fall_capacitance : 0.0022564981;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -143,46 +143,46 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.4153247944, 0.4208752768, 0.4349293549, 0.4668339993, 0.5371415785, 0.7128006152, 1.2203154884", \
-                        "0.4188284204, 0.4243086515, 0.4384151233, 0.4703016552, 0.5406026479, 0.7162608101, 1.2237718006", \
-                        "0.4272514346, 0.4327448770, 0.4468423321, 0.4787375341, 0.5490426846, 0.7246901656, 1.2321977157", \
-                        "0.4464861446, 0.4520770509, 0.4660969378, 0.4979916827, 0.5683065179, 0.7439538325, 1.2514552768", \
-                        "0.4865882049, 0.4921758944, 0.5061984378, 0.5380931739, 0.6084084288, 0.7840492588, 1.2915398749", \
-                        "0.5462636657, 0.5518587401, 0.5658747113, 0.5977662138, 0.6680700501, 0.8437042383, 1.3511918464", \
-                        "0.6190522632, 0.6245489151, 0.6386622613, 0.6705356105, 0.7408334108, 0.9164462419, 1.4239302476");
+                    values("0.4154733870, 0.4210064953, 0.4350688959, 0.4669361704, 0.5372344501, 0.7129217156, 1.2204518986", \
+                        "0.4190698349, 0.4246020806, 0.4386662817, 0.4705366987, 0.5408371889, 0.7165229160, 1.2240476555", \
+                        "0.4273485134, 0.4328829597, 0.4469471056, 0.4788144843, 0.5491126032, 0.7247960623, 1.2323202338", \
+                        "0.4464729100, 0.4520071241, 0.4660719692, 0.4979404937, 0.5682343182, 0.7439127663, 1.2514279526", \
+                        "0.4865451813, 0.4920792966, 0.5061456268, 0.5380110938, 0.6082976241, 0.7839627203, 1.2914709551", \
+                        "0.5462079492, 0.5517427168, 0.5658040864, 0.5976692193, 0.6679517484, 0.8436046763, 1.3511092807", \
+                        "0.6189322451, 0.6244660975, 0.6385447932, 0.6704091205, 0.7406890340, 0.9163319607, 1.4238382140");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0581926143, 0.0632845256, 0.0764416807, 0.1102820491, 0.2056726288, 0.5030753906, 1.4368933781", \
-                        "0.0577554321, 0.0628637551, 0.0762253968, 0.1102603686, 0.2057107296, 0.5030931916, 1.4369060204", \
-                        "0.0578384384, 0.0628841043, 0.0762888587, 0.1102374314, 0.2056979905, 0.5030932229, 1.4369039528", \
-                        "0.0583646155, 0.0633146262, 0.0762695879, 0.1104907368, 0.2057588000, 0.5030304549, 1.4368828981", \
-                        "0.0583668261, 0.0633442443, 0.0763127721, 0.1104874135, 0.2057592394, 0.5030513486, 1.4368858095", \
-                        "0.0583722322, 0.0632869223, 0.0762098684, 0.1105284427, 0.2057757142, 0.5030497113, 1.4368889350", \
-                        "0.0581750268, 0.0627478170, 0.0760726245, 0.1104697674, 0.2057576540, 0.5030683258, 1.4368992224");
+                    values("0.0570286576, 0.0619770619, 0.0752847978, 0.1097391385, 0.2054453514, 0.5030171024, 1.4368826726", \
+                        "0.0570217545, 0.0619896351, 0.0752690886, 0.1097599548, 0.2054507929, 0.5030190404, 1.4368821617", \
+                        "0.0570386577, 0.0619767352, 0.0752904686, 0.1097630600, 0.2054565955, 0.5030184663, 1.4368805326", \
+                        "0.0570411059, 0.0619800704, 0.0752937616, 0.1097677086, 0.2054609471, 0.5030197785, 1.4368796754", \
+                        "0.0570461556, 0.0619826326, 0.0753018410, 0.1097746076, 0.2054633886, 0.5030193211, 1.4368804339", \
+                        "0.0570476067, 0.0619787564, 0.0753160368, 0.1097746915, 0.2054700866, 0.5030225803, 1.4368826051", \
+                        "0.0570405835, 0.0619950000, 0.0753267032, 0.1097985803, 0.2054777973, 0.5030253320, 1.4368826891");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.5303117218, 0.5356637640, 0.5491819724, 0.5781095914, 0.6327818982, 0.7362103550, 0.9628767999", \
-                        "0.5336758703, 0.5390679907, 0.5525396429, 0.5814581926, 0.6361643315, 0.7395962771, 0.9662543635", \
-                        "0.5419819498, 0.5473638019, 0.5608492993, 0.5897693902, 0.6444774696, 0.7478989826, 0.9745570762", \
-                        "0.5609365234, 0.5662618493, 0.5797709931, 0.6086751644, 0.6634040846, 0.7668107309, 0.9934770988", \
-                        "0.6000402661, 0.6053722127, 0.6188763317, 0.6477858495, 0.7025266037, 0.8059240080, 1.0325856944", \
-                        "0.6581517943, 0.6635246161, 0.6769987962, 0.7059267366, 0.7606694877, 0.8640662234, 1.0907178100", \
-                        "0.7289584711, 0.7342922367, 0.7478308862, 0.7767515173, 0.8314372048, 0.9348501244, 1.1614947323");
+                    values("0.5303241761, 0.5356920946, 0.5492161232, 0.5781381276, 0.6328526288, 0.7362473949, 0.9629037184", \
+                        "0.5338998184, 0.5392681040, 0.5527905714, 0.5817159947, 0.6364277043, 0.7398226864, 0.9664788876", \
+                        "0.5420579557, 0.5474246056, 0.5609477933, 0.5898735520, 0.6445864331, 0.7479786822, 0.9746345362", \
+                        "0.5607131339, 0.5660804003, 0.5796054789, 0.6085302008, 0.6632446546, 0.7666334986, 0.9932886614", \
+                        "0.5998345846, 0.6052025020, 0.6187274571, 0.6476560068, 0.7023665971, 0.8057563167, 1.0324068232", \
+                        "0.6579712908, 0.6633387919, 0.6768669082, 0.7058001129, 0.7605106155, 0.8638964755, 1.0905404869", \
+                        "0.7286879328, 0.7340557103, 0.7476537084, 0.7765238968, 0.8312376292, 0.9346194940, 1.1613229163");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0771258845, 0.0811322218, 0.0906688322, 0.1114323292, 0.1560082350, 0.2666613524, 0.5913123966", \
-                        "0.0773243126, 0.0810338283, 0.0906628213, 0.1113765112, 0.1560024901, 0.2666750669, 0.5913261758", \
-                        "0.0772933036, 0.0810692131, 0.0906803846, 0.1113976483, 0.1560101918, 0.2666791654, 0.5913199282", \
-                        "0.0771470462, 0.0811011703, 0.0904771819, 0.1114022212, 0.1561195063, 0.2665329496, 0.5912976923", \
-                        "0.0772387324, 0.0810615337, 0.0904494290, 0.1113723375, 0.1561518680, 0.2664858066, 0.5913131821", \
-                        "0.0773787291, 0.0808811865, 0.0905520347, 0.1114272419, 0.1561547111, 0.2666164711, 0.5913350748", \
-                        "0.0771408033, 0.0811895587, 0.0906952001, 0.1114825200, 0.1560178460, 0.2666274088, 0.5913226906");
+                    values("0.0769359608, 0.0807309693, 0.0902527215, 0.1110643677, 0.1557378267, 0.2663712742, 0.5912274778", \
+                        "0.0769290908, 0.0807275450, 0.0902547657, 0.1110620304, 0.1557386703, 0.2663697584, 0.5912283797", \
+                        "0.0769348517, 0.0807358484, 0.0902496381, 0.1110606158, 0.1557419540, 0.2663745821, 0.5912261637", \
+                        "0.0769437140, 0.0807416475, 0.0902574476, 0.1110707408, 0.1557422504, 0.2663733383, 0.5912272867", \
+                        "0.0769421176, 0.0807446743, 0.0902707393, 0.1110760508, 0.1557432139, 0.2663723810, 0.5912287644", \
+                        "0.0769532219, 0.0807602829, 0.0902848156, 0.1110891093, 0.1557494824, 0.2663755800, 0.5912286934", \
+                        "0.0769724576, 0.0807740856, 0.0903067772, 0.1111034273, 0.1557539188, 0.2663745082, 0.5912288586");
                 }
             }
             timing () {
@@ -192,32 +192,32 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.3090696195, 0.3146121473, 0.3286645785, 0.3589262053, 0.4171907389, 0.5168614519, 0.7280672587", \
-                        "0.3129079786, 0.3184763793, 0.3324885979, 0.3627658276, 0.4210655976, 0.5205968566, 0.7317286106", \
-                        "0.3235795668, 0.3291611910, 0.3431632370, 0.3734468120, 0.4317495620, 0.5311786375, 0.7422682313", \
-                        "0.3479223251, 0.3534927824, 0.3675000563, 0.3977781768, 0.4560693194, 0.5552099532, 0.7661882134", \
-                        "0.4055021655, 0.4110788042, 0.4250702631, 0.4553388821, 0.5136058259, 0.6125535553, 0.8221758629", \
-                        "0.5424554103, 0.5479217812, 0.5617637183, 0.5915966993, 0.6493107567, 0.7481435533, 0.9578073441", \
-                        "0.8535690448, 0.8595633888, 0.8734384043, 0.8992637652, 0.9592469780, 1.0583535577, 1.2678032600");
+                    values("0.3095927651, 0.3151635983, 0.3292108698, 0.3594870626, 0.4177691116, 0.5174544802, 0.7286531935", \
+                        "0.3137563184, 0.3193305057, 0.3333840070, 0.3636730054, 0.4219682631, 0.5215167368, 0.7326458352", \
+                        "0.3238858384, 0.3294568503, 0.3435082156, 0.3738043000, 0.4321127429, 0.5315032960, 0.7425541621", \
+                        "0.3480351354, 0.3536041512, 0.3676507620, 0.3979372654, 0.4562381636, 0.5553317477, 0.7662695315", \
+                        "0.4055254001, 0.4110934405, 0.4251380292, 0.4554172232, 0.5136827796, 0.6125878527, 0.8221952067", \
+                        "0.5424323983, 0.5479338933, 0.5617438370, 0.5915808751, 0.6493561018, 0.7481564680, 0.9577908662", \
+                        "0.8537848614, 0.8598456954, 0.8737797114, 0.8994164422, 0.9592972921, 1.0583420178, 1.2677637988");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0797311192, 0.0840548296, 0.0943165320, 0.1169778602, 0.1628993657, 0.2533440916, 0.5608429272", \
-                        "0.0799328688, 0.0840519288, 0.0943658890, 0.1170985954, 0.1629626966, 0.2528981711, 0.5607679682", \
-                        "0.0800373688, 0.0840216558, 0.0943137825, 0.1170632755, 0.1629407164, 0.2524695099, 0.5607006207", \
-                        "0.0800609499, 0.0840121510, 0.0942691626, 0.1170218508, 0.1629306911, 0.2515622484, 0.5604824686", \
-                        "0.0799977301, 0.0840599735, 0.0943891619, 0.1171305069, 0.1630411110, 0.2464650781, 0.5591610449", \
-                        "0.0806662844, 0.0846479714, 0.0945945486, 0.1180965335, 0.1629470065, 0.2464090320, 0.5592043068", \
-                        "0.0939761871, 0.0954010713, 0.0983498379, 0.1032619806, 0.1711980168, 0.2484065996, 0.5593765184");
+                    values("0.0796266226, 0.0837171310, 0.0939694734, 0.1166778258, 0.1626273537, 0.2531026220, 0.5608098014", \
+                        "0.0796319269, 0.0837230040, 0.0939768291, 0.1166849392, 0.1626364154, 0.2527111324, 0.5606970545", \
+                        "0.0796372572, 0.0837282511, 0.0939946205, 0.1166962938, 0.1626481263, 0.2522299887, 0.5605600880", \
+                        "0.0796537744, 0.0837485898, 0.0940140544, 0.1167196851, 0.1626862446, 0.2513507200, 0.5603392925", \
+                        "0.0796566409, 0.0837497148, 0.0940117884, 0.1167182256, 0.1627175729, 0.2461240486, 0.5590967060", \
+                        "0.0805013549, 0.0843064696, 0.0942299203, 0.1179292920, 0.1627349434, 0.2461043901, 0.5590806134", \
+                        "0.0939871054, 0.0953602260, 0.0981857962, 0.1026010896, 0.1709127818, 0.2480874784, 0.5592490487");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.0039887126;
-            rise_capacitance : 0.0040018266;
-            fall_capacitance : 0.0039755986;
+            capacitance : 0.0039887910;
+            rise_capacitance : 0.0040023984;
+            fall_capacitance : 0.0039751837;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -250,17 +250,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0021165297;
-            rise_capacitance : 0.0021160462;
-            fall_capacitance : 0.0021170132;
+            capacitance : 0.0021168601;
+            rise_capacitance : 0.0021168482;
+            fall_capacitance : 0.0021168720;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0026516072;
-            rise_capacitance : 0.0026513633;
-            fall_capacitance : 0.0026518511;
+            capacitance : 0.0026518918;
+            rise_capacitance : 0.0026519022;
+            fall_capacitance : 0.0026518813;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -320,81 +320,54 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.5568710782, 0.5629104452, 0.5764226907, 0.6055038973, 0.6782149704, 0.8746864231, 1.4096213284", \
-                        "0.5603860708, 0.5663604267, 0.5798245404, 0.6089391865, 0.6816865960, 0.8781426849, 1.4130956885", \
-                        "0.5665361603, 0.5725960226, 0.5860163637, 0.6152229918, 0.6880028159, 0.8846360852, 1.4198922039", \
-                        "0.5840291555, 0.5901051805, 0.6035230859, 0.6326884467, 0.7054957273, 0.9021138694, 1.4374025964", \
-                        "0.6222610925, 0.6282312537, 0.6417060422, 0.6708440699, 0.7436515098, 0.9402683650, 1.4755439596", \
-                        "0.6789424433, 0.6850612437, 0.6984489917, 0.7276620623, 0.8004327919, 0.9970509553, 1.5323059707", \
-                        "0.7489974180, 0.7550061030, 0.7684688814, 0.7976128415, 0.8704071827, 1.0670054900, 1.6022492684");
+                    values("0.5571538026, 0.5632095746, 0.5764879343, 0.6055717918, 0.6783396733, 0.8748110971, 1.4097386305", \
+                        "0.5607574773, 0.5668179920, 0.5801015047, 0.6091867270, 0.6819545494, 0.8784365505, 1.4133849154", \
+                        "0.5668897105, 0.5729492731, 0.5862442372, 0.6153551089, 0.6881897511, 0.8848335498, 1.4200951327", \
+                        "0.5842232529, 0.5902824525, 0.6035771874, 0.6326887007, 0.7055256916, 0.9021784078, 1.4374720654", \
+                        "0.6223645507, 0.6284235806, 0.6417168146, 0.6708252516, 0.7436559493, 0.9402985800, 1.4755828375", \
+                        "0.6791549250, 0.6852132408, 0.6985027929, 0.7276082598, 0.8004337880, 0.9970652078, 1.5323380257", \
+                        "0.7491183501, 0.7551787672, 0.7684707737, 0.7975774719, 0.8703995489, 1.0670182201, 1.6022903317");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0434780084, 0.0483896544, 0.0619404976, 0.1027162077, 0.2304038780, 0.5923809232, 1.5858210045", \
-                        "0.0435852781, 0.0485040159, 0.0619614265, 0.1027207836, 0.2303482291, 0.5923684290, 1.5858352384", \
-                        "0.0434179777, 0.0483186688, 0.0615451630, 0.1027242088, 0.2304052913, 0.5923787234, 1.5858279349", \
-                        "0.0433272152, 0.0481644603, 0.0618744440, 0.1029132222, 0.2302687747, 0.5923538187, 1.5858137707", \
-                        "0.0435953816, 0.0485201087, 0.0619556765, 0.1026996326, 0.2303509023, 0.5923833491, 1.5858187363", \
-                        "0.0430888102, 0.0479222862, 0.0614765016, 0.1027348342, 0.2304057051, 0.5923780536, 1.5858197700", \
-                        "0.0435511941, 0.0484436029, 0.0619876607, 0.1025991508, 0.2304163735, 0.5923715373, 1.5858299895");
+                    values("0.0413954254, 0.0466136003, 0.0604767022, 0.1022102317, 0.2302064704, 0.5923082415, 1.5858163315", \
+                        "0.0413730272, 0.0465900240, 0.0604863483, 0.1022071112, 0.2302172572, 0.5923104845, 1.5858170290", \
+                        "0.0414008887, 0.0466178630, 0.0604898893, 0.1022011114, 0.2302134600, 0.5923142984, 1.5858151224", \
+                        "0.0413980575, 0.0466139052, 0.0604924277, 0.1022025843, 0.2302154377, 0.5923145760, 1.5858160778", \
+                        "0.0413965796, 0.0466122405, 0.0604915989, 0.1022022616, 0.2302154503, 0.5923141997, 1.5858158141", \
+                        "0.0413597870, 0.0465835003, 0.0604791305, 0.1022075525, 0.2302178232, 0.5923151094, 1.5858101439", \
+                        "0.0413830096, 0.0466043390, 0.0604799442, 0.1022064210, 0.2302146913, 0.5923163415, 1.5858178887");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.4043438253, 0.4083876052, 0.4168885561, 0.4339300136, 0.4690115690, 0.5501787105, 0.7646405167", \
-                        "0.4078025278, 0.4116962467, 0.4202222545, 0.4373402445, 0.4724005535, 0.5535719093, 0.7680272772", \
-                        "0.4160847296, 0.4200259846, 0.4285629378, 0.4456421021, 0.4807102272, 0.5618805458, 0.7763371781", \
-                        "0.4350697458, 0.4389059195, 0.4474300701, 0.4646371478, 0.4996772881, 0.5808465352, 0.7953129486", \
-                        "0.4745492101, 0.4783558421, 0.4868851532, 0.5041083655, 0.5391408052, 0.6203118885, 0.8347754574", \
-                        "0.5335169228, 0.5372452802, 0.5457934205, 0.5630320197, 0.5980509143, 0.6792266374, 0.8936837536", \
-                        "0.6053346859, 0.6092794707, 0.6178162292, 0.6349219977, 0.6699628466, 0.7511329113, 0.9655891063");
+                    values("0.4045233340, 0.4083885827, 0.4168729769, 0.4339895538, 0.4689988797, 0.5501870844, 0.7646643986", \
+                        "0.4080974277, 0.4119610645, 0.4204449507, 0.4375657514, 0.4725737405, 0.5537617013, 0.7682397349", \
+                        "0.4162719225, 0.4201362788, 0.4286160906, 0.4457335001, 0.4807423718, 0.5619303194, 0.7764077195", \
+                        "0.4349778512, 0.4388417912, 0.4473287736, 0.4644418838, 0.4994512159, 0.5806390647, 0.7951160810", \
+                        "0.4744615223, 0.4783235151, 0.4868090817, 0.5039264087, 0.5389349994, 0.6201222372, 0.8345985761", \
+                        "0.5333708018, 0.5372347617, 0.5457216826, 0.5628347079, 0.5978437140, 0.6790305087, 0.8935054448", \
+                        "0.6052698637, 0.6091356550, 0.6176186554, 0.6347360216, 0.6697443677, 0.7509316455, 0.9654227439");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0283223739, 0.0302264108, 0.0383308815, 0.0554305383, 0.1006544131, 0.2306292332, 0.6027304029", \
-                        "0.0274768144, 0.0308162629, 0.0383434301, 0.0552229827, 0.1006612198, 0.2306731319, 0.6026958344", \
-                        "0.0277008374, 0.0306117528, 0.0383213095, 0.0552957569, 0.1005939674, 0.2306693509, 0.6027051660", \
-                        "0.0284007713, 0.0306454703, 0.0372338180, 0.0552248316, 0.1007206615, 0.2305548924, 0.6027450839", \
-                        "0.0282697386, 0.0307656644, 0.0372686127, 0.0551399986, 0.1007120073, 0.2305409375, 0.6027447395", \
-                        "0.0275027531, 0.0310651640, 0.0375689973, 0.0547843032, 0.1007878403, 0.2306096214, 0.6027385480", \
-                        "0.0277204681, 0.0305946674, 0.0383195872, 0.0545802499, 0.1005887993, 0.2306700643, 0.6027443398");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "preset";
-                timing_sense : "negative_unate";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.3660942580, 0.3709787310, 0.3819190226, 0.4101626279, 0.4831262423, 0.6796718657, 1.2148030591", \
-                        "0.3693929739, 0.3741376705, 0.3855161471, 0.4133646048, 0.4863054664, 0.6828711291, 1.2179898883", \
-                        "0.3797515994, 0.3843554266, 0.3957613172, 0.4236099914, 0.4965439310, 0.6931089942, 1.2282319841", \
-                        "0.4043842324, 0.4089768284, 0.4203706157, 0.4482293946, 0.5211667984, 0.7177400322, 1.2528589181", \
-                        "0.4635599470, 0.4681404044, 0.4795227395, 0.5073892620, 0.5803128659, 0.7768837180, 1.3119920072", \
-                        "0.5936836298, 0.5982631173, 0.6096979740, 0.6375023437, 0.7104230259, 0.9069787794, 1.4420821354", \
-                        "0.8626143577, 0.8674113109, 0.8788766560, 0.9066345481, 0.9796126593, 1.1762059292, 1.7113709645");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0307705804, 0.0364344850, 0.0522417372, 0.0975265732, 0.2287139197, 0.5915064208, 1.5855781134", \
-                        "0.0310017216, 0.0361709247, 0.0520932461, 0.0975987350, 0.2287864493, 0.5915244176, 1.5855841729", \
-                        "0.0311798197, 0.0359178070, 0.0516103795, 0.0976079675, 0.2288060657, 0.5915335282, 1.5855924614", \
-                        "0.0314667874, 0.0365832776, 0.0513742217, 0.0975588896, 0.2288040645, 0.5915442852, 1.5855931815", \
-                        "0.0313089738, 0.0362047761, 0.0514668465, 0.0975808356, 0.2288029376, 0.5915538699, 1.5855917277", \
-                        "0.0312504534, 0.0360965874, 0.0521642969, 0.0975760222, 0.2287996521, 0.5915336208, 1.5855912399", \
-                        "0.0319897661, 0.0375862964, 0.0526380605, 0.0974991644, 0.2288362688, 0.5915404502, 1.5856075442");
+                    values("0.0260679929, 0.0291130694, 0.0363683014, 0.0540625507, 0.1001540839, 0.2304483219, 0.6026714283", \
+                        "0.0260363071, 0.0291195955, 0.0363577302, 0.0540777736, 0.1001560896, 0.2304531701, 0.6026718536", \
+                        "0.0260661282, 0.0290682068, 0.0363684455, 0.0540796182, 0.1001518522, 0.2304525018, 0.6026732881", \
+                        "0.0260791493, 0.0290871542, 0.0363777396, 0.0540673625, 0.1001498051, 0.2304503490, 0.6026725148", \
+                        "0.0260430599, 0.0291205184, 0.0363496076, 0.0540655124, 0.1001536145, 0.2304517350, 0.6026725024", \
+                        "0.0260794039, 0.0290876806, 0.0363783379, 0.0540680744, 0.1001505349, 0.2304516283, 0.6026720607", \
+                        "0.0260273456, 0.0290713463, 0.0363359989, 0.0540543119, 0.1001458246, 0.2304481783, 0.6026718312");
                 }
             }
         }
         pin ("SET_B") {
             direction : "input";
-            capacitance : 0.0040250211;
-            rise_capacitance : 0.0040391995;
-            fall_capacitance : 0.0040108426;
+            capacitance : 0.0040250007;
+            rise_capacitance : 0.0040392003;
+            fall_capacitance : 0.0040108012;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

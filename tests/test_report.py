@@ -257,3 +257,25 @@ def test_command_with_a_line_break_fails(tmp_path):
     make(tmp_path)
     with pytest.raises(CharacterisationError, match="line break"):
         run(tmp_path, command="make\nreport")
+
+
+def reset_cell():
+    from twin_margin import cells, kits
+    return cells.read(kits.kit("hd"), "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4")
+
+
+def test_delay_states_name_the_side_state_and_the_kept_clock_state(tmp_path):
+    (tmp_path / "delay_Q.json").write_text(json.dumps({"side_state": {"RESET_B": 1}}))
+    kept = [["high"] * 7 for _ in range(7)]
+    kept[6][6] = "low"
+    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
+    states = report.delay_states(reset_cell(), tmp_path)
+    assert states[0] == "CLK to Q: RESET_B high, the only state in which the clock sets Q"
+    assert states[1].endswith("high at 48 and low at 1 of 49 points")
+
+
+@pytest.mark.parametrize("kept", [[["middle"]], "high", []])
+def test_garbled_clock_state_fails(tmp_path, kept):
+    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
+    with pytest.raises(CharacterisationError, match="clock_state"):
+        report.delay_states(reset_cell(), tmp_path)

@@ -5,7 +5,7 @@ import json
 import math
 import shlex
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
@@ -68,6 +68,7 @@ class CellReport:
     name: str
     arcs: list[Arc]
     missing: list[str]
+    states: list[str] = field(default_factory=list)
 
 
 def _load(path: Path) -> dict:
@@ -212,10 +213,42 @@ def read_cell(kit: kits.Kit, corner_name: str, folder: Path) -> CellReport:
                 else:
                     missing.append(f"{stem}: no result file")
 
+    for stem in [f"delay_{output}" for output in described.delay_tables] + [
+            f"{arc['kind']}_{pin}" for pin, arc in sorted(described.async_tables.items())]:
+        failed = folder / f"{stem}.failed"
+        if not (folder / f"{stem}.json").exists():
+            missing.append(f"{stem}: search failed ({failed.name}: {_failed_note(failed)})"
+                           if failed.exists() else f"{stem}: no result file")
+
     netlists = sorted({arc.netlist for arc in arcs})
     if len(netlists) > 1:
         raise CharacterisationError(f"{folder}: results mix netlist kinds {', '.join(netlists)}")
-    return CellReport(described.name, arcs, missing)
+    return CellReport(described.name, arcs, missing, delay_states(described, folder))
+
+
+def delay_states(described, folder: Path) -> list[str]:
+    """The state in which each delay table was taken, as kept by the characterisation."""
+    states = []
+    for output in described.delay_tables:
+        path = folder / f"delay_{output}.json"
+        if not path.exists():
+            continue
+        held = _side_state(_load(path), path)
+        states.append(f"{described.clock} to {output}: " + (
+            f"{held}, the only state in which the clock sets {output}" if held != "none"
+            else "no side state"))
+    for pin, arc in sorted(described.async_tables.items()):
+        path = folder / f"{arc['kind']}_{pin}.json"
+        if not path.exists():
+            continue
+        kept = _field(_load(path), "clock_state", path)
+        flat = [state for row in kept for state in row] if isinstance(kept, list) else None
+        if not flat or any(state not in ("low", "high") for state in flat):
+            raise CharacterisationError(f"{path}: clock_state is not a table of low and high")
+        states.append(f"{pin} to {arc['output']} ({arc['kind']}): the slower clock state was kept, "
+                      f"high at {flat.count('high')} and low at {flat.count('low')} of "
+                      f"{len(flat)} points")
+    return states
 
 
 def read_corner(kit_name: str, corner_name: str, results_root) -> list[CellReport]:
@@ -278,8 +311,11 @@ def markdown(kit_name: str, corner: corners.Corner, reports: list[CellReport],
                         _ps(point.pushout), _ps(point.pass_fail), _ps(point.gap),
                         _ps(point.pushout_clock_to_q), f"{point.growth * 100:.2f}")
                     lines.append("| " + " | ".join(cells_of_row) + " |")
+        if report.states:
+            lines += ["", "Delay tables:", ""]
+            lines += [f"- {state}" for state in report.states]
         if report.missing:
-            if report.arcs:
+            if report.arcs or report.states:
                 lines.append("")
             lines += ["Not characterised:", ""]
             lines += [f"- {item}" for item in report.missing]

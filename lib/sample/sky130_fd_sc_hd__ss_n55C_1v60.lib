@@ -72,17 +72,17 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0019023195;
-            rise_capacitance : 0.0019022644;
-            fall_capacitance : 0.0019023746;
+            capacitance : 0.0019023630;
+            rise_capacitance : 0.0019023633;
+            fall_capacitance : 0.0019023627;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0017282802;
-            rise_capacitance : 0.0017283865;
-            fall_capacitance : 0.0017281739;
+            capacitance : 0.0017282841;
+            rise_capacitance : 0.0017283330;
+            fall_capacitance : 0.0017282351;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -136,46 +136,46 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.4965142355, 0.5094291331, 0.5419031596, 0.6250885771, 0.8402222639, 1.3999838726, 2.8635854251", \
-                        "0.5030307003, 0.5159375252, 0.5484163033, 0.6315929421, 0.8467252560, 1.4064846017, 2.8700818101", \
-                        "0.5175233561, 0.5304364259, 0.5629081617, 0.6460825332, 0.8612043136, 1.4209481671, 2.8845322664", \
-                        "0.5508114138, 0.5637170452, 0.5961885800, 0.6793510176, 0.8944460938, 1.4541578986, 2.9177028258", \
-                        "0.6270318330, 0.6399469794, 0.6724013305, 0.7555577100, 0.9706203220, 1.5302824448, 2.9937714804", \
-                        "0.7714630827, 0.7843624253, 0.8168277975, 0.8999610072, 1.1149983637, 1.6746184612, 3.1380576234", \
-                        "1.0272092458, 1.0401295154, 1.0725760737, 1.1557025128, 1.3707200139, 1.9303159511, 3.3937258025");
+                    values("0.4967869047, 0.5097030804, 0.5421864751, 0.6253752642, 0.8405109724, 1.4002760337, 2.8638792375", \
+                        "0.5030912865, 0.5160062013, 0.5484885742, 0.6316766197, 0.8468069281, 1.4065666288, 2.8701650343", \
+                        "0.5175258155, 0.5304424704, 0.5629218010, 0.6461049335, 0.8612250764, 1.4209705734, 2.8845549618", \
+                        "0.5507792424, 0.5636942643, 0.5961697326, 0.6793404469, 0.8944382224, 1.4541483198, 2.9176936224", \
+                        "0.6269946347, 0.6399065186, 0.6723755836, 0.7555326106, 0.9705995182, 1.5302621736, 2.9937521495", \
+                        "0.7714400682, 0.7843538314, 0.8168185230, 0.8999615246, 1.1150012756, 1.6746224281, 3.1380618984", \
+                        "1.0272145788, 1.0401304345, 1.0725917384, 1.1557199598, 1.3707357031, 1.9303331382, 3.3937454370");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0430560249, 0.0583517899, 0.0994991362, 0.2091799678, 0.4978598119, 1.2557379872, 3.2431249559", \
-                        "0.0430363652, 0.0583586505, 0.0995091508, 0.2091762749, 0.4978598728, 1.2557382658, 3.2431254004", \
-                        "0.0430555167, 0.0583497569, 0.0994979842, 0.2091768261, 0.4978584005, 1.2557380797, 3.2431249602", \
-                        "0.0430444249, 0.0583580108, 0.0995091135, 0.2091892887, 0.4978759454, 1.2557462527, 3.2431252496", \
-                        "0.0431028302, 0.0584058306, 0.0995399689, 0.2091959156, 0.4978758508, 1.2557466826, 3.2431261170", \
-                        "0.0430409123, 0.0583996913, 0.0995305368, 0.2092019352, 0.4978720355, 1.2557535944, 3.2431253252", \
-                        "0.0431414374, 0.0584327690, 0.0995468723, 0.2091925919, 0.4978860790, 1.2557518678, 3.2431259226");
+                    values("0.0429211676, 0.0583142626, 0.0994899643, 0.2091749830, 0.4978626204, 1.2557515739, 3.2431312741", \
+                        "0.0429329046, 0.0583166112, 0.0994841549, 0.2091784802, 0.4978735725, 1.2557515904, 3.2431311616", \
+                        "0.0429358267, 0.0583082225, 0.0994903699, 0.2091795289, 0.4978770212, 1.2557538678, 3.2431312064", \
+                        "0.0429351830, 0.0583146614, 0.0994937262, 0.2091811748, 0.4978777805, 1.2557541026, 3.2431312821", \
+                        "0.0429478245, 0.0583265296, 0.0994924957, 0.2091841862, 0.4978805031, 1.2557553924, 3.2431311453", \
+                        "0.0429563249, 0.0583244657, 0.0995015702, 0.2091831296, 0.4978772059, 1.2557525004, 3.2431312911", \
+                        "0.0429918860, 0.0583559164, 0.0995151003, 0.2091879781, 0.4978813938, 1.2557562702, 3.2431312936");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.5661969414, 0.5733427589, 0.5880432555, 0.6171199478, 0.6790907821, 0.8302378535, 1.2241409002", \
-                        "0.5726398632, 0.5797996265, 0.5944989111, 0.6235753103, 0.6855468656, 0.8366931942, 1.2305957083", \
-                        "0.5868488193, 0.5939897823, 0.6086916218, 0.6377686415, 0.6997383970, 0.8508841799, 1.2447861295", \
-                        "0.6188289686, 0.6259956293, 0.6406975766, 0.6697722610, 0.7317387760, 0.8828835804, 1.2767824364", \
-                        "0.6930994423, 0.7002491026, 0.7149540219, 0.7440326300, 0.8060016937, 0.9571435499, 1.3510402712", \
-                        "0.8354488099, 0.8426085964, 0.8573156999, 0.8863956993, 0.9483646027, 1.0995032918, 1.4933962933", \
-                        "1.0877352891, 1.0948891354, 1.1096005552, 1.1386842100, 1.2006528918, 1.3517902010, 1.7456783821");
+                    values("0.5665290421, 0.5737009375, 0.5883827922, 0.6174414343, 0.6794074210, 0.8305580465, 1.2244617215", \
+                        "0.5727527055, 0.5799241661, 0.5946071924, 0.6236640586, 0.6856307358, 0.8367815431, 1.2306849946", \
+                        "0.5868839688, 0.5940528122, 0.6087382163, 0.6377960381, 0.6997623269, 0.8509126853, 1.2448153253", \
+                        "0.6188282641, 0.6259966149, 0.6406841007, 0.6697416878, 0.7317075489, 0.8828558031, 1.2767563937", \
+                        "0.6930826387, 0.7002616272, 0.7149447626, 0.7440044509, 0.8059690034, 0.9571151377, 1.3510125010", \
+                        "0.8354547893, 0.8426275796, 0.8573213639, 0.8863792040, 0.9483437036, 1.0994869537, 1.4933798095", \
+                        "1.0877659911, 1.0949556625, 1.1096599622, 1.1387238332, 1.2006883508, 1.3518304290, 1.7457191547");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0265330739, 0.0312294711, 0.0419751663, 0.0679017988, 0.1363091732, 0.3262988796, 0.8362398407", \
-                        "0.0265190660, 0.0312407797, 0.0419892696, 0.0678917151, 0.1363074983, 0.3262976726, 0.8362379276", \
-                        "0.0265356240, 0.0312178957, 0.0419866691, 0.0679060372, 0.1363090014, 0.3262982543, 0.8362407633", \
-                        "0.0265076745, 0.0311810889, 0.0419845844, 0.0679043813, 0.1363020786, 0.3262935309, 0.8362418564", \
-                        "0.0265445828, 0.0312419221, 0.0419885237, 0.0679081095, 0.1363111141, 0.3262989915, 0.8362395762", \
-                        "0.0265440485, 0.0312603445, 0.0419981097, 0.0679068785, 0.1363119041, 0.3263018966, 0.8362448005", \
-                        "0.0265633564, 0.0312586238, 0.0420031281, 0.0679190863, 0.1363134469, 0.3263009291, 0.8362467591");
+                    values("0.0263229282, 0.0310348575, 0.0418342703, 0.0678147863, 0.1362591371, 0.3262895805, 0.8362424900", \
+                        "0.0263238127, 0.0310249854, 0.0418192299, 0.0678085296, 0.1362614785, 0.3262890202, 0.8362436393", \
+                        "0.0263149857, 0.0310325673, 0.0418401912, 0.0678136192, 0.1362565052, 0.3262909211, 0.8362443647", \
+                        "0.0263125383, 0.0310381989, 0.0418427208, 0.0678130252, 0.1362576548, 0.3262906176, 0.8362443947", \
+                        "0.0263373620, 0.0310456723, 0.0418358303, 0.0678185837, 0.1362628933, 0.3262904417, 0.8362439056", \
+                        "0.0263300765, 0.0310525651, 0.0418487702, 0.0678123792, 0.1362632021, 0.3262899368, 0.8362443862", \
+                        "0.0263561208, 0.0310669144, 0.0418539684, 0.0678280652, 0.1362664912, 0.3262914565, 0.8362440517");
                 }
             }
         }

@@ -72,17 +72,17 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0020370504;
-            rise_capacitance : 0.0020367660;
-            fall_capacitance : 0.0020373347;
+            capacitance : 0.0020372487;
+            rise_capacitance : 0.0020372482;
+            fall_capacitance : 0.0020372492;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0018295078;
-            rise_capacitance : 0.0018297148;
-            fall_capacitance : 0.0018293008;
+            capacitance : 0.0018295145;
+            rise_capacitance : 0.0018295532;
+            fall_capacitance : 0.0018294759;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -136,46 +136,46 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2719329733, 0.2792301486, 0.2963433888, 0.3386314922, 0.4472962429, 0.7295335707, 1.4674151056", \
-                        "0.2768346867, 0.2839704949, 0.3011208914, 0.3433820779, 0.4520710183, 0.7343078682, 1.4721945732", \
-                        "0.2879176436, 0.2952138093, 0.3123293809, 0.3546164393, 0.4632763496, 0.7455144838, 1.4833910750", \
-                        "0.3132248073, 0.3205221982, 0.3375495683, 0.3798771676, 0.4885435867, 0.7707723575, 1.5086445633", \
-                        "0.3589177802, 0.3662140030, 0.3833299607, 0.4256109873, 0.5342771255, 0.8164866181, 1.5543550524", \
-                        "0.4215393377, 0.4288364992, 0.4459076881, 0.4882354143, 0.5968825236, 0.8791093667, 1.6169741934", \
-                        "0.4943535088, 0.5016446447, 0.5187958275, 0.5610524664, 0.6697145532, 0.9519303663, 1.6898119156");
+                    values("0.2719984275, 0.2792165481, 0.2963542880, 0.3387255005, 0.4474640283, 0.7297123029, 1.4675953000", \
+                        "0.2767598712, 0.2839784077, 0.3011156799, 0.3434859164, 0.4522241178, 0.7344717020, 1.4723545907", \
+                        "0.2877770374, 0.2949957988, 0.3121328343, 0.3545034811, 0.4632387385, 0.7454844259, 1.4833657676", \
+                        "0.3130078170, 0.3202294116, 0.3373637316, 0.3797335866, 0.4884658247, 0.7707060138, 1.5085816683", \
+                        "0.3586199806, 0.3658401465, 0.3829765317, 0.4253425002, 0.5340678200, 0.8163030712, 1.5541740982", \
+                        "0.4212560210, 0.4284807357, 0.4456222020, 0.4879816161, 0.5967019459, 0.8789380109, 1.6168110834", \
+                        "0.4940762886, 0.5013141268, 0.5184605589, 0.5608087458, 0.6695215243, 0.9517697473, 1.6896572717");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0272692499, 0.0341475616, 0.0543408921, 0.1109961659, 0.2633699598, 0.6640792728, 1.7151643497", \
-                        "0.0268660185, 0.0342167909, 0.0543655065, 0.1109569539, 0.2633784089, 0.6641053716, 1.7151763590", \
-                        "0.0272764096, 0.0341538174, 0.0543438280, 0.1109957103, 0.2633678494, 0.6640801694, 1.7151644857", \
-                        "0.0265659862, 0.0341055346, 0.0541433870, 0.1110437970, 0.2633277520, 0.6640939204, 1.7151729916", \
-                        "0.0272874843, 0.0341634698, 0.0543483766, 0.1109965084, 0.2633841794, 0.6640785644, 1.7151700246", \
-                        "0.0273617824, 0.0342245269, 0.0541951802, 0.1109573655, 0.2633868024, 0.6641227053, 1.7151931159", \
-                        "0.0275299010, 0.0343548415, 0.0544310798, 0.1109974760, 0.2634188784, 0.6640895859, 1.7151851427");
+                    values("0.0255651039, 0.0331556750, 0.0538305365, 0.1108393204, 0.2633302047, 0.6640913299, 1.7151887936", \
+                        "0.0255657832, 0.0331573195, 0.0538293891, 0.1108370973, 0.2633293216, 0.6640920338, 1.7151887199", \
+                        "0.0255685071, 0.0331582922, 0.0538292139, 0.1108399845, 0.2633282826, 0.6640825649, 1.7151886802", \
+                        "0.0255967172, 0.0331668220, 0.0538169393, 0.1108427117, 0.2633283632, 0.6640906284, 1.7151888870", \
+                        "0.0255815544, 0.0331664971, 0.0538329648, 0.1108431712, 0.2633271464, 0.6640758997, 1.7151886077", \
+                        "0.0256171875, 0.0332027571, 0.0538605264, 0.1108498133, 0.2633322250, 0.6640942326, 1.7151936088", \
+                        "0.0257539952, 0.0332794196, 0.0539171274, 0.1108660964, 0.2633358088, 0.6640842996, 1.7151935320");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.2867434060, 0.2920979197, 0.3033236776, 0.3258947978, 0.3755019802, 0.4987728448, 0.8206514271", \
-                        "0.2914090562, 0.2968312634, 0.3079710505, 0.3306131325, 0.3802402107, 0.5035005041, 0.8253840289", \
-                        "0.3025372581, 0.3078745487, 0.3190914614, 0.3416790546, 0.3912878468, 0.5145585002, 0.8364364066", \
-                        "0.3275005684, 0.3326465404, 0.3438504328, 0.3665223102, 0.4161254423, 0.5393983431, 0.8612783051", \
-                        "0.3718265677, 0.3770049944, 0.3882219678, 0.4108810437, 0.4604744164, 0.5837508784, 0.9056270680", \
-                        "0.4317661565, 0.4370264051, 0.4482542033, 0.4708823173, 0.5204979168, 0.6437649855, 0.9656372317", \
-                        "0.4992761784, 0.5047493828, 0.5158794667, 0.5384726872, 0.5880910661, 0.7113534805, 1.0332185231");
+                    values("0.2869657108, 0.2922614955, 0.3033653696, 0.3259487048, 0.3755729731, 0.4988658279, 0.8207548210", \
+                        "0.2916828796, 0.2969814219, 0.3080837924, 0.3306679231, 0.3802918655, 0.5035847141, 0.8254732417", \
+                        "0.3025389870, 0.3078401972, 0.3189405842, 0.3415261285, 0.3911497396, 0.5144418918, 0.8363296983", \
+                        "0.3273023244, 0.3325991559, 0.3436987062, 0.3662848812, 0.4159089987, 0.5391996568, 0.8610854750", \
+                        "0.3715835081, 0.3768852875, 0.3879863711, 0.4105719239, 0.4601944015, 0.5834847701, 0.9053695362", \
+                        "0.4315841895, 0.4368919765, 0.4479905588, 0.4705789838, 0.5202021544, 0.6434906971, 0.9653729007", \
+                        "0.4991792767, 0.5044801655, 0.5155864396, 0.5381774615, 0.5878031561, 0.7110906889, 1.0329725167");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013104500, 0.0034345500, 0.0090016200, 0.0235923000, 0.0618331000, 0.1620580000");
-                    values("0.0201539999, 0.0229655435, 0.0320602620, 0.0530157244, 0.1103609640, 0.2691732311, 0.6921373915", \
-                        "0.0200826189, 0.0234218161, 0.0316703586, 0.0530201400, 0.1105461456, 0.2692043900, 0.6921187285", \
-                        "0.0201033225, 0.0230075097, 0.0320585462, 0.0530326463, 0.1103739430, 0.2691767181, 0.6921379564", \
-                        "0.0189430553, 0.0235695374, 0.0316762920, 0.0531761388, 0.1105368542, 0.2692159428, 0.6921394657", \
-                        "0.0191802312, 0.0234093879, 0.0318960975, 0.0531522635, 0.1104905225, 0.2692063826, 0.6921409121", \
-                        "0.0194001473, 0.0236330101, 0.0318346190, 0.0531549621, 0.1104430447, 0.2691511911, 0.6921326112", \
-                        "0.0203796579, 0.0229687487, 0.0320725073, 0.0529271019, 0.1103959442, 0.2691530215, 0.6921344930");
+                    values("0.0182837893, 0.0220036379, 0.0307578632, 0.0524682449, 0.1102625037, 0.2691256144, 0.6921037975", \
+                        "0.0182797417, 0.0220068859, 0.0307595606, 0.0524649027, 0.1102644366, 0.2691266221, 0.6921041633", \
+                        "0.0182967642, 0.0220075918, 0.0307586297, 0.0524619694, 0.1102663508, 0.2691268395, 0.6920996657", \
+                        "0.0183237596, 0.0219727045, 0.0307680435, 0.0524724605, 0.1102637463, 0.2691261879, 0.6921038341", \
+                        "0.0182966271, 0.0220126197, 0.0307627642, 0.0524637630, 0.1102663069, 0.2691268355, 0.6921038592", \
+                        "0.0183289658, 0.0220049687, 0.0307571136, 0.0524624311, 0.1102679669, 0.2691270581, 0.6921041569", \
+                        "0.0183449881, 0.0220014761, 0.0307863030, 0.0524834697, 0.1102684578, 0.2691277986, 0.6921019857");
                 }
             }
         }

@@ -73,17 +73,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0021486530;
-            rise_capacitance : 0.0021481858;
-            fall_capacitance : 0.0021491202;
+            capacitance : 0.0021489782;
+            rise_capacitance : 0.0021489909;
+            fall_capacitance : 0.0021489655;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0022565523;
-            rise_capacitance : 0.0022567704;
-            fall_capacitance : 0.0022563342;
+            capacitance : 0.0022565331;
+            rise_capacitance : 0.0022565681;
+            fall_capacitance : 0.0022564981;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -143,46 +143,46 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.4153247944, 0.4208752768, 0.4349293549, 0.4668339993, 0.5371415785, 0.7128006152, 1.2203154884", \
-                        "0.4188284204, 0.4243086515, 0.4384151233, 0.4703016552, 0.5406026479, 0.7162608101, 1.2237718006", \
-                        "0.4272514346, 0.4327448770, 0.4468423321, 0.4787375341, 0.5490426846, 0.7246901656, 1.2321977157", \
-                        "0.4464861446, 0.4520770509, 0.4660969378, 0.4979916827, 0.5683065179, 0.7439538325, 1.2514552768", \
-                        "0.4865882049, 0.4921758944, 0.5061984378, 0.5380931739, 0.6084084288, 0.7840492588, 1.2915398749", \
-                        "0.5462636657, 0.5518587401, 0.5658747113, 0.5977662138, 0.6680700501, 0.8437042383, 1.3511918464", \
-                        "0.6190522632, 0.6245489151, 0.6386622613, 0.6705356105, 0.7408334108, 0.9164462419, 1.4239302476");
+                    values("0.4154733870, 0.4210064953, 0.4350688959, 0.4669361704, 0.5372344501, 0.7129217156, 1.2204518986", \
+                        "0.4190698349, 0.4246020806, 0.4386662817, 0.4705366987, 0.5408371889, 0.7165229160, 1.2240476555", \
+                        "0.4273485134, 0.4328829597, 0.4469471056, 0.4788144843, 0.5491126032, 0.7247960623, 1.2323202338", \
+                        "0.4464729100, 0.4520071241, 0.4660719692, 0.4979404937, 0.5682343182, 0.7439127663, 1.2514279526", \
+                        "0.4865451813, 0.4920792966, 0.5061456268, 0.5380110938, 0.6082976241, 0.7839627203, 1.2914709551", \
+                        "0.5462079492, 0.5517427168, 0.5658040864, 0.5976692193, 0.6679517484, 0.8436046763, 1.3511092807", \
+                        "0.6189322451, 0.6244660975, 0.6385447932, 0.6704091205, 0.7406890340, 0.9163319607, 1.4238382140");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0581926143, 0.0632845256, 0.0764416807, 0.1102820491, 0.2056726288, 0.5030753906, 1.4368933781", \
-                        "0.0577554321, 0.0628637551, 0.0762253968, 0.1102603686, 0.2057107296, 0.5030931916, 1.4369060204", \
-                        "0.0578384384, 0.0628841043, 0.0762888587, 0.1102374314, 0.2056979905, 0.5030932229, 1.4369039528", \
-                        "0.0583646155, 0.0633146262, 0.0762695879, 0.1104907368, 0.2057588000, 0.5030304549, 1.4368828981", \
-                        "0.0583668261, 0.0633442443, 0.0763127721, 0.1104874135, 0.2057592394, 0.5030513486, 1.4368858095", \
-                        "0.0583722322, 0.0632869223, 0.0762098684, 0.1105284427, 0.2057757142, 0.5030497113, 1.4368889350", \
-                        "0.0581750268, 0.0627478170, 0.0760726245, 0.1104697674, 0.2057576540, 0.5030683258, 1.4368992224");
+                    values("0.0570286576, 0.0619770619, 0.0752847978, 0.1097391385, 0.2054453514, 0.5030171024, 1.4368826726", \
+                        "0.0570217545, 0.0619896351, 0.0752690886, 0.1097599548, 0.2054507929, 0.5030190404, 1.4368821617", \
+                        "0.0570386577, 0.0619767352, 0.0752904686, 0.1097630600, 0.2054565955, 0.5030184663, 1.4368805326", \
+                        "0.0570411059, 0.0619800704, 0.0752937616, 0.1097677086, 0.2054609471, 0.5030197785, 1.4368796754", \
+                        "0.0570461556, 0.0619826326, 0.0753018410, 0.1097746076, 0.2054633886, 0.5030193211, 1.4368804339", \
+                        "0.0570476067, 0.0619787564, 0.0753160368, 0.1097746915, 0.2054700866, 0.5030225803, 1.4368826051", \
+                        "0.0570405835, 0.0619950000, 0.0753267032, 0.1097985803, 0.2054777973, 0.5030253320, 1.4368826891");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.5303117218, 0.5356637640, 0.5491819724, 0.5781095914, 0.6327818982, 0.7362103550, 0.9628767999", \
-                        "0.5336758703, 0.5390679907, 0.5525396429, 0.5814581926, 0.6361643315, 0.7395962771, 0.9662543635", \
-                        "0.5419819498, 0.5473638019, 0.5608492993, 0.5897693902, 0.6444774696, 0.7478989826, 0.9745570762", \
-                        "0.5609365234, 0.5662618493, 0.5797709931, 0.6086751644, 0.6634040846, 0.7668107309, 0.9934770988", \
-                        "0.6000402661, 0.6053722127, 0.6188763317, 0.6477858495, 0.7025266037, 0.8059240080, 1.0325856944", \
-                        "0.6581517943, 0.6635246161, 0.6769987962, 0.7059267366, 0.7606694877, 0.8640662234, 1.0907178100", \
-                        "0.7289584711, 0.7342922367, 0.7478308862, 0.7767515173, 0.8314372048, 0.9348501244, 1.1614947323");
+                    values("0.5303241761, 0.5356920946, 0.5492161232, 0.5781381276, 0.6328526288, 0.7362473949, 0.9629037184", \
+                        "0.5338998184, 0.5392681040, 0.5527905714, 0.5817159947, 0.6364277043, 0.7398226864, 0.9664788876", \
+                        "0.5420579557, 0.5474246056, 0.5609477933, 0.5898735520, 0.6445864331, 0.7479786822, 0.9746345362", \
+                        "0.5607131339, 0.5660804003, 0.5796054789, 0.6085302008, 0.6632446546, 0.7666334986, 0.9932886614", \
+                        "0.5998345846, 0.6052025020, 0.6187274571, 0.6476560068, 0.7023665971, 0.8057563167, 1.0324068232", \
+                        "0.6579712908, 0.6633387919, 0.6768669082, 0.7058001129, 0.7605106155, 0.8638964755, 1.0905404869", \
+                        "0.7286879328, 0.7340557103, 0.7476537084, 0.7765238968, 0.8312376292, 0.9346194940, 1.1613229163");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0771258845, 0.0811322218, 0.0906688322, 0.1114323292, 0.1560082350, 0.2666613524, 0.5913123966", \
-                        "0.0773243126, 0.0810338283, 0.0906628213, 0.1113765112, 0.1560024901, 0.2666750669, 0.5913261758", \
-                        "0.0772933036, 0.0810692131, 0.0906803846, 0.1113976483, 0.1560101918, 0.2666791654, 0.5913199282", \
-                        "0.0771470462, 0.0811011703, 0.0904771819, 0.1114022212, 0.1561195063, 0.2665329496, 0.5912976923", \
-                        "0.0772387324, 0.0810615337, 0.0904494290, 0.1113723375, 0.1561518680, 0.2664858066, 0.5913131821", \
-                        "0.0773787291, 0.0808811865, 0.0905520347, 0.1114272419, 0.1561547111, 0.2666164711, 0.5913350748", \
-                        "0.0771408033, 0.0811895587, 0.0906952001, 0.1114825200, 0.1560178460, 0.2666274088, 0.5913226906");
+                    values("0.0769359608, 0.0807309693, 0.0902527215, 0.1110643677, 0.1557378267, 0.2663712742, 0.5912274778", \
+                        "0.0769290908, 0.0807275450, 0.0902547657, 0.1110620304, 0.1557386703, 0.2663697584, 0.5912283797", \
+                        "0.0769348517, 0.0807358484, 0.0902496381, 0.1110606158, 0.1557419540, 0.2663745821, 0.5912261637", \
+                        "0.0769437140, 0.0807416475, 0.0902574476, 0.1110707408, 0.1557422504, 0.2663733383, 0.5912272867", \
+                        "0.0769421176, 0.0807446743, 0.0902707393, 0.1110760508, 0.1557432139, 0.2663723810, 0.5912287644", \
+                        "0.0769532219, 0.0807602829, 0.0902848156, 0.1110891093, 0.1557494824, 0.2663755800, 0.5912286934", \
+                        "0.0769724576, 0.0807740856, 0.0903067772, 0.1111034273, 0.1557539188, 0.2663745082, 0.5912288586");
                 }
             }
             timing () {
@@ -192,32 +192,32 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.3090696195, 0.3146121473, 0.3286645785, 0.3589262053, 0.4171907389, 0.5168614519, 0.7280672587", \
-                        "0.3129079786, 0.3184763793, 0.3324885979, 0.3627658276, 0.4210655976, 0.5205968566, 0.7317286106", \
-                        "0.3235795668, 0.3291611910, 0.3431632370, 0.3734468120, 0.4317495620, 0.5311786375, 0.7422682313", \
-                        "0.3479223251, 0.3534927824, 0.3675000563, 0.3977781768, 0.4560693194, 0.5552099532, 0.7661882134", \
-                        "0.4055021655, 0.4110788042, 0.4250702631, 0.4553388821, 0.5136058259, 0.6125535553, 0.8221758629", \
-                        "0.5424554103, 0.5479217812, 0.5617637183, 0.5915966993, 0.6493107567, 0.7481435533, 0.9578073441", \
-                        "0.8535690448, 0.8595633888, 0.8734384043, 0.8992637652, 0.9592469780, 1.0583535577, 1.2678032600");
+                    values("0.3095927651, 0.3151635983, 0.3292108698, 0.3594870626, 0.4177691116, 0.5174544802, 0.7286531935", \
+                        "0.3137563184, 0.3193305057, 0.3333840070, 0.3636730054, 0.4219682631, 0.5215167368, 0.7326458352", \
+                        "0.3238858384, 0.3294568503, 0.3435082156, 0.3738043000, 0.4321127429, 0.5315032960, 0.7425541621", \
+                        "0.3480351354, 0.3536041512, 0.3676507620, 0.3979372654, 0.4562381636, 0.5553317477, 0.7662695315", \
+                        "0.4055254001, 0.4110934405, 0.4251380292, 0.4554172232, 0.5136827796, 0.6125878527, 0.8221952067", \
+                        "0.5424323983, 0.5479338933, 0.5617438370, 0.5915808751, 0.6493561018, 0.7481564680, 0.9577908662", \
+                        "0.8537848614, 0.8598456954, 0.8737797114, 0.8994164422, 0.9592972921, 1.0583420178, 1.2677637988");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0797311192, 0.0840548296, 0.0943165320, 0.1169778602, 0.1628993657, 0.2533440916, 0.5608429272", \
-                        "0.0799328688, 0.0840519288, 0.0943658890, 0.1170985954, 0.1629626966, 0.2528981711, 0.5607679682", \
-                        "0.0800373688, 0.0840216558, 0.0943137825, 0.1170632755, 0.1629407164, 0.2524695099, 0.5607006207", \
-                        "0.0800609499, 0.0840121510, 0.0942691626, 0.1170218508, 0.1629306911, 0.2515622484, 0.5604824686", \
-                        "0.0799977301, 0.0840599735, 0.0943891619, 0.1171305069, 0.1630411110, 0.2464650781, 0.5591610449", \
-                        "0.0806662844, 0.0846479714, 0.0945945486, 0.1180965335, 0.1629470065, 0.2464090320, 0.5592043068", \
-                        "0.0939761871, 0.0954010713, 0.0983498379, 0.1032619806, 0.1711980168, 0.2484065996, 0.5593765184");
+                    values("0.0796266226, 0.0837171310, 0.0939694734, 0.1166778258, 0.1626273537, 0.2531026220, 0.5608098014", \
+                        "0.0796319269, 0.0837230040, 0.0939768291, 0.1166849392, 0.1626364154, 0.2527111324, 0.5606970545", \
+                        "0.0796372572, 0.0837282511, 0.0939946205, 0.1166962938, 0.1626481263, 0.2522299887, 0.5605600880", \
+                        "0.0796537744, 0.0837485898, 0.0940140544, 0.1167196851, 0.1626862446, 0.2513507200, 0.5603392925", \
+                        "0.0796566409, 0.0837497148, 0.0940117884, 0.1167182256, 0.1627175729, 0.2461240486, 0.5590967060", \
+                        "0.0805013549, 0.0843064696, 0.0942299203, 0.1179292920, 0.1627349434, 0.2461043901, 0.5590806134", \
+                        "0.0939871054, 0.0953602260, 0.0981857962, 0.1026010896, 0.1709127818, 0.2480874784, 0.5592490487");
                 }
             }
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.0039887126;
-            rise_capacitance : 0.0040018266;
-            fall_capacitance : 0.0039755986;
+            capacitance : 0.0039887910;
+            rise_capacitance : 0.0040023984;
+            fall_capacitance : 0.0039751837;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

@@ -5,8 +5,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Characterisation runs:
 
-- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`
+- commit 37c9d6c0ea83, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`
+- commit 37c9d6c0ea83 with uncommitted changes, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
@@ -27,6 +27,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.22 | -144.26 | 124.05 | 699.92 | 4.97 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.79 | -558.15 | 178.37 | 1261.70 | 4.99 |
 
+Delay tables:
+
+- CLK to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): the slower clock state was kept, high at 16 and low at 33 of 49 points
+
 ## sky130_fd_sc_hd__dfstp_2
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -42,6 +47,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 2.16 | -123.12 | 125.29 | 1024.66 | 4.95 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -302.18 | -507.10 | 204.92 | 1574.60 | 4.97 |
 
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): the slower clock state was kept, high at 49 and low at 0 of 49 points
+
 ## sky130_fd_sc_hd__dfxtp_1
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -56,3 +66,7 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.52 | 17.22 | 1142.09 | 5.00 |
 | D | hold | fall | none | 0.01 | 0.01 | -26.14 | -175.34 | 149.20 | 520.63 | 5.00 |
 | D | hold | fall | none | 1.5 | 1.5 | -406.70 | -587.76 | 181.06 | 1078.15 | 4.97 |
+
+Delay tables:
+
+- CLK to Q: no side state

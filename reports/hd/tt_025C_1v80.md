@@ -4,8 +4,8 @@
 
 Characterisation runs:
 
-- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-- commit 5abce97485ba, command `twin-margin characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2`
+- commit 37c9d6c0ea83, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`
+- commit 37c9d6c0ea83 with uncommitted changes, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
@@ -26,6 +26,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -14.60 | -59.71 | 45.11 | 388.51 | 4.96 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.92 | -396.80 | 93.88 | 624.09 | 4.99 |
 
+Delay tables:
+
+- CLK to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): the slower clock state was kept, high at 38 and low at 11 of 49 points
+
 ## sky130_fd_sc_hd__dfstp_2
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -41,6 +46,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 7.32 | -45.46 | 52.78 | 513.04 | 5.00 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -184.54 | -308.76 | 124.23 | 739.68 | 5.00 |
 
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): the slower clock state was kept, high at 49 and low at 0 of 49 points
+
 ## sky130_fd_sc_hd__dfxtp_1
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -55,3 +65,7 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | rise | none | 1.5 | 1.5 | -96.69 | -101.92 | 5.24 | 524.24 | 5.00 |
 | D | hold | fall | none | 0.01 | 0.01 | -15.48 | -74.20 | 58.72 | 285.19 | 4.99 |
 | D | hold | fall | none | 1.5 | 1.5 | -313.21 | -422.98 | 109.76 | 518.85 | 4.95 |
+
+Delay tables:
+
+- CLK to Q: no side state

@@ -3,11 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation runs:
-
-- commit 5abce97485ba, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-- commit 5abce97485ba with uncommitted changes, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-
+Characterisation run: commit 37c9d6c0ea83 with uncommitted changes, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,6 +23,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.14 | -127.26 | 121.12 | 762.17 | 5.00 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.75 | -416.75 | 166.00 | 1219.99 | 5.00 |
 
+Delay tables:
+
+- CLK to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): the slower clock state was kept, high at 44 and low at 5 of 49 points
+
 ## sky130_fd_sc_hdll__dfstp_2
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -41,3 +42,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | rise | SET_B high | 1.5 | 1.5 | -125.05 | -142.10 | 17.05 | 1247.56 | 5.00 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | -1.17 | -142.81 | 141.64 | 1054.38 | 4.96 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -250.02 | -447.54 | 197.52 | 1502.86 | 5.01 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+
+Not characterised:
+
+- preset_SET_B: search failed (preset_SET_B.failed: deck 'twin-margin asynchronous arc with the clock held: sky130_fd_sc_hdll__dfstp_2 SET_B to q' failed twice: stderr doAnalyses: TRAN: Timestep too small; time = 1.036e-08, timestep = 1.25e-24: trouble with node "vasync#branch"; stderr tran simulation(s) aborted)

@@ -2,11 +2,7 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation runs:
-
-- commit 5abce97485ba, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-- commit 5abce97485ba with uncommitted changes, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4`
-
+Characterisation run: commit 37c9d6c0ea83 with uncommitted changes, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -26,6 +22,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.52 | -65.77 | 50.25 | 435.95 | 5.03 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.48 | -347.68 | 91.20 | 649.60 | 4.96 |
 
+Delay tables:
+
+- CLK to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): the slower clock state was kept, high at 16 and low at 33 of 49 points
+
 ## sky130_fd_sc_hdll__dfstp_2
 
 The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
@@ -40,3 +41,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | D | hold | rise | SET_B high | 1.5 | 1.5 | -81.44 | -97.41 | 15.97 | 635.79 | 5.05 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 3.51 | -54.93 | 58.44 | 581.11 | 5.04 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -191.43 | -312.04 | 120.61 | 785.56 | 5.00 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+
+Not characterised:
+
+- preset_SET_B: search failed (preset_SET_B.failed: deck 'twin-margin asynchronous arc with the clock held: sky130_fd_sc_hdll__dfstp_2 SET_B to q' failed twice: stderr doAnalyses: TRAN: Timestep too small; time = 1.036e-08, timestep = 1.25e-24: trouble with node "vasync#branch"; stderr tran simulation(s) aborted)
