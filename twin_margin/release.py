@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import CharacterisationError
+from . import SOURCES, CharacterisationError
 
 LIB_ENTRY = re.compile(r'"\$libdir/([^"/]+\.lib)"')
 
@@ -24,13 +24,6 @@ def unnamed_libraries(library_folder, configuration_folder):
     return sorted(path.name for path in folder.glob("*.lib") if path.name not in named)
 
 
-# every source that a characterisation or the written library depends on
-SOURCES = ("twin_margin/__init__.py", "twin_margin/cache.py", "twin_margin/cells.py",
-           "twin_margin/corners.py", "twin_margin/decks.py", "twin_margin/decks",
-           "twin_margin/extract.tcl", "twin_margin/kits.py", "twin_margin/liberty.py",
-           "twin_margin/netlists.py", "twin_margin/ngspice.py", "twin_margin/pool.py",
-           "twin_margin/search.py", "twin_margin/sidestates.py", "twin_margin/tables.py",
-           "twin_margin/waveforms.py")
 MADE_AT = re.compile(r'comment : "[^"]*\bat commit ([0-9a-f]{7,40})( with uncommitted changes)?')
 
 
