@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit 37c9d6c0ea83 with uncommitted changes";
+    comment : "twin-margin: make libs at commit 274b686174bd";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
