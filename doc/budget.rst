@@ -227,7 +227,11 @@ Wall time
      - run
    * - ``make sample`` (12 arcs, two corners)
      - 6 min 49 s
-     - ``make sample JOBS=2``; tt_025C_1v80 took 152 s and ss_n55C_1v60 254 s
+     - ``make sample JOBS=2`` at commit 37cb18e, transitions at the corner's
+       clock-to-Q step; tt_025C_1v80 took 152 s and ss_n55C_1v60 254 s
+   * - ``make sample`` with transition tables at 2 ps
+     - 10 min 44 s
+     - the hd sample step of CI at commit 7d9c864
    * - ``make validate`` (72 points, two batch decks)
      - 1 min 45 s
      - ``make validate``
@@ -244,5 +248,34 @@ Wall time
      - 18 min 31 s
      - ``make libs JOBS=7`` at commit 37c9d6c, constraint decks served by the cache
    * - CI total
-     - see below
-     - ``CI=true bash .ci/run`` on a clean clone
+     - 30 min 33 s
+     - ``CI=true bash .ci/run`` on a clean clone of commit 7d9c864 (see below)
+
+.. list-table:: CI on two workers, clean clone of commit 7d9c864
+   :header-rows: 1
+
+   * - step
+     - time
+   * - install
+     - 12 s
+   * - tests
+     - 4 min 54 s
+   * - hd sample (dfxtp_1, two corners), its report and pushout check
+     - 12 min 0 s
+   * - hdll sample (dfrtp_4, tt_025C_1v80), its report and pushout check
+     - 9 min 6 s
+   * - ``signoff run signoff/hd.toml`` with five faults
+     - 3 min 57 s
+   * - ``signoff run`` of hdll, hd_release and hdll_release
+     - 25 s
+   * - released-library and pending checks
+     - 1 s
+   * - total
+     - 30 min 33 s
+
+Earlier landings took 10 min 44 s (commit d043a96, hd sample only, three
+faults) and 13 min 3 s (commit ccbd89d, five faults). The transition tables at
+2 ps added most of the growth since then, at about 2 min a clock-to-Q table at
+ss_n55C_1v60. The run shared an 8-core machine with other jobs, so a machine of
+two cores may take longer, mostly in the tests, which run two batch ngspice
+processes at once.

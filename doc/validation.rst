@@ -200,4 +200,80 @@ larger.
      - 14.3
 
 The two rise_transition items pass, because X7 is off while Q rises. The
-ss_n55C_1v60 library is not rebuilt, so its items pass as before.
+ss_n55C_1v60 library is not rebuilt, so its items pass as before. The figures
+above were made before the transition tables moved to a 2 ps step (at commit
+05bc4b1), so the clean transitions of the present library lie slightly lower.
+The catch itself is repeated by every signoff run of ``signoff/hd.toml``, and
+the run at commit 274b686 reported the fault caught by the arcs check.
+
+Pushout re-simulation of the release
+------------------------------------
+
+The pushout check re-ran the nominal and every written pushout point of the
+committed release libraries (made at commit 274b686) with
+``twin-margin validate --kit KIT --cell ... --corner CORNER --library
+lib/LIBRARY``. Every point passed.
+
+.. list-table:: Worst error of the re-simulated clock-to-Q against (1 + f) times nominal
+   :header-rows: 1
+
+   * - kit
+     - cells
+     - corner
+     - points
+     - worst error (%)
+   * - hd
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - tt_025C_1v80
+     - 108
+     - 0.297
+   * - hd
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - ss_n55C_1v60
+     - 108
+     - 0.253
+   * - hdll
+     - dfrtp_4, dfstp_2
+     - tt_025C_1v80
+     - 72
+     - 0.102
+   * - hdll
+     - dfrtp_4, dfstp_2
+     - ss_n55C_1v60
+     - 72
+     - 0.375
+
+The hd figures come from the release build at commit 5abce97, whose
+constraint results the later builds took unchanged from the deck cache.
+
+Medians against the kit
+-----------------------
+
+signoff's reference check compares the delay and transition tables of the
+shipped corner with the kit's, and records the constraint median under the
+``[[goal]]`` of each configuration (at most 20 %). The figures below are those
+of the signoff runs on the libraries made at commit 274b686.
+
+.. list-table:: Median error at tt_025C_1v80 (%)
+   :header-rows: 1
+
+   * - configuration
+     - cells
+     - delays and transitions
+     - constraints
+   * - hd
+     - dfxtp_1
+     - 5.23
+     - 19.28
+   * - hdll
+     - dfrtp_4
+     - 3.40
+     - 19.71
+   * - hd_release
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - 4.75
+     - 18.86
+   * - hdll_release
+     - dfrtp_4, dfstp_2
+     - 4.23
+     - 18.11
