@@ -18,34 +18,40 @@ RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60
 RELEASE_KITS = hd hdll
 COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
 
+# refined axes and offsets of the release, from which the sample is searched again
+SEEDS = lib/seeds
+
 FAULT_CORNER = tt_025C_1v80
 FAULT_ARC = setup_D_rise
 
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: sample characterise libraries validate validate-fault sample-copy fault-search fault-latch \
-	report libs release-kit test clean
+.PHONY: sample characterise libraries validate validate-fault unseen sample-copy fault-search \
+	fault-latch report libs release-kit test clean
 
 sample: characterise
 	$(MAKE) libraries
 
 characterise:
-	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS) --seeds $(SEEDS)
 
 libraries:
 	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
 	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
 
 validate:
-	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS))
+	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 
 validate-fault:
-	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER))
+	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --jobs $(JOBS)
+
+unseen:
+	$(TM) unseen --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 
 # the search fault remakes one table at one corner, then only what the pushout check reads
 fault-search:
-	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS) --seeds $(SEEDS)
 	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 
@@ -66,10 +72,15 @@ libs:
 	for kit in $(RELEASE_KITS); do $(MAKE) release-kit KIT=$$kit || exit 1; done
 
 release-kit:
-	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) --refine
 	$(TM) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)"
 	$(TM) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir lib
+	$(TM) seeds --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir $(SEEDS)
 	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS))
+	$(TM) unseen --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \
+		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.unseen.md
+	$(TM) validate --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \
+		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.pushout.md
 
 test:
 	$(PYTHON) -m pytest -q tests

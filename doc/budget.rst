@@ -83,10 +83,101 @@ half the step within 0.1 % of clock-to-Q. The run is
      - 0.002
      - 0.009
 
-The accepted step is 10 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60, where
-10 ps misses by 0.011 points. A corner that has not been studied takes the
-smallest accepted step, 5 ps. These steps serve the constraint decks, which
-measure clock-to-Q only.
+This study accepted 10 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60, where
+10 ps misses by 0.011 points. It judged nominal clock-to-Q only, and the
+constraint step study below replaced it for constraint decks.
+
+Constraint step
+---------------
+
+The constraint step study searches the pass-fail and pushout offsets of
+dfxtp_1, setup and hold with D rising and falling, at clock and D transitions
+of (0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5) and (0.5, 0.5) ns, with
+both offsets resolved to 0.02 ps. A first run used the decks and tolerances of
+the first release (all clock edges at the table's transition, ngspice's default
+tolerances) at steps of 10, 5, 2.5 and 1.25 ps. The worst difference of either
+offset against the search at half the step was:
+
+.. list-table:: Worst offset difference against half the step, default tolerances (ps)
+   :header-rows: 1
+
+   * - corner
+     - 10 ps
+     - 5 ps
+     - 2.5 ps
+   * - tt_025C_1v80
+     - 1.43
+     - 0.31
+     - 0.31
+   * - ss_n55C_1v60
+     - 3.21
+     - 0.95
+     - 0.15
+
+The steps of the first release (10 ps and 5 ps) moved the offsets by 1.4 ps
+and 0.9 ps, and the largest differences lay at the pushout offset of hold fall
+with the fastest transitions, where the latch resolves slowly. The 0.31 ps at
+2.5 ps at tt_025C_1v80 came from a run that ngspice stopped with "timestep
+too small" and that was retried with Gear at half the step.
+
+A step fine enough everywhere would have doubled the cost of every run, so
+the constraint decks now run with ``method=trap reltol=1e-6 trtol=1``. The
+truncation error then keeps the step fine where the latch resolves, and the
+largest step only bounds it where nothing moves. The study that sets the step
+searches at largest steps of 100, 50, 25 and 12.5 ps at these tolerances, and
+at 1.25 ps with default tolerances as the reference. A step is accepted when
+both offsets agree within 0.25 ps with those at half the step and within
+0.5 ps with the reference, at that step and every smaller one. The run is
+``twin-margin constraint-step-study --kit hd --cell dfxtp_1 --corner CORNER
+--jobs 3`` on the decks with fast loading edges. The time a run takes is the
+mean over the searches at 50 and 25 ps, whose workers had loaded the models
+already, on a machine that other studies shared.
+
+.. list-table:: Constraint step study at tight tolerances
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - worst difference against half the step (ps)
+     - worst difference against the reference (ps)
+     - time a run (s)
+   * - tt_025C_1v80
+     - 100
+     - 0.034
+     - 0.415 (hold fall, 1.5 ns and 1.5 ns)
+     - 0.54 at 50 ps, 0.60 at 25 ps, 3.4 for the reference
+   * - tt_025C_1v80
+     - 50
+     - 0.036
+     - 0.414
+     -
+   * - tt_025C_1v80
+     - 25
+     - 0.064
+     - 0.409
+     -
+   * - ss_n55C_1v60
+     - 100
+     - 0.065
+     - 0.597 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.54 at 50 ps, 0.61 at 25 ps, 4.1 for the reference
+   * - ss_n55C_1v60
+     - 50
+     - 0.354
+     - 0.537
+     -
+   * - ss_n55C_1v60
+     - 25
+     - 0.129
+     - 0.235
+     -
+
+The accepted step is 100 ps at tt_025C_1v80 and 25 ps at ss_n55C_1v60. At
+ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns, whose pushout lies
+280 ps above its pass-fail offset, misses the reference by 0.6 ps at 100 ps
+and 50 ps. A corner that has not been studied takes the smallest accepted
+step, 25 ps. A run at the tight tolerances costs about a seventh of the
+reference run.
 
 Output transitions of 20 to 40 ps need a finer step. A second study measured
 the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and

@@ -63,8 +63,11 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        midpoint by 26 ps, and 1.5 ps needs 13 points an axis against a cap of
        12.
      - high
-     - Not yet built. Tables use the shipped axes.
-     - Not yet built (refinement and the unseen-point check).
+     - Release builds refine every constraint table at a threshold of 2.5 ps,
+       probing new intervals only, warm-started from the bilinear value, with
+       a cap of 16 points an axis.
+     - tests/test_refine.py, and the unseen-point check on the CI sample and
+       on every release library.
    * - 6
      - A run in which Q does not switch is taken for a failed run.
      - At ss_n55C_1v60 with a 0.2 ns setup offset ``.meas`` reports "out of
@@ -212,3 +215,151 @@ case was checked against the first sample build (``make sample`` and
        refinement runs in release builds, and CI simulates the committed axes
        from brackets near the committed offsets.
      - The CI wall time in the budget.
+
+Review after the first release
+------------------------------
+
+The first release was checked from outside the project, and the findings
+below were shown by runs. The table keeps the findings that the refined
+constraint axes answer, in the numbering of that review.
+
+.. list-table:: Findings after the first release
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 17
+     - Written setup and hold miss the 3 ps bound between grid points.
+     - 49 of 80 random points between the grid points of the release missed
+       by more than 3 ps, the worst by 17.8 ps (hd dfrtp_4 setup fall at
+       ss_n55C_1v60, clock 0.353 ns, data 0.209 ns). The setup table of
+       dfxtp_1 bends by about 200 ps per ns squared, so interpolation at 0.3
+       of its last interval misses by about 20 ps.
+     - high
+     - Release builds refine every constraint table until its probes lie
+       within 2.5 ps of bilinear interpolation, and the unseen-point check
+       searches one point in every grid cell at 0.3 and 0.7 of its intervals
+       against a bound of 3 ps. Refined axes and offsets are committed as
+       seeds.
+     - ``make unseen`` on the sample in CI; the committed unseen-point report
+       of every release library, checked in CI against its library's commit;
+       tests/test_unseen.py and tests/test_unseen_spice.py.
+   * - 21
+     - The pushout check reads the shipped axes only.
+     - On 7-point axes 40 of 49 written points of a table would never be
+       re-simulated while the check printed PASS, and a pending arc left out
+       made ``make validate`` exit 1.
+     - medium
+     - The points come from each written table's own axes, the check fails
+       when they lack a shipped point, and an absent table is skipped only
+       when its full key stands on the pending list, with the skip printed.
+     - tests/test_validate.py (a refined table, full keys of another corner
+       and cell, a garbled key); ``make validate`` in CI.
+   * - 22
+     - CI would pass 60 minutes with the gate on refined axes.
+     - 588 grid searches and 432 unseen searches at 20 runs on two workers
+       add 85 to 95 minutes to the sample.
+     - high
+     - CI searches the committed points again from brackets at their seeded
+       offsets and tests every unseen point by bracket. Constraint decks load
+       the cell with fast clock edges and run at tight truncation tolerances
+       with a long largest step, which cut a run by a factor of two to eight.
+     - The measured CI time in the budget.
+   * - 30
+     - The constraint step was studied at nominal clock-to-Q only.
+     - Near the pushout offset a 10 ps step read clock-to-Q about 0.7 ps
+       high, and an independent search differed from the tt grid values by up
+       to 1.5 ps at a converged step.
+     - medium
+     - The constraint step study searches both offsets of four arcs at five
+       points per corner and sets the step of every studied corner from them.
+     - The constraint step study in the budget.
+
+Review of the refined plan
+--------------------------
+
+The plan for refined axes, the confirming pass and the unseen-point gate was
+read by one reviewer who had the specification and the changed plan only. The
+cases below were worked through the plan without simulation.
+
+.. list-table:: Cases of the review of the refined plan
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - no.
+     - case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 1
+     - The CI budget: 588 confirming searches at 8 runs, 432 unseen points at
+       about 9 and 1,176 batch runs pass 60 minutes at 0.8 s a run.
+     - high
+     - A run was made cheaper instead of the sample smaller: fast loading
+       edges and tight truncation tolerances with a long largest step. The
+       reviewer's cuts (unseen points on the diagonals only, pushout
+       re-simulation at the shipped points only) would break the
+       specification's wording and finding 21, and were not taken.
+     - The measured CI time in the budget.
+   * - 2
+     - A centre probe whose cell splits along one axis lands on the new grid
+       line, where it can miss that line's interpolation by more than 3 ps
+       while no later probe is made there.
+     - medium
+     - After each round every probe made so far is held against the table as
+       it stands, and a probe on a grid line splits its interval.
+     - tests/test_refine.py (an earlier centre on a new grid line).
+   * - 3
+     - A bend packed near one end of an interval misses less at the midpoint
+       than at 0.3 of it, so a 2.5 ps threshold can leave a 0.3 point at
+       3.25 ps.
+     - medium
+     - Not built. The unseen-point check at 3 ps stands behind refinement on
+       every written table, and a release table that misses it is left out
+       of its library and listed by full key with its error.
+     - The unseen-point reports of the release.
+   * - 4
+     - The step rule can find no step.
+     - medium
+     - ``twin-margin constraint-step-study`` exits 1 and names no step when
+       none qualifies.
+     - The constraint step study in the budget.
+   * - 5
+     - A seed with its offsets swapped or garbled passes the axis checks and
+       only costs time.
+     - medium
+     - A seed whose pushout lies on the failing side of its pass-fail, or
+       whose figures are not finite, is refused.
+     - tests/test_seeds.py.
+   * - 6
+     - A probe's pushout bracket can reach past the pass-fail offset, where Q
+       does not transition.
+     - low
+     - Warm pushout runs are made only between the pass-fail offset and
+       ``L``.
+     - tests/test_search_logic.py (a prediction below the pass-fail offset).
+   * - 7
+     - A steep pushout curve can leave the far end of a 0.2 ps bracket more
+       than 0.5 % from the target.
+     - low
+     - Not changed. The stopping rule is that of the first review (finding
+       13), and the pushout re-simulation on every written point would show
+       such a point.
+     - ``make validate`` in CI and the pushout reports of the release.
+   * - 8
+     - The plan named the deck text only as the cache key.
+     - low
+     - No change. The key also holds every model file and the ngspice
+       version, as the method states.
+     - tests/test_cache.py.
+   * - 9
+     - The fast loading edges were measured on dfxtp_1 only.
+     - low
+     - Measured on dfrtp_4 and dfstp_2 of hd at ss_n55C_1v60 as well, on
+       every arc at three points (at most 0.35 ps).
+     - The method document, Deck templates.

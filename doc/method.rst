@@ -6,12 +6,15 @@ project's own extraction of the kit layout. The work of a cell and corner is
 split into tasks, one for each arc. A task fills SPICE deck templates with the
 cell netlist inlined, runs them in the libngspice session of its worker, and
 reads pass or fail and crossing times from the saved vectors. Setup and hold are
-searched at every point of the shipped index axes for two offsets, the
-pass-fail offset and the pushout offset, and the pushout offset is the value
-that is written. Each task writes one result file. The Liberty writer turns the
+searched for two offsets, the pass-fail offset and the pushout offset, and the
+pushout offset is the value that is written. A release build refines the
+constraint axes until bilinear interpolation meets the searches between the
+grid points, then searches every point of the refined grid once more from its
+own offsets. Each task writes one result file. The Liberty writer turns the
 result files of a cell into one fragment per corner, and the fragments of a kit
 and corner are merged into one library. A batch ngspice deck then re-runs every
-written pushout point apart from the libngspice session.
+written pushout point apart from the libngspice session, and direct searches
+between the grid points hold every written constraint table to 3 ps.
 
 .. list-table:: Commands
    :header-rows: 1
@@ -22,20 +25,34 @@ written pushout point apart from the libngspice session.
    * - ``twin-margin characterise``
      - runs the tasks of the given kit, cells, corners and netlist kind
        (``--jobs``, ``--fraction``, ``--arc`` and ``--points`` narrow or
-       change the run)
+       change the run); ``--refine`` refines the constraint axes and
+       ``--seeds lib/seeds`` searches them again from the committed seeds
    * - ``twin-margin liberty``
      - writes one fragment per cell and corner from the result files
    * - ``twin-margin merge``
      - merges the fragments of a kit and corner
    * - ``twin-margin validate``
      - runs the pushout re-simulation check on a merged library
+   * - ``twin-margin unseen``
+     - runs the unseen-point check on a merged library and writes its report
+   * - ``twin-margin seeds``
+     - collects the refined axes and offsets of a kit and corner into its seed
+       file
    * - ``twin-margin step-study``
-     - finds the largest transient step of a corner
+     - finds the largest transient step of a corner for clock-to-Q and output
+       transitions
+   * - ``twin-margin constraint-step-study``
+     - finds the largest transient step of a corner's constraint decks
    * - ``make sample``
      - characterises dfxtp_1 of hd at tt_025C_1v80 and ss_n55C_1v60, then
        writes and merges the libraries
    * - ``make validate``
      - runs the pushout re-simulation check on the sample
+   * - ``make unseen``
+     - runs the unseen-point check on the sample
+   * - ``make libs``
+     - builds the release with refined constraint axes, its seeds and its
+       reports
 
 Kits and corners
 ----------------
@@ -148,11 +165,14 @@ Deck templates
 
 The templates lie in ``twin_margin/decks``. Each starts with a title line that
 names the cell and pin (and the sense of a constraint deck), then loads the
-model section of the corner, sets the temperature and ``method=trap``, and
-holds the cell netlist inline. The title names no corner. The ``.tran`` line
-prints at half the largest step. That step is the corner's clock-to-Q step in
-a constraint deck and 2 ps in a clock-to-Q, asynchronous or capacitance deck's
-transition tables (see the budget).
+model section of the corner, sets the temperature and the integration options,
+and holds the cell netlist inline. The title names no corner. The ``.tran``
+line prints at half the largest step. A clock-to-Q, asynchronous or
+capacitance deck runs with ``method=trap`` at a largest step of 2 ps, which
+its transition tables need. A constraint deck runs with ``method=trap
+reltol=1e-6 trtol=1`` at the corner's constraint step, so that the truncation
+error and not the largest step sets the step where the latch resolves (see
+Transient step).
 
 .. list-table:: Templates
    :header-rows: 1
@@ -180,7 +200,12 @@ transition tables (see the budget).
        rise_transition of ``preset``
 
 A constraint deck has two active edges. The first loads the opposite of the
-value that the second, the measured edge, is to capture. In a setup deck D
+value that the second, the measured edge, is to capture. The first edge and the
+inactive edge after it ramp in 10 ps, as the loading edge of the asynchronous
+deck does, and only the measured edge has the table's clock transition. The
+two fast edges moved the offsets of dfxtp_1, dfrtp_4 and dfstp_2 by 0.35 ps at
+most against decks whose edges all had the table's transition, and they halve
+the window at the largest clock transitions. In a setup deck D
 switches once, to the value under test, at the offset before the measured edge.
 In a hold deck D is the sum of two sources. The first takes D to the value to
 be captured ``L`` before the measured edge, and the second makes the transition
@@ -249,8 +274,10 @@ inactive and D starts at its first level.
      - length
    * - settle, before the first clock ramp
      - 50 ps
+   * - first edge and the inactive edge after it
+     - 10 ps transitions (16.7 ps full ramps at a derate of 1)
    * - clock active phase, between ramps
-     - three times the estimate plus the full clock ramp
+     - three times the estimate plus the fast ramp
    * - clock inactive phase, between ramps
      - the larger of three times the estimate and the sum of the offset
        (setup) or ``L`` (hold), half the full D ramp and the estimate, less half
@@ -314,7 +341,10 @@ Each constraint arc is searched at every grid point in three steps.
    false-position offset, kept within the middle 90 % of the bracket. When the
    same end has been kept twice running, the next step bisects. The search
    stops when a run lies within 0.05 % of the target or the bracket is under
-   0.2 ps, in which case the end on the ``L`` side is the result.
+   0.2 ps, in which case the end on the ``L`` side is the result. A search
+   given a predicted pushout offset first runs the offsets a set width to
+   either side of it that lie between the pass-fail offset and ``L``, and
+   moves an end out fourfold until they bracket the target.
 
 Hold runs the same steps in the hold deck. The passing end lies ``L`` after the
 edge and the search moves D's transition towards and past the edge, so a
@@ -341,8 +371,13 @@ command, and its plot is destroyed as soon as the vectors are read.
 
 A run has failed when ngspice prints an error, exits, leaves a vector missing,
 or stops its transient more than half the largest step short of the end. A
-failed run is retried once with ``method=gear`` and the step halved, and the
-retry is logged with the deck's title line. A second failure raises an error
+failed run is first retried at a step shorter by a thousandth. ngspice stops
+with "timestep too small" when a stimulus corner lies an exact half step from
+the step lattice of an earlier corner (a hold deck at 1.5 ns transitions and a
+2.5 ps step whose second D ramp started 5562.5 steps after the first ended),
+and the shorter step moves it off while leaving the figures unchanged. A run
+that fails again is retried with ``method=gear`` and the step halved. Every
+retry is logged with the deck's title line. A third failure raises an error
 that names the deck, and the next deck loads its circuit afresh. The ngspice
 version line of the session is recorded in every result file.
 
@@ -380,9 +415,10 @@ Tables and results
 Constraint tables are indexed by clock transition (``related_pin_transition``)
 and D transition (``constrained_pin_transition``). Clock-to-Q and output
 transition tables are indexed by clock transition (``input_net_transition``)
-and load (``total_output_net_capacitance``). The axes are those of the shipped
-cell group, and its values are never read. Output transitions are measured
-between the slew thresholds of the kit header. Grid refinement is not yet built.
+and load (``total_output_net_capacitance``). The axes start from those of the
+shipped cell group, whose values are never read. Output transitions are
+measured between the slew thresholds of the kit header. Clock-to-Q tables keep
+the shipped axes, and constraint tables are refined in release builds.
 
 Each task writes ``build/results/KIT/CORNER/CELL/ARC.json``, through a
 temporary name, and removes its earlier result or failure note when it starts.
@@ -398,7 +434,9 @@ A task that fails writes ``ARC.failed`` with its error instead.
    * - ``setup_PIN_SENSE.json``, ``hold_PIN_SENSE.json``
      - fraction, load and axes, then for each grid point the pass-fail and
        pushout offsets, the nominal clock-to-Q, the clock-to-Q at the pushout
-       offset, ``L``, the final estimate and the simulation count
+       offset, ``L``, the final estimate and the simulation count; after a
+       refining or seeded run also the seed, and after a refining run the
+       rounds of refinement and every probe
    * - ``delay_OUTPUT.json``
      - axes, cell_rise, cell_fall, rise_transition and fall_transition
    * - ``capacitance.json``
@@ -407,6 +445,95 @@ A task that fails writes ``ARC.failed`` with its error instead.
      - the error of a failed task
 
 Times are in ns and capacitances in pF, as in the kit.
+
+Refinement
+----------
+
+A release build (``--refine``) refines every constraint table. The table is
+first searched at every point of the shipped axes, cold at the first point of
+a row and from the row's trend after it. Each round then probes, with a full
+search warm-started from the bilinear value of the table as it stands (both
+brackets 10 ps either side, four times the threshold):
+
+- the midpoint of every new interval of each axis, on every grid line of the
+  other axis;
+- the centre of every cell that has a new interval.
+
+In the first round every interval is new. After a round every probe made so
+far is held against the table as it stands, so that the centre of an earlier
+cell that now lies on a new grid line is judged as a probe of that line. An
+interval splits, its midpoint becoming an index point, when a probe on one of
+its grid lines misses the bilinear value by more than 2.5 ps. A cell whose
+centre misses by more than 2.5 ps, and neither of whose intervals splits
+already, splits the interval whose own line probes miss by more than half the
+centre's miss, or both when neither or both do. Grid points that no probe has
+searched are then searched, and the halves of the split intervals are the new
+intervals of the next round. Refinement ends when a round splits nothing.
+
+A round that would take an axis past 16 points ends the table. The task fails
+with the worst miss, the arc is left out of the library, and it must stand on
+``signoff/pending`` as ``twin-margin:arc:KIT/CORNER/CELL/ARC``.
+
+Confirming pass and seeds
+-------------------------
+
+After refinement the pushout of every point of the refined grid is searched
+once more, warm-started from its own refinement search. The estimate is that
+search's nominal. After the nominal and flatness runs, the pushout bracket
+starts 0.5 ps either side of the refinement's pushout offset (a pushout that
+stopped within 0.05 % of its target can lie that far from the crossing) and is
+moved out fourfold while an end misbehaves. The refinement's pass-fail offset
+bounds the bracket, and is run, and must pass, only when the bracket reaches
+it. The written table comes from this pass, and the pass-fail offset of each
+point is that of its refinement search, found by bisection as every search
+finds it.
+The refined axes and the refinement offsets (pass-fail, pushout and nominal of
+every grid point) are collected by ``twin-margin seeds`` into one seed file
+per kit and corner, ``lib/seeds/LIBRARY__CORNER.json``, which is committed with
+the release.
+
+``--seeds lib/seeds`` runs the confirming pass alone from the committed seed
+file, which is what ``make sample`` does in CI. The sample therefore repeats
+the release's own pass at the release's axes, and signoff's rebuilt check
+holds it to the committed copy. A seed whose axes lack a shipped point, whose
+points do not fill its axes, whose pushout lies on the failing side of its
+pass-fail, or that cannot be read, is refused.
+
+Unseen points
+-------------
+
+``twin-margin unseen`` checks every written constraint table between its grid
+points. Each grid cell holds one point, at 0.3 of its clock interval and 0.7 of
+its data interval or the other way round, alternating like a checkerboard, so
+that both fractions fall in every row and column and in the last interval of
+both axes. No such point is an index point or a refinement probe, which lie at
+midpoints.
+
+At each point the direct value is searched with the method's own criterion,
+the pushout at the table's ``violation_delay_degrade_pct``. The nominal run at
+``L`` (the estimate read from the library's own clock-to-Q table at 0.5 fF) and
+its flatness run come first. Then the bilinear table value is run 3 ps to either
+side, and an end is moved out fourfold until the two bracket the target.
+Halvings follow while the near end does not transition, and then the pushout
+steps of the search. The error is the direct value less the table value, the
+figure is the worst absolute error of each table, and the bound is the
+specification's 3 ps.
+
+A table that the cell's shipped group has but the library lacks fails the
+check, unless its full key stands on ``signoff/pending``, in which case it is
+skipped and the skip is printed. A table whose values do not fill its axes
+fails. The report (``build/reports/KIT/CORNER.unseen.md``, or
+``reports/KIT/CORNER.unseen.md`` for the release) names the library and the
+commit that made it, gives the worst error of every table, and lists every
+point with its table value, direct value, error and run count. The check ends
+with ``UNSEEN CHECK PASS`` or ``UNSEEN CHECK FAIL`` and a non-zero exit status
+on a miss.
+
+CI runs the check on the sample, and a miss fails CI. ``make libs`` runs it on
+every release library, and CI checks that each release library has a
+committed report made at the library's own build commit, with a row for every
+constraint table, as many points as the table's axes give, and every worst
+error within 3 ps.
 
 Liberty
 -------
@@ -466,15 +593,29 @@ Fragments and libraries are written under a temporary name and renamed.
 Transient step
 --------------
 
-The largest transient step of a constraint deck is fixed per corner from a step
-study of dfxtp_1. The study runs the nominal setup deck for both senses at
-transitions of 0.01 ns and 1.5 ns with steps from 20 ps down to 1.25 ps,
-halving each time. The chosen step is the largest at which clock-to-Q agrees
-within 0.1 % with the result at half that step, at that step and every smaller
-one. Delay, asynchronous and capacitance decks, which also measure output
-transitions, run at 2 ps from a second study of transitions. The studies and
-their figures, and the run times and simulation counts of the sample, are kept
-in doc/budget.rst.
+Constraint decks run with ``method=trap reltol=1e-6 trtol=1``, so the
+truncation error sets the step where the latch resolves, and the largest step
+only bounds it where nothing moves. The largest step is fixed per corner by the
+constraint step study (``twin-margin constraint-step-study``) of dfxtp_1. The
+study searches both offsets of setup and hold, D rising and falling, at clock
+and D transitions of (0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5) and
+(0.5, 0.5) ns, at largest steps of 100, 50, 25 and 12.5 ps, and once more at
+1.25 ps with ngspice's default tolerances as the reference. Its searches resolve
+both offsets to 0.02 ps, so that a difference is the step's and not the
+bisection's. The chosen step is the largest at which both offsets agree within
+0.25 ps with those at half the step and within 0.5 ps with the reference, at
+that step and every smaller one. A corner at which no step qualifies has none,
+and the study exits with an error.
+
+An earlier study chose the step from nominal clock-to-Q alone (10 ps at
+tt_025C_1v80 and 5 ps at ss_n55C_1v60). Near the pushout and pass-fail offsets
+those steps moved the offsets by up to 1.4 ps and 0.9 ps against half the step
+(see the budget), so the constraint step study replaced it.
+
+Delay, asynchronous and capacitance decks, which measure output transitions,
+run at 2 ps and ngspice's default tolerances from a study of transitions. The
+studies and their figures, and the run times and simulation counts, are kept in
+doc/budget.rst.
 
 .. list-table:: Largest step of a constraint deck
    :header-rows: 1
@@ -484,21 +625,22 @@ in doc/budget.rst.
      - step
      - basis
    * - tt_025C_1v80
-     - 10 ps
-     - step study
+     - 100 ps
+     - constraint step study
    * - ss_n55C_1v60
-     - 5 ps
-     - step study
+     - 25 ps
+     - constraint step study
    * - any other
-     - 5 ps
+     - 25 ps
      - not yet studied; the smallest studied step
 
 Pushout re-simulation
 ---------------------
 
 The pushout check re-runs, outside the libngspice session, the nominal and
-every written pushout point of a library. Each cell and corner gets one batch
-ngspice deck, run with the same settings as the session. Its circuit is that of
+every written pushout point of a library. Each constraint table gets one batch
+ngspice deck, run with the same settings as the session, and the decks run
+two at a time (``--jobs``). Its circuit is that of
 the hold template, with the second D source held at 0 V for setup points. Each
 point is set with ``alter`` commands on the sources and the load capacitor,
 using ``L``, the estimate and the load from the search's result file, so that
@@ -508,12 +650,16 @@ of Q in the expected direction.
 
 A point passes when its clock-to-Q at the pushout offset lies within 0.5 % of
 ``(1 + f)`` times the nominal of the same batch run, with ``f`` read from the
-point's ``violation_delay_degrade_pct``. Every grid point of the shipped axes
-must be present in the library. A missing point, or a point whose ``.meas``
-gave no value, fails by name. The check prints one line per point and ends
-with ``PUSHOUT CHECK PASS`` or ``PUSHOUT CHECK FAIL``, and a failure gives a
-non-zero exit status. CI runs it on the sample. The check runs on the extracted
-netlist.
+point's ``violation_delay_degrade_pct``. The points come from each written
+table's own axes, which must hold every point of the shipped axes. A table that
+the cell's shipped group has but the library lacks fails by name, unless its
+full key stands on ``signoff/pending``, in which case it is skipped and the
+skip is printed. A point whose ``.meas`` gave no value fails by name. The check
+prints one line per point and ends with ``PUSHOUT CHECK PASS`` or ``PUSHOUT
+CHECK FAIL``, and a failure gives a non-zero exit status. CI runs it on the
+sample, and ``make libs`` runs it on every release library and writes the
+worst error of each table to ``reports/KIT/CORNER.pushout.md``. The check runs
+on the extracted netlist.
 
 Reports
 -------

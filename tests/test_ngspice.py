@@ -120,13 +120,13 @@ def test_small_divider_settles(simulator):
     assert data["v(out)"][-1] == pytest.approx(0.5, abs=1e-3)
 
 
-def test_failed_run_is_retried_once_and_names_the_deck(simulator):
+def test_failed_run_is_retried_and_names_the_deck(simulator):
     retries = simulator.retries
 
     with pytest.raises(RunFailed, match="singular matrix") as error:
         simulator.run(SOURCE_LOOP, ("v(out)",))
 
-    assert "deck 'small source loop' failed twice" in str(error.value)
+    assert "deck 'small source loop' failed three times" in str(error.value)
     assert simulator.retries == retries + 1
     assert simulator.session.loaded is None
 

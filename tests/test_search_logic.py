@@ -417,3 +417,85 @@ def test_warm_start_reaching_minus_lead_that_passes_fails():
 
     with pytest.raises(SearchFailed, match="the failing end -L passes"):
         search.pass_fail(-5.5 * NS)
+
+
+def cold_result(model=None):
+    return searcher(model or hyperbola()).run()
+
+
+@pytest.mark.parametrize("miss", [0.0, 0.15 * PS, -0.15 * PS])
+def test_warm_pushout_within_its_bracket_takes_few_runs(miss):
+    model = hyperbola()
+    cold = cold_result(model)
+
+    warm_result = searcher(model).run(cold.pass_fail, 0.5 * PS, cold.pushout + miss, 0.2 * PS)
+
+    check_pushout(warm_result, model)
+    assert warm_result.pushout == pytest.approx(cold.pushout, abs=0.6 * PS)
+    assert warm_result.simulations <= 9 < cold.simulations
+
+
+@pytest.mark.parametrize("miss", [3 * PS, -3 * PS, 40 * PS, -25 * PS])
+def test_warm_pushout_widens_fourfold_until_it_brackets(miss):
+    model = hyperbola()
+    cold = cold_result(model)
+
+    search = searcher(model)
+    warm_result = search.run(cold.pass_fail, 0.5 * PS, cold.pushout + miss, 0.2 * PS)
+
+    check_pushout(warm_result, model)
+    pushout_runs = [offset for offset, passed, _ in warm_result.tried
+                    if offset > warm_result.pass_fail + 0.6 * PS and offset < warm_result.lead / 2]
+    widths = sorted(abs(offset - (cold.pushout + miss)) for offset in pushout_runs)
+    assert widths[0] == pytest.approx(0.2 * PS, abs=1e-16)
+    assert any(width == pytest.approx(0.8 * PS, abs=1e-16) for width in widths)
+
+
+def test_warm_pushout_below_the_pass_fail_offset_keeps_to_the_pass_set():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    warm_result = searcher(model).run(cold.pass_fail, 0.5 * PS, cold.pass_fail - 10 * PS, 0.2 * PS)
+
+    check_pushout(warm_result, model)
+    assert all(passed for offset, passed, _ in warm_result.tried
+               if warm_result.pass_fail < offset <= warm_result.lead)
+
+
+def test_confirm_searches_the_pushout_without_running_the_pass_fail_offset():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    again = searcher(model).confirm(cold.pass_fail, cold.pushout, 0.5 * PS)
+
+    check_pushout(again, model)
+    assert again.pass_fail == cold.pass_fail
+    assert cold.pass_fail not in [offset for offset, _, _ in again.tried]
+    # nominal, flatness, two bracket ends and at most two steps
+    assert again.simulations <= 6
+
+
+def test_confirm_runs_the_pass_fail_offset_when_the_bracket_reaches_it():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    again = searcher(model).confirm(cold.pass_fail, cold.pushout + 60 * PS, 0.5 * PS)
+
+    check_pushout(again, model)
+    assert [offset for offset, _, _ in again.tried].count(cold.pass_fail) == 1
+
+
+def test_confirm_from_a_pushout_below_the_pass_fail_offset_fails():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    with pytest.raises(SearchFailed, match="inside the pushout bracket"):
+        searcher(model).confirm(cold.pass_fail - 30 * PS, cold.pass_fail - 10 * PS, 0.5 * PS)
+
+
+def test_confirm_with_a_pass_fail_offset_that_fails_stops():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    with pytest.raises(SearchFailed, match="did not transition at the given pass-fail offset"):
+        searcher(model).confirm(S0 - 5 * PS, cold.pushout + 60 * PS, 0.5 * PS)

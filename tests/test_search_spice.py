@@ -240,3 +240,27 @@ def test_pin_capacitance_matches_batch(setting, simulator, batch, pin):
     assert found["fall"] == pytest.approx(batch[f"{label}_fall"] / bench.vdd / tables.PF, rel=0.01)
     assert 0.5e-3 < found["rise"] < 10e-3
     assert 0.5e-3 < found["fall"] < 10e-3
+
+
+def test_stalled_step_passes_at_a_step_shorter_by_a_thousandth(setting, simulator):
+    from twin_margin.ngspice import RunFailed, split_deck
+    bench, _ = setting
+    kept = bench.constraint_step, bench.constraint_options
+    bench.constraint_step, bench.constraint_options = 2.5 * PS, decks.OPTIONS
+    try:
+        # at a fixed 2.5 ps step, the return ramp of this hold deck starts 5562.5 steps after
+        # the end of the first D ramp, and ngspice stops there with "timestep too small"
+        deck = decks.constraint_deck(bench, "hold", "D", "fall", -393.75 * PS, 16.8e-9, 0.6e-9,
+                                     1.5e-9, 1.5e-9, CONSTRAINT_LOAD)
+    finally:
+        bench.constraint_step, bench.constraint_options = kept
+    circuit, step, stop, max_step = split_deck(deck.text)
+    simulator.run(deck.text, deck.vectors)
+    with pytest.raises(RunFailed, match="Timestep too small"):
+        simulator.session.transient(step, stop, max_step, deck.vectors)
+    retries = simulator.retries
+
+    data = simulator.run(deck.text, deck.vectors)
+
+    assert simulator.retries == retries + 1
+    assert data["time"][-1] == pytest.approx(stop, abs=max_step)

@@ -1,6 +1,8 @@
+import json
+
 import pytest
 
-from twin_margin import ROOT, CharacterisationError, validate
+from twin_margin import ROOT, CharacterisationError, tables, validate
 from twin_margin.validate import Point
 
 CASES = ROOT / "tests" / "cases"
@@ -69,14 +71,24 @@ def test_worst_error_whatever_the_order(errors, worst):
     assert f"worst error {worst} %" in summary(lines)
 
 
-def test_missing_point_fails_by_name():
-    name = point(kind="hold", sense="fall", clock=1.5, data=0.5).name
+def test_missing_table_fails_by_name():
+    name = f"{DFXTP} hold_D_fall: no table written"
 
     lines, passed = validate.report([row(0.001)], [name])
 
     assert not passed
-    assert f"FAIL {name}: no pushout point written" in lines
-    assert "1 missing" in summary(lines)
+    assert f"FAIL {name}" in lines
+    assert "1 tables missing" in summary(lines)
+
+
+def test_skipped_table_is_printed_and_is_no_failure():
+    name = f"{DFXTP} hold_D_fall: left out, measured 4.1 ps"
+
+    lines, passed = validate.report([row(0.001)], [], [name])
+
+    assert passed
+    assert lines[0] == f"skip {name}"
+    assert "1 skipped as pending, 0 failed" in summary(lines)
 
 
 def test_point_without_a_clock_to_q_fails_by_name():
@@ -126,14 +138,100 @@ def test_library_without_the_cell_has_no_points():
     assert validate.written_points(LIBRARY, DFRTP) == {}
 
 
-def test_library_without_the_cell_reports_every_point_missing(tmp_path):
-    expected = validate.expected_points("hd", DFRTP)
+def test_library_without_the_cell_reports_every_table_missing(tmp_path):
+    rows, missing, skipped = validate.check("hd", "tt_025C_1v80", LIBRARY, [DFRTP],
+                                            run_folder=tmp_path)
+    lines, passed = validate.report(rows, missing, skipped)
 
-    rows, missing = validate.check("hd", "tt_025C_1v80", LIBRARY, [DFRTP], run_folder=tmp_path)
-    lines, passed = validate.report(rows, missing)
+    assert rows == [] and skipped == []
+    assert missing == [f"{DFRTP} {kind}_D_{sense}: no table written"
+                       for kind in ("setup", "hold") for sense in ("rise", "fall")]
+    assert not passed
+
+
+def test_written_axes_without_the_shipped_points_fail(tmp_path):
+    rows, missing, _ = validate.check("hd", "tt_025C_1v80", LIBRARY, [DFXTP], run_folder=tmp_path)
 
     assert rows == []
-    assert missing == [entry.name for entry in expected]
-    assert len(missing) == 2 * 2 * 9
-    assert not passed
-    assert f"{len(missing)} missing, {len(missing)} failed" in summary(lines)
+    assert len(missing) == 4
+    assert all("lack the shipped points [1.5]" in name for name in missing)
+
+
+REFINED = CASES / "unseen_library.lib"
+
+
+def fake_records(monkeypatch, tmp_path):
+    """Result files for the refined case library, and batch runs that echo exact figures."""
+    folder = tmp_path / "results"
+    monkeypatch.setattr(tables, "results_dir", lambda kit, corner, cell: folder)
+    for table in validate.written_tables(REFINED, DFXTP):
+        points = [{"clock_transition": x, "data_transition": y, "lead": 5.0, "estimate": 0.3}
+                  for x in table.index_1 for y in table.index_2]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{table.arc}.json").write_text(json.dumps({"load": 0.0005, "points": points}))
+    simulated = []
+
+    def simulate(kit, corner, cell, runs, run_folder):
+        simulated.append(runs)
+        figures = {}
+        for number, (point, deck, label) in enumerate(runs):
+            figures[f"p{number}_{label}"] = 300e-12 * (1.05 if label == "pushed" else 1.0)
+        return figures
+    monkeypatch.setattr(validate, "simulate", simulate)
+    return simulated
+
+
+def test_points_come_from_the_written_axes(monkeypatch, tmp_path):
+    simulated = fake_records(monkeypatch, tmp_path)
+
+    rows, missing, skipped = validate.check("hd", "tt_025C_1v80", REFINED, [DFXTP],
+                                            run_folder=tmp_path, jobs=2)
+
+    assert missing == [] and skipped == []
+    assert len(simulated) == 4
+    assert len(rows) == 4 * 3 * 4
+    assert {(point.clock_transition, point.data_transition) for point, *_ in rows} == \
+        {(x, y) for x in (0.01, 0.5, 1.5) for y in (0.01, 0.2, 0.5, 1.5)}
+    assert validate.report(rows, missing, skipped)[1]
+
+
+def without_hold(tmp_path):
+    text = REFINED.read_text()
+    start = text.index('            timing () {\n                related_pin : "CLK";\n'
+                       '                timing_type : "hold_rising";')
+    end = text.index('        pin ("Q")')
+    path = tmp_path / "no_hold.lib"
+    path.write_text(text[:start] + "        }\n" + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("rows_text, skipped_count", [
+    ("twin-margin:arc:hd/tt_025C_1v80/{cell}/hold_D_rise measured 4.1 ps at the cap\n"
+     "twin-margin:arc:hd/tt_025C_1v80/{cell}/hold_D_fall measured 3.9 ps at the cap\n", 2),
+    ("twin-margin:arc:hd/ss_n55C_1v60/{cell}/hold_D_rise another corner\n"
+     "twin-margin:arc:hd/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_4/hold_D_rise another cell\n"
+     "twin-margin:arc:hd/tt_025C_1v80/{cell}/hold_D_fall measured 3.9 ps at the cap\n", 1),
+])
+def test_absent_table_is_skipped_only_by_its_full_key(monkeypatch, tmp_path, rows_text,
+                                                       skipped_count):
+    fake_records(monkeypatch, tmp_path)
+    pending_list = tmp_path / "pending"
+    pending_list.write_text(rows_text.format(cell=DFXTP))
+
+    rows, missing, skipped = validate.check("hd", "tt_025C_1v80", without_hold(tmp_path), [DFXTP],
+                                            run_folder=tmp_path, pending_list=pending_list)
+
+    assert len(skipped) == skipped_count
+    assert len(missing) == 2 - skipped_count
+    assert all("no table written" in name and "hold_D_rise" in name for name in missing)
+    assert len(rows) == 2 * 12
+
+
+def test_garbled_pending_list_fails(monkeypatch, tmp_path):
+    fake_records(monkeypatch, tmp_path)
+    pending_list = tmp_path / "pending"
+    pending_list.write_text(f"twin-margin:arc:hd/{DFXTP}/hold_D_rise no corner in the key\n")
+
+    with pytest.raises(CharacterisationError, match="is not twin-margin:arc:KIT/CORNER/CELL/ARC"):
+        validate.check("hd", "tt_025C_1v80", without_hold(tmp_path), [DFXTP],
+                       run_folder=tmp_path, pending_list=pending_list)

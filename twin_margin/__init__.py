@@ -10,8 +10,8 @@ SOURCES = ("twin_margin/__init__.py", "twin_margin/cache.py", "twin_margin/cells
            "twin_margin/corners.py", "twin_margin/decks.py", "twin_margin/decks",
            "twin_margin/extract.tcl", "twin_margin/kits.py", "twin_margin/liberty.py",
            "twin_margin/netlists.py", "twin_margin/ngspice.py", "twin_margin/pool.py",
-           "twin_margin/search.py", "twin_margin/sidestates.py", "twin_margin/tables.py",
-           "twin_margin/waveforms.py")
+           "twin_margin/refine.py", "twin_margin/search.py", "twin_margin/seeds.py",
+           "twin_margin/sidestates.py", "twin_margin/tables.py", "twin_margin/waveforms.py")
 
 
 class CharacterisationError(Exception):

@@ -15,6 +15,9 @@ def characterise(args):
     for corner in args.corner:
         corners.parse(corner)
     decks.models_path()
+    mode = "refine" if args.refine else "seeded" if args.seeds else "shipped"
+    if mode != "shipped" and args.points:
+        raise CharacterisationError("--points gives the grid of a run on the shipped axes only")
     jobs = []
     for cell in args.cell:
         full = kit.cell_name(cell)
@@ -30,7 +33,7 @@ def characterise(args):
         for corner in args.corner:
             for task in selected:
                 jobs.append((args.kit, full, corner, args.netlist, task, args.fraction,
-                             args.points, not args.no_cache))
+                             args.points, not args.no_cache, mode, args.seeds))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     failures = pool.characterise(jobs, jobs=args.jobs)
     for failure in failures:
@@ -74,20 +77,65 @@ def merge(args):
     return 0
 
 
+def write_seeds(args):
+    from . import seeds
+    kit = kits.kit(args.kit)
+    for corner in args.corner:
+        out = seeds.collect(args.kit, [kit.cell_name(cell) for cell in args.cell], corner,
+                            BUILD / "results" / args.kit / corner, args.out_dir, args.made_by)
+        print(f"wrote {out}")
+    return 0
+
+
 def validate_pushout(args):
     from . import validate
     kit = kits.kit(args.kit)
     passed = True
     for corner in args.corner:
-        library = args.library or BUILD / "lib" / f"{kit.library}__{corner}.lib"
+        library = Path(args.library.replace("CORNER", corner)) if args.library else \
+            BUILD / "lib" / f"{kit.library}__{corner}.lib"
         full = [kit.cell_name(cell) for cell in args.cell]
-        rows, missing = validate.check(args.kit, corner, library, full)
-        lines, ok = validate.report(rows, missing)
+        rows, missing, skipped = validate.check(args.kit, corner, library, full, jobs=args.jobs)
+        lines, ok = validate.report(rows, missing, skipped)
         print(f"pushout re-simulation of {Path(library).name}")
         for line in lines:
             print(f"  {line}")
+        if args.report:
+            out = Path(args.report.replace("CORNER", corner))
+            validate.write_summary(out, library, rows, missing, skipped, ok)
+            print(f"wrote {out}")
         passed = passed and ok
     print("PUSHOUT CHECK PASS" if passed else "PUSHOUT CHECK FAIL")
+    return 0 if passed else 1
+
+
+def unseen_check(args):
+    from . import unseen
+    kit = kits.kit(args.kit)
+    passed = True
+    command = "twin-margin " + " ".join(sys.argv[1:])
+    for corner in args.corner:
+        library = Path(args.library.replace("CORNER", corner)) if args.library else \
+            BUILD / "lib" / f"{kit.library}__{corner}.lib"
+        full = [kit.cell_name(cell) for cell in args.cell]
+        rows, missing, skipped = unseen.run(args.kit, corner, library, full, args.jobs,
+                                            not args.no_cache)
+        out = Path(args.report.replace("CORNER", corner)) if args.report else \
+            BUILD / "reports" / args.kit / f"{corner}.unseen.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(unseen.report_lines(library, corner, rows, missing, skipped, command)))
+        print(f"unseen points of {library.name}")
+        for name in skipped:
+            print(f"  skip {name}")
+        for (cell, arc), row in sorted(unseen.worst(rows).items()):
+            state = "pass" if unseen.passes(row) else "FAIL"
+            print(f"  {state} {cell} {arc}: worst error {row.error * 1e3:+.2f} ps at clock "
+                  f"{row.clock_transition:g} ns, data {row.data_transition:g} ns")
+        for name in missing:
+            print(f"  FAIL {name}")
+        print(f"  wrote {out}")
+        passed = passed and unseen.verdict(rows, missing)
+    print("UNSEEN CHECK PASS" if passed else "UNSEEN CHECK FAIL")
     return 0 if passed else 1
 
 
@@ -114,6 +162,29 @@ def step_study(args):
         print(f"largest step within {study.SLEW_AGREEMENT * 100:g} %: "
               + (f"{largest * 1e12:g} ps" if largest else "none of the steps tried"))
     return 0
+
+
+def constraint_step_study(args):
+    from . import study
+    kit = kits.kit(args.kit)
+    cell = kit.cell_name(args.cell[0])
+    found = True
+    for corner in args.corner:
+        rows, largest = study.constraint_step_study(args.kit, cell, corner, jobs=args.jobs)
+        print(f"constraint step study of {cell} at {corner}")
+        print("arc clock_ns data_ns step_ps pass_fail_ps pushout_ps half_step_difference_ps "
+              "reference_difference_ps runs seconds reference_seconds retries")
+        for row in rows:
+            print(f"{row['arc']} {row['clock']:g} {row['data']:g} {row['step'] * 1e12:g} "
+                  f"{row['pass_fail'] * 1e12:.3f} {row['pushout'] * 1e12:.3f} "
+                  f"{row['half_step'] * 1e12:.3f} {row['reference'] * 1e12:.3f} "
+                  f"{row['simulations']} {row['seconds']:.1f} {row['reference_seconds']:.1f} "
+                  f"{row['retries']}")
+        print(f"largest step within {study.HALF_STEP_AGREEMENT * 1e12:g} ps of half the step and "
+              f"{study.REFERENCE_AGREEMENT * 1e12:g} ps of the reference: "
+              + (f"{largest * 1e12:g} ps" if largest else "none of the steps tried"))
+        found = found and largest is not None
+    return 0 if found else 1
 
 
 def speed_study(args):
@@ -158,10 +229,18 @@ def main(argv=None):
     run.add_argument("--arc", action="append", help="only these arcs (setup_D_rise, delay_Q, ...)")
     run.add_argument("--points", type=points, help="only these clock:data transitions, ns")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    grids = run.add_mutually_exclusive_group()
+    grids.add_argument("--refine", action="store_true",
+                       help="refine the constraint axes, then search every point again from there")
+    grids.add_argument("--seeds", help="search the constraint tables again from the seed files "
+                                       "in this folder (lib/seeds)")
     for name, text in (("liberty", "write one Liberty fragment per cell and corner"),
                        ("merge", "merge the fragments of a kit and corner"),
+                       ("seeds", "collect the refined axes and offsets of a kit and corner"),
+                       ("unseen", "search setup and hold between the grid points of a library"),
                        ("validate", "re-simulate every written pushout point"),
                        ("step-study", "largest transient step for clock-to-Q"),
+                       ("constraint-step-study", "largest transient step for setup and hold"),
                        ("speed-study", "one session with the cache against one process per run")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", required=True)
@@ -169,18 +248,35 @@ def main(argv=None):
         command.add_argument("--cell", required=True, action="append")
         if name == "merge":
             command.add_argument("--out-dir", help="folder of the merged library (default: build/lib)")
-        if name in ("liberty", "merge"):
+        if name == "constraint-step-study":
+            command.add_argument("--jobs", type=int, default=2)
+        if name == "unseen":
+            command.add_argument("--library", help="library to check, CORNER standing for the "
+                                                   "corner (default: the merged build)")
+            command.add_argument("--report", help="report to write, CORNER standing for the "
+                                                  "corner (default: build/reports/KIT/CORNER.unseen.md)")
+            command.add_argument("--jobs", type=int, default=2)
+            command.add_argument("--no-cache", action="store_true")
+        if name == "seeds":
+            command.add_argument("--out-dir", required=True, help="folder of the seed files")
+        if name in ("liberty", "merge", "seeds"):
             command.add_argument("--made-by", default="twin-margin liberty",
                                  help="command named in the library comment")
         if name == "validate":
-            command.add_argument("--library", help="library to check (default: the merged build)")
+            command.add_argument("--library", help="library to check, CORNER standing for the "
+                                                   "corner (default: the merged build)")
+            command.add_argument("--jobs", type=int, default=2, help="batch decks run at once")
+            command.add_argument("--report", help="short report to write, CORNER standing for "
+                                                   "the corner")
     commands.add_parser("cache-check", help="a cached clock-to-Q at -55 C against a direct run")
     args = parser.parse_args(argv)
     logging.basicConfig(level=logging.WARNING, format="%(levelname)s %(name)s: %(message)s")
     try:
         actions = {"characterise": characterise, "liberty": write_liberty, "merge": merge,
+                   "seeds": write_seeds, "unseen": unseen_check,
                    "validate": validate_pushout, "step-study": step_study,
-                   "speed-study": speed_study, "cache-check": cache_check}
+                   "speed-study": speed_study, "cache-check": cache_check,
+                   "constraint-step-study": constraint_step_study}
         return actions[args.command](args)
     except CharacterisationError as error:
         print(f"twin-margin: {error}", file=sys.stderr)

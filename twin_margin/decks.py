@@ -8,8 +8,12 @@ from . import CharacterisationError
 
 DECKS = Path(__file__).resolve().parent / "decks"
 OPTIONS = "method=trap"
+# Constraint decks leave the step to the truncation error at tight tolerances, so the step
+# stays fine where the latch resolves and grows where nothing moves (the constraint step study).
+CONSTRAINT_OPTIONS = "method=trap reltol=1e-6 trtol=1"
 SETTLE = 50e-12
 RAMP_SHARE = 0.6
+LOAD_TRANSITION = 10e-12
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
@@ -70,6 +74,8 @@ class Bench:
     static: dict = field(default_factory=dict)
     max_step: float = 2e-12
     options: str = OPTIONS
+    constraint_step: float = 50e-12
+    constraint_options: str = CONSTRAINT_OPTIONS
     slew_derate: float = 1.0
     slew_share: float = RAMP_SHARE
 
@@ -105,6 +111,10 @@ class Bench:
             lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {volts:.6g}")
         return "\n".join(lines)
 
+    def constraint_settings(self):
+        return {"options": self.constraint_options, "step": seconds(self.constraint_step / 2),
+                "max_step": seconds(self.constraint_step)}
+
     def fill(self, name, **values):
         common = dict(
             cell=self.cell, corner=self.corner.name, models=models_path(),
@@ -134,27 +144,28 @@ def full_ramp(transition):
     return transition / RAMP_SHARE
 
 
-def constraint_window(kind, offset, lead, estimate, clock_ramp, data_ramp):
-    high = 3 * estimate + clock_ramp
+def constraint_window(kind, offset, lead, estimate, clock_ramp, data_ramp, load_ramp=None):
+    load_ramp = clock_ramp if load_ramp is None else load_ramp
+    high = 3 * estimate + load_ramp
     if kind == "setup":
         low = max(3 * estimate, offset + data_ramp / 2 - clock_ramp / 2 + estimate)
     else:
         low = max(3 * estimate, lead + data_ramp / 2 - clock_ramp / 2 + estimate)
     first = SETTLE
-    fall = first + clock_ramp + high
-    rise = fall + clock_ramp + low
+    fall = first + load_ramp + high
+    rise = fall + load_ramp + low
     edge = rise + clock_ramp / 2
     stop = edge + 3 * estimate + clock_ramp
     return first, fall, rise, edge, stop
 
 
-def clock_points(bench, starts, clock_ramp):
+def clock_points(bench, starts, clock_ramp, ramps=None):
     low, high = bench.clock_level(False), bench.clock_level(True)
     points = [(0.0, low)]
     level = low
-    for start in starts:
+    for start, ramp_time in zip(starts, ramps or [clock_ramp] * len(starts)):
         other = high if level == low else low
-        points += [(start, level), (start + clock_ramp, other)]
+        points += [(start, level), (start + ramp_time, other)]
         level = other
     return points
 
@@ -163,16 +174,19 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
                     data_transition, load):
     """Setup or hold deck; sense is the edge of the constrained pin ('rise' or 'fall')."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
+    # the two edges before the measured one only load the cell, so they are fast
+    load_ramp = min(clock_ramp, bench.full_ramp(LOAD_TRANSITION))
     first, fall, rise, edge, stop = constraint_window(kind, offset, lead, estimate, clock_ramp,
-                                                      data_ramp)
-    clock = wave(clock_points(bench, (first, fall, rise), clock_ramp))
+                                                      data_ramp, load_ramp)
+    clock = wave(clock_points(bench, (first, fall, rise), clock_ramp,
+                              (load_ramp, load_ramp, clock_ramp)))
     vdd = bench.vdd
     if kind == "setup":
         start, end = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
         data = wave([(0.0, start)] + ramp(start, end, edge - offset, data_ramp))
         text = bench.fill("setup", pin=pin.lower(), sense=sense, clock_wave=clock,
                           data_wave=data, side=bench.side(), load=f"{load:.6g}",
-                          stop=seconds(stop))
+                          stop=seconds(stop), **bench.constraint_settings())
         expect = 1 if sense == "rise" else -1
     elif kind == "hold":
         captured = 0.0 if sense == "rise" else vdd
@@ -181,7 +195,7 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
         back = wave([(0.0, 0.0)] + ramp(0.0, start - captured, edge + offset, data_ramp))
         text = bench.fill("hold", pin=pin.lower(), sense=sense, clock_wave=clock,
                           data_wave=data, return_wave=back, side=bench.side(),
-                          load=f"{load:.6g}", stop=seconds(stop))
+                          load=f"{load:.6g}", stop=seconds(stop), **bench.constraint_settings())
         expect = -1 if sense == "rise" else 1
     else:
         raise CharacterisationError(f"unknown constraint kind {kind}")
@@ -229,7 +243,8 @@ def capacitance_deck(bench, pin, transition, others, window=2e-9):
     return deck
 
 
-def asynchronous_deck(bench, pin, kind, transition, load, clock_state, clock_transition=10e-12):
+def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
+                      clock_transition=LOAD_TRANSITION):
     """The output is loaded by one clock edge, then the asynchronous pin is asserted.
 
     clear takes Q from 1 to 0 and preset from 0 to 1; the clock stays high after the

@@ -11,6 +11,7 @@ from . import CharacterisationError
 log = logging.getLogger(__name__)
 
 SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+NUDGE = 0.999
 ERROR_PATTERN = re.compile(
     r"error|timestep too small|singular matrix|aborted|could not find|unknown|"
     r"no such vector|simulation\(s\) aborted|run simulation\(s\) aborted",
@@ -251,14 +252,25 @@ class Simulator:
             return self.session.transient(step, stop, max_step, vectors)
         except RunFailed as first:
             self.retries += 1
-            log.warning("%s: run failed (%s), retrying with half step and gear: %s",
-                        self.name, first, title)
+            failure = first
+
+        # A stimulus corner that lies an exact half step off the step lattice of an earlier
+        # corner can stall the step at "timestep too small"; a step shorter by a thousandth
+        # moves it off and leaves the figures as they were to far below a femtosecond.
+        try:
+            figures = self.session.transient(step * NUDGE, stop, max_step * NUDGE, vectors)
+            log.warning("%s: run failed (%s), passed at a step shorter by a thousandth: %s",
+                        self.name, failure, title)
+            return figures
+        except RunFailed as second:
+            log.warning("%s: run failed (%s) and again at a step shorter by a thousandth (%s), "
+                        "retrying with half step and gear: %s", self.name, failure, second, title)
         self.session.command("option method=gear")
         try:
             return self.session.transient(step / 2, stop, max_step / 2, vectors)
-        except RunFailed as second:
+        except RunFailed as third:
             self.session.loaded = None
-            raise RunFailed(f"deck '{title}' failed twice: {second}") from None
+            raise RunFailed(f"deck '{title}' failed three times: {third}") from None
         finally:
             if self.session.loaded is not None:
                 self.session.command("option method=trap")

@@ -81,3 +81,17 @@ def characterise(jobs_list, jobs=2):
             failures.append(note)
     release_run_folders()
     return failures
+
+
+def run_all(function, calls, names, jobs=2):
+    """Results of function over the argument tuples, in order, with a progress line each."""
+    release_run_folders()
+    started = time.time()
+    runner = Parallel(n_jobs=jobs, backend="loky", return_as="generator")
+    results = []
+    for done, result in enumerate(runner(delayed(function)(*call) for call in calls), 1):
+        print(f"[{done}/{len(calls)} {time.time() - started:6.0f} s] done {names[done - 1]}",
+              flush=True)
+        results.append(result)
+    release_run_folders()
+    return results

@@ -1,4 +1,5 @@
 import logging
+import math
 from dataclasses import dataclass, field
 
 from . import CharacterisationError
@@ -70,7 +71,9 @@ class Search:
     """Pass-fail and pushout offsets of one arc at one grid point."""
 
     def __init__(self, simulator, bench, arc, clock_transition, data_transition,
-                 fraction=PUSHOUT, load=CONSTRAINT_LOAD, estimate=FIRST_ESTIMATE):
+                 fraction=PUSHOUT, load=CONSTRAINT_LOAD, estimate=FIRST_ESTIMATE,
+                 resolution=RESOLUTION, pushout_step=PUSHOUT_STEP,
+                 pushout_tolerance=PUSHOUT_TOLERANCE):
         self.simulator = simulator
         self.bench = bench
         self.arc = arc
@@ -79,6 +82,9 @@ class Search:
         self.fraction = fraction
         self.load = load
         self.estimate = estimate
+        self.resolution = resolution
+        self.pushout_step = pushout_step
+        self.pushout_tolerance = pushout_tolerance
         self.lead = None
         self.tried = []
         self.successes = []
@@ -158,7 +164,7 @@ class Search:
             f"{half.clock_to_q * 1e12:.3f} ps at L/2" if half.passed else "no transition at L/2")
         self.fail(f"clock-to-Q is not flat in the lead ({figures})")
 
-    def pass_fail(self, prediction=None):
+    def pass_fail(self, prediction=None, width=WARM_WIDTH):
         """Bisection between a failing and a passing offset, both simulated, to the resolution."""
         lead = self.lead
         low, high = None, None
@@ -166,7 +172,6 @@ class Search:
             low, high = self.simulate(-lead), self.successes[0]
             if low.passed:
                 self.fail("the failing end -L passes")
-        width = WARM_WIDTH
         while low is None or high is None:
             if low is None:
                 probe = self.simulate(max(prediction - width, -lead))
@@ -186,7 +191,7 @@ class Search:
         if low.offset >= high.offset:
             self.fail(f"the pass set is not one interval (fails at {low.offset * 1e12:.2f} ps, "
                       f"passes at {high.offset * 1e12:.2f} ps)")
-        while high.offset - low.offset > RESOLUTION:
+        while high.offset - low.offset > self.resolution:
             middle = self.simulate((low.offset + high.offset) / 2)
             if middle.passed:
                 high = middle
@@ -194,7 +199,29 @@ class Search:
                 low = middle
         return high
 
-    def pushout(self, edge):
+    def bracket(self, edge, target):
+        """Tightest pair of runs between the pass-fail offset and L either side of the target."""
+        inside = [edge] + [o for o in self.successes if edge.offset <= o.offset <= self.lead]
+        near = max((o for o in inside if o.clock_to_q > target), key=lambda o: o.offset)
+        far = min((o for o in inside if o.clock_to_q <= target and o.offset > near.offset),
+                  key=lambda o: o.offset)
+        return near, far
+
+    def warm_pushout(self, edge, target, prediction, width):
+        """Runs either side of a predicted pushout offset, moved out fourfold until they bracket it."""
+        near, far = self.bracket(edge, target)
+        while True:
+            lower, upper = prediction - width, prediction + width
+            for offset, wanted in ((lower, near.offset < lower), (upper, far.offset > upper)):
+                if wanted and edge.offset < offset < self.lead and not self.simulate(offset).passed:
+                    self.fail(f"the output failed at {offset * 1e12:.2f} ps inside the pushout bracket")
+            near, far = self.bracket(edge, target)
+            if (near.offset >= lower or lower <= edge.offset) and \
+                    (far.offset <= upper or upper >= self.lead):
+                return
+            width *= 4
+
+    def pushout(self, edge, prediction=None, width=None):
         """Offset at which clock-to-Q is (1 + f) times the reference, by false position."""
         target = (1 + self.fraction) * self.reference()
         if edge.clock_to_q <= target:
@@ -202,14 +229,13 @@ class Search:
                       f"is within the pushout target ({target * 1e12:.2f} ps)")
         if self.successes[0].clock_to_q > target:
             self.fail("clock-to-Q at the lead exceeds the pushout target")
+        if prediction is not None:
+            self.warm_pushout(edge, target, prediction, width)
 
         # tightest bracket among the runs already made between the pass-fail offset and L
-        inside = [o for o in self.successes if edge.offset <= o.offset <= self.lead]
-        near = max((o for o in inside if o.clock_to_q > target), key=lambda o: o.offset)
-        far = min((o for o in inside if o.clock_to_q <= target and o.offset > near.offset),
-                  key=lambda o: o.offset)
+        near, far = self.bracket(edge, target)
         moved, repeats = None, 0
-        while far.offset - near.offset > PUSHOUT_STEP:
+        while far.offset - near.offset > self.pushout_step:
             span = far.offset - near.offset
             if repeats >= 2:
                 guess = near.offset + span / 2
@@ -221,7 +247,7 @@ class Search:
             probe = self.simulate(guess)
             if not probe.passed:
                 self.fail(f"the output failed at {guess * 1e12:.2f} ps inside the pushout bracket")
-            if abs(probe.clock_to_q - target) <= PUSHOUT_TOLERANCE * target:
+            if abs(probe.clock_to_q - target) <= self.pushout_tolerance * target:
                 return probe
             side = "near" if probe.clock_to_q > target else "far"
             if side == "near":
@@ -232,15 +258,35 @@ class Search:
             moved = side
         return far
 
-    def run(self, prediction=None):
+    def run(self, prediction=None, width=WARM_WIDTH, pushout_prediction=None, pushout_width=None):
         self.nominal()
-        edge = self.pass_fail(prediction)
-        pushed = self.pushout(edge)
+        edge = self.pass_fail(prediction, width)
+        pushed = self.pushout(edge, pushout_prediction, pushout_width or width)
+        return self.result(edge.offset, pushed)
+
+    def confirm(self, pass_fail, pushout, width):
+        """Pushout searched again from a bracket at a known pushout offset. The known pass-fail
+        offset bounds the bracket, and is run only when the bracket reaches it."""
+        self.nominal()
+        target = (1 + self.fraction) * self.reference()
+        if self.successes[0].clock_to_q > target:
+            self.fail("clock-to-Q at the lead exceeds the pushout target")
+        bound = Outcome(pass_fail, True, math.inf)
+        self.warm_pushout(bound, target, pushout, width)
+        near, _ = self.bracket(bound, target)
+        if near is bound:
+            near = self.simulate(pass_fail)
+            if not near.passed:
+                self.fail(f"the output did not transition at the given pass-fail offset "
+                          f"{pass_fail * 1e12:.2f} ps")
+        return self.result(pass_fail, self.pushout(near))
+
+    def result(self, pass_fail, pushed):
         result = Result(
             arc=self.arc.name, clock_transition=self.clock_transition,
             data_transition=self.data_transition, lead=self.lead,
             estimate=self.estimate, nominal=self.reference(),
-            pass_fail=edge.offset, pushout=pushed.offset,
+            pass_fail=pass_fail, pushout=pushed.offset,
             pushout_clock_to_q=pushed.clock_to_q, fraction=self.fraction,
             simulations=self.count,
             tried=[(o.offset, o.passed, o.clock_to_q) for o in self.tried])

@@ -15,7 +15,7 @@ AGREEMENT = 0.001
 
 
 def nominal(simulator, bench, kind, sense, clock_transition, data_transition, step):
-    bench.max_step = step
+    bench.constraint_step, bench.constraint_options = step, decks.OPTIONS
     ramps = bench.full_ramp(clock_transition) + bench.full_ramp(data_transition)
     lead = 3 * (FIRST_ESTIMATE + ramps)
     deck = decks.constraint_deck(bench, kind, bench.data_pin, sense, lead, lead, FIRST_ESTIMATE,
@@ -130,5 +130,76 @@ def slew_study(kit, cell, corner, clock_transition=0.0230506e-9, loads=(0.0005e-
                              "seconds": seconds})
     largest = max((step for step in SLEW_STEPS[:-1]
                    if all(row["difference"] <= SLEW_AGREEMENT for row in rows if row["step"] <= step)),
+                  default=None)
+    return rows, largest
+
+
+CONSTRAINT_STEPS = (100e-12, 50e-12, 25e-12, 12.5e-12)
+# the reference: the finest step of the earlier study, at ngspice's default tolerances
+REFERENCE_STEP = 1.25e-12
+REFERENCE_OPTIONS = decks.OPTIONS
+CONSTRAINT_POINTS = ((0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5), (0.5, 0.5))
+CONSTRAINT_ARCS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
+HALF_STEP_AGREEMENT = 0.25e-12
+REFERENCE_AGREEMENT = 0.5e-12
+# searches of the study resolve offsets far below the written ones, so that a difference
+# between settings is the setting's and not the bisection's
+STUDY_RESOLUTION = 0.02e-12
+STUDY_PUSHOUT_TOLERANCE = 0.00002
+
+
+def constraint_step_job(kit, cell, corner, kind, sense, clock, data, settings):
+    """One constraint search with each step and set of options, in one session."""
+    from . import pool
+    pool.enter_run_folder()
+    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+    simulator = Simulator("study")
+    rows = []
+    for step, options in settings:
+        bench.constraint_step, bench.constraint_options = step, options
+        started, retries = time.time(), simulator.retries
+        search = Search(simulator, bench, Arc(kind, bench.data_pin, sense), clock * 1e-9,
+                        data * 1e-9, resolution=STUDY_RESOLUTION,
+                        pushout_step=STUDY_RESOLUTION,
+                        pushout_tolerance=STUDY_PUSHOUT_TOLERANCE)
+        result = search.run()
+        rows.append({"corner": corner, "arc": f"{kind}_{sense}", "clock": clock, "data": data,
+                     "step": step, "options": options, "pass_fail": result.pass_fail,
+                     "pushout": result.pushout, "nominal": result.nominal,
+                     "simulations": result.simulations, "seconds": time.time() - started,
+                     "retries": simulator.retries - retries})
+    return rows
+
+
+def difference(first, second):
+    return max(abs(first["pass_fail"] - second["pass_fail"]),
+               abs(first["pushout"] - second["pushout"]))
+
+
+def constraint_step_study(kit, cell, corner, points=CONSTRAINT_POINTS, arcs=CONSTRAINT_ARCS,
+                          steps=CONSTRAINT_STEPS, jobs=2):
+    """Largest step of constraint decks at which both offsets agree with those at half the
+    step, and with the reference, at that step and every smaller one."""
+    from joblib import Parallel, delayed
+    from . import pool
+    pool.release_run_folders()
+    settings = [(step, decks.CONSTRAINT_OPTIONS) for step in steps]
+    settings.append((REFERENCE_STEP, REFERENCE_OPTIONS))
+    calls = [delayed(constraint_step_job)(kit, cell, corner, kind, sense, clock, data, settings)
+             for kind, sense in arcs for clock, data in points]
+    rows = []
+    for found in Parallel(n_jobs=jobs, backend="loky")(calls):
+        reference = found[-1]
+        for coarse, fine in zip(found[:-2], found[1:-1]):
+            rows.append({**coarse, "half_step": difference(coarse, fine),
+                         "reference": difference(coarse, reference),
+                         "reference_pass_fail": reference["pass_fail"],
+                         "reference_pushout": reference["pushout"],
+                         "reference_seconds": reference["seconds"]})
+    pool.release_run_folders()
+    largest = max((step for step in steps[:-1]
+                   if all(row["half_step"] <= HALF_STEP_AGREEMENT
+                          and row["reference"] <= REFERENCE_AGREEMENT
+                          for row in rows if row["step"] <= step)),
                   default=None)
     return rows, largest

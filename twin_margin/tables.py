@@ -1,11 +1,13 @@
 import json
 import logging
+import math
 import os
 from bisect import bisect_right
 from pathlib import Path
 
 from . import BUILD, CharacterisationError, provenance
-from . import cells, corners, decks, kits, netlists, ngspice, sidestates, waveforms
+from . import cells, corners, decks, kits, netlists, ngspice, refine, sidestates, waveforms
+from . import seeds as seeds_file
 from .ngspice import Simulator
 from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
 
@@ -14,10 +16,16 @@ log = logging.getLogger(__name__)
 NS = 1e-9
 PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
-# largest transient step from the step study; corners not yet studied take the smallest
-MAX_STEP = {"tt_025C_1v80": 10e-12, "ss_n55C_1v60": 5e-12}
-# output transitions of 20 ps need a finer step than clock-to-Q (the slew study)
+# largest step of constraint decks from the constraint step study; corners not yet studied
+# take the smallest
+CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12}
+# output transitions of 20 ps need a step of 2 ps (the slew study)
 SLEW_STEP = 2e-12
+# refinement probes start four times the refinement threshold either side of the bilinear value
+REFINE_WIDTH = 4 * refine.THRESHOLD * NS
+SEED_KEYS = ("pass_fail", "pushout", "nominal")
+# a pushout that stopped within 0.05 % of its target can lie half a ps from the crossing
+CONFIRM_WIDTH = 0.5e-12
 
 
 def results_dir(kit, corner, cell):
@@ -75,7 +83,9 @@ def bench_for(kit, cell, corner_name, kind, description=None):
         raise CharacterisationError(f"{kit_info.library}: rise and fall slew thresholds differ")
     return decks.Bench(full, netlist, corner, clock=description.clock, edge=description.edge,
                        output=outputs[0], data_pin=data_pin, static=static,
-                       max_step=MAX_STEP.get(corner.name, min(MAX_STEP.values())),
+                       max_step=SLEW_STEP,
+                       constraint_step=CONSTRAINT_STEP.get(corner.name,
+                                                           min(CONSTRAINT_STEP.values())),
                        slew_derate=header["slew_derate_from_library"],
                        slew_share=share.pop()), description
 
@@ -125,26 +135,104 @@ def prediction(done, clock_transition):
     return 2 * row[-1] - row[-2]
 
 
-def constraint_table(simulator, bench, description, kit, task, fraction, points=None):
-    _, kind, pin, sense = task
-    index_1, index_2 = description.constraint_axes(pin, kind)
-    arc = Arc(kind, pin, sense)
-    grid = points or [(x, y) for x in index_1 for y in index_2]
-    results = []
-    estimate = None
-    for clock_transition, data_transition in grid:
-        search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
-                        fraction=fraction, **({"estimate": estimate} if estimate else {}))
-        result = search.run(prediction(results, clock_transition))
-        estimate = result.nominal
-        results.append({
-            "clock_transition": clock_transition, "data_transition": data_transition,
+def entry(result, clock_transition, data_transition):
+    return {"clock_transition": clock_transition, "data_transition": data_transition,
             "pass_fail": result.pass_fail / NS, "pushout": result.pushout / NS,
             "nominal": result.nominal / NS, "pushout_clock_to_q": result.pushout_clock_to_q / NS,
             "lead": result.lead / NS, "estimate": result.estimate / NS,
-            "simulations": result.simulations})
+            "simulations": result.simulations}
+
+
+def searcher(simulator, bench, arc, fraction, width):
+    """A search at one point of a table, warm-started from the predictions given (ns)."""
+    def search(clock_transition, data_transition, pass_fail=None, pushout=None, estimate=None):
+        found = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
+                       fraction=fraction, **({"estimate": estimate * NS} if estimate else {}))
+        result = found.run(None if pass_fail is None else pass_fail * NS, width,
+                           None if pushout is None else pushout * NS, width)
+        return entry(result, clock_transition, data_transition)
+    return search
+
+
+def confirm(simulator, bench, arc, fraction, seed):
+    """The written pass: the pushout of every seeded point searched again from a bracket at its
+    seeded offset, its seeded pass-fail offset run once more."""
+    results = []
+    for point in seed["points"]:
+        found = Search(simulator, bench, arc, point["clock_transition"] * NS,
+                       point["data_transition"] * NS, fraction=fraction,
+                       estimate=point["nominal"] * NS)
+        result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH)
+        results.append(entry(result, point["clock_transition"], point["data_transition"]))
+    return results
+
+
+def seed_of(refined):
+    return {"index_1": refined.index_1, "index_2": refined.index_2,
+            "points": [{key: refined.points[x, y][key]
+                        for key in ("clock_transition", "data_transition", *SEED_KEYS)}
+                       for x in refined.index_1 for y in refined.index_2]}
+
+
+def constraint_table(simulator, bench, description, kit, task, fraction, points=None,
+                     mode="shipped", seed=None):
+    """Setup or hold table on the shipped axes, refined, or searched again from a seed."""
+    _, kind, pin, sense = task
+    index_1, index_2 = description.constraint_axes(pin, kind)
+    arc = Arc(kind, pin, sense)
+    extra = {}
+    if mode == "refine":
+        refined = refine.refine(searcher(simulator, bench, arc, fraction, REFINE_WIDTH),
+                                index_1, index_2)
+        seed = seed_of(refined)
+        extra = {"refinement": refined.rounds,
+                 "probes": [probe for _, probe in sorted(refined.probes.items())]}
+    if mode in ("refine", "seeded"):
+        seed = check_seed(seed, index_1, index_2)
+        index_1, index_2 = seed["index_1"], seed["index_2"]
+        results = confirm(simulator, bench, arc, fraction, seed)
+        extra["seed"] = seed
+    else:
+        grid = points or [(x, y) for x in index_1 for y in index_2]
+        results = []
+        estimate = None
+        for clock_transition, data_transition in grid:
+            search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
+                            fraction=fraction, **({"estimate": estimate} if estimate else {}))
+            result = search.run(prediction(results, clock_transition))
+            estimate = result.nominal
+            results.append(entry(result, clock_transition, data_transition))
     return {"kind": kind, "pin": pin, "sense": sense, "related_pin": description.clock,
-            "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1, "index_2": index_2, "points": results}
+            "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1,
+            "index_2": index_2, "points": results, **extra}
+
+
+def check_seed(seed, index_1, index_2):
+    """A seed must hold every point of its axes, and those axes every shipped point."""
+    try:
+        axes = [[float(value) for value in seed[name]] for name in ("index_1", "index_2")]
+        found = {(float(point["clock_transition"]), float(point["data_transition"])):
+                 {key: float(point[key]) for key in SEED_KEYS} for point in seed["points"]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"seed is garbled ({error!r})") from None
+    for shipped, written in zip((index_1, index_2), axes):
+        lacking = [value for value in shipped if value not in written]
+        if lacking:
+            raise CharacterisationError(f"seed axis {written} lacks the shipped points {lacking}")
+        if any(later <= earlier for earlier, later in zip(written, written[1:])):
+            raise CharacterisationError(f"seed axis {written} does not increase")
+    for point, values in found.items():
+        if not all(math.isfinite(value) for value in values.values()) or values["nominal"] <= 0:
+            raise CharacterisationError(f"seed point {point} holds {values}")
+        if values["pushout"] <= values["pass_fail"]:
+            raise CharacterisationError(f"seed point {point}: pushout {values['pushout']} ns lies "
+                                        f"on the failing side of pass-fail {values['pass_fail']} ns")
+    grid = [(x, y) for x in axes[0] for y in axes[1]]
+    missing = [point for point in grid if point not in found]
+    if missing or len(found) != len(grid):
+        raise CharacterisationError(f"seed points do not fill its axes (missing {missing})")
+    return {"index_1": axes[0], "index_2": axes[1], "points": [found[point] | {
+        "clock_transition": point[0], "data_transition": point[1]} for point in grid]}
 
 
 def delay_point(simulator, bench, output, clock_transition, load, thresholds):
@@ -270,7 +358,8 @@ def capacitance(simulator, bench, description, pins=None):
     return {"pins": result}
 
 
-def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True):
+def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
+             mode="shipped", seeds=None):
     """Characterise one arc and write its result file; a failed search writes a .failed note."""
     from . import pool
     pool.enter_run_folder()
@@ -287,17 +376,18 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
               "command": os.environ.get("TWIN_MARGIN_COMMAND", "twin-margin characterise")}
     try:
         if task[0] == "constraint":
-            data = constraint_table(simulator, bench, description, kit, task, fraction, points)
+            seed = None
+            if mode == "seeded":
+                seed = seeds_file.seed(seeds, kit, corner_name, bench.cell, name)
+            data = constraint_table(simulator, bench, description, kit, task, fraction, points,
+                                    mode, seed)
             data.update(side_state_fields(description))
         elif task[0] == "delay":
-            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = delay_table(simulator, bench, description, header, task)
             data.update(side_state_fields(description))
         elif task[0] == "async":
-            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = async_table(simulator, bench, description, header, task)
         else:
-            bench.max_step = min(bench.max_step, SLEW_STEP)
             data = capacitance(simulator, bench, description)
     except CharacterisationError as error:
         failed.parent.mkdir(parents=True, exist_ok=True)

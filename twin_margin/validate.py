@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import BUILD, CharacterisationError
-from . import cells, corners, decks, kits, tables
+from . import cells, corners, decks, kits, pending, tables
 from .ngspice import PWL, CAPACITOR, SETTINGS, split_deck
 
 BOUND = 0.005
@@ -36,17 +36,44 @@ class Point:
                 f"{self.clock_transition:g} ns, data {self.data_transition:g} ns")
 
 
-def written_points(library_path, cell):
-    """Pushout offsets and criteria of the constraint tables of one cell in a written library."""
+@dataclass
+class Table:
+    cell: str
+    kind: str
+    pin: str
+    sense: str
+    index_1: list
+    index_2: list
+    values: list
+    fraction: float
+
+    @property
+    def arc(self):
+        return f"{self.kind}_{self.pin}_{self.sense}"
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.arc}"
+
+
+def read_library(library_path):
     try:
-        library = parse_liberty(Path(library_path).read_text())
+        return parse_liberty(Path(library_path).read_text())
     except (OSError, Exception) as error:
         raise CharacterisationError(f"cannot read {library_path}: {error}") from None
-    cells = [group for group in library.get_groups("cell") if kits.plain(group.args[0]) == cell]
-    if not cells:
-        return {}
-    group = cells[0]
-    found = {}
+
+
+def cell_group(library, cell):
+    found = [group for group in library.get_groups("cell") if kits.plain(group.args[0]) == cell]
+    return found[0] if found else None
+
+
+def written_tables(library_path, cell, library=None):
+    """Setup and hold tables of one cell in a written library, with their criterion."""
+    group = cell_group(library or read_library(library_path), cell)
+    if group is None:
+        return []
+    found = []
     for pin in group.get_groups("pin"):
         pin_name = kits.plain(pin.args[0])
         for timing in pin.get_groups("timing"):
@@ -63,29 +90,41 @@ def written_points(library_path, cell):
                     index_1 = kits.axis(table["index_1"], where)
                     index_2 = kits.axis(table["index_2"], where)
                     try:
-                        values = table.get_array("values")
-                        for i, clock in enumerate(index_1):
-                            for j, data in enumerate(index_2):
-                                point = Point(cell, kind, pin_name, sense, clock, data,
-                                              float(values[i][j]), float(degrade) / 100)
-                                found[(kind, pin_name, sense, clock, data)] = point
+                        rows = [[float(value) for value in row] for row in table.get_array("values")]
+                        fraction = float(degrade) / 100
                     except (IndexError, ValueError, TypeError) as error:
-                        raise CharacterisationError(f"{where}: values do not fit the axes "
+                        raise CharacterisationError(f"{where}: values are not numbers "
                                                     f"({error})") from None
+                    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+                        raise CharacterisationError(
+                            f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
+                    found.append(Table(cell, kind, pin_name, sense, index_1, index_2, rows,
+                                       fraction))
     return found
 
 
-def expected_points(kit, cell):
+def written_points(library_path, cell):
+    """Pushout offsets and criteria of the constraint tables of one cell in a written library."""
+    found = {}
+    for table in written_tables(library_path, cell):
+        for i, clock in enumerate(table.index_1):
+            for j, data in enumerate(table.index_2):
+                found[(table.kind, table.pin, table.sense, clock, data)] = Point(
+                    cell, table.kind, table.pin, table.sense, clock, data, table.values[i][j],
+                    table.fraction)
+    return found
+
+
+def expected_tables(kit, cell):
+    """Shipped axes of every constraint table of a cell, by arc."""
     description = cells.read(kits.kit(kit), "tt_025C_1v80", cell)
-    points = []
+    found = {}
     for pin in description.constrained:
         for kind in ("setup", "hold"):
-            index_1, index_2 = description.constraint_axes(pin, kind)
+            axes = description.constraint_axes(pin, kind)
             for sense in ("rise", "fall"):
-                for clock in index_1:
-                    for data in index_2:
-                        points.append(Point(cell, kind, pin, sense, clock, data))
-    return points
+                found[f"{kind}_{pin}_{sense}"] = axes
+    return found
 
 
 def search_record(kit, corner, point):
@@ -161,36 +200,58 @@ def simulate(kit, corner_name, cell, runs, folder):
     return figures
 
 
-def check(kit, corner_name, library_path, cell_names, run_folder=None):
-    """Re-run nominal and every written pushout point, one batch ngspice run per cell and corner."""
+def check(kit, corner_name, library_path, cell_names, run_folder=None, jobs=1,
+          pending_list=pending.PENDING):
+    """Re-run nominal and every written pushout point, one batch ngspice run per table.
+
+    The points come from each written table's own axes. A table that is absent is skipped only
+    when its full key stands on the pending list."""
     folder = Path(run_folder or BUILD / "validate" / kit / corner_name)
-    rows, missing = [], []
+    library = read_library(library_path)
+    rows, missing, skipped, batches = [], [], [], []
     for cell in cell_names:
-        written = written_points(library_path, cell)
+        written = {table.arc: table for table in written_tables(library_path, cell, library)}
         bench = None
-        runs, points = [], []
-        for expected in expected_points(kit, cell):
-            key = (expected.kind, expected.pin, expected.sense, expected.clock_transition,
-                   expected.data_transition)
-            if key not in written:
-                missing.append(expected.name)
+        for arc, shipped in expected_tables(kit, cell).items():
+            table = written.get(arc)
+            if table is None:
+                reason = pending.arc_reason(kit, corner_name, cell, arc, pending_list)
+                if reason is None:
+                    missing.append(f"{cell} {arc}: no table written")
+                else:
+                    skipped.append(f"{cell} {arc}: {reason}")
                 continue
-            point = written[key]
-            record, entry = search_record(kit, corner_name, point)
+            lacking = [value for axis, written_axis in zip(shipped, (table.index_1, table.index_2))
+                       for value in axis if not any(math.isclose(value, other, rel_tol=1e-9)
+                                                    for other in written_axis)]
+            if lacking:
+                missing.append(f"{cell} {arc}: the written axes lack the shipped points {lacking}")
+                continue
             if bench is None:
                 bench = tables.bench_for(kit, cell, corner_name, "extracted")[0]
-            arguments = (bench, point.kind, point.pin, point.sense)
-            timing = (entry["lead"] * 1e-9, entry["estimate"] * 1e-9,
-                      point.clock_transition * 1e-9, point.data_transition * 1e-9,
-                      record["load"] * 1e-12)
-            runs.append((point, decks.constraint_deck(*arguments, entry["lead"] * 1e-9, *timing),
-                         "nominal"))
-            runs.append((point, decks.constraint_deck(*arguments, point.offset * 1e-9, *timing),
-                         "pushed"))
-            points.append(point)
-        if not runs:
-            continue
-        figures = simulate(kit, corner_name, cell, runs, folder)
+            runs, points = [], []
+            for i, clock in enumerate(table.index_1):
+                for j, data in enumerate(table.index_2):
+                    point = Point(cell, table.kind, table.pin, table.sense, clock, data,
+                                  table.values[i][j], table.fraction)
+                    record, entry = search_record(kit, corner_name, point)
+                    arguments = (bench, point.kind, point.pin, point.sense)
+                    timing = (entry["lead"] * 1e-9, entry["estimate"] * 1e-9,
+                              point.clock_transition * 1e-9, point.data_transition * 1e-9,
+                              record["load"] * 1e-12)
+                    runs.append((point, decks.constraint_deck(*arguments, entry["lead"] * 1e-9,
+                                                              *timing), "nominal"))
+                    runs.append((point, decks.constraint_deck(*arguments, point.offset * 1e-9,
+                                                              *timing), "pushed"))
+                    points.append(point)
+            batches.append((cell, arc, runs, points))
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
+        found = list(executor.map(
+            lambda batch: simulate(kit, corner_name, batch[0], batch[2], folder / batch[1]),
+            batches))
+    for (cell, arc, runs, points), figures in zip(batches, found):
         for index, point in enumerate(points):
             nominal = figures.get(f"p{2 * index}_nominal")
             pushed = figures.get(f"p{2 * index + 1}_pushed")
@@ -199,11 +260,11 @@ def check(kit, corner_name, library_path, cell_names, run_folder=None):
                 continue
             target = (1 + point.fraction) * nominal
             rows.append((point, nominal, pushed, (pushed - target) / target))
-    return rows, missing
+    return rows, missing, skipped
 
 
-def report(rows, missing, bound=BOUND):
-    lines = []
+def report(rows, missing, skipped=(), bound=BOUND):
+    lines = [f"skip {name}" for name in skipped]
     worst = 0.0
     failed = 0
     for point, nominal, pushed, error in rows:
@@ -218,8 +279,48 @@ def report(rows, missing, bound=BOUND):
                      f"{nominal * 1e12:.2f} ps, pushed {pushed * 1e12:.2f} ps, "
                      f"error {error * 100:+.3f} %")
     for name in missing:
-        lines.append(f"FAIL {name}: no pushout point written")
+        lines.append(f"FAIL {name}")
         failed += 1
-    lines.append(f"{len(rows)} points re-simulated, {len(missing)} missing, {failed} failed, "
+    lines.append(f"{len(rows)} points re-simulated, {len(missing)} tables missing, "
+                 f"{len(skipped)} skipped as pending, {failed} failed, "
                  f"worst error {worst * 100:.3f} % against a bound of {bound * 100:g} %")
     return lines, failed == 0 and bool(rows or missing) and not missing
+
+
+SUMMARY_GENERATOR = "generated by twin_margin/validate.py (twin-margin validate --report); do not edit"
+
+
+def write_summary(out, library_path, rows, missing, skipped, passed, bound=BOUND):
+    """Short report of the pushout re-simulation: the worst error of every table."""
+    from . import ROOT, release
+    library = Path(library_path).resolve()
+    shown = library.relative_to(ROOT) if library.is_relative_to(ROOT) else library.name
+    tables_found = {}
+    for point, nominal, pushed, error in rows:
+        key = (point.cell, f"{point.kind}_{point.pin}_{point.sense}")
+        tables_found.setdefault(key, []).append(error)
+    lines = [f"<!-- {SUMMARY_GENERATOR} -->", "",
+             f"# Pushout re-simulation of {library.stem}", "",
+             f"Library `{shown}`, made at commit {release.made_at(library) or 'not recorded'}. "
+             f"Each written pushout point and its nominal were run again in one batch ngspice "
+             f"deck per table, outside the libngspice session. A point passes when its "
+             f"clock-to-Q lies within {bound * 100:g} % of (1 + f) times the nominal.", "",
+             "| cell | table | points | worst error (%) | verdict |",
+             "| --- | --- | --- | --- | --- |"]
+    for (cell, arc), errors in sorted(tables_found.items()):
+        given = [abs(error) for error in errors if error is not None]
+        worst = max(given) if len(given) == len(errors) else None
+        verdict = "pass" if worst is not None and worst <= bound else "FAIL"
+        lines.append(f"| {cell} | {arc} | {len(errors)} | "
+                     f"{'no figure' if worst is None else f'{worst * 100:.3f}'} | {verdict} |")
+    lines.append("")
+    for name in missing:
+        lines.append(f"- FAIL {name}")
+    for name in skipped:
+        lines.append(f"- skipped, pending: {name}")
+    if missing or skipped:
+        lines.append("")
+    lines += [f"Verdict: {'PASS' if passed else 'FAIL'}", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))

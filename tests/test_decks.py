@@ -1,0 +1,121 @@
+import re
+
+import pytest
+
+from twin_margin import decks, kits, tables
+from twin_margin.search import CONSTRAINT_LOAD
+
+PS = 1e-12
+NS = 1e-9
+SCALE = {"p": 1e-12, "n": 1e-9, "f": 1e-15, "": 1.0}
+CELLS = {"hd": "sky130_fd_sc_hd__dfxtp_1", "hdll": "sky130_fd_sc_hdll__dfrtp_4"}
+# clock transition, data transition, offset: a positive and a negative offset, unequal ramps
+STIMULI = [(0.01 * NS, 1.5 * NS, 123.4 * PS), (1.5 * NS, 0.5 * NS, -37.5 * PS),
+           (0.5 * NS, 0.01 * NS, 0.0)]
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def setting(request):
+    kit = request.param
+    bench, _ = tables.bench_for(kit, CELLS[kit], "tt_025C_1v80", "extracted")
+    header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", CELLS[kit]))
+    return bench, header
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([pnf]?)", text)
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def sources(text):
+    """Each pwl source of a deck as a list of (time, volts), read from the deck text alone."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(v\w+)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", line, re.IGNORECASE)
+        if match:
+            values = match.group(2).split()
+            found[match.group(1).lower()] = [(number(time), float(volts))
+                                             for time, volts in zip(values[::2], values[1::2])]
+    return found
+
+
+def total(first, second):
+    """The sum of two pwl sources in series, at every corner of either."""
+    def at(points, time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1] if time > points[-1][0] else points[0][1]
+    times = sorted({time for time, _ in first + second})
+    return [(time, at(first, time) + at(second, time)) for time in times]
+
+
+def crossings(points, level):
+    """Times at which a pwl wave crosses a level, with the direction of each."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def last_edge(points, vdd, direction, lower, upper):
+    """50 % time and lower-to-upper time of the last edge of a wave in a direction."""
+    middle = [time for time, sense in crossings(points, vdd / 2) if sense == direction][-1]
+    low = [time for time, sense in crossings(points, lower * vdd) if sense == direction][-1]
+    high = [time for time, sense in crossings(points, upper * vdd) if sense == direction][-1]
+    return middle, abs(high - low)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+@pytest.mark.parametrize("clock_transition, data_transition, offset", STIMULI)
+def test_offset_and_transitions_of_the_written_sources(setting, kind, sense, clock_transition,
+                                                       data_transition, offset):
+    bench, header = setting
+    lead = 3 * (0.3 * NS + 2 * 1.5 * NS)
+    deck = decks.constraint_deck(bench, kind, bench.data_pin, sense, offset, lead, 0.3 * NS,
+                                 clock_transition, data_transition, CONSTRAINT_LOAD)
+    waves = sources(deck.text)
+    derate = header["slew_derate_from_library"]
+    rising = (header["slew_lower_threshold_pct_rise"] / 100,
+              header["slew_upper_threshold_pct_rise"] / 100)
+    falling = (header["slew_lower_threshold_pct_fall"] / 100,
+               header["slew_upper_threshold_pct_fall"] / 100)
+
+    clock, clock_slew = last_edge(waves["vclk"], bench.vdd, 1, *rising)
+    data_wave = waves["vdata"] if kind == "setup" else total(waves["vdata"], waves["vreturn"])
+    direction = 1 if sense == "rise" else -1
+    data, data_slew = last_edge(data_wave, bench.vdd, direction, *(rising if sense == "rise"
+                                                                  else falling))
+
+    measured = clock - data if kind == "setup" else data - clock
+    assert measured == pytest.approx(offset, abs=0.01 * PS)
+    assert clock_slew == pytest.approx(clock_transition * derate, rel=1e-6)
+    assert data_slew == pytest.approx(data_transition * derate, rel=1e-6)
+    assert deck.edge == pytest.approx(clock, abs=0.01 * PS)
+
+
+def test_hold_data_settles_at_the_captured_level_a_lead_before_the_edge(setting):
+    bench, _ = setting
+    lead = 3 * NS
+    deck = decks.constraint_deck(bench, "hold", bench.data_pin, "rise", 50 * PS, lead, 0.3 * NS,
+                                 0.5 * NS, 0.5 * NS, CONSTRAINT_LOAD)
+    waves = sources(deck.text)
+    data = total(waves["vdata"], waves["vreturn"])
+
+    falls = [time for time, sense in crossings(data, bench.vdd / 2) if sense < 0]
+    rises = [time for time, sense in crossings(data, bench.vdd / 2) if sense > 0]
+    assert len(falls) == 1 and len(rises) == 1
+    assert deck.edge - falls[0] == pytest.approx(lead, abs=0.01 * PS)
+
+
+def test_hold_switches_cancel_at_minus_the_lead(setting):
+    bench, _ = setting
+    lead = 3 * NS
+    deck = decks.constraint_deck(bench, "hold", bench.data_pin, "fall", -lead, lead, 0.3 * NS,
+                                 0.5 * NS, 0.5 * NS, CONSTRAINT_LOAD)
+    waves = sources(deck.text)
+
+    levels = {round(volts, 9) for _, volts in total(waves["vdata"], waves["vreturn"])}
+    assert levels == {0.0}

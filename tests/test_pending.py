@@ -1,0 +1,42 @@
+import pytest
+
+from twin_margin import CharacterisationError, pending
+
+CELL = "sky130_fd_sc_hdll__dfstp_2"
+
+
+def test_project_list_reads():
+    rows = pending.rows()
+
+    assert rows
+    assert not any("unseen" in key for key in rows)
+
+
+def test_arc_is_matched_by_its_full_key_only(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"twin-margin:arc:hdll/tt_025C_1v80/{CELL}/preset_SET_B ngspice stops\n"
+                    "twin-margin:arc:hd/ss_n55C_1v60/sky130_fd_sc_hd__dfstp_2/preset_SET_B other\n")
+
+    assert pending.arc_reason("hdll", "tt_025C_1v80", CELL, "preset_SET_B", path) == "ngspice stops"
+    assert pending.arc_reason("hdll", "ss_n55C_1v60", CELL, "preset_SET_B", path) is None
+    assert pending.arc_reason("hd", "tt_025C_1v80", "sky130_fd_sc_hd__dfstp_2", "preset_SET_B",
+                              path) is None
+    assert pending.arc_reason("hdll", "tt_025C_1v80", CELL, "preset", path) is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ("twin-margin:arc:hdll/tt_025C_1v80/x/preset_SET_B\n", "has no reason"),
+    ("twin-margin:arc:hdll/x/preset_SET_B a reason\n", "is not twin-margin:arc:KIT/CORNER/CELL/ARC"),
+    ("a:b one\na:b two\n", "given twice"),
+])
+def test_garbled_list_fails(tmp_path, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+
+    with pytest.raises(CharacterisationError, match=message):
+        pending.rows(path)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="cannot read the pending list"):
+        pending.rows(tmp_path / "pending")

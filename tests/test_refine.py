@@ -1,0 +1,161 @@
+import pytest
+
+from twin_margin import refine
+from twin_margin.refine import RefinementFailed
+
+CLOCK = [0.01, 0.5, 1.5]
+DATA = [0.01, 0.5, 1.5]
+
+
+class Surface:
+    """Searches that return a known function, recording what each was started from."""
+
+    def __init__(self, function):
+        self.function = function
+        self.calls = []
+
+    def __call__(self, x, y, pass_fail, pushout, estimate):
+        self.calls.append({"x": x, "y": y, "pass_fail": pass_fail, "pushout": pushout})
+        value = self.function(x, y)
+        return {"clock_transition": x, "data_transition": y, "pass_fail": value - 0.03,
+                "pushout": value, "nominal": 0.3}
+
+
+def bilinear(x, y):
+    return 0.1 + 0.02 * x - 0.03 * y + 0.011 * x * y
+
+
+def test_bilinear_surface_gains_no_point_and_probes_once():
+    surface = Surface(bilinear)
+
+    refined = refine.refine(surface, CLOCK, DATA)
+
+    assert (refined.index_1, refined.index_2) == (CLOCK, DATA)
+    assert len(refined.rounds) == 1
+    # two new intervals an axis times three lines, and four centres
+    assert refined.rounds[0]["probes"] == 2 * 3 + 2 * 3 + 4
+    assert len(surface.calls) == 9 + 16
+    assert max(abs(probe["pushout"] - bilinear(x, y))
+               for (x, y), probe in refined.probes.items()) < 1e-12
+
+
+def bend(miss, interval=(0.5, 1.5)):
+    """A parabola in the data transition on one interval, missing its midpoint by miss."""
+    low, high = interval
+    half = (high - low) / 2
+
+    def function(x, y):
+        if not low <= y <= high:
+            return bilinear(x, y)
+        return bilinear(x, y) + miss * (1 - ((y - low - half) / half) ** 2)
+    return function
+
+
+@pytest.mark.parametrize("miss, added", [(0.00249, []), (0.00251, [1.0])])
+def test_threshold(miss, added):
+    refined = refine.refine(Surface(bend(miss)), CLOCK, DATA)
+
+    assert refined.index_1 == CLOCK
+    assert refined.index_2 == sorted(DATA + added)
+
+
+def test_only_new_intervals_are_probed_again():
+    surface = Surface(bend(0.004))
+
+    refined = refine.refine(surface, CLOCK, DATA)
+
+    assert refined.index_2 == [0.01, 0.5, 1.0, 1.5]
+    second = refined.rounds[1]
+    # the halves of the split data interval on three clock lines, and their four centres
+    assert second["probes"] == 2 * 3 + 2 * 2
+    assert second["added_1"] == [] and second["added_2"] == []
+
+
+def test_a_centre_miss_splits_both_intervals_of_its_cell():
+    def saddle(x, y):
+        extra = 0.003 if (x, y) == (1.0, 1.0) else 0.0
+        return bilinear(x, y) + extra
+
+    refined = refine.refine(Surface(saddle), CLOCK, DATA)
+
+    assert refined.index_1 == [0.01, 0.5, 1.0, 1.5]
+    assert refined.index_2 == [0.01, 0.5, 1.0, 1.5]
+    assert refined.points[1.0, 1.0]["pushout"] == pytest.approx(saddle(1.0, 1.0))
+
+
+def test_probes_start_from_the_bilinear_value():
+    surface = Surface(bend(0.004))
+
+    refine.refine(surface, CLOCK, DATA)
+
+    probe = next(call for call in surface.calls if (call["x"], call["y"]) == (0.5, 1.0))
+    expected = (bilinear(0.5, 0.5) + bilinear(0.5, 1.5)) / 2
+    assert probe["pushout"] == pytest.approx(expected)
+    assert probe["pass_fail"] == pytest.approx(expected - 0.03)
+
+
+def test_grid_points_of_the_shipped_axes_start_from_the_row_trend():
+    surface = Surface(bilinear)
+
+    refine.refine(surface, CLOCK, DATA)
+
+    first, second, third = surface.calls[:3]
+    assert first["pass_fail"] is None and first["pushout"] is None
+    assert second["pass_fail"] == pytest.approx(bilinear(0.01, 0.01) - 0.03)
+    trend = 2 * (bilinear(0.01, 0.5) - 0.03) - (bilinear(0.01, 0.01) - 0.03)
+    assert third["pass_fail"] == pytest.approx(trend)
+
+
+def test_table_that_still_misses_at_the_cap_fails_with_its_miss():
+    def step(x, y):
+        return bilinear(x, y) + (0.01 if y > 0.777 else 0.0)
+
+    with pytest.raises(RefinementFailed, match="cap of 16") as failure:
+        refine.refine(Surface(step), CLOCK, DATA)
+
+    assert abs(failure.value.miss) > refine.THRESHOLD
+
+
+def test_cap_is_a_count_of_points_an_axis():
+    with pytest.raises(RefinementFailed, match="cap of 4"):
+        refine.refine(Surface(bend(0.02)), CLOCK, DATA, cap=4)
+
+    refined = refine.refine(Surface(bend(0.004)), CLOCK, DATA, cap=4)
+    assert len(refined.index_2) == 4
+
+
+def test_worst_miss_is_kept_whatever_its_sign_or_place():
+    for sign in (1, -1):
+        refined = refine.refine(Surface(bend(sign * 0.004)), CLOCK, DATA)
+        assert refined.rounds[0]["worst_miss"] == pytest.approx(sign * 0.004)
+    low = refine.refine(Surface(bend(0.004, (0.01, 0.5))), CLOCK, DATA)
+    assert low.index_2 == [0.01, 0.255, 0.5, 1.5]
+
+
+def test_a_centre_miss_splits_only_the_interval_whose_edges_explain_it():
+    def ridge(x, y):
+        across = max(0.0, 1 - ((x - 1.0) / 0.5) ** 2)
+        along = 1 - 1.2 * (y - 1.0) ** 2
+        return bilinear(x, y) + 0.003 * across * along
+
+    refined = refine.refine(Surface(ridge), CLOCK, DATA)
+
+    first = refined.rounds[0]
+    assert first["added_1"] == [1.0]
+    assert first["added_2"] == []
+
+
+def test_earlier_centre_on_a_new_grid_line_is_held_against_that_line():
+    def bump(x, y):
+        data_bend = 0.004 * max(0.0, 1 - ((y - 0.255) / 0.245) ** 2)
+        across = max(0.0, 1 - ((x - 1.0) / 0.5) ** 2)
+        along = max(0.0, 1 - ((y - 0.255) / 0.245) ** 2)
+        return bilinear(x, y) + data_bend + 0.003 * across * along
+
+    refined = refine.refine(Surface(bump), CLOCK, DATA)
+
+    # the first round splits the data interval by its edges alone; the centre (1.0, 0.255)
+    # then lies on the new data line, where it misses the line by 3 ps
+    assert refined.rounds[0]["added_1"] == [] and 0.255 in refined.rounds[0]["added_2"]
+    assert 1.0 in refined.rounds[1]["added_1"]
+    assert 1.0 in refined.index_1

@@ -1,0 +1,100 @@
+import json
+
+import pytest
+
+from twin_margin import CharacterisationError, seeds, tables
+from twin_margin.search import PUSHOUT
+
+from test_search_logic import BENCH, C0, SETUP_RISE, Model, hyperbola, no_decks  # noqa: F401
+
+SHIPPED = ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def seed(index_1=(0.01, 0.5, 1.5), index_2=(0.01, 0.25, 0.5, 1.5), skip=None):
+    points = [{"clock_transition": x, "data_transition": y, "pass_fail": 0.03 + 0.01 * x,
+               "pushout": 0.08 + 0.01 * x + 0.02 * y, "nominal": 0.3}
+              for x in index_1 for y in index_2 if (x, y) != skip]
+    return {"index_1": list(index_1), "index_2": list(index_2), "points": points}
+
+
+def test_seed_on_refined_axes_is_taken_in_grid_order():
+    found = tables.check_seed(seed(), *SHIPPED)
+
+    assert found["index_2"] == [0.01, 0.25, 0.5, 1.5]
+    assert [(point["clock_transition"], point["data_transition"]) for point in found["points"]] == \
+        [(x, y) for x in (0.01, 0.5, 1.5) for y in (0.01, 0.25, 0.5, 1.5)]
+
+
+@pytest.mark.parametrize("given, message", [
+    (seed(index_2=(0.01, 0.25, 1.5)), r"lacks the shipped points \[0.5\]"),
+    (seed(skip=(0.5, 0.25)), "do not fill its axes"),
+    (seed(index_1=(0.01, 1.5, 0.5)), "does not increase"),
+    ({"index_1": [0.01], "points": []}, "garbled"),
+    ({**seed(), "points": [{"clock_transition": 0.01}]}, "garbled"),
+    ({**seed(), "points": [{**point, "pushout": point["pass_fail"] - 0.001}
+                           for point in seed()["points"]]}, "failing side of pass-fail"),
+    ({**seed(), "points": [{**point, "nominal": 0.0} for point in seed()["points"]]}, "holds"),
+    ({**seed(), "points": [{**point, "pushout": float("nan")} for point in seed()["points"]]},
+     "holds"),
+])
+def test_faulty_seed_fails(given, message):
+    with pytest.raises(CharacterisationError, match=message):
+        tables.check_seed(given, *SHIPPED)
+
+
+def results(folder, refined=True):
+    cell = folder / CELL
+    cell.mkdir(parents=True)
+    for arc in ("setup_D_rise", "hold_D_fall"):
+        data = {"kind": arc.split("_")[0], "seed": seed()}
+        if refined:
+            data["refinement"] = [{"probes": 16}]
+        (cell / f"{arc}.json").write_text(json.dumps(data))
+    (cell / "delay_Q.json").write_text(json.dumps({"output": "Q"}))
+
+
+def test_seed_file_round_trip(tmp_path):
+    results(tmp_path / "results")
+
+    out = seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds",
+                        "make libs at commit 0123456789ab")
+
+    assert out.name == "sky130_fd_sc_hd__tt_025C_1v80.json"
+    assert seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "hold_D_fall") == seed()
+    assert set(seeds.read(out)["cells"][CELL]) == {"setup_D_rise", "hold_D_fall"}
+
+
+def test_results_of_a_run_without_refinement_are_refused(tmp_path):
+    results(tmp_path / "results", refined=False)
+
+    with pytest.raises(CharacterisationError, match="was not made by a refining run"):
+        seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+
+def test_missing_or_garbled_seed_fails(tmp_path):
+    results(tmp_path / "results")
+    out = seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+    with pytest.raises(CharacterisationError, match="holds no seed of .* setup_D_fall"):
+        seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_D_fall")
+    with pytest.raises(CharacterisationError, match="cannot read the seeds"):
+        seeds.seed(tmp_path / "seeds", "hd", "ss_n55C_1v60", CELL, "setup_D_rise")
+    out.write_text(out.read_text()[:-20])
+    with pytest.raises(CharacterisationError, match="cannot read the seeds"):
+        seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_D_rise")
+
+
+def test_confirming_pass_reproduces_the_seeded_searches():
+    model = hyperbola()
+    search = tables.searcher(Model(model), BENCH, SETUP_RISE, PUSHOUT, tables.REFINE_WIDTH)
+    first = search(0.5, 0.5)
+    given = {"index_1": [0.5], "index_2": [0.5], "points": [first]}
+
+    again = tables.confirm(Model(model), BENCH, SETUP_RISE, PUSHOUT, given)
+
+    assert again[0]["pushout"] == pytest.approx(first["pushout"], abs=0.6e-3)
+    assert again[0]["pass_fail"] == pytest.approx(first["pass_fail"], abs=0.5e-3)
+    # nominal, flatness, two bracket ends and at most two steps
+    assert again[0]["simulations"] <= 6 < first["simulations"]
+    assert again[0]["nominal"] == pytest.approx(C0 * 1e9, rel=0.01)

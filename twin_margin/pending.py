@@ -1,0 +1,40 @@
+import re
+from pathlib import Path
+
+from . import ROOT, CharacterisationError
+
+PENDING = ROOT / "signoff" / "pending"
+ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+ARC = "twin-margin:arc:"
+
+
+def rows(path=PENDING):
+    """Key and reason of every row; a row without a reason, or a key given twice, fails."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"cannot read the pending list {path}: {error}") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = ROW.match(line)
+        if match is None:
+            raise CharacterisationError(f"{path}:{number}: row {line!r} has no reason")
+        key = match.group(1)
+        if key in found:
+            raise CharacterisationError(f"{path}:{number}: key {key} is given twice")
+        if key.startswith(ARC) and len(key[len(ARC):].split("/")) != 4:
+            raise CharacterisationError(f"{path}:{number}: arc key {key} is not "
+                                        f"{ARC}KIT/CORNER/CELL/ARC")
+        found[key] = match.group(2).strip()
+    return found
+
+
+def arc_key(kit, corner, cell, arc):
+    return f"{ARC}{kit}/{corner}/{cell}/{arc}"
+
+
+def arc_reason(kit, corner, cell, arc, path=PENDING):
+    """The reason that an arc stands on the pending list, matched by its full key, or None."""
+    return rows(path).get(arc_key(kit, corner, cell, arc))

@@ -28,13 +28,18 @@ signs it off. The two commands underneath are:
 
 `make sample` writes `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` and
 `build/lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, and `make sample KIT=hdll` writes the hdll sample
-(dfrtp_4 at tt_025C_1v80). Committed copies lie in `lib/sample/`. `make validate` re-simulates
-every written pushout point in one batch ngspice run per cell and corner, and `make report`
-writes `reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint.
+(dfrtp_4 at tt_025C_1v80). Its constraint tables are searched again on the release's refined
+axes from the committed seeds in `lib/seeds/`. Committed copies lie in `lib/sample/`.
+`make unseen` searches setup and hold at one point between the grid points of every grid cell
+and fails when a table misses by more than 3 ps. `make validate` re-simulates every written
+pushout point in one batch ngspice run per table, and `make report` writes
+`reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint.
 
 `make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of
-hdll, at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with its reports. It must run on a
-clean commit, which each library names. Signoff judges the committed release on every landing
+hdll, at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes, writes the
+seeds into `lib/seeds/`, and writes the reports, the unseen-point reports
+(`reports/KIT/CORNER.unseen.md`) and the pushout re-simulation reports
+(`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each library names. Signoff judges the committed release on every landing
 through `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in
 `doc/budget.rst`.
 
