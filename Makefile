@@ -44,7 +44,7 @@ validate:
 	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
 
 validate-fault:
-	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --jobs $(JOBS)
+	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
 
 unseen:
 	$(TM) unseen --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)

@@ -235,3 +235,44 @@ def test_garbled_pending_list_fails(monkeypatch, tmp_path):
     with pytest.raises(CharacterisationError, match="is not twin-margin:arc:KIT/CORNER/CELL/ARC"):
         validate.check("hd", "tt_025C_1v80", without_hold(tmp_path), [DFXTP],
                        run_folder=tmp_path, pending_list=pending_list)
+
+
+@pytest.mark.parametrize("errors, worst", [([0.001, -0.0042, 0.002], "0.420"),
+                                           ([0.002, -0.0042, 0.001], "0.420"),
+                                           ([-0.001, 0.0036, -0.003], "0.360")])
+def test_short_report_gives_the_worst_error_of_each_table(tmp_path, errors, worst):
+    rows = [row(error, data=0.01 + 0.1 * i) for i, error in enumerate(errors)]
+    rows.append(row(0.0049, kind="hold"))
+    out = tmp_path / "tt_025C_1v80.pushout.md"
+
+    validate.write_summary(out, LIBRARY, rows, [], [], True)
+
+    text = out.read_text()
+    assert f"| {DFXTP} | setup_D_rise | 3 | {worst} | pass |" in text
+    assert f"| {DFXTP} | hold_D_rise | 1 | 0.490 | pass |" in text
+    assert text.rstrip().endswith("Verdict: PASS")
+
+
+def test_short_report_names_a_failing_table_and_a_point_without_figure(tmp_path):
+    rows = [row(0.0051), (point(sense="fall"), None, None, None)]
+    out = tmp_path / "a.md"
+
+    validate.write_summary(out, LIBRARY, rows, [f"{DFXTP} hold_D_rise: no table written"], [],
+                           False)
+
+    text = out.read_text()
+    assert f"| {DFXTP} | setup_D_rise | 1 | 0.510 | FAIL |" in text
+    assert f"| {DFXTP} | setup_D_fall | 1 | no figure | FAIL |" in text
+    assert f"- FAIL {DFXTP} hold_D_rise: no table written" in text
+    assert text.rstrip().endswith("Verdict: FAIL")
+
+
+def test_only_the_arcs_asked_for_are_checked(monkeypatch, tmp_path):
+    simulated = fake_records(monkeypatch, tmp_path)
+
+    rows, missing, _ = validate.check("hd", "tt_025C_1v80", without_hold(tmp_path), [DFXTP],
+                                      run_folder=tmp_path, arcs=["setup_D_fall", "hold_D_rise"])
+
+    assert len(simulated) == 1
+    assert {point.sense for point, *_ in rows} == {"fall"}
+    assert missing == [f"{DFXTP} hold_D_rise: no table written"]

@@ -95,7 +95,8 @@ def validate_pushout(args):
         library = Path(args.library.replace("CORNER", corner)) if args.library else \
             BUILD / "lib" / f"{kit.library}__{corner}.lib"
         full = [kit.cell_name(cell) for cell in args.cell]
-        rows, missing, skipped = validate.check(args.kit, corner, library, full, jobs=args.jobs)
+        rows, missing, skipped = validate.check(args.kit, corner, library, full, jobs=args.jobs,
+                                                arcs=args.arc)
         lines, ok = validate.report(rows, missing, skipped)
         print(f"pushout re-simulation of {Path(library).name}")
         for line in lines:
@@ -266,6 +267,8 @@ def main(argv=None):
             command.add_argument("--library", help="library to check, CORNER standing for the "
                                                    "corner (default: the merged build)")
             command.add_argument("--jobs", type=int, default=2, help="batch decks run at once")
+            command.add_argument("--arc", action="append",
+                                 help="only these constraint tables (setup_D_rise, ...)")
             command.add_argument("--report", help="short report to write, CORNER standing for "
                                                    "the corner")
     commands.add_parser("cache-check", help="a cached clock-to-Q at -55 C against a direct run")

@@ -156,7 +156,7 @@ def searcher(simulator, bench, arc, fraction, width):
 
 def confirm(simulator, bench, arc, fraction, seed):
     """The written pass: the pushout of every seeded point searched again from a bracket at its
-    seeded offset, its seeded pass-fail offset run once more."""
+    seeded offset, which its seeded pass-fail offset bounds."""
     results = []
     for point in seed["points"]:
         found = Search(simulator, bench, arc, point["clock_transition"] * NS,

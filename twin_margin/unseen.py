@@ -202,15 +202,8 @@ def report_lines(library_path, corner_name, rows, missing, skipped, command, bou
         state = "pass" if passes(row, bound) else "FAIL"
         lines.append(f"| {cell} | {arc} | {counts[cell, arc]} | {row.error * 1e3:+.2f} | "
                      f"{row.clock_transition:g} | {row.data_transition:g} | {state} |")
-    lines.append("")
-    for name in missing:
-        lines.append(f"- FAIL {name}")
-    for name in skipped:
-        lines.append(f"- skipped, pending: {name}")
-    if missing or skipped:
-        lines.append("")
-    lines += [f"Verdict: {'PASS' if verdict(rows, missing, bound) else 'FAIL'}", "",
-              "## Points", "",
+    lines += validate.verdict_lines(missing, skipped, verdict(rows, missing, bound))
+    lines += ["## Points", "",
               "| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |",
               "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for row in sorted(rows, key=lambda row: (row.cell, row.arc, row.clock_transition,
