@@ -363,3 +363,70 @@ cases below were worked through the plan without simulation.
      - Measured on dfrtp_4 and dfstp_2 of hd at ss_n55C_1v60 as well, on
        every arc at three points (at most 0.35 ps).
      - The method document, Deck templates.
+
+Review of the step and the confirming pass
+------------------------------------------
+
+The tight tolerances of constraint decks, the retry of a stalled run and the
+confirming pass that starts from the refinement's pushout were read by a
+second reviewer who had the specification and that part of the plan only.
+
+.. list-table:: Cases of the review of the step and the confirming pass
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - no.
+     - case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 1
+     - The stop within 0.05 % of the target leaves the offset 0.0105 times
+       the decay length of the excess clock-to-Q from the crossing, about
+       1 ps where that length is 100 ps, and the refinement, confirming and
+       direct searches stop apart.
+     - medium
+     - Not changed. The stopping rule is that of the first review (finding
+       13), and changing it would change every search. Its spread is part of
+       the error that the unseen-point check measures against 3 ps.
+     - The unseen-point reports of the sample and the release.
+   * - 2
+     - The reference of the step rule (1.25 ps at default tolerances) is not
+       shown to be converged, so the 0.6 ps miss at ss_n55C_1v60 may be the
+       reference's own.
+     - medium
+     - Not changed. The rule then errs towards the smaller step, which costs
+       time and not accuracy.
+     - The constraint step study in the budget.
+   * - 3
+     - A step error is the same in the table and in the checks that run at
+       its step, and only dfxtp_1 was studied.
+     - medium
+     - The direct searches of the unseen-point check run at half the
+       corner's constraint step, so a step error of a table shows as error.
+       The study of further cells and corners is not yet made.
+     - tests/test_unseen_spice.py (the direct searches' step).
+   * - 4
+     - CI does not search the pass-fail offset again; the confirming pass
+       runs it only when the pushout bracket reaches it.
+     - medium
+     - Not changed, to hold CI to its budget. The pass-fail offset is found
+       by bisection in every release build, and the reports say which
+       search gave each figure.
+     - tests/test_search_logic.py (the pass-fail offset of a confirming
+       search).
+   * - 5
+     - CI reproduces the committed sample only if the seeds hold the offsets
+       exactly.
+     - medium
+     - No change needed. The seeds are written as JSON floats, which read
+       back to the same values, and a release build runs its confirming pass
+       from the same values, so CI builds the same decks.
+     - signoff's rebuilt check in CI.
+   * - 6
+     - The pushout re-simulation reruns the first deck of a point, which can
+       stall where the session's run needed the shorter step.
+     - low
+     - Not changed. A stalled batch run gives no clock-to-Q, and the point
+       fails by name.
+     - tests/test_validate.py (a point without a clock-to-Q fails).

@@ -510,7 +510,9 @@ both axes. No such point is an index point or a refinement probe, which lie at
 midpoints.
 
 At each point the direct value is searched with the method's own criterion,
-the pushout at the table's ``violation_delay_degrade_pct``. The nominal run at
+the pushout at the table's ``violation_delay_degrade_pct``, at half the
+corner's constraint step, so that an error of the step the table was made at
+shows as error. The nominal run at
 ``L`` (the estimate read from the library's own clock-to-Q table at 0.5 fF) and
 its flatness run come first. Then the bilinear table value is run 3 ps to either
 side, and an end is moved out fourfold until the two bracket the target.

@@ -53,3 +53,14 @@ def test_direct_value_is_that_of_rising_data(measured):
     _, found = measured
     # setup fall of this cell lies about 30 ps above setup rise at these transitions
     assert 0.080 < found.direct < 0.105
+
+
+def test_direct_searches_run_at_half_the_constraint_step():
+    table_bench, _ = tables.bench_for("hd", CELL, "ss_n55C_1v60", "extracted")
+
+    bench = unseen.direct_bench("hd", CELL, "ss_n55C_1v60")
+
+    assert bench.constraint_step == pytest.approx(table_bench.constraint_step / 2)
+    deck = decks.constraint_deck(bench, "setup", "D", "rise", 0.1 * NS, 3 * NS, 0.7 * NS,
+                                 0.5 * NS, 0.5 * NS, CONSTRAINT_LOAD)
+    assert f" {table_bench.constraint_step / 2 * 1e12:.4f}p\n" in deck.text

@@ -101,6 +101,14 @@ def direct(simulator, bench, table, clock_transition, data_transition, estimate)
                     found.offset / NS, search.count)
 
 
+def direct_bench(kit, cell, corner):
+    """The bench of the direct searches, at half the corner's constraint step, so that an error
+    of the step the table was made at shows as error."""
+    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+    bench.constraint_step /= 2
+    return bench
+
+
 def check_table(kit, corner, library_path, cell, arc, use_cache=True):
     """Every unseen point of one written table, and the error that stopped it; one pool task."""
     from . import pool
@@ -111,7 +119,7 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True):
         library = validate.read_library(library_path)
         table = {found.arc: found
                  for found in validate.written_tables(library_path, cell, library)}[arc]
-        bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+        bench = direct_bench(kit, cell, corner)
         expect = 1 if (table.kind == "setup") == (table.sense == "rise") else -1
         for x, y in points(table.index_1, table.index_2):
             estimate = clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
@@ -187,8 +195,9 @@ def report_lines(library_path, corner_name, rows, missing, skipped, command, bou
         "",
         "Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its "
         "direct value is the pushout offset at the table's violation_delay_degrade_pct, searched "
-        "by bracket from the table value 3 ps to either side. The error is the direct value "
-        "less Liberty's bilinear interpolation of the written table.",
+        "by bracket from the table value 3 ps to either side, at half the largest step that "
+        "the table was made at. The error is the direct value less Liberty's bilinear "
+        "interpolation of the written table.",
         "",
         "## Worst error of each table",
         "",
