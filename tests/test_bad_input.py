@@ -113,3 +113,26 @@ def test_search_that_does_not_converge_writes_no_result(build, monkeypatch):
     assert cache.Cache(build / "cache").lookup("0" * 64) == {"clock_to_q": 2.5e-10}
     stored = [json.loads(path.read_text()) for path in (build / "cache").glob("*/*.json")]
     assert len(stored) > 1
+
+
+def test_seed_folder_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_path):
+    from twin_margin import cli
+    given = []
+    monkeypatch.setattr(pool, "characterise", lambda found, jobs=2: given.extend(found) or [])
+    monkeypatch.chdir(ROOT)
+
+    cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
+              "--arc", "setup_D_rise", "--seeds", "lib/seeds"])
+
+    assert [job[-2:] for job in given] == [("seeded", str(ROOT / "lib" / "seeds"))]
+
+
+def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):
+    (tmp_path / "seeds").mkdir()
+
+    completed = characterise(build, "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
+                             "--arc", "setup_D_rise", "--jobs", "1",
+                             "--seeds", str(tmp_path / "seeds"))
+
+    assert "cannot read the seeds" in completed.stdout
+    assert (build / "results" / "hd" / "tt_025C_1v80" / CELL / "setup_D_rise.failed").is_file()

@@ -16,6 +16,8 @@ def characterise(args):
         corners.parse(corner)
     decks.models_path()
     mode = "refine" if args.refine else "seeded" if args.seeds else "shipped"
+    # workers run in folders of their own, so the seed folder is passed as an absolute path
+    seeds = str(Path(args.seeds).resolve()) if args.seeds else None
     if mode != "shipped" and args.points:
         raise CharacterisationError("--points gives the grid of a run on the shipped axes only")
     jobs = []
@@ -33,7 +35,7 @@ def characterise(args):
         for corner in args.corner:
             for task in selected:
                 jobs.append((args.kit, full, corner, args.netlist, task, args.fraction,
-                             args.points, not args.no_cache, mode, args.seeds))
+                             args.points, not args.no_cache, mode, seeds))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     failures = pool.characterise(jobs, jobs=args.jobs)
     for failure in failures:
