@@ -39,11 +39,29 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_7_7_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_8_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_9_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_9_8_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192000000;
@@ -89,38 +107,59 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1985986263, 0.3953395960, 0.6871230813", \
-                        "-0.0008545206, 0.2002874118, 0.4867712005", \
-                        "-0.1808557447, 0.0111417614, 0.2890751031");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1960571663, 0.2520621976, 0.3027429836, 0.3940380388, 0.4768010308, 0.5514289962, 0.6863141521", \
+                        "0.1313716490, 0.1882859953, 0.2384483086, 0.3304889434, 0.4124799776, 0.4872184700, 0.6223994890", \
+                        "0.0774339666, 0.1349542592, 0.1860563285, 0.2779193835, 0.3591238220, 0.4331208956, 0.5671418510", \
+                        "0.0339732316, 0.0911264541, 0.1430375301, 0.2354484015, 0.3165489528, 0.3901668320, 0.5232413121", \
+                        "-0.0004606895, 0.0563017009, 0.1078726575, 0.2000704853, 0.2810268565, 0.3543543300, 0.4867599463", \
+                        "-0.0564280182, -0.0000545925, 0.0503815201, 0.1410522009, 0.2213233490, 0.2940425166, 0.4253829010", \
+                        "-0.1024339190, -0.0463684619, 0.0034317049, 0.0924070600, 0.1719468216, 0.2440632331, 0.3744490995", \
+                        "-0.1805024913, -0.1248843119, -0.0758604085, 0.0109773272, 0.0889843116, 0.1602300297, 0.2890542730");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2829581188, 0.5776661292, 1.1783918550", \
-                        "0.0623314941, 0.3545220387, 0.9526510833", \
-                        "-0.2181254203, 0.0788163110, 0.6641869716");
+                fall_constraint ("vio_9_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3162500000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2828850937, 0.3166118798, 0.3528916025, 0.4271080104, 0.5771657428, 0.8824689844, 1.1779027043", \
+                        "0.2162232329, 0.2499071244, 0.2861677837, 0.3604162891, 0.5106441992, 0.8174639496, 1.1156661411", \
+                        "0.1544977562, 0.1874231557, 0.2235217858, 0.2977865073, 0.4482991687, 0.7552599477, 1.0528649228", \
+                        "0.1291635868, 0.1621284988, 0.1977658186, 0.2715524212, 0.4217874090, 0.7280530530, 1.0247450226", \
+                        "0.1058189196, 0.1389395492, 0.1746140308, 0.2479255543, 0.3977277596, 0.7032398328, 0.9989677812", \
+                        "0.0626699655, 0.0960401491, 0.1318516940, 0.2052178680, 0.3542180571, 0.6582961626, 0.9523533256", \
+                        "-0.0162766916, 0.0173253733, 0.0533735148, 0.1270606221, 0.2759807998, 0.5775699402, 0.8690172307", \
+                        "-0.0877362581, -0.0536797908, -0.0173967209, 0.0565864687, 0.2055340309, 0.5058623301, 0.7952403500", \
+                        "-0.2177546655, -0.1825929342, -0.1455127547, -0.0707078094, 0.0785066677, 0.3768666088, 0.6639723778");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0586090291, -0.2484223879, -0.5050526015", \
-                        "0.0761549624, -0.1113404383, -0.3639813871", \
-                        "0.2421309016, 0.0596136601, -0.1912973821");
+                rise_constraint ("vio_7_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0585627507, -0.1149276418, -0.1645783244, -0.2479714267, -0.3212801978, -0.3871861684, -0.5046284242", \
+                        "-0.0316162610, -0.0892584356, -0.1391367281, -0.2219529057, -0.2947060318, -0.3603373848, -0.4776977679", \
+                        "-0.0108786784, -0.0688163594, -0.1189455620, -0.2012946330, -0.2734520762, -0.3386339556, -0.4554676844", \
+                        "0.0220862498, -0.0347418325, -0.0848606966, -0.1673269452, -0.2391298742, -0.3038862781, -0.4201088098", \
+                        "0.0757270672, 0.0198787656, -0.0288996437, -0.1113031714, -0.1830642808, -0.2477560254, -0.3639427530", \
+                        "0.1652416187, 0.1102262852, 0.0625535052, -0.0183576526, -0.0897711884, -0.1543676503, -0.2705934850", \
+                        "0.2416113103, 0.1870922118, 0.1399253042, 0.0596571628, -0.0108769501, -0.0752600027, -0.1912739110");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0261436812, -0.3112389539, -0.7924594652", \
-                        "0.1681877201, -0.1256156252, -0.6644190148", \
-                        "0.4666114053, 0.1464911817, -0.4066996218");
+                fall_constraint ("vio_9_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0262758725, -0.0957051519, -0.1689075069, -0.3109023137, -0.4475720282, -0.5690277537, -0.6828034047, -0.7927359683", \
+                        "-0.0016847789, -0.0689179317, -0.1418186670, -0.2837630829, -0.4211359517, -0.5438027322, -0.6582372848, -0.7687328096", \
+                        "0.0234183698, -0.0442516230, -0.1165859078, -0.2589913882, -0.3980964233, -0.5235540358, -0.6390287940, -0.7503137788", \
+                        "0.0743566569, 0.0031430123, -0.0688090387, -0.2113418295, -0.3541328062, -0.4874366016, -0.6091913705, -0.7222595122", \
+                        "0.1230207420, 0.0483114772, -0.0239783324, -0.1665762125, -0.3105147021, -0.4474138135, -0.5760543996, -0.6962484535", \
+                        "0.1674493444, 0.0901431041, 0.0173380579, -0.1255722007, -0.2700159478, -0.4082865881, -0.5395339116, -0.6646838996", \
+                        "0.2493275169, 0.1689035694, 0.0944791977, -0.0493404026, -0.1944406359, -0.3341779740, -0.4672616788, -0.5954935220", \
+                        "0.3248090307, 0.2417622081, 0.1655585723, 0.0201644471, -0.1252705121, -0.2656734390, -0.3998745076, -0.5292961679", \
+                        "0.4651303722, 0.3752879455, 0.2959340705, 0.1465759235, -0.0001498566, -0.1412810686, -0.2764761203, -0.4071244871");
                 }
             }
         }
