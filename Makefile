@@ -12,8 +12,8 @@ SAMPLE_CELLS = $(SAMPLE_CELLS_$(KIT))
 SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
 
 # the release, committed in lib/ and signed off without rebuilding
-RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2
-RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
+RELEASE_CELLS_hd = dfxtp_1 dfrtp_4
+RELEASE_CELLS_hdll = dfrtp_4
 RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60
 RELEASE_KITS = hd hdll
 COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
@@ -72,7 +72,7 @@ libs:
 	for kit in $(RELEASE_KITS); do $(MAKE) release-kit KIT=$$kit || exit 1; done
 
 release-kit:
-	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) --refine
+	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) --refine --seeds $(SEEDS)
 	$(TM) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)"
 	$(TM) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir lib
 	$(TM) seeds --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir $(SEEDS)
@@ -83,7 +83,7 @@ release-kit:
 		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.pushout.md
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 tests
 
 clean:
 	rm -rf build/results build/lib build/run build/validate

@@ -430,3 +430,81 @@ second reviewer who had the specification and that part of the plan only.
      - Not changed. A stalled batch run gives no clock-to-Q, and the point
        fails by name.
      - tests/test_validate.py (a point without a clock-to-Q fails).
+
+Review of seeded release builds
+-------------------------------
+
+The release build that searches a seeded table again from its seed instead of
+refining it, and a change of the delay decks' transient settings, were read by
+one reviewer who had the specification and that part of the plan only. The
+cases below were worked through the plan without simulation.
+
+.. list-table:: Cases of the review of seeded release builds
+   :header-rows: 1
+   :widths: 4 22 8 36 30
+
+   * - no.
+     - case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 1
+     - A seed is used because its file exists. After a change of ngspice or
+       of the model files, a seeded table keeps the axes and the pass-fail
+       offsets of the earlier build.
+     - high
+     - Not changed in this build. The confirming pass simulates every deck
+       again, so nominal clock-to-Q and the pushout are this build's, and the
+       unseen-point check of the rebuilt library holds the axes to 3 ps. The
+       seed does not record the cache key of its decks, so a seed made with
+       other models is not refused.
+     - The unseen-point reports of the release.
+   * - 2
+     - Pass-fail offsets of a seeded table are copied from the seed, and only
+       the pushout and nominal are searched again.
+     - medium
+     - Not changed. The reports and the result files give the seed's commit
+       (``seeded_from``), and the pass-fail offset is run, and must pass,
+       whenever the pushout bracket reaches it.
+     - tests/test_search_logic.py (the pass-fail offset of a confirming
+       search).
+   * - 3
+     - A pushout that moved below the seeded pass-fail offset is written as
+       that offset.
+     - medium
+     - No change needed. When the bracket reaches the pass-fail offset, that
+       run must pass and must lie on the slow side of the target; a run
+       that fails, or a bracket with no run on the slow side, fails the
+       point by name.
+     - tests/test_search_logic.py (confirming searches).
+   * - 4
+     - The library names the build's command and commit only, though a
+       seeded table's axes come from an earlier build.
+     - low
+     - Each seeded result file records the seed file's commit and command,
+       and method.rst says which tables are seeded.
+     - tests/test_seeds.py (a refining run with seeds).
+   * - 5
+     - A seeded table whose unseen-point check fails blocks every later build
+       until its seed is deleted.
+     - low
+     - Not changed. Deleting the seed of that table makes the next build
+       refine it, as method.rst says.
+     - None.
+   * - 6
+     - The delay decks at 20 ps with tight tolerances were studied on one
+       cell only.
+     - medium
+     - The change was not made: at ss_n55C_1v60 the 20 ps setting missed the
+       0.5 ps reference by 0.11 ps on an 88 ps fall transition, against a
+       rule of 0.1 % or 0.1 ps, and saved about a quarter of the run time
+       of dfrtp_4's delay, asynchronous and capacitance decks at either
+       corner. Delay decks stay at 2 ps.
+     - A study run of hd dfrtp_4 at both corners, kept out of the project.
+   * - 7
+     - Cells that a release leaves out must stand on the pending list by
+       name, with the error measured on their earlier tables.
+     - medium
+     - Each left-out cell has a row with the worst unseen-point error of its
+       3 by 3 tables.
+     - CI's pending list.

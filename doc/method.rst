@@ -25,8 +25,9 @@ between the grid points hold every written constraint table to 3 ps.
    * - ``twin-margin characterise``
      - runs the tasks of the given kit, cells, corners and netlist kind
        (``--jobs``, ``--fraction``, ``--arc`` and ``--points`` narrow or
-       change the run); ``--refine`` refines the constraint axes and
-       ``--seeds lib/seeds`` searches them again from the committed seeds
+       change the run); ``--refine`` refines the constraint axes,
+       ``--seeds lib/seeds`` searches them again from the committed seeds, and
+       both together refine only the tables that have no seed
    * - ``twin-margin liberty``
      - writes one fragment per cell and corner from the result files
    * - ``twin-margin merge``
@@ -499,6 +500,14 @@ holds it to the committed copy. A seed whose axes lack a shipped point, whose
 points do not fill its axes, whose pushout lies on the failing side of its
 pass-fail, or that cannot be read, is refused.
 
+``make libs`` runs ``--refine --seeds lib/seeds``: a table with a committed
+seed is searched again from it, and only a table without one is refined. Its
+result records the seed file's commit and command (``seeded_from``), and the
+seed file written after the run holds that seed unchanged. A seeded table is
+therefore refined again only when its seed is deleted; nothing re-refines it
+when the sources change, and the unseen-point check of the rebuilt library is
+what holds its axes to the 3 ps bound.
+
 Unseen points
 -------------
 
@@ -704,19 +713,22 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
      - ``signoff/hdll.toml``
    * - release
      - hd
-     - dfxtp_1, dfrtp_4, dfstp_2
+     - dfxtp_1, dfrtp_4
      - tt_025C_1v80, ss_n55C_1v60
      - ``make libs``
      - ``signoff/hd_release.toml``
    * - release
      - hdll
-     - dfrtp_4, dfstp_2
+     - dfrtp_4
      - tt_025C_1v80, ss_n55C_1v60
      - ``make libs``
      - ``signoff/hdll_release.toml``
 
 The release libraries are committed in ``lib/`` with their reports and are
-signed off without being rebuilt. Each names in its ``comment`` the command and
+signed off without being rebuilt. dfstp_2 of both kits is left out of this
+release: its constraint tables are not yet refined, and its earlier 3 by 3
+tables missed the unseen-point bound (``reports/left-out/``). It stands on
+``signoff/pending`` by name. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
 characterisation reads (the modules of the package that build decks, run,
 measure, search and write, the deck templates and the extraction script) has

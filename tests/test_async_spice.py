@@ -10,6 +10,9 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 RESULT = re.compile(r"^(\w+) = ([-+0-9.eE]+)$", re.MULTILINE)
 TRANSITION = 0.0531329e-9
 LOAD = 0.00516502e-12
+# the session and the batch run share the deck, so a coarser step than the tables' keeps the
+# comparison and shortens the runs
+STEP = 10e-12
 THRESHOLDS = {"rise": (0.2, 0.8), "fall": (0.2, 0.8)}
 CELLS = {"clear": ("hd", "sky130_fd_sc_hd__dfrtp_4", "RESET_B"),
          "preset": ("hd", "sky130_fd_sc_hd__dfstp_2", "SET_B")}
@@ -40,6 +43,7 @@ def batch(folder, deck, measures):
 def test_asynchronous_delay_matches_batch(simulator, tmp_path, kind, state):
     kit, cell, pin = CELLS[kind]
     bench, _ = tables.bench_for(kit, cell, "tt_025C_1v80", "extracted")
+    bench.max_step = STEP
     deck = decks.asynchronous_deck(bench, pin, kind, TRANSITION, LOAD, state)
     found = tables.async_figures(bench, deck, simulator.run(deck.text, deck.vectors), THRESHOLDS)
 
@@ -59,6 +63,7 @@ def test_asynchronous_delay_matches_batch(simulator, tmp_path, kind, state):
 def test_slower_clock_state_is_kept(simulator):
     kit, cell, pin = CELLS["clear"]
     bench, description = tables.bench_for(kit, cell, "tt_025C_1v80", "extracted")
+    bench.max_step = STEP
     figures = {}
     for state in ("low", "high"):
         deck = decks.asynchronous_deck(bench, pin, "clear", TRANSITION, LOAD, state)
@@ -73,6 +78,7 @@ def test_slower_clock_state_is_kept(simulator):
 def test_asynchronous_pin_capacitance_matches_batch(simulator, tmp_path, kind):
     kit, cell, pin = CELLS[kind]
     bench, description = tables.bench_for(kit, cell, "tt_025C_1v80", "extracted")
+    bench.max_step = STEP
     found = tables.capacitance(simulator, bench, description, pins=[pin])["pins"][pin]
 
     others = {other: False for other, direction in description.pins.items()

@@ -136,3 +136,18 @@ def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):
 
     assert "cannot read the seeds" in completed.stdout
     assert (build / "results" / "hd" / "tt_025C_1v80" / CELL / "setup_D_rise.failed").is_file()
+
+
+def test_characterise_hands_out_the_longest_tables_first(monkeypatch):
+    from twin_margin import cli
+    given = []
+    monkeypatch.setattr(pool, "characterise", lambda found, jobs=2: given.extend(found) or [])
+    monkeypatch.chdir(ROOT)
+
+    cli.main(["characterise", "--kit", "hd", "--cell", "dfrtp_4", "--corner", "tt_025C_1v80",
+              "--corner", "ss_n55C_1v60"])
+
+    kinds = [job[4][0] for job in given]
+    assert kinds == sorted(kinds, key=cli.LONGEST_FIRST.index)
+    assert kinds[0] == "async" and kinds[-1] == "capacitance"
+    assert len(given) == 14

@@ -98,3 +98,59 @@ def test_confirming_pass_reproduces_the_seeded_searches():
     # nominal, flatness, two bracket ends and at most two steps
     assert again[0]["simulations"] <= 6 < first["simulations"]
     assert again[0]["nominal"] == pytest.approx(C0 * 1e9, rel=0.01)
+
+
+def test_seed_holds_tells_an_absent_table_from_a_garbled_file(tmp_path):
+    results(tmp_path / "results")
+    out = seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+    assert seeds.holds(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "hold_D_fall")
+    assert not seeds.holds(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_D_fall")
+    assert not seeds.holds(tmp_path / "seeds", "hd", "ss_n55C_1v60", CELL, "hold_D_fall")
+    assert not seeds.holds(tmp_path / "seeds", "hd", "tt_025C_1v80", "nokit_cell", "hold_D_fall")
+    out.write_text(out.read_text()[:-20])
+    with pytest.raises(CharacterisationError, match="cannot read the seeds"):
+        seeds.holds(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "hold_D_fall")
+
+
+def test_results_searched_from_a_seed_give_the_same_seed_back(tmp_path):
+    cell = tmp_path / "results" / CELL
+    cell.mkdir(parents=True)
+    (cell / "setup_D_rise.json").write_text(json.dumps(
+        {"kind": "setup", "seed": seed(), "seeded_from": {"commit": "0123456789ab"}}))
+
+    seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+    assert seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_D_rise") == seed()
+
+
+@pytest.mark.parametrize("arc, mode", [("setup_D_rise", "seeded"), ("setup_D_fall", "refine")])
+def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypatch, arc, mode):
+    results(tmp_path / "results")
+    seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds",
+                  "make libs at commit 0123456789ab")
+    monkeypatch.setattr(tables, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("TWIN_MARGIN_CACHE", str(tmp_path / "cache"))
+    given = []
+
+    def table(simulator, bench, description, kit, task, fraction, points, mode, seed):
+        given.append((mode, seed))
+        return {"kind": task[1]}
+    monkeypatch.setattr(tables, "constraint_table", table)
+    home = tmp_path.cwd()
+    try:
+        name, passed, note = tables.run_task("hd", CELL, "tt_025C_1v80", "extracted",
+                                             ("constraint", *arc.split("_")), mode="refine",
+                                             seeds=str(tmp_path / "seeds"))
+    finally:
+        import os
+        os.chdir(home)
+    assert passed, note
+    assert given[0][0] == mode
+    written = json.loads((tmp_path / "build" / "results" / "hd" / "tt_025C_1v80" / CELL /
+                          f"{arc}.json").read_text())
+    if mode == "seeded":
+        assert given[0][1] == seed()
+        assert written["seeded_from"]["command"] == "make libs at commit 0123456789ab"
+    else:
+        assert given[0][1] is None and "seeded_from" not in written

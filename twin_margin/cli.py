@@ -10,6 +10,11 @@ from . import cells, corners, decks, kits, netlists, pool, tables
 from .search import PUSHOUT
 
 
+# a seeded constraint table is some 350 runs of 0.5 s; a delay or asynchronous table, 49 or 98
+# runs of 3 to 11 s at the slew step
+LONGEST_FIRST = ("async", "delay", "constraint", "capacitance")
+
+
 def characterise(args):
     kit = kits.kit(args.kit)
     for corner in args.corner:
@@ -36,6 +41,8 @@ def characterise(args):
             for task in selected:
                 jobs.append((args.kit, full, corner, args.netlist, task, args.fraction,
                              args.points, not args.no_cache, mode, seeds))
+    # longest first, so that no long table starts last while the other workers wait
+    jobs.sort(key=lambda job: LONGEST_FIRST.index(job[4][0]))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     failures = pool.characterise(jobs, jobs=args.jobs)
     for failure in failures:
@@ -232,11 +239,11 @@ def main(argv=None):
     run.add_argument("--arc", action="append", help="only these arcs (setup_D_rise, delay_Q, ...)")
     run.add_argument("--points", type=points, help="only these clock:data transitions, ns")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
-    grids = run.add_mutually_exclusive_group()
-    grids.add_argument("--refine", action="store_true",
-                       help="refine the constraint axes, then search every point again from there")
-    grids.add_argument("--seeds", help="search the constraint tables again from the seed files "
-                                       "in this folder (lib/seeds)")
+    run.add_argument("--refine", action="store_true",
+                     help="refine the constraint axes, then search every point again from there; "
+                          "with --seeds, only the tables that have no seed")
+    run.add_argument("--seeds", help="search the constraint tables again from the seed files "
+                                     "in this folder (lib/seeds)")
     for name, text in (("liberty", "write one Liberty fragment per cell and corner"),
                        ("merge", "merge the fragments of a kit and corner"),
                        ("seeds", "collect the refined axes and offsets of a kit and corner"),

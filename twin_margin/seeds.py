@@ -36,6 +36,22 @@ def seed(folder, kit, corner, cell, arc):
                                     f"{arc}") from None
 
 
+def holds(folder, kit, corner, cell, arc):
+    """Whether the seed file of a kit and corner holds a table; a garbled file fails."""
+    file = path(folder, kit, corner)
+    if not file.is_file():
+        return False
+    cells = read(file)["cells"]
+    return isinstance(cells.get(cell), dict) and arc in cells[cell]
+
+
+def origin(folder, kit, corner):
+    """The commit and command that made the seed file of a kit and corner."""
+    data = read(path(folder, kit, corner))
+    return {"file": path(folder, kit, corner).name, "commit": data.get("commit"),
+            "command": data.get("command")}
+
+
 def collect(kit, cells, corner, results, out_dir, command):
     """Seed file of one kit and corner from the refined result files of the cells."""
     found = {}
@@ -48,7 +64,7 @@ def collect(kit, cells, corner, results, out_dir, command):
                 raise CharacterisationError(f"cannot read {result}: {error}") from None
             if data.get("kind") not in ("setup", "hold"):
                 continue
-            if "refinement" not in data or "seed" not in data:
+            if "seed" not in data or not ("refinement" in data or "seeded_from" in data):
                 raise CharacterisationError(f"{result} was not made by a refining run")
             found.setdefault(cell, {})[result.stem] = data["seed"]
     if not found:

@@ -377,10 +377,15 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     try:
         if task[0] == "constraint":
             seed = None
-            if mode == "seeded":
+            # a refining run with a seed folder searches again from the seeds it finds
+            if mode == "seeded" or (mode == "refine" and seeds is not None
+                                    and seeds_file.holds(seeds, kit, corner_name, bench.cell, name)):
+                mode = "seeded"
                 seed = seeds_file.seed(seeds, kit, corner_name, bench.cell, name)
             data = constraint_table(simulator, bench, description, kit, task, fraction, points,
                                     mode, seed)
+            if mode == "seeded":
+                data["seeded_from"] = seeds_file.origin(seeds, kit, corner_name)
             data.update(side_state_fields(description))
         elif task[0] == "delay":
             data = delay_table(simulator, bench, description, header, task)

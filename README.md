@@ -24,7 +24,7 @@ signs it off. The two commands underneath are:
 | purpose | command |
 | --- | --- |
 | main job on the default sample (dfxtp_1 of hd at tt_025C_1v80 and ss_n55C_1v60) | `make sample` |
-| tests | `python3 -m pytest -q tests` |
+| tests, two at a time | `python3 -m pytest -q -n 2 tests` |
 
 `make sample` writes `build/lib/sky130_fd_sc_hd__tt_025C_1v80.lib` and
 `build/lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, and `make sample KIT=hdll` writes the hdll sample
@@ -35,9 +35,9 @@ and fails when a table misses by more than 3 ps. `make validate` re-simulates ev
 pushout point in one batch ngspice run per table, and `make report` writes
 `reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint.
 
-`make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of
-hdll, at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes, writes the
-seeds into `lib/seeds/`, and writes the reports, the unseen-point reports
+`make libs` builds the release (dfxtp_1 and dfrtp_4 of hd, dfrtp_4 of hdll, at tt_025C_1v80 and
+ss_n55C_1v60) into `lib/` with refined constraint axes, searching a table that has a committed seed
+again from it and refining the others, writes the seeds into `lib/seeds/`, and writes the reports, the unseen-point reports
 (`reports/KIT/CORNER.unseen.md`) and the pushout re-simulation reports
 (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each library names. Signoff judges the committed release on every landing
 through `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in
@@ -72,6 +72,7 @@ means that everything that failed stands on `signoff/pending`, which CI prints.
 | numpy | waveform arithmetic |
 | psutil | the resident-memory test |
 | pytest | tests |
+| pytest-xdist | running the tests on two workers (`-n 2`) |
 
 Every package named in the specification was served, so no substitute is used. libngspice is bound
 with ctypes from the standard library.
