@@ -227,3 +227,17 @@ def test_direct_value_below_the_pass_fail_offset_is_reached_by_halving():
 
     assert at_target(narrow, found.direct * 1e-9) or \
         found.direct * 1e-9 == pytest.approx(expected, abs=0.2 * PS)
+
+
+def test_relative_library_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_path):
+    from twin_margin import cli, unseen
+    given = []
+    monkeypatch.setattr(unseen, "run", lambda kit, corner, library, cells, jobs, cache:
+                        given.append(library) or ([], [], []))
+    monkeypatch.setattr(unseen, "report_lines", lambda *args: ["report"])
+    monkeypatch.chdir(tmp_path)
+
+    cli.main(["unseen", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
+              "--library", "lib/sky130_fd_sc_hd__CORNER.lib", "--report", "CORNER.unseen.md"])
+
+    assert given == [tmp_path / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"]
