@@ -6,7 +6,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Library: `build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib`
 Library commit: 274b686174bd
-Run: `twin-margin unseen --kit hd --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hd__CORNER.lib --report reports/left-out/sky130_fd_sc_hd__CORNER.unseen.md --jobs 2` at commit e0ca4d9c521c
+Run: `twin-margin unseen --kit hd --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hd__CORNER.lib --report reports/left-out/sky130_fd_sc_hd__CORNER.unseen.md --jobs 2` at commit 1986a168c1d3
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,11 +15,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-
-- FAIL sky130_fd_sc_hd__dfstp_2 setup_D_rise: cannot read build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 setup_D_fall: cannot read build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 hold_D_rise: cannot read build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 hold_D_fall: cannot read build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__ss_n55C_1v60.lib'
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 4 | -7.37 | 0.353 | 0.8 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 4 | -7.05 | 1.2 | 0.157 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 4 | -18.92 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 4 | -11.15 | 0.157 | 0.353 | FAIL |
 
 Verdict: FAIL
 
@@ -27,3 +26,19 @@ Verdict: FAIL
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.157 | 0.353 | -129.71 | -124.67 | +5.03 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.353 | 0.8 | -278.66 | -286.03 | -7.37 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.8 | 1.2 | -340.05 | -341.35 | -1.30 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 1.2 | 0.157 | 334.88 | 333.99 | -0.89 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.157 | 0.353 | -126.72 | -123.56 | +3.15 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.353 | 0.8 | -181.00 | -181.03 | -0.03 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.8 | 1.2 | -170.73 | -172.32 | -1.59 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 1.2 | 0.157 | 141.96 | 134.91 | -7.05 | 9 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.157 | 0.353 | 362.04 | 343.12 | -18.92 | 11 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.353 | 0.8 | 532.41 | 524.64 | -7.78 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.8 | 1.2 | 607.61 | 600.71 | -6.90 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.2 | 0.157 | -100.00 | -108.97 | -8.96 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.157 | 0.353 | 189.64 | 178.49 | -11.15 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.353 | 0.8 | 247.62 | 243.55 | -4.07 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.8 | 1.2 | 238.79 | 239.28 | +0.49 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 1.2 | 0.157 | -95.51 | -90.07 | +5.45 | 7 |

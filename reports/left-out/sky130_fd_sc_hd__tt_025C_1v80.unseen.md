@@ -4,7 +4,7 @@
 
 Library: `build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib`
 Library commit: 274b686174bd
-Run: `twin-margin unseen --kit hd --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hd__CORNER.lib --report reports/left-out/sky130_fd_sc_hd__CORNER.unseen.md --jobs 2` at commit e0ca4d9c521c
+Run: `twin-margin unseen --kit hd --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hd__CORNER.lib --report reports/left-out/sky130_fd_sc_hd__CORNER.unseen.md --jobs 2` at commit 1986a168c1d3
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -13,11 +13,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-
-- FAIL sky130_fd_sc_hd__dfstp_2 setup_D_rise: cannot read build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 setup_D_fall: cannot read build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 hold_D_rise: cannot read build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hd__dfstp_2 hold_D_fall: cannot read build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hd__tt_025C_1v80.lib'
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 4 | +4.55 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 4 | -9.60 | 1.2 | 0.157 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 4 | -7.71 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 4 | +9.15 | 1.2 | 0.157 | FAIL |
 
 Verdict: FAIL
 
@@ -25,3 +24,19 @@ Verdict: FAIL
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.157 | 0.353 | -69.24 | -64.69 | +4.55 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.353 | 0.8 | -132.05 | -132.40 | -0.35 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.8 | 1.2 | -165.82 | -163.68 | +2.15 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 1.2 | 0.157 | 115.88 | 112.43 | -3.45 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.157 | 0.353 | -68.88 | -64.55 | +4.33 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.353 | 0.8 | -78.08 | -75.62 | +2.46 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 0.8 | 1.2 | -71.64 | -72.25 | -0.61 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 1.2 | 0.157 | 1.71 | -7.88 | -9.60 | 9 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.157 | 0.353 | 190.41 | 182.70 | -7.71 | 7 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.353 | 0.8 | 285.58 | 284.41 | -1.17 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.8 | 1.2 | 335.83 | 334.14 | -1.69 | 5 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.2 | 0.157 | -6.38 | -6.65 | -0.27 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.157 | 0.353 | 102.21 | 94.02 | -8.19 | 9 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.353 | 0.8 | 115.85 | 110.38 | -5.46 | 9 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.8 | 1.2 | 106.23 | 105.85 | -0.38 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 1.2 | 0.157 | 16.91 | 26.06 | +9.15 | 9 |

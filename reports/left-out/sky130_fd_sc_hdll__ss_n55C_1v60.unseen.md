@@ -6,7 +6,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Library: `build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib`
 Library commit: 274b686174bd
-Run: `twin-margin unseen --kit hdll --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hdll__CORNER.lib --report reports/left-out/sky130_fd_sc_hdll__CORNER.unseen.md --jobs 2` at commit e0ca4d9c521c
+Run: `twin-margin unseen --kit hdll --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hdll__CORNER.lib --report reports/left-out/sky130_fd_sc_hdll__CORNER.unseen.md --jobs 2` at commit 1986a168c1d3
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,11 +15,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-
-- FAIL sky130_fd_sc_hdll__dfstp_2 setup_D_rise: cannot read build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 setup_D_fall: cannot read build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 hold_D_rise: cannot read build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 hold_D_fall: cannot read build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__ss_n55C_1v60.lib'
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 4 | -3.84 | 0.353 | 0.8 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 4 | -4.35 | 1.2 | 0.157 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 4 | -14.92 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 4 | -11.55 | 0.157 | 0.353 | FAIL |
 
 Verdict: FAIL
 
@@ -27,3 +26,19 @@ Verdict: FAIL
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.157 | 0.353 | -103.59 | -100.89 | +2.70 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.353 | 0.8 | -230.56 | -234.39 | -3.84 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.8 | 1.2 | -283.49 | -282.16 | +1.34 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.2 | 0.157 | 273.34 | 271.96 | -1.39 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.157 | 0.353 | -129.90 | -126.31 | +3.59 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.353 | 0.8 | -177.24 | -177.32 | -0.08 | 8 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.8 | 1.2 | -171.27 | -172.43 | -1.16 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.2 | 0.157 | 93.26 | 88.91 | -4.35 | 10 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.157 | 0.353 | 329.64 | 314.72 | -14.92 | 9 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.353 | 0.8 | 467.49 | 460.85 | -6.64 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.8 | 1.2 | 532.01 | 525.81 | -6.20 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.2 | 0.157 | -34.47 | -43.41 | -8.94 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.157 | 0.353 | 190.73 | 179.18 | -11.55 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.353 | 0.8 | 236.44 | 232.60 | -3.85 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.8 | 1.2 | 229.19 | 229.22 | +0.03 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.2 | 0.157 | -50.55 | -47.85 | +2.70 | 5 |

@@ -4,7 +4,7 @@
 
 Library: `build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib`
 Library commit: 274b686174bd
-Run: `twin-margin unseen --kit hdll --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hdll__CORNER.lib --report reports/left-out/sky130_fd_sc_hdll__CORNER.unseen.md --jobs 2` at commit e0ca4d9c521c
+Run: `twin-margin unseen --kit hdll --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --library build/earlier/sky130_fd_sc_hdll__CORNER.lib --report reports/left-out/sky130_fd_sc_hdll__CORNER.unseen.md --jobs 2` at commit 1986a168c1d3
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -13,11 +13,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-
-- FAIL sky130_fd_sc_hdll__dfstp_2 setup_D_rise: cannot read build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 setup_D_fall: cannot read build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 hold_D_rise: cannot read build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib'
-- FAIL sky130_fd_sc_hdll__dfstp_2 hold_D_fall: cannot read build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib: [Errno 2] No such file or directory: 'build/earlier/sky130_fd_sc_hdll__tt_025C_1v80.lib'
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 4 | +3.09 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 4 | -5.96 | 1.2 | 0.157 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 4 | -6.38 | 0.157 | 0.353 | FAIL |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 4 | -6.69 | 0.157 | 0.353 | FAIL |
 
 Verdict: FAIL
 
@@ -25,3 +24,19 @@ Verdict: FAIL
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.157 | 0.353 | -71.16 | -68.06 | +3.09 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.353 | 0.8 | -140.05 | -141.33 | -1.27 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.8 | 1.2 | -176.56 | -175.46 | +1.10 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.2 | 0.157 | 106.04 | 108.36 | +2.31 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.157 | 0.353 | -69.75 | -66.15 | +3.60 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.353 | 0.8 | -81.55 | -79.97 | +1.58 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.8 | 1.2 | -77.04 | -77.50 | -0.46 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.2 | 0.157 | 0.70 | -5.26 | -5.96 | 10 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.157 | 0.353 | 185.82 | 179.44 | -6.38 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.353 | 0.8 | 281.32 | 283.19 | +1.87 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.8 | 1.2 | 336.55 | 335.87 | -0.68 | 5 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.2 | 0.157 | 9.11 | 4.90 | -4.20 | 7 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.157 | 0.353 | 100.53 | 93.84 | -6.69 | 9 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.353 | 0.8 | 115.87 | 112.18 | -3.68 | 8 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.8 | 1.2 | 110.50 | 110.13 | -0.37 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.2 | 0.157 | 19.99 | 25.39 | +5.41 | 7 |
