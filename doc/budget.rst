@@ -307,6 +307,86 @@ A search counts the nominal runs with the lead check, both bracket ends, the
 pass-fail bisection and the pushout steps. The first point of each table row
 starts cold from ``[-L, L]``, and later points start from the row's trend.
 
+Refinement
+----------
+
+The release build of commit ee11fbc refined the twelve constraint tables of
+dfrtp_4 (hd at both corners, hdll at ss_n55C_1v60) and searched the others
+again from their seeds. The refining runs took about 100 minutes on six to
+seven workers of the 8-core machine, which other jobs shared.
+
+.. list-table:: Refinement of the release tables of hd dfrtp_4
+   :header-rows: 1
+
+   * - corner
+     - table
+     - axes
+     - probes
+     - probe runs
+     - confirming runs
+     - worst miss of each round (ps)
+   * - ss_n55C_1v60
+     - setup_D_rise
+     - 8 by 7
+     - 139
+     - 2044
+     - 280
+     - -20.14, -6.02, 2.27
+   * - ss_n55C_1v60
+     - setup_D_fall
+     - 9 by 7
+     - 158
+     - 2672
+     - 315
+     - -22.12, -8.51, -2.94, -2.44
+   * - ss_n55C_1v60
+     - hold_D_rise
+     - 8 by 7
+     - 139
+     - 2267
+     - 330
+     - 14.50, 8.08, 3.22, -2.30
+   * - ss_n55C_1v60
+     - hold_D_fall
+     - 8 by 11
+     - 227
+     - 3216
+     - 443
+     - -19.04, -7.29, -2.87, 4.07, 3.15, 2.50
+   * - tt_025C_1v80
+     - setup_D_rise
+     - 9 by 7
+     - 158
+     - 2580
+     - 315
+     - -23.75, -11.72, -3.29, 2.39
+   * - tt_025C_1v80
+     - setup_D_fall
+     - 10 by 8
+     - 205
+     - 3422
+     - 400
+     - -16.74, -7.06, -3.45, -2.64, -2.39
+   * - tt_025C_1v80
+     - hold_D_rise
+     - 8 by 7
+     - 139
+     - 2039
+     - 304
+     - 16.80, 8.83, 3.20, -2.23
+   * - tt_025C_1v80
+     - hold_D_fall
+     - 8 by 8
+     - 161
+     - 2327
+     - 327
+     - 14.86, 6.09, 4.31, 2.37
+
+A probe is a full search of 14 to 17 runs on average, warm-started from the
+bilinear value. The shipped grid points, and new grid points that no probe
+searched, add one search each, so a refined table costs some 2,500 to 4,000
+runs, eight to ten times its confirming pass. dfstp_2 of both kits was not refined in the time of this build.
+
 Wall time
 ---------
 
@@ -341,6 +421,48 @@ Wall time
    * - CI total
      - 30 min 33 s
      - ``CI=true bash .ci/run`` on a clean clone of commit 7d9c864 (see below)
+
+.. list-table:: CI on two cores, clean clone of commit ee11fbc
+   :header-rows: 1
+
+   * - step
+     - time
+   * - install
+     - 21 s
+   * - tests (``pytest -n 2``, 711 tests)
+     - 5 min 6 s
+   * - hd sample (dfxtp_1, two corners, 8 constraint tables on refined axes)
+     - 14 min 31 s
+   * - hd unseen points (391 points)
+     - 9 min 23 s
+   * - hd pushout re-simulation (511 points)
+     - 3 min 48 s
+   * - hdll sample (dfrtp_4, tt_025C_1v80, 4 constraint tables on refined axes)
+     - 12 min 3 s
+   * - hdll unseen points (156 points)
+     - 3 min 46 s
+   * - hdll pushout re-simulation (210 points)
+     - 1 min 59 s
+   * - ``signoff run`` of hd with five faults
+     - 4 min 19 s
+   * - ``signoff run`` of hdll, hd_release and hdll_release
+     - 42 s
+   * - total
+     - 56 min 5 s
+
+The run was ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on a clean
+clone, held to two cores of the 8-core machine while the release build ran on
+the other six. It passes the 45 minutes of the budget, and stays within the 60
+minutes of the specification by less than 4 minutes. Its release step failed,
+because the release libraries of that commit were the earlier ones; the
+release step itself takes seconds. The landing CI run of commit 3a446b1, with
+the tests run one at a time and the tables handed out in task order, took
+64 min 51 s. The tests took 11 min 20 s one at a time in a CI run of commit
+3a446b1 on this machine, and 5 min 6 s on two workers here; handing out the asynchronous and clock-to-Q tables
+first (49 and 98 runs of 3 to 11 s, against some 350 runs of 0.5 s for a seeded
+constraint table) keeps the longest table from starting last. The unseen
+points cost 5.3 runs each at half the constraint step, and the seeded
+confirming pass 5.0 to 5.6 runs a point.
 
 .. list-table:: CI on two workers, clean clone of commit 7d9c864
    :header-rows: 1

@@ -269,6 +269,9 @@ constraint axes answer, in the numbering of that review.
        offsets and tests every unseen point by bracket. Constraint decks load
        the cell with fast clock edges and run at tight truncation tolerances
        with a long largest step, which cut a run by a factor of two to eight.
+       The tests run on two workers, and the longest tables are handed out
+       first. CI on two cores took 56 min 5 s at commit ee11fbc: within the
+       specification's 60 minutes, over the project's 45.
      - The measured CI time in the budget.
    * - 30
      - The constraint step was studied at nominal clock-to-Q only.

@@ -206,13 +206,309 @@ above were made before the transition tables moved to a 2 ps step (at commit
 The catch itself is repeated by every signoff run of ``signoff/hd.toml``, and
 the run at commit 274b686 reported the fault caught by the arcs check.
 
+Unseen points
+-------------
+
+``twin-margin unseen`` (``make unseen`` on the sample, ``make libs`` on the
+release) searches every written setup and hold table directly at points 0.3
+and 0.7 of its intervals, one point in every grid cell, and compares the
+direct pushout with Liberty's bilinear interpolation of the table. The bound
+is the specification's 3 ps. The sample figures below come from the CI run on
+a clean clone of commit ee11fbc (``CI=true bash .ci/run``); every table passed.
+
+.. list-table:: Unseen points of the CI sample, clean clone of commit ee11fbc
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - cell
+     - table
+     - axes
+     - points
+     - worst error (ps)
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - hold_D_fall
+     - 9 by 8
+     - 56
+     - +1.53
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - hold_D_rise
+     - 8 by 7
+     - 42
+     - -1.42
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - setup_D_fall
+     - 10 by 8
+     - 63
+     - -1.83
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - setup_D_rise
+     - 9 by 7
+     - 48
+     - +1.84
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - hold_D_fall
+     - 9 by 8
+     - 56
+     - -1.83
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - hold_D_rise
+     - 7 by 7
+     - 36
+     - +1.48
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - setup_D_fall
+     - 9 by 7
+     - 48
+     - -2.43
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - setup_D_rise
+     - 8 by 7
+     - 42
+     - +1.29
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_fall
+     - 7 by 7
+     - 36
+     - +2.01
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_rise
+     - 6 by 7
+     - 30
+     - +1.32
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_fall
+     - 9 by 7
+     - 48
+     - -2.29
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_rise
+     - 8 by 7
+     - 42
+     - +1.50
+
+The release libraries were checked by ``make libs`` at commit ee11fbc, whose
+unseen-point reports are committed as ``reports/KIT/CORNER.unseen.md``. Every
+table passed; the worst error is -2.43 ps (hd dfxtp_1 setup fall at
+ss_n55C_1v60, clock 0.218 ns, data 0.028 ns). The dfxtp_1 tables of hd and the tt_025C_1v80 tables of hdll
+dfrtp_4 were searched again from their seeds; the others were refined in that
+build.
+
+.. list-table:: Unseen points of the release, make libs at commit ee11fbc
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - cell
+     - table
+     - axes
+     - points
+     - worst error (ps)
+   * - hd
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_fall
+     - 8 by 8
+     - 49
+     - +1.31
+   * - hd
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_rise
+     - 8 by 7
+     - 42
+     - -1.56
+   * - hd
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_fall
+     - 10 by 8
+     - 63
+     - -1.91
+   * - hd
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_rise
+     - 9 by 7
+     - 48
+     - +1.91
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - hold_D_fall
+     - 9 by 8
+     - 56
+     - +1.53
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - hold_D_rise
+     - 8 by 7
+     - 42
+     - -1.42
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - setup_D_fall
+     - 10 by 8
+     - 63
+     - -1.83
+   * - hd
+     - tt_025C_1v80
+     - dfxtp_1
+     - setup_D_rise
+     - 9 by 7
+     - 48
+     - +1.84
+   * - hd
+     - ss_n55C_1v60
+     - dfrtp_4
+     - hold_D_fall
+     - 8 by 11
+     - 70
+     - -2.26
+   * - hd
+     - ss_n55C_1v60
+     - dfrtp_4
+     - hold_D_rise
+     - 8 by 7
+     - 42
+     - -1.54
+   * - hd
+     - ss_n55C_1v60
+     - dfrtp_4
+     - setup_D_fall
+     - 9 by 7
+     - 48
+     - -2.19
+   * - hd
+     - ss_n55C_1v60
+     - dfrtp_4
+     - setup_D_rise
+     - 8 by 7
+     - 42
+     - +1.28
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - hold_D_fall
+     - 9 by 8
+     - 56
+     - -1.83
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - hold_D_rise
+     - 7 by 7
+     - 36
+     - +1.48
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - setup_D_fall
+     - 9 by 7
+     - 48
+     - -2.43
+   * - hd
+     - ss_n55C_1v60
+     - dfxtp_1
+     - setup_D_rise
+     - 8 by 7
+     - 42
+     - +1.29
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_fall
+     - 7 by 7
+     - 36
+     - +2.01
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - hold_D_rise
+     - 6 by 7
+     - 30
+     - +1.32
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_fall
+     - 9 by 7
+     - 48
+     - -2.29
+   * - hdll
+     - tt_025C_1v80
+     - dfrtp_4
+     - setup_D_rise
+     - 8 by 7
+     - 42
+     - +1.50
+   * - hdll
+     - ss_n55C_1v60
+     - dfrtp_4
+     - hold_D_fall
+     - 8 by 10
+     - 63
+     - -1.93
+   * - hdll
+     - ss_n55C_1v60
+     - dfrtp_4
+     - hold_D_rise
+     - 6 by 6
+     - 25
+     - +1.20
+   * - hdll
+     - ss_n55C_1v60
+     - dfrtp_4
+     - setup_D_fall
+     - 8 by 6
+     - 35
+     - -2.03
+   * - hdll
+     - ss_n55C_1v60
+     - dfrtp_4
+     - setup_D_rise
+     - 7 by 6
+     - 30
+     - -1.28
+
+The earlier release's 3 by 3 tables of dfstp_2, checked by the same command
+on those libraries (``reports/left-out/``), missed by 3.09 to 18.92 ps, so
+dfstp_2 is left out of this release and stands on the pending list.
+
 Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-committed release libraries (made at commit 274b686) with
+release libraries made at commit ee11fbc, on their refined axes, with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
-lib/LIBRARY``. Every point passed.
+lib/LIBRARY`` (run by ``make libs``; reports in
+``reports/KIT/CORNER.pushout.md``). Every point passed.
 
 .. list-table:: Worst error of the re-simulated clock-to-Q against (1 + f) times nominal
    :header-rows: 1
@@ -223,28 +519,25 @@ lib/LIBRARY``. Every point passed.
      - points
      - worst error (%)
    * - hd
-     - dfxtp_1, dfrtp_4, dfstp_2
+     - dfxtp_1, dfrtp_4
      - tt_025C_1v80
-     - 108
-     - 0.297
+     - 534
+     - 0.047
    * - hd
-     - dfxtp_1, dfrtp_4, dfstp_2
+     - dfxtp_1, dfrtp_4
      - ss_n55C_1v60
-     - 108
-     - 0.253
+     - 503
+     - 0.045
    * - hdll
-     - dfrtp_4, dfstp_2
+     - dfrtp_4
      - tt_025C_1v80
-     - 72
-     - 0.102
+     - 210
+     - 0.046
    * - hdll
-     - dfrtp_4, dfstp_2
+     - dfrtp_4
      - ss_n55C_1v60
-     - 72
-     - 0.375
-
-The hd figures come from the release build at commit 5abce97, whose
-constraint results the later builds took unchanged from the deck cache.
+     - 206
+     - 0.049
 
 Medians against the kit
 -----------------------

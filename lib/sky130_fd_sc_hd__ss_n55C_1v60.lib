@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit 274b686174bd. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit ee11fbc42215. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
     delay_model : "table_lookup";
@@ -39,11 +39,35 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_7_7_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_8_11_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    }
+    lu_table_template ("vio_8_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_9_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_9_8_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776000000;
@@ -92,19 +116,30 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1992924661, 0.3995560389, 0.6966274424", \
-                        "0.0055945778, 0.2110653711, 0.5063016509", \
-                        "-0.1794244006, 0.0162860638, 0.3050755715");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1991570406, 0.2557067549, 0.3062167218, 0.3991607325, 0.4829378924, 0.5588357402, 0.6965929683", \
+                        "0.1358752992, 0.1926845659, 0.2433956752, 0.3372089125, 0.4212480820, 0.4973986826, 0.6352232087", \
+                        "0.0825027264, 0.1410739857, 0.1930517323, 0.2870708377, 0.3705254593, 0.4462241336, 0.5831476694", \
+                        "0.0401077594, 0.0978908318, 0.1509598133, 0.2460085032, 0.3296494337, 0.4052021964, 0.5416241376", \
+                        "0.0059653858, 0.0630457866, 0.1157353296, 0.2109346056, 0.2946524031, 0.3701481906, 0.5063209910", \
+                        "-0.0507172907, 0.0059155142, 0.0571586106, 0.1509652579, 0.2344179884, 0.3096109589, 0.4451873976", \
+                        "-0.0980390190, -0.0416656560, 0.0088484674, 0.1006249647, 0.1836119321, 0.2584077027, 0.3933039145", \
+                        "-0.1787865413, -0.1227850973, -0.0730547726, 0.0160722098, 0.0973386042, 0.1715452915, 0.3052322209");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2715536443, 0.5657259924, 1.1685749746", \
-                        "0.0600249750, 0.3504994110, 0.9481338643", \
-                        "-0.2124309555, 0.0828101368, 0.6663044831");
+                fall_constraint ("vio_9_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.1937500000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2715752621, 0.3049486514, 0.3410807929, 0.4151792873, 0.5651744064, 0.8708501792, 1.1680215464", \
+                        "0.2032670970, 0.2365131245, 0.2725938487, 0.3466918566, 0.4969806314, 0.8043884744, 1.1042900410", \
+                        "0.1738120294, 0.2068350320, 0.2428487550, 0.3169620069, 0.4674392175, 0.7748335088, 1.0739140276", \
+                        "0.1479444100, 0.1801350956, 0.2157839396, 0.2896753812, 0.4399385381, 0.7467181867, 1.0446852070", \
+                        "0.1021559907, 0.1347712346, 0.1699745786, 0.2426774021, 0.3920006757, 0.6971799315, 0.9929218418", \
+                        "0.0604600995, 0.0934980733, 0.1290645741, 0.2018147194, 0.3502294015, 0.6538933416, 0.9478151514", \
+                        "-0.0161877272, 0.0171105349, 0.0530335505, 0.1264470562, 0.2746608430, 0.5756561726, 0.8667494596", \
+                        "-0.0856841466, -0.0520528624, -0.0159303726, 0.0578870531, 0.2063338320, 0.5058043939, 0.7946696014", \
+                        "-0.2120933500, -0.1776098203, -0.1408880867, -0.0664157975, 0.0824984237, 0.3798045317, 0.6659988930");
                 }
             }
             timing () {
@@ -113,19 +148,29 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0685591812, -0.2628621854, -0.5321022410", \
-                        "0.0692991654, -0.1237860280, -0.3876332124", \
-                        "0.2381589678, 0.0511682253, -0.2110819097");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0684534139, -0.1252914702, -0.1759106142, -0.2624040801, -0.3389795592, -0.4080972487, -0.5316863108", \
+                        "-0.0404402862, -0.0986688512, -0.1497750605, -0.2359726313, -0.3119758462, -0.3806980283, -0.5039478561", \
+                        "-0.0188979449, -0.0778566981, -0.1294141199, -0.2152824550, -0.2906112285, -0.3587660065, -0.4811803041", \
+                        "0.0144983336, -0.0429453623, -0.0947678946, -0.1809330650, -0.2558561292, -0.3235220141, -0.4451653895", \
+                        "0.0688334470, 0.0125746661, -0.0375161304, -0.1238597976, -0.1988070383, -0.2663288593, -0.3876426767", \
+                        "0.1165499814, 0.0606988920, 0.0116128468, -0.0737060215, -0.1486897624, -0.2162320623, -0.3375269713", \
+                        "0.1598101717, 0.1042569351, 0.0555941338, -0.0285897712, -0.1034028906, -0.1709290690, -0.2922531125", \
+                        "0.2376458791, 0.1825330258, 0.1343775108, 0.0511789590, -0.0223896287, -0.0898063278, -0.2110961709");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0202154167, -0.3006689255, -0.7654054285", \
-                        "0.1798370550, -0.1114473921, -0.6286961801", \
-                        "0.4907986556, 0.1666606090, -0.3797857631");
+                fall_constraint ("vio_8_11_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0253125000, 0.0406250000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0206784662, -0.0280743241, -0.0362510225, -0.0533958229, -0.0891378903, -0.1610851163, -0.3003817434, -0.4309263022, -0.5467548613, -0.6576133001, -0.7649054181", \
+                        "0.0309024780, 0.0232402418, 0.0150558542, -0.0018484002, -0.0366027315, -0.1076695530, -0.2474432314, -0.3807699029, -0.4984414946, -0.6102969939, -0.7186787936", \
+                        "0.0835653123, 0.0748822500, 0.0658691730, 0.0479901227, 0.0122579467, -0.0586075847, -0.1989333702, -0.3379741526, -0.4625025119, -0.5755018278, -0.6847699268", \
+                        "0.1788770481, 0.1693546244, 0.1593423638, 0.1396735024, 0.1019289496, 0.0300604822, -0.1113925747, -0.2538883202, -0.3887745861, -0.5142885442, -0.6287811409", \
+                        "0.2641269677, 0.2538344292, 0.2430779506, 0.2224213299, 0.1833012925, 0.1094741845, -0.0334921850, -0.1770406405, -0.3143737714, -0.4445006610, -0.5686387088", \
+                        "0.3445630031, 0.3334881458, 0.3214160227, 0.2991539953, 0.2585518212, 0.1825350215, 0.0374738804, -0.1066515787, -0.2449075264, -0.3767019506, -0.5033988599", \
+                        "0.4204946694, 0.4106333060, 0.3972014230, 0.3721785350, 0.3293249311, 0.2511377283, 0.1037956372, -0.0411782767, -0.1799354364, -0.3124149404, -0.4402280332", \
+                        "0.4896576132, 0.4821880335, 0.4698933911, 0.4425171144, 0.3965847033, 0.3161789381, 0.1665816339, 0.0206621250, -0.1186135430, -0.2515274580, -0.3798786230");
                 }
             }
         }
@@ -222,183 +267,6 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
             related_ground_pin : "VGND";
         }
     }
-    cell ("sky130_fd_sc_hd__dfstp_2") {
-        area : 26.2752000000;
-        ff ("IQ", "IQ_N") {
-            clocked_on : "CLK";
-            next_state : "D";
-            preset : "!SET_B";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            voltage_name : "VGND";
-            related_bias_pin : "VNB";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            voltage_name : "VPWR";
-            related_bias_pin : "VPB";
-        }
-        pin ("CLK") {
-            direction : "input";
-            clock : "true";
-            capacitance : 0.0019270799;
-            rise_capacitance : 0.0019270727;
-            fall_capacitance : 0.0019270871;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-        pin ("D") {
-            direction : "input";
-            capacitance : 0.0023031256;
-            rise_capacitance : 0.0023031601;
-            fall_capacitance : 0.0023030911;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1166956871, 0.2843872047, 0.5140892926", \
-                        "-0.0318672391, 0.1364184647, 0.3561104483", \
-                        "-0.1930001251, -0.0310847569, 0.1830517062");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2221729504, 0.5166334405, 1.0920100403", \
-                        "0.0033816439, 0.2949007703, 0.8625626565", \
-                        "-0.2698007799, 0.0235641514, 0.5757476752");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0549335064, -0.2136898047, -0.4117648438", \
-                        "0.0765408323, -0.0826746883, -0.2788405756", \
-                        "0.2371220595, 0.0816050409, -0.1146614305");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0021622430, -0.2717682950, -0.7188098577", \
-                        "0.2112014764, -0.0761991292, -0.5693396164", \
-                        "0.5193644877, 0.2042785971, -0.3021803772");
-                }
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "rising_edge";
-                timing_sense : "non_unate";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.9819970282, 0.9913240029, 1.0147309110, 1.0764942253, 1.2531268731, 1.7662379064, 3.2616068574", \
-                        "0.9883732932, 0.9976986424, 1.0211064341, 1.0828697115, 1.2595034778, 1.7726145967, 3.2679848830", \
-                        "1.0028675947, 1.0121935954, 1.0356010516, 1.0973625384, 1.2739963729, 1.7871059115, 3.2824737576", \
-                        "1.0299761167, 1.0393035995, 1.0627117367, 1.1244776386, 1.3011160955, 1.8142357533, 3.3096150505", \
-                        "1.1047319506, 1.1140589097, 1.1374674713, 1.1992332197, 1.3758714959, 1.8889906393, 3.3843694660", \
-                        "1.2472872218, 1.2566127391, 1.2800219940, 1.3417875880, 1.5184261380, 2.0315449298, 3.5269236384", \
-                        "1.5017403546, 1.5110685906, 1.5344775019, 1.5962432801, 1.7728764462, 2.2859984971, 3.7813746825");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0408306933, 0.0486855971, 0.0728407494, 0.1499321123, 0.3858332718, 1.0794863846, 3.1091591168", \
-                        "0.0408198026, 0.0486980886, 0.0728401525, 0.1499353575, 0.3858461009, 1.0794931089, 3.1091602800", \
-                        "0.0408335995, 0.0486983542, 0.0728379423, 0.1499360964, 0.3858457165, 1.0794910501, 3.1091599416", \
-                        "0.0408321969, 0.0486922995, 0.0728432667, 0.1499317266, 0.3858465379, 1.0794891103, 3.1091590233", \
-                        "0.0408289243, 0.0486930629, 0.0728415992, 0.1499340781, 0.3858470519, 1.0794906189, 3.1091603041", \
-                        "0.0408281850, 0.0487024320, 0.0728406901, 0.1499366441, 0.3858465652, 1.0794931743, 3.1091601784", \
-                        "0.0408381793, 0.0486935298, 0.0728459604, 0.1499330718, 0.3858473740, 1.0794933047, 3.1091602422");
-                }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.6476764544, 0.6532420097, 0.6657904196, 0.6914769799, 0.7464553324, 0.8863928900, 1.2888063683", \
-                        "0.6538946185, 0.6594570113, 0.6720097169, 0.6976941306, 0.7526735882, 0.8926113291, 1.2950249499", \
-                        "0.6680425165, 0.6736080111, 0.6861566947, 0.7118432720, 0.7668227532, 0.9067607084, 1.3091744965", \
-                        "0.7001168480, 0.7056813152, 0.7182310676, 0.7439170763, 0.7988966283, 0.9388339566, 1.3412473544", \
-                        "0.7751985666, 0.7807632318, 0.7933121514, 0.8189978652, 0.8739766411, 1.0139132698, 1.4163255925", \
-                        "0.9204274393, 0.9259911915, 0.9385405745, 0.9642253896, 1.0192035254, 1.1591386369, 1.5615485386", \
-                        "1.1766945144, 1.1822560273, 1.1948072806, 1.2204900085, 1.2754678287, 1.4154045939, 1.8178132321");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0262649341, 0.0294410765, 0.0374444687, 0.0573221577, 0.1125690959, 0.2839365590, 0.8039915169", \
-                        "0.0262503960, 0.0294490396, 0.0374501207, 0.0573277254, 0.1125682482, 0.2839388801, 0.8039914210", \
-                        "0.0262656266, 0.0294452825, 0.0374516765, 0.0573216277, 0.1125657796, 0.2839381857, 0.8039911980", \
-                        "0.0262617504, 0.0294511351, 0.0374552161, 0.0573192395, 0.1125654743, 0.2839388362, 0.8039914832", \
-                        "0.0262626972, 0.0294484258, 0.0374534321, 0.0573199515, 0.1125645707, 0.2839386489, 0.8039913407", \
-                        "0.0262579920, 0.0294498594, 0.0374535870, 0.0573191367, 0.1125654608, 0.2839390417, 0.8039914919", \
-                        "0.0262457845, 0.0294443678, 0.0374460374, 0.0573253802, 0.1125694182, 0.2839386519, 0.8039916757");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "preset";
-                timing_sense : "negative_unate";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.6226483210, 0.6308351439, 0.6530060485, 0.7148464492, 0.8920486486, 1.4052676193, 2.9006216928", \
-                        "0.6291057798, 0.6372900840, 0.6594591288, 0.7212949418, 0.8984906082, 1.4117149578, 2.9070692629", \
-                        "0.6456093327, 0.6537922965, 0.6759593121, 0.7377925258, 0.9149868960, 1.4282102163, 2.9235634477", \
-                        "0.6866048384, 0.6947858267, 0.7169506986, 0.7787827977, 0.9559744470, 1.4691942288, 2.9645450557", \
-                        "0.7841471336, 0.7923276417, 0.8144918421, 0.8763194964, 1.0535051260, 1.5667169969, 3.0620609887", \
-                        "1.0105748178, 1.0187540478, 1.0409143216, 1.1027357013, 1.2799074111, 1.7931013136, 3.2884292539", \
-                        "1.5211628246, 1.5293411719, 1.5514979737, 1.6133089505, 1.7904604293, 2.3036200729, 3.7989082678");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0311442435, 0.0401258448, 0.0669292637, 0.1473313662, 0.3844842525, 1.0789713325, 3.1091354104", \
-                        "0.0311330056, 0.0400972194, 0.0669192163, 0.1473219834, 0.3844809900, 1.0789718192, 3.1091350338", \
-                        "0.0311244547, 0.0400902156, 0.0669094423, 0.1473118226, 0.3844776376, 1.0789777693, 3.1091350719", \
-                        "0.0311048947, 0.0400965657, 0.0668995108, 0.1473088106, 0.3844748082, 1.0789725006, 3.1091354442", \
-                        "0.0311010166, 0.0400927312, 0.0668969167, 0.1473030467, 0.3844732854, 1.0789758707, 3.1091354284", \
-                        "0.0311086389, 0.0400887992, 0.0668989666, 0.1473049103, 0.3844727803, 1.0789714922, 3.1091354578", \
-                        "0.0311076339, 0.0400827320, 0.0668965711, 0.1472979057, 0.3844718943, 1.0789767778, 3.1091354007");
-                }
-            }
-        }
-        pin ("SET_B") {
-            direction : "input";
-            capacitance : 0.0036494483;
-            rise_capacitance : 0.0036622969;
-            fall_capacitance : 0.0036365997;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-    }
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192000000;
         ff ("IQ", "IQ_N") {
@@ -443,38 +311,59 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1985986263, 0.3953395960, 0.6871230813", \
-                        "-0.0008545206, 0.2002874118, 0.4867712005", \
-                        "-0.1808557447, 0.0111417614, 0.2890751031");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.1960571663, 0.2520621976, 0.3027429836, 0.3940380388, 0.4768010308, 0.5514289962, 0.6863141521", \
+                        "0.1313716490, 0.1882859953, 0.2384483086, 0.3304889434, 0.4124799776, 0.4872184700, 0.6223994890", \
+                        "0.0774339666, 0.1349542592, 0.1860563285, 0.2779193835, 0.3591238220, 0.4331208956, 0.5671418510", \
+                        "0.0339732316, 0.0911264541, 0.1430375301, 0.2354484015, 0.3165489528, 0.3901668320, 0.5232413121", \
+                        "-0.0004606895, 0.0563017009, 0.1078726575, 0.2000704853, 0.2810268565, 0.3543543300, 0.4867599463", \
+                        "-0.0564280182, -0.0000545925, 0.0503815201, 0.1410522009, 0.2213233490, 0.2940425166, 0.4253829010", \
+                        "-0.1024339190, -0.0463684619, 0.0034317049, 0.0924070600, 0.1719468216, 0.2440632331, 0.3744490995", \
+                        "-0.1805024913, -0.1248843119, -0.0758604085, 0.0109773272, 0.0889843116, 0.1602300297, 0.2890542730");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2829581188, 0.5776661292, 1.1783918550", \
-                        "0.0623314941, 0.3545220387, 0.9526510833", \
-                        "-0.2181254203, 0.0788163110, 0.6641869716");
+                fall_constraint ("vio_9_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3162500000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2828850937, 0.3166118798, 0.3528916025, 0.4271080104, 0.5771657428, 0.8824689844, 1.1779027043", \
+                        "0.2162232329, 0.2499071244, 0.2861677837, 0.3604162891, 0.5106441992, 0.8174639496, 1.1156661411", \
+                        "0.1544977562, 0.1874231557, 0.2235217858, 0.2977865073, 0.4482991687, 0.7552599477, 1.0528649228", \
+                        "0.1291635868, 0.1621284988, 0.1977658186, 0.2715524212, 0.4217874090, 0.7280530530, 1.0247450226", \
+                        "0.1058189196, 0.1389395492, 0.1746140308, 0.2479255543, 0.3977277596, 0.7032398328, 0.9989677812", \
+                        "0.0626699655, 0.0960401491, 0.1318516940, 0.2052178680, 0.3542180571, 0.6582961626, 0.9523533256", \
+                        "-0.0162766916, 0.0173253733, 0.0533735148, 0.1270606221, 0.2759807998, 0.5775699402, 0.8690172307", \
+                        "-0.0877362581, -0.0536797908, -0.0173967209, 0.0565864687, 0.2055340309, 0.5058623301, 0.7952403500", \
+                        "-0.2177546655, -0.1825929342, -0.1455127547, -0.0707078094, 0.0785066677, 0.3768666088, 0.6639723778");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0586090291, -0.2484223879, -0.5050526015", \
-                        "0.0761549624, -0.1113404383, -0.3639813871", \
-                        "0.2421309016, 0.0596136601, -0.1912973821");
+                rise_constraint ("vio_7_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0585627507, -0.1149276418, -0.1645783244, -0.2479714267, -0.3212801978, -0.3871861684, -0.5046284242", \
+                        "-0.0316162610, -0.0892584356, -0.1391367281, -0.2219529057, -0.2947060318, -0.3603373848, -0.4776977679", \
+                        "-0.0108786784, -0.0688163594, -0.1189455620, -0.2012946330, -0.2734520762, -0.3386339556, -0.4554676844", \
+                        "0.0220862498, -0.0347418325, -0.0848606966, -0.1673269452, -0.2391298742, -0.3038862781, -0.4201088098", \
+                        "0.0757270672, 0.0198787656, -0.0288996437, -0.1113031714, -0.1830642808, -0.2477560254, -0.3639427530", \
+                        "0.1652416187, 0.1102262852, 0.0625535052, -0.0183576526, -0.0897711884, -0.1543676503, -0.2705934850", \
+                        "0.2416113103, 0.1870922118, 0.1399253042, 0.0596571628, -0.0108769501, -0.0752600027, -0.1912739110");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0261436812, -0.3112389539, -0.7924594652", \
-                        "0.1681877201, -0.1256156252, -0.6644190148", \
-                        "0.4666114053, 0.1464911817, -0.4066996218");
+                fall_constraint ("vio_9_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0262758725, -0.0957051519, -0.1689075069, -0.3109023137, -0.4475720282, -0.5690277537, -0.6828034047, -0.7927359683", \
+                        "-0.0016847789, -0.0689179317, -0.1418186670, -0.2837630829, -0.4211359517, -0.5438027322, -0.6582372848, -0.7687328096", \
+                        "0.0234183698, -0.0442516230, -0.1165859078, -0.2589913882, -0.3980964233, -0.5235540358, -0.6390287940, -0.7503137788", \
+                        "0.0743566569, 0.0031430123, -0.0688090387, -0.2113418295, -0.3541328062, -0.4874366016, -0.6091913705, -0.7222595122", \
+                        "0.1230207420, 0.0483114772, -0.0239783324, -0.1665762125, -0.3105147021, -0.4474138135, -0.5760543996, -0.6962484535", \
+                        "0.1674493444, 0.0901431041, 0.0173380579, -0.1255722007, -0.2700159478, -0.4082865881, -0.5395339116, -0.6646838996", \
+                        "0.2493275169, 0.1689035694, 0.0944791977, -0.0493404026, -0.1944406359, -0.3341779740, -0.4672616788, -0.5954935220", \
+                        "0.3248090307, 0.2417622081, 0.1655585723, 0.0201644471, -0.1252705121, -0.2656734390, -0.3998745076, -0.5292961679", \
+                        "0.4651303722, 0.3752879455, 0.2959340705, 0.1465759235, -0.0001498566, -0.1412810686, -0.2764761203, -0.4071244871");
                 }
             }
         }

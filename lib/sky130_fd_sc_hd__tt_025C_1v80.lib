@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit 274b686174bd";
+    comment : "twin-margin: make libs at commit ee11fbc42215";
     define(violation_delay_degrade_pct,timing,string);
     technology("cmos");
     delay_model : "table_lookup";
@@ -39,11 +39,35 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_10_8_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("vio_8_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_8_8_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("vio_9_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_9_8_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776000000;
@@ -92,19 +116,32 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0897149155, 0.2037463655, 0.2825311582", \
-                        "0.0076623862, 0.1132556618, 0.1799758332", \
-                        "0.0020080352, 0.1026876820, 0.1632200800");
+                rise_constraint ("vio_9_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0900400566, 0.1300934944, 0.1613260732, 0.2036557224, 0.2329864663, 0.2543368081, 0.2822822907", \
+                        "0.0648780732, 0.1053219996, 0.1369623637, 0.1796210929, 0.2089307012, 0.2301593979, 0.2577264489", \
+                        "0.0462627281, 0.0868738507, 0.1175467130, 0.1591169519, 0.1878273906, 0.2086134593, 0.2356502212", \
+                        "0.0259118204, 0.0661608284, 0.0953938546, 0.1346323456, 0.1618752042, 0.1815988672, 0.2070879793", \
+                        "0.0149859790, 0.0547988392, 0.0834005226, 0.1213716282, 0.1474686016, 0.1663047439, 0.1904296886", \
+                        "0.0081636515, 0.0475643605, 0.0758313355, 0.1131328384, 0.1385415919, 0.1567624489, 0.1798400306", \
+                        "0.0007913764, 0.0394162042, 0.0672458297, 0.1039087683, 0.1284885964, 0.1460043081, 0.1679298179", \
+                        "-0.0015050298, 0.0364687644, 0.0639704094, 0.1003587019, 0.1244505158, 0.1415383595, 0.1627768021", \
+                        "0.0026055751, 0.0396229548, 0.0665592831, 0.1027227071, 0.1262742149, 0.1427881396, 0.1631474113");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1182486667, 0.3410368975, 0.6751808141", \
-                        "0.0154785834, 0.2327102316, 0.5605747374", \
-                        "-0.0514356964, 0.1631636747, 0.4860794639");
+                fall_constraint ("vio_10_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1187934223, 0.1731988088, 0.2308659786, 0.3403895362, 0.4382108679, 0.5243411600, 0.6025149813, 0.6746473770", \
+                        "0.0979460630, 0.1523648085, 0.2102188580, 0.3191434055, 0.4160637440, 0.5016126110, 0.5794514731, 0.6514154436", \
+                        "0.0806850763, 0.1348600649, 0.1926600595, 0.3008291796, 0.3971703984, 0.4822310176, 0.5596856412, 0.6314197986", \
+                        "0.0533478540, 0.1072798723, 0.1645782268, 0.2713122201, 0.3670749810, 0.4518406576, 0.5291491349, 0.6008724069", \
+                        "0.0331022360, 0.0870780608, 0.1439978725, 0.2496822814, 0.3448619509, 0.4293519476, 0.5065736831, 0.5783341752", \
+                        "0.0167419503, 0.0710518033, 0.1276181888, 0.2324203812, 0.3272373098, 0.4114733814, 0.4885332322, 0.5602394798", \
+                        "-0.0089090355, 0.0461863073, 0.1024448217, 0.2058775317, 0.2999359664, 0.3837839422, 0.4606269762, 0.5322274720", \
+                        "-0.0273492658, 0.0282030462, 0.0843624493, 0.1869414535, 0.2804385907, 0.3638849065, 0.4404594224, 0.5118857873", \
+                        "-0.0406732466, 0.0149897338, 0.0710908861, 0.1730392575, 0.2661388427, 0.3492997991, 0.4256305304, 0.4968853822", \
+                        "-0.0501694934, 0.0054290413, 0.0614154056, 0.1628542244, 0.2556351578, 0.3385635370, 0.4147128196, 0.4858190181");
                 }
             }
             timing () {
@@ -113,19 +150,29 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0362067536, -0.1371649559, -0.1854746436", \
-                        "0.0225225812, -0.0729550885, -0.1183527169", \
-                        "0.0268104188, -0.0666439776, -0.1123246023");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0362968697, -0.0762844242, -0.1029733774, -0.1367113429, -0.1579318411, -0.1716048957, -0.1850301689", \
+                        "-0.0186651304, -0.0587530718, -0.0846154241, -0.1173932086, -0.1381827916, -0.1516401643, -0.1650071701", \
+                        "-0.0071769101, -0.0469634295, -0.0725128407, -0.1045088080, -0.1248128152, -0.1379971496, -0.1511645064", \
+                        "0.0070787077, -0.0319921961, -0.0574716926, -0.0889953918, -0.1088939016, -0.1218395649, -0.1348212673", \
+                        "0.0220006690, -0.0158977770, -0.0413854402, -0.0727975161, -0.0924426498, -0.1052164387, -0.1182127348", \
+                        "0.0287066821, -0.0083296247, -0.0338525457, -0.0653476117, -0.0849553127, -0.0976840499, -0.1107176856", \
+                        "0.0306862476, -0.0057301210, -0.0311588866, -0.0628331707, -0.0824808555, -0.0952033734, -0.1082617064", \
+                        "0.0261970263, -0.0093916994, -0.0345332392, -0.0665694722, -0.0863494603, -0.0991193360, -0.1122620335");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0145983969, -0.2033822872, -0.4149894646", \
-                        "0.0918438960, -0.1058800442, -0.3620397342", \
-                        "0.1541057740, -0.0401342300, -0.3029212985");
+                fall_constraint ("vio_8_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0159775354, -0.1200345767, -0.1645820477, -0.2032497836, -0.2684059453, -0.3217463360, -0.3701284089, -0.4152443074", \
+                        "0.0030158479, -0.0996332422, -0.1445876195, -0.1838623573, -0.2509832939, -0.3057537206, -0.3548235087, -0.4006572036", \
+                        "0.0219440418, -0.0819919039, -0.1275021669, -0.1677122946, -0.2381833898, -0.2969100287, -0.3476109793, -0.3942377696", \
+                        "0.0518415898, -0.0544775309, -0.1006095850, -0.1416498722, -0.2150056254, -0.2786450905, -0.3351372223, -0.3859266768", \
+                        "0.0903290016, -0.0175647548, -0.0642403373, -0.1057870984, -0.1808004753, -0.2468601297, -0.3067450411, -0.3619617408", \
+                        "0.1153423567, 0.0077591409, -0.0391771418, -0.0809698594, -0.1566081894, -0.2234551944, -0.2843172264, -0.3407916900", \
+                        "0.1324595600, 0.0257619522, -0.0211927908, -0.0630131330, -0.1389067325, -0.2061618088, -0.2675558347, -0.3245731198", \
+                        "0.1528079083, 0.0480648653, 0.0014068232, -0.0401537443, -0.1158557471, -0.1833650775, -0.2451827245, -0.3027675372");
                 }
             }
         }
@@ -222,183 +269,6 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
             related_ground_pin : "VGND";
         }
     }
-    cell ("sky130_fd_sc_hd__dfstp_2") {
-        area : 26.2752000000;
-        ff ("IQ", "IQ_N") {
-            clocked_on : "CLK";
-            next_state : "D";
-            preset : "!SET_B";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            voltage_name : "VGND";
-            related_bias_pin : "VNB";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            voltage_name : "VPWR";
-            related_bias_pin : "VPB";
-        }
-        pin ("CLK") {
-            direction : "input";
-            clock : "true";
-            capacitance : 0.0020619722;
-            rise_capacitance : 0.0020619572;
-            fall_capacitance : 0.0020619872;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-        pin ("D") {
-            direction : "input";
-            capacitance : 0.0024772360;
-            rise_capacitance : 0.0024772478;
-            fall_capacitance : 0.0024772242;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0556921534, 0.1505763184, 0.2075183412", \
-                        "-0.0039944699, 0.0813756810, 0.1222665038", \
-                        "-0.0097207564, 0.0723209773, 0.1081798658");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0818200358, 0.2823992113, 0.5507094576", \
-                        "-0.0188318213, 0.1740451773, 0.4353860047", \
-                        "-0.0820784267, 0.1053948555, 0.3640905187");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0286766946, -0.1097470805, -0.1331137781", \
-                        "0.0249464380, -0.0539433395, -0.0791501161", \
-                        "0.0253663568, -0.0528543872, -0.0798567937");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0073202799, -0.1478957782, -0.3128543236", \
-                        "0.1211476100, -0.0438680392, -0.2444799678", \
-                        "0.1833993461, 0.0215460561, -0.1845362822");
-                }
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "rising_edge";
-                timing_sense : "non_unate";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.4920778706, 0.4984454191, 0.5128488651, 0.5457617626, 0.6350600124, 0.8937952662, 1.6473578612", \
-                        "0.4962419719, 0.5026102200, 0.5170216636, 0.5499613135, 0.6393293197, 0.8981967297, 1.6519299551", \
-                        "0.5048237971, 0.5112001026, 0.5256171564, 0.5585778350, 0.6480026695, 0.9070166963, 1.6610528516", \
-                        "0.5292314108, 0.5356021275, 0.5500201855, 0.5829778257, 0.6723993013, 0.9314062144, 1.6854348686", \
-                        "0.5733061143, 0.5796796482, 0.5940976647, 0.6270532870, 0.7164671384, 0.9754666938, 1.7294886644", \
-                        "0.6345910334, 0.6409674749, 0.6553871543, 0.6883417747, 0.7777493552, 1.0367395624, 1.7907557144", \
-                        "0.7055093203, 0.7118840251, 0.7263065476, 0.7592616371, 0.8486658631, 1.1076484508, 1.8616583092");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0294814963, 0.0335845565, 0.0448902012, 0.0820061604, 0.2044703745, 0.5712554901, 1.6446515887", \
-                        "0.0294442446, 0.0335719792, 0.0448974953, 0.0820005980, 0.2044808141, 0.5712557597, 1.6446513490", \
-                        "0.0294597624, 0.0335542438, 0.0448945735, 0.0819917169, 0.2044776727, 0.5712570402, 1.6446513993", \
-                        "0.0294433515, 0.0335775632, 0.0448977751, 0.0820029522, 0.2044824911, 0.5712562169, 1.6446584266", \
-                        "0.0294807130, 0.0335712976, 0.0448871594, 0.0820025579, 0.2044834758, 0.5712582139, 1.6446561388", \
-                        "0.0294881495, 0.0335735224, 0.0449052819, 0.0820034928, 0.2044818341, 0.5712585654, 1.6446585951", \
-                        "0.0294929539, 0.0336074017, 0.0449136975, 0.0820151242, 0.2044789754, 0.5712580398, 1.6446591671");
-                }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.3555464721, 0.3596785683, 0.3690809389, 0.3887846883, 0.4323679606, 0.5462366792, 0.8750990427", \
-                        "0.3602680779, 0.3644008353, 0.3738011635, 0.3935057613, 0.4370892087, 0.5509574796, 0.8798196162", \
-                        "0.3711376451, 0.3752738379, 0.3846690191, 0.4043744084, 0.4479578362, 0.5618261331, 0.8906885602", \
-                        "0.3961181160, 0.4002515803, 0.4096566332, 0.4293619837, 0.4729441200, 0.5868126207, 0.9156748916", \
-                        "0.4415740991, 0.4457055104, 0.4551082249, 0.4748136492, 0.5183958406, 0.6322631284, 0.9611238427", \
-                        "0.5033031141, 0.5074354646, 0.5168423052, 0.5365458511, 0.5801278325, 0.6939949415, 1.0228544944", \
-                        "0.5728502334, 0.5769873540, 0.5863842782, 0.6060921687, 0.6496782332, 0.7635475253, 1.0924084467");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0180946130, 0.0205704574, 0.0268162791, 0.0430372785, 0.0895588935, 0.2332958122, 0.6648873302", \
-                        "0.0180869412, 0.0205778677, 0.0268101330, 0.0430329023, 0.0895589070, 0.2332953445, 0.6648871295", \
-                        "0.0180713379, 0.0205848906, 0.0268113647, 0.0430322106, 0.0895580400, 0.2332951055, 0.6648868119", \
-                        "0.0180837060, 0.0205820640, 0.0268240576, 0.0430384073, 0.0895517858, 0.2332941354, 0.6648874431", \
-                        "0.0180681480, 0.0205893900, 0.0268247317, 0.0430399048, 0.0895505719, 0.2332935161, 0.6648871102", \
-                        "0.0181003731, 0.0205744721, 0.0268215738, 0.0430288559, 0.0895575092, 0.2332961203, 0.6648871617", \
-                        "0.0180786800, 0.0205934583, 0.0268199624, 0.0430395235, 0.0895602381, 0.2332967620, 0.6648867751");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "preset";
-                timing_sense : "negative_unate";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.3330709525, 0.3379246593, 0.3501621782, 0.3820478488, 0.4717735634, 0.7306884188, 1.4847085715", \
-                        "0.3378958287, 0.3427423551, 0.3549695390, 0.3868493313, 0.4765728519, 0.7354895305, 1.4895099069", \
-                        "0.3507068496, 0.3555484206, 0.3677682283, 0.3996437019, 0.4893661925, 0.7482829120, 1.5023028498", \
-                        "0.3828239495, 0.3876621690, 0.3998777178, 0.4317498684, 0.5214703590, 0.7803846044, 1.5344023055", \
-                        "0.4581454521, 0.4629805595, 0.4751923287, 0.5070613054, 0.5967785208, 0.8556889723, 1.6097003197", \
-                        "0.6179409518, 0.6227724169, 0.6349781618, 0.6668417157, 0.7565530474, 1.0154531367, 1.7694521587", \
-                        "0.9078764721, 0.9128760145, 0.9252812795, 0.9571870210, 1.0468915298, 1.3059061249, 2.0600459560");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0014610600, 0.0042694100, 0.0124758000, 0.0364557000, 0.1065280000, 0.3112890000");
-                    values("0.0201427619, 0.0245716758, 0.0376862408, 0.0787341043, 0.2036279186, 0.5708479991, 1.6445999996", \
-                        "0.0201013869, 0.0245330762, 0.0376572867, 0.0787204035, 0.2036243200, 0.5708475258, 1.6446000007", \
-                        "0.0201064445, 0.0245071348, 0.0376385501, 0.0787098285, 0.2036218460, 0.5708470462, 1.6446021576", \
-                        "0.0200487633, 0.0244900780, 0.0376236702, 0.0787057139, 0.2036201372, 0.5708469387, 1.6446019777", \
-                        "0.0200510417, 0.0244739257, 0.0376107984, 0.0787015616, 0.2036175064, 0.5708465219, 1.6446050841", \
-                        "0.0200972152, 0.0244304194, 0.0375797283, 0.0786928545, 0.2036139530, 0.5708453930, 1.6446077264", \
-                        "0.0213872683, 0.0256502242, 0.0384340334, 0.0790346228, 0.2037115380, 0.5708686642, 1.6446078637");
-                }
-            }
-        }
-        pin ("SET_B") {
-            direction : "input";
-            capacitance : 0.0038612141;
-            rise_capacitance : 0.0038751092;
-            fall_capacitance : 0.0038473190;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-    }
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         area : 20.0192000000;
         ff ("IQ", "IQ_N") {
@@ -443,38 +313,62 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.0929188916, 0.2031993756, 0.2763781044", \
-                        "0.0072898297, 0.1080583342, 0.1682056001", \
-                        "0.0037020031, 0.0988193388, 0.1518873773");
+                rise_constraint ("vio_9_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.0927325075, 0.1322197712, 0.1623697770, 0.2027786298, 0.2305073289, 0.2504125215, 0.2758969590", \
+                        "0.0658734451, 0.1058952329, 0.1365279183, 0.1773770318, 0.2052115632, 0.2250968214, 0.2502972986", \
+                        "0.0462125892, 0.0862389283, 0.1158477801, 0.1555658574, 0.1827249188, 0.2021674396, 0.2267945914", \
+                        "0.0253033426, 0.0647369073, 0.0926945950, 0.1298448988, 0.1553568928, 0.1735815054, 0.1965163386", \
+                        "0.0144990723, 0.0534173328, 0.0806229136, 0.1163214430, 0.1405897157, 0.1578296145, 0.1791989580", \
+                        "0.0079617958, 0.0464440043, 0.0732444501, 0.1081415348, 0.1316472447, 0.1482211859, 0.1684485138", \
+                        "0.0011720375, 0.0388873880, 0.0651767174, 0.0992158053, 0.1217983695, 0.1375921892, 0.1565402681", \
+                        "-0.0006022495, 0.0364848670, 0.0624127226, 0.0959661959, 0.1179892292, 0.1332906447, 0.1514705265", \
+                        "0.0043469224, 0.0405352147, 0.0658815686, 0.0989090793, 0.1202133315, 0.1348477329, 0.1519892592");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1226585433, 0.3449028300, 0.6740543314", \
-                        "0.0169180276, 0.2350085936, 0.5614009729", \
-                        "-0.0526524187, 0.1648848065, 0.4880557894");
+                fall_constraint ("vio_10_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("0.1233261148, 0.1780349840, 0.2356489631, 0.3443769367, 0.4413916697, 0.5263688877, 0.6030831943, 0.6734806610", \
+                        "0.1012795036, 0.1560127036, 0.2138019202, 0.3220845225, 0.4183700787, 0.5030532906, 0.5797122619, 0.6501868485", \
+                        "0.0835936480, 0.1381443087, 0.1958943969, 0.3034789554, 0.3991548653, 0.4834498523, 0.5599958584, 0.6306009689", \
+                        "0.0558205427, 0.1103090493, 0.1676291894, 0.2739791911, 0.3692517479, 0.4534238811, 0.5301025015, 0.6011238017", \
+                        "0.0350527292, 0.0897178684, 0.1468372190, 0.2523029204, 0.3471080791, 0.4311536547, 0.5078851064, 0.5791165079", \
+                        "0.0181724252, 0.0732550564, 0.1301858023, 0.2349311907, 0.3294972258, 0.4133549955, 0.4900222149, 0.5613090496", \
+                        "-0.0084015170, 0.0475742998, 0.1044258186, 0.2081529495, 0.3021108752, 0.3857030904, 0.4622608884, 0.5335574146", \
+                        "-0.0275827983, 0.0288975420, 0.0858031367, 0.1890113570, 0.2825387593, 0.3658101396, 0.4421429388, 0.5133297633", \
+                        "-0.0414887334, 0.0151638817, 0.0720859768, 0.1749380056, 0.2682304435, 0.3512684090, 0.4273914225, 0.4984226584", \
+                        "-0.0513740465, 0.0052409316, 0.0620938624, 0.1646459796, 0.2577675091, 0.3406484903, 0.4166241056, 0.4875076001");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0297408240, -0.1237518136, -0.1595208289", \
-                        "0.0267242814, -0.0621723142, -0.0983926902", \
-                        "0.0271670838, -0.0597281196, -0.0966864400");
+                rise_constraint ("vio_8_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0299535382, -0.0690324502, -0.0934793837, -0.1233288999, -0.1410913144, -0.1515711979, -0.1590490129", \
+                        "-0.0126433071, -0.0515260051, -0.0752554612, -0.1044385518, -0.1220349871, -0.1325975422, -0.1406974793", \
+                        "-0.0013939286, -0.0398749021, -0.0633639603, -0.0919771613, -0.1092639845, -0.1197365341, -0.1280884232", \
+                        "0.0122583709, -0.0254378288, -0.0488362520, -0.0771589277, -0.0942500087, -0.1046927824, -0.1132512359", \
+                        "0.0261245853, -0.0104500353, -0.0338479600, -0.0620205204, -0.0790246705, -0.0894552497, -0.0982656382", \
+                        "0.0318077607, -0.0039865457, -0.0273863189, -0.0556317128, -0.0725821186, -0.0830306760, -0.0920314728", \
+                        "0.0328063315, -0.0024278743, -0.0257849152, -0.0541046046, -0.0711401204, -0.0816115330, -0.0907000063", \
+                        "0.0265170803, -0.0080035914, -0.0311776137, -0.0596621195, -0.0768166413, -0.0873622489, -0.0966251892");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0154779366, -0.2070488984, -0.4248005143", \
-                        "0.0893147016, -0.1128933823, -0.3751089615", \
-                        "0.1532934565, -0.0460048853, -0.3132145880");
+                fall_constraint ("vio_9_8_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0169740613, -0.1226832804, -0.1677076025, -0.2069059539, -0.2743054395, -0.3296656641, -0.3788617683, -0.4247620728", \
+                        "0.0013943639, -0.1026820898, -0.1481825627, -0.1880813258, -0.2574937398, -0.3152354174, -0.3657498002, -0.4125351179", \
+                        "0.0197205269, -0.0857275225, -0.1318122485, -0.1726822896, -0.2449562596, -0.3068021632, -0.3609406478, -0.4096981897", \
+                        "0.0494125766, -0.0589843950, -0.1057921571, -0.1474541461, -0.2221787015, -0.2875343428, -0.3463417297, -0.4002507936", \
+                        "0.0711704632, -0.0388284947, -0.0860123342, -0.1280415237, -0.2038029428, -0.2705047197, -0.3309565125, -0.3867685950", \
+                        "0.0881210655, -0.0225091478, -0.0700458340, -0.1123355658, -0.1885759440, -0.2559810335, -0.3173673498, -0.3741896133", \
+                        "0.1133808032, 0.0029357223, -0.0450538754, -0.0876776170, -0.1646096719, -0.2327046288, -0.2948879891, -0.3527720981", \
+                        "0.1307896829, 0.0212364780, -0.0267989009, -0.0696023115, -0.1469351622, -0.2154451027, -0.2780746936, -0.3364014874", \
+                        "0.1517135300, 0.0441794374, -0.0035163219, -0.0461317880, -0.1234892600, -0.1923240335, -0.2553423753, -0.3141546113");
                 }
             }
         }

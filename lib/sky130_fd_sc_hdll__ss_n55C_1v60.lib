@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit 274b686174bd. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit ee11fbc42215. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -39,11 +39,29 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_3_3_1") {
+    lu_table_template ("vio_6_6_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3");
-        index_2("1, 2, 3");
+        index_1("1, 2, 3, 4, 5, 6");
+        index_2("1, 2, 3, 4, 5, 6");
+    }
+    lu_table_template ("vio_7_6_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6");
+    }
+    lu_table_template ("vio_8_10_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
+    lu_table_template ("vio_8_6_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6");
     }
     cell ("sky130_fd_sc_hdll__dfrtp_4") {
         area : 31.2800000000;
@@ -92,19 +110,28 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2442075175, 0.4006409178, 0.6459410442", \
-                        "0.0783348912, 0.2396443808, 0.4856998775", \
-                        "-0.1000394440, 0.0557085625, 0.3000014621");
+                rise_constraint ("vio_7_6_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("0.2442296110, 0.3270091777, 0.4001495717, 0.4687326329, 0.5322483446, 0.6456198636", \
+                        "0.1517448611, 0.2352065317, 0.3089197915, 0.3781332956, 0.4415722206, 0.5551980018", \
+                        "0.1125868740, 0.1976972143, 0.2721086550, 0.3413848602, 0.4044768495, 0.5176899857", \
+                        "0.0785483895, 0.1637697788, 0.2393168662, 0.3091249276, 0.3723249181, 0.4855371594", \
+                        "0.0220528380, 0.1060568666, 0.1819926787, 0.2523151147, 0.3157725837, 0.4292613642", \
+                        "-0.0240829743, 0.0593387873, 0.1341198748, 0.2041525097, 0.2675348362, 0.3810242289", \
+                        "-0.0997935320, -0.0170026306, 0.0556775141, 0.1240286597, 0.1868628705, 0.2997583217");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2290582196, 0.4489607724, 0.9090014169", \
-                        "0.0726080891, 0.2892745194, 0.7462210904", \
-                        "-0.1524611885, 0.0684533305, 0.5163852423");
+                fall_constraint ("vio_8_6_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    values("0.2294138736, 0.2805870435, 0.3358449397, 0.4483407488, 0.6792728340, 0.9085731749", \
+                        "0.2024096435, 0.2535378905, 0.3087866770, 0.4213061821, 0.6525243156, 0.8827119782", \
+                        "0.1798643840, 0.2308836115, 0.2861036794, 0.3986858100, 0.6302980532, 0.8605215638", \
+                        "0.1422395327, 0.1926655836, 0.2477238094, 0.3602662605, 0.5918505286, 0.8210484867", \
+                        "0.0733723572, 0.1237723952, 0.1778848071, 0.2890025904, 0.5191101930, 0.7460124997", \
+                        "0.0103259233, 0.0612280806, 0.1159308355, 0.2269529306, 0.4553586476, 0.6804039509", \
+                        "-0.0470448695, 0.0041670676, 0.0591647483, 0.1706302749, 0.3982327244, 0.6215790392", \
+                        "-0.1516372889, -0.0994062221, -0.0439511052, 0.0682014707, 0.2950454820, 0.5161804114");
                 }
             }
             timing () {
@@ -113,19 +140,27 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 when : "RESET_B";
                 sdf_cond : "RESET_B == 1'b1";
                 violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0764350142, -0.2314425509, -0.4574056510", \
-                        "0.0384147286, -0.1172804212, -0.3390089482", \
-                        "0.1779269894, 0.0277354835, -0.1918268319");
+                rise_constraint ("vio_6_6_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                    values("-0.0763840115, -0.1596175661, -0.2309689785, -0.2945834761, -0.3525877384, -0.4570721107", \
+                        "-0.0354038481, -0.1211931909, -0.1928391799, -0.2560527826, -0.3134556349, -0.4169805663", \
+                        "-0.0070502724, -0.0925819477, -0.1645814874, -0.2274702724, -0.2844063790, -0.3870534027", \
+                        "0.0381149798, -0.0452456385, -0.1172288245, -0.1801440435, -0.2368929699, -0.3390136378", \
+                        "0.1131693786, 0.0313020015, -0.0383450680, -0.1010049309, -0.1576976265, -0.2595898244", \
+                        "0.1775440231, 0.0963585719, 0.0277440125, -0.0337905501, -0.0901199175, -0.1918981273");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0061376953, -0.2150031052, -0.5971359736", \
-                        "0.1580897904, -0.0627793612, -0.4710876881", \
-                        "0.4307401503, 0.1745457833, -0.2507495991");
+                fall_constraint ("vio_8_10_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0253125000, 0.0406250000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0063242778, -0.0115522040, -0.0174984114, -0.0300542494, -0.0563276574, -0.1095393760, -0.2148213045, -0.4207243251, -0.5122571223, -0.5965396683", \
+                        "0.0336882612, 0.0279704030, 0.0218778567, 0.0093985800, -0.0161505696, -0.0685869241, -0.1737134118, -0.3803428259, -0.4729730235, -0.5581098437", \
+                        "0.0755111687, 0.0690191971, 0.0621386830, 0.0485916779, 0.0219901607, -0.0307206102, -0.1352636643, -0.3446206878, -0.4401519688, -0.5275859913", \
+                        "0.1567998600, 0.1494432130, 0.1415516678, 0.1261891212, 0.0972412306, 0.0430726775, -0.0625094939, -0.2755100691, -0.3764015271, -0.4714446552", \
+                        "0.2328365701, 0.2244566443, 0.2153392352, 0.1983350561, 0.1675104071, 0.1110003825, 0.0035992316, -0.2115128751, -0.3141293996, -0.4123869787", \
+                        "0.3057864637, 0.2976164318, 0.2865038105, 0.2663816286, 0.2329945311, 0.1738227178, 0.0640409086, -0.1525866946, -0.2563023097, -0.3559031414", \
+                        "0.3712151504, 0.3662356169, 0.3564387188, 0.3326525808, 0.2951329670, 0.2331383702, 0.1207185387, -0.0974414523, -0.2016689898, -0.3020955391", \
+                        "0.4292574841, 0.4255183616, 0.4183722046, 0.3967950650, 0.3548304035, 0.2896559344, 0.1745734731, -0.0452312730, -0.1498297974, -0.2507222456");
                 }
             }
         }
@@ -198,7 +233,7 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                         "0.6134568041, 0.6209226000, 0.6394060147, 0.6786303285, 0.7507227918, 0.8869255219, 1.1486242527", \
                         "0.6851689664, 0.6926452636, 0.7111498273, 0.7503889796, 0.8224661179, 0.9583681994, 1.2197409578", \
                         "0.8540759985, 0.8616042421, 0.8802066178, 0.9195180091, 0.9917282548, 1.1262517730, 1.3862554822", \
-                        "1.2488509035, 1.2564403060, 1.2750742047, 1.3140885534, 1.3891144794, 1.5189342440, 1.7777017403");
+                        "1.2488509035, 1.2564403060, 1.2750742047, 1.3140885534, 1.3891144794, 1.5189283800, 1.7777017403");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -209,7 +244,7 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                         "0.1206531726, 0.1248581222, 0.1361553865, 0.1613210801, 0.2212322292, 0.3354252070, 0.6886282892", \
                         "0.1209068527, 0.1251140202, 0.1363824677, 0.1614574293, 0.2217095995, 0.3345105613, 0.6881217359", \
                         "0.1218034756, 0.1259779450, 0.1370830984, 0.1619448817, 0.2228583705, 0.3324448708, 0.6862500988", \
-                        "0.1234399556, 0.1273031415, 0.1380195515, 0.1655242976, 0.2189037997, 0.3323748278, 0.6853901302");
+                        "0.1234399556, 0.1273031415, 0.1380195515, 0.1655242976, 0.2189037997, 0.3323786055, 0.6853901302");
                 }
             }
         }
@@ -218,156 +253,6 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
             capacitance : 0.0037817844;
             rise_capacitance : 0.0037961716;
             fall_capacitance : 0.0037673971;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-    }
-    cell ("sky130_fd_sc_hdll__dfstp_2") {
-        area : 28.7776000000;
-        ff ("IQ", "IQ_N") {
-            clocked_on : "CLK";
-            next_state : "D";
-            preset : "!SET_B";
-        }
-        pg_pin ("VGND") {
-            pg_type : "primary_ground";
-            voltage_name : "VGND";
-            related_bias_pin : "VNB";
-        }
-        pg_pin ("VNB") {
-            pg_type : "pwell";
-            voltage_name : "VNB";
-        }
-        pg_pin ("VPB") {
-            pg_type : "nwell";
-            voltage_name : "VPB";
-        }
-        pg_pin ("VPWR") {
-            pg_type : "primary_power";
-            voltage_name : "VPWR";
-            related_bias_pin : "VPB";
-        }
-        pin ("CLK") {
-            direction : "input";
-            clock : "true";
-            capacitance : 0.0019651449;
-            rise_capacitance : 0.0019651425;
-            fall_capacitance : 0.0019651473;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-        }
-        pin ("D") {
-            direction : "input";
-            capacitance : 0.0024499872;
-            rise_capacitance : 0.0024500423;
-            fall_capacitance : 0.0024499322;
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.1350497807, 0.2698592604, 0.4600735793", \
-                        "0.0046087421, 0.1415272204, 0.3286616450", \
-                        "-0.1312362707, 0.0002407794, 0.1828788520");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("0.2231713963, 0.4476105223, 0.9116061085", \
-                        "0.0559807936, 0.2781187953, 0.7389168004", \
-                        "-0.1694727543, 0.0561218800, 0.5070730821");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                violation_delay_degrade_pct : 5.0000000000;
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0712913859, -0.2017458038, -0.3749784648", \
-                        "0.0388429848, -0.0932096427, -0.2640785098", \
-                        "0.1719373740, 0.0440276036, -0.1250491823");
-                }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 1.5000000000");
-                    values("-0.0011706422, -0.2147544991, -0.6167592878", \
-                        "0.1619575648, -0.0604462621, -0.4777611361", \
-                        "0.4242700836, 0.1756179433, -0.2500155958");
-                }
-            }
-        }
-        pin ("Q") {
-            direction : "output";
-            function : "IQ";
-            related_power_pin : "VPWR";
-            related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "rising_edge";
-                timing_sense : "non_unate";
-                when : "SET_B";
-                sdf_cond : "SET_B == 1'b1";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("1.0096710224, 1.0187079711, 1.0407386936, 1.0961234964, 1.2440988652, 1.6460744921, 2.7419537510", \
-                        "1.0144988502, 1.0235363483, 1.0455601170, 1.1009432098, 1.2489209090, 1.6508867417, 2.7467668945", \
-                        "1.0255489819, 1.0345855072, 1.0566134133, 1.1119917184, 1.2599558654, 1.6619176626, 2.7577907943", \
-                        "1.0496756036, 1.0587098342, 1.0807340643, 1.1361031342, 1.2840473435, 1.6859806900, 2.7818285964", \
-                        "1.1027970195, 1.1118299905, 1.1338517453, 1.1892073405, 1.3371245666, 1.7390098535, 2.8348235300", \
-                        "1.2212329143, 1.2302636279, 1.2522770795, 1.3076192870, 1.4555036331, 1.8573439647, 2.9531076752", \
-                        "1.4323613643, 1.4413898871, 1.4634001781, 1.5187334380, 1.6666003495, 2.0684014988, 3.1641153010");
-                }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0578650141, 0.0687614186, 0.0996317081, 0.1898651499, 0.4468809087, 1.1553081366, 3.0971077010", \
-                        "0.0578715573, 0.0687437646, 0.0996354854, 0.1898675752, 0.4469068938, 1.1553071140, 3.0971118123", \
-                        "0.0578795546, 0.0687370958, 0.0996360622, 0.1898665218, 0.4469053234, 1.1553075850, 3.0971116466", \
-                        "0.0578654732, 0.0687614743, 0.0996331077, 0.1898640981, 0.4469038280, 1.1553081295, 3.0971116606", \
-                        "0.0578796071, 0.0687367354, 0.0996361710, 0.1898667921, 0.4469055697, 1.1553073336, 3.0971118927", \
-                        "0.0578813256, 0.0687435044, 0.0996383561, 0.1898659400, 0.4469054747, 1.1553076147, 3.0971107662", \
-                        "0.0578782679, 0.0687572208, 0.0996402278, 0.1898628494, 0.4469050044, 1.1553083904, 3.0971118437");
-                }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.7583876004, 0.7636668545, 0.7751534351, 0.7977716985, 0.8425322048, 0.9431716676, 1.2057193391", \
-                        "0.7631239627, 0.7684001535, 0.7798861122, 0.8025057793, 0.8472673851, 0.9479068820, 1.2104546859", \
-                        "0.7737677948, 0.7790448225, 0.7905312735, 0.8131502101, 0.8579115498, 0.9585514724, 1.2210994582", \
-                        "0.7978076872, 0.8030867187, 0.8145693647, 0.8371913989, 0.8819506927, 0.9825906652, 1.2451368938", \
-                        "0.8534301923, 0.8587046747, 0.8701891352, 0.8928092905, 0.9375699136, 1.0382093024, 1.3007566105", \
-                        "0.9732453803, 0.9785223547, 0.9900078711, 1.0126255378, 1.0573855041, 1.1580236713, 1.4205693046", \
-                        "1.1882255845, 1.1935011214, 1.2049858703, 1.2276041329, 1.2723641959, 1.3730022453, 1.6355469076");
-                }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
-                    index_2("0.0005000000, 0.0013684000, 0.0037452000, 0.0102500000, 0.0280526000, 0.0767756000, 0.2101230000");
-                    values("0.0385827517, 0.0424746486, 0.0518125398, 0.0737052954, 0.1286830275, 0.2831458994, 0.7300148764", \
-                        "0.0385863935, 0.0424582141, 0.0518179346, 0.0737035277, 0.1286890388, 0.2831449313, 0.7300145156", \
-                        "0.0385854728, 0.0424589771, 0.0518179835, 0.0737053456, 0.1286880912, 0.2831443878, 0.7300147260", \
-                        "0.0385851535, 0.0424801749, 0.0518189510, 0.0736981624, 0.1286838267, 0.2831482250, 0.7300140453", \
-                        "0.0385835328, 0.0424675702, 0.0518124003, 0.0736968731, 0.1286887162, 0.2831465968, 0.7300138355", \
-                        "0.0385821210, 0.0424570092, 0.0518147912, 0.0737034473, 0.1286870055, 0.2831443024, 0.7300149171", \
-                        "0.0385816579, 0.0424533942, 0.0518132334, 0.0737002714, 0.1286880061, 0.2831452629, 0.7300146464");
-                }
-            }
-        }
-        pin ("SET_B") {
-            direction : "input";
-            capacitance : 0.0038008367;
-            rise_capacitance : 0.0038140336;
-            fall_capacitance : 0.0037876399;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }

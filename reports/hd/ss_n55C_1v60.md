@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit 274b686174bd, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
+Characterisation run: commit ee11fbc42215, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 6 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,39 +14,19 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 199.29 | 95.56 | 103.74 | 699.97 | 4.98 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.08 | 249.62 | 55.46 | 1262.17 | 5.03 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.55 | 221.07 | 50.49 | 972.46 | 4.97 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.30 | 627.80 | 38.51 | 1523.58 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.56 | -74.86 | 6.30 | 973.03 | 5.03 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -227.17 | 16.09 | 1523.65 | 5.00 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.22 | -144.26 | 124.05 | 699.92 | 4.97 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.79 | -558.15 | 178.37 | 1261.70 | 4.99 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 199.16 | 95.56 | 103.60 | 700.66 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.23 | 249.48 | 55.76 | 1261.88 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.58 | 220.80 | 50.78 | 973.07 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.00 | 627.88 | 38.12 | 1523.64 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.45 | -74.89 | 6.43 | 972.93 | 4.98 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.10 | -226.92 | 15.83 | 1523.56 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.68 | -144.26 | 123.58 | 700.66 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.88 | -557.95 | 178.08 | 1261.85 | 5.00 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): the slower clock state was kept, high at 16 and low at 33 of 49 points
-
-## sky130_fd_sc_hd__dfstp_2
-
-The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
-
-| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 116.70 | 85.04 | 31.66 | 1024.83 | 4.97 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.05 | 143.83 | 39.22 | 1574.89 | 4.99 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 222.17 | 140.09 | 82.09 | 679.50 | 4.98 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 575.75 | 524.49 | 51.26 | 1235.21 | 4.98 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -54.93 | -79.79 | 24.85 | 679.38 | 4.97 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.66 | -146.19 | 31.52 | 1234.86 | 4.95 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 2.16 | -123.12 | 125.29 | 1024.66 | 4.95 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -302.18 | -507.10 | 204.92 | 1574.60 | 4.97 |
-
-Delay tables:
-
-- CLK to Q: SET_B high, the only state in which the clock sets Q
-- SET_B to Q (preset): the slower clock state was kept, high at 49 and low at 0 of 49 points
 
 ## sky130_fd_sc_hd__dfxtp_1
 
@@ -54,14 +34,14 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 198.60 | 83.96 | 114.64 | 520.55 | 4.98 |
-| D | setup | rise | none | 1.5 | 1.5 | 289.08 | 236.14 | 52.94 | 1078.38 | 4.99 |
-| D | setup | fall | none | 0.01 | 0.01 | 282.96 | 233.79 | 49.17 | 594.33 | 4.97 |
-| D | setup | fall | none | 1.5 | 1.5 | 664.19 | 626.86 | 37.32 | 1141.94 | 4.98 |
-| D | hold | rise | none | 0.01 | 0.01 | -58.61 | -64.01 | 5.40 | 594.20 | 4.95 |
-| D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.52 | 17.22 | 1142.09 | 5.00 |
-| D | hold | fall | none | 0.01 | 0.01 | -26.14 | -175.34 | 149.20 | 520.63 | 5.00 |
-| D | hold | fall | none | 1.5 | 1.5 | -406.70 | -587.76 | 181.06 | 1078.15 | 4.97 |
+| D | setup | rise | none | 0.01 | 0.01 | 196.06 | 83.96 | 112.10 | 521.93 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 289.05 | 236.13 | 52.93 | 1078.39 | 5.00 |
+| D | setup | fall | none | 0.01 | 0.01 | 282.89 | 233.33 | 49.56 | 594.87 | 5.00 |
+| D | setup | fall | none | 1.5 | 1.5 | 663.97 | 626.88 | 37.09 | 1142.03 | 5.00 |
+| D | hold | rise | none | 0.01 | 0.01 | -58.56 | -64.01 | 5.45 | 594.72 | 4.97 |
+| D | hold | rise | none | 1.5 | 1.5 | -191.27 | -208.70 | 17.42 | 1141.56 | 4.95 |
+| D | hold | fall | none | 0.01 | 0.01 | -26.28 | -175.34 | 149.07 | 520.77 | 5.00 |
+| D | hold | fall | none | 1.5 | 1.5 | -407.12 | -587.71 | 180.58 | 1078.46 | 5.01 |
 
 Delay tables:
 

@@ -2,7 +2,7 @@
 
 # Setup and hold criteria of hd at tt_025C_1v80
 
-Characterisation run: commit 274b686174bd, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
+Characterisation run: commit ee11fbc42215, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 6 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -13,39 +13,19 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 89.71 | 46.41 | 43.31 | 388.63 | 4.99 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.22 | 125.22 | 38.00 | 623.92 | 4.96 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.25 | 95.56 | 22.69 | 488.52 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 486.08 | 459.40 | 26.68 | 714.24 | 5.02 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.21 | -40.36 | 4.15 | 488.38 | 4.97 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.32 | -118.75 | 6.43 | 714.06 | 5.00 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -14.60 | -59.71 | 45.11 | 388.51 | 4.96 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.92 | -396.80 | 93.88 | 624.09 | 4.99 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 90.04 | 46.44 | 43.60 | 388.98 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.15 | 125.23 | 37.92 | 623.99 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.79 | 96.02 | 22.77 | 488.72 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 485.82 | 459.25 | 26.57 | 713.84 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.30 | -40.36 | 4.06 | 488.69 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.26 | -118.59 | 6.33 | 713.65 | 4.97 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.98 | -60.64 | 44.66 | 388.99 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.77 | -396.62 | 93.85 | 624.00 | 5.00 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): the slower clock state was kept, high at 38 and low at 11 of 49 points
-
-## sky130_fd_sc_hd__dfstp_2
-
-The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
-
-| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 55.69 | 44.53 | 11.16 | 512.98 | 4.99 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.18 | 90.88 | 17.30 | 739.38 | 4.96 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 81.82 | 51.24 | 30.58 | 373.13 | 5.01 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 364.09 | 323.46 | 40.63 | 601.25 | 4.96 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -28.68 | -44.41 | 15.73 | 373.10 | 5.00 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.86 | -97.09 | 17.24 | 601.38 | 4.98 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 7.32 | -45.46 | 52.78 | 513.04 | 5.00 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -184.54 | -308.76 | 124.23 | 739.68 | 5.00 |
-
-Delay tables:
-
-- CLK to Q: SET_B high, the only state in which the clock sets Q
-- SET_B to Q (preset): the slower clock state was kept, high at 49 and low at 0 of 49 points
 
 ## sky130_fd_sc_hd__dfxtp_1
 
@@ -53,14 +33,14 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 92.92 | 41.12 | 51.80 | 285.07 | 4.95 |
-| D | setup | rise | none | 1.5 | 1.5 | 151.89 | 110.67 | 41.22 | 519.28 | 5.04 |
-| D | setup | fall | none | 0.01 | 0.01 | 122.66 | 97.99 | 24.67 | 301.07 | 5.00 |
-| D | setup | fall | none | 1.5 | 1.5 | 488.06 | 461.00 | 27.06 | 524.00 | 4.95 |
-| D | hold | rise | none | 0.01 | 0.01 | -29.74 | -34.23 | 4.49 | 300.46 | 4.79 |
-| D | hold | rise | none | 1.5 | 1.5 | -96.69 | -101.92 | 5.24 | 524.24 | 5.00 |
-| D | hold | fall | none | 0.01 | 0.01 | -15.48 | -74.20 | 58.72 | 285.19 | 4.99 |
-| D | hold | fall | none | 1.5 | 1.5 | -313.21 | -422.98 | 109.76 | 518.85 | 4.95 |
+| D | setup | rise | none | 0.01 | 0.01 | 92.73 | 41.14 | 51.60 | 285.30 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 151.99 | 110.38 | 41.61 | 518.80 | 5.00 |
+| D | setup | fall | none | 0.01 | 0.01 | 123.33 | 98.54 | 24.79 | 301.33 | 5.00 |
+| D | setup | fall | none | 1.5 | 1.5 | 487.51 | 461.00 | 26.51 | 524.12 | 5.00 |
+| D | hold | rise | none | 0.01 | 0.01 | -29.95 | -34.25 | 4.30 | 301.28 | 4.98 |
+| D | hold | rise | none | 1.5 | 1.5 | -96.63 | -101.99 | 5.37 | 523.90 | 4.95 |
+| D | hold | fall | none | 0.01 | 0.01 | -16.97 | -75.12 | 58.14 | 285.30 | 5.00 |
+| D | hold | fall | none | 1.5 | 1.5 | -314.15 | -422.72 | 108.57 | 518.78 | 5.00 |
 
 Delay tables:
 

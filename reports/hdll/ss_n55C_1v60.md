@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit 274b686174bd, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
+Characterisation run: commit ee11fbc42215, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,39 +14,16 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 244.21 | 105.74 | 138.46 | 762.12 | 4.99 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 300.00 | 226.62 | 73.38 | 1219.64 | 4.97 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.06 | 192.65 | 36.41 | 1087.13 | 4.97 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.39 | 484.25 | 32.14 | 1535.48 | 5.00 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.44 | -81.95 | 5.52 | 1086.90 | 4.95 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.83 | -203.65 | 11.82 | 1533.04 | 4.83 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.14 | -127.26 | 121.12 | 762.17 | 5.00 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.75 | -416.75 | 166.00 | 1219.99 | 5.00 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 244.23 | 105.74 | 138.49 | 762.62 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 299.76 | 226.79 | 72.97 | 1219.95 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.41 | 193.09 | 36.33 | 1087.63 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.18 | 484.21 | 31.97 | 1535.36 | 4.99 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.38 | -81.97 | 5.59 | 1087.57 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.90 | -203.78 | 11.89 | 1535.27 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.32 | -127.72 | 121.39 | 762.61 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.72 | -416.83 | 166.11 | 1219.94 | 5.00 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): the slower clock state was kept, high at 44 and low at 5 of 49 points
-
-## sky130_fd_sc_hdll__dfstp_2
-
-The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
-
-| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 135.05 | 90.81 | 44.24 | 1054.78 | 5.00 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.88 | 140.84 | 42.04 | 1502.55 | 4.99 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 223.17 | 156.86 | 66.31 | 795.60 | 4.95 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 507.07 | 462.91 | 44.17 | 1247.24 | 4.97 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -71.29 | -86.61 | 15.31 | 795.60 | 4.95 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.05 | -142.10 | 17.05 | 1247.56 | 5.00 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | -1.17 | -142.81 | 141.64 | 1054.38 | 4.96 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -250.02 | -447.54 | 197.52 | 1502.86 | 5.01 |
-
-Delay tables:
-
-- CLK to Q: SET_B high, the only state in which the clock sets Q
-
-Not characterised:
-
-- preset_SET_B: search failed (preset_SET_B.failed: deck 'twin-margin asynchronous arc with the clock held: sky130_fd_sc_hdll__dfstp_2 SET_B to q' failed twice: stderr doAnalyses: TRAN: Timestep too small; time = 1.036e-08, timestep = 1.25e-24: trouble with node "vasync#branch"; stderr tran simulation(s) aborted)

@@ -2,7 +2,7 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation run: commit 274b686174bd, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7`.
+Characterisation run: commit ee11fbc42215, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 2 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -13,39 +13,16 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 105.80 | 51.90 | 53.90 | 435.77 | 4.98 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.56 | 125.97 | 37.59 | 649.84 | 5.00 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 124.99 | 103.00 | 21.99 | 556.78 | 4.99 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 433.06 | 407.80 | 25.26 | 765.33 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.94 | -44.86 | 3.92 | 556.89 | 5.02 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.43 | -117.65 | 6.21 | 765.32 | 4.99 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.52 | -65.77 | 50.25 | 435.95 | 5.03 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.48 | -347.68 | 91.20 | 649.60 | 4.96 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 105.85 | 51.93 | 53.92 | 436.06 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.60 | 125.95 | 37.65 | 649.73 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 125.27 | 103.45 | 21.82 | 556.84 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 432.72 | 407.56 | 25.16 | 765.14 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.80 | -44.86 | 4.06 | 556.80 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.37 | -117.64 | 6.27 | 764.95 | 4.97 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.98 | -66.44 | 50.47 | 436.06 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.70 | -347.56 | 90.86 | 649.73 | 5.00 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): the slower clock state was kept, high at 16 and low at 33 of 49 points
-
-## sky130_fd_sc_hdll__dfstp_2
-
-The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
-
-| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 61.13 | 48.52 | 12.60 | 580.82 | 4.98 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.81 | 92.37 | 19.44 | 785.23 | 4.95 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 90.54 | 60.37 | 30.17 | 424.52 | 5.00 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 362.00 | 324.55 | 37.45 | 635.19 | 4.95 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -33.68 | -48.42 | 14.75 | 424.35 | 4.96 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -81.44 | -97.41 | 15.97 | 635.79 | 5.05 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 3.51 | -54.93 | 58.44 | 581.11 | 5.04 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.43 | -312.04 | 120.61 | 785.56 | 5.00 |
-
-Delay tables:
-
-- CLK to Q: SET_B high, the only state in which the clock sets Q
-
-Not characterised:
-
-- preset_SET_B: search failed (preset_SET_B.failed: deck 'twin-margin asynchronous arc with the clock held: sky130_fd_sc_hdll__dfstp_2 SET_B to q' failed twice: stderr doAnalyses: TRAN: Timestep too small; time = 1.036e-08, timestep = 1.25e-24: trouble with node "vasync#branch"; stderr tran simulation(s) aborted)
