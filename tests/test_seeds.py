@@ -137,14 +137,12 @@ def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypa
         given.append((mode, seed))
         return {"kind": task[1]}
     monkeypatch.setattr(tables, "constraint_table", table)
-    home = tmp_path.cwd()
-    try:
-        name, passed, note = tables.run_task("hd", CELL, "tt_025C_1v80", "extracted",
-                                             ("constraint", *arc.split("_")), mode="refine",
-                                             seeds=str(tmp_path / "seeds"))
-    finally:
-        import os
-        os.chdir(home)
+    monkeypatch.chdir(tmp_path)
+
+    name, passed, note = tables.run_task("hd", CELL, "tt_025C_1v80", "extracted",
+                                         ("constraint", *arc.split("_")), mode="refine",
+                                         seeds=str(tmp_path / "seeds"))
+
     assert passed, note
     assert given[0][0] == mode
     written = json.loads((tmp_path / "build" / "results" / "hd" / "tt_025C_1v80" / CELL /

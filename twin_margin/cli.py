@@ -101,8 +101,7 @@ def validate_pushout(args):
     kit = kits.kit(args.kit)
     passed = True
     for corner in args.corner:
-        # workers run in folders of their own, so the library is passed as an absolute path
-        library = Path(args.library.replace("CORNER", corner)).resolve() if args.library else \
+        library = Path(args.library.replace("CORNER", corner)) if args.library else \
             BUILD / "lib" / f"{kit.library}__{corner}.lib"
         full = [kit.cell_name(cell) for cell in args.cell]
         rows, missing, skipped = validate.check(args.kit, corner, library, full, jobs=args.jobs,
