@@ -561,9 +561,10 @@ change (70a2c1e against 935af77, run one after the other) saved nothing that sho
 above the spread between runs. The landing CI run of commit 6948516, whose
 work is that of ee11fbc, took 67 min 35 s. Commit de1c3e0 has the code of
 70a2c1e and took 56 min 5 s an hour later, so the same work spans 56 to 60
-minutes on this machine. The total therefore stands within the 60 minutes of
-the specification by too little to hold on a slower machine, and past the 45
-minutes of the budget.
+minutes on this machine. The landing CI run of commit 20f0b08, whose code is
+that of 70a2c1e, took 53 min 45 s. The total therefore stands within the 60
+minutes of the specification with little margin, and past the 45 minutes of the
+budget.
 
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
