@@ -4,7 +4,9 @@ Budget
 The CI budget is 45 minutes on two workers, against the 60 minutes that the
 specification allows. The figures below were measured on this project's
 machine of kind ``chip`` (8 cores) while other jobs shared it, so they are upper
-figures for the work itself. Each table names the run that made it.
+figures for the work itself. Each table names the run that made it. Figures at
+ss_n55C_1v60 lie at -55 C, outside the -40 C to 125 C over which the sky130
+device models are qualified, so the models extrapolate there.
 
 Transient step
 --------------
@@ -14,7 +16,9 @@ clock-to-Q of dfxtp_1 is simulated at steps of 20, 10, 5, 2.5 and 1.25 ps, at
 clock and data transitions of 0.01 and 1.5 ns, for Q rising and falling. A step
 is accepted when every result at that step or below agrees with the result at
 half the step within 0.1 % of clock-to-Q. The run is
-``twin-margin step-study --kit hd --cell dfxtp_1 --corner CORNER``.
+``twin-margin step-study --kit hd --cell dfxtp_1 --corner CORNER``, whose
+printed output was committed with commit 37cb18e (``doc/step_study_tt.txt`` and
+``doc/step_study_ss.txt``, removed again at commit 7628350).
 
 .. list-table:: Difference from the half step (%)
    :header-rows: 1
@@ -118,7 +122,10 @@ The steps of the first release (10 ps and 5 ps) moved the offsets by 1.4 ps
 and 0.9 ps, and the largest differences lay at the pushout offset of hold fall
 with the fastest transitions, where the latch resolves slowly. The 0.31 ps at
 2.5 ps at tt_025C_1v80 came from a run that ngspice stopped with "timestep
-too small" and that was retried with Gear at half the step.
+too small" and that was retried with Gear at half the step. This first run was
+made by an earlier form of the study that no commit holds, before commit
+7fa7cd7 added the study at tight tolerances, so no run can be named. It was
+not re-measured since, because no constraint deck runs at these tolerances now.
 
 A step fine enough everywhere would have doubled the cost of every run, so
 the constraint decks now run with ``method=trap reltol=1e-6 trtol=1``. The
@@ -129,9 +136,10 @@ at 1.25 ps with default tolerances as the reference. A step is accepted when
 both offsets agree within 0.25 ps with those at half the step and within
 0.5 ps with the reference, at that step and every smaller one. The run is
 ``twin-margin constraint-step-study --kit hd --cell dfxtp_1 --corner CORNER
---jobs 3`` on the decks with fast loading edges. The time a run takes is the
-mean over the searches at 50 and 25 ps, whose workers had loaded the models
-already, on a machine that other studies shared.
+--jobs 3`` of commit 7fa7cd7, which added the study with these figures, on the
+decks with fast loading edges. The time a run takes is the mean over the
+searches at 50 and 25 ps, whose workers had loaded the models already, on a
+machine that other studies shared.
 
 .. list-table:: Constraint step study at tight tolerances
    :header-rows: 1
@@ -185,7 +193,11 @@ the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and
 that step or below agreed with the next finer step within 0.5 %. It accepted
 2 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60. Every clock-to-Q and
 asynchronous deck, which give the delay and transition tables, runs at 2 ps.
-The study was run by ``study.slew_study`` for each corner.
+The study was run by ``study.slew_study`` for each corner, which
+``twin-margin step-study`` has run after the clock-to-Q study since commit
+37c9d6c, the commit that added these figures. No record names the kit of
+dfstp_2 or the command line, so the run cannot be named exactly, and it was not
+re-measured since.
 
 .. list-table:: Transition of Q at 0.5 fF against the next finer step (%)
    :header-rows: 1
@@ -225,6 +237,9 @@ The first release build wrote the transitions at the corner's clock-to-Q step,
 and signoff's arcs check found the fall transition of dfstp_2 at tt_025C_1v80
 (0.023 ns, 0.5 fF) 20.13 ps against 18.08 ps in its own run, 2.05 ps apart
 against a bound of 2 ps. That build was discarded and the study above was made.
+The build was most likely ``make libs JOBS=4`` at commit 5abce97 (see Wall
+time), but no record names the build or the signoff run that judged it, so
+these two figures were not re-measured.
 
 Simulation cost
 ---------------
@@ -239,28 +254,32 @@ Simulation cost
    * - model load (combined library, extracted dfxtp_1)
      - 5.0 to 8.6 s
      - 8.2 s
-     - a fresh libngspice session loading one setup deck
+     - a fresh libngspice session loading one setup deck (committed with
+       commit 7628350, run not recorded)
    * - transient, 6.2 ns window, 0.01 ns transitions
      - 0.09 to 0.20 s at 10 ps
      - 0.15 to 0.17 s at 5 ps
-     - the step study
+     - the step study of commit 37cb18e
    * - transient, 32.3 ns window, 1.5 ns transitions
      - 0.36 to 0.43 s at 10 ps
      - 0.70 to 0.94 s at 5 ps
-     - the step study
+     - the step study of commit 37cb18e
 
 A libngspice session that loaded a second circuit after ``remcirc`` took 7, 16,
 41 and 47 s for four loads of the same deck. The session is therefore reset
 (``ngSpice_Reset`` and ``ngSpice_Init``) before each new circuit, after which
 four loads took 5.0, 6.7, 8.0 and 8.2 s with resident memory flat at 155 to
-158 MB.
+158 MB. These loads were timed outside the project's commands, around commit
+37cb18e, which brought in the reset, so no run can be named. They were not
+re-measured since.
 
 One model load per session and the cache of measured decks were set against
 one batch ngspice process per run, side by side in one run on the same setup
 search (D rising, clock and data transitions 0.5 ns) at each sample corner.
 All three engines gave the same pass-fail and pushout offsets to 0.01 ps. The
 run is ``twin-margin speed-study --kit hd --cell dfxtp_1 --corner tt_025C_1v80
---corner ss_n55C_1v60``.
+--corner ss_n55C_1v60`` of commit 05bc4b1, which added the study with these
+figures.
 
 .. list-table:: Speed-up of one model load per session
    :header-rows: 1
@@ -305,12 +324,18 @@ run is ``twin-margin speed-study --kit hd --cell dfxtp_1 --corner tt_025C_1v80
 
 A search counts the nominal runs with the lead check, both bracket ends, the
 pass-fail bisection and the pushout steps. The first point of each table row
-starts cold from ``[-L, L]``, and later points start from the row's trend.
+starts cold from ``[-L, L]``, and later points start from the row's trend. The
+counts were committed with commit 7628350, together with the wall time of
+``make sample JOBS=2`` at commit 37cb18e, which is their likely run. No record
+ties them to that run, and they were not re-measured since, although the
+sample's constraint tables have been searched on refined axes from seeds since
+commit 3a446b1.
 
 Refinement
 ----------
 
-The release build of commit ee11fbc refined the twelve constraint tables of
+The release build of commit ee11fbc (``make libs``, reports and seeds
+committed with commit a6447f6) refined the twelve constraint tables of
 dfrtp_4 (hd at both corners, hdll at ss_n55C_1v60) and searched the others
 again from their seeds. The refining runs took about 100 minutes on six to
 seven workers of the 8-core machine, which other jobs shared.
@@ -385,7 +410,8 @@ seven workers of the 8-core machine, which other jobs shared.
 A probe is a full search of 14 to 17 runs on average, warm-started from the
 bilinear value. The shipped grid points, and new grid points that no probe
 searched, add one search each, so a refined table costs some 2,500 to 4,000
-runs, eight to ten times its confirming pass. dfstp_2 of both kits was not refined in the time of this build.
+runs, eight to ten times its confirming pass. dfstp_2 of both kits was not
+refined in the time of this build.
 
 Cutting CI time
 ---------------
@@ -401,7 +427,7 @@ the specification. Three changes cut the work on two workers.
      - run
    * - the confirming pass runs the known pushout offset first and keeps it
        when its clock-to-Q meets the pushout tolerance
-     - 3.0 runs a point instead of 5.0 to 5.6; hd dfxtp_1 at tt_025C_1v80
+     - 3.0 runs a point instead of 5.0 to 5.6. hd dfxtp_1 at tt_025C_1v80
        took 189 runs for the 63 points of setup_D_rise (315 before) and 219
        for the 72 of hold_D_fall (374 before), and 71 of those 72 points kept
        their offset
@@ -420,7 +446,9 @@ the specification. Three changes cut the work on two workers.
 
 Two changes of the delay decks were measured and not made, because each moved
 a figure past the 0.1 % or 0.1 ps rule of the transient studies. The runs were
-study runs kept out of the project.
+study runs kept out of the project. Their figures were committed with commit
+de1c3e0, no record names the commit or command of the runs, and they were not
+re-measured.
 
 .. list-table:: Changes tried and not made
    :header-rows: 1
@@ -432,17 +460,17 @@ study runs kept out of the project.
        asynchronous decks (the lead of D, the clock phases and the
        observation)
      - 2 to 3 times shorter
-     - hd dfxtp_1 at ss_n55C_1v60: cell_rise at clock 0.01 ns and 0.5 fF by
-       1.26 ps (0.25 %), and at 0.162 pF Q had not finished its rise; hdll
-       dfrtp_4 at tt_025C_1v80: the clear fall transition with the clock high
-       at 1.5 ns and 0.5 fF by 1.07 %
+     - cell_rise of hd dfxtp_1 at ss_n55C_1v60, at clock 0.01 ns and 0.5 fF,
+       by 1.26 ps (0.25 %). At 0.162 pF Q had not finished its rise. The
+       clear fall transition of hdll dfrtp_4 at tt_025C_1v80, with the clock
+       high, at 1.5 ns and 0.5 fF, by 1.07 %
    * - the clock-to-Q step of the step study (10 ps at tt_025C_1v80, 5 ps at
        ss_n55C_1v60) instead of 2 ps, at loads whose output transitions allow
        it
      - 3 to 5 times shorter a run
      - at 10 ps, hd dfxtp_1 missed the rule at output transitions of 110 ps
        and less (by up to 20 times at 18 ps) and hdll dfrtp_4 still at 266 ps
-       (1.15 times); at 5 ps, hd dfxtp_1 missed it at 42 ps and less. A step
+       (1.15 times). At 5 ps, hd dfxtp_1 missed it at 42 ps and less. A step
        chosen before the run from the previous point's transition would have
        served the largest load of a row only, some 15 to 20 % of the run time
 
@@ -458,16 +486,18 @@ Wall time
    * - ``make sample`` (12 arcs, two corners)
      - 6 min 49 s
      - ``make sample JOBS=2`` at commit 37cb18e, transitions at the corner's
-       clock-to-Q step; tt_025C_1v80 took 152 s and ss_n55C_1v60 254 s
+       clock-to-Q step. tt_025C_1v80 took 152 s and ss_n55C_1v60 254 s
    * - ``make sample`` with transition tables at 2 ps
      - 10 min 44 s
      - the hd sample step of CI at commit 7d9c864
    * - ``make validate`` (72 points, two batch decks)
      - 1 min 45 s
-     - ``make validate``
+     - ``make validate``, committed with commit 7628350 (run commit not
+       recorded)
    * - ``signoff run signoff/hd.toml`` with three faults
      - about 1 min
-     - ``signoff run signoff/hd.toml``
+     - ``signoff run signoff/hd.toml``, committed with commit 7628350 (run
+       commit not recorded)
    * - ``make sample KIT=hdll`` (7 arcs, one corner)
      - 4 min 37 s
      - ``make sample KIT=hdll JOBS=2`` at commit 5abce97, clock-to-Q step 2 ps not yet in use
@@ -547,18 +577,19 @@ Wall time
 
 Each run was ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on a
 clean clone, held to two cores of the 8-core machine, and every run was green.
-The run of ee11fbc shared the machine with a release build; the runs of 935af77
+The run of ee11fbc shared the machine with a release build. The runs of 935af77
 and 70a2c1e, some hours later, had it nearly to themselves. Commit 935af77 keeps
 the known pushout offset and runs clock-to-Q and asynchronous tables a row a
-task; 70a2c1e hands out the slowest rows first and queues the corners of the
-unseen points and the pushout re-simulation together. The unseen points need
-the same runs before and after (the release reports of hd at tt_025C_1v80
-count 2,555 and 2,553), yet the steps that did not change took longer in the
+task. Commit 70a2c1e hands out the slowest rows first and queues the corners of
+the unseen points and the pushout re-simulation together. The unseen points
+need the same runs before and after (the release unseen-point reports of hd at
+tt_025C_1v80, from ``make libs`` at commits ee11fbc and d6700de, count 2,555
+and 2,553), yet the steps that did not change took longer in the
 later runs: hd unseen points 20 %, hdll unseen points 34 %, hd pushout
 re-simulation 21 % and hdll pushout re-simulation 1 %. The machine was that
 much slower, so the samples' gain is larger than the totals show. The last
-change (70a2c1e against 935af77, run one after the other) saved nothing that shows
-above the spread between runs. The landing CI run of commit 6948516, whose
+change (70a2c1e against 935af77, run one after the other) saved nothing that
+shows above the spread between runs. The landing CI run of commit 6948516, whose
 work is that of ee11fbc, took 67 min 35 s. Commit de1c3e0 has the code of
 70a2c1e and took 56 min 5 s an hour later, so the same work spans 56 to 60
 minutes on this machine. The landing CI run of commit 20f0b08, whose code is
@@ -598,15 +629,19 @@ The run was ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on a clean
 clone, held to two cores of the 8-core machine while the release build ran on
 the other six. It passes the 45 minutes of the budget, and stays within the 60
 minutes of the specification by less than 4 minutes. Its release step failed,
-because the release libraries of that commit were the earlier ones; the
+because the release libraries of that commit were the earlier ones. The
 release step itself takes seconds. The landing CI run of commit 3a446b1, with
 the tests run one at a time and the tables handed out in task order, took
 64 min 51 s. The tests took 11 min 20 s one at a time in a CI run of commit
-3a446b1 on this machine, and 5 min 6 s on two workers here; handing out the asynchronous and clock-to-Q tables
-first (49 and 98 runs of 3 to 11 s, against some 350 runs of 0.5 s for a seeded
-constraint table) keeps the longest table from starting last. The unseen
-points cost 5.3 runs each at half the constraint step, and the seeded
-confirming pass 5.0 to 5.6 runs a point.
+3a446b1 on this machine, and 5 min 6 s on two workers here. Handing out the
+asynchronous and clock-to-Q tables first (49 and 98 runs of 3 to 11 s, against
+some 350 runs of 0.5 s for a seeded constraint table) keeps the longest table
+from starting last. The unseen points cost 5.3 runs each at half the
+constraint step, and the seeded confirming pass 5.0 to 5.6 runs a point. These
+run counts and run times were committed with commit a6447f6, and no record
+names the run that gave them. The unseen-point reports of ``make libs`` at
+commit ee11fbc count 6.2 to 6.3 runs a point over all their tables. The
+figures were not re-measured since.
 
 .. list-table:: CI on two workers, clean clone of commit 7d9c864
    :header-rows: 1
@@ -633,6 +668,6 @@ confirming pass 5.0 to 5.6 runs a point.
 Earlier landings took 10 min 44 s (commit d043a96, hd sample only, three
 faults) and 13 min 3 s (commit ccbd89d, five faults). The transition tables at
 2 ps added most of the growth since then, at about 2 min a clock-to-Q table at
-ss_n55C_1v60. The run shared an 8-core machine with other jobs, so a machine of
-two cores may take longer, mostly in the tests, which run two batch ngspice
-processes at once.
+ss_n55C_1v60. That estimate names no run and was not re-measured. The run
+shared an 8-core machine with other jobs, so a machine of two cores may take
+longer, mostly in the tests, which run two batch ngspice processes at once.

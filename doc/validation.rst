@@ -2,6 +2,9 @@ Validation
 ==========
 
 Each planted fault is confirmed against the circuit before it is relied on.
+Figures at tt_n55C_1v80 and ss_n55C_1v60 lie at -55 C, outside the -40 C to
+125 C over which the sky130 device models are qualified, so the models
+extrapolate there.
 
 Cache key without temperature
 -----------------------------
@@ -12,17 +15,20 @@ hashed deck text, so a deck at -55 C is served the entry of the same deck at
 (``twin-margin cache-check``). The check measures one clock-to-Q point of the
 extracted dfxtp_1 at tt_025C_1v80 through an empty cache, then the same
 stimulus at tt_n55C_1v80 through that cache, and compares the second with a
-direct run. Both corners run at a largest step of 5 ps, so the two decks differ
+direct run. Both corners run at the same largest step, so the two decks differ
 in their ``.temp`` line alone. The check fails when a cached figure lies more
 than 0.1 % from the direct one, or when no figure moves by more than 0.1 %
 between the two corners.
 
 The figures below were made by ``python3 -m twin_margin.cachecheck`` on the
-clean tree, at a clock transition of 0.01 ns and a load of 0.5 fF (tt, 1.80 V).
-The 25 C figures come from the first lookup, which misses in the empty cache
-and is simulated, and the -55 C figures from the direct run. A batch ngspice run
-of the same two decks outside the libngspice session gave the same clock-to-Q
-within 0.001 ps.
+clean tree of commit 05bc4b1, which added the check, at a clock transition of
+0.01 ns and a load of 0.5 fF (tt, 1.80 V) and a largest step of 5 ps. The 25 C
+figures come from the first lookup, which misses in the empty cache and is
+simulated, and the -55 C figures from the direct run. A batch ngspice run of
+the same two decks outside the libngspice session gave the same clock-to-Q
+within 0.001 ps. That batch run was made outside the project's commands, and
+no record names it. These figures were not re-measured after commit 37c9d6c
+moved every clock-to-Q deck to a 2 ps step.
 
 .. list-table:: Direct figures of dfxtp_1 at 0.01 ns and 0.5 fF
    :header-rows: 1
@@ -51,7 +57,8 @@ within 0.001 ps.
 Clock-to-Q moves by 0.55 % (rise) and 2.0 % (fall), which is less than the
 6 % that the design review gave for this point. Only fall_transition comes near
 that figure. Every move is still at least five times the tolerance of the check.
-With the patch applied, the -55 C lookup is a hit, each cached figure equals
+With the patch applied (``tests/faults/cache_key_no_temperature.patch``,
+the same command at commit 05bc4b1), the -55 C lookup is a hit, each cached figure equals
 the 25 C one and lies 0.54 % to 5.6 % from the direct run, and the check prints
 ``CACHE CHECK FAIL``. The clean tree prints ``CACHE CHECK PASS``.
 
@@ -94,6 +101,10 @@ doubled in turn, and clock-to-Q was simulated with ``tables.delay_point`` at
 the four tt_025C_1v80 points that the arcs check judges. X7 was chosen because
 it moves Q falling the most and Q rising past the tolerance as well. The
 feedback devices move clock-to-Q by 2 % or less, which the check could miss.
+These figures were made at commit 05bc4b1 by calls of ``tables.delay_point``
+on netlists patched one device at a time, which no command of the project
+repeats, so no run can be named. They were not re-measured since, and the
+clock-to-Q decks have run at a 2 ps step since commit 37c9d6c.
 
 .. list-table:: Move of clock-to-Q with one length doubled, at the four judged points (%)
    :header-rows: 1
@@ -201,8 +212,9 @@ larger.
 
 The two rise_transition items pass, because X7 is off while Q rises. The
 ss_n55C_1v60 library is not rebuilt, so its items pass as before. The figures
-above were made before the transition tables moved to a 2 ps step (at commit
-05bc4b1), so the clean transitions of the present library lie slightly lower.
+above come from the confirmation run at commit 05bc4b1, before commit 37c9d6c
+moved the transition tables to a 2 ps step, so the clean transitions of the
+present library lie slightly lower. They were not re-measured since.
 The catch itself is repeated by every signoff run of ``signoff/hd.toml``, and
 the run at commit 274b686 reported the fault caught by the arcs check.
 
@@ -214,7 +226,8 @@ release) searches every written setup and hold table directly at points 0.3
 and 0.7 of its intervals, one point in every grid cell, and compares the
 direct pushout with Liberty's bilinear interpolation of the table. The bound
 is the specification's 3 ps. The sample figures below come from the CI run on
-a clean clone of commit 70a2c1e (``CI=true bash .ci/run``); every table passed.
+a clean clone of commit 70a2c1e (``CI=true bash .ci/run``), and every table
+passed.
 They equal the release's figures for the same tables, because CI repeats the
 release's confirming pass from the committed seeds.
 
@@ -320,12 +333,13 @@ offset where the run there met the pushout tolerance. Every table passed. The
 worst error is -2.70 ps (hd dfrtp_4 hold fall at ss_n55C_1v60, clock 0.575 ns,
 data 1.425 ns).
 
-The build of commit ee11fbc, whose confirming pass searched a bracket at every
-point, had its worst error at -2.43 ps. Keeping the known offset grew the
-largest error of a table by 0.15 ps or less, except in the hold fall tables of
-hd: dfxtp_1 from 1.53 to 2.15 ps at tt_025C_1v80 and from 1.83 to 2.12 ps at
-ss_n55C_1v60, and dfrtp_4 from 1.31 to 1.50 ps at tt_025C_1v80 and from 2.26
-to 2.70 ps at ss_n55C_1v60. A kept offset lies anywhere in the band of offsets
+The release build of ``make libs`` at commit ee11fbc, whose confirming pass
+searched a bracket at every point, had its worst error at -2.43 ps (its
+unseen-point reports were committed with commit a6447f6). Keeping the known
+offset grew the largest error of a table by 0.15 ps or less, except in the hold
+fall tables of hd. There dfxtp_1 grew from 1.53 to 2.15 ps at tt_025C_1v80 and
+from 1.83 to 2.12 ps at ss_n55C_1v60, and dfrtp_4 from 1.31 to 1.50 ps at
+tt_025C_1v80 and from 2.26 to 2.70 ps at ss_n55C_1v60. A kept offset lies anywhere in the band of offsets
 whose clock-to-Q meets the tolerance, which is widest where clock-to-Q grows
 slowly with the offset.
 
@@ -508,8 +522,10 @@ slowly with the offset.
      - 30
      - -1.31
 
-The earlier release's 3 by 3 tables of dfstp_2, checked by the same command
-on those libraries (``reports/left-out/``), missed by 3.09 to 18.92 ps, so
+The earlier release's 3 by 3 tables of dfstp_2 (libraries made at commit
+274b686) were checked by ``twin-margin unseen --kit KIT --cell dfstp_2`` at
+commit 1986a16, with the reports in ``reports/left-out/``. They missed by 3.09
+to 18.92 ps, so
 dfstp_2 is left out of this release and stands on the pending list.
 
 Pushout re-simulation of the release
@@ -518,7 +534,7 @@ Pushout re-simulation of the release
 The pushout check re-ran the nominal and every written pushout point of the
 release libraries made at commit d6700de, on their refined axes, with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
-lib/LIBRARY`` (run by ``make libs``; reports in
+lib/LIBRARY`` (run by ``make libs``, with the reports in
 ``reports/KIT/CORNER.pushout.md``). Every point passed.
 
 .. list-table:: Worst error of the re-simulated clock-to-Q against (1 + f) times nominal
@@ -555,8 +571,15 @@ Medians against the kit
 
 signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
-``[[goal]]`` of each configuration (at most 20 %). The figures below are those
-of the signoff runs on the libraries made at commit 274b686.
+``[[goal]]`` of each configuration (at most 20 %). The figures below come from
+the reference check of ``signoff run signoff/CONFIGURATION.toml`` on the
+libraries made at commit 274b686, and were committed with commit 72d50bf. No
+record names the commit of those signoff runs. The CI run on a clean clone of
+commit 7d9c864, which signed off all four configurations on those libraries,
+is the likely source. The figures were not re-measured since, although the
+release libraries were rebuilt at commits ee11fbc and d6700de, the sample
+libraries were searched again on refined axes, and hd_release and hdll_release
+no longer hold dfstp_2.
 
 .. list-table:: Median error at tt_025C_1v80 (%)
    :header-rows: 1
