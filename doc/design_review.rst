@@ -6,6 +6,8 @@ numbering of that review. Each row gives the failing case that was shown, the
 severity as given, the fix as it is built or the reason that none is built yet,
 and the test or run that covers it. The failing cases of findings 15 and 16
 come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
+Cases at ss_n55C_1v60 lie at -55 C, outside the -40 C to 125 C over which the
+sky130 device models are qualified, so the models extrapolate there.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -35,8 +37,9 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        netlist is refused with that reason. The hdll sample (dfrtp_4) is
        rebuilt in CI with ``parasitics = "c"``.
      - tests/test_netlists.py runs the hdll extraction of dfrtp_4 in ngspice
-       and checks the refusal of a plain hdll netlist; signoff's logic and arcs
-       items of signoff/hdll.toml and signoff/hdll_release.toml in CI.
+       and checks the refusal of a plain hdll netlist. signoff's logic and
+       arcs items of signoff/hdll.toml and signoff/hdll_release.toml run in
+       CI.
    * - 3
      - The cache key leaves out the cell netlist.
      - An edited netlist still hits every entry, so the clean Liberty is
@@ -56,7 +59,7 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
      - Windows are timed from the clock-to-Q estimate, ``L`` is set per grid
        point, the pushout fault remakes one table at one corner, and the
        re-simulation runs one batch deck per cell and corner.
-     - doc/budget.rst and the CI wall time.
+     - The budget (Budget, Wall time) and the CI wall time.
    * - 5
      - Grid refinement has no budget and reaches its point cap.
      - The shipped setup table bends by 104 ps/ns², a 3 by 3 grid misses its
@@ -124,7 +127,8 @@ come from direct runs of dfxtp_1 at tt_025C_1v80 made outside the project.
        on continuous models. X1 of this extraction is a ``special_nfet_01v8``
        of the slave gate and was not used.
      - The latch fault entry in signoff/hd.toml, caught by signoff's arcs
-       check in CI; the confirmation run is in the validation document.
+       check in CI. The confirmation run is in the validation document
+       (Validation, Latch transistor length).
    * - 12
      - sdfrtp_1 needs twice the searches that were counted.
      - Three pins with two side states each give 216 search pairs a corner,
@@ -246,9 +250,9 @@ constraint axes answer, in the numbering of that review.
        searches one point in every grid cell at 0.3 and 0.7 of its intervals
        against a bound of 3 ps. Refined axes and offsets are committed as
        seeds.
-     - ``make unseen`` on the sample in CI; the committed unseen-point report
-       of every release library, checked in CI against its library's commit;
-       tests/test_unseen.py and tests/test_unseen_spice.py.
+     - ``make unseen`` on the sample in CI, and the committed unseen-point
+       report of every release library, checked in CI against its library's
+       commit. tests/test_unseen.py and tests/test_unseen_spice.py.
    * - 21
      - The pushout check reads the shipped axes only.
      - On 7-point axes 40 of 49 written points of a table would never be
@@ -259,7 +263,7 @@ constraint axes answer, in the numbering of that review.
        when they lack a shipped point, and an absent table is skipped only
        when its full key stands on the pending list, with the skip printed.
      - tests/test_validate.py (a refined table, full keys of another corner
-       and cell, a garbled key); ``make validate`` in CI.
+       and cell, a garbled key), and ``make validate`` in CI.
    * - 22
      - CI would pass 60 minutes with the gate on refined axes.
      - 588 grid searches and 432 unseen searches at 20 runs on two workers
@@ -273,7 +277,7 @@ constraint axes answer, in the numbering of that review.
        pushout offset whose run meets the tolerance, and clock-to-Q and
        asynchronous tables run a row a task. CI on two cores took 56 min 5 s
        at commit ee11fbc, and 56 min 5 s to 60 min 8 s with the code of
-       commit 70a2c1e; the landing run of commit 6948516 took 67 min 35 s.
+       commit 70a2c1e. The landing run of commit 6948516 took 67 min 35 s.
        That is within the specification's 60 minutes by too little to hold on
        a slower machine, and over the project's 45.
      - The measured CI time in the budget.
@@ -304,11 +308,12 @@ cases below were worked through the plan without simulation.
      - fix as built, or reason for none
      - test or run
    * - 1
-     - The CI budget: 588 confirming searches at 8 runs, 432 unseen points at
-       about 9 and 1,176 batch runs pass 60 minutes at 0.8 s a run.
+     - 588 confirming searches at 8 runs, 432 unseen points at about 9 and
+       1,176 batch runs take CI past 60 minutes at 0.8 s a run.
      - high
-     - A run was made cheaper instead of the sample smaller: fast loading
-       edges and tight truncation tolerances with a long largest step. The
+     - A run was made cheaper instead of the sample smaller, with fast
+       loading edges and tight truncation tolerances at a long largest step.
+       The
        reviewer's cuts (unseen points on the diagonals only, pushout
        re-simulation at the shipped points only) would break the
        specification's wording and finding 21, and were not taken.
@@ -414,7 +419,7 @@ second reviewer who had the specification and that part of the plan only.
        The study of further cells and corners is not yet made.
      - tests/test_unseen_spice.py (the direct searches' step).
    * - 4
-     - CI does not search the pass-fail offset again; the confirming pass
+     - CI does not search the pass-fail offset again. The confirming pass
        runs it only when the pushout bracket reaches it.
      - medium
      - Not changed, to hold CI to its budget. The pass-fail offset is found
@@ -480,7 +485,7 @@ cases below were worked through the plan without simulation.
        that offset.
      - medium
      - No change needed. When the bracket reaches the pass-fail offset, that
-       run must pass and must lie on the slow side of the target; a run
+       run must pass and must lie on the slow side of the target. A run
        that fails, or a bracket with no run on the slow side, fails the
        point by name.
      - tests/test_search_logic.py (confirming searches).
@@ -489,20 +494,21 @@ cases below were worked through the plan without simulation.
        seeded table's axes come from an earlier build.
      - low
      - Each seeded result file records the seed file's commit and command,
-       and method.rst says which tables are seeded.
+       and the method says which tables are seeded (Characterisation method,
+       Confirming pass and seeds).
      - tests/test_seeds.py (a refining run with seeds).
    * - 5
      - A seeded table whose unseen-point check fails blocks every later build
        until its seed is deleted.
      - low
      - Not changed. Deleting the seed of that table makes the next build
-       refine it, as method.rst says.
+       refine it, as the method says.
      - None.
    * - 6
      - The delay decks at 20 ps with tight tolerances were studied on one
        cell only.
      - medium
-     - The change was not made: at ss_n55C_1v60 the 20 ps setting missed the
+     - The change was not made. At ss_n55C_1v60 the 20 ps setting missed the
        0.5 ps reference by 0.11 ps on an 88 ps fall transition, against a
        rule of 0.1 % or 0.1 ps, and saved about a quarter of the run time
        of dfrtp_4's delay, asynchronous and capacitance decks at either
@@ -520,7 +526,7 @@ Review of the known pushout offset and row tasks
 ------------------------------------------------
 
 Two changes were read in a fresh review that had the specification and the
-changed plan only: the confirming pass runs the known pushout offset first and
+changed plan only. The confirming pass runs the known pushout offset first and
 keeps it when it meets the pushout tolerance, and clock-to-Q and asynchronous
 tables run one task for each row. The cases below were worked through the plan
 without simulation.
@@ -566,8 +572,8 @@ without simulation.
      - Not changed. The kept offset met the stop that ends every pushout
        search, including the refinement search that found it, so its offset
        error is bounded as that search's. The unseen-point check at half the
-       step holds the table to 3 ps against direct searches (see the release
-       figures in validation.rst).
+       step holds the table to 3 ps against direct searches (Validation,
+       Unseen points).
      - The unseen-point reports of the release.
    * - 5
      - When the output fails at the known offset, the point and its table

@@ -25,7 +25,7 @@ between the grid points hold every written constraint table to 3 ps.
    * - ``twin-margin characterise``
      - runs the tasks of the given kit, cells, corners and netlist kind
        (``--jobs``, ``--fraction``, ``--arc`` and ``--points`` narrow or
-       change the run); ``--refine`` refines the constraint axes,
+       change the run). ``--refine`` refines the constraint axes,
        ``--seeds lib/seeds`` searches them again from the committed seeds, and
        both together refine only the tables that have no seed
    * - ``twin-margin liberty``
@@ -74,7 +74,8 @@ The sky130 device models are qualified from -40 C to 125 C (the specification,
 The problem). The range is a constant of the corner module with that source
 named beside it. A corner outside the range is flagged as extrapolated, and the
 ``comment`` of every library written at that corner states that the device
-models extrapolate there.
+models extrapolate there. ss_n55C_1v60 is such a corner, so every figure that
+these documents give at it rests on extrapolated models.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -446,9 +447,9 @@ are removed before its rows are handed out.
    * - ``setup_PIN_SENSE.json``, ``hold_PIN_SENSE.json``
      - fraction, load and axes, then for each grid point the pass-fail and
        pushout offsets, the nominal clock-to-Q, the clock-to-Q at the pushout
-       offset, ``L``, the final estimate and the simulation count; after a
-       refining or seeded run also the seed, and after a refining run the
-       rounds of refinement and every probe
+       offset, ``L``, the final estimate and the simulation count. A refining
+       or seeded run adds the seed, and a refining run adds the rounds of
+       refinement and every probe
    * - ``delay_OUTPUT.json``
      - axes, cell_rise, cell_fall, rise_transition and fall_transition
    * - ``capacitance.json``
@@ -468,8 +469,8 @@ search warm-started from the bilinear value of the table as it stands (both
 brackets 10 ps either side, four times the threshold):
 
 - the midpoint of every new interval of each axis, on every grid line of the
-  other axis;
-- the centre of every cell that has a new interval.
+  other axis
+- the centre of every cell that has a new interval
 
 In the first round every interval is new. After a round every probe made so
 far is held against the table as it stands, so that the centre of an earlier
@@ -514,13 +515,13 @@ holds it to the committed copy. A seed whose axes lack a shipped point, whose
 points do not fill its axes, whose pushout lies on the failing side of its
 pass-fail, or that cannot be read, is refused.
 
-``make libs`` runs ``--refine --seeds lib/seeds``: a table with a committed
-seed is searched again from it, and only a table without one is refined. Its
-result records the seed file's commit and command (``seeded_from``), and the
-seed file written after the run holds that seed unchanged. A seeded table is
-therefore refined again only when its seed is deleted; nothing re-refines it
-when the sources change, and the unseen-point check of the rebuilt library is
-what holds its axes to the 3 ps bound.
+``make libs`` runs ``--refine --seeds lib/seeds``, so a table with a
+committed seed is searched again from it, and only a table without one is
+refined. Its result records the seed file's commit and command
+(``seeded_from``), and the seed file written after the run holds that seed
+unchanged. A seeded table is therefore refined again only when its seed is
+deleted. Nothing re-refines it when the sources change, and the unseen-point
+check of the rebuilt library is what holds its axes to the 3 ps bound.
 
 Unseen points
 -------------
@@ -640,7 +641,7 @@ those steps moved the offsets by up to 1.4 ps and 0.9 ps against half the step
 Delay, asynchronous and capacitance decks, which measure output transitions,
 run at 2 ps and ngspice's default tolerances from a study of transitions. The
 studies and their figures, and the run times and simulation counts, are kept in
-doc/budget.rst.
+the budget (Budget, Transient step and Constraint step).
 
 .. list-table:: Largest step of a constraint deck
    :header-rows: 1
@@ -657,7 +658,7 @@ doc/budget.rst.
      - constraint step study
    * - any other
      - 25 ps
-     - not yet studied; the smallest studied step
+     - not yet studied, so the smallest studied step
 
 Pushout re-simulation
 ---------------------
@@ -740,8 +741,8 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
 
 The release libraries are committed in ``lib/`` with their reports and are
 signed off without being rebuilt. dfstp_2 of both kits is left out of this
-release: its constraint tables are not yet refined, and its earlier 3 by 3
-tables missed the unseen-point bound (``reports/left-out/``). It stands on
+release, because its constraint tables are not yet refined and its earlier
+3 by 3 tables missed the unseen-point bound (``reports/left-out/``). It stands on
 ``signoff/pending`` by name. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
 characterisation reads (the modules of the package that build decks, run,

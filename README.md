@@ -2,13 +2,15 @@
 
 twin-margin re-characterises the flip-flops of sky130_fd_sc_hd and sky130_fd_sc_hdll with ngspice at
 corners for which the kits ship no Liberty, such as -55 C and 150 C on a low supply, and writes
-Liberty that OpenSTA and Yosys read. Every table value comes from the project's own ngspice runs on
-the project's own Magic extraction of the kit layout. Setup and hold are searched by bisection on the
-D-to-clock offset with both criteria (pass-fail and clock-to-Q pushout), and the pushout value is
-written.
+Liberty that OpenSTA and Yosys read. Both temperatures lie outside the -40 C to 125 C over which
+the sky130 device models are qualified, so the models extrapolate there, and every library and
+report written at such a corner says so. Every table value comes from the project's own ngspice
+runs on the project's own Magic extraction of the kit layout. Setup and hold are searched by
+bisection on the D-to-clock offset with both criteria (pass-fail and clock-to-Q pushout), and the
+pushout value is written.
 
-The method is described in `doc/method.rst`, the measured budget in `doc/budget.rst` and the design
-review in `doc/design_review.rst`.
+The documents under `doc/` are the characterisation method, the measured budget, the validation
+of the planted faults and of the release, and the design review.
 
 ## Set up and run
 
@@ -36,12 +38,13 @@ pushout point in one batch ngspice run per table, and `make report` writes
 `reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint.
 
 `make libs` builds the release (dfxtp_1 and dfrtp_4 of hd, dfrtp_4 of hdll, at tt_025C_1v80 and
-ss_n55C_1v60) into `lib/` with refined constraint axes, searching a table that has a committed seed
-again from it and refining the others, writes the seeds into `lib/seeds/`, and writes the reports, the unseen-point reports
-(`reports/KIT/CORNER.unseen.md`) and the pushout re-simulation reports
-(`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each library names. Signoff judges the committed release on every landing
-through `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in
-`doc/budget.rst`.
+ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a committed seed is
+searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
+the reports, the unseen-point reports (`reports/KIT/CORNER.unseen.md`) and the pushout
+re-simulation reports (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each
+library names. Signoff judges the committed release on every landing through
+`signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in the budget
+(Budget, Wall time).
 
 A single arc is characterised with
 
@@ -55,7 +58,7 @@ followed by `twin-margin liberty` and `twin-margin merge` with the same kit, cel
 
 | tool | use |
 | --- | --- |
-| ngspice 45 with libngspice | every simulation; the device models of `$PDK_ROOT/sky130A/libs.tech/combined` |
+| ngspice 45 with libngspice | every simulation, with the device models of `$PDK_ROOT/sky130A/libs.tech/combined` |
 | Magic | extraction (C only) of the kit GDS, with the kit's magicrc |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off, configured in `signoff/*.toml` |
