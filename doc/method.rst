@@ -744,9 +744,11 @@ release: its constraint tables are not yet refined, and its earlier 3 by 3
 tables missed the unseen-point bound (``reports/left-out/``). It stands on
 ``signoff/pending`` by name. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
-characterisation reads (the modules of the package that build decks, run,
-measure, search and write, the deck templates and the extraction script) has
-changed since that commit, or when its commit had uncommitted changes. CI
+characterisation reads has changed since that commit, or when its commit had
+uncommitted changes. The sources are found by following the imports of the
+``characterise``, ``liberty``, ``merge`` and ``seeds`` commands through the
+package, with the data files those modules name (the deck templates and the
+extraction script). An untracked file among them counts as a change. CI
 prints every stale library and fails unless it stands on ``signoff/pending``.
 CI also fails when ``lib/`` holds a library that no limits file names.
 

@@ -35,6 +35,30 @@ def test_missing_configuration_folder_fails(tmp_path):
         unnamed_libraries(tmp_path, tmp_path / "signoff")
 
 
+COMMAND_LINE = """from . import search
+
+
+def characterise(args):
+    pass
+
+
+def write_liberty(args):
+    pass
+
+
+def merge(args):
+    pass
+
+
+def write_seeds(args):
+    pass
+
+
+def step_study(args):
+    from . import study
+"""
+
+
 def git(folder, *arguments):
     import subprocess
     return subprocess.run(["git", *arguments], cwd=folder, check=True, capture_output=True,
@@ -49,6 +73,8 @@ def repository(tmp_path):
     git(folder, "config", "user.email", "ci@example.invalid")
     git(folder, "config", "user.name", "ci")
     (folder / "twin_margin" / "search.py").write_text("LIMIT = 64\n")
+    (folder / "twin_margin" / "study.py").write_text("STEP = 5\n")
+    (folder / "twin_margin" / "cli.py").write_text(COMMAND_LINE)
     (folder / "README.md").write_text("first\n")
     git(folder, "add", "-A")
     git(folder, "commit", "-qm", "first")
@@ -72,6 +98,17 @@ def test_library_made_at_head_is_fresh_and_a_source_change_makes_it_stale(tmp_pa
     (folder / "twin_margin" / "search.py").write_text("LIMIT = 65\n")
     git(folder, "commit", "-qam", "source")
     assert stale_libraries(folder / "lib", folder) == [("a.lib", f"sources changed since commit {head}")]
+
+
+@pytest.mark.parametrize("name, stale", [("cli.py", True), ("study.py", False)])
+def test_command_line_is_a_source_and_a_study_is_not(tmp_path, name, stale):
+    folder = repository(tmp_path)
+    head = git(folder, "rev-parse", "--short=12", "HEAD")
+    library(folder, "a.lib", f"twin-margin: make libs at commit {head}")
+    with (folder / "twin_margin" / name).open("a") as source:
+        source.write("\n")
+    git(folder, "commit", "-qam", "edit")
+    assert bool(stale_libraries(folder / "lib", folder)) == stale
 
 
 def test_library_without_clean_commit_is_stale(tmp_path):

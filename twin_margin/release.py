@@ -2,7 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import SOURCES, CharacterisationError
+from . import CharacterisationError
+from .sources import paths as source_paths
 
 LIB_ENTRY = re.compile(r'"\$libdir/([^"/]+\.lib)"')
 
@@ -35,8 +36,9 @@ def made_at(library):
     return match.group(1)
 
 
-def stale_libraries(library_folder, root, sources=SOURCES):
+def stale_libraries(library_folder, root, sources=None):
     """Released libraries made before the last change to a characterisation source."""
+    sources = sources or source_paths(root)
     stale = []
     for path in sorted(Path(library_folder).glob("*.lib")):
         commit = made_at(path)
