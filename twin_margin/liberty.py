@@ -1,5 +1,3 @@
-import json
-import math
 import os
 import re
 from dataclasses import dataclass
@@ -8,7 +6,10 @@ from pathlib import Path
 from liberty.types import EscapedString, Group
 
 from twin_margin import BUILD, CharacterisationError
-from twin_margin import cells, corners, kits
+from twin_margin import cells, corners, kits, results
+from twin_margin.results import axis as _axis, check_identity as _check_identity
+from twin_margin.results import field as _field, finite as _finite, load as _load
+from twin_margin.results import matrix as _matrix
 
 REFERENCE_CORNER = "tt_025C_1v80"
 
@@ -148,100 +149,10 @@ def _template_lines(name: str, base: dict, table: Table) -> list[str]:
 
 # result files
 
-def _load(path: Path) -> dict:
-    try:
-        data = json.loads(path.read_text(encoding="utf-8"))
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CharacterisationError(f"{path}: cannot read results: {error}") from error
-    if not isinstance(data, dict):
-        raise CharacterisationError(f"{path}: results are not a JSON object")
-    return data
-
-
-def _field(data: dict, key: str, path: Path):
-    if key not in data:
-        raise CharacterisationError(f"{path}: missing key {key!r}")
-    return data[key]
-
-
-def _finite(value, path: Path, what: str) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CharacterisationError(f"{path}: {what} is {value!r}, not a finite number")
-    return float(value)
-
-
-def _axis(data: dict, key: str, path: Path) -> list[float]:
-    values = _field(data, key, path)
-    if not isinstance(values, list) or not values:
-        raise CharacterisationError(f"{path}: {key} is not a list of numbers")
-    axis = [_finite(value, path, f"{key} entry") for value in values]
-    if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
-        raise CharacterisationError(f"{path}: {key} {axis} is not strictly increasing")
-    return axis
-
-
-def _position(axis: list[float], value: float, path: Path, what: str) -> int:
-    for position, entry in enumerate(axis):
-        if math.isclose(entry, value, rel_tol=1e-9, abs_tol=1e-15):
-            return position
-    raise CharacterisationError(f"{path}: {what} {value} is not on the axis {axis}")
-
-
-def _check_identity(data: dict, expected: dict, path: Path):
-    for key, value in expected.items():
-        found = _field(data, key, path)
-        if found != value:
-            raise CharacterisationError(f"{path}: {key} is {found!r}, expected {value!r}")
-
-
 def _constraint(path: Path, data: dict, expected: dict) -> tuple[Table, float]:
-    _check_identity(data, expected, path)
-
-    fraction = _finite(_field(data, "fraction", path), path, "fraction")
-    if not 0.0 < fraction < 1.0:
-        raise CharacterisationError(f"{path}: fraction {fraction} lies outside 0 to 1")
-
-    index_1 = _axis(data, "index_1", path)
-    index_2 = _axis(data, "index_2", path)
-    points = _field(data, "points", path)
-    if not isinstance(points, list):
-        raise CharacterisationError(f"{path}: points is not a list")
-
-    # grid points
-    rows: list[list[float | None]] = [[None] * len(index_2) for _ in index_1]
-    for number, point in enumerate(points):
-        what = f"point {number}"
-        if not isinstance(point, dict):
-            raise CharacterisationError(f"{path}: {what} is not an object")
-        clock = _finite(_field(point, "clock_transition", path), path, f"{what} clock_transition")
-        data_transition = _finite(_field(point, "data_transition", path), path,
-                                  f"{what} data_transition")
-        i = _position(index_1, clock, path, f"{what} clock_transition")
-        j = _position(index_2, data_transition, path, f"{what} data_transition")
-        if rows[i][j] is not None:
-            raise CharacterisationError(
-                f"{path}: grid point ({clock}, {data_transition}) is given twice"
-            )
-        rows[i][j] = _finite(_field(point, "pushout", path), path, f"{what} pushout")
-
-    missing = [
-        (index_1[i], index_2[j])
-        for i, row in enumerate(rows) for j, value in enumerate(row) if value is None
-    ]
-    if missing:
-        raise CharacterisationError(f"{path}: grid points {missing} are missing")
+    fraction, index_1, index_2, grid = results.constraint(path, data, expected, ("pushout",))
+    rows = [[point["pushout"] for point in row] for row in grid]
     return Table(index_1, index_2, rows), fraction
-
-
-def _matrix(data: dict, key: str, table: tuple[list[float], list[float]], path: Path):
-    index_1, index_2 = table
-    rows = _field(data, key, path)
-    if (not isinstance(rows, list) or len(rows) != len(index_1)
-            or any(not isinstance(row, list) or len(row) != len(index_2) for row in rows)):
-        raise CharacterisationError(
-            f"{path}: {key} is not {len(index_1)} rows of {len(index_2)} values"
-        )
-    return [[_finite(value, path, f"{key} entry") for value in row] for row in rows]
 
 
 def _delay(path: Path, data: dict, expected: dict) -> dict[str, Table]:
