@@ -35,7 +35,7 @@ def characterise(args):
     run = f"{os.getpid()}-{time.time_ns()}"
     for cell in args.cell:
         full = kit.cell_name(cell)
-        description = cells.read(kit, "tt_025C_1v80", full)
+        description = cells.read(kit, corners.REFERENCE, full)
         tables.netlist_path(args.kit, full, args.netlist)
         selected = tables.tasks(description)
         if args.arc:

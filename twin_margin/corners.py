@@ -8,6 +8,9 @@ MODEL_RANGE_C = (-40.0, 125.0)
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
+# shipped corner that cell descriptions are read at
+REFERENCE = "tt_025C_1v80"
+
 # Temperatures are spelled as the kits spell them (025C, 100C, n40C), so a
 # corner has a single name and it matches the Liberty file name.
 _PATTERN = re.compile(rf"({'|'.join(PROCESSES)})_(n\d{{2}}|\d{{3}})C_(\d)v(\d{{2}})")

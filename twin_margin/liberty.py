@@ -9,9 +9,8 @@ from twin_margin import BUILD, CharacterisationError
 from twin_margin import cells, corners, kits, results
 from twin_margin.results import axis as _axis, check_identity as _check_identity
 from twin_margin.results import field as _field, finite as _finite, load as _load
+from twin_margin.corners import REFERENCE as REFERENCE_CORNER
 from twin_margin.results import matrix as _matrix
-
-REFERENCE_CORNER = "tt_025C_1v80"
 
 CONSTRAINT_TEMPLATE = "vio_3_3_1"
 DELAY_TEMPLATE = "del_1_7_7"

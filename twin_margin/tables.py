@@ -71,12 +71,12 @@ def bench_for(kit, cell, corner_name, kind, description=None):
     corner = corners.parse(corner_name)
     kit_info = kits.kit(kit)
     full = kit_info.cell_name(cell)
-    description = description or cells.read(kit_info, "tt_025C_1v80", full)
+    description = description or cells.read(kit_info, corners.REFERENCE, full)
     netlist = netlists.subckt_text(netlist_path(kit, full, kind))
     outputs = [pin for pin, function in description.functions.items()]
     data_pin = description.constrained[0] if description.constrained else None
     static = {pin: bool(level) for pin, level in getattr(description, "side_state", {}).items()}
-    header = kits.header_attributes(kits.read_library(kit_info, "tt_025C_1v80", full))
+    header = kits.header_attributes(kits.read_library(kit_info, corners.REFERENCE, full))
     share = {(header[f"slew_upper_threshold_pct_{sense}"] - header[f"slew_lower_threshold_pct_{sense}"]) / 100
              for sense in ("rise", "fall")}
     if len(share) != 1:
@@ -445,7 +445,7 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
     bench, description = bench_for(kit, cell, corner_name, kind)
-    header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", bench.cell))
+    header = kits.header_attributes(kits.read_library(kits.kit(kit), corners.REFERENCE, bench.cell))
     folder = results_dir(kit, corner_name, bench.cell)
     name = task_name(task)
     if row is None:

@@ -117,7 +117,7 @@ def written_points(library_path, cell):
 
 def expected_tables(kit, cell):
     """Shipped axes of every constraint table of a cell, by arc."""
-    description = cells.read(kits.kit(kit), "tt_025C_1v80", cell)
+    description = cells.read(kits.kit(kit), corners.REFERENCE, cell)
     found = {}
     for pin in description.constrained:
         for kind in ("setup", "hold"):
