@@ -51,8 +51,9 @@ def survey(path, module, stamp):
 
     # the command line at module level and in its library commands only
     defined = {node.name for node in tree.body if isinstance(node, ast.FunctionDef)}
-    if set(COMMANDS) - defined:
-        raise CharacterisationError(f"{path} defines no {', '.join(sorted(set(COMMANDS) - defined))}")
+    lacking = sorted(set(COMMANDS) - defined)
+    if lacking:
+        raise CharacterisationError(f"{path} defines no {', '.join(lacking)}")
     nodes = [inner for node in tree.body
              if not isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef))
              or node.name in COMMANDS for inner in ast.walk(node)]
@@ -79,10 +80,8 @@ def paths(root=ROOT):
         module = f"{name}.__init__" if path.name == "__init__.py" else name
         found[path], named = survey(str(path), module, (stat.st_mtime_ns, stat.st_size))
         strings |= named
-        parts = [prefix for other in found[path]
-                 for prefix in (".".join(other.split(".")[:depth])
-                                for depth in range(1, other.count(".") + 2))]
-        waiting += parts
+        waiting += [".".join(other.split(".")[:depth]) for other in found[path]
+                    for depth in range(1, other.count(".") + 2)]
 
     # data files that the modules name
     data = [path for path in (root / PACKAGE).iterdir()
