@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
-from . import cells, corners, decks, kits, netlists, pool, tables
+from . import cells, corners, decks, kits, netlists, pending, pool, tables
 from .search import PUSHOUT
 
 
@@ -17,11 +17,27 @@ from .search import PUSHOUT
 HANDED_OUT = ("constraint", "delay", "async", "capacitance")
 
 
+def judge(kit, arcs, listed, verb):
+    """1 when an arc failed or was left out and its full key is not on the pending list."""
+    unexcused = 0
+    for corner, cell, arc in arcs:
+        key = pending.arc_key(kit, corner, cell, arc)
+        if key in listed:
+            print(f"excused {verb} arc, pending row: {key} {listed[key]}")
+        else:
+            print(f"{verb} {key}, not on signoff/pending")
+            unexcused += 1
+    if unexcused:
+        print(f"{unexcused} arcs {verb} and not pending")
+    return 1 if unexcused else 0
+
+
 def characterise(args):
     kit = kits.kit(args.kit)
     for corner in args.corner:
         corners.parse(corner)
     decks.models_path()
+    listed = pending.rows(pending.PENDING)
     mode = "refine" if args.refine else "seeded" if args.seeds else "shipped"
     # workers run in folders of their own, so the seed folder is passed as an absolute path
     seeds = str(Path(args.seeds).resolve()) if args.seeds else None
@@ -30,7 +46,7 @@ def characterise(args):
     if args.seeds and args.netlist != "extracted":
         raise CharacterisationError(f"the seeds are searches of extracted netlists, not of "
                                     f"{args.netlist} ones")
-    jobs, joins = [], []
+    jobs, joins, arcs = [], [], []
     # rows carry this run's name, so that a row left by another run is never joined
     run = f"{os.getpid()}-{time.time_ns()}"
     for cell in args.cell:
@@ -46,6 +62,7 @@ def characterise(args):
             selected = [task for task in selected if tables.task_name(task) in args.arc]
         for corner in args.corner:
             for task in selected:
+                arcs.append((corner, full, tables.task_name(task)))
                 common = (args.kit, full, corner, args.netlist, task, args.fraction,
                           args.points, not args.no_cache, mode, seeds)
                 count = tables.row_count(description, task)
@@ -66,12 +83,23 @@ def characterise(args):
             failures.append(failure)
     for failure in failures:
         print(f"FAILED {failure}")
-    return 0
+
+    # an arc fails by its files, so a lost task counts too
+    failed = []
+    for corner, cell, name in arcs:
+        folder = tables.results_dir(args.kit, corner, cell)
+        if (folder / f"{name}.failed").exists() or not (folder / f"{name}.json").exists():
+            failed.append((corner, cell, name))
+    if failures and not failed:
+        print("the run reported failures, yet every arc has its result file")
+        return 1
+    return judge(args.kit, failed, listed, "failed")
 
 
 def write_liberty(args):
     from . import liberty
     kit = kits.kit(args.kit)
+    listed = pending.rows(pending.PENDING)
     left_out = []
     for corner in args.corner:
         for cell in args.cell:
@@ -81,16 +109,16 @@ def write_liberty(args):
             missing = liberty.write_fragment(args.kit, corner, full,
                                              tables.results_dir(args.kit, corner, full), out,
                                              command=args.made_by)
-            left_out += [f"{full}/{corner}: {item}" for item in missing]
+            left_out += [(corner, full, arc) for arc in missing]
             print(f"wrote {out.relative_to(ROOT)}")
-    for item in left_out:
-        print(f"left out {item}")
-    return 0
+    return judge(args.kit, left_out, listed, "left out")
 
 
 def merge(args):
     from . import liberty
     kit = kits.kit(args.kit)
+    listed = pending.rows(pending.PENDING)
+    left_out = []
     for corner in args.corner:
         folder = BUILD / "lib" / args.kit / corner
         fragments = [folder / f"{kit.cell_name(cell)}.lib" for cell in args.cell]
@@ -100,9 +128,10 @@ def merge(args):
         out_dir = Path(args.out_dir) if args.out_dir else BUILD / "lib"
         out_dir.mkdir(parents=True, exist_ok=True)
         out = out_dir / f"{kit.library}__{corner}.lib"
-        liberty.merge(fragments, out, command=args.made_by)
+        missing = liberty.merge(fragments, out, command=args.made_by)
+        left_out += [(corner, cell, arc) for cell, arc in missing]
         print(f"wrote {out} from {len(fragments)} fragments")
-    return 0
+    return judge(args.kit, left_out, listed, "left out")
 
 
 def write_seeds(args):

@@ -351,10 +351,15 @@ def _shipped_attribute(library: Group, name: str):
     return kits.plain(values[0])
 
 
-def _comment(command: str, corner: corners.Corner) -> str:
+LEFT_OUT = re.compile(r"\. Arcs left out: ([\w/, ]+?)(?=\. |$)")
+
+
+def _comment(command: str, corner: corners.Corner, left_out=()) -> str:
     if any(character in command for character in '"\\\n'):
         raise CharacterisationError(f"command {command!r} holds a quote, backslash or line break")
     text = f"twin-margin: {command}"
+    if left_out:
+        text += f". Arcs left out: {', '.join(f'{cell}/{arc}' for cell, arc in left_out)}"
     if corner.extrapolated:
         text += f". {corner.extrapolation_note}"
     return text
@@ -606,7 +611,6 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     full_name = kit.cell_name(cell)
     if command is None:
         command = f"write_fragment {kit_short} {corner_name} {full_name}"
-    comment = _comment(command, corner)
 
     shipped = kits.read_library(kit, REFERENCE_CORNER, full_name)
     group = shipped.get_group("cell", full_name)
@@ -635,6 +639,7 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     area = kits.lef_area(kit, full_name)
     cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, asyncs,
                                        capacitances))
+    comment = _comment(command, corner, [(full_name, arc) for arc in left_out])
     _write_library(out_path, f"{kit.library}__{corner_name}", comment, header, [cell_text])
     return left_out
 
@@ -658,7 +663,7 @@ def _write_library(out_path, name: str, comment: str, header: list[str], cell_te
 # fragments in the fixed layout that write_fragment prints.
 _FRAGMENT = re.compile(
     r'library \("(?P<name>[^"]+)"\) \{\n'
-    r'    comment : "[^"\n]*";\n'
+    r'    comment : "(?P<comment>[^"\n]*)";\n'
     r"(?P<header>.*?)"
     r'(?P<cell>    cell \("(?P<cell_name>[^"]+)"\) \{\n.*\n    \}\n)'
     r"\}\n\Z",
@@ -676,6 +681,7 @@ def merge(fragment_paths, out_path, command: str | None = None):
     common = None
     templates = {}
     cell_texts = {}
+    left_out = []
     for path in fragment_paths:
         try:
             text = path.read_text(encoding="utf-8")
@@ -708,6 +714,15 @@ def merge(fragment_paths, out_path, command: str | None = None):
             raise CharacterisationError(f"{path}: cell {found['cell_name']} is given twice")
         cell_texts[found["cell_name"]] = found["cell"].rstrip("\n")
 
+        # arcs left out of the fragment
+        for listed in LEFT_OUT.findall(found["comment"]):
+            for item in listed.split(", "):
+                cell, _, arc = item.partition("/")
+                if cell != found["cell_name"] or not arc:
+                    raise CharacterisationError(f"{path}: left-out arc {item!r} is not one of "
+                                                f"cell {found['cell_name']}")
+                left_out.append((cell, arc))
+
     try:
         corner = corners.parse(name.rsplit("__", 1)[-1])
     except CharacterisationError as error:
@@ -718,4 +733,6 @@ def merge(fragment_paths, out_path, command: str | None = None):
     for template in sorted(templates):
         header.extend(templates[template].rstrip("\n").split("\n"))
     cells_in_order = [cell_texts[cell] for cell in sorted(cell_texts)]
-    _write_library(out_path, name, _comment(command, corner), header, cells_in_order)
+    left_out.sort(key=lambda item: item[0])
+    _write_library(out_path, name, _comment(command, corner, left_out), header, cells_in_order)
+    return left_out

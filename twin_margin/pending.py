@@ -6,6 +6,8 @@ from . import ROOT, CharacterisationError
 PENDING = ROOT / "signoff" / "pending"
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 ARC = "twin-margin:arc:"
+STALE = "twin-margin:stale:"
+ROW_NOTE = re.compile(r"\.row\d+$")
 
 
 def rows(path=PENDING):
@@ -27,6 +29,9 @@ def rows(path=PENDING):
         if key.startswith(ARC) and len(key[len(ARC):].split("/")) != 4:
             raise CharacterisationError(f"{path}:{number}: arc key {key} is not "
                                         f"{ARC}KIT/CORNER/CELL/ARC")
+        if key.startswith(STALE) and not re.fullmatch(r"[^/]+\.lib", key[len(STALE):]):
+            raise CharacterisationError(f"{path}:{number}: stale key {key} is not "
+                                        f"{STALE}LIBRARY_FILE")
         found[key] = match.group(2).strip()
     return found
 
@@ -38,3 +43,16 @@ def arc_key(kit, corner, cell, arc):
 def arc_reason(kit, corner, cell, arc, path=PENDING):
     """The reason that an arc stands on the pending list, matched by its full key, or None."""
     return rows(path).get(arc_key(kit, corner, cell, arc))
+
+
+def stale_key(library_file):
+    return f"{STALE}{library_file}"
+
+
+def failed_arcs(results_root):
+    """The full key of every arc that left a .failed note, with the note's path."""
+    found = {}
+    for path in sorted(Path(results_root).glob("*/*/*/*.failed")):
+        kit, corner, cell = path.parts[-4:-1]
+        found.setdefault(arc_key(kit, corner, cell, ROW_NOTE.sub("", path.stem)), path)
+    return found
