@@ -27,7 +27,7 @@ FAULT_ARC = setup_D_rise
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: sample characterise libraries validate validate-fault unseen sample-copy fault-search \
+.PHONY: sample characterise libraries fragments merged validate validate-fault unseen sample-copy fault-search \
 	fault-latch report libs release-kit test clean
 
 sample: characterise
@@ -36,9 +36,15 @@ sample: characterise
 characterise:
 	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS) --seeds $(SEEDS)
 
+# merge runs after a failed liberty step too, so that the later checks read the library
 libraries:
-	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
-	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample"
+	$(MAKE) -k fragments merged
+
+fragments:
+	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample at commit $(COMMIT)"
+
+merged:
+	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --made-by "make sample at commit $(COMMIT)"
 
 validate:
 	$(TM) validate --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --jobs $(JOBS)
@@ -65,6 +71,7 @@ sample-copy:
 	mkdir -p lib/sample
 	cp $(foreach corner,$(SAMPLE_CORNERS),build/lib/sky130_fd_sc_$(KIT)__$(corner).lib) lib/sample/
 
+# the sample's reports go to build/reports, so that only release-kit writes reports/
 report:
 	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(SAMPLE_CORNERS))
 
@@ -76,7 +83,7 @@ release-kit:
 	$(TM) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)"
 	$(TM) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir lib
 	$(TM) seeds --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir $(SEEDS)
-	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS))
+	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS)) --out-dir reports/$(KIT)
 	$(TM) unseen --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \
 		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.unseen.md
 	$(TM) validate --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \

@@ -373,15 +373,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m twin_margin.report")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--corner", required=True, action="append")
+    parser.add_argument("--out-dir", help="folder of the reports (default: build/reports/KIT)")
     args = parser.parse_args(argv)
     arguments = sys.argv[1:] if argv is None else argv
     command = shlex.join(["python3", "-m", "twin_margin.report", *arguments])
+    out_dir = Path(args.out_dir) if args.out_dir else BUILD / "reports" / args.kit
     try:
         for corner in args.corner:
-            written = write(args.kit, corner, BUILD / "results", ROOT / "reports" / args.kit,
-                            command)
-            for path in written:
-                print(f"wrote {path.relative_to(ROOT)}")
+            for path in write(args.kit, corner, BUILD / "results", out_dir, command):
+                print(f"wrote {path}")
     except CharacterisationError as error:
         print(f"twin-margin report: {error}", file=sys.stderr)
         return 2
