@@ -564,8 +564,11 @@ Liberty
 -------
 
 The writer reads the result files of a cell and writes
-``build/lib/KIT/CORNER/CELL.lib``. A missing result file leaves its table out
-and is printed as left out, and a cell with no clock-to-Q results is refused.
+``build/lib/KIT/CORNER/CELL.lib``. A missing result file leaves its table out,
+and a cell with no clock-to-Q results is refused. The library's ``comment``
+names every arc left out, and the merge carries these names into the merged
+library. Both commands exit with status 1 when an arc is left out, unless its
+full key stands on ``signoff/pending``.
 Results of mixed netlist kinds, or groups whose two tables carry different
 fractions, are refused.
 
@@ -689,8 +692,10 @@ on the extracted netlist.
 Reports
 -------
 
-``make report`` writes ``reports/KIT/CORNER.md`` and ``reports/KIT/CORNER.csv``
-from the result files. For each cell, constrained pin, group, D edge and side
+``make report`` writes ``build/reports/KIT/CORNER.md`` and
+``build/reports/KIT/CORNER.csv`` from the result files, and ``make libs`` writes
+the committed ``reports/KIT/CORNER.md`` and ``.csv`` from the release's results.
+For each cell, constrained pin, group, D edge and side
 state they give the pushout and pass-fail offsets, their gap (pushout minus
 pass-fail), and the clock-to-Q at the pushout offset with its growth over
 nominal. The Markdown gives the smallest and the largest slews of each table,
@@ -747,7 +752,8 @@ the commit that made it. A library is stale when a source that the
 characterisation reads (the modules of the package that build decks, run,
 measure, search and write, the deck templates and the extraction script) has
 changed since that commit, or when its commit had uncommitted changes. CI
-prints every stale library and fails unless it stands on ``signoff/pending``.
+prints every stale library and fails unless it stands on ``signoff/pending``
+as ``twin-margin:stale:LIBRARY_FILE``.
 CI also fails when ``lib/`` holds a library that no limits file names.
 
 Not yet built

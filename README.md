@@ -19,7 +19,8 @@ bash .ci/run
 ```
 
 installs what the project uses (Debian and Python packages), runs the tests, builds the sample and
-signs it off. The two commands underneath are:
+signs it off. Every later step runs after a step has failed, and CI fails at the end. It also fails
+when a step has changed a committed file in `reports/` or `lib/`. The two commands underneath are:
 
 | purpose | command |
 | --- | --- |
@@ -33,7 +34,8 @@ axes from the committed seeds in `lib/seeds/`. Committed copies lie in `lib/samp
 `make unseen` searches setup and hold at one point between the grid points of every grid cell
 and fails when a table misses by more than 3 ps. `make validate` re-simulates every written
 pushout point in one batch ngspice run per table, and `make report` writes
-`reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint.
+`build/reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint. The committed
+reports in `reports/` are written by `make libs` alone, from the release's results.
 
 `make libs` builds the release (dfxtp_1 and dfrtp_4 of hd, dfrtp_4 of hdll, at tt_025C_1v80 and
 ss_n55C_1v60) into `lib/` with refined constraint axes, searching a table that has a committed seed
@@ -50,6 +52,31 @@ twin-margin characterise --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --netlist
 ```
 
 followed by `twin-margin liberty` and `twin-margin merge` with the same kit, cells and corners.
+
+## Failed arcs and pending rows
+
+A failed search, a failed join of a table's rows or a task that left no result fails its arc. The
+arc is then left out of the library, and the library's `comment` names it (`Arcs left out:
+CELL/ARC, ...`), in the fragment and in the merged library alike.
+
+| command | exit status 1 when |
+| --- | --- |
+| `twin-margin characterise` | an arc failed |
+| `twin-margin liberty`, `twin-margin merge` | an arc is left out of a library |
+| `make libs` | any of its steps exits non-zero |
+
+An arc whose full key stands on `signoff/pending` is excused, and the command prints it with its
+pending row. A row of another cell, corner, kit or arc excuses nothing. A pending list that cannot
+be read, or a garbled row, stops the command with exit status 2 and names the row. The keys that
+the project reads are:
+
+| key | excuses |
+| --- | --- |
+| `twin-margin:arc:KIT/CORNER/CELL/ARC` | a failed or left-out arc (`twin-margin:arc:hd/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/setup_D_rise`) |
+| `twin-margin:stale:LIBRARY_FILE` | a committed library made before the last change to a source (`twin-margin:stale:sky130_fd_sc_hd__tt_025C_1v80.lib`) |
+
+CI reads every `build/results/KIT/CORNER/CELL/ARC.failed` note as the key of its arc and fails on
+each failed arc and each stale library that has no row.
 
 ## Tools
 
