@@ -216,7 +216,7 @@ def test_header_copied(tmp_path):
     path, _ = fragment(tmp_path)
     library = read_back(path)
     text = path.read_text()
-    assert "define(violation_delay_degrade_pct,timing,string);" in text
+    assert "define(violation_delay_degrade_pct,timing,float);" in text
     assert library["slew_lower_threshold_pct_rise"] == 20.0
     assert library["slew_derate_from_library"] == 1.0
     assert library["default_max_transition"] == 1.5
@@ -225,6 +225,24 @@ def test_header_copied(tmp_path):
     assert "wire_load" not in text
     for name in ("power_lut_template", "internal_power", "leakage_power (", "cell_leakage_power"):
         assert name not in text
+
+
+@pytest.mark.parametrize("kit, cell, shipped", [("hd", DFXTP, "string"),
+                                                ("hdll", "sky130_fd_sc_hdll__dfrtp_4", "float")])
+def test_degrade_percentage_is_a_number(tmp_path, kit, cell, shipped):
+    defines = kits.read_library(kits.kit(kit), TT, cell).defines
+    assert [define.attribute_type for define in defines
+            if define.attribute_name == "violation_delay_degrade_pct"] == [shipped]
+
+    path, _ = fragment(tmp_path, cell=cell, kit=kit)
+    text = path.read_text()
+    assert text.count("define(violation_delay_degrade_pct,timing,float);") == 1
+    assert "violation_delay_degrade_pct,timing,string" not in text
+    written = [line.strip() for line in text.splitlines()
+               if line.strip().startswith("violation_delay_degrade_pct :")]
+    assert len(written) == 2
+    assert set(written) == {"violation_delay_degrade_pct : 5.0000000000;"}
+    assert timing(read_back(path), "D", "setup_rising", cell)["violation_delay_degrade_pct"] == 5.0
 
 
 def strip_define(library):

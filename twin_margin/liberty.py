@@ -41,7 +41,9 @@ HEADER_COPIED = (
     "slew_derate_from_library",
     "default_max_transition",
 )
-DEFINES = ("violation_delay_degrade_pct",)
+# hd defines the pushout percentage as a string and hdll as a float, and both ship numbers,
+# so it is written as a float in every kit
+DEFINES = {"violation_delay_degrade_pct": "float"}
 POWER_SUPPLIES = ("VPWR", "VPB")
 GROUND_SUPPLIES = ("VGND", "VNB")
 PG_PIN_COPIED = ("pg_type", "voltage_name", "related_bias_pin")
@@ -367,11 +369,10 @@ def _header_lines(shipped: Group, corner: corners.Corner,
 
     # defines
     defines = {define.attribute_name: define for define in shipped.defines}
-    for name in DEFINES:
+    for name, kind in DEFINES.items():
         if name not in defines:
             raise CharacterisationError(f"library {shipped_name} does not define {name}")
-        define = defines[name]
-        lines.append(f"{INDENT}define({name},{define.group_name},{define.attribute_type});")
+        lines.append(f"{INDENT}define({name},{defines[name].group_name},{kind});")
 
     # corner-free attributes
     technology = _shipped_attribute(shipped, "technology")
