@@ -93,7 +93,7 @@ def test_command_agrees(project_netlist, tmp_path, capsys):
     assert extraction.main(["--kit", "hd", "--cell", "inv_1", "--signoff-netlists",
                             str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert f"{CELL} 2/2 same 0.25000 0.25000 7 0 agree" in output
+    assert f"{CELL} 2/2 same 0.25000 0.25000 7/7 7 0 agree" in output
     assert output.rstrip().endswith("EXTRACTION CHECK PASS")
 
 
@@ -102,7 +102,7 @@ def test_command_differs(project_netlist, tmp_path, capsys):
     assert extraction.main(["--kit", "hd", "--cell", "inv_1", "--signoff-netlists",
                             str(tmp_path)]) == 1
     output = capsys.readouterr().out
-    assert f"{CELL} 2/2 differ 0.25000 0.27000 7 2 DIFFER" in output
+    assert f"{CELL} 2/2 differ 0.25000 0.27000 7/7 7 2 DIFFER" in output
     assert f"  {CELL}: net A:" in output
     assert output.rstrip().endswith("EXTRACTION CHECK FAIL")
 

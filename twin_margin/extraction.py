@@ -131,14 +131,15 @@ def signoff_netlists(kit, cells, folder):
 
 
 def table_lines(comparisons):
-    lines = ["cell devices sizes capacitance_fF signoff_capacitance_fF nets_compared "
+    lines = ["cell devices sizes capacitance_fF signoff_capacitance_fF nets nets_compared "
              "nets_differing result"]
     for found in comparisons:
         sizes = "same" if found.ours.sizes == found.theirs.sizes else "differ"
         nets = sum(1 for line in found.differences if line.startswith("net "))
         lines.append(f"{found.cell} {found.ours.devices}/{found.theirs.devices} {sizes} "
                      f"{found.ours.capacitance * 1e15:.5f} {found.theirs.capacitance * 1e15:.5f} "
-                     f"{len(found.shared_nets)} {nets} {'agree' if found.agrees else 'DIFFER'}")
+                     f"{len(found.ours.nets)}/{len(found.theirs.nets)} {len(found.shared_nets)} "
+                     f"{nets} {'agree' if found.agrees else 'DIFFER'}")
     for found in comparisons:
         lines.extend(f"  {found.cell}: {line}" for line in found.differences)
     return lines
