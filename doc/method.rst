@@ -113,9 +113,85 @@ extraction keeps capacitance and coupling capacitance with no resistance,
 writes a flat subcircuit and keeps every capacitor. The subcircuit ports are
 put in the kit's port order (the kit SPICE for hd, the CDL for hdll), and a
 netlist whose ports differ from the kit's is refused. A netlist must also hold
-an ``.ends`` and flat sky130 devices that each carry a width and a length. The
-extraction of dfxtp_1 is compared once with that of ``signoff extract`` for
-device count, device sizes and total capacitance (within 1 %).
+an ``.ends`` and flat sky130 devices that each carry a width and a length.
+
+The extraction of every characterised cell is compared with that of ``signoff
+extract`` by ``python3 -m twin_margin.extraction --kit KIT --cell CELL ...``.
+The command runs signoff's extraction into ``build/extraction/KIT``, or reads
+the netlists of ``--signoff-netlists``, and compares the device count, the
+width and length of every device by device type, the total capacitance and the
+capacitance on each net whose name is in both netlists. Capacitance must agree
+within 1 % of the larger value, and everything else exactly. A difference, a
+missing netlist or a line that cannot be read fails the check. Magic ends its
+generated net names in ``#``, which signoff drops, so names are compared
+without it. signoff names the inner nets of hdll cells after the CDL, so only
+the ports of hdll cells are compared net by net.
+
+.. list-table:: Extraction against signoff extract
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - devices
+     - signoff devices
+     - sizes
+     - capacitance (fF)
+     - signoff capacitance (fF)
+     - nets compared
+     - nets that differ
+   * - hd
+     - dfxtp_1
+     - 24
+     - 24
+     - same
+     - 11.539
+     - 11.539
+     - 18 of 18
+     - none
+   * - hd
+     - dfrtp_4
+     - 34
+     - 34
+     - same
+     - 16.557
+     - 16.557
+     - 21 of 21
+     - none
+   * - hd
+     - dfstp_2
+     - 34
+     - 34
+     - same
+     - 15.451
+     - 15.451
+     - 24 of 24
+     - none
+   * - hdll
+     - dfrtp_4
+     - 34
+     - 34
+     - same
+     - 17.552
+     - 17.552
+     - 8 of 21
+     - none
+   * - hdll
+     - dfstp_2
+     - 34
+     - 34
+     - same
+     - 16.312
+     - 16.312
+     - 8 of 24
+     - none
+
+The table was made at commit a5db411 with ``python3 -m twin_margin.extraction
+--kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --force`` and ``python3
+-m twin_margin.extraction --kit hdll --cell dfrtp_4 --cell dfstp_2 --force``.
+Both extractions agree for every cell. An independent run on signoff's netlist
+had found the cell_rise of hd dfstp_2 in the earlier release 3 to 5 ps above
+its own at the fastest clock transitions (design review, finding 31). Because
+the two netlists agree, that difference does not come from the extraction.
 
 The plain kind is the kit SPICE subcircuit with no wiring capacitance. It
 exists for hd only, because hdll ships CDL only and its devices (``nfet_01v8``
@@ -585,10 +661,12 @@ fractions, are refused.
    * - ``comment``
      - the command that made the library, and the extrapolation sentence of a
        flagged corner
-   * - ``technology``, the ``violation_delay_degrade_pct`` define, units,
-       thresholds, ``slew_derate_from_library``, ``delay_model``,
-       ``default_max_transition``
+   * - ``technology``, units, thresholds, ``slew_derate_from_library``,
+       ``delay_model``, ``default_max_transition``
      - the shipped tt_025C_1v80 header, which carries no corner in these
+   * - the ``violation_delay_degrade_pct`` define
+     - the shipped define's group with the type ``float`` in both kits, because
+       hd defines it as a string and hdll as a float, and both give a number
    * - ``lu_table_template``
      - the shipped ``vio_3_3_1`` and ``del_1_7_7`` variables, named in the
        kit's pattern for the table size
