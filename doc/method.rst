@@ -393,8 +393,12 @@ and every value is resolved, of the contents of every model file that the deck
 loads (the combined library and each file that it includes, 307 files for
 sky130A) and of the ngspice version line. An entry is written under a
 temporary name and renamed, so two workers that write one key leave one whole
-entry. An entry that cannot be read, or that holds another key, is a miss and
-is written again. Deck titles name no corner, so two corners of one process
+entry. Each entry holds its key and the SHA-256 of the canonical JSON of its
+value (sorted keys, no spaces), taken of the value as a lookup returns it. An
+entry that cannot be read, holds another key, has no digest or fails its digest
+is a miss that is logged with the entry's path and the reason, and its deck is
+simulated again and the entry written anew. Entries written before the digest
+was added are such misses. Deck titles name no corner, so two corners of one process
 and supply give decks that differ only in their ``.temp`` line.
 ``--no-cache`` simulates every deck again.
 

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import logging
 import multiprocessing
 import re
 import shutil
@@ -7,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from twin_margin import CharacterisationError, cache, cachecheck, decks, tables
+from twin_margin import CharacterisationError, cache, cachecheck, decks, ngspice, tables
 from twin_margin.cache import Cache
 from twin_margin.ngspice import Simulator
 
@@ -19,6 +20,8 @@ VERSION = "ngspice-45"
 THRESHOLDS = {"rise": (0.2, 0.8), "fall": (0.2, 0.8)}
 STORES = 1000
 SHARED = {"cell_rise": 2.7e-10, "cell_fall": 2.9e-10}
+CHARGES = {"rise": 3.293e-15, "fall": 3.301e-15}
+FAKE_DECK = "* nokit capacitance\nC1 a 0 1f\n.tran 1p 1n 0 1p\n.end\n"
 
 
 @pytest.fixture(scope="module")
@@ -54,6 +57,29 @@ def changed_lines(before, after):
 
 def entry_key(text):
     return hashlib.sha256(text.encode()).hexdigest()
+
+
+def edit_one_digit(path, name):
+    """Change the leading digit of one number of an entry's value, keeping valid JSON."""
+    text = path.read_text()
+    edited = re.sub(rf'("{name}": )(\d)', lambda match: match.group(1)
+                    + str((int(match.group(2)) + 6) % 10 or 1), text, count=1)
+    assert edited != text
+    json.loads(edited)
+    path.write_text(edited)
+
+
+class FakeSimulator:
+    """Counts runs and returns fixed charges, for the cache path of ngspice.measure."""
+
+    def __init__(self, store):
+        self.cache = store
+        self.session = SimpleNamespace(version=VERSION)
+        self.runs = 0
+
+    def run(self, deck_text, vectors):
+        self.runs += 1
+        return dict(CHARGES)
 
 
 def store_many(folder, worker, barrier):
@@ -175,6 +201,98 @@ def test_garbled_entry_is_a_miss_and_is_written_again(tmp_path, content):
     assert store.lookup(garbled) == SHARED
 
 
+def test_one_digit_edited_in_a_value_is_a_named_miss(tmp_path, caplog):
+    store = Cache(tmp_path)
+    garbled = entry_key("capacitance")
+    store.store(garbled, CHARGES)
+    edit_one_digit(store.path(garbled), "rise")
+
+    with caplog.at_level(logging.WARNING, logger="twin_margin.cache"):
+        assert store.lookup(garbled) is None
+
+    assert (store.hits, store.misses, store.garbled) == (0, 1, 1)
+    assert str(store.path(garbled)) in caplog.text
+    assert "does not match its digest" in caplog.text
+
+
+def test_entry_without_a_digest_is_a_named_miss(tmp_path, caplog):
+    store = Cache(tmp_path)
+    old = entry_key("old")
+    store.path(old).parent.mkdir(parents=True)
+    store.path(old).write_text(json.dumps({"key": old, "value": CHARGES}))
+
+    with caplog.at_level(logging.WARNING, logger="twin_margin.cache"):
+        assert store.lookup(old) is None
+
+    assert store.garbled == 1
+    assert str(store.path(old)) in caplog.text and "no digest" in caplog.text
+
+
+def test_unreadable_entry_is_a_named_miss(tmp_path, caplog):
+    store = Cache(tmp_path)
+    broken = entry_key("broken")
+    store.path(broken).parent.mkdir(parents=True)
+    store.path(broken).write_bytes(b"{\"key\": \xff")
+
+    with caplog.at_level(logging.WARNING, logger="twin_margin.cache"):
+        assert store.lookup(broken) is None
+
+    assert store.garbled == 1
+    assert str(store.path(broken)) in caplog.text and "unreadable JSON" in caplog.text
+
+
+def test_absent_entry_is_a_plain_miss(tmp_path, caplog):
+    store = Cache(tmp_path)
+
+    with caplog.at_level(logging.WARNING, logger="twin_margin.cache"):
+        assert store.lookup(entry_key("absent")) is None
+
+    assert (store.misses, store.garbled) == (1, 0)
+    assert not caplog.text
+
+
+def test_good_entry_hits(tmp_path):
+    store = Cache(tmp_path)
+    good = entry_key("good")
+    store.store(good, CHARGES)
+
+    assert store.lookup(good) == CHARGES
+    assert (store.hits, store.misses, store.garbled) == (1, 0, 0)
+
+
+def test_digest_covers_the_value_as_returned(tmp_path):
+    store = Cache(tmp_path)
+    shaped = entry_key("shaped")
+    store.store(shaped, {"pass_fail": (1.5e-10, 2), "pins": {"D": {"rise": 1e-3}}})
+
+    returned = store.lookup(shaped)
+    entry = json.loads(store.path(shaped).read_text())
+
+    assert returned == {"pass_fail": [1.5e-10, 2], "pins": {"D": {"rise": 1e-3}}}
+    assert entry["digest"] == cache.value_digest(returned)
+    assert entry["digest"] == hashlib.sha256(
+        b'{"pass_fail":[1.5e-10,2],"pins":{"D":{"rise":0.001}}}').hexdigest()
+
+
+def test_garbled_entry_is_simulated_again_not_served(tmp_path):
+    simulator = FakeSimulator(Cache(tmp_path))
+
+    def measurement(data):
+        return data
+
+    assert ngspice.measure(simulator, FAKE_DECK, ["i(v1)"], measurement) == CHARGES
+    path = simulator.cache.path(cache.key(FAKE_DECK, VERSION))
+    edit_one_digit(path, "rise")
+
+    assert ngspice.measure(simulator, FAKE_DECK, ["i(v1)"], measurement) == CHARGES
+    assert simulator.runs == 2
+    assert simulator.cache.garbled == 1
+
+    assert ngspice.measure(simulator, FAKE_DECK, ["i(v1)"], measurement) == CHARGES
+    assert simulator.runs == 2
+    assert json.loads(path.read_text())["value"] == CHARGES
+
+
 def test_two_processes_lose_nothing(tmp_path):
     context = multiprocessing.get_context("spawn")
     with context.Manager() as manager, context.Pool(2) as pool:
@@ -212,6 +330,22 @@ def test_measured_value_is_stored_once_and_served(simulator, bench, tmp_path):
     third = tables.delay_point(simulator, bench, "Q", TRANSITION, LOAD, THRESHOLDS)
     assert simulator.runs == runs + 2
     assert third == pytest.approx(first, rel=1e-9)
+
+
+def test_garbled_measurement_is_simulated_again(simulator, bench, tmp_path):
+    store = Cache(tmp_path)
+    simulator.cache = store
+    first = tables.delay_point(simulator, bench, "Q", TRANSITION, LOAD, THRESHOLDS)
+    runs = simulator.runs
+    [path] = tmp_path.rglob("*.json")
+    edit_one_digit(path, "cell_rise")
+
+    second = tables.delay_point(simulator, bench, "Q", TRANSITION, LOAD, THRESHOLDS)
+
+    assert simulator.runs == runs + 1
+    assert second == first
+    assert store.garbled == 1
+    simulator.cache = None
 
 
 # cache check

@@ -2,10 +2,13 @@ import functools
 import hashlib
 import json
 import os
+import logging
 import re
 from pathlib import Path
 
 from . import BUILD, CharacterisationError
+
+log = logging.getLogger(__name__)
 
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+', re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r'^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
@@ -58,6 +61,12 @@ def key(deck_text, version, files=None):
     return digest.hexdigest()
 
 
+def value_digest(value):
+    """SHA-256 of the canonical JSON of a value."""
+    text = json.dumps(value, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 class Cache:
     """One JSON entry per simulated deck, written under a temporary name and renamed."""
 
@@ -65,24 +74,53 @@ class Cache:
         self.folder = Path(folder or os.environ.get("TWIN_MARGIN_CACHE") or BUILD / "cache")
         self.hits = 0
         self.misses = 0
+        self.garbled = 0
 
     def path(self, entry_key):
         return self.folder / entry_key[:2] / f"{entry_key}.json"
 
     def lookup(self, entry_key):
+        path = self.path(entry_key)
         try:
-            entry = json.loads(self.path(entry_key).read_text())
-            if entry.get("key") != entry_key or "value" not in entry:
-                raise ValueError("entry does not match its key")
-        except (OSError, ValueError):
+            data = path.read_bytes()
+        except OSError:
             self.misses += 1
+            return None
+        try:
+            entry = json.loads(data)
+            reason = self.fault(entry, entry_key)
+        except ValueError as error:
+            reason = f"unreadable JSON ({error})"
+        if reason:
+            # the deck is simulated again and the new entry replaces this one
+            log.warning("cache entry %s is not used, %s", path, reason)
+            self.misses += 1
+            self.garbled += 1
             return None
         self.hits += 1
         return entry["value"]
+
+    @staticmethod
+    def fault(entry, entry_key):
+        if not isinstance(entry, dict):
+            return "it is not an entry"
+        if entry.get("key") != entry_key:
+            return f"it holds the key {entry.get('key')}"
+        if "value" not in entry:
+            return "it holds no value"
+        if "digest" not in entry:
+            return "it holds no digest"
+        if entry["digest"] != value_digest(entry["value"]):
+            return "its value does not match its digest"
+        return None
 
     def store(self, entry_key, value):
         path = self.path(entry_key)
         path.parent.mkdir(parents=True, exist_ok=True)
         temporary = path.with_name(f".{path.name}.{os.getpid()}")
-        temporary.write_text(json.dumps({"key": entry_key, "value": value}))
+
+        # the digest is taken of the value as a lookup will return it
+        returned = json.loads(json.dumps(value))
+        temporary.write_text(json.dumps({"key": entry_key, "digest": value_digest(returned),
+                                         "value": returned}))
         temporary.replace(path)
