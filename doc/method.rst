@@ -377,8 +377,9 @@ with "timestep too small" when a stimulus corner lies an exact half step from
 the step lattice of an earlier corner (a hold deck at 1.5 ns transitions and a
 2.5 ps step whose second D ramp started 5562.5 steps after the first ended),
 and the shorter step moves it off while leaving the figures unchanged. A run
-that fails again is retried with ``method=gear`` and the step halved. Every
-retry is logged with the deck's title line. A third failure raises an error
+that fails again is retried with ``method=gear`` and the step halved. The
+retries of a task are counted in its progress line, and each is logged with the
+deck's title line at debug level. A third failure raises an error
 that names the deck, and the next deck loads its circuit afresh. The ngspice
 version line of the session is recorded in every result file.
 
@@ -414,10 +415,25 @@ worker while the other waits. The whole constraint tables are handed out
 first, then the rows, slowest transition first, then capacitance. The unseen
 points and the pushout re-simulation queue the tables of every corner of a run
 together, hold tables first. Each worker claims a run folder
-``build/run/worker-N`` (the lowest free N) through a process-id file and works
-in it, and the claims of ended processes are released at the start and end of
-a run. A progress line is printed as each task ends, and the failed tasks are
-listed at the end.
+``build/run/worker-N`` (the lowest free N) through a file that holds its
+process id and the start time of that process (from ``/proc/PID/stat``), and
+works in it. A claim is released at the start and end of a run when its process
+has ended or its process id now belongs to a process that started at another
+time.
+
+A run prints a line as it starts, with its number of tasks and workers, and a
+line as each task starts and ends. The end line gives the task's own runs
+simulated, runs served by the cache, retries and garbled cache entries
+simulated again. The failed tasks are listed at the end.
+
+A worker that ends during a run (killed, or out of memory) stops the pool. The
+run then names every task that did not finish, marking those that were running,
+and exits with status 2 without a traceback. The result files of finished tasks
+are kept, and the tables whose rows all ended are joined. A rerun of the same
+command takes the runs of finished tasks from the cache, so only the missing
+decks are simulated. Every row of a delay or asynchronous table that did not
+finish runs again, because a table's rows are cleared before its tasks are
+handed out, and the rows that had ended are served by the cache.
 
 Tables and results
 ------------------

@@ -1,3 +1,5 @@
+import logging
+
 import numpy as np
 import psutil
 import pytest
@@ -129,6 +131,18 @@ def test_failed_run_is_retried_and_names_the_deck(simulator):
     assert "deck 'small source loop' failed three times" in str(error.value)
     assert simulator.retries == retries + 1
     assert simulator.session.loaded is None
+
+
+def test_retries_are_counted_and_logged_for_debugging_only(simulator, caplog):
+    retries = simulator.retries
+
+    with caplog.at_level(logging.DEBUG, logger="twin_margin.ngspice"):
+        with pytest.raises(RunFailed):
+            simulator.run(SOURCE_LOOP, ("v(out)",))
+
+    assert simulator.retries == retries + 1
+    assert [record.levelno for record in caplog.records] == [logging.DEBUG]
+    assert "small source loop" in caplog.records[0].getMessage()
 
 
 def test_run_after_a_failed_run_reloads(simulator):

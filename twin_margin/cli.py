@@ -59,13 +59,20 @@ def characterise(args):
                 jobs += [common + (row, run) for row in reversed(range(count))]
     jobs.sort(key=lambda job: HANDED_OUT.index(job[4][0]))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
-    failures = pool.characterise(jobs, jobs=args.jobs)
+    lost = None
+    try:
+        failures = pool.characterise(jobs, jobs=args.jobs)
+    except pool.WorkerLost as error:
+        # the tables whose rows all ended are still joined
+        failures, lost = error.failures, error
     for join in joins:
         failure = tables.join_rows(*join, run)
         if failure:
             failures.append(failure)
     for failure in failures:
         print(f"FAILED {failure}")
+    if lost:
+        raise lost
     return 0
 
 

@@ -259,12 +259,12 @@ class Simulator:
         # moves it off and leaves the figures as they were to far below a femtosecond.
         try:
             figures = self.session.transient(step * NUDGE, stop, max_step * NUDGE, vectors)
-            log.warning("%s: run failed (%s), passed at a step shorter by a thousandth: %s",
-                        self.name, failure, title)
+            log.debug("%s: run failed (%s), passed at a step shorter by a thousandth: %s",
+                      self.name, failure, title)
             return figures
         except RunFailed as second:
-            log.warning("%s: run failed (%s) and again at a step shorter by a thousandth (%s), "
-                        "retrying with half step and gear: %s", self.name, failure, second, title)
+            log.debug("%s: run failed (%s) and again at a step shorter by a thousandth (%s), "
+                      "retrying with half step and gear: %s", self.name, failure, second, title)
         self.session.command("option method=gear")
         try:
             return self.session.transient(step / 2, stop, max_step / 2, vectors)

@@ -125,6 +125,11 @@ def task_name(task):
     return "capacitance"
 
 
+def task_label(kit, cell, corner_name, task, row=None):
+    label = f"{kit}/{corner_name}/{cell}/{task_name(task)}"
+    return label if row is None else f"{label} row {row}"
+
+
 def prediction(done, clock_transition):
     """Pass-fail offset expected at the next point of a row, from the trend of the row so far."""
     row = [entry["pass_fail"] * NS for entry in done if entry["clock_transition"] == clock_transition]
@@ -448,12 +453,11 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", bench.cell))
     folder = results_dir(kit, corner_name, bench.cell)
     name = task_name(task)
+    label = task_label(kit, bench.cell, corner_name, task, row)
     if row is None:
         target, failed = folder / f"{name}.json", folder / f"{name}.failed"
-        label = f"{kit}/{corner_name}/{bench.cell}/{name}"
     else:
         target, failed = row_files(folder, name, row)
-        label = f"{kit}/{corner_name}/{bench.cell}/{name} row {row}"
     for path in (target, failed):
         path.unlink(missing_ok=True)
     only = None if row is None else [row]
@@ -486,4 +490,4 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
         log.error("%s", error)
         return label, False, str(error)
     write_json(target, {**common, **data, **({"run": run} if row is not None else {})})
-    return label, True, f"{simulator.runs} runs in this worker"
+    return label, True, f"wrote {target.name}"
