@@ -252,9 +252,15 @@ clear, low before a preset). The clock then stays high, or falls again, and
 after three estimates of clock-to-Q the asynchronous pin is asserted with a
 ramp of the table's transition. The delay runs from the pin's 50 % crossing to
 Q's. Every point of the table, indexed by the pin's transition and the load on
-the kit's axes, is simulated with the clock low and with the clock high, and
-the slower of the two is kept. The result file records which state was kept at
-each point.
+the kit's axes, is simulated with the clock low and with the clock high.
+
+One clock state is kept for each whole table, the delay and the transition
+apart, so that no table steps between states. The slower state of a table is
+the one whose value is larger at more of its points. When both are larger at
+equally many points, the state with the larger sum of values is slower, and an
+exact tie keeps the clock low. The state is chosen after every row of the table
+has run, and the result file keeps the figures of both states with the state
+kept for each table.
 
 The capacitance deck drives the measured pin up and then down with 0.1 ns
 transitions and 2 ns between them. The pin capacitance of each edge is the
@@ -451,6 +457,10 @@ are removed before its rows are handed out.
        rounds of refinement and every probe
    * - ``delay_OUTPUT.json``
      - axes, cell_rise, cell_fall, rise_transition and fall_transition
+   * - ``clear_PIN.json``, ``preset_PIN.json``
+     - axes, the delay and transition tables of the clock low and of the clock
+       high (``clock_figures``), the state kept for each table
+       (``clock_state``) and the kept tables
    * - ``capacitance.json``
      - rise and fall capacitance of each input
    * - ``ARC.failed``
@@ -566,8 +576,9 @@ Liberty
 The writer reads the result files of a cell and writes
 ``build/lib/KIT/CORNER/CELL.lib``. A missing result file leaves its table out
 and is printed as left out, and a cell with no clock-to-Q results is refused.
-Results of mixed netlist kinds, or groups whose two tables carry different
-fractions, are refused.
+Results of mixed netlist kinds, groups whose two tables carry different
+fractions, and asynchronous tables that are not those of the slower clock state
+by the figures beside them are refused.
 
 .. list-table:: Written attributes
    :header-rows: 1

@@ -71,7 +71,8 @@ def test_slower_clock_state_is_kept(simulator):
                                               THRESHOLDS)
     slowest = max(figures, key=lambda state: figures[state]["cell_fall"])
     assert figures["low"]["cell_fall"] != figures["high"]["cell_fall"]
-    assert tables.sidestates.slower(figures["low"], figures["high"], "cell_fall")[1] == slowest
+    assert tables.sidestates.slower([[figures["low"]["cell_fall"]]],
+                                    [[figures["high"]["cell_fall"]]], "cell_fall") == slowest
 
 
 @pytest.mark.parametrize("kind", ["clear", "preset"])

@@ -97,11 +97,17 @@ def async_results(cell, corner, pin, kind, index_1=CLOCK_AXIS, index_2=LOAD_AXIS
         "kind": kind, "pin": pin, "output": "Q", "related_pin": pin, "timing_type": kind,
         "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
         "index_1": index_1, "index_2": index_2,
-        "clock_state": [["high" if (i + j) % 3 else "low" for j in range(len(index_2))]
-                        for i in range(len(index_1))],
     }
-    for name in ASYNC_TABLES[kind]:
+    # the clock low gives the slower delay and the clock high the slower transition
+    delay, transition = ASYNC_TABLES[kind]
+    figures = {state: {} for state in ("low", "high")}
+    for name, kept, other, share in ((delay, "low", "high", 0.98),
+                                     (transition, "high", "low", 0.97)):
         found[name] = [[scale * ASYNC[name](t, load) for load in index_2] for t in index_1]
+        figures[kept][name] = found[name]
+        figures[other][name] = [[share * value for value in row] for row in found[name]]
+    found["clock_figures"] = figures
+    found["clock_state"] = {delay: "low", transition: "high"}
     return found
 
 
@@ -641,14 +647,29 @@ def test_command_with_quote(tmp_path):
         liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "out.lib", command='say "hi"')
 
 
-def set_state(row, column, value):
+def set_state(name, value):
     def change(data):
-        data["clock_state"][row][column] = value
+        data["clock_state"][name] = value
     return change
 
 
-def drop_state_row(data):
-    data["clock_state"].pop()
+def set_figure(state, name, row, column, value):
+    def change(data):
+        data["clock_figures"][state][name][row][column] = value
+    return change
+
+
+def drop_figures(state, name=None):
+    def change(data):
+        if name is None:
+            del data["clock_figures"][state]
+        else:
+            del data["clock_figures"][state][name]
+    return change
+
+
+def short_figure_row(data):
+    data["clock_figures"]["low"]["fall_transition"][4].pop()
 
 
 @pytest.mark.parametrize("cell, name, change, message", [
@@ -659,9 +680,25 @@ def drop_state_row(data):
      "fall_transition entry is inf"),
     (DFRTP, "clear_RESET_B.json", set_entry("cell_fall", 0, 6, "0.3"), "not a finite number"),
     (DFRTP, "clear_RESET_B.json", short_row, "cell_fall is not 7 rows of 7 values"),
-    (DFRTP, "clear_RESET_B.json", set_state(2, 3, "middle"), "clock_state entry 'middle'"),
-    (DFRTP, "clear_RESET_B.json", set_state(6, 6, None), "clock_state entry None"),
-    (DFRTP, "clear_RESET_B.json", drop_state_row, "clock_state is not 7 rows"),
+    (DFRTP, "clear_RESET_B.json", set_state("cell_fall", "middle"),
+     "clock_state of cell_fall is 'middle', but clock low is slower"),
+    (DFRTP, "clear_RESET_B.json", set_state("fall_transition", "low"),
+     "clock_state of fall_transition is 'low', but clock high is slower"),
+    (DFRTP, "clear_RESET_B.json", set_state("cell_rise", "low"), "does not name"),
+    (DFRTP, "clear_RESET_B.json", set_key("clock_state", [["low"] * 7] * 7), "does not name"),
+    (DFRTP, "clear_RESET_B.json", drop_key("clock_figures"), "missing key 'clock_figures'"),
+    (DFRTP, "clear_RESET_B.json", drop_figures("high"), "does not hold clock low and high"),
+    (DFRTP, "clear_RESET_B.json", drop_figures("low", "cell_fall"),
+     "clock_figures of clock low do not hold"),
+    (DFRTP, "clear_RESET_B.json", set_figure("high", "cell_fall", 3, 3, float("inf")),
+     r"cell_fall entry is inf, not a finite number \(clock high\)"),
+    (DFRTP, "clear_RESET_B.json", set_figure("low", "fall_transition", 0, 0, "0.1"),
+     r"not a finite number \(clock low\)"),
+    (DFRTP, "clear_RESET_B.json", short_figure_row, r"7 rows of 7 values \(clock low\)"),
+    (DFRTP, "clear_RESET_B.json", set_figure("low", "cell_fall", 3, 3, 9.0),
+     "cell_fall is not the table of clock low"),
+    (DFRTP, "clear_RESET_B.json", set_entry("fall_transition", 1, 1, 0.5),
+     "fall_transition is not the table of clock high"),
     (DFRTP, "clear_RESET_B.json", set_key("timing_sense", "negative_unate"), "timing_sense is"),
     (DFRTP, "clear_RESET_B.json", set_key("timing_type", "preset"), "timing_type is"),
     (DFRTP, "clear_RESET_B.json", set_key("output", "Q_N"), "output is"),
@@ -669,7 +706,10 @@ def drop_state_row(data):
     (DFRTP, "clear_RESET_B.json", set_key("netlist", "plain"), "mix netlist kinds"),
     (DFSTP, "preset_SET_B.json", drop_key("rise_transition"), "missing key 'rise_transition'"),
     (DFSTP, "preset_SET_B.json", set_entry("cell_rise", 5, 2, float("nan")), "cell_rise entry is nan"),
-    (DFSTP, "preset_SET_B.json", set_state(0, 0, "LOW"), "clock_state entry 'LOW'"),
+    (DFSTP, "preset_SET_B.json", set_state("rise_transition", "HIGH"),
+     "clock_state of rise_transition is 'HIGH'"),
+    (DFSTP, "preset_SET_B.json", drop_figures("low", "rise_transition"),
+     "clock_figures of clock low do not hold"),
     (DFSTP, "preset_SET_B.json", set_key("timing_sense", "positive_unate"), "timing_sense is"),
     (DFSTP, "preset_SET_B.json", set_key("related_pin", "CLK"), "related_pin is"),
     (DFRTP, "delay_Q.json", set_key("side_state", {"RESET_B": 0}), "side_state is"),

@@ -266,15 +266,14 @@ def reset_cell():
 
 def test_delay_states_name_the_side_state_and_the_kept_clock_state(tmp_path):
     (tmp_path / "delay_Q.json").write_text(json.dumps({"side_state": {"RESET_B": 1}}))
-    kept = [["high"] * 7 for _ in range(7)]
-    kept[6][6] = "low"
+    kept = {"cell_fall": "high", "fall_transition": "low"}
     (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
     states = report.delay_states(reset_cell(), tmp_path)
     assert states[0] == "CLK to Q: RESET_B high, the only state in which the clock sets Q"
-    assert states[1].endswith("high at 48 and low at 1 of 49 points")
+    assert states[1].endswith("cell_fall with the clock high, fall_transition with the clock low")
 
 
-@pytest.mark.parametrize("kept", [[["middle"]], "high", []])
+@pytest.mark.parametrize("kept", [[["middle"]], [["high"]], "high", {}, {"cell_fall": "middle"}])
 def test_garbled_clock_state_fails(tmp_path, kept):
     (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
     with pytest.raises(CharacterisationError, match="clock_state"):

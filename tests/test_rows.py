@@ -1,4 +1,5 @@
 import json
+from types import SimpleNamespace
 
 import pytest
 
@@ -82,7 +83,80 @@ def test_rows_joined_equal_the_whole_asynchronous_table(build, described, monkey
     assert tables.join_rows("hd", CELL, CORNER, tables.task_name(task), count, RUN) is None
     joined = json.loads((folder / f"{tables.task_name(task)}.json").read_text())
     assert joined == {"commit": "c", **whole}
-    assert len(joined["clock_state"]) == count
+    assert set(joined["clock_state"]) == {"cell_fall", "fall_transition"}
+    for state in ("low", "high"):
+        assert len(joined["clock_figures"][state]["cell_fall"]) == count
+
+
+# figures shaped like hdll dfrtp_4 RESET_B at tt: the delays of the two clock states cross
+# near the slowest transition while the transition of the clock high lies 20 ps above
+def shaped_deck(bench, pin, kind, transition, load, state):
+    return SimpleNamespace(text=(state, transition / 1e-9, load / 1e-12), vectors=None)
+
+
+def shaped_measure(simulator, deck_text, vectors, measurement):
+    state, transition, load = deck_text
+    if state == "low":
+        delay = 0.200 + 0.100 * transition + 4.0 * load
+        slew = 0.050 + 0.005 * transition + 4.0 * load
+    else:
+        delay = 0.210 + 0.090 * transition + 4.0 * load
+        slew = 0.070 + 0.005 * transition + 4.0 * load
+    return {"cell_fall": delay * 1e-9, "fall_transition": slew * 1e-9}
+
+
+@pytest.fixture
+def shaped(build, described, monkeypatch):
+    description, header = described
+    monkeypatch.setattr(tables.decks, "asynchronous_deck", shaped_deck)
+    monkeypatch.setattr(tables.ngspice, "measure", shaped_measure)
+    task = ("async", "RESET_B", "clear")
+    count = tables.row_count(description, task)
+    parts = {row: tables.async_table(None, None, description, header, task, [row])
+             for row in range(count)}
+    return write_rows(build, "clear_RESET_B", parts, None), count
+
+
+def test_transition_does_not_dip_where_the_delay_state_flips(shaped):
+    folder, count = shaped
+    assert tables.join_rows("hd", CELL, CORNER, "clear_RESET_B", count, RUN) is None
+    joined = json.loads((folder / "clear_RESET_B.json").read_text())
+    for column in range(len(joined["index_2"])):
+        slews = [row[column] for row in joined["fall_transition"]]
+        assert slews == sorted(slews)
+
+    # the delay of the clock low is the larger in the last row only
+    figures = joined["clock_figures"]
+    assert figures["low"]["cell_fall"][-1][0] > figures["high"]["cell_fall"][-1][0]
+    assert figures["low"]["cell_fall"][-2][0] < figures["high"]["cell_fall"][-2][0]
+    assert joined["clock_state"] == {"cell_fall": "high", "fall_transition": "high"}
+    assert joined["cell_fall"] == figures["high"]["cell_fall"]
+    assert joined["fall_transition"] == figures["high"]["fall_transition"]
+
+
+def test_a_row_without_a_clock_state_fails_the_join(shaped):
+    folder, count = shaped
+    path = folder / "clear_RESET_B.row3.json"
+    data = json.loads(path.read_text())
+    del data["clock_figures"]["high"]
+    path.write_text(json.dumps(data))
+
+    failure = tables.join_rows("hd", CELL, CORNER, "clear_RESET_B", count, RUN)
+    assert "the rows do not join (row 3 holds other clock_figures than row 0)" in failure
+    assert not (folder / "clear_RESET_B.json").exists()
+
+
+@pytest.mark.parametrize("value", [None, "0.3", float("nan")])
+def test_a_garbled_figure_in_a_row_fails_the_join(shaped, value):
+    folder, count = shaped
+    path = folder / "clear_RESET_B.row5.json"
+    data = json.loads(path.read_text())
+    data["clock_figures"]["low"]["fall_transition"][0][2] = value
+    path.write_text(json.dumps(data))
+
+    failure = tables.join_rows("hd", CELL, CORNER, "clear_RESET_B", count, RUN)
+    assert f"clock low: fall_transition holds {value!r}" in failure
+    assert not (folder / "clear_RESET_B.json").exists()
 
 
 def rows_of(described, monkeypatch, count=3):

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.types import EscapedString, Group
 
 from twin_margin import BUILD, CharacterisationError
-from twin_margin import cells, corners, kits
+from twin_margin import cells, corners, kits, sidestates
 
 REFERENCE_CORNER = "tt_025C_1v80"
 
@@ -258,22 +258,40 @@ def _async(path: Path, data: dict, expected: dict) -> dict[str, Table]:
     _check_identity(data, expected, path)
     index_1 = _axis(data, "index_1", path)
     index_2 = _axis(data, "index_2", path)
+    names = ASYNC_TABLES[expected["kind"]]
     tables = {
         name: Table(index_1, index_2, _matrix(data, name, (index_1, index_2), path))
-        for name in ASYNC_TABLES[expected["kind"]]
+        for name in names
     }
 
-    # clock state of each kept point
-    states = _field(data, "clock_state", path)
-    if (not isinstance(states, list) or len(states) != len(index_1)
-            or any(not isinstance(row, list) or len(row) != len(index_2) for row in states)):
+    # figures of both clock states
+    figures = _field(data, "clock_figures", path)
+    if not isinstance(figures, dict) or sorted(figures) != sorted(CLOCK_STATES):
+        raise CharacterisationError(f"{path}: clock_figures does not hold clock low and high")
+    for state in CLOCK_STATES:
+        if not isinstance(figures[state], dict) or sorted(figures[state]) != sorted(names):
+            raise CharacterisationError(
+                f"{path}: clock_figures of clock {state} do not hold {', '.join(names)}"
+            )
+        for name in names:
+            try:
+                _matrix(figures[state], name, (index_1, index_2), path)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{error} (clock {state})") from None
+
+    # the slower state of each table
+    kept = _field(data, "clock_state", path)
+    if not isinstance(kept, dict) or sorted(kept) != sorted(names):
         raise CharacterisationError(
-            f"{path}: clock_state is not {len(index_1)} rows of {len(index_2)} values"
+            f"{path}: clock_state {kept!r} does not name {', '.join(names)}"
         )
-    for row in states:
-        for state in row:
-            if state not in CLOCK_STATES:
-                raise CharacterisationError(f"{path}: clock_state entry {state!r} is not low or high")
+    for name, state in sidestates.pick(figures).items():
+        if kept[name] != state:
+            raise CharacterisationError(
+                f"{path}: clock_state of {name} is {kept[name]!r}, but clock {state} is slower"
+            )
+        if tables[name].rows != figures[state][name]:
+            raise CharacterisationError(f"{path}: {name} is not the table of clock {state}")
     return tables
 
 

@@ -242,12 +242,12 @@ def delay_states(described, folder: Path) -> list[str]:
         if not path.exists():
             continue
         kept = _field(_load(path), "clock_state", path)
-        flat = [state for row in kept for state in row] if isinstance(kept, list) else None
-        if not flat or any(state not in ("low", "high") for state in flat):
-            raise CharacterisationError(f"{path}: clock_state is not a table of low and high")
-        states.append(f"{pin} to {arc['output']} ({arc['kind']}): the slower clock state was kept, "
-                      f"high at {flat.count('high')} and low at {flat.count('low')} of "
-                      f"{len(flat)} points")
+        if (not isinstance(kept, dict) or not kept
+                or any(state not in ("low", "high") for state in kept.values())):
+            raise CharacterisationError(f"{path}: clock_state does not give low or high by table")
+        states.append(f"{pin} to {arc['output']} ({arc['kind']}): the slower clock state of each "
+                      f"table was kept, " + ", ".join(f"{name} with the clock {state}"
+                                                      for name, state in sorted(kept.items())))
     return states
 
 

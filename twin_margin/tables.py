@@ -309,6 +309,7 @@ def async_figures(bench, deck, data, thresholds):
 
 
 def async_table(simulator, bench, description, header, task, only=None):
+    """Figures of both clock states, and the slower state of each table when it is whole."""
     _, pin, kind = task
     arc = description.async_tables[pin]
     index_1, index_2 = arc["axes"]
@@ -317,34 +318,55 @@ def async_table(simulator, bench, description, header, task, only=None):
                   for sense in ("rise", "fall")}
     sense = "fall" if kind == "clear" else "rise"
     names = (f"cell_{sense}", f"{sense}_transition")
-    tables = {name: [] for name in names}
-    states = []
+    figures = {state: {name: [] for name in names} for state in sidestates.CLOCK_STATES}
     for transition in chosen(index_1, only):
-        rows = {name: [] for name in names}
-        row_states = []
+        rows = {state: {name: [] for name in names} for state in sidestates.CLOCK_STATES}
         for load in index_2:
-            measured = {}
-            for state in ("low", "high"):
+            for state in sidestates.CLOCK_STATES:
                 deck = decks.asynchronous_deck(bench, pin, kind, transition * NS, load * PF, state)
-                measured[state] = ngspice.measure(
+                measured = ngspice.measure(
                     simulator, deck.text, deck.vectors,
                     lambda data, deck=deck: async_figures(bench, deck, data, thresholds))
-            figures, state = sidestates.slower(measured["low"], measured["high"], names[0])
+                for name in names:
+                    rows[state][name].append(measured[name] / NS)
+        for state in sidestates.CLOCK_STATES:
             for name in names:
-                rows[name].append(figures[name] / NS)
-            row_states.append(state)
-        for name in names:
-            tables[name].append(rows[name])
-        states.append(row_states)
-    return {"kind": kind, "pin": pin, "output": arc["output"], "related_pin": pin,
+                figures[state][name].append(rows[state][name])
+    data = {"kind": kind, "pin": pin, "output": arc["output"], "related_pin": pin,
             "timing_type": kind,
             "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
-            "index_1": index_1, "index_2": index_2, **tables, "clock_state": states,
-            **({"rows": list(only)} if only is not None else {})}
+            "index_1": index_1, "index_2": index_2, "clock_figures": figures}
+    if only is not None:
+        return {**data, "rows": list(only)}
+    return keep_slower(data)
+
+
+def keep_slower(data):
+    """Each table of the slower clock state, picked over the whole table."""
+    states = sidestates.pick(data["clock_figures"])
+    return {**data, **{name: data["clock_figures"][state][name] for name, state in states.items()},
+            "clock_state": states}
 
 
 # the figures of a delay or asynchronous table that come a row of index_1 at a time
-ROW_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "clock_state")
+ROW_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "clock_figures")
+
+
+def joined(parts, key):
+    """One key of the row files in row order, the tables of each clock state apart."""
+    if not isinstance(parts[0][key], dict):
+        return [row for part in parts for row in part[key]]
+    layout = {state: sorted(tables) for state, tables in parts[0][key].items()}
+    for part in parts:
+        found = part[key]
+        if (not isinstance(found, dict)
+                or any(not isinstance(tables, dict) for tables in found.values())
+                or {state: sorted(tables) for state, tables in found.items()} != layout):
+            raise CharacterisationError(f"row {part['rows'][0]} holds other {key} than row "
+                                        f"{parts[0]['rows'][0]}")
+    return {state: {name: [row for part in parts for row in part[key][state][name]]
+                    for name in names}
+            for state, names in layout.items()}
 
 
 def row_count(description, task):
@@ -397,9 +419,14 @@ def join_rows(kit, cell, corner_name, name, count, run):
                     if key not in ROW_KEYS and key not in ("rows", "run")} != {
                     key: value for key, value in first.items() if key not in ROW_KEYS}:
                 notes.append(f"row {part['rows'][0]} was made by another run or on other axes")
-        for key in ROW_KEYS:
-            if key in first:
-                first[key] = [row for part in parts for row in part[key]]
+        try:
+            for key in ROW_KEYS:
+                if key in first:
+                    first[key] = joined(parts, key)
+            if "clock_figures" in first:
+                first = keep_slower(first)
+        except (KeyError, TypeError, CharacterisationError) as error:
+            notes.append(f"the rows do not join ({error})")
     for row in range(count):
         for path in row_files(folder, name, row):
             path.unlink(missing_ok=True)
