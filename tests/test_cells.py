@@ -1,7 +1,7 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from twin_margin import CharacterisationError
+from twin_margin import ROOT, CharacterisationError
 from twin_margin import cells, kits
 
 SMALL_FLOP = """library ("small") {
@@ -99,8 +99,12 @@ def test_dfrtn_1_falling():
     assert cell.constraint_axes("D", "hold") == ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
 
 
-def test_sdfrtp_1_constrained():
-    assert shipped("hd", "sdfrtp_1").constrained == ["D", "SCD", "SCE"]
+@pytest.mark.parametrize("cell, floating", [("sdfrtp_1", "SCE, SCD"), ("sdfxtp_1", "SCE, SCD"),
+                                             ("edfxtp_1", "DE")])
+def test_scan_and_enable_cells_refused(cell, floating):
+    with pytest.raises(CharacterisationError, match=f"{cell}: ff next_state .* names {floating} "
+                                                    f"with no held level"):
+        shipped("hd", cell)
 
 
 def test_hdll_split_delay_groups():
@@ -108,6 +112,12 @@ def test_hdll_split_delay_groups():
     transitions, loads = cell.delay_axes("Q")
     assert (len(transitions), len(loads)) == (7, 7)
     assert cell.clear == "!RESET_B"
+
+
+@pytest.mark.parametrize("kit_name, cell", [("hd", "dfxtp_1"), ("hd", "dfrtp_4"),
+                                            ("hdll", "dfrtp_4")])
+def test_plain_flops_pass_the_next_state_check(kit_name, cell):
+    assert shipped(kit_name, cell).constrained == ["D"]
 
 
 def test_ff_round_trip():
@@ -402,3 +412,47 @@ def test_clear_reaches_two_outputs():
     text = SMALL_RESET.replace('pin ("Q") {', second)
     with pytest.raises(CharacterisationError, match="small_reset: clear arcs of RESET_B reach both"):
         reset(text)
+
+
+# next state
+
+SCAN_FLOP = (ROOT / "tests" / "cases" / "scan_flop.lib").read_text()
+
+
+def scan(text: str = SCAN_FLOP) -> cells.Cell:
+    return cells.describe(parse_liberty(text).get_group("cell"), "scan_flop")
+
+
+def test_scan_flop_refused_by_pin():
+    with pytest.raises(CharacterisationError, match="scan_flop: .* names SCE, SCD with no held level"):
+        scan()
+
+
+def test_scan_flop_with_scan_held_by_clear():
+    text = (SCAN_FLOP.replace('next_state : "(D&!SCE) | (SCD&SCE)";',
+                              'next_state : "D&SCE";\n            clear : "SCE";')
+            .replace('pin ("SCD")', 'pin ("SPARE")'))
+    assert scan(text).side_state == {"SCE": 0}
+
+
+def test_scan_flop_with_one_pin_floating():
+    text = SCAN_FLOP.replace('"(D&!SCE) | (SCD&SCE)"', '"(D&!SCE) | (IQ&SCE)"')
+    with pytest.raises(CharacterisationError, match=r"names SCE with no held level"):
+        scan(text)
+
+
+def test_next_state_of_the_data_pin_alone():
+    text = SCAN_FLOP.replace('"(D&!SCE) | (SCD&SCE)"', '"D"')
+    assert scan(text).constrained == ["D", "SCD", "SCE"]
+
+
+def test_next_state_naming_no_pin():
+    text = SCAN_FLOP.replace('"(D&!SCE) | (SCD&SCE)"', '"(D&!SCE) | (SDX&SCE)"')
+    with pytest.raises(CharacterisationError, match="names SDX, which is no input pin"):
+        scan(text)
+
+
+def test_next_state_missing():
+    text = SCAN_FLOP.replace('next_state : "(D&!SCE) | (SCD&SCE)";', "")
+    with pytest.raises(CharacterisationError, match="scan_flop ff: expected one next_state"):
+        scan(text)

@@ -18,6 +18,7 @@ ASYNC_PINS = {"RESET_B": "clear", "SET_B": "preset"}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 _SIMPLE_LEVEL = re.compile(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*")
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 Axes = tuple[list[float], list[float]]
 
@@ -199,6 +200,28 @@ def describe(group: Group, full_name: str) -> Cell:
                                    f"cell {full_name} pin {name} {check}")
                 for check, timings in checks.items()
             }
+
+    # Scan and enable cells are refused until they are built, because the benches drive one
+    # data pin and would leave the others (SCD, SCE, DE) floating.
+    next_state = _text(ff, "next_state", f"cell {full_name} ff")
+    state_names = {kits.plain(name) for name in ff.args}
+    named = []
+    for name in _NAME.findall(next_state):
+        if name in state_names or name in named:
+            continue
+        if pins.get(name) != "input":
+            raise CharacterisationError(
+                f"cell {full_name}: ff next_state {next_state!r} names {name}, which is no input pin"
+            )
+        named.append(name)
+    unheld = [name for name in named if name not in side_state]
+    data_pin = constrained[0] if constrained else unheld[0] if unheld else None
+    floating = [name for name in unheld if name != data_pin]
+    if floating:
+        raise CharacterisationError(
+            f"cell {full_name}: ff next_state {next_state!r} names {', '.join(floating)} with no "
+            f"held level, and cells with scan or enable inputs are not built"
+        )
 
     area = _one(group, "area", f"cell {full_name}")
     if not isinstance(area, (int, float)):
