@@ -175,9 +175,9 @@ already, on a machine that other studies shared.
 The accepted step is 100 ps at tt_025C_1v80 and 25 ps at ss_n55C_1v60. At
 ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns, whose pushout lies
 280 ps above its pass-fail offset, misses the reference by 0.6 ps at 100 ps
-and 50 ps. A corner that has not been studied takes the smallest accepted
-step, 25 ps. A run at the tight tolerances costs about a seventh of the
-reference run.
+and 50 ps. A corner that has not been studied is refused unless its step is
+given with ``--constraint-step``. A run at the tight tolerances costs about a
+seventh of the reference run.
 
 Output transitions of 20 to 40 ps need a finer step. A second study measured
 the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and

@@ -68,7 +68,9 @@ A corner name gives the process, temperature and supply in the spelling of the
 kit file names (``tt_025C_1v80``, ``ss_n55C_1v60``). The process is one of tt,
 ss, ff, sf and fs, and it selects the section of the same name in the combined
 sky130 model library. The supply sets VPWR and VPB, and VGND and VNB are held at
-0 V. A name of any other form is refused with the name in the message.
+0 V. A name of any other form is refused with the name in the message, and so
+is a supply outside the span of the kit's shipped corners (1.28 V to 1.95 V in
+hd, 1.44 V to 1.95 V in hdll), with its value.
 
 The sky130 device models are qualified from -40 C to 125 C (the specification,
 The problem). The range is a constant of the corner module with that source
@@ -140,6 +142,11 @@ attribute of the shipped ``ff`` group, and the timing groups of the constraint
 and clock-to-Q arcs of such a cell carry it as ``when`` and ``sdf_cond``
 (``RESET_B`` and ``RESET_B == 1'b1``). A cell whose group has an asynchronous
 pin or arc but no matching attribute fails by name.
+
+A deck drives one data pin, so every other input that the ``next_state`` of the
+``ff`` group names must be held by a ``clear`` or ``preset`` attribute. Scan and
+enable flops (sdfrtp, edfxtp), whose ``next_state`` also names SCD and SCE or
+DE, are refused with those pins in the message until they are built.
 
 .. list-table:: Quantities
    :header-rows: 1
@@ -656,8 +663,8 @@ doc/budget.rst.
      - 25 ps
      - constraint step study
    * - any other
-     - 25 ps
-     - not yet studied; the smallest studied step
+     - none
+     - refused by name, unless ``--constraint-step PS`` gives the step
 
 Pushout re-simulation
 ---------------------

@@ -124,7 +124,8 @@ def test_seed_folder_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_pa
     cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
               "--arc", "setup_D_rise", "--seeds", "lib/seeds"])
 
-    assert [job[-4:] for job in given] == [("seeded", str(ROOT / "lib" / "seeds"), None, None)]
+    assert [job[-5:] for job in given] == [("seeded", str(ROOT / "lib" / "seeds"), None, None,
+                                            None)]
 
 
 def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):

@@ -232,7 +232,7 @@ def test_direct_value_below_the_pass_fail_offset_is_reached_by_halving():
 def test_relative_library_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_path):
     from twin_margin import cli, unseen
     given = []
-    monkeypatch.setattr(unseen, "run_corners", lambda kit, libraries, cells, jobs, cache:
+    monkeypatch.setattr(unseen, "run_corners", lambda kit, libraries, cells, jobs, cache, step:
                         given.extend(libraries.values()) or
                         {corner: ([], [], []) for corner in libraries})
     monkeypatch.setattr(unseen, "report_lines", lambda *args: ["report"])

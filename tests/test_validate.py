@@ -171,7 +171,7 @@ def fake_records(monkeypatch, tmp_path):
         (folder / f"{table.arc}.json").write_text(json.dumps({"load": 0.0005, "points": points}))
     simulated = []
 
-    def simulate(kit, corner, cell, runs, run_folder):
+    def simulate(kit, corner, cell, runs, run_folder, constraint_step=None):
         simulated.append(runs)
         figures = {}
         for number, (point, deck, label) in enumerate(runs):
@@ -282,10 +282,10 @@ def test_corners_share_one_queue_hold_batches_first(monkeypatch, tmp_path):
     from twin_margin import cli
     batches = {"tt_025C_1v80": [("c", "setup_D_rise", [], []), ("c", "hold_D_fall", [], [])],
                "ss_n55C_1v60": [("c", "setup_D_fall", [], []), ("c", "hold_D_rise", [], [])]}
-    monkeypatch.setattr(validate, "prepare", lambda kit, corner, library, cells, arcs=None:
-                        (batches[corner], [], []))
+    monkeypatch.setattr(validate, "prepare", lambda kit, corner, library, cells, arcs=None,
+                        constraint_step=None: (batches[corner], [], []))
     queued, finished = [], {}
-    monkeypatch.setattr(validate, "simulate_all", lambda kit, queue, jobs:
+    monkeypatch.setattr(validate, "simulate_all", lambda kit, queue, jobs, constraint_step=None:
                         queued.extend(queue) or [f"{corner} {batch[1]}" for corner, batch in queue])
     monkeypatch.setattr(validate, "finish", lambda given, found:
                         finished.setdefault(tuple(batch[1] for batch in given), found) and [])

@@ -2,7 +2,8 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = Path(os.environ.get("TWIN_MARGIN_BUILD") or ROOT / "build")
+# absolute, because workers change into run folders of their own
+BUILD = Path(os.environ.get("TWIN_MARGIN_BUILD") or ROOT / "build").absolute()
 
 
 # every source that a characterisation or the written library depends on

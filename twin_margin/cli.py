@@ -1,12 +1,13 @@
 import argparse
 import logging
+import math
 import os
 import sys
 import time
 
 from pathlib import Path
 
-from . import BUILD, ROOT, CharacterisationError
+from . import BUILD, CharacterisationError
 from . import cells, corners, decks, kits, netlists, pool, tables
 from .search import PUSHOUT
 
@@ -45,9 +46,11 @@ def characterise(args):
                 raise CharacterisationError(f"{full} has no arc {', '.join(sorted(unknown))}")
             selected = [task for task in selected if tables.task_name(task) in args.arc]
         for corner in args.corner:
+            if any(task[0] == "constraint" for task in selected):
+                tables.constraint_step_at(corner, args.constraint_step)
             for task in selected:
                 common = (args.kit, full, corner, args.netlist, task, args.fraction,
-                          args.points, not args.no_cache, mode, seeds)
+                          args.points, not args.no_cache, mode, seeds, args.constraint_step)
                 count = tables.row_count(description, task)
                 if count is None:
                     jobs.append(common + (None, None))
@@ -82,7 +85,7 @@ def write_liberty(args):
                                              tables.results_dir(args.kit, corner, full), out,
                                              command=args.made_by)
             left_out += [f"{full}/{corner}: {item}" for item in missing]
-            print(f"wrote {out.relative_to(ROOT)}")
+            print(f"wrote {out}")
     for item in left_out:
         print(f"left out {item}")
     return 0
@@ -123,12 +126,16 @@ def validate_pushout(args):
     libraries = {corner: Path(args.library.replace("CORNER", corner)) if args.library else
                  BUILD / "lib" / f"{kit.library}__{corner}.lib" for corner in args.corner}
     # every corner's batches in one queue, hold tables first, so that no long batch runs last
-    plans = {corner: validate.prepare(args.kit, corner, library, full, arcs=args.arc)
+    for corner in args.corner:
+        tables.constraint_step_at(corner, args.constraint_step)
+    plans = {corner: validate.prepare(args.kit, corner, library, full, arcs=args.arc,
+                                      constraint_step=args.constraint_step)
              for corner, library in libraries.items()}
     queue = [(corner, batch) for corner, (batches, _, _) in plans.items() for batch in batches]
     queue.sort(key=lambda item: not item[1][1].startswith("hold"))
     figures = dict(zip([(corner, batch[1], batch[0]) for corner, batch in queue],
-                       validate.simulate_all(args.kit, queue, args.jobs)))
+                       validate.simulate_all(args.kit, queue, args.jobs,
+                                             constraint_step=args.constraint_step)))
     for corner, library in libraries.items():
         batches, missing, skipped = plans[corner]
         rows = validate.finish(batches, [figures[corner, arc, cell]
@@ -155,7 +162,10 @@ def unseen_check(args):
     # workers run in folders of their own, so each library is passed as an absolute path
     libraries = {corner: Path(args.library.replace("CORNER", corner)).resolve() if args.library
                  else BUILD / "lib" / f"{kit.library}__{corner}.lib" for corner in args.corner}
-    found = unseen.run_corners(args.kit, libraries, full, args.jobs, not args.no_cache)
+    for corner in args.corner:
+        tables.constraint_step_at(corner, args.constraint_step)
+    found = unseen.run_corners(args.kit, libraries, full, args.jobs, not args.no_cache,
+                               args.constraint_step)
     for corner, library in libraries.items():
         rows, missing, skipped = found[corner]
         out = Path(args.report.replace("CORNER", corner)) if args.report else \
@@ -246,6 +256,36 @@ def cache_check(args):
     return cachecheck.main()
 
 
+def job_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"job count {text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"job count {value} is below 1")
+    return value
+
+
+def fraction(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"fraction {text!r} is not a number") from None
+    if not 0 < value <= 0.5:
+        raise argparse.ArgumentTypeError(f"fraction {text} lies outside (0, 0.5]")
+    return value
+
+
+def picoseconds(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"step {text!r} is not a number") from None
+    if not 0 < value < math.inf:
+        raise argparse.ArgumentTypeError(f"step {text} ps is not a positive length of time")
+    return value * 1e-12
+
+
 def points(text):
     result = []
     for item in text.split(","):
@@ -262,11 +302,13 @@ def main(argv=None):
     run.add_argument("--cell", required=True, action="append")
     run.add_argument("--corner", required=True, action="append")
     run.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
-    run.add_argument("--jobs", type=int, default=2)
-    run.add_argument("--fraction", type=float, default=PUSHOUT)
+    run.add_argument("--jobs", type=job_count, default=2)
+    run.add_argument("--fraction", type=fraction, default=PUSHOUT)
     run.add_argument("--arc", action="append", help="only these arcs (setup_D_rise, delay_Q, ...)")
     run.add_argument("--points", type=points, help="only these clock:data transitions, ns")
     run.add_argument("--no-cache", action="store_true", help="simulate every deck again")
+    run.add_argument("--constraint-step", type=picoseconds, metavar="PS",
+                     help="largest step of constraint decks at a corner with no step study")
     run.add_argument("--refine", action="store_true",
                      help="refine the constraint axes, then search every point again from there; "
                           "with --seeds, only the tables that have no seed")
@@ -287,13 +329,17 @@ def main(argv=None):
         if name == "merge":
             command.add_argument("--out-dir", help="folder of the merged library (default: build/lib)")
         if name == "constraint-step-study":
-            command.add_argument("--jobs", type=int, default=2)
+            command.add_argument("--jobs", type=job_count, default=2)
+        if name in ("unseen", "validate"):
+            command.add_argument("--constraint-step", type=picoseconds, metavar="PS",
+                                 help="largest step of constraint decks at a corner with no "
+                                      "step study")
         if name == "unseen":
             command.add_argument("--library", help="library to check, CORNER standing for the "
                                                    "corner (default: the merged build)")
             command.add_argument("--report", help="report to write, CORNER standing for the "
                                                   "corner (default: build/reports/KIT/CORNER.unseen.md)")
-            command.add_argument("--jobs", type=int, default=2)
+            command.add_argument("--jobs", type=job_count, default=2)
             command.add_argument("--no-cache", action="store_true")
         if name == "seeds":
             command.add_argument("--out-dir", required=True, help="folder of the seed files")
@@ -303,7 +349,7 @@ def main(argv=None):
         if name == "validate":
             command.add_argument("--library", help="library to check, CORNER standing for the "
                                                    "corner (default: the merged build)")
-            command.add_argument("--jobs", type=int, default=2, help="batch decks run at once")
+            command.add_argument("--jobs", type=job_count, default=2, help="batch decks run at once")
             command.add_argument("--arc", action="append",
                                  help="only these constraint tables (setup_D_rise, ...)")
             command.add_argument("--report", help="short report to write, CORNER standing for "
@@ -312,6 +358,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     logging.basicConfig(level=logging.WARNING, format="%(levelname)s %(name)s: %(message)s")
     try:
+        if args.command != "cache-check":
+            kit = kits.kit(args.kit)
+            for corner in args.corner:
+                kits.check_corner(kit, corner)
         actions = {"characterise": characterise, "liberty": write_liberty, "merge": merge,
                    "seeds": write_seeds, "unseen": unseen_check,
                    "validate": validate_pushout, "step-study": step_study,

@@ -112,6 +112,9 @@ class Bench:
         return "\n".join(lines)
 
     def constraint_settings(self):
+        if self.constraint_step is None:
+            raise CharacterisationError(f"{self.cell} at {self.corner.name}: the corner has no "
+                                        f"constraint step study and no step was given")
         return {"options": self.constraint_options, "step": seconds(self.constraint_step / 2),
                 "max_step": seconds(self.constraint_step)}
 

@@ -125,6 +125,23 @@ def shipped_corners(kit: Kit) -> list[str]:
     return sorted(_liberty_files(kit))
 
 
+def supply_range(kit: Kit) -> tuple[float, float]:
+    supplies = [corners.parse(name).vdd for name in shipped_corners(kit)]
+    return min(supplies), max(supplies)
+
+
+# supplies beyond those of the shipped corners are refused
+def check_corner(kit: Kit, name: str) -> corners.Corner:
+    corner = corners.parse(name)
+    low, high = supply_range(kit)
+    if not low <= corner.vdd <= high:
+        raise CharacterisationError(
+            f"corner {name}: supply {corner.vdd:.2f} V lies outside the {low:.2f} V to "
+            f"{high:.2f} V of the {kit.library} corners"
+        )
+    return corner
+
+
 def liberty_path(kit: Kit, corner: str) -> Path:
     files = _liberty_files(kit)
     if corner not in files:

@@ -16,8 +16,7 @@ log = logging.getLogger(__name__)
 NS = 1e-9
 PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
-# largest step of constraint decks from the constraint step study; corners not yet studied
-# take the smallest
+# largest step of constraint decks, from the constraint step study
 CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12}
 # output transitions of 20 ps need a step of 2 ps (the slew study)
 SLEW_STEP = 2e-12
@@ -67,7 +66,17 @@ def netlist_path(kit, cell, kind):
     raise CharacterisationError(f"unknown netlist kind {kind}")
 
 
-def bench_for(kit, cell, corner_name, kind, description=None):
+def constraint_step_at(corner_name, given=None):
+    if given is not None:
+        return given
+    if corner_name not in CONSTRAINT_STEP:
+        raise CharacterisationError(
+            f"corner {corner_name} has no constraint step study (studied: "
+            f"{', '.join(CONSTRAINT_STEP)}), so its step must be given (--constraint-step PS)")
+    return CONSTRAINT_STEP[corner_name]
+
+
+def bench_for(kit, cell, corner_name, kind, description=None, constraint_step=None):
     corner = corners.parse(corner_name)
     kit_info = kits.kit(kit)
     full = kit_info.cell_name(cell)
@@ -84,8 +93,8 @@ def bench_for(kit, cell, corner_name, kind, description=None):
     return decks.Bench(full, netlist, corner, clock=description.clock, edge=description.edge,
                        output=outputs[0], data_pin=data_pin, static=static,
                        max_step=SLEW_STEP,
-                       constraint_step=CONSTRAINT_STEP.get(corner.name,
-                                                           min(CONSTRAINT_STEP.values())),
+                       constraint_step=(CONSTRAINT_STEP.get(corner.name) if constraint_step is None
+                                        else constraint_step),
                        slew_derate=header["slew_derate_from_library"],
                        slew_share=share.pop()), description
 
@@ -438,13 +447,13 @@ def capacitance(simulator, bench, description, pins=None):
 
 
 def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
-             mode="shipped", seeds=None, row=None, run=None):
+             mode="shipped", seeds=None, constraint_step=None, row=None, run=None):
     """Characterise one arc, or one row of a delay or asynchronous table, and write its result
     file; a failed search writes a .failed note."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
-    bench, description = bench_for(kit, cell, corner_name, kind)
+    bench, description = bench_for(kit, cell, corner_name, kind, constraint_step=constraint_step)
     header = kits.header_attributes(kits.read_library(kits.kit(kit), "tt_025C_1v80", bench.cell))
     folder = results_dir(kit, corner_name, bench.cell)
     name = task_name(task)

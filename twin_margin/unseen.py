@@ -101,15 +101,15 @@ def direct(simulator, bench, table, clock_transition, data_transition, estimate)
                     found.offset / NS, search.count)
 
 
-def direct_bench(kit, cell, corner):
+def direct_bench(kit, cell, corner, constraint_step=None):
     """The bench of the direct searches, at half the corner's constraint step, so that an error
     of the step the table was made at shows as error."""
     bench, _ = tables.bench_for(kit, cell, corner, "extracted")
-    bench.constraint_step /= 2
+    bench.constraint_step = tables.constraint_step_at(corner, constraint_step) / 2
     return bench
 
 
-def check_table(kit, corner, library_path, cell, arc, use_cache=True):
+def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint_step=None):
     """Every unseen point of one written table, and the error that stopped it; one pool task."""
     from . import pool
     pool.enter_run_folder()
@@ -119,7 +119,7 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True):
         library = validate.read_library(library_path)
         table = {found.arc: found
                  for found in validate.written_tables(library_path, cell, library)}[arc]
-        bench = direct_bench(kit, cell, corner)
+        bench = direct_bench(kit, cell, corner, constraint_step)
         expect = 1 if (table.kind == "setup") == (table.sense == "rise") else -1
         for x, y in points(table.index_1, table.index_2):
             estimate = clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
@@ -135,7 +135,7 @@ def run(kit, corner, library_path, cell_names, jobs=2, use_cache=True):
     return run_corners(kit, {corner: library_path}, cell_names, jobs, use_cache)[corner]
 
 
-def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True):
+def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
     """run() for several corners in one pool, hold tables first, as {corner: (rows, missing,
     skipped)}; libraries maps each corner to its library."""
     from . import pool
@@ -145,8 +145,8 @@ def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True):
              for cell, arc in wanted]
     # hold tables hold the longest decks
     tasks.sort(key=lambda task: not task[2].startswith("hold"))
-    found = pool.run_all(check_table, [(kit, corner, str(libraries[corner]), cell, arc, use_cache)
-                                       for corner, cell, arc in tasks],
+    found = pool.run_all(check_table, [(kit, corner, str(libraries[corner]), cell, arc, use_cache,
+                                        constraint_step) for corner, cell, arc in tasks],
                          [f"{cell} {arc} at {corner}" for corner, cell, arc in tasks], jobs)
     # rows and failures in the plan's order, whatever the order of the pool
     done = dict(zip(tasks, found))

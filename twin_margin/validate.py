@@ -147,9 +147,10 @@ def pwl_values(line):
     return " ".join(match.group(2).split())
 
 
-def batch_deck(kit, corner_name, cell, runs):
+def batch_deck(kit, corner_name, cell, runs, constraint_step=None):
     """One circuit with the hold bench; every run alters its sources and measures with .meas."""
-    bench, _ = tables.bench_for(kit, cell, corner_name, "extracted")
+    bench, _ = tables.bench_for(kit, cell, corner_name, "extracted",
+                                constraint_step=constraint_step)
     first = runs[0][1]
     circuit = None
     control = []
@@ -181,11 +182,11 @@ def batch_deck(kit, corner_name, cell, runs):
     return "\n".join(circuit + [".control"] + control + ["quit", ".endc", ".end"]) + "\n"
 
 
-def simulate(kit, corner_name, cell, runs, folder):
+def simulate(kit, corner_name, cell, runs, folder, constraint_step=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{cell}.sp"
-    deck_path.write_text(batch_deck(kit, corner_name, cell, runs))
+    deck_path.write_text(batch_deck(kit, corner_name, cell, runs, constraint_step))
     completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                capture_output=True, text=True)
     (folder / f"{cell}.out").write_text(completed.stdout + completed.stderr)
@@ -212,7 +213,8 @@ def check(kit, corner_name, library_path, cell_names, run_folder=None, jobs=1,
     return finish(batches, found), missing, skipped
 
 
-def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PENDING, arcs=None):
+def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PENDING, arcs=None,
+            constraint_step=None):
     """The batch of every written table, and the tables that are missing or skipped."""
     library = read_library(library_path)
     missing, skipped, batches = [], [], []
@@ -237,7 +239,8 @@ def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PEN
                 missing.append(f"{cell} {arc}: the written axes lack the shipped points {lacking}")
                 continue
             if bench is None:
-                bench = tables.bench_for(kit, cell, corner_name, "extracted")[0]
+                bench = tables.bench_for(kit, cell, corner_name, "extracted",
+                                         constraint_step=constraint_step)[0]
             runs, points = [], []
             for i, clock in enumerate(table.index_1):
                 for j, data in enumerate(table.index_2):
@@ -257,14 +260,14 @@ def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PEN
     return batches, missing, skipped
 
 
-def simulate_all(kit, batches, jobs=1, run_folder=None):
+def simulate_all(kit, batches, jobs=1, run_folder=None, constraint_step=None):
     """Figures of (corner, batch) pairs, a batch ngspice process each, jobs at once, in order."""
     from concurrent.futures import ThreadPoolExecutor
 
     def one(item):
         corner_name, (cell, arc, runs, _) = item
         folder = Path(run_folder or BUILD / "validate" / kit / corner_name)
-        return simulate(kit, corner_name, cell, runs, folder / arc)
+        return simulate(kit, corner_name, cell, runs, folder / arc, constraint_step)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
         return list(executor.map(one, batches))

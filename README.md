@@ -50,6 +50,19 @@ twin-margin characterise --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --netlist
 ```
 
 followed by `twin-margin liberty` and `twin-margin merge` with the same kit, cells and corners.
+A corner's supply must lie within those of the kit's shipped corners (1.28 V to 1.95 V for hd,
+1.44 V to 1.95 V for hdll), `--fraction` within (0, 0.5] and `--jobs` at 1 or more, or the command
+stops with exit status 2 and names the value. A corner without a constraint step study (every
+corner but tt_025C_1v80 and ss_n55C_1v60) needs `--constraint-step PS` in `characterise`,
+`unseen` and `validate`. Scan and enable flops are refused until they are built.
+
+## Environment
+
+| variable | use | default |
+| --- | --- | --- |
+| `PDK_ROOT` | the folder that holds `sky130A` and `sky130_fd_sc_hdll` | none, it must be set |
+| `TWIN_MARGIN_BUILD` | build folder of netlists, results, fragments, libraries and run folders, inside or outside the project | `build` in the project |
+| `TWIN_MARGIN_CACHE` | cache of simulation results, given as an absolute path | `cache` in the build folder |
 
 ## Tools
 
