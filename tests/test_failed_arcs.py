@@ -20,7 +20,6 @@ def build(monkeypatch, tmp_path):
     folder = tmp_path / "build"
     monkeypatch.setattr(tables, "BUILD", folder)
     monkeypatch.setattr(cli, "BUILD", folder)
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(tables, "netlist_path", lambda *arguments: None)
     monkeypatch.setenv("TWIN_MARGIN_COMMAND", "twin-margin characterise")
     return folder

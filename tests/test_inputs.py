@@ -33,8 +33,14 @@ def handed(monkeypatch, tmp_path):
 
     def characterise(found, jobs=2):
         given["jobs"], given["count"] = list(found), jobs
+        # every arc ends with its result file, so the run passes
+        for job in given["jobs"]:
+            folder = tables.results_dir(job[0], job[2], job[1])
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{tables.task_name(job[4])}.json").write_text("{}")
         return []
     monkeypatch.setattr(pool, "characterise", characterise)
+    monkeypatch.setattr(tables, "join_rows", lambda *arguments: None)
     monkeypatch.setattr(tables, "BUILD", tmp_path / "build")
     monkeypatch.setattr(tables, "netlist_path", lambda kit, cell, kind: tmp_path / "none.spice")
     return given

@@ -198,6 +198,16 @@ def test_a_garbled_row_fails(build, described, monkeypatch):
     assert not (folder / "delay_Q.json").exists()
 
 
+@pytest.mark.parametrize("text", ["[0, 1]", "12", '"row"', "null"])
+def test_a_row_that_is_not_an_object_fails(build, described, monkeypatch, text):
+    parts = rows_of(described, monkeypatch)
+    folder = write_rows(build, "delay_Q", parts, None)
+    (folder / "delay_Q.row1.json").write_text(text)
+
+    assert "row 1 cannot be read" in tables.join_rows("hd", CELL, CORNER, "delay_Q", 3, RUN)
+    assert not (folder / "delay_Q.json").exists()
+
+
 def test_a_row_under_another_name_fails(build, described, monkeypatch):
     parts = rows_of(described, monkeypatch)
     parts[0], parts[1] = parts[1], parts[0]

@@ -418,6 +418,8 @@ def join_rows(kit, cell, corner_name, name, count, run):
         else:
             try:
                 part = json.loads(result.read_text())
+                if not isinstance(part, dict):
+                    raise ValueError(f"it holds a {type(part).__name__}, not an object")
                 if part.get("rows") != [row]:
                     raise ValueError(f"it holds rows {part.get('rows')}")
                 if part.get("run") != run:

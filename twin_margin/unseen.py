@@ -129,12 +129,6 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
     return rows, None
 
 
-def run(kit, corner, library_path, cell_names, jobs=2, use_cache=True):
-    """Rows of every table of the cells, with the tables that are missing or failed and
-    those skipped because their full key is pending."""
-    return run_corners(kit, {corner: library_path}, cell_names, jobs, use_cache)[corner]
-
-
 def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
     """run() for several corners in one pool, hold tables first, as {corner: (rows, missing,
     skipped)}; libraries maps each corner to its library."""
