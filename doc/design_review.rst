@@ -291,6 +291,106 @@ constraint axes answer, in the numbering of that review.
        points per corner and sets the step of every studied corner from them.
      - The constraint step study in the budget.
 
+Repairs after the first release
+-------------------------------
+
+The first release was also tried as a new user would try it, and its code was
+read against the field's own codebases. The findings below were shown by runs,
+in the numbering of that review, and each fix has a test that fails without it.
+
+.. list-table:: Repairs after the first release
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built
+     - test or run
+   * - 19
+     - A failed search still exited 0 and left a library with a hole.
+     - ``twin-margin characterise`` with ``--fraction 10`` printed FAILED and
+       exited 0, ``liberty`` and ``merge`` exited 0, and OpenSTA found no
+       setup path. One pending row named by arc alone excused that arc on
+       every cell, kit and corner.
+     - high
+     - ``characterise``, ``liberty``, ``merge`` and ``make libs`` exit 1 for a
+       failed or left-out arc unless its full key (kit, corner, cell, arc)
+       stands on ``signoff/pending``. The library ``comment`` names every arc
+       left out. CI matches failed arcs and stale libraries by full key. A
+       fraction outside (0, 0.5] is now refused before any run.
+     - tests/test_failed_arcs.py (a failed and a lost task, rows for another
+       cell, corner, kit or arc, a garbled row), tests/test_ci_outputs.py
+       (full keys in CI), tests/test_inputs.py (the fraction).
+   * - 20
+     - The exit rule would break the pushout-reference fault.
+     - Under its patch every setup rise search at tt_025C_1v80 fails, so
+       ``make fault-search`` would stop before the library that the check
+       reads.
+     - high
+     - The fault builds in the signoff configuration run with ``make -i``,
+       and ``make libraries`` runs the merge after a failed fragment
+       (``make -k``), so the check runs and names the missing table.
+     - The ``pushout_reference_last`` fault of the hd configuration in CI.
+   * - 24
+     - A garbled cache entry was used without question.
+     - One digit changed in a capacitance entry (3.293e-15 to 9.293e-15) gave
+       ``rise_capacitance`` 0.00516 pF instead of 0.00183 pF, with 0 runs
+       and exit 0.
+     - high
+     - Each entry holds its key and the SHA-256 of its value. A mismatch, a
+       missing digest or unreadable JSON is a miss that is logged with the
+       entry's path, and the deck is simulated again.
+     - tests/test_cache.py (one digit edited, through the lookup and through
+       a real clock-to-Q run).
+   * - 25
+     - A dead worker ended the run with a raw traceback.
+     - Killing one pool worker gave ``TerminatedWorkerError``, exit 1, and
+       lost the other worker's task.
+     - medium
+     - The run ends with a message that names every task that did not finish
+       and the ones that were running. Finished result files are kept and a
+       rerun takes their runs from the cache. A claim of a run folder records
+       the process start time, so a claim whose process ended or whose number
+       was reused is cleared.
+     - tests/test_pool.py (a task that kills its own worker, stale and reused
+       claims).
+   * - 26
+     - ``make report`` overwrote the release reports with the sample.
+     - The README's CI command rewrote ``reports/hd/*.md`` with dfxtp_1
+       alone, deleting 228 lines.
+     - medium
+     - ``make report`` writes under ``build/reports/`` and only the release
+       build writes ``reports/``. CI ends by failing when ``reports/`` or
+       ``lib/`` differ from the commit.
+     - tests/test_ci_outputs.py, and the last check of ``.ci/run`` on a
+       clean clone.
+   * - 28
+     - Asynchronous transition tables dipped where the kept clock state
+       changed.
+     - hdll dfrtp_4 at tt_025C_1v80, RESET_B transition 1.5 ns, 13.7 fF:
+       fall_transition 102.6 ps against 117.9 ps at the previous transition.
+     - medium
+     - One clock state is kept for each whole table, for the delay and the
+       transition tables apart, the state that is larger at more points. The
+       states cross in that case (the clock high is larger at 16 of 49
+       points), so the kept table lies below the other state by up to 8.9 ps
+       on cell_fall and 7.1 ps on fall_transition at those points.
+     - tests/test_sidestates.py (the pick in both orders, crossing tables),
+       tests/test_rows.py (figures shaped like the case).
+   * - 31
+     - The extraction was compared with signoff's for one cell only.
+     - An independent run on signoff's netlists gave hd dfstp_2 cell_rise 3
+       to 5 ps below the library at the fastest clock transitions.
+     - low
+     - Every characterised cell of both kits is compared (device count, sizes,
+       total and per-net capacitance) and all five agree. A diagnostic run of
+       the project's clock-to-Q deck on both netlists of hd dfstp_2 at
+       tt_025C_1v80 gave the same figures, so the difference lies outside the
+       netlist. Its cause is not found.
+     - tests/test_extraction.py, and the extraction table in the method.
+
 Review of the refined plan
 --------------------------
 
@@ -610,16 +710,18 @@ without simulation.
      - A task that raises ends the pool before the join, and the cleared
        tables are left with neither result nor note.
      - medium
-     - Not changed. The command then ends with the error, and ``liberty``
-       names every arc it leaves out. That a left-out arc fails the build is
-       the next repair.
-     - None.
+     - An arc counts as failed when it has a failure note or no result file
+       after the run, so a table cleared by a task that raised fails
+       ``characterise`` by name unless its full key is pending (finding 19
+       below).
+     - tests/test_failed_arcs.py (a lost task exits non-zero).
    * - 10
      - A table made a row a task could differ from one made whole.
      - low
-     - The clock state of an asynchronous table is chosen per point. Joined
-       rows equal the whole table on tables whose figures differ at every
-       point.
+     - Rows keep the figures of both clock states, and the clock state of an
+       asynchronous table is chosen at the join, for the whole table (finding
+       28 below). Joined rows equal the whole table on tables whose figures
+       differ at every point.
      - tests/test_rows.py (delay and asynchronous tables joined).
    * - 11
      - When the known offset misses, one more run than before is made, so CI
