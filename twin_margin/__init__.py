@@ -11,10 +11,9 @@ class CharacterisationError(Exception):
 
 
 def provenance(root=ROOT):
-    """Commit of the sources that made a result, marked when they had uncommitted changes.
-
-    Only the characterisation sources count, tracked or not, so that editing a report or a
-    study does not mark a library made meanwhile."""
+    """Commit of the sources that made a result, marked when they had uncommitted changes."""
+    # only characterisation sources count, tracked or not, so that an edited report or study
+    # does not mark a library made meanwhile
     import subprocess
     from .sources import paths
     try:

@@ -67,9 +67,8 @@ def _text(group: Group, key: str, where: str) -> str:
     return str(_one(group, key, where))
 
 
-# The timing groups of one arc may be split by `when` (hdll gives cell_rise and
-# cell_fall of clock-to-Q in separate groups), so the tables of every group are
-# gathered and must all share one pair of axes.
+# hdll splits the timing of one arc by `when` (cell_rise and cell_fall of clock-to-Q apart),
+# so the tables of every group are gathered and must share one pair of axes
 def _table_axes(timings: list[Group], tables: tuple[str, ...], where: str) -> Axes:
     found = []
     for timing in timings:
@@ -86,8 +85,8 @@ def _table_axes(timings: list[Group], tables: tuple[str, ...], where: str) -> Ax
     return found[0]
 
 
-# An active-low pin is held at 1 during the synchronous arcs and an active-high
-# one at 0. Any other expression is refused, because no single level follows from it.
+# active-low pins are held at 1 and active-high ones at 0 during synchronous arcs, and any
+# other expression is refused because no single level follows from it
 def _held_level(full_name: str, kind: str, expression, pins: dict[str, str]) -> tuple[str, int]:
     found = _SIMPLE_LEVEL.fullmatch(expression) if isinstance(expression, str) else None
     if found is None or pins.get(found[2]) != "input":
@@ -201,8 +200,8 @@ def describe(group: Group, full_name: str) -> Cell:
                 for check, timings in checks.items()
             }
 
-    # Scan and enable cells are refused until they are built, because the benches drive one
-    # data pin and would leave the others (SCD, SCE, DE) floating.
+    # scan and enable cells are refused, because the benches drive one data pin and would leave
+    # the others (SCD, SCE, DE) floating
     next_state = _text(ff, "next_state", f"cell {full_name} ff")
     state_names = {kits.plain(name) for name in ff.args}
     named = []

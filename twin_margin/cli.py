@@ -12,9 +12,8 @@ from . import cells, corners, decks, kits, netlists, pending, pool, tables
 from .search import PUSHOUT
 
 
-# whole constraint tables first (a seeded one is some 200 runs of 0.5 s), then the rows of delay
-# and asynchronous tables (7 or 14 runs of 3 to 11 s at the slew step), which even out the
-# workers' ends; capacitance is a few runs
+# whole constraint tables go first (a seeded one is some 200 runs of 0.5 s), then the rows of
+# delay and asynchronous tables (7 or 14 runs of 3 to 11 s) to even out the workers' ends
 HANDED_OUT = ("constraint", "delay", "async", "capacitance")
 
 

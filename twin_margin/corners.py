@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from twin_margin import CharacterisationError
 
-# qualified range of the sky130 device models, from the specification ("The problem")
+# qualified range of the sky130 device models
 MODEL_RANGE_C = (-40.0, 125.0)
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -11,8 +11,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # shipped corner that cell descriptions are read at
 REFERENCE = "tt_025C_1v80"
 
-# Temperatures are spelled as the kits spell them (025C, 100C, n40C), so a
-# corner has a single name and it matches the Liberty file name.
+# temperatures are spelled as in the kits (025C, 100C, n40C), so that a corner has one name,
+# the one in its Liberty file name
 _PATTERN = re.compile(rf"({'|'.join(PROCESSES)})_(n\d{{2}}|\d{{3}})C_(\d)v(\d{{2}})")
 
 

@@ -8,8 +8,8 @@ from . import CharacterisationError
 
 DECKS = Path(__file__).resolve().parent / "decks"
 OPTIONS = "method=trap"
-# Constraint decks leave the step to the truncation error at tight tolerances, so the step
-# stays fine where the latch resolves and grows where nothing moves (the constraint step study).
+# constraint decks leave the step to the truncation error at tight tolerances, so that it stays
+# fine where the latch resolves and grows where nothing moves
 CONSTRAINT_OPTIONS = "method=trap reltol=1e-6 trtol=1"
 SETTLE = 50e-12
 RAMP_SHARE = 0.6
@@ -175,7 +175,7 @@ def clock_points(bench, starts, clock_ramp, ramps=None):
 
 def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
                     data_transition, load):
-    """Setup or hold deck; sense is the edge of the constrained pin ('rise' or 'fall')."""
+    """Setup or hold deck for a rising or falling edge (sense) of the constrained pin."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     # the two edges before the measured one only load the cell, so they are fast
     load_ramp = min(clock_ramp, bench.full_ramp(LOAD_TRANSITION))
@@ -206,7 +206,7 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
 
 
 def delay_estimate(clock_transition, load):
-    """Upper bound of clock-to-Q used to time a delay deck; independent of corner."""
+    """Upper bound of clock-to-Q at any corner, which times a delay deck."""
     return 1.5e-9 + 20e-9 * (load / 1e-12) + 0.5 * clock_transition
 
 
@@ -231,7 +231,7 @@ def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
 
 
 def capacitance_deck(bench, pin, transition, others, window=2e-9):
-    """Pin driven up then down; the charge of each transition over the swing."""
+    """Pin driven up then down, with a charge window for each transition."""
     ramp_time = bench.full_ramp(transition)
     vdd = bench.vdd
     rise = SETTLE + ramp_time / 2
@@ -248,10 +248,7 @@ def capacitance_deck(bench, pin, transition, others, window=2e-9):
 
 def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
                       clock_transition=LOAD_TRANSITION):
-    """The output is loaded by one clock edge, then the asynchronous pin is asserted.
-
-    clear takes Q from 1 to 0 and preset from 0 to 1; the clock stays high after the
-    edge, or falls again before the assertion, as clock_state says."""
+    """One clock edge loads the output, then the asynchronous pin is asserted at clock_state."""
     if kind not in ("clear", "preset") or clock_state not in ("low", "high"):
         raise CharacterisationError(f"unknown asynchronous arc {kind} with clock {clock_state}")
     clock_ramp, pin_ramp = bench.full_ramp(clock_transition), bench.full_ramp(transition)

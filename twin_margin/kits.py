@@ -177,9 +177,9 @@ def _group_end(text: str, start: int) -> int | None:
     return None
 
 
-# Only the header and one cell group are handed to liberty-parser, because a
-# whole hd file takes it about 6 s against under 0.2 s for a slice. The cached
-# group is shared between callers and must be copied before it is changed.
+# only the header and one cell group go to liberty-parser, because it takes about 6 s over a
+# whole hd file and under 0.2 s over a slice
+# the cached group is shared between callers, so it must be copied before it is changed
 @functools.lru_cache(maxsize=64)
 def _read_slice(path: Path, cell: str) -> Group:
     text = _read_text(path)

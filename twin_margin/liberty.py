@@ -112,8 +112,8 @@ def _table_lines(depth: int, name: str, template: str, table: Table) -> list[str
     ]
 
 
-# The ff group is printed as shipped. It holds simple attributes only, so
-# anything else is refused rather than reformatted.
+# the ff group is printed as shipped and holds simple attributes only, so anything else is
+# refused rather than reformatted
 def _group_lines(depth: int, group: Group) -> list[str]:
     pad = INDENT * depth
     arguments = ", ".join(f'"{kits.plain(argument)}"' for argument in group.args)
@@ -207,8 +207,8 @@ def _async(path: Path, data: dict, expected: dict) -> dict[str, Table]:
     return tables
 
 
-# An active-low clear pulls Q down as its pin falls, so it is positive unate,
-# and each change of polarity or of kind flips the sense.
+# an active-low clear pulls Q down as its pin falls, so it is positive unate, and each change
+# of polarity or of kind flips the sense
 def _async_sense(kind: str, held: int) -> str:
     return "positive_unate" if (kind == "clear") == (held == 1) else "negative_unate"
 
@@ -477,8 +477,8 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
     else:
         left_out.append(path.stem)
 
-    # A library holds the results of one netlist kind, so plain and extracted
-    # runs left side by side in one folder must not be mixed.
+    # a library holds one netlist kind, so plain and extracted results left side by side in one
+    # folder must not be mixed
     if len(set(netlists.values())) > 1:
         raise CharacterisationError(
             f"cell {described.name}: results in {results_dir} mix netlist kinds {netlists}"
@@ -588,8 +588,8 @@ def _write_library(out_path, name: str, comment: str, header: list[str], cell_te
 
 # merge
 
-# Fragments are split by pattern rather than parsed, because merge accepts only
-# fragments in the fixed layout that write_fragment prints.
+# fragments are split by pattern rather than parsed, because merge accepts only the fixed
+# layout that write_fragment prints
 _FRAGMENT = re.compile(
     r'library \("(?P<name>[^"]+)"\) \{\n'
     r'    comment : "(?P<comment>[^"\n]*)";\n'

@@ -110,10 +110,9 @@ def _check(text, cell, ports):
 
 
 def _canonical(text):
-    """Capacitors in node order and numbered again.
-
-    Magic writes the coupling capacitors in a different order on every run, which
-    changes the deck text, and with it the cache key, for the same layout."""
+    """Capacitors in node order and numbered again."""
+    # Magic orders the coupling capacitors afresh on every run, which would change the cache key
+    # of the same layout
     lines = text.splitlines()
     capacitors = [line for line in lines if re.match(r"^C\S*\s", line)]
     if not capacitors:

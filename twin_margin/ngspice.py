@@ -51,7 +51,7 @@ def _library_path():
 
 
 class Session:
-    """One libngspice instance; a process can hold only one."""
+    """One libngspice instance, of which a process can hold only one."""
 
     _instance = None
 
@@ -88,10 +88,8 @@ class Session:
         self._started = True
 
     def restart(self):
-        """Reset and initialise the library again before another circuit is loaded.
-
-        A circuit removed with remcirc leaves state behind, and each later load took
-        longer (7, 16 and 41 s for the third), so the library is reset instead."""
+        """Reset and initialise the library again before another circuit is loaded."""
+        # remcirc leaves state behind that slowed every later load (7, 16 and 41 s by the third)
         self._lib.ngSpice_Reset()
         self.exited = False
         self._lib.ngSpice_Init(*self._callbacks, None)
@@ -127,7 +125,7 @@ class Session:
                 if line.startswith("stderr") and ERROR_PATTERN.search(line)]
 
     def load(self, deck_text):
-        """Load a circuit; the previous one and every plot are removed first."""
+        """Load a circuit after removing the previous one and every plot."""
         if self.deck is not None:
             self.restart()
         self.loaded = None
@@ -254,9 +252,9 @@ class Simulator:
             self.retries += 1
             failure = first
 
-        # A stimulus corner that lies an exact half step off the step lattice of an earlier
-        # corner can stall the step at "timestep too small"; a step shorter by a thousandth
-        # moves it off and leaves the figures as they were to far below a femtosecond.
+        # a stimulus corner an exact half step off the lattice of an earlier corner can stall at
+        # "timestep too small", and a step shorter by a thousandth moves it off while changing
+        # the figures by far less than a femtosecond
         try:
             figures = self.session.transient(step * NUDGE, stop, max_step * NUDGE, vectors)
             log.debug("%s: run failed (%s), passed at a step shorter by a thousandth: %s",

@@ -11,7 +11,7 @@ ROW_NOTE = re.compile(r"\.row\d+$")
 
 
 def rows(path=PENDING):
-    """Key and reason of every row; a row without a reason, or a key given twice, fails."""
+    """Key and reason of every row, failing on a row without a reason or a key given twice."""
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:

@@ -20,7 +20,7 @@ _folder = None
 
 
 class WorkerLost(CharacterisationError):
-    """A worker ended during a run. It carries the failures of the tasks that did finish."""
+    """A worker ended during a run, with the failures of the tasks that did finish."""
 
     def __init__(self, message, failures=()):
         super().__init__(message)
@@ -159,8 +159,7 @@ def lost(error, unfinished, total):
 
 
 def outcomes(function, calls, labels, jobs):
-    """(index, result, counts, line stamp) of each call as it ends. A lost worker raises
-    WorkerLost naming every call that did not end."""
+    """(index, result, counts, line stamp) of each call as it ends, or WorkerLost."""
     release_run_folders()
     started = time.time()
     print(f"{stamp(started)} {len(calls)} tasks on {jobs} workers", flush=True)

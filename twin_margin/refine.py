@@ -57,11 +57,7 @@ def row_trend(points, index_2, x, y):
 
 
 def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
-    """Grid of a constraint table, gaining the midpoint of an interval wherever bilinear
-    interpolation misses a search there by more than the threshold.
-
-    search(x, y, pass_fail, pushout, estimate) runs one search warm-started from the
-    predictions given (None for a cold start) and returns its entry, in ns."""
+    """Constraint grid, split wherever interpolation misses a search by more than the threshold."""
     index_1, index_2 = sorted(index_1), sorted(index_2)
     points = {}
     estimate = None
@@ -88,8 +84,8 @@ def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
                 probes[x, y] = search(x, y, predicted["pass_fail"], predicted["pushout"],
                                       predicted["nominal"])
 
-        # Every probe is held against the table as it stands, earlier ones too: a centre of
-        # an earlier round that now lies on a new grid line is an edge probe of that line.
+        # earlier probes are held against the table again, because a centre of an earlier round
+        # that now lies on a new grid line is an edge probe of that line
         misses = {point: probe["pushout"] - bilinear(index_1, index_2, points, "pushout", *point)
                   for point, probe in probes.items()}
         split_1, split_2, centres = set(), set(), []

@@ -56,7 +56,7 @@ def stale_libraries(library_folder, root, sources=None):
 
 
 def unseen_problems(library_folder, reports_folder):
-    """Problems of the unseen-point report of every released library; empty when all hold."""
+    """Problems of the unseen-point report of every released library, empty when all hold."""
     from . import kits, unseen
     libraries = {kits.kit(name).library: name for name in ("hd", "hdll")}
     problems = []

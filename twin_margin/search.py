@@ -265,10 +265,7 @@ class Search:
         return self.result(edge.offset, pushed)
 
     def confirm(self, pass_fail, pushout, width):
-        """Pushout searched again from a known pushout offset. The offset itself is run first,
-        and is the pushout when its clock-to-Q meets the target within the pushout tolerance,
-        the rule that ends every pushout search; otherwise a bracket is searched around it. The
-        known pass-fail offset bounds the bracket, and is run only when the bracket reaches it."""
+        """Pushout searched again around a known offset, which stands when it meets the target."""
         self.nominal()
         target = (1 + self.fraction) * self.reference()
         if self.successes[0].clock_to_q > target:

@@ -37,7 +37,7 @@ def seed(folder, kit, corner, cell, arc):
 
 
 def holds(folder, kit, corner, cell, arc):
-    """Whether the seed file of a kit and corner holds a table; a garbled file fails."""
+    """Whether the seed file of a kit and corner holds a table, failing on a garbled file."""
     file = path(folder, kit, corner)
     if not file.is_file():
         return False

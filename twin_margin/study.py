@@ -135,7 +135,7 @@ def slew_study(kit, cell, corner, clock_transition=0.0230506e-9, loads=(0.0005e-
 
 
 CONSTRAINT_STEPS = (100e-12, 50e-12, 25e-12, 12.5e-12)
-# the reference: the finest step of the earlier study, at ngspice's default tolerances
+# reference step, the finest of the earlier study, at ngspice's default tolerances
 REFERENCE_STEP = 1.25e-12
 REFERENCE_OPTIONS = decks.OPTIONS
 CONSTRAINT_POINTS = ((0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5), (0.5, 0.5))

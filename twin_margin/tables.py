@@ -39,7 +39,7 @@ def write_json(path, data):
 
 
 def interpolate(index_1, index_2, values, x, y):
-    """Liberty lookup: bilinear inside the grid, linear beyond its last intervals."""
+    """Liberty lookup, bilinear inside the grid and linear beyond its last intervals."""
     if len(index_1) < 2 or len(index_2) < 2:
         raise CharacterisationError("a table needs two points on each axis")
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
@@ -169,8 +169,7 @@ def searcher(simulator, bench, arc, fraction, width):
 
 
 def confirm(simulator, bench, arc, fraction, seed):
-    """The written pass: the pushout of every seeded point searched again from a bracket at its
-    seeded offset, which its seeded pass-fail offset bounds."""
+    """Pushout of every seeded point, searched again around its seeded offset."""
     results = []
     for point in seed["points"]:
         found = Search(simulator, bench, arc, point["clock_transition"] * NS,
@@ -405,8 +404,7 @@ def clear_rows(kit, cell, corner_name, name):
 
 
 def join_rows(kit, cell, corner_name, name, count, run):
-    """Join the row files that one run wrote into a table's result file; None, or why it
-    failed."""
+    """Join the row files of one run into a table's result file, giving None or why it failed."""
     folder = results_dir(kit, corner_name, cell)
     notes, parts = [], []
     for row in range(count):
@@ -482,8 +480,7 @@ def capacitance(simulator, bench, description, pins=None):
 
 def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
              mode="shipped", seeds=None, constraint_step=None, row=None, run=None):
-    """Characterise one arc, or one row of a delay or asynchronous table, and write its result
-    file; a failed search writes a .failed note."""
+    """Characterise one arc or row of a table into its result file, or a .failed note."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)

@@ -110,7 +110,7 @@ def direct_bench(kit, cell, corner, constraint_step=None):
 
 
 def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint_step=None):
-    """Every unseen point of one written table, and the error that stopped it; one pool task."""
+    """Every unseen point of one written table, and the error that stopped it, as a pool task."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
@@ -130,8 +130,7 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
 
 
 def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
-    """run() for several corners in one pool, hold tables first, as {corner: (rows, missing,
-    skipped)}; libraries maps each corner to its library."""
+    """run() over the library of each corner in one pool, as {corner: (rows, missing, skipped)}."""
     from . import pool
     plans = {corner: plan(kit, corner, library, cell_names)
              for corner, library in libraries.items()}
@@ -142,7 +141,7 @@ def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_s
     found = pool.run_all(check_table, [(kit, corner, str(libraries[corner]), cell, arc, use_cache,
                                         constraint_step) for corner, cell, arc in tasks],
                          [f"{cell} {arc} at {corner}" for corner, cell, arc in tasks], jobs)
-    # rows and failures in the plan's order, whatever the order of the pool
+    # rows and failures in the order of plan, whatever the order of the pool
     done = dict(zip(tasks, found))
     result = {}
     for corner, (wanted, missing, skipped) in plans.items():
@@ -276,7 +275,7 @@ def read_report(path):
 
 
 def check_report(library_path, report_path, bound=BOUND):
-    """Problems of a committed unseen-point report against its library; empty when it holds."""
+    """Problems of a committed unseen-point report against its library, empty when it holds."""
     library = Path(library_path)
     report = read_report(report_path)
     problems = []
