@@ -441,3 +441,14 @@ def test_check_fails_with_a_key_without_temperature(simulator, tmp_path, monkeyp
     assert not passed
     assert "1 cache hits and 1 misses" in lines[0]
     assert lines[-1] == "CACHE CHECK FAIL"
+
+
+def test_relative_cache_folder_is_taken_from_where_the_command_started(tmp_path, monkeypatch):
+    monkeypatch.setattr(cache, "STARTED_IN", tmp_path)
+    monkeypatch.setenv("TWIN_MARGIN_CACHE", "shared")
+    worker = tmp_path / "run" / "worker-0"
+    worker.mkdir(parents=True)
+    monkeypatch.chdir(worker)
+    assert Cache().folder == tmp_path / "shared"
+    monkeypatch.setenv("TWIN_MARGIN_CACHE", str(tmp_path / "elsewhere"))
+    assert Cache().folder == tmp_path / "elsewhere"

@@ -331,3 +331,18 @@ def test_garbled_capacitor_line_fails():
     text = ".subckt cell A B\nC0 A B 0.1f extra\n.ends cell\n"
     with pytest.raises(CharacterisationError, match="capacitor line"):
         netlists._canonical(text)
+
+
+def _extract_into(build, delay):
+    import time
+    time.sleep(delay)
+    netlists.BUILD = Path(build)
+    return netlists.extracted("hd", HD_CELL, force=True).read_text()
+
+
+def test_two_processes_extract_one_cell_at_once(tmp_path):
+    # the second starts while magic of the first is running
+    import multiprocessing
+    with multiprocessing.get_context("spawn").Pool(2) as workers:
+        texts = workers.starmap(_extract_into, [(str(tmp_path), 0.0), (str(tmp_path), 1.0)])
+    assert texts[0] == texts[1] and texts[0].count("sky130_fd_pr__") > 20

@@ -11,6 +11,9 @@ from . import BUILD, CharacterisationError
 log = logging.getLogger(__name__)
 
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^"\s]+)"?[ \t]+\S+', re.IGNORECASE | re.MULTILINE)
+# a relative cache folder is taken from where the command started, not from a worker's run folder
+STARTED_IN = Path.cwd()
+
 INCLUDE = re.compile(r'^[ \t]*\.inc(?:lude)?[ \t]+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
 
 
@@ -71,7 +74,7 @@ class Cache:
     """One JSON entry per simulated deck, written under a temporary name and renamed."""
 
     def __init__(self, folder=None):
-        self.folder = Path(folder or os.environ.get("TWIN_MARGIN_CACHE") or BUILD / "cache")
+        self.folder = STARTED_IN / Path(folder or os.environ.get("TWIN_MARGIN_CACHE") or BUILD / "cache")
         self.hits = 0
         self.misses = 0
         self.garbled = 0

@@ -179,10 +179,12 @@ def extracted(kit_short, cell, force=False):
     target = BUILD / "netlists" / kit.name / f"{cell}.spice"
 
     if force or not target.is_file():
-        work = BUILD / "netlists" / "work" / kit.name / cell
+        # a folder of its own per process, because two test workers may extract one cell at once
+        work = BUILD / "netlists" / "work" / kit.name / f"{cell}.{os.getpid()}"
         text = _canonical(_with_ports(_run_magic(kit, cell, work), cell, ports))
         _check(text, cell, ports)
         _write(target, text)
+        shutil.rmtree(work, ignore_errors=True)
         return target
 
     _check(target.read_text(), cell, ports)

@@ -67,7 +67,7 @@ corner but tt_025C_1v80 and ss_n55C_1v60) needs `--constraint-step PS` in `chara
 | --- | --- | --- |
 | `PDK_ROOT` | the folder that holds `sky130A` and `sky130_fd_sc_hdll` | none, it must be set |
 | `TWIN_MARGIN_BUILD` | build folder of netlists, results, fragments, libraries and run folders, inside or outside the project | `build` in the project |
-| `TWIN_MARGIN_CACHE` | cache of simulation results, given as an absolute path | `cache` in the build folder |
+| `TWIN_MARGIN_CACHE` | cache of simulation results (a relative path is taken from where the command starts) | `cache` in the build folder |
 
 ## Failed arcs and pending rows
 
