@@ -477,7 +477,12 @@ re-measured.
 Wall time
 ---------
 
-.. list-table:: Wall time on two workers
+The table gives the wall time of earlier builds, each at its named commit. The
+times of ``make validate`` and ``signoff run`` stood there without a recorded
+run, so they were dropped, and the CI tables below measure both steps at later
+commits.
+
+.. list-table:: Wall time on two workers, earlier builds
    :header-rows: 1
 
    * - step
@@ -490,14 +495,6 @@ Wall time
    * - ``make sample`` with transition tables at 2 ps
      - 10 min 44 s
      - the hd sample step of CI at commit 7d9c864
-   * - ``make validate`` (72 points, two batch decks)
-     - 1 min 45 s
-     - ``make validate``, committed with commit 7628350 (run commit not
-       recorded)
-   * - ``signoff run signoff/hd.toml`` with three faults
-     - about 1 min
-     - ``signoff run signoff/hd.toml``, committed with commit 7628350 (run
-       commit not recorded)
    * - ``make sample KIT=hdll`` (7 arcs, one corner)
      - 4 min 37 s
      - ``make sample KIT=hdll JOBS=2`` at commit 5abce97, clock-to-Q step 2 ps not yet in use

@@ -879,5 +879,7 @@ Not yet built
 -------------
 
 The parts below are not yet built, and each stands on ``signoff/pending``:
-sdfrtp_1 and dfrtn_1, the remaining target corners, the plain kind, grid
-refinement, the unseen-point check, recovery and removal, and the twins page.
+sdfrtp_1 and dfrtn_1 (scan cells are refused until then), the remaining target
+corners, the plain kind, the study of every constraint criterion, timed paths,
+Yosys mapping, SDF and SPEF, recovery and removal, Monte Carlo, and the twins
+page.
