@@ -1,6 +1,6 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit d6700deb5fc3. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
-    define(violation_delay_degrade_pct,timing,string);
+    comment : "twin-margin: make libs at commit a45883dc784b. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -237,24 +237,24 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.5427774238, 0.5508735764, 0.5715504441, 0.6165927497, 0.7066727537, 0.8702249193, 1.2494103267", \
-                        "0.5498020902, 0.5578944881, 0.5785928146, 0.6236477528, 0.7137409500, 0.8771923161, 1.2562727264", \
-                        "0.5668231071, 0.5749156168, 0.5956110068, 0.6406784377, 0.7307922733, 0.8941110294, 1.2730741848", \
-                        "0.6072183598, 0.6153066836, 0.6359918448, 0.6810467681, 0.7711596293, 0.9343556469, 1.3132102911", \
-                        "0.7028666839, 0.7109547903, 0.7316380804, 0.7766775436, 0.8667542280, 1.0295967503, 1.4083004275", \
-                        "0.9277772124, 0.9358643477, 0.9565447751, 1.0015628062, 1.0915814526, 1.2531662142, 1.6306182476", \
-                        "1.4528200580, 1.4609917286, 1.4817110551, 1.5260709310, 1.6165024306, 1.7756265495, 2.1520440284");
+                    values("0.5427774238, 0.5508735764, 0.5715504441, 0.6165927497, 0.7066727537, 0.8681005003, 1.2444175621", \
+                        "0.5498020902, 0.5578944881, 0.5785928146, 0.6236477528, 0.7137409500, 0.8751953911, 1.2515195618", \
+                        "0.5668231071, 0.5749156168, 0.5956110068, 0.6406784377, 0.7307922733, 0.8922932912, 1.2686160435", \
+                        "0.6072183598, 0.6153066836, 0.6359918448, 0.6810467681, 0.7711596293, 0.9327261544, 1.3090549395", \
+                        "0.7028666839, 0.7109547903, 0.7316380804, 0.7766775436, 0.8667542280, 1.0283644946, 1.4046940506", \
+                        "0.9277772124, 0.9358643477, 0.9565447751, 1.0015628062, 1.0915814526, 1.2531662142, 1.6295183355", \
+                        "1.4506967597, 1.4587635767, 1.4793906623, 1.5243075573, 1.6142778498, 1.7756265495, 2.1520440284");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0890835154, 0.0922612997, 0.1015036113, 0.1261341413, 0.1852395182, 0.3010841950, 0.7292423335", \
-                        "0.0890874315, 0.0922655748, 0.1015088083, 0.1261376214, 0.1852500835, 0.3007075363, 0.7291395107", \
-                        "0.0890963737, 0.0922747880, 0.1015178771, 0.1261439751, 0.1852707947, 0.3002510664, 0.7290193821", \
-                        "0.0891096493, 0.0922899823, 0.1015307225, 0.1261580272, 0.1853041206, 0.2997644496, 0.7289002561", \
-                        "0.0891208646, 0.0923025015, 0.1015391400, 0.1261691342, 0.1853432045, 0.2987933371, 0.7286919809", \
-                        "0.0891156403, 0.0922965595, 0.1015343401, 0.1261845407, 0.1853907785, 0.2890923216, 0.7279133750", \
-                        "0.0915414580, 0.0945202136, 0.1033152466, 0.1293291059, 0.1748374083, 0.2888160497, 0.7270244260");
+                    values("0.0890835154, 0.0922612997, 0.1015036113, 0.1261341413, 0.1852395182, 0.2889495798, 0.7270455742", \
+                        "0.0890874315, 0.0922655748, 0.1015088083, 0.1261376214, 0.1852500835, 0.2889696447, 0.7270475416", \
+                        "0.0890963737, 0.0922747880, 0.1015178771, 0.1261439751, 0.1852707947, 0.2890078457, 0.7270510724", \
+                        "0.0891096493, 0.0922899823, 0.1015307225, 0.1261580272, 0.1853041206, 0.2890620420, 0.7270559667", \
+                        "0.0891208646, 0.0923025015, 0.1015391400, 0.1261691342, 0.1853432045, 0.2891082503, 0.7270590972", \
+                        "0.0891156403, 0.0922965595, 0.1015343401, 0.1261845407, 0.1853907785, 0.2890923216, 0.7270550871", \
+                        "0.0891274383, 0.0923260549, 0.1016223686, 0.1263702141, 0.1854420842, 0.2888160497, 0.7270244260");
                 }
             }
         }

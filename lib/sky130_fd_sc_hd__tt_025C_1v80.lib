@@ -1,6 +1,6 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit d6700deb5fc3";
-    define(violation_delay_degrade_pct,timing,string);
+    comment : "twin-margin: make libs at commit a45883dc784b";
+    define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -239,24 +239,24 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.2764160482, 0.2821394223, 0.2972771064, 0.3305634700, 0.3970751326, 0.5171341841, 0.8244221013", \
-                        "0.2818853202, 0.2876118085, 0.3027569798, 0.3360650397, 0.4025452556, 0.5224173419, 0.8296926097", \
-                        "0.2950436790, 0.3007722636, 0.3159189542, 0.3492342041, 0.4156448993, 0.5352889070, 0.8425617757", \
-                        "0.3264887870, 0.3322262955, 0.3473865698, 0.3807105024, 0.4469099026, 0.5658840308, 0.8731698555", \
+                    values("0.2764160482, 0.2821394223, 0.2972771064, 0.3305634700, 0.3963600177, 0.5171341841, 0.8244221013", \
+                        "0.2818853202, 0.2876118085, 0.3027569798, 0.3360650397, 0.4019267306, 0.5224173419, 0.8296926097", \
+                        "0.2950436790, 0.3007722636, 0.3159189542, 0.3492342041, 0.4151683696, 0.5352889070, 0.8425617757", \
+                        "0.3264887870, 0.3322262955, 0.3473865698, 0.3807105024, 0.4467739043, 0.5658840308, 0.8731698555", \
                         "0.4015957832, 0.4073561080, 0.4225338056, 0.4558746777, 0.5218185079, 0.6377693963, 0.9450654136", \
-                        "0.5790216441, 0.5846660683, 0.5997034856, 0.6339757238, 0.6963690347, 0.8125301785, 1.1192480880", \
-                        "0.9231560295, 0.9279994801, 0.9404329299, 0.9798757889, 1.0578396698, 1.1763399258, 1.4823974051");
+                        "0.5790216441, 0.5846660683, 0.5997034856, 0.6339757238, 0.6927664899, 0.8034136898, 1.1108934532", \
+                        "0.9231560295, 0.9279994801, 0.9404329299, 0.9666625223, 1.0170576814, 1.1270308273, 1.4355172459");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
-                    values("0.0560621446, 0.0591435317, 0.0673052601, 0.0860440746, 0.1244407063, 0.2208902729, 0.5971363175", \
-                        "0.0561140693, 0.0591853806, 0.0673434182, 0.0861040835, 0.1244481812, 0.2205841426, 0.5971155756", \
-                        "0.0561812459, 0.0592493427, 0.0674014443, 0.0861812403, 0.1244673256, 0.2201910856, 0.5970891338", \
-                        "0.0563505742, 0.0594144914, 0.0675461007, 0.0863989794, 0.1244974016, 0.2191577482, 0.5970230250", \
+                    values("0.0560621446, 0.0591435317, 0.0673052601, 0.0860440746, 0.1263930519, 0.2208902729, 0.5971363175", \
+                        "0.0561140693, 0.0591853806, 0.0673434182, 0.0861040835, 0.1262214672, 0.2205841426, 0.5971155756", \
+                        "0.0561812459, 0.0592493427, 0.0674014443, 0.0861812403, 0.1259908136, 0.2201910856, 0.5970891338", \
+                        "0.0563505742, 0.0594144914, 0.0675461007, 0.0863989794, 0.1253176989, 0.2191577482, 0.5970230250", \
                         "0.0568819280, 0.0598981886, 0.0679193838, 0.0872915269, 0.1226085340, 0.2159194810, 0.5968138900", \
-                        "0.0580938398, 0.0611756216, 0.0699337260, 0.0857134021, 0.1246458013, 0.2162558215, 0.5968231593", \
-                        "0.0648253864, 0.0646688047, 0.0647078988, 0.1157503488, 0.1459927339, 0.2220143212, 0.5974435337");
+                        "0.0580938398, 0.0611756216, 0.0699337260, 0.0857134021, 0.1113219316, 0.2098035695, 0.5964036683", \
+                        "0.0648253864, 0.0646688047, 0.0647078988, 0.0705794791, 0.1003090141, 0.2089181843, 0.5967542650");
                 }
             }
         }

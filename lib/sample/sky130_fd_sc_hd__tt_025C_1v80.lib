@@ -1,6 +1,6 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make sample";
-    define(violation_delay_degrade_pct,timing,string);
+    comment : "twin-margin: make sample at commit a45883dc784b";
+    define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make sample";
+    comment : "twin-margin: make sample at commit a45883dc784b";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -228,24 +228,24 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.3095927651, 0.3151635983, 0.3292108698, 0.3594870626, 0.4177691116, 0.5174544802, 0.7286531935", \
-                        "0.3137563184, 0.3193305057, 0.3333840070, 0.3636730054, 0.4219682631, 0.5215167368, 0.7326458352", \
-                        "0.3238858384, 0.3294568503, 0.3435082156, 0.3738043000, 0.4321127429, 0.5315032960, 0.7425541621", \
-                        "0.3480351354, 0.3536041512, 0.3676507620, 0.3979372654, 0.4562381636, 0.5553317477, 0.7662695315", \
+                    values("0.3095927651, 0.3151635983, 0.3292108698, 0.3594870626, 0.4177691116, 0.5166191181, 0.7262037900", \
+                        "0.3137563184, 0.3193305057, 0.3333840070, 0.3636730054, 0.4219682631, 0.5208326852, 0.7304203689", \
+                        "0.3238858384, 0.3294568503, 0.3435082156, 0.3738043000, 0.4321127429, 0.5310024865, 0.7405956223", \
+                        "0.3480351354, 0.3536041512, 0.3676507620, 0.3979372654, 0.4562381636, 0.5551546817, 0.7647534968", \
                         "0.4055254001, 0.4110934405, 0.4251380292, 0.4554172232, 0.5136827796, 0.6125878527, 0.8221952067", \
-                        "0.5424323983, 0.5479338933, 0.5617438370, 0.5915808751, 0.6493561018, 0.7481564680, 0.9577908662", \
-                        "0.8537848614, 0.8598456954, 0.8737797114, 0.8994164422, 0.9592972921, 1.0583430512, 1.2677637988");
+                        "0.5413804196, 0.5469423345, 0.5609668525, 0.5911886198, 0.6493561018, 0.7481564680, 0.9577908662", \
+                        "0.8449197661, 0.8510065343, 0.8662867077, 0.8987049880, 0.9592972921, 1.0583430512, 1.2677637988");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
-                    values("0.0796266226, 0.0837171310, 0.0939694734, 0.1166778258, 0.1626273537, 0.2531026220, 0.5608098014", \
-                        "0.0796319269, 0.0837230040, 0.0939768291, 0.1166849392, 0.1626364154, 0.2527111324, 0.5606970545", \
-                        "0.0796372572, 0.0837282511, 0.0939946205, 0.1166962938, 0.1626481263, 0.2522299887, 0.5605600880", \
-                        "0.0796537744, 0.0837485898, 0.0940140544, 0.1167196851, 0.1626862446, 0.2513507200, 0.5603392925", \
+                    values("0.0796266226, 0.0837171310, 0.0939694734, 0.1166778258, 0.1626273537, 0.2460252147, 0.5590846866", \
+                        "0.0796319269, 0.0837230040, 0.0939768291, 0.1166849392, 0.1626364154, 0.2460338088, 0.5590863056", \
+                        "0.0796372572, 0.0837282511, 0.0939946205, 0.1166962938, 0.1626481263, 0.2460576623, 0.5590887191", \
+                        "0.0796537744, 0.0837485898, 0.0940140544, 0.1167196851, 0.1626862446, 0.2460850492, 0.5590932144", \
                         "0.0796566409, 0.0837497148, 0.0940117884, 0.1167182256, 0.1627175729, 0.2461240486, 0.5590967060", \
-                        "0.0805013549, 0.0843064696, 0.0942299203, 0.1179292920, 0.1627349434, 0.2461043901, 0.5590806134", \
-                        "0.0939871054, 0.0953602260, 0.0981857962, 0.1026010896, 0.1709127818, 0.2480936902, 0.5592490487");
+                        "0.0795713959, 0.0836574016, 0.0939183630, 0.1166717386, 0.1627349434, 0.2461043901, 0.5590806134", \
+                        "0.0946719737, 0.0985734092, 0.1083045036, 0.1295372791, 0.1709127818, 0.2480936902, 0.5592490487");
                 }
             }
         }
