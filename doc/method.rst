@@ -346,6 +346,41 @@ exact tie keeps the clock low. The state is chosen after every row of the table
 has run, and the result file keeps the figures of both states with the state
 kept for each table.
 
+The two states cross, so a kept table lies below the other state at some of its
+points. In the release made by ``make libs`` at commit a45883d the largest such
+shortfall is 49.3 ps on cell_fall (11 of 49 points) and 45.7 ps on
+fall_transition (18 of 49 points), both in hd dfrtp_4 at tt_025C_1v80 at the
+slowest RESET_B transition.
+
+.. list-table:: Shortfall of the kept clock state, release at commit a45883d
+   :header-rows: 1
+
+   * - kit
+     - corner
+     - cell_fall kept, worst shortfall
+     - fall_transition kept, worst shortfall
+   * - hd
+     - tt_025C_1v80
+     - clock high, 49.3 ps at 11 of 49 points
+     - clock high, 45.7 ps at 18 of 49 points
+   * - hd
+     - ss_n55C_1v60
+     - clock low, 5.0 ps at 16 of 49 points
+     - clock low, 12.1 ps at 19 of 49 points
+   * - hdll
+     - tt_025C_1v80
+     - clock low, 8.9 ps at 16 of 49 points
+     - clock low, 7.1 ps at 16 of 49 points
+   * - hdll
+     - ss_n55C_1v60
+     - clock high, 6.0 ps at 5 of 49 points
+     - clock high, 17.3 ps at 10 of 49 points
+
+The figures come from the result files of that build, which keep both states.
+signoff's arcs check passed on these libraries. One clear arc per clock state,
+with ``when`` and ``sdf_cond``, would leave no shortfall and is not yet built,
+so the shortfall stands on ``signoff/pending``.
+
 The capacitance deck drives the measured pin up and then down with 0.1 ns
 transitions and 2 ns between them. The pin capacitance of each edge is the
 charge that the source delivers over that transition divided by the swing.
