@@ -374,9 +374,10 @@ in the numbering of that review, and each fix has a test that fails without it.
      - medium
      - One clock state is kept for each whole table, for the delay and the
        transition tables apart, the state that is larger at more points. The
-       states cross in that case (the clock high is larger at 16 of 49
-       points), so the kept table lies below the other state by up to 8.9 ps
-       on cell_fall and 7.1 ps on fall_transition at those points.
+       states cross, so a kept table lies below the other state at some
+       points, by up to 49.3 ps on cell_fall and 45.7 ps on fall_transition
+       in the release (hd dfrtp_4 at tt_025C_1v80). That shortfall stands on
+       the pending list until one arc per clock state is written.
      - tests/test_sidestates.py (the pick in both orders, crossing tables),
        tests/test_rows.py (figures shaped like the case).
    * - 31
