@@ -603,7 +603,7 @@ work is that of ee11fbc, took 67 min 35 s. Commit de1c3e0 has the code of
 70a2c1e and took 56 min 5 s an hour later, so the same work spans 56 to 60
 minutes on this machine. The landing CI run of commit 20f0b08, whose code is
 that of 70a2c1e, took 53 min 45 s. Commit 59bbbef adds the repairs of the first
-release, about 170 tests among them, and took 44 min 8 s in the evening of the
+release, some 240 tests among them, and took 44 min 8 s in the evening of the
 same day. Its constraint, clock-to-Q and unseen-point work is that of 70a2c1e,
 yet those steps took 25 to 35 % less time, so the machine was that much faster
 than in the earlier runs. The total is within the 45 minutes of the budget in
