@@ -60,21 +60,6 @@ def test_asynchronous_delay_matches_batch(simulator, tmp_path, kind, state):
     assert 20e-12 < found[f"cell_{sense}"] < 2e-9
 
 
-def test_slower_clock_state_is_kept(simulator):
-    kit, cell, pin = CELLS["clear"]
-    bench, description = tables.bench_for(kit, cell, "tt_025C_1v80", "extracted")
-    bench.max_step = STEP
-    figures = {}
-    for state in ("low", "high"):
-        deck = decks.asynchronous_deck(bench, pin, "clear", TRANSITION, LOAD, state)
-        figures[state] = tables.async_figures(bench, deck, simulator.run(deck.text, deck.vectors),
-                                              THRESHOLDS)
-    slowest = max(figures, key=lambda state: figures[state]["cell_fall"])
-    assert figures["low"]["cell_fall"] != figures["high"]["cell_fall"]
-    assert tables.sidestates.slower([[figures["low"]["cell_fall"]]],
-                                    [[figures["high"]["cell_fall"]]], "cell_fall") == slowest
-
-
 @pytest.mark.parametrize("kind", ["clear", "preset"])
 def test_asynchronous_pin_capacitance_matches_batch(simulator, tmp_path, kind):
     kit, cell, pin = CELLS[kind]

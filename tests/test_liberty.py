@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import shutil
 import subprocess
 
@@ -98,16 +99,15 @@ def async_results(cell, corner, pin, kind, index_1=CLOCK_AXIS, index_2=LOAD_AXIS
         "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
         "index_1": index_1, "index_2": index_2,
     }
-    # the clock low gives the slower delay and the clock high the slower transition
+    # the two clock states differ at every point, the clock low the slower delay
     delay, transition = ASYNC_TABLES[kind]
-    figures = {state: {} for state in ("low", "high")}
-    for name, kept, other, share in ((delay, "low", "high", 0.98),
-                                     (transition, "high", "low", 0.97)):
-        found[name] = [[scale * ASYNC[name](t, load) for load in index_2] for t in index_1]
-        figures[kept][name] = found[name]
-        figures[other][name] = [[share * value for value in row] for row in found[name]]
-    found["clock_figures"] = figures
-    found["clock_state"] = {delay: "low", transition: "high"}
+    base = {name: [[scale * ASYNC[name](t, load) for load in index_2] for t in index_1]
+            for name in (delay, transition)}
+    found["clock_figures"] = {
+        "low": base,
+        "high": {delay: [[0.98 * value for value in row] for row in base[delay]],
+                 transition: [[1.03 * value for value in row] for row in base[transition]]},
+    }
     return found
 
 
@@ -178,6 +178,15 @@ def timing(library, pin, timing_type, cell=DFXTP):
              if kits.plain(group["timing_type"]) == timing_type]
     assert len(found) == 1
     return found[0]
+
+
+def async_groups(library, timing_type, cell):
+    """The asynchronous arcs of a cell by clock state, from their when and sdf_cond."""
+    found = [group for group in cell_group(library, cell).get_group("pin", "Q").get_groups("timing")
+             if kits.plain(group["timing_type"]) == timing_type]
+    states = {(kits.plain(group["when"]), kits.plain(group["sdf_cond"])): group for group in found}
+    assert len(found) == 2 and set(states) == {("!CLK", "CLK == 1'b0"), ("CLK", "CLK == 1'b1")}
+    return {"low": states["!CLK", "CLK == 1'b0"], "high": states["CLK", "CLK == 1'b1"]}
 
 
 def table(group, name):
@@ -413,26 +422,29 @@ def test_refined_axes(tmp_path):
 def test_async_table(tmp_path, cell, pin, kind, names, others, sense):
     path, left_out = fragment(tmp_path, SS, cell)
     assert left_out == []
-    group = timing(read_back(path), "Q", kind, cell)
-    assert kits.plain(group["related_pin"]) == pin
-    assert kits.plain(group["timing_sense"]) == sense
-    assert group.get("when") is None
-    for name in others:
-        assert group.get_groups(name) == []
-
-    # off the diagonal, on tables whose 49 values all differ
+    groups = async_groups(read_back(path), kind, cell)
     index_1, index_2 = cells.read(kits.kit("hd"), TT, cell).async_tables[pin]["axes"]
-    for name in names:
-        found_1, found_2, rows = table(group, name)
-        assert (found_1, found_2) == (index_1, index_2)
-        assert len({value for row in rows for value in row}) == 49
-        assert group.get_group(name).args[0] == "del_1_7_7"
-        assert rows[1][5] == pytest.approx(1.73 * ASYNC[name](index_1[1], index_2[5]), abs=1e-9)
-        assert rows[5][1] == pytest.approx(1.73 * ASYNC[name](index_1[5], index_2[1]), abs=1e-9)
-        for other in ASYNC:
-            if other != name:
-                assert rows[1][5] != pytest.approx(1.73 * ASYNC[other](index_1[1], index_2[5]),
-                                                   abs=1e-6)
+    shares = {"low": dict.fromkeys(names, 1.0),
+              "high": dict(zip(names, (0.98, 1.03)))}
+    for state, group in groups.items():
+        assert kits.plain(group["related_pin"]) == pin
+        assert kits.plain(group["timing_sense"]) == sense
+        for name in others:
+            assert group.get_groups(name) == []
+
+        # off the diagonal, on tables whose 49 values all differ
+        for name in names:
+            found_1, found_2, rows = table(group, name)
+            assert (found_1, found_2) == (index_1, index_2)
+            assert len({value for row in rows for value in row}) == 49
+            assert group.get_group(name).args[0] == "del_1_7_7"
+            share = 1.73 * shares[state][name]
+            assert rows[1][5] == pytest.approx(share * ASYNC[name](index_1[1], index_2[5]), abs=1e-9)
+            assert rows[5][1] == pytest.approx(share * ASYNC[name](index_1[5], index_2[1]), abs=1e-9)
+            for other in ASYNC:
+                if other != name:
+                    assert rows[1][5] != pytest.approx(
+                        share * ASYNC[other](index_1[1], index_2[5]), abs=1e-6)
 
 
 def test_async_refined_axes(tmp_path):
@@ -443,7 +455,7 @@ def test_async_refined_axes(tmp_path):
     out = tmp_path / "out.lib"
     liberty.write_fragment("hd", TT, DFRTP, results, out)
     library = read_back(out)
-    group = timing(library, "Q", "clear", DFRTP)
+    group = async_groups(library, "clear", DFRTP)["low"]
     assert group.get_group("cell_fall").args[0] == "del_1_8_7"
     assert timing(library, "Q", "rising_edge", DFRTP).get_group("cell_fall").args[0] == "del_1_7_7"
     template = kits.templates(library)["del_1_8_7"]
@@ -665,12 +677,6 @@ def test_command_with_quote(tmp_path):
         liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "out.lib", command='say "hi"')
 
 
-def set_state(name, value):
-    def change(data):
-        data["clock_state"][name] = value
-    return change
-
-
 def set_figure(state, name, row, column, value):
     def change(data):
         data["clock_figures"][state][name][row][column] = value
@@ -691,19 +697,7 @@ def short_figure_row(data):
 
 
 @pytest.mark.parametrize("cell, name, change, message", [
-    (DFRTP, "clear_RESET_B.json", drop_key("cell_fall"), "missing key 'cell_fall'"),
-    (DFRTP, "clear_RESET_B.json", drop_key("clock_state"), "missing key 'clock_state'"),
     (DFRTP, "clear_RESET_B.json", drop_key("index_1"), "missing key 'index_1'"),
-    (DFRTP, "clear_RESET_B.json", set_entry("fall_transition", 4, 1, float("inf")),
-     "fall_transition entry is inf"),
-    (DFRTP, "clear_RESET_B.json", set_entry("cell_fall", 0, 6, "0.3"), "not a finite number"),
-    (DFRTP, "clear_RESET_B.json", short_row, "cell_fall is not 7 rows of 7 values"),
-    (DFRTP, "clear_RESET_B.json", set_state("cell_fall", "middle"),
-     "clock_state of cell_fall is 'middle', but clock low is slower"),
-    (DFRTP, "clear_RESET_B.json", set_state("fall_transition", "low"),
-     "clock_state of fall_transition is 'low', but clock high is slower"),
-    (DFRTP, "clear_RESET_B.json", set_state("cell_rise", "low"), "does not name"),
-    (DFRTP, "clear_RESET_B.json", set_key("clock_state", [["low"] * 7] * 7), "does not name"),
     (DFRTP, "clear_RESET_B.json", drop_key("clock_figures"), "missing key 'clock_figures'"),
     (DFRTP, "clear_RESET_B.json", drop_figures("high"), "does not hold clock low and high"),
     (DFRTP, "clear_RESET_B.json", drop_figures("low", "cell_fall"),
@@ -713,19 +707,19 @@ def short_figure_row(data):
     (DFRTP, "clear_RESET_B.json", set_figure("low", "fall_transition", 0, 0, "0.1"),
      r"not a finite number \(clock low\)"),
     (DFRTP, "clear_RESET_B.json", short_figure_row, r"7 rows of 7 values \(clock low\)"),
-    (DFRTP, "clear_RESET_B.json", set_figure("low", "cell_fall", 3, 3, 9.0),
-     "cell_fall is not the table of clock low"),
-    (DFRTP, "clear_RESET_B.json", set_entry("fall_transition", 1, 1, 0.5),
-     "fall_transition is not the table of clock high"),
+    (DFRTP, "clear_RESET_B.json", set_figure("high", "fall_transition", 6, 6, -float("inf")),
+     r"fall_transition entry is -inf, not a finite number \(clock high\)"),
+    (DFRTP, "clear_RESET_B.json", drop_figures("high", "fall_transition"),
+     "clock_figures of clock high do not hold"),
+    (DFRTP, "clear_RESET_B.json", set_key("clock_figures", [[0.1] * 7] * 7),
+     "does not hold clock low and high"),
+    (DFSTP, "preset_SET_B.json", set_figure("high", "cell_rise", 5, 2, float("nan")),
+     r"cell_rise entry is nan, not a finite number \(clock high\)"),
     (DFRTP, "clear_RESET_B.json", set_key("timing_sense", "negative_unate"), "timing_sense is"),
     (DFRTP, "clear_RESET_B.json", set_key("timing_type", "preset"), "timing_type is"),
     (DFRTP, "clear_RESET_B.json", set_key("output", "Q_N"), "output is"),
     (DFRTP, "clear_RESET_B.json", set_key("corner", SS), "corner is"),
     (DFRTP, "clear_RESET_B.json", set_key("netlist", "plain"), "mix netlist kinds"),
-    (DFSTP, "preset_SET_B.json", drop_key("rise_transition"), "missing key 'rise_transition'"),
-    (DFSTP, "preset_SET_B.json", set_entry("cell_rise", 5, 2, float("nan")), "cell_rise entry is nan"),
-    (DFSTP, "preset_SET_B.json", set_state("rise_transition", "HIGH"),
-     "clock_state of rise_transition is 'HIGH'"),
     (DFSTP, "preset_SET_B.json", drop_figures("low", "rise_transition"),
      "clock_figures of clock low do not hold"),
     (DFSTP, "preset_SET_B.json", set_key("timing_sense", "positive_unate"), "timing_sense is"),
@@ -930,14 +924,15 @@ def test_opensta_reads_reset_cells(tmp_path, kit):
         assert complaints(output) == [], output
         assert f"cells {count}" in output, output
 
-        # each cell reports its asynchronous arc and three arcs under its side state
+        # each cell reports an asynchronous arc per clock state and three arcs under its side state
         reported = 0
         for cell, pin, edges in (("dfrtp_4", "RESET_B", "v -> v"), ("dfstp_2", "SET_B", "v -> ^")):
             heading = f"Cell {kits.kit(kit).cell_name(cell)}\n"
             if heading not in output:
                 continue
             report = output.split(heading)[1].split("\nCell ")[0]
-            assert f" {pin} -> Q\n  Reg Set/Clr\n  {edges}" in report, report
+            for when in ("!CLK", "CLK"):
+                assert f" {pin} -> Q\n  Reg Set/Clr\n  when {when}\n  {edges}" in report, report
             assert report.count(f"  when {pin}\n") == 3, report
             reported += 1
         assert reported == count, output
@@ -953,3 +948,45 @@ def test_yosys_reads_reset_cells(tmp_path, kit):
         assert run.returncode == 0, output
         assert complaints(output) == [], output
         assert f"Imported {count} cell types from liberty file." in output, output
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_opensta_takes_the_slower_clock_state(tmp_path, swap):
+    # the clock low has the slower delay and the clock high the slower transition, then the reverse
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    results = write_results(tmp_path / "results", DFRTP)
+    path = results / "clear_RESET_B.json"
+    data = json.loads(path.read_text())
+    if swap:
+        figures = data["clock_figures"]
+        figures["low"], figures["high"] = figures["high"], figures["low"]
+    path.write_text(json.dumps(data))
+    out = tmp_path / "out.lib"
+    liberty.write_fragment("hd", TT, DFRTP, results, out)
+    (tmp_path / "top.v").write_text(
+        "module top(input RST, input CK, input D, output Q);\n"
+        f"  {DFRTP} u (.CLK(CK), .D(D), .RESET_B(RST), .Q(Q));\nendmodule\n")
+    script = tmp_path / "path.tcl"
+    script.write_text(
+        f"read_liberty {out}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
+        "set sta_preset_clear_arcs_enabled 1\n"
+        "create_clock -name clk -period 10 [get_ports CK]\n"
+        "set_input_delay 0 -clock clk [get_ports {RST D}]\n"
+        "set_output_delay 0 -clock clk [get_ports Q]\n"
+        "set_input_transition 0.1 [get_ports RST]\nset_load 0.01 [get_ports Q]\n"
+        "report_checks -from [get_ports RST] -to [get_ports Q] -digits 5 -fields {slew}\n"
+        "report_dcalc -from [get_pins u/RESET_B] -to [get_pins u/Q] -digits 5\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and complaints(output) == [], output
+
+    arrival = re.search(r"^\s+([\d.]+)\s+([\d.]+)\s+[\d.]+ v u/Q ", output, re.M)
+    delays = [float(value) for value in re.findall(r"^Delay = ([\d.]+)", output, re.M)]
+    slews = [float(value) for value in re.findall(r"^Slew = ([\d.]+)", output, re.M)]
+    assert arrival and len(delays) == 2 and len(slews) == 2, output
+    assert delays[0] != delays[1] and slews[0] != slews[1]
+    assert float(arrival.group(2)) == max(delays)
+    assert float(arrival.group(1)) == max(slews)
+    # the slower delay and the slower transition come from different clock states
+    assert delays.index(max(delays)) != slews.index(max(slews))

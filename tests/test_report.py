@@ -264,17 +264,17 @@ def reset_cell():
     return cells.read(kits.kit("hd"), "tt_025C_1v80", "sky130_fd_sc_hd__dfrtp_4")
 
 
-def test_delay_states_name_the_side_state_and_the_kept_clock_state(tmp_path):
+def test_delay_states_name_the_side_state_and_both_clock_states(tmp_path):
     (tmp_path / "delay_Q.json").write_text(json.dumps({"side_state": {"RESET_B": 1}}))
-    kept = {"cell_fall": "high", "fall_transition": "low"}
-    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
+    figures = {state: {"cell_fall": [[0.3]], "fall_transition": [[0.1]]} for state in ("low", "high")}
+    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_figures": figures}))
     states = report.delay_states(reset_cell(), tmp_path)
     assert states[0] == "CLK to Q: RESET_B high, the only state in which the clock sets Q"
-    assert states[1].endswith("cell_fall with the clock high, fall_transition with the clock low")
+    assert states[1].endswith("an arc with the clock low and one with the clock high")
 
 
-@pytest.mark.parametrize("kept", [[["middle"]], [["high"]], "high", {}, {"cell_fall": "middle"}])
-def test_garbled_clock_state_fails(tmp_path, kept):
-    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_state": kept}))
-    with pytest.raises(CharacterisationError, match="clock_state"):
+@pytest.mark.parametrize("figures", [[["low"]], "high", {}, {"low": {"cell_fall": [[0.3]]}}])
+def test_garbled_clock_figures_fail(tmp_path, figures):
+    (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_figures": figures}))
+    with pytest.raises(CharacterisationError, match="clock"):
         report.delay_states(reset_cell(), tmp_path)

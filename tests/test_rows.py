@@ -83,7 +83,7 @@ def test_rows_joined_equal_the_whole_asynchronous_table(build, described, monkey
     assert tables.join_rows("hd", CELL, CORNER, tables.task_name(task), count, RUN) is None
     joined = json.loads((folder / f"{tables.task_name(task)}.json").read_text())
     assert joined == {"commit": "c", **whole}
-    assert set(joined["clock_state"]) == {"cell_fall", "fall_transition"}
+    assert not {"clock_state", "cell_fall", "fall_transition"} & set(joined)
     for state in ("low", "high"):
         assert len(joined["clock_figures"][state]["cell_fall"]) == count
 
@@ -117,21 +117,26 @@ def shaped(build, described, monkeypatch):
     return write_rows(build, "clear_RESET_B", parts, None), count
 
 
-def test_transition_does_not_dip_where_the_delay_state_flips(shaped):
+def test_each_clock_state_keeps_its_own_tables(shaped):
     folder, count = shaped
     assert tables.join_rows("hd", CELL, CORNER, "clear_RESET_B", count, RUN) is None
     joined = json.loads((folder / "clear_RESET_B.json").read_text())
-    for column in range(len(joined["index_2"])):
-        slews = [row[column] for row in joined["fall_transition"]]
-        assert slews == sorted(slews)
-
-    # the delay of the clock low is the larger in the last row only
+    assert not {"clock_state", "cell_fall", "fall_transition"} & set(joined)
     figures = joined["clock_figures"]
+
+    # the delays cross near the slowest transition, and no written table steps between states
     assert figures["low"]["cell_fall"][-1][0] > figures["high"]["cell_fall"][-1][0]
     assert figures["low"]["cell_fall"][-2][0] < figures["high"]["cell_fall"][-2][0]
-    assert joined["clock_state"] == {"cell_fall": "high", "fall_transition": "high"}
-    assert joined["cell_fall"] == figures["high"]["cell_fall"]
-    assert joined["fall_transition"] == figures["high"]["fall_transition"]
+    for state in ("low", "high"):
+        for name in ("cell_fall", "fall_transition"):
+            for column in range(len(joined["index_2"])):
+                values = [row[column] for row in figures[state][name]]
+                assert values == sorted(values)
+    transition, load = joined["index_1"][-1], joined["index_2"][0]
+    assert figures["high"]["fall_transition"][-1][0] == pytest.approx(
+        0.070 + 0.005 * transition + 4.0 * load)
+    assert figures["low"]["fall_transition"][-1][0] == pytest.approx(
+        0.050 + 0.005 * transition + 4.0 * load)
 
 
 def test_a_row_without_a_clock_state_fails_the_join(shaped):

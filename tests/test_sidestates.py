@@ -3,59 +3,32 @@ import re
 import pytest
 
 from twin_margin import CharacterisationError
-from twin_margin.sidestates import pick, slower
+from twin_margin.sidestates import check, condition
 
 FAST = [[0.212, 0.251], [0.263, 0.302]]
 SLOW = [[0.247, 0.266], [0.281, 0.318]]
 
 
-def test_high_slower():
-    assert slower(FAST, SLOW, "cell_fall") == "high"
-
-
-def test_low_slower():
-    assert slower(SLOW, FAST, "cell_fall") == "low"
-
-
-@pytest.mark.parametrize("low, high, expected", [
-    (FAST, SLOW, {"cell_fall": "high", "fall_transition": "low"}),
-    (SLOW, FAST, {"cell_fall": "low", "fall_transition": "high"}),
-])
-def test_delay_and_transition_apart(low, high, expected):
+@pytest.mark.parametrize("low, high", [(FAST, SLOW), (SLOW, FAST)])
+def test_both_states_kept_as_given(low, high):
     figures = {"low": {"cell_fall": low, "fall_transition": high},
                "high": {"cell_fall": high, "fall_transition": low}}
-    assert pick(figures) == expected
+    assert check(figures) is figures
+    assert figures["low"]["cell_fall"] == low and figures["high"]["cell_fall"] == high
 
 
-def test_larger_at_more_points():
-    # high is larger at three points by little, low at one point by much
-    low = [[0.100, 0.200], [0.300, 0.900]]
-    high = [[0.101, 0.201], [0.301, 0.400]]
-    assert slower(low, high, "cell_rise") == "high"
-    assert slower(high, low, "cell_rise") == "low"
-
-
-@pytest.mark.parametrize("low, high, expected", [
-    ([[0.100, 0.300]], [[0.150, 0.260]], "high"),
-    ([[0.150, 0.260]], [[0.100, 0.300]], "low"),
+@pytest.mark.parametrize("state, expected", [
+    ("low", ("!CLK", "CLK == 1'b0")),
+    ("high", ("CLK", "CLK == 1'b1")),
 ])
-def test_crossing_tables_go_to_the_larger_sum(low, high, expected):
-    assert slower(low, high, "rise_transition") == expected
+def test_condition_of_each_clock_state(state, expected):
+    assert condition("CLK", state) == expected
 
 
-@pytest.mark.parametrize("low_extra, high_extra, expected", [
-    (0.0, 1e-9, "high"),
-    (1e-9, 0.0, "low"),
-])
-def test_just_past_equal(low_extra, high_extra, expected):
-    low = [[0.301, 0.305 + low_extra]]
-    high = [[0.301, 0.305 + high_extra]]
-    assert slower(low, high, "cell_rise") == expected
-
-
-def test_equal_keeps_low():
-    assert slower([[0.301, 0.4]], [[0.301, 0.4]], "cell_rise") == "low"
-    assert slower([[0.1, 0.3]], [[0.3, 0.1]], "cell_rise") == "low"
+@pytest.mark.parametrize("state", ["middle", "HIGH", None, 1])
+def test_unknown_clock_state_fails(state):
+    with pytest.raises(CharacterisationError, match="is not low or high"):
+        condition("CLK", state)
 
 
 @pytest.mark.parametrize("low, high, message", [
@@ -72,7 +45,7 @@ def test_equal_keeps_low():
 ])
 def test_garbled(low, high, message):
     with pytest.raises(CharacterisationError, match=re.escape(message)):
-        slower(low, high, "cell_fall")
+        check({"low": {"cell_fall": low}, "high": {"cell_fall": high}})
 
 
 @pytest.mark.parametrize("figures, message", [
@@ -87,4 +60,4 @@ def test_garbled(low, high, message):
 ])
 def test_missing_state(figures, message):
     with pytest.raises(CharacterisationError, match=re.escape(message)):
-        pick(figures)
+        check(figures)

@@ -74,7 +74,8 @@ class Cache:
     """One JSON entry per simulated deck, written under a temporary name and renamed."""
 
     def __init__(self, folder=None):
-        self.folder = STARTED_IN / Path(folder or os.environ.get("TWIN_MARGIN_CACHE") or BUILD / "cache")
+        given = folder or os.environ.get("TWIN_MARGIN_CACHE") or BUILD / "cache"
+        self.folder = STARTED_IN / Path(given)
         self.hits = 0
         self.misses = 0
         self.garbled = 0

@@ -291,34 +291,25 @@ def cache_check(args):
     return cachecheck.main()
 
 
-def job_count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"job count {text!r} is not a whole number") from None
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"job count {value} is below 1")
-    return value
+def bounded(what, convert, inside, outside, scale=1):
+    """An argument type that refuses a value outside its range, naming the value."""
+    kind = "whole number" if convert is int else "number"
+
+    def parse(text):
+        try:
+            value = convert(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{what} {text!r} is not a {kind}") from None
+        if not inside(value):
+            raise argparse.ArgumentTypeError(f"{what} {text} {outside}")
+        return value * scale
+    return parse
 
 
-def fraction(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"fraction {text!r} is not a number") from None
-    if not 0 < value <= 0.5:
-        raise argparse.ArgumentTypeError(f"fraction {text} lies outside (0, 0.5]")
-    return value
-
-
-def picoseconds(text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"step {text!r} is not a number") from None
-    if not 0 < value < math.inf:
-        raise argparse.ArgumentTypeError(f"step {text} ps is not a positive length of time")
-    return value * 1e-12
+job_count = bounded("job count", int, lambda value: value >= 1, "is below 1")
+fraction = bounded("fraction", float, lambda value: 0 < value <= 0.5, "lies outside (0, 0.5]")
+picoseconds = bounded("step", float, lambda value: 0 < value < math.inf,
+                      "ps is not a positive length of time", 1e-12)
 
 
 def points(text):

@@ -166,45 +166,29 @@ def _delay(path: Path, data: dict, expected: dict) -> dict[str, Table]:
     }
 
 
-def _async(path: Path, data: dict, expected: dict) -> dict[str, Table]:
+def _async(path: Path, data: dict, expected: dict) -> dict[str, dict[str, Table]]:
     _check_identity(data, expected, path)
     index_1 = _axis(data, "index_1", path)
     index_2 = _axis(data, "index_2", path)
     names = ASYNC_TABLES[expected["kind"]]
-    tables = {
-        name: Table(index_1, index_2, _matrix(data, name, (index_1, index_2), path))
-        for name in names
-    }
 
-    # figures of both clock states
+    # one arc of each clock state
     figures = _field(data, "clock_figures", path)
     if not isinstance(figures, dict) or sorted(figures) != sorted(CLOCK_STATES):
         raise CharacterisationError(f"{path}: clock_figures does not hold clock low and high")
+    arcs = {}
     for state in CLOCK_STATES:
         if not isinstance(figures[state], dict) or sorted(figures[state]) != sorted(names):
             raise CharacterisationError(
                 f"{path}: clock_figures of clock {state} do not hold {', '.join(names)}"
             )
-        for name in names:
-            try:
-                _matrix(figures[state], name, (index_1, index_2), path)
-            except CharacterisationError as error:
-                raise CharacterisationError(f"{error} (clock {state})") from None
-
-    # the slower state of each table
-    kept = _field(data, "clock_state", path)
-    if not isinstance(kept, dict) or sorted(kept) != sorted(names):
-        raise CharacterisationError(
-            f"{path}: clock_state {kept!r} does not name {', '.join(names)}"
-        )
-    for name, state in sidestates.pick(figures).items():
-        if kept[name] != state:
-            raise CharacterisationError(
-                f"{path}: clock_state of {name} is {kept[name]!r}, but clock {state} is slower"
-            )
-        if tables[name].rows != figures[state][name]:
-            raise CharacterisationError(f"{path}: {name} is not the table of clock {state}")
-    return tables
+        try:
+            arcs[state] = {name: Table(index_1, index_2,
+                                       _matrix(figures[state], name, (index_1, index_2), path))
+                           for name in names}
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{error} (clock {state})") from None
+    return arcs
 
 
 # an active-low clear pulls Q down as its pin falls, so it is positive unate, and each change
@@ -525,8 +509,10 @@ def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
             tables, condition = delays[name]
             timing_type = f"{described.edge}_edge"
             lines.extend(_delay_group(described.clock, timing_type, "non_unate", tables, condition))
-        for pin, kind, sense, tables in asyncs.get(name, []):
-            lines.extend(_delay_group(pin, kind, sense, tables))
+        for pin, kind, sense, arcs in asyncs.get(name, []):
+            for state in CLOCK_STATES:
+                lines.extend(_delay_group(pin, kind, sense, arcs[state],
+                                          sidestates.condition(described.clock, state)))
         lines.append(f"{INDENT * 2}}}")
 
     lines.append(f"{INDENT}}}")
@@ -553,8 +539,8 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     used = [(CONSTRAINT_TEMPLATE, table)
             for tables, _, _ in constraints.values() for table in tables.values()]
     used += [(DELAY_TEMPLATE, table) for tables, _ in delays.values() for table in tables.values()]
-    used += [(DELAY_TEMPLATE, table)
-             for arcs in asyncs.values() for *_, tables in arcs for table in tables.values()]
+    used += [(DELAY_TEMPLATE, table) for arcs in asyncs.values() for *_, states in arcs
+             for tables in states.values() for table in tables.values()]
     templates = {}
     for base, table in used:
         if base not in shipped_templates:

@@ -18,38 +18,27 @@ def _table(rows, state: str, name: str) -> list[list[float]]:
     return rows
 
 
-def slower(low, high, name: str) -> str:
-    """The slower clock state over a whole table of one figure."""
-    tables = {state: _table(rows, state, name) for state, rows in zip(CLOCK_STATES, (low, high))}
-    low, high = tables["low"], tables["high"]
-    if [len(row) for row in low] != [len(row) for row in high]:
-        raise CharacterisationError(f"{name}: clock low and clock high tables differ in shape")
-
-    pairs = [(first, second) for low_row, high_row in zip(low, high)
-             for first, second in zip(low_row, high_row)]
-    low_larger = sum(first > second for first, second in pairs)
-    high_larger = sum(second > first for first, second in pairs)
-    if low_larger != high_larger:
-        return "high" if high_larger > low_larger else "low"
-
-    # equal counts go to the larger sum, and an exact tie keeps the clock low
-    low_sum = math.fsum(first for first, _ in pairs)
-    high_sum = math.fsum(second for _, second in pairs)
-    return "high" if high_sum > low_sum else "low"
-
-
-def pick(figures) -> dict[str, str]:
-    """The slower clock state of each table, delay and transition apart."""
+def check(figures) -> dict:
+    """Tables of the clock low and of the clock high, of one shape and the same names."""
     if not isinstance(figures, dict) or sorted(figures) != sorted(CLOCK_STATES):
         found = sorted(figures) if isinstance(figures, dict) else figures
         raise CharacterisationError(f"clock states {found!r} are not low and high")
     for state in CLOCK_STATES:
         if not isinstance(figures[state], dict) or not figures[state]:
             raise CharacterisationError(f"clock {state}: figures {figures[state]!r} are not tables")
-    names = set(figures["low"]) | set(figures["high"])
-    for name in sorted(names):
+    for name in sorted(set(figures["low"]) | set(figures["high"])):
         for state in CLOCK_STATES:
             if name not in figures[state]:
                 raise CharacterisationError(f"clock {state}: {name} is missing")
-    return {name: slower(figures["low"][name], figures["high"][name], name)
-            for name in sorted(names)}
+        low, high = (_table(figures[state][name], state, name) for state in CLOCK_STATES)
+        if [len(row) for row in low] != [len(row) for row in high]:
+            raise CharacterisationError(f"{name}: clock low and clock high tables differ in shape")
+    return figures
+
+
+def condition(clock: str, state: str) -> tuple[str, str]:
+    """Liberty when and sdf_cond of an asynchronous arc taken with the clock held."""
+    if state not in CLOCK_STATES:
+        raise CharacterisationError(f"clock state {state!r} is not low or high")
+    level = int(state == "high")
+    return (clock if level else f"!{clock}"), f"{clock} == 1'b{level}"

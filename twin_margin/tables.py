@@ -322,7 +322,7 @@ def async_figures(bench, deck, data, thresholds):
 
 
 def async_table(simulator, bench, description, header, task, only=None):
-    """Figures of both clock states, and the slower state of each table when it is whole."""
+    """Figures of the clock low and of the clock high, each written as an arc of its own."""
     _, pin, kind = task
     arc = description.async_tables[pin]
     index_1, index_2 = arc["axes"]
@@ -351,14 +351,8 @@ def async_table(simulator, bench, description, header, task, only=None):
             "index_1": index_1, "index_2": index_2, "clock_figures": figures}
     if only is not None:
         return {**data, "rows": list(only)}
-    return keep_slower(data)
-
-
-def keep_slower(data):
-    """Each table of the slower clock state, picked over the whole table."""
-    states = sidestates.pick(data["clock_figures"])
-    return {**data, **{name: data["clock_figures"][state][name] for name, state in states.items()},
-            "clock_state": states}
+    sidestates.check(figures)
+    return data
 
 
 # the figures of a delay or asynchronous table that come a row of index_1 at a time
@@ -438,7 +432,7 @@ def join_rows(kit, cell, corner_name, name, count, run):
                 if key in first:
                     first[key] = joined(parts, key)
             if "clock_figures" in first:
-                first = keep_slower(first)
+                sidestates.check(first["clock_figures"])
         except (KeyError, TypeError, CharacterisationError) as error:
             notes.append(f"the rows do not join ({error})")
     for row in range(count):
