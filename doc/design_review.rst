@@ -373,14 +373,18 @@ in the numbering of that review, and each fix has a test that fails without it.
      - hdll dfrtp_4 at tt_025C_1v80, RESET_B transition 1.5 ns, 13.7 fF:
        fall_transition 102.6 ps against 117.9 ps at the previous transition.
      - medium
-     - One clock state is kept for each whole table, for the delay and the
-       transition tables apart, the state that is larger at more points. The
-       states cross, so a kept table lies below the other state at some
-       points, by up to 49.3 ps on cell_fall and 45.7 ps on fall_transition
-       in the release (hd dfrtp_4 at tt_025C_1v80). That shortfall stands on
-       the pending list until one arc per clock state is written.
-     - tests/test_sidestates.py (the pick in both orders, crossing tables),
-       tests/test_rows.py (figures shaped like the case).
+     - Each clock state is written as a clear or preset arc of its own, with
+       ``when`` and ``sdf_cond`` on the clock, so every table is one state's
+       simulation. A first fix kept one state for each whole table, the state
+       larger at more points. The states cross, so that table lay below the
+       other state by up to 49.3 ps on cell_fall and 45.7 ps on
+       fall_transition (hd dfrtp_4 at tt_025C_1v80, release of commit
+       a45883d), and it was replaced. OpenSTA takes the larger delay and the
+       larger transition of the two arcs.
+     - tests/test_rows.py (figures shaped like the case, each state's table
+       rising), tests/test_liberty.py (two arcs written, OpenSTA taking the
+       slower state's delay and transition with the states in both orders),
+       tests/test_sidestates.py.
    * - 31
      - The extraction was compared with signoff's for one cell only.
      - An independent run on signoff's netlists gave hd dfstp_2 cell_rise 3
@@ -720,10 +724,9 @@ without simulation.
    * - 10
      - A table made a row a task could differ from one made whole.
      - low
-     - Rows keep the figures of both clock states, and the clock state of an
-       asynchronous table is chosen at the join, for the whole table (finding
-       28 below). Joined rows equal the whole table on tables whose figures
-       differ at every point.
+     - Rows keep the figures of both clock states, and each state is written
+       as an arc of its own (finding 28 below). Joined rows equal the whole
+       table on tables whose figures differ at every point.
      - tests/test_rows.py (delay and asynchronous tables joined).
    * - 11
      - When the known offset misses, one more run than before is made, so CI

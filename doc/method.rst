@@ -338,48 +338,14 @@ ramp of the table's transition. The delay runs from the pin's 50 % crossing to
 Q's. Every point of the table, indexed by the pin's transition and the load on
 the kit's axes, is simulated with the clock low and with the clock high.
 
-One clock state is kept for each whole table, the delay and the transition
-apart, so that no table steps between states. The slower state of a table is
-the one whose value is larger at more of its points. When both are larger at
-equally many points, the state with the larger sum of values is slower, and an
-exact tie keeps the clock low. The state is chosen after every row of the table
-has run, and the result file keeps the figures of both states with the state
-kept for each table.
-
-The two states cross, so a kept table lies below the other state at some of its
-points. In the release made by ``make libs`` at commit a45883d the largest such
-shortfall is 49.3 ps on cell_fall (11 of 49 points) and 45.7 ps on
-fall_transition (18 of 49 points), both in hd dfrtp_4 at tt_025C_1v80 at the
-slowest RESET_B transition.
-
-.. list-table:: Shortfall of the kept clock state, release at commit a45883d
-   :header-rows: 1
-
-   * - kit
-     - corner
-     - cell_fall kept, worst shortfall
-     - fall_transition kept, worst shortfall
-   * - hd
-     - tt_025C_1v80
-     - clock high, 49.3 ps at 11 of 49 points
-     - clock high, 45.7 ps at 18 of 49 points
-   * - hd
-     - ss_n55C_1v60
-     - clock low, 5.0 ps at 16 of 49 points
-     - clock low, 12.1 ps at 19 of 49 points
-   * - hdll
-     - tt_025C_1v80
-     - clock low, 8.9 ps at 16 of 49 points
-     - clock low, 7.1 ps at 16 of 49 points
-   * - hdll
-     - ss_n55C_1v60
-     - clock high, 6.0 ps at 5 of 49 points
-     - clock high, 17.3 ps at 10 of 49 points
-
-The figures come from the result files of that build, which keep both states.
-signoff's arcs check passed on these libraries. One clear arc per clock state,
-with ``when`` and ``sdf_cond``, would leave no shortfall and is not yet built,
-so the shortfall stands on ``signoff/pending``.
+Both clock states are written, each as a timing group of its own with ``when``
+and ``sdf_cond`` (``!CLK`` and ``CLK == 1'b0`` for the clock low, ``CLK`` and
+``CLK == 1'b1`` for the clock high). Each table is then one state's simulation,
+so no table steps between states and none lies below the state it names. The
+two states cross (in hd dfrtp_4 at tt_025C_1v80 the clock low is slower by up
+to 49 ps at some points and faster at others), and OpenSTA, with no case
+analysis on the clock, takes the larger delay and the larger transition of the
+two arcs. The result file keeps the figures of both states.
 
 The capacitance deck drives the measured pin up and then down with 0.1 ns
 transitions and 2 ns between them. The pin capacitance of each edge is the
@@ -597,9 +563,8 @@ are removed before its rows are handed out.
    * - ``delay_OUTPUT.json``
      - axes, cell_rise, cell_fall, rise_transition and fall_transition
    * - ``clear_PIN.json``, ``preset_PIN.json``
-     - axes, the delay and transition tables of the clock low and of the clock
-       high (``clock_figures``), the state kept for each table
-       (``clock_state``) and the kept tables
+     - axes, and the delay and transition tables of the clock low and of the
+       clock high (``clock_figures``)
    * - ``capacitance.json``
      - rise and fall capacitance of each input
    * - ``ARC.failed``
@@ -719,8 +684,7 @@ names every arc left out, and the merge carries these names into the merged
 library. Both commands exit with status 1 when an arc is left out, unless its
 full key stands on ``signoff/pending``.
 Results of mixed netlist kinds, groups whose two tables carry different
-fractions, and asynchronous tables that are not those of the slower clock state
-by the figures beside them are refused.
+fractions, and asynchronous results that lack either clock state are refused.
 
 .. list-table:: Written attributes
    :header-rows: 1
