@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit a45883dc784b. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit e8527ec801c8. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -234,6 +234,8 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 related_pin : "RESET_B";
                 timing_type : "clear";
                 timing_sense : "positive_unate";
+                when : "!CLK";
+                sdf_cond : "CLK == 1'b0";
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
@@ -255,6 +257,35 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                         "0.0891208646, 0.0923025015, 0.1015391400, 0.1261691342, 0.1853432045, 0.2891082503, 0.7270590972", \
                         "0.0891156403, 0.0922965595, 0.1015343401, 0.1261845407, 0.1853907785, 0.2890923216, 0.7270550871", \
                         "0.0891274383, 0.0923260549, 0.1016223686, 0.1263702141, 0.1854420842, 0.2888160497, 0.7270244260");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                timing_sense : "positive_unate";
+                when : "CLK";
+                sdf_cond : "CLK == 1'b1";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
+                    values("0.5420138470, 0.5499857981, 0.5703741907, 0.6146512615, 0.7005871626, 0.8702249193, 1.2494103267", \
+                        "0.5490868854, 0.5570678350, 0.5774832563, 0.6218119449, 0.7077768798, 0.8771923161, 1.2562727264", \
+                        "0.5661697665, 0.5741559128, 0.5945899338, 0.6389658454, 0.7249675630, 0.8941110294, 1.2730741848", \
+                        "0.6066630061, 0.6146522947, 0.6350965834, 0.6794943489, 0.7655135687, 0.9343556469, 1.3132102911", \
+                        "0.7024439978, 0.7104505533, 0.7309372148, 0.7753981769, 0.8614282054, 1.0295967503, 1.4083004275", \
+                        "0.9277499289, 0.9358283249, 0.9564875515, 1.0011444926, 1.0875399580, 1.2524578172, 1.6306182476", \
+                        "1.4528200580, 1.4609917286, 1.4817110551, 1.5260709310, 1.6165024306, 1.7667513791, 2.1443641107");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
+                    values("0.0883685448, 0.0915610767, 0.1007432434, 0.1241278721, 0.1816846237, 0.3010841950, 0.7292423335", \
+                        "0.0884406572, 0.0916392803, 0.1008339214, 0.1241963118, 0.1818494117, 0.3007075363, 0.7291395107", \
+                        "0.0885329762, 0.0917387422, 0.1009446886, 0.1242772841, 0.1820277505, 0.3002510664, 0.7290193821", \
+                        "0.0886410860, 0.0918530003, 0.1010697487, 0.1243611561, 0.1821949318, 0.2997644496, 0.7289002561", \
+                        "0.0888728841, 0.0921009866, 0.1013258230, 0.1245260923, 0.1824656825, 0.2987933371, 0.7286919809", \
+                        "0.0897851241, 0.0930275414, 0.1021761994, 0.1250789427, 0.1823782548, 0.2945404325, 0.7279133750", \
+                        "0.0915414580, 0.0945202136, 0.1033152466, 0.1293291059, 0.1748374083, 0.2783566093, 0.7263388606");
                 }
             }
         }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit a45883dc784b";
+    comment : "twin-margin: make libs at commit e8527ec801c8";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -236,6 +236,37 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 related_pin : "RESET_B";
                 timing_type : "clear";
                 timing_sense : "positive_unate";
+                when : "!CLK";
+                sdf_cond : "CLK == 1'b0";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
+                    values("0.2760507303, 0.2817166346, 0.2967409401, 0.3303124545, 0.3970751326, 0.5133729193, 0.8200009889", \
+                        "0.2814875234, 0.2871536322, 0.3021831118, 0.3357680031, 0.4025452556, 0.5188556817, 0.8254851493", \
+                        "0.2945823902, 0.3002463162, 0.3152722657, 0.3488563933, 0.4156448993, 0.5319762618, 0.8386083721", \
+                        "0.3258747369, 0.3315380159, 0.3465596588, 0.3801339883, 0.4469099026, 0.5632558255, 0.8698932680", \
+                        "0.4004972190, 0.4061580678, 0.4211680912, 0.4547171908, 0.5214214150, 0.6377411535, 0.9443999728", \
+                        "0.5759036162, 0.5815295036, 0.5964447280, 0.6298332686, 0.6963690347, 0.8125301785, 1.1192480880", \
+                        "0.9133445030, 0.9202864184, 0.9387970545, 0.9798757889, 1.0578396698, 1.1763399258, 1.4823974051");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");
+                    values("0.0553301396, 0.0584589600, 0.0668773418, 0.0867863068, 0.1244407063, 0.2162841327, 0.5968280372", \
+                        "0.0553357421, 0.0584616580, 0.0668802014, 0.0867941689, 0.1244481812, 0.2162942099, 0.5968297579", \
+                        "0.0553451938, 0.0584722623, 0.0668920108, 0.0868044610, 0.1244673256, 0.2163054803, 0.5968305164", \
+                        "0.0553508990, 0.0584827717, 0.0669057997, 0.0868113006, 0.1244974016, 0.2163150357, 0.5968304667", \
+                        "0.0553328060, 0.0584608305, 0.0668764240, 0.0867996692, 0.1245099069, 0.2163173071, 0.5968301466", \
+                        "0.0559699146, 0.0590146158, 0.0673058331, 0.0871922334, 0.1246458013, 0.2162558215, 0.5968231593", \
+                        "0.0833076487, 0.0864090562, 0.0950303238, 0.1157503488, 0.1459927339, 0.2220143212, 0.5974435337");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                timing_sense : "positive_unate";
+                when : "CLK";
+                sdf_cond : "CLK == 1'b1";
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0016070200, 0.0051650200, 0.0166006000, 0.0533548000, 0.1714840000, 0.5511570000");

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit a45883dc784b. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make libs at commit e8527ec801c8. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -224,6 +224,37 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                 related_pin : "RESET_B";
                 timing_type : "clear";
                 timing_sense : "positive_unate";
+                when : "!CLK";
+                sdf_cond : "CLK == 1'b0";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
+                    values("0.5650142329, 0.5723389494, 0.5903583307, 0.6285550218, 0.7020378079, 0.8379195785, 1.0966138455", \
+                        "0.5701596212, 0.5774740367, 0.5954929957, 0.6337117177, 0.7072157133, 0.8431087073, 1.1018111702", \
+                        "0.5829471368, 0.5902746907, 0.6082991332, 0.6465230522, 0.7200474223, 0.8559711440, 1.1146699674", \
+                        "0.6132036365, 0.6205242480, 0.6385402099, 0.6767712799, 0.7503111883, 0.8862931232, 1.1450314484", \
+                        "0.6847670530, 0.6920852206, 0.7100935156, 0.7483059398, 0.8218193858, 0.9578344154, 1.2165769771", \
+                        "0.8532519435, 0.8605689676, 0.8785761321, 0.9167775190, 0.9902473133, 1.1262517730, 1.3850094092", \
+                        "1.2462055030, 1.2535144935, 1.2714969497, 1.3096296883, 1.3830031024, 1.5189283800, 1.7777017403");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
+                    values("0.1181833978, 0.1219322819, 0.1322618170, 0.1586388403, 0.2232033186, 0.3322505038, 0.6853980687", \
+                        "0.1181888832, 0.1219367105, 0.1322643151, 0.1586443814, 0.2232021540, 0.3322650346, 0.6854036854", \
+                        "0.1181960842, 0.1219440192, 0.1322719810, 0.1586511926, 0.2232004381, 0.3322955381, 0.6854140671", \
+                        "0.1182068035, 0.1219552331, 0.1322881662, 0.1586611142, 0.2232007106, 0.3323487295, 0.6854283132", \
+                        "0.1182188069, 0.1219702750, 0.1323001594, 0.1586760529, 0.2232136494, 0.3324074171, 0.6854470592", \
+                        "0.1182167139, 0.1219687708, 0.1322996569, 0.1586831545, 0.2232595352, 0.3324448708, 0.6854472583", \
+                        "0.1181762029, 0.1219318830, 0.1322868359, 0.1587653717, 0.2234727599, 0.3323786055, 0.6853901302");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                timing_sense : "positive_unate";
+                when : "CLK";
+                sdf_cond : "CLK == 1'b1";
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");

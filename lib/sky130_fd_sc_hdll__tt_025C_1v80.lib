@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit a45883dc784b";
+    comment : "twin-margin: make libs at commit e8527ec801c8";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -225,6 +225,8 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 related_pin : "RESET_B";
                 timing_type : "clear";
                 timing_sense : "positive_unate";
+                when : "!CLK";
+                sdf_cond : "CLK == 1'b0";
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
@@ -246,6 +248,35 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.0796566409, 0.0837497148, 0.0940117884, 0.1167182256, 0.1627175729, 0.2461240486, 0.5590967060", \
                         "0.0795713959, 0.0836574016, 0.0939183630, 0.1166717386, 0.1627349434, 0.2461043901, 0.5590806134", \
                         "0.0946719737, 0.0985734092, 0.1083045036, 0.1295372791, 0.1709127818, 0.2480936902, 0.5592490487");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : "clear";
+                timing_sense : "positive_unate";
+                when : "CLK";
+                sdf_cond : "CLK == 1'b1";
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
+                    values("0.3088850063, 0.3143650733, 0.3281815710, 0.3579508806, 0.4146134287, 0.5174544802, 0.7286531935", \
+                        "0.3130758272, 0.3185609419, 0.3323893671, 0.3621776020, 0.4188865950, 0.5215167368, 0.7326458352", \
+                        "0.3232532654, 0.3287410066, 0.3425745373, 0.3723745875, 0.4291374123, 0.5315032960, 0.7425541621", \
+                        "0.3475099472, 0.3530010749, 0.3668389289, 0.3966390780, 0.4534805611, 0.5553317477, 0.7662695315", \
+                        "0.4053064047, 0.4108178106, 0.4246818349, 0.4545030695, 0.5117102005, 0.6114433560, 0.8219842350", \
+                        "0.5424323983, 0.5479338933, 0.5617438370, 0.5915808751, 0.6492460843, 0.7416776395, 0.9513913869", \
+                        "0.8537848614, 0.8598456954, 0.8737797114, 0.8994164422, 0.9429080329, 1.0277057087, 1.2368788635");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0015084000, 0.0045508000, 0.0137291000, 0.0414191000, 0.1249560000, 0.3769780000");
+                    values("0.0787389796, 0.0827351617, 0.0928021857, 0.1148424936, 0.1627268216, 0.2531026220, 0.5608098014", \
+                        "0.0787968613, 0.0827923084, 0.0928547990, 0.1148939067, 0.1626537202, 0.2527111324, 0.5606970545", \
+                        "0.0788693823, 0.0828613058, 0.0929270114, 0.1149696618, 0.1625526616, 0.2522299887, 0.5605600880", \
+                        "0.0790215699, 0.0830100394, 0.0930435174, 0.1150967604, 0.1623219271, 0.2513507200, 0.5603392925", \
+                        "0.0795046605, 0.0834590356, 0.0934313675, 0.1155964916, 0.1611037173, 0.2479644214, 0.5595833254", \
+                        "0.0805013549, 0.0843064696, 0.0942299203, 0.1179292920, 0.1541076758, 0.2364761567, 0.5577361826", \
+                        "0.0939871054, 0.0953602260, 0.0981857962, 0.1026010896, 0.1244142787, 0.2216970349, 0.5554792745");
                 }
             }
         }
