@@ -152,3 +152,12 @@ def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypa
         assert written["seeded_from"]["command"] == "make libs at commit 0123456789ab"
     else:
         assert given[0][1] is None and "seeded_from" not in written
+
+
+@pytest.mark.parametrize("text", ["[1, 2]", "7", '{"kind": "setup"', ""])
+def test_result_that_is_not_an_object_fails(tmp_path, text):
+    results(tmp_path / "results")
+    (tmp_path / "results" / CELL / "setup_D_fall.json").write_text(text)
+
+    with pytest.raises(CharacterisationError, match="setup_D_fall.json"):
+        seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")

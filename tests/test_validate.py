@@ -282,10 +282,11 @@ def test_corners_share_one_queue_hold_batches_first(monkeypatch, tmp_path):
     from twin_margin import cli
     batches = {"tt_025C_1v80": [("c", "setup_D_rise", [], []), ("c", "hold_D_fall", [], [])],
                "ss_n55C_1v60": [("c", "setup_D_fall", [], []), ("c", "hold_D_rise", [], [])]}
-    monkeypatch.setattr(validate, "prepare", lambda kit, corner, library, cells, arcs=None,
-                        constraint_step=None: (batches[corner], [], []))
+    monkeypatch.setattr(validate, "prepare", lambda kit, corner, library, cells, pending_list=None,
+                        arcs=None, constraint_step=None: (batches[corner], [], []))
     queued, finished = [], {}
-    monkeypatch.setattr(validate, "simulate_all", lambda kit, queue, jobs, constraint_step=None:
+    monkeypatch.setattr(validate, "simulate_all", lambda kit, queue, jobs, run_folder=None,
+                        constraint_step=None:
                         queued.extend(queue) or [f"{corner} {batch[1]}" for corner, batch in queue])
     monkeypatch.setattr(validate, "finish", lambda given, found:
                         finished.setdefault(tuple(batch[1] for batch in given), found) and [])
@@ -299,3 +300,22 @@ def test_corners_share_one_queue_hold_batches_first(monkeypatch, tmp_path):
                                                          "tt_025C_1v80 hold_D_fall"]
     assert finished[("setup_D_fall", "hold_D_rise")] == ["ss_n55C_1v60 setup_D_fall",
                                                          "ss_n55C_1v60 hold_D_rise"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[1, 2]", "not a JSON object"),
+    ('{"points": 3}', "points are not a list of records"),
+    ('{"points": [3]}', "points are not a list of records"),
+    ('{"points": [{"clock_transition": 0.01}]}', "missing key 'data_transition'"),
+    ('{"points": [{"clock_transition": "0.01", "data_transition": 0.01}]}', "not a finite number"),
+    ('{"points": []}', "no search record"),
+])
+def test_garbled_search_record_fails_by_name(tmp_path, monkeypatch, text, message):
+    monkeypatch.setattr(tables, "BUILD", tmp_path)
+    found = point()
+    folder = tables.results_dir("hd", "tt_025C_1v80", DFXTP)
+    folder.mkdir(parents=True)
+    (folder / "setup_D_rise.json").write_text(text)
+    with pytest.raises(CharacterisationError, match=message) as raised:
+        validate.search_record("hd", "tt_025C_1v80", found)
+    assert found.name in str(raised.value)

@@ -160,21 +160,12 @@ def validate_pushout(args):
     full = [kit.cell_name(cell) for cell in args.cell]
     libraries = {corner: Path(args.library.replace("CORNER", corner)) if args.library else
                  BUILD / "lib" / f"{kit.library}__{corner}.lib" for corner in args.corner}
-    # every corner's batches in one queue, hold tables first, so that no long batch runs last
     for corner in args.corner:
         tables.constraint_step_at(corner, args.constraint_step)
-    plans = {corner: validate.prepare(args.kit, corner, library, full, arcs=args.arc,
-                                      constraint_step=args.constraint_step)
-             for corner, library in libraries.items()}
-    queue = [(corner, batch) for corner, (batches, _, _) in plans.items() for batch in batches]
-    queue.sort(key=lambda item: not item[1][1].startswith("hold"))
-    figures = dict(zip([(corner, batch[1], batch[0]) for corner, batch in queue],
-                       validate.simulate_all(args.kit, queue, args.jobs,
-                                             constraint_step=args.constraint_step)))
+    found = validate.check_corners(args.kit, libraries, full, args.jobs, arcs=args.arc,
+                                   constraint_step=args.constraint_step)
     for corner, library in libraries.items():
-        batches, missing, skipped = plans[corner]
-        rows = validate.finish(batches, [figures[corner, arc, cell]
-                                         for cell, arc, _, _ in batches])
+        rows, missing, skipped = found[corner]
         lines, ok = validate.report(rows, missing, skipped)
         print(f"pushout re-simulation of {Path(library).name}")
         for line in lines:

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import subprocess
@@ -8,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import BUILD, CharacterisationError
-from . import cells, corners, decks, kits, pending, tables
+from . import cells, corners, decks, kits, pending, results, tables
 from .ngspice import PWL, CAPACITOR, SETTINGS, split_deck
 
 BOUND = 0.005
@@ -130,12 +129,17 @@ def expected_tables(kit, cell):
 def search_record(kit, corner, point):
     path = tables.results_dir(kit, corner, point.cell) / f"{point.kind}_{point.pin}_{point.sense}.json"
     try:
-        record = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise CharacterisationError(f"{point.name}: search record {path.name} unreadable ({error})") from None
-    for entry in record.get("points", []):
-        if math.isclose(entry["clock_transition"], point.clock_transition, rel_tol=1e-6) and \
-                math.isclose(entry["data_transition"], point.data_transition, rel_tol=1e-6):
+        record = results.load(path)
+        entries = results.field(record, "points", path)
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CharacterisationError(f"{path}: points are not a list of records")
+        places = [tuple(results.number(entry, key, path, "point: ")
+                        for key in ("clock_transition", "data_transition")) for entry in entries]
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{point.name}: search record unreadable ({error})") from None
+    for entry, (clock, data) in zip(entries, places):
+        if math.isclose(clock, point.clock_transition, rel_tol=1e-6) and \
+                math.isclose(data, point.data_transition, rel_tol=1e-6):
             return record, entry
     raise CharacterisationError(f"{point.name}: no search record")
 
@@ -204,10 +208,25 @@ def simulate(kit, corner_name, cell, runs, folder, constraint_step=None):
 def check(kit, corner_name, library_path, cell_names, run_folder=None, jobs=1,
           pending_list=pending.PENDING, arcs=None):
     """Re-run nominal and every written pushout point, one batch ngspice run per table."""
-    batches, missing, skipped = prepare(kit, corner_name, library_path, cell_names, pending_list,
-                                        arcs)
-    found = simulate_all(kit, [(corner_name, batch) for batch in batches], jobs, run_folder)
-    return finish(batches, found), missing, skipped
+    return check_corners(kit, {corner_name: library_path}, cell_names, jobs, run_folder,
+                         pending_list, arcs)[corner_name]
+
+
+def check_corners(kit, libraries, cell_names, jobs=1, run_folder=None,
+                  pending_list=pending.PENDING, arcs=None, constraint_step=None):
+    """Rows, missing and skipped tables of each corner's library, all batches in one queue."""
+    plans = {corner: prepare(kit, corner, library, cell_names, pending_list, arcs,
+                             constraint_step)
+             for corner, library in libraries.items()}
+
+    # hold tables first, so that no long batch runs last
+    queue = [(corner, batch) for corner, (batches, _, _) in plans.items() for batch in batches]
+    queue.sort(key=lambda item: not item[1][1].startswith("hold"))
+    figures = dict(zip([(corner, batch[1], batch[0]) for corner, batch in queue],
+                       simulate_all(kit, queue, jobs, run_folder, constraint_step)))
+    return {corner: (finish(batches, [figures[corner, arc, cell] for cell, arc, _, _ in batches]),
+                     missing, skipped)
+            for corner, (batches, missing, skipped) in plans.items()}
 
 
 def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PENDING, arcs=None,
