@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make sample at commit e8527ec801c8. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
+    comment : "twin-margin: make sample at commit 3210f5ae6e69. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
