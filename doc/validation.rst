@@ -326,13 +326,13 @@ release's confirming pass from the committed seeds.
      - 42
      - +1.54
 
-The release libraries were checked by ``make libs`` at commit e8527ec, whose
+The release libraries were checked by ``make libs`` at commit 3210f5a, whose
 unseen-point reports are committed as ``reports/KIT/CORNER.unseen.md``. Every
 table was searched again from its seed, and a point kept its known pushout
 offset where the run there met the pushout tolerance. Every table passed. The
 worst error is -2.70 ps (hd dfrtp_4 hold fall at ss_n55C_1v60, clock 0.575 ns,
-data 1.425 ns). The builds at commits d6700de and a45883d, with the same
-constraint tables, gave the same figures.
+data 1.425 ns). The builds at commits d6700de, a45883d and e8527ec, with the
+same constraint tables, gave the same figures.
 
 The release build of ``make libs`` at commit ee11fbc, whose confirming pass
 searched a bracket at every point, had its worst error at -2.43 ps (its
@@ -344,7 +344,7 @@ tt_025C_1v80 and from 2.26 to 2.70 ps at ss_n55C_1v60. A kept offset lies anywhe
 whose clock-to-Q meets the tolerance, which is widest where clock-to-Q grows
 slowly with the offset.
 
-.. list-table:: Unseen points of the release, make libs at commit e8527ec
+.. list-table:: Unseen points of the release, make libs at commit 3210f5a
    :header-rows: 1
 
    * - kit
@@ -533,8 +533,8 @@ Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made at commit e8527ec (and d6700de and a45883d before, with
-the same figures), on their refined axes, with
+release libraries made at commit 3210f5a (and at commits d6700de, a45883d and
+e8527ec before, with the same figures), on their refined axes, with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
 lib/LIBRARY`` (run by ``make libs``, with the reports in
 ``reports/KIT/CORNER.pushout.md``). Every point passed.
