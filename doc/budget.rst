@@ -508,7 +508,7 @@ commits.
      - 30 min 33 s
      - ``CI=true bash .ci/run`` on a clean clone of commit 7d9c864 (see below)
 
-.. list-table:: CI on two cores, clean clones of five commits
+.. list-table:: CI on two cores, clean clones of six commits
    :header-rows: 1
 
    * - step
@@ -517,72 +517,84 @@ commits.
      - 70a2c1e
      - de1c3e0
      - 59bbbef
+     - dc099c1
    * - install
      - 21 s
      - 17 s
      - 16 s
      - 14 s
      - 15 s
+     - 12 s
    * - tests (``pytest -n 2``)
      - 5 min 6 s
      - 4 min 56 s
      - 5 min 1 s
      - 5 min 1 s
      - 4 min 6 s
+     - 4 min 2 s
    * - hd sample (dfxtp_1, two corners)
      - 14 min 31 s
      - 12 min 16 s
      - 12 min 46 s
      - 11 min 52 s
      - 8 min 15 s
+     - 9 min 16 s
    * - hd unseen points (391 points)
      - 9 min 23 s
      - 11 min 14 s
      - 11 min 21 s
      - 10 min 4 s
      - 7 min 38 s
+     - 8 min 9 s
    * - hd pushout re-simulation (511 points)
      - 3 min 48 s
      - 4 min 35 s
      - 4 min 32 s
      - 4 min 3 s
      - 3 min 1 s
+     - 3 min 22 s
    * - hdll sample (dfrtp_4, tt_025C_1v80)
      - 12 min 3 s
      - 12 min 19 s
      - 12 min 22 s
      - 11 min 33 s
      - 9 min 9 s
+     - 9 min 25 s
    * - hdll unseen points (156 points)
      - 3 min 46 s
      - 5 min 2 s
      - 5 min 16 s
      - 6 min 3 s
      - 4 min 21 s
+     - 4 min 12 s
    * - hdll pushout re-simulation (210 points)
      - 1 min 59 s
      - 2 min 0 s
      - 2 min 10 s
      - 2 min 10 s
      - 1 min 51 s
+     - 1 min 39 s
    * - ``signoff run`` of hd with five faults
      - 4 min 19 s
      - 5 min 29 s
      - 5 min 18 s
      - 4 min 12 s
      - 4 min 32 s
+     - 4 min 50 s
    * - ``signoff run`` of hdll, hd_release and hdll_release
      - 42 s
      - 60 s
      - 60 s
      - 49 s
      - 58 s
+     - 53 s
    * - total
      - 56 min 5 s
      - 59 min 14 s
      - 60 min 8 s
      - 56 min 5 s
      - 44 min 8 s
+     - 46 min 5 s
 
 Each run was ``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`` on a
 clean clone, held to two cores of the 8-core machine, and every run was green.
@@ -607,8 +619,9 @@ release, some 240 tests among them, and took 44 min 8 s in the evening of the
 same day. Its constraint, clock-to-Q and unseen-point work is that of 70a2c1e,
 yet those steps took 25 to 35 % less time, so the machine was that much faster
 than in the earlier runs. The total is within the 45 minutes of the budget in
-that run only, by under a minute, and the same work has spanned 44 to 60
-minutes on this machine.
+that run only, by under a minute. Commit dc099c1, with asynchronous arcs of
+each clock state and the same constraint work, took 46 min 5 s an hour later.
+The same work has spanned 44 to 60 minutes on this machine.
 
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1

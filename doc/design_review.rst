@@ -278,7 +278,8 @@ constraint axes answer, in the numbering of that review.
        asynchronous tables run a row a task. CI on two cores took 56 min 5 s
        at commit ee11fbc, and 56 min 5 s to 60 min 8 s with the code of
        commit 70a2c1e. The landing run of commit 6948516 took 67 min 35 s,
-       that of 20f0b08 53 min 45 s, and a clean clone of 59bbbef 44 min 8 s.
+       that of 20f0b08 53 min 45 s, and clean clones of 59bbbef and dc099c1
+       44 min 8 s and 46 min 5 s.
        The same work spans 44 to 60 minutes on this machine, so the project's
        45 is not yet held with a margin.
      - The measured CI time in the budget.
