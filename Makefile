@@ -21,6 +21,17 @@ COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance(
 # refined axes and offsets of the release, from which the sample is searched again
 SEEDS = lib/seeds
 
+# the shipped-corner study: the kits' own corners next to the targets, in a build folder of
+# each model set, with constraints at the written fraction and at the kit's own
+STUDY_CORNERS_hd = ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95 tt_100C_1v80 tt_025C_1v80
+STUDY_CORNERS_hdll = ss_n40C_1v44 ff_100C_1v95 tt_025C_1v80
+STUDY_CORNERS = $(STUDY_CORNERS_$(KIT))
+MODELS ?= combined
+# the finest constraint step that a step study accepted, because these corners have none
+STUDY_STEP = 25
+STUDY_BUILD = build/study/$(MODELS)
+STUDY = TWIN_MARGIN_BUILD=$(STUDY_BUILD) TWIN_MARGIN_CACHE=build/cache $(TM)
+
 FAULT_CORNER = tt_025C_1v80
 FAULT_ARC = setup_D_rise
 
@@ -28,7 +39,7 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: sample characterise libraries fragments merged validate validate-fault unseen sample-copy fault-search \
-	fault-latch report libs release-kit test clean
+	fault-latch report libs release-kit test clean study study-characterise study-libraries
 
 sample: characterise
 	$(MAKE) libraries
@@ -91,6 +102,29 @@ release-kit:
 
 test:
 	$(PYTHON) -m pytest -q -n 2 tests
+
+study-characterise:
+	$(STUDY) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
+		--models $(MODELS) --kit-criterion --constraint-step $(STUDY_STEP) --jobs $(JOBS)
+
+# a library of each criterion, judged against the kit by signoff's reference check alone; a corner
+# that misses the bound is a finding of the study, so signoff's exit status is not taken, and
+# the comparison step fails when a table of signoff is missing
+study-libraries:
+	for criterion in written kit; do \
+		$(STUDY) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
+			--criterion $$criterion --made-by "make study at commit $(COMMIT)" || exit 1; \
+		$(STUDY) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
+			--criterion $$criterion --made-by "make study at commit $(COMMIT)" || exit 1; \
+	done
+	-signoff run signoff/study_$(KIT).toml --only reference -D models=$(MODELS) -D criterion=written \
+		-D libdir=$(STUDY_BUILD)/lib
+	-signoff run signoff/study_$(KIT).toml --only reference -D models=$(MODELS) -D criterion=kit \
+		-D libdir=$(STUDY_BUILD)/lib/kit-criterion
+
+study:
+	for kit in $(RELEASE_KITS); do for models in combined discrete; do \
+		$(MAKE) study-characterise study-libraries KIT=$$kit MODELS=$$models || exit 1; done; done
 
 clean:
 	rm -rf build/results build/lib build/run build/validate

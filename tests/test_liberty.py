@@ -73,7 +73,7 @@ def constraint_results(cell, corner, check, pin, sense, clock="CLK",
     # the search hands points back in no set order
     points.reverse()
     return {
-        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "models": "combined",
         "kind": check, "pin": pin, "sense": sense, "related_pin": clock, "fraction": fraction,
         "index_1": index_1, "index_2": index_2, "points": points,
     }
@@ -82,7 +82,7 @@ def constraint_results(cell, corner, check, pin, sense, clock="CLK",
 def delay_results(cell, corner, clock="CLK", index_1=CLOCK_AXIS, index_2=LOAD_AXIS, kit="hd"):
     scale = SCALE[corner]
     found = {
-        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "models": "combined",
         "output": "Q", "related_pin": clock,
         "index_1": index_1, "index_2": index_2,
     }
@@ -94,7 +94,7 @@ def delay_results(cell, corner, clock="CLK", index_1=CLOCK_AXIS, index_2=LOAD_AX
 def async_results(cell, corner, pin, kind, index_1=CLOCK_AXIS, index_2=LOAD_AXIS, kit="hd"):
     scale = SCALE[corner]
     found = {
-        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted",
+        "kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "models": "combined",
         "kind": kind, "pin": pin, "output": "Q", "related_pin": pin, "timing_type": kind,
         "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
         "index_1": index_1, "index_2": index_2,
@@ -115,7 +115,7 @@ def capacitance_results(cell, corner, inputs, kit="hd"):
     scale = SCALE[corner]
     pins = {pin: {sense: scale * value for sense, value in CAPACITANCE[pin].items()}
             for pin in inputs}
-    return {"kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "pins": pins}
+    return {"kit": kit, "cell": cell, "corner": corner, "netlist": "extracted", "models": "combined", "pins": pins}
 
 
 def condition_fields(side_state):

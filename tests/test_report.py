@@ -36,7 +36,7 @@ def point(group, edge, clock, data):
 
 def result(corner, group, edge, order=1, **extra):
     points = [point(group, edge, clock, data) for clock in CLOCK_AXIS for data in DATA_AXIS]
-    return {"kit": "hd", "cell": DFXTP, "corner": corner, "netlist": "extracted",
+    return {"kit": "hd", "cell": DFXTP, "corner": corner, "netlist": "extracted", "models": "combined",
             "ngspice": "** ngspice-45", "kind": group, "pin": "D", "sense": edge,
             "related_pin": "CLK", "fraction": 0.05, "load": 0.0005, "index_1": CLOCK_AXIS,
             "index_2": DATA_AXIS, "points": points[::order], **extra}

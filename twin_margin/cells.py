@@ -39,6 +39,7 @@ class Cell:
     delay_tables: dict[str, Axes]
     side_state: dict[str, int]
     async_tables: dict[str, dict]
+    degrade_pct: float | None = None
 
     def constraint_axes(self, pin: str, check: str) -> Axes:
         try:
@@ -200,6 +201,28 @@ def describe(group: Group, full_name: str) -> Cell:
                 for check, timings in checks.items()
             }
 
+    # the kit's own constraint criterion, one figure for every constraint group of the cell
+    degrades = set()
+    for name in constrained:
+        for timing in pin_groups[name].get_groups("timing"):
+            if kits.plain(timing.get("timing_type")) not in CONSTRAINT_TYPES:
+                continue
+            value = timing.get("violation_delay_degrade_pct")
+            if value is None:
+                continue
+            try:
+                degrades.add(float(kits.plain(value)))
+            except (TypeError, ValueError):
+                raise CharacterisationError(f"cell {full_name} pin {name}: "
+                                            f"violation_delay_degrade_pct {value!r} is not a number")
+    if len(degrades) > 1:
+        raise CharacterisationError(f"cell {full_name}: constraint groups state "
+                                    f"violation_delay_degrade_pct {sorted(degrades)}")
+    degrade_pct = degrades.pop() if degrades else None
+    if degrade_pct is not None and not 0 < degrade_pct <= 50:
+        raise CharacterisationError(f"cell {full_name}: violation_delay_degrade_pct {degrade_pct} "
+                                    f"lies outside (0, 50]")
+
     # scan and enable cells are refused, because the benches drive one data pin and would leave
     # the others (SCD, SCE, DE) floating
     next_state = _text(ff, "next_state", f"cell {full_name} ff")
@@ -241,6 +264,7 @@ def describe(group: Group, full_name: str) -> Cell:
         delay_tables=delay_tables,
         side_state=side_state,
         async_tables=async_tables,
+        degrade_pct=degrade_pct,
     )
 
 

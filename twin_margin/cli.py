@@ -36,7 +36,10 @@ def characterise(args):
     kit = kits.kit(args.kit)
     for corner in args.corner:
         corners.parse(corner)
-    decks.models_path()
+    decks.models_path(args.models)
+    if args.models != decks.RELEASED_MODELS and args.seeds:
+        raise CharacterisationError(f"the seeds are searches with the {decks.RELEASED_MODELS} "
+                                    f"device models, not the {args.models} ones")
     listed = pending.rows(pending.PENDING)
     mode = "refine" if args.refine else "seeded" if args.seeds else "shipped"
     # workers run in folders of their own, so the seed folder is passed as an absolute path
@@ -67,15 +70,16 @@ def characterise(args):
                 arcs.append((corner, full, tables.task_name(task)))
                 common = (args.kit, full, corner, args.netlist, task, args.fraction,
                           args.points, not args.no_cache, mode, seeds, args.constraint_step)
+                study = (args.models, args.kit_criterion)
                 count = tables.row_count(description, task)
                 if count is None:
-                    jobs.append(common + (None, None))
+                    jobs.append(common + (None, None) + study)
                     continue
                 # a delay or asynchronous table runs a row a task, joined when all have run
                 tables.clear_rows(args.kit, full, corner, tables.task_name(task))
                 joins.append((args.kit, full, corner, tables.task_name(task), count))
                 # the last rows, at the slowest transitions, go first
-                jobs += [common + (row, run) for row in reversed(range(count))]
+                jobs += [common + (row, run) + study for row in reversed(range(count))]
     jobs.sort(key=lambda job: HANDED_OUT.index(job[4][0]))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     lost = None
@@ -105,6 +109,11 @@ def characterise(args):
     return judge(args.kit, failed, listed, "failed")
 
 
+def libraries(criterion):
+    """Folder of the fragments and merged libraries of a constraint criterion."""
+    return BUILD / "lib" if criterion == "written" else BUILD / "lib" / "kit-criterion"
+
+
 def write_liberty(args):
     from . import liberty
     kit = kits.kit(args.kit)
@@ -113,11 +122,11 @@ def write_liberty(args):
     for corner in args.corner:
         for cell in args.cell:
             full = kit.cell_name(cell)
-            out = BUILD / "lib" / args.kit / corner / f"{full}.lib"
+            out = libraries(args.criterion) / args.kit / corner / f"{full}.lib"
             out.parent.mkdir(parents=True, exist_ok=True)
             missing = liberty.write_fragment(args.kit, corner, full,
                                              tables.results_dir(args.kit, corner, full), out,
-                                             command=args.made_by)
+                                             command=args.made_by, criterion=args.criterion)
             left_out += [(corner, full, arc) for arc in missing]
             print(f"wrote {out}")
     return judge(args.kit, left_out, listed, "left out")
@@ -129,12 +138,12 @@ def merge(args):
     listed = pending.rows(pending.PENDING)
     left_out = []
     for corner in args.corner:
-        folder = BUILD / "lib" / args.kit / corner
+        folder = libraries(args.criterion) / args.kit / corner
         fragments = [folder / f"{kit.cell_name(cell)}.lib" for cell in args.cell]
         missing = [path.name for path in fragments if not path.is_file()]
         if missing:
             raise CharacterisationError(f"no fragment of {', '.join(missing)} at {corner}")
-        out_dir = Path(args.out_dir) if args.out_dir else BUILD / "lib"
+        out_dir = Path(args.out_dir) if args.out_dir else libraries(args.criterion)
         out_dir.mkdir(parents=True, exist_ok=True)
         out = out_dir / f"{kit.library}__{corner}.lib"
         missing = liberty.merge(fragments, out, command=args.made_by)
@@ -319,6 +328,10 @@ def main(argv=None):
     run.add_argument("--cell", required=True, action="append")
     run.add_argument("--corner", required=True, action="append")
     run.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
+    run.add_argument("--models", default=decks.RELEASED_MODELS, choices=tuple(decks.MODEL_SETS),
+                     help="device model set; libraries for lib/ take the combined set alone")
+    run.add_argument("--kit-criterion", action="store_true",
+                     help="search the pushout at the kit's violation_delay_degrade_pct as well")
     run.add_argument("--jobs", type=job_count, default=2)
     run.add_argument("--fraction", type=fraction, default=PUSHOUT)
     run.add_argument("--arc", action="append", help="only these arcs (setup_D_rise, delay_Q, ...)")
@@ -360,6 +373,10 @@ def main(argv=None):
             command.add_argument("--no-cache", action="store_true")
         if name == "seeds":
             command.add_argument("--out-dir", required=True, help="folder of the seed files")
+        if name in ("liberty", "merge"):
+            command.add_argument("--criterion", choices=("written", "kit"), default="written",
+                                 help="constraints at the written fraction, or at the kit's own "
+                                      "violation_delay_degrade_pct (kit-criterion/ in the build)")
         if name in ("liberty", "merge", "seeds"):
             command.add_argument("--made-by", default="twin-margin liberty",
                                  help="command named in the library comment")

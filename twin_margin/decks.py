@@ -17,11 +17,21 @@ LOAD_TRANSITION = 10e-12
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
-def models_path():
+# the libraries use the combined set, which signoff simulates; the discrete set is what the
+# kits' ss and ff tables follow, and serves the shipped-corner study only
+MODEL_SETS = {"combined": "sky130A/libs.tech/combined/sky130.lib.spice",
+              "discrete": "sky130A/libs.tech/ngspice/sky130.lib.spice"}
+RELEASED_MODELS = "combined"
+
+
+def models_path(models=RELEASED_MODELS):
+    if models not in MODEL_SETS:
+        raise CharacterisationError(f"unknown device model set {models!r} (known: "
+                                    f"{', '.join(MODEL_SETS)})")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacterisationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    path = Path(root) / MODEL_SETS[models]
     if not path.is_file():
         raise CharacterisationError(f"model library {path} is missing")
     return path
@@ -78,6 +88,7 @@ class Bench:
     constraint_options: str = CONSTRAINT_OPTIONS
     slew_derate: float = 1.0
     slew_share: float = RAMP_SHARE
+    models: str = RELEASED_MODELS
 
     def __post_init__(self):
         self.ports = ports(self.netlist, self.cell)
@@ -120,7 +131,7 @@ class Bench:
 
     def fill(self, name, **values):
         common = dict(
-            cell=self.cell, corner=self.corner.name, models=models_path(),
+            cell=self.cell, corner=self.corner.name, models=models_path(self.models),
             process=self.corner.process, temperature=f"{self.corner.temperature:g}",
             options=self.options, netlist=self.netlist.strip(), vdd=f"{self.vdd:.6g}",
             clock=self.clock.lower(), output=self.output.lower(),

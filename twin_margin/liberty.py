@@ -5,17 +5,20 @@ from pathlib import Path
 
 from liberty.types import EscapedString, Group
 
-from twin_margin import BUILD, CharacterisationError
+from twin_margin import BUILD, ROOT, CharacterisationError
 from twin_margin import cells, corners, kits, results, sidestates
 from twin_margin.results import axis as _axis, check_identity as _check_identity
 from twin_margin.results import field as _field, finite as _finite, load as _load
 from twin_margin.corners import REFERENCE as REFERENCE_CORNER
+from twin_margin.decks import RELEASED_MODELS
 from twin_margin.results import matrix as _matrix
 
 CONSTRAINT_TEMPLATE = "vio_3_3_1"
 DELAY_TEMPLATE = "del_1_7_7"
 
 CHECKS = ("setup", "hold")
+# the written pushout, or the one at the kit's own violation_delay_degrade_pct
+CRITERIA = {"written": "pushout", "kit": "kit_pushout"}
 SENSES = ("rise", "fall")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ASYNC_TABLES = {"clear": ("cell_fall", "fall_transition"), "preset": ("cell_rise", "rise_transition")}
@@ -150,9 +153,14 @@ def _template_lines(name: str, base: dict, table: Table) -> list[str]:
 
 # result files
 
-def _constraint(path: Path, data: dict, expected: dict) -> tuple[Table, float]:
-    fraction, index_1, index_2, grid = results.constraint(path, data, expected, ("pushout",))
-    rows = [[point["pushout"] for point in row] for row in grid]
+def _constraint(path: Path, data: dict, expected: dict,
+                criterion: str = "written") -> tuple[Table, float]:
+    key = CRITERIA[criterion]
+    if criterion == "kit":
+        # the kit-criterion offsets stand beside the written ones, with a fraction of their own
+        data = {**data, "fraction": _field(data, "kit_fraction", path)}
+    fraction, index_1, index_2, grid = results.constraint(path, data, expected, (key,))
+    rows = [[point[key] for point in row] for row in grid]
     return Table(index_1, index_2, rows), fraction
 
 
@@ -266,12 +274,21 @@ def _shipped_attribute(library: Group, name: str):
 
 
 LEFT_OUT = re.compile(r"\. Arcs left out: ([\w/, ]+?)(?=\. |$)")
+MADE_WITH = re.compile(r"\. Made with (\w+) netlists and the (\w+) device models"
+                       r"(?:, constraints at the kit's criterion)?(?=\. |$)")
 
 
-def _comment(command: str, corner: corners.Corner, left_out=()) -> str:
+def made_with(netlist: str, models: str, criterion: str = "written") -> str:
+    text = f"Made with {netlist} netlists and the {models} device models"
+    return text + (", constraints at the kit's criterion" if criterion == "kit" else "")
+
+
+def _comment(command: str, corner: corners.Corner, left_out=(), source: str | None = None) -> str:
     if any(character in command for character in '"\\\n'):
         raise CharacterisationError(f"command {command!r} holds a quote, backslash or line break")
     text = f"twin-margin: {command}"
+    if source:
+        text += f". {source}"
     if left_out:
         text += f". Arcs left out: {', '.join(f'{cell}/{arc}' for cell, arc in left_out)}"
     if corner.extrapolated:
@@ -379,13 +396,16 @@ def _related_supplies(pin: Group) -> list[str]:
     ]
 
 
-def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
+def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
+                  criterion: str = "written"):
     left_out = []
     netlists = {}
+    models = {}
 
     def load(path: Path) -> dict:
         data = _load(path)
         netlists[path.name] = data.get("netlist")
+        models[path.name] = data.get("models")
         return data
 
     # delay arcs
@@ -421,7 +441,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
                 expected = identity | {"kind": check, "pin": pin, "sense": sense,
                                        "related_pin": described.clock}
                 data = load(path)
-                tables[sense], fractions[path.name] = _constraint(path, data, expected)
+                tables[sense], fractions[path.name] = _constraint(path, data, expected, criterion)
                 conditions[path.name] = _condition(data, described.side_state, path)
 
             # both senses share one timing group
@@ -467,8 +487,13 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path):
         raise CharacterisationError(
             f"cell {described.name}: results in {results_dir} mix netlist kinds {netlists}"
         )
+    if len(set(models.values())) > 1 or None in models.values():
+        raise CharacterisationError(
+            f"cell {described.name}: results in {results_dir} mix device model sets {models}"
+        )
+    source = made_with(next(iter(netlists.values())), next(iter(models.values())), criterion)
 
-    return delays, constraints, asyncs, capacitances, left_out
+    return delays, constraints, asyncs, capacitances, left_out, source
 
 
 def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
@@ -520,7 +545,7 @@ def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
 
 
 def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out_path,
-                   command: str | None = None) -> list[str]:
+                   command: str | None = None, criterion: str = "written") -> list[str]:
     kit = kits.kit(kit_short)
     corner = corners.parse(corner_name)
     full_name = kit.cell_name(cell)
@@ -531,8 +556,8 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     group = shipped.get_group("cell", full_name)
     described = cells.describe(group, full_name)
     identity = {"kit": kit_short, "cell": full_name, "corner": corner_name}
-    results = _read_results(described, identity, Path(results_dir))
-    delays, constraints, asyncs, capacitances, left_out = results
+    results = _read_results(described, identity, Path(results_dir), criterion)
+    delays, constraints, asyncs, capacitances, left_out, source = results
 
     # templates
     shipped_templates = kits.templates(shipped)
@@ -554,7 +579,7 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     area = kits.lef_area(kit, full_name)
     cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, asyncs,
                                        capacitances))
-    comment = _comment(command, corner, [(full_name, arc) for arc in left_out])
+    comment = _comment(command, corner, [(full_name, arc) for arc in left_out], source)
     _write_library(out_path, f"{kit.library}__{corner_name}", comment, header, [cell_text])
     return left_out
 
@@ -573,6 +598,10 @@ def _write_library(out_path, name: str, comment: str, header: list[str], cell_te
 
 
 # merge
+
+def _inside(path, folder) -> bool:
+    return Path(path).resolve().is_relative_to(Path(folder).resolve())
+
 
 # fragments are split by pattern rather than parsed, because merge accepts only the fixed
 # layout that write_fragment prints
@@ -597,6 +626,7 @@ def merge(fragment_paths, out_path, command: str | None = None):
     templates = {}
     cell_texts = {}
     left_out = []
+    sources = set()
     for path in fragment_paths:
         try:
             text = path.read_text(encoding="utf-8")
@@ -629,6 +659,12 @@ def merge(fragment_paths, out_path, command: str | None = None):
             raise CharacterisationError(f"{path}: cell {found['cell_name']} is given twice")
         cell_texts[found["cell_name"]] = found["cell"].rstrip("\n")
 
+        # netlist kind and model set
+        stated = MADE_WITH.search(found["comment"])
+        if stated is None:
+            raise CharacterisationError(f"{path}: the comment names no netlist kind and model set")
+        sources.add(stated.group()[2:])
+
         # arcs left out of the fragment
         for listed in LEFT_OUT.findall(found["comment"]):
             for item in listed.split(", "):
@@ -642,6 +678,14 @@ def merge(fragment_paths, out_path, command: str | None = None):
         corner = corners.parse(name.rsplit("__", 1)[-1])
     except CharacterisationError as error:
         raise CharacterisationError(f"{fragment_paths[0]}: library {name}: {error}") from None
+    if len(sources) > 1:
+        raise CharacterisationError(f"fragments of {name} were made differently: "
+                                    f"{'; '.join(sorted(sources))}")
+    source = sources.pop()
+    netlist, models = MADE_WITH.search(f". {source}").groups()
+    if (netlist, models) != ("extracted", RELEASED_MODELS) and _inside(out_path, ROOT / "lib"):
+        raise CharacterisationError(f"{name}: a library of {netlist} netlists and the {models} "
+                                    f"device models is a study and stays out of lib/")
     if command is None:
         command = f"merge of {len(fragment_paths)} fragments"
     header = common.rstrip("\n").split("\n")
@@ -649,5 +693,6 @@ def merge(fragment_paths, out_path, command: str | None = None):
         header.extend(templates[template].rstrip("\n").split("\n"))
     cells_in_order = [cell_texts[cell] for cell in sorted(cell_texts)]
     left_out.sort(key=lambda item: item[0])
-    _write_library(out_path, name, _comment(command, corner, left_out), header, cells_in_order)
+    _write_library(out_path, name, _comment(command, corner, left_out, source), header,
+                   cells_in_order)
     return left_out

@@ -57,6 +57,9 @@ class Result:
     fraction: float
     simulations: int
     tried: list = field(default_factory=list)
+    kit_fraction: float | None = None
+    kit_pushout: float | None = None
+    kit_pushout_clock_to_q: float | None = None
 
     @property
     def gap(self):
@@ -73,13 +76,14 @@ class Search:
     def __init__(self, simulator, bench, arc, clock_transition, data_transition,
                  fraction=PUSHOUT, load=CONSTRAINT_LOAD, estimate=FIRST_ESTIMATE,
                  resolution=RESOLUTION, pushout_step=PUSHOUT_STEP,
-                 pushout_tolerance=PUSHOUT_TOLERANCE):
+                 pushout_tolerance=PUSHOUT_TOLERANCE, kit_fraction=None):
         self.simulator = simulator
         self.bench = bench
         self.arc = arc
         self.clock_transition = clock_transition
         self.data_transition = data_transition
         self.fraction = fraction
+        self.kit_fraction = kit_fraction
         self.load = load
         self.estimate = estimate
         self.resolution = resolution
@@ -221,9 +225,9 @@ class Search:
                 return
             width *= 4
 
-    def pushout(self, edge, prediction=None, width=None):
+    def pushout(self, edge, prediction=None, width=None, fraction=None):
         """Offset at which clock-to-Q is (1 + f) times the reference, by false position."""
-        target = (1 + self.fraction) * self.reference()
+        target = (1 + (self.fraction if fraction is None else fraction)) * self.reference()
         if edge.clock_to_q <= target:
             self.fail(f"clock-to-Q at the pass-fail offset ({edge.clock_to_q * 1e12:.2f} ps) "
                       f"is within the pushout target ({target * 1e12:.2f} ps)")
@@ -262,7 +266,7 @@ class Search:
         self.nominal()
         edge = self.pass_fail(prediction, width)
         pushed = self.pushout(edge, pushout_prediction, pushout_width or width)
-        return self.result(edge.offset, pushed)
+        return self.kit_criterion(self.result(edge.offset, pushed), edge)
 
     def confirm(self, pass_fail, pushout, width):
         """Pushout searched again around a known offset, which stands when it meets the target."""
@@ -275,7 +279,7 @@ class Search:
             if not known.passed:
                 self.fail(f"the output failed at the known pushout offset {pushout * 1e12:.2f} ps")
             if abs(known.clock_to_q - target) <= self.pushout_tolerance * target:
-                return self.result(pass_fail, known)
+                return self.kit_criterion(self.result(pass_fail, known))
         bound = Outcome(pass_fail, True, math.inf)
         self.warm_pushout(bound, target, pushout, width)
         near, _ = self.bracket(bound, target)
@@ -284,7 +288,26 @@ class Search:
             if not near.passed:
                 self.fail(f"the output did not transition at the given pass-fail offset "
                           f"{pass_fail * 1e12:.2f} ps")
-        return self.result(pass_fail, self.pushout(near))
+        return self.kit_criterion(self.result(pass_fail, self.pushout(near)), near)
+
+    def kit_criterion(self, result, edge=None):
+        """The pushout at the kit's own fraction as well, from the runs of the same search."""
+        if self.kit_fraction is None:
+            return result
+        if edge is None or edge.offset != result.pass_fail:
+            edge = next((o for o in self.successes if o.offset == result.pass_fail), None)
+        if edge is None:
+            edge = self.simulate(result.pass_fail)
+            if not edge.passed:
+                self.fail(f"the output did not transition at the pass-fail offset "
+                          f"{result.pass_fail * 1e12:.2f} ps")
+        pushed = self.pushout(edge, fraction=self.kit_fraction)
+        result.kit_fraction = self.kit_fraction
+        result.kit_pushout = pushed.offset
+        result.kit_pushout_clock_to_q = pushed.clock_to_q
+        result.simulations = self.count
+        result.tried = [(o.offset, o.passed, o.clock_to_q) for o in self.tried]
+        return result
 
     def result(self, pass_fail, pushed):
         result = Result(

@@ -76,7 +76,8 @@ def constraint_step_at(corner_name, given=None):
     return CONSTRAINT_STEP[corner_name]
 
 
-def bench_for(kit, cell, corner_name, kind, description=None, constraint_step=None):
+def bench_for(kit, cell, corner_name, kind, description=None, constraint_step=None,
+              models=decks.RELEASED_MODELS):
     corner = corners.parse(corner_name)
     kit_info = kits.kit(kit)
     full = kit_info.cell_name(cell)
@@ -96,7 +97,7 @@ def bench_for(kit, cell, corner_name, kind, description=None, constraint_step=No
                        constraint_step=(CONSTRAINT_STEP.get(corner.name) if constraint_step is None
                                         else constraint_step),
                        slew_derate=header["slew_derate_from_library"],
-                       slew_share=share.pop()), description
+                       slew_share=share.pop(), models=models), description
 
 
 def side_state_fields(description):
@@ -154,7 +155,10 @@ def entry(result, clock_transition, data_transition):
             "pass_fail": result.pass_fail / NS, "pushout": result.pushout / NS,
             "nominal": result.nominal / NS, "pushout_clock_to_q": result.pushout_clock_to_q / NS,
             "lead": result.lead / NS, "estimate": result.estimate / NS,
-            "simulations": result.simulations}
+            "simulations": result.simulations,
+            **({} if result.kit_fraction is None else {
+                "kit_pushout": result.kit_pushout / NS,
+                "kit_pushout_clock_to_q": result.kit_pushout_clock_to_q / NS})}
 
 
 def searcher(simulator, bench, arc, fraction, width):
@@ -168,13 +172,13 @@ def searcher(simulator, bench, arc, fraction, width):
     return search
 
 
-def confirm(simulator, bench, arc, fraction, seed):
+def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None):
     """Pushout of every seeded point, searched again around its seeded offset."""
     results = []
     for point in seed["points"]:
         found = Search(simulator, bench, arc, point["clock_transition"] * NS,
                        point["data_transition"] * NS, fraction=fraction,
-                       estimate=point["nominal"] * NS)
+                       estimate=point["nominal"] * NS, kit_fraction=kit_fraction)
         result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH)
         results.append(entry(result, point["clock_transition"], point["data_transition"]))
     return results
@@ -188,12 +192,19 @@ def seed_of(refined):
 
 
 def constraint_table(simulator, bench, description, kit, task, fraction, points=None,
-                     mode="shipped", seed=None):
+                     mode="shipped", seed=None, kit_criterion=False):
     """Setup or hold table on the shipped axes, refined, or searched again from a seed."""
     _, kind, pin, sense = task
     index_1, index_2 = description.constraint_axes(pin, kind)
     arc = Arc(kind, pin, sense)
     extra = {}
+    kit_fraction = None
+    if kit_criterion:
+        if description.degrade_pct is None:
+            raise CharacterisationError(f"{description.name}: the kit states no "
+                                        f"violation_delay_degrade_pct to search at")
+        kit_fraction = description.degrade_pct / 100
+        extra["kit_fraction"] = kit_fraction
     if mode == "refine":
         refined = refine.refine(searcher(simulator, bench, arc, fraction, REFINE_WIDTH),
                                 index_1, index_2)
@@ -203,7 +214,7 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
     if mode in ("refine", "seeded"):
         seed = check_seed(seed, index_1, index_2)
         index_1, index_2 = seed["index_1"], seed["index_2"]
-        results = confirm(simulator, bench, arc, fraction, seed)
+        results = confirm(simulator, bench, arc, fraction, seed, kit_fraction)
         extra["seed"] = seed
     else:
         grid = points or [(x, y) for x in index_1 for y in index_2]
@@ -211,7 +222,8 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
         estimate = None
         for clock_transition, data_transition in grid:
             search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
-                            fraction=fraction, **({"estimate": estimate} if estimate else {}))
+                            fraction=fraction, kit_fraction=kit_fraction,
+                            **({"estimate": estimate} if estimate else {}))
             result = search.run(prediction(results, clock_transition))
             estimate = result.nominal
             results.append(entry(result, clock_transition, data_transition))
@@ -473,12 +485,14 @@ def capacitance(simulator, bench, description, pins=None):
 
 
 def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
-             mode="shipped", seeds=None, constraint_step=None, row=None, run=None):
+             mode="shipped", seeds=None, constraint_step=None, row=None, run=None,
+             models=decks.RELEASED_MODELS, kit_criterion=False):
     """Characterise one arc or row of a table into its result file, or a .failed note."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
-    bench, description = bench_for(kit, cell, corner_name, kind, constraint_step=constraint_step)
+    bench, description = bench_for(kit, cell, corner_name, kind, constraint_step=constraint_step,
+                                   models=models)
     header = kits.header_attributes(kits.read_library(kits.kit(kit), corners.REFERENCE, bench.cell))
     folder = results_dir(kit, corner_name, bench.cell)
     name = task_name(task)
@@ -491,6 +505,7 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
         path.unlink(missing_ok=True)
     only = None if row is None else [row]
     common = {"kit": kit, "cell": bench.cell, "corner": corner_name, "netlist": kind,
+              "models": models,
               "ngspice": simulator.session.version, "commit": provenance(),
               "command": os.environ.get("TWIN_MARGIN_COMMAND", "twin-margin characterise")}
     try:
@@ -502,7 +517,7 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
                 mode = "seeded"
                 seed = seeds_file.seed(seeds, kit, corner_name, bench.cell, name)
             data = constraint_table(simulator, bench, description, kit, task, fraction, points,
-                                    mode, seed)
+                                    mode, seed, kit_criterion)
             if mode == "seeded":
                 data["seeded_from"] = seeds_file.origin(seeds, kit, corner_name)
             data.update(side_state_fields(description))
