@@ -39,7 +39,7 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: sample characterise libraries fragments merged validate validate-fault unseen sample-copy fault-search \
-	fault-latch report libs release-kit test clean study study-characterise study-libraries
+	fault-latch report libs release-kit test clean study study-characterise study-libraries plain
 
 sample: characterise
 	$(MAKE) libraries
@@ -121,6 +121,15 @@ study-libraries:
 		-D libdir=$(STUDY_BUILD)/lib
 	-signoff run signoff/study_$(KIT).toml --only reference -D models=$(MODELS) -D criterion=kit \
 		-D libdir=$(STUDY_BUILD)/lib/kit-criterion
+
+# dfxtp_1 of hd from the kit SPICE, a study of what the wiring costs
+PLAIN = TWIN_MARGIN_BUILD=build/study/plain TWIN_MARGIN_CACHE=build/cache $(TM)
+
+plain:
+	$(PLAIN) characterise --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --netlist plain --kit-criterion --jobs $(JOBS)
+	$(PLAIN) liberty --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make plain at commit $(COMMIT)"
+	$(PLAIN) merge --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make plain at commit $(COMMIT)"
+	-signoff run signoff/study_plain.toml --only liberty,reference,arcs
 
 study:
 	for kit in $(RELEASE_KITS); do for models in combined discrete; do \
