@@ -452,3 +452,29 @@ def test_relative_cache_folder_is_taken_from_where_the_command_started(tmp_path,
     assert Cache().folder == tmp_path / "shared"
     monkeypatch.setenv("TWIN_MARGIN_CACHE", str(tmp_path / "elsewhere"))
     assert Cache().folder == tmp_path / "elsewhere"
+
+
+# model sets
+
+def test_the_two_model_sets_never_share_an_entry(tmp_path):
+    combined = tables.bench_for("hd", CELL, TT, "extracted")[0]
+    discrete = tables.bench_for("hd", CELL, TT, "extracted", models="discrete")[0]
+    texts = {bench.models: decks.delay_deck(bench, "D", TRANSITION, LOAD).text
+             for bench in (combined, discrete)}
+
+    # the decks differ in their library line alone
+    assert changed_lines(texts["combined"], texts["discrete"]) == [
+        (f'.lib "{decks.models_path("combined")}" tt', f'.lib "{decks.models_path("discrete")}" tt')]
+    files = {models: cache.model_files(text) for models, text in texts.items()}
+    assert not set(files["combined"]) & set(files["discrete"])
+
+    # an entry stored for one set is a miss for the other
+    store = Cache(tmp_path / "cache")
+    store.store(cache.key(texts["combined"], VERSION), SHARED)
+    assert store.lookup(cache.key(texts["discrete"], VERSION)) is None
+    assert store.lookup(cache.key(texts["combined"], VERSION)) == SHARED
+
+
+def test_unknown_model_set_is_refused():
+    with pytest.raises(CharacterisationError, match="unknown device model set 'nokit'"):
+        decks.models_path("nokit")

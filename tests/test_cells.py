@@ -456,3 +456,59 @@ def test_next_state_missing():
     text = SCAN_FLOP.replace('next_state : "(D&!SCE) | (SCD&SCE)";', "")
     with pytest.raises(CharacterisationError, match="scan_flop ff: expected one next_state"):
         scan(text)
+
+
+# the kit's own constraint criterion
+
+def with_degrade(value):
+    return SMALL_FLOP.replace('timing_type : "setup_rising";',
+                              f'timing_type : "setup_rising";\n'
+                              f'                violation_delay_degrade_pct : {value};')
+
+
+@pytest.mark.parametrize("kit_name, cell", [("hd", "dfxtp_1"), ("hd", "dfrtp_4"),
+                                            ("hdll", "dfrtp_4"), ("hdll", "dfstp_2")])
+def test_shipped_degrade_percentage(kit_name, cell):
+    assert shipped(kit_name, cell).degrade_pct == 10.0
+
+
+def test_no_degrade_percentage():
+    assert cells.describe(small(), "small_flop").degrade_pct is None
+
+
+@pytest.mark.parametrize("value, accepted", [(50, True), (50.001, False), (0.001, True),
+                                             (0, False)])
+def test_degrade_percentage_limits(value, accepted):
+    text = with_degrade(value)
+    if accepted:
+        assert cells.describe(small(text), "small_flop").degrade_pct == value
+    else:
+        with pytest.raises(CharacterisationError, match="lies outside"):
+            cells.describe(small(text), "small_flop")
+
+
+def test_garbled_degrade_percentage():
+    with pytest.raises(CharacterisationError, match="is not a number"):
+        cells.describe(small(with_degrade('"ten"')), "small_flop")
+
+
+def test_groups_stating_two_degrade_percentages():
+    hold = '''            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                violation_delay_degrade_pct : 5;
+                rise_constraint ("vio_3_3_1") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                }
+                fall_constraint ("vio_3_3_1") {
+                    index_1 ("0.01, 0.5, 1.5");
+                    index_2 ("0.01, 0.5, 1.5");
+                }
+            }
+        }
+        pin ("Q") {'''
+    text = with_degrade(10).replace('''        }
+        pin ("Q") {''', hold, 1)
+    with pytest.raises(CharacterisationError, match=r"state violation_delay_degrade_pct \[5.0, 10.0\]"):
+        cells.describe(small(text), "small_flop")

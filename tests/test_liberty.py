@@ -990,3 +990,103 @@ def test_opensta_takes_the_slower_clock_state(tmp_path, swap):
     assert float(arrival.group(1)) == max(slews)
     # the slower delay and the slower transition come from different clock states
     assert delays.index(max(delays)) != slews.index(max(slews))
+
+
+# device model sets and the kit's own criterion
+
+KIT_SHIFT = -0.0123
+
+
+def with_kit_criterion(folder, fraction=0.10):
+    for name in ("setup_D_rise.json", "setup_D_fall.json", "hold_D_rise.json", "hold_D_fall.json"):
+        def add(data):
+            data["kit_fraction"] = fraction
+            for point in data["points"]:
+                point["kit_pushout"] = point["pushout"] + KIT_SHIFT
+                point["kit_pushout_clock_to_q"] = point["nominal"] * (1 + fraction)
+        edit(folder, name, add)
+
+
+def test_comment_names_the_netlist_kind_and_model_set(tmp_path):
+    path, _ = fragment(tmp_path)
+    comment = read_back(path)["comment"].value
+    assert "Made with extracted netlists and the combined device models" in comment
+    assert "kit's criterion" not in comment
+
+
+def test_kit_criterion_library(tmp_path):
+    results = write_results(tmp_path / "results")
+    with_kit_criterion(results)
+    out = tmp_path / "kit.lib"
+    liberty.write_fragment("hd", TT, DFXTP, results, out, criterion="kit")
+
+    library = read_back(out)
+    assert "constraints at the kit's criterion" in library["comment"].value
+    group = timing(library, "D", "setup_rising")
+    assert float(kits.plain(group["violation_delay_degrade_pct"])) == 10.0
+    _, _, rows = table(group, "rise_constraint")
+    assert rows[2][1] == pytest.approx(PUSHOUT["setup", "rise"](1.5, 0.5) + KIT_SHIFT, abs=1e-9)
+    _, _, rows = table(timing(library, "D", "hold_rising"), "fall_constraint")
+    assert rows[0][2] == pytest.approx(PUSHOUT["hold", "fall"](0.01, 1.5) + KIT_SHIFT, abs=1e-9)
+    # delays are the same in both criteria
+    written = tmp_path / "written.lib"
+    liberty.write_fragment("hd", TT, DFXTP, results, written)
+    assert table(timing(library, "Q", "rising_edge"), "cell_rise") == \
+        table(timing(read_back(written), "Q", "rising_edge"), "cell_rise")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("kit_fraction"), "missing key 'kit_fraction'"),
+    (lambda data: data["points"][4].pop("kit_pushout"), "missing key 'kit_pushout'"),
+    (lambda data: data["points"][4].update(kit_pushout="late"), "kit_pushout is 'late'"),
+])
+def test_kit_criterion_missing_or_garbled_fails(tmp_path, change, message):
+    results = write_results(tmp_path / "results")
+    with_kit_criterion(results)
+    edit(results, "hold_D_rise.json", change)
+    with pytest.raises(CharacterisationError, match=f"hold_D_rise.json: .*{message}"):
+        liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "kit.lib", criterion="kit")
+
+
+@pytest.mark.parametrize("change", [lambda data: data.update(models="discrete"),
+                                    lambda data: data.pop("models")])
+def test_results_of_two_model_sets_are_not_mixed(tmp_path, change):
+    results = write_results(tmp_path / "results")
+    edit(results, "hold_D_fall.json", change)
+    with pytest.raises(CharacterisationError, match="mix device model sets"):
+        liberty.write_fragment("hd", TT, DFXTP, results, tmp_path / "mixed.lib")
+
+
+def discrete_fragment(tmp_path, cell=DFXTP, **options):
+    results = write_results(tmp_path / "discrete" / cell, cell, **options)
+    for path in results.glob("*.json"):
+        edit(results, path.name, lambda data: data.update(models="discrete"))
+    out = tmp_path / "discrete" / f"{cell}.lib"
+    liberty.write_fragment("hd", TT, cell, results, out)
+    return out
+
+
+def test_discrete_library_stays_out_of_lib(tmp_path):
+    path = discrete_fragment(tmp_path)
+    assert "the discrete device models" in read_back(path)["comment"].value
+
+    with pytest.raises(CharacterisationError, match="discrete device models is a study"):
+        liberty.merge([path], liberty.ROOT / "lib" / "nokit.lib")
+    assert not (liberty.ROOT / "lib" / "nokit.lib").exists()
+    merged = tmp_path / "merged.lib"
+    liberty.merge([path], merged)
+    assert "the discrete device models" in read_back(merged)["comment"].value
+
+
+def test_merge_of_two_model_sets_fails(tmp_path):
+    combined, _ = fragment(tmp_path, TT, "sky130_fd_sc_hd__dfrtp_4", inputs=("CLK", "D", "RESET_B"))
+    discrete = discrete_fragment(tmp_path)
+    with pytest.raises(CharacterisationError, match="were made differently"):
+        liberty.merge([combined, discrete], tmp_path / "merged.lib")
+
+
+def test_merge_of_a_fragment_naming_no_model_set_fails(tmp_path):
+    path, _ = fragment(tmp_path)
+    path.write_text(path.read_text().replace(". Made with", ". Made by"))
+    with pytest.raises(CharacterisationError, match="names no netlist kind and model set"):
+        liberty.merge([path], tmp_path / "merged.lib")

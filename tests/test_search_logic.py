@@ -544,3 +544,77 @@ def test_confirm_with_a_known_pushout_where_the_output_fails_stops():
 
     with pytest.raises(SearchFailed, match="failed at the known pushout offset"):
         searcher(model).confirm(S0 - 5 * PS, S0 - 2 * PS, 0.5 * PS)
+
+
+def kit_searcher(model, fraction=0.10):
+    return Search(Model(model), BENCH, SETUP_RISE, TRANSITION, TRANSITION, estimate=C0,
+                  kit_fraction=fraction)
+
+
+def check_kit_pushout(result, model):
+    target = (1 + result.kit_fraction) * result.nominal
+    assert result.kit_pushout_clock_to_q == pytest.approx(model(result.kit_pushout, result.lead),
+                                                          rel=1e-9)
+    within = abs(result.kit_pushout_clock_to_q - target) <= 0.0005 * target
+    closed = abs(result.kit_pushout - target_offset(S0, C0, target)) < 0.2 * PS
+    assert within or closed
+
+
+def test_kit_criterion_costs_only_its_pushout_steps():
+    model = hyperbola()
+    plain = searcher(model).run()
+
+    both = kit_searcher(model).run()
+
+    assert (both.pass_fail, both.pushout) == (plain.pass_fail, plain.pushout)
+    check_kit_pushout(both, model)
+    # a larger growth lies nearer the pass-fail offset
+    assert both.pass_fail < both.kit_pushout < both.pushout
+    assert 0 < both.simulations - plain.simulations <= 6
+    assert both.simulations == len(both.tried)
+
+
+def test_kit_criterion_at_a_smaller_fraction_lies_past_the_written_one():
+    model = hyperbola()
+
+    result = kit_searcher(model, fraction=0.02).run()
+
+    check_kit_pushout(result, model)
+    assert result.pushout < result.kit_pushout < result.lead
+
+
+def test_kit_criterion_hand_figure():
+    # clock-to-Q of 300 ps grows to 330 ps where 2.5 / (offset - 37.3 + 5) = 0.1, at 57.3 ps
+    result = kit_searcher(hyperbola()).run()
+
+    assert result.kit_pushout / PS == pytest.approx(57.3, abs=0.2)
+    assert result.kit_pushout_clock_to_q / PS == pytest.approx(330.0, rel=0.0005)
+
+
+def test_kit_criterion_after_a_confirmed_known_pushout_runs_the_pass_fail_offset():
+    model = hyperbola()
+    cold = cold_result(model)
+
+    again = kit_searcher(model).confirm(cold.pass_fail, cold.pushout, 0.5 * PS)
+
+    assert again.pushout == cold.pushout
+    check_kit_pushout(again, model)
+    assert cold.pass_fail in [offset for offset, _, _ in again.tried]
+
+
+def test_kit_criterion_not_reached_at_the_pass_fail_offset_fails():
+    # clock-to-Q never grows past 8 % before the output fails
+    def model(offset, lead):
+        if offset < S0:
+            return None
+        return C0 * (1 + min(0.08, A / (offset - S0 + B)))
+
+    with pytest.raises(SearchFailed, match="within the pushout target"):
+        kit_searcher(model).run()
+
+
+def test_written_search_records_no_kit_criterion():
+    result = searcher(hyperbola()).run()
+
+    assert (result.kit_fraction, result.kit_pushout, result.kit_pushout_clock_to_q) == \
+        (None, None, None)
