@@ -7,8 +7,15 @@ import subprocess
 import pytest
 from liberty.parser import parse_liberty
 
-from twin_margin import CharacterisationError
+from twin_margin import ROOT, CharacterisationError
 from twin_margin import cells, kits, liberty
+
+BIAS_CASE = ROOT / "tests" / "cases" / "bias.json"
+
+
+@pytest.fixture(autouse=True)
+def bias_case(monkeypatch):
+    monkeypatch.setattr(liberty, "BIAS_FILE", BIAS_CASE)
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
@@ -1090,3 +1097,44 @@ def test_merge_of_a_fragment_naming_no_model_set_fails(tmp_path):
     path.write_text(path.read_text().replace(". Made with", ". Made by"))
     with pytest.raises(CharacterisationError, match="names no netlist kind and model set"):
         liberty.merge([path], tmp_path / "merged.lib")
+
+
+# bias of the nearest shipped corners
+
+def test_target_corner_states_the_bias_of_the_nearest_shipped_corners(tmp_path):
+    path, _ = fragment(tmp_path, SS)
+    comment = read_back(path)["comment"].value
+    assert ("Bias of the combined device models against the kit at the nearest shipped corners, "
+            "median signed error of ss_n40C_1v60 / ss_100C_1v60 (test case run): "
+            "cell_rise -8.3 / -11.2 %") in comment
+    assert "hold -0.5 / -3.4 %" in comment
+
+    merged = tmp_path / "merged.lib"
+    liberty.merge([path], merged)
+    assert comment.split("extrapolate")[1] == \
+        read_back(merged)["comment"].value.split("extrapolate")[1]
+
+
+def test_shipped_corner_states_no_bias(tmp_path):
+    path, _ = fragment(tmp_path, TT)
+    assert "Bias" not in read_back(path)["comment"].value
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read the bias file"),
+                                           ("{", "cannot read the bias file"),
+                                           ('{"run": "x", "bias": {}, "error": {}}',
+                                            "holds no corner of kit hd")])
+def test_target_corner_without_a_bias_fails(tmp_path, monkeypatch, text, message):
+    bias = tmp_path / "bias.json"
+    if text is not None:
+        bias.write_text(text)
+    monkeypatch.setattr(liberty, "BIAS_FILE", bias)
+    with pytest.raises(CharacterisationError, match=message):
+        fragment(tmp_path, SS)
+
+
+def test_committed_bias_serves_every_released_target_corner():
+    for kit in ("hd", "hdll"):
+        sentence = liberty.kitcompare.bias_sentence(ROOT / "twin_margin" / "bias.json", kit,
+                                                    SS)
+        assert sentence.startswith("Bias of the combined device models")

@@ -3,8 +3,13 @@ import json
 
 import pytest
 
-from twin_margin import CharacterisationError
-from twin_margin import corners, report
+from twin_margin import ROOT, CharacterisationError
+from twin_margin import corners, liberty, report
+
+
+@pytest.fixture(autouse=True)
+def bias_case(monkeypatch):
+    monkeypatch.setattr(liberty, "BIAS_FILE", ROOT / "tests" / "cases" / "bias.json")
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
@@ -278,3 +283,21 @@ def test_garbled_clock_figures_fail(tmp_path, figures):
     (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_figures": figures}))
     with pytest.raises(CharacterisationError, match="clock"):
         report.delay_states(reset_cell(), tmp_path)
+
+
+def test_target_corner_report_gives_the_bias_of_the_nearest_shipped_corners(tmp_path):
+    make(tmp_path, SS)
+    text = "\n".join(run(tmp_path, SS)[0])
+
+    assert "## Device models" in text
+    assert "(test case run)" in text
+    assert ("| table | ss_n40C_1v60 combined | ss_n40C_1v60 discrete | ss_100C_1v60 combined | "
+            "ss_100C_1v60 discrete |") in text
+    assert "| cell_rise | -8.3 | -2.8 | -11.2 | -3.7 |" in text
+    assert "| hold | -0.5 | +5.0 | -3.4 | +4.1 |" in text
+    assert "| preset |" not in text
+
+
+def test_shipped_corner_report_gives_no_bias(tmp_path):
+    make(tmp_path, TT)
+    assert "## Device models" not in run(tmp_path, TT)[0]

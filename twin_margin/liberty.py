@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.types import EscapedString, Group
 
 from twin_margin import BUILD, ROOT, CharacterisationError
-from twin_margin import cells, corners, kits, results, sidestates
+from twin_margin import cells, corners, kitcompare, kits, results, sidestates
 from twin_margin.results import axis as _axis, check_identity as _check_identity
 from twin_margin.results import field as _field, finite as _finite, load as _load
 from twin_margin.corners import REFERENCE as REFERENCE_CORNER
@@ -16,6 +16,7 @@ from twin_margin.results import matrix as _matrix
 CONSTRAINT_TEMPLATE = "vio_3_3_1"
 DELAY_TEMPLATE = "del_1_7_7"
 
+KITS = ("hd", "hdll")
 CHECKS = ("setup", "hold")
 # the written pushout, or the one at the kit's own violation_delay_degrade_pct
 CRITERIA = {"written": "pushout", "kit": "kit_pushout"}
@@ -52,6 +53,8 @@ GROUND_SUPPLIES = ("VGND", "VNB")
 PG_PIN_COPIED = ("pg_type", "voltage_name", "related_bias_pin")
 
 INDENT = "    "
+# measured bias of the nearest shipped corners, stated in every library of a target corner
+BIAS_FILE = Path(__file__).resolve().parent / "bias.json"
 
 
 @dataclass
@@ -283,7 +286,15 @@ def made_with(netlist: str, models: str, criterion: str = "written") -> str:
     return text + (", constraints at the kit's criterion" if criterion == "kit" else "")
 
 
-def _comment(command: str, corner: corners.Corner, left_out=(), source: str | None = None) -> str:
+def target_bias(kit_short: str, corner_name: str) -> str | None:
+    """The bias sentence of a corner that the kit does not ship, None at a shipped one."""
+    if corner_name in kits.shipped_corners(kits.kit(kit_short)):
+        return None
+    return kitcompare.bias_sentence(BIAS_FILE, kit_short, corner_name)
+
+
+def _comment(command: str, corner: corners.Corner, left_out=(), source: str | None = None,
+             bias: str | None = None) -> str:
     if any(character in command for character in '"\\\n'):
         raise CharacterisationError(f"command {command!r} holds a quote, backslash or line break")
     text = f"twin-margin: {command}"
@@ -293,6 +304,8 @@ def _comment(command: str, corner: corners.Corner, left_out=(), source: str | No
         text += f". Arcs left out: {', '.join(f'{cell}/{arc}' for cell, arc in left_out)}"
     if corner.extrapolated:
         text += f". {corner.extrapolation_note}"
+    if bias:
+        text += f". {bias}"
     return text
 
 
@@ -579,7 +592,8 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     area = kits.lef_area(kit, full_name)
     cell_text = "\n".join(_cell_lines(group, described, area, delays, constraints, asyncs,
                                        capacitances))
-    comment = _comment(command, corner, [(full_name, arc) for arc in left_out], source)
+    comment = _comment(command, corner, [(full_name, arc) for arc in left_out], source,
+                       target_bias(kit_short, corner_name))
     _write_library(out_path, f"{kit.library}__{corner_name}", comment, header, [cell_text])
     return left_out
 
@@ -686,6 +700,11 @@ def merge(fragment_paths, out_path, command: str | None = None):
     if (netlist, models) != ("extracted", RELEASED_MODELS) and _inside(out_path, ROOT / "lib"):
         raise CharacterisationError(f"{name}: a library of {netlist} netlists and the {models} "
                                     f"device models is a study and stays out of lib/")
+    kit_names = {kits.kit(short).library: short for short in KITS}
+    library = name.rsplit("__", 1)[0]
+    if library not in kit_names:
+        raise CharacterisationError(f"{fragment_paths[0]}: library {name} is of no known kit")
+    bias = target_bias(kit_names[library], corner.name)
     if command is None:
         command = f"merge of {len(fragment_paths)} fragments"
     header = common.rstrip("\n").split("\n")
@@ -693,6 +712,6 @@ def merge(fragment_paths, out_path, command: str | None = None):
         header.extend(templates[template].rstrip("\n").split("\n"))
     cells_in_order = [cell_texts[cell] for cell in sorted(cell_texts)]
     left_out.sort(key=lambda item: item[0])
-    _write_library(out_path, name, _comment(command, corner, left_out, source), header,
+    _write_library(out_path, name, _comment(command, corner, left_out, source, bias), header,
                    cells_in_order)
     return left_out

@@ -1,0 +1,176 @@
+import json
+
+import pytest
+
+from twin_margin import CharacterisationError
+from twin_margin import kitcompare
+from twin_margin.kitcompare import Row, bias_sentence, error, nearest, read, summary, write_bias
+
+HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
+HD = ["ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95", "tt_100C_1v80",
+      "tt_025C_1v80"]
+HDLL = ["ss_n40C_1v44", "ff_100C_1v95", "tt_025C_1v80"]
+
+# hand calculation: +10 %, -20 % and +10 %, so the median absolute error is 10 % and the bias
+# +10 %; swapping own and kit gives 11.1 % and -9.1 %
+HAND = [f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 0,110,100",
+        f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 1,80,100",
+        f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 2,-45,-50"]
+DELAY = [f"{DFRTP},CLK-Q,rising_edge,cell_rise,0 0,95,100",
+         f"{DFRTP},CLK-Q,rising_edge,cell_rise,0 1,300,250",
+         f"{DFRTP},RESET_B-Q@CLK,clear,cell_fall,0 0,120,100"]
+
+
+def write(folder, lines, name="reference.tt_025C_1v80.csv"):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def row(own, kit, cell=DFXTP, index="0 0"):
+    return Row(cell, "CLK-D", "hold_rising", "fall_constraint", index, own, kit)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["cell,arc,timing_type,table,index,own_ps", f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 0,1"],
+     "line 1: no column kit_ps"),
+    ([HEADER, HAND[0], f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 1,abc,100"],
+     "line 3: own_ps 'abc' is not a finite number"),
+    ([HEADER, f"{DFXTP},CLK-D,setup_rising,rise_constraint,0 1,80,inf"], "line 2: kit_ps 'inf'"),
+    ([HEADER, f"{DFXTP},CLK-D,hold_rising,rise_constraint,0 1,80,0"], "line 2: kit_ps is 0"),
+    ([HEADER], "line 2: no data row"),
+    ([], "line 1: no header"),
+    ([HEADER, f"{DFXTP},CLK-D,recovery_rising,rise_constraint,0 1,80,100"],
+     "line 2: unknown timing_type 'recovery_rising'"),
+    ([HEADER, f"{DFXTP},CLK-D,setup_rising,rise_slew,0 1,80,100"], "line 2: unknown table 'rise_slew'"),
+])
+def test_bad_csv_raises(tmp_path, lines, message):
+    path = write(tmp_path, lines) if lines else tmp_path / "empty.csv"
+    path.touch()
+    with pytest.raises(CharacterisationError, match=f"{path.name}.*{message}"):
+        read(path)
+
+
+def test_missing_csv_raises(tmp_path):
+    with pytest.raises(CharacterisationError, match="reference.ss_n40C_1v60.csv"):
+        read(tmp_path / "reference.ss_n40C_1v60.csv")
+
+
+@pytest.mark.parametrize("timing_type, table, kind", [
+    ("rising_edge", "cell_rise", "cell_rise"),
+    ("falling_edge", "fall_transition", "fall_transition"),
+    ("clear", "cell_fall", "clear"),
+    ("preset", "rise_transition", "preset"),
+    ("setup_falling", "fall_constraint", "setup"),
+    ("hold_rising", "rise_constraint", "hold"),
+])
+def test_table_type(timing_type, table, kind):
+    assert kitcompare.table_type(timing_type, table) == kind
+
+
+def test_hand_calculation(tmp_path):
+    rows = read(write(tmp_path, [HEADER, *HAND]))
+    assert [error(found) for found in rows] == pytest.approx([10, -20, 10], abs=1e-9)
+    group = summary(rows)[kitcompare.POOLED, "setup"]
+    assert group.count == 3
+    assert group.error == pytest.approx(10, abs=1e-9)
+    assert group.bias == pytest.approx(10, abs=1e-9)
+    assert group.worst.index == "0 1"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_row_in_either_order(order):
+    rows = [row(105, 100, index="0 0"), row(70, 100, index="0 1"), row(120, 100, index="0 2")][::order]
+    assert summary(rows)[kitcompare.POOLED, "hold"].worst.index == "0 1"
+
+
+def test_worst_tie_goes_to_the_first_row():
+    rows = [row(80, 100, index="0 0"), row(120, 100, index="0 1")]
+    assert summary(rows)[kitcompare.POOLED, "hold"].worst.index == "0 0"
+    assert summary(rows[::-1])[kitcompare.POOLED, "hold"].worst.index == "0 1"
+
+
+@pytest.mark.parametrize("owns, median_error, bias", [
+    ([110, 80, 130], 20, 10),
+    ([110, 80, 130, 140], 25, 20),
+])
+def test_median_odd_and_even(owns, median_error, bias):
+    group = summary([row(own, 100) for own in owns])[kitcompare.POOLED, "hold"]
+    assert (group.count, group.error, group.bias) == (len(owns), pytest.approx(median_error),
+                                                      pytest.approx(bias))
+
+
+def test_groups_by_cell_and_pooled():
+    rows = [row(110, 100), row(130, 100, cell=DFRTP), row(90, 100)]
+    groups = summary(rows, key=lambda found: found.cell)
+    assert list(groups) == [(kitcompare.POOLED, "hold"), (DFRTP, "hold"), (DFXTP, "hold")]
+    assert groups[DFXTP, "hold"].bias == pytest.approx(0)
+    assert groups[kitcompare.POOLED, "hold"].bias == pytest.approx(10)
+
+
+@pytest.mark.parametrize("studied, target, chosen", [
+    (HD, "ss_n55C_1v60", ["ss_n40C_1v60", "ss_100C_1v60"]),
+    (HD, "ss_150C_1v60", ["ss_n40C_1v60", "ss_100C_1v60"]),
+    (HD, "ff_n55C_1v95", ["ff_n40C_1v95", "ff_100C_1v95"]),
+    (HD, "tt_n55C_1v80", ["tt_025C_1v80", "tt_100C_1v80"]),
+    (HDLL, "ss_n55C_1v60", ["ss_n40C_1v44"]),
+    (["ss_n40C_1v44", "ss_n40C_1v60"], "ss_n55C_1v51", ["ss_n40C_1v44"]),
+    (["ss_n40C_1v44", "ss_n40C_1v60"], "ss_n55C_1v52", ["ss_n40C_1v44"]),
+    (["ss_n40C_1v60", "ss_n40C_1v44"], "ss_n55C_1v52", ["ss_n40C_1v44"]),
+    (["ss_n40C_1v44", "ss_n40C_1v60"], "ss_n55C_1v53", ["ss_n40C_1v60"]),
+])
+def test_nearest(studied, target, chosen):
+    assert nearest(studied, target) == chosen
+
+
+def test_nearest_without_the_process_raises():
+    with pytest.raises(CharacterisationError, match="sf_n55C_1v60"):
+        nearest(HD, "sf_n55C_1v60")
+
+
+def bias_file(tmp_path):
+    found = {}
+    for models, shift in (("combined", 0), ("discrete", 10)):
+        for corner in HDLL:
+            folder = tmp_path / models
+            own = 110 + shift if corner.startswith("ss") else 100
+            write(folder, [HEADER, *DELAY, f"{DFXTP},CLK-D,hold_rising,fall_constraint,0 0,{own},100"],
+                  f"reference.{corner}.csv")
+        found["hdll", models] = tmp_path / models
+    return write_bias(found, tmp_path / "bias.json", "make study at commit 45cf406")
+
+
+def test_bias_file_layout(tmp_path):
+    data = json.loads(bias_file(tmp_path).read_text())
+    assert list(data) == ["generated_by", "run", "bias", "error"]
+    assert data["bias"]["hdll"]["ss_n40C_1v44"] == {
+        "combined": {"cell_rise": 7.5, "clear": 20.0, "hold": 10.0},
+        "discrete": {"cell_rise": 7.5, "clear": 20.0, "hold": 20.0}}
+    assert data["error"]["hdll"]["tt_025C_1v80"]["combined"]["cell_rise"] == 12.5
+
+
+def test_bias_sentence(tmp_path):
+    path = bias_file(tmp_path)
+    assert bias_sentence(path, "hdll", "ss_n55C_1v60") == (
+        "Bias of the combined device models against the kit at the nearest shipped corner, "
+        "median signed error of ss_n40C_1v44 (make study at commit 45cf406): cell_rise +7.5 %, "
+        "clear +20.0 %, hold +10.0 %")
+    with pytest.raises(CharacterisationError, match="fs_n55C_1v60"):
+        bias_sentence(path, "hdll", "fs_n55C_1v60")
+
+
+def test_garbled_bias_file_raises(tmp_path):
+    path = bias_file(tmp_path)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(CharacterisationError, match="bias.json"):
+        bias_sentence(path, "hdll", "ss_n55C_1v60")
+
+
+def test_missing_folder_exits_2(tmp_path, capsys):
+    assert kitcompare.main(["bias", "--kit", "hd", "--combined", str(tmp_path / "none"),
+                            "--discrete", str(tmp_path / "none"), "--run", "make study",
+                            "--out", str(tmp_path / "bias.json")]) == 2
+    assert len(capsys.readouterr().err.splitlines()) == 1

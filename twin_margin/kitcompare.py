@@ -1,0 +1,419 @@
+import argparse
+import csv
+import json
+import math
+import shlex
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import CharacterisationError
+from . import corners
+
+PROGRAM = "python3 -m twin_margin.kitcompare"
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TYPES = (*DELAY_TABLES, "clear", "preset", "setup", "hold")
+MODEL_SETS = ("combined", "discrete")
+POOLED = "all cells"
+DEFAULT_FOLDER = "build/signoff/study-KIT-MODELS-written/models"
+DEFAULT_CONFIGURATION = "signoff/study_KIT.toml"
+
+# table type and accepted tables of each timing type, None where the table names the type
+TIMING_TYPES = {
+    "rising_edge": (None, DELAY_TABLES),
+    "falling_edge": (None, DELAY_TABLES),
+    "clear": ("clear", DELAY_TABLES),
+    "preset": ("preset", DELAY_TABLES),
+    "setup_rising": ("setup", CONSTRAINT_TABLES),
+    "setup_falling": ("setup", CONSTRAINT_TABLES),
+    "hold_rising": ("hold", CONSTRAINT_TABLES),
+    "hold_falling": ("hold", CONSTRAINT_TABLES),
+}
+
+
+def table_type(timing_type, table):
+    if timing_type not in TIMING_TYPES:
+        raise CharacterisationError(f"unknown timing_type {timing_type!r}")
+    if table not in DELAY_TABLES + CONSTRAINT_TABLES:
+        raise CharacterisationError(f"unknown table {table!r}")
+    kind, tables = TIMING_TYPES[timing_type]
+    if table not in tables:
+        raise CharacterisationError(f"table {table} does not belong to timing_type {timing_type}")
+    return kind or table
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    index: str
+    own: float
+    kit: float
+
+    @property
+    def table_type(self):
+        return table_type(self.timing_type, self.table)
+
+
+@dataclass(frozen=True)
+class Group:
+    count: int
+    error: float
+    bias: float
+    worst: Row
+
+
+def error(row):
+    """Signed error of the project's value against the kit's, in percent."""
+    return 100 * (row.own - row.kit) / abs(row.kit)
+
+
+def number(text, column, where):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise CharacterisationError(f"{where}: {column} {text!r} is not a finite number")
+    return value
+
+
+def read(path):
+    """Rows of one reference CSV of signoff, in ps."""
+    path = Path(path)
+    rows = []
+    try:
+        with path.open(newline="", encoding="utf-8") as stream:
+            reader = csv.reader(stream)
+            header = next(reader, None)
+            if header is None:
+                raise CharacterisationError(f"{path} line 1: no header")
+            missing = [column for column in COLUMNS if column not in header]
+            if missing:
+                raise CharacterisationError(f"{path} line 1: no column {', '.join(missing)}")
+            place = {column: header.index(column) for column in COLUMNS}
+            for fields in reader:
+                where = f"{path} line {reader.line_num}"
+                if len(fields) != len(header):
+                    raise CharacterisationError(
+                        f"{where}: {len(fields)} fields under a header of {len(header)}")
+                value = {column: fields[place[column]] for column in COLUMNS}
+                try:
+                    table_type(value["timing_type"], value["table"])
+                except CharacterisationError as problem:
+                    raise CharacterisationError(f"{where}: {problem}") from None
+                own = number(value["own_ps"], "own_ps", where)
+                kit = number(value["kit_ps"], "kit_ps", where)
+                if kit == 0:
+                    raise CharacterisationError(f"{where}: kit_ps is 0, so the relative error "
+                                                "is undefined")
+                rows.append(Row(value["cell"], value["arc"], value["timing_type"], value["table"],
+                                value["index"], own, kit))
+    except (OSError, UnicodeDecodeError, csv.Error) as problem:
+        raise CharacterisationError(f"cannot read {path}: {problem}") from None
+    if not rows:
+        raise CharacterisationError(f"{path} line 2: no data row")
+    return rows
+
+
+def summarise(rows):
+    errors = [error(row) for row in rows]
+
+    # max keeps the first of equal errors, so a tie goes to the row read first
+    worst = max(range(len(rows)), key=lambda place: abs(errors[place]))
+    return Group(len(rows), statistics.median([abs(value) for value in errors]),
+                 statistics.median(errors), rows[worst])
+
+
+def summary(rows, key=None):
+    """Medians of each table type over every cell, and over each group of key(row) too.
+
+    Groups are keyed (POOLED or key(row), table type), pooled first, then in TYPES order.
+    """
+    groups = {}
+    for row in rows:
+        kind = row.table_type
+        groups.setdefault((POOLED, kind), []).append(row)
+        if key is not None:
+            groups.setdefault((key(row), kind), []).append(row)
+    order = sorted(groups, key=lambda group: (group[0] != POOLED, group[0], TYPES.index(group[1])))
+    return {group: summarise(groups[group]) for group in order}
+
+
+def nearest(kit_corners, target):
+    """Studied corners of the target's process at the supply nearest the target's."""
+    target = corners.parse(target)
+    studied = [corners.parse(name) for name in sorted(set(kit_corners))]
+    same = [corner for corner in studied if corner.process == target.process]
+    if not same:
+        raise CharacterisationError(f"no studied corner of process {target.process} near "
+                                    f"{target.name}")
+
+    # supplies in hundredths of a volt, so that a tie is exact, and a tie goes to the lower
+    # supply because that corner is the slower one
+    def distance(corner):
+        supply = round(100 * corner.vdd)
+        return abs(supply - round(100 * target.vdd)), supply
+
+    closest = min(distance(corner) for corner in same)
+    chosen = [corner for corner in same if distance(corner) == closest]
+    return [corner.name for corner in sorted(chosen, key=lambda corner: (corner.temperature,
+                                                                         corner.name))]
+
+
+def corner_order(name):
+    corner = corners.parse(name)
+    return corners.PROCESSES.index(corner.process), corner.vdd, corner.temperature
+
+
+def load(csv_folders, expected=None):
+    """Rows of every reference.CORNER.csv, keyed (kit, corner, models).
+
+    With expected ({kit: corners}), each folder must hold exactly the corners of its kit.
+    """
+    tables = {}
+    found = {}
+    for (kit, models), folder in sorted(csv_folders.items(), key=lambda item: item[0]):
+        paths = sorted(Path(folder).glob("reference.*.csv"))
+        if not paths:
+            raise CharacterisationError(f"{folder} holds no reference.CORNER.csv of {kit} "
+                                        f"{models}")
+        for path in paths:
+            corner = path.name.removeprefix("reference.").removesuffix(".csv")
+            try:
+                corners.parse(corner)
+            except CharacterisationError as problem:
+                raise CharacterisationError(f"{path}: {problem}") from None
+            tables[kit, corner, models] = read(path)
+            found.setdefault(kit, {}).setdefault(models, set()).add(corner)
+
+    # a corner that signoff did not write would otherwise drop out of the comparison unseen
+    for kit, sets in sorted(found.items()):
+        wanted = set(expected[kit]) if expected and kit in expected else set.union(*sets.values())
+        for models, held in sorted(sets.items()):
+            if held != wanted:
+                lacking = sorted(wanted - held)
+                extra = sorted(held - wanted)
+                problem = (f"lacks {', '.join(lacking)}" if lacking
+                           else f"holds unexpected {', '.join(extra)}")
+                raise CharacterisationError(f"{csv_folders[kit, models]} ({kit} {models}) "
+                                            f"{problem}")
+    return tables
+
+
+def tenth(value):
+    # adding 0.0 turns a rounded -0.0 into 0.0
+    return round(value, 1) + 0.0
+
+
+def medians(tables):
+    bias = {}
+    absolute = {}
+    for (kit, corner, models), rows in tables.items():
+        for (_, kind), group in summary(rows).items():
+            bias.setdefault(kit, {}).setdefault(corner, {}).setdefault(models, {})[kind] = \
+                tenth(group.bias)
+            absolute.setdefault(kit, {}).setdefault(corner, {}).setdefault(models, {})[kind] = \
+                tenth(group.error)
+    return bias, absolute
+
+
+def sort_keys(value):
+    if isinstance(value, dict):
+        return {key: sort_keys(value[key]) for key in sorted(value)}
+    return value
+
+
+def check_plain(text, what):
+    # the text ends up inside a quoted Liberty comment
+    if any(character in text for character in '"\\\n\r'):
+        raise CharacterisationError(f"{what} {text!r} holds a double quote, backslash or line "
+                                    "break")
+    return text
+
+
+def write_bias(csv_folders, out_path, run, command=None, expected=None):
+    """Median signed and absolute error of each kit, corner, model set and table type."""
+    check_plain(run, "run")
+    bias, absolute = medians(load(csv_folders, expected))
+    data = {"generated_by": command or f"{PROGRAM} bias", "run": run,
+            "bias": sort_keys(bias), "error": sort_keys(absolute)}
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(json.dumps(data, indent=1) + "\n", encoding="utf-8")
+    return out_path
+
+
+def read_bias(path):
+    try:
+        data = json.loads(Path(path).read_text(encoding="utf-8"))
+        if not isinstance(data, dict) or not isinstance(data.get("run"), str):
+            raise ValueError("no run")
+        for name in ("bias", "error"):
+            kits = data.get(name)
+            if not isinstance(kits, dict):
+                raise ValueError(f"no {name} object")
+            for kit, studied in kits.items():
+                for corner, sets in studied.items():
+                    corners.parse(corner)
+                    for models, figures in sets.items():
+                        for kind, value in figures.items():
+                            if kind not in TYPES:
+                                raise ValueError(f"unknown table type {kind!r}")
+                            valid = isinstance(value, (int, float)) and not isinstance(value, bool)
+                            if not valid or not math.isfinite(value):
+                                raise ValueError(f"{name} of {kit} {corner} {models} {kind} is "
+                                                 f"not a number: {value!r}")
+    except (OSError, UnicodeDecodeError, ValueError, AttributeError,
+            CharacterisationError) as problem:
+        raise CharacterisationError(f"cannot read the bias file {path}: {problem}") from None
+    return data
+
+
+def bias_sentence(bias_file, kit, target, models="combined"):
+    """Bias at the nearest studied corners, as one line for a Liberty comment."""
+    data = read_bias(bias_file)
+    studied = data["bias"].get(kit)
+    if not studied:
+        raise CharacterisationError(f"{bias_file} holds no corner of kit {kit}")
+    near = nearest(studied, target)
+    figures = [studied[corner].get(models) or {} for corner in near]
+    missing = [corner for corner, values in zip(near, figures) if not values]
+    if missing:
+        raise CharacterisationError(f"{bias_file} holds no {models} figures of {kit} at "
+                                    f"{', '.join(missing)}, the nearest to {target}")
+    parts = []
+    for kind in TYPES:
+        if any(kind in values for values in figures):
+            values = [f"{values[kind]:+.1f}" if kind in values else "none" for values in figures]
+            parts.append(f"{kind} {' / '.join(values)} %")
+    plural = "s" if len(near) > 1 else ""
+    sentence = (f"Bias of the {models} device models against the kit at the nearest shipped "
+                f"corner{plural}, median signed error of {' / '.join(near)} ({data['run']}): "
+                f"{', '.join(parts)}")
+    return check_plain(sentence, "bias sentence")
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {item}" for item in row[1:])
+    return lines + [""]
+
+
+def cell_text(group):
+    return "n/a" if group is None else f"{group.error:.1f} / {group.bias:+.1f}"
+
+
+def rst_tables(csv_folders, out_path, run, command=None, expected=None):
+    """List tables of the median absolute error and bias, per corner and per cell."""
+    tables = load(csv_folders, expected)
+    lines = [f".. generated by {command or PROGRAM + ' tables'}; do not edit", "",
+             f"The tables below compare the libraries made by {run} with the kit, from the "
+             "reference check of signoff. Each entry gives the median absolute error, then the "
+             "median signed error (the bias), both in percent of the kit's value.", ""]
+
+    # one table of each kit, a row for each corner and model set
+    for kit in sorted({kit for kit, _, _ in tables}):
+        keys = sorted((key for key in tables if key[0] == kit),
+                      key=lambda key: (corner_order(key[1]), key[2]))
+        groups = {key[1:]: summary(tables[key]) for key in keys}
+        kinds = [kind for kind in TYPES
+                 if any((POOLED, kind) in found for found in groups.values())]
+        rows = [[corner, models, *(cell_text(groups[corner, models].get((POOLED, kind)))
+                                   for kind in kinds)]
+                for _, corner, models in keys]
+        lines += list_table(f"Median absolute error / bias against the kit, {kit} (%)",
+                            ["corner", "models", *kinds], rows)
+
+    # each cell over every studied corner of its kit
+    pooled = {}
+    for (kit, _, models), rows in sorted(tables.items()):
+        pooled.setdefault((kit, models), []).extend(rows)
+    by_cell = {key: summary(rows, key=lambda row: row.cell) for key, rows in pooled.items()}
+    kinds = [kind for kind in TYPES
+             if any((POOLED, kind) in found for found in by_cell.values())]
+    rows = []
+    for (kit, models), groups in sorted(by_cell.items()):
+        for cell in sorted({cell for cell, _ in groups if cell != POOLED}):
+            rows.append([kit, cell.split("__")[-1], models,
+                         *(cell_text(groups.get((cell, kind))) for kind in kinds)])
+    lines += list_table("Median absolute error / bias of each cell over the studied corners (%)",
+                        ["kit", "cell", "models", *kinds], rows)
+
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text("\n".join(lines), encoding="utf-8")
+    return out_path
+
+
+def folders(kits, given, models):
+    given = given or [DEFAULT_FOLDER.replace("MODELS", models)]
+    if len(given) == 1 and "KIT" in given[0]:
+        return {(kit, models): Path(given[0].replace("KIT", kit)) for kit in kits}
+    if len(given) != len(kits):
+        raise CharacterisationError(f"--{models} takes one folder for each --kit, or one folder "
+                                    "with KIT standing for the kit")
+    return {(kit, models): Path(folder) for kit, folder in zip(kits, given)}
+
+
+def studied_corners(kits, configuration):
+    expected = {}
+    for kit in kits:
+        path = Path(configuration.replace("KIT", kit))
+        try:
+            with path.open("rb") as stream:
+                expected[kit] = [corner["name"] for corner in tomllib.load(stream)["corner"]]
+        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as problem:
+            raise CharacterisationError(f"cannot read the corners of {path}: {problem}") from None
+    return expected
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=PROGRAM,
+                                     description="compare the study libraries with the kit's tables")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("bias", "write the bias file read by the Liberty comments"),
+                       ("tables", "write the list tables of doc/validation.rst")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--kit", required=True, action="append")
+        for models in MODEL_SETS:
+            command.add_argument(f"--{models}", action="append", metavar="FOLDER",
+                                 help=f"folder of signoff's reference.CORNER.csv of the {models} "
+                                      "models, one for each --kit or one with KIT standing for "
+                                      "the kit (default: "
+                                      f"{DEFAULT_FOLDER.replace('MODELS', models)})")
+        command.add_argument("--configuration", default=DEFAULT_CONFIGURATION,
+                             help="signoff configuration naming the studied corners, KIT "
+                                  "standing for the kit (default: %(default)s)")
+        command.add_argument("--run", required=True,
+                             help="run that made the libraries (make study at commit ...)")
+        command.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    arguments = sys.argv[1:] if argv is None else argv
+    line = shlex.join([*PROGRAM.split(), *arguments])
+    try:
+        if len(set(args.kit)) != len(args.kit):
+            raise CharacterisationError("a kit is named twice")
+        found = {}
+        for models in MODEL_SETS:
+            found.update(folders(args.kit, getattr(args, models), models))
+        expected = studied_corners(args.kit, args.configuration)
+        write = write_bias if args.command == "bias" else rst_tables
+        path = write(found, args.out, args.run, command=line, expected=expected)
+    except CharacterisationError as problem:
+        print(f"kitcompare: {' '.join(str(problem).split())}", file=sys.stderr)
+        return 2
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,6 +48,16 @@ library names. Signoff judges the committed release on every landing through
 `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in the budget
 (Budget, Wall time).
 
+`make study` characterises the released cells at the kits' own corners next to the targets
+(hd ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, tt_100C_1v80 and tt_025C_1v80, hdll
+ss_n40C_1v44, ff_100C_1v95 and tt_025C_1v80) with both device model sets, into
+`build/study/MODELS/`, and has signoff's reference check compare each library with the kit's
+tables of the same corner (`signoff/study_hd.toml`, `signoff/study_hdll.toml`). `make plain` does
+the same for dfxtp_1 of hd from the kit SPICE (`signoff/study_plain.toml`). Libraries of the
+discrete models or of plain netlists are studies: `merge` refuses to write them into `lib/`.
+The method (Device models at the kits' own corners) gives the commands that turn the study into
+the tables of the validation.
+
 A single arc is characterised with
 
 ```
@@ -55,6 +65,11 @@ twin-margin characterise --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --netlist
 ```
 
 followed by `twin-margin liberty` and `twin-margin merge` with the same kit, cells and corners.
+`--models discrete` takes the discrete device models of `libs.tech/ngspice` instead of the
+combined ones, and `--kit-criterion` searches each constraint point at the kit's own
+`violation_delay_degrade_pct` as well, from the runs of the same search. `twin-margin liberty
+--criterion kit` and `twin-margin merge --criterion kit` then write a second library from those
+offsets into `build/lib/kit-criterion/`.
 A corner's supply must lie within those of the kit's shipped corners (1.28 V to 1.95 V for hd,
 1.44 V to 1.95 V for hdll), `--fraction` within (0, 0.5] and `--jobs` at 1 or more, or the command
 stops with exit status 2 and names the value. A corner without a constraint step study (every
@@ -113,6 +128,7 @@ means that everything that failed stands on `signoff/pending`, which CI prints.
 | liberty-parser | reading the header and cell groups of the shipped Liberty |
 | joblib | the worker pool (two workers by default, `--jobs`) |
 | numpy | waveform arithmetic |
+| matplotlib | the pictures of the validation |
 | psutil | the resident-memory test |
 | pytest | tests |
 | pytest-xdist | running the tests on two workers (`-n 2`) |
