@@ -174,3 +174,69 @@ def test_missing_folder_exits_2(tmp_path, capsys):
                             "--discrete", str(tmp_path / "none"), "--run", "make study",
                             "--out", str(tmp_path / "bias.json")]) == 2
     assert len(capsys.readouterr().err.splitlines()) == 1
+
+
+# constraints of both criteria
+
+def constraint_row(own, kit, timing_type="setup_rising", table="rise_constraint", cell=DFXTP,
+                   arc="CLK-D"):
+    return Row(cell, arc, timing_type, table, "0 0", own, kit)
+
+
+@pytest.mark.parametrize("timing_type, table, arc, name", [
+    ("setup_rising", "rise_constraint", "CLK-D", "setup_D_rise"),
+    ("hold_rising", "fall_constraint", "CLK-D@RESET_B", "hold_D_fall"),
+    ("setup_falling", "fall_constraint", "CLK_N-D@RESET_B", "setup_D_fall"),
+])
+def test_arc_name(timing_type, table, arc, name):
+    assert kitcompare.arc_name(constraint_row(1, 1, timing_type, table, arc=arc)) == name
+
+
+def test_arc_name_of_a_delay_raises():
+    with pytest.raises(CharacterisationError, match="is no constraint"):
+        kitcompare.arc_name(Row(DFXTP, "CLK-Q", "rising_edge", "cell_rise", "0 0", 1, 1))
+
+
+@pytest.mark.parametrize("own, missed", [(110.0, False), (110.01, True), (89.99, True),
+                                         (90.0, False)])
+def test_miss_just_past_the_bound(own, missed):
+    rows = [constraint_row(own, 100.0), constraint_row(100.0, 100.0, "hold_rising")]
+    found = kitcompare.misses(rows)
+    assert [(cell, arc) for cell, arc, _ in found] == ([(DFXTP, "setup_D_rise")] if missed else [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_misses_worst_first_in_either_order(order):
+    rows = [constraint_row(130.0, 100.0, "hold_rising", "fall_constraint"),
+            constraint_row(120.0, 100.0)][::order]
+    assert [arc for _, arc, _ in kitcompare.misses(rows)] == ["hold_D_fall", "setup_D_rise"]
+
+
+def test_setup_and_hold_apart():
+    rows = [constraint_row(110.0, 100.0), constraint_row(130.0, 100.0, "hold_rising"),
+            Row(DFXTP, "CLK-Q", "rising_edge", "cell_rise", "0 0", 500.0, 100.0)]
+    found = kitcompare.constraint_medians(rows)[kitcompare.POOLED]
+    assert set(found) == {"setup", "hold"}
+    assert (found["setup"].error, found["hold"].error) == pytest.approx((10.0, 30.0))
+
+
+def test_constraint_tables_need_the_same_corners(tmp_path):
+    written, kit = tmp_path / "written", tmp_path / "kit"
+    write(written, [HEADER, *HAND])
+    write(written, [HEADER, *HAND], "reference.ss_n40C_1v60.csv")
+    write(kit, [HEADER, *HAND])
+    with pytest.raises(CharacterisationError, match="not compared at the same corners"):
+        kitcompare.constraint_tables({"written": {("hd", "combined"): written},
+                                      "kit": {("hd", "combined"): kit}}, tmp_path / "out.rst", "x")
+
+
+def test_constraint_tables(tmp_path):
+    written, kit = tmp_path / "written", tmp_path / "kit"
+    write(written, [HEADER, *HAND])
+    write(kit, [HEADER, HAND[0], f"{DFXTP},CLK-D,hold_rising,fall_constraint,0 0,-60,-50"])
+    out = kitcompare.constraint_tables({"written": {("hd", "combined"): written},
+                                        "kit": {("hd", "combined"): kit}}, tmp_path / "out.rst",
+                                       "make study at commit x")
+    text = out.read_text()
+    assert "     - 10.0 / +10.0\n     - 10.0 / +10.0\n     - n/a\n     - 20.0 / -20.0" in text
+    assert "     - dfxtp_1\n     - hold_D_fall\n     - 20.0\n     - -20.0" in text

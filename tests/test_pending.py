@@ -27,6 +27,8 @@ def test_arc_is_matched_by_its_full_key_only(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("twin-margin:arc:hdll/tt_025C_1v80/x/preset_SET_B\n", "has no reason"),
     ("twin-margin:arc:hdll/x/preset_SET_B a reason\n", "is not twin-margin:arc:KIT/CORNER/CELL/ARC"),
+    ("twin-margin:kit-criterion:hd/tt_025C_1v80/setup_D_rise 16 %\n",
+     "is not twin-margin:kit-criterion:KIT/CORNER/CELL/ARC"),
     ("a:b one\na:b two\n", "given twice"),
 ])
 def test_garbled_list_fails(tmp_path, text, message):
@@ -40,3 +42,13 @@ def test_garbled_list_fails(tmp_path, text, message):
 def test_missing_list_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="cannot read the pending list"):
         pending.rows(tmp_path / "pending")
+
+
+def test_kit_criterion_row_excuses_no_failed_arc(tmp_path):
+    path = tmp_path / "pending"
+    key = pending.kit_criterion_key("hdll", "tt_025C_1v80", CELL, "setup_D_rise")
+    path.write_text(f"{key} setup lies 16 % from the kit at the median\n")
+
+    assert key == f"twin-margin:kit-criterion:hdll/tt_025C_1v80/{CELL}/setup_D_rise"
+    assert pending.rows(path) == {key: "setup lies 16 % from the kit at the median"}
+    assert pending.arc_reason("hdll", "tt_025C_1v80", CELL, "setup_D_rise", path) is None

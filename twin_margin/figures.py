@@ -140,6 +140,7 @@ def check(data, name="the data"):
                 item["fraction"] = figure(entry, ("fraction",), where)
             else:
                 item["reads"] = kit_read(entry, where)
+                item["corner"] = text(entry, "corner", where)
                 degrade = entry.get("degrade_pct")
                 item["degrade_pct"] = None if degrade is None else figure(entry, ("degrade_pct",),
                                                                           where)
@@ -232,7 +233,8 @@ def temperature_picture(data, out_png):
         plot.set_title(f"{name}, {slew_text(study, kind, end)}", fontsize=10)
         plot.set_ylabel(f"{'clock-to-Q' if kind == 'clock_to_q' else 'setup'} (ps)")
         plot.set_xlim(low, high)
-        plot.set_xticks(sorted(set(temperatures)))
+        plot.set_xticks(sorted({*temperatures, *(edge for edge in corners.MODEL_RANGE_C
+                                                 if low < edge < high)}))
         plot.grid(True, color="0.8", linewidth=0.5)
         if kind == "setup":
             plot.set_xlabel("temperature (°C)")
@@ -251,8 +253,9 @@ def temperature_picture(data, out_png):
                            if entry["degrade_pct"] is not None})
         criterion = (f", setup at {' and '.join(f'{value:g}' for value in degrades)} % degrade"
                      if degrades else "")
+        shipped = ", ".join(entry["corner"] for entry in study["kit"])
         handles.append(Line2D([], [], linestyle="none", marker="s", markersize=8, color="black",
-                              label=f"kit Liberty at its own grid points{criterion}"))
+                              label=f"kit Liberty ({shipped}) at its own grid points{criterion}"))
         if any(read != "grid" for entry in study["kit"] for read in entry["reads"].values()):
             handles.append(Line2D([], [], linestyle="none", marker="s", markersize=8,
                                   color="black", markerfacecolor="white", markeredgewidth=1.5,

@@ -7,6 +7,7 @@ PENDING = ROOT / "signoff" / "pending"
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 ARC = "twin-margin:arc:"
 STALE = "twin-margin:stale:"
+KIT_CRITERION = "twin-margin:kit-criterion:"
 ROW_NOTE = re.compile(r"\.row\d+$")
 
 
@@ -26,9 +27,10 @@ def rows(path=PENDING):
         key = match.group(1)
         if key in found:
             raise CharacterisationError(f"{path}:{number}: key {key} is given twice")
-        if key.startswith(ARC) and len(key[len(ARC):].split("/")) != 4:
-            raise CharacterisationError(f"{path}:{number}: arc key {key} is not "
-                                        f"{ARC}KIT/CORNER/CELL/ARC")
+        for prefix in (ARC, KIT_CRITERION):
+            if key.startswith(prefix) and len(key[len(prefix):].split("/")) != 4:
+                raise CharacterisationError(f"{path}:{number}: arc key {key} is not "
+                                            f"{prefix}KIT/CORNER/CELL/ARC")
         if key.startswith(STALE) and not re.fullmatch(r"[^/]+\.lib", key[len(STALE):]):
             raise CharacterisationError(f"{path}:{number}: stale key {key} is not "
                                         f"{STALE}LIBRARY_FILE")
@@ -38,6 +40,10 @@ def rows(path=PENDING):
 
 def arc_key(kit, corner, cell, arc):
     return f"{ARC}{kit}/{corner}/{cell}/{arc}"
+
+
+def kit_criterion_key(kit, corner, cell, arc):
+    return f"{KIT_CRITERION}{kit}/{corner}/{cell}/{arc}"
 
 
 def arc_reason(kit, corner, cell, arc, path=PENDING):
