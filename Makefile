@@ -103,19 +103,21 @@ release-kit:
 test:
 	$(PYTHON) -m pytest -q -n 2 tests
 
+# an arc that fails in the study is left out of its library and named in the library's comment,
+# so the study goes on past it
 study-characterise:
-	$(STUDY) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
+	-$(STUDY) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
 		--models $(MODELS) --kit-criterion --constraint-step $(STUDY_STEP) --jobs $(JOBS)
 
 # a library of each criterion, judged against the kit by signoff's reference check alone; a corner
 # that misses the bound is a finding of the study, so signoff's exit status is not taken, and
-# the comparison step fails when a table of signoff is missing
+# the comparison step (kitcompare) fails when a table of signoff is missing
 study-libraries:
-	for criterion in written kit; do \
+	-for criterion in written kit; do \
 		$(STUDY) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
-			--criterion $$criterion --made-by "make study at commit $(COMMIT)" || exit 1; \
+			--criterion $$criterion --made-by "make study at commit $(COMMIT)"; \
 		$(STUDY) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(STUDY_CORNERS)) \
-			--criterion $$criterion --made-by "make study at commit $(COMMIT)" || exit 1; \
+			--criterion $$criterion --made-by "make study at commit $(COMMIT)"; \
 	done
 	-signoff run signoff/study_$(KIT).toml --only reference -D models=$(MODELS) -D criterion=written \
 		-D libdir=$(STUDY_BUILD)/lib

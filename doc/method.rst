@@ -874,11 +874,86 @@ prints every stale library and fails unless it stands on ``signoff/pending``
 as ``twin-margin:stale:LIBRARY_FILE``.
 CI also fails when ``lib/`` holds a library that no limits file names.
 
+Device models at the kits' own corners
+--------------------------------------
+
+The libraries are characterised with the combined device models of
+``libs.tech/combined``, which signoff simulates. The kit's own tables at its ss
+and ff corners follow the older discrete models of ``libs.tech/ngspice``, and
+the two sets differ most at those corners, so a study measures both sets
+against the kit at the shipped corners next to the targets. ``--models
+discrete`` selects the discrete set. Its decks differ from those of the
+combined set in the ``.lib`` line alone, and the cache key holds the contents of
+every model file a deck loads, so the two sets never share a cache entry. A
+library of the discrete set, or of plain netlists, names them in its
+``comment``, and ``twin-margin merge`` refuses to write it into ``lib/``.
+
+``--kit-criterion`` searches every constraint point at the kit's own criterion
+as well. The kit's ``violation_delay_degrade_pct`` is read from the constraint
+groups of the shipped cell, which must all state one value (10 in both kits).
+After the pushout at the written fraction, a second pushout search runs between
+the pass-fail offset and ``L`` over the runs already made, so the second
+criterion costs only its own pushout steps. A seeded point runs its pass-fail
+offset once for the bracket. ``twin-margin liberty --criterion kit`` and
+``twin-margin merge --criterion kit`` write a library of those offsets, whose
+groups state the kit's percentage, into ``kit-criterion/`` of the build folder.
+
+.. list-table:: Study commands
+   :header-rows: 1
+   :widths: 40 60
+
+   * - command
+     - action
+   * - ``make study``
+     - characterises the released cells of both kits at the studied corners
+       with each model set into ``build/study/MODELS/``, writes a library of
+       each criterion, and runs ``signoff run signoff/study_KIT.toml --only
+       reference`` on each. A corner past the bound is a finding of the study,
+       so signoff's exit status is not taken there
+   * - ``make plain``
+     - characterises dfxtp_1 of hd from the kit SPICE at tt_025C_1v80 into
+       ``build/study/plain/`` and runs signoff's liberty, reference and arcs
+       checks on it with no parasitics
+   * - ``python3 -m twin_margin.kitcompare bias``
+     - reads signoff's ``models/reference.CORNER.csv`` of every studied corner
+       and writes the median signed error of each table type to
+       ``twin_margin/bias.json``
+   * - ``python3 -m twin_margin.kitcompare tables``, ``constraints``
+     - write the comparison tables of the validation, the second with the
+       setup and hold medians of both criteria and every arc whose
+       kit-criterion median lies past 10 %
+   * - ``python3 -m twin_margin.temperature``
+     - searches setup and hold and runs clock-to-Q at the smallest and largest
+       slews of a cell over several corners and both model sets, and reads the
+       kit's own values at its shipped corners
+   * - ``python3 -m twin_margin.figures``
+     - draws the pictures of the validation from those files
+
+The studied corners are hd ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95,
+ff_100C_1v95, tt_100C_1v80 and tt_025C_1v80, and hdll ss_n40C_1v44,
+ff_100C_1v95 and tt_025C_1v80. None of them but tt_025C_1v80 has a constraint
+step study, so the study runs every corner at 25 ps, the finest step that a
+study accepted. An error is the project's value minus the kit's, in percent of
+the kit's, over every entry of signoff's comparison, so a negative bias means
+that the project's tables are faster or smaller than the kit's.
+
+The comment of every library of a target corner, and its report, give the bias
+of the kit's nearest shipped corners for the combined models (``twin_margin/bias.json``):
+the studied corners of the same process at the supply nearest the target's
+(ss_n40C_1v60 and ss_100C_1v60 for hd ss_n55C_1v60, ss_n40C_1v44 for hdll). Both
+also give the spread of the two model sets at the target corner itself, for
+setup, hold and clock-to-Q at the smallest and largest slews, from ``python3 -m
+twin_margin.temperature`` (``twin_margin/models_KIT.json``, dfxtp_1 for hd and
+dfrtp_4 for hdll). The comment gives the least and greatest difference of each
+figure, the report every figure. A target corner with no studied corner of its
+process, or with no spread, stops the writer by name. The three files are
+sources of the libraries, so a new study makes the release stale.
+
 Not yet built
 -------------
 
 The parts below are not yet built, and each stands on ``signoff/pending``:
 sdfrtp_1 and dfrtn_1 (scan cells are refused until then), the remaining target
-corners, the plain kind, the study of every constraint criterion, timed paths,
+corners, timed paths,
 Yosys mapping, SDF and SPEF, recovery and removal, Monte Carlo, and the twins
 page.

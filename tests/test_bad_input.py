@@ -124,8 +124,29 @@ def test_seed_folder_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_pa
     cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
               "--arc", "setup_D_rise", "--seeds", "lib/seeds"])
 
-    assert [job[-5:] for job in given] == [("seeded", str(ROOT / "lib" / "seeds"), None, None,
-                                            None)]
+    assert [job[-7:] for job in given] == [("seeded", str(ROOT / "lib" / "seeds"), None,
+                                            "combined", False, None, None)]
+
+
+def test_a_run_names_the_commit_it_started_at(monkeypatch):
+    from twin_margin import cli
+    seen = []
+
+    def characterise(found, jobs=2):
+        # a commit made while the run goes on does not reach its tasks
+        monkeypatch.setattr(tables, "provenance", lambda: "later")
+        seen.append(tables.run_commit())
+        return []
+    monkeypatch.setattr(pool, "characterise", characterise)
+    monkeypatch.setattr(cli, "provenance", lambda: "started")
+    monkeypatch.delenv(tables.COMMIT_VARIABLE, raising=False)
+
+    cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
+              "--arc", "setup_D_rise"])
+
+    assert seen == ["started"]
+    monkeypatch.delenv(tables.COMMIT_VARIABLE)
+    assert tables.run_commit() == "later"
 
 
 def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):

@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from twin_margin import CharacterisationError, figures
+from twin_margin import ROOT, CharacterisationError, figures
 
 PNG = b"\x89PNG\r\n\x1a\n"
 FULL_RANGE = (-55.0, -40.0, 25.0, 100.0, 150.0)
@@ -134,3 +134,39 @@ def test_missing_and_unreadable_files_are_refused(tmp_path, capsys):
     assert figures.main(["temperature", "--data", str(garbled), "--out", str(out)]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
     assert not out.exists()
+
+
+# bias map of the shipped-corner study
+
+BIAS_CASE = ROOT / "tests" / "cases" / "bias.json"
+
+
+def test_bias_picture(tmp_path):
+    out = tmp_path / "bias.png"
+    cells = figures.bias_picture(BIAS_CASE, out)
+
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    # six corners and two model sets of hd, three corners of hdll, seven table types each
+    assert cells == {"hd": 12 * 7, "hdll": 6 * 7}
+
+
+def test_bias_rows_in_corner_order_with_a_gap():
+    data = json.loads(BIAS_CASE.read_text())
+    del data["bias"]["hd"]["ss_n40C_1v60"]["combined"]["hold"]
+    rows, kinds, values = figures.bias_cells(data)["hd"]
+    assert rows[:2] == [("tt_025C_1v80", "combined"), ("tt_025C_1v80", "discrete")]
+    assert rows[4] == ("ss_n40C_1v60", "combined")
+    assert values[4][kinds.index("hold")] is None
+    assert values[4][kinds.index("setup")] == -1.8
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read the bias file"),
+                                           ("[1, 2]", "cannot read the bias file"),
+                                           ('{"run": "x", "bias": {}, "error": {}}', "no kit")])
+def test_bias_picture_of_a_missing_or_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "bias.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacterisationError, match=message):
+        figures.bias_picture(path, tmp_path / "bias.png")
+    assert not (tmp_path / "bias.png").exists()

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from twin_margin import CharacterisationError
+from twin_margin import ROOT, CharacterisationError
 from twin_margin import kitcompare
 from twin_margin.kitcompare import Row, bias_sentence, error, nearest, read, summary, write_bias
 
@@ -240,3 +240,55 @@ def test_constraint_tables(tmp_path):
     text = out.read_text()
     assert "     - 10.0 / +10.0\n     - 10.0 / +10.0\n     - n/a\n     - 20.0 / -20.0" in text
     assert "     - dfxtp_1\n     - hold_D_fall\n     - 20.0\n     - -20.0" in text
+
+
+def test_bias_command_writes_the_released_model_set_alone(tmp_path):
+    configuration = tmp_path / "study_hd.toml"
+    configuration.write_text('[[corner]]\nname = "tt_025C_1v80"\n')
+    for models in ("combined", "discrete"):
+        write(tmp_path / models, [HEADER, *HAND])
+    out = tmp_path / "bias.json"
+
+    assert kitcompare.main(["bias", "--kit", "hd", "--combined", str(tmp_path / "combined"),
+                            "--discrete", str(tmp_path / "discrete"), "--configuration",
+                            str(configuration), "--run", "make study", "--out", str(out)]) == 0
+    data = json.loads(out.read_text())
+    assert data["bias"] == {"hd": {"tt_025C_1v80": {"combined": {"setup": 10.0}}}}
+
+
+def test_clock_rows_by_hand():
+    rows = [Row(DFXTP, "CLK-D", "setup_rising", "rise_constraint", index, own, kit)
+            for index, own, kit in (("0 0", 60, 50), ("0 1", 170, 165), ("1 0", 0, -18),
+                                    ("1 1", 98, 84), ("1 2", 154, 148))]
+    # row 0: +10 and +5 ps; row 1: +18, +14 and +6 ps
+    assert kitcompare.clock_rows(rows) == [7.5, 14.0]
+
+
+def test_clock_rows_with_a_garbled_index_fail():
+    with pytest.raises(CharacterisationError, match="is not two positions"):
+        kitcompare.clock_rows([Row(DFXTP, "CLK-D", "setup_rising", "rise_constraint", "x", 1, 1)])
+
+
+# spread of the model sets
+
+SPREAD_CASE = ROOT / "tests" / "cases" / "models_case.json"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_sentence_gives_least_and_greatest(tmp_path, order):
+    data = json.loads(SPREAD_CASE.read_text())
+    discrete = next(point for point in data["points"] if point["models"] == "discrete")
+    # hold rise at the smallest slews 5 ps below combined, hold fall at the largest 30 ps above
+    discrete["constraints"]["hold_rise"]["smallest"]["pushout"] = 0.2 + 0.011 * 2 - 0.005
+    discrete["constraints"]["hold_fall"]["largest"]["pushout"] = 0.2 + 0.1 + 0.013 * 3 + 0.030
+    data["points"] = data["points"][::order]
+    path = tmp_path / "models.json"
+    path.write_text(json.dumps(data))
+
+    sentence = kitcompare.spread_sentence("hd", "ss_n55C_1v60", path)
+    assert "setup +12.3 to +12.3 ps, hold -5.0 to +30.0 ps, clock-to-Q +12.3 to +12.3 ps" in sentence
+
+
+def test_spread_of_a_kit_without_a_file_fails():
+    with pytest.raises(CharacterisationError, match="no model spread of kit nokit"):
+        kitcompare.spread("nokit", "ss_n55C_1v60")

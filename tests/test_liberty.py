@@ -11,11 +11,13 @@ from twin_margin import ROOT, CharacterisationError
 from twin_margin import cells, kits, liberty
 
 BIAS_CASE = ROOT / "tests" / "cases" / "bias.json"
+SPREAD_CASE = ROOT / "tests" / "cases" / "models_case.json"
 
 
 @pytest.fixture(autouse=True)
 def bias_case(monkeypatch):
     monkeypatch.setattr(liberty, "BIAS_FILE", BIAS_CASE)
+    monkeypatch.setattr(liberty, "SPREAD", {"hd": SPREAD_CASE, "hdll": SPREAD_CASE})
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
@@ -1108,6 +1110,10 @@ def test_target_corner_states_the_bias_of_the_nearest_shipped_corners(tmp_path):
             "median signed error of ss_n40C_1v60 / ss_100C_1v60 (test case run): "
             "cell_rise -8.3 / -11.2 %") in comment
     assert "hold -0.5 / -3.4 %" in comment
+    # discrete minus combined of the case, 12.3 ps at every figure
+    assert ("Spread of the discrete against the combined device models here for dfxtp_1, at the "
+            "smallest and largest slews: setup +12.3 to +12.3 ps, hold +12.3 to +12.3 ps, "
+            "clock-to-Q +12.3 to +12.3 ps") in comment
 
     merged = tmp_path / "merged.lib"
     liberty.merge([path], merged)
@@ -1135,6 +1141,12 @@ def test_target_corner_without_a_bias_fails(tmp_path, monkeypatch, text, message
 
 def test_committed_bias_serves_every_released_target_corner():
     for kit in ("hd", "hdll"):
-        sentence = liberty.kitcompare.bias_sentence(ROOT / "twin_margin" / "bias.json", kit,
+        sentence = liberty.bias_sentence(ROOT / "twin_margin" / "bias.json", kit,
                                                     SS)
         assert sentence.startswith("Bias of the combined device models")
+
+
+def test_target_corner_without_a_model_spread_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(liberty, "SPREAD", {"hd": tmp_path / "models.json"})
+    with pytest.raises(CharacterisationError, match="cannot read the model spread"):
+        fragment(tmp_path, SS)

@@ -174,7 +174,8 @@ def test_reused_number_is_claimed_again(run):
 # a lost worker
 
 def ending_task(folder, kit, cell, corner_name, kind, task, fraction=None, points=None,
-                use_cache=True, mode=None, seeds=None, constraint_step=None, row=None, run=None):
+                use_cache=True, mode=None, seeds=None, constraint_step=None, models=None,
+                kit_criterion=False, row=None, run=None):
     """A stand-in for run_task whose setup task kills its own worker once capacitance is written."""
     folder = Path(folder)
     name = tables.task_name(task)

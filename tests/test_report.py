@@ -4,12 +4,16 @@ import json
 import pytest
 
 from twin_margin import ROOT, CharacterisationError
-from twin_margin import corners, liberty, report
+from twin_margin import bias, corners, liberty, report
 
 
 @pytest.fixture(autouse=True)
 def bias_case(monkeypatch):
     monkeypatch.setattr(liberty, "BIAS_FILE", ROOT / "tests" / "cases" / "bias.json")
+    monkeypatch.setattr(bias, "SPREAD", {"hd": SPREAD_CASE, "hdll": SPREAD_CASE})
+
+
+SPREAD_CASE = ROOT / "tests" / "cases" / "models_case.json"
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
@@ -301,3 +305,50 @@ def test_target_corner_report_gives_the_bias_of_the_nearest_shipped_corners(tmp_
 def test_shipped_corner_report_gives_no_bias(tmp_path):
     make(tmp_path, TT)
     assert "## Device models" not in run(tmp_path, TT)[0]
+
+
+def test_target_corner_report_gives_the_spread_of_the_model_sets(tmp_path):
+    make(tmp_path, SS)
+    lines = run(tmp_path, SS)[0]
+
+    assert any("for sky130_fd_sc_hd__dfxtp_1, which a designer may carry" in line for line in lines)
+    # discrete minus combined, 212.3 against 200 ps, by hand
+    assert "| setup rise | 0.01 | 200.00 | 212.30 | +12.30 |" in lines
+    assert "| clock-to-Q fall | 1.5 | 1030.00 | 1042.30 | +12.30 |" in lines
+
+
+def test_spread_with_the_sets_in_either_order(tmp_path):
+    data = json.loads(SPREAD_CASE.read_text())
+    data["points"].reverse()
+    path = tmp_path / "models.json"
+    path.write_text(json.dumps(data))
+    assert "| hold fall | 1.5 | 339.00 | 351.30 | +12.30 |" in report.spread_lines("hd", SS, path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["points"].pop(0), "holds no discrete points at ss_n55C_1v60"),
+    (lambda data: data["points"][1].update(corner="ss_n40C_1v60"), "no combined points"),
+    (lambda data: data["points"][0]["constraints"]["hold_rise"].pop("largest"),
+     "no constraints/hold_rise/largest"),
+    (lambda data: data["points"][1]["clock_to_q"]["smallest"].update(cell_rise="fast"),
+     "cell_rise is 'fast', not a number"),
+    (lambda data: data["points"][0].update(cell="sky130_fd_sc_hd__dfrtp_4"), "two cells"),
+])
+def test_missing_or_garbled_spread_fails(tmp_path, change, message):
+    data = json.loads(SPREAD_CASE.read_text())
+    change(data)
+    path = tmp_path / "models.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CharacterisationError, match=message):
+        report.spread_lines("hd", SS, path)
+
+
+def test_missing_spread_file_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="cannot read the model spread"):
+        report.spread_lines("hd", SS, tmp_path / "models.json")
+
+
+@pytest.mark.parametrize("kit", ["hd", "hdll"])
+def test_committed_spread_serves_every_released_target_corner(kit):
+    path = ROOT / "twin_margin" / f"models_{kit}.json"
+    assert len([line for line in report.spread_lines(kit, SS, path) if line.startswith("| ")]) == 14

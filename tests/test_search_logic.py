@@ -618,3 +618,31 @@ def test_written_search_records_no_kit_criterion():
 
     assert (result.kit_fraction, result.kit_pushout, result.kit_pushout_clock_to_q) == \
         (None, None, None)
+
+
+def windowed(monkeypatch, slow):
+    """Decks whose window after the edge, three estimates long, misses a slower output."""
+    def deck(bench, kind, pin, sense, offset, lead, estimate, *rest):
+        found = fake_deck(bench, kind, pin, sense, offset, lead, estimate, *rest)
+        seen = 3 * estimate > slow
+        found.text = (offset, lead if seen else None, found.expect)
+        return found
+    monkeypatch.setattr(decks, "constraint_deck", deck)
+    model = hyperbola(c0=slow)
+    return lambda offset, lead: None if lead is None else model(offset, lead)
+
+
+@pytest.mark.parametrize("slow, found", [(2.0 * NS, True), (7.1 * NS, True), (7.3 * NS, False)])
+def test_output_slower_than_the_window_is_looked_for_in_longer_ones(monkeypatch, slow, found):
+    # windows of 1.8, 3.6 and 7.2 ns after the edge for estimates of 0.6, 1.2 and 2.4 ns
+    search = Search(Model(windowed(monkeypatch, slow)), BENCH, SETUP_RISE, TRANSITION,
+                    TRANSITION)
+    if found:
+        result = search.run()
+        assert result.nominal == pytest.approx(slow * (1 + A / (result.lead - S0 + B)), rel=1e-9)
+        assert result.estimate == pytest.approx(slow, rel=0.01)
+    else:
+        with pytest.raises(SearchFailed, match="did not transition at the lead"):
+            search.run()
+        assert [outcome.offset / NS for outcome in search.tried] == pytest.approx(
+            [3 * (estimate + 2 * 0.5 / 0.6) for estimate in (0.6, 1.2, 2.4)])

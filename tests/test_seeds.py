@@ -133,7 +133,8 @@ def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypa
     monkeypatch.setenv("TWIN_MARGIN_CACHE", str(tmp_path / "cache"))
     given = []
 
-    def table(simulator, bench, description, kit, task, fraction, points, mode, seed):
+    def table(simulator, bench, description, kit, task, fraction, points, mode, seed,
+              kit_criterion=False):
         given.append((mode, seed))
         return {"kind": task[1]}
     monkeypatch.setattr(tables, "constraint_table", table)

@@ -7,7 +7,7 @@ import time
 
 from pathlib import Path
 
-from . import BUILD, CharacterisationError
+from . import BUILD, CharacterisationError, provenance
 from . import cells, corners, decks, kits, netlists, pending, pool, tables
 from .search import PUSHOUT
 
@@ -69,19 +69,20 @@ def characterise(args):
             for task in selected:
                 arcs.append((corner, full, tables.task_name(task)))
                 common = (args.kit, full, corner, args.netlist, task, args.fraction,
-                          args.points, not args.no_cache, mode, seeds, args.constraint_step)
-                study = (args.models, args.kit_criterion)
+                          args.points, not args.no_cache, mode, seeds, args.constraint_step,
+                          args.models, args.kit_criterion)
                 count = tables.row_count(description, task)
                 if count is None:
-                    jobs.append(common + (None, None) + study)
+                    jobs.append(common + (None, None))
                     continue
                 # a delay or asynchronous table runs a row a task, joined when all have run
                 tables.clear_rows(args.kit, full, corner, tables.task_name(task))
                 joins.append((args.kit, full, corner, tables.task_name(task), count))
                 # the last rows, at the slowest transitions, go first
-                jobs += [common + (row, run) + study for row in reversed(range(count))]
+                jobs += [common + (row, run) for row in reversed(range(count))]
     jobs.sort(key=lambda job: HANDED_OUT.index(job[4][0]))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
+    os.environ[tables.COMMIT_VARIABLE] = provenance()
     lost = None
     try:
         failures = pool.characterise(jobs, jobs=args.jobs)

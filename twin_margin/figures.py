@@ -259,7 +259,7 @@ def temperature_picture(data, out_png):
         if any(read != "grid" for entry in study["kit"] for read in entry["reads"].values()):
             handles.append(Line2D([], [], linestyle="none", marker="s", markersize=8,
                                   color="black", markerfacecolor="white", markeredgewidth=1.5,
-                                  label="kit Liberty, read between its grid points"))
+                                  label="kit Liberty, bilinear between its grid points"))
     if spans:
         range_low, range_high = corners.MODEL_RANGE_C
         handles.append(Patch(facecolor=SHADE, label=f"device models extrapolate (outside "
@@ -276,14 +276,79 @@ def temperature_picture(data, out_png):
     return spans
 
 
+# bias of each studied corner and model set, from the bias file of twin_margin.kitcompare
+BIAS_LIMIT = 40.0
+
+
+def bias_cells(data):
+    """Rows (kit, corner, models) and columns (table types) of the bias file, with its values."""
+    from .kitcompare import MODEL_SETS, TYPES, corner_order, read_bias
+    if not isinstance(data, dict):
+        raise CharacterisationError("the bias data is not an object")
+    panels = {}
+    for kit, studied in sorted(data["bias"].items()):
+        rows = [(corner, models) for corner in sorted(studied, key=corner_order)
+                for models in MODEL_SETS if models in studied[corner]]
+        kinds = [kind for kind in TYPES if any(kind in studied[corner][models]
+                                                for corner, models in rows)]
+        if not rows or not kinds:
+            raise CharacterisationError(f"the bias data holds no figure of {kit}")
+        values = [[studied[corner][models].get(kind) for kind in kinds] for corner, models in rows]
+        panels[kit] = (rows, kinds, values)
+    if not panels:
+        raise CharacterisationError("the bias data holds no kit")
+    return panels
+
+
+def bias_picture(path, out_png):
+    """Median signed error against the kit per table type, corner and model set, as a map."""
+    from .kitcompare import read_bias
+    data = read_bias(path)
+    panels = bias_cells(data)
+    heights = [len(rows) for rows, _, _ in panels.values()]
+    drawing = Figure(figsize=(12, 1.2 + 0.42 * sum(heights) + 0.8 * len(heights)), dpi=DPI)
+    FigureCanvasAgg(drawing)
+    axes = drawing.subplots(len(panels), 1, squeeze=False,
+                            gridspec_kw={"height_ratios": heights})[:, 0]
+    image = None
+    for axis, (kit, (rows, kinds, values)) in zip(axes, panels.items()):
+        shown = [[math.nan if value is None else value for value in row] for row in values]
+        image = axis.imshow(shown, cmap="RdBu_r", vmin=-BIAS_LIMIT, vmax=BIAS_LIMIT,
+                            aspect="auto")
+        for row, line in enumerate(values):
+            for column, value in enumerate(line):
+                label = "n/a" if value is None else f"{value:+.1f}"
+                axis.text(column, row, label, ha="center", va="center", fontsize=8,
+                          color="white" if value is not None and abs(value) > 0.6 * BIAS_LIMIT
+                          else "black")
+        axis.set_xticks(range(len(kinds)), kinds)
+        axis.set_yticks(range(len(rows)), [f"{corner} {models}" for corner, models in rows])
+        axis.set_title(f"{kit}: median signed error against the kit's tables (%)", fontsize=10)
+    drawing.colorbar(image, ax=list(axes), shrink=0.8, fraction=0.05,
+                     label=f"project minus kit, % of the kit (clipped at ±{BIAS_LIMIT:g})")
+    drawing.suptitle(f"Shipped-corner study, {data['run']}")
+    drawing.subplots_adjust(left=0.2, right=0.82)
+    out = Path(out_png)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.savefig(out, format="png", dpi=DPI, metadata={"Software": None})
+    return {kit: len(rows) * len(kinds) for kit, (rows, kinds, _) in panels.items()}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m twin_margin.figures")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("temperature", help="clock-to-Q and setup over temperature")
     command.add_argument("--data", required=True, help="JSON of twin_margin.temperature")
     command.add_argument("--out", required=True, help="PNG to write")
+    command = commands.add_parser("bias", help="bias of every studied corner and model set")
+    command.add_argument("--data", required=True, help="bias file of twin_margin.kitcompare")
+    command.add_argument("--out", required=True, help="PNG to write")
     args = parser.parse_args(argv)
     try:
+        if args.command == "bias":
+            cells = bias_picture(args.data, args.out)
+            print(f"wrote {args.out} ({', '.join(f'{kit}: {count} cells' for kit, count in cells.items())})")
+            return 0
         spans = temperature_picture(load(args.data), args.out)
     except CharacterisationError as error:
         print(f"twin_margin.figures: {' '.join(str(error).split())}", file=sys.stderr)

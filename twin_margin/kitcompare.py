@@ -11,13 +11,13 @@ from pathlib import Path
 
 from . import CharacterisationError
 from . import corners
+from .bias import (MODEL_SETS, SPREAD, TYPES, bias_sentence, check_plain, nearest, read_bias,
+                   spread, spread_sentence)
 
 PROGRAM = "python3 -m twin_margin.kitcompare"
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-TYPES = (*DELAY_TABLES, "clear", "preset", "setup", "hold")
-MODEL_SETS = ("combined", "discrete")
 POOLED = "all cells"
 DEFAULT_FOLDER = "build/signoff/study-KIT-MODELS-written/models"
 CRITERIA = ("written", "kit")
@@ -150,27 +150,6 @@ def summary(rows, key=None):
     return {group: summarise(groups[group]) for group in order}
 
 
-def nearest(kit_corners, target):
-    """Studied corners of the target's process at the supply nearest the target's."""
-    target = corners.parse(target)
-    studied = [corners.parse(name) for name in sorted(set(kit_corners))]
-    same = [corner for corner in studied if corner.process == target.process]
-    if not same:
-        raise CharacterisationError(f"no studied corner of process {target.process} near "
-                                    f"{target.name}")
-
-    # supplies in hundredths of a volt, so that a tie is exact, and a tie goes to the lower
-    # supply because that corner is the slower one
-    def distance(corner):
-        supply = round(100 * corner.vdd)
-        return abs(supply - round(100 * target.vdd)), supply
-
-    closest = min(distance(corner) for corner in same)
-    chosen = [corner for corner in same if distance(corner) == closest]
-    return [corner.name for corner in sorted(chosen, key=lambda corner: (corner.temperature,
-                                                                         corner.name))]
-
-
 def corner_order(name):
     corner = corners.parse(name)
     return corners.PROCESSES.index(corner.process), corner.vdd, corner.temperature
@@ -234,14 +213,6 @@ def sort_keys(value):
     return value
 
 
-def check_plain(text, what):
-    # the text ends up inside a quoted Liberty comment
-    if any(character in text for character in '"\\\n\r'):
-        raise CharacterisationError(f"{what} {text!r} holds a double quote, backslash or line "
-                                    "break")
-    return text
-
-
 def write_bias(csv_folders, out_path, run, command=None, expected=None):
     """Median signed and absolute error of each kit, corner, model set and table type."""
     check_plain(run, "run")
@@ -252,56 +223,6 @@ def write_bias(csv_folders, out_path, run, command=None, expected=None):
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(json.dumps(data, indent=1) + "\n", encoding="utf-8")
     return out_path
-
-
-def read_bias(path):
-    try:
-        data = json.loads(Path(path).read_text(encoding="utf-8"))
-        if not isinstance(data, dict) or not isinstance(data.get("run"), str):
-            raise ValueError("no run")
-        for name in ("bias", "error"):
-            kits = data.get(name)
-            if not isinstance(kits, dict):
-                raise ValueError(f"no {name} object")
-            for kit, studied in kits.items():
-                for corner, sets in studied.items():
-                    corners.parse(corner)
-                    for models, figures in sets.items():
-                        for kind, value in figures.items():
-                            if kind not in TYPES:
-                                raise ValueError(f"unknown table type {kind!r}")
-                            valid = isinstance(value, (int, float)) and not isinstance(value, bool)
-                            if not valid or not math.isfinite(value):
-                                raise ValueError(f"{name} of {kit} {corner} {models} {kind} is "
-                                                 f"not a number: {value!r}")
-    except (OSError, UnicodeDecodeError, ValueError, AttributeError,
-            CharacterisationError) as problem:
-        raise CharacterisationError(f"cannot read the bias file {path}: {problem}") from None
-    return data
-
-
-def bias_sentence(bias_file, kit, target, models="combined"):
-    """Bias at the nearest studied corners, as one line for a Liberty comment."""
-    data = read_bias(bias_file)
-    studied = data["bias"].get(kit)
-    if not studied:
-        raise CharacterisationError(f"{bias_file} holds no corner of kit {kit}")
-    near = nearest(studied, target)
-    figures = [studied[corner].get(models) or {} for corner in near]
-    missing = [corner for corner, values in zip(near, figures) if not values]
-    if missing:
-        raise CharacterisationError(f"{bias_file} holds no {models} figures of {kit} at "
-                                    f"{', '.join(missing)}, the nearest to {target}")
-    parts = []
-    for kind in TYPES:
-        if any(kind in values for values in figures):
-            values = [f"{values[kind]:+.1f}" if kind in values else "none" for values in figures]
-            parts.append(f"{kind} {' / '.join(values)} %")
-    plural = "s" if len(near) > 1 else ""
-    sentence = (f"Bias of the {models} device models against the kit at the nearest shipped "
-                f"corner{plural}, median signed error of {' / '.join(near)} ({data['run']}): "
-                f"{', '.join(parts)}")
-    return check_plain(sentence, "bias sentence")
 
 
 def list_table(title, header, rows):
@@ -388,6 +309,19 @@ def misses(rows, bound=BOUND_PCT):
     return sorted(found, key=lambda item: (-item[2].error, item[0], item[1]))
 
 
+def clock_rows(rows):
+    """Median of own minus kit (ps) for each position on the clock axis of signoff's index."""
+    found = {}
+    for row in rows:
+        try:
+            place = int(row.index.split()[0])
+        except (IndexError, ValueError):
+            raise CharacterisationError(f"{row.cell} {row.arc}: index {row.index!r} is not "
+                                        "two positions") from None
+        found.setdefault(place, []).append(row.own - row.kit)
+    return [statistics.median(found[place]) for place in sorted(found)]
+
+
 def constraint_tables(csv_folders, out_path, run, command=None, expected=None):
     """Setup and hold medians at the written and at the kit's criterion, per corner, and the
     arcs of each kit whose kit-criterion median misses the bound."""
@@ -412,14 +346,27 @@ def constraint_tables(csv_folders, out_path, run, command=None, expected=None):
     lines += list_table("Constraint medians against the kit (%)",
                         ["kit", "corner", "models", "setup written", "setup kit's",
                          "hold written", "hold kit's"], rows)
-    rows = []
+    missed = []
     for key in keys:
         for cell, arc, summarised in misses(tables["kit"][key]):
-            rows.append([key[0], key[1], key[2], cell.split("__")[-1], arc,
-                         f"{summarised.error:.1f}", f"{summarised.bias:+.1f}"])
+            missed.append([key[0], key[1], key[2], cell.split("__")[-1], arc,
+                           f"{summarised.error:.1f}", f"{summarised.bias:+.1f}"])
+    rows = []
+    for key in keys:
+        for check in CHECKS:
+            found = clock_rows([row for row in tables["kit"][key] if row.table_type == check])
+            if found:
+                rows.append([key[0], key[1], key[2], check,
+                             *(f"{value:+.1f}" for value in found)])
+    width = max((len(row) for row in rows), default=5) - 4
+    lines += list_table("Median difference of the kit-criterion offsets from the kit's, by clock "
+                        "transition (ps)",
+                        ["kit", "corner", "models", "check",
+                         *(f"clock index {place}" for place in range(width))],
+                        [row + [""] * (width + 4 - len(row)) for row in rows])
     lines += list_table(f"Arcs whose kit-criterion median lies past {BOUND_PCT:g} % (%)",
                         ["kit", "corner", "models", "cell", "arc", "median error", "bias"],
-                        rows or [["none", "", "", "", "", "", ""]])
+                        missed or [["none", "", "", "", "", "", ""]])
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text("\n".join(lines), encoding="utf-8")
@@ -489,9 +436,12 @@ def main(argv=None):
                                                 "name -written")
                 both["kit"][key] = Path(str(folder).replace("-written", "-kit"))
             path = constraint_tables(both, args.out, args.run, command=line, expected=expected)
+        elif args.command == "bias":
+            # the libraries state the bias of the set they are made with
+            released = {key: folder for key, folder in found.items() if key[1] == "combined"}
+            path = write_bias(released, args.out, args.run, command=line, expected=expected)
         else:
-            write = write_bias if args.command == "bias" else rst_tables
-            path = write(found, args.out, args.run, command=line, expected=expected)
+            path = rst_tables(found, args.out, args.run, command=line, expected=expected)
     except CharacterisationError as problem:
         print(f"kitcompare: {' '.join(str(problem).split())}", file=sys.stderr)
         return 2

@@ -6,7 +6,8 @@ from pathlib import Path
 from liberty.types import EscapedString, Group
 
 from twin_margin import BUILD, ROOT, CharacterisationError
-from twin_margin import cells, corners, kitcompare, kits, results, sidestates
+from twin_margin import cells, corners, kits, results, sidestates
+from twin_margin.bias import SPREAD as MODEL_SPREAD, bias_sentence, spread_sentence
 from twin_margin.results import axis as _axis, check_identity as _check_identity
 from twin_margin.results import field as _field, finite as _finite, load as _load
 from twin_margin.corners import REFERENCE as REFERENCE_CORNER
@@ -55,6 +56,8 @@ PG_PIN_COPIED = ("pg_type", "voltage_name", "related_bias_pin")
 INDENT = "    "
 # measured bias of the nearest shipped corners, stated in every library of a target corner
 BIAS_FILE = Path(__file__).resolve().parent / "bias.json"
+# and the spread of the two model sets at the target corner
+SPREAD = dict(MODEL_SPREAD)
 
 
 @dataclass
@@ -287,10 +290,11 @@ def made_with(netlist: str, models: str, criterion: str = "written") -> str:
 
 
 def target_bias(kit_short: str, corner_name: str) -> str | None:
-    """The bias sentence of a corner that the kit does not ship, None at a shipped one."""
+    """The bias and spread sentences of a corner that the kit does not ship, None at a shipped one."""
     if corner_name in kits.shipped_corners(kits.kit(kit_short)):
         return None
-    return kitcompare.bias_sentence(BIAS_FILE, kit_short, corner_name)
+    return (f"{bias_sentence(BIAS_FILE, kit_short, corner_name)}. "
+            f"{spread_sentence(kit_short, corner_name, SPREAD.get(kit_short))}")
 
 
 def _comment(command: str, corner: corners.Corner, left_out=(), source: str | None = None,

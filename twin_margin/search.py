@@ -16,6 +16,7 @@ PUSHOUT_STEP = 0.2e-12
 PUSHOUT_TOLERANCE = 0.0005
 FLATNESS = 0.001
 LEAD_DOUBLINGS = 2
+ESTIMATE_DOUBLINGS = 2
 CONSTRAINT_LOAD = 0.5e-15
 FIRST_ESTIMATE = 0.6e-9
 WARM_WIDTH = 100e-12
@@ -144,6 +145,16 @@ class Search:
         ramps = self.bench.full_ramp(self.clock_transition) + self.bench.full_ramp(self.data_transition)
         self.lead = 3 * (self.estimate + ramps)
         first = self.simulate(self.lead)
+
+        # the window after the edge is three estimates long, so an output slower than that
+        # (hdll at ss_n40C_1v44 on the discrete models) is looked for again in a longer one
+        for _ in range(ESTIMATE_DOUBLINGS):
+            if first.passed:
+                break
+            self.estimate *= 2
+            self.lead = 3 * (self.estimate + ramps)
+            self.successes.clear()
+            first = self.simulate(self.lead)
         if not first.passed:
             self.fail("the output did not transition at the lead")
         if abs(first.clock_to_q - self.estimate) > 0.25 * self.estimate:

@@ -484,9 +484,18 @@ def capacitance(simulator, bench, description, pins=None):
     return {"pins": result}
 
 
+# the command line names the commit once for the whole run, so that a commit made while the run
+# goes on neither marks its rows apart nor names sources the workers never loaded
+COMMIT_VARIABLE = "TWIN_MARGIN_COMMIT"
+
+
+def run_commit():
+    return os.environ.get(COMMIT_VARIABLE) or provenance()
+
+
 def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
-             mode="shipped", seeds=None, constraint_step=None, row=None, run=None,
-             models=decks.RELEASED_MODELS, kit_criterion=False):
+             mode="shipped", seeds=None, constraint_step=None, models=decks.RELEASED_MODELS,
+             kit_criterion=False, row=None, run=None):
     """Characterise one arc or row of a table into its result file, or a .failed note."""
     from . import pool
     pool.enter_run_folder()
@@ -506,7 +515,7 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     only = None if row is None else [row]
     common = {"kit": kit, "cell": bench.cell, "corner": corner_name, "netlist": kind,
               "models": models,
-              "ngspice": simulator.session.version, "commit": provenance(),
+              "ngspice": simulator.session.version, "commit": run_commit(),
               "command": os.environ.get("TWIN_MARGIN_COMMAND", "twin-margin characterise")}
     try:
         if task[0] == "constraint":

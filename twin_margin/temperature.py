@@ -83,8 +83,10 @@ def run(kit, cell, corner_names, model_sets, jobs=2, constraint_step=None):
     calls = [delayed(points)(kit, cell, corner, models, constraint_step)
              for corner in corner_names for models in model_sets]
     pool.release_run_folders()
+    # one job a batch, because a job served by the cache would make joblib bundle the next ones
+    # onto one worker
     try:
-        found = Parallel(n_jobs=jobs, backend="loky")(calls)
+        found = Parallel(n_jobs=jobs, backend="loky", batch_size=1)(calls)
     finally:
         pool.release_run_folders()
     return sorted(found, key=lambda point: (point["models"], point["temperature"]))
