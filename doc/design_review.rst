@@ -156,19 +156,26 @@ sky130 device models are qualified, so the models extrapolate there.
        median and 50 % at worst, against 3.3 % and 12 % for the Magic
        extraction.
      - high
-     - The extracted kind is the product's. The plain kind is not yet built.
-     - signoff's reference check on the sample libraries in CI.
+     - The extracted kind is the product's. The plain kind is a study
+       (``make plain``). Its pooled median meets 25 % at 24.7 %, while its
+       clock-to-Q lies 28 % and 38 % from the kit and stands on the pending
+       list.
+     - signoff's reference check on the sample libraries in CI, and on the
+       plain library by ``make plain`` at commit 4b4bd0f06345 (Validation,
+       Plain netlist).
    * - 16
      - The kit's constraint definition matches none of the method's criteria.
      - Setup of the extracted netlist lay 13 % from the kit at the median for
        pass-fail, 16 % for a 10 % pushout and 28 % for a 5 % pushout, so a
        10 % bound at the default criterion fails.
      - high
-     - The constraint median is held to 20 %, twice the specification's bound,
-       as one figure for the class of constraint arcs. The study of every
-       criterion against the kit, which may tighten it, is not yet made.
+     - The constraint median is held to twice the specification's bound at
+       most, as one figure for the class of constraint arcs, tightened to the
+       measured figure. The study searches the kit's own criterion as well,
+       and its setup and hold medians at tt_025C_1v80 miss 10 % (finding 27).
      - The ``[[goal]]`` on ``kit_median_error_tt_025C_1v80_constraints_pct``
-       in signoff/hd.toml, with ``max = 20``.
+       in each configuration, and the study (Validation, Constraints like for
+       like).
 
 A transient at 1.5 ns clock and D transitions stopped short once in the same
 direct runs, so a failed run is retried once with half the step and Gear
@@ -225,7 +232,8 @@ Review after the first release
 
 The first release was checked from outside the project, and the findings
 below were shown by runs. The table keeps the findings that the refined
-constraint axes answer, in the numbering of that review.
+constraint axes and the shipped-corner study answer, in the numbering of that
+review.
 
 .. list-table:: Findings after the first release
    :header-rows: 1
@@ -253,6 +261,35 @@ constraint axes answer, in the numbering of that review.
      - ``make unseen`` on the sample in CI, and the committed unseen-point
        report of every release library, checked in CI against its library's
        commit. tests/test_unseen.py and tests/test_unseen_spice.py.
+   * - 18
+     - The combined models drift from the kit's own ss and ff corners.
+     - Extracted dfxtp_1 clock-to-Q at ss_100C_1v60 gave cell_rise 0.83 and
+       fall_transition 0.80 of the kit's table at the median, and at
+       ff_n40C_1v95 cell_rise 1.18 and rise_transition 1.36, while the
+       discrete models gave 0.94 to 1.06 on delays.
+     - high
+     - The libraries keep the combined models. ``make study`` characterises
+       every released cell at the kit's corners next to the targets with both
+       model sets, and the comment and report of every target-corner library
+       give the bias of the nearest shipped corners and the spread of the
+       model sets at the target.
+     - ``make study`` at commit 4b4bd0f06345 and its tables (Validation,
+       Shipped-corner study), tests/test_kitcompare.py and the bias tests of
+       tests/test_liberty.py and tests/test_report.py.
+   * - 27
+     - Constraints pass the kit comparison only pooled.
+     - Setup alone lay 23.5 to 26.1 % from the kit at the median, hold 14 to
+       16 %, and the kit's groups state ``violation_delay_degrade_pct : 10``
+       where the libraries write 5.
+     - medium
+     - One search gives the pushout at both fractions, and the study compares
+       setup and hold apart at each criterion. At the kit's criterion the
+       tt_025C_1v80 medians still miss 10 % (setup 16.6 % and 11.5 %, hold
+       10.6 % and 11.1 % for hd and hdll), with a difference that grows with
+       the clock transition, so no gate is made and the arcs past 10 % stand
+       on the pending list by full key.
+     - tests/test_search_logic.py (the kit criterion), ``make study`` at
+       commit 4b4bd0f06345 (Validation, Constraints like for like).
    * - 21
      - The pushout check reads the shipped axes only.
      - On 7-point axes 40 of 49 written points of a table would never be

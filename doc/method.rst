@@ -817,7 +817,9 @@ pass-fail), and the clock-to-Q at the pushout offset with its growth over
 nominal. The Markdown gives the smallest and the largest slews of each table,
 and the CSV every grid point. The first line names the generator, the report
 names the commit and command of the characterisation run, and the report of an
-extrapolated corner opens with the extrapolation statement.
+extrapolated corner opens with the extrapolation statement. The report of a
+target corner ends with the bias of the nearest shipped corners and the spread
+of the two model sets (Device models at the kits' own corners).
 
 Sample and release
 ------------------

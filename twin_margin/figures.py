@@ -327,7 +327,7 @@ def bias_picture(path, out_png):
     drawing.colorbar(image, ax=list(axes), shrink=0.8, fraction=0.05,
                      label=f"project minus kit, % of the kit (clipped at ±{BIAS_LIMIT:g})")
     drawing.suptitle(f"Shipped-corner study, {data['run']}")
-    drawing.subplots_adjust(left=0.2, right=0.82)
+    drawing.subplots_adjust(left=0.2, right=0.82, hspace=0.35)
     out = Path(out_png)
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.savefig(out, format="png", dpi=DPI, metadata={"Software": None})

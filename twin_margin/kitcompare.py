@@ -416,6 +416,9 @@ def main(argv=None):
         command.add_argument("--run", required=True,
                              help="run that made the libraries (make study at commit ...)")
         command.add_argument("--out", required=True)
+        if name == "bias":
+            command.add_argument("--models", choices=("combined", "both"), default="combined",
+                                 help="model sets to write (the libraries read combined alone)")
     args = parser.parse_args(argv)
     arguments = sys.argv[1:] if argv is None else argv
     line = shlex.join([*PROGRAM.split(), *arguments])
@@ -437,9 +440,10 @@ def main(argv=None):
                 both["kit"][key] = Path(str(folder).replace("-written", "-kit"))
             path = constraint_tables(both, args.out, args.run, command=line, expected=expected)
         elif args.command == "bias":
-            # the libraries state the bias of the set they are made with
-            released = {key: folder for key, folder in found.items() if key[1] == "combined"}
-            path = write_bias(released, args.out, args.run, command=line, expected=expected)
+            # the libraries state the bias of the set they are made with, the study both
+            chosen = {key: folder for key, folder in found.items()
+                      if args.models == "both" or key[1] == args.models}
+            path = write_bias(chosen, args.out, args.run, command=line, expected=expected)
         else:
             path = rst_tables(found, args.out, args.run, command=line, expected=expected)
     except CharacterisationError as problem:
