@@ -1110,6 +1110,7 @@ def test_target_corner_states_the_bias_of_the_nearest_shipped_corners(tmp_path):
             "median signed error of ss_n40C_1v60 / ss_100C_1v60 (test case run): "
             "cell_rise -8.3 / -11.2 %") in comment
     assert "hold -0.5 / -3.4 %" in comment
+    assert "125 C. Bias of the combined" in comment and ".." not in comment
     # discrete minus combined of the case, 12.3 ps at every figure
     assert ("Spread of the discrete against the combined device models here for dfxtp_1, at the "
             "smallest and largest slews: setup +12.3 to +12.3 ps, hold +12.3 to +12.3 ps, "

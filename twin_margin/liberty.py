@@ -309,7 +309,7 @@ def _comment(command: str, corner: corners.Corner, left_out=(), source: str | No
     if corner.extrapolated:
         text += f". {corner.extrapolation_note}"
     if bias:
-        text += f". {bias}"
+        text = f"{text.rstrip('.')}. {bias}"
     return text
 
 
