@@ -474,6 +474,39 @@ re-measured.
        chosen before the run from the previous point's transition would have
        served the largest load of a row only, some 15 to 20 % of the run time
 
+Shipped-corner study
+--------------------
+
+The study is not part of CI. Each characterisation below started with an empty
+cache for its decks, on the 8-core machine while up to ten other simulation
+processes shared it, so the times are upper figures. The other study runs
+took decks from the cache of earlier runs and are not given.
+
+.. list-table:: Wall time of study characterisations
+   :header-rows: 1
+
+   * - run
+     - tables
+     - workers
+     - time
+   * - ``make study-characterise KIT=hd MODELS=combined`` at ss_n40C_1v60 and
+       ss_100C_1v60 (commit 45cf406)
+     - 62 tasks of dfxtp_1 and dfrtp_4
+     - 2
+     - 51 min 25 s
+   * - ``make study-characterise KIT=hdll MODELS=combined`` at ss_n40C_1v44
+       (commit 45cf406)
+     - 19 tasks of dfrtp_4
+     - 2
+     - 16 min 29 s
+   * - ``make plain`` (commit 35b352a)
+     - 12 tasks of dfxtp_1
+     - 1
+     - 12 min 13 s
+
+The searches of the study asked 21.5 runs a point at the written criterion and
+3.9 more for the kit's (Validation, Constraints like for like).
+
 Wall time
 ---------
 

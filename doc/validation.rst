@@ -573,15 +573,13 @@ Medians against the kit
 
 signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
-``[[goal]]`` of each configuration (at most 20 %). The figures below come from
-the reference check of ``signoff run signoff/CONFIGURATION.toml`` on the
-libraries made at commit 274b686, and were committed with commit 72d50bf. No
-record names the commit of those signoff runs. The CI run on a clean clone of
-commit 7d9c864, which signed off all four configurations on those libraries,
-is the likely source. The figures were not re-measured since, although the
-release libraries were rebuilt at commits ee11fbc and d6700de, the sample
-libraries were searched again on refined axes, and hd_release and hdll_release
-no longer hold dfstp_2.
+``[[goal]]`` of each configuration. The figures below come from ``signoff run
+signoff/CONFIGURATION.toml --only reference`` on the release libraries made by
+``make libs`` at commit 4e84f68 and on the sample made by ``make sample`` at the
+same commit. Each goal is the measured constraint median rounded up to the next
+whole percent, so that a later build cannot drift past it unseen. The bound stays
+above the specification's 10 % because the kit's constraint definition matches
+none of the method's criteria (Constraints like for like).
 
 .. list-table:: Median error at tt_025C_1v80 (%)
    :header-rows: 1
@@ -590,22 +588,27 @@ no longer hold dfstp_2.
      - cells
      - delays and transitions
      - constraints
+     - goal
    * - hd
      - dfxtp_1
      - 5.23
-     - 19.28
+     - 18.35
+     - 19
    * - hdll
      - dfrtp_4
-     - 3.40
-     - 19.71
+     - HDLL_DELAYS
+     - HDLL_CONSTRAINTS
+     - HDLL_GOAL
    * - hd_release
-     - dfxtp_1, dfrtp_4, dfstp_2
-     - 4.75
-     - 18.86
+     - dfxtp_1, dfrtp_4
+     - 3.59
+     - 17.35
+     - 18
    * - hdll_release
-     - dfrtp_4, dfstp_2
-     - 4.23
-     - 18.11
+     - dfrtp_4
+     - HDLLR_DELAYS
+     - HDLLR_CONSTRAINTS
+     - HDLLR_GOAL
 
 Shipped-corner study
 --------------------

@@ -124,3 +124,24 @@ def test_unknown_commit_fails(tmp_path):
     library(folder, "a.lib", "twin-margin: make libs at commit 0123456789ab")
     with pytest.raises(CharacterisationError, match="cannot compare commit 0123456789ab"):
         stale_libraries(folder / "lib", folder)
+
+
+@pytest.mark.parametrize("tail, found", [
+    ("", "4e84f6831a5b"),
+    (". Bias of the combined device models (make study at commit 4b4bd0f06345): setup +6.7 %",
+     "4e84f6831a5b"),
+])
+def test_library_commit_is_the_first_of_its_comment(tmp_path, tail, found):
+    from twin_margin.release import made_at
+    path = tmp_path / "sky130_fd_sc_hd__ss_n55C_1v60.lib"
+    path.write_text(f'library ("x") {{\n    comment : "twin-margin: make libs at commit '
+                    f'4e84f6831a5b. Made with extracted netlists{tail}";\n}}\n')
+    assert made_at(path) == found
+
+
+def test_library_whose_own_commit_had_changes_names_none(tmp_path):
+    from twin_margin.release import made_at
+    path = tmp_path / "sky130_fd_sc_hd__ss_n55C_1v60.lib"
+    path.write_text('library ("x") {\n    comment : "twin-margin: make libs at commit 4e84f6831a5b '
+                    'with uncommitted changes. Bias (make study at commit 4b4bd0f06345)";\n}\n')
+    assert made_at(path) is None

@@ -25,7 +25,9 @@ def unnamed_libraries(library_folder, configuration_folder):
     return sorted(path.name for path in folder.glob("*.lib") if path.name not in named)
 
 
-MADE_AT = re.compile(r'comment : "[^"]*\bat commit ([0-9a-f]{7,40})( with uncommitted changes)?')
+# the first commit of the comment is the library's own, because the bias sentence of a target
+# corner names the commit of the study after it
+MADE_AT = re.compile(r'comment : "[^"]*?\bat commit ([0-9a-f]{7,40})( with uncommitted changes)?')
 
 
 def made_at(library):
