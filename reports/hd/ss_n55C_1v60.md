@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit 3210f5ae6e69, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 6 --refine --seeds lib/seeds`.
+Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -46,3 +46,34 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 Delay tables:
 
 - CLK to Q: no side state
+
+## Device models
+
+The libraries use the combined device models. The shipped-corner study (make study at commit 4b4bd0f06345) compared its tables with the kit's at the nearest shipped corners, and this table gives the median signed error of each table type (%). The constraints are at the written criterion, the kit's at its own.
+
+| table | ss_n40C_1v60 combined | ss_100C_1v60 combined |
+| --- | --- | --- |
+| cell_rise | -12.0 | -13.0 |
+| cell_fall | -6.8 | -12.1 |
+| rise_transition | -4.9 | -10.5 |
+| fall_transition | -12.7 | -17.1 |
+| clear | -18.6 | -19.0 |
+| setup | -3.1 | +6.7 |
+| hold | +9.5 | +7.5 |
+
+The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hd__dfxtp_1, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60 --corner ss_150C_1v60 --models combined --models discrete --kit-corner ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 2 --out build/study/temperature_hd.json`).
+
+| figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
+| --- | --- | --- | --- | --- |
+| setup rise | 0.01 | 198.58 | 220.63 | +22.05 |
+| setup fall | 0.01 | 282.96 | 379.65 | +96.69 |
+| hold rise | 0.01 | -58.55 | -54.23 | +4.33 |
+| hold fall | 0.01 | -26.32 | -38.84 | -12.53 |
+| clock-to-Q rise | 0.01 | 496.79 | 588.10 | +91.31 |
+| clock-to-Q fall | 0.01 | 566.53 | 590.43 | +23.90 |
+| setup rise | 1.5 | 289.07 | 290.86 | +1.78 |
+| setup fall | 1.5 | 664.00 | 691.56 | +27.56 |
+| hold rise | 1.5 | -191.31 | -175.50 | +15.81 |
+| hold fall | 1.5 | -407.00 | -384.55 | +22.45 |
+| clock-to-Q rise | 1.5 | 1027.21 | 1187.08 | +159.86 |
+| clock-to-Q fall | 1.5 | 1087.77 | 1179.68 | +91.91 |
