@@ -596,9 +596,9 @@ none of the method's criteria (Constraints like for like).
      - 19
    * - hdll
      - dfrtp_4
-     - HDLL_DELAYS
-     - HDLL_CONSTRAINTS
-     - HDLL_GOAL
+     - 3.02
+     - 15.08
+     - 16
    * - hd_release
      - dfxtp_1, dfrtp_4
      - 3.59
@@ -606,9 +606,9 @@ none of the method's criteria (Constraints like for like).
      - 18
    * - hdll_release
      - dfrtp_4
-     - HDLLR_DELAYS
-     - HDLLR_CONSTRAINTS
-     - HDLLR_GOAL
+     - 3.02
+     - 15.08
+     - 16
 
 Shipped-corner study
 --------------------

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit 3210f5ae6e69";
+    comment : "twin-margin: make sample at commit a8b47e098cdf. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";

@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit 3210f5ae6e69, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 6 --refine --seeds lib/seeds`.
+Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,3 +27,34 @@ Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+## Device models
+
+The libraries use the combined device models. The shipped-corner study (make study at commit 4b4bd0f06345) compared its tables with the kit's at the nearest shipped corners, and this table gives the median signed error of each table type (%). The constraints are at the written criterion, the kit's at its own.
+
+| table | ss_n40C_1v44 combined |
+| --- | --- |
+| cell_rise | -6.5 |
+| cell_fall | +1.0 |
+| rise_transition | -1.4 |
+| fall_transition | -9.2 |
+| clear | -17.8 |
+| setup | +2.0 |
+| hold | +11.0 |
+
+The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2 --out build/study/spread_hdll.json`).
+
+| figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
+| --- | --- | --- | --- | --- |
+| setup rise | 0.01 | 244.26 | 259.85 | +15.59 |
+| setup fall | 0.01 | 229.49 | 346.04 | +116.55 |
+| hold rise | 0.01 | -76.39 | -72.24 | +4.15 |
+| hold fall | 0.01 | -6.27 | -27.22 | -20.95 |
+| clock-to-Q rise | 0.01 | 726.65 | 789.66 | +63.01 |
+| clock-to-Q fall | 0.01 | 1035.76 | 1112.54 | +76.78 |
+| setup rise | 1.5 | 300.15 | 295.74 | -4.41 |
+| setup fall | 1.5 | 516.28 | 558.80 | +42.52 |
+| hold rise | 1.5 | -191.89 | -181.32 | +10.57 |
+| hold fall | 1.5 | -250.71 | -237.49 | +13.22 |
+| clock-to-Q rise | 1.5 | 1162.41 | 1273.31 | +110.90 |
+| clock-to-Q fall | 1.5 | 1462.35 | 1588.25 | +125.91 |

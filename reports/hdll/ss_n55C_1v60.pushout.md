@@ -2,7 +2,7 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit 3210f5ae6e69. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit 4e84f6831a5b. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
