@@ -618,12 +618,15 @@ and ff corners follow the discrete ones, so the study measures both sets at the
 kit's own corners next to the targets. ``make study`` at commit 4b4bd0f06345
 characterised hd dfxtp_1 and dfrtp_4, and hdll dfrtp_4, on the shipped axes
 (3 by 3 constraints, 7 by 7 delays) at every studied corner with the combined
-models, and DISCRETE_RUN with the discrete models, each with constraints at the
+models, and at commits 4e84f6831a5b (hd) and fcdfe3d65726 (hdll) with the
+discrete models, each with constraints at the
 written 5 % and at the kit's own 10 %. signoff's reference check (``signoff run
 signoff/study_KIT.toml --only reference``) compared each library with the kit's
 tables of the same corner. The tables come from its
 ``models/reference.CORNER.csv`` through ``python3 -m twin_margin.kitcompare
-tables``, and the picture from ``python3 -m twin_margin.figures bias``. Every
+tables``, and the picture from ``python3 -m twin_margin.figures bias`` on the
+medians of both sets (``doc/study/bias_both.json``, written by ``python3 -m
+twin_margin.kitcompare bias --models both``). Every
 studied corner lies within the qualified range of the device models.
 
 .. include:: study/kit_comparison.rst
@@ -638,8 +641,20 @@ ss_100C_1v60, 12.3 % at ff_n40C_1v95 and 11.9 % at ff_100C_1v95, and of hdll
 14.1 % at ss_n40C_1v44 and 8.7 % at ff_100C_1v95. The combined models are
 faster than the kit at ss (bias -5 to -19 %) and slower at ff (+6 to +22 %),
 which is the narrower process spread that the review found in direct runs
-(finding 18). DISCRETE_FINDING These medians are findings of the study and
-not a gate. They are stated in the comment and report of every library of a
+(finding 18). The discrete models meet 10 % at every hd corner (signoff's
+pooled median 4.4 % at ss_n40C_1v60, 3.9 % at ss_100C_1v60, 8.3 % at
+ff_n40C_1v95, 9.8 % at ff_100C_1v95, 7.0 % at tt_100C_1v80 and 6.5 % at
+tt_025C_1v80) and at hdll ss_n40C_1v44 (4.4 %) and tt_025C_1v80 (7.7 %), and
+miss at hdll ff_100C_1v95 (10.2 %). So the kit's ss and ff tables follow the
+discrete models, and at the typical corners the combined models lie closer to
+the kit. These medians are findings of the study and not a gate.
+
+One arc failed in the study and is left out of its library, named in the
+library's comment. The search of hd dfxtp_1 setup_D_fall with the discrete
+models at ff_n40C_1v95 stopped at clock 1.5 ns and data 0.5 ns, because Q was
+not at its starting rail before the clock edge at an offset of -38.85 ps. It
+stands on ``signoff/pending`` as a miss of the study. The combined models passed
+the same table. They are stated in the comment and report of every library of a
 target corner as the bias of its nearest shipped corners.
 
 Constraints like for like
@@ -686,6 +701,13 @@ So most of the miss grows with the clock ramp, and a smaller part of about
 and times the clock at its 50 % crossing, as the kit's header states. The
 kit's driver waveform is not stated in its Liberty, and it was not measured
 here, so the origin of the shift is not shown.
+
+The model set was measured too. With the discrete models the tt_025C_1v80
+kit-criterion medians are 13.2 % (setup) and 9.6 % (hold) for hd, and 7.5 %
+and 6.9 % for hdll, and the same growth with the clock transition stands (hd
+setup +8.4, +12.0 and +35.5 ps, hold +9.9, -2.6 and -23.0 ps). So for hdll the
+remaining miss of the combined models is mostly their model set, while for hd
+the clock dependence remains with either set.
 
 Temperature
 -----------

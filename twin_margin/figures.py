@@ -326,7 +326,7 @@ def bias_picture(path, out_png):
         axis.set_title(f"{kit}: median signed error against the kit's tables (%)", fontsize=10)
     drawing.colorbar(image, ax=list(axes), shrink=0.8, fraction=0.05,
                      label=f"project minus kit, % of the kit (clipped at ±{BIAS_LIMIT:g})")
-    drawing.suptitle(f"Shipped-corner study, {data['run']}")
+    drawing.suptitle(f"Shipped-corner study\n{data['run']}", fontsize=10)
     drawing.subplots_adjust(left=0.2, right=0.82, hspace=0.35)
     out = Path(out_png)
     out.parent.mkdir(parents=True, exist_ok=True)
