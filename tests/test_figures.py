@@ -50,7 +50,7 @@ def kit_entry(temperature):
 
 
 def study(temperatures=FULL_RANGE, kit_temperatures=(-40.0, 100.0)):
-    return {"generated_by": "by hand", "model_sets": ["combined", "discrete"],
+    return {"generated_by": "a case of the tests, not a measurement", "model_sets": ["combined", "discrete"],
             "points": [point(models, temperature) for models in ("combined", "discrete")
                        for temperature in temperatures],
             "kit": [kit_entry(temperature) for temperature in kit_temperatures]}

@@ -312,7 +312,7 @@ def test_target_corner_report_gives_the_spread_of_the_model_sets(tmp_path):
     lines = run(tmp_path, SS)[0]
 
     assert any("for sky130_fd_sc_hd__dfxtp_1, which a designer may carry" in line for line in lines)
-    # discrete minus combined, 212.3 against 200 ps, by hand
+    # discrete minus combined of the case, 212.3 less 200 ps
     assert "| setup rise | 0.01 | 200.00 | 212.30 | +12.30 |" in lines
     assert "| clock-to-Q fall | 1.5 | 1030.00 | 1042.30 | +12.30 |" in lines
 

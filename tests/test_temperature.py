@@ -8,7 +8,7 @@ from twin_margin import CharacterisationError, pool, tables, temperature
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
-# values read by hand from sky130_fd_sc_hd__ss_n40C_1v60.lib, cell dfxtp_1
+# grid values of the kit's sky130_fd_sc_hd__ss_n40C_1v60.lib, cell dfxtp_1, copied from its tables
 
 def test_kit_points_of_hd_dfxtp_1_at_ss_n40C_1v60():
     found = temperature.kit_points("hd", "dfxtp_1", "ss_n40C_1v60")
