@@ -390,7 +390,11 @@ clock-to-Q, the full clock ramp and the full D ramp. The first grid point of a
 task starts from an estimate of 0.6 ns, and every later point starts from the
 nominal clock-to-Q of the point before it. When the first nominal differs from
 the estimate by more than 25 %, the estimate is replaced by that nominal, ``L``
-is recomputed and the nominal is run again.
+is recomputed and the nominal is run again. The window after the edge lasts
+three estimates, so an output slower than that shows no transition at the
+first nominal. The estimate is then doubled and the nominal run again, at most
+twice, before the search fails (hdll dfrtp_4 at ss_n40C_1v44 on the discrete
+models, whose Q falls 1.75 ns after the clock).
 
 The nominal run is then repeated at ``L / 2``. The lead is flat when that run
 passes and its clock-to-Q lies within 0.1 % of the nominal. Otherwise ``L`` is
