@@ -656,6 +656,15 @@ that run only, by under a minute. Commit dc099c1, with asynchronous arcs of
 each clock state and the same constraint work, took 46 min 5 s an hour later.
 The same work has spanned 44 to 60 minutes on this machine.
 
+The clean clone of commit 3496e51, the commit of the shipped-corner study, took
+52 min 45 s (``CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run``), while
+a clean clone of commit 699073e ran on two other cores at the same time and took
+52 min 40 s. Its steps took 6 min 3 s for the tests (1103 of them, 136 more than
+at commit dc099c1), 12 min 4 s for the hd sample, 9 min 42 s and 3 min 31 s for
+its unseen points and pushout re-simulation, 10 min 10 s for the hdll sample,
+4 min 26 s and 1 min 34 s for its checks, and 4 min 55 s for the four signoff
+runs. Both runs were green.
+
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
 
