@@ -2,6 +2,8 @@ PYTHON ?= python3
 JOBS ?= 2
 KIT ?= hd
 TM = $(PYTHON) -m twin_margin.cli
+# the build folder of the commands, which TWIN_MARGIN_BUILD moves
+BUILD = $(or $(TWIN_MARGIN_BUILD),build)
 
 # the CI sample of each kit
 SAMPLE_CELLS_hd = dfxtp_1
@@ -12,8 +14,8 @@ SAMPLE_CELLS = $(SAMPLE_CELLS_$(KIT))
 SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
 
 # the release, committed in lib/ and signed off without rebuilding
-RELEASE_CELLS_hd = dfxtp_1 dfrtp_4
-RELEASE_CELLS_hdll = dfrtp_4
+RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2
+RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
 RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60
 RELEASE_KITS = hd hdll
 COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
@@ -80,7 +82,7 @@ fault-latch:
 
 sample-copy:
 	mkdir -p lib/sample
-	cp $(foreach corner,$(SAMPLE_CORNERS),build/lib/sky130_fd_sc_$(KIT)__$(corner).lib) lib/sample/
+	cp $(foreach corner,$(SAMPLE_CORNERS),$(BUILD)/lib/sky130_fd_sc_$(KIT)__$(corner).lib) lib/sample/
 
 # the sample's reports go to build/reports, so that only release-kit writes reports/
 report:
@@ -138,4 +140,4 @@ study:
 		$(MAKE) study-characterise study-libraries KIT=$$kit MODELS=$$models || exit 1; done; done
 
 clean:
-	rm -rf build/results build/lib build/run build/validate
+	rm -rf $(BUILD)/results $(BUILD)/lib $(BUILD)/run $(BUILD)/validate

@@ -773,3 +773,96 @@ without simulation.
      - No change needed. A missed run is one end of the bracket, and only the
        other end is run, so a missed point costs the runs of the earlier pass.
      - tests/test_search_logic.py (a known offset just past the tolerance).
+
+Review after the second release
+-------------------------------
+
+The second release (dfxtp_1 and dfrtp_4 of hd, dfrtp_4 of hdll, on refined
+constraint axes) was checked from outside the project: random points between
+the grid points searched on separately extracted netlists, a clean-clone CI
+run, and the build's own counts. Every constraint point lay within 3 ps (worst
+2.67 ps), and the findings below are about cost and structure. Counts of the
+new refinement come from the release build named in Budget (Refinement).
+
+.. list-table:: Findings after the second release
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 32
+     - Refinement cost too much to reach the specification's cells and
+       corners.
+     - The release build of commit ee11fbc spent 2,000 to 3,800 runs a
+       table in probes and 280 to 443 in the confirming pass, and dfstp_2 of
+       both kits was left out.
+     - high
+     - The nominal run is shared along a row, probes are decided by bracket
+       (two runs), pass-fail is searched at written points only, a fresh
+       table is written from its own searches, and a seeded table is searched
+       again from its seed.
+     - The runs of every refined table in Budget (Refinement), from a build
+       with an empty cache.
+   * - 33
+     - Three corners locked in one file could only land together.
+     - A landing that builds ss_150C_1v60 alone cannot include a file that
+       also names the two ff libraries.
+     - high
+     - The lock holds ss_150C_1v60 and the ff corners in files of their own,
+       copied unchanged, and the old joint file is deleted.
+     - The release configurations in CI, each including the file of the
+       corners it has built.
+   * - 34
+     - A cost goal below the sum of its parts.
+     - A carried 8 by 7 grid needs 56 full searches and 139 probes before any
+       confirming run, and the unseen check was in no count.
+     - high
+     - The goal is a sum of parts: 12 runs a written point, 2 a probe
+       bracket, 4 more a measured probe, 6 an unseen point, and the nominal
+       runs of each row.
+     - ``python3 -m twin_margin.budget`` over the release results and the
+       unseen-point reports, in Budget (Refinement).
+   * - 35
+     - A bracket gives no size, but the split rule and the re-check need
+       sizes.
+     - A centre 3.6 ps off with edges at 2.0 ps along one axis and 0.4 ps
+       along the other is split on both axes when the edges only pass.
+     - high
+     - A failing centre and the edge probes beside it are measured, a probe
+       whose bilinear value a split moves by more than 0.01 ps is bracketed
+       again, and at the cap every failing probe is measured.
+     - tests/test_refine.py (unequal edge misses in both orders, a probe
+       bracketed again after a split, the miss at the cap).
+   * - 36
+     - Carried axes fail at the cap and over-refine flat corners.
+     - hd dfrtp_4 hold_D_fall at ss_n55C_1v60 has an 11-point data axis.
+     - high
+     - Axes are not carried between corners. Each corner refines from the
+       shipped axes.
+     - The axes of each corner's tables in Budget (Refinement).
+   * - 37
+     - Tables could depend on the order of the pool, and the import circle
+       stayed.
+     - ``refine.bilinear`` imported ``tables.interpolate``, and the task
+       runner in ``tables.py`` imported the pool, which imported it back.
+       ``release.py`` and ``unseen.py`` imported each other.
+     - medium
+     - No carrying. ``interpolate`` and the bracket live in ``bracket.py``,
+       which imports neither the tables nor the pool. The task runner is
+       ``tasks.py``, and the unseen-report check of the release is in
+       ``unseen.py``.
+     - tests/test_imports.py (no circle in the package's imports, including
+       those inside functions).
+   * - 38
+     - Run counts changed meaning with the cache.
+     - A promoted probe's runs were asked again and counted twice, and a
+       rebuild that the cache served recorded 0 runs.
+     - medium
+     - Decks requested, simulated, served and retried are recorded apart for
+       each part, and the goal is judged on a build with an empty cache.
+     - tests/test_bracket.py (a served deck counted as served and a retried
+       one as retried).

@@ -8,9 +8,9 @@ cell netlist inlined, runs them in the libngspice session of its worker, and
 reads pass or fail and crossing times from the saved vectors. Setup and hold are
 searched for two offsets, the pass-fail offset and the pushout offset, and the
 pushout offset is the value that is written. A release build refines the
-constraint axes until bilinear interpolation meets the searches between the
-grid points, then searches every point of the refined grid once more from its
-own offsets. Each task writes one result file. The Liberty writer turns the
+constraint axes until the pushout between the grid points lies within 2.5 ps
+of bilinear interpolation, and a table with a committed seed is searched again
+from its seed instead. Each task writes one result file. The Liberty writer turns the
 result files of a cell into one fragment per corner, and the fragments of a kit
 and corner are merged into one library. A batch ngspice deck then re-runs every
 written pushout point apart from the libngspice session, and direct searches
@@ -478,6 +478,14 @@ deck's title line at debug level. A third failure raises an error
 that names the deck, and the next deck loads its circuit afresh. The ngspice
 version line of the session is recorded in every result file.
 
+An asynchronous deck keeps clear of that lattice. Past a quiet breakpoint
+ngspice takes 1.5 largest steps and then whole steps, so a span of an odd number
+of half steps ends about 1e-21 s short of the next breakpoint, and the step that
+is left fails. A pin ramp of that length (1.875 ns, the hdll transition of
+1.5 ns) is run at the step that makes it whole steps (1.9989 ps), and a tail of
+that length is lengthened by half a step. ``.option minbreak`` cannot do this,
+because the task of a ``tran`` command does not copy it.
+
 Deck cache
 ----------
 
@@ -579,66 +587,86 @@ Times are in ns and capacitances in pF, as in the kit.
 Refinement
 ----------
 
-A release build (``--refine``) refines every constraint table. The table is
-first searched at every point of the shipped axes, cold at the first point of
-a row and from the row's trend after it. Each round then probes, with a full
-search warm-started from the bilinear value of the table as it stands (both
-brackets 10 ps either side, four times the threshold):
+A release build (``--refine``) refines every constraint table. Nominal
+clock-to-Q depends on the clock transition and the Q edge only, because D has
+settled ``L`` before the edge. It is therefore simulated once for each clock
+transition of a table, at the lead of the table's longest data ramp, with its
+``L / 2`` flatness check, and every search, probe and unseen point of that row
+takes it as its own nominal run. A row whose flatness check fails after its
+lead doublings has no shared nominal, and each of its points runs its own.
+
+The table is first searched at every point of the shipped axes, cold at the
+first point of a row and from the row's trend after it (10 ps either side).
+Each round then judges, against the bilinear value of the table as it stands:
 
 - the midpoint of every new interval of each axis, on every grid line of the
   other axis
 - the centre of every cell that has a new interval
+- every earlier probe whose bilinear value a split has moved by more than
+  0.01 ps, such as the centre of an earlier cell that now lies on a new grid
+  line
 
-In the first round every interval is new. After a round every probe made so
-far is held against the table as it stands, so that the centre of an earlier
-cell that now lies on a new grid line is judged as a probe of that line. An
-interval splits, its midpoint becoming an index point, when a probe on one of
-its grid lines misses the bilinear value by more than 2.5 ps. A cell whose
-centre misses by more than 2.5 ps, and neither of whose intervals splits
-already, splits the interval whose own line probes miss by more than half the
-centre's miss, or both when neither or both do. Grid points that no probe has
-searched are then searched, and the halves of the split intervals are the new
-intervals of the next round. Refinement ends when a round splits nothing.
+A probe runs the bilinear pushout offset 2.5 ps to either side and passes when
+the clock-to-Q of the earlier run lies above ``(1 + f)`` times the nominal and
+that of the later run at or below it. A run in which Q fails counts on the near
+side. A probe whose two runs lie on one side fails, and is never taken as a
+pass. A probe that was measured is judged again from its measured offset
+without a run.
 
-A round that would take an axis past 16 points ends the table. The task fails
-with the worst miss, the arc is left out of the library, and it must stand on
-``signoff/pending`` as ``twin-margin:arc:KIT/CORNER/CELL/ARC``.
+An interval splits, its midpoint becoming an index point, when a probe on one
+of its grid lines fails. A cell whose centre fails, and neither of whose
+intervals splits already, needs sizes, so its centre and the edge probes beside
+it are measured: the two runs of the probe are moved out fourfold until they
+bracket the target, halved until the near end passes, and finished with the
+pushout steps of the search (to 0.2 ps or 0.05 % of the target). The cell then
+splits the interval whose edge probes miss by more than half the centre's
+miss, or both when neither or both do. Every new grid point gets a full search
+(pass-fail and pushout), warm-started 5 ps either side of the bilinear values,
+or of its measured pushout when its probe was measured, with the pass-fail
+prediction moved by the same amount. Pass-fail is searched at written grid
+points only. The halves of the split intervals are the new intervals of the
+next round, and refinement ends when a round splits nothing.
 
-Confirming pass and seeds
--------------------------
+A round that would take an axis past 16 points ends the table. Every failing
+probe is then measured, the task fails with the worst measured miss, the arc
+is left out of the library, and it must stand on ``signoff/pending`` as
+``twin-margin:arc:KIT/CORNER/CELL/ARC``.
 
-After refinement the pushout of every point of the refined grid is searched
-once more, warm-started from its own refinement search. The estimate is that
-search's nominal. After the nominal and flatness runs, the known pushout offset
-is run. It is the point's pushout when its clock-to-Q lies within 0.05 % of
-(1 + f) times this pass's nominal, the tolerance that ends every pushout
-search, and the point then took three runs. A point whose output fails there
-fails by name. Otherwise that run is one end of the pushout bracket, which
-starts 0.5 ps either side of the known offset (a pushout that stopped within
-0.05 % of its target can lie that far from the crossing) and is moved out
-fourfold while an end misbehaves. The refinement's pass-fail offset bounds the
-bracket, and is run, and must pass, only when the bracket reaches it. The
-written table comes from this pass, and the pass-fail offset of each point is
-that of its refinement search, found by bisection as every search finds it.
-The refined axes and the refinement offsets (pass-fail, pushout and nominal of
-every grid point) are collected by ``twin-margin seeds`` into one seed file
-per kit and corner, ``lib/seeds/LIBRARY__CORNER.json``, which is committed with
-the release.
+A freshly refined table is written from its own searches, with no second pass.
+Each table records the decks requested, simulated, served by the cache and
+retried for each part of its work (``nominal``, ``grid``, ``probes`` and
+``confirming``), every probe with its bilinear value, its verdict, its measured
+offset and its number of brackets, and each round of refinement.
 
-``--seeds lib/seeds`` runs the confirming pass alone from the committed seed
-file, which is what ``make sample`` does in CI. The sample therefore repeats
-the release's own pass at the release's axes, and signoff's rebuilt check
-holds it to the committed copy. A seed whose axes lack a shipped point, whose
-points do not fill its axes, whose pushout lies on the failing side of its
-pass-fail, or that cannot be read, is refused.
+Seeds
+-----
 
-``make libs`` runs ``--refine --seeds lib/seeds``, so a table with a
-committed seed is searched again from it, and only a table without one is
-refined. Its result records the seed file's commit and command
-(``seeded_from``), and the seed file written after the run holds that seed
-unchanged. A seeded table is therefore refined again only when its seed is
-deleted. Nothing re-refines it when the sources change, and the unseen-point
-check of the rebuilt library is what holds its axes to the 3 ps bound.
+The refined axes and offsets (pass-fail, pushout and nominal of every grid
+point) are collected by ``twin-margin seeds`` into one seed file per kit and
+corner, ``lib/seeds/LIBRARY__CORNER.json``, which is committed with the
+release.
+
+``--seeds lib/seeds`` searches every point of a seeded table again from its
+seed, which is what ``make sample`` does in CI. After the row's shared nominal
+the known pushout offset is run. It is the point's pushout when its clock-to-Q
+lies within 0.05 % of ``(1 + f)`` times the nominal, the tolerance that ends
+every pushout search. A point whose output fails there fails by name.
+Otherwise that run is one end of the pushout bracket, which starts 0.5 ps
+either side of the known offset and is moved out fourfold while an end
+misbehaves. The seed's pass-fail offset bounds the bracket, and is run, and
+must pass, only when the bracket reaches it. The sample therefore repeats the
+release's axes and offsets, and signoff's rebuilt check holds it to the
+committed copy. A seed whose axes lack a shipped point, whose points do not
+fill its axes, whose pushout lies on the failing side of its pass-fail, or that
+cannot be read, is refused.
+
+``make libs`` runs ``--refine --seeds lib/seeds``, so a table with a committed
+seed is searched again from it, and only a table without one is refined. A
+change of sources therefore costs a seeded pass, not a refinement. Its result
+records the seed file's commit and command (``seeded_from``), and the seed file
+written after the run holds that seed unchanged. A seeded table is refined
+again only when its seed is deleted, and the unseen-point check of the rebuilt
+library is what holds its axes to the 3 ps bound.
 
 Unseen points
 -------------
@@ -653,11 +681,13 @@ midpoints.
 At each point the direct value is searched with the method's own criterion,
 the pushout at the table's ``violation_delay_degrade_pct``, at half the
 corner's constraint step, so that an error of the step the table was made at
-shows as error. The nominal run at
-``L`` (the estimate read from the library's own clock-to-Q table at 0.5 fF) and
-its flatness run come first. Then the bilinear table value is run 3 ps to either
-side, and an end is moved out fourfold until the two bracket the target.
-Halvings follow while the near end does not transition, and then the pushout
+shows as error. The nominal of each clock transition is simulated once, at
+the lead of the table's longest data ramp (the estimate read from the
+library's own clock-to-Q table at 0.5 fF), and shared by the points of that
+row as in refinement. The bilinear table value is then measured as a
+refinement probe is measured, by the same bracket code (``bracket.py``): run
+3 ps to either side, an end moved out fourfold until the two bracket the
+target, halvings while the near end does not transition, and then the pushout
 steps of the search. The error is the direct value less the table value, the
 figure is the worst absolute error of each table, and the bound is the
 specification's 3 ps.
@@ -668,7 +698,8 @@ skipped and the skip is printed. A table whose values do not fill its axes
 fails. The report (``build/reports/KIT/CORNER.unseen.md``, or
 ``reports/KIT/CORNER.unseen.md`` for the release) names the library and the
 commit that made it, gives the worst error of every table, and lists every
-point with its table value, direct value, error and run count. The check ends
+point with its table value, direct value, error and run count, and the decks
+of each table by part. The check ends
 with ``UNSEEN CHECK PASS`` or ``UNSEEN CHECK FAIL`` and a non-zero exit status
 on a miss.
 

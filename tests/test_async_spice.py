@@ -45,6 +45,7 @@ def test_asynchronous_delay_matches_batch(simulator, tmp_path, kind, state):
     bench, _ = tables.bench_for(kit, cell, "tt_025C_1v80", "extracted")
     bench.max_step = STEP
     deck = decks.asynchronous_deck(bench, pin, kind, TRANSITION, LOAD, state)
+    retries = simulator.retries
     found = tables.async_figures(bench, deck, simulator.run(deck.text, deck.vectors), THRESHOLDS)
 
     half = f"{bench.vdd / 2:.6g}"
@@ -55,8 +56,10 @@ def test_asynchronous_delay_matches_batch(simulator, tmp_path, kind, state):
         "slew": (f"trig v(q) val={high} fall=last targ v(q) val={low} fall=last" if sense == "fall"
                  else f"trig v(q) val={low} rise=last targ v(q) val={high} rise=last")})
 
-    assert found[f"cell_{sense}"] == pytest.approx(measured["delay"], rel=0.002)
-    assert found[f"{sense}_transition"] == pytest.approx(measured["slew"], rel=0.01)
+    # a retried run is simulated at another step, or with gear, than the batch run
+    retried = f"{simulator.retries - retries} retries in the session"
+    assert found[f"cell_{sense}"] == pytest.approx(measured["delay"], rel=0.002), retried
+    assert found[f"{sense}_transition"] == pytest.approx(measured["slew"], rel=0.01), retried
     assert 20e-12 < found[f"cell_{sense}"] < 2e-9
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from twin_margin import ROOT, cache, pool, search, tables
+from twin_margin import ROOT, cache, pool, search, tables, tasks
 
 PDK_ROOT = Path(os.environ["PDK_ROOT"])
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -100,7 +100,7 @@ def test_search_that_does_not_converge_writes_no_result(build, monkeypatch):
     monkeypatch.setenv("TWIN_MARGIN_CACHE", str(build / "cache"))
     home = Path.cwd()
     try:
-        name, passed, note = tables.run_task("hd", CELL, "tt_025C_1v80", "extracted",
+        name, passed, note = tasks.run_task("hd", CELL, "tt_025C_1v80", "extracted",
                                              ("constraint", "setup", "D", "rise"),
                                              points=[(0.01, 0.01)])
     finally:
@@ -118,7 +118,7 @@ def test_search_that_does_not_converge_writes_no_result(build, monkeypatch):
 def test_seed_folder_reaches_the_workers_as_an_absolute_path(monkeypatch, tmp_path):
     from twin_margin import cli
     given = []
-    monkeypatch.setattr(pool, "characterise", lambda found, jobs=2: given.extend(found) or [])
+    monkeypatch.setattr(tasks, "characterise", lambda found, jobs=2: given.extend(found) or [])
     monkeypatch.chdir(ROOT)
 
     cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
@@ -134,19 +134,19 @@ def test_a_run_names_the_commit_it_started_at(monkeypatch):
 
     def characterise(found, jobs=2):
         # a commit made while the run goes on does not reach its tasks
-        monkeypatch.setattr(tables, "provenance", lambda: "later")
-        seen.append(tables.run_commit())
+        monkeypatch.setattr(tasks, "provenance", lambda: "later")
+        seen.append(tasks.run_commit())
         return []
-    monkeypatch.setattr(pool, "characterise", characterise)
+    monkeypatch.setattr(tasks, "characterise", characterise)
     monkeypatch.setattr(cli, "provenance", lambda: "started")
-    monkeypatch.delenv(tables.COMMIT_VARIABLE, raising=False)
+    monkeypatch.delenv(tasks.COMMIT_VARIABLE, raising=False)
 
     cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
               "--arc", "setup_D_rise"])
 
     assert seen == ["started"]
-    monkeypatch.delenv(tables.COMMIT_VARIABLE)
-    assert tables.run_commit() == "later"
+    monkeypatch.delenv(tasks.COMMIT_VARIABLE)
+    assert tasks.run_commit() == "later"
 
 
 def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):
@@ -163,7 +163,7 @@ def test_seeded_run_that_finds_no_seed_fails_by_name(build, tmp_path):
 def test_characterise_hands_out_whole_constraint_tables_then_rows(monkeypatch, tmp_path):
     from twin_margin import cli
     given = []
-    monkeypatch.setattr(pool, "characterise", lambda found, jobs=2: given.extend(found) or [])
+    monkeypatch.setattr(tasks, "characterise", lambda found, jobs=2: given.extend(found) or [])
     monkeypatch.setattr(tables, "BUILD", tmp_path)
     monkeypatch.chdir(ROOT)
 

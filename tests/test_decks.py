@@ -7,6 +7,7 @@ from twin_margin.search import CONSTRAINT_LOAD
 
 PS = 1e-12
 NS = 1e-9
+PF = 1e-12
 SCALE = {"p": 1e-12, "n": 1e-9, "f": 1e-15, "": 1.0}
 CELLS = {"hd": "sky130_fd_sc_hd__dfxtp_1", "hdll": "sky130_fd_sc_hdll__dfrtp_4"}
 # clock transition, data transition, offset: a positive and a negative offset, unequal ramps
@@ -119,3 +120,20 @@ def test_hold_switches_cancel_at_minus_the_lead(setting):
 
     levels = {round(volts, 9) for _, volts in total(waves["vdata"], waves["vreturn"])}
     assert levels == {0.0}
+
+
+@pytest.mark.parametrize("transition, load", [(1.5 * NS, 0.01025 * PF), (1.5 * NS, 0.0767756 * PF),
+                                              (0.01 * NS, 0.0005 * PF)])
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_no_asynchronous_span_is_an_odd_number_of_half_steps(transition, load, state):
+    bench, _ = tables.bench_for("hdll", CELLS["hdll"], "tt_025C_1v80", "extracted")
+    deck = decks.asynchronous_deck(bench, "RESET_B", "clear", transition, load, state)
+    tran = re.search(r"^\.tran\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s*$", deck.text, re.MULTILINE)
+    stop, step = number(tran.group(1)), number(tran.group(2))
+    corners = {time for points in sources(deck.text).values() for time, _ in points}
+    times = sorted(corners | {stop})
+
+    # the preset of dfstp_2 at 1.5 ns stalled at the stop (10.25 fF) and at the ramp's end (76.8 fF)
+    for start, end in zip(times, times[1:]):
+        halves = 2 * (end - start) / step
+        assert round(halves) % 2 == 0 or abs(halves - round(halves)) > 1e-3, (start, end, step)

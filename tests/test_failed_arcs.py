@@ -3,7 +3,7 @@ import json
 import pytest
 
 from test_liberty import write_results
-from twin_margin import CharacterisationError, cli, pending, pool, tables
+from twin_margin import CharacterisationError, cli, pending, pool, tables, tasks
 
 TT = "tt_025C_1v80"
 SS = "ss_n55C_1v60"
@@ -51,7 +51,7 @@ def fake_pool(monkeypatch, passed=True, written=True):
                 failures.append("every search stopped")
         return failures
 
-    monkeypatch.setattr(pool, "characterise", characterise)
+    monkeypatch.setattr(tasks, "characterise", characterise)
     return calls
 
 

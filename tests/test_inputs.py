@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from twin_margin import ROOT, CharacterisationError, cli, decks, kits, pool, tables
+from twin_margin import ROOT, CharacterisationError, cli, decks, kits, pool, tables, tasks
 from twin_margin.search import PUSHOUT
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -22,7 +22,7 @@ def idle(monkeypatch):
     for module, name in ((study, "step_study"), (study, "constraint_step_study"),
                          (study, "speed_study"), (validate, "prepare"), (validate, "simulate_all"),
                          (unseen, "run_corners"), (seeds, "collect"), (liberty, "merge"),
-                         (liberty, "write_fragment"), (pool, "characterise")):
+                         (liberty, "write_fragment"), (tasks, "characterise")):
         monkeypatch.setattr(module, name, ran)
 
 
@@ -39,7 +39,7 @@ def handed(monkeypatch, tmp_path):
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{tables.task_name(job[4])}.json").write_text("{}")
         return []
-    monkeypatch.setattr(pool, "characterise", characterise)
+    monkeypatch.setattr(tasks, "characterise", characterise)
     monkeypatch.setattr(tables, "join_rows", lambda *arguments: None)
     monkeypatch.setattr(tables, "BUILD", tmp_path / "build")
     monkeypatch.setattr(tables, "netlist_path", lambda kit, cell, kind: tmp_path / "none.spice")
@@ -60,7 +60,7 @@ def characterise(capsys, *arguments, corner="tt_025C_1v80", arc="setup_D_rise"):
 
 
 def bound(job):
-    return inspect.signature(tables.run_task).bind(*job).arguments
+    return inspect.signature(tasks.run_task).bind(*job).arguments
 
 
 # fraction

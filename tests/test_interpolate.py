@@ -1,7 +1,7 @@
 import pytest
 
 from twin_margin import CharacterisationError
-from twin_margin.tables import interpolate
+from twin_margin.bracket import interpolate
 
 CLOCK = [0.01, 0.5, 1.5]
 DATA = [0.01, 0.1, 0.4, 1.2]

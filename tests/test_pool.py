@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from twin_margin import CharacterisationError, cli, pool, tables
+from twin_margin import CharacterisationError, cli, pool, tables, tasks
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -199,7 +199,7 @@ def ending_call(folder, name):
 def test_lost_worker_names_its_task_and_keeps_finished_results(run, tmp_path, monkeypatch,
                                                                 capsys):
     monkeypatch.setattr(tables, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(tables, "run_task", functools.partial(ending_task, str(tmp_path)))
+    monkeypatch.setattr(tasks, "run_task", functools.partial(ending_task, str(tmp_path)))
     monkeypatch.delenv("TWIN_MARGIN_COMMAND", raising=False)
 
     status = cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", CORNER,
@@ -240,7 +240,7 @@ def test_tables_whose_rows_all_ended_are_joined_after_a_lost_worker(tmp_path, mo
             tables.write_json(result, {"rows": [row], "run": run, "cell_rise": [[1.0]]})
         raise pool.WorkerLost("a worker ended during the run", failures=["an earlier failure"])
 
-    monkeypatch.setattr(pool, "characterise", lose)
+    monkeypatch.setattr(tasks, "characterise", lose)
     status = cli.main(["characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner", CORNER,
                        "--arc", "delay_Q"])
 
@@ -312,10 +312,10 @@ def counted_task(kit, cell, corner_name, kind, task, row=None):
 
 
 def test_characterise_lines_give_each_task_its_counts(counting, monkeypatch, capsys):
-    monkeypatch.setattr(tables, "run_task", counted_task)
+    monkeypatch.setattr(tasks, "run_task", counted_task)
     label = f"hd/{CORNER}/{CELL}"
 
-    failures = pool.characterise([("hd", CELL, CORNER, "extracted", ("constraint", "setup", "D",
+    failures = tasks.characterise([("hd", CELL, CORNER, "extracted", ("constraint", "setup", "D",
                                                                     "rise")),
                                   ("hd", CELL, CORNER, "extracted", ("capacitance",))], jobs=1)
 

@@ -7,18 +7,29 @@ CLOCK = [0.01, 0.5, 1.5]
 DATA = [0.01, 0.5, 1.5]
 
 
-class Surface:
-    """Searches that return a known function, recording what each was started from."""
+class Surface(refine.Steps):
+    """Searches, probes and measures of a known function, recording what each was asked."""
 
     def __init__(self, function):
+        super().__init__(self.searched, self.probed, self.measured)
         self.function = function
         self.calls = []
+        self.probes = []
+        self.measures = []
 
-    def __call__(self, x, y, pass_fail, pushout, estimate):
+    def searched(self, x, y, pass_fail, pushout, width, pushout_width):
         self.calls.append({"x": x, "y": y, "pass_fail": pass_fail, "pushout": pushout})
         value = self.function(x, y)
         return {"clock_transition": x, "data_transition": y, "pass_fail": value - 0.03,
                 "pushout": value, "nominal": 0.3}
+
+    def probed(self, x, y, centre, threshold):
+        self.probes.append({"x": x, "y": y, "centre": centre})
+        return centre - threshold < self.function(x, y) < centre + threshold
+
+    def measured(self, x, y, centre):
+        self.measures.append((x, y))
+        return self.function(x, y)
 
 
 def bilinear(x, y):
@@ -34,8 +45,8 @@ def test_bilinear_surface_gains_no_point_and_probes_once():
     assert len(refined.rounds) == 1
     # two new intervals an axis times three lines, and four centres
     assert refined.rounds[0]["probes"] == 2 * 3 + 2 * 3 + 4
-    assert len(surface.calls) == 9 + 16
-    assert max(abs(probe["pushout"] - bilinear(x, y))
+    assert len(surface.calls) == 9 and len(surface.probes) == 16 and not surface.measures
+    assert max(abs(probe.bilinear - bilinear(x, y))
                for (x, y), probe in refined.probes.items()) < 1e-12
 
 
@@ -66,8 +77,9 @@ def test_only_new_intervals_are_probed_again():
 
     assert refined.index_2 == [0.01, 0.5, 1.0, 1.5]
     second = refined.rounds[1]
-    # the halves of the split data interval on three clock lines, and their four centres
-    assert second["probes"] == 2 * 3 + 2 * 2
+    # the halves of the split data interval on three clock lines, their four centres, and the
+    # two earlier centres that now lie on the new data line
+    assert second["probes"] == 2 * 3 + 2 * 2 + 2
     assert second["added_1"] == [] and second["added_2"] == []
 
 
@@ -88,10 +100,13 @@ def test_probes_start_from_the_bilinear_value():
 
     refine.refine(surface, CLOCK, DATA)
 
-    probe = next(call for call in surface.calls if (call["x"], call["y"]) == (0.5, 1.0))
     expected = (bilinear(0.5, 0.5) + bilinear(0.5, 1.5)) / 2
-    assert probe["pushout"] == pytest.approx(expected)
-    assert probe["pass_fail"] == pytest.approx(expected - 0.03)
+    probe = next(call for call in surface.probes if (call["x"], call["y"]) == (0.5, 1.0))
+    assert probe["centre"] == pytest.approx(expected)
+    # the failed probe gets a full search from the bilinear values
+    search = next(call for call in surface.calls if (call["x"], call["y"]) == (0.5, 1.0))
+    assert search["pushout"] == pytest.approx(expected)
+    assert search["pass_fail"] == pytest.approx(expected - 0.03)
 
 
 def test_grid_points_of_the_shipped_axes_start_from_the_row_trend():
@@ -125,9 +140,11 @@ def test_cap_is_a_count_of_points_an_axis():
 
 
 def test_worst_miss_is_kept_whatever_its_sign_or_place():
+    # at the cap every failing probe is measured, so the miss of the pending row is known
     for sign in (1, -1):
-        refined = refine.refine(Surface(bend(sign * 0.004)), CLOCK, DATA)
-        assert refined.rounds[0]["worst_miss"] == pytest.approx(sign * 0.004)
+        with pytest.raises(RefinementFailed) as failure:
+            refine.refine(Surface(bend(sign * 0.004)), CLOCK, DATA, cap=3)
+        assert failure.value.miss == pytest.approx(sign * 0.004)
     low = refine.refine(Surface(bend(0.004, (0.01, 0.5))), CLOCK, DATA)
     assert low.index_2 == [0.01, 0.255, 0.5, 1.5]
 
@@ -159,3 +176,65 @@ def test_earlier_centre_on_a_new_grid_line_is_held_against_that_line():
     assert refined.rounds[0]["added_1"] == [] and 0.255 in refined.rounds[0]["added_2"]
     assert 1.0 in refined.rounds[1]["added_1"]
     assert 1.0 in refined.index_1
+
+
+def with_misses(misses):
+    def function(x, y):
+        return bilinear(x, y) + misses.get((x, y), 0.0)
+    return function
+
+
+@pytest.mark.parametrize("along_1, along_2, added_1, added_2", [
+    (0.0020, 0.0004, [1.0], []), (0.0004, 0.0020, [], [1.0])])
+def test_unequal_edge_misses_split_the_interval_of_the_larger(along_1, along_2, added_1, added_2):
+    # a centre 3.6 ps off, its edges along one axis 2.0 ps and along the other 0.4 ps, all of
+    # which pass their brackets, so only measured sizes can choose the interval to split
+    misses = {(1.0, 1.0): 0.0036, (1.0, 0.5): along_1, (1.0, 1.5): along_1,
+              (0.5, 1.0): along_2, (1.5, 1.0): along_2}
+    surface = Surface(with_misses(misses))
+
+    refined = refine.refine(surface, CLOCK, DATA)
+
+    assert refined.rounds[0]["added_1"] == added_1
+    assert refined.rounds[0]["added_2"] == added_2
+    assert set(surface.measures) == {(1.0, 1.0), (1.0, 0.5), (1.0, 1.5), (0.5, 1.0), (1.5, 1.0)}
+
+
+def test_probe_whose_bilinear_value_a_split_moves_is_bracketed_again():
+    # the data split at 1.0 moves the bilinear value of the centre (0.255, 1.0) by 4 ps
+    surface = Surface(bend(0.004))
+
+    refine.refine(surface, CLOCK, DATA)
+
+    centres = [call["centre"] for call in surface.probes if (call["x"], call["y"]) == (0.255, 1.0)]
+    assert len(centres) == 2
+    assert centres[1] - centres[0] == pytest.approx(0.004, abs=1e-9)
+
+
+def test_failed_probe_is_never_a_grid_point_without_its_own_search():
+    surface = Surface(bend(0.004))
+
+    refined = refine.refine(surface, CLOCK, DATA)
+
+    searched = {(call["x"], call["y"]) for call in surface.calls}
+    assert set(refined.points) == searched
+    assert all(not probe.passed or abs(probe.bilinear - bend(0.004)(*point)) < 0.0025
+               for point, probe in refined.probes.items())
+
+
+def test_new_grid_point_starts_its_pushout_on_the_runs_of_its_probe():
+    class Recording(Surface):
+        def searched(self, x, y, pass_fail, pushout, width, pushout_width):
+            self.calls.append({"x": x, "y": y, "pushout": pushout, "widths": (width,
+                                                                              pushout_width)})
+            return super().searched(x, y, pass_fail, pushout, width, pushout_width)
+
+    surface = Recording(bend(0.004))
+
+    refine.refine(surface, CLOCK, DATA)
+
+    probe = next(call for call in surface.probes if (call["x"], call["y"]) == (0.5, 1.0))
+    search = next(call for call in surface.calls
+                  if (call["x"], call["y"]) == (0.5, 1.0) and "widths" in call)
+    assert search["pushout"] == probe["centre"]
+    assert search["widths"] == (2 * refine.THRESHOLD, refine.THRESHOLD)

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from twin_margin import CharacterisationError, seeds, tables
+from twin_margin import CharacterisationError, seeds, tables, tasks
 from twin_margin.search import PUSHOUT
 
 from test_search_logic import BENCH, C0, SETUP_RISE, Model, hyperbola, no_decks  # noqa: F401
@@ -87,16 +87,17 @@ def test_missing_or_garbled_seed_fails(tmp_path):
 
 def test_confirming_pass_reproduces_the_seeded_searches():
     model = hyperbola()
-    search = tables.searcher(Model(model), BENCH, SETUP_RISE, PUSHOUT, tables.REFINE_WIDTH)
-    first = search(0.5, 0.5)
+    simulator = Model(model)
+    nominals = tables.Nominals(simulator, BENCH, SETUP_RISE, PUSHOUT, 0.5)
+    first = tables.steps(simulator, BENCH, SETUP_RISE, PUSHOUT, nominals).search(0.5, 0.5)
     given = {"index_1": [0.5], "index_2": [0.5], "points": [first]}
 
     again = tables.confirm(Model(model), BENCH, SETUP_RISE, PUSHOUT, given)
 
     assert again[0]["pushout"] == pytest.approx(first["pushout"], abs=0.6e-3)
     assert again[0]["pass_fail"] == pytest.approx(first["pass_fail"], abs=0.5e-3)
-    # nominal, flatness, two bracket ends and at most two steps
-    assert again[0]["simulations"] <= 6 < first["simulations"]
+    # the row's nominal is counted apart, so two bracket ends and at most two steps
+    assert again[0]["simulations"] <= 4 < first["simulations"]
     assert again[0]["nominal"] == pytest.approx(C0 * 1e9, rel=0.01)
 
 
@@ -140,7 +141,7 @@ def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypa
     monkeypatch.setattr(tables, "constraint_table", table)
     monkeypatch.chdir(tmp_path)
 
-    name, passed, note = tables.run_task("hd", CELL, "tt_025C_1v80", "extracted",
+    name, passed, note = tasks.run_task("hd", CELL, "tt_025C_1v80", "extracted",
                                          ("constraint", *arc.split("_")), mode="refine",
                                          seeds=str(tmp_path / "seeds"))
 

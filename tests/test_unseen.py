@@ -234,8 +234,8 @@ def test_relative_library_reaches_the_workers_as_an_absolute_path(monkeypatch, t
     given = []
     monkeypatch.setattr(unseen, "run_corners", lambda kit, libraries, cells, jobs, cache, step:
                         given.extend(libraries.values()) or
-                        {corner: ([], [], []) for corner in libraries})
-    monkeypatch.setattr(unseen, "report_lines", lambda *args: ["report"])
+                        {corner: ([], [], [], {}) for corner in libraries})
+    monkeypatch.setattr(unseen, "report_lines", lambda *args, **keywords: ["report"])
     monkeypatch.chdir(tmp_path)
 
     cli.main(["unseen", "--kit", "hd", "--cell", "dfxtp_1", "--corner", "tt_025C_1v80",
@@ -254,14 +254,17 @@ def test_corners_share_one_pool_hold_tables_first(monkeypatch):
     def fake_run_all(function, calls, names, jobs):
         order.extend(names)
         # each table gives one row naming its corner and arc; the ss hold table fails
-        return [([f"{call[1]} {call[4]}"], "broken" if call[4] == "hold_D_rise" else None)
-                for call in calls]
+        return [([f"{call[1]} {call[4]}"], "broken" if call[4] == "hold_D_rise" else None,
+                 {"unseen": {"simulated": len(call[4])}}) for call in calls]
 
     monkeypatch.setattr(pool, "run_all", fake_run_all)
     found = unseen.run_corners("hd", {"tt_025C_1v80": "tt.lib", "ss_n55C_1v60": "ss.lib"}, ["c"])
 
     assert [name.split()[1] for name in order][:2] == ["hold_D_fall", "hold_D_rise"]
-    assert found["tt_025C_1v80"] == (["tt_025C_1v80 setup_D_rise", "tt_025C_1v80 hold_D_fall"],
-                                     ["tt missing"], [])
-    assert found["ss_n55C_1v60"] == (["ss_n55C_1v60 setup_D_fall", "ss_n55C_1v60 hold_D_rise"],
-                                     ["broken"], ["ss skipped"])
+    assert found["tt_025C_1v80"][:3] == (["tt_025C_1v80 setup_D_rise", "tt_025C_1v80 hold_D_fall"],
+                                         ["tt missing"], [])
+    assert found["ss_n55C_1v60"][:3] == (["ss_n55C_1v60 setup_D_fall", "ss_n55C_1v60 hold_D_rise"],
+                                         ["broken"], ["ss skipped"])
+    # the runs of each table stay with that table
+    assert found["ss_n55C_1v60"][3] == {("c", "setup_D_fall"): {"unseen": {"simulated": 12}},
+                                        ("c", "hold_D_rise"): {"unseen": {"simulated": 11}}}

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import BUILD, CharacterisationError, provenance
-from . import cells, corners, decks, kits, netlists, pending, pool, tables
+from . import cells, corners, decks, kits, netlists, pending, pool, tables, tasks
 from .search import PUSHOUT
 
 
@@ -82,10 +82,10 @@ def characterise(args):
                 jobs += [common + (row, run) for row in reversed(range(count))]
     jobs.sort(key=lambda job: HANDED_OUT.index(job[4][0]))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
-    os.environ[tables.COMMIT_VARIABLE] = provenance()
+    os.environ[tasks.COMMIT_VARIABLE] = provenance()
     lost = None
     try:
-        failures = pool.characterise(jobs, jobs=args.jobs)
+        failures = tasks.characterise(jobs, jobs=args.jobs)
     except pool.WorkerLost as error:
         # the tables whose rows all ended are still joined
         failures, lost = error.failures, error
@@ -203,11 +203,12 @@ def unseen_check(args):
     found = unseen.run_corners(args.kit, libraries, full, args.jobs, not args.no_cache,
                                args.constraint_step)
     for corner, library in libraries.items():
-        rows, missing, skipped = found[corner]
+        rows, missing, skipped, runs = found[corner]
         out = Path(args.report.replace("CORNER", corner)) if args.report else \
             BUILD / "reports" / args.kit / f"{corner}.unseen.md"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(unseen.report_lines(library, corner, rows, missing, skipped, command)))
+        out.write_text("\n".join(unseen.report_lines(library, corner, rows, missing, skipped, command,
+                                                        runs=runs)))
         print(f"unseen points of {library.name}")
         for name in skipped:
             print(f"  skip {name}")
@@ -287,6 +288,26 @@ def speed_study(args):
     return 0
 
 
+def nominal_study(args):
+    from . import study
+    kit = kits.kit(args.kit)
+    # workers run in folders of their own
+    seeds = str(Path(args.seeds).resolve())
+    jobs = [(args.kit, kit.cell_name(cell), corner, arc, seeds)
+            for cell in args.cell for corner in args.corner for arc in args.arc]
+    print("cell corner arc points worst_clock_ns worst_data_ns shared_ps own_ps difference_pct "
+          "pushout_shared_ps pushout_own_ps pushout_moved_ps")
+    for found in study.nominal_study(jobs, args.jobs):
+        worst, pushouts = found["worst"], found["pushouts"]
+        print(f"{found['cell']} {found['corner']} {found['arc']} {len(found['rows'])} "
+              f"{worst['clock']:g} {worst['data']:g} {worst['shared'] * 1e12:.3f} "
+              f"{worst['own'] * 1e12:.3f} "
+              f"{(worst['own'] / worst['shared'] - 1) * 100:+.4f} "
+              f"{pushouts['shared'] * 1e12:.2f} {pushouts['own'] * 1e12:.2f} "
+              f"{(pushouts['own'] - pushouts['shared']) * 1e12:+.2f}")
+    return 0
+
+
 def cache_check(args):
     from . import cachecheck
     return cachecheck.main()
@@ -352,15 +373,19 @@ def main(argv=None):
                        ("validate", "re-simulate every written pushout point"),
                        ("step-study", "largest transient step for clock-to-Q"),
                        ("constraint-step-study", "largest transient step for setup and hold"),
-                       ("speed-study", "one session with the cache against one process per run")):
+                       ("speed-study", "one session with the cache against one process per run"),
+                       ("nominal-study", "each point's own nominal against its row's shared one")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", required=True)
         command.add_argument("--corner", required=True, action="append")
         command.add_argument("--cell", required=True, action="append")
         if name == "merge":
             command.add_argument("--out-dir", help="folder of the merged library (default: build/lib)")
-        if name == "constraint-step-study":
+        if name in ("constraint-step-study", "nominal-study"):
             command.add_argument("--jobs", type=job_count, default=2)
+        if name == "nominal-study":
+            command.add_argument("--arc", required=True, action="append")
+            command.add_argument("--seeds", required=True, help="folder of the seed files")
         if name in ("unseen", "validate"):
             command.add_argument("--constraint-step", type=picoseconds, metavar="PS",
                                  help="largest step of constraint decks at a corner with no "
@@ -400,7 +425,8 @@ def main(argv=None):
         actions = {"characterise": characterise, "liberty": write_liberty, "merge": merge,
                    "seeds": write_seeds, "unseen": unseen_check,
                    "validate": validate_pushout, "step-study": step_study,
-                   "speed-study": speed_study, "cache-check": cache_check,
+                   "speed-study": speed_study, "nominal-study": nominal_study,
+                   "cache-check": cache_check,
                    "constraint-step-study": constraint_step_study}
         return actions[args.command](args)
     except CharacterisationError as error:

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from dataclasses import dataclass, field
@@ -257,6 +258,12 @@ def capacitance_deck(bench, pin, transition, others, window=2e-9):
     return deck
 
 
+def odd_half_steps(span, step):
+    """Whether a span lies within a femtosecond of an odd number of half steps."""
+    halves = round(2 * span / step)
+    return halves % 2 == 1 and abs(span - halves * step / 2) < 1e-15
+
+
 def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
                       clock_transition=LOAD_TRANSITION):
     """One clock edge loads the output, then the asynchronous pin is asserted at clock_state."""
@@ -271,9 +278,21 @@ def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
     active_low = bench.static.get(pin, 1) == 1
     inactive, active = (vdd, 0.0) if active_low else (0.0, vdd)
     middle = quiet + pin_ramp / 2
-    stop = middle + pin_ramp / 2 + 3 * delay_estimate(transition, load)
+
+    # past a quiet breakpoint ngspice takes 1.5 largest steps and then whole steps, so a span of an
+    # odd number of half steps ends a rounding error short of its breakpoint, where ngspice stops
+    # with "timestep too small"; such a pin ramp is run at the step that makes it whole steps,
+    # rounded to the 0.1 fs the deck prints, and such a tail is lengthened by half a step
+    step = bench.max_step
+    if odd_half_steps(pin_ramp, step):
+        step = round(pin_ramp / math.ceil(pin_ramp / step), 16)
+    tail = 3 * delay_estimate(transition, load)
+    if odd_half_steps(tail, step):
+        tail += step / 2
+    stop = middle + pin_ramp / 2 + tail
     text = bench.fill(
         "asynchronous", pin=pin, state=clock_state, data=bench.data_pin.lower(),
+        step=seconds(step / 2), max_step=seconds(step),
         async_pin=pin.lower(), clock_wave=wave(clock_points(bench, starts, clock_ramp)),
         data_wave=wave([(0.0, loaded)]), async_wave=wave([(0.0, inactive)] + ramp(inactive, active, middle, pin_ramp)),
         side=bench.side(driven=(pin,)), load=f"{load:.6g}", stop=seconds(stop))

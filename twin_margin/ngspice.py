@@ -3,6 +3,7 @@ import ctypes.util
 import logging
 import os
 import re
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -228,6 +229,8 @@ class Simulator:
         self.runs = 0
         self.retries = 0
         self.loads = 0
+        self.part = None
+        self.parts = {}
 
     def _prepare(self, circuit):
         # the circuit in the library is the session's, shared by every simulator of the process
@@ -274,17 +277,49 @@ class Simulator:
                 self.session.command("option method=trap")
 
 
+COUNTS = ("requested", "simulated", "served", "retried")
+
+
+@contextmanager
+def counting(simulator, part):
+    """Decks of the block counted under one part of a table (grid, probes, nominal ...)."""
+    earlier = getattr(simulator, "part", None)
+    simulator.part = part
+    try:
+        yield
+    finally:
+        simulator.part = earlier
+
+
+def tally(simulator, name):
+    parts = getattr(simulator, "parts", None)
+    part = getattr(simulator, "part", None)
+    if parts is None or part is None:
+        return
+    counts = parts.setdefault(part, dict.fromkeys(COUNTS, 0))
+    counts[name] += 1
+
+
 def measure(simulator, deck_text, vectors, measurement):
     """Measured figures of a deck, from the simulator's cache when an entry holds them."""
     from . import cache
+    tally(simulator, "requested")
     store = getattr(simulator, "cache", None)
     entry_key = None
     if store is not None:
         entry_key = cache.key(deck_text, simulator.session.version)
         value = store.lookup(entry_key)
         if value is not None:
+            tally(simulator, "served")
             return value
-    value = measurement(simulator.run(deck_text, vectors))
+    retries = getattr(simulator, "retries", 0)
+    try:
+        figures = simulator.run(deck_text, vectors)
+    finally:
+        tally(simulator, "simulated")
+        if getattr(simulator, "retries", 0) > retries:
+            tally(simulator, "retried")
+    value = measurement(figures)
     if entry_key is not None:
         store.store(entry_key, value)
     return value

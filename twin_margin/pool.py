@@ -1,4 +1,3 @@
-import inspect
 import logging
 import os
 import re
@@ -175,28 +174,6 @@ def outcomes(function, calls, labels, jobs):
         raise WorkerLost(lost(error, list(unfinished.values()), len(calls))) from None
     finally:
         release_run_folders()
-
-
-def characterise(jobs_list, jobs=2):
-    """Run (kit, cell, corner, netlist kind, task) jobs, one arc each, printing progress per arc."""
-    from .tables import run_task, task_label
-    labels = []
-    for job in jobs_list:
-        bound = inspect.signature(run_task).bind(*job).arguments
-        labels.append(task_label(bound["kit"], bound["cell"], bound["corner_name"],
-                                 bound["task"], bound.get("row")))
-    failures = []
-    try:
-        for _, (name, passed, note), text, line in outcomes(run_task, jobs_list, labels, jobs):
-            if passed:
-                print(f"{line} done {name}: {text}", flush=True)
-            else:
-                print(f"{line} FAILED {name}: {note} ({text})", flush=True)
-                failures.append(note)
-    except WorkerLost as error:
-        error.failures = failures
-        raise
-    return failures
 
 
 def run_all(function, calls, names, jobs=2):

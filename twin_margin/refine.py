@@ -2,12 +2,15 @@ import logging
 from dataclasses import dataclass, field
 
 from . import CharacterisationError
+from .bracket import interpolate
 
 log = logging.getLogger(__name__)
 
 THRESHOLD = 0.0025
 CAP = 16
 DIGITS = 7
+# a bilinear value that a split moves by more than this is bracketed again (ns)
+MOVED = 1e-5
 
 
 class RefinementFailed(CharacterisationError):
@@ -17,12 +20,38 @@ class RefinementFailed(CharacterisationError):
 
 
 @dataclass
+class Probe:
+    """A point between the grid points, judged by bracket against the table's bilinear value."""
+    bilinear: float
+    passed: bool
+    measured: float | None = None
+    brackets: int = 1
+    promoted: bool = False
+
+    @property
+    def miss(self):
+        return None if self.measured is None else self.measured - self.bilinear
+
+
+@dataclass
 class Refined:
     index_1: list
     index_2: list
     points: dict
     rounds: list = field(default_factory=list)
     probes: dict = field(default_factory=dict)
+
+
+@dataclass
+class Steps:
+    """What refinement asks of the simulator, all in ns.
+
+    search(x, y, pass_fail, pushout, width, pushout_width) is a full search at a written point,
+    warm-started from the predictions given; probe(x, y, centre, threshold) is True when the pushout lies
+    within the threshold of the centre; measure(x, y, centre) is the pushout offset near it."""
+    search: object
+    probe: object
+    measure: object
 
 
 def containing(axis, value):
@@ -43,31 +72,45 @@ def intervals(axis):
 
 def bilinear(index_1, index_2, points, name, x, y):
     """Liberty's interpolation of one figure of the searched grid at (x, y)."""
-    from .tables import interpolate
     values = [[points[first, second][name] for second in index_2] for first in index_1]
     return interpolate(index_1, index_2, values, x, y)
 
 
-def row_trend(points, index_2, x, y):
-    """Pass-fail offset expected at the next point of a row, from the row so far."""
-    row = [points[x, second]["pass_fail"] for second in index_2 if second < y and (x, second) in points]
+def prediction(done, clock_transition):
+    """Pass-fail offset expected at the next point of a row, from the trend of the row so far."""
+    row = [entry["pass_fail"] for entry in done if entry["clock_transition"] == clock_transition]
     if not row:
         return None
-    return row[-1] if len(row) == 1 else 2 * row[-1] - row[-2]
+    if len(row) == 1:
+        return row[-1]
+    return 2 * row[-1] - row[-2]
 
 
-def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
-    """Constraint grid, split wherever interpolation misses a search by more than the threshold."""
+def row_trend(points, index_2, x, y):
+    """Pass-fail offset expected at the next point of a row, from the row so far."""
+    return prediction([points[x, second] for second in index_2
+                       if second < y and (x, second) in points], x)
+
+
+def refine(steps, index_1, index_2, threshold=THRESHOLD, cap=CAP, width=None):
+    """Constraint grid, split wherever the pushout lies farther than the threshold from
+    interpolation. Full searches run at written points only, probes decide by bracket."""
     index_1, index_2 = sorted(index_1), sorted(index_2)
+    width = 4 * threshold if width is None else width
     points = {}
-    estimate = None
     for x in index_1:
         for y in index_2:
-            points[x, y] = search(x, y, row_trend(points, index_2, x, y), None, estimate)
-            estimate = points[x, y]["nominal"]
+            points[x, y] = steps.search(x, y, row_trend(points, index_2, x, y), None, width, width)
+
+    def measured(point):
+        found = probes[point]
+        if found.measured is None:
+            found.measured = steps.measure(*point, found.bilinear)
+            found.passed = abs(found.miss) <= threshold
+        return found
 
     new_1, new_2 = set(intervals(index_1)), set(intervals(index_2))
-    probes = {}
+    probes, promoted = {}, {}
     rounds = []
     while new_1 or new_2:
         cells = [(first, second) for first in intervals(index_1) for second in intervals(index_2)
@@ -76,38 +119,44 @@ def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
         wanted |= {(x, midpoint(second)) for second in new_2 for x in index_1}
         wanted |= {(midpoint(first), midpoint(second)) for first, second in cells}
 
-        # probes, each warm-started from the table as it stands
-        for x, y in sorted(wanted):
-            if (x, y) not in probes:
-                predicted = {name: bilinear(index_1, index_2, points, name, x, y)
-                             for name in ("pass_fail", "pushout", "nominal")}
-                probes[x, y] = search(x, y, predicted["pass_fail"], predicted["pushout"],
-                                      predicted["nominal"])
+        # new probes, and earlier ones whose bilinear value a split has moved, since a centre
+        # of an earlier round that now lies on a new grid line is an edge probe of that line
+        judged = 0
+        for point in sorted(wanted | set(probes)):
+            value = bilinear(index_1, index_2, points, "pushout", *point)
+            found = probes.get(point)
+            if found is not None and abs(found.bilinear - value) <= MOVED:
+                continue
+            if found is not None and found.measured is not None:
+                found.bilinear = value
+                found.passed = abs(found.miss) <= threshold
+                continue
+            brackets = 1 if found is None else found.brackets + 1
+            probes[point] = Probe(value, steps.probe(*point, value, threshold), brackets=brackets)
+            judged += 1
 
-        # earlier probes are held against the table again, because a centre of an earlier round
-        # that now lies on a new grid line is an edge probe of that line
-        misses = {point: probe["pushout"] - bilinear(index_1, index_2, points, "pushout", *point)
-                  for point, probe in probes.items()}
         split_1, split_2, centres = set(), set(), []
-        for (x, y), miss in misses.items():
-            inside_1 = containing(index_1, x)
-            inside_2 = containing(index_2, y)
+        for (x, y), found in probes.items():
+            inside_1, inside_2 = containing(index_1, x), containing(index_2, y)
             if inside_1 is not None and inside_2 is not None:
-                centres.append((inside_1, inside_2, abs(miss)))
-            elif abs(miss) > threshold:
+                centres.append((inside_1, inside_2, (x, y)))
+            elif not found.passed:
                 if inside_1 is not None:
                     split_1.add(inside_1)
                 if inside_2 is not None:
                     split_2.add(inside_2)
 
-        # a centre miss that no split edge explains splits the interval whose edges miss by
-        # more than half of it, or both when neither or both do
+        # a centre that no split edge explains splits the interval whose edges miss by more
+        # than half of it, or both when neither or both do, so its edges are measured
         def edge(points_of_edge):
-            found = [abs(misses[point]) for point in points_of_edge if point in misses]
+            found = [abs(measured(point).miss) for point in points_of_edge if point in probes]
             return max(found) if found else None
 
-        for first, second, centre in centres:
-            if centre <= threshold or first in split_1 or second in split_2:
+        for first, second, point in sorted(centres):
+            if probes[point].passed or first in split_1 or second in split_2:
+                continue
+            centre = abs(measured(point).miss)
+            if centre <= threshold:
                 continue
             along_1 = edge([(midpoint(first), y) for y in second])
             along_2 = edge([(x, midpoint(second)) for x in first])
@@ -117,21 +166,30 @@ def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
                 split_1.add(first)
             if two or not one:
                 split_2.add(second)
-        worst = max(misses.values(), key=abs)
-        rounds.append({"probes": len(wanted), "worst_miss": worst,
+
+        failing = [point for point, found in probes.items() if not found.passed]
+        over = len(index_1) + len(split_1) > cap or len(index_2) + len(split_2) > cap
+        if over:
+            # at the cap every failing probe is measured, so that the miss can be given
+            for point in failing:
+                measured(point)
+        misses = [found.miss for found in probes.values() if found.miss is not None]
+        worst = max(misses, key=abs) if misses else None
+        rounds.append({"probes": judged, "failed": len(failing),
+                       "measured": sum(found.measured is not None for found in probes.values()),
+                       "worst_miss": worst,
                        "added_1": sorted(midpoint(item) for item in split_1),
                        "added_2": sorted(midpoint(item) for item in split_2)})
-        log.info("refinement round %d: %d probes, worst miss %.2f ps, %d and %d points added",
-                 len(rounds), len(wanted), worst * 1e3, len(split_1), len(split_2))
-
-        if len(index_1) + len(split_1) > cap or len(index_2) + len(split_2) > cap:
+        log.info("refinement round %d: %d probes judged, %d failing, %d and %d points added",
+                 len(rounds), judged, len(failing), len(split_1), len(split_2))
+        if over:
             raise RefinementFailed(
                 f"interpolation still misses by {worst * 1e3:.2f} ps against a threshold of "
                 f"{threshold * 1e3:g} ps with {len(index_1)} by {len(index_2)} points, and the "
                 f"next round needs {len(index_1) + len(split_1)} by "
                 f"{len(index_2) + len(split_2)} against a cap of {cap}", worst)
 
-        # grid points that no probe has searched lie where two old intervals split
+        # each new grid point gets a full search, from the bracket or measure of its probe
         old_1, old_2 = index_1, index_2
         index_1 = sorted(index_1 + [midpoint(item) for item in split_1])
         index_2 = sorted(index_2 + [midpoint(item) for item in split_2])
@@ -139,14 +197,18 @@ def refine(search, index_1, index_2, threshold=THRESHOLD, cap=CAP):
             for y in index_2:
                 if (x, y) in points:
                     continue
-                if (x, y) not in probes:
-                    predicted = {name: bilinear(old_1, old_2, points, name, x, y)
-                                 for name in ("pass_fail", "pushout", "nominal")}
-                    probes[x, y] = search(x, y, predicted["pass_fail"], predicted["pushout"],
-                                          predicted["nominal"])
-                points[x, y] = probes.pop((x, y))
+                pass_fail = bilinear(old_1, old_2, points, "pass_fail", x, y)
+                pushout = bilinear(old_1, old_2, points, "pushout", x, y)
+                found = probes.pop((x, y), None)
+                if found is not None:
+                    found.promoted = True
+                    promoted[x, y] = found
+                    if found.measured is not None:
+                        pass_fail += found.measured - found.bilinear
+                # the pushout bracket starts on the probe's own two runs, which the cache holds
+                points[x, y] = steps.search(x, y, pass_fail, pushout, 2 * threshold, threshold)
         new_1 = {half for first in split_1 for half in ((first[0], midpoint(first)),
                                                          (midpoint(first), first[1]))}
         new_2 = {half for second in split_2 for half in ((second[0], midpoint(second)),
                                                           (midpoint(second), second[1]))}
-    return Refined(index_1, index_2, points, rounds, probes)
+    return Refined(index_1, index_2, points, rounds, {**probes, **promoted})

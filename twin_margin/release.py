@@ -55,21 +55,3 @@ def stale_libraries(library_folder, root, sources=None):
             raise CharacterisationError(f"{path.name}: cannot compare commit {commit} with HEAD "
                                         f"({completed.stderr.strip()})")
     return stale
-
-
-def unseen_problems(library_folder, reports_folder):
-    """Problems of the unseen-point report of every released library, empty when all hold."""
-    from . import kits, unseen
-    libraries = {kits.kit(name).library: name for name in ("hd", "hdll")}
-    problems = []
-    for path in sorted(Path(library_folder).glob("*.lib")):
-        library, _, corner = path.stem.partition("__")
-        if library not in libraries or not corner:
-            problems.append(f"{path.name} is not named as a library of a known kit")
-            continue
-        report = Path(reports_folder) / libraries[library] / f"{corner}.unseen.md"
-        try:
-            problems += unseen.check_report(path, report)
-        except CharacterisationError as error:
-            problems.append(str(error))
-    return problems

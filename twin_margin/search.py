@@ -71,6 +71,14 @@ class Result:
         return self.pushout_clock_to_q / self.nominal - 1
 
 
+@dataclass
+class Nominal:
+    """Clock-to-Q of a row with D settled, shared by every search of that clock transition."""
+    lead: float
+    estimate: float
+    clock_to_q: float
+
+
 class Search:
     """Pass-fail and pushout offsets of one arc at one grid point."""
 
@@ -94,6 +102,7 @@ class Search:
         self.tried = []
         self.successes = []
         self.count = 0
+        self.started = False
 
     def label(self):
         return (f"{self.bench.cell} {self.arc.name} at {self.bench.corner.name}, "
@@ -139,6 +148,22 @@ class Search:
 
     def reference(self):
         return self.successes[0].clock_to_q
+
+    def share(self, nominal):
+        """Take a row's nominal run as this point's own."""
+        self.lead, self.estimate = nominal.lead, nominal.estimate
+        self.successes = [Outcome(nominal.lead, True, nominal.clock_to_q)]
+        return nominal.clock_to_q
+
+    def start(self, nominal=None):
+        """The point's nominal, shared or its own, taken once."""
+        if not self.started:
+            self.started = True
+            if nominal is None:
+                self.nominal()
+            else:
+                self.share(nominal)
+        return self.reference()
 
     def nominal(self):
         """Clock-to-Q with D a lead ahead, the lead doubled until L and L/2 agree."""
@@ -273,15 +298,16 @@ class Search:
             moved = side
         return far
 
-    def run(self, prediction=None, width=WARM_WIDTH, pushout_prediction=None, pushout_width=None):
-        self.nominal()
+    def run(self, prediction=None, width=WARM_WIDTH, pushout_prediction=None, pushout_width=None,
+            nominal=None):
+        self.start(nominal)
         edge = self.pass_fail(prediction, width)
         pushed = self.pushout(edge, pushout_prediction, pushout_width or width)
         return self.kit_criterion(self.result(edge.offset, pushed), edge)
 
-    def confirm(self, pass_fail, pushout, width):
+    def confirm(self, pass_fail, pushout, width, nominal=None):
         """Pushout searched again around a known offset, which stands when it meets the target."""
-        self.nominal()
+        self.start(nominal)
         target = (1 + self.fraction) * self.reference()
         if self.successes[0].clock_to_q > target:
             self.fail("clock-to-Q at the lead exceeds the pushout target")
@@ -332,3 +358,17 @@ class Search:
         log.info("%s: pass-fail %.2f ps, pushout %.2f ps, %d runs", self.label(),
                  result.pass_fail * 1e12, result.pushout * 1e12, result.simulations)
         return result
+
+
+def row_nominal(simulator, bench, arc, clock_transition, data_transition, estimate=FIRST_ESTIMATE,
+                fraction=PUSHOUT):
+    """Nominal run of a row at its longest data transition, or None when its lead is not flat,
+    in which case every point of the row runs its own."""
+    search = Search(simulator, bench, arc, clock_transition, data_transition, fraction=fraction,
+                    estimate=estimate)
+    try:
+        clock_to_q = search.nominal()
+    except SearchFailed as error:
+        log.info("%s; each point of the row runs its own nominal", error)
+        return None
+    return Nominal(search.lead, search.estimate, clock_to_q)

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, tables, waveforms
+from . import CharacterisationError, decks, tables, waveforms
 from .cache import Cache
 from .ngspice import SETTINGS, RunFailed, Simulator, split_deck
-from .search import CONSTRAINT_LOAD, FIRST_ESTIMATE, Arc, Search
+from .search import CONSTRAINT_LOAD, FIRST_ESTIMATE, PUSHOUT, Arc, Search
 
 STEPS = (20e-12, 10e-12, 5e-12, 2.5e-12, 1.25e-12)
 AGREEMENT = 0.001
@@ -203,3 +203,47 @@ def constraint_step_study(kit, cell, corner, points=CONSTRAINT_POINTS, arcs=CONS
                           for row in rows if row["step"] <= step)),
                   default=None)
     return rows, largest
+
+
+def nominal_job(kit, cell, corner, arc_name, seed_folder):
+    """Each point's own nominal against the shared one of its row, on a seeded table, and the
+    pushout at the point of the largest difference from either nominal."""
+    from . import pool, seeds
+    pool.enter_run_folder()
+    simulator = pool.simulator(True)
+    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+    seed = tables.check_seed(seeds.seed(seed_folder, kit, corner, bench.cell, arc_name),
+                             [], [])
+    kind, pin, sense = arc_name.split("_")
+    arc = Arc(kind, pin, sense)
+    nominals = tables.Nominals(simulator, bench, arc, PUSHOUT, max(seed["index_2"]))
+    rows = []
+    for point in seed["points"]:
+        x, y = point["clock_transition"], point["data_transition"]
+        shared = nominals(x)
+        if shared is None:
+            raise CharacterisationError(f"{cell} {arc_name}: the row at {x:g} ns has no shared "
+                                        f"nominal")
+        own = Search(simulator, bench, arc, x * 1e-9, y * 1e-9, estimate=shared.estimate)
+        rows.append({"clock": x, "data": y, "shared": shared.clock_to_q, "own": own.nominal(),
+                     "shared_lead": shared.lead, "own_lead": own.lead})
+    worst = max(rows, key=lambda row: abs(row["own"] - row["shared"]))
+    point = next(point for point in seed["points"]
+                 if (point["clock_transition"], point["data_transition"]) ==
+                 (worst["clock"], worst["data"]))
+    pushouts = {}
+    for name, shared in (("shared", nominals(worst["clock"])), ("own", None)):
+        search = Search(simulator, bench, arc, worst["clock"] * 1e-9, worst["data"] * 1e-9,
+                        estimate=nominals(worst["clock"]).estimate)
+        found = search.confirm(point["pass_fail"] * 1e-9, point["pushout"] * 1e-9,
+                               tables.CONFIRM_WIDTH, nominal=shared)
+        pushouts[name] = found.pushout
+    return {"kit": kit, "cell": bench.cell, "corner": corner, "arc": arc_name, "rows": rows,
+            "worst": worst, "pushouts": pushouts}
+
+
+def nominal_study(jobs_list, jobs=2):
+    from . import pool
+    return pool.run_all(nominal_job, jobs_list,
+                        [f"{kit}/{corner}/{cell}/{arc}" for kit, cell, corner, arc, _ in jobs_list],
+                        jobs)

@@ -2,14 +2,13 @@ import json
 import logging
 import math
 import os
-from bisect import bisect_right
 from pathlib import Path
 
-from . import BUILD, CharacterisationError, provenance
-from . import cells, corners, decks, kits, netlists, ngspice, refine, sidestates, waveforms
-from . import seeds as seeds_file
-from .ngspice import Simulator
-from .search import CONSTRAINT_LOAD, PUSHOUT, Arc, Search, SearchFailed
+from . import BUILD, CharacterisationError
+from . import bracket, cells, corners, decks, kits, netlists, ngspice, refine, sidestates, waveforms
+from .ngspice import counting
+from .search import (CONSTRAINT_LOAD, FIRST_ESTIMATE, PUSHOUT, WARM_WIDTH, Arc, Search,
+                     row_nominal)
 
 log = logging.getLogger(__name__)
 
@@ -20,8 +19,6 @@ CAPACITANCE_TRANSITION = 0.1e-9
 CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12}
 # output transitions of 20 ps need a step of 2 ps (the slew study)
 SLEW_STEP = 2e-12
-# refinement probes start four times the refinement threshold either side of the bilinear value
-REFINE_WIDTH = 4 * refine.THRESHOLD * NS
 SEED_KEYS = ("pass_fail", "pushout", "nominal")
 # a pushout that stopped within 0.05 % of its target can lie half a ps from the crossing
 CONFIRM_WIDTH = 0.5e-12
@@ -36,26 +33,6 @@ def write_json(path, data):
     temporary = path.with_name(f".{path.name}.{os.getpid()}")
     temporary.write_text(json.dumps(data, indent=1) + "\n")
     temporary.replace(path)
-
-
-def interpolate(index_1, index_2, values, x, y):
-    """Liberty lookup, bilinear inside the grid and linear beyond its last intervals."""
-    if len(index_1) < 2 or len(index_2) < 2:
-        raise CharacterisationError("a table needs two points on each axis")
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise CharacterisationError("table values do not match its axes")
-    for axis in (index_1, index_2):
-        if any(later <= earlier for earlier, later in zip(axis, axis[1:])):
-            raise CharacterisationError(f"table axis {list(axis)} does not increase")
-
-    def interval(axis, value):
-        return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
-
-    i, j = interval(index_1, x), interval(index_2, y)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
 def netlist_path(kit, cell, kind):
@@ -140,16 +117,6 @@ def task_label(kit, cell, corner_name, task, row=None):
     return label if row is None else f"{label} row {row}"
 
 
-def prediction(done, clock_transition):
-    """Pass-fail offset expected at the next point of a row, from the trend of the row so far."""
-    row = [entry["pass_fail"] * NS for entry in done if entry["clock_transition"] == clock_transition]
-    if not row:
-        return None
-    if len(row) == 1:
-        return row[-1]
-    return 2 * row[-1] - row[-2]
-
-
 def entry(result, clock_transition, data_transition):
     return {"clock_transition": clock_transition, "data_transition": data_transition,
             "pass_fail": result.pass_fail / NS, "pushout": result.pushout / NS,
@@ -161,25 +128,78 @@ def entry(result, clock_transition, data_transition):
                 "kit_pushout_clock_to_q": result.kit_pushout_clock_to_q / NS})}
 
 
-def searcher(simulator, bench, arc, fraction, width):
-    """A search at one point of a table, warm-started from the predictions given (ns)."""
-    def search(clock_transition, data_transition, pass_fail=None, pushout=None, estimate=None):
-        found = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
-                       fraction=fraction, **({"estimate": estimate * NS} if estimate else {}))
-        result = found.run(None if pass_fail is None else pass_fail * NS, width,
-                           None if pushout is None else pushout * NS, width)
-        return entry(result, clock_transition, data_transition)
-    return search
+class Nominals:
+    """The nominal run of each clock transition of a table, simulated once at the lead of the
+    table's longest data ramp and shared by every search, probe and unseen point of its row."""
+
+    def __init__(self, simulator, bench, arc, fraction, longest):
+        self.simulator, self.bench, self.arc = simulator, bench, arc
+        self.fraction, self.longest = fraction, longest
+        self.rows = {}
+        self.estimate = FIRST_ESTIMATE
+
+    def __call__(self, clock_transition):
+        if clock_transition not in self.rows:
+            with counting(self.simulator, "nominal"):
+                found = row_nominal(self.simulator, self.bench, self.arc, clock_transition * NS,
+                                    self.longest * NS, self.estimate, self.fraction)
+            self.rows[clock_transition] = found
+            if found is not None:
+                self.estimate = found.clock_to_q
+        return self.rows[clock_transition]
 
 
-def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None):
+def steps(simulator, bench, arc, fraction, nominals, kit_fraction=None):
+    """Full searches, probes and measures of refinement, on the shared nominal of each row."""
+    def start(x, y):
+        shared = nominals(x)
+        found = Search(simulator, bench, arc, x * NS, y * NS, fraction=fraction,
+                       kit_fraction=kit_fraction,
+                       **({"estimate": shared.estimate} if shared else {}))
+        with counting(simulator, "nominal"):
+            found.start(shared)
+        return found
+
+    def search(x, y, pass_fail=None, pushout=None, width=None, pushout_width=None):
+        width = WARM_WIDTH if width is None else width * NS
+        pushout_width = width if pushout_width is None else pushout_width * NS
+        found = start(x, y)
+        with counting(simulator, "grid"):
+            result = found.run(None if pass_fail is None else pass_fail * NS, width,
+                               None if pushout is None else pushout * NS, pushout_width)
+        return entry(result, x, y)
+
+    def probe(x, y, centre, threshold):
+        with counting(simulator, "probes"):
+            found = start(x, y)
+            target = (1 + fraction) * found.reference()
+            return bracket.straddle(found, centre * NS, threshold * NS, target)[2]
+
+    def measure(x, y, centre):
+        with counting(simulator, "probes"):
+            found = start(x, y)
+            target = (1 + fraction) * found.reference()
+            return bracket.measure(found, centre * NS, refine.THRESHOLD * NS, target).offset / NS
+
+    return refine.Steps(search, probe, measure)
+
+
+def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None, nominals=None):
     """Pushout of every seeded point, searched again around its seeded offset."""
     results = []
+    longest = max(point["data_transition"] for point in seed["points"])
+    nominals = nominals or Nominals(simulator, bench, arc, fraction, longest)
     for point in seed["points"]:
+        shared = nominals(point["clock_transition"])
         found = Search(simulator, bench, arc, point["clock_transition"] * NS,
                        point["data_transition"] * NS, fraction=fraction,
-                       estimate=point["nominal"] * NS, kit_fraction=kit_fraction)
-        result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH)
+                       estimate=shared.estimate if shared else point["nominal"] * NS,
+                       kit_fraction=kit_fraction)
+        with counting(simulator, "nominal"):
+            found.start(shared)
+        with counting(simulator, "confirming"):
+            result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH,
+                                   nominal=shared)
         results.append(entry(result, point["clock_transition"], point["data_transition"]))
     return results
 
@@ -189,6 +209,12 @@ def seed_of(refined):
             "points": [{key: refined.points[x, y][key]
                         for key in ("clock_transition", "data_transition", *SEED_KEYS)}
                        for x in refined.index_1 for y in refined.index_2]}
+
+
+def probe_record(point, probe):
+    return {"clock_transition": point[0], "data_transition": point[1],
+            "bilinear": probe.bilinear, "passed": probe.passed, "measured": probe.measured,
+            "brackets": probe.brackets, "promoted": probe.promoted}
 
 
 def constraint_table(simulator, bench, description, kit, task, fraction, points=None,
@@ -205,28 +231,34 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
                                         f"violation_delay_degrade_pct to search at")
         kit_fraction = description.degrade_pct / 100
         extra["kit_fraction"] = kit_fraction
+    if hasattr(simulator, "parts"):
+        simulator.parts = {}
     if mode == "refine":
-        refined = refine.refine(searcher(simulator, bench, arc, fraction, REFINE_WIDTH),
+        nominals = Nominals(simulator, bench, arc, fraction, max(index_2))
+        refined = refine.refine(steps(simulator, bench, arc, fraction, nominals, kit_fraction),
                                 index_1, index_2)
-        seed = seed_of(refined)
-        extra = {"refinement": refined.rounds,
-                 "probes": [probe for _, probe in sorted(refined.probes.items())]}
-    if mode in ("refine", "seeded"):
+        index_1, index_2 = refined.index_1, refined.index_2
+        results = [refined.points[x, y] for x in index_1 for y in index_2]
+        extra.update(seed=seed_of(refined), refinement=refined.rounds,
+                     probes=[probe_record(point, probe)
+                             for point, probe in sorted(refined.probes.items())])
+    elif mode == "seeded":
         seed = check_seed(seed, index_1, index_2)
         index_1, index_2 = seed["index_1"], seed["index_2"]
         results = confirm(simulator, bench, arc, fraction, seed, kit_fraction)
         extra["seed"] = seed
     else:
         grid = points or [(x, y) for x in index_1 for y in index_2]
+        nominals = Nominals(simulator, bench, arc, fraction, max(y for _, y in grid))
+        search = steps(simulator, bench, arc, fraction, nominals, kit_fraction).search
         results = []
-        estimate = None
         for clock_transition, data_transition in grid:
-            search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
-                            fraction=fraction, kit_fraction=kit_fraction,
-                            **({"estimate": estimate} if estimate else {}))
-            result = search.run(prediction(results, clock_transition))
-            estimate = result.nominal
-            results.append(entry(result, clock_transition, data_transition))
+            results.append(search(clock_transition, data_transition,
+                                  refine.prediction(results, clock_transition), None,
+                                  WARM_WIDTH / NS))
+    runs = getattr(simulator, "parts", None)
+    if runs is not None:
+        extra["runs"] = {part: dict(counts) for part, counts in sorted(runs.items())}
     return {"kind": kind, "pin": pin, "sense": sense, "related_pin": description.clock,
             "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1,
             "index_2": index_2, "points": results, **extra}
@@ -482,65 +514,3 @@ def capacitance(simulator, bench, description, pins=None):
                                         f"(rise {rise:.3g} F, fall {fall:.3g} F)")
         result[pin] = {"rise": rise / PF, "fall": fall / PF}
     return {"pins": result}
-
-
-# the command line names the commit once for the whole run, so that a commit made while the run
-# goes on neither marks its rows apart nor names sources the workers never loaded
-COMMIT_VARIABLE = "TWIN_MARGIN_COMMIT"
-
-
-def run_commit():
-    return os.environ.get(COMMIT_VARIABLE) or provenance()
-
-
-def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, use_cache=True,
-             mode="shipped", seeds=None, constraint_step=None, models=decks.RELEASED_MODELS,
-             kit_criterion=False, row=None, run=None):
-    """Characterise one arc or row of a table into its result file, or a .failed note."""
-    from . import pool
-    pool.enter_run_folder()
-    simulator = pool.simulator(use_cache)
-    bench, description = bench_for(kit, cell, corner_name, kind, constraint_step=constraint_step,
-                                   models=models)
-    header = kits.header_attributes(kits.read_library(kits.kit(kit), corners.REFERENCE, bench.cell))
-    folder = results_dir(kit, corner_name, bench.cell)
-    name = task_name(task)
-    label = task_label(kit, bench.cell, corner_name, task, row)
-    if row is None:
-        target, failed = folder / f"{name}.json", folder / f"{name}.failed"
-    else:
-        target, failed = row_files(folder, name, row)
-    for path in (target, failed):
-        path.unlink(missing_ok=True)
-    only = None if row is None else [row]
-    common = {"kit": kit, "cell": bench.cell, "corner": corner_name, "netlist": kind,
-              "models": models,
-              "ngspice": simulator.session.version, "commit": run_commit(),
-              "command": os.environ.get("TWIN_MARGIN_COMMAND", "twin-margin characterise")}
-    try:
-        if task[0] == "constraint":
-            seed = None
-            # a refining run with a seed folder searches again from the seeds it finds
-            if mode == "seeded" or (mode == "refine" and seeds is not None
-                                    and seeds_file.holds(seeds, kit, corner_name, bench.cell, name)):
-                mode = "seeded"
-                seed = seeds_file.seed(seeds, kit, corner_name, bench.cell, name)
-            data = constraint_table(simulator, bench, description, kit, task, fraction, points,
-                                    mode, seed, kit_criterion)
-            if mode == "seeded":
-                data["seeded_from"] = seeds_file.origin(seeds, kit, corner_name)
-            data.update(side_state_fields(description))
-        elif task[0] == "delay":
-            data = delay_table(simulator, bench, description, header, task, only)
-            data.update(side_state_fields(description))
-        elif task[0] == "async":
-            data = async_table(simulator, bench, description, header, task, only)
-        else:
-            data = capacitance(simulator, bench, description)
-    except CharacterisationError as error:
-        failed.parent.mkdir(parents=True, exist_ok=True)
-        failed.write_text(f"{error}\n")
-        log.error("%s", error)
-        return label, False, str(error)
-    write_json(target, {**common, **data, **({"run": run} if row is not None else {})})
-    return label, True, f"wrote {target.name}"

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import CharacterisationError
-from . import cells, corners, decks, kits, pool, tables
+from . import bracket, cells, corners, decks, kits, pool, tables
 from .search import PUSHOUT, Arc, Search
 
 NS = tables.NS
@@ -118,7 +118,7 @@ def lookup(table, templates, variables, first, second, where):
         values = [[float(value) for value in row] for row in table.get_array("values")]
     except (TypeError, ValueError) as error:
         raise CharacterisationError(f"{where}: values are not numbers ({error})") from None
-    value = tables.interpolate(index_1, index_2, values, first, second)
+    value = bracket.interpolate(index_1, index_2, values, first, second)
     if first in index_1 and second in index_2:
         return value, "grid"
     inside = index_1[0] <= first <= index_1[-1] and index_2[0] <= second <= index_2[-1]

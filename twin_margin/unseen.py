@@ -5,8 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
-from . import corners, kits, pending, release, tables, validate
-from .search import Arc, Search
+from . import bracket, corners, kits, pending, release, tables, validate
+from .bracket import interpolate
+from .ngspice import COUNTS, counting
+from .search import Arc, Search, row_nominal
 
 NS = 1e-9
 BOUND = 3e-12
@@ -56,47 +58,25 @@ def clock_to_q(library, cell, expect, clock_transition, load):
                 index_1 = kits.axis(table["index_1"], where)
                 index_2 = kits.axis(table["index_2"], where)
                 values = [[float(value) for value in row] for row in table.get_array("values")]
-                return tables.interpolate(index_1, index_2, values, clock_transition,
-                                          load / 1e-12) * NS
+                return interpolate(index_1, index_2, values, clock_transition,
+                                   load / 1e-12) * NS
     raise CharacterisationError(f"{cell}: the library has no clock-to-Q table {name}")
 
 
-def direct(simulator, bench, table, clock_transition, data_transition, estimate):
-    """Pushout offset at one point, searched by bracket around the interpolated table value."""
+def direct(simulator, bench, table, clock_transition, data_transition, estimate, nominal=None):
+    """Pushout offset at one point, measured by bracket around the interpolated table value, on
+    the shared nominal of its row when there is one."""
     arc = Arc(table.kind, table.pin, table.sense)
     search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
-                    fraction=table.fraction, estimate=estimate)
-    search.nominal()
+                    fraction=table.fraction,
+                    estimate=estimate if nominal is None else nominal.estimate)
+    with counting(simulator, "nominal"):
+        search.start(nominal)
     target = (1 + table.fraction) * search.reference()
-    centre = tables.interpolate(table.index_1, table.index_2, table.values, clock_transition,
-                                data_transition) * NS
-
-    def near(outcome):
-        return not outcome.passed or outcome.clock_to_q > target
-
-    # the table value 3 ps to either side, moved out fourfold until the pushout lies between
-    width = HALF_WIDTH
-    low = search.simulate(max(centre - width, -search.lead))
-    high = search.simulate(min(centre + width, search.lead))
-    while near(high):
-        if high.offset >= search.lead:
-            search.fail("clock-to-Q at the lead exceeds the pushout target")
-        width *= 4
-        low, high = high, search.simulate(min(centre + width, search.lead))
-    while not near(low):
-        if low.offset <= -search.lead:
-            search.fail("the failing end -L meets the pushout target")
-        width *= 4
-        low, high = search.simulate(max(centre - width, -search.lead)), low
-
-    # halvings until the near end passes, then the method's own pushout steps
-    while not low.passed and high.offset - low.offset > search.pushout_step:
-        middle = search.simulate((low.offset + high.offset) / 2)
-        if near(middle):
-            low = middle
-        else:
-            high = middle
-    found = search.pushout(low) if low.passed else high
+    centre = interpolate(table.index_1, table.index_2, table.values, clock_transition,
+                         data_transition) * NS
+    with counting(simulator, "unseen"):
+        found = bracket.measure(search, centre, HALF_WIDTH, target)
     return Measured(bench.cell, table.arc, clock_transition, data_transition, centre / NS,
                     found.offset / NS, search.count)
 
@@ -110,10 +90,12 @@ def direct_bench(kit, cell, corner, constraint_step=None):
 
 
 def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint_step=None):
-    """Every unseen point of one written table, and the error that stopped it, as a pool task."""
+    """Every unseen point of one written table, the error that stopped it and the runs it asked
+    for, as a pool task."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
+    simulator.parts = {}
     rows = []
     try:
         library = validate.read_library(library_path)
@@ -121,12 +103,23 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
                  for found in validate.written_tables(library_path, cell, library)}[arc]
         bench = direct_bench(kit, cell, corner, constraint_step)
         expect = 1 if (table.kind == "setup") == (table.sense == "rise") else -1
+        longest = max(table.index_2)
+        nominals = {}
         for x, y in points(table.index_1, table.index_2):
             estimate = clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
-            rows.append(direct(simulator, bench, table, x, y, estimate))
+            if x not in nominals:
+                with counting(simulator, "nominal"):
+                    nominals[x] = row_nominal(simulator, bench, Arc(table.kind, table.pin,
+                                                                    table.sense),
+                                              x * NS, longest * NS, estimate, table.fraction)
+            rows.append(direct(simulator, bench, table, x, y, estimate, nominals[x]))
     except CharacterisationError as error:
-        return rows, f"{cell} {arc}: {error}"
-    return rows, None
+        return rows, f"{cell} {arc}: {error}", runs_of(simulator)
+    return rows, None, runs_of(simulator)
+
+
+def runs_of(simulator):
+    return {part: dict(counts) for part, counts in sorted(simulator.parts.items())}
 
 
 def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
@@ -146,9 +139,10 @@ def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_s
     result = {}
     for corner, (wanted, missing, skipped) in plans.items():
         outcomes = [done[corner, cell, arc] for cell, arc in wanted]
-        result[corner] = ([row for table_rows, _ in outcomes for row in table_rows],
-                          missing + [error for _, error in outcomes if error is not None],
-                          list(skipped))
+        result[corner] = ([row for table_rows, _, _ in outcomes for row in table_rows],
+                          missing + [error for _, error, _ in outcomes if error is not None],
+                          list(skipped),
+                          {(cell, arc): runs for (cell, arc), (_, _, runs) in zip(wanted, outcomes)})
     return result
 
 
@@ -188,7 +182,8 @@ def verdict(rows, missing, bound=BOUND):
     return bool(rows) and not missing and all(passes(row, bound) for row in rows)
 
 
-def report_lines(library_path, corner_name, rows, missing, skipped, command, bound=BOUND):
+def report_lines(library_path, corner_name, rows, missing, skipped, command, bound=BOUND,
+                 runs=None):
     from . import provenance
     library = Path(library_path).resolve()
     shown = library.relative_to(ROOT) if library.is_relative_to(ROOT) else library.name
@@ -230,6 +225,15 @@ def report_lines(library_path, corner_name, rows, missing, skipped, command, bou
         lines.append(f"| {row.cell} | {row.arc} | {row.clock_transition:g} | "
                      f"{row.data_transition:g} | {row.table * 1e3:.2f} | {row.direct * 1e3:.2f} | "
                      f"{row.error * 1e3:+.2f} | {row.simulations} |")
+    if runs:
+        lines += ["", "## Runs of each table", "",
+                  "Decks of the unseen points and of the shared nominal runs of their rows.", "",
+                  "| cell | table | part | " + " | ".join(COUNTS) + " |",
+                  "| --- | --- | --- | " + " | ".join("---" for _ in COUNTS) + " |"]
+        for (cell, arc), parts in sorted(runs.items()):
+            for part, counts in sorted(parts.items()):
+                lines.append(f"| {cell} | {arc} | {part} | "
+                             + " | ".join(str(counts.get(name, 0)) for name in COUNTS) + " |")
     return lines + [""]
 
 
@@ -304,4 +308,21 @@ def check_report(library_path, report_path, bound=BOUND):
                                 f"against {bound * 1e12:g} ps")
     if not report["passed"]:
         problems.append(f"{report_path} ends in FAIL")
+    return problems
+
+
+def release_problems(library_folder, reports_folder):
+    """Problems of the unseen-point report of every released library, empty when all hold."""
+    libraries = {kits.kit(name).library: name for name in ("hd", "hdll")}
+    problems = []
+    for path in sorted(Path(library_folder).glob("*.lib")):
+        library, _, corner = path.stem.partition("__")
+        if library not in libraries or not corner:
+            problems.append(f"{path.name} is not named as a library of a known kit")
+            continue
+        report = Path(reports_folder) / libraries[library] / f"{corner}.unseen.md"
+        try:
+            problems += check_report(path, report)
+        except CharacterisationError as error:
+            problems.append(str(error))
     return problems
