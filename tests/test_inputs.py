@@ -1,3 +1,4 @@
+import json
 import inspect
 import os
 import subprocess
@@ -235,3 +236,25 @@ def test_unseen_bench_halves_the_given_step():
     assert unseen.direct_bench("hd", CELL, "ff_150C_1v95", 30 * PS).constraint_step == 15 * PS
     with pytest.raises(CharacterisationError, match="corner ff_150C_1v95 has no constraint step"):
         unseen.direct_bench("hd", CELL, "ff_150C_1v95")
+
+
+def test_tables_to_refine_are_handed_out_first(capsys, handed, tmp_path):
+    from twin_margin import seeds
+    folder = tmp_path / "seeds"
+    folder.mkdir()
+    seed = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5],
+            "points": [{"clock_transition": x, "data_transition": y, "pass_fail": 0.01,
+                        "pushout": 0.02, "nominal": 0.3}
+                       for x in (0.01, 0.5, 1.5) for y in (0.01, 0.5, 1.5)]}
+    (folder / "sky130_fd_sc_hd__tt_025C_1v80.json").write_text(json.dumps(
+        {"generator": seeds.GENERATOR, "cells": {CELL: {"setup_D_rise": seed}}}))
+    assert seeds.holds(folder, "hd", "tt_025C_1v80", CELL, "setup_D_rise")
+
+    status, _ = run(capsys, "characterise", "--kit", "hd", "--cell", "dfxtp_1", "--corner",
+                    "tt_025C_1v80", "--arc", "setup_D_rise", "--arc", "hold_D_fall",
+                    "--arc", "delay_Q", "--refine", "--seeds", str(folder))
+
+    assert status == 0
+    names = [tables.task_name(job[4]) for job in handed["jobs"]]
+    assert names[:2] == ["hold_D_fall", "setup_D_rise"]
+    assert set(names[2:]) == {"delay_Q"}

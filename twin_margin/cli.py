@@ -32,6 +32,16 @@ def judge(kit, arcs, listed, verb):
     return 1 if unexcused else 0
 
 
+def refining(job, seeds):
+    """True for a constraint task of a refining run whose table has no seed."""
+    kit, cell, corner, _, task, *_ = job
+    mode = job[8]
+    if task[0] != "constraint" or mode != "refine":
+        return False
+    from . import seeds as seeds_file
+    return seeds is None or not seeds_file.holds(seeds, kit, corner, cell, tables.task_name(task))
+
+
 def characterise(args):
     kit = kits.kit(args.kit)
     for corner in args.corner:
@@ -80,7 +90,8 @@ def characterise(args):
                 joins.append((args.kit, full, corner, tables.task_name(task), count))
                 # the last rows, at the slowest transitions, go first
                 jobs += [common + (row, run) for row in reversed(range(count))]
-    jobs.sort(key=lambda job: HANDED_OUT.index(job[4][0]))
+    # tables to refine take longest, so they go first
+    jobs.sort(key=lambda job: (HANDED_OUT.index(job[4][0]), not refining(job, seeds)))
     os.environ["TWIN_MARGIN_COMMAND"] = "twin-margin " + " ".join(sys.argv[1:])
     os.environ[tasks.COMMIT_VARIABLE] = provenance()
     lost = None
