@@ -352,3 +352,28 @@ def test_missing_spread_file_fails(tmp_path):
 def test_committed_spread_serves_every_released_target_corner(kit):
     path = ROOT / "twin_margin" / f"models_{kit}.json"
     assert len([line for line in report.spread_lines(kit, SS, path) if line.startswith("| ")]) == 14
+
+
+def test_cost_of_a_refined_table_is_the_sum_of_its_parts():
+    from pathlib import Path
+    from twin_margin import report
+    runs = {"nominal": {"requested": 8, "simulated": 8, "served": 0, "retried": 0},
+            "grid": {"requested": 700, "simulated": 690, "served": 10, "retried": 2}}
+    data = {"runs": runs, "refinement": [{}],
+            "probes": [{"passed": True, "measured": None, "brackets": 2},
+                       {"passed": False, "measured": 0.2, "brackets": 1}]}
+
+    cost = report.cost_of(data, Path("setup_D_rise.json"), 56)
+
+    assert cost["goal"] == 12 * 56 + 2 * 3 + 4 * 1 + 8
+    assert report.simulated(cost, "grid") == 690 and report.simulated(cost, "probes") == 0
+
+
+@pytest.mark.parametrize("runs", [{"grid": {"simulated": 3}}, {"grid": [1, 2]},
+                                  {"grid": {"requested": 1, "simulated": -1, "served": 0,
+                                            "retried": 0}}, "many"])
+def test_garbled_runs_fail(runs):
+    from pathlib import Path
+    from twin_margin import report
+    with pytest.raises(CharacterisationError, match="not counts of each part"):
+        report.cost_of({"runs": runs}, Path("setup_D_rise.json"), 9)

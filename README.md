@@ -39,14 +39,15 @@ pushout point in one batch ngspice run per table, and `make report` writes
 `build/reports/KIT/CORNER.md` and `.csv` with both criteria of every constraint. The committed
 reports in `reports/` are written by `make libs` alone, from the release's results.
 
-`make libs` builds the release (dfxtp_1 and dfrtp_4 of hd, dfrtp_4 of hdll, at tt_025C_1v80 and
-ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a committed seed is
-searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
+`make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of hdll,
+at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a
+committed seed is searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
 the reports, the unseen-point reports (`reports/KIT/CORNER.unseen.md`) and the pushout
 re-simulation reports (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each
 library names. Signoff judges the committed release on every landing through
-`signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times are in the budget
-(Budget, Wall time).
+`signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times and the runs of
+every refined table are in the budget (Budget, Refinement and Wall time), written from the build's
+results by `python3 -m twin_margin.budget`.
 
 `make study` characterises the released cells at the kits' own corners next to the targets
 (hd ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, tt_100C_1v80 and tt_025C_1v80, hdll
