@@ -413,6 +413,155 @@ searched, add one search each, so a refined table costs some 2,500 to 4,000
 runs, eight to ten times its confirming pass. dfstp_2 of both kits was not
 refined in the time of this build.
 
+Refinement by bracket
+---------------------
+
+The refinement of the method (Method, Refinement) shares the nominal run of a
+row, decides a probe by two runs, measures a probe only where the split rule
+or the cap needs a size, and searches pass-fail at written points only. Its
+cost goal is a sum of parts, judged on runs simulated in a build that starts
+with an empty cache:
+
+.. list-table:: Cost goal of a refined table
+   :header-rows: 1
+
+   * - part
+     - simulated runs allowed
+   * - written point, both criteria (``grid``)
+     - 12
+   * - probe bracket (``probes``)
+     - 2
+   * - measured probe, beyond its bracket (``probes``)
+     - 4
+   * - unseen point (``unseen``)
+     - 6
+   * - nominal runs of each row (``nominal``), in the table and in its
+       unseen check
+     - as simulated
+
+The build below is ``make release-kit KIT=hd JOBS=4`` and ``make release-kit
+KIT=hdll JOBS=4`` at commit aa60a59, run side by side with an empty cache of
+their own (``TWIN_MARGIN_CACHE=build/release/cache``), so eight workers shared
+the 8-core machine, with ``make sample`` of each kit on two more. The dfstp_2
+tables of both kits were refined from the shipped axes, and the tables of
+dfxtp_1 and dfrtp_4 were searched again from their committed seeds.
+``python3 -m twin_margin.budget`` wrote the table from the build's result files
+and the unseen-point reports. The columns give runs simulated by part, the
+decks served by the cache and retried over all parts, the probe brackets and
+the measured probes, the unseen check's runs with its nominal runs, and the
+total against the goal.
+
+.. include:: budget_runs.rst
+
+Every refined table met the sum of its parts but one, hdll dfstp_2
+hold_D_rise at ss_n55C_1v60, with 1,017 runs against 1,016. The probes took
+their allowance exactly where no probe was measured and less where one was
+(94 to 98 %), and the unseen points took 3.0 to 5.7 runs a point against 6.
+The grid searches took 9.6 to 12.7 runs a written point, with a median of
+11.2. Four tables passed 12 a point: hd dfstp_2 setup_D_fall at tt_025C_1v80
+(12.17) and hold_D_rise at ss_n55C_1v60 (12.37), and hdll dfstp_2 hold_D_rise
+at tt_025C_1v80 (12.71) and at ss_n55C_1v60 (12.21). These tables have few
+splits, so the cold first point of each shipped row weighs more. Both misses
+stand on ``signoff/pending`` as budget rows.
+
+A refined table took 960 to 1,805 runs with its unseen check, median 1,228,
+where the refinement of the release of commit ee11fbc spent 2,300 to 3,800 in
+its probes and confirming pass alone. The tables searched again from their
+seeds took a median of 74 confirming and 17 nominal runs for 60 points, and
+307 with their unseen check. The cache
+served 57 to 170 decks of each refined table, the two runs of a probe asked
+again as the first pushout bracket of the grid point it became, and no run
+was retried.
+
+.. list-table:: Wall time of the build
+   :header-rows: 1
+
+   * - step
+     - hd (3 cells, 4 workers)
+     - hdll (2 cells, 4 workers)
+   * - characterise, 8 tables refined and 16 or 8 seeded
+     - 60 min 41 s
+     - 49 min 13 s
+   * - unseen points
+     - 16 min 31 s
+     - 14 min 6 s
+   * - whole ``make release-kit``
+     - 85 min 26 s
+     - 70 min 9 s
+
+The unseen-point check of the release passed in both kits, worst 2.69 ps (hd
+dfrtp_4 hold_D_fall at ss_n55C_1v60), and the pushout re-simulation passed.
+Their figures are in Validation (Unseen points of the release).
+
+Shared nominal
+--------------
+
+On setup_D_rise at tt_025C_1v80 of every released cell, each point's own
+nominal (at the lead of its own data ramp) was simulated once and compared
+with the shared nominal of its row, and at the point of the largest difference
+the pushout was searched again from the seed with each nominal. The run is
+``twin-margin nominal-study --kit KIT --cell CELL --corner tt_025C_1v80 --arc
+setup_D_rise --seeds lib/seeds`` on the seeds of the build above, with the code
+of commit aa60a59.
+
+.. list-table:: Own nominal against the shared one
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - points
+     - largest difference at (clock, data) ns
+     - shared (ps)
+     - own (ps)
+     - difference (%)
+     - pushout moved (ps)
+   * - hd
+     - dfxtp_1
+     - 63
+     - (0.01, 0.01)
+     - 271.986
+     - 271.720
+     - -0.098
+     - +0.57
+   * - hd
+     - dfrtp_4
+     - 63
+     - (0.255, 0.1325)
+     - 451.186
+     - 451.399
+     - +0.047
+     - 0.00
+   * - hd
+     - dfstp_2
+     - 56
+     - (0.75, 0.01)
+     - 645.218
+     - 646.235
+     - +0.158
+     - -0.44
+   * - hdll
+     - dfrtp_4
+     - 56
+     - (0.5, 0.1325)
+     - 525.363
+     - 525.543
+     - +0.034
+     - 0.00
+   * - hdll
+     - dfstp_2
+     - 56
+     - (1.0, 0.1325)
+     - 713.441
+     - 714.355
+     - +0.128
+     - -0.37
+
+The shared nominal moves a written pushout by 0.57 ps at most, within the
+0.1 % flatness of the lead plus the spread of the latch over the data ramp.
+The CI sample's tables moved by the same amount at the same point (hd dfxtp_1
+setup_D_rise at 0.01 ns and 0.01 ns, 0.5750 ps), and signoff's rebuilt check
+holds the committed copy, which the same code made.
+
 Cutting CI time
 ---------------
 

@@ -885,22 +885,19 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
      - ``signoff/hdll.toml``
    * - release
      - hd
-     - dfxtp_1, dfrtp_4
+     - dfxtp_1, dfrtp_4, dfstp_2
      - tt_025C_1v80, ss_n55C_1v60
      - ``make libs``
      - ``signoff/hd_release.toml``
    * - release
      - hdll
-     - dfrtp_4
+     - dfrtp_4, dfstp_2
      - tt_025C_1v80, ss_n55C_1v60
      - ``make libs``
      - ``signoff/hdll_release.toml``
 
 The release libraries are committed in ``lib/`` with their reports and are
-signed off without being rebuilt. dfstp_2 of both kits is left out of this
-release, because its constraint tables are not yet refined and its earlier
-3 by 3 tables missed the unseen-point bound (``reports/left-out/``). It stands on
-``signoff/pending`` by name. Each names in its ``comment`` the command and
+signed off without being rebuilt. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
 characterisation reads has changed since that commit, or when its commit had
 uncommitted changes. The sources are found by following the imports of the

@@ -526,15 +526,27 @@ slowly with the offset.
 The earlier release's 3 by 3 tables of dfstp_2 (libraries made at commit
 274b686) were checked by ``twin-margin unseen --kit KIT --cell dfstp_2`` at
 commit 1986a16, with the reports in ``reports/left-out/``. They missed by 3.09
-to 18.92 ps, so
-dfstp_2 is left out of this release and stands on the pending list.
+to 18.92 ps, so dfstp_2 was left out of that release. Its refined tables are
+in the release of commit aa60a59 (Unseen points of the release below).
+
+Unseen points of the release with dfstp_2
+-----------------------------------------
+
+The release build of commit aa60a59 (Budget, Refinement by bracket) refined
+dfstp_2 of both kits and searched the other tables again from their seeds.
+Its unseen-point check shares the nominal run of each row as refinement does,
+at half the constraint step, and measures each point by the bracket code of
+refinement. Every table passed, worst -2.69 ps (hd dfrtp_4 hold_D_fall at
+ss_n55C_1v60, clock 0.575 ns, data 1.425 ns). The figures are read from the
+committed reports by ``python3 -m twin_margin.budget``.
+
+.. include:: unseen_release.rst
 
 Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made at commit 3210f5a (and at commits d6700de, a45883d and
-e8527ec before, with the same figures), on their refined axes, with
+release libraries made at commit aa60a59 on their refined axes, with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
 lib/LIBRARY`` (run by ``make libs``, with the reports in
 ``reports/KIT/CORNER.pushout.md``). Every point passed.
@@ -548,25 +560,34 @@ lib/LIBRARY`` (run by ``make libs``, with the reports in
      - points
      - worst error (%)
    * - hd
-     - dfxtp_1, dfrtp_4
+     - dfxtp_1, dfrtp_4, dfstp_2
      - tt_025C_1v80
-     - 534
-     - 0.050
+     - 744
+     - 0.253
    * - hd
-     - dfxtp_1, dfrtp_4
+     - dfxtp_1, dfrtp_4, dfstp_2
      - ss_n55C_1v60
-     - 503
-     - 0.050
+     - 766
+     - 0.198
    * - hdll
-     - dfrtp_4
+     - dfrtp_4, dfstp_2
      - tt_025C_1v80
-     - 210
-     - 0.050
+     - 411
+     - 0.198
    * - hdll
-     - dfrtp_4
+     - dfrtp_4, dfstp_2
      - ss_n55C_1v60
-     - 206
-     - 0.050
+     - 440
+     - 0.139
+
+The earlier release (commit 3210f5a) had 0.050 % at worst, the pushout
+tolerance itself. The batch deck runs each point's nominal at the lead of its
+own data ramp, while the written pushout targets ``(1 + f)`` times the shared
+nominal of the row, taken at the lead of the longest data ramp. Nominal
+clock-to-Q of dfstp_2 falls by about 0.1 % over the data axis in the batch
+runs (hd setup_D_rise at tt_025C_1v80, clock 0.01 ns: 489.30 ps at 0.01 ns,
+488.79 ps at 0.5 ns), so its worst errors of 0.25 % are that difference with
+the pushout tolerance. The bound is 0.5 %.
 
 Medians against the kit
 -----------------------
@@ -574,12 +595,15 @@ Medians against the kit
 signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
 ``[[goal]]`` of each configuration. The figures below come from ``signoff run
-signoff/CONFIGURATION.toml --only reference`` on the release libraries made by
-``make libs`` at commit 4e84f68 and on the sample made by ``make sample`` at the
-same commit. Each goal is the measured constraint median rounded up to the next
-whole percent, so that a later build cannot drift past it unseen. The bound stays
-above the specification's 10 % because the kit's constraint definition matches
-none of the method's criteria (Constraints like for like).
+signoff/CONFIGURATION.toml`` on the release libraries made by ``make libs`` at
+commit aa60a59 (the build of Budget, Refinement by bracket), and from
+``signoff run signoff/CONFIGURATION.toml --only reference,goals -D
+libdir=build/sample/lib`` on the sample made by ``make sample`` with the same
+sources. Each goal is the measured constraint median of its cells rounded up
+to the next whole percent, so that a later build of the same cells cannot
+drift past it unseen. The bound stays above the specification's 10 % because
+the kit's constraint definition matches none of the method's criteria
+(Constraints like for like), and below the class bound of 20 %.
 
 .. list-table:: Median error at tt_025C_1v80 (%)
    :header-rows: 1
@@ -600,15 +624,24 @@ none of the method's criteria (Constraints like for like).
      - 15.08
      - 16
    * - hd_release
-     - dfxtp_1, dfrtp_4
-     - 3.59
-     - 17.35
-     - 18
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - 4.88
+     - 18.04
+     - 19
    * - hdll_release
-     - dfrtp_4
-     - 3.02
-     - 15.08
-     - 16
+     - dfrtp_4, dfstp_2
+     - 4.50
+     - 16.30
+     - 17
+
+The release goals were 18 (hd) and 16 (hdll) while the release held dfxtp_1
+and dfrtp_4 (17.35 % and 15.08 %). dfstp_2 measures 19.6 % in hd (setup
+21.7 %, hold 16.4 %) and 17.0 % in hdll (setup 20.3 %, hold 14.0 %), from
+signoff's ``models/reference.tt_025C_1v80.csv`` of the same runs, so each
+release goal rose by one point with it. The cells that were released before
+measure as they did (hd dfxtp_1 and dfrtp_4 together 17.35 %, hdll dfrtp_4
+15.08 %). dfstp_2 was not searched at the kit's own criterion, so its
+like-for-like figure is not known.
 
 Shipped-corner study
 --------------------

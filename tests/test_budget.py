@@ -107,3 +107,24 @@ def test_report_without_runs_section_fails(tmp_path):
 
     with pytest.raises(CharacterisationError, match="no runs of each table"):
         budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
+
+
+def test_unseen_table_of_a_failed_report_fails(tmp_path, monkeypatch):
+    from twin_margin import unseen
+    monkeypatch.setattr(unseen, "read_report", lambda path: {
+        "passed": False, "tables": {(CELL, "setup_D_rise"): (6, 3.5, "FAIL")}})
+
+    with pytest.raises(CharacterisationError, match="ends in FAIL"):
+        budget.unseen_rst(tmp_path, [("hd", "tt_025C_1v80")])
+
+
+def test_unseen_table_gives_each_worst_error_with_its_sign(tmp_path, monkeypatch):
+    from twin_margin import unseen
+    monkeypatch.setattr(unseen, "read_report", lambda path: {
+        "passed": True, "tables": {(CELL, "setup_D_rise"): (6, -2.5, "pass"),
+                                   (CELL, "hold_D_rise"): (6, 1.25, "pass")}})
+
+    text = budget.unseen_rst(tmp_path, [("hd", "tt_025C_1v80")])
+
+    assert "- -2.50" in text and "- +1.25" in text
+    assert text.index("hold_D_rise") < text.index("setup_D_rise")

@@ -119,6 +119,7 @@ def medians(rows, mode):
     return found
 
 
+RATIOS = ("per point", "probe share", "per unseen point")
 COLUMNS = ("kit", "corner", "cell", "table", "axes", "nominal", "grid", "probes", "confirming",
            "served", "retried", "brackets", "measured", "unseen", "total", "goal")
 
@@ -142,9 +143,26 @@ def rst(rows, run):
             continue
         lines += [f".. list-table:: Median of the {mode} tables", "   :header-rows: 1", "",
                   "   * - " + "\n     - ".join(found), "   * - " + "\n     - ".join(
-                      f"{value:.2f}" if isinstance(value, float) and value < 100 else f"{value:g}"
-                      for value in found.values()), ""]
+                      f"{value:.2f}" if name in RATIOS else f"{value:g}"
+                      for name, value in found.items()), ""]
     return "\n".join(lines)
+
+
+def unseen_rst(reports, kits_and_corners):
+    """The worst unseen-point error of every table of the release, from its committed reports."""
+    from . import unseen
+    lines = [f".. {GENERATOR}", "", ".. list-table:: Unseen points of the release",
+             "   :header-rows: 1", "",
+             "   * - " + "\n     - ".join(("kit", "corner", "cell", "table", "points",
+                                           "worst error (ps)"))]
+    for kit, corner in kits_and_corners:
+        found = unseen.read_report(Path(reports) / kit / f"{corner}.unseen.md")
+        if not found["passed"]:
+            raise CharacterisationError(f"the unseen-point report of {kit} {corner} ends in FAIL")
+        for (cell, table), (count, error, _) in sorted(found["tables"].items()):
+            lines.append("   * - " + "\n     - ".join(
+                (kit, corner, cell.split("__")[-1], table, str(count), f"{error:+.2f}")))
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -154,9 +172,13 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", required=True, help="KIT/CORNER")
     parser.add_argument("--run", required=True, help="the build that made the results")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--unseen-out", help="table of the worst unseen-point errors to write")
     args = parser.parse_args(argv)
+    corners = [item.split("/") for item in args.corner]
     try:
-        rows = collect(args.results, args.reports, [item.split("/") for item in args.corner])
+        rows = collect(args.results, args.reports, corners)
+        if args.unseen_out:
+            Path(args.unseen_out).write_text(unseen_rst(args.reports, corners))
     except CharacterisationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make sample at commit 4e84f6831a5b. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.5 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
+    comment : "twin-margin: make sample at commit 0180125a8e3f. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.5 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -110,27 +110,27 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1960571663, 0.2521282851, 0.3024281598, 0.3940988016, 0.4768451932, 0.5518789962, 0.6866591909", \
-                        "0.1313878374, 0.1883608642, 0.2384915325, 0.3305184015, 0.4125683574, 0.4872454827, 0.6224407299", \
-                        "0.0774038922, 0.1350906342, 0.1860351220, 0.2778302984, 0.3592658506, 0.4333898748, 0.5675714831", \
-                        "0.0340620708, 0.0913112067, 0.1431475769, 0.2355582197, 0.3167338742, 0.3902658312, 0.5233148120", \
-                        "-0.0004485778, 0.0563459724, 0.1076474909, 0.2003969163, 0.2813407070, 0.3543628186, 0.4866194537", \
+                    values("0.1962809176, 0.2527032851, 0.3024281598, 0.3940988016, 0.4768451932, 0.5512306817, 0.6866591909", \
+                        "0.1307096459, 0.1871470069, 0.2375474497, 0.3298610429, 0.4120933574, 0.4872454827, 0.6224407299", \
+                        "0.0766513898, 0.1343399827, 0.1855736820, 0.2778302984, 0.3592658506, 0.4329619060, 0.5675714831", \
+                        "0.0334870708, 0.0907362067, 0.1427613618, 0.2355582197, 0.3167338742, 0.3902658312, 0.5233148120", \
+                        "-0.0004485778, 0.0563459724, 0.1076474909, 0.1999566024, 0.2809406042, 0.3543628186, 0.4866194537", \
                         "-0.0564042698, -0.0000001402, 0.0503912827, 0.1412581300, 0.2213584561, 0.2942017651, 0.4255158621", \
                         "-0.1024368501, -0.0464172099, 0.0034698927, 0.0922529198, 0.1720884271, 0.2440886423, 0.3744845070", \
-                        "-0.1803601094, -0.1249042861, -0.0758658675, 0.0109809484, 0.0891648426, 0.1602204761, 0.2891281561");
+                        "-0.1803601094, -0.1249042861, -0.0758658675, 0.0109809484, 0.0889695483, 0.1602204761, 0.2891281561");
                 }
                 fall_constraint ("vio_9_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3162500000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2829581188, 0.3167688377, 0.3530126534, 0.4272040224, 0.5772157742, 0.8824501507, 1.1778996504", \
                         "0.2163183641, 0.2499656059, 0.2862159998, 0.3605198195, 0.5107635938, 0.8176256091, 1.1156935248", \
-                        "0.1546170015, 0.1874467448, 0.2237020809, 0.2978376688, 0.4484336477, 0.7552591692, 1.0528670126", \
+                        "0.1546170015, 0.1874467448, 0.2234754098, 0.2978376688, 0.4484336477, 0.7552591692, 1.0528670126", \
                         "0.1292106802, 0.1621524153, 0.1977973587, 0.2716012519, 0.4218395153, 0.7280907653, 1.0247759730", \
-                        "0.1058368324, 0.1389853018, 0.1746800005, 0.2481060786, 0.3979053722, 0.7033990421, 0.9991173621", \
+                        "0.1058368324, 0.1389853018, 0.1746800005, 0.2478996074, 0.3979053722, 0.7033990421, 0.9991173621", \
                         "0.0626899740, 0.0960868972, 0.1318927366, 0.2052344899, 0.3543393307, 0.6583185598, 0.9524168204", \
-                        "-0.0162728917, 0.0173904043, 0.0534690679, 0.1270727630, 0.2759951854, 0.5777227183, 0.8691376136", \
+                        "-0.0162728917, 0.0173904043, 0.0534690679, 0.1270727630, 0.2759951854, 0.5775207942, 0.8691376136", \
                         "-0.0877378729, -0.0536001187, -0.0173360042, 0.0565513303, 0.2055553075, 0.5058944268, 0.7952711856", \
-                        "-0.2176697890, -0.1825019401, -0.1454394491, -0.0706085919, 0.0785458058, 0.3769078549, 0.6639755508");
+                        "-0.2176697890, -0.1825019401, -0.1454394491, -0.0707592952, 0.0785458058, 0.3769078549, 0.6639755508");
                 }
             }
             timing () {
@@ -140,23 +140,23 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 rise_constraint ("vio_7_7_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0585784074, -0.1149191534, -0.1645849083, -0.2479706957, -0.3212769139, -0.3871880373, -0.5046417070", \
-                        "-0.0316381671, -0.0892756227, -0.1391630210, -0.2219390536, -0.2947063017, -0.3603225700, -0.4777258698", \
-                        "-0.0108785538, -0.0688428872, -0.1189548819, -0.2012986266, -0.2734458033, -0.3386292529, -0.4554991576", \
-                        "0.0220721245, -0.0347348421, -0.0848606947, -0.1673132220, -0.2391351919, -0.3038904000, -0.4201260694", \
-                        "0.0757416525, 0.0198735824, -0.0288996938, -0.1113042500, -0.1830830268, -0.2477798372, -0.3639475109", \
-                        "0.1652484756, 0.1102279609, 0.0625578332, -0.0183593584, -0.0897707831, -0.1543364644, -0.2706340389", \
-                        "0.2416023214, 0.1871107144, 0.1399317209, 0.0596590702, -0.0108730601, -0.0752600252, -0.1913040991");
+                    values("-0.0585784074, -0.1149441534, -0.1645849083, -0.2479707005, -0.3212769139, -0.3871880373, -0.5046417070", \
+                        "-0.0316381671, -0.0892768865, -0.1391380210, -0.2219390536, -0.2947063017, -0.3603225700, -0.4777258698", \
+                        "-0.0109085888, -0.0688428872, -0.1189548819, -0.2012986266, -0.2734458033, -0.3386292529, -0.4554991576", \
+                        "0.0220471245, -0.0347641576, -0.0848606947, -0.1673403811, -0.2391351919, -0.3038904000, -0.4201260694", \
+                        "0.0756900201, 0.0198485824, -0.0289306722, -0.1113042500, -0.1830830268, -0.2477798372, -0.3639475109", \
+                        "0.1652072725, 0.1101911473, 0.0625301776, -0.0183593584, -0.0897707831, -0.1543364644, -0.2706340389", \
+                        "0.2415674921, 0.1870654588, 0.1399317209, 0.0596590702, -0.0108730601, -0.0752640001, -0.1913040991");
                 }
                 fall_constraint ("vio_9_8_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("-0.0263176122, -0.0955485365, -0.1687263932, -0.3108401944, -0.4469970282, -0.5691130910, -0.6823721043, -0.7918956081", \
-                        "-0.0015382403, -0.0687683793, -0.1416291479, -0.2835835835, -0.4209771459, -0.5432277322, -0.6577872848, -0.7683662338", \
-                        "0.0235648372, -0.0440936823, -0.1163805093, -0.2588026751, -0.3980198113, -0.5229322973, -0.6386005217, -0.7501041494", \
+                    values("-0.0263176122, -0.0958799106, -0.1687263932, -0.3108401944, -0.4469970282, -0.5691130910, -0.6823721043, -0.7918956081", \
+                        "-0.0018639070, -0.0690460045, -0.1416291479, -0.2835835835, -0.4209771459, -0.5432277322, -0.6577872848, -0.7683662338", \
+                        "0.0232679873, -0.0440936823, -0.1163805093, -0.2588026751, -0.3980198113, -0.5229322973, -0.6386005217, -0.7501041494", \
                         "0.0745244819, 0.0032950884, -0.0686785751, -0.2115837631, -0.3540488907, -0.4875278539, -0.6086163705, -0.7220211572", \
                         "0.1231642272, 0.0484673698, -0.0238168048, -0.1664152932, -0.3104066849, -0.4472498710, -0.5760337383, -0.6953699447", \
-                        "0.1674823992, 0.0902525212, 0.0173975270, -0.1255436844, -0.2699146062, -0.4082615881, -0.5394268444, -0.6645405622", \
+                        "0.1674823992, 0.0902525212, 0.0173975270, -0.1255436844, -0.2699146062, -0.4081615881, -0.5394268444, -0.6645405622", \
                         "0.2494790714, 0.1690146037, 0.0946137365, -0.0491972135, -0.1943260712, -0.3340396713, -0.4671630232, -0.5953626390", \
                         "0.3251246140, 0.2418235175, 0.1656640162, 0.0201458638, -0.1251900272, -0.2655901070, -0.3998198688, -0.5287211679", \
                         "0.4654092205, 0.3753098727, 0.2959500223, 0.1467362877, -0.0000727624, -0.1414065997, -0.2764139468, -0.4065494871");

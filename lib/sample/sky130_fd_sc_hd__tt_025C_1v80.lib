@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit 4e84f6831a5b. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 0180125a8e3f. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -110,8 +110,8 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("vio_9_7_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0927030759, 0.1321464863, 0.1625201234, 0.2027933087, 0.2307987200, 0.2504232523, 0.2759029528", \
-                        "0.0661030641, 0.1061294278, 0.1367693256, 0.1776125263, 0.2054299647, 0.2252940228, 0.2504729731", \
+                    values("0.0921280759, 0.1321464863, 0.1621847096, 0.2027933087, 0.2304811249, 0.2504232523, 0.2759029528", \
+                        "0.0655280641, 0.1056925901, 0.1363831546, 0.1772955329, 0.2054299647, 0.2252940228, 0.2504729731", \
                         "0.0461321042, 0.0863347939, 0.1158434934, 0.1555674552, 0.1827915770, 0.2021621141, 0.2267944048", \
                         "0.0253122169, 0.0646305097, 0.0926853891, 0.1299060730, 0.1554606442, 0.1735821991, 0.1966499169", \
                         "0.0145068018, 0.0533489103, 0.0805784982, 0.1164009842, 0.1406965914, 0.1578571482, 0.1792141690", \
@@ -124,15 +124,15 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     values("0.1233481103, 0.1780352074, 0.2357235307, 0.3442681875, 0.4413443077, 0.5263643830, 0.6031284386, 0.6734863965", \
-                        "0.1013050780, 0.1561405732, 0.2138292735, 0.3221088171, 0.4183889787, 0.5030614738, 0.5797322319, 0.6502160255", \
+                        "0.1013050780, 0.1559733340, 0.2138292735, 0.3221088171, 0.4183889787, 0.5030614738, 0.5797322319, 0.6502160255", \
                         "0.0836248331, 0.1381384330, 0.1959389022, 0.3035158386, 0.3991865591, 0.4834681399, 0.5599663054, 0.6306147208", \
                         "0.0558669163, 0.1103403436, 0.1675902546, 0.2740058612, 0.3692926679, 0.4534511842, 0.5301372481, 0.6011076017", \
-                        "0.0350851056, 0.0898844793, 0.1468631428, 0.2523184415, 0.3472097679, 0.4311404847, 0.5079140795, 0.5790886152", \
+                        "0.0350851056, 0.0896793682, 0.1468631428, 0.2523184415, 0.3472097679, 0.4311404847, 0.5079140795, 0.5790886152", \
                         "0.0181726411, 0.0733055961, 0.1303329245, 0.2348753268, 0.3295716964, 0.4134327414, 0.4900572640, 0.5613455237", \
                         "-0.0082390818, 0.0477215765, 0.1045984953, 0.2082992201, 0.3021868734, 0.3858075250, 0.4622718728, 0.5336543142", \
                         "-0.0276810338, 0.0289777710, 0.0858661320, 0.1890064532, 0.2826935850, 0.3659186944, 0.4422217397, 0.5132034999", \
                         "-0.0414458112, 0.0151973783, 0.0721141485, 0.1749669675, 0.2683579054, 0.3514824755, 0.4274453558, 0.4985970802", \
-                        "-0.0513397842, 0.0053280799, 0.0623268015, 0.1647052121, 0.2579176723, 0.3407541199, 0.4167015583, 0.4876702331");
+                        "-0.0513397842, 0.0053280799, 0.0620539494, 0.1647052121, 0.2579176723, 0.3407541199, 0.4167015583, 0.4876702331");
                 }
             }
             timing () {
@@ -142,14 +142,14 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("-0.0299366800, -0.0690375148, -0.0935069607, -0.1233413047, -0.1411083211, -0.1515895668, -0.1590476231", \
-                        "-0.0126458789, -0.0515041503, -0.0752472065, -0.1044725352, -0.1220160905, -0.1326058456, -0.1406593548", \
-                        "-0.0013928568, -0.0398787554, -0.0633403520, -0.0920139390, -0.1092709363, -0.1197402278, -0.1280988649", \
-                        "0.0122565882, -0.0254203032, -0.0488258383, -0.0771902616, -0.0942484807, -0.1046745525, -0.1132331166", \
-                        "0.0261269088, -0.0104334569, -0.0338787043, -0.0620480690, -0.0790377301, -0.0894493537, -0.0982689758", \
-                        "0.0318146340, -0.0039875439, -0.0273917665, -0.0556452070, -0.0726094522, -0.0830562044, -0.0920453098", \
-                        "0.0328112649, -0.0024079618, -0.0257749674, -0.0540943028, -0.0711391383, -0.0815883623, -0.0907148296", \
-                        "0.0265280744, -0.0079995838, -0.0311834164, -0.0596373732, -0.0768001614, -0.0873394701, -0.0966407206");
+                    values("-0.0299809631, -0.0690375148, -0.0935069607, -0.1233413047, -0.1411083211, -0.1515895668, -0.1590476231", \
+                        "-0.0126710431, -0.0515448711, -0.0752472065, -0.1044725352, -0.1220160905, -0.1326058456, -0.1406593548", \
+                        "-0.0014254177, -0.0398787554, -0.0633765069, -0.0920139390, -0.1092709363, -0.1197402278, -0.1280988649", \
+                        "0.0122202387, -0.0254614154, -0.0488569186, -0.0771902616, -0.0942924051, -0.1046745525, -0.1132331166", \
+                        "0.0260893471, -0.0104717244, -0.0338787043, -0.0620480690, -0.0790377301, -0.0894493537, -0.0982689758", \
+                        "0.0317791910, -0.0040085489, -0.0273917665, -0.0556452070, -0.0726094522, -0.0830611710, -0.0920453098", \
+                        "0.0327988060, -0.0024497963, -0.0257749674, -0.0540943028, -0.0711391383, -0.0815883623, -0.0907148296", \
+                        "0.0264939899, -0.0079995838, -0.0311834164, -0.0596785587, -0.0768001614, -0.0873394701, -0.0966407206");
                 }
                 fall_constraint ("vio_9_8_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
@@ -159,9 +159,9 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                         "0.0196734104, -0.0854709225, -0.1316021695, -0.1725047328, -0.2448642328, -0.3066876359, -0.3600711995, -0.4091231897", \
                         "0.0494884647, -0.0587300359, -0.1056616468, -0.1474336132, -0.2221286402, -0.2872327697, -0.3454958375, -0.3993827948", \
                         "0.0714023730, -0.0385847692, -0.0858431939, -0.1278641320, -0.2037488617, -0.2704106039, -0.3308893385, -0.3859336069", \
-                        "0.0882734020, -0.0225091816, -0.0699381342, -0.1119434724, -0.1885337952, -0.2565560335, -0.3173186809, -0.3741896133", \
+                        "0.0882734020, -0.0225091816, -0.0699381342, -0.1119434724, -0.1885337952, -0.2565560335, -0.3173186809, -0.3742156977", \
                         "0.1136358020, 0.0031691530, -0.0448482877, -0.0875123377, -0.1645182546, -0.2326111140, -0.2948374115, -0.3520201776", \
-                        "0.1307973196, 0.0214490561, -0.0266813176, -0.0699025536, -0.1468715425, -0.2153897915, -0.2772625060, -0.3360422996", \
+                        "0.1307973196, 0.0214490561, -0.0266813176, -0.0699025536, -0.1468715425, -0.2153897915, -0.2780867747, -0.3360422996", \
                         "0.1517330393, 0.0444882053, -0.0033981139, -0.0458616349, -0.1234441605, -0.1916943177, -0.2546137830, -0.3140303735");
                 }
             }

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit a8b47e098cdf. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 0180125a8e3f. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -113,7 +113,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1059473471, 0.1374945652, 0.1634869514, 0.2030265556, 0.2324466947, 0.2542828742, 0.2862325230", \
+                    values("0.1059473471, 0.1374945652, 0.1634869514, 0.2034298454, 0.2324466947, 0.2542828742, 0.2862325230", \
                         "0.0687256721, 0.1005357033, 0.1269469672, 0.1672775055, 0.1964627451, 0.2184927220, 0.2500695866", \
                         "0.0449771135, 0.0768761933, 0.1026608533, 0.1414293760, 0.1697229467, 0.1912369046, 0.2221196523", \
                         "0.0312012943, 0.0628507393, 0.0883579705, 0.1258485582, 0.1531030209, 0.1739346796, 0.2036703124", \
@@ -147,17 +147,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("-0.0408046468, -0.0723187462, -0.0969027006, -0.1302384479, -0.1531252243, -0.1695966630, -0.1904644573", \
                         "-0.0157604810, -0.0477865073, -0.0715947190, -0.1034184197, -0.1254278237, -0.1413188670, -0.1615538087", \
-                        "-0.0020441013, -0.0336413046, -0.0572526151, -0.0884923686, -0.1099323302, -0.1253671101, -0.1450510277", \
+                        "-0.0020791597, -0.0336548402, -0.0572632620, -0.0884923686, -0.1099323302, -0.1253671101, -0.1450510277", \
                         "0.0132533694, -0.0174368172, -0.0407087702, -0.0717838958, -0.0928612757, -0.1079890800, -0.1272399068", \
-                        "0.0255327790, -0.0040772322, -0.0267330288, -0.0578713308, -0.0788342983, -0.0937674438, -0.1128393812", \
-                        "0.0258720817, -0.0031274259, -0.0252477125, -0.0563920989, -0.0774574760, -0.0924095702, -0.1113875633");
+                        "0.0255327790, -0.0040772322, -0.0267330288, -0.0578713308, -0.0788342983, -0.0938085668, -0.1128393812", \
+                        "0.0258720817, -0.0031274259, -0.0252578211, -0.0563920989, -0.0774574760, -0.0924095702, -0.1113889999");
                 }
                 fall_constraint ("vio_7_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     values("-0.0159712634, -0.0978219443, -0.1736018576, -0.2374277805, -0.2912944931, -0.3368794084, -0.3794279454", \
                         "0.0131010020, -0.0680683769, -0.1438942039, -0.2093802996, -0.2655118485, -0.3134606638, -0.3573184150", \
-                        "0.0395878835, -0.0438821019, -0.1204405980, -0.1871818644, -0.2461552261, -0.2989010060, -0.3456040231", \
+                        "0.0399224857, -0.0435826589, -0.1204405980, -0.1871818644, -0.2461552261, -0.2989010060, -0.3456040231", \
                         "0.0771470304, -0.0087117949, -0.0862839207, -0.1542210121, -0.2152202767, -0.2701771234, -0.3211566326", \
                         "0.1030511384, 0.0167679703, -0.0610520769, -0.1297095636, -0.1909928958, -0.2471559151, -0.2993825388", \
                         "0.1220267521, 0.0360854555, -0.0423445845, -0.1111098770, -0.1727449152, -0.2292571495, -0.2814724025", \
@@ -236,7 +236,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.3480351354, 0.3536041512, 0.3676507620, 0.3979372654, 0.4562381636, 0.5551546817, 0.7647534968", \
                         "0.4055254001, 0.4110934405, 0.4251380292, 0.4554172232, 0.5136827796, 0.6125878527, 0.8221952067", \
                         "0.5413804196, 0.5469423345, 0.5609668525, 0.5911886198, 0.6493561018, 0.7481564680, 0.9577908662", \
-                        "0.8449197661, 0.8510065343, 0.8662867077, 0.8987049880, 0.9592972921, 1.0583430512, 1.2677637988");
+                        "0.8449200999, 0.8510065753, 0.8662879721, 0.8987063074, 0.9592971390, 1.0583429646, 1.2677637392");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -247,7 +247,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.0796537744, 0.0837485898, 0.0940140544, 0.1167196851, 0.1626862446, 0.2460850492, 0.5590932144", \
                         "0.0796566409, 0.0837497148, 0.0940117884, 0.1167182256, 0.1627175729, 0.2461240486, 0.5590967060", \
                         "0.0795713959, 0.0836574016, 0.0939183630, 0.1166717386, 0.1627349434, 0.2461043901, 0.5590806134", \
-                        "0.0946719737, 0.0985734092, 0.1083045036, 0.1295372791, 0.1709127818, 0.2480936902, 0.5592490487");
+                        "0.0946723236, 0.0985772466, 0.1083100133, 0.1295298784, 0.1709087938, 0.2480931440, 0.5592483933");
                 }
             }
             timing () {
@@ -265,7 +265,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.3475099472, 0.3530010749, 0.3668389289, 0.3966390780, 0.4534805611, 0.5553317477, 0.7662695315", \
                         "0.4053064047, 0.4108178106, 0.4246818349, 0.4545030695, 0.5117102005, 0.6114433560, 0.8219842350", \
                         "0.5424323983, 0.5479338933, 0.5617438370, 0.5915808751, 0.6492460843, 0.7416776395, 0.9513913869", \
-                        "0.8537848614, 0.8598456954, 0.8737797114, 0.8994164422, 0.9429080329, 1.0277057087, 1.2368788635");
+                        "0.8537830302, 0.8598436579, 0.8737760280, 0.8994111551, 0.9429079832, 1.0277057229, 1.2368788289");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
@@ -276,7 +276,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.0790215699, 0.0830100394, 0.0930435174, 0.1150967604, 0.1623219271, 0.2513507200, 0.5603392925", \
                         "0.0795046605, 0.0834590356, 0.0934313675, 0.1155964916, 0.1611037173, 0.2479644214, 0.5595833254", \
                         "0.0805013549, 0.0843064696, 0.0942299203, 0.1179292920, 0.1541076758, 0.2364761567, 0.5577361826", \
-                        "0.0939871054, 0.0953602260, 0.0981857962, 0.1026010896, 0.1244142787, 0.2216970349, 0.5554792745");
+                        "0.0939858866, 0.0953666179, 0.0981866067, 0.1026026366, 0.1244086816, 0.2216970592, 0.5554788448");
                 }
             }
         }

@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
+Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,19 +14,57 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 199.35 | 95.56 | 103.79 | 700.52 | 4.98 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.34 | 249.48 | 55.86 | 1261.62 | 4.98 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 198.65 | 95.56 | 103.09 | 700.91 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.34 | 249.48 | 55.86 | 1261.61 | 4.98 |
 | D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.57 | 220.80 | 50.78 | 973.08 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.02 | 627.88 | 38.13 | 1523.52 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.46 | -74.89 | 6.43 | 972.97 | 4.99 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -226.92 | 15.84 | 1523.22 | 4.97 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.66 | -144.26 | 123.61 | 700.61 | 4.99 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.02 | 627.88 | 38.13 | 1523.33 | 4.98 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.46 | -74.89 | 6.42 | 973.05 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -226.92 | 15.84 | 1523.39 | 4.98 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.66 | -144.26 | 123.61 | 701.17 | 5.04 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.97 | -557.95 | 177.98 | 1261.98 | 5.01 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 56 | 16 | 0 | 0 | 61 | 0 | 0 | 0 | 0 | 77 |  |
+| D | setup | fall | seeded | 63 | 19 | 0 | 0 | 77 | 0 | 0 | 0 | 0 | 96 |  |
+| D | hold | rise | seeded | 56 | 17 | 0 | 0 | 94 | 0 | 0 | 0 | 0 | 111 |  |
+| D | hold | fall | seeded | 88 | 16 | 0 | 0 | 111 | 0 | 0 | 0 | 0 | 127 |  |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hd__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 117.98 | 85.04 | 32.94 | 1023.74 | 4.99 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.09 | 143.82 | 39.27 | 1574.63 | 4.98 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 222.48 | 140.10 | 82.38 | 679.76 | 4.97 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 575.34 | 524.76 | 50.58 | 1235.50 | 5.01 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -54.81 | -79.61 | 24.80 | 679.76 | 4.97 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.77 | -145.96 | 31.19 | 1235.26 | 4.99 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 2.47 | -123.08 | 125.55 | 1023.86 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -302.52 | -506.99 | 204.47 | 1575.05 | 5.00 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 56 | 34 | 628 | 400 | 0 | 94 | 0 | 200 | 0 | 1062 | 1106 |
+| D | setup | fall | refined | 70 | 46 | 740 | 538 | 0 | 152 | 0 | 261 | 13 | 1324 | 1460 |
+| D | hold | rise | refined | 49 | 32 | 606 | 348 | 0 | 79 | 0 | 174 | 0 | 986 | 968 |
+| D | hold | fall | refined | 88 | 34 | 863 | 670 | 0 | 170 | 0 | 332 | 5 | 1567 | 1774 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): an arc with the clock low and one with the clock high
 
 ## sky130_fd_sc_hd__dfxtp_1
 
@@ -34,14 +72,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 196.06 | 83.96 | 112.10 | 521.93 | 5.00 |
-| D | setup | rise | none | 1.5 | 1.5 | 289.13 | 236.13 | 53.00 | 1078.21 | 4.98 |
-| D | setup | fall | none | 0.01 | 0.01 | 282.96 | 233.33 | 49.63 | 594.77 | 4.98 |
-| D | setup | fall | none | 1.5 | 1.5 | 663.98 | 626.88 | 37.09 | 1142.02 | 5.00 |
-| D | hold | rise | none | 0.01 | 0.01 | -58.58 | -64.01 | 5.44 | 594.95 | 5.01 |
-| D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.70 | 17.39 | 1141.97 | 4.99 |
-| D | hold | fall | none | 0.01 | 0.01 | -26.32 | -175.34 | 149.02 | 520.81 | 5.01 |
-| D | hold | fall | none | 1.5 | 1.5 | -406.55 | -587.71 | 181.16 | 1077.93 | 4.95 |
+| D | setup | rise | none | 0.01 | 0.01 | 196.28 | 83.96 | 112.32 | 522.10 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 289.13 | 236.13 | 53.00 | 1078.15 | 4.98 |
+| D | setup | fall | none | 0.01 | 0.01 | 282.96 | 233.33 | 49.63 | 594.80 | 4.98 |
+| D | setup | fall | none | 1.5 | 1.5 | 663.98 | 626.88 | 37.09 | 1141.87 | 4.98 |
+| D | hold | rise | none | 0.01 | 0.01 | -58.58 | -64.01 | 5.44 | 594.90 | 5.00 |
+| D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.70 | 17.39 | 1142.09 | 5.00 |
+| D | hold | fall | none | 0.01 | 0.01 | -26.32 | -175.34 | 149.02 | 521.89 | 4.96 |
+| D | hold | fall | none | 1.5 | 1.5 | -406.55 | -587.71 | 181.16 | 1077.91 | 4.95 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 56 | 16 | 0 | 0 | 104 | 0 | 0 | 0 | 0 | 120 |  |
+| D | setup | fall | seeded | 63 | 18 | 0 | 0 | 71 | 0 | 0 | 0 | 0 | 89 |  |
+| D | hold | rise | seeded | 49 | 14 | 0 | 0 | 85 | 0 | 0 | 0 | 0 | 99 |  |
+| D | hold | fall | seeded | 72 | 18 | 0 | 0 | 83 | 0 | 0 | 0 | 0 | 101 |  |
 
 Delay tables:
 

@@ -2,7 +2,7 @@
 
 # Setup and hold criteria of hd at tt_025C_1v80
 
-Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
+Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -13,19 +13,57 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 90.07 | 46.44 | 43.63 | 388.96 | 4.99 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.15 | 125.23 | 37.92 | 623.99 | 5.00 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.90 | 96.02 | 22.88 | 488.56 | 4.96 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 90.07 | 46.44 | 43.63 | 388.96 | 5.02 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.15 | 125.23 | 37.92 | 623.98 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.90 | 96.02 | 22.88 | 488.70 | 4.99 |
 | D | setup | fall | RESET_B high | 1.5 | 1.5 | 485.82 | 459.25 | 26.57 | 713.84 | 5.00 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.29 | -40.36 | 4.07 | 488.63 | 4.98 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.26 | -118.59 | 6.34 | 713.60 | 4.96 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.90 | -60.64 | 44.74 | 388.91 | 4.98 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.29 | -40.36 | 4.07 | 488.62 | 4.98 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.26 | -118.59 | 6.34 | 713.56 | 4.96 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.90 | -60.64 | 44.74 | 389.07 | 5.05 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.68 | -396.62 | 93.94 | 623.97 | 4.99 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 63 | 19 | 0 | 0 | 69 | 0 | 0 | 0 | 0 | 88 |  |
+| D | setup | fall | seeded | 80 | 20 | 0 | 0 | 86 | 0 | 0 | 0 | 0 | 106 |  |
+| D | hold | rise | seeded | 56 | 16 | 0 | 0 | 58 | 0 | 0 | 0 | 0 | 74 |  |
+| D | hold | fall | seeded | 64 | 17 | 0 | 0 | 70 | 0 | 0 | 0 | 0 | 87 |  |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hd__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 56.15 | 44.23 | 11.92 | 512.60 | 5.00 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.10 | 90.79 | 17.31 | 739.46 | 4.97 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 82.44 | 51.80 | 30.64 | 373.19 | 4.99 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 363.64 | 323.41 | 40.23 | 601.16 | 4.96 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -28.81 | -44.18 | 15.37 | 373.22 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.84 | -96.83 | 16.99 | 601.40 | 5.00 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 7.73 | -46.51 | 54.24 | 512.60 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -183.89 | -308.59 | 124.70 | 739.45 | 4.97 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 56 | 32 | 629 | 400 | 0 | 82 | 0 | 200 | 0 | 1061 | 1104 |
+| D | setup | fall | refined | 42 | 30 | 511 | 284 | 0 | 66 | 0 | 142 | 0 | 825 | 818 |
+| D | hold | rise | refined | 56 | 30 | 661 | 406 | 0 | 86 | 0 | 203 | 0 | 1097 | 1108 |
+| D | hold | fall | refined | 56 | 32 | 652 | 400 | 0 | 94 | 0 | 200 | 0 | 1084 | 1104 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): an arc with the clock low and one with the clock high
 
 ## sky130_fd_sc_hd__dfxtp_1
 
@@ -33,14 +71,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 92.70 | 41.14 | 51.57 | 285.32 | 5.00 |
-| D | setup | rise | none | 1.5 | 1.5 | 151.99 | 110.38 | 41.61 | 518.79 | 5.00 |
-| D | setup | fall | none | 0.01 | 0.01 | 123.35 | 98.54 | 24.81 | 301.31 | 4.99 |
+| D | setup | rise | none | 0.01 | 0.01 | 92.13 | 41.14 | 50.99 | 285.60 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 151.99 | 110.38 | 41.61 | 518.78 | 5.00 |
+| D | setup | fall | none | 0.01 | 0.01 | 123.35 | 98.54 | 24.81 | 301.31 | 4.98 |
 | D | setup | fall | none | 1.5 | 1.5 | 487.67 | 461.00 | 26.67 | 523.93 | 4.96 |
-| D | hold | rise | none | 0.01 | 0.01 | -29.94 | -34.25 | 4.32 | 301.19 | 4.95 |
+| D | hold | rise | none | 0.01 | 0.01 | -29.98 | -34.25 | 4.27 | 301.33 | 4.99 |
 | D | hold | rise | none | 1.5 | 1.5 | -96.64 | -101.99 | 5.35 | 524.00 | 4.97 |
-| D | hold | fall | none | 0.01 | 0.01 | -17.12 | -75.12 | 57.99 | 285.40 | 5.03 |
-| D | hold | fall | none | 1.5 | 1.5 | -314.03 | -422.72 | 108.69 | 518.75 | 4.99 |
+| D | hold | fall | none | 0.01 | 0.01 | -17.12 | -75.12 | 57.99 | 285.65 | 5.02 |
+| D | hold | fall | none | 1.5 | 1.5 | -314.03 | -422.72 | 108.69 | 518.74 | 4.99 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 63 | 19 | 0 | 0 | 79 | 0 | 0 | 0 | 0 | 98 |  |
+| D | setup | fall | seeded | 80 | 21 | 0 | 0 | 86 | 0 | 0 | 0 | 0 | 107 |  |
+| D | hold | rise | seeded | 56 | 17 | 0 | 0 | 92 | 0 | 0 | 0 | 0 | 109 |  |
+| D | hold | fall | seeded | 72 | 19 | 0 | 0 | 78 | 0 | 0 | 0 | 0 | 97 |  |
 
 Delay tables:
 

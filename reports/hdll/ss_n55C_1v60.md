@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
+Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,19 +14,57 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 244.26 | 105.74 | 138.51 | 762.59 | 5.00 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 299.53 | 226.79 | 72.74 | 1220.25 | 5.02 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.49 | 193.09 | 36.40 | 1087.39 | 4.97 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.20 | 484.21 | 31.99 | 1535.23 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.39 | -81.97 | 5.59 | 1087.67 | 5.00 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.89 | -203.78 | 11.89 | 1535.15 | 4.98 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.27 | -127.72 | 121.45 | 762.48 | 4.98 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.63 | -416.83 | 166.20 | 1219.78 | 4.99 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 243.43 | 105.74 | 137.68 | 762.95 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 299.53 | 226.79 | 72.74 | 1220.20 | 5.02 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.49 | 193.09 | 36.40 | 1087.38 | 4.97 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.20 | 484.21 | 31.99 | 1535.02 | 4.97 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.39 | -81.97 | 5.59 | 1087.75 | 5.01 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.89 | -203.78 | 11.89 | 1535.51 | 5.01 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.27 | -127.72 | 121.45 | 762.97 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.63 | -416.83 | 166.20 | 1219.81 | 4.99 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 42 | 14 | 0 | 0 | 51 | 0 | 0 | 0 | 0 | 65 |  |
+| D | setup | fall | seeded | 48 | 17 | 0 | 0 | 50 | 0 | 0 | 0 | 0 | 67 |  |
+| D | hold | rise | seeded | 36 | 13 | 0 | 0 | 50 | 0 | 0 | 0 | 0 | 63 |  |
+| D | hold | fall | seeded | 80 | 16 | 0 | 0 | 93 | 0 | 0 | 0 | 0 | 109 |  |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hdll__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 135.89 | 90.81 | 45.08 | 1054.33 | 4.98 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.86 | 141.37 | 41.49 | 1502.29 | 4.98 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 223.45 | 157.45 | 66.00 | 796.11 | 4.98 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 506.74 | 462.88 | 43.86 | 1247.27 | 4.97 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -71.31 | -86.24 | 14.93 | 796.01 | 4.96 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.01 | -141.80 | 16.79 | 1247.55 | 5.00 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | -1.40 | -143.49 | 142.09 | 1054.34 | 4.98 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -249.54 | -447.19 | 197.65 | 1502.00 | 4.96 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 49 | 28 | 542 | 336 | 0 | 80 | 0 | 168 | 0 | 906 | 952 |
+| D | setup | fall | refined | 63 | 40 | 660 | 476 | 0 | 140 | 0 | 232 | 10 | 1176 | 1300 |
+| D | hold | rise | refined | 42 | 28 | 513 | 284 | 0 | 57 | 0 | 142 | 0 | 825 | 816 |
+| D | hold | fall | refined | 80 | 32 | 766 | 612 | 0 | 154 | 0 | 303 | 5 | 1410 | 1618 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): an arc with the clock low and one with the clock high
 
 ## Device models
 

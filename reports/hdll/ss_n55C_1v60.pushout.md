@@ -2,13 +2,17 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit 4e84f6831a5b. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit aa60a59671cb. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 80 | 0.049 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 80 | 0.064 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 36 | 0.050 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 48 | 0.048 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | 0.048 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | 0.077 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 80 | 0.135 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.062 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 63 | 0.053 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 49 | 0.139 | pass |
 
 Verdict: PASS

@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`
-Library commit: 4e84f6831a5b
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit fcdfe3d65726
+Library commit: aa60a59671cb
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 0180125a8e3f
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,10 +15,14 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 63 | -2.08 | 0.04675 | 0.85 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.20 | 0.65 | 0.925 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 35 | -2.07 | 1.15 | 0.09575 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 30 | -1.31 | 1.15 | 0.4265 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 63 | -1.98 | 0.04675 | 0.85 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.21 | 0.65 | 0.925 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 35 | -2.05 | 1.15 | 0.09575 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 30 | +1.27 | 0.41425 | 0.1815 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 63 | -1.72 | 0.04675 | 0.85 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.35 | 0.04675 | 0.925 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | -1.99 | 1.35 | 0.028375 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 36 | -1.52 | 0.09575 | 0.16925 | pass |
 
 Verdict: PASS
 
@@ -26,156 +30,356 @@ Verdict: PASS
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0207188 | 1.95 | 1.60 | -0.34 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0620625 | -14.44 | -13.84 | +0.60 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -81.33 | -80.95 | +0.38 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.85 | -346.62 | -348.70 | -2.08 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.425 | -559.47 | -559.46 | +0.00 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.0299063 | 14.33 | 14.11 | -0.21 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -10.15 | -9.64 | +0.51 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -112.42 | -112.05 | +0.37 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.075 | -419.96 | -420.62 | -0.66 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.0360313 | 35.87 | 35.99 | +0.11 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | 3.07 | 3.22 | +0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -130.71 | -130.37 | +0.33 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.175 | -434.97 | -435.61 | -0.64 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0145938 | 61.10 | 61.35 | +0.25 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0498125 | 46.11 | 46.16 | +0.06 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.16925 | -5.22 | -5.17 | +0.05 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.65 | -209.37 | -210.63 | -1.25 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.325 | -475.82 | -476.28 | -0.45 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0207188 | 95.18 | 96.09 | +0.92 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0620625 | 76.13 | 76.72 | +0.59 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.21825 | 7.42 | 7.91 | +0.49 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.85 | -260.74 | -261.63 | -0.89 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.425 | -483.58 | -484.85 | -1.27 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.0299063 | 123.09 | 124.00 | +0.91 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 94.47 | 95.07 | +0.60 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -10.55 | -9.75 | +0.79 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.075 | -325.99 | -326.27 | -0.28 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.0360313 | 166.35 | 166.88 | +0.53 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 127.30 | 127.74 | +0.43 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -10.66 | -10.02 | +0.64 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.175 | -327.17 | -327.17 | -0.00 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0145938 | 207.79 | 208.40 | +0.61 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0498125 | 188.45 | 188.81 | +0.36 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 129.84 | 129.95 | +0.11 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.65 | -80.39 | -80.40 | -0.01 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.325 | -361.84 | -361.97 | -0.13 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0207188 | 249.11 | 249.46 | +0.35 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0620625 | 224.31 | 224.29 | -0.02 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 147.20 | 147.13 | -0.07 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.85 | -128.97 | -129.52 | -0.55 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.425 | -365.68 | -365.83 | -0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.0299063 | 272.71 | 272.68 | -0.03 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 236.30 | 236.15 | -0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 122.39 | 122.29 | -0.09 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.075 | -201.09 | -201.23 | -0.14 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.0360313 | 310.81 | 311.47 | +0.65 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 262.09 | 261.81 | -0.27 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.4265 | 114.29 | 114.13 | -0.17 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.175 | -208.59 | -208.75 | -0.16 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0145938 | 349.76 | 351.54 | +1.78 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0498125 | 328.61 | 328.79 | +0.18 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 258.23 | 257.76 | -0.46 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.65 | 38.54 | 37.81 | -0.73 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.325 | -247.95 | -248.16 | -0.20 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0207188 | 385.50 | 386.76 | +1.26 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0620625 | 358.82 | 359.48 | +0.67 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 269.06 | 268.57 | -0.49 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.85 | -16.05 | -17.11 | -1.06 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.425 | -256.37 | -256.56 | -0.20 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.0299063 | 405.39 | 406.57 | +1.18 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 365.30 | 364.41 | -0.89 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 238.46 | 237.70 | -0.76 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.075 | -92.15 | -92.30 | -0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.1815 | -122.89 | -122.05 | +0.84 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.675 | -263.98 | -262.98 | +1.00 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -413.79 | -413.96 | -0.17 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.3285 | -154.20 | -153.81 | +0.39 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.825 | -284.89 | -283.96 | +0.93 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.4265 | -162.84 | -163.67 | -0.83 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.925 | -287.57 | -287.44 | +0.13 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.0835 | -41.24 | -41.42 | -0.18 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.575 | -191.96 | -192.30 | -0.34 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 1.15 | -324.00 | -324.80 | -0.80 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.1815 | -52.92 | -52.94 | -0.02 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.675 | -194.41 | -194.21 | +0.19 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 1.35 | -341.89 | -342.07 | -0.18 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.3285 | -81.05 | -81.38 | -0.34 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.825 | -211.39 | -211.04 | +0.34 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.4265 | -72.18 | -71.37 | +0.81 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.925 | -196.12 | -194.92 | +1.20 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.0835 | 65.95 | 66.24 | +0.28 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.575 | -80.84 | -80.00 | +0.83 | 12 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 1.15 | -212.05 | -211.85 | +0.20 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.1815 | 75.31 | 74.57 | -0.74 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.675 | -62.15 | -61.87 | +0.28 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 1.35 | -208.72 | -209.13 | -0.40 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.3285 | 56.15 | 55.98 | -0.17 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.825 | -70.89 | -70.48 | +0.41 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 257.17 | 255.84 | -1.33 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 406.51 | 405.97 | -0.54 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 1.35 | 831.98 | 832.08 | +0.10 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 278.26 | 277.65 | -0.61 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.65 | 498.79 | 498.40 | -0.40 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 285.44 | 284.83 | -0.62 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.85 | 576.51 | 576.12 | -0.39 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 201.99 | 200.14 | -1.84 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 326.74 | 326.10 | -0.65 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 1.15 | 706.09 | 706.10 | +0.00 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 204.19 | 202.82 | -1.38 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 353.45 | 352.94 | -0.51 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 1.35 | 779.75 | 780.18 | +0.43 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 220.70 | 220.22 | -0.48 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.65 | 441.31 | 441.20 | -0.11 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.3285 | 0.21825 | 210.37 | 208.97 | -1.40 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.3285 | 0.85 | 500.73 | 499.83 | -0.90 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 0.04675 | 109.18 | 107.27 | -1.90 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 0.3285 | 232.32 | 230.71 | -1.61 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 1.15 | 609.25 | 608.68 | -0.56 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.09575 | 89.88 | 88.35 | -1.53 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.4265 | 237.08 | 236.08 | -1.00 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 658.46 | 658.39 | -0.06 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.16925 | 96.38 | 95.62 | -0.76 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.65 | 314.27 | 313.50 | -0.77 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.21825 | 82.50 | 81.96 | -0.54 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.85 | 369.81 | 369.56 | -0.25 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.04675 | -14.47 | -16.19 | -1.71 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.3285 | 109.62 | 109.15 | -0.47 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 482.57 | 482.90 | +0.34 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.09575 | -42.32 | -44.39 | -2.07 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.4265 | 106.42 | 105.17 | -1.24 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 523.17 | 522.78 | -0.40 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.16925 | -51.67 | -53.01 | -1.34 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.65 | 167.08 | 166.34 | -0.74 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.1815 | 274.55 | 275.08 | +0.53 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.675 | 421.08 | 420.16 | -0.92 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 1.35 | 584.79 | 584.23 | -0.57 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.1815 | 0.3285 | 284.82 | 283.62 | -1.20 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.1815 | 0.825 | 424.44 | 423.59 | -0.85 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 275.61 | 275.86 | +0.25 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 411.52 | 411.56 | +0.05 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.0835 | 149.76 | 150.80 | +1.04 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 303.94 | 304.05 | +0.12 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 449.67 | 450.48 | +0.82 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.1815 | 162.02 | 163.09 | +1.06 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 310.99 | 311.13 | +0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 474.13 | 475.08 | +0.95 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 196.60 | 196.90 | +0.30 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 337.83 | 338.29 | +0.46 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 199.61 | 198.97 | -0.64 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 336.42 | 336.00 | -0.41 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.0835 | 64.38 | 63.83 | -0.54 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 220.37 | 219.84 | -0.53 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 366.80 | 367.33 | +0.53 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.1815 | 66.97 | 67.29 | +0.33 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 216.89 | 216.74 | -0.15 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 380.80 | 381.55 | +0.75 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 95.99 | 95.71 | -0.28 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 237.77 | 237.75 | -0.03 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 88.37 | 87.06 | -1.31 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 224.45 | 223.22 | -1.23 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.0835 | -52.10 | -52.63 | -0.53 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 99.94 | 98.70 | -1.24 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 244.85 | 244.96 | +0.12 | 5 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0207188 | 1.95 | 1.67 | -0.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0620625 | -14.44 | -13.75 | +0.69 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -81.33 | -80.83 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.85 | -346.55 | -348.54 | -1.98 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.425 | -559.47 | -559.41 | +0.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.0299063 | 14.33 | 14.20 | -0.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -10.15 | -9.55 | +0.60 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -112.39 | -111.90 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.075 | -419.96 | -420.48 | -0.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.0360313 | 35.87 | 36.08 | +0.21 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | 3.07 | 3.33 | +0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -130.71 | -130.20 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.175 | -434.97 | -435.48 | -0.51 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0145938 | 61.10 | 61.47 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0498125 | 46.11 | 46.28 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.16925 | -5.22 | -5.05 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.65 | -209.37 | -210.46 | -1.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.325 | -475.82 | -476.22 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0207188 | 95.18 | 96.22 | +1.04 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0620625 | 76.17 | 76.85 | +0.68 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.21825 | 7.42 | 8.05 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.85 | -260.74 | -261.49 | -0.75 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.425 | -483.58 | -484.81 | -1.23 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.0299063 | 123.09 | 124.14 | +1.05 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 94.58 | 95.21 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -10.55 | -9.60 | +0.95 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.075 | -325.99 | -326.16 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.0360313 | 166.35 | 167.05 | +0.70 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 127.35 | 127.90 | +0.55 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -10.66 | -9.85 | +0.80 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.175 | -327.17 | -327.08 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0145938 | 207.79 | 208.62 | +0.83 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0498125 | 188.47 | 188.99 | +0.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 129.84 | 130.11 | +0.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.65 | -80.39 | -80.26 | +0.13 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.325 | -361.84 | -361.94 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0207188 | 249.11 | 249.74 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0620625 | 224.31 | 224.51 | +0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 147.20 | 147.33 | +0.13 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.85 | -128.97 | -129.40 | -0.43 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.425 | -365.68 | -365.81 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.0299063 | 272.71 | 273.00 | +0.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 236.30 | 236.37 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 122.39 | 122.48 | +0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.075 | -201.09 | -201.14 | -0.05 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.0360313 | 310.94 | 311.84 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 262.09 | 262.05 | -0.04 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.4265 | 114.29 | 114.31 | +0.02 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.175 | -208.59 | -208.69 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0145938 | 350.05 | 351.88 | +1.83 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0498125 | 328.91 | 329.13 | +0.22 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 258.23 | 257.99 | -0.24 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.65 | 38.54 | 37.95 | -0.59 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.325 | -247.95 | -248.11 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0207188 | 385.70 | 387.06 | +1.36 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0620625 | 359.07 | 359.85 | +0.78 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 269.06 | 268.78 | -0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.85 | -16.05 | -17.00 | -0.95 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.425 | -256.37 | -256.54 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.0299063 | 405.63 | 406.88 | +1.25 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 365.58 | 364.71 | -0.87 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 238.46 | 237.90 | -0.56 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.075 | -92.15 | -92.23 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.1815 | -122.89 | -122.05 | +0.84 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.675 | -263.98 | -262.98 | +1.00 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -413.79 | -413.96 | -0.17 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.3285 | -154.20 | -153.80 | +0.39 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.825 | -284.89 | -283.96 | +0.94 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.4265 | -162.84 | -163.67 | -0.83 | 8 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.925 | -287.57 | -287.44 | +0.13 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.0835 | -41.24 | -41.42 | -0.18 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.575 | -191.96 | -192.30 | -0.34 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 1.15 | -324.00 | -324.80 | -0.80 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.1815 | -52.92 | -52.94 | -0.02 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.675 | -194.41 | -194.21 | +0.20 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 1.35 | -341.89 | -342.07 | -0.19 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.3285 | -81.05 | -81.39 | -0.34 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.825 | -211.39 | -211.04 | +0.34 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.4265 | -72.18 | -71.37 | +0.81 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.925 | -196.12 | -194.91 | +1.21 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.0835 | 65.95 | 66.24 | +0.29 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.575 | -80.84 | -80.00 | +0.83 | 10 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 1.15 | -212.04 | -211.85 | +0.20 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.1815 | 75.31 | 74.57 | -0.74 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.675 | -62.15 | -61.87 | +0.28 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 1.35 | -208.72 | -209.13 | -0.40 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.3285 | 56.15 | 55.98 | -0.17 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.825 | -70.89 | -70.48 | +0.41 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 257.17 | 255.84 | -1.33 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 406.51 | 405.97 | -0.54 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 1.35 | 831.98 | 832.08 | +0.10 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 278.26 | 277.64 | -0.61 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.65 | 498.79 | 498.39 | -0.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 285.44 | 284.82 | -0.62 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.85 | 576.51 | 576.11 | -0.39 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 201.99 | 200.15 | -1.84 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 326.74 | 326.10 | -0.65 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 1.15 | 706.09 | 706.10 | +0.01 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 204.19 | 202.81 | -1.39 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 353.45 | 352.94 | -0.51 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 1.35 | 779.75 | 780.18 | +0.43 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 220.70 | 220.21 | -0.48 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.65 | 441.31 | 441.20 | -0.11 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.3285 | 0.21825 | 210.37 | 208.97 | -1.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.3285 | 0.85 | 500.73 | 499.83 | -0.90 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 0.04675 | 109.18 | 107.27 | -1.90 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 0.3285 | 232.32 | 230.71 | -1.61 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.4265 | 1.15 | 609.25 | 608.68 | -0.56 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.09575 | 89.88 | 88.35 | -1.53 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.4265 | 237.08 | 236.08 | -1.00 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 658.46 | 658.40 | -0.06 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.16925 | 96.38 | 95.62 | -0.76 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.65 | 314.27 | 313.51 | -0.76 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.21825 | 82.50 | 81.96 | -0.54 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.85 | 369.81 | 369.56 | -0.25 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.04675 | -14.47 | -16.19 | -1.71 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.3285 | 109.62 | 109.15 | -0.47 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 482.57 | 482.90 | +0.34 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.09575 | -42.34 | -44.39 | -2.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.4265 | 106.42 | 105.17 | -1.24 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 523.17 | 522.78 | -0.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.16925 | -51.73 | -53.00 | -1.27 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.65 | 167.08 | 166.34 | -0.74 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.1815 | 274.38 | 274.96 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.675 | 420.92 | 420.25 | -0.67 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 1.35 | 584.46 | 584.26 | -0.21 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.1815 | 0.3285 | 284.75 | 283.74 | -1.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.1815 | 0.825 | 424.44 | 423.70 | -0.74 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 275.61 | 276.09 | +0.48 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 411.52 | 411.70 | +0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.0835 | 149.76 | 150.92 | +1.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 303.94 | 304.26 | +0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 449.67 | 450.57 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.1815 | 162.02 | 163.30 | +1.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 310.99 | 311.34 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 474.13 | 475.12 | +0.99 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 196.60 | 197.18 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 337.83 | 338.46 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 199.61 | 199.28 | -0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 336.42 | 336.16 | -0.25 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.0835 | 64.38 | 64.08 | -0.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 220.37 | 220.09 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 366.80 | 367.42 | +0.62 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.1815 | 66.97 | 67.57 | +0.61 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 216.89 | 216.97 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 380.80 | 381.59 | +0.79 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 95.99 | 96.02 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 237.77 | 237.93 | +0.15 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 88.37 | 87.35 | -1.02 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 224.45 | 223.37 | -1.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.0835 | -52.10 | -52.38 | -0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 99.94 | 98.94 | -1.00 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 244.85 | 245.05 | +0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.0207188 | 7.30 | 6.79 | -0.51 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.0620625 | -9.65 | -9.36 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.21825 | -78.00 | -77.70 | +0.30 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.85 | -350.67 | -352.39 | -1.72 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 1.425 | -576.99 | -577.24 | -0.25 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.0299063 | 20.08 | 19.79 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.089625 | -5.43 | -5.20 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.3285 | -109.91 | -109.59 | +0.31 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 1.075 | -427.53 | -427.76 | -0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.0360313 | 42.01 | 42.18 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.114125 | 7.84 | 7.96 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.4265 | -128.84 | -128.52 | +0.31 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 1.175 | -443.78 | -444.05 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.0145938 | 67.57 | 67.95 | +0.38 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.0498125 | 52.24 | 52.33 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.16925 | -0.76 | -0.78 | -0.02 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.65 | -209.63 | -210.87 | -1.24 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 1.325 | -487.53 | -487.79 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.0207188 | 101.26 | 102.34 | +1.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.0620625 | 82.06 | 82.84 | +0.77 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.21825 | 11.71 | 12.32 | +0.61 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.85 | -262.15 | -263.02 | -0.87 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 1.425 | -494.84 | -495.28 | -0.44 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.0299063 | 128.66 | 129.71 | +1.05 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.089625 | 100.03 | 100.80 | +0.76 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.3285 | -7.09 | -6.17 | +0.92 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.075 | -328.45 | -328.31 | +0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.0360313 | 170.79 | 171.50 | +0.72 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.114125 | 132.33 | 132.96 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.4265 | -7.92 | -7.15 | +0.77 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.175 | -328.74 | -328.40 | +0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.0145938 | 209.98 | 210.91 | +0.93 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.0498125 | 192.34 | 192.92 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.16925 | 134.38 | 134.72 | +0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.65 | -78.91 | -79.08 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 1.325 | -363.70 | -363.27 | +0.43 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.0207188 | 249.62 | 250.27 | +0.66 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.0620625 | 227.29 | 227.52 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.21825 | 151.15 | 151.26 | +0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.85 | -128.11 | -128.82 | -0.72 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 1.425 | -366.89 | -366.62 | +0.27 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.0299063 | 272.50 | 272.83 | +0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.089625 | 239.24 | 239.34 | +0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.3285 | 125.57 | 125.60 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.075 | -200.72 | -200.63 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 0.0360313 | 309.13 | 309.73 | +0.59 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 0.114125 | 264.55 | 264.47 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 0.4265 | 116.71 | 116.58 | -0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 1.175 | -208.02 | -208.02 | -0.00 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.0145938 | 345.23 | 346.60 | +1.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.0498125 | 326.91 | 327.19 | +0.29 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.16925 | 260.75 | 260.52 | -0.22 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.65 | 40.03 | 38.95 | -1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 1.325 | -247.40 | -247.38 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.0207188 | 380.09 | 381.29 | +1.21 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.0620625 | 356.76 | 357.30 | +0.55 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.21825 | 271.22 | 270.90 | -0.32 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.85 | -15.13 | -16.48 | -1.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 1.425 | -255.68 | -255.74 | -0.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 0.0299063 | 400.05 | 401.01 | +0.96 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 0.089625 | 364.18 | 363.75 | -0.42 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 0.3285 | 240.41 | 239.79 | -0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 1.075 | -91.46 | -91.60 | -0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.09575 | -88.02 | -86.87 | +1.15 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.4265 | -173.39 | -172.20 | +1.18 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.925 | -270.53 | -269.18 | +1.35 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.16925 | -95.16 | -93.96 | +1.20 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -190.35 | -189.21 | +1.14 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 1.15 | -292.66 | -292.31 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -89.15 | -89.11 | +0.05 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.675 | -190.93 | -191.01 | -0.08 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 1.35 | -304.57 | -305.01 | -0.45 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -24.93 | -24.81 | +0.12 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.3285 | -105.68 | -106.78 | -1.10 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -208.11 | -208.06 | +0.05 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -19.92 | -19.50 | +0.42 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -107.14 | -107.48 | -0.35 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -204.31 | -203.83 | +0.48 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -24.82 | -24.16 | +0.66 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -121.39 | -121.29 | +0.10 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -223.05 | -223.38 | -0.33 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -3.36 | -2.05 | +1.30 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -105.39 | -104.41 | +0.98 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -218.38 | -217.96 | +0.43 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 76.56 | 77.12 | +0.56 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -1.33 | -0.84 | +0.49 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -103.44 | -102.48 | +0.96 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 100.67 | 100.56 | -0.11 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | 16.94 | 16.71 | -0.23 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -79.33 | -78.93 | +0.40 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | 103.74 | 104.03 | +0.28 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | 10.73 | 10.92 | +0.19 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -90.05 | -90.51 | -0.46 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.052875 | 224.64 | 224.02 | -0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.21825 | 299.10 | 298.93 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.85 | 595.00 | 595.00 | +0.00 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 0.089625 | 218.74 | 217.64 | -1.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 0.3285 | 328.84 | 327.75 | -1.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 1.15 | 713.51 | 713.43 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.150875 | 0.114125 | 206.94 | 206.59 | -0.35 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.150875 | 0.4265 | 351.98 | 351.75 | -0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.150875 | 1.35 | 784.03 | 784.84 | +0.80 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.175375 | 0.028375 | 161.60 | 160.66 | -0.94 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.175375 | 0.16925 | 223.33 | 222.99 | -0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.175375 | 0.65 | 448.40 | 448.47 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.212125 | 0.052875 | 158.92 | 158.31 | -0.61 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.212125 | 0.21825 | 233.28 | 233.21 | -0.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.212125 | 0.85 | 529.93 | 530.01 | +0.08 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.236625 | 0.089625 | 166.70 | 166.44 | -0.26 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.236625 | 0.3285 | 276.60 | 276.32 | -0.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.236625 | 1.15 | 661.56 | 662.69 | +1.13 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.114125 | 160.70 | 160.10 | -0.60 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.4265 | 305.06 | 304.59 | -0.46 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 1.35 | 735.41 | 736.13 | +0.72 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.028375 | 109.94 | 108.93 | -1.01 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.16925 | 170.78 | 170.08 | -0.70 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.65 | 394.38 | 394.22 | -0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.052875 | 98.32 | 97.49 | -0.83 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.21825 | 171.56 | 171.09 | -0.47 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.85 | 465.72 | 465.64 | -0.08 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.089625 | 100.03 | 99.65 | -0.39 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.3285 | 208.69 | 208.11 | -0.58 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 1.15 | 589.91 | 590.60 | +0.69 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.114125 | 81.57 | 80.65 | -0.92 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 225.03 | 224.04 | -0.99 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 1.35 | 650.31 | 650.35 | +0.04 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.028375 | 19.72 | 18.06 | -1.66 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.16925 | 81.25 | 80.41 | -0.84 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.65 | 303.60 | 303.02 | -0.58 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.052875 | -6.55 | -7.67 | -1.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.21825 | 67.67 | 67.11 | -0.56 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.85 | 360.02 | 359.82 | -0.20 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.089625 | -13.74 | -14.44 | -0.69 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 95.88 | 95.39 | -0.49 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.15 | 473.49 | 473.99 | +0.50 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.114125 | -51.04 | -52.56 | -1.52 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 93.49 | 92.25 | -1.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.35 | 513.91 | 513.52 | -0.39 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.028375 | -129.75 | -131.74 | -1.99 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.16925 | -67.19 | -68.59 | -1.40 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.65 | 155.51 | 154.75 | -0.76 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.09575 | 149.79 | 149.58 | -0.21 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.4265 | 237.51 | 236.89 | -0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.925 | 343.05 | 342.42 | -0.63 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.16925 | 152.99 | 151.48 | -1.52 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.575 | 252.98 | 251.91 | -1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 1.15 | 365.46 | 365.13 | -0.33 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.21825 | 142.49 | 141.85 | -0.64 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.675 | 250.64 | 249.82 | -0.82 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 1.35 | 376.51 | 376.06 | -0.45 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.04675 | 76.69 | 76.52 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.3285 | 158.10 | 157.83 | -0.27 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.825 | 268.02 | 267.24 | -0.78 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.09575 | 68.21 | 67.09 | -1.12 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.4265 | 158.07 | 157.60 | -0.47 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.925 | 262.82 | 261.85 | -0.97 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.16925 | 70.98 | 69.89 | -1.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.575 | 172.63 | 172.43 | -0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 1.15 | 283.36 | 283.33 | -0.03 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.21825 | 57.78 | 57.66 | -0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.675 | 166.90 | 167.21 | +0.31 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 1.35 | 290.14 | 290.70 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.04675 | -9.99 | -9.64 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.3285 | 70.16 | 70.64 | +0.49 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.825 | 180.75 | 180.79 | +0.04 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.09575 | -16.13 | -15.48 | +0.65 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.4265 | 71.48 | 72.08 | +0.60 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.925 | 176.32 | 176.55 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.16925 | -8.00 | -7.71 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.575 | 91.01 | 91.70 | +0.69 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 1.15 | 201.19 | 202.17 | +0.98 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.21825 | -23.76 | -24.12 | -0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.675 | 81.91 | 81.79 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 1.35 | 204.07 | 204.27 | +0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.04675 | -99.76 | -99.69 | +0.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.3285 | -21.31 | -21.09 | +0.22 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.825 | 85.86 | 85.57 | -0.29 | 3 |
+
+## Runs of each table
+
+Decks of the unseen points and of the shared nominal runs of their rows.
+
+| cell | table | part | requested | simulated | served | retried |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 189 | 189 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 231 | 231 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 28 | 28 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 140 | 140 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 24 | 24 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 90 | 90 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 189 | 189 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 172 | 172 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 177 | 177 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 24 | 24 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 108 | 108 | 0 | 0 |

@@ -2,7 +2,7 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation run: commit 4e84f6831a5b, command `twin-margin characterise --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --refine --seeds lib/seeds`.
+Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -15,14 +15,52 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high | 0.01 | 0.01 | 105.95 | 51.93 | 54.02 | 436.00 | 4.98 |
 | D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.74 | 125.95 | 37.79 | 649.49 | 4.96 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 125.34 | 103.45 | 21.89 | 556.72 | 4.97 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 432.73 | 407.56 | 25.17 | 765.11 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.80 | -44.86 | 4.06 | 556.87 | 5.00 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.39 | -117.64 | 6.25 | 765.12 | 4.99 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.97 | -66.44 | 50.47 | 436.05 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 125.34 | 103.45 | 21.89 | 556.80 | 4.98 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 432.73 | 407.56 | 25.17 | 765.07 | 4.99 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.80 | -44.86 | 4.06 | 556.83 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.39 | -117.64 | 6.25 | 765.13 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.97 | -66.44 | 50.47 | 436.25 | 5.04 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.25 | -347.56 | 91.31 | 649.51 | 4.96 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | seeded | 56 | 17 | 0 | 0 | 58 | 0 | 0 | 0 | 0 | 75 |  |
+| D | setup | fall | seeded | 63 | 18 | 0 | 0 | 63 | 0 | 0 | 0 | 0 | 81 |  |
+| D | hold | rise | seeded | 42 | 12 | 0 | 0 | 54 | 0 | 0 | 0 | 0 | 66 |  |
+| D | hold | fall | seeded | 49 | 15 | 0 | 0 | 53 | 0 | 0 | 0 | 0 | 68 |  |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the only state in which the clock sets Q
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hdll__dfstp_2
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 61.70 | 48.74 | 12.97 | 580.44 | 4.98 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.62 | 92.55 | 19.07 | 785.56 | 5.00 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 90.91 | 60.85 | 30.06 | 424.65 | 4.99 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 361.49 | 324.14 | 37.35 | 635.17 | 4.96 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -33.71 | -48.26 | 14.55 | 424.59 | 4.98 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -81.26 | -97.35 | 16.09 | 635.44 | 5.00 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 4.02 | -55.57 | 59.59 | 580.47 | 4.98 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.13 | -311.68 | 120.55 | 785.52 | 5.00 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 56 | 30 | 615 | 400 | 0 | 88 | 0 | 200 | 0 | 1045 | 1102 |
+| D | setup | fall | refined | 54 | 38 | 585 | 395 | 0 | 114 | 0 | 191 | 10 | 1018 | 1108 |
+| D | hold | rise | refined | 42 | 25 | 534 | 284 | 0 | 57 | 0 | 142 | 0 | 843 | 813 |
+| D | hold | fall | refined | 49 | 26 | 563 | 336 | 0 | 80 | 0 | 168 | 0 | 925 | 950 |
+
+Delay tables:
+
+- CLK to Q: SET_B high, the only state in which the clock sets Q
+- SET_B to Q (preset): an arc with the clock low and one with the clock high

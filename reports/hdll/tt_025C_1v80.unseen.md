@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hdll__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`
-Library commit: 4e84f6831a5b
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 7 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit fcdfe3d65726
+Library commit: aa60a59671cb
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 0180125a8e3f
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -13,10 +13,14 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 36 | +1.91 | 1.35 | 0.0835 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 30 | +1.31 | 0.65 | 0.21825 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 36 | +2.03 | 1.35 | 0.0835 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 30 | +1.30 | 0.65 | 0.21825 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 48 | -2.30 | 1.35 | 0.04675 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | +1.54 | 0.04675 | 0.4265 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | +1.52 | 0.04675 | 0.4265 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | +1.07 | 1.15 | 1.425 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.24 | 0.65 | 0.675 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 40 | -1.81 | 1.35 | 0.0835 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.34 | 0.052875 | 1.15 | pass |
 
 Verdict: PASS
 
@@ -24,159 +28,330 @@ Verdict: PASS
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.1815 | -64.40 | -63.79 | +0.61 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -209.72 | -210.14 | -0.42 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -315.97 | -315.70 | +0.27 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -99.74 | -100.36 | -0.62 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -234.43 | -234.33 | +0.10 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -333.53 | -332.71 | +0.82 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -114.04 | -114.80 | -0.76 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -242.61 | -243.27 | -0.66 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -340.39 | -341.37 | -0.98 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0835 | 6.81 | 7.83 | +1.02 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -147.39 | -147.82 | -0.43 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -267.35 | -267.96 | -0.61 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.1815 | -8.08 | -7.00 | +1.07 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -157.16 | -156.66 | +0.50 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -274.26 | -273.89 | +0.37 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -42.44 | -42.13 | +0.32 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -182.23 | -181.73 | +0.50 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -293.70 | -293.65 | +0.06 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -55.42 | -55.78 | -0.36 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -189.63 | -189.39 | +0.24 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -299.22 | -299.15 | +0.07 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0835 | 69.43 | 70.36 | +0.92 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -89.15 | -89.51 | -0.36 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -215.00 | -214.80 | +0.20 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.1815 | 48.42 | 48.74 | +0.32 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -103.52 | -103.99 | -0.47 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -224.91 | -224.89 | +0.01 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 6.82 | 6.22 | -0.59 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -135.15 | -135.35 | -0.21 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -250.29 | -250.33 | -0.04 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.4265 | -10.73 | -10.43 | +0.30 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.925 | -146.37 | -145.70 | +0.67 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 1.425 | -258.19 | -257.69 | +0.50 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.0835 | 114.51 | 116.42 | +1.91 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | -44.23 | -43.95 | +0.28 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -171.47 | -170.73 | +0.74 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.09575 | -55.46 | -54.51 | +0.95 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.4265 | -112.33 | -112.24 | +0.08 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.925 | -156.22 | -155.50 | +0.73 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.16925 | -62.36 | -61.71 | +0.65 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.575 | -118.15 | -117.41 | +0.74 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 1.15 | -155.93 | -155.81 | +0.12 | 8 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.21825 | -60.17 | -60.22 | -0.06 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.675 | -114.23 | -114.11 | +0.11 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 1.35 | -150.58 | -150.85 | -0.27 | 8 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.04675 | -15.68 | -15.64 | +0.03 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.3285 | -70.98 | -71.88 | -0.90 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.825 | -119.25 | -118.98 | +0.27 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.09575 | -19.38 | -19.06 | +0.32 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.4265 | -74.12 | -74.34 | -0.22 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.925 | -115.55 | -114.77 | +0.78 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.16925 | -29.31 | -29.00 | +0.31 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.575 | -83.15 | -82.88 | +0.28 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 1.15 | -119.02 | -119.14 | -0.12 | 8 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.21825 | -29.59 | -28.28 | +1.31 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.675 | -82.34 | -81.07 | +1.27 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 1.35 | -117.16 | -116.34 | +0.82 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.04675 | 12.87 | 13.84 | +0.97 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.3285 | -40.26 | -40.20 | +0.06 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.825 | -87.54 | -86.26 | +1.28 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.09575 | 5.04 | 5.12 | +0.08 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.4265 | -48.09 | -48.61 | -0.53 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.925 | -88.88 | -88.41 | +0.47 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.16925 | -10.10 | -9.79 | +0.31 | 11 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.575 | -63.15 | -63.11 | +0.04 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 1.15 | -98.52 | -98.92 | -0.40 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 149.28 | 147.65 | -1.63 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 269.02 | 268.48 | -0.54 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.925 | 437.19 | 437.38 | +0.19 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 168.52 | 167.78 | -0.75 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.575 | 315.23 | 315.42 | +0.19 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 1.15 | 496.07 | 497.70 | +1.63 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 177.59 | 177.41 | -0.17 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.675 | 340.57 | 341.25 | +0.68 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 1.35 | 542.42 | 544.17 | +1.74 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 112.12 | 110.93 | -1.19 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 212.64 | 212.82 | +0.18 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.825 | 384.25 | 384.97 | +0.72 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 117.58 | 116.21 | -1.37 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 237.21 | 237.16 | -0.04 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.925 | 403.70 | 403.95 | +0.24 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 133.82 | 133.06 | -0.76 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.575 | 279.66 | 279.91 | +0.26 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 1.15 | 458.38 | 459.83 | +1.45 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 138.93 | 138.40 | -0.54 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.675 | 300.06 | 300.25 | +0.19 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 1.35 | 499.64 | 501.05 | +1.40 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.04675 | 71.87 | 70.30 | -1.58 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 171.42 | 171.39 | -0.03 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.825 | 340.50 | 340.71 | +0.22 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.09575 | 78.16 | 77.07 | -1.09 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 196.50 | 196.73 | +0.23 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.925 | 360.39 | 360.74 | +0.35 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 97.73 | 97.31 | -0.43 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.575 | 241.67 | 242.08 | +0.41 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 1.15 | 418.18 | 419.82 | +1.64 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.21825 | 103.82 | 102.96 | -0.86 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.675 | 262.46 | 262.26 | -0.20 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 460.07 | 461.00 | +0.94 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.04675 | 34.37 | 32.63 | -1.74 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.3285 | 133.68 | 133.40 | -0.28 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.825 | 299.88 | 299.69 | -0.19 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.09575 | 38.16 | 37.03 | -1.13 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.4265 | 155.59 | 155.73 | +0.14 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.925 | 316.70 | 316.71 | +0.01 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.16925 | 56.68 | 56.19 | -0.49 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.575 | 198.52 | 198.64 | +0.11 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 372.42 | 373.79 | +1.37 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.21825 | 61.38 | 60.08 | -1.30 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.675 | 217.28 | 216.40 | -0.88 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 412.19 | 412.50 | +0.31 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.04675 | -9.83 | -12.12 | -2.30 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.3285 | 90.26 | 89.70 | -0.56 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.825 | 253.30 | 252.50 | -0.80 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.09575 | 116.92 | 117.39 | +0.47 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.4265 | 180.37 | 181.91 | +1.54 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.925 | 236.98 | 237.35 | +0.38 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.16925 | 119.51 | 118.99 | -0.52 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.575 | 186.78 | 187.32 | +0.54 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 1.15 | 238.74 | 239.97 | +1.23 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.21825 | 111.79 | 110.83 | -0.97 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.675 | 179.77 | 179.23 | -0.54 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 1.35 | 232.27 | 232.33 | +0.06 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.04675 | 61.66 | 60.83 | -0.84 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.3285 | 121.72 | 122.35 | +0.63 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.825 | 184.25 | 183.57 | -0.68 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.09575 | 63.12 | 63.04 | -0.09 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 125.24 | 126.24 | +1.00 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 179.65 | 179.55 | -0.11 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.16925 | 74.74 | 74.64 | -0.10 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 138.79 | 139.10 | +0.31 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 188.15 | 188.99 | +0.84 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.21825 | 77.90 | 78.05 | +0.15 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 141.72 | 141.94 | +0.22 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 191.10 | 192.06 | +0.97 | 5 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.04675 | 34.50 | 34.67 | +0.18 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 92.81 | 94.10 | +1.30 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 151.60 | 151.56 | -0.04 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.09575 | 41.24 | 41.14 | -0.10 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 101.03 | 101.60 | +0.57 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 152.22 | 151.55 | -0.67 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.16925 | 53.69 | 53.51 | -0.18 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 114.86 | 114.73 | -0.13 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 160.92 | 161.25 | +0.33 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.21825 | 58.52 | 58.64 | +0.12 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 119.39 | 119.59 | +0.20 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 165.29 | 165.96 | +0.67 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.04675 | 17.79 | 18.02 | +0.23 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 74.30 | 75.46 | +1.16 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 130.07 | 130.11 | +0.04 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.09575 | 28.24 | 28.06 | -0.18 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 86.09 | 86.48 | +0.39 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 134.71 | 134.05 | -0.66 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.16925 | 43.92 | 43.57 | -0.34 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 103.08 | 102.96 | -0.12 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 146.79 | 147.00 | +0.22 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.1815 | -64.40 | -63.55 | +0.85 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -209.72 | -209.82 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -315.97 | -315.50 | +0.46 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -99.74 | -100.08 | -0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -234.43 | -234.05 | +0.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -333.53 | -332.58 | +0.95 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -114.02 | -114.51 | -0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -242.61 | -242.98 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -340.39 | -341.31 | -0.92 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0835 | 7.03 | 8.07 | +1.04 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -147.39 | -147.55 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -267.35 | -267.74 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.1815 | -7.86 | -6.77 | +1.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -157.16 | -156.43 | +0.73 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -274.26 | -273.75 | +0.51 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -42.38 | -41.91 | +0.47 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -182.23 | -181.53 | +0.70 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -293.70 | -293.59 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -55.42 | -55.58 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -189.63 | -189.23 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -299.22 | -299.13 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0835 | 69.43 | 70.55 | +1.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -89.15 | -89.33 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -215.00 | -214.69 | +0.31 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.1815 | 48.42 | 48.94 | +0.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -103.52 | -103.81 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -224.91 | -224.81 | +0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 6.82 | 6.41 | -0.41 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -135.15 | -135.21 | -0.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -250.29 | -250.30 | -0.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.4265 | -10.73 | -10.31 | +0.42 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.925 | -146.37 | -145.60 | +0.77 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 1.425 | -258.19 | -257.69 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.0835 | 114.51 | 116.55 | +2.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | -44.23 | -43.84 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -171.47 | -170.65 | +0.81 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.09575 | -55.46 | -54.51 | +0.95 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.4265 | -112.33 | -112.25 | +0.08 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.925 | -156.22 | -155.50 | +0.73 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.16925 | -62.36 | -61.72 | +0.64 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.575 | -118.15 | -117.41 | +0.73 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 1.15 | -155.93 | -155.81 | +0.12 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.21825 | -60.17 | -60.24 | -0.07 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.675 | -114.23 | -114.12 | +0.11 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 1.35 | -150.58 | -150.85 | -0.27 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.04675 | -15.70 | -15.66 | +0.04 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.3285 | -70.98 | -71.89 | -0.91 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.825 | -119.25 | -118.98 | +0.27 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.09575 | -19.40 | -19.08 | +0.32 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.4265 | -74.12 | -74.35 | -0.23 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.925 | -115.55 | -114.76 | +0.79 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.16925 | -29.31 | -29.02 | +0.30 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.575 | -83.15 | -82.89 | +0.27 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 1.15 | -119.02 | -119.14 | -0.12 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.21825 | -29.59 | -28.29 | +1.30 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.675 | -82.34 | -81.07 | +1.27 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 1.35 | -117.16 | -116.34 | +0.82 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.04675 | 12.87 | 13.82 | +0.95 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.3285 | -40.26 | -40.21 | +0.05 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.825 | -87.55 | -86.26 | +1.29 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.09575 | 5.04 | 5.10 | +0.07 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.4265 | -48.09 | -48.62 | -0.53 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.925 | -88.90 | -88.41 | +0.48 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.16925 | -10.10 | -9.80 | +0.30 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.575 | -63.15 | -63.12 | +0.03 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 1.15 | -98.53 | -98.92 | -0.39 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 149.28 | 147.64 | -1.64 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 269.02 | 268.47 | -0.55 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.925 | 437.19 | 437.38 | +0.19 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 168.52 | 167.76 | -0.76 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.575 | 315.23 | 315.41 | +0.18 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 1.15 | 496.07 | 497.70 | +1.63 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 177.59 | 177.40 | -0.19 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.675 | 340.57 | 341.24 | +0.67 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 1.35 | 542.42 | 544.17 | +1.74 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 112.12 | 110.91 | -1.21 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 212.64 | 212.81 | +0.17 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.825 | 384.25 | 384.97 | +0.72 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 117.58 | 116.20 | -1.38 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 237.21 | 237.15 | -0.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.925 | 403.70 | 403.94 | +0.24 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 133.82 | 133.05 | -0.77 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.575 | 279.66 | 279.91 | +0.25 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 1.15 | 458.38 | 459.82 | +1.45 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 138.93 | 138.39 | -0.54 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.675 | 300.06 | 300.25 | +0.19 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 1.35 | 499.64 | 501.04 | +1.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.04675 | 71.87 | 70.29 | -1.59 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 171.42 | 171.39 | -0.03 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.825 | 340.50 | 340.71 | +0.21 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.09575 | 78.16 | 77.07 | -1.09 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 196.50 | 196.73 | +0.23 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.925 | 360.39 | 360.74 | +0.34 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 97.73 | 97.30 | -0.43 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.575 | 241.67 | 242.08 | +0.41 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 1.15 | 418.18 | 419.82 | +1.63 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.21825 | 103.82 | 102.96 | -0.87 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.675 | 262.46 | 262.25 | -0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 460.07 | 461.00 | +0.93 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.04675 | 34.37 | 32.63 | -1.74 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.3285 | 133.68 | 133.40 | -0.28 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.825 | 299.88 | 299.69 | -0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.09575 | 38.16 | 37.02 | -1.14 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.4265 | 155.59 | 155.73 | +0.14 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.925 | 316.70 | 316.71 | +0.01 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.16925 | 56.68 | 56.19 | -0.50 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.575 | 198.52 | 198.63 | +0.11 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 372.42 | 373.78 | +1.37 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.21825 | 61.38 | 60.08 | -1.30 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.675 | 217.28 | 216.40 | -0.88 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 412.19 | 412.50 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.04675 | -9.83 | -12.13 | -2.30 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.3285 | 90.26 | 89.70 | -0.56 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.825 | 253.30 | 252.49 | -0.81 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.09575 | 116.92 | 117.50 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.4265 | 180.57 | 182.09 | +1.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.925 | 236.98 | 237.46 | +0.48 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.16925 | 119.51 | 119.16 | -0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.575 | 186.86 | 187.49 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 1.15 | 238.74 | 240.03 | +1.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.21825 | 111.79 | 111.02 | -0.77 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.675 | 179.77 | 179.38 | -0.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 1.35 | 232.27 | 232.37 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.04675 | 61.66 | 60.98 | -0.68 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.3285 | 121.72 | 122.51 | +0.80 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.825 | 184.25 | 183.69 | -0.55 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.09575 | 63.12 | 63.19 | +0.06 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 125.24 | 126.39 | +1.15 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 179.65 | 179.64 | -0.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.16925 | 74.74 | 74.79 | +0.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 138.79 | 139.23 | +0.44 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 188.15 | 189.04 | +0.89 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.21825 | 77.90 | 78.18 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 141.72 | 142.06 | +0.34 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 191.10 | 192.09 | +0.99 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.04675 | 34.50 | 34.79 | +0.29 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 92.81 | 94.20 | +1.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 151.60 | 151.64 | +0.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.09575 | 41.24 | 41.24 | +0.00 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 101.03 | 101.69 | +0.66 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 152.22 | 151.60 | -0.61 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.16925 | 53.69 | 53.60 | -0.09 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 114.86 | 114.80 | -0.06 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 160.92 | 161.27 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.21825 | 58.52 | 58.72 | +0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 119.39 | 119.65 | +0.27 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 165.29 | 165.98 | +0.69 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.04675 | 17.79 | 18.09 | +0.30 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 74.30 | 75.52 | +1.22 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 130.07 | 130.16 | +0.09 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.09575 | 28.24 | 28.12 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 86.09 | 86.53 | +0.44 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 134.71 | 134.08 | -0.64 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.16925 | 43.92 | 43.63 | -0.29 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 103.08 | 103.01 | -0.07 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 146.79 | 147.02 | +0.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.1815 | -41.86 | -41.97 | -0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.675 | -173.88 | -174.16 | -0.28 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 1.175 | -273.69 | -273.29 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.3285 | -73.76 | -74.59 | -0.82 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.825 | -194.48 | -194.37 | +0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 1.325 | -288.55 | -287.67 | +0.88 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.4265 | -83.85 | -84.61 | -0.76 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.925 | -199.07 | -199.21 | -0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 1.425 | -291.23 | -291.58 | -0.35 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.0835 | 31.67 | 31.30 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.575 | -111.74 | -111.90 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 1.075 | -219.66 | -219.68 | -0.02 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.1815 | 17.90 | 18.44 | +0.54 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.675 | -117.26 | -116.38 | +0.88 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 1.175 | -222.18 | -221.19 | +1.00 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.3285 | -12.91 | -13.09 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.825 | -137.07 | -136.22 | +0.85 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.325 | -237.30 | -236.50 | +0.80 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.4265 | -21.83 | -22.56 | -0.73 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.925 | -140.58 | -140.21 | +0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.425 | -238.79 | -238.39 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.0835 | 95.64 | 96.05 | +0.42 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.575 | -50.44 | -50.43 | +0.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 1.075 | -161.70 | -161.30 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.1815 | 75.95 | 75.69 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.675 | -61.00 | -61.15 | -0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 1.175 | -168.52 | -168.33 | +0.19 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.3285 | 37.91 | 36.95 | -0.97 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.825 | -87.64 | -87.62 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.325 | -190.06 | -189.89 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.4265 | 23.93 | 24.00 | +0.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.925 | -95.50 | -94.55 | +0.96 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 1.425 | -195.34 | -194.27 | +1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.0835 | 140.92 | 141.98 | +1.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.575 | -4.30 | -3.70 | +0.60 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 1.075 | -116.22 | -115.30 | +0.92 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.09575 | -46.66 | -46.30 | +0.36 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.4265 | -92.16 | -91.81 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.925 | -122.92 | -122.04 | +0.89 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.16925 | -51.68 | -51.13 | +0.55 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -94.47 | -93.56 | +0.90 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 1.15 | -118.76 | -118.52 | +0.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -48.47 | -48.56 | -0.08 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.675 | -89.23 | -88.97 | +0.26 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 1.35 | -110.99 | -111.17 | -0.18 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -9.81 | -10.37 | -0.56 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.3285 | -56.35 | -57.05 | -0.70 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -91.53 | -91.18 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -13.29 | -13.43 | -0.13 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -57.87 | -58.00 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -87.24 | -86.49 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -21.93 | -21.72 | +0.21 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -64.04 | -63.76 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -87.51 | -87.67 | -0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -22.17 | -21.04 | +1.13 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -62.84 | -61.60 | +1.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -84.15 | -83.41 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 14.48 | 14.69 | +0.20 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -30.89 | -30.80 | +0.08 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -66.22 | -64.99 | +1.23 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 6.24 | 5.81 | -0.43 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | -37.71 | -38.05 | -0.34 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -67.36 | -66.86 | +0.50 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | -7.88 | -7.64 | +0.25 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -50.00 | -49.85 | +0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -73.78 | -74.10 | -0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.1815 | 147.60 | 146.02 | -1.58 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.675 | 313.14 | 313.34 | +0.20 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 1.35 | 491.62 | 492.78 | +1.15 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.3285 | 192.85 | 193.12 | +0.27 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.825 | 350.14 | 350.27 | +0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.4265 | 217.88 | 218.86 | +0.98 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 368.28 | 368.67 | +0.38 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.0835 | 91.53 | 89.85 | -1.68 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 261.00 | 261.68 | +0.69 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 419.87 | 421.46 | +1.59 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 116.18 | 114.80 | -1.38 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 280.06 | 280.22 | +0.17 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 456.41 | 457.16 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.41 | 158.88 | +0.46 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 313.27 | 313.20 | -0.07 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.4265 | 179.02 | 179.70 | +0.68 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 326.82 | 326.83 | +0.01 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.0835 | 52.53 | 50.82 | -1.71 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 218.83 | 219.15 | +0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.15 | 375.23 | 376.59 | +1.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.1815 | 77.62 | 76.95 | -0.68 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 238.27 | 238.67 | +0.40 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.35 | 412.33 | 413.75 | +1.41 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.3285 | 122.54 | 123.35 | +0.81 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.825 | 274.49 | 274.80 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 143.39 | 143.64 | +0.25 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 288.73 | 288.48 | -0.25 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.0835 | 15.65 | 14.22 | -1.44 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 180.01 | 179.87 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.15 | 334.29 | 335.30 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.1815 | 38.04 | 37.54 | -0.50 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 196.12 | 196.18 | +0.06 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.35 | 368.15 | 369.21 | +1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 81.09 | 81.85 | +0.76 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 230.29 | 230.34 | +0.05 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 99.77 | 99.63 | -0.15 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 242.70 | 241.90 | -0.80 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.0835 | -27.09 | -28.90 | -1.81 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 134.96 | 134.42 | -0.54 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.15 | 286.95 | 287.51 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.09575 | 76.85 | 77.45 | +0.61 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 128.94 | 129.74 | +0.80 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 172.45 | 172.82 | +0.37 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.16925 | 85.55 | 85.46 | -0.08 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.575 | 138.35 | 138.76 | +0.41 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 1.15 | 177.10 | 178.45 | +1.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.21825 | 86.03 | 86.14 | +0.11 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 138.20 | 138.29 | +0.09 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 175.85 | 176.75 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 46.31 | 47.11 | +0.80 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 96.90 | 97.68 | +0.78 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.92 | 143.81 | -0.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 50.48 | 50.85 | +0.37 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.59 | 100.81 | +0.23 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 140.44 | 139.58 | -0.86 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.16925 | 60.01 | 59.87 | -0.14 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 109.03 | 108.77 | -0.26 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 143.37 | 143.35 | -0.02 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.21825 | 59.53 | 58.96 | -0.57 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 106.85 | 106.13 | -0.72 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 139.12 | 138.34 | -0.77 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.04675 | 18.94 | 19.21 | +0.26 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.72 | 68.20 | +0.48 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 109.65 | 108.87 | -0.79 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 23.56 | 24.22 | +0.67 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 71.33 | 72.09 | +0.76 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 106.81 | 106.60 | -0.21 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 34.92 | 34.96 | +0.05 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 81.45 | 81.62 | +0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 111.69 | 112.18 | +0.49 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 39.23 | 39.41 | +0.19 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 84.62 | 84.93 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 113.34 | 113.99 | +0.65 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.04675 | 4.32 | 5.21 | +0.90 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.3285 | 51.58 | 52.79 | +1.21 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.825 | 91.89 | 91.97 | +0.08 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.09575 | 14.17 | 14.52 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.4265 | 60.76 | 61.25 | +0.49 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.925 | 94.97 | 94.44 | -0.53 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 28.05 | 27.82 | -0.23 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 73.58 | 73.52 | -0.05 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 102.27 | 102.53 | +0.26 | 4 |
+
+## Runs of each table
+
+Decks of the unseen points and of the shared nominal runs of their rows.
+
+| cell | table | part | requested | simulated | served | retried |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 24 | 24 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 108 | 108 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 223 | 223 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 192 | 192 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 151 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 24 | 24 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 108 | 108 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 142 | 142 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 154 | 154 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 176 | 176 | 0 | 0 |
