@@ -86,3 +86,15 @@ def test_sample_library_names_its_commit(kit):
         made_by = command[command.index("--made-by") + 1]
         text = f'comment : "{liberty._comment(made_by, corners.parse(TT))}";'
         assert release.MADE_AT.search(text), made_by
+
+
+@pytest.mark.parametrize("target", ["sample-copy", "clean"])
+def test_copy_and_clean_take_the_build_folder_of_the_commands(target, tmp_path):
+    build = tmp_path / "elsewhere"
+    completed = subprocess.run(["make", "-n", target, "KIT=hd"], cwd=ROOT, capture_output=True,
+                               text=True, timeout=120,
+                               env={"PATH": "/usr/bin:/bin", "TWIN_MARGIN_BUILD": str(build)})
+    assert completed.returncode == 0, completed.stderr
+    commands = [line for line in completed.stdout.splitlines() if line.startswith(("cp", "rm"))]
+    assert commands and all(str(build) in line for line in commands)
+    assert all(" build/" not in line for line in commands)
