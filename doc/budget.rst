@@ -814,6 +814,16 @@ its unseen points and pushout re-simulation, 10 min 10 s for the hdll sample,
 4 min 26 s and 1 min 34 s for its checks, and 4 min 55 s for the four signoff
 runs. Both runs were green.
 
+The clean clone of commit e37b8b9, the release with dfstp_2 (shared nominal
+runs in the sample and in its unseen points), took 50 min 2 s (``CI=true
+HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run``), for the first 16 minutes
+beside two study characterisations on four other cores. Its steps took 6 min
+30 s for the tests (1151 of them), 10 min 28 s for the hd sample, 9 min 31 s
+and 3 min 28 s for its unseen points and pushout re-simulation, 7 min 48 s for
+the hdll sample, 3 min 34 s and 2 min 12 s for its checks, 4 min 36 s for
+signoff of hd with its five faults and 1 min 28 s for the other three signoff
+runs, which now judge five cell-corners more. The run was green.
+
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
 

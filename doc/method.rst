@@ -621,9 +621,11 @@ bracket the target, halved until the near end passes, and finished with the
 pushout steps of the search (to 0.2 ps or 0.05 % of the target). The cell then
 splits the interval whose edge probes miss by more than half the centre's
 miss, or both when neither or both do. Every new grid point gets a full search
-(pass-fail and pushout), warm-started 5 ps either side of the bilinear values,
-or of its measured pushout when its probe was measured, with the pass-fail
-prediction moved by the same amount. Pass-fail is searched at written grid
+(pass-fail and pushout). Its pass-fail bracket starts 5 ps either side of the
+bilinear pass-fail value, moved by the measured miss when its probe was
+measured. Its pushout bracket starts on the two runs of its probe (the bilinear
+pushout value 2.5 ps to either side), which the cache serves, and is moved out
+fourfold on the side that misbehaves. Pass-fail is searched at written grid
 points only. The halves of the split intervals are the new intervals of the
 next round, and refinement ends when a round splits nothing.
 
