@@ -782,7 +782,8 @@ constraint axes) was checked from outside the project: random points between
 the grid points searched on separately extracted netlists, a clean-clone CI
 run, and the build's own counts. Every constraint point lay within 3 ps (worst
 2.67 ps), and the findings below are about cost and structure. Counts of the
-new refinement come from the release build named in Budget (Refinement).
+new refinement come from the release build named in Budget (Refinement by
+bracket).
 
 .. list-table:: Findings after the second release
    :header-rows: 1
@@ -805,7 +806,7 @@ new refinement come from the release build named in Budget (Refinement).
        (two runs), pass-fail is searched at written points only, a fresh
        table is written from its own searches, and a seeded table is searched
        again from its seed.
-     - The runs of every refined table in Budget (Refinement), from a build
+     - The runs of every refined table in Budget (Refinement by bracket), from a build
        with an empty cache.
    * - 33
      - Three corners locked in one file could only land together.
@@ -825,7 +826,7 @@ new refinement come from the release build named in Budget (Refinement).
        bracket, 4 more a measured probe, 6 an unseen point, and the nominal
        runs of each row.
      - ``python3 -m twin_margin.budget`` over the release results and the
-       unseen-point reports, in Budget (Refinement).
+       unseen-point reports, in Budget (Refinement by bracket).
    * - 35
      - A bracket gives no size, but the split rule and the re-check need
        sizes.
@@ -843,7 +844,7 @@ new refinement come from the release build named in Budget (Refinement).
      - high
      - Axes are not carried between corners. Each corner refines from the
        shipped axes.
-     - The axes of each corner's tables in Budget (Refinement).
+     - The axes of each corner's tables in Budget (Refinement by bracket).
    * - 37
      - Tables could depend on the order of the pool, and the import circle
        stayed.
