@@ -98,3 +98,9 @@ def test_copy_and_clean_take_the_build_folder_of_the_commands(target, tmp_path):
     commands = [line for line in completed.stdout.splitlines() if line.startswith(("cp", "rm"))]
     assert commands and all(str(build) in line for line in commands)
     assert all(" build/" not in line for line in commands)
+
+
+def test_ci_signs_off_the_listed_configurations():
+    assert "from twin_margin.release import CI_CONFIGURATIONS" in CI
+    for name in release.CI_CONFIGURATIONS:
+        assert (ROOT / "signoff" / f"{name}.toml").is_file()

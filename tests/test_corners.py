@@ -43,20 +43,28 @@ def test_inside_range(name):
     assert corner.extrapolation_note is None
 
 
-@pytest.mark.parametrize("name", ["ss_n41C_1v60", "ff_126C_1v95", "ss_n55C_1v60", "ff_150C_1v95"])
+@pytest.mark.parametrize("name", ["ss_n41C_1v60", "ff_126C_1v95", "ss_n55C_1v60", "ss_150C_1v60",
+                                  "ff_150C_1v95"])
 def test_outside_range(name):
     corner = parse(name)
     assert corner.extrapolated
     assert corner.name in corner.extrapolation_note
 
 
-def test_just_below_range():
+def test_just_outside_range_at_both_ends():
     assert Corner("half_degree_below", "ss", -40.5, 1.60).extrapolated
+    assert Corner("half_degree_above", "ss", 125.5, 1.60).extrapolated
+    assert not Corner("half_degree_inside", "ss", -39.5, 1.60).extrapolated
+    assert not Corner("half_degree_inside", "ss", 124.5, 1.60).extrapolated
 
 
 def test_extrapolation_note():
     assert parse("ss_n55C_1v60").extrapolation_note == (
         "The device models extrapolate at ss_n55C_1v60: -55 C lies outside "
+        "the qualified range of -40 C to 125 C."
+    )
+    assert parse("ss_150C_1v60").extrapolation_note == (
+        "The device models extrapolate at ss_150C_1v60: 150 C lies outside "
         "the qualified range of -40 C to 125 C."
     )
     assert parse("ff_150C_1v95").extrapolation_note == (

@@ -326,3 +326,17 @@ def test_characterise_lines_give_each_task_its_counts(counting, monkeypatch, cap
                              "1 served by the cache, 1 retry")
     assert lines[4].endswith(f"FAILED {label}/capacitance: charge of the wrong sign "
                              "(0 runs simulated, 3 served by the cache, 0 retries)")
+
+
+def run_folder_name():
+    return pool.enter_run_folder().name
+
+
+def test_run_in_this_process_gives_back_the_callers_folder(run, tmp_path):
+    assert pool.run_all(run_folder_name, [(), ()], ["first", "second"], jobs=1) == \
+        ["worker-0", "worker-0"]
+    assert Path.cwd() == tmp_path
+
+    # a second run enters its claimed folder again
+    assert pool.run_all(run_folder_name, [()], ["third"], jobs=1) == ["worker-0"]
+    assert Path.cwd() == tmp_path

@@ -11,28 +11,73 @@ name = "tt_025C_1v80"
 lib = ["$libdir/sky130_fd_sc_hd__tt_025C_1v80.lib"]
 '''
 
+HOT = LIMITS.replace("tt_025C_1v80", "ss_150C_1v60")
 
-def test_named_library_passes_and_unnamed_one_is_listed(tmp_path):
+
+def project(tmp_path, include):
     configurations = tmp_path / "signoff"
     configurations.mkdir()
     (configurations / "hd_release.limits.toml").write_text(LIMITS)
+    (configurations / "hd_release_ss150.limits.toml").write_text(HOT)
+    (configurations / "hd_release.toml").write_text(f'include = {include}\n\n[vars]\nlibdir = "lib"\n')
     libraries = tmp_path / "lib"
     libraries.mkdir()
-    (libraries / "sky130_fd_sc_hd__tt_025C_1v80.lib").write_text("")
-    assert unnamed_libraries(libraries, configurations) == []
+    for corner in ("tt_025C_1v80", "ss_150C_1v60"):
+        (libraries / f"sky130_fd_sc_hd__{corner}.lib").write_text("")
+    return tmp_path
 
-    (libraries / "sky130_fd_sc_hd__ss_150C_1v60.lib").write_text("")
-    assert unnamed_libraries(libraries, configurations) == ["sky130_fd_sc_hd__ss_150C_1v60.lib"]
+
+def test_library_of_an_included_limits_file_is_named(tmp_path):
+    root = project(tmp_path, '["signoff/hd_release.limits.toml", "signoff/hd_release_ss150.limits.toml"]')
+    assert unnamed_libraries("lib", root, ["hd_release"]) == []
+
+
+def test_library_of_a_limits_file_that_no_configuration_includes_is_unnamed(tmp_path):
+    root = project(tmp_path, '"signoff/hd_release.limits.toml"')
+    assert unnamed_libraries("lib", root, ["hd_release"]) == ["sky130_fd_sc_hd__ss_150C_1v60.lib"]
+
+
+def test_library_of_a_configuration_that_ci_does_not_run_is_unnamed(tmp_path):
+    root = project(tmp_path, '["signoff/hd_release.limits.toml", "signoff/hd_release_ss150.limits.toml"]')
+    (root / "signoff" / "hd_release.toml").rename(root / "signoff" / "hd_hot.toml")
+    with pytest.raises(CharacterisationError, match="hd_release.toml"):
+        unnamed_libraries("lib", root, ["hd_release"])
+    assert unnamed_libraries("lib", root, ["hd_hot"]) == []
+
+
+def test_library_under_another_libdir_is_unnamed(tmp_path):
+    root = project(tmp_path, '["signoff/hd_release.limits.toml", "signoff/hd_release_ss150.limits.toml"]')
+    (root / "signoff" / "hd_release.toml").write_text(
+        'include = "signoff/hd_release.limits.toml"\n\n[vars]\nlibdir = "build/lib"\n')
+    assert unnamed_libraries("lib", root, ["hd_release"]) == [
+        "sky130_fd_sc_hd__ss_150C_1v60.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"]
+
+
+def test_garbled_configuration_fails(tmp_path):
+    root = project(tmp_path, '"signoff/hd_release.limits.toml"')
+    (root / "signoff" / "hd_release.toml").write_text("include = [\n")
+    with pytest.raises(CharacterisationError, match="cannot read"):
+        unnamed_libraries("lib", root, ["hd_release"])
+    (root / "signoff" / "hd_release.toml").write_text("include = 3\n")
+    with pytest.raises(CharacterisationError, match="neither a path"):
+        unnamed_libraries("lib", root, ["hd_release"])
+
+
+def test_unknown_variable_fails(tmp_path):
+    root = project(tmp_path, '"signoff/hd_release.limits.toml"')
+    (root / "signoff" / "hd_release.toml").write_text('include = "signoff/hd_release.limits.toml"\n')
+    with pytest.raises(CharacterisationError, match="libdir is not among the vars"):
+        unnamed_libraries("lib", root, ["hd_release"])
 
 
 def test_project_libraries_are_all_named():
-    assert "sky130_fd_sc_hd__ss_n55C_1v60.lib" in named_libraries("signoff")
-    assert unnamed_libraries("lib", "signoff") == []
+    assert "lib/sky130_fd_sc_hd__ss_n55C_1v60.lib" in named_libraries(".")
+    assert unnamed_libraries("lib", ".") == []
 
 
 def test_missing_configuration_folder_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="no configuration folder"):
-        unnamed_libraries(tmp_path, tmp_path / "signoff")
+        unnamed_libraries("lib", tmp_path)
 
 
 COMMAND_LINE = """from . import search

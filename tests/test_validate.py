@@ -245,7 +245,7 @@ def test_short_report_gives_the_worst_error_of_each_table(tmp_path, errors, wors
     rows.append(row(0.0049, kind="hold"))
     out = tmp_path / "tt_025C_1v80.pushout.md"
 
-    validate.write_summary(out, LIBRARY, rows, [], [], True)
+    validate.write_summary(out, LIBRARY, "tt_025C_1v80", rows, [], [], True)
 
     text = out.read_text()
     assert f"| {DFXTP} | setup_D_rise | 3 | {worst} | pass |" in text
@@ -257,7 +257,7 @@ def test_short_report_names_a_failing_table_and_a_point_without_figure(tmp_path)
     rows = [row(0.0051), (point(sense="fall"), None, None, None)]
     out = tmp_path / "a.md"
 
-    validate.write_summary(out, LIBRARY, rows, [f"{DFXTP} hold_D_rise: no table written"], [],
+    validate.write_summary(out, LIBRARY, "tt_025C_1v80", rows, [f"{DFXTP} hold_D_rise: no table written"], [],
                            False)
 
     text = out.read_text()
@@ -319,3 +319,21 @@ def test_garbled_search_record_fails_by_name(tmp_path, monkeypatch, text, messag
     with pytest.raises(CharacterisationError, match=message) as raised:
         validate.search_record("hd", "tt_025C_1v80", found)
     assert found.name in str(raised.value)
+
+
+@pytest.mark.parametrize("corner, noted", [("ss_150C_1v60", True), ("ss_n55C_1v60", True),
+                                           ("tt_025C_1v80", False)])
+def test_short_report_of_an_extrapolated_corner_says_so(tmp_path, corner, noted):
+    out = tmp_path / f"{corner}.pushout.md"
+
+    validate.write_summary(out, LIBRARY, corner, [row(0.001)], [], [], True)
+
+    note = f"The device models extrapolate at {corner}"
+    assert (note in out.read_text()) == noted
+    if noted:
+        assert "qualified range of -40 C to 125 C" in out.read_text()
+
+
+def test_short_report_of_a_garbled_corner_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="corner name"):
+        validate.write_summary(tmp_path / "a.md", LIBRARY, "ss_hot", [row(0.001)], [], [], True)

@@ -193,7 +193,7 @@ def validate_pushout(args):
             print(f"  {line}")
         if args.report:
             out = Path(args.report.replace("CORNER", corner))
-            validate.write_summary(out, library, rows, missing, skipped, ok)
+            validate.write_summary(out, library, corner, rows, missing, skipped, ok)
             print(f"wrote {out}")
         passed = passed and ok
     print("PUSHOUT CHECK PASS" if passed else "PUSHOUT CHECK FAIL")

@@ -300,6 +300,14 @@ def tally(simulator, name):
     counts[name] += 1
 
 
+def runs(simulator):
+    """Counts of each part so far, or None for a simulator that does not count."""
+    parts = getattr(simulator, "parts", None)
+    if parts is None:
+        return None
+    return {part: dict(counts) for part, counts in sorted(parts.items())}
+
+
 def measure(simulator, deck_text, vectors, measurement):
     """Measured figures of a deck, from the simulator's cache when an entry holds them."""
     from . import cache

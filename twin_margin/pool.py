@@ -42,6 +42,7 @@ def enter_run_folder():
     """Claim build/run/worker-N for this process, N the lowest free number."""
     global _folder
     if _folder is not None:
+        os.chdir(_folder)
         return _folder
     RUN.mkdir(parents=True, exist_ok=True)
     for number in range(256):
@@ -160,6 +161,8 @@ def lost(error, unfinished, total):
 def outcomes(function, calls, labels, jobs):
     """(index, result, counts, line stamp) of each call as it ends, or WorkerLost."""
     release_run_folders()
+    # one job runs in this process, whose folder the caller's relative paths need back
+    here = os.getcwd()
     started = time.time()
     print(f"{stamp(started)} {len(calls)} tasks on {jobs} workers", flush=True)
     unfinished = dict(enumerate(labels))
@@ -173,6 +176,7 @@ def outcomes(function, calls, labels, jobs):
     except BrokenProcessPool as error:
         raise WorkerLost(lost(error, list(unfinished.values()), len(calls))) from None
     finally:
+        os.chdir(here)
         release_run_folders()
 
 

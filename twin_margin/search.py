@@ -298,16 +298,15 @@ class Search:
             moved = side
         return far
 
-    def run(self, prediction=None, width=WARM_WIDTH, pushout_prediction=None, pushout_width=None,
-            nominal=None):
-        self.start(nominal)
+    def run(self, prediction=None, width=WARM_WIDTH, pushout_prediction=None, pushout_width=None):
+        self.start()
         edge = self.pass_fail(prediction, width)
         pushed = self.pushout(edge, pushout_prediction, pushout_width or width)
         return self.kit_criterion(self.result(edge.offset, pushed), edge)
 
-    def confirm(self, pass_fail, pushout, width, nominal=None):
+    def confirm(self, pass_fail, pushout, width):
         """Pushout searched again around a known offset, which stands when it meets the target."""
-        self.start(nominal)
+        self.start()
         target = (1 + self.fraction) * self.reference()
         if self.successes[0].clock_to_q > target:
             self.fail("clock-to-Q at the lead exceeds the pushout target")

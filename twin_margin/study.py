@@ -235,8 +235,9 @@ def nominal_job(kit, cell, corner, arc_name, seed_folder):
     for name, shared in (("shared", nominals(worst["clock"])), ("own", None)):
         search = Search(simulator, bench, arc, worst["clock"] * 1e-9, worst["data"] * 1e-9,
                         estimate=nominals(worst["clock"]).estimate)
+        search.start(shared)
         found = search.confirm(point["pass_fail"] * 1e-9, point["pushout"] * 1e-9,
-                               tables.CONFIRM_WIDTH, nominal=shared)
+                               tables.CONFIRM_WIDTH)
         pushouts[name] = found.pushout
     return {"kit": kit, "cell": bench.cell, "corner": corner, "arc": arc_name, "rows": rows,
             "worst": worst, "pushouts": pushouts}

@@ -132,17 +132,21 @@ class Nominals:
     """The nominal run of each clock transition of a table, simulated once at the lead of the
     table's longest data ramp and shared by every search, probe and unseen point of its row."""
 
-    def __init__(self, simulator, bench, arc, fraction, longest):
+    def __init__(self, simulator, bench, arc, fraction, longest, estimates=None):
         self.simulator, self.bench, self.arc = simulator, bench, arc
         self.fraction, self.longest = fraction, longest
+        # the first estimate of a row is the last row's nominal, unless the caller gives each
+        self.estimates = estimates
         self.rows = {}
         self.estimate = FIRST_ESTIMATE
 
     def __call__(self, clock_transition):
         if clock_transition not in self.rows:
+            estimate = (self.estimate if self.estimates is None
+                        else self.estimates(clock_transition))
             with counting(self.simulator, "nominal"):
                 found = row_nominal(self.simulator, self.bench, self.arc, clock_transition * NS,
-                                    self.longest * NS, self.estimate, self.fraction)
+                                    self.longest * NS, estimate, self.fraction)
             self.rows[clock_transition] = found
             if found is not None:
                 self.estimate = found.clock_to_q
@@ -198,8 +202,7 @@ def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None, nominals=N
         with counting(simulator, "nominal"):
             found.start(shared)
         with counting(simulator, "confirming"):
-            result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH,
-                                   nominal=shared)
+            result = found.confirm(point["pass_fail"] * NS, point["pushout"] * NS, CONFIRM_WIDTH)
         results.append(entry(result, point["clock_transition"], point["data_transition"]))
     return results
 
@@ -256,9 +259,9 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
             results.append(search(clock_transition, data_transition,
                                   refine.prediction(results, clock_transition), None,
                                   WARM_WIDTH / NS))
-    runs = getattr(simulator, "parts", None)
-    if runs is not None:
-        extra["runs"] = {part: dict(counts) for part, counts in sorted(runs.items())}
+    counted = ngspice.runs(simulator)
+    if counted is not None:
+        extra["runs"] = counted
     return {"kind": kind, "pin": pin, "sense": sense, "related_pin": description.clock,
             "fraction": fraction, "load": CONSTRAINT_LOAD / PF, "index_1": index_1,
             "index_2": index_2, "points": results, **extra}

@@ -5,10 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
-from . import bracket, corners, kits, pending, release, tables, validate
+from . import bracket, corners, kits, ngspice, pending, release, tables, validate
 from .bracket import interpolate
 from .ngspice import COUNTS, counting
-from .search import Arc, Search, row_nominal
+from .search import Arc, Search
 
 NS = 1e-9
 BOUND = 3e-12
@@ -103,23 +103,16 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
                  for found in validate.written_tables(library_path, cell, library)}[arc]
         bench = direct_bench(kit, cell, corner, constraint_step)
         expect = 1 if (table.kind == "setup") == (table.sense == "rise") else -1
-        longest = max(table.index_2)
-        nominals = {}
+        # each row's nominal starts from the library's own clock-to-Q at its clock transition
+        def estimate(x):
+            return clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
+        nominals = tables.Nominals(simulator, bench, Arc(table.kind, table.pin, table.sense),
+                                   table.fraction, max(table.index_2), estimate)
         for x, y in points(table.index_1, table.index_2):
-            estimate = clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
-            if x not in nominals:
-                with counting(simulator, "nominal"):
-                    nominals[x] = row_nominal(simulator, bench, Arc(table.kind, table.pin,
-                                                                    table.sense),
-                                              x * NS, longest * NS, estimate, table.fraction)
-            rows.append(direct(simulator, bench, table, x, y, estimate, nominals[x]))
+            rows.append(direct(simulator, bench, table, x, y, estimate(x), nominals(x)))
     except CharacterisationError as error:
-        return rows, f"{cell} {arc}: {error}", runs_of(simulator)
-    return rows, None, runs_of(simulator)
-
-
-def runs_of(simulator):
-    return {part: dict(counts) for part, counts in sorted(simulator.parts.items())}
+        return rows, f"{cell} {arc}: {error}", ngspice.runs(simulator)
+    return rows, None, ngspice.runs(simulator)
 
 
 def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
