@@ -175,6 +175,7 @@ def test_relative_build_folder_is_made_absolute(tmp_path):
 def test_studied_steps():
     assert tables.constraint_step_at("tt_025C_1v80") == 100 * PS
     assert tables.constraint_step_at("ss_n55C_1v60") == 25 * PS
+    assert tables.constraint_step_at("ss_150C_1v60") == 25 * PS
     assert tables.constraint_step_at("tt_025C_1v80", 40 * PS) == 40 * PS
 
 

@@ -15,8 +15,10 @@ log = logging.getLogger(__name__)
 NS = 1e-9
 PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
-# largest step of constraint decks, from the constraint step study
-CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12}
+# largest step of constraint decks, from the constraint step study. At ss_150C_1v60 the study
+# accepted none, because one hold point lies 0.7 ps from its reference at every step, so it runs
+# at the step of ss_n55C_1v60, which agrees with half of it within 0.08 ps
+CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12, "ss_150C_1v60": 25e-12}
 # output transitions of 20 ps need a step of 2 ps (the slew study)
 SLEW_STEP = 2e-12
 SEED_KEYS = ("pass_fail", "pushout", "nominal")
