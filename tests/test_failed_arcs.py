@@ -163,6 +163,19 @@ def test_pending_left_out_arcs_are_excused(monkeypatch, tmp_path, build, capsys)
     assert f"{DFXTP}/setup_D_rise" in comment(build / "lib" / f"sky130_fd_sc_hd__{TT}.lib")
 
 
+def test_pending_arc_with_a_result_is_withheld(monkeypatch, tmp_path, build, capsys):
+    listing(monkeypatch, tmp_path, f"{KEY} unseen points miss by 3.45 ps\n"
+                                   f"twin-margin:arc:hd/{SS}/{DFXTP}/hold_D_rise another corner\n")
+    results(build)
+
+    assert cli.main(["liberty", *LIBRARY]) == 0
+    assert cli.main(["merge", *LIBRARY]) == 0
+    assert capsys.readouterr().out.count(f"excused left out arc, pending row: {KEY}") == 2
+    library = build / "lib" / f"sky130_fd_sc_hd__{TT}.lib"
+    assert f"Arcs left out: {DFXTP}/setup_D_rise\";" in comment(library)
+    assert "hold_D_rise" not in comment(library)
+
+
 def test_merge_reads_the_left_out_arcs_of_each_fragment(monkeypatch, tmp_path, build):
     listing(monkeypatch, tmp_path, "")
     results(build, ["hold_D_fall"])

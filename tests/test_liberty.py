@@ -1151,3 +1151,19 @@ def test_target_corner_without_a_model_spread_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(liberty, "SPREAD", {"hd": tmp_path / "models.json"})
     with pytest.raises(CharacterisationError, match="cannot read the model spread"):
         fragment(tmp_path, SS)
+
+
+def test_withheld_arc_is_left_out_and_named(tmp_path):
+    results = write_results(tmp_path / "results")
+    out = tmp_path / "out.lib"
+
+    left_out = liberty.write_fragment("hd", TT, DFXTP, results, out,
+                                      withheld=["setup_D_fall", "delay_Q_N"])
+
+    assert left_out == ["setup_D_fall"]
+    library = read_back(out)
+    group = timing(library, "D", "setup_rising")
+    assert group.get_groups("fall_constraint") == []
+    assert len(group.get_groups("rise_constraint")) == 1
+    assert len(timing(library, "D", "hold_rising").get_groups("fall_constraint")) == 1
+    assert f"Arcs left out: {DFXTP}/setup_D_fall" in library["comment"].value

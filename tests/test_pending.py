@@ -52,3 +52,16 @@ def test_kit_criterion_row_excuses_no_failed_arc(tmp_path):
     assert key == f"twin-margin:kit-criterion:hdll/tt_025C_1v80/{CELL}/setup_D_rise"
     assert pending.rows(path) == {key: "setup lies 16 % from the kit at the median"}
     assert pending.arc_reason("hdll", "tt_025C_1v80", CELL, "setup_D_rise", path) is None
+
+
+def test_withheld_arcs_are_those_of_the_full_key(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"twin-margin:arc:hdll/ss_150C_1v60/{CELL}/setup_D_fall unseen -3.45 ps\n"
+                    f"twin-margin:arc:hdll/ss_150C_1v60/{CELL}x/hold_D_fall other cell\n"
+                    f"twin-margin:arc:hdll/ss_n55C_1v60/{CELL}/hold_D_rise other corner\n"
+                    f"twin-margin:arc:hd/ss_150C_1v60/{CELL}/hold_D_rise other kit\n"
+                    f"twin-margin:kit-criterion:hdll/ss_150C_1v60/{CELL}/hold_D_fall 12 %\n")
+    listed = pending.rows(path)
+
+    assert pending.withheld(listed, "hdll", "ss_150C_1v60", CELL) == ["setup_D_fall"]
+    assert pending.withheld(listed, "hdll", "tt_025C_1v80", CELL) == []

@@ -138,7 +138,9 @@ def write_liberty(args):
             out.parent.mkdir(parents=True, exist_ok=True)
             missing = liberty.write_fragment(args.kit, corner, full,
                                              tables.results_dir(args.kit, corner, full), out,
-                                             command=args.made_by, criterion=args.criterion)
+                                             command=args.made_by, criterion=args.criterion,
+                                             withheld=pending.withheld(listed, args.kit, corner,
+                                                                       full))
             left_out += [(corner, full, arc) for arc in missing]
             print(f"wrote {out}")
     return judge(args.kit, left_out, listed, "left out")

@@ -414,10 +414,14 @@ def _related_supplies(pin: Group) -> list[str]:
 
 
 def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
-                  criterion: str = "written"):
+                  criterion: str = "written", withheld=()):
     left_out = []
     netlists = {}
     models = {}
+
+    # an arc withheld by its pending row is left out as if it had no result
+    def present(path: Path) -> bool:
+        return path.exists() and path.stem not in withheld
 
     def load(path: Path) -> dict:
         data = _load(path)
@@ -429,7 +433,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
     delays = {}
     for output in described.delay_tables:
         path = results_dir / f"delay_{output}.json"
-        if path.exists():
+        if present(path):
             expected = identity | {"output": output, "related_pin": described.clock}
             data = load(path)
             delays[output] = (_delay(path, data, expected),
@@ -452,7 +456,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
             conditions = {}
             for sense in SENSES:
                 path = results_dir / f"{check}_{pin}_{sense}.json"
-                if not path.exists():
+                if not present(path):
                     left_out.append(path.stem)
                     continue
                 expected = identity | {"kind": check, "pin": pin, "sense": sense,
@@ -479,7 +483,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
     for pin, arc in described.async_tables.items():
         kind = arc["kind"]
         path = results_dir / f"{kind}_{pin}.json"
-        if not path.exists():
+        if not present(path):
             left_out.append(path.stem)
             continue
         sense = _async_sense(kind, described.side_state[pin])
@@ -493,7 +497,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
     inputs = [name for name, direction in described.pins.items() if direction == "input"]
     path = results_dir / "capacitance.json"
     capacitances = {}
-    if path.exists():
+    if present(path):
         capacitances = _capacitance(path, load(path), identity, inputs)
     else:
         left_out.append(path.stem)
@@ -562,7 +566,8 @@ def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
 
 
 def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out_path,
-                   command: str | None = None, criterion: str = "written") -> list[str]:
+                   command: str | None = None, criterion: str = "written",
+                   withheld=()) -> list[str]:
     kit = kits.kit(kit_short)
     corner = corners.parse(corner_name)
     full_name = kit.cell_name(cell)
@@ -573,7 +578,7 @@ def write_fragment(kit_short: str, corner_name: str, cell: str, results_dir, out
     group = shipped.get_group("cell", full_name)
     described = cells.describe(group, full_name)
     identity = {"kit": kit_short, "cell": full_name, "corner": corner_name}
-    results = _read_results(described, identity, Path(results_dir), criterion)
+    results = _read_results(described, identity, Path(results_dir), criterion, set(withheld))
     delays, constraints, asyncs, capacitances, left_out, source = results
 
     # templates

@@ -46,6 +46,12 @@ def kit_criterion_key(kit, corner, cell, arc):
     return f"{KIT_CRITERION}{kit}/{corner}/{cell}/{arc}"
 
 
+def withheld(listed, kit, corner, cell):
+    """Arcs of one cell and corner that stand on the pending list by their full key."""
+    prefix = arc_key(kit, corner, cell, "")
+    return sorted(key[len(prefix):] for key in listed if key.startswith(prefix))
+
+
 def arc_reason(kit, corner, cell, arc, path=PENDING):
     """The reason that an arc stands on the pending list, matched by its full key, or None."""
     return rows(path).get(arc_key(kit, corner, cell, arc))

@@ -248,3 +248,63 @@ def nominal_study(jobs_list, jobs=2):
     return pool.run_all(nominal_job, jobs_list,
                         [f"{kit}/{corner}/{cell}/{arc}" for kit, cell, corner, arc, _ in jobs_list],
                         jobs)
+
+
+# one point searched at finer steps at the tight tolerances, and at the reference's tolerances
+# at the reference step and half of it, to tell a step error from a tolerance error
+REFERENCE_SETTINGS = ((12.5e-12, decks.CONSTRAINT_OPTIONS), (6.25e-12, decks.CONSTRAINT_OPTIONS),
+                      (3.125e-12, decks.CONSTRAINT_OPTIONS), (1.25e-12, decks.CONSTRAINT_OPTIONS),
+                      (REFERENCE_STEP, REFERENCE_OPTIONS), (REFERENCE_STEP / 2, REFERENCE_OPTIONS))
+
+
+def reference_study(kit, cell, corner, arc, clock, data, settings=REFERENCE_SETTINGS, jobs=2):
+    """Offsets of one point at each step and set of options, a search each."""
+    from joblib import Parallel, delayed
+    from . import pool
+    kind, _, sense = arc.partition("_")
+    if kind not in ("setup", "hold") or sense not in ("rise", "fall"):
+        raise CharacterisationError(f"arc {arc!r} is not setup_rise, setup_fall, hold_rise or "
+                                    f"hold_fall")
+    pool.release_run_folders()
+    found = Parallel(n_jobs=jobs, backend="loky")(
+        delayed(constraint_step_job)(kit, cell, corner, kind, sense, clock, data, [setting])
+        for setting in settings)
+    pool.release_run_folders()
+    return [row for rows in found for row in rows]
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    from . import kits
+    parser = argparse.ArgumentParser(prog="python3 -m twin_margin.study")
+    commands = parser.add_subparsers(dest="command", required=True)
+    reference = commands.add_parser("reference", help="one point at finer steps and both "
+                                                      "sets of options")
+    reference.add_argument("--kit", required=True)
+    reference.add_argument("--cell", required=True)
+    reference.add_argument("--corner", required=True)
+    reference.add_argument("--arc", required=True)
+    reference.add_argument("--clock", type=float, required=True, help="ns")
+    reference.add_argument("--data", type=float, required=True, help="ns")
+    reference.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        cell = kits.kit(args.kit).cell_name(args.cell)
+        rows = reference_study(args.kit, cell, args.corner, args.arc, args.clock, args.data,
+                               jobs=args.jobs)
+    except CharacterisationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"reference study of {cell} {args.arc} at {args.corner}, clock {args.clock:g} ns, "
+          f"data {args.data:g} ns")
+    print("step_ps options pass_fail_ps pushout_ps runs seconds retries")
+    for row in rows:
+        print(f"{row['step'] * 1e12:g} '{row['options']}' {row['pass_fail'] * 1e12:.3f} "
+              f"{row['pushout'] * 1e12:.3f} {row['simulations']} {row['seconds']:.1f} "
+              f"{row['retries']}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
