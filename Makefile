@@ -16,7 +16,7 @@ SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
 # the release, committed in lib/ and signed off without rebuilding
 RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2
 RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
-RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60
+RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60 ss_150C_1v60
 RELEASE_KITS = hd hdll
 COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
 

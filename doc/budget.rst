@@ -5,8 +5,9 @@ The CI budget is 45 minutes on two workers, against the 60 minutes that the
 specification allows. The figures below were measured on this project's
 machine of kind ``chip`` (8 cores) while other jobs shared it, so they are upper
 figures for the work itself. Each table names the run that made it. Figures at
-ss_n55C_1v60 lie at -55 C, outside the -40 C to 125 C over which the sky130
-device models are qualified, so the models extrapolate there.
+ss_n55C_1v60 lie at -55 C and figures at ss_150C_1v60 at 150 C, outside the
+-40 C to 125 C over which the sky130 device models are qualified, so the models
+extrapolate there.
 
 Transient step
 --------------
@@ -87,9 +88,41 @@ printed output was committed with commit 37cb18e (``doc/step_study_tt.txt`` and
      - 0.002
      - 0.009
 
+   * - ss_150C_1v60
+     - 0.01
+     - rise
+     - 0.084
+     - 0.058
+     - 0.032
+     - 0.023
+   * - ss_150C_1v60
+     - 0.01
+     - fall
+     - 0.162
+     - 0.045
+     - 0.036
+     - 0.013
+   * - ss_150C_1v60
+     - 1.5
+     - rise
+     - 0.050
+     - 0.014
+     - 0.003
+     - 0.016
+   * - ss_150C_1v60
+     - 1.5
+     - fall
+     - 0.050
+     - 0.010
+     - 0.008
+     - 0.001
+
 This study accepted 10 ps at tt_025C_1v80 and 5 ps at ss_n55C_1v60, where
-10 ps misses by 0.011 points. It judged nominal clock-to-Q only, and the
-constraint step study below replaced it for constraint decks.
+10 ps misses by 0.011 points. At ss_150C_1v60 it accepted 10 ps, and 20 ps
+missed by 0.062 points with Q falling at 0.01 ns (``twin-margin step-study
+--kit hd --cell dfxtp_1 --corner ss_150C_1v60`` at commit 2416fb0). It judged
+nominal clock-to-Q only, and the constraint step study below replaced it for
+constraint decks.
 
 Constraint step
 ---------------
@@ -179,6 +212,21 @@ machine that other studies shared.
      - 0.129
      - 0.235
      -
+   * - ss_150C_1v60
+     - 100
+     - 0.057
+     - 0.925 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.35 at 50 ps, 0.39 at 25 ps, 2.9 for the reference
+   * - ss_150C_1v60
+     - 50
+     - 0.260 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.977 (hold fall, 0.01 ns and 1.5 ns)
+     -
+   * - ss_150C_1v60
+     - 25
+     - 0.079
+     - 0.717 (hold fall, 0.01 ns and 1.5 ns)
+     -
 
 The accepted step is 100 ps at tt_025C_1v80 and 25 ps at ss_n55C_1v60. At
 ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns, whose pushout lies
@@ -186,6 +234,52 @@ ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns, whose pushout lies
 and 50 ps. A corner that has not been studied is refused unless its step is
 given with ``--constraint-step``. A run at the tight tolerances costs about a
 seventh of the reference run.
+
+At ss_150C_1v60 the rule accepts no step (``twin-margin constraint-step-study
+--kit hd --cell dfxtp_1 --corner ss_150C_1v60 --jobs 3`` at commit 2416fb0).
+Every point but one meets it at 25 ps, 50 ps and 100 ps. The pushout of hold
+fall at clock 0.01 ns and D 1.5 ns, which lies 233 ps above its pass-fail
+offset, misses the reference by 0.72 to 0.98 ps at every step. The point was
+searched again at finer steps and at the reference's tolerances with half its
+step (``python3 -m twin_margin.study reference --kit hd --cell dfxtp_1 --corner
+ss_150C_1v60 --arc hold_fall --clock 0.01 --data 1.5 --jobs 1``, the command
+added with these figures, on the sources of commit 4f23f8b). Pass-fail
+agreed within 0.03 ps in every run.
+
+.. list-table:: Pushout of hold fall at ss_150C_1v60, clock 0.01 ns, D 1.5 ns
+   :header-rows: 1
+
+   * - largest step (ps)
+     - options
+     - pushout (ps)
+   * - 25
+     - tight (the step study)
+     - -497.729
+   * - 12.5
+     - tight
+     - -497.720
+   * - 6.25
+     - tight
+     - -497.769
+   * - 3.125
+     - tight
+     - -497.893
+   * - 1.25
+     - tight
+     - -497.903
+   * - 1.25
+     - default (the reference)
+     - -498.446
+   * - 0.625
+     - default
+     - -497.718
+
+The reference moved by 0.73 ps when its step was halved, and the search at
+25 ps lies 0.01 ps from the reference at 0.625 ps, so the miss is the
+reference's own. The release runs ss_150C_1v60 at 25 ps, the step of
+ss_n55C_1v60, which agrees with half of it within 0.08 ps at every point. The
+rule was not changed, so the corner's step stands on ``signoff/pending`` until
+the study is run again with a finer reference at all three corners.
 
 Output transitions of 20 to 40 ps need a finer step. A second study measured
 the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and
@@ -198,6 +292,10 @@ The study was run by ``study.slew_study`` for each corner, which
 37c9d6c, the commit that added these figures. No record names the kit of
 dfstp_2 or the command line, so the run cannot be named exactly, and it was not
 re-measured since.
+At ss_150C_1v60 the study accepted 2 ps for dfstp_2 and for dfxtp_1 of hd
+(``twin-margin step-study --kit hd --cell dfstp_2 --corner ss_150C_1v60`` and
+the same with ``--cell dfxtp_1``, at commit 2416fb0), so the decks run at
+2 ps there too. The ss_150C_1v60 rows below are of dfstp_2 of hd.
 
 .. list-table:: Transition of Q at 0.5 fF against the next finer step (%)
    :header-rows: 1
@@ -232,6 +330,18 @@ re-measured since.
      - 0.423
      - 0.024
      - 0.021
+   * - ss_150C_1v60
+     - rise
+     - 1.643
+     - 0.648
+     - 0.070
+     - 0.028
+   * - ss_150C_1v60
+     - fall
+     - 3.990
+     - 1.018
+     - 0.121
+     - 0.027
 
 The first release build wrote the transitions at the corner's clock-to-Q step,
 and signoff's arcs check found the fall transition of dfstp_2 at tt_025C_1v80
@@ -492,6 +602,60 @@ was retried.
 The unseen-point check of the release passed in both kits, worst 2.69 ps (hd
 dfrtp_4 hold_D_fall at ss_n55C_1v60), and the pushout re-simulation passed.
 Their figures are in Validation (Unseen points of the release).
+
+The hot corner
+--------------
+
+ss_150C_1v60 joined the release with the build ``make release-kit KIT=hd
+JOBS=4`` and ``make release-kit KIT=hdll JOBS=4`` at commit 4f23f8b, side by
+side on the 8-core machine, with the cache of the build of commit aa60a59
+(``TWIN_MARGIN_CACHE=build/release/cache``). That cache held no deck at
+ss_150C_1v60, so the 20 tables of that corner were refined from the shipped
+axes as from an empty cache, and the cache served only the probe runs that a
+table asked for again. The tables of the two earlier corners were searched
+again from their seeds: they simulated 244 to 289 runs for each kit and corner
+and took 327 to 862 from the cache. The table gives the runs of the refined
+tables, from the build's result files and its unseen-point reports.
+
+.. include:: budget_runs_ss150.rst
+
+The median refined table at ss_150C_1v60 took 11.80 runs a written point in
+its grid searches and 1,250 runs with its unseen check, against a median goal
+of 1,376. Eight of the 20 tables took more than 12 runs a written point (12.03
+to 13.11), five of them hold tables. Each has 36 to 56 points, so the first
+search of each row, which has no prediction from the row to go by, weighs more
+in the mean. Two tables missed their sum of parts, hd dfxtp_1 hold_D_rise
+(1,384 against 1,369) and hdll dfrtp_4 hold_D_rise (893 against 861). Both
+passed 12 runs a written point in the grid.
+Both misses stand on ``signoff/pending`` as budget rows of the corner.
+
+.. list-table:: Wall time of the build of commit 4f23f8b
+   :header-rows: 1
+
+   * - step
+     - hd (3 cells, 4 workers)
+     - hdll (2 cells, 4 workers)
+   * - characterise, 12 or 8 tables refined at ss_150C_1v60 and 24 or 16
+       seeded at the other corners
+     - 54 min 38 s
+     - 37 min 5 s
+   * - unseen points of the three corners
+     - 9 min 4 s
+     - 5 min 25 s
+   * - pushout re-simulation
+     - not run
+     - 6 min 29 s
+   * - whole ``make release-kit``
+     - 63 min 55 s, stopped by the unseen check
+     - 49 min 17 s
+
+The unseen check of hd failed on dfxtp_1 setup_D_fall at ss_150C_1v60 (-3.45 ps
+against 3 ps), so ``make`` stopped before the pushout step. That arc stands on
+``signoff/pending`` by its full key, and the liberty step leaves out every arc
+that does. The release was then made again by the same commands at commit
+cfa1f6f, which added that rule, with the cache of the first build. Its figures
+are in Validation (Unseen points of the release, Pushout re-simulation of the
+release).
 
 Shared nominal
 --------------

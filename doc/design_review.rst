@@ -867,3 +867,98 @@ bracket).
        each part, and the goal is judged on a build with an empty cache.
      - tests/test_bracket.py (a served deck counted as served and a retried
        one as retried).
+
+Review of the hot corner
+------------------------
+
+The changes of the landing that adds ss_150C_1v60 were read in a fresh review
+that had the specification and the changed plan only: the hot corner and its
+constraint step, an arc withheld by its pending row, the named-library rule,
+the corner comparison and the one-job pool. Its eight findings stand below
+with what was done about each.
+
+.. list-table:: Findings of the review of the hot corner
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 39
+     - A withheld arc is never measured again, so its row could outlive the
+       miss.
+     - A later method passes hd dfxtp_1 setup_D_fall at ss_150C_1v60, but the
+       unseen and pushout checks skip it while its row stands.
+     - high
+     - Not built. The build still searches the table and writes its result
+       and seed, so the next landing that changes the method removes the row
+       and the checks judge the arc again. Checking a withheld table from its
+       result file is left for that landing.
+     - The row ``twin-margin:arc:hd/ss_150C_1v60/sky130_fd_sc_hd__dfxtp_1/setup_D_fall``
+       names the build that measured it.
+   * - 40
+     - The worst corner of a row was picked among the corners that hold it.
+     - dfxtp_1 setup D fall is left out at ss_150C_1v60, and the comparison
+       named ss_n55C_1v60 its setup corner.
+     - high
+     - A row that a corner leaves out names no worst or best corner
+       (``undecided``) and is not counted in the setup and hold sentences.
+     - tests/test_cornercompare.py (an arc left out at one corner).
+   * - 41
+     - The error budget at 150 C may not close.
+     - A step error of about 1 ps on top of the 2.5 ps probe threshold
+       leaves little of the 3 ps unseen bound.
+     - medium
+     - Measured, not changed. At the worst point the tight-tolerance search
+       moves by 0.17 ps from 25 ps to 1.25 ps, and lies 0.01 ps from the
+       reference at 0.625 ps. The 0.7 to 1.0 ps was the reference's own
+       error (Budget, Constraint step). The unseen miss of -3.45 ps is
+       interpolation between grid points. The step study ran on dfxtp_1
+       only, as at the other corners.
+     - ``python3 -m twin_margin.study reference`` and the pending row
+       ``twin-margin:step-study:ss_150C_1v60``.
+   * - 42
+     - A hold ratio near zero or across a sign change means nothing.
+     - 2.47 ps at ss_n55C_1v60 and 26.40 ps at ss_150C_1v60 give 10.67.
+     - medium
+     - A zero denominator or opposite signs print ``sign changes``. Small
+       values keep their ratio beside both values in ps.
+     - tests/test_cornercompare.py (zero denominator, both sign orders).
+   * - 43
+     - A table lost by a fault could pass as left out.
+     - A writer fault drops a table and the comparison shows ``left out``.
+     - medium
+     - A table may be missing only when the library's comment names it as
+       left out, which the writer does for a pending or failed arc, and
+       anything else fails.
+     - tests/test_cornercompare.py (a missing table that the comment does
+       not name).
+   * - 44
+     - The named-library rule resolves paths itself.
+     - ``libdir = "./build/../lib/"`` names ``lib/`` for signoff, but the
+       check compared the path as written.
+     - medium
+     - Paths are reduced to their plain form before they are compared. The
+       locked limits files hold no ``[vars]``, so only the configuration's own
+       libdir applies.
+     - tests/test_release.py (a path in its plain form, a limits file that
+       no configuration includes).
+   * - 45
+     - The one-job pool gives the folder back only when the run ends.
+     - A task that raises leaves the caller in the run folder.
+     - low
+     - The folder is given back in a ``finally`` of the run, which a raised
+       task also reaches. The run folder is an absolute path, so a second
+       task enters it again.
+     - tests/test_pool.py (a second run in the same process).
+   * - 46
+     - Cells and corners that are not built are not named.
+     - sdfrtp_1, dfrtn_1 and hdll dfxtp_1 get no ss_150C_1v60 library.
+     - low
+     - They stand on ``signoff/pending`` as ``unbuilt:cells`` and the
+       ``missing`` rows of hdll. The comparison states that the models
+       extrapolate at both target corners.
+     - ``signoff/pending``, doc/corners_release.rst.

@@ -76,8 +76,9 @@ The sky130 device models are qualified from -40 C to 125 C (the specification,
 The problem). The range is a constant of the corner module with that source
 named beside it. A corner outside the range is flagged as extrapolated, and the
 ``comment`` of every library written at that corner states that the device
-models extrapolate there. ss_n55C_1v60 is such a corner, so every figure that
-these documents give at it rests on extrapolated models.
+models extrapolate there. ss_n55C_1v60 and ss_150C_1v60 are such corners, 15 C
+below and 25 C above the range, so every figure that these documents give at
+them rests on extrapolated models.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -88,13 +89,13 @@ these documents give at it rests on extrapolated models.
      - state
    * - tt_025C_1v80
      - shipped in both kits
-     - characterised in the CI sample
+     - in the CI sample and the release
    * - ss_n55C_1v60
      - target, cold and low supply, setup side
-     - characterised in the CI sample
+     - in the CI sample (hd) and the release
    * - ss_150C_1v60
      - target, hot and low supply, setup side
-     - not yet characterised
+     - in the release
    * - ff_n55C_1v95
      - target, cold, hold side
      - not yet characterised
@@ -719,7 +720,9 @@ The writer reads the result files of a cell and writes
 and a cell with no clock-to-Q results is refused. The library's ``comment``
 names every arc left out, and the merge carries these names into the merged
 library. Both commands exit with status 1 when an arc is left out, unless its
-full key stands on ``signoff/pending``.
+full key stands on ``signoff/pending``. An arc whose full key stands there is
+left out even when its result file exists, so that a table that missed a later
+check, such as its unseen points, is not released until the row is removed.
 Results of mixed netlist kinds, groups whose two tables carry different
 fractions, and asynchronous results that lack either clock state are refused.
 
@@ -888,13 +891,13 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
    * - release
      - hd
      - dfxtp_1, dfrtp_4, dfstp_2
-     - tt_025C_1v80, ss_n55C_1v60
+     - tt_025C_1v80, ss_n55C_1v60, ss_150C_1v60
      - ``make libs``
      - ``signoff/hd_release.toml``
    * - release
      - hdll
      - dfrtp_4, dfstp_2
-     - tt_025C_1v80, ss_n55C_1v60
+     - tt_025C_1v80, ss_n55C_1v60, ss_150C_1v60
      - ``make libs``
      - ``signoff/hdll_release.toml``
 
@@ -908,7 +911,12 @@ package, with the data files those modules name (the deck templates and the
 extraction script). An untracked file among them counts as a change. CI
 prints every stale library and fails unless it stands on ``signoff/pending``
 as ``twin-margin:stale:LIBRARY_FILE``.
-CI also fails when ``lib/`` holds a library that no limits file names.
+CI also fails when ``lib/`` holds a library that no configuration of CI
+names. A library counts as named only when a corner of a configuration that CI
+signs off (``release.CI_CONFIGURATIONS``, the list that ``.ci/run`` loops over),
+or of a limits file that such a configuration includes, gives its path with the
+configuration's own ``libdir``. A locked limits file that no configuration
+includes names nothing.
 
 Device models at the kits' own corners
 --------------------------------------

@@ -2,9 +2,9 @@ Validation
 ==========
 
 Each planted fault is confirmed against the circuit before it is relied on.
-Figures at tt_n55C_1v80 and ss_n55C_1v60 lie at -55 C, outside the -40 C to
-125 C over which the sky130 device models are qualified, so the models
-extrapolate there.
+Figures at tt_n55C_1v80 and ss_n55C_1v60 lie at -55 C and figures at
+ss_150C_1v60 at 150 C, outside the -40 C to 125 C over which the sky130 device
+models are qualified, so the models extrapolate there.
 
 Cache key without temperature
 -----------------------------
@@ -529,16 +529,27 @@ commit 1986a16, with the reports in ``reports/left-out/``. They missed by 3.09
 to 18.92 ps, so dfstp_2 was left out of that release. Its refined tables are
 in the release of commit aa60a59 (Unseen points of the release below).
 
-Unseen points of the release with dfstp_2
------------------------------------------
+Unseen points of the release
+----------------------------
 
-The release build of commit aa60a59 (Budget, Refinement by bracket) refined
-dfstp_2 of both kits and searched the other tables again from their seeds.
+The release of commit cfa1f6f (Budget, The hot corner) holds the tables that
+the build of commit 4f23f8b refined at ss_150C_1v60, searched again from their
+seeds, and the tables of the two earlier corners searched again from theirs.
 Its unseen-point check shares the nominal run of each row as refinement does,
 at half the constraint step, and measures each point by the bracket code of
-refinement. Every table passed, worst -2.69 ps (hd dfrtp_4 hold_D_fall at
-ss_n55C_1v60, clock 0.575 ns, data 1.425 ns). The figures are read from the
-committed reports by ``python3 -m twin_margin.budget``.
+refinement. Every written table passed, worst -2.69 ps (hd dfrtp_4 hold_D_fall
+at ss_n55C_1v60, clock 0.575 ns, data 1.425 ns). At ss_150C_1v60 the worst was
+-1.75 ps in hd (dfrtp_4 setup_D_fall) and +1.83 ps in hdll (dfrtp_4
+hold_D_fall). The figures are read from the committed reports by ``python3 -m
+twin_margin.budget``.
+
+The build of commit 4f23f8b found one miss. hd dfxtp_1 setup_D_fall at
+ss_150C_1v60 missed by -3.45 ps against 3 ps at clock 0.21825 ns and data
+0.157 ns, and its other 39 points lay within 2.36 ps. The arc stands on
+``signoff/pending`` by its full key with that figure, so the liberty step
+leaves it out of the ss_150C_1v60 library and the library's ``comment`` names
+it. The unseen and pushout reports of that corner name it as skipped, and the
+arc is released at the other two corners.
 
 .. include:: unseen_release.rst
 
@@ -546,7 +557,7 @@ Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made at commit aa60a59 on their refined axes, with
+release libraries made at commit cfa1f6f on their refined axes, with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
 lib/LIBRARY`` (run by ``make libs``, with the reports in
 ``reports/KIT/CORNER.pushout.md``). Every point passed.
@@ -563,31 +574,41 @@ lib/LIBRARY`` (run by ``make libs``, with the reports in
      - dfxtp_1, dfrtp_4, dfstp_2
      - tt_025C_1v80
      - 744
-     - 0.253
+     - 0.248
    * - hd
      - dfxtp_1, dfrtp_4, dfstp_2
      - ss_n55C_1v60
      - 766
-     - 0.198
+     - 0.197
+   * - hd
+     - dfxtp_1, dfrtp_4, dfstp_2
+     - ss_150C_1v60, without dfxtp_1 setup_D_fall
+     - 703
+     - 0.119
    * - hdll
      - dfrtp_4, dfstp_2
      - tt_025C_1v80
      - 411
-     - 0.198
+     - 0.202
    * - hdll
      - dfrtp_4, dfstp_2
      - ss_n55C_1v60
      - 440
-     - 0.139
+     - 0.158
+   * - hdll
+     - dfrtp_4, dfstp_2
+     - ss_150C_1v60
+     - 366
+     - 0.104
 
-The earlier release (commit 3210f5a) had 0.050 % at worst, the pushout
-tolerance itself. The batch deck runs each point's nominal at the lead of its
-own data ramp, while the written pushout targets ``(1 + f)`` times the shared
-nominal of the row, taken at the lead of the longest data ramp. Nominal
-clock-to-Q of dfstp_2 falls by about 0.1 % over the data axis in the batch
-runs (hd setup_D_rise at tt_025C_1v80, clock 0.01 ns: 489.30 ps at 0.01 ns,
-488.79 ps at 0.5 ns), so its worst errors of 0.25 % are that difference with
-the pushout tolerance. The bound is 0.5 %.
+The release of commit 3210f5a had 0.050 % at worst, the pushout tolerance
+itself. The batch deck runs each point's nominal at the lead of its own data
+ramp, while the written pushout targets ``(1 + f)`` times the shared nominal
+of the row, taken at the lead of the longest data ramp. Nominal clock-to-Q of
+dfstp_2 falls by about 0.1 % over the data axis in the batch runs (hd
+setup_D_rise at tt_025C_1v80, clock 0.01 ns: 489.30 ps at 0.01 ns, 488.79 ps
+at 0.5 ns), so its worst errors of 0.25 % are that difference with the pushout
+tolerance. The bound is 0.5 %.
 
 Medians against the kit
 -----------------------
@@ -596,10 +617,12 @@ signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
 ``[[goal]]`` of each configuration. The figures below come from ``signoff run
 signoff/CONFIGURATION.toml`` on the release libraries made by ``make libs`` at
-commit aa60a59 (the build of Budget, Refinement by bracket), and from
-``signoff run signoff/CONFIGURATION.toml --only reference,goals -D
-libdir=build/sample/lib`` on the sample made by ``make sample`` with the same
-sources. Each goal is the measured constraint median of its cells rounded up
+commit cfa1f6f (Budget, The hot corner), and from ``signoff run
+signoff/CONFIGURATION.toml --only reference,goals -D libdir=build/sample/lib``
+on the sample made by ``make sample`` with the same sources. The release of
+commit aa60a59 measured the same figures to the second decimal. Its
+constraint tables at tt_025C_1v80 and ss_n55C_1v60 moved by 0.58 ps at most
+when they were searched again from their seeds. Each goal is the measured constraint median of its cells rounded up
 to the next whole percent, so that a later build of the same cells cannot
 drift past it unseen. The bound stays above the specification's 10 % because
 the kit's constraint definition matches none of the method's criteria
@@ -642,6 +665,41 @@ release goal rose by one point with it. The cells that were released before
 measure as they did (hd dfxtp_1 and dfrtp_4 together 17.35 %, hdll dfrtp_4
 15.08 %). dfstp_2 was not searched at the kit's own criterion, so its
 like-for-like figure is not known.
+
+What the hot corner does
+------------------------
+
+The table below puts the three released corners side by side for every cell,
+from the libraries of ``make libs`` at commit cfa1f6f (``python3 -m
+twin_margin.cornercompare --kit hd --kit hdll --corner tt_025C_1v80 --corner
+ss_n55C_1v60 --corner ss_150C_1v60 --ratio ss_150C_1v60/ss_n55C_1v60
+--library-dir lib``). The ratio is ss_150C_1v60 over ss_n55C_1v60. The worst
+corner of a setup row is its setup corner, and that of a hold row its hold
+corner.
+
+.. include:: corners_release.rst
+
+At 1.60 V clock-to-Q is slowest at ss_n55C_1v60 in every row but one (hdll
+dfrtp_4 Q rise at the fastest clock, 1 % slower at ss_150C_1v60). ss_150C_1v60
+runs at 0.80 to 0.96 times the cold corner's delay. The cold corner is the
+setup corner of 13 of the 18 setup rows that every corner holds (setup D fall
+of hd dfxtp_1 is left out at ss_150C_1v60, so its two rows name no setup
+corner). The hot corner is the setup corner of setup D rise of dfstp_2 in
+both kits, at both slew ends (3 % to 13 % above the cold corner), and of setup
+D fall of hdll dfrtp_4 at the fastest slews (17 % above). Setup D fall at the
+slowest slews drops to 0.43 to 0.92 of the cold figure in the other four
+cells. The setup corner thus depends on the arc, so a sign-off at 1.60 V needs
+both ss corners.
+
+The hold of D fall of dfstp_2 changes sign between corners in both kits. In hd
+it is -183.89 ps at tt_025C_1v80, -302.52 ps at ss_n55C_1v60 and +14.60 ps at
+ss_150C_1v60 at the slowest slews, and in hdll +4.02 ps, -1.40 ps and
++13.23 ps at the fastest. The hd table at ss_150C_1v60 is smooth through that
+point (55.0 ps and -19.1 ps beside it on either axis), and its unseen points
+and pushout re-simulation passed. The hot corner is the hold corner of 7 of
+the 20 hold rows, every one of them hold D fall. tt_025C_1v80 is the hold
+corner of 12, and ss_n55C_1v60 of one (hdll dfrtp_4 hold D fall at the fastest
+slews).
 
 Shipped-corner study
 --------------------
@@ -768,35 +826,52 @@ set lies about 100 ps above the combined set at every temperature. The kit's
 setup stands at its 10 % criterion and the project's at 5 %, so the setup
 points are not like for like.
 
-Model spread at the target corner
----------------------------------
+Model spread at the target corners
+----------------------------------
 
-The same runs give the spread of the two model sets at ss_n55C_1v60, for hd
-dfxtp_1 above and for hdll dfrtp_4 by ``python3 -m twin_margin.temperature
---kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --models combined --models
-discrete --constraint-step 25 --jobs 2`` (408 s, ``twin_margin/models_hdll.json``).
-Each report of ss_n55C_1v60 gives every figure, and each library's comment the
-least and greatest difference.
+The same runs give the spread of the two model sets at ss_n55C_1v60 and
+ss_150C_1v60 for hd dfxtp_1. For hdll dfrtp_4 they come from ``python3 -m
+twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner
+ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2``
+at commit 2416fb0 (382 s, ``twin_margin/models_hdll.json``). That run served its
+ss_n55C_1v60 searches from the cache of the earlier run at that corner alone,
+and every figure of the earlier run came out the same. Each report of a target
+corner gives every figure, and each library's comment the least and greatest
+difference.
 
-.. list-table:: Discrete minus combined at ss_n55C_1v60, smallest and largest slews (ps)
+.. list-table:: Discrete minus combined, smallest and largest slews (ps)
    :header-rows: 1
 
    * - cell
+     - corner
      - setup
      - hold
      - clock-to-Q
    * - hd dfxtp_1
+     - ss_n55C_1v60
      - +1.8 to +96.7
      - -12.5 to +22.5
      - +23.9 to +159.9
+   * - hd dfxtp_1
+     - ss_150C_1v60
+     - +5.2 to +50.4
+     - -1.7 to +43.3
+     - +64.5 to +152.5
    * - hdll dfrtp_4
+     - ss_n55C_1v60
      - -4.4 to +116.6
      - -20.9 to +13.2
      - +63.0 to +125.9
+   * - hdll dfrtp_4
+     - ss_150C_1v60
+     - +0.8 to +51.5
+     - -4.2 to +31.8
+     - +68.6 to +169.9
 
 A designer who wants the libraries to cover both model sets may add these
-figures to setup and clock-to-Q at the cold corner. The figures lie at -55 C,
-where both model sets extrapolate.
+figures to setup and clock-to-Q at the target corners, and the hold figures at
+ss_150C_1v60. The figures lie at -55 C and 150 C, where both model sets
+extrapolate.
 
 Plain netlist
 -------------

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
-    comment : "twin-margin: make libs at commit aa60a59671cb. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup -4.4 to +116.6 ps, hold -20.9 to +13.2 ps, clock-to-Q +63.0 to +125.9 ps";
+    comment : "twin-margin: make libs at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup -4.4 to +116.6 ps, hold -20.9 to +13.2 ps, clock-to-Q +63.0 to +125.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -358,7 +358,7 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("0.1358889689, 0.1759879033, 0.2092887391, 0.2696599187, 0.3229084607, 0.3716570027, 0.4596064890", \
                         "0.0884588147, 0.1288377298, 0.1622349409, 0.2229661976, 0.2763493296, 0.3250321230, 0.4132587942", \
-                        "0.0539943977, 0.0955206448, 0.1301891557, 0.1912835821, 0.2437792741, 0.2918421873, 0.3785177018", \
+                        "0.0539943977, 0.0955206448, 0.1301891557, 0.1907085821, 0.2437792741, 0.2918421873, 0.3785177018", \
                         "0.0053794716, 0.0456476837, 0.0801656813, 0.1418431345, 0.1953248444, 0.2430565544, 0.3281600890", \
                         "-0.0338109612, 0.0063615898, 0.0397125952, 0.1004574648, 0.1541086623, 0.2016470211, 0.2864504064", \
                         "-0.0685019869, -0.0284847078, 0.0050095091, 0.0641092952, 0.1172983915, 0.1647374878, 0.2492407238", \
@@ -374,8 +374,8 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                         "0.0915967931, 0.1160439134, 0.1430254607, 0.1984228010, 0.3125112866, 0.5465963095, 0.7756856206", \
                         "0.0566582220, 0.0815646982, 0.1086906494, 0.1643721891, 0.2778739636, 0.5107115881, 0.7384036216", \
                         "-0.0067949341, 0.0181500496, 0.0454791344, 0.1016324784, 0.2152894978, 0.4466264277, 0.6716626815", \
-                        "-0.0643766341, -0.0391592785, -0.0117127764, 0.0446427676, 0.1585279135, 0.3890249247, 0.6124982432", \
-                        "-0.1686929118, -0.1430703734, -0.1152455803, -0.0584714340, 0.0557206165, 0.2852434564, 0.5067428648");
+                        "-0.0643766341, -0.0393567866, -0.0117127764, 0.0446427676, 0.1585279135, 0.3890249247, 0.6124982432", \
+                        "-0.1686929118, -0.1432829868, -0.1152455803, -0.0584714340, 0.0557206165, 0.2852434564, 0.5067428648");
                 }
             }
             timing () {
@@ -392,7 +392,7 @@ library ("sky130_fd_sc_hdll__ss_n55C_1v60") {
                         "-0.0043939274, -0.0452002486, -0.0801301953, -0.1379337860, -0.1869156226, -0.2307225924, -0.3085452485", \
                         "0.0385218684, -0.0014966284, -0.0351572568, -0.0931355212, -0.1426856346, -0.1864857480, -0.2640572081", \
                         "0.1099073595, 0.0702487597, 0.0374437313, -0.0186343043, -0.0678014758, -0.1117561080, -0.1893987356", \
-                        "0.1715165136, 0.1320513022, 0.0996009004, 0.0440398146, -0.0039569647, -0.0475209838, -0.1250111483");
+                        "0.1714447808, 0.1320513022, 0.0996009004, 0.0440398146, -0.0039569647, -0.0475209838, -0.1250111483");
                 }
                 fall_constraint ("vio_8_10_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit aa60a59671cb. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make libs at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -346,9 +346,9 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("0.0617046794, 0.0902330069, 0.1121832647, 0.1431572594, 0.1659654065, 0.1825377239, 0.2047452717", \
-                        "0.0454359209, 0.0742108451, 0.0958980641, 0.1266605240, 0.1489853424, 0.1654497375, 0.1870089089", \
-                        "0.0342953735, 0.0632726760, 0.0845742204, 0.1139241704, 0.1349749805, 0.1505225809, 0.1710706702", \
-                        "0.0206123208, 0.0496341072, 0.0704285102, 0.0984009534, 0.1178013345, 0.1320749426, 0.1507107519", \
+                        "0.0454359209, 0.0742108451, 0.0958980641, 0.1264872397, 0.1487755922, 0.1652236137, 0.1870089089", \
+                        "0.0342953735, 0.0632726760, 0.0845742204, 0.1137421362, 0.1347844005, 0.1505225809, 0.1710706702", \
+                        "0.0206123208, 0.0496341072, 0.0704285102, 0.0984009534, 0.1178013345, 0.1320749426, 0.1504536067", \
                         "0.0059539888, 0.0344370458, 0.0547671122, 0.0820820887, 0.1003711056, 0.1135575612, 0.1300555670", \
                         "-0.0015283530, 0.0265296471, 0.0464613673, 0.0734735380, 0.0913432694, 0.1041498203, 0.1195336569", \
                         "-0.0050487145, 0.0225008547, 0.0422185116, 0.0691547464, 0.0867171628, 0.0992420793, 0.1141208219", \
@@ -359,8 +359,8 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("0.0909097100, 0.1791402078, 0.2641422883, 0.3414422893, 0.4107352339, 0.5339094716", \
                         "0.0739387446, 0.1622781284, 0.2473363872, 0.3242810735, 0.3931999353, 0.5160287477", \
-                        "0.0611909985, 0.1495819362, 0.2340127435, 0.3105011178, 0.3789159878, 0.5008880894", \
-                        "0.0389231833, 0.1263624694, 0.2096331987, 0.2852376920, 0.3533245254, 0.4742841771", \
+                        "0.0611909985, 0.1492654413, 0.2340127435, 0.3102000335, 0.3786359400, 0.5005907582", \
+                        "0.0389231833, 0.1263624694, 0.2096331987, 0.2852376920, 0.3530192956, 0.4742841771", \
                         "0.0209465537, 0.1081912160, 0.1906085923, 0.2654184318, 0.3328719160, 0.4535094587", \
                         "0.0061688661, 0.0935863137, 0.1752537612, 0.2496119725, 0.3165877735, 0.4367529411", \
                         "-0.0177718538, 0.0697294492, 0.1504215366, 0.2239533344, 0.2905913490, 0.4100507983", \
@@ -380,8 +380,8 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                     values("-0.0337135364, -0.0623003396, -0.0818175351, -0.1070800394, -0.1233102774, -0.1337905154, -0.1440201713", \
                         "-0.0099596409, -0.0388494578, -0.0580939857, -0.0823123065, -0.0978492392, -0.1079288787, -0.1181551345", \
                         "0.0025295721, -0.0260294305, -0.0452664475, -0.0693301450, -0.0845626118, -0.0944191601, -0.1044238234", \
-                        "0.0159743852, -0.0119470207, -0.0311162326, -0.0551890862, -0.0706089657, -0.0802788451, -0.0902053471", \
-                        "0.0255351415, -0.0014726408, -0.0203669782, -0.0447879091, -0.0601220011, -0.0700325480, -0.0799580955", \
+                        "0.0159743852, -0.0119470207, -0.0311162326, -0.0553011874, -0.0706089657, -0.0802788451, -0.0902053471", \
+                        "0.0254443080, -0.0014726408, -0.0203669782, -0.0447879091, -0.0601220011, -0.0700325480, -0.0799580955", \
                         "0.0238686055, -0.0026213510, -0.0212263564, -0.0456104358, -0.0611390475, -0.0710421586, -0.0812624500");
                 }
                 fall_constraint ("vio_7_7_1") {

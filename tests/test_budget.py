@@ -43,7 +43,7 @@ def test_goal_is_the_sum_of_its_parts(tmp_path):
     unseen_report(tmp_path / "reports", [f"| {CELL} | setup_D_rise | nominal | 3 | 3 | 0 | 0 |",
                                          f"| {CELL} | setup_D_rise | unseen | 30 | 30 | 0 | 0 |"])
 
-    rows = budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
+    rows, _ = budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
 
     found = rows[0]
     # 12 points, 16 brackets, 1 measured, 6 unseen points (3 by 2 cells), 12 and 3 nominal runs
@@ -70,7 +70,7 @@ def test_seeded_table_has_no_goal(tmp_path):
     result(tmp_path / "results", refined=False)
     unseen_report(tmp_path / "reports", [f"| {CELL} | setup_D_rise | unseen | 30 | 30 | 0 | 0 |"])
 
-    rows = budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
+    rows, _ = budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
 
     assert rows[0]["mode"] == "seeded" and "goal" not in rows[0]
 
@@ -128,3 +128,26 @@ def test_unseen_table_gives_each_worst_error_with_its_sign(tmp_path, monkeypatch
 
     assert "- -2.50" in text and "- +1.25" in text
     assert text.index("hold_D_rise") < text.index("setup_D_rise")
+
+
+def test_table_left_out_by_its_pending_row_is_named_and_not_counted(tmp_path):
+    result(tmp_path / "results")
+    result(tmp_path / "results", arc="setup_D_fall")
+    unseen_report(tmp_path / "reports", [f"| {CELL} | setup_D_rise | unseen | 30 | 30 | 0 | 0 |"])
+    listing = tmp_path / "pending"
+    listing.write_text(f"twin-margin:arc:hd/tt_025C_1v80/{CELL}/setup_D_fall unseen miss\n"
+                       f"twin-margin:arc:hd/ss_n55C_1v60/{CELL}/setup_D_rise other corner\n")
+
+    rows, withheld = budget.collect(tmp_path / "results", tmp_path / "reports",
+                                    [("hd", "tt_025C_1v80")], listing)
+
+    assert [found["table"] for found in rows] == ["setup_D_rise"]
+    assert withheld == [("hd", "tt_025C_1v80", CELL, "setup_D_fall")]
+    assert "neither in the table nor in the medians: hd tt_025C_1v80 dfstp_2 setup_D_fall." in \
+        budget.rst(rows, "a run", withheld)
+
+    # without the row the table needs its unseen runs
+    listing.write_text("")
+    with pytest.raises(CharacterisationError, match="setup_D_fall: no unseen-point runs"):
+        budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")],
+                       listing)

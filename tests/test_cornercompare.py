@@ -89,10 +89,10 @@ def test_setup_corners_are_counted_with_ties_apart():
             ({TT: 1.0, COLD: 3.0}, {TT: 1.0, COLD: 2.0}, {TT: 2.0, COLD: 1.0},
              {TT: 2.0, COLD: 2.0})]
 
-    assert cornercompare.corner_sentence("hd", rows, "setup") == (
+    assert cornercompare.corner_sentence("hd", rows, "setup", [TT, COLD]) == (
         f"In hd, {COLD} is the setup corner of 2 of the 4 setup rows, {TT} of 1 and "
         f"{TT} and {COLD} together of 1.")
-    assert cornercompare.corner_sentence("hd", rows[:2], "setup") == \
+    assert cornercompare.corner_sentence("hd", rows[:2], "setup", [TT, COLD]) == \
         f"In hd, {COLD} is the setup corner of all 2 setup rows."
 
 
@@ -178,6 +178,55 @@ def test_a_garbled_library_names_file_and_group(tmp_path, changed, dropped, mess
         cornercompare.rows_of_kit(tmp_path, "hd", [TT, COLD])
     assert str(path) in str(error.value)
     assert message in str(error.value)
+
+
+# arcs left out
+
+def left_out(path, names):
+    text = path.read_text().replace(
+        "{\ntime_unit", f'{{\ncomment : "twin-margin: a test. Arcs left out: {names}. '
+                        f'The device models extrapolate";\ntime_unit', 1)
+    path.write_text(text)
+
+
+def test_an_arc_left_out_at_one_corner_has_no_worst_corner(tmp_path):
+    library(tmp_path, TT)
+    library(tmp_path, COLD, scaled(SETUP_RISE, 0.5))
+    path = library(tmp_path, HOT, scaled(SETUP_RISE, 3.0),
+                   dropped=[("setup_rising", "fall_constraint")])
+    left_out(path, f"{CELL}/setup_D_fall, sky130_fd_sc_hd__dfrtp_4/hold_D_rise")
+
+    rows = cornercompare.rows_of_kit(tmp_path, "hd", [TT, COLD, HOT])
+    text = cornercompare.rst({"hd": rows}, [TT, COLD, HOT], HOT, COLD, "a test", [])
+
+    fall = found(rows, ("setup_rising", "fall_constraint"), "largest")
+    assert fall.values == pytest.approx({TT: 310.0, COLD: 310.0})
+    assert found(rows, SETUP_RISE, "largest").values[HOT] == pytest.approx(900.0)
+    assert f"setup_D_fall of {CELL} is left out of the {HOT} library" in text
+    assert text.count("left out of the") == 1
+    assert "     - left out\n     - left out\n     - undecided\n     - undecided\n" in text
+    assert cornercompare.picks(fall, [TT, COLD, HOT]) == ("undecided", "undecided")
+    assert cornercompare.picks(fall, [TT, COLD]) == (f"{TT} and {COLD}", f"{TT} and {COLD}")
+    # the two setup rise rows count, the two setup fall rows do not
+    assert f"In hd, {HOT} is the setup corner of all 2 setup rows." in text
+
+
+def test_a_missing_table_that_the_comment_does_not_name_fails(tmp_path):
+    library(tmp_path, TT)
+    path = library(tmp_path, HOT, dropped=[("setup_rising", "fall_constraint")])
+    left_out(path, f"{CELL}/setup_D_rise")
+
+    with pytest.raises(CharacterisationError, match="fall_constraint: 0 tables"):
+        cornercompare.rows_of_kit(tmp_path, "hd", [TT, HOT])
+
+
+def test_a_garbled_list_of_left_out_arcs_fails(tmp_path):
+    library(tmp_path, TT)
+    path = library(tmp_path, HOT)
+    left_out(path, "setup_D_fall")
+
+    with pytest.raises(CharacterisationError, match="is not CELL/ARC"):
+        cornercompare.rows_of_kit(tmp_path, "hd", [TT, HOT])
 
 
 # document

@@ -149,7 +149,7 @@ def test_liberty_into_a_build_folder_outside_the_project(capsys, monkeypatch, tm
     build = tmp_path / "build"
     assert not build.is_relative_to(ROOT)
 
-    def fragment(kit, corner, cell, results, out, command=None, criterion="written"):
+    def fragment(kit, corner, cell, results, out, command=None, criterion="written", withheld=()):
         out.write_text("library () {}\n")
         return []
     monkeypatch.setattr(cli, "BUILD", build)

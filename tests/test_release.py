@@ -53,6 +53,15 @@ def test_library_under_another_libdir_is_unnamed(tmp_path):
         "sky130_fd_sc_hd__ss_150C_1v60.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib"]
 
 
+def test_library_path_is_compared_in_its_plain_form(tmp_path):
+    root = project(tmp_path, '["signoff/hd_release.limits.toml", "signoff/hd_release_ss150.limits.toml"]')
+    (root / "signoff" / "hd_release.toml").write_text(
+        '{include}\n\n[vars]\nlibdir = "./build/../lib/"\n'.format(
+            include='include = ["signoff/hd_release.limits.toml", '
+                    '"signoff/hd_release_ss150.limits.toml"]'))
+    assert unnamed_libraries("lib", root, ["hd_release"]) == []
+
+
 def test_garbled_configuration_fails(tmp_path):
     root = project(tmp_path, '"signoff/hd_release.limits.toml"')
     (root / "signoff" / "hd_release.toml").write_text("include = [\n")

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import shlex
 import sys
 from dataclasses import dataclass
@@ -34,6 +35,13 @@ class Arc:
     @property
     def name(self):
         return f"{self.pin} {self.timing_type} {self.table}"
+
+    @property
+    def result(self):
+        """The arc's name in the results and in a library's list of arcs left out."""
+        if self.kind == "clock-to-Q":
+            return f"delay_{self.pin}"
+        return f"{self.kind}_{self.pin}_{self.table.split('_')[0]}"
 
 
 @dataclass(frozen=True)
@@ -100,8 +108,29 @@ def read_table(group, where, clock_to_q):
                     "largest": (index_1[last[0]], index_2[last[1]], rows[last[0]][last[1]])})
 
 
-def read_cell(path, cell, group):
-    """Readings of the constraint and clock-to-Q tables of one cell, by arc."""
+LEFT_OUT = re.compile(r"Arcs left out: ([^.\"]*)")
+
+
+def left_out_arcs(library, path):
+    """(cell, arc) of every arc that the library's comment names as left out."""
+    comment = kits.plain(library.get_attributes("comment"))
+    if len(comment) > 1:
+        raise CharacterisationError(f"{path}: library group has {len(comment)} comments")
+    match = LEFT_OUT.search(comment[0]) if comment else None
+    if match is None:
+        return set()
+    found = set()
+    for item in match.group(1).split(", "):
+        cell, slash, arc = item.partition("/")
+        if not slash or not cell or not arc:
+            raise CharacterisationError(f"{path}: left-out arc {item!r} is not CELL/ARC")
+        found.add((cell, arc))
+    return found
+
+
+def read_cell(path, cell, group, left_out=frozenset()):
+    """Readings of the constraint and clock-to-Q tables of one cell, by arc, less the arcs
+    that the library names as left out."""
     found = {}
     for pin in group.get_groups("pin"):
         pin_name = kits.plain(pin.args[0])
@@ -121,6 +150,8 @@ def read_cell(path, cell, group):
                 arc = Arc(pin_name, timing_type, name)
                 table_where = f"{path}: cell {cell} group {arc.name}"
                 tables = timing.get_groups(name)
+                if not tables and (cell, arc.result) in left_out:
+                    continue
                 if len(tables) != 1:
                     raise CharacterisationError(f"{table_where}: {len(tables)} tables, not one")
                 if arc in found:
@@ -146,19 +177,21 @@ def read_corner(path):
                                     f"capacitive_load_unit {load_unit}, not {TIME_UNIT} and "
                                     f"{LOAD_UNIT}")
     found = {}
+    left_out = left_out_arcs(library, path)
     for group in library.get_groups("cell"):
         cell = kits.plain(group.args[0])
-        found[cell] = read_cell(path, cell, group)
+        found[cell] = read_cell(path, cell, group, left_out)
     if not found:
         raise CharacterisationError(f"{path}: library group holds no cell group")
-    return found
+    return found, left_out
 
 
 def rows_of_kit(folder, kit, corner_names):
     """Rows of every cell, arc and slew end of one kit at the corners, in file order."""
     paths = {corner: library_file(folder, kit, corner) for corner in corner_names}
-    readings = {corner: read_corner(path) for corner, path in paths.items()}
-    first = corner_names[0]
+    read = {corner: read_corner(path) for corner, path in paths.items()}
+    readings = {corner: found for corner, (found, _) in read.items()}
+    left_out = {corner: names for corner, (_, names) in read.items()}
 
     # same cells and arcs at every corner
     every_cell = list(dict.fromkeys(cell for found in readings.values() for cell in found))
@@ -170,15 +203,17 @@ def rows_of_kit(folder, kit, corner_names):
         every_arc = list(dict.fromkeys(arc for found in readings.values() for arc in found[cell]))
         for corner, found in readings.items():
             for arc in every_arc:
-                if arc not in found[cell]:
+                if arc not in found[cell] and (cell, arc.result) not in left_out[corner]:
                     raise CharacterisationError(f"{paths[corner]}: cell {cell} has no group "
                                                 f"{arc.name} ({corner})")
 
     rows = []
     for cell in every_cell:
-        for arc in readings[first][cell]:
-            reference = readings[first][cell][arc]
-            for corner in corner_names[1:]:
+        every_arc = list(dict.fromkeys(arc for found in readings.values() for arc in found[cell]))
+        for arc in every_arc:
+            held = [corner for corner in corner_names if arc in readings[corner][cell]]
+            reference = readings[held[0]][cell][arc]
+            for corner in held[1:]:
                 other = readings[corner][cell][arc]
                 if not all(math.isclose(one, two, rel_tol=1e-9)
                            for one, two in zip(reference.ends, other.ends)):
@@ -189,7 +224,7 @@ def rows_of_kit(folder, kit, corner_names):
                 index_1, index_2, _ = reference.points[end]
                 rows.append(Row(cell, arc, end, index_1, index_2,
                                 {corner: readings[corner][cell][arc].points[end][2] * 1e3
-                                 for corner in corner_names}))
+                                 for corner in held}))
     return rows
 
 
@@ -209,9 +244,17 @@ def sign_sentence(row):
             f"{row.end} slews ({figures}).")
 
 
-def corner_sentence(kit, rows, kind):
-    """Which corner is worst in how many rows of one kind."""
-    chosen = [row for row in rows if row.arc.kind == kind]
+def picks(row, corner_names):
+    """Worst and best corner of a row, undecided when a corner has left the arc out."""
+    if len(row.values) < len(corner_names):
+        return "undecided", "undecided"
+    return extremes(row.values)
+
+
+def corner_sentence(kit, rows, kind, corner_names):
+    """Which corner is worst in how many rows of one kind that every corner holds."""
+    chosen = [row for row in rows if row.arc.kind == kind
+              and len(row.values) == len(corner_names)]
     counts = {}
     for row in chosen:
         worst = extremes(row.values)[0]
@@ -237,12 +280,21 @@ def kit_lines(kit, rows, corner_names, numerator, denominator):
              cells_line(["cell", "arc", "slews", *(f"{corner} (ps)" for corner in corner_names),
                          f"{numerator} / {denominator}", "worst corner", "best corner"])]
     for row in rows:
-        worst, best = extremes(row.values)
+        worst, best = picks(row, corner_names)
+        shown = {corner: f"{value:.2f}" for corner, value in row.values.items()}
+        quotient = (ratio(row.values[numerator], row.values[denominator])
+                    if numerator in row.values and denominator in row.values else "left out")
         lines.append(cells_line([row.cell.split("__")[-1], row.arc.name, slews(row),
-                                 *(f"{row.values[corner]:.2f}" for corner in corner_names),
-                                 ratio(row.values[numerator], row.values[denominator]),
-                                 worst, best]))
-    lines += ["", corner_sentence(kit, rows, "setup"), corner_sentence(kit, rows, "hold")]
+                                 *(shown.get(corner, "left out") for corner in corner_names),
+                                 quotient, worst, best]))
+    lines += ["", corner_sentence(kit, rows, "setup", corner_names),
+              corner_sentence(kit, rows, "hold", corner_names)]
+    for row in rows:
+        lacking = [corner for corner in corner_names if corner not in row.values]
+        if lacking and row.end == ENDS[0]:
+            lines.append(f"{row.arc.result} of {row.cell} is left out of the "
+                         f"{' and '.join(lacking)} library, so its rows name no worst or best "
+                         f"corner and are not counted above.")
     changed = [sign_sentence(row) for row in sign_changes(rows)]
     lines += changed or ["No hold changes sign between the corners."]
     return lines + [""]

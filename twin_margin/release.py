@@ -1,4 +1,5 @@
 import fnmatch
+import posixpath
 import re
 import subprocess
 import tomllib
@@ -31,7 +32,7 @@ def resolve(entry, variables, where):
         if match.group(1) not in variables:
             raise CharacterisationError(f"{where}: ${match.group(1)} is not among the vars")
         return str(variables[match.group(1)])
-    return Path(VARIABLE.sub(value, entry)).as_posix()
+    return posixpath.normpath(Path(VARIABLE.sub(value, entry)).as_posix())
 
 
 def named_libraries(root, configurations=CI_CONFIGURATIONS):

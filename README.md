@@ -40,14 +40,17 @@ pushout point in one batch ngspice run per table, and `make report` writes
 reports in `reports/` are written by `make libs` alone, from the release's results.
 
 `make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of hdll,
-at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a
+at tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60) into `lib/` with refined constraint axes. A table that has a
 committed seed is searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
 the reports, the unseen-point reports (`reports/KIT/CORNER.unseen.md`) and the pushout
 re-simulation reports (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each
 library names. Signoff judges the committed release on every landing through
 `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times and the runs of
-every refined table are in the budget (Budget, Refinement and Wall time), written from the build's
-results by `python3 -m twin_margin.budget`.
+every refined table are in the budget (Budget, Refinement, The hot corner and Wall time), written from the build's
+results by `python3 -m twin_margin.budget`. An arc whose full key stands on `signoff/pending` is left
+out of the library that the build writes and named in its comment (hd dfxtp_1 setup_D_fall at
+ss_150C_1v60). `python3 -m twin_margin.cornercompare` puts the released corners side by side
+(Validation, What the hot corner does).
 
 `make study` characterises the released cells at the kits' own corners next to the targets
 (hd ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95, tt_100C_1v80 and tt_025C_1v80, hdll
@@ -74,7 +77,7 @@ offsets into `build/lib/kit-criterion/`.
 A corner's supply must lie within those of the kit's shipped corners (1.28 V to 1.95 V for hd,
 1.44 V to 1.95 V for hdll), `--fraction` within (0, 0.5] and `--jobs` at 1 or more, or the command
 stops with exit status 2 and names the value. A corner without a constraint step study (every
-corner but tt_025C_1v80 and ss_n55C_1v60) needs `--constraint-step PS` in `characterise`,
+corner but tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60) needs `--constraint-step PS` in `characterise`,
 `unseen` and `validate`. Scan and enable flops are refused until they are built.
 
 ## Environment

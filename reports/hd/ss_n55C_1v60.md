@@ -3,8 +3,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
-Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hd`.
+Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
 
@@ -27,10 +27,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 16 | 0 | 0 | 61 | 0 | 0 | 0 | 0 | 77 |  |
-| D | setup | fall | seeded | 63 | 19 | 0 | 0 | 77 | 0 | 0 | 0 | 0 | 96 |  |
-| D | hold | rise | seeded | 56 | 17 | 0 | 0 | 94 | 0 | 0 | 0 | 0 | 111 |  |
-| D | hold | fall | seeded | 88 | 16 | 0 | 0 | 111 | 0 | 0 | 0 | 0 | 127 |  |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 77 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 96 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 111 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 88 | 0 | 0 | 0 | 0 | 127 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -44,11 +44,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | SET_B high | 0.01 | 0.01 | 117.98 | 85.04 | 32.94 | 1023.74 | 4.99 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.09 | 143.82 | 39.27 | 1574.63 | 4.98 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.09 | 143.82 | 39.27 | 1574.61 | 4.97 |
 | D | setup | fall | SET_B high | 0.01 | 0.01 | 222.48 | 140.10 | 82.38 | 679.76 | 4.97 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 575.34 | 524.76 | 50.58 | 1235.50 | 5.01 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 575.34 | 524.76 | 50.58 | 1235.44 | 5.00 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -54.81 | -79.61 | 24.80 | 679.76 | 4.97 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.77 | -145.96 | 31.19 | 1235.26 | 4.99 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.77 | -145.96 | 31.19 | 1235.19 | 4.98 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 2.47 | -123.08 | 125.55 | 1023.86 | 5.00 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -302.52 | -506.99 | 204.47 | 1575.05 | 5.00 |
 
@@ -56,10 +56,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 34 | 628 | 400 | 0 | 94 | 0 | 200 | 0 | 1062 | 1106 |
-| D | setup | fall | refined | 70 | 46 | 740 | 538 | 0 | 152 | 0 | 261 | 13 | 1324 | 1460 |
-| D | hold | rise | refined | 49 | 32 | 606 | 348 | 0 | 79 | 0 | 174 | 0 | 986 | 968 |
-| D | hold | fall | refined | 88 | 34 | 863 | 670 | 0 | 170 | 0 | 332 | 5 | 1567 | 1774 |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 73 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 70 | 0 | 0 | 0 | 0 | 90 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 49 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 88 | 0 | 0 | 0 | 0 | 105 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -85,10 +85,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 16 | 0 | 0 | 104 | 0 | 0 | 0 | 0 | 120 |  |
-| D | setup | fall | seeded | 63 | 18 | 0 | 0 | 71 | 0 | 0 | 0 | 0 | 89 |  |
-| D | hold | rise | seeded | 49 | 14 | 0 | 0 | 85 | 0 | 0 | 0 | 0 | 99 |  |
-| D | hold | fall | seeded | 72 | 18 | 0 | 0 | 83 | 0 | 0 | 0 | 0 | 101 |  |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 120 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 89 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 49 | 0 | 0 | 0 | 0 | 99 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 72 | 0 | 0 | 0 | 0 | 101 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 

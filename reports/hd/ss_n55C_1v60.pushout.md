@@ -2,7 +2,9 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, made at commit aa60a59671cb. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, made at commit cfa1f6fa3f90. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+
+The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
@@ -10,10 +12,10 @@ Library `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, made at commit aa60a59671cb. Ea
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 56 | 0.047 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 63 | 0.049 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | 0.108 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 88 | 0.192 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 49 | 0.054 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 70 | 0.057 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.198 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 88 | 0.191 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 49 | 0.058 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 70 | 0.056 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.197 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.065 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 49 | 0.049 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 63 | 0.049 | pass |

@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`
-Library commit: aa60a59671cb
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 0180125a8e3f
+Library commit: cfa1f6fa3f90
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit cfa1f6fa3f90
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -627,27 +627,27 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 210 | 210 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 344 | 344 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 192 | 192 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 129 | 129 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 210 | 210 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 144 | 144 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 36 | 36 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 180 | 180 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 127 | 127 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 168 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 290 | 290 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 190 | 190 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 134 | 134 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 210 | 0 | 210 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 344 | 0 | 344 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 192 | 0 | 192 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 129 | 0 | 129 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 210 | 0 | 210 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 144 | 0 | 144 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 180 | 0 | 180 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 127 | 0 | 127 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 290 | 0 | 290 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 190 | 0 | 190 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 134 | 0 | 134 | 0 |

@@ -2,8 +2,8 @@
 
 # Setup and hold criteria of hd at tt_025C_1v80
 
-Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
-Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hd`.
+Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
 
@@ -26,10 +26,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 19 | 0 | 0 | 69 | 0 | 0 | 0 | 0 | 88 |  |
-| D | setup | fall | seeded | 80 | 20 | 0 | 0 | 86 | 0 | 0 | 0 | 0 | 106 |  |
-| D | hold | rise | seeded | 56 | 16 | 0 | 0 | 58 | 0 | 0 | 0 | 0 | 74 |  |
-| D | hold | fall | seeded | 64 | 17 | 0 | 0 | 70 | 0 | 0 | 0 | 0 | 87 |  |
+| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 88 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 80 | 0 | 0 | 0 | 0 | 106 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 64 | 0 | 0 | 0 | 0 | 87 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -43,11 +43,11 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | SET_B high | 0.01 | 0.01 | 56.15 | 44.23 | 11.92 | 512.60 | 5.00 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.10 | 90.79 | 17.31 | 739.46 | 4.97 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.10 | 90.79 | 17.31 | 739.48 | 4.97 |
 | D | setup | fall | SET_B high | 0.01 | 0.01 | 82.44 | 51.80 | 30.64 | 373.19 | 4.99 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 363.64 | 323.41 | 40.23 | 601.16 | 4.96 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 363.64 | 323.41 | 40.23 | 601.19 | 4.97 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -28.81 | -44.18 | 15.37 | 373.22 | 5.00 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.84 | -96.83 | 16.99 | 601.40 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.84 | -96.83 | 16.99 | 601.43 | 5.01 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 7.73 | -46.51 | 54.24 | 512.60 | 5.00 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -183.89 | -308.59 | 124.70 | 739.45 | 4.97 |
 
@@ -55,10 +55,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 32 | 629 | 400 | 0 | 82 | 0 | 200 | 0 | 1061 | 1104 |
-| D | setup | fall | refined | 42 | 30 | 511 | 284 | 0 | 66 | 0 | 142 | 0 | 825 | 818 |
-| D | hold | rise | refined | 56 | 30 | 661 | 406 | 0 | 86 | 0 | 203 | 0 | 1097 | 1108 |
-| D | hold | fall | refined | 56 | 32 | 652 | 400 | 0 | 94 | 0 | 200 | 0 | 1084 | 1104 |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 80 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 42 | 0 | 0 | 0 | 0 | 59 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 71 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -84,10 +84,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 19 | 0 | 0 | 79 | 0 | 0 | 0 | 0 | 98 |  |
-| D | setup | fall | seeded | 80 | 21 | 0 | 0 | 86 | 0 | 0 | 0 | 0 | 107 |  |
-| D | hold | rise | seeded | 56 | 17 | 0 | 0 | 92 | 0 | 0 | 0 | 0 | 109 |  |
-| D | hold | fall | seeded | 72 | 19 | 0 | 0 | 78 | 0 | 0 | 0 | 0 | 97 |  |
+| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 98 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 80 | 0 | 0 | 0 | 0 | 107 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 109 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 72 | 0 | 0 | 0 | 0 | 97 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 

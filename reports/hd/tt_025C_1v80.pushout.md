@@ -2,7 +2,7 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__tt_025C_1v80
 
-Library `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, made at commit aa60a59671cb. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, made at commit cfa1f6fa3f90. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
@@ -11,9 +11,9 @@ Library `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, made at commit aa60a59671cb. Ea
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 80 | 0.049 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 63 | 0.067 | pass |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 56 | 0.248 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.062 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 42 | 0.058 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.253 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.063 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 42 | 0.066 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.234 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.056 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.047 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.050 | pass |

@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hd__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`
-Library commit: aa60a59671cb
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 0180125a8e3f
+Library commit: cfa1f6fa3f90
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit cfa1f6fa3f90
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -323,15 +323,15 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.04675 | 1.35 | 500.59 | 500.89 | +0.30 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.09575 | 0.3285 | 189.98 | 190.56 | +0.58 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.09575 | 0.825 | 350.91 | 350.18 | -0.74 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.4265 | 205.60 | 206.16 | +0.56 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.4265 | 205.54 | 206.16 | +0.63 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.925 | 356.30 | 355.75 | -0.55 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.0835 | 57.95 | 56.97 | -0.98 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.575 | 243.75 | 243.72 | -0.03 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.575 | 243.60 | 243.72 | +0.12 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 1.15 | 400.46 | 401.09 | +0.62 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.1815 | 81.13 | 80.64 | -0.50 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.675 | 253.69 | 252.69 | -1.00 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.675 | 253.63 | 252.69 | -0.94 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 1.35 | 427.25 | 426.78 | -0.46 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.3285 | 124.10 | 124.06 | -0.04 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.3285 | 124.08 | 124.07 | -0.01 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.825 | 280.90 | 280.05 | -0.85 | 3 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 139.94 | 140.44 | +0.49 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 287.91 | 287.71 | -0.21 | 3 |
@@ -357,27 +357,27 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.089625 | 0.21825 | 86.04 | 86.25 | +0.22 | 6 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 139.61 | 139.66 | +0.05 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 172.45 | 173.30 | +0.86 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 39.47 | 40.99 | +1.52 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 39.41 | 40.99 | +1.58 | 6 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 97.41 | 98.31 | +0.90 | 6 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.87 | 143.63 | -0.24 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 46.05 | 46.97 | +0.91 | 6 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.75 | 101.14 | +0.39 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 138.79 | 137.83 | -0.96 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 46.03 | 46.97 | +0.94 | 6 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.72 | 101.14 | +0.42 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 138.77 | 137.83 | -0.94 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.21825 | 0.16925 | 57.93 | 58.17 | +0.24 | 6 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 108.86 | 108.63 | -0.23 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 108.76 | 108.63 | -0.12 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 139.34 | 139.35 | +0.01 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.3285 | 0.21825 | 58.06 | 57.70 | -0.35 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 106.01 | 105.09 | -0.92 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 132.76 | 131.95 | -0.82 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 105.89 | 105.08 | -0.80 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 132.71 | 131.95 | -0.76 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.4265 | 0.04675 | 11.57 | 12.46 | +0.89 | 6 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.02 | 67.48 | +0.46 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 107.81 | 106.85 | -0.96 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.01 | 67.48 | +0.47 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 107.77 | 106.85 | -0.92 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 18.92 | 20.08 | +1.15 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 70.93 | 71.75 | +0.82 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 104.22 | 103.97 | -0.25 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 33.06 | 33.38 | +0.32 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 81.08 | 81.29 | +0.21 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 107.33 | 107.93 | +0.60 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 107.31 | 107.93 | +0.62 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 38.91 | 39.36 | +0.45 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 84.37 | 84.75 | +0.37 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 107.62 | 108.59 | +0.97 | 3 |
@@ -606,27 +606,27 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 147 | 147 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 274 | 274 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 36 | 36 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 252 | 252 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 178 | 178 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 127 | 127 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 187 | 187 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 111 | 111 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 181 | 181 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 168 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 284 | 284 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 36 | 36 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 252 | 252 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 175 | 175 | 0 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 147 | 0 | 147 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 274 | 0 | 274 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 178 | 0 | 178 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 127 | 0 | 127 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 187 | 0 | 187 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 111 | 0 | 111 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 181 | 0 | 181 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 284 | 0 | 284 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 175 | 0 | 175 | 0 |

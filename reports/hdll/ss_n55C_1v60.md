@@ -3,8 +3,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
-Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hdll`.
+Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
 
@@ -27,10 +27,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 42 | 14 | 0 | 0 | 51 | 0 | 0 | 0 | 0 | 65 |  |
-| D | setup | fall | seeded | 48 | 17 | 0 | 0 | 50 | 0 | 0 | 0 | 0 | 67 |  |
-| D | hold | rise | seeded | 36 | 13 | 0 | 0 | 50 | 0 | 0 | 0 | 0 | 63 |  |
-| D | hold | fall | seeded | 80 | 16 | 0 | 0 | 93 | 0 | 0 | 0 | 0 | 109 |  |
+| D | setup | rise | seeded | 42 | 0 | 0 | 0 | 0 | 65 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 48 | 0 | 0 | 0 | 0 | 67 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 36 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 80 | 0 | 0 | 0 | 0 | 109 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -44,22 +44,22 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | SET_B high | 0.01 | 0.01 | 135.89 | 90.81 | 45.08 | 1054.33 | 4.98 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.86 | 141.37 | 41.49 | 1502.29 | 4.98 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.86 | 141.37 | 41.49 | 1502.36 | 4.98 |
 | D | setup | fall | SET_B high | 0.01 | 0.01 | 223.45 | 157.45 | 66.00 | 796.11 | 4.98 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 506.74 | 462.88 | 43.86 | 1247.27 | 4.97 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 506.74 | 462.88 | 43.86 | 1247.14 | 4.96 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -71.31 | -86.24 | 14.93 | 796.01 | 4.96 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.01 | -141.80 | 16.79 | 1247.55 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.01 | -141.80 | 16.79 | 1247.69 | 5.01 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | -1.40 | -143.49 | 142.09 | 1054.34 | 4.98 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -249.54 | -447.19 | 197.65 | 1502.00 | 4.96 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -249.54 | -447.19 | 197.65 | 1502.02 | 4.96 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 49 | 28 | 542 | 336 | 0 | 80 | 0 | 168 | 0 | 906 | 952 |
-| D | setup | fall | refined | 63 | 40 | 660 | 476 | 0 | 140 | 0 | 232 | 10 | 1176 | 1300 |
-| D | hold | rise | refined | 42 | 28 | 513 | 284 | 0 | 57 | 0 | 142 | 0 | 825 | 816 |
-| D | hold | fall | refined | 80 | 32 | 766 | 612 | 0 | 154 | 0 | 303 | 5 | 1410 | 1618 |
+| D | setup | rise | seeded | 49 | 0 | 0 | 0 | 0 | 67 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 86 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 57 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 80 | 0 | 0 | 0 | 0 | 97 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -80,7 +80,7 @@ The libraries use the combined device models. The shipped-corner study (make stu
 | setup | +2.0 |
 | hold | +11.0 |
 
-The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2 --out build/study/spread_hdll.json`).
+The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2 --out build/study/spread_hdll.json`).
 
 | figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
 | --- | --- | --- | --- | --- |

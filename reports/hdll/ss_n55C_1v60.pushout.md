@@ -2,7 +2,9 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit aa60a59671cb. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit cfa1f6fa3f90. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+
+The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
@@ -11,8 +13,8 @@ Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit aa60a59671cb. 
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 48 | 0.048 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | 0.077 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 80 | 0.135 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.062 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 63 | 0.053 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 49 | 0.139 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.051 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 63 | 0.051 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 49 | 0.158 | pass |
 
 Verdict: PASS

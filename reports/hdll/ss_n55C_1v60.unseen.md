@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`
-Library commit: aa60a59671cb
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 0180125a8e3f
+Library commit: cfa1f6fa3f90
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit cfa1f6fa3f90
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -21,7 +21,7 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 30 | +1.27 | 0.41425 | 0.1815 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 63 | -1.72 | 0.04675 | 0.85 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.35 | 0.04675 | 0.925 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | -1.99 | 1.35 | 0.028375 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | -1.92 | 1.35 | 0.028375 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 36 | -1.52 | 0.09575 | 0.16925 | pass |
 
 Verdict: PASS
@@ -270,7 +270,7 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 76.56 | 77.12 | +0.56 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -1.33 | -0.84 | +0.49 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -103.44 | -102.48 | +0.96 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 100.67 | 100.56 | -0.11 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 100.66 | 100.56 | -0.11 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | 16.94 | 16.71 | -0.23 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -79.33 | -78.93 | +0.40 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | 103.74 | 104.03 | +0.28 | 6 |
@@ -312,16 +312,16 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.028375 | 19.72 | 18.06 | -1.66 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.16925 | 81.25 | 80.41 | -0.84 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.65 | 303.60 | 303.02 | -0.58 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.052875 | -6.55 | -7.67 | -1.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.052875 | -6.59 | -7.66 | -1.07 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.21825 | 67.67 | 67.11 | -0.56 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.85 | 360.02 | 359.82 | -0.20 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.089625 | -13.74 | -14.44 | -0.69 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.089625 | -13.84 | -14.43 | -0.59 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 95.88 | 95.39 | -0.49 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.15 | 473.49 | 473.99 | +0.50 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.114125 | -51.04 | -52.56 | -1.52 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.114125 | -51.10 | -52.55 | -1.45 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 93.49 | 92.25 | -1.24 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.35 | 513.91 | 513.52 | -0.39 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.028375 | -129.75 | -131.74 | -1.99 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.028375 | -129.81 | -131.73 | -1.92 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.16925 | -67.19 | -68.59 | -1.40 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.65 | 155.51 | 154.75 | -0.76 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.09575 | 149.79 | 149.58 | -0.21 | 3 |
@@ -331,16 +331,16 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.575 | 252.98 | 251.91 | -1.07 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 1.15 | 365.46 | 365.13 | -0.33 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.21825 | 142.49 | 141.85 | -0.64 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.675 | 250.64 | 249.82 | -0.82 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.675 | 250.59 | 249.82 | -0.77 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 1.35 | 376.51 | 376.06 | -0.45 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.04675 | 76.69 | 76.52 | -0.16 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.3285 | 158.10 | 157.83 | -0.27 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.3285 | 157.98 | 157.83 | -0.14 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.825 | 268.02 | 267.24 | -0.78 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.09575 | 68.21 | 67.09 | -1.12 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.4265 | 158.07 | 157.60 | -0.47 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.4265 | 157.79 | 157.61 | -0.18 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.925 | 262.82 | 261.85 | -0.97 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.16925 | 70.98 | 69.89 | -1.09 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.575 | 172.63 | 172.43 | -0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.575 | 172.51 | 172.43 | -0.08 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 1.15 | 283.36 | 283.33 | -0.03 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.21825 | 57.78 | 57.66 | -0.11 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.675 | 166.90 | 167.21 | +0.31 | 3 |
@@ -367,19 +367,19 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 189 | 189 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 231 | 231 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 140 | 140 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 90 | 90 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 189 | 189 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 172 | 172 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 177 | 177 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 108 | 108 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 189 | 0 | 189 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 231 | 0 | 231 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 140 | 0 | 140 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 90 | 0 | 90 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 189 | 0 | 189 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 172 | 0 | 172 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 177 | 0 | 177 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 108 | 0 | 108 | 0 |

@@ -2,8 +2,8 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation run: commit aa60a59671cb, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`.
-Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --out-dir reports/hdll`.
+Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
 
@@ -26,10 +26,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 17 | 0 | 0 | 58 | 0 | 0 | 0 | 0 | 75 |  |
-| D | setup | fall | seeded | 63 | 18 | 0 | 0 | 63 | 0 | 0 | 0 | 0 | 81 |  |
-| D | hold | rise | seeded | 42 | 12 | 0 | 0 | 54 | 0 | 0 | 0 | 0 | 66 |  |
-| D | hold | fall | seeded | 49 | 15 | 0 | 0 | 53 | 0 | 0 | 0 | 0 | 68 |  |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 75 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 81 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 66 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 49 | 0 | 0 | 0 | 0 | 68 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -43,22 +43,22 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | SET_B high | 0.01 | 0.01 | 61.70 | 48.74 | 12.97 | 580.44 | 4.98 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.62 | 92.55 | 19.07 | 785.56 | 5.00 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.62 | 92.55 | 19.07 | 785.58 | 5.01 |
 | D | setup | fall | SET_B high | 0.01 | 0.01 | 90.91 | 60.85 | 30.06 | 424.65 | 4.99 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 361.49 | 324.14 | 37.35 | 635.17 | 4.96 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 361.49 | 324.14 | 37.35 | 635.21 | 4.96 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -33.71 | -48.26 | 14.55 | 424.59 | 4.98 |
 | D | hold | rise | SET_B high | 1.5 | 1.5 | -81.26 | -97.35 | 16.09 | 635.44 | 5.00 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 4.02 | -55.57 | 59.59 | 580.47 | 4.98 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.13 | -311.68 | 120.55 | 785.52 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.13 | -311.68 | 120.55 | 785.51 | 5.00 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 30 | 615 | 400 | 0 | 88 | 0 | 200 | 0 | 1045 | 1102 |
-| D | setup | fall | refined | 54 | 38 | 585 | 395 | 0 | 114 | 0 | 191 | 10 | 1018 | 1108 |
-| D | hold | rise | refined | 42 | 25 | 534 | 284 | 0 | 57 | 0 | 142 | 0 | 843 | 813 |
-| D | hold | fall | refined | 49 | 26 | 563 | 336 | 0 | 80 | 0 | 168 | 0 | 925 | 950 |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 54 | 0 | 0 | 0 | 0 | 83 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 59 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 49 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 

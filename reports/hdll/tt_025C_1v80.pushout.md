@@ -2,7 +2,7 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__tt_025C_1v80
 
-Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit aa60a59671cb. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit cfa1f6fa3f90. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
@@ -11,8 +11,8 @@ Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit aa60a59671cb. 
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 63 | 0.045 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 56 | 0.088 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 49 | 0.194 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.059 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 54 | 0.065 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.198 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.057 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 54 | 0.064 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.202 | pass |
 
 Verdict: PASS

@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hdll__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`
-Library commit: aa60a59671cb
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 0180125a8e3f
+Library commit: cfa1f6fa3f90
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit cfa1f6fa3f90
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -18,9 +18,9 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 48 | -2.30 | 1.35 | 0.04675 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | +1.52 | 0.04675 | 0.4265 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | +1.07 | 1.15 | 1.425 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.24 | 0.65 | 0.675 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.27 | 0.65 | 0.675 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 40 | -1.81 | 1.35 | 0.0835 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.34 | 0.052875 | 1.15 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.45 | 0.052875 | 1.15 | pass |
 
 Verdict: PASS
 
@@ -233,18 +233,18 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.3285 | -56.35 | -57.05 | -0.70 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -91.53 | -91.18 | +0.35 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -13.29 | -13.43 | -0.13 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -57.87 | -58.00 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -57.89 | -58.00 | -0.11 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -87.24 | -86.49 | +0.75 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -21.93 | -21.72 | +0.21 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -64.04 | -63.76 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -64.10 | -63.76 | +0.34 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -87.51 | -87.67 | -0.16 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -22.17 | -21.04 | +1.13 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -62.84 | -61.60 | +1.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -62.87 | -61.60 | +1.27 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -84.15 | -83.41 | +0.75 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 14.48 | 14.69 | +0.20 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -30.89 | -30.80 | +0.08 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 14.44 | 14.69 | +0.25 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -30.90 | -30.80 | +0.09 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -66.22 | -64.99 | +1.23 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 6.24 | 5.81 | -0.43 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 6.22 | 5.81 | -0.41 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | -37.71 | -38.05 | -0.34 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -67.36 | -66.86 | +0.50 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | -7.88 | -7.64 | +0.25 | 6 |
@@ -255,21 +255,21 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 1.35 | 491.62 | 492.78 | +1.15 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.3285 | 192.85 | 193.12 | +0.27 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.825 | 350.14 | 350.27 | +0.13 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.4265 | 217.88 | 218.86 | +0.98 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 368.28 | 368.67 | +0.38 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.0835 | 91.53 | 89.85 | -1.68 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 261.00 | 261.68 | +0.69 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 419.87 | 421.46 | +1.59 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 116.18 | 114.80 | -1.38 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 280.06 | 280.22 | +0.17 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 456.41 | 457.16 | +0.75 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.41 | 158.88 | +0.46 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 313.27 | 313.20 | -0.07 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.4265 | 217.85 | 218.86 | +1.01 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 368.20 | 368.68 | +0.48 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.0835 | 91.46 | 89.85 | -1.61 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 260.93 | 261.68 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 419.67 | 421.45 | +1.78 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 116.03 | 114.81 | -1.22 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 279.91 | 280.22 | +0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 456.17 | 457.16 | +0.98 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.35 | 158.87 | +0.52 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 313.12 | 313.20 | +0.08 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.4265 | 179.02 | 179.70 | +0.68 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 326.82 | 326.83 | +0.01 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 326.67 | 326.83 | +0.16 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.0835 | 52.53 | 50.82 | -1.71 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 218.83 | 219.15 | +0.32 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.15 | 375.23 | 376.59 | +1.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.15 | 375.16 | 376.58 | +1.41 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.1815 | 77.62 | 76.95 | -0.68 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 238.27 | 238.67 | +0.40 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.35 | 412.33 | 413.75 | +1.41 | 3 |
@@ -291,26 +291,26 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 134.96 | 134.42 | -0.54 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.15 | 286.95 | 287.51 | +0.56 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.09575 | 76.85 | 77.45 | +0.61 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 128.94 | 129.74 | +0.80 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 172.45 | 172.82 | +0.37 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 128.90 | 129.74 | +0.84 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 172.38 | 172.82 | +0.44 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.16925 | 85.55 | 85.46 | -0.08 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.575 | 138.35 | 138.76 | +0.41 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 1.15 | 177.10 | 178.45 | +1.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.575 | 138.22 | 138.76 | +0.54 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 1.15 | 176.99 | 178.44 | +1.45 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.21825 | 86.03 | 86.14 | +0.11 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 138.20 | 138.29 | +0.09 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 175.85 | 176.75 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 138.00 | 138.29 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 175.80 | 176.52 | +0.72 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 46.31 | 47.11 | +0.80 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 96.90 | 97.68 | +0.78 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.92 | 143.81 | -0.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 96.85 | 97.68 | +0.83 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.77 | 143.81 | +0.05 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 50.48 | 50.85 | +0.37 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.59 | 100.81 | +0.23 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 140.44 | 139.58 | -0.86 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.50 | 100.82 | +0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 140.40 | 139.57 | -0.82 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.16925 | 60.01 | 59.87 | -0.14 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 109.03 | 108.77 | -0.26 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 143.37 | 143.35 | -0.02 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 108.97 | 108.77 | -0.20 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 143.32 | 143.35 | +0.03 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.21825 | 59.53 | 58.96 | -0.57 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 106.85 | 106.13 | -0.72 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 139.12 | 138.34 | -0.77 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 138.99 | 138.34 | -0.65 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.04675 | 18.94 | 19.21 | +0.26 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.72 | 68.20 | +0.48 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 109.65 | 108.87 | -0.79 | 4 |
@@ -339,19 +339,19 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 108 | 108 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 223 | 223 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 192 | 192 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 151 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 24 | 24 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 108 | 108 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 20 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 142 | 142 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 32 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 154 | 154 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 28 | 0 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 176 | 176 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 108 | 0 | 108 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 223 | 0 | 223 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 192 | 0 | 192 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 0 | 151 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 108 | 0 | 108 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 142 | 0 | 142 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 154 | 0 | 154 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 177 | 0 | 177 | 0 |
