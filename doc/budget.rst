@@ -243,8 +243,8 @@ offset, misses the reference by 0.72 to 0.98 ps at every step. The point was
 searched again at finer steps and at the reference's tolerances with half its
 step (``python3 -m twin_margin.study reference --kit hd --cell dfxtp_1 --corner
 ss_150C_1v60 --arc hold_fall --clock 0.01 --data 1.5 --jobs 1``, the command
-added with these figures, on the sources of commit 4f23f8b). Pass-fail
-agreed within 0.03 ps in every run.
+that commit cfa1f6f added, run before that commit on the sources of commit
+4f23f8b). Pass-fail agreed within 0.03 ps in every run.
 
 .. list-table:: Pushout of hold fall at ss_150C_1v60, clock 0.01 ns, D 1.5 ns
    :header-rows: 1
@@ -653,9 +653,10 @@ The unseen check of hd failed on dfxtp_1 setup_D_fall at ss_150C_1v60 (-3.45 ps
 against 3 ps), so ``make`` stopped before the pushout step. That arc stands on
 ``signoff/pending`` by its full key, and the liberty step leaves out every arc
 that does. The release was then made again by the same commands at commit
-cfa1f6f, which added that rule, with the cache of the first build. Its figures
-are in Validation (Unseen points of the release, Pushout re-simulation of the
-release).
+cfa1f6f, which added that rule, with the cache of the first build. It searched
+every table again from the seeds of the first build and took 16 min 18 s (hd)
+and 10 min 19 s (hdll) in all. Its figures are in Validation (Unseen points of
+the release, Pushout re-simulation of the release).
 
 Shared nominal
 --------------
@@ -987,6 +988,19 @@ and 3 min 28 s for its unseen points and pushout re-simulation, 7 min 48 s for
 the hdll sample, 3 min 34 s and 2 min 12 s for its checks, 4 min 36 s for
 signoff of hd with its five faults and 1 min 28 s for the other three signoff
 runs, which now judge five cell-corners more. The run was green.
+
+The clean clone of commit 79cac8a, the release with ss_150C_1v60, took
+57 min 33 s (``CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run``), for
+its first ten minutes beside a reading of the code on other cores that ran no
+simulation. Its steps took 6 min 45 s for the tests (1201 of
+them), 11 min 5 s for the hd sample, 7 min 59 s and 4 min 53 s for its unseen
+points and pushout re-simulation, 10 min 52 s for the hdll sample, 5 min 20 s
+and 2 min 37 s for its checks, 5 min 26 s for signoff of hd with its five
+faults and 2 min 8 s for the other three signoff runs. The two release runs
+took 1 min 53 s, against 37 s with two corners at commit 3496e51, so the hot
+corner adds about 1 min 16 s. The tests and the samples ran 14 to 42 % slower
+than in the clean-clone run of commit 2416fb0 on the same work (tests 5 min
+8 s, hd sample 7 min 49 s, hdll sample 9 min 34 s). The run was green.
 
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
