@@ -1,3 +1,4 @@
+import re
 import pytest
 from liberty.parser import parse_liberty
 
@@ -99,12 +100,16 @@ def test_dfrtn_1_falling():
     assert cell.constraint_axes("D", "hold") == ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
 
 
-@pytest.mark.parametrize("cell, floating", [("sdfrtp_1", "SCE, SCD"), ("sdfxtp_1", "SCE, SCD"),
-                                             ("edfxtp_1", "DE")])
-def test_scan_and_enable_cells_refused(cell, floating):
-    with pytest.raises(CharacterisationError, match=f"{cell}: ff next_state .* names {floating} "
-                                                    f"with no held level"):
-        shipped("hd", cell)
+@pytest.mark.parametrize("cell", ["sdfrtp_1", "sdfxtp_1"])
+def test_scan_cells_are_built(cell):
+    described = shipped("hd", cell)
+    assert described.constrained == ["D", "SCD", "SCE"]
+    assert [state.name for state in described.pin_states("SCE")] == ["!D&SCD", "D&!SCD"]
+
+
+def test_enable_cell_refused_by_its_state():
+    with pytest.raises(CharacterisationError, match="edfxtp_1: ff next_state .* names the state IQ"):
+        shipped("hd", "edfxtp_1")
 
 
 def test_hdll_split_delay_groups():
@@ -423,27 +428,80 @@ def scan(text: str = SCAN_FLOP) -> cells.Cell:
     return cells.describe(parse_liberty(text).get_group("cell"), "scan_flop")
 
 
-def test_scan_flop_refused_by_pin():
-    with pytest.raises(CharacterisationError, match="scan_flop: .* names SCE, SCD with no held level"):
-        scan()
+def test_scan_flop_side_states():
+    cell = scan()
+    assert {pin: [(state.as_dict(), state.inverting) for state in cell.pin_states(pin)]
+            for pin in cell.constrained} == {
+        "D": [({"SCD": 0, "SCE": 0}, False), ({"SCD": 1, "SCE": 0}, False)],
+        "SCD": [({"D": 0, "SCE": 1}, False), ({"D": 1, "SCE": 1}, False)],
+        "SCE": [({"D": 0, "SCD": 1}, False), ({"D": 1, "SCD": 0}, True)]}
+    assert [(pin, state.name) for pin, state in cell.arc_delay_states()] == [
+        ("D", "!SCD&!SCE"), ("D", "SCD&!SCE"), ("SCD", "!D&SCE"), ("SCD", "D&SCE")]
+    assert (cell.held("D"), cell.held("SCD"), cell.held("SCE"), cell.held()) == (
+        {"SCE": 0}, {"SCE": 1}, {}, {})
 
 
-def test_scan_flop_with_scan_held_by_clear():
+def test_scan_flop_with_a_pin_that_has_no_held_level():
     text = (SCAN_FLOP.replace('next_state : "(D&!SCE) | (SCD&SCE)";',
                               'next_state : "D&SCE";\n            clear : "SCE";')
             .replace('pin ("SCD")', 'pin ("SPARE")'))
-    assert scan(text).side_state == {"SCE": 0}
+    with pytest.raises(CharacterisationError, match="scan_flop: input SPARE has no held level"):
+        scan(text)
 
 
-def test_scan_flop_with_one_pin_floating():
+def test_scan_flop_whose_next_state_names_its_state():
     text = SCAN_FLOP.replace('"(D&!SCE) | (SCD&SCE)"', '"(D&!SCE) | (IQ&SCE)"')
-    with pytest.raises(CharacterisationError, match=r"names SCE with no held level"):
+    with pytest.raises(CharacterisationError, match=r"names the state IQ"):
         scan(text)
 
 
 def test_next_state_of_the_data_pin_alone():
     text = SCAN_FLOP.replace('"(D&!SCE) | (SCD&SCE)"', '"D"')
-    assert scan(text).constrained == ["D", "SCD", "SCE"]
+    with pytest.raises(CharacterisationError, match="scan_flop: input SCD, SCE has no held level"):
+        scan(text)
+
+
+@pytest.mark.parametrize("expression, levels, value", [
+    ("(D&!SCE) | (SCD&SCE)", {"D": 1, "SCE": 0, "SCD": 0}, 1),
+    ("(D&!SCE) | (SCD&SCE)", {"D": 1, "SCE": 1, "SCD": 0}, 0),
+    ("D*SCE + !D*SCD", {"D": 0, "SCE": 1, "SCD": 1}, 1),
+    ("D^SCD", {"D": 1, "SCD": 1}, 0),
+    ("!(D|SCD)", {"D": 0, "SCD": 0}, 1),
+])
+def test_next_state_evaluated(expression, levels, value):
+    assert cells.evaluate(expression, levels, "case") == value
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("(D&SCE", "unclosed bracket"), ("D&", "where a pin belongs"), ("D SCE", "left over"),
+    ("D'", "cannot be read"), ("D&X", "names X, which has no level")])
+def test_garbled_next_state_fails_by_name(expression, message):
+    with pytest.raises(CharacterisationError, match=f"case: .*{message}"):
+        cells.evaluate(expression, {"D": 1, "SCE": 0}, "case")
+
+
+def test_next_state_that_never_follows_its_pin():
+    with pytest.raises(CharacterisationError, match="does not follow SCE"):
+        cells.side_states("case", "D&!SCD", "SCE", ["D", "SCD", "SCE"])
+
+
+@pytest.mark.parametrize("clocked_on, clock, edge", [("CLK", "CLK", "rising"),
+                                                    ("!CLK", "CLK", "falling")])
+def test_clocked_on_gives_the_edge(clocked_on, clock, edge):
+    cell = scan(SCAN_FLOP.replace('clocked_on : "CLK";', f'clocked_on : "{clocked_on}";'))
+    assert (cell.clock, cell.edge) == (clock, edge)
+
+
+@pytest.mark.parametrize("clocked_on", ["CLK'", "!!CLK", "CLK&D", "CLKX"])
+def test_garbled_clocked_on_fails_by_name(clocked_on):
+    with pytest.raises(CharacterisationError,
+                       match=f"scan_flop: clocked_on {re.escape(repr(clocked_on))} is not one"):
+        scan(SCAN_FLOP.replace('clocked_on : "CLK";', f'clocked_on : "{clocked_on}";'))
+
+
+def test_falling_edge_flop_of_the_kit():
+    cell = shipped("hd", "dfrtn_1")
+    assert (cell.clock, cell.edge, cell.constrained) == ("CLK_N", "falling", ["D"])
 
 
 def test_next_state_naming_no_pin():

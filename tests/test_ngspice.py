@@ -226,6 +226,38 @@ def test_capacitor_change_is_an_alter_both_ways():
     assert alterations(new, OLD) == ["alter cload = 5e-16"]
 
 
+def test_held_level_change_is_an_alter_both_ways():
+    old = OLD + ["vside_scd scd 0 0"]
+    new = OLD + ["vside_scd scd 0 1.8"]
+
+    assert alterations(old, new) == ["alter vside_scd = 1.8"]
+    assert alterations(new, old) == ["alter vside_scd = 0"]
+
+
+def test_held_pin_that_changes_its_node_reloads():
+    assert alterations(OLD + ["vside_scd scd 0 0"], OLD + ["vside_scd d 0 0"]) is None
+
+
+def test_scan_state_switched_by_alter_gives_the_loaded_result():
+    scan = tables.bench_for("hd", "sky130_fd_sc_hd__sdfrtp_1", TT, "extracted")
+    bench, description = scan
+    first, second = description.pin_states("SCE")
+    simulator = Simulator("scan")
+    decks_of = [decks.constraint_deck(bench, "setup", "SCE", "rise", LEAD, LEAD, ESTIMATE,
+                                      TRANSITION, TRANSITION, LOAD, state)
+                for state in (first, second)]
+    fresh = simulator.run(decks_of[1].text, decks_of[1].vectors)
+    simulator.run(decks_of[0].text, decks_of[0].vectors)
+    loads = simulator.loads
+    again = simulator.run(decks_of[1].text, decks_of[1].vectors)
+
+    assert simulator.loads == loads
+    assert np.allclose(again["v(q)"], fresh["v(q)"], rtol=0, atol=1e-9)
+    # the inverting state captures the complement: Q falls where the other state rises
+    assert (decks_of[0].expect, decks_of[1].expect) == (1, -1)
+    assert fresh["v(q)"][-1] < 0.1 * bench.vdd
+
+
 def test_several_changes_keep_the_line_order():
     new = changed(6, "cload q 0 1.2e-15")
     new[3] = "vclk clk 0 pwl(0.0000p 0 70.0000p 0 86.6667p 1.8)"

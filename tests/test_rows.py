@@ -30,7 +30,8 @@ def figures(clock_transition, load):
             "fall_transition": 4 * base}
 
 
-def fake_delay(simulator, bench, output, clock_transition, load, thresholds):
+def fake_delay(simulator, bench, output, clock_transition, load, thresholds, pin=None,
+               levels=None):
     return figures(clock_transition, load)
 
 
@@ -90,7 +91,7 @@ def test_rows_joined_equal_the_whole_asynchronous_table(build, described, monkey
 
 # figures shaped like hdll dfrtp_4 RESET_B at tt: the delays of the two clock states cross
 # near the slowest transition while the transition of the clock high lies 20 ps above
-def shaped_deck(bench, pin, kind, transition, load, state):
+def shaped_deck(bench, pin, kind, transition, load, state, levels=None):
     return SimpleNamespace(text=(state, transition / 1e-9, load / 1e-12), vectors=None)
 
 

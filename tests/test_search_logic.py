@@ -26,7 +26,7 @@ BENCH = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(
 
 
 def fake_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition, data_transition,
-              load):
+              load, state=None):
     expect = 1 if (kind == "setup") == (sense == "rise") else -1
     return decks.Deck((offset, lead, expect), 0.0, EDGE, expect, ("v(clk)", "v(q)"))
 

@@ -186,8 +186,9 @@ def clock_points(bench, starts, clock_ramp, ramps=None):
 
 
 def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
-                    data_transition, load):
-    """Setup or hold deck for a rising or falling edge (sense) of the constrained pin."""
+                    data_transition, load, state=None):
+    """Setup or hold deck for a rising or falling edge (sense) of the constrained pin, with the
+    other pins at the levels of its side state; in an inverting state Q takes the complement."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     # the two edges before the measured one only load the cell, so they are fast
     load_ramp = min(clock_ramp, bench.full_ramp(LOAD_TRANSITION))
@@ -196,11 +197,12 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
     clock = wave(clock_points(bench, (first, fall, rise), clock_ramp,
                               (load_ramp, load_ramp, clock_ramp)))
     vdd = bench.vdd
+    side = bench.side(dict(state.levels) if state else None, driven=(pin,))
     if kind == "setup":
         start, end = (0.0, vdd) if sense == "rise" else (vdd, 0.0)
         data = wave([(0.0, start)] + ramp(start, end, edge - offset, data_ramp))
         text = bench.fill("setup", pin=pin.lower(), sense=sense, clock_wave=clock,
-                          data_wave=data, side=bench.side(), load=f"{load:.6g}",
+                          data_wave=data, side=side, load=f"{load:.6g}",
                           stop=seconds(stop), **bench.constraint_settings())
         expect = 1 if sense == "rise" else -1
     elif kind == "hold":
@@ -209,12 +211,16 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
         data = wave([(0.0, start)] + ramp(start, captured, edge - lead, data_ramp))
         back = wave([(0.0, 0.0)] + ramp(0.0, start - captured, edge + offset, data_ramp))
         text = bench.fill("hold", pin=pin.lower(), sense=sense, clock_wave=clock,
-                          data_wave=data, return_wave=back, side=bench.side(),
+                          data_wave=data, return_wave=back, side=side,
                           load=f"{load:.6g}", stop=seconds(stop), **bench.constraint_settings())
         expect = -1 if sense == "rise" else 1
     else:
         raise CharacterisationError(f"unknown constraint kind {kind}")
-    return Deck(text, stop, edge, expect, (f"v({bench.clock.lower()})", f"v({bench.output.lower()})"))
+    if state is not None and state.inverting:
+        expect = -expect
+    deck = Deck(text, stop, edge, expect, (f"v({bench.clock.lower()})", f"v({bench.output.lower()})"))
+    deck.state = state
+    return deck
 
 
 def delay_estimate(clock_transition, load):
@@ -222,8 +228,9 @@ def delay_estimate(clock_transition, load):
     return 1.5e-9 + 20e-9 * (load / 1e-12) + 0.5 * clock_transition
 
 
-def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
-    """Q rises at the second active edge and falls at the third."""
+def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12, levels=None):
+    """Q rises at the second active edge and falls at the third; pin switches, and the other
+    pins stand at levels."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     estimate = delay_estimate(clock_transition, load)
     lead = 3 * (estimate + clock_ramp + data_ramp)
@@ -235,7 +242,8 @@ def delay_deck(bench, pin, clock_transition, load, data_transition=10e-12):
     data += ramp(vdd, 0.0, edges[1] - lead, data_ramp)
     stop = edges[1] + 3 * estimate + clock_ramp
     text = bench.fill("clock_to_q", pin=pin.lower(), clock_wave=wave(clock_points(bench, starts, clock_ramp)),
-                      data_wave=wave(data), side=bench.side(), load=f"{load:.6g}",
+                      data_wave=wave(data), side=bench.side(levels, driven=(pin,)),
+                      load=f"{load:.6g}",
                       stop=seconds(stop))
     deck = Deck(text, stop, edges[0], 1, (f"v({bench.clock.lower()})", f"v({bench.output.lower()})"))
     deck.edges = edges
@@ -265,13 +273,16 @@ def odd_half_steps(span, step):
 
 
 def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
-                      clock_transition=LOAD_TRANSITION):
-    """One clock edge loads the output, then the asynchronous pin is asserted at clock_state."""
+                      clock_transition=LOAD_TRANSITION, levels=None):
+    """One active clock edge loads the output, then the asynchronous pin is asserted with the
+    clock pin at clock_state, its level; a second edge follows the first where that level is
+    not the one the active edge leaves."""
     if kind not in ("clear", "preset") or clock_state not in ("low", "high"):
         raise CharacterisationError(f"unknown asynchronous arc {kind} with clock {clock_state}")
     clock_ramp, pin_ramp = bench.full_ramp(clock_transition), bench.full_ramp(transition)
     settle = 3 * delay_estimate(clock_transition, load) + clock_ramp
-    starts = [SETTLE] if clock_state == "high" else [SETTLE, SETTLE + clock_ramp + settle]
+    after_edge = "high" if bench.edge == "rising" else "low"
+    starts = [SETTLE] if clock_state == after_edge else [SETTLE, SETTLE + clock_ramp + settle]
     quiet = starts[-1] + clock_ramp + settle
     vdd = bench.vdd
     loaded = vdd if kind == "clear" else 0.0
@@ -295,7 +306,8 @@ def asynchronous_deck(bench, pin, kind, transition, load, clock_state,
         step=seconds(step / 2), max_step=seconds(step),
         async_pin=pin.lower(), clock_wave=wave(clock_points(bench, starts, clock_ramp)),
         data_wave=wave([(0.0, loaded)]), async_wave=wave([(0.0, inactive)] + ramp(inactive, active, middle, pin_ramp)),
-        side=bench.side(driven=(pin,)), load=f"{load:.6g}", stop=seconds(stop))
+        side=bench.side(levels, driven=(pin, bench.data_pin)), load=f"{load:.6g}",
+        stop=seconds(stop))
     deck = Deck(text, stop, middle, -1 if kind == "clear" else 1,
                 (f"v({pin.lower()})", f"v({bench.output.lower()})"))
     deck.active_low = active_low

@@ -211,6 +211,22 @@ def _async_sense(kind: str, held: int) -> str:
     return "positive_unate" if (kind == "clear") == (held == 1) else "negative_unate"
 
 
+def _timing_type(described: cells.Cell, pin: str, check: str) -> str:
+    if hasattr(described, "timing_type"):
+        return described.timing_type(pin, check)
+    return f"{described.edge}_edge" if check == "delay" else f"{check}_{described.edge}"
+
+
+def _shipped(described: cells.Cell, pin: str, timing_type: str, related: str):
+    if hasattr(described, "shipped_condition"):
+        return described.shipped_condition(pin, timing_type, related)
+    return None
+
+
+def _held(described: cells.Cell, pin: str | None = None) -> dict[str, int]:
+    return described.held(pin) if hasattr(described, "held") else described.side_state
+
+
 def _condition(data: dict, side_state: dict[str, int], path: Path) -> tuple[str, str] | None:
     if "side_state" in data:
         found = data["side_state"]
@@ -369,7 +385,8 @@ def _header_lines(shipped: Group, corner: corners.Corner,
 def _condition_lines(condition: tuple[str, str] | None) -> list[str]:
     if condition is None:
         return []
-    return [_attribute(4, key, text) for key, text in zip(CONDITIONS, condition)]
+    return [_attribute(4, key, text) for key, text in zip(CONDITIONS, condition)
+            if text is not None]
 
 
 def _constraint_group(clock: str, timing_type: str, fraction: float, tables: dict[str, Table],
@@ -437,7 +454,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
             expected = identity | {"output": output, "related_pin": described.clock}
             data = load(path)
             delays[output] = (_delay(path, data, expected),
-                              _condition(data, described.side_state, path))
+                              _condition(data, _held(described), path))
         else:
             left_out.append(path.stem)
     if not delays:
@@ -463,7 +480,7 @@ def _read_results(described: cells.Cell, identity: dict, results_dir: Path,
                                        "related_pin": described.clock}
                 data = load(path)
                 tables[sense], fractions[path.name] = _constraint(path, data, expected, criterion)
-                conditions[path.name] = _condition(data, described.side_state, path)
+                conditions[path.name] = _condition(data, _held(described, pin), path)
 
             # both senses share one timing group
             if len(set(fractions.values())) > 1:
@@ -545,15 +562,19 @@ def _cell_lines(group: Group, described: cells.Cell, area: float, delays: dict,
         if name in described.functions:
             lines.append(_attribute(3, "function", described.functions[name]))
         lines.extend(_related_supplies(pin))
+        # each group takes the shipped group's timing_type, and its when and sdf_cond where the
+        # shipped group states them, else the condition of the searched side states
         for check in CHECKS:
             if (name, check) in constraints:
                 tables, fraction, condition = constraints[name, check]
-                timing_type = f"{check}_{described.edge}"
+                timing_type = _timing_type(described, name, check)
+                condition = _shipped(described, name, timing_type, described.clock) or condition
                 lines.extend(_constraint_group(described.clock, timing_type, fraction, tables,
                                                condition))
         if name in delays:
             tables, condition = delays[name]
-            timing_type = f"{described.edge}_edge"
+            timing_type = _timing_type(described, name, "delay")
+            condition = _shipped(described, name, timing_type, described.clock) or condition
             lines.extend(_delay_group(described.clock, timing_type, "non_unate", tables, condition))
         for pin, kind, sense, arcs in asyncs.get(name, []):
             for state in CLOCK_STATES:

@@ -179,6 +179,7 @@ class Session:
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 PWL = re.compile(r"^(v\w+)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^(c\w+)\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
+LEVEL = re.compile(r"^(v\w+)\s+\S+\s+\S+\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -214,6 +215,9 @@ def alterations(old, new):
             commands.append(f"alter @{source.group(1).lower()}[pwl] = [ {values} ]")
         elif capacitor and CAPACITOR.match(before) and before.split()[:3] == after.split()[:3]:
             commands.append(f"alter {capacitor.group(1).lower()} = {capacitor.group(2)}")
+        elif LEVEL.match(after) and LEVEL.match(before) and before.split()[:3] == after.split()[:3]:
+            # a held pin of another side state
+            commands.append(f"alter {after.split()[0].lower()} = {LEVEL.match(after).group(2)}")
         else:
             return None
     return commands

@@ -37,6 +37,7 @@ class Point:
     pass_fail: float
     nominal: float
     pushout_clock_to_q: float
+    state: str = ""
 
     @property
     def gap(self) -> float:
@@ -58,6 +59,11 @@ class Arc:
     run: tuple[str, str]
     grid: list[list[Point]]
     cost: dict = field(default_factory=dict)
+    pick: dict | None = None
+
+    def state_of(self, point: Point) -> str:
+        """The held levels, and the searched state that gave the point where there were several."""
+        return f"{self.side_state}; {point.state}" if point.state else self.side_state
 
     @property
     def smallest(self) -> Point:
@@ -100,7 +106,8 @@ def _side_state(data: dict, path: Path) -> str:
 def read_arc(path: Path, expected: dict) -> Arc:
     data = _load(path)
     fraction, _, _, found = results.constraint(path, data, expected, POINT_KEYS[2:])
-    grid = [[Point(*(point[key] for key in POINT_KEYS)) for point in row] for row in found]
+    grid = [[Point(*(point[key] for key in POINT_KEYS), point.get("state", "")) for point in row]
+            for row in found]
     for row in grid:
         for point in row:
             if point.nominal <= 0 or point.pushout_clock_to_q <= 0:
@@ -112,7 +119,26 @@ def read_arc(path: Path, expected: dict) -> Arc:
     run = (_text(data, "commit", path, ""), _text(data, "command", path, ""))
     return Arc(expected["pin"], expected["kind"], expected["sense"],
                _side_state(data, path), fraction, _text(data, "netlist", path),
-               run, grid, cost_of(data, path, len(grid) * len(grid[0])))
+               run, grid, cost_of(data, path, len(grid) * len(grid[0])), _pick(data, path))
+
+
+def _pick(data: dict, path: Path) -> dict | None:
+    """The searches of each side state at the four corner points, and the state kept alone."""
+    pick = data.get("side_states")
+    if pick is None:
+        return None
+    try:
+        states, alone, points = pick["states"], pick["alone"], pick["points"]
+        if (not isinstance(states, list) or len(states) < 2 or alone not in (None, *states)
+                or not isinstance(points, list) or not points):
+            raise ValueError
+        for point in points:
+            for key in ("clock_transition", "data_transition", *states):
+                if isinstance(point[key], bool) or not isinstance(point[key], (int, float)):
+                    raise ValueError
+    except (KeyError, TypeError, ValueError):
+        raise CharacterisationError(f"{path}: side_states {pick!r} is not a pick of states") from None
+    return pick
 
 
 def cost_of(data: dict, path: Path, points: int) -> dict:
@@ -311,11 +337,28 @@ def markdown(kit_name: str, corner: corners.Corner, reports: list[CellReport],
             for arc in report.arcs:
                 for point in (arc.smallest, arc.largest):
                     cells_of_row = (
-                        arc.pin, arc.group, arc.edge, arc.side_state,
+                        arc.pin, arc.group, arc.edge, arc.state_of(point),
                         f"{point.clock_transition:g}", f"{point.data_transition:g}",
                         _ps(point.pushout), _ps(point.pass_fail), _ps(point.gap),
                         _ps(point.pushout_clock_to_q), f"{point.growth * 100:.2f}")
                     lines.append("| " + " | ".join(cells_of_row) + " |")
+        picks = [arc for arc in report.arcs if arc.pick]
+        if picks:
+            lines += ["", "Side states: each was searched at the four corner points of the "
+                      "shipped axes (pushout, ps). A state that is the greater at all four was "
+                      "searched alone at the other points; otherwise every state was searched "
+                      "at every point and the greater kept, and the CSV names the state of "
+                      "each point.", "",
+                      "| pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) "
+                      "| kept |", "|" + " --- |" * 7]
+            for arc in picks:
+                kept = (f"{arc.pick['alone']} alone" if arc.pick["alone"]
+                        else "the greater at each point")
+                for point in arc.pick["points"]:
+                    found = ", ".join(f"{name} {_ps(point[name])}" for name in arc.pick["states"])
+                    lines.append(f"| {arc.pin} | {arc.group} | {arc.edge} | "
+                                 f"{point['clock_transition']:g} | {point['data_transition']:g} | "
+                                 f"{found} | {kept} |")
         costs = [arc for arc in report.arcs if arc.cost]
         if costs:
             lines += ["", "Runs simulated for each table, by part:", "",
@@ -362,7 +405,7 @@ def table(corner: corners.Corner, reports: list[CellReport], command: str) -> st
             for row in arc.grid:
                 for point in row:
                     writer.writerow((
-                        report.name, arc.pin, arc.group, arc.edge, arc.side_state,
+                        report.name, arc.pin, arc.group, arc.edge, arc.state_of(point),
                         f"{point.clock_transition:g}", f"{point.data_transition:g}",
                         _ps(point.pushout), _ps(point.pass_fail), _ps(point.gap),
                         _ps(point.nominal), _ps(point.pushout_clock_to_q),

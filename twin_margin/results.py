@@ -92,7 +92,11 @@ def constraint(path: Path, data: dict, expected: dict, keys: tuple[str, ...]):
         if grid[i][j] is not None:
             raise CharacterisationError(
                 f"{path}: grid point ({clock}, {data_transition}) is given twice")
-        grid[i][j] = {"clock_transition": clock, "data_transition": data_transition, **figures}
+        state = point.get("state")
+        if state is not None and (not isinstance(state, str) or not state.strip()):
+            raise CharacterisationError(f"{path}: {where}state {state!r} is not a name")
+        grid[i][j] = {"clock_transition": clock, "data_transition": data_transition, **figures,
+                      **({"state": state} if state is not None else {})}
 
     missing = [(index_1[i], index_2[j]) for i, row in enumerate(grid)
                for j, point in enumerate(row) if point is None]

@@ -31,6 +31,7 @@ class Arc:
     kind: str
     pin: str
     sense: str
+    state: object = None
 
     @property
     def name(self):
@@ -105,7 +106,8 @@ class Search:
         self.started = False
 
     def label(self):
-        return (f"{self.bench.cell} {self.arc.name} at {self.bench.corner.name}, "
+        state = f" ({self.arc.state.name})" if self.arc.state and self.arc.state.levels else ""
+        return (f"{self.bench.cell} {self.arc.name}{state} at {self.bench.corner.name}, "
                 f"clock {self.clock_transition * 1e9:g} ns, data {self.data_transition * 1e9:g} ns")
 
     def fail(self, reason):
@@ -117,7 +119,8 @@ class Search:
             self.fail(f"no result within {LIMIT} simulations")
         deck = decks.constraint_deck(
             self.bench, self.arc.kind, self.arc.pin, self.arc.sense, offset, self.lead,
-            self.estimate, self.clock_transition, self.data_transition, self.load)
+            self.estimate, self.clock_transition, self.data_transition, self.load,
+            self.arc.state)
         figures = ngspice.measure(self.simulator, deck.text, deck.vectors,
                                   lambda data: self.judge(deck, data))
         if not figures["started"]:

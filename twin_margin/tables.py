@@ -79,9 +79,11 @@ def bench_for(kit, cell, corner_name, kind, description=None, constraint_step=No
                        slew_share=share.pop(), models=models), description
 
 
-def side_state_fields(description):
-    """The side state of synchronous arcs, with its Liberty when and sdf_cond."""
-    state = getattr(description, "side_state", {})
+def side_state_fields(description, pin=None):
+    """The levels that the searched states of an arc share (those of the clock-to-output arc
+    when pin is None), with their Liberty when and sdf_cond."""
+    state = description.held(pin) if hasattr(description, "held") else getattr(
+        description, "side_state", {})
     if not state:
         return {}
     when = "&".join(pin if level else f"!{pin}" for pin, level in sorted(state.items()))
@@ -209,10 +211,11 @@ def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None, nominals=N
     return results
 
 
-def seed_of(refined):
+def seed_of(refined, state=None):
     return {"index_1": refined.index_1, "index_2": refined.index_2,
-            "points": [{key: refined.points[x, y][key]
-                        for key in ("clock_transition", "data_transition", *SEED_KEYS)}
+            "points": [{**{key: refined.points[x, y][key]
+                           for key in ("clock_transition", "data_transition", *SEED_KEYS)},
+                        **({"state": state} if state else {})}
                        for x in refined.index_1 for y in refined.index_2]}
 
 
@@ -222,12 +225,42 @@ def probe_record(point, probe):
             "brackets": probe.brackets, "promoted": probe.promoted}
 
 
+def worse(first, second):
+    """The more restrictive of two searches of one point, the first on a tie."""
+    return second if second["pushout"] > first["pushout"] else first
+
+
+def pick(values):
+    """The state whose pushout is the greater at every one of the points, else None."""
+    for name, found in values.items():
+        others = [other for other in values if other != name]
+        if others and all(all(found[at] > values[other][at] for other in others)
+                          for at in range(len(found))):
+            return name
+    return None
+
+
+def corner_points(index_1, index_2):
+    return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]),
+            (index_1[-1], index_2[0]), (index_1[-1], index_2[-1])]
+
+
+def state_of(description, pin, name):
+    for state in description.pin_states(pin):
+        if state.name == name:
+            return state
+    raise CharacterisationError(f"{description.name} pin {pin} has no side state {name!r}")
+
+
 def constraint_table(simulator, bench, description, kit, task, fraction, points=None,
                      mode="shipped", seed=None, kit_criterion=False):
-    """Setup or hold table on the shipped axes, refined, or searched again from a seed."""
+    """Setup or hold table on the shipped axes, refined, or searched again from a seed. A pin
+    with several side states is searched in each at the four corner grid points; a state that
+    is the worse at all four is searched alone, and otherwise the worse is kept at every point."""
     _, kind, pin, sense = task
     index_1, index_2 = description.constraint_axes(pin, kind)
-    arc = Arc(kind, pin, sense)
+    states = {state.name: state for state in description.pin_states(pin)}
+    arcs = {name: Arc(kind, pin, sense, state) for name, state in states.items()}
     extra = {}
     kit_fraction = None
     if kit_criterion:
@@ -238,29 +271,91 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
         extra["kit_fraction"] = kit_fraction
     if hasattr(simulator, "parts"):
         simulator.parts = {}
-    if mode == "refine":
-        nominals = Nominals(simulator, bench, arc, fraction, max(index_2))
-        refined = refine.refine(steps(simulator, bench, arc, fraction, nominals, kit_fraction),
-                                index_1, index_2)
-        index_1, index_2 = refined.index_1, refined.index_2
-        results = [refined.points[x, y] for x in index_1 for y in index_2]
-        extra.update(seed=seed_of(refined), refinement=refined.rounds,
-                     probes=[probe_record(point, probe)
-                             for point, probe in sorted(refined.probes.items())])
-    elif mode == "seeded":
+
+    def searcher(name, longest):
+        nominals = Nominals(simulator, bench, arcs[name], fraction, longest)
+        return steps(simulator, bench, arcs[name], fraction, nominals, kit_fraction)
+
+    def labelled(found, name):
+        return {**found, "state": name} if len(states) > 1 else found
+
+    if mode == "seeded":
         seed = check_seed(seed, index_1, index_2)
         index_1, index_2 = seed["index_1"], seed["index_2"]
-        results = confirm(simulator, bench, arc, fraction, seed, kit_fraction)
+        longest = max(point["data_transition"] for point in seed["points"])
+        results = []
+        nominals = {}
+        for point in seed["points"]:
+            name = point.get("state") or next(iter(states))
+            state_of(description, pin, name)
+            if name not in nominals:
+                nominals[name] = Nominals(simulator, bench, arcs[name], fraction, longest)
+            found = confirm(simulator, bench, arcs[name], fraction,
+                            {"points": [point]}, kit_fraction, nominals[name])[0]
+            results.append(labelled(found, name))
         extra["seed"] = seed
     else:
         grid = points or [(x, y) for x in index_1 for y in index_2]
-        nominals = Nominals(simulator, bench, arc, fraction, max(y for _, y in grid))
-        search = steps(simulator, bench, arc, fraction, nominals, kit_fraction).search
-        results = []
-        for clock_transition, data_transition in grid:
-            results.append(search(clock_transition, data_transition,
-                                  refine.prediction(results, clock_transition), None,
-                                  WARM_WIDTH / NS))
+        longest = max(y for _, y in grid) if mode != "refine" else max(index_2)
+        searchers = {name: searcher(name, longest) for name in states}
+        alone = next(iter(states))
+        done = {}
+        if len(states) > 1:
+            # the pick: every state at the four corner grid points (or at the points given)
+            chosen = points or corner_points(index_1, index_2)
+            for name in states:
+                found = []
+                for x, y in chosen:
+                    found.append(searchers[name].search(x, y, refine.prediction(found, x), None,
+                                                        WARM_WIDTH / NS))
+                done[name] = dict(zip(chosen, found))
+            alone = pick({name: [done[name][point]["pushout"] for point in chosen]
+                          for name in states})
+            extra["side_states"] = {
+                "states": list(states), "alone": alone,
+                "points": [{"clock_transition": x, "data_transition": y,
+                            **{name: done[name][x, y]["pushout"] for name in states}}
+                           for x, y in chosen]}
+        if mode == "refine":
+            # refinement follows the state that was the worse at more of the four points
+            lead = alone or max(states, key=lambda name: sum(
+                all(done[name][point]["pushout"] >= done[other][point]["pushout"]
+                    for other in states) for point in done[name]))
+            refined = refine.refine(searchers[lead], index_1, index_2)
+            index_1, index_2 = refined.index_1, refined.index_2
+            results = [labelled(refined.points[x, y], lead) for x in index_1 for y in index_2]
+            extra.update(seed=seed_of(refined, lead if len(states) > 1 else None),
+                         refinement=refined.rounds,
+                         probes=[probe_record(point, probe)
+                                 for point, probe in sorted(refined.probes.items())])
+            if alone is None and len(states) > 1:
+                extra["side_states"]["refined_in"] = lead
+                for at, (x, y) in enumerate((x, y) for x in index_1 for y in index_2):
+                    for name in states:
+                        if name == lead:
+                            continue
+                        found = labelled(searchers[name].search(
+                            x, y, results[at]["pass_fail"], results[at]["pushout"],
+                            WARM_WIDTH / NS), name)
+                        results[at] = worse(results[at], found)
+                extra["seed"] = {**extra["seed"], "points": [
+                    {**point, "state": result["state"]}
+                    for point, result in zip(extra["seed"]["points"], results)]}
+        else:
+            names = [alone] if alone else list(states)
+            results = []
+            for x, y in grid:
+                kept = None
+                for name in names:
+                    found = done.get(name, {}).get((x, y))
+                    if found is None:
+                        before = [result for result in results
+                                  if result.get("state", name) == name]
+                        found = searchers[name].search(x, y, refine.prediction(before, x), None,
+                                                       WARM_WIDTH / NS)
+                    found = labelled(found, name)
+                    kept = found if kept is None else worse(kept, found)
+                results.append(kept)
     counted = ngspice.runs(simulator)
     if counted is not None:
         extra["runs"] = counted
@@ -275,6 +370,10 @@ def check_seed(seed, index_1, index_2):
         axes = [[float(value) for value in seed[name]] for name in ("index_1", "index_2")]
         found = {(float(point["clock_transition"]), float(point["data_transition"])):
                  {key: float(point[key]) for key in SEED_KEYS} for point in seed["points"]}
+        named = {(float(point["clock_transition"]), float(point["data_transition"])):
+                 point["state"] for point in seed["points"] if "state" in point}
+        if any(not isinstance(name, str) for name in named.values()):
+            raise ValueError(f"a state is not a name ({sorted(set(map(repr, named.values())))})")
     except (KeyError, TypeError, ValueError) as error:
         raise CharacterisationError(f"seed is garbled ({error!r})") from None
     for shipped, written in zip((index_1, index_2), axes):
@@ -294,11 +393,13 @@ def check_seed(seed, index_1, index_2):
     if missing or len(found) != len(grid):
         raise CharacterisationError(f"seed points do not fill its axes (missing {missing})")
     return {"index_1": axes[0], "index_2": axes[1], "points": [found[point] | {
-        "clock_transition": point[0], "data_transition": point[1]} for point in grid]}
+        "clock_transition": point[0], "data_transition": point[1]} | (
+        {"state": named[point]} if point in named else {}) for point in grid]}
 
 
-def delay_point(simulator, bench, output, clock_transition, load, thresholds):
-    deck = decks.delay_deck(bench, bench.data_pin, clock_transition, load)
+def delay_point(simulator, bench, output, clock_transition, load, thresholds, pin=None,
+                levels=None):
+    deck = decks.delay_deck(bench, pin or bench.data_pin, clock_transition, load, levels=levels)
     return ngspice.measure(simulator, deck.text, deck.vectors,
                            lambda data: delay_figures(bench, deck, data, output, clock_transition,
                                                       load, thresholds))
@@ -333,14 +434,34 @@ def delay_table(simulator, bench, description, header, task, only=None):
     thresholds = {sense: (header[f"slew_lower_threshold_pct_{sense}"] / 100,
                           header[f"slew_upper_threshold_pct_{sense}"] / 100)
                   for sense in ("rise", "fall")}
-    tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    # every legal side state is run, and each edge keeps the slowest, with its transition
+    states = (description.arc_delay_states() if hasattr(description, "arc_delay_states")
+              else [(bench.data_pin, None)])
+    several = len(states) > 1
+    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    tables = {name: [] for name in names + (("rise_state", "fall_state") if several else ())}
     for clock_transition in chosen(index_1, only):
         rows = {name: [] for name in tables}
-        for load in index_2:
-            figures = delay_point(simulator, bench, output, clock_transition * NS, load * PF,
-                                  thresholds)
-            for name in tables:
-                rows[name].append(figures[name] / NS)
+        # a state at a time, so that the held levels change by alter and the switched pin by
+        # a reload only between states
+        found = {(pin, state): [delay_point(simulator, bench, output, clock_transition * NS,
+                                            load * PF, thresholds, pin,
+                                            state.as_dict() if state else None)
+                                for load in index_2]
+                 for pin, state in states}
+        for at, load in enumerate(index_2):
+            kept = {}
+            for pin, state in states:
+                figures = found[pin, state][at]
+                for sense in ("rise", "fall"):
+                    if sense not in kept or figures[f"cell_{sense}"] > kept[sense][0][f"cell_{sense}"]:
+                        kept[sense] = (figures, f"{pin}:{state.name}" if state else pin)
+            for sense in ("rise", "fall"):
+                figures, name = kept[sense]
+                rows[f"cell_{sense}"].append(figures[f"cell_{sense}"] / NS)
+                rows[f"{sense}_transition"].append(figures[f"{sense}_transition"] / NS)
+                if several:
+                    rows[f"{sense}_state"].append(name)
         for name in tables:
             tables[name].append(rows[name])
     return {"output": output, "related_pin": description.clock, "index_1": index_1,
@@ -380,12 +501,16 @@ def async_table(simulator, bench, description, header, task, only=None):
                   for sense in ("rise", "fall")}
     sense = "fall" if kind == "clear" else "rise"
     names = (f"cell_{sense}", f"{sense}_transition")
+    # a scan cell holds its other pins at the levels of its first clock-to-output state
+    states = description.arc_delay_states() if hasattr(description, "arc_delay_states") else []
+    levels = states[0][1].as_dict() if states and states[0][1].levels else None
     figures = {state: {name: [] for name in names} for state in sidestates.CLOCK_STATES}
     for transition in chosen(index_1, only):
         rows = {state: {name: [] for name in names} for state in sidestates.CLOCK_STATES}
         for load in index_2:
             for state in sidestates.CLOCK_STATES:
-                deck = decks.asynchronous_deck(bench, pin, kind, transition * NS, load * PF, state)
+                deck = decks.asynchronous_deck(bench, pin, kind, transition * NS, load * PF, state,
+                                               levels=levels)
                 measured = ngspice.measure(
                     simulator, deck.text, deck.vectors,
                     lambda data, deck=deck: async_figures(bench, deck, data, thresholds))
@@ -395,6 +520,7 @@ def async_table(simulator, bench, description, header, task, only=None):
             for name in names:
                 figures[state][name].append(rows[state][name])
     data = {"kind": kind, "pin": pin, "output": arc["output"], "related_pin": pin,
+            **({"held": levels} if levels else {}),
             "timing_type": kind,
             "timing_sense": "positive_unate" if kind == "clear" else "negative_unate",
             "index_1": index_1, "index_2": index_2, "clock_figures": figures}
@@ -405,7 +531,8 @@ def async_table(simulator, bench, description, header, task, only=None):
 
 
 # the figures of a delay or asynchronous table that come a row of index_1 at a time
-ROW_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "clock_figures")
+ROW_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_state",
+            "fall_state", "clock_figures")
 
 
 def joined(parts, key):

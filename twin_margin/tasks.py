@@ -53,7 +53,7 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
                                            points, mode, seed, kit_criterion)
             if mode == "seeded":
                 data["seeded_from"] = seeds_file.origin(seeds, kit, corner_name)
-            data.update(tables.side_state_fields(description))
+            data.update(tables.side_state_fields(description, task[2]))
         elif task[0] == "delay":
             data = tables.delay_table(simulator, bench, description, header, task, only)
             data.update(tables.side_state_fields(description))

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import BUILD, ROOT, CharacterisationError
-from . import bracket, corners, kits, ngspice, pending, release, tables, validate
+from . import bracket, cells, corners, kits, ngspice, pending, release, tables, validate
 from .bracket import interpolate
 from .ngspice import COUNTS, counting
 from .search import Arc, Search
@@ -63,10 +63,11 @@ def clock_to_q(library, cell, expect, clock_transition, load):
     raise CharacterisationError(f"{cell}: the library has no clock-to-Q table {name}")
 
 
-def direct(simulator, bench, table, clock_transition, data_transition, estimate, nominal=None):
-    """Pushout offset at one point, measured by bracket around the interpolated table value, on
-    the shared nominal of its row when there is one."""
-    arc = Arc(table.kind, table.pin, table.sense)
+def direct(simulator, bench, table, clock_transition, data_transition, estimate, nominal=None,
+           state=None):
+    """Pushout offset at one point in one side state, measured by bracket around the
+    interpolated table value, on the shared nominal of its row when there is one."""
+    arc = Arc(table.kind, table.pin, table.sense, state)
     search = Search(simulator, bench, arc, clock_transition * NS, data_transition * NS,
                     fraction=table.fraction,
                     estimate=estimate if nominal is None else nominal.estimate)
@@ -106,10 +107,16 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
         # each row's nominal starts from the library's own clock-to-Q at its clock transition
         def estimate(x):
             return clock_to_q(library, cell, expect, x, tables.CONSTRAINT_LOAD)
-        nominals = tables.Nominals(simulator, bench, Arc(table.kind, table.pin, table.sense),
-                                   table.fraction, max(table.index_2), estimate)
+        # a table of several side states holds the worse of them, so each is measured
+        states = cells.read(kits.kit(kit), corners.REFERENCE, bench.cell).pin_states(table.pin)
+        nominals = {state: tables.Nominals(simulator, bench,
+                                           Arc(table.kind, table.pin, table.sense, state),
+                                           table.fraction, max(table.index_2), estimate)
+                    for state in states}
         for x, y in points(table.index_1, table.index_2):
-            rows.append(direct(simulator, bench, table, x, y, estimate(x), nominals(x)))
+            found = [direct(simulator, bench, table, x, y, estimate(x), nominals[state](x), state)
+                     for state in states]
+            rows.append(max(found, key=lambda measured: measured.direct))
     except CharacterisationError as error:
         return rows, f"{cell} {arc}: {error}", ngspice.runs(simulator)
     return rows, None, ngspice.runs(simulator)

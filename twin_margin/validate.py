@@ -15,6 +15,7 @@ SPICEINIT = "\n".join(line.replace("set ", "set ", 1) for line in SETTINGS) + "\
 GROUPS = {"setup_rising": "setup", "hold_rising": "hold",
           "setup_falling": "setup", "hold_falling": "hold"}
 SENSES = {"rise_constraint": "rise", "fall_constraint": "fall"}
+SIDE = re.compile(r"^(vside_\S+)\s+\S+\s+0\s+(\S+)$", re.IGNORECASE)
 RESULT = re.compile(r"^(p\d+_(?:nominal|pushed))\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
 
 
@@ -166,9 +167,14 @@ def batch_deck(kit, corner_name, cell, runs, constraint_step=None):
         if circuit is None:
             hold = decks.constraint_deck(bench, "hold", point.pin, point.sense, 0.0, 1e-9, 1e-10,
                                          point.clock_transition * 1e-9, point.data_transition * 1e-9,
-                                         1e-15)
+                                         1e-15, getattr(first, "state", None))
             circuit = [line for line in split_deck(hold.text)[0]]
             circuit[0] = f"* twin-margin pushout re-simulation: {cell} at {corner_name}"
+        # the side sources of a point's own state, which may differ from the first point's
+        for line in lines:
+            side = SIDE.match(line)
+            if side:
+                control.append(f"alter {side.group(1).lower()} = {side.group(2)}")
         control.append(f"alter @vclk[pwl] = [ {pwl_values(sources['vclk'])} ]")
         control.append(f"alter @vdata[pwl] = [ {pwl_values(sources['vdata'])} ]")
         back = pwl_values(sources["vreturn"]) if "vreturn" in sources else "0 0"
@@ -255,8 +261,8 @@ def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PEN
                 missing.append(f"{cell} {arc}: the written axes lack the shipped points {lacking}")
                 continue
             if bench is None:
-                bench = tables.bench_for(kit, cell, corner_name, "extracted",
-                                         constraint_step=constraint_step)[0]
+                bench, description = tables.bench_for(kit, cell, corner_name, "extracted",
+                                                      constraint_step=constraint_step)
             runs, points = [], []
             for i, clock in enumerate(table.index_1):
                 for j, data in enumerate(table.index_2):
@@ -264,9 +270,11 @@ def prepare(kit, corner_name, library_path, cell_names, pending_list=pending.PEN
                                   table.values[i][j], table.fraction)
                     record, entry = search_record(kit, corner_name, point)
                     arguments = (bench, point.kind, point.pin, point.sense)
+                    state = (tables.state_of(description, point.pin, entry["state"])
+                             if "state" in entry else None)
                     timing = (entry["lead"] * 1e-9, entry["estimate"] * 1e-9,
                               point.clock_transition * 1e-9, point.data_transition * 1e-9,
-                              record["load"] * 1e-12)
+                              record["load"] * 1e-12, state)
                     runs.append((point, decks.constraint_deck(*arguments, entry["lead"] * 1e-9,
                                                               *timing), "nominal"))
                     runs.append((point, decks.constraint_deck(*arguments, point.offset * 1e-9,
