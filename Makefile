@@ -14,10 +14,16 @@ SAMPLE_CELLS = $(SAMPLE_CELLS_$(KIT))
 SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
 
 # the release, committed in lib/ and signed off without rebuilding
-RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2
+RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2 sdfrtp_1 dfrtn_1
 RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
 RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60 ss_150C_1v60
 RELEASE_KITS = hd hdll
+# cells not yet built at a corner, each on signoff/pending by its full key
+UNBUILT_hd_ss_150C_1v60 = sdfrtp_1 dfrtn_1
+cells_at = $(filter-out $(UNBUILT_$(KIT)_$(1)),$(RELEASE_CELLS_$(KIT)))
+# the cells that every corner holds, and the others a corner at a time
+COMMON_CELLS = $(foreach cell,$(RELEASE_CELLS_$(KIT)),$(if $(strip $(foreach corner,$(RELEASE_CORNERS),$(filter $(cell),$(UNBUILT_$(KIT)_$(corner))))),,$(cell)))
+OTHER_CELLS = $(filter-out $(COMMON_CELLS),$(RELEASE_CELLS_$(KIT)))
 COMMIT = $(shell $(PYTHON) -c 'import twin_margin; print(twin_margin.provenance())')
 
 # refined axes and offsets of the release, from which the sample is searched again
@@ -41,7 +47,7 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: sample characterise libraries fragments merged validate validate-fault unseen sample-copy fault-search \
-	fault-latch report libs release-kit test clean study study-characterise study-libraries plain
+	fault-latch fault-scan fault-edge report libs release-kit release-corner release-checks test clean study study-characterise study-libraries plain
 
 sample: characterise
 	$(MAKE) libraries
@@ -80,6 +86,17 @@ fault-latch:
 	$(TM) liberty --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
 	$(TM) merge --kit hd --cell dfxtp_1 --corner tt_025C_1v80 --made-by "make fault-latch"
 
+# the side-state and edge faults search one point of one arc of a new cell at tt, where a
+# wrong state or edge leaves Q without the transition that the search needs
+FAULT_POINT = 0.01:0.01
+FAULT = TWIN_MARGIN_BUILD=build/fault $(TM)
+
+fault-scan:
+	$(FAULT) characterise --kit hd --cell sdfrtp_1 --corner tt_025C_1v80 --arc setup_SCD_rise --points $(FAULT_POINT) --jobs 1
+
+fault-edge:
+	$(FAULT) characterise --kit hd --cell dfrtn_1 --corner tt_025C_1v80 --arc setup_D_rise --points $(FAULT_POINT) --jobs 1
+
 sample-copy:
 	mkdir -p lib/sample
 	cp $(foreach corner,$(SAMPLE_CORNERS),$(BUILD)/lib/sky130_fd_sc_$(KIT)__$(corner).lib) lib/sample/
@@ -92,14 +109,24 @@ libs:
 	for kit in $(RELEASE_KITS); do $(MAKE) release-kit KIT=$$kit || exit 1; done
 
 release-kit:
-	$(TM) characterise --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) --refine --seeds $(SEEDS)
-	$(TM) liberty --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)"
-	$(TM) merge --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir lib
-	$(TM) seeds --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --made-by "make libs at commit $(COMMIT)" --out-dir $(SEEDS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(COMMON_CELLS)) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) --refine --seeds $(SEEDS)
+	$(foreach corner,$(RELEASE_CORNERS),$(if $(filter-out $(COMMON_CELLS),$(call cells_at,$(corner))),\
+		$(TM) characterise --kit $(KIT) $(call cells,$(filter-out $(COMMON_CELLS),$(call cells_at,$(corner)))) --corner $(corner) \
+			--jobs $(JOBS) --refine --seeds $(SEEDS) &&)) true
+	$(foreach corner,$(RELEASE_CORNERS),$(MAKE) release-corner CORNER=$(corner) &&) true
 	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS)) --out-dir reports/$(KIT)
-	$(TM) unseen --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \
+	$(foreach corner,$(RELEASE_CORNERS),$(MAKE) release-checks CORNER=$(corner) &&) true
+
+# the library, seeds, unseen points and pushout figures of one corner, of the cells built there
+release-corner:
+	$(TM) liberty --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --made-by "make libs at commit $(COMMIT)"
+	$(TM) merge --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --made-by "make libs at commit $(COMMIT)" --out-dir lib
+	$(TM) seeds --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --made-by "make libs at commit $(COMMIT)" --out-dir $(SEEDS)
+
+release-checks:
+	$(TM) unseen --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --jobs $(JOBS) \
 		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.unseen.md
-	$(TM) validate --kit $(KIT) $(call cells,$(RELEASE_CELLS_$(KIT))) $(call corners,$(RELEASE_CORNERS)) --jobs $(JOBS) \
+	$(TM) validate --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --jobs $(JOBS) \
 		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.pushout.md
 
 test:

@@ -570,3 +570,56 @@ def test_groups_stating_two_degrade_percentages():
         pin ("Q") {''', hold, 1)
     with pytest.raises(CharacterisationError, match=r"state violation_delay_degrade_pct \[5.0, 10.0\]"):
         cells.describe(small(text), "small_flop")
+
+
+# the shipped groups' timing_type, when and sdf_cond
+
+WHEN = SMALL_FLOP.replace('timing_type : "setup_rising";',
+                          'timing_type : "setup_rising";\n                when : "!D";\n'
+                          '                sdf_cond : "D == 1\'b0";')
+
+
+def constraint_group_lines(text):
+    from twin_margin import liberty
+    described = cells.describe(small(text), "small_flop")
+    table = liberty.Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5], [[0.1] * 3] * 3)
+    lines = liberty._cell_lines(small(text), described, 5.0, {},
+                                {("D", "setup"): ({"rise": table}, 0.05, ("SIDE", "SIDE == 1"))},
+                                {}, {})
+    return "\n".join(lines)
+
+
+def test_shipped_when_on_a_constraint_is_written():
+    text = constraint_group_lines(WHEN)
+    assert 'when : "!D";' in text and 'sdf_cond : "D == 1\'b0";' in text
+    assert "SIDE" not in text
+
+
+def test_constraint_without_a_shipped_when_takes_its_side_state():
+    text = constraint_group_lines(SMALL_FLOP)
+    assert 'when : "SIDE";' in text and 'sdf_cond : "SIDE == 1";' in text
+
+
+def test_timing_types_come_from_the_shipped_groups():
+    falling = SMALL_FLOP.replace('"setup_rising"', '"setup_falling"').replace(
+        '"rising_edge"', '"falling_edge"').replace('clocked_on : "CLK";', 'clocked_on : "!CLK";')
+    cell = cells.describe(small(falling), "small_flop")
+    assert (cell.timing_type("D", "setup"), cell.timing_type("Q", "delay")) == (
+        "setup_falling", "falling_edge")
+    assert 'timing_type : "setup_falling";' in constraint_group_lines(falling)
+
+
+def test_two_timing_types_of_one_check_fail_by_name():
+    both = SMALL_FLOP.replace('pin ("Q") {', '''pin ("Q") {''').replace(
+        '''            }
+        }
+        pin ("Q")''', '''            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_falling";
+            }
+        }
+        pin ("Q")''')
+    with pytest.raises(CharacterisationError, match="pin D: setup groups of setup_rising and "
+                                                    "setup_falling"):
+        cells.describe(small(both), "small_flop")
