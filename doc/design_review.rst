@@ -962,3 +962,119 @@ with what was done about each.
        ``missing`` rows of hdll. The comparison states that the models
        extrapolate at both target corners.
      - ``signoff/pending``, doc/corners_release.rst.
+
+Review of the scan and falling-edge cells
+-----------------------------------------
+
+The changes of the landing that builds sdfrtp_1 and dfrtn_1 of hd were read in
+a fresh review that had the specification and the changed plan only: side
+states derived from ``next_state``, the choice among states, clock-to-Q over
+every state, the falling edge, the ``when`` rule, the release of five cells
+beside a corner that holds three, and the two faults. Its eleven findings stand
+below with what was done about each.
+
+.. list-table:: Findings of the review of the scan and falling-edge cells
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 47
+     - The cache could serve one side state's runs to another.
+     - setup_D_rise of sdfrtp_1 in ``!SCD&!SCE`` and ``SCD&!SCE`` differ only
+       in a held level that ``alter`` sets.
+     - high
+     - No fault: the key hashes the whole deck text, which holds each held
+       pin as a DC source line with its level. ``alter`` changes only the
+       loaded session.
+     - tests/test_cache.py (two states of one arc, two keys).
+   * - 48
+     - Where no state is kept alone, the probes of refinement run on one state.
+     - The two states of SCE cross inside the grid, and the greater of the two
+       between the points is never probed.
+     - high
+     - Not built. The unseen-point check measures every state at each unseen
+       point and holds the greater to 3 ps, so a crossing that the probes
+       miss fails that gate and withholds the arc. Probing the greater of the
+       states is left open.
+     - Validation (Unseen points of the release), the reports of sdfrtp_1.
+   * - 49
+     - A state is kept alone on a lead below the search's resolution.
+     - D of sdfrtp_1: the two SCD levels differ by 0.001 ps at the corners.
+     - medium
+     - Kept as the method states it. Where two states lie within the
+       resolution at all four corners, either serves; a state that is greater
+       only inside the grid is held by the unseen-point check, which measures
+       both.
+     - tests/test_side_states.py (a tie keeps both).
+   * - 50
+     - A seeded rebuild searches each point in its recorded state only.
+     - Models or netlists change and the other state becomes the greater.
+     - medium
+     - Not built. A seed is taken only for the netlist kind and models that
+       made it. A rebuild from the seeds keeps each point's state, and the
+       unseen points, which measure every state, are where a flipped state
+       would show. Comparing the states again at the corners of a seeded
+       rebuild is left open.
+     - tests/test_side_states.py (the state of each seeded point).
+   * - 51
+     - The reference of the inverting SCE state could be borrowed.
+     - SCE rising with D high and SCD low, where Q falls.
+     - high
+     - No fault: each state's search takes its own nominal run, with the Q
+       edge of its own state, so each has its own reference.
+     - tests/test_ngspice.py (the inverting state's deck expects Q to fall).
+   * - 52
+     - States are chosen by pushout alone.
+     - The pass-fail offset of the other state is the greater.
+     - low
+     - Kept: the library writes the pushout alone. The report gives pass-fail
+       of the kept state and names it.
+     - reports/hd/CORNER.md.
+   * - 53
+     - Invented ``when`` and compound ``sdf_cond`` on hd groups.
+     - ``RESET_B&!SCE`` on D of sdfrtp_1; the SDF 3.0 grammar of a timing
+       check condition takes one pin, not a compound.
+     - medium
+     - The shipped ``when`` is copied wherever the shipped group has one. hd
+       states none, so its groups carry the levels of the searched states,
+       as the architecture writes side states on scan and reset cells. A
+       compound ``sdf_cond`` on a constraint group is left open until SDF is
+       written and read (``unbuilt:sdf-spef``). The clear groups carry the
+       clock level alone.
+     - tests/test_cells.py (a shipped ``when`` on a constraint and none).
+   * - 54
+     - The transition of clock-to-Q is taken from the slowest delay's state.
+     - Another state has the larger rise_transition.
+     - low
+     - Kept, as signoff times a delay in the slowest state of its ``when``.
+       The states share the output stage, so their transitions differ little.
+     - Signoff's arcs check of hd_release.
+   * - 55
+     - The warm start of the second state may not bracket its crossing.
+     - The second state's pushout lies far from the first state's.
+     - low
+     - No fault: every search simulates both ends of its bracket and widens
+       it fourfold while an end misbehaves (Characterisation method,
+       Searches).
+     - tests/test_search_logic.py.
+   * - 56
+     - The edge fault might not fail.
+     - Q changes at the next falling edge, inside the window.
+     - medium
+     - The patched deck was run: at the lead of 1.9, 3.7 and 7.3 ns Q does
+       not transition after the measured rising edge, and the search fails.
+     - Validation (SCD side state and falling edge).
+   * - 57
+     - Twins and corners of the new cells are not all named.
+     - hdll sdfrtp_1; sdfrtp_1 and dfrtn_1 of hd at ss_150C_1v60.
+     - low
+     - Each stands on ``signoff/pending``: ``unbuilt:cells``, the
+       ``missing`` rows of hdll dfxtp_1 and dfrtn_1, and the two
+       ``hd_release:liberty:CELL/ss_150C_1v60/present`` rows, which signoff
+       allows at a release and which carry no accuracy figure.
+     - ``signoff/pending``.

@@ -221,10 +221,74 @@ and clock-to-Q arcs of such a cell carry it as ``when`` and ``sdf_cond``
 (``RESET_B`` and ``RESET_B == 1'b1``). A cell whose group has an asynchronous
 pin or arc but no matching attribute fails by name.
 
-A deck drives one data pin, so every other input that the ``next_state`` of the
-``ff`` group names must be held by a ``clear`` or ``preset`` attribute. Scan and
-enable flops (sdfrtp, edfxtp), whose ``next_state`` also names SCD and SCE or
-DE, are refused with those pins in the message until they are built.
+Side states
+~~~~~~~~~~~
+
+Every other input that the ``next_state`` of the ``ff`` group names is held at
+a level in each synchronous deck. The levels follow from ``next_state``: a
+side state of a constrained pin is a setting of the other pins at which
+``next_state`` follows the pin, as its level or as its complement, and the
+deck expects Q to take the captured value of that state. An input that neither
+``next_state`` nor a ``clear`` or ``preset`` attribute names has no held level
+and is refused by name, as is a ``next_state`` that names the cell's own state
+(an enable flop such as edfxtp) or that cannot be read.
+
+.. list-table:: Side states of sdfrtp_1 (``next_state`` ``(D&!SCE) | (SCD&SCE)``)
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - arc
+     - searched states
+     - ``when`` of the written group
+   * - D setup and hold
+     - ``!SCD&!SCE`` and ``SCD&!SCE``
+     - ``RESET_B&!SCE``
+   * - SCD setup and hold
+     - ``!D&SCE`` and ``D&SCE``
+     - ``RESET_B&SCE``
+   * - SCE setup and hold
+     - ``!D&SCD`` (Q follows SCE) and ``D&!SCD`` (Q takes its complement)
+     - ``RESET_B``
+   * - clock to Q
+     - D switching in ``!SCD&!SCE`` and ``SCD&!SCE``, SCD switching in
+       ``!D&SCE`` and ``D&SCE``
+     - ``RESET_B``
+   * - RESET_B to Q
+     - D at the loaded level, SCD and SCE low, the clock low and high
+     - ``!CLK`` and ``CLK``
+
+Where a constraint arc has two states, both are searched at the four corner
+points of the shipped axes. A state whose pushout is the greater at all four is
+searched alone at every other point; otherwise both are searched at every point
+and the greater pushout is kept. A refined table follows the state that was the
+greater at more of the four points (the first on a tie): its probes and splits
+come from that state, and the other state is then searched at every written
+point, warm-started from the first state's offsets. Each point of the result
+file names its state, and the report gives the four-point searches, the state
+kept alone or the greater at each point, and the state of every point in its
+CSV. Clock-to-Q runs every state of the table and keeps, for each edge, the
+slower delay with its own transition. Held levels change between runs by
+``alter`` of their DC sources, so the circuit is reloaded only when the
+switched pin changes.
+
+A ``when`` and ``sdf_cond`` of the shipped group are written where the shipped
+group of the arc states one. Where it states none, as in every timing group of
+hd, the group carries the levels that all its searched states share, with the
+asynchronous pins. hdll splits its clock-to-Q and clear groups by ``when`` on
+D (and on SCD and SCE in sdfrtp_1); the written library keeps one group of the
+slowest state for each, which stands on ``signoff/pending``.
+
+Falling edge
+~~~~~~~~~~~~
+
+The active edge is read from ``clocked_on``: ``CLK`` is the rising edge of CLK
+and ``!CLK_N`` the falling edge of CLK_N; any other expression fails by name.
+Every deck starts the clock at its inactive level, so each offset, nominal run
+and clock-to-Q of dfrtn_1 is measured from a falling edge of CLK_N, and the
+groups take the shipped ``timing_type`` (``setup_falling``, ``hold_falling``,
+``falling_edge``). The clock state of an asynchronous deck is the level of the
+clock pin itself, so the clear group of dfrtn_1 taken with CLK_N low carries
+``when`` ``!CLK_N``.
 
 .. list-table:: Quantities
    :header-rows: 1
@@ -759,9 +823,13 @@ fractions, and asynchronous results that lack either clock state are refused.
    * - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
      - the capacitance results, ``capacitance`` being the mean of both edges
    * - ``setup_rising`` and ``hold_rising`` groups (``setup_falling`` and
-       ``hold_falling`` for a falling-edge cell)
+       ``hold_falling`` for a falling-edge cell), with the shipped group's
+       ``timing_type``
      - the pushout offsets, in ``rise_constraint`` for a rising constrained pin
        and ``fall_constraint`` for a falling one
+   * - ``when`` and ``sdf_cond``
+     - the shipped group's where it states one, else the held levels of the
+       arc's side states (Side states)
    * - ``violation_delay_degrade_pct``
      - the fraction in percent, in every constraint group
    * - ``rising_edge`` (or ``falling_edge``) group, ``non_unate``
@@ -895,6 +963,12 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
      - ``make libs``
      - ``signoff/hd_release.toml``
    * - release
+     - hd
+     - sdfrtp_1, dfrtn_1
+     - tt_025C_1v80, ss_n55C_1v60
+     - ``make libs``
+     - ``signoff/hd_release.toml``
+   * - release
      - hdll
      - dfrtp_4, dfstp_2
      - tt_025C_1v80, ss_n55C_1v60, ss_150C_1v60
@@ -902,7 +976,11 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
      - ``signoff/hdll_release.toml``
 
 The release libraries are committed in ``lib/`` with their reports and are
-signed off without being rebuilt. Each names in its ``comment`` the command and
+signed off without being rebuilt. A cell not yet built at a corner is named in
+the Makefile (``UNBUILT_KIT_CORNER``) and left out of that corner's library,
+and, because signoff judges every cell of a configuration at each of its
+corners, it stands on ``signoff/pending`` as
+``hd_release:liberty:CELL/CORNER/present``. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
 characterisation reads has changed since that commit, or when its commit had
 uncommitted changes. The sources are found by following the imports of the
@@ -997,7 +1075,7 @@ Not yet built
 -------------
 
 The parts below are not yet built, and each stands on ``signoff/pending``:
-sdfrtp_1 and dfrtn_1 (scan cells are refused until then), the remaining target
-corners, timed paths,
+sdfrtp_1 of hdll, sdfrtp_1 and dfrtn_1 of hd at ss_150C_1v60, the split
+clock-to-Q and clear groups of hdll, the remaining target corners, timed paths,
 Yosys mapping, SDF and SPEF, recovery and removal, Monte Carlo, and the twins
 page.

@@ -62,6 +62,41 @@ the same command at commit 05bc4b1), the -55 C lookup is a hit, each cached figu
 the 25 C one and lies 0.54 % to 5.6 % from the direct run, and the check prints
 ``CACHE CHECK FAIL``. The clean tree prints ``CACHE CHECK PASS``.
 
+SCD side state and falling edge
+-------------------------------
+
+Two faults guard the side states and the active edge of the new cells. Each is
+a patch on ``cells.describe`` whose first line says that it is a deliberate
+test bug, and each is caught by the search's own check that Q transitions at
+the lead (Characterisation method, Lead and flatness). Their commands search
+one arc of one cell at one point, clock and data transition 0.01 ns, at
+tt_025C_1v80, so that they add seconds to CI and no characterisation. The
+figures below were made by ``make fault-scan`` and ``make fault-edge`` on a
+clone of commit 6bd1f5e, and again with each patch applied to its own copy.
+
+.. list-table:: Faults of the new cells
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - fault
+     - patch and command
+     - clean tree
+     - with the patch
+   * - the SCD search holds SCE low
+     - ``tests/faults/scan_side_state_sce_low.patch``, ``make fault-scan``
+       (sdfrtp_1 setup_SCD_rise)
+     - both states searched; ``!D&SCE`` kept alone at 303.16 ps, ``D&SCE``
+       301.33 ps
+     - in ``!D&!SCE`` Q holds D and does not transition at the lead of 1.9,
+       3.7 or 7.3 ns; the arc fails and the command prints ``FAILED``
+   * - the falling edge taken as rising
+     - ``tests/faults/falling_edge_taken_as_rising.patch``, ``make fault-edge``
+       (dfrtn_1 setup_D_rise)
+     - -19.45 ps, nominal clock-to-Q 387.52 ps from the falling edge of CLK_N
+     - the measured edge is a rising edge of CLK_N, at which the cell captures
+       nothing, so Q does not transition at the lead of 1.9, 3.7 or 7.3 ns; the
+       arc fails and the command prints ``FAILED``
+
 Latch transistor length
 -----------------------
 

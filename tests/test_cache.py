@@ -478,3 +478,13 @@ def test_the_two_model_sets_never_share_an_entry(tmp_path):
 def test_unknown_model_set_is_refused():
     with pytest.raises(CharacterisationError, match="unknown device model set 'nokit'"):
         decks.models_path("nokit")
+
+
+def test_side_states_of_one_arc_have_their_own_keys():
+    bench, description = tables.bench_for("hd", "sky130_fd_sc_hd__sdfrtp_1", TT, "extracted")
+    texts = [decks.constraint_deck(bench, "setup", "D", "rise", 1e-9, 1e-9, 3e-10, TRANSITION,
+                                   TRANSITION, LOAD, state).text
+             for state in description.pin_states("D")]
+    assert [line for line in texts[0].splitlines() if line.startswith("vside_scd")] == [
+        "vside_scd scd 0 0"]
+    assert cache.key(texts[0], VERSION, []) != cache.key(texts[1], VERSION, [])

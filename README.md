@@ -40,7 +40,8 @@ pushout point in one batch ngspice run per table, and `make report` writes
 reports in `reports/` are written by `make libs` alone, from the release's results.
 
 `make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of hdll,
-at tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60) into `lib/` with refined constraint axes. A table that has a
+at tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60, and the scan flop sdfrtp_1 and the falling-edge
+flop dfrtn_1 of hd at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a
 committed seed is searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
 the reports, the unseen-point reports (`reports/KIT/CORNER.unseen.md`) and the pushout
 re-simulation reports (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each
@@ -78,7 +79,9 @@ A corner's supply must lie within those of the kit's shipped corners (1.28 V to 
 1.44 V to 1.95 V for hdll), `--fraction` within (0, 0.5] and `--jobs` at 1 or more, or the command
 stops with exit status 2 and names the value. A corner without a constraint step study (every
 corner but tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60) needs `--constraint-step PS` in `characterise`,
-`unseen` and `validate`. Scan and enable flops are refused until they are built.
+`unseen` and `validate`. Scan flops are searched in the side states that their `next_state`
+gives (Characterisation method, Side states); a cell with an input that no level holds, or whose
+`next_state` names its own state (enable flops), is refused by name.
 
 ## Environment
 
