@@ -337,3 +337,23 @@ def test_short_report_of_an_extrapolated_corner_says_so(tmp_path, corner, noted)
 def test_short_report_of_a_garbled_corner_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="corner name"):
         validate.write_summary(tmp_path / "a.md", LIBRARY, "ss_hot", [row(0.001)], [], [], True)
+
+
+def test_batch_of_two_side_states_sets_each_point_s_held_levels():
+    from twin_margin import decks
+    scan = "sky130_fd_sc_hd__sdfrtp_1"
+    bench, description = tables.bench_for("hd", scan, "tt_025C_1v80", "extracted")
+    runs = []
+    for state in description.pin_states("SCE"):
+        deck = decks.constraint_deck(bench, "setup", "SCE", "rise", 0.2e-9, 1e-9, 3e-10, 1e-11,
+                                     1e-11, 5e-16, state)
+        runs.append((Point(scan, "setup", "SCE", "rise", 0.01, 0.01, 0.2, 0.05), deck, "pushed"))
+    text = validate.batch_deck("hd", "tt_025C_1v80", scan, runs)
+    control = text.split(".control")[1].splitlines()
+    first, second = (control.index(f"alter vside_{pin} = {level}") for pin, level in
+                     (("d", "0"), ("d", "1.8")))
+    assert first < second
+    assert "alter vside_scd = 1.8" in control[:first + 3]
+    assert "alter vside_scd = 0" in control[second - 2:]
+    # the inverting state measures Q falling
+    assert "fall=last" in [line for line in control if line.startswith("meas")][1]
