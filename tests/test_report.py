@@ -1,5 +1,6 @@
 import csv
 import json
+from pathlib import Path
 
 import pytest
 
@@ -282,6 +283,34 @@ def test_delay_states_name_the_side_state_and_both_clock_states(tmp_path):
     assert states[1].endswith("an arc with the clock low and one with the clock high")
 
 
+def test_delay_states_of_a_scan_cell_name_every_state_and_the_kept_ones(tmp_path):
+    from twin_margin import cells, kits
+    scan = cells.read(kits.kit("hd"), "tt_025C_1v80", "sky130_fd_sc_hd__sdfrtp_1")
+    (tmp_path / "delay_Q.json").write_text(json.dumps({
+        "side_state": {"RESET_B": 1}, "rise_state": [["D:SCD&!SCE", "SCD:D&SCE"]],
+        "fall_state": [["SCD:D&SCE", "SCD:D&SCE"]]}))
+    text = report.delay_states(scan, tmp_path)[0]
+    assert text.startswith("CLK to Q: RESET_B high, the slowest of 4 states")
+    assert "SCD switching in !D&SCE" in text
+    assert text.endswith("kept: D:SCD&!SCE, SCD:D&SCE)")
+
+
+def test_report_names_the_state_of_each_point_and_the_pick():
+    arc = report.Arc("SCE", "setup", "rise", "RESET_B high", 0.05, "extracted", ("", ""),
+                     [[report.Point(0.01, 0.01, 0.3, 0.2, 0.3, 0.315, "D&!SCD")]])
+    assert arc.state_of(arc.smallest) == "RESET_B high; D&!SCD"
+
+
+@pytest.mark.parametrize("pick", [{"states": ["a"], "alone": None, "points": [{}]},
+                                  {"states": ["a", "b"], "alone": "c", "points": [{}]},
+                                  {"states": ["a", "b"], "alone": None,
+                                   "points": [{"clock_transition": 0.01, "data_transition": 0.01,
+                                               "a": 0.1, "b": "x"}]}])
+def test_garbled_side_state_pick_fails(pick):
+    with pytest.raises(CharacterisationError, match="not a pick of states"):
+        report._pick({"side_states": pick}, Path("case.json"))
+
+
 @pytest.mark.parametrize("figures", [[["low"]], "high", {}, {"low": {"cell_fall": [[0.3]]}}])
 def test_garbled_clock_figures_fail(tmp_path, figures):
     (tmp_path / "clear_RESET_B.json").write_text(json.dumps({"clock_figures": figures}))
@@ -355,7 +384,6 @@ def test_committed_spread_serves_every_released_target_corner(kit):
 
 
 def test_cost_of_a_refined_table_is_the_sum_of_its_parts():
-    from pathlib import Path
     from twin_margin import report
     runs = {"nominal": {"requested": 8, "simulated": 8, "served": 0, "retried": 0},
             "grid": {"requested": 700, "simulated": 690, "served": 10, "retried": 2}}
@@ -373,7 +401,6 @@ def test_cost_of_a_refined_table_is_the_sum_of_its_parts():
                                   {"grid": {"requested": 1, "simulated": -1, "served": 0,
                                             "retried": 0}}, "many"])
 def test_garbled_runs_fail(runs):
-    from pathlib import Path
     from twin_margin import report
     with pytest.raises(CharacterisationError, match="not counts of each part"):
         report.cost_of({"runs": runs}, Path("setup_D_rise.json"), 9)

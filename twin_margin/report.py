@@ -222,10 +222,18 @@ def delay_states(described, folder: Path) -> list[str]:
         path = folder / f"delay_{output}.json"
         if not path.exists():
             continue
-        held = _side_state(_load(path), path)
-        states.append(f"{described.clock} to {output}: " + (
-            f"{held}, the only state in which the clock sets {output}" if held != "none"
-            else "no side state"))
+        data = _load(path)
+        held = _side_state(data, path)
+        text = (f"{held}, the only state in which the clock sets {output}" if held != "none"
+                else "no side state")
+        if "rise_state" in data:
+            searched = described.arc_delay_states()
+            found = sorted({name for key in ("rise_state", "fall_state")
+                            for row in _field(data, key, path) for name in row})
+            text = (f"{held}, the slowest of {len(searched)} states at each point and edge "
+                    f"({', '.join(f'{pin} switching in {state.name}' for pin, state in searched)}"
+                    f"; kept: {', '.join(found)})")
+        states.append(f"{described.clock} to {output}: {text}")
     for pin, arc in sorted(described.async_tables.items()):
         path = folder / f"{arc['kind']}_{pin}.json"
         if not path.exists():
