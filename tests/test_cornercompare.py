@@ -252,8 +252,8 @@ def test_the_committed_corners_give_a_row_per_cell_arc_and_slew_end(tmp_path):
     assert text.splitlines()[0].endswith("); do not edit")
     for kit in ("hd", "hdll"):
         shipped = (ROOT / "lib" / f"sky130_fd_sc_{kit}__{TT}.lib").read_text()
-        arcs = 2 * len(re.findall(r'timing_type : "(?:setup|hold)_rising"', shipped)) + \
-            2 * len(re.findall(r'timing_type : "rising_edge"', shipped))
+        arcs = 2 * len(re.findall(r'timing_type : "(?:setup|hold)_(?:rising|falling)"', shipped)) + \
+            2 * len(re.findall(r'timing_type : "(?:rising|falling)_edge"', shipped))
         table = text.split(f"of {kit} at the released corners")[1].split("\n\n")[1]
         rows = [re.split(r"\n\s+- ", row) for row in table.split("   * - ")[2:]]
         assert len(rows) == 2 * arcs

@@ -179,7 +179,9 @@ class Session:
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 PWL = re.compile(r"^(v\w+)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^(c\w+)\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
-LEVEL = re.compile(r"^(v\w+)\s+\S+\s+\S+\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+# the DC source of a held pin, whose level differs between side states; a supply is no such pin
+LEVEL = re.compile(r"^(vside_\w+)\s+\S+\s+0\s+([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$",
+                   re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
