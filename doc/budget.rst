@@ -658,6 +658,49 @@ every table again from the seeds of the first build and took 16 min 18 s (hd)
 and 10 min 19 s (hdll) in all. Its figures are in Validation (Unseen points of
 the release, Pushout re-simulation of the release).
 
+The scan and falling-edge cells
+-------------------------------
+
+sdfrtp_1 and dfrtn_1 of hd were refined from the shipped axes at tt_025C_1v80
+and ss_n55C_1v60 by ``twin-margin characterise --kit hd --cell sdfrtp_1 --cell
+dfrtn_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --refine --seeds lib/seeds
+--jobs 6`` at commit 35f52c5. It took 63 min 37 s on the 8-core machine and
+simulated 45,191 runs, for its first 50 minutes beside a seeded rebuild of the
+earlier cells on five other workers. A first start of the same command on three
+workers was stopped after 7 minutes; its runs were in the cache, so three
+tables at tt_025C_1v80 (setup_SCD_fall and setup_SCD_rise whole, setup_D_fall
+in part) show few or no simulated runs below. The unseen column is zero because
+the release build took those runs from the cache. They were simulated by the
+unseen checks of ``make libs`` at commit 0ffc7c7 (tt_025C_1v80) and of ``make
+release-checks KIT=hd CORNER=ss_n55C_1v60`` on the same libraries: 6,956 and
+6,837 runs for the 12 tables of sdfrtp_1, and 1,024 and 998 for the 4 of
+dfrtn_1.
+
+.. include:: budget_runs_scan.rst
+
+dfrtn_1 cost what the rising-edge cells cost: 9.6 to 11.2 runs a written point
+in its grid searches. A table of sdfrtp_1 whose state was kept alone cost 12.3
+to 21.4 runs a written point, the four-point searches of the second state
+included; the most was setup_SCD_fall at ss_n55C_1v60, whose 24 points weigh
+those eight searches most. A table with no state alone cost 26 to 35 runs a
+written point, because the second state is searched at every written point,
+and took 2,115 to 2,975 runs before its unseen check, against goals of 1,198 to
+2,019 that include it. 19 of the 30 tables took more than 12 runs a written
+point, every table of sdfrtp_1 whose runs were not served by the first start,
+and the row ``twin-margin:budget:refine-grid:scan`` names them. The median refined table took
+13.08 runs a written point against the goal of 12.
+
+.. list-table:: Wall time of the release build of commit 399ca89
+   :header-rows: 1
+
+   * - step
+     - hd (5 cells, 5 workers)
+     - hdll (2 cells, 3 workers)
+   * - whole ``make release-kit``, constraint and unseen runs served by the
+       cache, the pushout re-simulation run afresh
+     - 14 min 37 s
+     - 8 min 16 s
+
 Shared nominal
 --------------
 

@@ -588,11 +588,117 @@ arc is released at the other two corners.
 
 .. include:: unseen_release.rst
 
+The release of commit 399ca89 adds sdfrtp_1 and dfrtn_1 of hd at tt_025C_1v80
+and ss_n55C_1v60 (Budget, The scan and falling-edge cells). Its tables of the
+earlier cells are those of commit cfa1f6f, searched again from the same seeds
+to the same values. The unseen points of the new tables, which measure every
+searched side state at each point and hold the greater to the bound, passed in
+every table but two, worst +2.65 ps (dfrtn_1 setup_D_rise at tt_025C_1v80,
+clock 0.04675 ns, data 0.09575 ns) and +2.37 ps at ss_n55C_1v60 (sdfrtp_1
+hold_SCD_fall, clock 0.114125 ns, data 0.0835 ns). The two that missed are
+sdfrtp_1 setup_SCE_rise and setup_SCE_fall at tt_025C_1v80, the two tables in
+which the states of SCE cross inside the grid.
+
+.. list-table:: Unseen points of the new cells (make libs at commit 399ca89)
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tables
+     - points
+     - worst error (ps)
+   * - sdfrtp_1
+     - tt_025C_1v80
+     - 10 of 12
+     - 501
+     - -2.06 (hold_D_fall)
+   * - sdfrtp_1
+     - tt_025C_1v80
+     - setup_SCE_rise
+     - 63
+     - +8.34, 11 points past 3 ps, withheld
+   * - sdfrtp_1
+     - tt_025C_1v80
+     - setup_SCE_fall
+     - 35
+     - -5.56, 3 points past 3 ps, withheld
+   * - dfrtn_1
+     - tt_025C_1v80
+     - 4
+     - 254
+     - +2.65 (setup_D_rise)
+   * - sdfrtp_1
+     - ss_n55C_1v60
+     - 12
+     - 520
+     - +2.37 (hold_SCD_fall)
+   * - dfrtn_1
+     - ss_n55C_1v60
+     - 4
+     - 262
+     - -2.18 (hold_D_fall)
+
+The two misses were found by the unseen check of ``make libs`` at commit
+0ffc7c7, whose tables are those of commit 399ca89. Both arcs stand on
+``signoff/pending`` by their full keys with these figures, so the tt_025C_1v80
+library leaves them out and names them in its ``comment``, and sdfrtp_1 keeps
+its SCE setup at ss_n55C_1v60, where one state was the greater at all four
+corner points. In setup_SCE_rise, ``D&!SCD`` (Q falls) is the greater by 51 to
+116 ps at the short data transitions and ``!D&SCD`` by 160 to 197 ps at the
+long ones. The refinement followed ``!D&SCD`` and its probes judged that
+state alone, so the kink where the two surfaces cross was never probed, and
+``D&!SCD``, searched at each written point afterwards, sets the table there
+(Design review, finding 48).
+
+Side states of the scan cell
+----------------------------
+
+Each constraint arc of sdfrtp_1 was searched in both of its states at the four
+corner points of the shipped axes (``twin-margin characterise --kit hd --cell
+sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --corner ss_n55C_1v60 --refine
+--seeds lib/seeds --jobs 6`` at commit 35f52c5). The reports of each corner give
+the four-point searches and the state of every written point.
+
+.. list-table:: Difference between the two states at the four corner points (ps)
+   :header-rows: 1
+
+   * - pin
+     - states
+     - tt_025C_1v80
+     - ss_n55C_1v60
+     - kept
+   * - D
+     - ``!SCD&!SCE`` and ``SCD&!SCE``
+     - 0.00 to 0.03
+     - 0.00 to 1.55
+     - one state alone in 1 of 4 arcs at tt_025C_1v80 and 2 of 4 at
+       ss_n55C_1v60; the greater at each point in the others
+   * - SCD
+     - ``!D&SCE`` and ``D&SCE``
+     - 0.86 to 28.45
+     - 1.30 to 26.45
+     - one state alone, but hold_SCD_rise at ss_n55C_1v60, whose states
+       cross
+   * - SCE
+     - ``!D&SCD`` and ``D&!SCD``
+     - 0.79 to 275.80
+     - 109.87 to 545.83
+     - one state alone, but setup_SCE_rise and setup_SCE_fall at
+       tt_025C_1v80, whose states cross
+
+The level of SCD moves the D arcs by 1.55 ps at most and mostly by less than
+0.1 ps, as a multiplexer that selects D with SCE low would give. The level of D moves the SCD arcs by up to 28 ps, and the SCE
+arcs differ by hundreds of picoseconds between the two orders, since one order
+switches the multiplexer's output up and the other down.
+
+
 Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made at commit cfa1f6f on their refined axes, with
+release libraries made at commit cfa1f6f on their refined axes, and those of
+the new cells in the libraries made at commit 399ca89 (each point in its own
+side state), with
 ``twin-margin validate --kit KIT --cell ... --corner CORNER --library
 lib/LIBRARY`` (run by ``make libs``, with the reports in
 ``reports/KIT/CORNER.pushout.md``). Every point passed.
@@ -620,6 +726,16 @@ lib/LIBRARY`` (run by ``make libs``, with the reports in
      - ss_150C_1v60, without dfxtp_1 setup_D_fall
      - 703
      - 0.119
+   * - hd
+     - sdfrtp_1 (10 of 12 tables), dfrtn_1
+     - tt_025C_1v80
+     - 974
+     - 0.092
+   * - hd
+     - sdfrtp_1, dfrtn_1
+     - ss_n55C_1v60
+     - 1023
+     - 0.088
    * - hdll
      - dfrtp_4, dfstp_2
      - tt_025C_1v80
@@ -652,7 +768,8 @@ signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
 ``[[goal]]`` of each configuration. The figures below come from ``signoff run
 signoff/CONFIGURATION.toml`` on the release libraries made by ``make libs`` at
-commit cfa1f6f (Budget, The hot corner), and from ``signoff run
+commit cfa1f6f (Budget, The hot corner; hd_release at commit 399ca89, as said
+below the table), and from ``signoff run
 signoff/CONFIGURATION.toml --only reference,goals -D libdir=build/sample/lib``
 on the sample made by ``make sample`` with the same sources. The release of
 commit aa60a59 measured the same figures to the second decimal. Its
@@ -682,15 +799,30 @@ the kit's constraint definition matches none of the method's criteria
      - 15.08
      - 16
    * - hd_release
-     - dfxtp_1, dfrtp_4, dfstp_2
-     - 4.88
-     - 18.04
-     - 19
+     - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1, dfrtn_1
+     - 5.08
+     - 16.89
+     - 17
    * - hdll_release
      - dfrtp_4, dfstp_2
      - 4.50
      - 16.30
      - 17
+
+The hd_release row comes from ``signoff run signoff/hd_release.toml`` on the
+libraries made by ``make libs`` at commit 399ca89, with sdfrtp_1 and dfrtn_1;
+the release of commit cfa1f6f, without them, measured 4.88 % and 18.04 % under
+a goal of 19. From signoff's ``models/reference.tt_025C_1v80.csv`` of that run,
+sdfrtp_1 lies 13.62 % from the kit's constraint tables at the median (setup
+7.25 %, hold 26.33 %, with setup_SCE_rise and setup_SCE_fall left out) and
+5.48 % from its delays and transitions, and dfrtn_1 18.31 % (setup 12.51 %,
+hold 28.75 %) and 6.13 %. The goal was tightened to 17 with them. The
+hd_release run ends in ``SIGNOFF OPEN``: its liberty check fails only on the
+two cells that the ss_150C_1v60 library does not yet hold, each on
+``signoff/pending`` as ``hd_release:liberty:CELL/ss_150C_1v60/present``.
+signoff judges every cell of a configuration at each of its corners, and a
+library may not hold a cell that its configuration does not list, so the
+verdict stays open until both cells are built at ss_150C_1v60.
 
 The release goals were 18 (hd) and 16 (hdll) while the release held dfxtp_1
 and dfrtp_4 (17.35 % and 15.08 %). dfstp_2 measures 19.6 % in hd (setup

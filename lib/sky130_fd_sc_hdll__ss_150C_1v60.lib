@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_150C_1v60") {
-    comment : "twin-margin: make libs at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
+    comment : "twin-margin: make libs at commit 399ca89195b9. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make libs at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make libs at commit 399ca89195b9. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";

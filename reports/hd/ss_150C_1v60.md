@@ -3,7 +3,7 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_150C_1v60
 
-Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,10 +27,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 14 | 0 | 0 | 49 | 9 | 0 | 0 | 0 | 63 |  |
-| D | setup | fall | seeded | 88 | 20 | 0 | 0 | 96 | 11 | 0 | 0 | 0 | 116 |  |
-| D | hold | rise | seeded | 64 | 14 | 0 | 0 | 58 | 11 | 0 | 0 | 0 | 72 |  |
-| D | hold | fall | seeded | 56 | 14 | 0 | 0 | 49 | 9 | 0 | 0 | 0 | 63 |  |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 88 | 0 | 0 | 0 | 0 | 127 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 64 | 0 | 0 | 0 | 0 | 83 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -56,10 +56,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 16 | 0 | 0 | 58 | 10 | 0 | 0 | 0 | 74 |  |
-| D | setup | fall | seeded | 63 | 16 | 0 | 0 | 59 | 9 | 0 | 0 | 0 | 75 |  |
-| D | hold | rise | seeded | 56 | 12 | 0 | 0 | 52 | 10 | 0 | 0 | 0 | 64 |  |
-| D | hold | fall | seeded | 81 | 16 | 0 | 0 | 72 | 12 | 0 | 0 | 0 | 88 |  |
+| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 81 | 0 | 0 | 0 | 0 | 100 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 
@@ -85,10 +85,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 14 | 0 | 0 | 51 | 10 | 0 | 0 | 0 | 65 |  |
-| D | setup | fall | seeded | 54 | 16 | 0 | 0 | 54 | 8 | 0 | 0 | 0 | 70 |  |
-| D | hold | rise | seeded | 56 | 12 | 0 | 0 | 52 | 10 | 0 | 0 | 0 | 64 |  |
-| D | hold | fall | seeded | 64 | 14 | 0 | 0 | 56 | 11 | 0 | 0 | 0 | 70 |  |
+| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 75 | 0 | 0 | 0 | 0 |  |
+| D | setup | fall | seeded | 54 | 0 | 0 | 0 | 0 | 78 | 0 | 0 | 0 | 0 |  |
+| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
+| D | hold | fall | seeded | 64 | 0 | 0 | 0 | 0 | 81 | 0 | 0 | 0 | 0 |  |
 
 Delay tables:
 

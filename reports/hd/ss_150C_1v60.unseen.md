@@ -5,8 +5,8 @@
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`
-Library commit: cfa1f6fa3f90
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit cfa1f6fa3f90
+Library commit: 399ca89195b9
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -583,22 +583,22 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 126 | 0 | 126 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 280 | 12 | 268 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 280 | 0 | 280 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 40 | 0 | 40 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 220 | 42 | 178 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 220 | 0 | 220 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 127 | 0 | 127 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 192 | 0 | 192 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 127 | 18 | 109 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 127 | 0 | 127 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 144 | 12 | 132 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 144 | 0 | 144 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 144 | 12 | 132 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 144 | 0 | 144 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 147 | 0 | 147 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 244 | 36 | 208 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 244 | 0 | 244 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 126 | 6 | 120 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 126 | 0 | 126 | 0 |

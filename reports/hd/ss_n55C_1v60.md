@@ -3,10 +3,43 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_n55C_1v60
 
-Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation runs:
+
+- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
+- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 5 --refine --seeds lib/seeds`
+
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
+
+## sky130_fd_sc_hd__dfrtn_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | -89.10 | -178.03 | 88.93 | 829.75 | 4.98 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | -501.22 | -567.98 | 66.76 | 1772.80 | 4.99 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 415.75 | 302.46 | 113.29 | 713.87 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 587.51 | 506.05 | 81.46 | 1659.73 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | 237.09 | 210.01 | 27.08 | 713.74 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | 692.19 | 623.98 | 68.22 | 1659.63 | 5.00 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -176.96 | -231.01 | 54.05 | 829.70 | 4.97 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -388.69 | -430.22 | 41.53 | 1772.69 | 4.99 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 88 | 0 | 0 | 0 | 0 | 1807 | 0 | 344 | 19 | 0 | 1820 |
+| D | setup | fall | refined | 84 | 0 | 0 | 0 | 0 | 1745 | 0 | 321 | 19 | 0 | 1726 |
+| D | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1533 | 0 | 265 | 5 | 0 | 1414 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1771 | 0 | 329 | 5 | 0 | 1734 |
+
+Delay tables:
+
+- CLK_N to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high
 
 ## sky130_fd_sc_hd__dfrtp_4
 
@@ -93,6 +126,108 @@ Runs simulated for each table, by part:
 Delay tables:
 
 - CLK to Q: no side state
+
+## sky130_fd_sc_hd__sdfrtp_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 326.53 | 197.17 | 129.36 | 535.41 | 4.98 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 567.67 | 513.37 | 54.30 | 989.80 | 5.00 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 818.04 | 731.61 | 86.43 | 606.67 | 4.99 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1213.80 | 1141.95 | 71.84 | 1056.87 | 5.01 |
+| D | hold | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.86 | -157.22 | 17.36 | 606.43 | 4.95 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -463.57 | -488.64 | 25.08 | 1056.67 | 5.00 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -121.83 | -599.50 | 477.67 | 535.05 | 5.00 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -692.62 | -1044.59 | 351.97 | 989.42 | 4.99 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 460.99 | 309.31 | 151.68 | 535.45 | 4.96 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 634.57 | 573.98 | 60.59 | 989.10 | 5.01 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1054.90 | 967.02 | 87.89 | 606.35 | 4.97 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1435.55 | 1361.51 | 74.04 | 1056.42 | 4.97 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -223.93 | -249.39 | 25.45 | 606.50 | 4.99 |
+| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -520.51 | -544.92 | 24.41 | 1056.34 | 4.96 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -174.26 | -795.81 | 621.55 | 534.96 | 5.01 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -785.33 | -1225.89 | 440.56 | 988.55 | 4.98 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 972.80 | 884.84 | 87.97 | 606.55 | 4.97 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 981.80 | 908.81 | 72.99 | 1056.74 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 851.15 | 764.71 | 86.44 | 606.55 | 5.00 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1197.15 | 1124.54 | 72.61 | 1056.43 | 4.98 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -84.12 | -723.05 | 638.93 | 535.97 | 5.05 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -430.13 | -805.32 | 375.19 | 989.93 | 4.99 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -156.50 | -629.74 | 473.25 | 534.76 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -693.88 | -1023.50 | 329.63 | 988.38 | 4.97 |
+
+Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
+
+| pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
+| --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 326.53, SCD&!SCE 324.98 | !SCD&!SCE alone |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 883.85, SCD&!SCE 882.85 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 25.38, SCD&!SCE 25.27 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 567.55, SCD&!SCE 567.41 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 818.04, SCD&!SCE 817.90 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1649.72, SCD&!SCE 1649.61 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 383.16, SCD&!SCE 383.04 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1213.91, SCD&!SCE 1213.79 | !SCD&!SCE alone |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -139.86, SCD&!SCE -139.86 | the greater at each point |
+| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -660.37, SCD&!SCE -660.37 | the greater at each point |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 52.18, SCD&!SCE 52.28 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -463.66, SCD&!SCE -463.55 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -121.80, SCD&!SCE -121.83 | the greater at each point |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -852.72, SCD&!SCE -852.63 | the greater at each point |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 80.70, SCD&!SCE 80.78 | the greater at each point |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -694.61, SCD&!SCE -694.53 | the greater at each point |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 452.79, D&SCE 460.99 | D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 945.66, D&SCE 951.78 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 138.29, D&SCE 143.99 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 630.30, D&SCE 634.73 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1040.29, D&SCE 1054.90 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1857.56, D&SCE 1872.68 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 602.97, D&SCE 618.39 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1419.86, D&SCE 1435.70 | D&SCE alone |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -174.26, D&SCE -187.35 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -943.91, D&SCE -965.35 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE 1.11, D&SCE -20.72 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -785.28, D&SCE -811.74 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 426.98, D&!SCD 972.80 | D&!SCD alone |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 991.63, D&!SCD 1418.06 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 119.48, D&!SCD 536.67 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 674.06, D&!SCD 981.79 | D&!SCD alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 851.15, D&!SCD 524.56 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1635.62, D&!SCD 1388.45 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 414.66, D&!SCD 222.94 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1197.07, D&!SCD 1084.13 | !D&SCD alone |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -198.84, D&!SCD -84.12 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -715.38, D&!SCD -605.51 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -21.73, D&!SCD 91.63 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -545.47, D&!SCD -430.43 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -156.50, D&!SCD -336.67 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -884.60, D&!SCD -1200.35 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 53.28, D&!SCD -144.04 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -694.82, D&!SCD -1004.72 | !D&SCD alone |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1548 | 0 | 235 | 0 | 0 | 1226 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 1361 | 0 | 195 | 5 | 0 | 1058 |
+| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 2237 | 0 | 174 | 0 | 0 | 936 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 2990 | 0 | 264 | 5 | 0 | 1412 |
+| SCD | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1472 | 0 | 220 | 0 | 0 | 1196 |
+| SCD | setup | fall | refined | 24 | 0 | 0 | 0 | 0 | 787 | 0 | 76 | 0 | 0 | 440 |
+| SCD | hold | rise | seeded | 49 | 17 | 0 | 0 | 174 | 2 | 0 | 0 | 0 | 191 |  |
+| SCD | hold | fall | refined | 42 | 0 | 0 | 0 | 0 | 1113 | 0 | 147 | 5 | 0 | 818 |
+| SCE | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1723 | 0 | 259 | 0 | 0 | 1382 |
+| SCE | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1680 | 0 | 260 | 14 | 0 | 1416 |
+| SCE | hold | rise | refined | 77 | 0 | 0 | 0 | 0 | 1778 | 0 | 290 | 0 | 0 | 1504 |
+| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 1385 | 0 | 199 | 5 | 0 | 1090 |
+
+Delay tables:
+
+- CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:!SCD&!SCE, SCD:!D&SCE, SCD:D&SCE)
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high
 
 ## Device models
 

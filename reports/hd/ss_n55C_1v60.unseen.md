@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`
-Library commit: cfa1f6fa3f90
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit cfa1f6fa3f90
+Library commit: 399ca89195b9
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,6 +15,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 70 | -2.18 | 0.028375 | 0.85 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 56 | -1.76 | 0.052875 | 1.15 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 66 | +1.64 | 1.425 | 1.15 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 70 | +1.13 | 0.028375 | 1.175 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 70 | -2.69 | 0.575 | 1.425 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 42 | -1.55 | 0.114125 | 0.3285 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 48 | -2.17 | 1.35 | 0.028375 | pass |
@@ -27,6 +31,18 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 36 | +1.48 | 0.65 | 0.925 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 48 | -2.54 | 0.21825 | 0.028375 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 42 | +1.12 | 0.46325 | 0.3285 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 56 | +1.77 | 0.114125 | 0.028375 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 36 | +1.53 | 0.65 | 0.1815 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 30 | +2.37 | 0.114125 | 0.0835 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 36 | +1.67 | 0.85 | 0.16925 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 42 | +2.04 | 0.16925 | 0.09575 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 60 | +1.77 | 0.052875 | 0.29175 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 40 | -1.98 | 0.925 | 0.028375 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 48 | -1.44 | 1.15 | 1.425 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 14 | -1.75 | 0.675 | 0.157 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 48 | -1.52 | 0.21825 | 0.3285 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 54 | -1.75 | 0.1815 | 0.3285 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 56 | +1.40 | 1.425 | 1.15 | pass |
 
 Verdict: PASS
 
@@ -34,6 +50,268 @@ Verdict: PASS
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.052875 | -194.45 | -194.65 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.21825 | -292.24 | -292.75 | -0.52 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.85 | -675.17 | -677.35 | -2.18 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 1.425 | -1008.29 | -1009.94 | -1.65 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 0.089625 | -207.33 | -207.73 | -0.41 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 0.3285 | -351.56 | -352.04 | -0.48 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 1.075 | -801.24 | -802.71 | -1.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.114125 | -208.56 | -208.56 | -0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.4265 | -397.98 | -398.53 | -0.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 1.175 | -845.47 | -846.53 | -1.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.028375 | -150.76 | -150.14 | +0.63 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.16925 | -231.82 | -231.83 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.65 | -522.54 | -523.51 | -0.98 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 1.325 | -920.72 | -921.70 | -0.98 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.052875 | -149.09 | -148.66 | +0.42 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.21825 | -246.04 | -246.20 | -0.16 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.85 | -626.36 | -627.10 | -0.73 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 1.425 | -960.58 | -961.36 | -0.79 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.089625 | -159.36 | -159.30 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.3285 | -301.69 | -301.89 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 1.075 | -748.97 | -749.72 | -0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.114125 | -157.05 | -157.20 | -0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.4265 | -343.69 | -343.63 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 1.175 | -790.24 | -790.88 | -0.64 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.028375 | -96.43 | -96.77 | -0.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.16925 | -177.89 | -177.83 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.65 | -466.14 | -466.36 | -0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 1.325 | -864.61 | -865.24 | -0.63 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.052875 | -79.84 | -80.27 | -0.42 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.21825 | -179.22 | -179.28 | -0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.85 | -559.54 | -559.93 | -0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 1.425 | -894.64 | -895.22 | -0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.089625 | -74.12 | -74.72 | -0.60 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.3285 | -220.88 | -221.03 | -0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 1.075 | -670.11 | -670.51 | -0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.114125 | -49.74 | -49.26 | +0.48 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.4265 | -243.66 | -243.87 | -0.21 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 1.175 | -693.81 | -694.02 | -0.21 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.028375 | 28.58 | 30.10 | +1.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.16925 | -58.62 | -58.79 | -0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.65 | -355.37 | -356.11 | -0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 1.325 | -757.06 | -757.37 | -0.31 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.052875 | 69.98 | 71.20 | +1.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.21825 | -33.25 | -32.62 | +0.63 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.85 | -422.90 | -423.58 | -0.68 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 1.425 | -761.18 | -761.56 | -0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.089625 | 96.88 | 97.88 | +1.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.3285 | -52.97 | -53.17 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 1.075 | -511.13 | -511.46 | -0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.114125 | 153.57 | 154.23 | +0.67 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.4265 | -42.27 | -42.26 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 1.175 | -500.15 | -500.20 | -0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.028375 | 248.54 | 249.78 | +1.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.16925 | 166.62 | 167.56 | +0.95 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.65 | -133.81 | -134.58 | -0.77 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 1.325 | -541.49 | -541.51 | -0.02 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.052875 | 303.51 | 304.58 | +1.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.21825 | 205.28 | 206.18 | +0.90 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.85 | -188.06 | -188.75 | -0.69 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 1.425 | -530.80 | -531.04 | -0.24 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.089625 | 327.37 | 327.76 | +0.39 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.3285 | 181.46 | 183.02 | +1.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 1.075 | -280.65 | -280.91 | -0.25 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.114125 | 378.52 | 378.82 | +0.30 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.4265 | 186.47 | 187.58 | +1.11 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 1.175 | -274.44 | -274.78 | -0.34 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.028375 | 469.51 | 470.55 | +1.04 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.16925 | 388.33 | 388.64 | +0.31 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.65 | 91.09 | 89.89 | -1.20 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 1.325 | -319.76 | -319.98 | -0.23 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.09575 | 206.19 | 204.87 | -1.32 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.236625 | 147.48 | 146.67 | -0.80 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.46325 | 78.57 | 77.74 | -0.82 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.925 | -36.56 | -37.44 | -0.88 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.052875 | 0.150875 | 194.03 | 193.41 | -0.62 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.052875 | 0.29175 | 142.08 | 141.25 | -0.83 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.052875 | 0.575 | 61.58 | 60.30 | -1.28 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.052875 | 1.15 | -72.42 | -74.18 | -1.76 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.089625 | 0.175375 | 203.97 | 203.52 | -0.45 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.089625 | 0.34075 | 146.60 | 146.04 | -0.56 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.089625 | 0.675 | 55.71 | 54.72 | -0.99 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.089625 | 1.35 | -93.99 | -95.39 | -1.40 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.114125 | 0.04675 | 277.12 | 275.99 | -1.14 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.114125 | 0.212125 | 203.27 | 202.89 | -0.39 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.114125 | 0.41425 | 138.42 | 138.06 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.114125 | 0.825 | 32.76 | 32.01 | -0.75 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.09575 | 286.15 | 285.12 | -1.03 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.236625 | 226.15 | 225.78 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.46325 | 155.98 | 155.52 | -0.46 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.925 | 40.89 | 40.11 | -0.79 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.150875 | 289.85 | 289.39 | -0.46 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.29175 | 236.21 | 235.14 | -1.07 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.575 | 154.60 | 153.51 | -1.08 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 1.15 | 20.55 | 19.05 | -1.50 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.3285 | 0.175375 | 345.39 | 344.91 | -0.48 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.3285 | 0.34075 | 285.60 | 284.62 | -0.98 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.3285 | 0.675 | 193.15 | 192.07 | -1.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.3285 | 1.35 | 42.96 | 41.51 | -1.45 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.4265 | 0.04675 | 463.45 | 462.33 | -1.11 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.4265 | 0.212125 | 389.47 | 389.05 | -0.42 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.4265 | 0.41425 | 321.08 | 320.34 | -0.74 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.4265 | 0.825 | 213.67 | 212.96 | -0.71 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.65 | 0.09575 | 575.58 | 574.64 | -0.94 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.65 | 0.236625 | 515.57 | 515.18 | -0.40 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.65 | 0.46325 | 440.73 | 440.02 | -0.71 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.65 | 0.925 | 322.35 | 321.39 | -0.96 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.85 | 0.150875 | 672.15 | 671.98 | -0.17 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.85 | 0.29175 | 617.50 | 616.84 | -0.66 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.85 | 0.575 | 530.00 | 528.63 | -1.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.85 | 1.15 | 391.28 | 389.58 | -1.70 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.175375 | 798.01 | 798.46 | +0.46 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.34075 | 736.44 | 736.40 | -0.04 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.675 | 637.23 | 636.62 | -0.61 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 1.35 | 480.99 | 480.02 | -0.97 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.04675 | 915.62 | 914.89 | -0.73 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.212125 | 843.01 | 843.46 | +0.45 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.41425 | 771.86 | 772.00 | +0.15 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.825 | 657.51 | 657.14 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.09575 | 980.55 | 979.78 | -0.77 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.236625 | 921.61 | 922.12 | +0.51 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.46325 | 844.44 | 844.66 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.925 | 720.00 | 719.82 | -0.18 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.150875 | 1013.36 | 1013.90 | +0.54 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.29175 | 959.25 | 959.32 | +0.08 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.575 | 869.43 | 868.90 | -0.53 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 1.15 | 725.85 | 724.74 | -1.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.052875 | 414.81 | 414.76 | -0.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.21825 | 512.90 | 513.22 | +0.31 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.85 | 899.27 | 900.17 | +0.90 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.089625 | 403.25 | 402.95 | -0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.3285 | 547.80 | 547.47 | -0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 1.15 | 1047.53 | 1048.58 | +1.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 0.114125 | 382.46 | 381.83 | -0.62 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 0.4265 | 572.56 | 571.99 | -0.57 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 1.35 | 1130.64 | 1131.47 | +0.83 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.028375 | 319.25 | 318.00 | -1.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.16925 | 400.92 | 400.33 | -0.59 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.65 | 694.70 | 694.67 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.052875 | 311.87 | 310.98 | -0.88 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.21825 | 409.83 | 409.44 | -0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.85 | 796.35 | 796.65 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 0.089625 | 319.59 | 319.28 | -0.31 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 0.3285 | 464.21 | 463.82 | -0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 1.15 | 963.55 | 964.63 | +1.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.114125 | 306.65 | 306.11 | -0.54 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.4265 | 496.85 | 496.34 | -0.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 1.35 | 1052.57 | 1053.56 | +0.99 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.028375 | 235.15 | 233.54 | -1.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.16925 | 316.43 | 315.69 | -0.73 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.65 | 609.24 | 609.52 | +0.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.052875 | 214.59 | 214.04 | -0.55 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.21825 | 311.99 | 311.81 | -0.18 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.85 | 694.67 | 694.94 | +0.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.089625 | 213.57 | 213.59 | +0.02 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.3285 | 356.37 | 356.44 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 1.15 | 849.32 | 850.28 | +0.96 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5375 | 0.114125 | 193.13 | 194.04 | +0.91 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5375 | 0.4265 | 381.01 | 381.19 | +0.18 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5375 | 1.35 | 930.52 | 931.61 | +1.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5875 | 0.028375 | 117.52 | 117.87 | +0.35 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5875 | 0.16925 | 201.97 | 202.65 | +0.68 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.5875 | 0.65 | 492.20 | 492.58 | +0.37 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.6625 | 0.052875 | 92.49 | 91.63 | -0.86 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.6625 | 0.21825 | 194.84 | 195.14 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.6625 | 0.85 | 577.54 | 578.04 | +0.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7125 | 0.089625 | 88.29 | 88.14 | -0.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7125 | 0.3285 | 237.80 | 238.09 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7125 | 1.15 | 732.46 | 733.73 | +1.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7875 | 0.114125 | 65.26 | 64.62 | -0.64 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7875 | 0.4265 | 261.81 | 262.11 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.7875 | 1.35 | 815.00 | 816.30 | +1.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.8375 | 0.028375 | -11.67 | -13.18 | -1.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.8375 | 0.16925 | 75.34 | 75.29 | -0.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.8375 | 0.65 | 374.85 | 375.66 | +0.82 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9125 | 0.052875 | -34.03 | -34.95 | -0.91 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9125 | 0.21825 | 70.17 | 69.97 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9125 | 0.85 | 462.04 | 462.90 | +0.86 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9625 | 0.089625 | -36.06 | -36.62 | -0.57 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9625 | 0.3285 | 116.31 | 116.70 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.9625 | 1.15 | 619.03 | 620.46 | +1.44 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.114125 | -72.97 | -73.78 | -0.82 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.4265 | 125.57 | 125.72 | +0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 1.35 | 686.11 | 687.52 | +1.41 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.028375 | -167.37 | -168.49 | -1.12 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.16925 | -84.27 | -85.52 | -1.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.65 | 218.88 | 219.79 | +0.90 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.052875 | -220.68 | -221.51 | -0.83 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.21825 | -121.60 | -122.40 | -0.80 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.85 | 275.16 | 276.16 | +1.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.089625 | -243.74 | -244.11 | -0.37 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.3285 | -96.50 | -97.56 | -1.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 1.15 | 412.96 | 414.60 | +1.64 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.028375 | 0.052875 | -77.05 | -76.13 | +0.92 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.028375 | 0.21825 | -1.96 | -1.05 | +0.92 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.028375 | 0.46325 | 94.77 | 95.69 | +0.92 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.028375 | 0.7125 | 181.68 | 182.43 | +0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.028375 | 1.175 | 323.90 | 325.03 | +1.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.052875 | 0.089625 | -72.86 | -72.11 | +0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.052875 | 0.29175 | 13.98 | 14.79 | +0.81 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.052875 | 0.5375 | 107.91 | 108.77 | +0.87 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.052875 | 0.825 | 203.78 | 204.86 | +1.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.052875 | 1.325 | 352.46 | 353.41 | +0.95 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.089625 | 0.114125 | -83.69 | -83.26 | +0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.089625 | 0.34075 | 11.53 | 12.00 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.089625 | 0.5875 | 103.93 | 104.39 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.089625 | 0.925 | 213.43 | 214.24 | +0.81 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.089625 | 1.425 | 358.11 | 358.69 | +0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.114125 | 0.028375 | -142.05 | -141.61 | +0.44 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.114125 | 0.16925 | -74.85 | -74.38 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.114125 | 0.41425 | 25.09 | 25.49 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.114125 | 0.6625 | 114.63 | 114.95 | +0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.114125 | 1.075 | 243.75 | 244.46 | +0.71 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.052875 | -163.84 | -163.25 | +0.59 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.21825 | -88.96 | -88.60 | +0.36 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.46325 | 9.02 | 9.33 | +0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.7125 | 96.90 | 97.19 | +0.29 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 1.175 | 238.51 | 239.24 | +0.73 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.089625 | -176.50 | -175.84 | +0.65 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.29175 | -89.73 | -89.35 | +0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.5375 | 5.19 | 5.73 | +0.54 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.825 | 102.03 | 102.79 | +0.77 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 1.325 | 250.01 | 250.65 | +0.64 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.114125 | -235.36 | -234.95 | +0.42 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.34075 | -139.93 | -139.77 | +0.16 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.5875 | -46.88 | -46.53 | +0.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.925 | 63.75 | 64.22 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 1.425 | 207.59 | 208.07 | +0.48 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.028375 | -342.30 | -342.24 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.16925 | -273.55 | -273.09 | +0.45 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.41425 | -173.16 | -173.02 | +0.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.6625 | -83.00 | -82.87 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 1.075 | 47.06 | 47.28 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.052875 | -472.82 | -472.83 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.21825 | -394.99 | -394.43 | +0.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.46325 | -295.56 | -295.51 | +0.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.7125 | -207.25 | -207.42 | -0.18 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 1.175 | -65.11 | -65.00 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.089625 | -582.60 | -582.30 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.29175 | -490.63 | -490.34 | +0.29 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.5375 | -393.96 | -393.86 | +0.10 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.825 | -296.92 | -296.72 | +0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 1.325 | -148.88 | -148.83 | +0.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.114125 | -714.17 | -714.37 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.34075 | -612.10 | -611.93 | +0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.5875 | -517.13 | -517.03 | +0.10 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.925 | -406.50 | -406.12 | +0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 1.425 | -262.54 | -262.39 | +0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.028375 | -821.38 | -822.24 | -0.85 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.16925 | -751.07 | -750.74 | +0.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.41425 | -644.57 | -644.36 | +0.21 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.6625 | -553.10 | -552.99 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 1.075 | -423.16 | -422.83 | +0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.052875 | -901.33 | -902.16 | -0.84 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.21825 | -821.08 | -820.95 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.46325 | -717.32 | -717.23 | +0.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.7125 | -627.90 | -627.90 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 1.175 | -485.78 | -485.51 | +0.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.089625 | -943.32 | -943.84 | -0.52 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.29175 | -848.68 | -848.73 | -0.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.5375 | -749.58 | -749.56 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.825 | -651.75 | -651.37 | +0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 1.325 | -503.77 | -503.67 | +0.10 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.04675 | 0.0207188 | -10.30 | -10.22 | +0.08 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.04675 | 0.0620625 | -32.61 | -31.74 | +0.87 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -123.31 | -122.73 | +0.59 | 3 |
@@ -620,6 +898,526 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.16925 | -86.57 | -87.40 | -0.83 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.575 | 58.93 | 58.30 | -0.63 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 1.15 | 224.19 | 224.18 | -0.00 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -132.89 | -131.17 | +1.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -217.22 | -215.98 | +1.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.675 | -463.00 | -463.69 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 1.175 | -703.06 | -702.64 | +0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -140.32 | -139.14 | +1.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.3285 | -268.19 | -267.32 | +0.87 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.825 | -529.34 | -529.61 | -0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.325 | -762.49 | -762.17 | +0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -140.58 | -139.81 | +0.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.4265 | -310.62 | -310.80 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.925 | -567.59 | -568.08 | -0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.425 | -797.08 | -798.05 | -0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -94.95 | -93.18 | +1.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -163.06 | -162.23 | +0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.575 | -384.49 | -385.92 | -1.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 1.075 | -633.93 | -634.21 | -0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -93.68 | -92.36 | +1.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -177.29 | -176.31 | +0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.675 | -425.87 | -426.88 | -1.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 1.175 | -671.11 | -671.41 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -101.44 | -100.60 | +0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.3285 | -227.98 | -227.42 | +0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.825 | -494.07 | -494.62 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.325 | -732.65 | -733.25 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.114125 | -95.86 | -94.76 | +1.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.4265 | -264.45 | -263.34 | +1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.925 | -527.34 | -527.43 | -0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.425 | -763.60 | -764.46 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -42.62 | -40.88 | +1.74 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -109.75 | -108.46 | +1.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.575 | -331.04 | -331.56 | -0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.075 | -587.46 | -587.75 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.052875 | -32.32 | -31.41 | +0.92 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -115.45 | -114.85 | +0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.675 | -365.40 | -366.29 | -0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.175 | -617.35 | -618.46 | -1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.089625 | -36.39 | -36.28 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.3285 | -162.99 | -162.63 | +0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.825 | -432.51 | -433.05 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.325 | -677.97 | -679.01 | -1.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -31.05 | -31.24 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.4265 | -200.15 | -200.15 | +0.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.925 | -467.06 | -468.14 | -1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.425 | -710.36 | -711.08 | -0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | 19.39 | 20.05 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -49.18 | -49.16 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.575 | -271.58 | -272.93 | -1.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.075 | -532.53 | -533.50 | -0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | 30.48 | 31.59 | +1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -54.29 | -53.62 | +0.67 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -305.97 | -306.80 | -0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -562.77 | -563.11 | -0.35 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | 31.12 | 31.62 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -97.36 | -96.80 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -369.57 | -370.01 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -619.98 | -620.29 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.1815 | -210.90 | -209.56 | +1.34 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -407.09 | -406.72 | +0.37 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.175 | -564.20 | -563.30 | +0.91 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.3285 | -265.13 | -265.16 | -0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -448.42 | -448.10 | +0.32 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 1.325 | -597.49 | -596.73 | +0.77 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.4265 | -294.13 | -295.53 | -1.40 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -469.00 | -469.46 | -0.46 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 1.425 | -613.59 | -613.66 | -0.07 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.0835 | -139.94 | -140.42 | -0.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -345.18 | -346.05 | -0.86 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.075 | -508.82 | -509.17 | -0.35 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -173.62 | -173.66 | -0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -369.44 | -369.97 | -0.52 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.175 | -526.64 | -526.68 | -0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.3285 | -228.51 | -229.73 | -1.22 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -410.66 | -410.94 | -0.28 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 1.325 | -559.81 | -559.79 | +0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.4265 | -251.62 | -252.65 | -1.03 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -424.88 | -424.67 | +0.22 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 1.425 | -569.39 | -568.83 | +0.55 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -88.52 | -88.15 | +0.37 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -294.16 | -294.67 | -0.50 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.075 | -456.22 | -455.93 | +0.29 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.1815 | -106.38 | -104.85 | +1.53 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -301.96 | -301.47 | +0.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.175 | -457.72 | -456.59 | +1.14 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -147.98 | -148.00 | -0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -329.42 | -328.70 | +0.72 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 1.325 | -477.44 | -476.34 | +1.10 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -158.39 | -158.94 | -0.56 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -330.79 | -330.57 | +0.23 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 1.425 | -474.38 | -473.82 | +0.57 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | 6.34 | 6.56 | +0.22 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -197.12 | -197.61 | -0.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.075 | -358.36 | -357.97 | +0.39 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.1815 | -259.43 | -258.21 | +1.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.675 | -526.34 | -526.48 | -0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 1.35 | -864.31 | -864.76 | -0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.3285 | -329.53 | -328.52 | +1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.825 | -595.34 | -594.88 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.4265 | -371.17 | -370.40 | +0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.925 | -635.09 | -634.85 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.0835 | -178.92 | -176.55 | +2.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.575 | -445.42 | -445.50 | -0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 1.15 | -741.22 | -742.08 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.1815 | -220.86 | -219.34 | +1.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.675 | -488.25 | -488.32 | -0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 1.35 | -829.58 | -830.43 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.3285 | -291.62 | -290.86 | +0.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.825 | -559.03 | -558.85 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.4265 | -328.81 | -327.69 | +1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.925 | -595.35 | -594.74 | +0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.0835 | -133.27 | -131.13 | +2.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.575 | -396.60 | -395.96 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 1.15 | -696.87 | -697.52 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.1815 | -161.64 | -160.05 | +1.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.675 | -427.24 | -425.70 | +1.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 1.35 | -774.62 | -774.78 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.3285 | -221.19 | -219.61 | +1.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.825 | -488.38 | -487.33 | +1.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.4265 | -249.16 | -248.04 | +1.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.925 | -516.34 | -516.13 | +0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.0835 | -49.89 | -47.89 | +2.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.575 | -315.40 | -313.70 | +1.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 1.15 | -618.07 | -618.63 | -0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -251.50 | -250.59 | +0.91 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -370.13 | -368.62 | +1.50 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.925 | -526.27 | -524.74 | +1.52 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.16925 | -270.13 | -268.53 | +1.60 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.575 | -410.10 | -409.23 | +0.87 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 1.15 | -578.46 | -578.39 | +0.07 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.21825 | -276.84 | -276.29 | +0.55 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.675 | -430.90 | -431.06 | -0.16 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 1.35 | -620.54 | -621.58 | -1.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.04675 | -206.36 | -207.51 | -1.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.3285 | -310.46 | -310.33 | +0.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.825 | -471.48 | -471.57 | -0.09 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.09575 | -216.86 | -217.79 | -0.93 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.4265 | -335.15 | -335.10 | +0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.925 | -491.49 | -491.56 | -0.07 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -237.63 | -237.52 | +0.11 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.575 | -377.30 | -377.78 | -0.48 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 1.15 | -546.21 | -547.45 | -1.25 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -239.75 | -239.49 | +0.26 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.675 | -394.92 | -395.32 | -0.40 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 1.35 | -585.81 | -586.83 | -1.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.04675 | -159.97 | -160.88 | -0.92 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.3285 | -265.79 | -265.81 | -0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.825 | -429.55 | -429.74 | -0.19 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.09575 | -154.00 | -153.11 | +0.89 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.4265 | -274.98 | -273.88 | +1.11 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.925 | -435.47 | -435.24 | +0.23 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.16925 | -161.28 | -159.61 | +1.67 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.575 | -304.82 | -304.32 | +0.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 1.15 | -478.90 | -479.97 | -1.07 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -150.89 | -149.97 | +0.92 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.675 | -309.97 | -309.99 | -0.03 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 1.35 | -507.19 | -508.11 | -0.92 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.04675 | -68.74 | -69.59 | -0.85 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -174.00 | -173.23 | +0.76 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.825 | -341.39 | -341.23 | +0.16 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.09575 | -187.77 | -186.28 | +1.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.4265 | -355.79 | -354.95 | +0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.925 | -608.26 | -608.01 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.16925 | -212.72 | -211.59 | +1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.575 | -423.18 | -423.23 | -0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 1.15 | -705.68 | -706.30 | -0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.21825 | -224.44 | -223.42 | +1.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.675 | -462.16 | -462.23 | -0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 1.35 | -787.81 | -788.74 | -0.93 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.04675 | -135.85 | -133.95 | +1.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.3285 | -274.69 | -273.51 | +1.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.825 | -531.04 | -531.16 | -0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.09575 | -145.42 | -143.38 | +2.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.4265 | -313.29 | -312.13 | +1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.925 | -568.16 | -568.04 | +0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.16925 | -170.15 | -168.84 | +1.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.575 | -380.38 | -380.66 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 1.15 | -666.66 | -667.56 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.21825 | -175.65 | -173.95 | +1.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.675 | -413.07 | -412.52 | +0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 1.35 | -743.55 | -744.15 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.04675 | -81.28 | -79.64 | +1.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.3285 | -216.92 | -214.94 | +1.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.825 | -474.33 | -473.84 | +0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.09575 | -82.44 | -81.16 | +1.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.4265 | -247.15 | -245.95 | +1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.925 | -503.93 | -503.90 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.16925 | -103.97 | -103.25 | +0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.575 | -311.97 | -312.08 | -0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 1.15 | -601.48 | -602.47 | -1.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.21825 | -110.38 | -109.83 | +0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.675 | -346.89 | -347.10 | -0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 1.35 | -681.17 | -682.15 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.04675 | -19.07 | -17.72 | +1.35 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.3285 | -155.68 | -154.67 | +1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.825 | -413.43 | -413.64 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.09575 | -19.07 | -17.35 | +1.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.4265 | -184.93 | -183.76 | +1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.925 | -443.16 | -442.61 | +0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.16925 | -35.62 | -34.56 | +1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.575 | -244.70 | -244.63 | +0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 1.15 | -536.68 | -537.41 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.052875 | -104.57 | -104.23 | +0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.21825 | -191.03 | -191.27 | -0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.46325 | -300.67 | -300.80 | -0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.7125 | -391.10 | -390.65 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.028375 | 1.175 | -521.27 | -521.29 | -0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.089625 | -117.93 | -117.27 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.29175 | -216.32 | -214.55 | +1.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.5375 | -320.57 | -320.21 | +0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.825 | -415.81 | -416.06 | -0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.052875 | 1.325 | -548.84 | -548.46 | +0.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.114125 | -121.26 | -121.08 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.34075 | -227.62 | -226.46 | +1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.5875 | -327.51 | -327.43 | +0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.925 | -433.62 | -434.02 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 1.425 | -560.90 | -560.74 | +0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.028375 | -63.69 | -64.13 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.16925 | -143.67 | -144.72 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.41425 | -253.68 | -253.91 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.6625 | -347.78 | -347.69 | +0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.075 | -469.03 | -469.20 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.052875 | -69.94 | -70.08 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.21825 | -157.20 | -158.10 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.46325 | -263.57 | -263.74 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.7125 | -353.88 | -353.47 | +0.41 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.175 | -484.38 | -484.29 | +0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.089625 | -84.73 | -84.49 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.29175 | -182.80 | -181.82 | +0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.5375 | -284.54 | -284.74 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.825 | -380.19 | -380.74 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 1.325 | -513.09 | -512.99 | +0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.114125 | -83.41 | -82.76 | +0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.34075 | -187.82 | -186.51 | +1.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.5875 | -287.16 | -287.19 | -0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.925 | -394.09 | -394.73 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 1.425 | -521.37 | -521.30 | +0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.028375 | -18.41 | -18.42 | -0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.16925 | -98.70 | -99.57 | -0.87 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.41425 | -205.36 | -205.02 | +0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.6625 | -300.98 | -300.75 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.075 | -423.21 | -423.62 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.052875 | -10.28 | -9.41 | +0.87 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.21825 | -97.62 | -97.65 | -0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.46325 | -200.36 | -199.42 | +0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.7125 | -292.84 | -291.78 | +1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 1.175 | -425.27 | -424.97 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.089625 | -12.79 | -11.51 | +1.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.29175 | -110.00 | -108.85 | +1.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.5375 | -209.19 | -208.49 | +0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.825 | -307.27 | -307.24 | +0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 1.325 | -442.83 | -442.26 | +0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.114125 | -0.17 | 0.34 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.34075 | -102.69 | -102.20 | +0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.5875 | -200.71 | -200.33 | +0.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.925 | -309.96 | -310.55 | -0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 1.425 | -439.96 | -439.92 | +0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.028375 | 67.87 | 67.89 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.16925 | -12.61 | -13.59 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.41425 | -116.52 | -115.05 | +1.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.6625 | -211.66 | -211.35 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 1.075 | -336.38 | -336.80 | -0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.052875 | 803.07 | 802.25 | -0.82 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.21825 | 887.57 | 887.04 | -0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 1.2 | 1444.84 | 1444.19 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.1815 | 0.089625 | 776.00 | 774.46 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.1815 | 0.3285 | 903.96 | 902.43 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.114125 | 740.81 | 739.83 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.4265 | 911.20 | 910.44 | -0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.028375 | 681.85 | 680.27 | -1.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.16925 | 750.51 | 749.43 | -1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.8 | 1104.95 | 1103.64 | -1.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.052875 | 665.32 | 664.11 | -1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.21825 | 749.85 | 748.89 | -0.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 1.2 | 1307.10 | 1306.05 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.089625 | 665.72 | 664.86 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.3285 | 793.88 | 792.80 | -1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.114125 | 653.88 | 653.07 | -0.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.4265 | 824.41 | 823.68 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.028375 | 598.62 | 597.19 | -1.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.16925 | 667.20 | 666.36 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.8 | 1021.82 | 1020.59 | -1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 0.052875 | 587.00 | 585.86 | -1.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 0.21825 | 671.20 | 670.67 | -0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 1.2 | 1228.99 | 1228.12 | -0.87 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.7125 | 0.089625 | 589.90 | 589.39 | -0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.7125 | 0.3285 | 717.92 | 717.39 | -0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 573.19 | 572.09 | -1.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 743.72 | 742.50 | -1.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 509.13 | 507.15 | -1.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 577.59 | 576.14 | -1.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.8 | 932.23 | 930.42 | -1.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.052875 | 485.22 | 483.75 | -1.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.21825 | 569.42 | 568.32 | -1.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 1.2 | 1127.22 | 1126.11 | -1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.089625 | 481.03 | 480.15 | -0.88 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.3285 | 608.80 | 607.83 | -0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.114125 | 463.18 | 462.64 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.4265 | 633.36 | 632.81 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.028375 | 405.02 | 403.62 | -1.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.16925 | 473.04 | 472.30 | -0.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.8 | 827.25 | 826.02 | -1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.04675 | 0.1815 | 386.22 | 386.11 | -0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.04675 | 0.675 | 589.96 | 589.95 | -0.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.04675 | 1.175 | 764.33 | 764.47 | +0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.09575 | 0.3285 | 426.07 | 426.61 | +0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.09575 | 0.825 | 621.19 | 621.76 | +0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.09575 | 1.325 | 787.57 | 787.38 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.150875 | 0.4265 | 440.68 | 440.99 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.150875 | 0.925 | 630.23 | 630.79 | +0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.150875 | 1.425 | 792.27 | 792.29 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.175375 | 0.0835 | 279.64 | 279.74 | +0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.175375 | 0.575 | 489.73 | 490.14 | +0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.175375 | 1.075 | 670.52 | 670.85 | +0.33 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.212125 | 0.1815 | 309.65 | 309.60 | -0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.212125 | 0.675 | 514.09 | 514.66 | +0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.212125 | 1.175 | 688.85 | 689.11 | +0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 0.3285 | 365.42 | 366.01 | +0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 0.825 | 561.21 | 561.94 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 1.325 | 727.69 | 727.75 | +0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.4265 | 389.90 | 389.90 | +0.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.925 | 579.36 | 579.26 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 740.98 | 740.33 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.0835 | 226.39 | 226.86 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.575 | 436.09 | 436.08 | -0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 615.76 | 615.60 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.1815 | 252.45 | 252.67 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.675 | 456.08 | 456.45 | +0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 1.175 | 628.81 | 629.03 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.3285 | 305.56 | 306.18 | +0.62 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.825 | 499.93 | 500.34 | +0.41 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 1.325 | 664.43 | 664.45 | +0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.4265 | 324.80 | 324.40 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.925 | 512.39 | 511.71 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 1.425 | 671.96 | 670.90 | -1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.0835 | 156.30 | 155.19 | -1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.575 | 366.60 | 366.16 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 1.075 | 543.93 | 543.17 | -0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.1815 | 177.46 | 176.74 | -0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.675 | 380.96 | 381.11 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 1.175 | 551.01 | 550.80 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.3285 | 228.32 | 228.82 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.825 | 421.21 | 421.29 | +0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 1.325 | 582.69 | 582.50 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.4265 | 243.84 | 243.26 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.925 | 428.54 | 427.34 | -1.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 1.425 | 584.69 | 583.25 | -1.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.0835 | 73.79 | 72.84 | -0.95 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.575 | 282.23 | 281.55 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 1.075 | 455.85 | 454.63 | -1.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.0835 | 0.353 | 1209.50 | 1209.38 | -0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.1815 | 0.8 | 1410.64 | 1409.11 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.29175 | 1.2 | 1583.12 | 1582.42 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.34075 | 0.157 | 991.82 | 990.87 | -0.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.353 | 1072.48 | 1072.01 | -0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.8 | 1301.23 | 1300.32 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 1486.66 | 1484.99 | -1.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 885.11 | 883.36 | -1.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.353 | 951.84 | 951.16 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 1172.33 | 1171.39 | -0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.075 | 1.2 | 1357.32 | 1356.77 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.175 | 0.157 | 763.26 | 762.25 | -1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.325 | 0.353 | 839.54 | 839.08 | -0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.425 | 0.8 | 1065.32 | 1064.47 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.09575 | 477.48 | 478.04 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.4265 | 596.77 | 596.07 | -0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.925 | 763.34 | 763.17 | -0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.16925 | 481.25 | 480.85 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.575 | 623.60 | 622.97 | -0.63 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.09575 | 1.15 | 807.23 | 808.28 | +1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.21825 | 465.79 | 464.49 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.675 | 624.18 | 623.12 | -1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.16925 | 1.35 | 832.59 | 832.89 | +0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.04675 | 379.87 | 380.02 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.3285 | 484.98 | 483.46 | -1.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.825 | 653.83 | 652.76 | -1.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 373.91 | 373.95 | +0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 493.51 | 492.30 | -1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 660.12 | 659.55 | -0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 387.94 | 387.02 | -0.92 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 530.03 | 529.23 | -0.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 713.19 | 713.89 | +0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 386.42 | 386.11 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.675 | 544.24 | 544.26 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 751.44 | 752.57 | +1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.04675 | 309.04 | 310.55 | +1.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.3285 | 413.92 | 413.87 | -0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.825 | 582.21 | 582.53 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.09575 | 305.94 | 306.09 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.4265 | 425.36 | 424.69 | -0.67 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.925 | 591.77 | 591.21 | -0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.16925 | 315.02 | 313.97 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.575 | 457.90 | 457.13 | -0.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 640.43 | 640.94 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.21825 | 306.92 | 306.02 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.675 | 466.74 | 466.23 | -0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 672.94 | 673.83 | +0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.04675 | 224.92 | 225.55 | +0.63 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.3285 | 331.27 | 330.78 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.825 | 501.30 | 501.24 | -0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.075 | 0.09575 | 224.68 | 225.14 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.075 | 0.4265 | 345.85 | 345.59 | -0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.075 | 0.925 | 513.12 | 513.34 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.175 | 0.16925 | 241.08 | 240.54 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.175 | 0.575 | 385.48 | 385.44 | -0.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.175 | 1.15 | 568.20 | 569.66 | +1.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.325 | 0.21825 | 242.42 | 242.12 | -0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.325 | 0.675 | 403.04 | 403.15 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.325 | 1.35 | 609.24 | 610.63 | +1.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.04675 | 166.35 | 167.73 | +1.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.3285 | 272.12 | 271.96 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.825 | 442.58 | 442.82 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.052875 | 836.41 | 836.14 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.21825 | 915.16 | 914.98 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.85 | 1249.27 | 1248.68 | -0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.089625 | 808.66 | 807.35 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.3285 | 927.28 | 925.53 | -1.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 1.15 | 1367.58 | 1366.36 | -1.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.114125 | 772.57 | 771.97 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.4265 | 930.74 | 929.65 | -1.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 1.35 | 1428.97 | 1428.39 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.028375 | 715.14 | 714.59 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.16925 | 780.20 | 779.51 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.65 | 1030.66 | 1029.46 | -1.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.052875 | 698.74 | 698.02 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.21825 | 777.55 | 776.83 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.85 | 1111.50 | 1110.52 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.089625 | 698.45 | 697.73 | -0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.3285 | 817.14 | 815.90 | -1.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 1.15 | 1257.33 | 1256.70 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.114125 | 685.71 | 685.15 | -0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.4265 | 843.83 | 842.78 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 1.35 | 1342.20 | 1341.62 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.028375 | 631.82 | 631.42 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.16925 | 696.90 | 696.31 | -0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.65 | 947.23 | 946.16 | -1.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.052875 | 619.97 | 619.54 | -0.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.21825 | 698.76 | 698.29 | -0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.85 | 1032.67 | 1031.88 | -0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 0.089625 | 622.25 | 621.88 | -0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 0.3285 | 740.78 | 739.98 | -0.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 1.15 | 1181.17 | 1180.93 | -0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 0.114125 | 613.36 | 613.04 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 0.4265 | 771.22 | 770.52 | -0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 1.35 | 1270.03 | 1269.90 | -0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.028375 | 562.08 | 561.99 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.16925 | 627.07 | 626.57 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.65 | 877.25 | 876.34 | -0.91 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.052875 | 553.70 | 553.48 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.21825 | 632.41 | 631.95 | -0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.85 | 966.37 | 965.64 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 0.089625 | 558.19 | 557.92 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 0.3285 | 676.60 | 675.74 | -0.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 1.15 | 1117.24 | 1117.08 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.075 | 0.114125 | 544.66 | 543.72 | -0.95 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.075 | 0.4265 | 702.34 | 701.07 | -1.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.075 | 1.35 | 1201.25 | 1200.67 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.175 | 0.028375 | 485.38 | 484.63 | -0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.175 | 0.16925 | 549.87 | 548.84 | -1.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.175 | 0.65 | 799.93 | 798.54 | -1.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.325 | 0.052875 | 465.69 | 465.10 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.325 | 0.21825 | 543.77 | 543.05 | -0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.325 | 0.85 | 877.33 | 876.37 | -0.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.089625 | 463.17 | 462.65 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.3285 | 581.00 | 579.86 | -1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 1.15 | 1020.82 | 1020.40 | -0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.052875 | 965.90 | 966.79 | +0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.21825 | 1047.16 | 1048.36 | +1.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.46325 | 1134.25 | 1134.49 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.925 | 1258.20 | 1258.64 | +0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.089625 | 942.98 | 941.84 | -1.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.29175 | 1032.29 | 1031.80 | -0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.575 | 1122.54 | 1122.38 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 1.15 | 1265.08 | 1265.59 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.114125 | 908.66 | 908.14 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.34075 | 1002.64 | 1002.68 | +0.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.675 | 1103.04 | 1103.38 | +0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.35 | 1261.09 | 1262.22 | +1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.028375 | 840.57 | 841.12 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.16925 | 915.42 | 916.27 | +0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.41425 | 1008.46 | 1008.31 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.825 | 1123.28 | 1123.34 | +0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.052875 | 828.93 | 829.43 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.21825 | 910.21 | 911.00 | +0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.46325 | 997.21 | 997.13 | -0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.925 | 1121.14 | 1121.26 | +0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.089625 | 833.40 | 833.06 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.29175 | 922.89 | 923.00 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.575 | 1013.05 | 1013.55 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.15 | 1155.40 | 1156.55 | +1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.114125 | 812.04 | 810.75 | -1.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.34075 | 906.10 | 905.31 | -0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.675 | 1006.50 | 1006.01 | -0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.35 | 1164.17 | 1164.41 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.028375 | 733.86 | 733.72 | -0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.16925 | 808.56 | 808.87 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.41425 | 901.69 | 900.87 | -0.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.825 | 1016.36 | 1015.78 | -0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.052875 | 708.66 | 708.68 | +0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.21825 | 789.71 | 790.22 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.46325 | 876.72 | 876.29 | -0.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.925 | 1000.23 | 999.97 | -0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.089625 | 705.16 | 704.51 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.29175 | 794.40 | 794.35 | -0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.575 | 884.31 | 884.66 | +0.35 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 1.15 | 1026.17 | 1027.06 | +0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.114125 | 683.44 | 682.99 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.34075 | 777.30 | 777.30 | +0.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.675 | 877.20 | 877.53 | +0.33 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 1.35 | 1034.67 | 1035.88 | +1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.028375 | 612.61 | 613.30 | +0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.16925 | 687.48 | 688.42 | +0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.41425 | 780.28 | 780.09 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.825 | 894.52 | 894.48 | -0.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.052875 | 597.09 | 597.75 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.21825 | 678.26 | 679.24 | +0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.46325 | 764.94 | 764.93 | -0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.925 | 888.29 | 888.41 | +0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.089625 | 598.84 | 598.78 | -0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.29175 | 688.27 | 688.54 | +0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.575 | 777.97 | 778.63 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 1.15 | 920.04 | 921.45 | +1.40 | 3 |
 
 ## Runs of each table
 
@@ -627,6 +1425,14 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | nominal | 40 | 0 | 40 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | unseen | 220 | 0 | 220 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | unseen | 230 | 0 | 230 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | nominal | 44 | 0 | 44 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | unseen | 198 | 0 | 198 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | unseen | 210 | 0 | 210 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 210 | 0 | 210 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
@@ -651,3 +1457,27 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 190 | 0 | 190 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 134 | 0 | 134 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | unseen | 336 | 0 | 336 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | unseen | 427 | 0 | 427 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | unseen | 240 | 0 | 240 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | unseen | 388 | 351 | 37 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | unseen | 836 | 0 | 836 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | unseen | 1055 | 0 | 1055 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | nominal | 64 | 0 | 64 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | unseen | 240 | 0 | 240 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | nominal | 64 | 0 | 64 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | unseen | 288 | 0 | 288 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | unseen | 151 | 0 | 151 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | nominal | 64 | 0 | 64 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | unseen | 338 | 0 | 338 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | nominal | 72 | 0 | 72 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | unseen | 886 | 0 | 886 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | unseen | 970 | 0 | 970 | 0 |

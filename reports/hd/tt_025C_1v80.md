@@ -2,10 +2,43 @@
 
 # Setup and hold criteria of hd at tt_025C_1v80
 
-Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation runs:
+
+- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
+- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 5 --refine --seeds lib/seeds`
+
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
+
+## sky130_fd_sc_hd__dfrtn_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | -19.33 | -63.01 | 43.68 | 406.70 | 4.99 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | -342.43 | -379.05 | 36.61 | 944.20 | 4.98 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 179.32 | 112.28 | 67.04 | 338.30 | 4.99 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 337.23 | 217.22 | 120.02 | 865.71 | 4.98 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | 99.07 | 80.57 | 18.50 | 338.31 | 5.00 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | 469.72 | 419.13 | 50.59 | 865.91 | 5.01 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -22.53 | -59.82 | 37.29 | 406.70 | 4.98 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -147.81 | -164.18 | 16.37 | 944.07 | 4.96 |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 1635 | 0 | 290 | 10 | 0 | 1592 |
+| D | setup | fall | refined | 72 | 0 | 0 | 0 | 0 | 1485 | 0 | 257 | 8 | 0 | 1410 |
+| D | hold | rise | refined | 81 | 0 | 0 | 0 | 0 | 1683 | 0 | 292 | 5 | 0 | 1576 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1769 | 0 | 322 | 10 | 0 | 1740 |
+
+Delay tables:
+
+- CLK_N to Q: RESET_B high, the only state in which the clock sets Q
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high
 
 ## sky130_fd_sc_hd__dfrtp_4
 
@@ -92,3 +125,109 @@ Runs simulated for each table, by part:
 Delay tables:
 
 - CLK to Q: no side state
+
+## sky130_fd_sc_hd__sdfrtp_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 172.93 | 107.47 | 65.46 | 292.04 | 4.97 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 351.91 | 311.84 | 40.07 | 478.27 | 5.00 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 312.16 | 273.40 | 38.76 | 321.04 | 4.97 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 738.38 | 705.63 | 32.75 | 499.83 | 4.99 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -84.56 | -95.61 | 11.05 | 321.12 | 5.00 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -293.22 | -303.20 | 9.98 | 499.80 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -91.01 | -213.15 | 122.14 | 292.10 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -516.70 | -644.39 | 127.69 | 478.10 | 4.96 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 302.83 | 218.51 | 84.31 | 292.04 | 5.00 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 464.88 | 428.05 | 36.83 | 478.09 | 5.00 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 426.25 | 387.38 | 38.88 | 321.19 | 4.96 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 814.48 | 784.01 | 30.47 | 500.11 | 5.03 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -172.44 | -191.75 | 19.31 | 321.18 | 4.96 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -403.44 | -412.48 | 9.04 | 499.84 | 4.97 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -133.11 | -296.81 | 163.70 | 292.01 | 4.99 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -577.80 | -711.39 | 133.59 | 477.96 | 4.98 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 392.70 | 354.19 | 38.51 | 321.11 | 4.99 |
+| SCE | setup | rise | RESET_B high; !D&SCD | 1.5 | 1.5 | 576.81 | 530.42 | 46.39 | 477.97 | 4.98 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 333.47 | 294.86 | 38.61 | 321.27 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 676.33 | 643.19 | 33.14 | 499.91 | 4.98 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -101.02 | -275.34 | 174.32 | 292.23 | 4.98 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -214.95 | -296.75 | 81.80 | 478.24 | 4.98 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -111.45 | -234.12 | 122.67 | 291.97 | 4.99 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -460.96 | -583.77 | 122.80 | 477.99 | 4.99 |
+
+Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
+
+| pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
+| --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 172.93, SCD&!SCE 172.93 | the greater at each point |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 437.56, SCD&!SCE 437.56 | the greater at each point |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 117.39, SCD&!SCE 117.39 | the greater at each point |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 351.81, SCD&!SCE 351.81 | the greater at each point |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 312.16, SCD&!SCE 312.15 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 863.51, SCD&!SCE 863.50 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 185.28, SCD&!SCE 185.27 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 738.44, SCD&!SCE 738.43 | !SCD&!SCE alone |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -84.59, SCD&!SCE -84.59 | the greater at each point |
+| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -295.97, SCD&!SCE -295.97 | the greater at each point |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -79.68, SCD&!SCE -79.71 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -293.24, SCD&!SCE -293.22 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -91.38, SCD&!SCE -91.38 | the greater at each point |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -480.91, SCD&!SCE -480.89 | the greater at each point |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -23.45, SCD&!SCE -23.46 | the greater at each point |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -516.68, SCD&!SCE -516.67 | the greater at each point |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 302.83, D&SCE 301.68 | !D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 538.97, D&SCE 533.13 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 239.42, D&SCE 238.56 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 464.99, D&SCE 459.54 | !D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 415.28, D&SCE 426.25 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 918.96, D&SCE 936.29 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 296.25, D&SCE 301.42 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 805.73, D&SCE 814.47 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -180.69, D&SCE -172.44 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -387.67, D&SCE -370.74 | D&SCE alone |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -192.32, D&SCE -191.32 | D&SCE alone |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -410.01, D&SCE -403.46 | D&SCE alone |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -133.11, D&SCE -146.01 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -531.77, D&SCE -556.96 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -117.63, D&SCE -132.05 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -577.40, D&SCE -605.85 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 277.08, D&!SCD 392.67 | the greater at each point |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 665.01, D&!SCD 504.99 | the greater at each point |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 216.08, D&!SCD 267.79 | the greater at each point |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 576.73, D&!SCD 379.38 | the greater at each point |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 333.47, D&!SCD 263.56 | the greater at each point |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 799.74, D&!SCD 699.24 | the greater at each point |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 206.64, D&!SCD 207.43 | the greater at each point |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 676.33, D&!SCD 641.52 | the greater at each point |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -148.23, D&!SCD -101.02 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -473.68, D&!SCD -256.50 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -164.45, D&!SCD -81.42 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.85, D&!SCD -215.05 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -111.45, D&!SCD -174.41 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -466.82, D&!SCD -606.55 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD -40.41, D&!SCD -168.53 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -461.31, D&!SCD -601.38 | !D&SCD alone |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 3406 | 0 | 301 | 0 | 0 | 1574 |
+| D | setup | fall | refined | 99 | 0 | 0 | 0 | 0 | 2322 | 0 | 386 | 15 | 0 | 2020 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 2553 | 0 | 203 | 0 | 0 | 1078 |
+| D | hold | fall | refined | 80 | 0 | 0 | 0 | 0 | 3090 | 0 | 305 | 5 | 0 | 1590 |
+| SCD | setup | rise | refined | 70 | 0 | 0 | 0 | 0 | 1635 | 0 | 258 | 0 | 0 | 1356 |
+| SCD | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 1105 | 0 | 138 | 0 | 0 | 756 |
+| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1197 | 0 | 174 | 0 | 0 | 936 |
+| SCD | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 1178 | 0 | 174 | 0 | 0 | 936 |
+| SCE | setup | rise | refined | 80 | 0 | 0 | 0 | 0 | 3275 | 0 | 298 | 5 | 0 | 1576 |
+| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 2008 | 0 | 169 | 0 | 0 | 914 |
+| SCE | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1664 | 0 | 273 | 5 | 0 | 1430 |
+| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 1314 | 0 | 199 | 5 | 0 | 1090 |
+
+Delay tables:
+
+- CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:!SCD&!SCE, D:SCD&!SCE, SCD:!D&SCE)
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high

@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hd__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`
-Library commit: cfa1f6fa3f90
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit cfa1f6fa3f90
+Library commit: 399ca89195b9
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -13,6 +13,10 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 70 | +2.08 | 0.29175 | 0.052875 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 64 | -2.01 | 0.04675 | 0.21825 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 56 | -2.20 | 0.21825 | 0.04675 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 64 | +2.65 | 0.04675 | 0.09575 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 49 | +1.37 | 0.3285 | 0.34075 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 42 | -1.56 | 0.925 | 0.3285 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 63 | -1.94 | 0.16925 | 0.09575 | pass |
@@ -25,6 +29,19 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 42 | -1.45 | 0.925 | 0.3285 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 63 | -1.96 | 0.675 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 48 | +1.82 | 0.028375 | 0.4265 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 63 | -2.06 | 0.675 | 0.575 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 42 | -1.80 | 0.114125 | 1.15 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 36 | -1.75 | 0.85 | 0.825 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 36 | -1.61 | 0.114125 | 0.04675 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 42 | +1.55 | 0.575 | 0.1815 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 56 | -1.85 | 0.65 | 0.34075 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 80 | -1.74 | 0.114125 | 0.028375 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 64 | -1.72 | 0.16925 | 0.09575 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 28 | -1.19 | 0.3285 | 1.425 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 54 | +1.80 | 0.052875 | 1.15 | pass |
+
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +8.34 ps against 3 ps (clock 0.236625 ns, data 0.0835 ns; 11 of its 63 points missed, from -6.50 to +8.34 ps), make libs at commit 0ffc7c7, so the arc is left out of the tt_025C_1v80 library. Its two side states cross inside the grid (D&!SCD is the greater at the short data transitions, !D&SCD at the long ones), and the refinement probed the first state alone (Design review, finding 48)
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_fall: the refined table missed its unseen-point check by -5.56 ps against 3 ps (clock 1.15 ns, data 0.1815 ns; 3 of its 35 points missed, from -4.72 to -5.56 ps), make libs at commit 0ffc7c7, so the arc is left out of the tt_025C_1v80 library. Its two side states cross inside the grid, and the refinement probed the state that was the greater at more of the four corner points alone (Design review, finding 48)
 
 Verdict: PASS
 
@@ -32,6 +49,260 @@ Verdict: PASS
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.04675 | 0.052875 | -23.60 | -23.98 | -0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.04675 | 0.21825 | -98.99 | -100.21 | -1.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.04675 | 0.46325 | -198.72 | -200.28 | -1.57 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.04675 | 0.7125 | -280.85 | -282.26 | -1.41 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.04675 | 1.175 | -407.37 | -408.93 | -1.57 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.09575 | 0.089625 | -19.47 | -20.07 | -0.60 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.09575 | 0.29175 | -112.70 | -114.25 | -1.55 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.09575 | 0.5375 | -206.41 | -207.43 | -1.02 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.09575 | 0.825 | -295.40 | -297.01 | -1.60 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.09575 | 1.325 | -426.08 | -427.27 | -1.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.16925 | 0.114125 | -1.25 | -0.51 | +0.73 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.16925 | 0.34075 | -104.99 | -105.08 | -0.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.16925 | 0.5875 | -195.13 | -194.85 | +0.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.16925 | 0.925 | -295.81 | -295.98 | -0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.16925 | 1.425 | -422.09 | -421.96 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.21825 | 0.028375 | 58.25 | 60.22 | +1.97 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.21825 | 0.16925 | -7.95 | -7.24 | +0.70 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.21825 | 0.41425 | -114.93 | -114.61 | +0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.21825 | 0.6625 | -200.32 | -199.69 | +0.63 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.21825 | 1.075 | -317.17 | -316.89 | +0.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.052875 | 74.09 | 76.16 | +2.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.21825 | -5.18 | -4.58 | +0.60 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.46325 | -107.40 | -106.99 | +0.41 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.7125 | -190.35 | -189.32 | +1.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 1.175 | -317.35 | -316.70 | +0.65 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.089625 | 72.98 | 74.53 | +1.55 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.29175 | -23.32 | -23.30 | +0.01 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.5375 | -118.66 | -117.91 | +0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.825 | -208.22 | -207.88 | +0.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 1.325 | -339.48 | -338.79 | +0.68 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.114125 | 82.48 | 83.13 | +0.65 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.34075 | -23.40 | -24.00 | -0.60 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.5875 | -114.87 | -114.96 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.925 | -216.04 | -216.57 | -0.52 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 1.425 | -342.93 | -342.86 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.028375 | 133.28 | 134.41 | +1.12 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.16925 | 68.55 | 68.53 | -0.02 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.41425 | -40.50 | -40.94 | -0.44 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.6625 | -126.78 | -126.81 | -0.03 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 1.075 | -244.27 | -244.58 | -0.31 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.052875 | 149.91 | 151.45 | +1.54 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.21825 | 71.22 | 71.74 | +0.52 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.46325 | -32.68 | -32.44 | +0.24 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.7125 | -116.34 | -115.74 | +0.60 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 1.175 | -244.10 | -243.84 | +0.26 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.089625 | 156.64 | 157.77 | +1.13 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.29175 | 59.88 | 59.86 | -0.02 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.5375 | -36.83 | -36.50 | +0.33 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.825 | -127.09 | -127.17 | -0.08 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 1.325 | -259.16 | -258.84 | +0.32 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.114125 | 177.43 | 178.20 | +0.77 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.34075 | 70.54 | 70.23 | -0.31 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.5875 | -22.15 | -22.14 | +0.01 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.925 | -124.05 | -124.47 | -0.42 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 1.425 | -251.76 | -251.73 | +0.03 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.028375 | 234.65 | 235.98 | +1.34 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.16925 | 170.86 | 171.59 | +0.73 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.41425 | 60.33 | 60.21 | -0.11 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.6625 | -26.92 | -26.81 | +0.11 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 1.075 | -145.17 | -145.32 | -0.15 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.15 | 0.052875 | 266.70 | 268.50 | +1.80 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.15 | 0.21825 | 188.82 | 190.12 | +1.30 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.15 | 0.46325 | 83.24 | 83.87 | +0.63 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.15 | 0.7125 | -1.31 | -0.45 | +0.86 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.15 | 1.175 | -129.98 | -129.30 | +0.68 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 0.089625 | 286.58 | 287.91 | +1.33 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 0.29175 | 190.43 | 190.68 | +0.25 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 0.5375 | 91.72 | 92.35 | +0.62 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 0.825 | 0.65 | 0.85 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 1.325 | -132.25 | -131.53 | +0.71 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.052875 | 99.15 | 97.14 | -2.01 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.21825 | 64.34 | 62.34 | -2.01 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.46325 | 38.89 | 37.60 | -1.29 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.925 | 18.75 | 17.65 | -1.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.089625 | 108.88 | 107.40 | -1.47 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.29175 | 75.05 | 73.81 | -1.25 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.575 | 52.62 | 51.12 | -1.50 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 1.15 | 37.18 | 35.38 | -1.79 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.114125 | 135.03 | 134.45 | -0.57 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.34075 | 101.29 | 100.85 | -0.44 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.675 | 78.90 | 77.99 | -0.90 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 1.35 | 68.00 | 66.70 | -1.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.028375 | 183.84 | 183.13 | -0.71 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.16925 | 146.58 | 145.47 | -1.12 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.41425 | 116.03 | 115.74 | -0.29 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.825 | 94.44 | 93.83 | -0.61 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.052875 | 207.27 | 207.06 | -0.21 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.21825 | 170.56 | 170.14 | -0.42 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.46325 | 143.69 | 143.92 | +0.23 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.925 | 122.81 | 122.74 | -0.07 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.34075 | 0.089625 | 216.81 | 217.03 | +0.21 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.34075 | 0.29175 | 180.97 | 181.15 | +0.18 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.34075 | 0.575 | 157.24 | 156.91 | -0.33 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.34075 | 1.15 | 140.26 | 139.65 | -0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.41425 | 0.114125 | 240.14 | 240.26 | +0.12 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.41425 | 0.34075 | 204.82 | 204.96 | +0.14 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.41425 | 0.675 | 180.98 | 180.67 | -0.31 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.41425 | 1.35 | 167.87 | 167.29 | -0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.46325 | 0.028375 | 284.88 | 284.61 | -0.27 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.46325 | 0.16925 | 247.67 | 247.16 | -0.51 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.46325 | 0.41425 | 216.03 | 216.30 | +0.27 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.46325 | 0.825 | 193.08 | 192.92 | -0.16 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.575 | 0.052875 | 314.20 | 314.82 | +0.62 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.575 | 0.21825 | 277.58 | 278.28 | +0.71 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.575 | 0.46325 | 250.19 | 251.43 | +1.24 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.575 | 0.925 | 228.14 | 228.94 | +0.80 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.675 | 0.089625 | 335.48 | 336.48 | +1.00 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.675 | 0.29175 | 299.69 | 300.61 | +0.92 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.675 | 0.575 | 275.56 | 276.11 | +0.55 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.675 | 1.15 | 257.09 | 257.00 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.825 | 0.114125 | 374.89 | 375.41 | +0.52 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.825 | 0.34075 | 339.65 | 340.10 | +0.45 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.825 | 0.675 | 315.55 | 315.70 | +0.15 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.825 | 1.35 | 300.75 | 300.59 | -0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.925 | 0.028375 | 428.85 | 428.87 | +0.01 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.925 | 0.16925 | 392.30 | 392.21 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.925 | 0.41425 | 360.58 | 361.07 | +0.49 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.925 | 0.825 | 337.26 | 337.54 | +0.29 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.052875 | 459.93 | 459.58 | -0.35 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.21825 | 424.07 | 423.88 | -0.19 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.46325 | 396.60 | 396.86 | +0.26 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.075 | 0.925 | 374.23 | 374.35 | +0.12 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.089625 | 474.04 | 474.19 | +0.15 | 6 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.29175 | 438.91 | 439.10 | +0.18 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 0.575 | 414.65 | 414.49 | -0.16 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.175 | 1.15 | 395.83 | 395.10 | -0.74 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.114125 | 504.31 | 504.41 | +0.10 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.34075 | 469.64 | 469.71 | +0.07 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 0.675 | 445.60 | 445.37 | -0.23 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.325 | 1.35 | 430.44 | 429.95 | -0.50 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.028375 | 553.05 | 552.69 | -0.36 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.16925 | 516.91 | 516.37 | -0.54 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.41425 | 485.56 | 485.70 | +0.15 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.825 | 462.44 | 462.43 | -0.01 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.09575 | 201.22 | 199.86 | -1.36 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.4265 | 351.84 | 352.60 | +0.77 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.925 | 542.28 | 543.03 | +0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 1.425 | 696.43 | 696.92 | +0.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.16925 | 213.29 | 212.47 | -0.82 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.575 | 392.41 | 393.26 | +0.85 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 1.075 | 569.44 | 569.69 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 0.21825 | 207.10 | 206.29 | -0.81 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 0.675 | 401.52 | 402.04 | +0.52 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 1.175 | 569.94 | 569.56 | -0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.04675 | 111.40 | 109.20 | -2.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.3285 | 239.50 | 240.09 | +0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.825 | 437.81 | 437.78 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 1.325 | 595.67 | 595.25 | -0.42 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.09575 | 109.02 | 107.89 | -1.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.4265 | 258.34 | 259.40 | +1.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.925 | 445.95 | 446.34 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 1.425 | 597.65 | 597.78 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.16925 | 127.67 | 127.33 | -0.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.575 | 304.41 | 305.47 | +1.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 1.075 | 478.23 | 478.56 | +0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.21825 | 129.38 | 129.19 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.675 | 321.04 | 322.13 | +1.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 1.175 | 486.38 | 486.76 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.04675 | 37.94 | 36.58 | -1.36 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.3285 | 165.39 | 166.57 | +1.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.825 | 361.03 | 361.64 | +0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 1.325 | 516.28 | 516.53 | +0.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.09575 | 31.29 | 29.73 | -1.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.4265 | 180.05 | 180.78 | +0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.925 | 365.42 | 365.36 | -0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 1.425 | 514.95 | 514.34 | -0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 0.16925 | 40.55 | 39.80 | -0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 0.575 | 216.29 | 216.93 | +0.64 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 1.075 | 387.96 | 387.71 | -0.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 0.21825 | 29.13 | 28.70 | -0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 0.675 | 219.46 | 220.37 | +0.91 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 1.175 | 382.69 | 382.66 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.04675 | -71.70 | -73.64 | -1.94 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.3285 | 56.98 | 58.02 | +1.04 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.825 | 250.80 | 251.29 | +0.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 1.325 | 403.80 | 403.60 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.09575 | -80.91 | -82.23 | -1.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.4265 | 68.68 | 69.98 | +1.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.925 | 252.34 | 252.87 | +0.53 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 1.425 | 399.46 | 399.46 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.16925 | -66.81 | -67.10 | -0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.575 | 109.16 | 110.19 | +1.04 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 1.075 | 279.15 | 279.37 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.21825 | -72.24 | -72.35 | -0.10 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.675 | 117.92 | 119.01 | +1.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 1.175 | 279.62 | 279.88 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.04675 | -169.98 | -171.77 | -1.80 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.3285 | -41.14 | -39.66 | +1.48 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.825 | 152.04 | 152.83 | +0.79 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 1.325 | 303.60 | 303.62 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.09575 | -7.89 | -5.24 | +2.65 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.34075 | 53.08 | 54.98 | +1.90 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.675 | 101.92 | 104.10 | +2.18 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 1.175 | 145.66 | 147.40 | +1.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.16925 | -9.02 | -7.19 | +1.84 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.41425 | 44.05 | 45.40 | +1.35 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.825 | 95.54 | 97.02 | +1.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 1.325 | 132.09 | 133.32 | +1.23 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.21825 | -31.22 | -30.24 | +0.97 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.46325 | 17.47 | 17.97 | +0.50 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.925 | 70.02 | 70.71 | +0.68 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 1.425 | 102.58 | 103.00 | +0.42 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.04675 | -107.15 | -105.88 | +1.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.29175 | -37.90 | -37.12 | +0.78 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.575 | 9.02 | 10.11 | +1.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 1.075 | 58.25 | 58.68 | +0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.09575 | -125.81 | -125.10 | +0.71 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.34075 | -62.71 | -62.54 | +0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.675 | -13.27 | -12.61 | +0.66 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 1.175 | 30.34 | 30.43 | +0.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.16925 | -126.26 | -126.00 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.41425 | -71.77 | -71.78 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.825 | -19.78 | -19.46 | +0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 1.325 | 16.65 | 16.62 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.21825 | -145.32 | -145.15 | +0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.46325 | -96.09 | -96.17 | -0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.925 | -43.01 | -42.75 | +0.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 1.425 | -10.55 | -10.62 | -0.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.04675 | -217.35 | -216.32 | +1.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.29175 | -148.33 | -148.32 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.575 | -101.01 | -100.40 | +0.60 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 1.075 | -51.56 | -51.50 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.09575 | -241.83 | -242.16 | -0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.34075 | -180.21 | -181.40 | -1.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.675 | -130.61 | -131.17 | -0.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 1.175 | -86.94 | -88.01 | -1.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.16925 | -254.83 | -255.61 | -0.78 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.41425 | -202.19 | -203.46 | -1.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.825 | -150.31 | -151.05 | -0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 1.325 | -113.94 | -115.08 | -1.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.21825 | -290.95 | -291.35 | -0.40 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.46325 | -243.78 | -244.58 | -0.80 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.925 | -191.24 | -191.66 | -0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 1.425 | -159.07 | -159.82 | -0.75 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.04675 | -369.76 | -368.87 | +0.89 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.29175 | -304.55 | -305.17 | -0.63 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.575 | -259.35 | -259.23 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 1.075 | -210.46 | -211.01 | -0.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.09575 | -395.15 | -394.25 | +0.90 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.34075 | -337.73 | -338.12 | -0.39 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.675 | -290.64 | -290.35 | +0.29 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 1.175 | -247.94 | -248.13 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.16925 | -400.53 | -400.51 | +0.02 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.41425 | -351.95 | -352.45 | -0.50 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.825 | -302.42 | -302.38 | +0.04 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 1.325 | -267.05 | -267.27 | -0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.21825 | -426.47 | -426.32 | +0.16 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.46325 | -382.95 | -383.32 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.925 | -333.12 | -332.89 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 1.425 | -301.90 | -301.99 | -0.09 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.04675 | -497.21 | -495.32 | +1.88 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.29175 | -435.34 | -435.43 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.575 | -393.26 | -392.75 | +0.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 1.075 | -346.93 | -346.80 | +0.13 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.1815 | -82.52 | -83.00 | -0.48 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.46325 | -185.64 | -185.45 | +0.18 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.925 | -300.32 | -300.44 | -0.12 | 3 |
@@ -599,6 +870,507 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.04675 | 13.82 | 14.43 | +0.60 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.3285 | 74.82 | 75.70 | +0.88 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.825 | 124.00 | 123.51 | -0.49 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -100.40 | -98.76 | +1.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -164.89 | -164.09 | +0.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.46325 | -249.13 | -248.98 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.925 | -365.57 | -365.27 | +0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 1.425 | -465.63 | -464.84 | +0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -107.36 | -105.87 | +1.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.29175 | -187.18 | -186.79 | +0.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.575 | -275.50 | -275.86 | -0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.075 | -394.46 | -393.72 | +0.74 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -110.12 | -109.66 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.34075 | -199.06 | -199.57 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.675 | -298.10 | -299.40 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.175 | -413.23 | -413.56 | -0.33 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -76.78 | -75.90 | +0.88 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -129.67 | -129.41 | +0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.41425 | -222.18 | -222.52 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.825 | -335.08 | -336.23 | -1.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 1.325 | -444.21 | -444.38 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -80.44 | -79.89 | +0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -145.82 | -145.56 | +0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.46325 | -235.13 | -235.60 | -0.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.925 | -358.79 | -359.94 | -1.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 1.425 | -465.98 | -466.42 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -90.58 | -90.34 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.29175 | -172.13 | -172.80 | -0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.575 | -266.65 | -268.50 | -1.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.075 | -393.93 | -395.04 | -1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.114125 | -93.80 | -93.18 | +0.62 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.34075 | -185.28 | -185.80 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.675 | -294.29 | -296.05 | -1.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.175 | -418.64 | -419.38 | -0.74 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -57.88 | -56.87 | +1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -110.56 | -109.91 | +0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.41425 | -208.49 | -209.14 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.825 | -335.97 | -337.16 | -1.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.325 | -453.76 | -454.65 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.052875 | -58.73 | -57.75 | +0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -123.58 | -123.08 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.46325 | -221.40 | -221.66 | -0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.925 | -362.95 | -364.90 | -1.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.425 | -479.36 | -480.93 | -1.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.089625 | -67.77 | -67.13 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.29175 | -149.77 | -149.56 | +0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.575 | -257.05 | -259.11 | -2.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.075 | -402.55 | -404.18 | -1.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -72.09 | -71.63 | +0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.34075 | -164.87 | -164.70 | +0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.675 | -287.94 | -289.62 | -1.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.175 | -429.34 | -430.99 | -1.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | -38.26 | -37.43 | +0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -91.58 | -91.28 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.41425 | -191.86 | -191.94 | -0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.825 | -334.38 | -335.68 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.325 | -466.89 | -468.51 | -1.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | -42.36 | -41.18 | +1.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -108.10 | -107.43 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.46325 | -208.14 | -207.70 | +0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.925 | -363.15 | -364.14 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.425 | -493.59 | -495.57 | -1.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | -53.41 | -52.71 | +0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.29175 | -136.33 | -135.88 | +0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.575 | -247.46 | -248.78 | -1.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.075 | -406.18 | -407.09 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.09575 | -109.83 | -108.40 | +1.44 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.34075 | -178.15 | -177.55 | +0.59 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -231.09 | -230.90 | +0.18 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.35 | -283.67 | -283.94 | -0.27 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.16925 | -127.62 | -127.42 | +0.20 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.41425 | -186.98 | -186.38 | +0.60 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -242.23 | -241.90 | +0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.21825 | -135.67 | -136.38 | -0.70 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.46325 | -188.99 | -189.03 | -0.04 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -245.39 | -245.78 | -0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.04675 | -78.06 | -77.93 | +0.12 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.29175 | -151.80 | -152.08 | -0.28 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -202.52 | -203.48 | -0.97 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.15 | -258.80 | -260.60 | -1.80 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.09575 | -90.79 | -90.42 | +0.37 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.34075 | -158.12 | -158.09 | +0.03 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -211.30 | -211.90 | -0.60 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -267.19 | -268.77 | -1.58 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.16925 | -111.33 | -111.82 | -0.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.41425 | -169.50 | -169.38 | +0.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -225.51 | -225.83 | -0.32 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.21825 | -122.07 | -122.09 | -0.01 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.46325 | -174.17 | -173.54 | +0.64 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -231.38 | -231.12 | +0.26 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.04675 | -66.19 | -65.67 | +0.53 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.29175 | -138.78 | -138.66 | +0.11 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -188.53 | -188.77 | -0.24 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -246.50 | -247.54 | -1.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.09575 | -84.16 | -82.86 | +1.30 | 7 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.34075 | -150.24 | -149.28 | +0.96 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -202.42 | -201.69 | +0.72 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.35 | -260.43 | -260.48 | -0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.16925 | -110.37 | -109.85 | +0.53 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.41425 | -167.55 | -166.43 | +1.12 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -222.52 | -221.66 | +0.86 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.21825 | -132.20 | -132.35 | -0.15 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.46325 | -183.70 | -183.28 | +0.42 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -239.78 | -239.65 | +0.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.04675 | -86.38 | -86.11 | +0.27 | 7 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.29175 | -157.91 | -158.00 | -0.09 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -207.06 | -207.43 | -0.37 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -264.36 | -265.41 | -1.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.1815 | -191.13 | -190.30 | +0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.675 | -344.11 | -343.95 | +0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 1.175 | -462.84 | -461.85 | +0.99 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.3285 | -235.90 | -236.54 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.825 | -377.97 | -377.16 | +0.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 1.325 | -490.45 | -489.13 | +1.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.4265 | -262.37 | -263.61 | -1.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.925 | -398.46 | -398.75 | -0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 1.425 | -508.46 | -508.48 | -0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.0835 | -141.72 | -141.92 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.575 | -305.81 | -306.45 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 1.075 | -433.28 | -433.47 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.1815 | -174.79 | -174.29 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.675 | -332.65 | -333.26 | -0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 1.175 | -456.60 | -456.95 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.3285 | -224.74 | -226.11 | -1.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.825 | -372.80 | -373.30 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 1.325 | -491.23 | -491.63 | -0.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.4265 | -257.01 | -257.82 | -0.82 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.925 | -399.98 | -400.21 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 1.425 | -516.81 | -517.00 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.0835 | -136.15 | -135.95 | +0.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.575 | -304.48 | -305.10 | -0.62 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 1.075 | -439.65 | -439.82 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.1815 | -172.18 | -172.02 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.675 | -336.97 | -338.65 | -1.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 1.175 | -470.95 | -471.64 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.3285 | -224.98 | -225.58 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.825 | -384.20 | -385.95 | -1.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 1.325 | -514.39 | -515.04 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.4265 | -261.34 | -261.41 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.925 | -418.16 | -419.87 | -1.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 1.425 | -548.49 | -549.77 | -1.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.0835 | -142.31 | -142.72 | -0.41 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.575 | -313.46 | -314.16 | -0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 1.075 | -463.94 | -465.45 | -1.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -190.16 | -189.38 | +0.78 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -254.21 | -253.34 | +0.87 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.925 | -318.99 | -317.47 | +1.53 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.16925 | -201.87 | -200.56 | +1.32 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.575 | -271.81 | -271.02 | +0.79 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.052875 | 1.15 | -334.22 | -334.37 | -0.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.21825 | -206.93 | -206.73 | +0.20 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.675 | -280.36 | -280.67 | -0.31 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.089625 | 1.35 | -345.78 | -346.97 | -1.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.04675 | -166.19 | -167.80 | -1.61 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.3285 | -225.59 | -226.58 | -0.99 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.825 | -297.20 | -297.36 | -0.16 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.09575 | -176.46 | -177.30 | -0.84 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.4265 | -240.70 | -241.51 | -0.80 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.925 | -306.65 | -306.83 | -0.18 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -192.09 | -191.88 | +0.21 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.575 | -262.86 | -263.34 | -0.48 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.21825 | 1.15 | -326.74 | -328.13 | -1.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -201.72 | -201.16 | +0.55 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.675 | -276.71 | -276.86 | -0.15 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.3285 | 1.35 | -344.33 | -345.39 | -1.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.04675 | -163.21 | -164.68 | -1.47 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.3285 | -222.87 | -223.52 | -0.66 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.825 | -296.61 | -296.64 | -0.03 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.09575 | -180.31 | -180.45 | -0.14 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.4265 | -245.55 | -245.59 | -0.04 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.925 | -313.94 | -313.38 | +0.56 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.16925 | -203.01 | -202.06 | +0.95 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.575 | -275.78 | -275.59 | +0.19 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.85 | 1.15 | -342.44 | -343.20 | -0.76 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -224.31 | -223.80 | +0.51 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.675 | -302.00 | -302.28 | -0.28 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.15 | 1.35 | -372.71 | -373.83 | -1.12 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.04675 | -193.91 | -195.40 | -1.49 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -254.52 | -255.02 | -0.50 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.825 | -331.12 | -331.22 | -0.10 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.1815 | -162.51 | -160.98 | +1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.675 | -299.38 | -299.18 | +0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.028375 | 1.175 | -405.01 | -404.02 | +0.99 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.3285 | -201.39 | -201.56 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.825 | -328.53 | -327.78 | +0.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.052875 | 1.325 | -428.58 | -427.50 | +1.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.4265 | -223.19 | -224.08 | -0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.925 | -345.09 | -345.43 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.089625 | 1.425 | -443.29 | -443.31 | -0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.0835 | -113.36 | -112.60 | +0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.575 | -260.96 | -261.67 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.114125 | 1.075 | -375.06 | -375.27 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.1815 | -140.50 | -139.14 | +1.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.675 | -282.68 | -283.18 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.16925 | 1.175 | -393.62 | -393.80 | -0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.3285 | -183.08 | -184.31 | -1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.825 | -316.73 | -317.09 | -0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.21825 | 1.325 | -422.63 | -422.83 | -0.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.4265 | -206.69 | -207.95 | -1.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.925 | -336.95 | -337.35 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.3285 | 1.425 | -441.80 | -441.78 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.0835 | -92.07 | -90.93 | +1.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.575 | -245.49 | -246.72 | -1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.4265 | 1.075 | -369.34 | -369.81 | -0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.1815 | -116.13 | -114.58 | +1.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.675 | -268.30 | -269.28 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.575 | 1.175 | -390.45 | -391.27 | -0.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.3285 | -159.29 | -159.30 | -0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.825 | -305.78 | -306.57 | -0.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.675 | 1.325 | -422.87 | -423.56 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.4265 | -186.36 | -186.55 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.925 | -328.77 | -329.19 | -0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.825 | 1.425 | -444.37 | -444.94 | -0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.0835 | -72.97 | -72.70 | +0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.575 | -229.84 | -230.56 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 0.925 | 1.075 | -364.86 | -364.93 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.1815 | -100.11 | -98.71 | +1.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.675 | -255.92 | -256.05 | -0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.15 | 1.175 | -387.05 | -386.94 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.3285 | -145.38 | -144.67 | +0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.825 | -296.31 | -296.21 | +0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 1.35 | 1.325 | -421.29 | -421.46 | -0.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0191875 | 0.052875 | -115.42 | -115.64 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0191875 | 0.21825 | -160.83 | -160.02 | +0.81 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0191875 | 0.46325 | -206.37 | -206.95 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0191875 | 0.925 | -241.18 | -241.88 | -0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0314375 | 0.089625 | -124.64 | -125.17 | -0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0314375 | 0.29175 | -173.68 | -174.72 | -1.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0314375 | 0.575 | -214.46 | -215.76 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0314375 | 1.15 | -244.14 | -245.67 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0498125 | 0.114125 | -127.74 | -127.97 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0498125 | 0.34075 | -179.41 | -179.99 | -0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0498125 | 0.675 | -218.88 | -219.74 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0498125 | 1.35 | -243.70 | -244.79 | -1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0620625 | 0.028375 | -96.73 | -96.58 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0620625 | 0.16925 | -139.63 | -138.76 | +0.87 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0620625 | 0.41425 | -189.75 | -189.99 | -0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.0620625 | 0.825 | -226.76 | -227.11 | -0.35 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.052875 | -103.71 | -103.62 | +0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.21825 | -148.09 | -146.61 | +1.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.46325 | -193.40 | -193.57 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.925 | -228.44 | -228.76 | -0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.089625 | -114.68 | -115.05 | -0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.29175 | -162.05 | -162.71 | -0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.575 | -202.97 | -204.13 | -1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.15 | -232.83 | -234.13 | -1.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.114125 | -120.00 | -120.31 | -0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.34075 | -169.50 | -169.97 | -0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.675 | -208.96 | -209.91 | -0.95 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.35 | -233.70 | -234.70 | -1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.028375 | -90.20 | -90.31 | -0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.16925 | -132.36 | -132.17 | +0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.41425 | -180.63 | -180.95 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.825 | -217.51 | -217.97 | -0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.052875 | -99.14 | -99.12 | +0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.21825 | -142.04 | -141.12 | +0.92 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.46325 | -185.82 | -186.07 | -0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.925 | -219.77 | -220.44 | -0.68 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.089625 | -112.03 | -112.37 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.29175 | -156.82 | -157.76 | -0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.575 | -196.06 | -197.67 | -1.62 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.15 | -223.61 | -225.45 | -1.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.114125 | -119.58 | -121.35 | -1.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.34075 | -165.73 | -167.57 | -1.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.675 | -201.04 | -202.08 | -1.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.65 | 1.35 | -222.11 | -222.84 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.028375 | -89.47 | -90.74 | -1.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.16925 | -132.85 | -134.64 | -1.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.41425 | -175.59 | -176.27 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.825 | -206.41 | -206.48 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.052875 | -99.36 | -99.26 | +0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.21825 | -143.08 | -143.56 | -0.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.46325 | -179.33 | -179.22 | +0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.925 | -207.05 | -206.90 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.089625 | -112.11 | -112.38 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.29175 | -156.36 | -157.09 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.575 | -187.63 | -188.09 | -0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 1.15 | -211.10 | -211.77 | -0.67 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.028375 | 0.052875 | 318.78 | 317.85 | -0.92 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.028375 | 0.21825 | 383.34 | 382.85 | -0.49 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.028375 | 0.675 | 574.44 | 575.01 | +0.57 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.028375 | 1.175 | 755.46 | 755.88 | +0.43 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 0.089625 | 321.93 | 321.41 | -0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 0.3285 | 419.83 | 419.28 | -0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 0.825 | 623.22 | 624.09 | +0.86 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 1.325 | 793.58 | 793.83 | +0.25 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.114125 | 318.27 | 317.19 | -1.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.4265 | 448.42 | 447.37 | -1.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.925 | 647.32 | 647.71 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 1.425 | 811.44 | 811.33 | -0.12 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.028375 | 280.35 | 278.60 | -1.74 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.16925 | 332.86 | 331.63 | -1.22 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.575 | 503.06 | 502.85 | -0.20 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 1.075 | 692.62 | 692.63 | +0.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.052875 | 278.78 | 277.66 | -1.12 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.21825 | 343.43 | 342.66 | -0.77 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.675 | 534.89 | 535.27 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 1.175 | 716.63 | 716.90 | +0.27 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.089625 | 286.53 | 285.99 | -0.54 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.3285 | 384.59 | 383.88 | -0.71 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.825 | 588.46 | 589.26 | +0.79 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 1.325 | 759.46 | 759.66 | +0.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.114125 | 289.10 | 288.78 | -0.33 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.4265 | 419.47 | 419.04 | -0.42 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.925 | 618.70 | 619.67 | +0.96 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 1.425 | 783.38 | 783.81 | +0.43 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.028375 | 254.85 | 253.83 | -1.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.16925 | 307.35 | 306.86 | -0.49 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.575 | 477.76 | 478.30 | +0.54 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 1.075 | 667.63 | 668.25 | +0.62 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 255.49 | 254.26 | -1.23 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 320.09 | 319.28 | -0.81 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.675 | 511.59 | 511.99 | +0.41 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 1.175 | 693.64 | 693.92 | +0.28 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 262.52 | 261.77 | -0.75 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 360.43 | 359.68 | -0.75 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.825 | 564.31 | 565.02 | +0.71 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 1.325 | 735.79 | 735.95 | +0.16 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 264.03 | 263.55 | -0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.4265 | 394.25 | 393.80 | -0.44 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.925 | 593.46 | 594.31 | +0.84 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 1.425 | 758.79 | 759.07 | +0.28 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 229.14 | 228.04 | -1.09 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.16925 | 281.60 | 281.05 | -0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.575 | 451.90 | 452.39 | +0.50 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 1.075 | 641.82 | 642.30 | +0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 228.87 | 227.33 | -1.54 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.21825 | 293.51 | 292.38 | -1.13 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.675 | 484.76 | 484.82 | +0.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 1.175 | 666.93 | 666.85 | -0.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 235.33 | 234.28 | -1.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.3285 | 333.40 | 332.35 | -1.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.825 | 536.84 | 537.19 | +0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 1.325 | 708.63 | 708.49 | -0.14 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 236.76 | 236.04 | -0.72 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 367.16 | 366.54 | -0.62 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.925 | 565.85 | 566.43 | +0.59 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 1.425 | 731.55 | 731.63 | +0.07 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 202.31 | 201.02 | -1.29 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 254.85 | 254.12 | -0.73 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.575 | 425.04 | 425.40 | +0.36 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 1.075 | 614.59 | 614.85 | +0.26 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.052875 | 205.64 | 204.61 | -1.03 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.21825 | 270.41 | 269.81 | -0.60 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.675 | 461.17 | 461.69 | +0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 1.175 | 643.13 | 643.42 | +0.29 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.089625 | 216.51 | 215.85 | -0.65 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.3285 | 314.65 | 314.13 | -0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.825 | 517.27 | 517.92 | +0.65 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 1.325 | 689.01 | 689.16 | +0.14 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.114125 | 223.59 | 223.04 | -0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.4265 | 353.96 | 353.62 | -0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.925 | 551.69 | 552.39 | +0.71 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 1.425 | 717.27 | 717.46 | +0.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.028375 | 192.05 | 190.90 | -1.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.16925 | 244.87 | 244.29 | -0.58 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.575 | 414.70 | 415.25 | +0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 1.075 | 603.42 | 603.75 | +0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.09575 | 194.89 | 195.10 | +0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.34075 | 268.23 | 268.83 | +0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.675 | 335.00 | 336.21 | +1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 1.175 | 399.96 | 400.57 | +0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.16925 | 208.98 | 209.58 | +0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.41425 | 276.14 | 276.36 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.825 | 347.90 | 348.72 | +0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 1.325 | 404.52 | 404.82 | +0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.21825 | 210.72 | 210.26 | -0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.46325 | 273.41 | 272.93 | -0.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.925 | 347.73 | 348.01 | +0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 1.425 | 399.60 | 399.38 | -0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.04675 | 146.17 | 145.41 | -0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.29175 | 224.06 | 223.77 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.575 | 286.37 | 286.92 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 1.075 | 357.77 | 357.84 | +0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.09575 | 150.83 | 149.11 | -1.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.34075 | 224.67 | 223.57 | -1.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.675 | 290.82 | 290.28 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 1.175 | 355.09 | 354.14 | -0.95 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.16925 | 166.72 | 165.72 | -1.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.41425 | 233.35 | 232.28 | -1.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.825 | 304.16 | 303.41 | -0.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 1.325 | 359.72 | 358.65 | -1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.21825 | 172.79 | 172.51 | -0.28 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.46325 | 233.62 | 233.38 | -0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.925 | 306.06 | 306.13 | +0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 356.65 | 356.26 | -0.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.04675 | 113.21 | 112.60 | -0.61 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.29175 | 189.58 | 189.34 | -0.24 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.575 | 249.21 | 249.81 | +0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 318.14 | 318.10 | -0.03 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.09575 | 126.30 | 126.00 | -0.30 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.34075 | 197.47 | 197.59 | +0.12 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.675 | 260.17 | 260.76 | +0.59 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 1.175 | 321.94 | 322.15 | +0.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.16925 | 148.53 | 148.85 | +0.32 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.41425 | 212.00 | 211.95 | -0.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.825 | 279.22 | 279.42 | +0.20 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 1.325 | 332.51 | 332.62 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.21825 | 161.96 | 161.86 | -0.10 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.46325 | 219.59 | 219.04 | -0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.925 | 288.19 | 287.67 | -0.51 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 1.425 | 336.24 | 335.61 | -0.63 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.04675 | 106.90 | 106.43 | -0.46 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.29175 | 181.56 | 181.38 | -0.18 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.575 | 237.73 | 237.95 | +0.22 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 1.075 | 302.61 | 302.13 | -0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.09575 | 125.26 | 125.08 | -0.18 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.34075 | 194.34 | 194.51 | +0.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.675 | 253.34 | 253.90 | +0.56 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 1.175 | 311.18 | 311.19 | +0.01 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.16925 | 150.68 | 151.15 | +0.47 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.41425 | 211.80 | 211.82 | +0.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.825 | 274.86 | 275.11 | +0.25 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 1.325 | 324.84 | 324.71 | -0.13 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.21825 | 171.77 | 171.71 | -0.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.46325 | 227.38 | 226.81 | -0.57 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.925 | 291.85 | 291.45 | -0.40 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 1.425 | 336.99 | 336.19 | -0.80 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.04675 | 124.57 | 124.07 | -0.50 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.29175 | 197.99 | 197.80 | -0.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.575 | 252.02 | 252.17 | +0.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 1.075 | 313.24 | 312.74 | -0.51 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.028375 | 0.353 | 543.54 | 543.57 | +0.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.028375 | 1.175 | 829.41 | 829.65 | +0.24 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.052875 | 0.65 | 640.04 | 640.90 | +0.86 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.052875 | 1.325 | 866.49 | 866.61 | +0.12 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 0.85 | 697.64 | 698.41 | +0.77 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 1.425 | 883.91 | 883.56 | -0.35 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 0.157 | 442.06 | 442.34 | +0.28 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 1.075 | 767.27 | 766.98 | -0.30 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 0.353 | 500.99 | 499.89 | -1.10 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.175 | 787.33 | 786.43 | -0.89 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.65 | 598.42 | 598.39 | -0.03 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 1.325 | 825.43 | 824.69 | -0.75 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.3285 | 0.85 | 654.61 | 654.53 | -0.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.3285 | 1.425 | 841.67 | 840.48 | -1.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.4265 | 0.157 | 395.97 | 395.61 | -0.36 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.4265 | 1.075 | 721.63 | 720.80 | -0.83 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.575 | 0.353 | 454.75 | 454.17 | -0.57 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.175 | 741.74 | 741.55 | -0.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.65 | 554.91 | 555.22 | +0.30 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.675 | 1.325 | 782.78 | 782.54 | -0.24 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.85 | 617.94 | 618.85 | +0.91 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.825 | 1.425 | 805.84 | 805.80 | -0.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.157 | 365.36 | 366.00 | +0.63 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 1.075 | 691.45 | 691.62 | +0.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.15 | 0.353 | 431.47 | 430.33 | -1.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.175 | 718.78 | 718.05 | -0.74 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.65 | 535.05 | 534.71 | -0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.35 | 1.325 | 763.10 | 762.39 | -0.70 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.09575 | 317.26 | 318.70 | +1.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.4265 | 386.48 | 387.09 | +0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.925 | 466.56 | 467.29 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 0.16925 | 324.46 | 324.55 | +0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 0.575 | 403.55 | 404.36 | +0.82 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 1.15 | 482.84 | 484.64 | +1.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 0.21825 | 321.29 | 320.79 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 0.675 | 406.34 | 406.63 | +0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 1.35 | 490.86 | 491.99 | +1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.04675 | 273.33 | 274.79 | +1.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.3285 | 335.44 | 335.32 | -0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.825 | 420.96 | 421.00 | +0.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.09575 | 275.65 | 276.42 | +0.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.4265 | 344.37 | 344.63 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.925 | 424.33 | 424.47 | +0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 0.16925 | 287.16 | 286.79 | -0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 0.575 | 365.46 | 366.18 | +0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 1.15 | 445.13 | 446.46 | +1.33 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.21825 | 290.35 | 290.13 | -0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.675 | 374.90 | 375.54 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 1.35 | 459.42 | 460.79 | +1.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.04675 | 246.47 | 248.18 | +1.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.3285 | 308.69 | 308.91 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.825 | 393.51 | 393.90 | +0.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 252.53 | 253.00 | +0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 321.46 | 321.27 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 400.12 | 400.10 | -0.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 264.80 | 264.15 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 343.01 | 343.24 | +0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 421.24 | 422.34 | +1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 269.61 | 269.34 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.675 | 353.41 | 353.89 | +0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 436.49 | 437.66 | +1.17 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.04675 | 227.35 | 229.00 | +1.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.3285 | 289.27 | 289.57 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.825 | 372.92 | 373.11 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.09575 | 237.67 | 237.84 | +0.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.4265 | 305.91 | 305.51 | -0.40 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.925 | 383.20 | 382.66 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.16925 | 254.12 | 253.25 | -0.87 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.575 | 331.22 | 331.06 | -0.16 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 407.24 | 407.98 | +0.74 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.21825 | 265.51 | 265.17 | -0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.675 | 347.87 | 348.11 | +0.24 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 427.86 | 429.01 | +1.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.04675 | 227.80 | 229.45 | +1.65 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.3285 | 289.53 | 289.83 | +0.29 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.825 | 371.36 | 371.43 | +0.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.09575 | 248.00 | 248.47 | +0.47 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.4265 | 315.92 | 315.84 | -0.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.925 | 391.67 | 391.22 | -0.45 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.16925 | 273.01 | 272.27 | -0.74 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.575 | 349.69 | 349.78 | +0.10 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.35 | 1.15 | 424.18 | 424.98 | +0.80 | 4 |
 
 ## Runs of each table
 
@@ -606,6 +1378,14 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | unseen | 277 | 0 | 277 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | unseen | 168 | 0 | 168 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | unseen | 203 | 0 | 203 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 147 | 0 | 147 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
@@ -630,3 +1410,23 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 252 | 0 | 252 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 175 | 0 | 175 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | unseen | 378 | 0 | 378 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | unseen | 480 | 0 | 480 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | unseen | 299 | 0 | 299 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | unseen | 448 | 0 | 448 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | unseen | 684 | 0 | 684 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | unseen | 849 | 0 | 849 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | nominal | 80 | 0 | 80 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | unseen | 640 | 0 | 640 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | nominal | 64 | 0 | 64 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | unseen | 449 | 0 | 449 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | unseen | 277 | 0 | 277 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | nominal | 72 | 0 | 72 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | unseen | 371 | 0 | 371 | 0 |

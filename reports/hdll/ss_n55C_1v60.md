@@ -3,7 +3,7 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit cfa1f6fa3f90, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.

@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`
-Library commit: cfa1f6fa3f90
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit cfa1f6fa3f90
+Library commit: 399ca89195b9
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_n55C_1v60 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 399ca89195b9
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.

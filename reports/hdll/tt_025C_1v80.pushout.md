@@ -2,7 +2,7 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__tt_025C_1v80
 
-Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit cfa1f6fa3f90. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit 399ca89195b9. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
