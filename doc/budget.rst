@@ -1045,6 +1045,20 @@ corner adds about 1 min 16 s. The tests and the samples ran 14 to 42 % slower
 than in the clean-clone run of commit 2416fb0 on the same work (tests 5 min
 8 s, hd sample 7 min 49 s, hdll sample 9 min 34 s). The run was green.
 
+The clean clone of commit ab523e6, the release with sdfrtp_1 and dfrtn_1 of
+hd, took 31 min 22 s (``CI=true HOME=$(mktemp -d) taskset -c 4,5 bash
+.ci/run``). For its first four minutes the tests of a stopped run of the
+commit before it were still running on the same clone's folder. Its steps took
+3 min 53 s for the tests (1246 of them), 4 min 58 s for the hd sample, 4 min
+58 s and 2 min 35 s for its unseen points and pushout re-simulation, 5 min 57 s
+for the hdll sample, 2 min 42 s and 1 min 11 s for its checks, 3 min 30 s for
+signoff of hd with its seven faults, and 1 min 24 s for the other three signoff
+runs. The two new faults and the two new cells of hd_release cost too little
+to show beside the spread between runs: the same steps took 5 min 26 s and
+2 min 8 s at commit 79cac8a. The sample work is that of commit 79cac8a, which
+took 57 min 33 s, so this run took 45 % less time on the same sample. The run was
+green.
+
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
 
