@@ -15,11 +15,12 @@ SAMPLE_CORNERS = $(SAMPLE_CORNERS_$(KIT))
 
 # the release, committed in lib/ and signed off without rebuilding
 RELEASE_CELLS_hd = dfxtp_1 dfrtp_4 dfstp_2 sdfrtp_1 dfrtn_1
-RELEASE_CELLS_hdll = dfrtp_4 dfstp_2
+RELEASE_CELLS_hdll = dfrtp_4 dfstp_2 sdfrtp_1
 RELEASE_CORNERS = tt_025C_1v80 ss_n55C_1v60 ss_150C_1v60
 RELEASE_KITS = hd hdll
 # cells not yet built at a corner, each on signoff/pending by its full key
 UNBUILT_hd_ss_150C_1v60 = sdfrtp_1 dfrtn_1
+UNBUILT_hdll_ss_150C_1v60 = sdfrtp_1
 cells_at = $(filter-out $(UNBUILT_$(KIT)_$(1)),$(RELEASE_CELLS_$(KIT)))
 # the cells that every corner holds, and the others a corner at a time
 COMMON_CELLS = $(foreach cell,$(RELEASE_CELLS_$(KIT)),$(if $(strip $(foreach corner,$(RELEASE_CORNERS),$(filter $(cell),$(UNBUILT_$(KIT)_$(corner))))),,$(cell)))
@@ -117,7 +118,9 @@ release-kit:
 	$(PYTHON) -m twin_margin.report --kit $(KIT) $(call corners,$(RELEASE_CORNERS)) --out-dir reports/$(KIT)
 	$(foreach corner,$(RELEASE_CORNERS),$(MAKE) release-checks CORNER=$(corner) &&) true
 
-# the library, seeds, unseen points and pushout figures of one corner, of the cells built there
+# the library, seeds, unseen points and pushout figures of one corner, of the cells built there;
+# the unseen check judges the tables that pending rows withhold from their result files too, and
+# records in the seeds where each table missed, so that the next refining run splits those cells
 release-corner:
 	$(TM) liberty --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --made-by "make libs at commit $(COMMIT)"
 	$(TM) merge --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --made-by "make libs at commit $(COMMIT)" --out-dir lib
@@ -125,7 +128,7 @@ release-corner:
 
 release-checks:
 	$(TM) unseen --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --jobs $(JOBS) \
-		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.unseen.md
+		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.unseen.md --seeds $(SEEDS)
 	$(TM) validate --kit $(KIT) $(call cells,$(call cells_at,$(CORNER))) --corner $(CORNER) --jobs $(JOBS) \
 		--library lib/sky130_fd_sc_$(KIT)__CORNER.lib --report reports/$(KIT)/CORNER.pushout.md
 

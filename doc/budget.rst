@@ -164,15 +164,26 @@ A step fine enough everywhere would have doubled the cost of every run, so
 the constraint decks now run with ``method=trap reltol=1e-6 trtol=1``. The
 truncation error then keeps the step fine where the latch resolves, and the
 largest step only bounds it where nothing moves. The study that sets the step
-searches at largest steps of 100, 50, 25 and 12.5 ps at these tolerances, and
-at 1.25 ps with default tolerances as the reference. A step is accepted when
-both offsets agree within 0.25 ps with those at half the step and within
-0.5 ps with the reference, at that step and every smaller one. The run is
-``twin-margin constraint-step-study --kit hd --cell dfxtp_1 --corner CORNER
---jobs 3`` of commit 7fa7cd7, which added the study with these figures, on the
-decks with fast loading edges. The time a run takes is the mean over the
-searches at 50 and 25 ps, whose workers had loaded the models already, on a
-machine that other studies shared.
+searches at largest steps of 100, 50, 25 and 12.5 ps at these tolerances. A
+step is accepted when both offsets agree within 0.25 ps with those at half the
+step and within 0.5 ps with the reference, at that step and every smaller one.
+
+The reference is a search at ngspice's default tolerances. It starts at
+1.25 ps, and its step is halved until both offsets move by less than 0.1 ps
+between two successive steps. The finer of the two is the reference. The step
+is halved at most four times (down to 0.078 ps), and a reference that has not
+converged by then stops the study with an error that names the point and its
+last movement.
+
+The tt_025C_1v80 and ss_n55C_1v60 rows below are of the earlier form of the
+study, whose reference was the search at 1.25 ps alone (``twin-margin
+constraint-step-study --kit hd --cell dfxtp_1 --corner CORNER --jobs 3`` of
+commit 7fa7cd7, which added the study with these figures, on the decks with
+fast loading edges). They were not run again with the converged reference. The
+ss_150C_1v60 rows are of ``python3 -m twin_margin.cli constraint-step-study
+--kit hd --cell dfxtp_1 --corner ss_150C_1v60 --jobs 2`` at commit COMMIT. The
+time a run takes is the mean over the searches at 50 and 25 ps, whose workers
+had loaded the models already, on a machine that other studies shared.
 
 .. list-table:: Constraint step study at tight tolerances
    :header-rows: 1
@@ -214,37 +225,81 @@ machine that other studies shared.
      -
    * - ss_150C_1v60
      - 100
-     - 0.057
-     - 0.925 (hold fall, 0.01 ns and 1.5 ns)
-     - 0.35 at 50 ps, 0.39 at 25 ps, 2.9 for the reference
+     - 0.057 (hold fall, 1.5 ns and 1.5 ns)
+     - 0.279 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.13 at 50 ps, 0.16 at 25 ps, 1.8 for the reference at 0.625 ps
    * - ss_150C_1v60
      - 50
      - 0.260 (hold fall, 0.01 ns and 1.5 ns)
-     - 0.977 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.331 (hold fall, 0.01 ns and 1.5 ns)
      -
    * - ss_150C_1v60
      - 25
-     - 0.079
-     - 0.717 (hold fall, 0.01 ns and 1.5 ns)
+     - 0.079 (hold rise, 1.5 ns and 0.01 ns)
+     - 0.170 (hold fall, 0.5 ns and 0.5 ns)
      -
 
-The accepted step is 100 ps at tt_025C_1v80 and 25 ps at ss_n55C_1v60. At
-ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns, whose pushout lies
-280 ps above its pass-fail offset, misses the reference by 0.6 ps at 100 ps
-and 50 ps. A corner that has not been studied is refused unless its step is
-given with ``--constraint-step``. A run at the tight tolerances costs about a
-seventh of the reference run.
+The accepted step is 100 ps at tt_025C_1v80 and 25 ps at ss_n55C_1v60 and
+ss_150C_1v60. At ss_n55C_1v60 the hold fall search at 0.01 ns and 1.5 ns,
+whose pushout lies 280 ps above its pass-fail offset, misses the reference by
+0.6 ps at 100 ps and 50 ps. At ss_150C_1v60 the same point rules out 50 ps,
+and with it 100 ps, because its offsets at 50 ps lie 0.260 ps from those at
+25 ps. Every point meets the rule at 25 ps, the step that the release tables
+of ss_150C_1v60 were searched at, so the release keeps 25 ps there. A corner
+that has not been studied is refused unless its step is given with
+``--constraint-step``. In the earlier form of the study a run at the tight
+tolerances cost about a seventh of a reference run at 1.25 ps.
 
-At ss_150C_1v60 the rule accepts no step (``twin-margin constraint-step-study
---kit hd --cell dfxtp_1 --corner ss_150C_1v60 --jobs 3`` at commit 2416fb0).
-Every point but one meets it at 25 ps, 50 ps and 100 ps. The pushout of hold
-fall at clock 0.01 ns and D 1.5 ns, which lies 233 ps above its pass-fail
-offset, misses the reference by 0.72 to 0.98 ps at every step. The point was
-searched again at finer steps and at the reference's tolerances with half its
-step (``python3 -m twin_margin.study reference --kit hd --cell dfxtp_1 --corner
-ss_150C_1v60 --arc hold_fall --clock 0.01 --data 1.5 --jobs 1``, the command
-that commit cfa1f6f added, run before that commit on the sources of commit
-4f23f8b). Pass-fail agreed within 0.03 ps in every run.
+At ss_150C_1v60, 16 of the 20 references converged at the first halving, where
+they moved by 0.007 to 0.086 ps. The other four needed more halvings, and
+none needed the fourth.
+
+.. list-table:: Movement of the reference at each halving at ss_150C_1v60 (ps)
+   :header-rows: 1
+
+   * - arc
+     - clock (ns)
+     - D (ns)
+     - 1.25 to 0.625 ps
+     - 0.625 to 0.3125 ps
+     - 0.3125 to 0.15625 ps
+   * - hold fall
+     - 0.01
+     - 1.5
+     - 0.728
+     - 0.082
+     -
+   * - hold fall
+     - 1.5
+     - 1.5
+     - 0.244
+     - 0.078
+     -
+   * - setup rise
+     - 0.01
+     - 0.01
+     - 0.222
+     - 0.025
+     -
+   * - setup rise
+     - 0.01
+     - 1.5
+     - 0.240
+     - 0.111
+     - 0.034
+
+The worst point is hold fall at clock 0.01 ns and D 1.5 ns, whose pushout lies
+233 ps above its pass-fail offset. Its reference at 0.3125 ps has a pass-fail
+offset of -731.108 ps and a pushout of -497.801 ps, and the search at 25 ps
+lies 0.071 ps from it. The earlier form of the study accepted no step at this
+corner (``twin-margin constraint-step-study --kit hd --cell dfxtp_1 --corner
+ss_150C_1v60 --jobs 3`` at commit 2416fb0), because the pushout of this point
+missed the reference at 1.25 ps by 0.72 to 0.98 ps at every step. The point
+was then searched again at finer steps and at the reference's tolerances with
+half its step (``python3 -m twin_margin.study reference --kit hd --cell
+dfxtp_1 --corner ss_150C_1v60 --arc hold_fall --clock 0.01 --data 1.5 --jobs
+1``, the command that commit cfa1f6f added, run before that commit on the
+sources of commit 4f23f8b). Pass-fail agreed within 0.03 ps in every run.
 
 .. list-table:: Pushout of hold fall at ss_150C_1v60, clock 0.01 ns, D 1.5 ns
    :header-rows: 1
@@ -275,11 +330,8 @@ that commit cfa1f6f added, run before that commit on the sources of commit
      - -497.718
 
 The reference moved by 0.73 ps when its step was halved, and the search at
-25 ps lies 0.01 ps from the reference at 0.625 ps, so the miss is the
-reference's own. The release runs ss_150C_1v60 at 25 ps, the step of
-ss_n55C_1v60, which agrees with half of it within 0.08 ps at every point. The
-rule was not changed, so the corner's step stands on ``signoff/pending`` until
-the study is run again with a finer reference at all three corners.
+25 ps lies 0.01 ps from the reference at 0.625 ps, so the miss was the
+reference's own. This is why the reference is now halved until it converges.
 
 Output transitions of 20 to 40 ps need a finer step. A second study measured
 the transitions of dfstp_2 (clock transition 0.023 ns, loads of 0.5 and

@@ -918,8 +918,9 @@ with what was done about each.
        error (Budget, Constraint step). The unseen miss of -3.45 ps is
        interpolation between grid points. The step study ran on dfxtp_1
        only, as at the other corners.
-     - ``python3 -m twin_margin.study reference`` and the pending row
-       ``twin-margin:step-study:ss_150C_1v60``.
+     - ``python3 -m twin_margin.study reference``, and the step study against
+       the converged reference, which accepts 25 ps at ss_150C_1v60 (Budget,
+       Constraint step).
    * - 42
      - A hold ratio near zero or across a sign change means nothing.
      - 2.47 ps at ss_n55C_1v60 and 26.40 ps at ss_150C_1v60 give 10.67.
@@ -1078,3 +1079,146 @@ below with what was done about each.
        ``hd_release:liberty:CELL/ss_150C_1v60/present`` rows, which signoff
        allows at a release and which carry no accuracy figure.
      - ``signoff/pending``.
+
+Review of the quarter probes and withheld tables
+------------------------------------------------
+
+A fresh reviewer read the specification and the changed plan (Characterisation
+method, Refinement, Seeds and Unseen points, as changed for the hot corner's
+misses), and nothing else, and hunted faults with concrete cases.
+
+.. list-table:: Findings of the review of the quarter probes and withheld tables
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 58
+     - Misses written into the seeds by the check could make builds
+       alternate or unreproducible.
+     - A build misses at P, the check writes P, the next build splits and
+       passes, the check removes P, and a third build starts again from the
+       old axes.
+     - high
+     - No alternation: ``twin-margin seeds`` rewrites each seed from the
+       results before the check, so the split axes are committed and P is
+       applied once. A written table that misses fails CI, so only a
+       withheld table can carry misses into a commit, and the library does
+       not hold it.
+     - tests/test_withheld.py (misses recorded and taken away);
+       tests/test_refine.py (a missed point splits its cell once).
+   * - 59
+     - A withheld arc that failed in its build has no table, and a row named
+       by an independent check could be told to leave while the miss stands.
+     - A table ends at the cap with a 4.10 ps probe miss; dfrtp_4
+       hold_D_fall passes its unseen points but missed by 3.18 ps at a point
+       of the review.
+     - high
+     - A withheld arc whose build left a ``.failed`` note is listed as failed
+       in its build and keeps its row. A withheld table is measured too at
+       every point its row names as ``clock X ns, data Y ns``, and may leave
+       only when those pass too.
+     - tests/test_withheld.py (a failed arc, named points read once and in
+       order).
+   * - 60
+     - A stale result file could be judged as current.
+     - The result of an earlier build stands beside a library of a later
+       one.
+     - medium
+     - The result's commit must equal the commit that the library's
+       ``comment`` names; a build folder's result is rewritten or removed by
+       every characterisation of its table, and a failure leaves no result.
+     - tests/test_withheld.py (a result of another build).
+   * - 61
+     - Quarter probes lie on the centre lines only.
+     - A knee that moves across the cell with the clock, or a bump near a
+       grid corner that is zero on the cell's edges.
+     - medium
+     - Not built. The unseen points at 0.3 and 0.7 of both intervals stay the
+       guard for such cells. Edge quarter probes would add two probes an edge
+       to every cell; the three measured misses peaked on or near a centre
+       line (Validation, Refinement at the quarter points).
+     - The unseen-point reports of the release.
+   * - 62
+     - The unseen check shares nominals, cache and bracket code with
+       refinement.
+     - A fault in the cache key moves grid and direct values together.
+     - medium
+     - Kept: positions stay apart (no unseen point has a coordinate on a grid
+       line or a halving point). A cache-key fault is caught by its own check,
+       which compares a cached figure with a direct run (Validation, Cache key
+       without temperature), and the pushout re-simulation runs batch ngspice
+       outside the session and its cache.
+     - The cache-key fault of ``signoff/hd.toml``.
+   * - 63
+     - A seed point held by another side state could be written from the
+       followed state.
+     - The point's own state gives 141.2 ps, the followed one 136.9 ps.
+     - medium
+     - No fault: every committed point keeps the value of its own state,
+       searched again from its seed; the followed state's full search there
+       serves only the bilinear values of refinement. New points are searched
+       in every state and the greater kept.
+     - tests/test_side_states.py (a seeded table refined from its axes).
+   * - 64
+     - Splits of misses could pass the cap.
+     - A seed axis of 16 points and a miss in one of its cells.
+     - medium
+     - The splits of misses count against the cap, and a table past it fails
+       with the miss.
+     - tests/test_refine.py (splits of misses past the cap).
+   * - 65
+     - A recorded miss with no seed, or a seed of misses alone.
+     - The first release of a corner.
+     - medium
+     - No fault: ``make libs`` writes each corner's seeds before its check,
+       and a check that finds no seed for a table fails by name.
+     - tests/test_withheld.py (no seed of a table).
+   * - 66
+     - Pending rows per arc against figures per table.
+     - One row withholding a rise and a fall table.
+     - medium
+     - No fault: a row's arc, such as ``setup_D_fall``, is one table
+       (``fall_constraint`` of one timing group). The CI rule on worst errors
+       reads the written tables only, and the withheld section apart.
+     - tests/test_withheld.py.
+   * - 67
+     - Refining every cell again costs every build the probes of every cell.
+     - A 16 by 16 seed needs 1,605 probes.
+     - low
+     - Measured and kept (Budget, Refinement at the quarter points): the
+       cache serves them until a source changes, and a change of source must
+       judge the tables again anyway.
+     - doc/budget.rst.
+   * - 68
+     - The checkerboard moves after a split.
+     - A split column moves the unseen points of the columns after it.
+     - low
+     - Kept: every cell of the new grid gets a point, so a split is checked
+       at new points, which is what the check is for.
+     - tests/test_unseen.py.
+   * - 69
+     - The split rule's wording.
+     - Edge misses of +3.2 and -3.0 ps against an interior miss of 2.8 ps.
+     - low
+     - The larger absolute miss of the two edge points of an axis is taken
+       against half the absolute interior miss. The probes of a cell are
+       taken in order of position, and the first failing one decides its
+       cell; later ones in a cell that already splits are skipped.
+     - tests/test_refine.py (split axes in both orders).
+   * - 70
+     - The seed of a table of two crossing states held the followed state's
+       offsets under the other state's name.
+     - The rebuild of hd sdfrtp_1 setup_SCE_rise and setup_SCE_fall at
+       tt_025C_1v80 from their seeds failed: "the output failed at the known
+       pushout offset 277.08 ps" in state ``D&!SCD``, whose own pushout lies
+       about 80 ps later. Found by the build, not by the reviewer.
+     - high
+     - A seed is taken from the written points, each with its own state and
+       offsets. The two tables lost their seeds and are refined from the
+       shipped axes.
+     - tests/test_seeds.py (the seed of a table of two states).

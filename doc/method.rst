@@ -278,6 +278,15 @@ asynchronous pins. hdll splits its clock-to-Q and clear groups by ``when`` on
 D (and on SCD and SCE in sdfrtp_1); the written library keeps one group of the
 slowest state for each, which stands on ``signoff/pending``.
 
+sdfrtp_1 of hdll is read from its own cell group. Its ``next_state``, pins and
+clear are those of hd, so it gets the side states, groups, ``when`` and
+``sdf_cond`` of the table above. The groups differ in the kits' own Liberty:
+hdll states a ``when`` and ``sdf_cond`` on every clock-to-Q group (eight, one
+for each level of D, SCD and SCE, such as ``(!D&RESET_B&SCD&SCE)``) and on every
+clear group (sixteen, CLK, D, SCD and SCE), where hd states none. No arc of it
+has one shipped ``when``, so none is copied, and the written groups are those of
+hd.
+
 Falling edge
 ~~~~~~~~~~~~
 
@@ -666,7 +675,9 @@ Each round then judges, against the bilinear value of the table as it stands:
 
 - the midpoint of every new interval of each axis, on every grid line of the
   other axis
-- the centre of every cell that has a new interval
+- the centre of every cell that has a new interval, and the points at 0.25 and
+  0.75 of each of its intervals on the centre line of the other (four quarter
+  probes a cell)
 - every earlier probe whose bilinear value a split has moved by more than
   0.01 ps, such as the centre of an earlier cell that now lies on a new grid
   line
@@ -679,13 +690,17 @@ pass. A probe that was measured is judged again from its measured offset
 without a run.
 
 An interval splits, its midpoint becoming an index point, when a probe on one
-of its grid lines fails. A cell whose centre fails, and neither of whose
-intervals splits already, needs sizes, so its centre and the edge probes beside
-it are measured: the two runs of the probe are moved out fourfold until they
-bracket the target, halved until the near end passes, and finished with the
-pushout steps of the search (to 0.2 ps or 0.05 % of the target). The cell then
-splits the interval whose edge probes miss by more than half the centre's
-miss, or both when neither or both do. Every new grid point gets a full search
+of its grid lines fails. A cell whose centre or quarter probe fails, and
+neither of whose intervals splits already, needs sizes, so that probe and the
+four edge points through it are measured: the two runs of the probe are moved
+out fourfold until they bracket the target, halved until the near end passes,
+and finished with the pushout steps of the search (to 0.2 ps or 0.05 % of the
+target). The edge points through an interior point (x, y) are (x, y0) and
+(x, y1) on the two edges of the data interval, whose misses are the
+interpolation error along the clock axis alone, and (x0, y) and (x1, y) for
+the data axis. The cell splits the interval whose edge points miss by more
+than half the interior miss, or both when neither or both do. For the centre
+these are the edge midpoints. Every new grid point gets a full search
 (pass-fail and pushout). Its pass-fail bracket starts 5 ps either side of the
 bilinear pass-fail value, moved by the measured miss when its probe was
 measured. Its pushout bracket starts on the two runs of its probe (the bilinear
@@ -693,6 +708,12 @@ pushout value 2.5 ps to either side), which the cache serves, and is moved out
 fourfold on the side that misbehaves. Pass-fail is searched at written grid
 points only. The halves of the split intervals are the new intervals of the
 next round, and refinement ends when a round splits nothing.
+
+The quarter probes were added because a cell can bend off its centre. Near
+the fastest data ramps the constraint bends most at the low end of the data
+interval, and the three tables of the hot corner that missed between grid
+points passed their centre and edge probes, missing at about a quarter of the
+data interval (Validation, Refinement at the quarter points).
 
 A round that would take an axis past 16 points ends the table. Every failing
 probe is then measured, the task fails with the worst measured miss, the arc
@@ -728,12 +749,25 @@ fill its axes, whose pushout lies on the failing side of its pass-fail, or that
 cannot be read, is refused.
 
 ``make libs`` runs ``--refine --seeds lib/seeds``, so a table with a committed
-seed is searched again from it, and only a table without one is refined. A
-change of sources therefore costs a seeded pass, not a refinement. Its result
-records the seed file's commit and command (``seeded_from``), and the seed file
-written after the run holds that seed unchanged. A seeded table is refined
-again only when its seed is deleted, and the unseen-point check of the rebuilt
-library is what holds its axes to the 3 ps bound.
+seed is refined again from it: every seed point is searched again from its
+seed as above, in its own side state, and the rounds of refinement then start
+from the seed's axes, with every cell new. A seed point that another side state
+holds gets a full search in the state that refinement follows. A committed grid
+is kept whole, so a change of the rule costs its new splits and the probes of
+every cell, and a table that no probe splits comes out as its seed. Its result
+records the seed's axes, the seed file's commit and command, and the splits of
+its misses (``refined_from``). A table without a seed is refined from the
+shipped axes.
+
+The unseen-point check of ``make libs`` (``--seeds lib/seeds``) writes into
+each table's seed the points at which it missed (``misses``: clock and data
+transition and error), and removes them from a table that passed. The next
+refining run splits the cell of each missed point before its first round, by
+the edge points through the missed point, as for a failed probe. The new grid
+points get full searches, and the new cells get probes and unseen points of
+their own; the missed point itself is never a probe, a grid point or an unseen
+point. A seed miss that lies on a grid line, or that cannot be read, is
+refused.
 
 Unseen points
 -------------
@@ -742,8 +776,8 @@ Unseen points
 points. Each grid cell holds one point, at 0.3 of its clock interval and 0.7 of
 its data interval or the other way round, alternating like a checkerboard, so
 that both fractions fall in every row and column and in the last interval of
-both axes. No such point is an index point or a refinement probe, which lie at
-midpoints.
+both axes. No such point is an index point or a refinement probe, each of which has one
+coordinate on a grid line or at a midpoint.
 
 At each point the direct value is searched with the method's own criterion,
 the pushout at the table's ``violation_delay_degrade_pct``, at half the
@@ -760,8 +794,15 @@ figure is the worst absolute error of each table, and the bound is the
 specification's 3 ps.
 
 A table that the cell's shipped group has but the library lacks fails the
-check, unless its full key stands on ``signoff/pending``, in which case it is
-skipped and the skip is printed. A table whose values do not fill its axes
+check, unless its full key stands on ``signoff/pending``. Such a withheld
+table is judged from its result file in the build: the table that the writer
+would print from it (values to ten decimals) is checked at the unseen points
+of its own axes with the same searches. The report gives withheld tables in a
+section of their own, which the verdict does not count. A missing or garbled
+result file fails by name. CI holds each withheld row to the committed report
+of its corner: the report must judge the table, a row whose table now passes
+must leave the list (the check names it), and the row of a table that still
+misses must give the report's worst error (``-3.45 ps``). A table whose values do not fill its axes
 fails. The report (``build/reports/KIT/CORNER.unseen.md``, or
 ``reports/KIT/CORNER.unseen.md`` for the release) names the library and the
 commit that made it, gives the worst error of every table, and lists every
@@ -974,13 +1015,19 @@ copies committed in ``lib/sample`` by signoff's rebuilt check.
      - tt_025C_1v80, ss_n55C_1v60, ss_150C_1v60
      - ``make libs``
      - ``signoff/hdll_release.toml``
+   * - release
+     - hdll
+     - sdfrtp_1
+     - tt_025C_1v80, ss_n55C_1v60
+     - ``make libs``
+     - ``signoff/hdll_release.toml``
 
 The release libraries are committed in ``lib/`` with their reports and are
 signed off without being rebuilt. A cell not yet built at a corner is named in
 the Makefile (``UNBUILT_KIT_CORNER``) and left out of that corner's library,
 and, because signoff judges every cell of a configuration at each of its
 corners, it stands on ``signoff/pending`` as
-``hd_release:liberty:CELL/CORNER/present``. Each names in its ``comment`` the command and
+``KIT_release:liberty:CELL/CORNER/present``. Each names in its ``comment`` the command and
 the commit that made it. A library is stale when a source that the
 characterisation reads has changed since that commit, or when its commit had
 uncommitted changes. The sources are found by following the imports of the
@@ -1075,7 +1122,7 @@ Not yet built
 -------------
 
 The parts below are not yet built, and each stands on ``signoff/pending``:
-sdfrtp_1 of hdll, sdfrtp_1 and dfrtn_1 of hd at ss_150C_1v60, the split
+sdfrtp_1 of both kits and dfrtn_1 of hd at ss_150C_1v60, the split
 clock-to-Q and clear groups of hdll, the remaining target corners, timed paths,
 Yosys mapping, SDF and SPEF, recovery and removal, Monte Carlo, and the twins
 page.

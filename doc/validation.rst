@@ -650,6 +650,71 @@ state alone, so the kink where the two surfaces cross was never probed, and
 ``D&!SCD``, searched at each written point afterwards, sets the table there
 (Design review, finding 48).
 
+Refinement at the quarter points
+-------------------------------
+
+Three tables of ss_150C_1v60 missed between grid points. hd dfxtp_1
+setup_D_fall missed its unseen check by -3.45 ps (make libs at commit 4f23f8b).
+A review of the release searched 177 random points over the 15 released
+cell-corners on benches of its own and found hd dfrtp_4 hold_D_fall 3.18 ps
+and hdll dfrtp_4 hold_D_fall 3.38 ps above the tables (clock 1.0798 ns, data
+0.0421 ns, and clock 0.4043 ns, data 0.1498 ns). The project's own search gives
++2.15 ps and +2.22 ps at those two points (direct values 225.04 ps and
+10.44 ps against 226.06 ps and 11.60 ps in the review), and the same at largest
+steps of 6.25 ps and 1.25 ps (225.04 and 225.03 ps, 10.41 and 10.40 ps), so the
+1.0 to 1.2 ps between the two searches is not the step. Each grid cell was then
+measured on a lattice of 77 points (0, 0.1, 0.25, 0.3, 0.5, 0.7, 0.75, 0.9 and
+1 of both intervals, its corners left out) by the searches of the unseen check
+(``python3 -m twin_margin.unseen --kit KIT --cell dfrtp_4 --corner
+ss_150C_1v60 --arc hold_D_fall --library lib/LIBRARY --cell-clock LOW HIGH
+--cell-data LOW HIGH --point CLOCK:DATA``, on the libraries of commit 399ca89;
+for dfxtp_1, a first form of the same command on the result file of that
+build, which the rebuild below has replaced). Each cell misses by more than
+3 ps by the project's own search, at a point that no probe and no unseen point
+visits.
+
+.. list-table:: Error of the committed tables inside the cell of each miss (ps)
+   :header-rows: 1
+
+   * - table
+     - cell (clock, data in ns)
+     - centre
+     - edge midpoints
+     - quarter of the data interval, on the centre line
+     - worst of the lattice
+   * - hd dfxtp_1 setup_D_fall
+     - 0.1325 to 0.255, 0.01 to 0.5
+     - -1.93
+     - -0.49 to -0.98
+     - -3.45 (0.25), -0.54 (0.75)
+     - -3.45 at 0.3 to 0.75 of the clock interval and 0.1 to 0.3 of the data
+       interval
+   * - hd dfrtp_4 hold_D_fall
+     - 1.0 to 1.5, 0.01 to 0.255
+     - +2.17
+     - -0.21 to +2.22
+     - +2.70 (0.25), +1.92 (0.75)
+     - +3.45 at 0.5 of the clock interval and 0.1 of the data interval
+   * - hdll dfrtp_4 hold_D_fall
+     - 0.255 to 0.5, 0.01 to 0.5
+     - +1.57
+     - -0.71 to +1.42
+     - +2.64 (0.25), +1.07 (0.75)
+     - +3.45 at 0.5 of the clock interval and 0.1 of the data interval
+
+The probes of refinement lie at the centre and the edge midpoints of a cell and
+pass within 2.5 ps. In all three cells the constraint bends most near the
+fastest data ramp, so the error along the data axis peaks at 0.1 to 0.25 of
+the interval and not at its midpoint: the centre probes passed with 0.3 to
+0.9 ps to spare, while the error at a quarter of the data interval was 2.64 to
+3.45 ps. Refinement now probes the quarter points of both centre lines of each
+cell as well (Characterisation method, Refinement), which fail in all three
+cells at 2.5 ps. Values of +2.70 and +3.45 ps recur in the lattice because the
+direct search stops at the first run whose clock-to-Q lies within 0.05 % of its
+target: near the bound the bracket's first step lands 0.3 ps inside its
+3 ps end or 0.45 ps beyond it, and that run already meets the tolerance. An
+error near 3 ps is therefore decided to about half a picosecond.
+
 Side states of the scan cell
 ----------------------------
 
@@ -957,8 +1022,20 @@ by equal and opposite amounts, and at 1.5 ns the two move by +41 and -28 ps.
 So most of the miss grows with the clock ramp, and a smaller part of about
 +11 ps on setup stands at the fastest clock. The project drives a straight ramp
 and times the clock at its 50 % crossing, as the kit's header states. The
-kit's driver waveform is not stated in its Liberty, and it was not measured
-here, so the origin of the shift is not shown.
+header of hd also states the driver waveform: a ``normalized_driver_waveform``
+named ``ramp``, a straight ramp whose full swing lasts the transition divided by
+0.6, which is the ramp that the decks drive. hdll states none, and the decks
+stretch its ramp by its ``slew_derate_from_library`` of 0.75. So the shape of
+the driving edge is not the cause of the shift. Two other causes were tried in
+the review of the hot corner, on dfxtp_1 of hd at tt_025C_1v80 at the kit's
+10 % criterion with data at 0.01 ns, on benches of that review and not by a run
+of this project: the transition index read as a 10 % to 90 % or a 0 % to 100 %
+time, and a Q load of 5 or 20 fF instead of 0.5 fF. Neither closes the shift.
+Setup of rising D stays 22 ps above the kit's at clock 0.01 ns and 39 ps at
+1.5 ns, and the changes move setup and hold by at most 31 ps, in directions
+that differ from arc to arc. What is left is the kit's own bench, which its
+Liberty does not describe (its netlist, its clock driver and where it times the
+clock edge), and the model set, below. The origin of the shift is not shown.
 
 The model set was measured too. With the discrete models the tt_025C_1v80
 kit-criterion medians are 13.2 % (setup) and 9.6 % (hold) for hd, and 7.5 %
@@ -966,6 +1043,78 @@ and 6.9 % for hdll, and the same growth with the clock transition stands (hd
 setup +8.4, +12.0 and +35.5 ps, hold +9.9, -2.6 and -23.0 ps). So for hdll the
 remaining miss of the combined models is mostly their model set, while for hd
 the clock dependence remains with either set.
+
+The scan cells
+~~~~~~~~~~~~~~
+
+sdfrtp_1 of both kits was searched at both criteria at tt_025C_1v80 with the
+combined models, on the shipped axes (3 by 3 constraints, 7 by 7 delays), by
+``TWIN_MARGIN_BUILD=build/study/scan TWIN_MARGIN_CACHE=build/cache python3 -m
+twin_margin.cli characterise --kit KIT --cell sdfrtp_1 --corner tt_025C_1v80
+--models combined --kit-criterion --jobs 2`` on a clean clone of commit
+4646f6f8937e. The constraint decks ran at the step accepted for tt_025C_1v80,
+100 ps (Budget, Constraint step), where ``make study`` gives 25 ps. The
+library of each criterion was written by ``liberty`` and ``merge`` with
+``--criterion written`` and ``--criterion kit`` from the same clone, and judged
+by ``signoff run signoff/study_scan.toml --only reference -D kit=KIT -D
+criterion=CRITERION -D libdir=build/study/scan/lib`` (``-D
+libdir=build/study/scan/lib/kit-criterion`` for the kit's criterion). The
+pooled figures are signoff's ``kit_median_error_tt_025C_1v80_extracted_pct`` and
+``kit_median_error_tt_025C_1v80_constraints_pct``, and setup and hold were read
+from its ``models/reference.tt_025C_1v80.csv`` with the functions of
+``twin_margin.kitcompare``. setup_SCE_rise and setup_SCE_fall of hd stand on
+``signoff/pending`` at that corner, so the hd library leaves them out as the
+release does, and hd pools 10 constraint arcs against the 12 of hdll.
+
+.. list-table:: sdfrtp_1 against the kit at tt_025C_1v80, median absolute error / median signed error (%)
+   :header-rows: 1
+
+   * - tables
+     - hd
+     - hdll
+   * - delays and transitions
+     - 5.48 / +1.61
+     - 4.21 / +0.82
+   * - constraints at 5 %
+     - 14.75 / +14.32
+     - 16.24 / +16.24
+   * - setup at 5 %
+     - 9.40 / +9.40
+     - 14.64 / +14.64
+   * - hold at 5 %
+     - 24.53 / +23.66
+     - 22.66 / +22.66
+   * - constraints at 10 %
+     - 7.64 / +6.89
+     - 8.41 / +8.17
+   * - setup at 10 %
+     - 6.04 / +6.04
+     - 10.30 / +10.30
+   * - hold at 10 %
+     - 11.10 / +9.76
+     - 5.34 / +3.43
+
+The released written-criterion figure of hd sdfrtp_1, 13.62 % (setup 7.25 %,
+hold 26.33 %, Medians against the kit), comes from the refined axes of the
+release. The 14.75 % above is the same criterion on the shipped grid. The delay
+tables of both builds lie on the shipped axes and are equal, and the delay
+median is the released 5.48 % in both.
+
+The two twins behave alike. Both lie within 10 % of the kit on delays and
+transitions, and at the written 5 % both ask for more setup and hold than the
+kit, with hold furthest from it. The kit's criterion about halves the pooled constraint median,
+to 7.64 % for hd and 8.41 % for hdll, which meets the specification's 10 %
+where dfxtp_1 and dfrtp_4 did not. It does not close the gap in every part,
+because hold of hd stays at 11.10 % and setup of hdll at 10.30 %, the bias
+stays positive, and four arcs of hd and five of hdll stay past 10 %. Each of
+them stands on ``signoff/pending`` as
+``twin-margin:kit-criterion:KIT/CORNER/CELL/ARC`` with its figure.
+
+At the kit's criterion, hold lies a median of +57.5, +27.9 and +11.4 ps from
+the kit at clock transitions of 0.01, 0.5 and 1.5 ns in hd (hdll +38.9, +13.9
+and -1.4 ps), and falls with the clock ramp as in dfxtp_1 and dfrtp_4. Setup
+does not grow with it (hd +24.6, +13.1 and +26.6 ps, hdll +40.7, +30.6 and
++32.9 ps).
 
 Temperature
 -----------

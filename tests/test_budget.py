@@ -55,6 +55,23 @@ def test_goal_is_the_sum_of_its_parts(tmp_path):
     assert found["shares"]["unseen"] == pytest.approx(5)
 
 
+def test_table_refined_again_counts_only_its_new_points(tmp_path):
+    path = result(tmp_path / "results")
+    data = json.loads(path.read_text())
+    # the seed had 3 by 3 points; the new clock point 1.0 added three
+    data["refined_from"] = {"index_1": [0.01, 0.5, 1.5], "index_2": [0.01, 0.5, 1.5]}
+    path.write_text(json.dumps(data))
+    unseen_report(tmp_path / "reports", [f"| {CELL} | setup_D_rise | nominal | 3 | 3 | 0 | 0 |",
+                                         f"| {CELL} | setup_D_rise | unseen | 30 | 30 | 0 | 0 |"])
+
+    rows, _ = budget.collect(tmp_path / "results", tmp_path / "reports", [("hd", "tt_025C_1v80")])
+
+    found = rows[0]
+    assert found["mode"] == "refined again" and found["new_points"] == 3
+    assert found["goal"] == 12 * 3 + 2 * 16 + 4 * 1 + 6 * 6 + 12 + 3
+    assert budget.medians(rows, "refined again")["total"] == found["total"]
+
+
 def test_medians_pick_the_middle_whatever_the_order(tmp_path):
     rows = [{"mode": "refined", "points": points, "nominal": 1, "grid": grid, "probes": 1,
              "confirming": 0, "unseen": 1, "total": 1, "goal": 1,

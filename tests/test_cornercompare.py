@@ -229,6 +229,54 @@ def test_a_garbled_list_of_left_out_arcs_fails(tmp_path):
         cornercompare.rows_of_kit(tmp_path, "hd", [TT, HOT])
 
 
+# cells not built at a corner
+
+SCAN, FALLING = "sky130_fd_sc_hd__sdfrtp_1", "sky130_fd_sc_hd__dfrtn_1"
+
+
+def unbuilt(tmp_path, listed):
+    library(tmp_path, TT, cells=(CELL, SCAN, FALLING))
+    library(tmp_path, COLD, cells=(CELL, SCAN, FALLING))
+    library(tmp_path, HOT, {**scaled(SETUP_RISE, 3.0),
+                            **scaled(("setup_rising", "fall_constraint"), 3.0)})
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key} not yet characterised\n" for key in listed))
+    return path
+
+
+def test_a_pending_cell_is_not_built_at_its_corner(tmp_path):
+    pending = unbuilt(tmp_path, [cornercompare.present_key("hd", cell, HOT)
+                                 for cell in (SCAN, FALLING)])
+
+    rows = cornercompare.rows_of_kit(tmp_path, "hd", [TT, COLD, HOT], pending)
+    text = cornercompare.rst({"hd": rows}, [TT, COLD, HOT], HOT, COLD, "a test", [])
+
+    scan = [row for row in rows if row.cell == SCAN]
+    assert len(scan) == 12
+    assert all(set(row.values) == {TT, COLD} and row.unbuilt == (HOT,) for row in scan)
+    assert cornercompare.picks(scan[0], [TT, COLD, HOT]) == ("undecided", "undecided")
+    assert "     - not built\n     - not built\n     - undecided\n     - undecided\n" in text
+    assert "left out" not in text
+    assert (f"sdfrtp_1 and dfrtn_1 are not built at {HOT}, so their rows name no worst or "
+            f"best corner.") in text
+    # only the rows of dfxtp_1 count
+    assert f"In hd, {HOT} is the setup corner of all 4 setup rows." in text
+    assert f"{TT} and {COLD} and {HOT} together is the hold corner of all 4 hold rows." in text
+
+
+@pytest.mark.parametrize("listed, pending, message", [
+    ([(SCAN, HOT)], "pending", f"{FALLING} is not in .*{HOT}.* not on the pending list"),
+    ([(SCAN, HOT), (FALLING, COLD)], "pending",
+     f"{FALLING} is not in .*{HOT}.* not on the pending list"),
+    ([(SCAN, HOT), (FALLING, HOT)], "missing", "cannot read the pending list .*missing"),
+])
+def test_an_absent_cell_without_its_pending_row_fails(tmp_path, listed, pending, message):
+    unbuilt(tmp_path, [cornercompare.present_key("hd", cell, corner) for cell, corner in listed])
+
+    with pytest.raises(CharacterisationError, match=message):
+        cornercompare.rows_of_kit(tmp_path, "hd", [TT, COLD, HOT], tmp_path / pending)
+
+
 # document
 
 def test_extrapolated_corners_carry_their_note():

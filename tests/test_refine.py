@@ -43,9 +43,9 @@ def test_bilinear_surface_gains_no_point_and_probes_once():
 
     assert (refined.index_1, refined.index_2) == (CLOCK, DATA)
     assert len(refined.rounds) == 1
-    # two new intervals an axis times three lines, and four centres
-    assert refined.rounds[0]["probes"] == 2 * 3 + 2 * 3 + 4
-    assert len(surface.calls) == 9 and len(surface.probes) == 16 and not surface.measures
+    # two new intervals an axis times three lines, and four cells of a centre and four quarters
+    assert refined.rounds[0]["probes"] == 2 * 3 + 2 * 3 + 4 * 5
+    assert len(surface.calls) == 9 and len(surface.probes) == 32 and not surface.measures
     assert max(abs(probe.bilinear - bilinear(x, y))
                for (x, y), probe in refined.probes.items()) < 1e-12
 
@@ -77,9 +77,10 @@ def test_only_new_intervals_are_probed_again():
 
     assert refined.index_2 == [0.01, 0.5, 1.0, 1.5]
     second = refined.rounds[1]
-    # the halves of the split data interval on three clock lines, their four centres, and the
-    # two earlier centres that now lie on the new data line
-    assert second["probes"] == 2 * 3 + 2 * 2 + 2
+    # the halves of the split data interval on three clock lines, the centre and four quarters
+    # of their four cells, and the six earlier probes that now lie on the new data line (two
+    # centres and four quarters of the clock intervals)
+    assert second["probes"] == 2 * 3 + 2 * 2 * 5 + 6
     assert second["added_1"] == [] and second["added_2"] == []
 
 
@@ -238,3 +239,102 @@ def test_new_grid_point_starts_its_pushout_on_the_runs_of_its_probe():
                   if (call["x"], call["y"]) == (0.5, 1.0) and "widths" in call)
     assert search["pushout"] == probe["centre"]
     assert search["widths"] == (2 * refine.THRESHOLD, refine.THRESHOLD)
+
+
+def skewed(peak, interval=(0.01, 0.5)):
+    """A bend in the data transition on one interval whose miss peaks at a quarter of it, as
+    the surfaces near the fastest data ramps do: a cubic shape in the share s of the interval,
+    27/4 s (1 - s)^2, one at s = 1/3, 0.95 at a quarter and 0.84 at the midpoint."""
+    low, high = interval
+
+    def function(x, y):
+        if not low <= y <= high:
+            return bilinear(x, y)
+        s = (y - low) / (high - low)
+        return bilinear(x, y) + peak * 6.75 * s * (1 - s) ** 2
+    return function
+
+
+def test_a_quarter_probe_splits_a_cell_whose_centre_passes():
+    # 2.6 ps at the peak: 2.18 ps at the midpoints and 2.47 ps at the quarter points, which pass;
+    # 2.9 ps: 2.45 ps at the midpoints, which pass, and 2.75 ps at the quarter points
+    kept = refine.refine(Surface(skewed(0.0026)), CLOCK, DATA)
+    split = refine.refine(Surface(skewed(0.0029)), CLOCK, DATA)
+
+    assert skewed(0.0029)(1.0, 0.255) - bilinear(1.0, 0.255) < refine.THRESHOLD
+    assert kept.index_2 == DATA
+    assert split.index_2 == [0.01, 0.255, 0.5, 1.5]
+
+
+def test_quarter_probes_lie_on_the_centre_lines():
+    found = refine.cell_probes((0.0, 1.0), (0.0, 2.0))
+
+    assert found == {(0.5, 1.0), (0.5, 0.5), (0.5, 1.5), (0.25, 1.0), (0.75, 1.0)}
+
+
+@pytest.mark.parametrize("edge_1, edge_2, expected", [
+    (0.0020, 0.0004, {1}), (0.0004, 0.0020, {2}), (0.0004, 0.0004, {1, 2}),
+    (0.0020, 0.0020, {1, 2})])
+def test_split_axes_follow_the_edges_through_the_point(edge_1, edge_2, expected):
+    asked = []
+
+    def edge(points):
+        asked.append(points)
+        # points of one x on the two data edges measure axis 1, and the other way round
+        return edge_1 if points[0][0] == points[1][0] else edge_2
+
+    found = refine.split_axes((0.5, 1.5), (0.01, 0.5), (0.8, 0.157), -0.0035, edge)
+
+    assert found == expected
+    assert asked == [[(0.8, 0.01), (0.8, 0.5)], [(0.5, 0.157), (1.5, 0.157)]]
+
+
+def test_a_given_grid_is_not_searched_again():
+    grid = {(x, y): Surface(bilinear).searched(x, y, None, None, None, None)
+            for x in CLOCK for y in DATA}
+    surface = Surface(bilinear)
+
+    refined = refine.refine(surface, CLOCK, DATA, start=grid)
+
+    assert surface.calls == [] and refined.index_1 == CLOCK
+    with pytest.raises(refine.CharacterisationError, match="not the grid"):
+        refine.refine(surface, CLOCK, DATA, start={(0.01, 0.01): grid[0.01, 0.01]})
+
+
+@pytest.mark.parametrize("along_1, along_2, added_1, added_2", [
+    (0.0020, 0.0004, [1.0], []), (0.0004, 0.0020, [], [0.255])])
+def test_a_missed_point_splits_its_cell_by_the_larger_edges(along_1, along_2, added_1, added_2):
+    # an unseen point at 0.3 and 0.3 of the cell (0.5 to 1.5, 0.01 to 0.5) missed by 3.45 ps;
+    # the edge points through it miss by the sizes given, in both orders
+    point = (0.8, 0.157)
+    misses = {(0.8, 0.01): along_1, (0.8, 0.5): along_1, (0.5, 0.157): along_2,
+              (1.5, 0.157): along_2}
+    surface = Surface(with_misses(misses))
+    grid = {(x, y): surface.searched(x, y, None, None, None, None) for x in CLOCK for y in DATA}
+    surface.calls.clear()
+
+    refined = refine.refine(surface, CLOCK, DATA, start=grid, misses=[(point, -0.00345)])
+
+    assert refined.missed == {"misses": 1, "added_1": added_1, "added_2": added_2}
+    assert set(surface.measures) >= set(misses)
+    from twin_margin import unseen
+    # the new cells get unseen points of their own, and the missed point is none of them,
+    # nor a probe or a grid point
+    assert point not in unseen.points(refined.index_1, refined.index_2)
+    assert point not in refined.points and point not in refined.probes
+
+
+def test_a_missed_point_on_a_grid_line_fails():
+    grid = {(x, y): Surface(bilinear).searched(x, y, None, None, None, None)
+            for x in CLOCK for y in DATA}
+    with pytest.raises(refine.CharacterisationError, match="grid line"):
+        refine.refine(Surface(bilinear), CLOCK, DATA, start=grid, misses=[((0.5, 0.157), 0.004)])
+
+
+def test_splits_of_misses_past_the_cap_fail_with_the_miss():
+    grid = {(x, y): Surface(bilinear).searched(x, y, None, None, None, None)
+            for x in CLOCK for y in DATA}
+    with pytest.raises(RefinementFailed, match="cap of 3") as failure:
+        refine.refine(Surface(bilinear), CLOCK, DATA, start=grid, cap=3,
+                      misses=[((0.8, 0.157), -0.00345)])
+    assert failure.value.miss == pytest.approx(-0.00345)

@@ -47,7 +47,7 @@ def results(folder, refined=True):
     cell = folder / CELL
     cell.mkdir(parents=True)
     for arc in ("setup_D_rise", "hold_D_fall"):
-        data = {"kind": arc.split("_")[0], "seed": seed()}
+        data = {"kind": arc.split("_")[0], "seed": seed(), **seed()}
         if refined:
             data["refinement"] = [{"probes": 16}]
         (cell / f"{arc}.json").write_text(json.dumps(data))
@@ -118,15 +118,15 @@ def test_results_searched_from_a_seed_give_the_same_seed_back(tmp_path):
     cell = tmp_path / "results" / CELL
     cell.mkdir(parents=True)
     (cell / "setup_D_rise.json").write_text(json.dumps(
-        {"kind": "setup", "seed": seed(), "seeded_from": {"commit": "0123456789ab"}}))
+        {"kind": "setup", "seed": seed(), **seed(), "seeded_from": {"commit": "0123456789ab"}}))
 
     seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
 
     assert seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_D_rise") == seed()
 
 
-@pytest.mark.parametrize("arc, mode", [("setup_D_rise", "seeded"), ("setup_D_fall", "refine")])
-def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypatch, arc, mode):
+@pytest.mark.parametrize("arc, seeded", [("setup_D_rise", True), ("setup_D_fall", False)])
+def test_refining_run_refines_seeded_tables_from_their_seeds(tmp_path, monkeypatch, arc, seeded):
     results(tmp_path / "results")
     seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds",
                   "make libs at commit 0123456789ab")
@@ -146,14 +146,15 @@ def test_refining_run_searches_seeded_tables_from_their_seeds(tmp_path, monkeypa
                                          seeds=str(tmp_path / "seeds"))
 
     assert passed, note
-    assert given[0][0] == mode
+    assert given[0][0] == "refine"
     written = json.loads((tmp_path / "build" / "results" / "hd" / "tt_025C_1v80" / CELL /
                           f"{arc}.json").read_text())
-    if mode == "seeded":
+    assert "seeded_from" not in written
+    if seeded:
         assert given[0][1] == seed()
-        assert written["seeded_from"]["command"] == "make libs at commit 0123456789ab"
+        assert written["refined_from"]["command"] == "make libs at commit 0123456789ab"
     else:
-        assert given[0][1] is None and "seeded_from" not in written
+        assert given[0][1] is None and "refined_from" not in written
 
 
 @pytest.mark.parametrize("text", ["[1, 2]", "7", '{"kind": "setup"', ""])
@@ -163,3 +164,27 @@ def test_result_that_is_not_an_object_fails(tmp_path, text):
 
     with pytest.raises(CharacterisationError, match="setup_D_fall.json"):
         seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+
+def test_seed_of_a_table_of_two_states_holds_each_point_in_its_own_state(tmp_path):
+    # the refinement followed one state, and the other holds the point (0.5, 0.25) with
+    # offsets 80 ps later, which the seed must give, not the followed state's
+    table = seed()
+    points = [{**point, "state": "D&!SCD"} for point in table["points"]]
+    held = next(point for point in points
+                if (point["clock_transition"], point["data_transition"]) == (0.5, 0.25))
+    held.update(pass_fail=held["pass_fail"] + 0.08, pushout=held["pushout"] + 0.08,
+                state="!D&SCD")
+    cell = tmp_path / "results" / CELL
+    cell.mkdir(parents=True)
+    (cell / "setup_SCE_rise.json").write_text(json.dumps(
+        {"kind": "setup", "seed": {**table, "points": [{**point, "state": "D&!SCD"}
+                                                        for point in table["points"]]},
+         "index_1": table["index_1"], "index_2": table["index_2"], "points": points,
+         "refinement": [{}]}))
+
+    seeds.collect("hd", [CELL], "tt_025C_1v80", tmp_path / "results", tmp_path / "seeds", "x")
+
+    found = seeds.seed(tmp_path / "seeds", "hd", "tt_025C_1v80", CELL, "setup_SCE_rise")
+    assert held in found["points"]
+    assert sum(point["state"] == "!D&SCD" for point in found["points"]) == 1

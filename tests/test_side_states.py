@@ -119,3 +119,66 @@ def test_held_levels_of_each_arc(scan):
         "sdf_cond": "RESET_B == 1'b1 && SCE == 1'b0"}
     assert tables.side_state_fields(scan, "SCE")["when"] == "RESET_B"
     assert tables.side_state_fields(scan)["when"] == "RESET_B"
+
+
+def test_a_seeded_table_is_refined_from_its_axes_and_only_new_points_search_both_states(
+        scan, monkeypatch):
+    values = {FIRST: lambda x, y: 0.3 + y, SECOND: lambda x, y: 0.3 + 2 * x - y}
+    calls = faked(monkeypatch, values)
+    confirmed = []
+
+    def confirm(simulator, bench, arc, fraction, seed, kit_fraction=None, nominals=None):
+        point = seed["points"][0]
+        confirmed.append((arc.state.name, point["clock_transition"], point["data_transition"]))
+        return [entry(point["clock_transition"], point["data_transition"], point["pushout"])]
+
+    monkeypatch.setattr(tables, "confirm", confirm)
+    monkeypatch.setattr(tables, "Nominals", lambda *args, **keywords: None)
+    index_1, index_2 = scan.constraint_axes("SCE", "hold")
+    # the committed grid holds each point in the state whose pushout is the greater there
+    seed = {"index_1": index_1, "index_2": index_2, "points": []}
+    for x in index_1:
+        for y in index_2:
+            name = max(values, key=lambda state: values[state](x, y))
+            seed["points"].append({**entry(x, y, values[name](x, y)), "state": name})
+
+    data = tables.constraint_table(None, None, scan, "hd", ("constraint", "hold", "SCE", "fall"),
+                                   0.05, mode="refine", seed=seed)
+
+    lead = data["side_states"]["refined_in"]
+    # every committed point is searched again in its own state, around its own offsets
+    assert sorted(confirmed) == sorted((point["state"], point["clock_transition"],
+                                        point["data_transition"]) for point in seed["points"])
+    # the lead is searched in full where the other state held the committed point
+    held_by_other = {(p["clock_transition"], p["data_transition"]) for p in seed["points"]
+                     if p["state"] != lead}
+    assert {(x, y) for name, x, y in calls if name == lead and (x, y) in
+            {(p["clock_transition"], p["data_transition"]) for p in seed["points"]}} >= \
+        held_by_other
+    # the other state is searched only at the new grid points
+    new = {(x, y) for x in data["index_1"] for y in data["index_2"]} - {
+        (p["clock_transition"], p["data_transition"]) for p in seed["points"]}
+    other = SECOND if lead == FIRST else FIRST
+    searched_other = {(x, y) for name, x, y in calls if name == other} - set(
+        tables.corner_points(index_1, index_2))
+    assert new and searched_other == new
+    assert data["refined_from"]["index_1"] == index_1
+
+
+def test_hdll_scan_cell_reads_its_own_group():
+    hd = cells.read(kits.kit("hd"), corners.REFERENCE, SCAN)
+    hdll = cells.read(kits.kit("hdll"), corners.REFERENCE, "sky130_fd_sc_hdll__sdfrtp_1")
+
+    # the same side states and held levels as hd's, where the two groups agree
+    for pin in ("D", "SCD", "SCE"):
+        assert [state.name for state in hdll.pin_states(pin)] == \
+            [state.name for state in hd.pin_states(pin)]
+        assert tables.side_state_fields(hdll, pin) == tables.side_state_fields(hd, pin)
+    # where they differ: hdll splits clock-to-Q into a group of each state of D, SCD and SCE,
+    # and hd states no when, so neither copies one shipped when
+    assert hd.shipped_conditions == {}
+    assert len(hdll.shipped_conditions["Q", "rising_edge", "CLK"]) == 8
+    assert "(!D&RESET_B&SCD&SCE)" in [when for when, _ in
+                                      hdll.shipped_conditions["Q", "rising_edge", "CLK"]]
+    assert hdll.shipped_condition("Q", "rising_edge", "CLK") is None
+    assert tables.side_state_fields(hdll)["when"] == "RESET_B"

@@ -234,7 +234,7 @@ def test_relative_library_reaches_the_workers_as_an_absolute_path(monkeypatch, t
     given = []
     monkeypatch.setattr(unseen, "run_corners", lambda kit, libraries, cells, jobs, cache, step:
                         given.extend(libraries.values()) or
-                        {corner: ([], [], [], {}) for corner in libraries})
+                        {corner: unseen.Found([], [], [], {}, []) for corner in libraries})
     monkeypatch.setattr(unseen, "report_lines", lambda *args, **keywords: ["report"])
     monkeypatch.chdir(tmp_path)
 
@@ -246,9 +246,11 @@ def test_relative_library_reaches_the_workers_as_an_absolute_path(monkeypatch, t
 
 def test_corners_share_one_pool_hold_tables_first(monkeypatch):
     from twin_margin import pool, unseen
-    plans = {"tt_025C_1v80": ([("c", "setup_D_rise"), ("c", "hold_D_fall")], ["tt missing"], []),
-             "ss_n55C_1v60": ([("c", "setup_D_fall"), ("c", "hold_D_rise")], [], ["ss skipped"])}
-    monkeypatch.setattr(unseen, "plan", lambda kit, corner, library, cells: plans[corner])
+    plans = {"tt_025C_1v80": ([("c", "setup_D_rise"), ("c", "hold_D_fall")], ["tt missing"], [],
+                              []),
+             "ss_n55C_1v60": ([("c", "setup_D_fall"), ("c", "hold_D_rise")], [], ["ss skipped"],
+                              [])}
+    monkeypatch.setattr(unseen, "plan", lambda kit, corner, library, cells, listed: plans[corner])
     order = []
 
     def fake_run_all(function, calls, names, jobs):
@@ -261,10 +263,11 @@ def test_corners_share_one_pool_hold_tables_first(monkeypatch):
     found = unseen.run_corners("hd", {"tt_025C_1v80": "tt.lib", "ss_n55C_1v60": "ss.lib"}, ["c"])
 
     assert [name.split()[1] for name in order][:2] == ["hold_D_fall", "hold_D_rise"]
-    assert found["tt_025C_1v80"][:3] == (["tt_025C_1v80 setup_D_rise", "tt_025C_1v80 hold_D_fall"],
-                                         ["tt missing"], [])
-    assert found["ss_n55C_1v60"][:3] == (["ss_n55C_1v60 setup_D_fall", "ss_n55C_1v60 hold_D_rise"],
-                                         ["broken"], ["ss skipped"])
+    tt, ss = found["tt_025C_1v80"], found["ss_n55C_1v60"]
+    assert (tt.rows, tt.missing, tt.skipped) == (
+        ["tt_025C_1v80 setup_D_rise", "tt_025C_1v80 hold_D_fall"], ["tt missing"], [])
+    assert (ss.rows, ss.missing, ss.skipped) == (
+        ["ss_n55C_1v60 setup_D_fall", "ss_n55C_1v60 hold_D_rise"], ["broken"], ["ss skipped"])
     # the runs of each table stay with that table
-    assert found["ss_n55C_1v60"][3] == {("c", "setup_D_fall"): {"unseen": {"simulated": 12}},
+    assert ss.runs == {("c", "setup_D_fall"): {"unseen": {"simulated": 12}},
                                         ("c", "hold_D_rise"): {"unseen": {"simulated": 11}}}

@@ -29,10 +29,14 @@ def read_table(path):
     if not isinstance(runs, dict):
         raise CharacterisationError(f"{path} records no runs")
     probes = data.get("probes", [])
-    mode = "seeded" if "seeded_from" in data else "refined" if "refinement" in data else "shipped"
+    mode = ("seeded" if "seeded_from" in data else "refined again" if "refined_from" in data
+            else "refined" if "refinement" in data else "shipped")
+    # a table refined again from its seed searches in full only the points that its seed lacks
+    before = data.get("refined_from", {})
+    kept = len(before.get("index_1", [])) * len(before.get("index_2", []))
     return {"cell": data["cell"], "table": Path(path).stem, "mode": mode,
             "axes": (len(data["index_1"]), len(data["index_2"])),
-            "points": len(data["points"]), "runs": runs,
+            "points": len(data["points"]), "new_points": len(data["points"]) - kept, "runs": runs,
             "brackets": sum(int(probe.get("brackets", 1)) for probe in probes),
             "measured": sum(probe.get("measured") is not None for probe in probes)}
 
@@ -79,6 +83,11 @@ def row(table, unseen):
               "unseen_points": unseen_points(table["axes"])}
     result["total"] = sum(result[name] for name in ("nominal", "grid", "probes", "confirming",
                                                     "unseen", "unseen_nominal"))
+    if table["mode"] == "refined again":
+        result["goal"] = (GOAL["grid"] * table["new_points"] + GOAL["bracket"] * table["brackets"]
+                          + GOAL["measure"] * table["measured"]
+                          + GOAL["unseen"] * result["unseen_points"]
+                          + result["nominal"] + result["unseen_nominal"])
     if table["mode"] == "refined":
         result["goal"] = (GOAL["grid"] * points + GOAL["bracket"] * table["brackets"]
                           + GOAL["measure"] * table["measured"]
@@ -117,8 +126,9 @@ def medians(rows, mode):
         return None
     found = {name: statistics.median(row[name] for row in chosen)
              for name in ("points", "nominal", "grid", "probes", "confirming", "unseen", "total")}
-    if mode == "refined":
+    if mode in ("refined", "refined again"):
         found["goal"] = statistics.median(row["goal"] for row in chosen)
+    if mode == "refined":
         found["per point"] = statistics.median(row["shares"]["grid"] for row in chosen)
         found["probe share"] = statistics.median(row["shares"]["probes"] for row in chosen)
         found["per unseen point"] = statistics.median(row["shares"]["unseen"] for row in chosen)
@@ -148,7 +158,7 @@ def rst(rows, run, withheld=()):
                   "table nor in the medians: " + ", ".join(
                       f"{kit} {corner} {cell.split('__')[-1]} {table}"
                       for kit, corner, cell, table in withheld) + ".", ""]
-    for mode in ("refined", "seeded"):
+    for mode in ("refined", "refined again", "seeded"):
         found = medians(rows, mode)
         if found is None:
             continue
@@ -194,7 +204,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(rst(rows, args.run, withheld) + "\n")
-    for mode in ("refined", "seeded"):
+    for mode in ("refined", "refined again", "seeded"):
         print(mode, medians(rows, mode))
     return 0
 

@@ -216,22 +216,30 @@ def unseen_check(args):
     found = unseen.run_corners(args.kit, libraries, full, args.jobs, not args.no_cache,
                                args.constraint_step)
     for corner, library in libraries.items():
-        rows, missing, skipped, runs = found[corner]
+        checked = found[corner]
+        rows, missing = checked.rows, checked.missing
         out = Path(args.report.replace("CORNER", corner)) if args.report else \
             BUILD / "reports" / args.kit / f"{corner}.unseen.md"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text("\n".join(unseen.report_lines(library, corner, rows, missing, skipped, command,
-                                                        runs=runs)))
+        out.write_text("\n".join(unseen.report_lines(library, corner, rows, missing,
+                                                        checked.skipped, command,
+                                                        runs=checked.runs,
+                                                        withheld=checked.withheld,
+                                                        failed=checked.failed)))
         print(f"unseen points of {library.name}")
-        for name in skipped:
+        for name in checked.skipped:
             print(f"  skip {name}")
-        for (cell, arc), row in sorted(unseen.worst(rows).items()):
-            state = "pass" if unseen.passes(row) else "FAIL"
-            print(f"  {state} {cell} {arc}: worst error {row.error * 1e3:+.2f} ps at clock "
-                  f"{row.clock_transition:g} ns, data {row.data_transition:g} ns")
+        for label, table_rows in (("", rows), ("withheld ", checked.withheld)):
+            for (cell, arc), row in sorted(unseen.worst(table_rows).items()):
+                state = "pass" if unseen.passes(row) else "FAIL"
+                print(f"  {state} {label}{cell} {arc}: worst error {row.error * 1e3:+.2f} ps at "
+                      f"clock {row.clock_transition:g} ns, data {row.data_transition:g} ns")
         for name in missing:
             print(f"  FAIL {name}")
         print(f"  wrote {out}")
+        if args.seeds:
+            missed = unseen.record_misses(args.seeds, args.kit, corner, rows + checked.withheld)
+            print(f"  recorded the misses of {len(missed)} tables in the seeds of {corner}")
         passed = passed and unseen.verdict(rows, missing)
     print("UNSEEN CHECK PASS" if passed else "UNSEEN CHECK FAIL")
     return 0 if passed else 1
@@ -278,6 +286,15 @@ def constraint_step_study(args):
                   f"{row['half_step'] * 1e12:.3f} {row['reference'] * 1e12:.3f} "
                   f"{row['simulations']} {row['seconds']:.1f} {row['reference_seconds']:.1f} "
                   f"{row['retries']}")
+        print("arc clock_ns data_ns reference_steps_ps reference_movements_ps "
+              "reference_pass_fail_ps reference_pushout_ps reference_runs reference_seconds")
+        references = {(row["arc"], row["clock"], row["data"]): row for row in rows}
+        for (arc, clock, data), row in references.items():
+            print(f"{arc} {clock:g} {data:g} "
+                  f"{','.join(f'{step * 1e12:g}' for step in row['reference_steps'])} "
+                  f"{','.join(f'{moved * 1e12:.3f}' for moved in row['reference_movements'])} "
+                  f"{row['reference_pass_fail'] * 1e12:.3f} {row['reference_pushout'] * 1e12:.3f} "
+                  f"{row['reference_simulations']} {row['reference_seconds']:.1f}")
         print(f"largest step within {study.HALF_STEP_AGREEMENT * 1e12:g} ps of half the step and "
               f"{study.REFERENCE_AGREEMENT * 1e12:g} ps of the reference: "
               + (f"{largest * 1e12:g} ps" if largest else "none of the steps tried"))
@@ -376,7 +393,7 @@ def main(argv=None):
                      help="largest step of constraint decks at a corner with no step study")
     run.add_argument("--refine", action="store_true",
                      help="refine the constraint axes, then search every point again from there; "
-                          "with --seeds, only the tables that have no seed")
+                          "with --seeds, a table that has a seed is refined again from its axes")
     run.add_argument("--seeds", help="search the constraint tables again from the seed files "
                                      "in this folder (lib/seeds)")
     for name, text in (("liberty", "write one Liberty fragment per cell and corner"),
@@ -410,6 +427,8 @@ def main(argv=None):
                                                   "corner (default: build/reports/KIT/CORNER.unseen.md)")
             command.add_argument("--jobs", type=job_count, default=2)
             command.add_argument("--no-cache", action="store_true")
+            command.add_argument("--seeds", help="record the points at which each table missed "
+                                                 "in its seed in this folder (lib/seeds)")
         if name == "seeds":
             command.add_argument("--out-dir", required=True, help="folder of the seed files")
         if name in ("liberty", "merge"):

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import CharacterisationError
-from . import corners, kits, validate
+from . import corners, kits, pending, validate
 from .liberty import KITS
 
 PROGRAM = "python3 -m twin_margin.cornercompare"
@@ -62,10 +62,16 @@ class Row:
     index_2: float
     # ps, in the order of the corners
     values: dict[str, float]
+    # corners whose library does not hold the cell
+    unbuilt: tuple[str, ...] = ()
 
 
 def library_file(folder, kit, corner):
     return Path(folder) / f"sky130_fd_sc_{kit}__{corner}.lib"
+
+
+def present_key(kit, cell, corner):
+    return f"{kit}_release:liberty:{cell}/{corner}/present"
 
 
 def extremes(values):
@@ -186,22 +192,36 @@ def read_corner(path):
     return found, left_out
 
 
-def rows_of_kit(folder, kit, corner_names):
-    """Rows of every cell, arc and slew end of one kit at the corners, in file order."""
+def rows_of_kit(folder, kit, corner_names, pending_list=pending.PENDING):
+    """Rows of every cell, arc and slew end of one kit at the corners, in file order. A cell
+    may be absent from a corner only when its present key stands on the pending list."""
     paths = {corner: library_file(folder, kit, corner) for corner in corner_names}
     read = {corner: read_corner(path) for corner, path in paths.items()}
     readings = {corner: found for corner, (found, _) in read.items()}
     left_out = {corner: names for corner, (_, names) in read.items()}
 
-    # same cells and arcs at every corner
+    # cells absent at a corner
     every_cell = list(dict.fromkeys(cell for found in readings.values() for cell in found))
+    listed = None
+    unbuilt = {}
     for corner, found in readings.items():
         for cell in every_cell:
-            if cell not in found:
-                raise CharacterisationError(f"cell {cell} is not in {paths[corner]} ({corner})")
+            if cell in found:
+                continue
+            if listed is None:
+                listed = pending.rows(pending_list)
+            key = present_key(kit, cell, corner)
+            if key not in listed:
+                raise CharacterisationError(f"cell {cell} is not in {paths[corner]} ({corner}) "
+                                            f"and {key} is not on the pending list "
+                                            f"{pending_list}")
+            unbuilt.setdefault(cell, []).append(corner)
+
+    # same arcs at every corner that holds the cell
     for cell in every_cell:
-        every_arc = list(dict.fromkeys(arc for found in readings.values() for arc in found[cell]))
-        for corner, found in readings.items():
+        holding = {corner: found for corner, found in readings.items() if cell in found}
+        every_arc = list(dict.fromkeys(arc for found in holding.values() for arc in found[cell]))
+        for corner, found in holding.items():
             for arc in every_arc:
                 if arc not in found[cell] and (cell, arc.result) not in left_out[corner]:
                     raise CharacterisationError(f"{paths[corner]}: cell {cell} has no group "
@@ -209,9 +229,11 @@ def rows_of_kit(folder, kit, corner_names):
 
     rows = []
     for cell in every_cell:
-        every_arc = list(dict.fromkeys(arc for found in readings.values() for arc in found[cell]))
+        holding = [corner for corner in corner_names if cell in readings[corner]]
+        every_arc = list(dict.fromkeys(arc for corner in holding
+                                       for arc in readings[corner][cell]))
         for arc in every_arc:
-            held = [corner for corner in corner_names if arc in readings[corner][cell]]
+            held = [corner for corner in holding if arc in readings[corner][cell]]
             reference = readings[held[0]][cell][arc]
             for corner in held[1:]:
                 other = readings[corner][cell][arc]
@@ -224,7 +246,8 @@ def rows_of_kit(folder, kit, corner_names):
                 index_1, index_2, _ = reference.points[end]
                 rows.append(Row(cell, arc, end, index_1, index_2,
                                 {corner: readings[corner][cell][arc].points[end][2] * 1e3
-                                 for corner in held}))
+                                 for corner in held},
+                                tuple(unbuilt.get(cell, ()))))
     return rows
 
 
@@ -245,7 +268,8 @@ def sign_sentence(row):
 
 
 def picks(row, corner_names):
-    """Worst and best corner of a row, undecided when a corner has left the arc out."""
+    """Worst and best corner of a row, undecided when a corner has left the arc or the cell
+    out."""
     if len(row.values) < len(corner_names):
         return "undecided", "undecided"
     return extremes(row.values)
@@ -270,6 +294,31 @@ def corner_sentence(kit, rows, kind, corner_names):
     return ", ".join(parts[:-1]) + " and " + parts[-1] + "."
 
 
+def joined(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def unbuilt_sentences(rows):
+    """A sentence for each set of corners that some cells are not built at."""
+    cells = {}
+    for row in rows:
+        if row.unbuilt:
+            cells.setdefault(row.unbuilt, {})[row.cell.split("__")[-1]] = None
+    sentences = []
+    for lacking, names in cells.items():
+        names = list(names)
+        verb, their = ("is", "its") if len(names) == 1 else ("are", "their")
+        sentences.append(f"{joined(names)} {verb} not built at {joined(list(lacking))}, so "
+                         f"{their} rows name no worst or best corner.")
+    return sentences
+
+
+def shown_value(row, corner):
+    if corner in row.values:
+        return f"{row.values[corner]:.2f}"
+    return "not built" if corner in row.unbuilt else "left out"
+
+
 def cells_line(values):
     return "   * - " + "\n     - ".join(str(value) for value in values)
 
@@ -281,16 +330,21 @@ def kit_lines(kit, rows, corner_names, numerator, denominator):
                          f"{numerator} / {denominator}", "worst corner", "best corner"])]
     for row in rows:
         worst, best = picks(row, corner_names)
-        shown = {corner: f"{value:.2f}" for corner, value in row.values.items()}
-        quotient = (ratio(row.values[numerator], row.values[denominator])
-                    if numerator in row.values and denominator in row.values else "left out")
+        if numerator in row.unbuilt or denominator in row.unbuilt:
+            quotient = "not built"
+        elif numerator in row.values and denominator in row.values:
+            quotient = ratio(row.values[numerator], row.values[denominator])
+        else:
+            quotient = "left out"
         lines.append(cells_line([row.cell.split("__")[-1], row.arc.name, slews(row),
-                                 *(shown.get(corner, "left out") for corner in corner_names),
+                                 *(shown_value(row, corner) for corner in corner_names),
                                  quotient, worst, best]))
     lines += ["", corner_sentence(kit, rows, "setup", corner_names),
               corner_sentence(kit, rows, "hold", corner_names)]
+    lines += unbuilt_sentences(rows)
     for row in rows:
-        lacking = [corner for corner in corner_names if corner not in row.values]
+        lacking = [corner for corner in corner_names
+                   if corner not in row.values and corner not in row.unbuilt]
         if lacking and row.end == ENDS[0]:
             lines.append(f"{row.arc.result} of {row.cell} is left out of the "
                          f"{' and '.join(lacking)} library, so its rows name no worst or best "
@@ -339,12 +393,14 @@ def main(argv=None):
                         help="a column, in the order given")
     parser.add_argument("--ratio", required=True, help="NUMERATOR/DENOMINATOR corner")
     parser.add_argument("--library-dir", default="lib")
+    parser.add_argument("--pending", default=str(pending.PENDING),
+                        help="the pending list that excuses a cell absent from a corner")
     parser.add_argument("--run", required=True, help="the run that made the libraries")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(arguments)
     try:
         numerator, denominator = check_corners(args.corner, args.ratio)
-        rows = {kit: rows_of_kit(args.library_dir, kit, args.corner)
+        rows = {kit: rows_of_kit(args.library_dir, kit, args.corner, args.pending)
                 for kit in dict.fromkeys(args.kit)}
     except CharacterisationError as error:
         print(f"error: {error}", file=sys.stderr)

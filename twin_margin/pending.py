@@ -9,6 +9,7 @@ ARC = "twin-margin:arc:"
 STALE = "twin-margin:stale:"
 KIT_CRITERION = "twin-margin:kit-criterion:"
 ROW_NOTE = re.compile(r"\.row\d+$")
+NAMED_POINT = re.compile(r"\bclock (\d+(?:\.\d+)?) ns, data (\d+(?:\.\d+)?) ns\b")
 
 
 def rows(path=PENDING):
@@ -67,4 +68,14 @@ def failed_arcs(results_root):
     for path in sorted(Path(results_root).glob("*/*/*/*.failed")):
         kit, corner, cell = path.parts[-4:-1]
         found.setdefault(arc_key(kit, corner, cell, ROW_NOTE.sub("", path.stem)), path)
+    return found
+
+
+def named_points(reason):
+    """The points that a row's reason names as "clock X ns, data Y ns", in order."""
+    found = []
+    for match in NAMED_POINT.finditer(reason):
+        point = (float(match.group(1)), float(match.group(2)))
+        if point not in found:
+            found.append(point)
     return found

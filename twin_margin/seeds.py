@@ -53,6 +53,22 @@ def origin(folder, kit, corner):
             "command": data.get("command")}
 
 
+KEYS = ("clock_transition", "data_transition", "pass_fail", "pushout", "nominal")
+
+
+def written(path, data):
+    """The seed of a result: its axes and the offsets of its written points, each in its own
+    side state, so that a point that another state holds is searched again in that state."""
+    try:
+        return {"index_1": data["index_1"], "index_2": data["index_2"],
+                "points": [{**{key: point[key] for key in KEYS},
+                            **({"state": point["state"]} if "state" in point else {})}
+                           for point in data["points"]]}
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"{path}: cannot take a seed from its points "
+                                    f"({error!r})") from None
+
+
 def collect(kit, cells, corner, results, out_dir, command):
     """Seed file of one kit and corner from the refined result files of the cells."""
     found = {}
@@ -64,14 +80,18 @@ def collect(kit, cells, corner, results, out_dir, command):
                 continue
             if "seed" not in data or not ("refinement" in data or "seeded_from" in data):
                 raise CharacterisationError(f"{result} was not made by a refining run")
-            found.setdefault(cell, {})[result.stem] = data["seed"]
+            found.setdefault(cell, {})[result.stem] = written(result, data)
     if not found:
         raise CharacterisationError(f"no refined constraint results of {kit} at {corner}")
     out = path(out_dir, kit, corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps({"generator": GENERATOR, "library": out.stem, "commit": provenance(),
-                       "command": command, "cells": found}, indent=1, sort_keys=True) + "\n"
+    write(out, {"generator": GENERATOR, "library": out.stem, "commit": provenance(),
+                "command": command, "cells": found})
+    return out
+
+
+def write(out, data):
+    text = json.dumps(data, indent=1, sort_keys=True) + "\n"
     temporary = out.with_name(f".{out.name}.{os.getpid()}")
     temporary.write_text(text, encoding="utf-8")
     temporary.replace(out)
-    return out

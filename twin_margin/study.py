@@ -135,9 +135,12 @@ def slew_study(kit, cell, corner, clock_transition=0.0230506e-9, loads=(0.0005e-
 
 
 CONSTRAINT_STEPS = (100e-12, 50e-12, 25e-12, 12.5e-12)
-# reference step, the finest of the earlier study, at ngspice's default tolerances
+# the reference starts at the finest step of the earlier study, at ngspice's default tolerances
 REFERENCE_STEP = 1.25e-12
 REFERENCE_OPTIONS = decks.OPTIONS
+# halved until both offsets move less than 0.1 ps, at most four times (down to 0.078 ps)
+REFERENCE_CONVERGENCE = 0.1e-12
+REFERENCE_HALVINGS = 4
 CONSTRAINT_POINTS = ((0.01, 0.01), (0.01, 1.5), (1.5, 0.01), (1.5, 1.5), (0.5, 0.5))
 CONSTRAINT_ARCS = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
 HALF_STEP_AGREEMENT = 0.25e-12
@@ -148,44 +151,70 @@ STUDY_RESOLUTION = 0.02e-12
 STUDY_PUSHOUT_TOLERANCE = 0.00002
 
 
-def constraint_step_job(kit, cell, corner, kind, sense, clock, data, settings):
-    """One constraint search with each step and set of options, in one session."""
-    from . import pool
-    pool.enter_run_folder()
-    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
-    simulator = Simulator("study")
-    rows = []
-    for step, options in settings:
-        bench.constraint_step, bench.constraint_options = step, options
-        started, retries = time.time(), simulator.retries
-        search = Search(simulator, bench, Arc(kind, bench.data_pin, sense), clock * 1e-9,
-                        data * 1e-9, resolution=STUDY_RESOLUTION,
-                        pushout_step=STUDY_RESOLUTION,
-                        pushout_tolerance=STUDY_PUSHOUT_TOLERANCE)
-        result = search.run()
-        rows.append({"corner": corner, "arc": f"{kind}_{sense}", "clock": clock, "data": data,
-                     "step": step, "options": options, "pass_fail": result.pass_fail,
-                     "pushout": result.pushout, "nominal": result.nominal,
-                     "simulations": result.simulations, "seconds": time.time() - started,
-                     "retries": simulator.retries - retries})
-    return rows
-
-
 def difference(first, second):
     return max(abs(first["pass_fail"] - second["pass_fail"]),
                abs(first["pushout"] - second["pushout"]))
 
 
+def converged_reference(search, name, step=REFERENCE_STEP, halvings=REFERENCE_HALVINGS):
+    """The reference search, its step halved until both offsets move less than
+    REFERENCE_CONVERGENCE, with the steps it took and its movement at each finer one."""
+    found = [search(step)]
+    movements = []
+    for _ in range(halvings):
+        step /= 2
+        found.append(search(step))
+        movements.append(difference(found[-2], found[-1]))
+        if movements[-1] < REFERENCE_CONVERGENCE:
+            return {**found[-1], "reference_steps": [row["step"] for row in found],
+                    "reference_movements": movements}
+    raise CharacterisationError(
+        f"{name}: the reference has not converged, it moved by {movements[-1] * 1e12:.3f} ps "
+        f"from {step * 2e12:g} ps to {step * 1e12:g} ps after {halvings} halvings, against "
+        f"{REFERENCE_CONVERGENCE * 1e12:g} ps")
+
+
+def study_search(simulator, bench, corner, kind, sense, clock, data, step, options):
+    bench.constraint_step, bench.constraint_options = step, options
+    started, retries = time.time(), simulator.retries
+    search = Search(simulator, bench, Arc(kind, bench.data_pin, sense), clock * 1e-9,
+                    data * 1e-9, resolution=STUDY_RESOLUTION, pushout_step=STUDY_RESOLUTION,
+                    pushout_tolerance=STUDY_PUSHOUT_TOLERANCE)
+    result = search.run()
+    return {"corner": corner, "arc": f"{kind}_{sense}", "clock": clock, "data": data,
+            "step": step, "options": options, "pass_fail": result.pass_fail,
+            "pushout": result.pushout, "nominal": result.nominal,
+            "simulations": result.simulations, "seconds": time.time() - started,
+            "retries": simulator.retries - retries}
+
+
+def constraint_step_job(kit, cell, corner, kind, sense, clock, data, settings, reference=False):
+    """One constraint search with each step and set of options, in one session, and then the
+    converged reference when asked."""
+    from . import pool
+    pool.enter_run_folder()
+    bench, _ = tables.bench_for(kit, cell, corner, "extracted")
+    simulator = Simulator("study")
+    rows = [study_search(simulator, bench, corner, kind, sense, clock, data, step, options)
+            for step, options in settings]
+    if reference:
+        name = f"{cell} {kind}_{sense} at {corner}, clock {clock:g} ns, D {data:g} ns"
+        rows.append(converged_reference(
+            lambda step: study_search(simulator, bench, corner, kind, sense, clock, data, step,
+                                      REFERENCE_OPTIONS), name))
+    return rows
+
+
 def constraint_step_study(kit, cell, corner, points=CONSTRAINT_POINTS, arcs=CONSTRAINT_ARCS,
                           steps=CONSTRAINT_STEPS, jobs=2):
     """Largest step of constraint decks at which both offsets agree with those at half the
-    step, and with the reference, at that step and every smaller one."""
+    step, and with the converged reference, at that step and every smaller one."""
     from joblib import Parallel, delayed
     from . import pool
     pool.release_run_folders()
     settings = [(step, decks.CONSTRAINT_OPTIONS) for step in steps]
-    settings.append((REFERENCE_STEP, REFERENCE_OPTIONS))
-    calls = [delayed(constraint_step_job)(kit, cell, corner, kind, sense, clock, data, settings)
+    calls = [delayed(constraint_step_job)(kit, cell, corner, kind, sense, clock, data, settings,
+                                          reference=True)
              for kind, sense in arcs for clock, data in points]
     rows = []
     for found in Parallel(n_jobs=jobs, backend="loky")(calls):
@@ -195,6 +224,10 @@ def constraint_step_study(kit, cell, corner, points=CONSTRAINT_POINTS, arcs=CONS
                          "reference": difference(coarse, reference),
                          "reference_pass_fail": reference["pass_fail"],
                          "reference_pushout": reference["pushout"],
+                         "reference_step": reference["step"],
+                         "reference_steps": reference["reference_steps"],
+                         "reference_movements": reference["reference_movements"],
+                         "reference_simulations": reference["simulations"],
                          "reference_seconds": reference["seconds"]})
     pool.release_run_folders()
     largest = max((step for step in steps[:-1]

@@ -15,9 +15,8 @@ log = logging.getLogger(__name__)
 NS = 1e-9
 PF = 1e-12
 CAPACITANCE_TRANSITION = 0.1e-9
-# largest step of constraint decks, from the constraint step study. At ss_150C_1v60 the study
-# accepted none, because one hold point lies 0.7 ps from its reference at every step, so it runs
-# at the step of ss_n55C_1v60, which agrees with half of it within 0.08 ps
+# largest step of constraint decks, from the constraint step study. At ss_150C_1v60 it accepts
+# 25 ps against the converged reference, because 50 ps lies 0.26 ps from 25 ps at one hold point
 CONSTRAINT_STEP = {"tt_025C_1v80": 100e-12, "ss_n55C_1v60": 25e-12, "ss_150C_1v60": 25e-12}
 # output transitions of 20 ps need a step of 2 ps (the slew study)
 SLEW_STEP = 2e-12
@@ -279,20 +278,28 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
     def labelled(found, name):
         return {**found, "state": name} if len(states) > 1 else found
 
-    if mode == "seeded":
-        seed = check_seed(seed, index_1, index_2)
-        index_1, index_2 = seed["index_1"], seed["index_2"]
+    def confirmed(seed):
+        """Every point of a seed searched again around its offsets, in its own state."""
         longest = max(point["data_transition"] for point in seed["points"])
-        results = []
+        found = {}
         nominals = {}
         for point in seed["points"]:
             name = point.get("state") or next(iter(states))
             state_of(description, pin, name)
             if name not in nominals:
                 nominals[name] = Nominals(simulator, bench, arcs[name], fraction, longest)
-            found = confirm(simulator, bench, arcs[name], fraction,
-                            {"points": [point]}, kit_fraction, nominals[name])[0]
-            results.append(labelled(found, name))
+            at = (point["clock_transition"], point["data_transition"])
+            found[at] = labelled(confirm(simulator, bench, arcs[name], fraction,
+                                         {"points": [point]}, kit_fraction, nominals[name])[0],
+                                 name)
+        return found
+
+    if mode == "refine" and seed is not None:
+        seed = check_seed(seed, index_1, index_2)
+    if mode == "seeded":
+        seed = check_seed(seed, index_1, index_2)
+        index_1, index_2 = seed["index_1"], seed["index_2"]
+        results = list(confirmed(seed).values())
         extra["seed"] = seed
     else:
         grid = points or [(x, y) for x in index_1 for y in index_2]
@@ -321,16 +328,34 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
             lead = alone or max(states, key=lambda name: sum(
                 all(done[name][point]["pushout"] >= done[other][point]["pushout"]
                     for other in states) for point in done[name]))
-            refined = refine.refine(searchers[lead], index_1, index_2)
+            # a committed grid is searched again from its seed, the lead's offsets of a point
+            # that another state holds searched in full, and its misses split first
+            kept, start, misses = {}, None, ()
+            if seed is not None:
+                kept = confirmed(seed)
+                start = {point: found if found.get("state", lead) == lead else
+                         searchers[lead].search(*point, found["pass_fail"], found["pushout"],
+                                                WARM_WIDTH / NS)
+                         for point, found in kept.items()}
+                index_1, index_2 = seed["index_1"], seed["index_2"]
+                misses = [((miss["clock_transition"], miss["data_transition"]), miss["error"])
+                          for miss in seed.get("misses", [])]
+            refined = refine.refine(searchers[lead], index_1, index_2, start=start, misses=misses)
             index_1, index_2 = refined.index_1, refined.index_2
-            results = [labelled(refined.points[x, y], lead) for x in index_1 for y in index_2]
+            results = [kept.get((x, y)) or labelled(refined.points[x, y], lead)
+                       for x in index_1 for y in index_2]
             extra.update(seed=seed_of(refined, lead if len(states) > 1 else None),
                          refinement=refined.rounds,
                          probes=[probe_record(point, probe)
                                  for point, probe in sorted(refined.probes.items())])
+            if seed is not None:
+                extra["refined_from"] = {"index_1": seed["index_1"], "index_2": seed["index_2"],
+                                         "missed": refined.missed}
             if alone is None and len(states) > 1:
                 extra["side_states"]["refined_in"] = lead
                 for at, (x, y) in enumerate((x, y) for x in index_1 for y in index_2):
+                    if (x, y) in kept:
+                        continue
                     for name in states:
                         if name == lead:
                             continue
@@ -338,9 +363,11 @@ def constraint_table(simulator, bench, description, kit, task, fraction, points=
                             x, y, results[at]["pass_fail"], results[at]["pushout"],
                             WARM_WIDTH / NS), name)
                         results[at] = worse(results[at], found)
+                # the seed holds each point's own state and offsets
                 extra["seed"] = {**extra["seed"], "points": [
-                    {**point, "state": result["state"]}
-                    for point, result in zip(extra["seed"]["points"], results)]}
+                    {**{key: result[key] for key in ("clock_transition", "data_transition",
+                                                     *SEED_KEYS)}, "state": result["state"]}
+                    for result in results]}
         else:
             names = [alone] if alone else list(states)
             results = []
@@ -374,6 +401,9 @@ def check_seed(seed, index_1, index_2):
                  point["state"] for point in seed["points"] if "state" in point}
         if any(not isinstance(name, str) for name in named.values()):
             raise ValueError(f"a state is not a name ({sorted(set(map(repr, named.values())))})")
+        misses = [{key: float(miss[key]) for key in ("clock_transition", "data_transition",
+                                                      "error")}
+                  for miss in seed.get("misses", [])]
     except (KeyError, TypeError, ValueError) as error:
         raise CharacterisationError(f"seed is garbled ({error!r})") from None
     for shipped, written in zip((index_1, index_2), axes):
@@ -392,9 +422,15 @@ def check_seed(seed, index_1, index_2):
     missing = [point for point in grid if point not in found]
     if missing or len(found) != len(grid):
         raise CharacterisationError(f"seed points do not fill its axes (missing {missing})")
+    for miss in misses:
+        inside = [any(low < miss[name] < high for low, high in zip(axis, axis[1:]))
+                  for name, axis in zip(("clock_transition", "data_transition"), axes)]
+        if not all(inside) or not math.isfinite(miss["error"]):
+            raise CharacterisationError(f"seed miss {miss} does not lie inside a grid cell")
     return {"index_1": axes[0], "index_2": axes[1], "points": [found[point] | {
         "clock_transition": point[0], "data_transition": point[1]} | (
-        {"state": named[point]} if point in named else {}) for point in grid]}
+        {"state": named[point]} if point in named else {}) for point in grid],
+        **({"misses": misses} if misses else {})}
 
 
 def delay_point(simulator, bench, output, clock_transition, load, thresholds, pin=None,

@@ -44,15 +44,17 @@ def run_task(kit, cell, corner_name, kind, task, fraction=PUSHOUT, points=None, 
     try:
         if task[0] == "constraint":
             seed = None
-            # a refining run with a seed folder searches again from the seeds it finds
+            # a refining run with a seed folder refines again from the seeds it finds
             if mode == "seeded" or (mode == "refine" and seeds is not None
                                     and seeds_file.holds(seeds, kit, corner_name, bench.cell, name)):
-                mode = "seeded"
                 seed = seeds_file.seed(seeds, kit, corner_name, bench.cell, name)
             data = tables.constraint_table(simulator, bench, description, kit, task, fraction,
                                            points, mode, seed, kit_criterion)
             if mode == "seeded":
                 data["seeded_from"] = seeds_file.origin(seeds, kit, corner_name)
+            elif seed is not None:
+                data["refined_from"] = {**data.get("refined_from", {}),
+                                        **seeds_file.origin(seeds, kit, corner_name)}
             data.update(tables.side_state_fields(description, task[2]))
         elif task[0] == "delay":
             data = tables.delay_table(simulator, bench, description, header, task, only)

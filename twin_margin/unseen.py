@@ -90,9 +90,39 @@ def direct_bench(kit, cell, corner, constraint_step=None):
     return bench
 
 
-def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint_step=None):
+def result_table(kit, corner, cell, arc, results_root, commit=None):
+    """The table that the writer would make of one arc's result file, for an arc that its
+    pending row keeps out of the library; with commit, the result must come from that build."""
+    from . import liberty, results
+    path = Path(results_root) / kit / corner / cell / f"{arc}.json"
+    try:
+        kind, pin, sense = arc.split("_")
+    except ValueError:
+        raise CharacterisationError(f"{cell} {arc}: not a setup or hold arc") from None
+    if not path.exists():
+        raise CharacterisationError(f"{cell} {arc} at {corner}: no result file {path}")
+    data = results.load(path)
+    if commit is not None and data.get("commit") != commit:
+        raise CharacterisationError(f"{path} was made at commit {data.get('commit')}, and the "
+                                    f"library at {commit}")
+    expected = {"kit": kit, "cell": cell, "corner": corner, "kind": kind, "pin": pin,
+                "sense": sense}
+    try:
+        found, fraction = liberty._constraint(path, data, expected)
+    except (KeyError, TypeError, ValueError) as error:
+        raise CharacterisationError(f"{path}: garbled result ({error})") from None
+    # the values as the writer prints them
+    values = [[float(liberty._number(value)) for value in row] for row in found.rows]
+    return validate.Table(cell, kind, pin, sense, list(found.index_1), list(found.index_2),
+                          values, fraction)
+
+
+def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint_step=None,
+                results_root=None, at=None, extra=()):
     """Every unseen point of one written table, the error that stopped it and the runs it asked
-    for, as a pool task."""
+    for, as a pool task. With results_root the table is read from its result file of the
+    library's build, with at it is measured at the points given instead of its unseen points,
+    and extra points are measured beside them."""
     from . import pool
     pool.enter_run_folder()
     simulator = pool.simulator(use_cache)
@@ -100,8 +130,12 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
     rows = []
     try:
         library = validate.read_library(library_path)
-        table = {found.arc: found
-                 for found in validate.written_tables(library_path, cell, library)}[arc]
+        if results_root is None:
+            table = {found.arc: found
+                     for found in validate.written_tables(library_path, cell, library)}[arc]
+        else:
+            table = result_table(kit, corner, cell, arc, results_root,
+                                 release.made_at(library_path))
         bench = direct_bench(kit, cell, corner, constraint_step)
         expect = 1 if (table.kind == "setup") == (table.sense == "rise") else -1
         # each row's nominal starts from the library's own clock-to-Q at its clock transition
@@ -113,7 +147,14 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
                                            Arc(table.kind, table.pin, table.sense, state),
                                            table.fraction, max(table.index_2), estimate)
                     for state in states}
-        for x, y in points(table.index_1, table.index_2):
+        chosen = points(table.index_1, table.index_2) if at is None else list(at)
+        for x, y in extra:
+            if not (table.index_1[0] <= x <= table.index_1[-1]
+                    and table.index_2[0] <= y <= table.index_2[-1]):
+                raise CharacterisationError(f"the named point (clock {x:g} ns, data {y:g} ns) "
+                                            f"lies outside the table's axes")
+        chosen += [point for point in extra if point not in chosen]
+        for x, y in chosen:
             found = [direct(simulator, bench, table, x, y, estimate(x), nominals[state](x), state)
                      for state in states]
             rows.append(max(found, key=lambda measured: measured.direct))
@@ -122,46 +163,85 @@ def check_table(kit, corner, library_path, cell, arc, use_cache=True, constraint
     return rows, None, ngspice.runs(simulator)
 
 
-def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None):
-    """run() over the library of each corner in one pool, as {corner: (rows, missing, skipped)}."""
+@dataclass
+class Found:
+    """What the check found at one corner."""
+    rows: list
+    missing: list
+    skipped: list
+    runs: dict
+    withheld: list = None
+    failed: list = None
+
+
+def run_corners(kit, libraries, cell_names, jobs=2, use_cache=True, constraint_step=None,
+                results_root=None, pending_list=pending.PENDING):
+    """run() over the library of each corner in one pool, as {corner: Found}. A table that its
+    pending row keeps out of the library is judged from its result file under results_root."""
     from . import pool
-    plans = {corner: plan(kit, corner, library, cell_names)
+    results_root = str(Path(results_root or BUILD / "results").resolve())
+    plans = {corner: plan(kit, corner, library, cell_names, pending_list)
              for corner, library in libraries.items()}
-    tasks = [(corner, cell, arc) for corner, (wanted, _, _) in plans.items()
+    tasks = [(corner, cell, arc, False) for corner, (wanted, _, _, _) in plans.items()
              for cell, arc in wanted]
+    # a withheld arc whose build failed has no table to judge, and keeps its row
+    listed = pending.rows(pending_list)
+    failed = {}
+    for corner, (_, _, _, withheld) in plans.items():
+        for cell, arc in list(withheld):
+            note = Path(results_root) / kit / corner / cell / f"{arc}.failed"
+            if note.exists() and not note.with_suffix(".json").exists():
+                failed.setdefault(corner, []).append(
+                    f"{cell} {arc}: {' '.join(note.read_text(errors='replace').split())}")
+                withheld.remove((cell, arc))
+    tasks += [(corner, cell, arc, True) for corner, (_, _, _, withheld) in plans.items()
+              for cell, arc in withheld]
     # hold tables hold the longest decks
     tasks.sort(key=lambda task: not task[2].startswith("hold"))
+    # a withheld table is measured too at the points that its row names as misses
     found = pool.run_all(check_table, [(kit, corner, str(libraries[corner]), cell, arc, use_cache,
-                                        constraint_step) for corner, cell, arc in tasks],
-                         [f"{cell} {arc} at {corner}" for corner, cell, arc in tasks], jobs)
+                                        constraint_step, results_root if held else None, None,
+                                        pending.named_points(listed.get(
+                                            pending.arc_key(kit, corner, cell, arc), ""))
+                                        if held else ())
+                                       for corner, cell, arc, held in tasks],
+                         [f"{cell} {arc} at {corner}" + (" (withheld)" if held else "")
+                          for corner, cell, arc, held in tasks], jobs)
     # rows and failures in the order of plan, whatever the order of the pool
     done = dict(zip(tasks, found))
     result = {}
-    for corner, (wanted, missing, skipped) in plans.items():
-        outcomes = [done[corner, cell, arc] for cell, arc in wanted]
-        result[corner] = ([row for table_rows, _, _ in outcomes for row in table_rows],
-                          missing + [error for _, error, _ in outcomes if error is not None],
-                          list(skipped),
-                          {(cell, arc): runs for (cell, arc), (_, _, runs) in zip(wanted, outcomes)})
+    for corner, (wanted, missing, skipped, withheld) in plans.items():
+        outcomes = [done[corner, cell, arc, False] for cell, arc in wanted]
+        held = [done[corner, cell, arc, True] for cell, arc in withheld]
+        result[corner] = Found(
+            [row for table_rows, _, _ in outcomes for row in table_rows],
+            missing + [error for _, error, _ in outcomes + held if error is not None],
+            list(skipped),
+            {(cell, arc): runs for (cell, arc), (_, _, runs) in zip(wanted + withheld,
+                                                                     outcomes + held)},
+            [row for table_rows, _, _ in held for row in table_rows], failed.get(corner, []))
     return result
 
 
 def plan(kit, corner, library_path, cell_names, pending_list=pending.PENDING):
-    """Tables to check, and absent tables that are skipped or missing."""
+    """Tables to check, tables withheld by their pending row, and absent tables that are
+    skipped or missing."""
     library = validate.read_library(library_path)
-    wanted, missing, skipped = [], [], []
+    wanted, missing, skipped, withheld = [], [], [], []
+    listed = pending.rows(pending_list)
     for cell in cell_names:
         written = {table.arc: table for table in validate.written_tables(library_path, cell, library)}
         for arc, shipped in validate.expected_tables(kit, cell).items():
             if arc in written:
                 wanted.append((cell, arc))
                 continue
-            reason = pending.arc_reason(kit, corner, cell, arc, pending_list)
+            reason = listed.get(pending.arc_key(kit, corner, cell, arc))
             if reason is None:
                 missing.append(f"{cell} {arc}: no table written")
             else:
                 skipped.append(f"{cell} {arc}: {reason}")
-    return wanted, missing, skipped
+                withheld.append((cell, arc))
+    return wanted, missing, skipped, withheld
 
 
 def worst(rows):
@@ -182,8 +262,35 @@ def verdict(rows, missing, bound=BOUND):
     return bool(rows) and not missing and all(passes(row, bound) for row in rows)
 
 
+WITHHELD = "## Withheld tables"
+FAILED_ROW = re.compile(r"^- failed in its build: (\S+) (\S+): \S.*$")
+
+
+def summary_lines(rows, bound):
+    counts = {}
+    for row in rows:
+        counts[row.cell, row.arc] = counts.get((row.cell, row.arc), 0) + 1
+    lines = []
+    for (cell, arc), row in sorted(worst(rows).items()):
+        state = "pass" if passes(row, bound) else "FAIL"
+        lines.append(f"| {cell} | {arc} | {counts[cell, arc]} | {row.error * 1e3:+.2f} | "
+                     f"{row.clock_transition:g} | {row.data_transition:g} | {state} |")
+    return lines
+
+
+def point_lines(rows):
+    lines = ["| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for row in sorted(rows, key=lambda row: (row.cell, row.arc, row.clock_transition,
+                                               row.data_transition)):
+        lines.append(f"| {row.cell} | {row.arc} | {row.clock_transition:g} | "
+                     f"{row.data_transition:g} | {row.table * 1e3:.2f} | {row.direct * 1e3:.2f} | "
+                     f"{row.error * 1e3:+.2f} | {row.simulations} |")
+    return lines
+
+
 def report_lines(library_path, corner_name, rows, missing, skipped, command, bound=BOUND,
-                 runs=None):
+                 runs=None, withheld=(), failed=()):
     from . import provenance
     library = Path(library_path).resolve()
     shown = library.relative_to(ROOT) if library.is_relative_to(ROOT) else library.name
@@ -209,22 +316,26 @@ def report_lines(library_path, corner_name, rows, missing, skipped, command, bou
         "| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |",
         "| --- | --- | --- | --- | --- | --- | --- |",
     ]
-    counts = {}
-    for row in rows:
-        counts[row.cell, row.arc] = counts.get((row.cell, row.arc), 0) + 1
-    for (cell, arc), row in sorted(worst(rows).items()):
-        state = "pass" if passes(row, bound) else "FAIL"
-        lines.append(f"| {cell} | {arc} | {counts[cell, arc]} | {row.error * 1e3:+.2f} | "
-                     f"{row.clock_transition:g} | {row.data_transition:g} | {state} |")
+    lines += summary_lines(rows, bound)
     lines += validate.verdict_lines(missing, skipped, verdict(rows, missing, bound))
-    lines += ["## Points", "",
-              "| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |",
-              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
-    for row in sorted(rows, key=lambda row: (row.cell, row.arc, row.clock_transition,
-                                               row.data_transition)):
-        lines.append(f"| {row.cell} | {row.arc} | {row.clock_transition:g} | "
-                     f"{row.data_transition:g} | {row.table * 1e3:.2f} | {row.direct * 1e3:.2f} | "
-                     f"{row.error * 1e3:+.2f} | {row.simulations} |")
+    lines += [WITHHELD, "",
+              "Tables that their row of signoff/pending keeps out of the library, judged from "
+              "their result files at the unseen points of their own axes, with the same "
+              "searches. A table that passes may leave the list; one that misses keeps its "
+              "row, which gives its worst error as here. Each is measured too at the points "
+              "that its row names as misses. The verdict above does not count them.",
+              ""]
+    if withheld:
+        lines += ["| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        lines += summary_lines(withheld, bound)
+    elif not failed:
+        lines.append("None.")
+    if failed:
+        lines += ([""] if withheld else []) + [f"- failed in its build: {name}" for name in failed]
+    lines += ["", "## Points", ""] + point_lines(rows)
+    if withheld:
+        lines += ["", "## Points of withheld tables", ""] + point_lines(withheld)
     if runs:
         lines += ["", "## Runs of each table", "",
                   "Decks of the unseen points and of the shared nominal runs of their rows.", "",
@@ -262,20 +373,79 @@ def read_report(path):
         stop = lines.index("", start)
     except ValueError:
         raise CharacterisationError(f"{path}: the report has no table of worst errors") from None
-    tables_found = {}
-    for line in lines[start:stop]:
-        match = SUMMARY_ROW.match(line)
-        if match is None:
-            raise CharacterisationError(f"{path}: cannot read the row {line!r}")
-        cell, arc, count, error, *_, state = match.groups()
-        if (cell, arc) in tables_found:
-            raise CharacterisationError(f"{path}: {cell} {arc} is given twice")
-        tables_found[cell, arc] = (int(count), float(error), state)
+    tables_found = summary_rows(path, lines[start:stop])
     verdicts = [line for line in lines if line.startswith("Verdict: ")]
     if len(verdicts) != 1 or verdicts[0] not in ("Verdict: PASS", "Verdict: FAIL"):
         raise CharacterisationError(f"{path}: the report has no verdict")
     return {"library": fields["Library"], "commit": fields["Library commit"],
-            "bound": fields["Bound"], "tables": tables_found, "passed": verdicts[0] == "Verdict: PASS"}
+            "bound": fields["Bound"], "tables": tables_found, "passed": verdicts[0] == "Verdict: PASS",
+            "withheld": withheld_rows(path, lines)}
+
+
+def withheld_rows(path, lines):
+    """Worst error of each withheld table (ps), from its section of a written report."""
+    if lines.count(WITHHELD) != 1:
+        raise CharacterisationError(f"{path}: the report has no section of withheld tables")
+    start = lines.index(WITHHELD) + 4
+    if lines[start:start + 1] == ["None."]:
+        return {}
+    found = {}
+    end = lines.index("## Points", start) if "## Points" in lines[start:] else len(lines)
+    for line in lines[start:end]:
+        match = FAILED_ROW.match(line)
+        if match is not None:
+            found[match.group(1), match.group(2)] = (0, math.nan, "failed")
+    if lines[start].startswith("- failed in its build: "):
+        return found
+    try:
+        stop = lines.index("", start)
+    except ValueError:
+        raise CharacterisationError(f"{path}: the section of withheld tables has no end") from None
+    if lines[start:start + 2] != [
+            "| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |",
+            "| --- | --- | --- | --- | --- | --- | --- |"] or stop <= start + 2:
+        raise CharacterisationError(f"{path}: cannot read the section of withheld tables")
+    return summary_rows(path, lines[start + 2:stop], found)
+
+
+def summary_rows(path, lines, found=None):
+    """Points, worst error (ps) and verdict of each table of a summary."""
+    found = {} if found is None else found
+    for line in lines:
+        match = SUMMARY_ROW.match(line)
+        if match is None:
+            raise CharacterisationError(f"{path}: cannot read the row {line!r}")
+        cell, arc, count, error, *_, state = match.groups()
+        if (cell, arc) in found:
+            raise CharacterisationError(f"{path}: {cell} {arc} is given twice")
+        found[cell, arc] = (int(count), float(error), state)
+    return found
+
+
+def withheld_problems(kit, corner, report, pending_list=pending.PENDING, bound=BOUND):
+    """A withheld table must be judged, its row must give the figure of its miss, and a table
+    that now passes is named so that its row leaves the list."""
+    listed = pending.rows(pending_list)
+    prefix = pending.arc_key(kit, corner, "", "")[:-1]
+    keys = {tuple(key[len(prefix):].split("/")): key for key in listed if key.startswith(prefix)}
+    problems = []
+    for (cell, arc), key in sorted(keys.items()):
+        found = report["withheld"].get((cell, arc))
+        if found is None:
+            problems.append(f"{key}: the unseen-point report of {corner} does not judge its table")
+        elif found[2] == "failed":
+            continue
+        elif found[2] == "pass" and abs(found[1]) <= bound * 1e12:
+            problems.append(f"{key}: its table now lies within {bound * 1e12:g} ps at every "
+                            f"unseen point and every point its row names (worst "
+                            f"{found[1]:+.2f} ps), so its row can leave the list")
+        elif f"{found[1]:+.2f} ps" not in listed[key]:
+            problems.append(f"{key}: the row does not give the measured miss of "
+                            f"{found[1]:+.2f} ps")
+    for cell, arc in sorted(set(report["withheld"]) - set(keys)):
+        problems.append(f"{cell} {arc} at {corner} is judged as withheld, but no row of the "
+                        f"pending list withholds it")
+    return problems
 
 
 def check_report(library_path, report_path, bound=BOUND):
@@ -311,8 +481,9 @@ def check_report(library_path, report_path, bound=BOUND):
     return problems
 
 
-def release_problems(library_folder, reports_folder):
-    """Problems of the unseen-point report of every released library, empty when all hold."""
+def release_problems(library_folder, reports_folder, pending_list=pending.PENDING):
+    """Problems of the unseen-point report of every released library, and of the tables its
+    pending rows withhold, empty when all hold."""
     libraries = {kits.kit(name).library: name for name in ("hd", "hdll")}
     problems = []
     for path in sorted(Path(library_folder).glob("*.lib")):
@@ -323,6 +494,97 @@ def release_problems(library_folder, reports_folder):
         report = Path(reports_folder) / libraries[library] / f"{corner}.unseen.md"
         try:
             problems += check_report(path, report)
+            problems += withheld_problems(libraries[library], corner, read_report(report),
+                                          pending_list)
         except CharacterisationError as error:
             problems.append(str(error))
     return problems
+
+
+def record_misses(folder, kit, corner, rows, bound=BOUND):
+    """The points at which each table missed, in its seed, for the next refining run to split
+    their cells; a table that passed keeps none."""
+    from . import seeds
+    data = seeds.read(seeds.path(folder, kit, corner))
+    missed = {}
+    for row in rows:
+        if not passes(row, bound):
+            missed.setdefault((row.cell, row.arc), []).append(
+                {"clock_transition": row.clock_transition, "data_transition": row.data_transition,
+                 "error": row.error})
+    judged = {(row.cell, row.arc) for row in rows}
+    for cell, arc in sorted(judged):
+        seed = data["cells"].get(cell, {}).get(arc)
+        if seed is None:
+            raise CharacterisationError(f"{seeds.path(folder, kit, corner)} holds no seed of "
+                                        f"{cell} {arc}")
+        seed.pop("misses", None)
+        if (cell, arc) in missed:
+            seed["misses"] = sorted(missed[cell, arc],
+                                    key=lambda miss: (miss["clock_transition"],
+                                                      miss["data_transition"]))
+    seeds.write(seeds.path(folder, kit, corner), data)
+    return missed
+
+
+LATTICE = (0.0, 0.1, 0.25, 0.3, 0.5, 0.7, 0.75, 0.9, 1.0)
+
+
+def lattice(first, second, shares=LATTICE):
+    """Points at the given shares of one grid cell's two intervals, its corners left out."""
+    found = []
+    for u in shares:
+        for v in shares:
+            if u in (0.0, 1.0) and v in (0.0, 1.0):
+                continue
+            found.append((round(first[0] + u * (first[1] - first[0]), DIGITS),
+                          round(second[0] + v * (second[1] - second[0]), DIGITS)))
+    return found
+
+
+def main(argv=None):
+    """The error of a written or withheld table at the points of one cell's lattice and at
+    points given, by the searches of the unseen check."""
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m twin_margin.unseen")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--arc", required=True)
+    parser.add_argument("--library", required=True)
+    parser.add_argument("--cell-clock", nargs=2, type=float, metavar=("LOW", "HIGH"))
+    parser.add_argument("--cell-data", nargs=2, type=float, metavar=("LOW", "HIGH"))
+    parser.add_argument("--point", action="append", default=[], metavar="CLOCK:DATA")
+    parser.add_argument("--results", help="judge the table of this build's result file")
+    parser.add_argument("--constraint-step", type=float, metavar="PS")
+    args = parser.parse_args(argv)
+    from . import kits, pool
+    try:
+        cell = kits.kit(args.kit).cell_name(args.cell)
+        at = [tuple(float(value) for value in point.split(":")) for point in args.point]
+        if args.cell_clock and args.cell_data:
+            at = lattice(args.cell_clock, args.cell_data) + at
+        if not at:
+            raise CharacterisationError("no point given")
+        rows, error, _ = check_table(
+            args.kit, args.corner, str(Path(args.library).resolve()), cell, args.arc,
+            results_root=str(Path(args.results).resolve()) if args.results else None, at=at,
+            constraint_step=args.constraint_step * 1e-12 if args.constraint_step else None)
+        pool.release_run_folders()
+    except (CharacterisationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if error is not None:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{cell} {args.arc} at {args.corner}")
+    print("clock_ns data_ns table_ps direct_ps error_ps runs")
+    for row in rows:
+        print(f"{row.clock_transition:g} {row.data_transition:g} {row.table * 1e3:.2f} "
+              f"{row.direct * 1e3:.2f} {row.error * 1e3:+.2f} {row.simulations}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -40,17 +40,21 @@ pushout point in one batch ngspice run per table, and `make report` writes
 reports in `reports/` are written by `make libs` alone, from the release's results.
 
 `make libs` builds the release (dfxtp_1, dfrtp_4 and dfstp_2 of hd, dfrtp_4 and dfstp_2 of hdll,
-at tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60, and the scan flop sdfrtp_1 and the falling-edge
-flop dfrtn_1 of hd at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined constraint axes. A table that has a
-committed seed is searched again from it, and the others are refined. The build writes the seeds into `lib/seeds/`,
+at tt_025C_1v80, ss_n55C_1v60 and ss_150C_1v60, and the scan flops sdfrtp_1 of both kits and the
+falling-edge flop dfrtn_1 of hd at tt_025C_1v80 and ss_n55C_1v60) into `lib/` with refined
+constraint axes. A table that has a committed seed is refined again from the seed's axes, and
+the others from the shipped axes. The build writes the seeds into `lib/seeds/`,
 the reports, the unseen-point reports (`reports/KIT/CORNER.unseen.md`) and the pushout
 re-simulation reports (`reports/KIT/CORNER.pushout.md`). It must run on a clean commit, which each
 library names. Signoff judges the committed release on every landing through
 `signoff/hd_release.toml` and `signoff/hdll_release.toml`. The measured times and the runs of
 every refined table are in the budget (Budget, Refinement, The hot corner and Wall time), written from the build's
 results by `python3 -m twin_margin.budget`. An arc whose full key stands on `signoff/pending` is left
-out of the library that the build writes and named in its comment (hd dfxtp_1 setup_D_fall at
-ss_150C_1v60). `python3 -m twin_margin.cornercompare` puts the released corners side by side
+out of the library that the build writes and named in its comment, and its table is judged again
+from its result file in a section of the unseen-point report; CI fails when such a table now
+passes, so that its row leaves the list. The unseen check records in the seeds where a table
+missed, and the next build splits those cells. `python3 -m twin_margin.unseen` measures one
+table at given points or on a lattice in one grid cell. `python3 -m twin_margin.cornercompare` puts the released corners side by side
 (Validation, What the hot corner does).
 
 `make study` characterises the released cells at the kits' own corners next to the targets
