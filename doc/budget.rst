@@ -181,7 +181,7 @@ constraint-step-study --kit hd --cell dfxtp_1 --corner CORNER --jobs 3`` of
 commit 7fa7cd7, which added the study with these figures, on the decks with
 fast loading edges). They were not run again with the converged reference. The
 ss_150C_1v60 rows are of ``python3 -m twin_margin.cli constraint-step-study
---kit hd --cell dfxtp_1 --corner ss_150C_1v60 --jobs 2`` at commit COMMIT. The
+--kit hd --cell dfxtp_1 --corner ss_150C_1v60 --jobs 2`` on the sources of commit 44a13cb, before they were committed. The
 time a run takes is the mean over the searches at 50 and 25 ps, whose workers
 had loaded the models already, on a machine that other studies shared.
 
@@ -752,6 +752,57 @@ and the row ``twin-margin:budget:refine-grid:scan`` names them. The median refin
        cache, the pushout re-simulation run afresh
      - 14 min 37 s
      - 8 min 16 s
+
+Refinement at the quarter points
+--------------------------------
+
+The quarter probes (Characterisation method, Refinement) were applied to every
+refined table of the release, each refined again from its committed seed, so
+that its points were searched again from the seed and only its probes and new
+splits were new. The two tables of hd sdfrtp_1 whose seeds held the followed
+state's offsets (Design review, finding 70) and the 24 tables of hdll sdfrtp_1,
+which had no seed, were refined from the shipped axes.
+
+.. include:: budget_runs_quarter.rst
+
+The 90 tables refined again simulated 75,437 runs (hd 58,806 for 66 tables,
+hdll 16,631 for 24), 64,000 of them probes: about four probes a grid cell more
+than the centre and edge midpoints, at two runs a probe, and the row nominals
+of the new quarter columns. 17 of them split (12 of hd, 5 of hdll) and gained
+211 written points between them; the others came out as their seeds. The
+median table refined again took 764 runs, against a sum of parts of 1,051,
+with its unseen points served by the cache where no split moved them. The
+rule thus costs a rebuild from an empty cache about 700 to 1,000 runs a table
+more than the seeded pass it replaced (Design review, finding 67). The grid
+column of a table refined again counts the full searches of its new points and,
+in a table of two crossing states, of the followed state at the points that the
+other state holds.
+
+hdll sdfrtp_1 took 31,578 runs simulated and 15,444 served for its 24 tables
+(the served runs are those of the first start under the earlier rule), with a
+median of 6.31 runs a written point in its grid searches against the goal of
+12, and 11.4 runs an unseen point, where each of the two side states is
+measured at every point.
+
+.. list-table:: Wall time of the rebuild with the quarter probes
+   :header-rows: 1
+
+   * - step
+     - hd (4 workers)
+     - hdll (4 workers)
+   * - refinement of the cells of every corner
+     - 43 min 52 s
+     - 23 min 38 s
+   * - refinement of the cells of two corners, tt_025C_1v80
+     - 14 min 36 s (sdfrtp_1, dfrtn_1)
+     - 17 min 17 s (sdfrtp_1)
+   * - refinement of the cells of two corners, ss_n55C_1v60
+     - 26 min 2 s
+     - 30 min 7 s
+
+Both kits ran side by side with the studies of the step and of the scan cells
+(two workers each), so the machine ran 10 to 13 processes on 8 cores, and the
+times are not those of a quiet machine.
 
 Shared nominal
 --------------

@@ -567,24 +567,26 @@ in the release of commit aa60a59 (Unseen points of the release below).
 Unseen points of the release
 ----------------------------
 
-The release of commit cfa1f6f (Budget, The hot corner) holds the tables that
-the build of commit 4f23f8b refined at ss_150C_1v60, searched again from their
-seeds, and the tables of the two earlier corners searched again from theirs.
-Its unseen-point check shares the nominal run of each row as refinement does,
-at half the constraint step, and measures each point by the bracket code of
-refinement. Every written table passed, worst -2.69 ps (hd dfrtp_4 hold_D_fall
-at ss_n55C_1v60, clock 0.575 ns, data 1.425 ns). At ss_150C_1v60 the worst was
--1.75 ps in hd (dfrtp_4 setup_D_fall) and +1.83 ps in hdll (dfrtp_4
-hold_D_fall). The figures are read from the committed reports by ``python3 -m
+The release of commit 44a13cb holds every refined table refined again with the
+quarter probes (Refinement at the quarter points), hdll sdfrtp_1 at
+tt_025C_1v80 and ss_n55C_1v60, and hd dfxtp_1 setup_D_fall at ss_150C_1v60
+again. Its unseen-point check shares the nominal run of each row as refinement
+does, at half the constraint step, and measures each point by the bracket code
+of refinement. Every written table passed, 5,155 points over 113 tables, worst
+-2.69 ps (hd dfrtp_4 hold_D_fall at ss_n55C_1v60, clock 0.575 ns, data
+1.425 ns). At ss_150C_1v60 the worst was -2.02 ps in hd (dfxtp_1
+setup_D_fall) and +1.74 ps in hdll (dfrtp_4 hold_D_fall). hdll sdfrtp_1 passed
+in 23 of its 24 tables, worst -2.03 ps (setup_SCD_fall at ss_n55C_1v60). The
+figures are read from the committed reports by ``python3 -m
 twin_margin.budget``.
 
-The build of commit 4f23f8b found one miss. hd dfxtp_1 setup_D_fall at
-ss_150C_1v60 missed by -3.45 ps against 3 ps at clock 0.21825 ns and data
-0.157 ns, and its other 39 points lay within 2.36 ps. The arc stands on
-``signoff/pending`` by its full key with that figure, so the liberty step
-leaves it out of the ss_150C_1v60 library and the library's ``comment`` names
-it. The unseen and pushout reports of that corner name it as skipped, and the
-arc is released at the other two corners.
+Three tables of tt_025C_1v80 stand on ``signoff/pending`` by their full keys
+and are left out of their libraries: setup_SCE_rise and setup_SCE_fall of hd
+sdfrtp_1 (+8.33 ps, 11 of 63 points past 3 ps; -5.58 ps, 3 of 35) and
+setup_SCE_rise of hdll sdfrtp_1 (+14.67 ps, 15 of 40 points, from -7.86 to
++14.67 ps). Each is judged from its result file in the withheld section of its
+report, and its misses are in its seed for the next build to split. In each,
+the two states of SCE cross inside the grid (below).
 
 .. include:: unseen_release.rst
 
@@ -640,7 +642,8 @@ which the states of SCE cross inside the grid.
 
 The two misses were found by the unseen check of ``make libs`` at commit
 0ffc7c7, whose tables are those of commit 399ca89. Both arcs stand on
-``signoff/pending`` by their full keys with these figures, so the tt_025C_1v80
+``signoff/pending`` by their full keys, now with the figures of the release of
+commit 44a13cb above, so the tt_025C_1v80
 library leaves them out and names them in its ``comment``, and sdfrtp_1 keeps
 its SCE setup at ss_n55C_1v60, where one state was the greater at all four
 corner points. In setup_SCE_rise, ``D&!SCD`` (Q falls) is the greater by 51 to
@@ -715,6 +718,44 @@ target: near the bound the bracket's first step lands 0.3 ps inside its
 3 ps end or 0.45 ps beyond it, and that run already meets the tolerance. An
 error near 3 ps is therefore decided to about half a picosecond.
 
+Every refined table of the release was then refined again from its seed with
+the quarter probes (``make libs`` at commit 44a13cb; Budget, Refinement at the
+quarter points). 17 of the 90 tables split; the rest came out as their seeds.
+The three tables of the misses split where the lattice put the error:
+
+.. list-table:: The three tables refined again (ps)
+   :header-rows: 1
+
+   * - table
+     - new index points (ns)
+     - at the miss: table, direct, error
+     - worst unseen point
+   * - hd dfxtp_1 setup_D_fall
+     - clock 0.625, data 0.1325 and 0.255
+     - 199.60, 198.80, -0.80 at clock 0.21825 ns, data 0.157 ns
+     - -2.02 of 63 points, the withheld table judged from its result file
+   * - hd dfrtp_4 hold_D_fall
+     - clock 1.25
+     - 223.58, 225.09, +1.51 at clock 1.0798 ns, data 0.0421 ns; +1.10 at
+       clock 1.25 ns, data 0.0345 ns
+     - -1.29 of 48 points
+   * - hdll dfrtp_4 hold_D_fall
+     - clock 0.1325 and 1.25, data 0.07125, 0.1325 and 0.255
+     - 9.34, 10.48, +1.14 at clock 0.4043 ns, data 0.1498 ns; +1.57 at
+       clock 0.3775 ns, data 0.059 ns
+     - +1.74 of 56 points
+
+The direct values at the two points of the review are the project's own
+searches on the new libraries (``python3 -m twin_margin.unseen --kit KIT
+--cell dfrtp_4 --corner ss_150C_1v60 --arc hold_D_fall --library lib/LIBRARY
+--point CLOCK:DATA``, and for dfxtp_1 ``--results build/release/results``).
+Against the review's direct values the new tables lie 2.48 ps (hd,
+226.06 ps) and 2.26 ps (hdll, 11.60 ps) below, within 3 ps, where the
+committed tables lay 3.18 and 3.38 ps below, so neither arc is withheld. hd
+dfxtp_1 setup_D_fall at ss_150C_1v60 passed its unseen points and the point
+its row named, and its row has left ``signoff/pending``, so the arc is written
+to the ss_150C_1v60 library again.
+
 Side states of the scan cell
 ----------------------------
 
@@ -751,6 +792,15 @@ the four-point searches and the state of every written point.
      - one state alone, but setup_SCE_rise and setup_SCE_fall at
        tt_025C_1v80, whose states cross
 
+sdfrtp_1 of hdll, searched the same way (``make libs`` at commit 44a13cb),
+gives at tt_025C_1v80 0.00 to 0.03 ps on D (one state alone in 1 of 4 arcs),
+0.24 to 27.18 ps on SCD (alone in all 4) and 36.33 to 194.37 ps on SCE (alone
+in 3 of 4; setup_SCE_rise keeps the greater at each point), and at
+ss_n55C_1v60 0.00 to 1.98 ps on D (3 of 4), 1.51 to 28.48 ps on SCD (3 of 4)
+and 106.80 to 661.99 ps on SCE (4 of 4). The twins thus pick their states
+alike, and in both kits the SCE tables whose states cross at tt_025C_1v80
+(two in hd, one in hdll) are the ones that miss between grid points.
+
 The level of SCD moves the D arcs by 1.55 ps at most and mostly by less than
 0.1 ps, as a multiplexer that selects D with SCE low would give. The level of D moves the SCD arcs by up to 28 ps, and the SCE
 arcs differ by hundreds of picoseconds between the two orders, since one order
@@ -761,12 +811,10 @@ Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made at commit cfa1f6f on their refined axes, and those of
-the new cells in the libraries made at commit 399ca89 (each point in its own
-side state), with
-``twin-margin validate --kit KIT --cell ... --corner CORNER --library
-lib/LIBRARY`` (run by ``make libs``, with the reports in
-``reports/KIT/CORNER.pushout.md``). Every point passed.
+release libraries made by ``make libs`` at commit 44a13cb on their refined
+axes, each point in its own side state, with ``twin-margin validate --kit KIT
+--cell ... --corner CORNER --library lib/LIBRARY`` (run by ``make libs``, with
+the reports in ``reports/KIT/CORNER.pushout.md``). Every point passed.
 
 .. list-table:: Worst error of the re-simulated clock-to-Q against (1 + f) times nominal
    :header-rows: 1
@@ -777,46 +825,37 @@ lib/LIBRARY`` (run by ``make libs``, with the reports in
      - points
      - worst error (%)
    * - hd
-     - dfxtp_1, dfrtp_4, dfstp_2
+     - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1 (10 of 12 tables), dfrtn_1
      - tt_025C_1v80
-     - 744
+     - 1776
      - 0.248
    * - hd
-     - dfxtp_1, dfrtp_4, dfstp_2
+     - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1, dfrtn_1
      - ss_n55C_1v60
-     - 766
+     - 1838
      - 0.197
    * - hd
      - dfxtp_1, dfrtp_4, dfstp_2
-     - ss_150C_1v60, without dfxtp_1 setup_D_fall
-     - 703
+     - ss_150C_1v60
+     - 798
      - 0.119
-   * - hd
-     - sdfrtp_1 (10 of 12 tables), dfrtn_1
-     - tt_025C_1v80
-     - 974
-     - 0.092
-   * - hd
-     - sdfrtp_1, dfrtn_1
-     - ss_n55C_1v60
-     - 1023
-     - 0.088
    * - hdll
-     - dfrtp_4, dfstp_2
+     - dfrtp_4, dfstp_2, sdfrtp_1 (11 of 12 tables)
      - tt_025C_1v80
-     - 411
+     - 906
      - 0.202
    * - hdll
-     - dfrtp_4, dfstp_2
+     - dfrtp_4, dfstp_2, sdfrtp_1
      - ss_n55C_1v60
-     - 440
+     - 1065
      - 0.158
    * - hdll
      - dfrtp_4, dfstp_2
      - ss_150C_1v60
-     - 366
+     - 408
      - 0.104
 
+sdfrtp_1 gave 0.077 % to 0.088 % at worst in both kits, and dfrtn_1 0.066 %.
 The release of commit 3210f5a had 0.050 % at worst, the pushout tolerance
 itself. The batch deck runs each point's nominal at the lead of its own data
 ramp, while the written pushout targets ``(1 + f)`` times the shared nominal
@@ -833,13 +872,12 @@ signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
 ``[[goal]]`` of each configuration. The figures below come from ``signoff run
 signoff/CONFIGURATION.toml`` on the release libraries made by ``make libs`` at
-commit cfa1f6f (Budget, The hot corner; hd_release at commit 399ca89, as said
-below the table), and from ``signoff run
-signoff/CONFIGURATION.toml --only reference,goals -D libdir=build/sample/lib``
-on the sample made by ``make sample`` with the same sources. The release of
-commit aa60a59 measured the same figures to the second decimal. Its
-constraint tables at tt_025C_1v80 and ss_n55C_1v60 moved by 0.58 ps at most
-when they were searched again from their seeds. Each goal is the measured constraint median of its cells rounded up
+commit 44a13cb (as said below the table), and from ``signoff run
+signoff/CONFIGURATION.toml`` on the sample made by ``make sample`` at that
+commit, from the release's new seeds. The hdll sample rose from 15.08 % to
+15.90 %; the one table of it that changed is setup_D_fall of dfrtp_4 at
+tt_025C_1v80, which gained the clock point 1.25 ns. Its goal of 16 stands.
+Each goal is the measured constraint median of its cells rounded up
 to the next whole percent, so that a later build of the same cells cannot
 drift past it unseen. The bound stays above the specification's 10 % because
 the kit's constraint definition matches none of the method's criteria
@@ -861,33 +899,38 @@ the kit's constraint definition matches none of the method's criteria
    * - hdll
      - dfrtp_4
      - 3.02
-     - 15.08
+     - 15.90
      - 16
    * - hd_release
      - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1, dfrtn_1
      - 5.08
-     - 16.89
+     - 16.86
      - 17
    * - hdll_release
-     - dfrtp_4, dfstp_2
-     - 4.50
-     - 16.30
-     - 17
+     - dfrtp_4, dfstp_2, sdfrtp_1
+     - 4.40
+     - 15.57
+     - 16
 
-The hd_release row comes from ``signoff run signoff/hd_release.toml`` on the
-libraries made by ``make libs`` at commit 399ca89, with sdfrtp_1 and dfrtn_1;
-the release of commit cfa1f6f, without them, measured 4.88 % and 18.04 % under
-a goal of 19. From signoff's ``models/reference.tt_025C_1v80.csv`` of that run,
-sdfrtp_1 lies 13.62 % from the kit's constraint tables at the median (setup
-7.25 %, hold 26.33 %, with setup_SCE_rise and setup_SCE_fall left out) and
-5.48 % from its delays and transitions, and dfrtn_1 18.31 % (setup 12.51 %,
-hold 28.75 %) and 6.13 %. The goal was tightened to 17 with them. The
-hd_release run ends in ``SIGNOFF OPEN``: its liberty check fails only on the
-two cells that the ss_150C_1v60 library does not yet hold, each on
-``signoff/pending`` as ``hd_release:liberty:CELL/ss_150C_1v60/present``.
-signoff judges every cell of a configuration at each of its corners, and a
-library may not hold a cell that its configuration does not list, so the
-verdict stays open until both cells are built at ss_150C_1v60.
+The two release rows come from ``signoff run signoff/hd_release.toml`` and
+``signoff run signoff/hdll_release.toml`` on the libraries made by ``make libs``
+at commit 44a13cb, refined again with the quarter probes. The release of
+commit 399ca89 measured 16.89 % for hd_release, the release of commit cfa1f6f,
+without sdfrtp_1 and dfrtn_1, 4.88 % and 18.04 % under a goal of 19, and
+hdll_release without sdfrtp_1 4.50 % and 16.30 % under a goal of 17. From
+signoff's ``models/reference.tt_025C_1v80.csv`` of these runs, sdfrtp_1 of hd
+lies 14.01 % from the kit's constraint tables at the median (setup 7.24 %,
+hold 26.28 %, with setup_SCE_rise and setup_SCE_fall left out) and 5.48 % from
+its delays and transitions, dfrtn_1 17.62 % (setup 12.15 %, hold 28.75 %) and
+6.13 %, and sdfrtp_1 of hdll 14.63 % (setup 12.42 %, hold 23.03 %, with
+setup_SCE_rise left out) and 4.21 %. The hdll_release goal was tightened to 16
+with it. Both runs end in ``SIGNOFF OPEN``: the liberty check fails only on
+the cells that the ss_150C_1v60 libraries do not yet hold, sdfrtp_1 and
+dfrtn_1 of hd and sdfrtp_1 of hdll, each on ``signoff/pending`` as
+``KIT_release:liberty:CELL/ss_150C_1v60/present``. signoff judges every cell
+of a configuration at each of its corners, and a library may not hold a cell
+that its configuration does not list, so the verdicts stay open until those
+cells are built at ss_150C_1v60.
 
 The release goals were 18 (hd) and 16 (hdll) while the release held dfxtp_1
 and dfrtp_4 (17.35 % and 15.08 %). dfstp_2 measures 19.6 % in hd (setup
@@ -902,36 +945,46 @@ What the hot corner does
 ------------------------
 
 The table below puts the three released corners side by side for every cell,
-from the libraries of ``make libs`` at commit cfa1f6f (``python3 -m
+from the libraries of ``make libs`` at commit 44a13cb (``python3 -m
 twin_margin.cornercompare --kit hd --kit hdll --corner tt_025C_1v80 --corner
 ss_n55C_1v60 --corner ss_150C_1v60 --ratio ss_150C_1v60/ss_n55C_1v60
 --library-dir lib``). The ratio is ss_150C_1v60 over ss_n55C_1v60. The worst
 corner of a setup row is its setup corner, and that of a hold row its hold
-corner.
+corner. sdfrtp_1 of both kits and dfrtn_1 of hd are built at tt_025C_1v80 and
+ss_n55C_1v60 only, so their rows give those two corners, ``not built`` at
+ss_150C_1v60, and no worst or best corner; the arcs withheld at
+tt_025C_1v80 read ``left out`` there.
 
 .. include:: corners_release.rst
 
-At 1.60 V clock-to-Q is slowest at ss_n55C_1v60 in every row but one (hdll
-dfrtp_4 Q rise at the fastest clock, 1 % slower at ss_150C_1v60). ss_150C_1v60
-runs at 0.80 to 0.96 times the cold corner's delay. The cold corner is the
-setup corner of 13 of the 18 setup rows that every corner holds (setup D fall
-of hd dfxtp_1 is left out at ss_150C_1v60, so its two rows name no setup
-corner). The hot corner is the setup corner of setup D rise of dfstp_2 in
-both kits, at both slew ends (3 % to 13 % above the cold corner), and of setup
-D fall of hdll dfrtp_4 at the fastest slews (17 % above). Setup D fall at the
-slowest slews drops to 0.43 to 0.92 of the cold figure in the other four
-cells. The setup corner thus depends on the arc, so a sign-off at 1.60 V needs
-both ss corners.
+At 1.60 V clock-to-Q is slowest at ss_n55C_1v60 in every row of the cells
+built at all three corners but one (hdll dfrtp_4 Q rise at the fastest clock,
+1 % slower at ss_150C_1v60). ss_150C_1v60 runs at 0.80 to 0.96 times the cold
+corner's delay. The cold corner is the setup corner of 15 of the 20 setup rows
+that every corner holds. The hot corner is the setup corner of setup D rise of
+dfstp_2 in both kits, at both slew ends (3 % to 13 % above the cold corner),
+and of setup D fall of hdll dfrtp_4 at the fastest slews (17 % above). Setup
+D fall at the slowest slews drops to 0.43 to 0.92 of the cold figure in the
+five cells. The setup corner thus depends on the arc, so a sign-off at 1.60 V
+needs both ss corners.
 
 The hold of D fall of dfstp_2 changes sign between corners in both kits. In hd
 it is -183.89 ps at tt_025C_1v80, -302.52 ps at ss_n55C_1v60 and +14.60 ps at
 ss_150C_1v60 at the slowest slews, and in hdll +4.02 ps, -1.40 ps and
-+13.23 ps at the fastest. The hd table at ss_150C_1v60 is smooth through that
-point (55.0 ps and -19.1 ps beside it on either axis), and its unseen points
-and pushout re-simulation passed. The hot corner is the hold corner of 7 of
-the 20 hold rows, every one of them hold D fall. tt_025C_1v80 is the hold
-corner of 12, and ss_n55C_1v60 of one (hdll dfrtp_4 hold D fall at the fastest
-slews).
++13.23 ps at the fastest. The hot corner is the hold corner of 7 of the 20
+hold rows, every one of them hold D fall. tt_025C_1v80 is the hold corner of
+12, and ss_n55C_1v60 of one (hdll dfrtp_4 hold D fall at the fastest slews).
+
+The cells built at two corners take 1.77 to 2.11 times the tt_025C_1v80
+clock-to-Q at ss_n55C_1v60 (dfrtn_1 of hd 1.88 to 2.11). The setup of
+sdfrtp_1 at the cold corner is 1.37 to 2.62 times the tt_025C_1v80 figure in
+both kits, the most on D, SCD and SCE falling at the fastest slews (2.41 to
+2.62). Its hold, negative everywhere, moves away from zero by 1.19 to 2.00
+times, but for SCE rising at the fastest slews, which moves towards zero
+(0.83 of tt_025C_1v80 in hd, 0.65 in hdll). The constraints of dfrtn_1 move
+the same way and further at the fastest slews: setup D rise from -19.3 ps to
+-89.1 ps, hold D rise from 99.1 ps to 237.1 ps and hold D fall from -22.5 ps to
+-177.0 ps.
 
 Shipped-corner study
 --------------------

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_150C_1v60") {
-    comment : "twin-margin: make libs at commit 399ca89195b9. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
+    comment : "twin-margin: make libs at commit 44a13cb3161e. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -57,12 +57,6 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
         index_1("1, 2, 3, 4, 5, 6");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_7_6_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6");
-    }
     lu_table_template ("vio_8_6_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -74,6 +68,12 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
         index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_8_9_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     cell ("sky130_fd_sc_hdll__dfrtp_4") {
         area : 31.2800000000;
@@ -165,15 +165,17 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                         "0.0384182423, -0.0314354274, -0.0869308908, -0.1311889725, -0.1677024284, -0.2267634421", \
                         "0.0673195924, -0.0014154149, -0.0565899052, -0.1012098820, -0.1378061578, -0.1965969347");
                 }
-                fall_constraint ("vio_6_6_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    index_2("0.0100000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
-                    values("-0.0412938439, -0.2080821033, -0.2879769105, -0.3583199074, -0.4204373328, -0.4759652244", \
-                        "0.0204190030, -0.1429808183, -0.2235733428, -0.2958515217, -0.3607001508, -0.4197391902", \
-                        "0.0776318500, -0.0883270505, -0.1691736271, -0.2432324939, -0.3095192657, -0.3700560374", \
-                        "0.1243538134, -0.0436374833, -0.1242226069, -0.1982975126, -0.2656730352, -0.3283227169", \
-                        "0.1637255407, -0.0053957199, -0.0860013055, -0.1603610142, -0.2279752053, -0.2910893964", \
-                        "0.2285198286, 0.0585771589, -0.0223908842, -0.0965665475, -0.1654188446, -0.2285211418");
+                fall_constraint ("vio_8_9_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
+                    values("-0.0412938439, -0.0595231937, -0.0806427386, -0.1242562157, -0.2080821033, -0.2879769105, -0.3583199074, -0.4204373328, -0.4759652244", \
+                        "-0.0101217284, -0.0275233844, -0.0478655845, -0.0901094406, -0.1740007220, -0.2540483694, -0.3249463239, -0.3883187418, -0.4449772073", \
+                        "0.0204190030, 0.0026338922, -0.0178234510, -0.0598683536, -0.1429808183, -0.2235733428, -0.2958515217, -0.3607001508, -0.4197391902", \
+                        "0.0776318500, 0.0579569890, 0.0365870834, -0.0060741056, -0.0883270505, -0.1691736271, -0.2432324939, -0.3095192657, -0.3700560374", \
+                        "0.1243538134, 0.1044318866, 0.0824502535, 0.0392027570, -0.0436374833, -0.1242226069, -0.1982975126, -0.2656730352, -0.3283227169", \
+                        "0.1637255407, 0.1437753262, 0.1215686618, 0.0778996096, -0.0053957199, -0.0860013055, -0.1603610142, -0.2279752053, -0.2910893964", \
+                        "0.1979108607, 0.1780753887, 0.1558268045, 0.1120054957, 0.0281186001, -0.0525383887, -0.1271141208, -0.1950881729, -0.2583914018", \
+                        "0.2285198286, 0.2086100061, 0.1864254974, 0.1425716239, 0.0585771589, -0.0223908842, -0.0965665475, -0.1654188446, -0.2285211418");
                 }
             }
         }
@@ -360,10 +362,11 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                         "0.0085897239, 0.0424971107, 0.0700090924, 0.1145629990, 0.1501105744, 0.1786190782, 0.2244517486", \
                         "-0.0188435769, 0.0145519556, 0.0419161442, 0.0858617120, 0.1213700663, 0.1496428372, 0.1943115017");
                 }
-                fall_constraint ("vio_7_6_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                fall_constraint ("vio_8_6_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     values("0.2076216691, 0.3721178413, 0.4474058182, 0.5169351509, 0.5820483206, 0.6414114904", \
+                        "0.1631650149, 0.3275141386, 0.4039253026, 0.4742127979, 0.5395748484, 0.5994044617", \
                         "0.1232083608, 0.2872514566, 0.3640636891, 0.4338654686, 0.4989982265, 0.5583809845", \
                         "0.0902517066, 0.2540682643, 0.3294825168, 0.3986941552, 0.4628308157, 0.5215707980", \
                         "0.0617950525, 0.2253850719, 0.2996036029, 0.3680228418, 0.4315167267, 0.4905106116", \

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make sample at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.5 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
+    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.5 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -39,6 +39,12 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("vio_10_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
     lu_table_template ("vio_7_7_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -49,12 +55,6 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("vio_9_7_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
     lu_table_template ("vio_9_8_1") {
@@ -119,11 +119,12 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                         "-0.1024368501, -0.0464172099, 0.0034698927, 0.0922529198, 0.1720884271, 0.2440886423, 0.3744845070", \
                         "-0.1803601094, -0.1249042861, -0.0758658675, 0.0109809484, 0.0889695483, 0.1602204761, 0.2891281561");
                 }
-                fall_constraint ("vio_9_7_1") {
-                    index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3162500000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                fall_constraint ("vio_10_7_1") {
+                    index_1("0.0100000000, 0.1325000000, 0.1937500000, 0.2550000000, 0.3162500000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2829581188, 0.3167688377, 0.3530126534, 0.4272040224, 0.5772157742, 0.8824501507, 1.1778996504", \
                         "0.2163183641, 0.2499656059, 0.2862159998, 0.3605198195, 0.5107635938, 0.8176256091, 1.1156935248", \
+                        "0.1834269165, 0.2170787495, 0.2533458142, 0.3276647313, 0.4782473465, 0.7855837264, 1.0836585608", \
                         "0.1546170015, 0.1874467448, 0.2234754098, 0.2978376688, 0.4484336477, 0.7552591692, 1.0528670126", \
                         "0.1292106802, 0.1621524153, 0.1977973587, 0.2716012519, 0.4218395153, 0.7280907653, 1.0247759730", \
                         "0.1058368324, 0.1389853018, 0.1746800005, 0.2478996074, 0.3979053722, 0.7033990421, 0.9991173621", \

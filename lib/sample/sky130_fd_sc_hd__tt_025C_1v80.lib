@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit cfa1f6fa3f90. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -39,6 +39,12 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
+    lu_table_template ("vio_10_7_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
     lu_table_template ("vio_6_7_1") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -55,12 +61,6 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("vio_9_7_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
         index_2("1, 2, 3, 4, 5, 6, 7");
     }
     cell ("sky130_fd_sc_hdll__dfrtp_4") {
@@ -122,8 +122,8 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.0070813759, 0.0378340194, 0.0619460988, 0.0974591200, 0.1222905245, 0.1414580959, 0.1679674525", \
                         "0.0064947825, 0.0363503329, 0.0599330546, 0.0949298170, 0.1194939507, 0.1379169700, 0.1637384230");
                 }
-                fall_constraint ("vio_9_7_1") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                fall_constraint ("vio_10_7_1") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("0.1253445803, 0.1665329757, 0.2112088590, 0.3006990103, 0.3868931986, 0.4659381945, 0.6062330127", \
                         "0.1090108294, 0.1502110766, 0.1949481242, 0.2846656155, 0.3703597005, 0.4490414387, 0.5887201118", \
@@ -133,6 +133,7 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                         "0.0391321736, 0.0799428889, 0.1242980165, 0.2120666258, 0.2950225118, 0.3719125298, 0.5093614108", \
                         "0.0146483445, 0.0561052409, 0.1003763862, 0.1871691280, 0.2691295079, 0.3456243974, 0.4822417657", \
                         "-0.0040978036, 0.0378938097, 0.0823808203, 0.1685010930, 0.2496667760, 0.3255180691, 0.4615760041", \
+                        "-0.0189315580, 0.0235140065, 0.0680701027, 0.1538526295, 0.2345728153, 0.3100412721, 0.4455729495", \
                         "-0.0305015963, 0.0122418147, 0.0569278096, 0.1423705755, 0.2225879116, 0.2976370582, 0.4327329244");
                 }
             }

@@ -3,7 +3,7 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_150C_1v60
 
-Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`.
+Characterisation run: commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,10 +27,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 88 | 0 | 0 | 0 | 0 | 127 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 64 | 0 | 0 | 0 | 0 | 83 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 744 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 88 | 0 | 0 | 0 | 0 | 1224 | 0 | 507 | 0 | 0 | 2070 |
+| D | hold | rise | refined | 64 | 0 | 0 | 0 | 0 | 856 | 0 | 357 | 0 | 0 | 1482 |
+| D | hold | fall | refined | 63 | 0 | 0 | 0 | 0 | 1020 | 0 | 400 | 5 | 0 | 1576 |
 
 Delay tables:
 
@@ -56,10 +56,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 81 | 0 | 0 | 0 | 0 | 100 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 851 | 0 | 350 | 0 | 0 | 1456 |
+| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 850 | 0 | 350 | 0 | 0 | 1456 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 738 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 81 | 0 | 0 | 0 | 0 | 1095 | 0 | 464 | 0 | 0 | 1900 |
 
 Delay tables:
 
@@ -85,10 +85,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 75 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 54 | 0 | 0 | 0 | 0 | 78 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 64 | 0 | 0 | 0 | 0 | 81 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 748 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1729 | 0 | 642 | 14 | 0 | 2300 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 738 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1170 | 0 | 465 | 5 | 0 | 1814 |
 
 Delay tables:
 

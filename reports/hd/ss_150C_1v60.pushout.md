@@ -2,13 +2,13 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__ss_150C_1v60
 
-Library `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`, made at commit 399ca89195b9. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 56 | 0.056 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 63 | 0.056 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 64 | 0.047 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 88 | 0.049 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | 0.064 | pass |
@@ -16,10 +16,9 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.057 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 63 | 0.042 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 63 | 0.116 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 64 | 0.043 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.043 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.048 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.048 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 56 | 0.051 | pass |
-
-- skipped, pending: sky130_fd_sc_hd__dfxtp_1 setup_D_fall: the refined table missed its unseen-point check by -3.45 ps against 3 ps (clock 0.21825 ns, data 0.157 ns; the other 39 of its 40 points within 2.36 ps), make libs at commit 4f23f8b, so the arc is left out of the ss_150C_1v60 library. It passes at tt_025C_1v80 and ss_n55C_1v60
 
 Verdict: PASS

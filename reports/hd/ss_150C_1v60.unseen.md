@@ -5,8 +5,8 @@
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,7 +15,7 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 42 | +1.62 | 1.15 | 0.1815 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 48 | -1.29 | 1.425 | 0.575 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 49 | -1.62 | 0.114125 | 1.15 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 70 | -1.75 | 0.34075 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 42 | +1.60 | 0.46325 | 0.3285 | pass |
@@ -23,13 +23,18 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 42 | +1.27 | 0.04675 | 0.34075 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 48 | +1.34 | 0.04675 | 0.675 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 48 | +1.69 | 0.41425 | 0.4265 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 49 | +1.58 | 1.15 | 0.1815 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 56 | -1.38 | 0.16925 | 0.675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 42 | +1.35 | 0.04675 | 0.09575 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 63 | -2.02 | 0.21825 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 42 | +1.65 | 0.46325 | 0.3285 | pass |
 
-- skipped, pending: sky130_fd_sc_hd__dfxtp_1 setup_D_fall: the refined table missed its unseen-point check by -3.45 ps against 3 ps (clock 0.21825 ns, data 0.157 ns; the other 39 of its 40 points within 2.36 ps), make libs at commit 4f23f8b, so the arc is left out of the ss_150C_1v60 library. It passes at tt_025C_1v80 and ss_n55C_1v60
-
 Verdict: PASS
+
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+None.
 
 ## Points
 
@@ -71,12 +76,18 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.0835 | 179.48 | 180.39 | +0.91 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.575 | -27.56 | -28.40 | -0.85 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 1.075 | -192.40 | -192.45 | -0.05 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.1815 | 169.80 | 171.43 | +1.62 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.675 | -29.32 | -29.01 | +0.30 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 1.175 | -187.53 | -186.39 | +1.15 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.3285 | 134.59 | 134.83 | +0.24 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.825 | -52.16 | -51.49 | +0.67 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 1.325 | -201.49 | -200.37 | +1.11 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.075 | 0.1815 | 159.66 | 159.91 | +0.25 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.075 | 0.675 | -39.44 | -40.39 | -0.95 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.075 | 1.175 | -197.49 | -197.57 | -0.08 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.175 | 0.3285 | 110.84 | 110.01 | -0.84 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.175 | 0.825 | -75.65 | -76.06 | -0.40 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.175 | 1.325 | -224.59 | -224.58 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.325 | 0.4265 | 91.51 | 90.47 | -1.04 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.325 | 0.925 | -86.40 | -86.88 | -0.48 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.325 | 1.425 | -230.52 | -230.64 | -0.13 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.425 | 0.0835 | 254.29 | 255.25 | +0.96 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.425 | 0.575 | 47.06 | 45.77 | -1.29 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.425 | 1.075 | -118.99 | -119.34 | -0.34 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.09575 | -106.79 | -106.38 | +0.41 | 6 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.34075 | -187.25 | -187.08 | +0.17 | 6 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.675 | -263.04 | -263.68 | -0.65 | 6 |
@@ -482,13 +493,20 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 0.925 | 0.41425 | 29.81 | 30.11 | +0.30 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 0.925 | 0.825 | -121.25 | -121.58 | -0.32 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 0.925 | 1.325 | -271.31 | -271.19 | +0.13 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.15 | 0.1815 | 167.05 | 168.63 | +1.58 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.15 | 0.46325 | 44.00 | 45.23 | +1.23 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.15 | 0.925 | -120.31 | -119.50 | +0.81 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.15 | 1.425 | -265.99 | -264.84 | +1.15 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.35 | 0.29175 | 145.15 | 146.50 | +1.35 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.35 | 0.575 | 29.48 | 29.27 | -0.22 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.35 | 1.075 | -139.42 | -138.37 | +1.05 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.075 | 0.1815 | 157.00 | 157.22 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.075 | 0.46325 | 33.90 | 33.95 | +0.05 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.075 | 0.925 | -130.05 | -130.50 | -0.45 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.075 | 1.425 | -275.55 | -275.55 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.175 | 0.29175 | 121.79 | 121.94 | +0.15 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.175 | 0.575 | 6.00 | 4.90 | -1.10 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.175 | 1.075 | -161.95 | -162.15 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.325 | 0.34075 | 121.47 | 121.52 | +0.05 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.325 | 0.675 | -9.91 | -11.10 | -1.19 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.325 | 1.175 | -171.00 | -171.19 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.425 | 0.0835 | 252.21 | 253.01 | +0.80 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.425 | 0.41425 | 103.55 | 103.49 | -0.07 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.425 | 0.825 | -49.10 | -49.65 | -0.55 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 1.425 | 1.325 | -200.93 | -200.99 | -0.05 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 0.04675 | 0.09575 | -88.05 | -86.70 | +1.35 | 7 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 0.04675 | 0.34075 | -165.76 | -164.45 | +1.31 | 6 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 0.04675 | 0.675 | -236.07 | -235.51 | +0.56 | 6 |
@@ -531,6 +549,69 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 1.35 | 0.29175 | 2.66 | 3.12 | +0.46 | 6 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 1.35 | 0.575 | -60.73 | -60.89 | -0.16 | 6 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 1.35 | 1.15 | -145.56 | -146.37 | -0.80 | 6 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.04675 | 0.09575 | 243.39 | 242.36 | -1.03 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.04675 | 0.4265 | 399.13 | 399.35 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.04675 | 0.925 | 615.67 | 616.64 | +0.97 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.04675 | 1.425 | 799.66 | 800.57 | +0.90 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 0.16925 | 254.95 | 253.97 | -0.98 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 0.575 | 444.64 | 444.86 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 1.075 | 652.70 | 653.61 | +0.91 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 0.21825 | 247.55 | 246.80 | -0.75 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 0.675 | 458.10 | 458.53 | +0.43 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 1.175 | 659.10 | 659.45 | +0.35 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.04675 | 149.50 | 147.48 | -2.02 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.3285 | 281.11 | 281.02 | -0.08 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.825 | 502.76 | 503.03 | +0.27 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 1.325 | 693.01 | 693.10 | +0.08 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.29175 | 0.09575 | 145.80 | 144.51 | -1.30 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.29175 | 0.4265 | 301.38 | 301.52 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.29175 | 0.925 | 516.63 | 516.92 | +0.29 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.29175 | 1.425 | 699.61 | 699.68 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.34075 | 0.16925 | 164.22 | 163.59 | -0.63 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.34075 | 0.575 | 352.73 | 353.18 | +0.46 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.34075 | 1.075 | 558.24 | 558.60 | +0.36 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.21825 | 165.89 | 165.45 | -0.44 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.675 | 373.81 | 374.29 | +0.48 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 1.175 | 572.00 | 572.45 | +0.45 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.04675 | 73.36 | 71.80 | -1.56 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.3285 | 204.31 | 204.54 | +0.24 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.825 | 422.66 | 423.05 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 1.325 | 610.92 | 611.16 | +0.24 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5375 | 0.09575 | 76.33 | 75.33 | -1.00 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5375 | 0.4265 | 230.76 | 231.34 | +0.58 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5375 | 0.925 | 442.93 | 443.53 | +0.60 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5375 | 1.425 | 624.50 | 624.85 | +0.35 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5875 | 0.16925 | 98.30 | 98.04 | -0.26 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5875 | 0.575 | 284.97 | 285.68 | +0.71 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.5875 | 1.075 | 487.98 | 488.63 | +0.65 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.6625 | 0.21825 | 104.53 | 104.42 | -0.11 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.6625 | 0.675 | 310.26 | 311.01 | +0.75 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.6625 | 1.175 | 506.56 | 507.29 | +0.73 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.7125 | 0.04675 | 14.49 | 13.24 | -1.25 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.7125 | 0.3285 | 145.12 | 145.69 | +0.57 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.7125 | 0.825 | 361.10 | 361.81 | +0.71 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.7125 | 1.325 | 547.94 | 548.53 | +0.59 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.09575 | 14.14 | 12.77 | -1.37 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.4265 | 167.67 | 167.95 | +0.28 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.925 | 377.63 | 377.78 | +0.16 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 1.425 | 557.87 | 557.94 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.16925 | 29.17 | 28.56 | -0.61 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.575 | 213.95 | 214.20 | +0.25 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 1.075 | 414.93 | 415.14 | +0.21 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.075 | 0.21825 | 25.64 | 25.27 | -0.37 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.075 | 0.675 | 228.91 | 229.23 | +0.32 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.075 | 1.175 | 423.26 | 423.59 | +0.33 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.175 | 0.04675 | -71.03 | -72.38 | -1.35 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.175 | 0.3285 | 59.92 | 60.42 | +0.50 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.175 | 0.825 | 273.06 | 273.41 | +0.36 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.175 | 1.325 | 458.23 | 458.47 | +0.24 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.325 | 0.09575 | -72.02 | -72.89 | -0.88 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.325 | 0.4265 | 80.89 | 81.72 | +0.84 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.325 | 0.925 | 288.05 | 288.70 | +0.65 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.325 | 1.425 | 467.02 | 467.38 | +0.36 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.425 | 0.16925 | -52.43 | -52.92 | -0.49 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.425 | 0.575 | 130.91 | 131.46 | +0.55 | 3 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.425 | 1.075 | 329.52 | 330.20 | +0.69 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.09575 | 186.25 | 185.90 | -0.35 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.4265 | 292.50 | 293.42 | +0.93 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.925 | 406.14 | 406.39 | +0.25 | 3 |
@@ -580,8 +661,8 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 126 | 0 | 126 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 144 | 0 | 144 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 280 | 0 | 280 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 40 | 0 | 40 | 0 |
@@ -596,9 +677,11 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 144 | 0 | 144 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 144 | 0 | 144 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 147 | 0 | 147 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 244 | 0 | 244 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 190 | 0 | 190 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 126 | 0 | 126 | 0 |

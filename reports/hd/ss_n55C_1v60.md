@@ -5,8 +5,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Characterisation runs:
 
-- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
-- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 5 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
@@ -19,22 +19,22 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high | 0.01 | 0.01 | -89.10 | -178.03 | 88.93 | 829.75 | 4.98 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | -501.22 | -567.98 | 66.76 | 1772.80 | 4.99 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | -501.22 | -567.98 | 66.76 | 1772.62 | 4.98 |
 | D | setup | fall | RESET_B high | 0.01 | 0.01 | 415.75 | 302.46 | 113.29 | 713.87 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 587.51 | 506.05 | 81.46 | 1659.73 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 587.51 | 506.05 | 81.46 | 1659.78 | 5.01 |
 | D | hold | rise | RESET_B high | 0.01 | 0.01 | 237.09 | 210.01 | 27.08 | 713.74 | 4.99 |
 | D | hold | rise | RESET_B high | 1.5 | 1.5 | 692.19 | 623.98 | 68.22 | 1659.63 | 5.00 |
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -176.96 | -231.01 | 54.05 | 829.70 | 4.97 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -388.69 | -430.22 | 41.53 | 1772.69 | 4.99 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -388.69 | -430.22 | 41.53 | 1772.66 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 88 | 0 | 0 | 0 | 0 | 1807 | 0 | 344 | 19 | 0 | 1820 |
-| D | setup | fall | refined | 84 | 0 | 0 | 0 | 0 | 1745 | 0 | 321 | 19 | 0 | 1726 |
-| D | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1533 | 0 | 265 | 5 | 0 | 1414 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1771 | 0 | 329 | 5 | 0 | 1734 |
+| D | setup | rise | refined | 88 | 0 | 0 | 0 | 0 | 1182 | 0 | 507 | 0 | 0 | 2070 |
+| D | setup | fall | refined | 84 | 0 | 0 | 0 | 0 | 1156 | 0 | 479 | 0 | 0 | 1966 |
+| D | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 961 | 0 | 407 | 0 | 0 | 1678 |
+| D | hold | fall | refined | 108 | 0 | 0 | 0 | 0 | 1941 | 0 | 763 | 5 | 0 | 2842 |
 
 Delay tables:
 
@@ -60,10 +60,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 77 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 96 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 111 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 88 | 0 | 0 | 0 | 0 | 127 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 749 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 863 | 0 | 350 | 0 | 0 | 1456 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 784 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1199 | 0 | 507 | 0 | 0 | 2070 |
 
 Delay tables:
 
@@ -89,10 +89,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 73 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 70 | 0 | 0 | 0 | 0 | 90 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 49 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 88 | 0 | 0 | 0 | 0 | 105 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 746 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 950 | 0 | 393 | 0 | 0 | 1626 |
+| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 641 | 0 | 264 | 0 | 0 | 1116 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1178 | 0 | 507 | 0 | 0 | 2070 |
 
 Delay tables:
 
@@ -118,10 +118,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 120 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 89 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 49 | 0 | 0 | 0 | 0 | 99 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 72 | 0 | 0 | 0 | 0 | 101 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 792 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1134 | 0 | 443 | 5 | 0 | 1746 |
+| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 677 | 0 | 264 | 0 | 0 | 1116 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 981 | 0 | 407 | 0 | 0 | 1678 |
 
 Delay tables:
 
@@ -134,29 +134,29 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 326.53 | 197.17 | 129.36 | 535.41 | 4.98 |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 567.67 | 513.37 | 54.30 | 989.80 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 567.67 | 513.37 | 54.30 | 989.82 | 5.00 |
 | D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 818.04 | 731.61 | 86.43 | 606.67 | 4.99 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1213.80 | 1141.95 | 71.84 | 1056.87 | 5.01 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1213.80 | 1141.95 | 71.84 | 1056.80 | 5.00 |
 | D | hold | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.86 | -157.22 | 17.36 | 606.43 | 4.95 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -463.57 | -488.64 | 25.08 | 1056.67 | 5.00 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -463.56 | -488.64 | 25.08 | 1056.66 | 5.00 |
 | D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -121.83 | -599.50 | 477.67 | 535.05 | 5.00 |
-| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -692.62 | -1044.59 | 351.97 | 989.42 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -692.62 | -1044.59 | 351.97 | 989.40 | 4.98 |
 | SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 460.99 | 309.31 | 151.68 | 535.45 | 4.96 |
 | SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 634.57 | 573.98 | 60.59 | 989.10 | 5.01 |
 | SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1054.90 | 967.02 | 87.89 | 606.35 | 4.97 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1435.55 | 1361.51 | 74.04 | 1056.42 | 4.97 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1435.55 | 1361.51 | 74.04 | 1056.36 | 4.97 |
 | SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -223.93 | -249.39 | 25.45 | 606.50 | 4.99 |
 | SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -520.51 | -544.92 | 24.41 | 1056.34 | 4.96 |
 | SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -174.26 | -795.81 | 621.55 | 534.96 | 5.01 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -785.33 | -1225.89 | 440.56 | 988.55 | 4.98 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -785.33 | -1225.89 | 440.56 | 988.55 | 4.97 |
 | SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 972.80 | 884.84 | 87.97 | 606.55 | 4.97 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 981.80 | 908.81 | 72.99 | 1056.74 | 4.99 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 981.80 | 908.81 | 72.99 | 1056.67 | 4.99 |
 | SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 851.15 | 764.71 | 86.44 | 606.55 | 5.00 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1197.15 | 1124.54 | 72.61 | 1056.43 | 4.98 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1197.15 | 1124.54 | 72.61 | 1056.38 | 4.97 |
 | SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -84.12 | -723.05 | 638.93 | 535.97 | 5.05 |
 | SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -430.13 | -805.32 | 375.19 | 989.93 | 4.99 |
 | SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -156.50 | -629.74 | 473.25 | 534.76 | 5.00 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -693.88 | -1023.50 | 329.63 | 988.38 | 4.97 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -693.88 | -1023.50 | 329.63 | 988.39 | 4.97 |
 
 Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
 
@@ -186,6 +186,10 @@ Side states: each was searched at the four corner points of the shipped axes (pu
 | SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1857.56, D&SCE 1872.68 | D&SCE alone |
 | SCD | setup | fall | 1.5 | 0.01 | !D&SCE 602.97, D&SCE 618.39 | D&SCE alone |
 | SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1419.86, D&SCE 1435.70 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -225.81, D&SCE -223.89 | the greater at each point |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -693.93, D&SCE -687.84 | the greater at each point |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -41.67, D&SCE -45.20 | the greater at each point |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -520.54, D&SCE -521.84 | the greater at each point |
 | SCD | hold | fall | 0.01 | 0.01 | !D&SCE -174.26, D&SCE -187.35 | !D&SCE alone |
 | SCD | hold | fall | 0.01 | 1.5 | !D&SCE -943.91, D&SCE -965.35 | !D&SCE alone |
 | SCD | hold | fall | 1.5 | 0.01 | !D&SCE 1.11, D&SCE -20.72 | !D&SCE alone |
@@ -211,18 +215,18 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1548 | 0 | 235 | 0 | 0 | 1226 |
-| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 1361 | 0 | 195 | 5 | 0 | 1058 |
-| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 2237 | 0 | 174 | 0 | 0 | 936 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 2990 | 0 | 264 | 5 | 0 | 1412 |
-| SCD | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1472 | 0 | 220 | 0 | 0 | 1196 |
-| SCD | setup | fall | refined | 24 | 0 | 0 | 0 | 0 | 787 | 0 | 76 | 0 | 0 | 440 |
-| SCD | hold | rise | seeded | 49 | 17 | 0 | 0 | 174 | 2 | 0 | 0 | 0 | 191 |  |
-| SCD | hold | fall | refined | 42 | 0 | 0 | 0 | 0 | 1113 | 0 | 147 | 5 | 0 | 818 |
-| SCE | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1723 | 0 | 259 | 0 | 0 | 1382 |
-| SCE | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1680 | 0 | 260 | 14 | 0 | 1416 |
-| SCE | hold | rise | refined | 77 | 0 | 0 | 0 | 0 | 1778 | 0 | 290 | 0 | 0 | 1504 |
-| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 1385 | 0 | 199 | 5 | 0 | 1090 |
+| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1059 | 0 | 350 | 0 | 0 | 1456 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 933 | 0 | 293 | 0 | 0 | 1234 |
+| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1566 | 0 | 264 | 0 | 0 | 1116 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1762 | 0 | 407 | 0 | 0 | 1678 |
+| SCD | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1024 | 0 | 350 | 0 | 0 | 1456 |
+| SCD | setup | fall | refined | 24 | 0 | 0 | 0 | 0 | 518 | 0 | 107 | 0 | 0 | 502 |
+| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1539 | 0 | 264 | 0 | 0 | 1116 |
+| SCD | hold | fall | refined | 64 | 0 | 0 | 0 | 0 | 1562 | 0 | 510 | 14 | 0 | 1844 |
+| SCE | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1179 | 0 | 407 | 0 | 0 | 1678 |
+| SCE | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1146 | 0 | 393 | 0 | 0 | 1626 |
+| SCE | hold | rise | refined | 77 | 0 | 0 | 0 | 0 | 1206 | 0 | 436 | 0 | 0 | 1796 |
+| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 938 | 0 | 307 | 0 | 0 | 1286 |
 
 Delay tables:
 

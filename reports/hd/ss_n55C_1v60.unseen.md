@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,7 +15,7 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 70 | -2.18 | 0.028375 | 0.85 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 88 | +1.88 | 0.34075 | 0.028375 | pass |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 56 | -1.76 | 0.052875 | 1.15 | pass |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 66 | +1.64 | 1.425 | 1.15 | pass |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 70 | +1.13 | 0.028375 | 1.175 | pass |
@@ -29,96 +29,120 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 42 | +1.46 | 0.114125 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 56 | -2.06 | 0.16925 | 0.925 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 36 | +1.48 | 0.65 | 0.925 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 48 | -2.54 | 0.21825 | 0.028375 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 54 | -2.06 | 1.15 | 0.052875 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 42 | +1.12 | 0.46325 | 0.3285 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 56 | +1.77 | 0.114125 | 0.028375 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 36 | +1.53 | 0.65 | 0.1815 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 30 | +2.37 | 0.114125 | 0.0835 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 36 | +1.70 | 0.65 | 0.1815 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 49 | +1.96 | 0.114125 | 0.028375 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 36 | +1.67 | 0.85 | 0.16925 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 42 | +2.04 | 0.16925 | 0.09575 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 60 | +1.77 | 0.052875 | 0.29175 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 40 | -1.98 | 0.925 | 0.028375 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 48 | -1.44 | 1.15 | 1.425 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 14 | -1.75 | 0.675 | 0.157 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 14 | -1.63 | 0.675 | 0.157 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 48 | -1.52 | 0.21825 | 0.3285 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 54 | -1.75 | 0.1815 | 0.3285 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 56 | +1.40 | 1.425 | 1.15 | pass |
 
 Verdict: PASS
 
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+None.
+
 ## Points
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.052875 | -194.45 | -194.65 | -0.19 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.21825 | -292.24 | -292.75 | -0.52 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 0.85 | -675.17 | -677.35 | -2.18 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.028375 | 1.425 | -1008.29 | -1009.94 | -1.65 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 0.089625 | -207.33 | -207.73 | -0.41 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 0.3285 | -351.56 | -352.04 | -0.48 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.052875 | 1.075 | -801.24 | -802.71 | -1.47 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.114125 | -208.56 | -208.56 | -0.00 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.4265 | -397.98 | -398.53 | -0.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0191875 | 0.052875 | -197.68 | -197.32 | +0.36 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0191875 | 0.21825 | -295.36 | -295.39 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0191875 | 0.675 | -573.84 | -574.65 | -0.81 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0191875 | 1.175 | -870.84 | -871.87 | -1.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0314375 | 0.089625 | -214.82 | -214.79 | +0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0314375 | 0.3285 | -358.88 | -359.06 | -0.17 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0314375 | 0.825 | -660.78 | -661.24 | -0.46 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0314375 | 1.325 | -952.45 | -953.29 | -0.84 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0498125 | 0.114125 | -223.29 | -223.18 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0498125 | 0.4265 | -413.13 | -413.19 | -0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0498125 | 0.925 | -714.42 | -714.86 | -0.44 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0498125 | 1.425 | -1002.23 | -1002.96 | -0.72 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0620625 | 0.028375 | -170.72 | -169.96 | +0.76 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0620625 | 0.16925 | -252.11 | -251.81 | +0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0620625 | 0.575 | -499.13 | -499.64 | -0.51 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.0620625 | 1.075 | -798.46 | -799.20 | -0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.052875 | -173.50 | -173.12 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.21825 | -271.28 | -271.18 | +0.10 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 0.675 | -548.43 | -549.06 | -0.64 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.089625 | 1.175 | -845.47 | -846.53 | -1.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.028375 | -150.76 | -150.14 | +0.63 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.16925 | -231.82 | -231.83 | -0.01 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.65 | -522.54 | -523.51 | -0.98 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.089625 | -184.56 | -184.52 | +0.04 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.3285 | -328.23 | -328.70 | -0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 0.825 | -628.12 | -628.70 | -0.58 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.114125 | 1.325 | -920.72 | -921.70 | -0.98 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.052875 | -149.09 | -148.66 | +0.42 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.21825 | -246.04 | -246.20 | -0.16 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.85 | -626.36 | -627.10 | -0.73 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.114125 | -183.91 | -183.91 | -0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.4265 | -371.80 | -372.23 | -0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 0.925 | -671.54 | -671.99 | -0.45 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.150875 | 1.425 | -960.58 | -961.36 | -0.79 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.089625 | -159.36 | -159.30 | +0.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.3285 | -301.69 | -301.89 | -0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.028375 | -125.75 | -125.20 | +0.54 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.16925 | -206.20 | -206.20 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 0.575 | -450.17 | -450.45 | -0.28 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.175375 | 1.075 | -748.97 | -749.72 | -0.75 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.114125 | -157.05 | -157.20 | -0.15 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.4265 | -343.69 | -343.63 | +0.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.052875 | -122.16 | -122.23 | -0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.21825 | -218.76 | -218.64 | +0.12 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 0.675 | -493.04 | -493.14 | -0.09 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.212125 | 1.175 | -790.24 | -790.88 | -0.64 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.028375 | -96.43 | -96.77 | -0.34 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.16925 | -177.89 | -177.83 | +0.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.65 | -466.14 | -466.36 | -0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.089625 | -131.09 | -131.36 | -0.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.3285 | -273.13 | -272.87 | +0.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 0.825 | -571.32 | -571.50 | -0.18 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.236625 | 1.325 | -864.61 | -865.24 | -0.63 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.052875 | -79.84 | -80.27 | -0.42 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.21825 | -179.22 | -179.28 | -0.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.85 | -559.54 | -559.93 | -0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.114125 | -116.42 | -117.08 | -0.66 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.4265 | -304.87 | -304.86 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 0.925 | -604.70 | -604.87 | -0.17 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.29175 | 1.425 | -894.64 | -895.22 | -0.58 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.089625 | -74.12 | -74.72 | -0.60 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.3285 | -220.88 | -221.03 | -0.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.028375 | -36.79 | -34.91 | +1.88 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.16925 | -123.74 | -124.07 | -0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 0.575 | -370.36 | -370.52 | -0.15 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.34075 | 1.075 | -670.11 | -670.51 | -0.39 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.114125 | -49.74 | -49.26 | +0.48 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.4265 | -243.66 | -243.87 | -0.21 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.052875 | -10.96 | -9.13 | +1.83 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.21825 | -115.42 | -115.53 | -0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 0.675 | -394.95 | -395.12 | -0.17 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.41425 | 1.175 | -693.81 | -694.02 | -0.21 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.028375 | 28.58 | 30.10 | +1.51 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.16925 | -58.62 | -58.79 | -0.17 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.65 | -355.37 | -356.11 | -0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.089625 | -7.57 | -6.51 | +1.05 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.3285 | -158.60 | -158.84 | -0.24 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 0.825 | -461.97 | -462.10 | -0.13 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.46325 | 1.325 | -757.06 | -757.37 | -0.31 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.052875 | 69.98 | 71.20 | +1.22 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.21825 | -33.25 | -32.62 | +0.63 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.85 | -422.90 | -423.58 | -0.68 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.114125 | 33.09 | 34.72 | +1.63 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.4265 | -163.83 | -163.90 | -0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 0.925 | -468.88 | -468.92 | -0.05 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.575 | 1.425 | -761.18 | -761.56 | -0.38 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.089625 | 96.88 | 97.88 | +1.00 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.3285 | -52.97 | -53.17 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.028375 | 131.32 | 132.66 | +1.34 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.16925 | 47.57 | 49.23 | +1.66 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 0.575 | -207.18 | -207.17 | +0.01 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.675 | 1.075 | -511.13 | -511.46 | -0.32 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.114125 | 153.57 | 154.23 | +0.67 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.4265 | -42.27 | -42.26 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.052875 | 188.87 | 189.93 | +1.06 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.21825 | 89.29 | 90.66 | +1.37 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 0.675 | -197.26 | -197.08 | +0.18 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.825 | 1.175 | -500.15 | -500.20 | -0.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.028375 | 248.54 | 249.78 | +1.25 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.16925 | 166.62 | 167.56 | +0.95 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.65 | -133.81 | -134.58 | -0.77 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.089625 | 214.51 | 215.13 | +0.62 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.3285 | 67.23 | 67.95 | +0.71 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 0.825 | -242.60 | -242.39 | +0.21 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 0.925 | 1.325 | -541.49 | -541.51 | -0.02 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.052875 | 303.51 | 304.58 | +1.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.21825 | 205.28 | 206.18 | +0.90 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.85 | -188.06 | -188.75 | -0.69 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.114125 | 268.38 | 268.99 | +0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.4265 | 74.69 | 75.39 | +0.70 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 0.925 | -234.86 | -234.64 | +0.22 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.075 | 1.425 | -530.80 | -531.04 | -0.24 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.089625 | 327.37 | 327.76 | +0.39 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.3285 | 181.46 | 183.02 | +1.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.028375 | 361.26 | 362.63 | +1.37 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.16925 | 279.76 | 280.61 | +0.85 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 0.575 | 26.93 | 26.76 | -0.17 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.175 | 1.075 | -280.65 | -280.91 | -0.25 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.114125 | 378.52 | 378.82 | +0.30 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.4265 | 186.47 | 187.58 | +1.11 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.052875 | 413.61 | 414.35 | +0.74 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.21825 | 315.66 | 316.13 | +0.46 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 0.675 | 31.05 | 30.77 | -0.28 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.325 | 1.175 | -274.44 | -274.78 | -0.34 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.028375 | 469.51 | 470.55 | +1.04 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.16925 | 388.33 | 388.64 | +0.31 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.65 | 91.09 | 89.89 | -1.20 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.089625 | 435.80 | 436.02 | +0.22 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.3285 | 290.71 | 291.56 | +0.85 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 0.825 | -18.69 | -18.91 | -0.22 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.425 | 1.325 | -319.76 | -319.98 | -0.23 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.09575 | 206.19 | 204.87 | -1.32 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.028375 | 0.236625 | 147.48 | 146.67 | -0.80 | 4 |
@@ -275,22 +299,22 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.114125 | -235.36 | -234.95 | +0.42 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.34075 | -139.93 | -139.77 | +0.16 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.5875 | -46.88 | -46.53 | +0.34 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.925 | 63.75 | 64.22 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 0.925 | 63.61 | 64.22 | +0.62 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.3285 | 1.425 | 207.59 | 208.07 | +0.48 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.028375 | -342.30 | -342.24 | +0.06 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.16925 | -273.55 | -273.09 | +0.45 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.41425 | -173.16 | -173.02 | +0.14 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 0.6625 | -83.00 | -82.87 | +0.13 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 1.075 | 47.06 | 47.28 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.4265 | 1.075 | 46.72 | 47.28 | +0.57 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.052875 | -472.82 | -472.83 | -0.01 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.21825 | -394.99 | -394.43 | +0.56 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.46325 | -295.56 | -295.51 | +0.05 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 0.7125 | -207.25 | -207.42 | -0.18 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 1.175 | -65.11 | -65.00 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.65 | 1.175 | -65.25 | -65.00 | +0.26 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.089625 | -582.60 | -582.30 | +0.30 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.29175 | -490.63 | -490.34 | +0.29 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.5375 | -393.96 | -393.86 | +0.10 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.825 | -296.92 | -296.72 | +0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 0.825 | -296.99 | -296.72 | +0.26 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.85 | 1.325 | -148.88 | -148.83 | +0.05 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.114125 | -714.17 | -714.37 | -0.19 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.34075 | -612.10 | -611.93 | +0.17 | 3 |
@@ -814,48 +838,54 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 0.089625 | 280.88 | 281.39 | +0.51 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 0.3285 | 425.58 | 426.10 | +0.52 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.09575 | 1.15 | 926.26 | 927.64 | +1.38 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 0.114125 | 256.54 | 255.16 | -1.38 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 0.4265 | 446.96 | 445.72 | -1.24 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.16925 | 1.35 | 1007.47 | 1008.02 | +0.55 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.028375 | 183.05 | 180.51 | -2.54 | 3 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.16925 | 264.60 | 262.98 | -1.62 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.21825 | 0.65 | 559.18 | 558.33 | -0.85 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 0.052875 | 170.00 | 169.17 | -0.83 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 0.21825 | 267.71 | 267.22 | -0.49 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 0.85 | 655.11 | 655.41 | +0.29 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 0.089625 | 180.47 | 180.04 | -0.43 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 0.3285 | 324.58 | 324.13 | -0.45 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 1.15 | 825.33 | 826.30 | +0.97 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 0.114125 | 180.16 | 179.89 | -0.27 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 0.4265 | 369.61 | 369.29 | -0.32 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 1.35 | 928.16 | 928.88 | +0.72 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 0.028375 | 122.77 | 121.92 | -0.85 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 0.16925 | 203.63 | 203.23 | -0.40 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 0.65 | 496.80 | 497.03 | +0.22 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.052875 | 116.15 | 115.23 | -0.92 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.21825 | 213.12 | 212.57 | -0.56 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.85 | 598.36 | 598.45 | +0.08 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.089625 | 119.69 | 119.16 | -0.52 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.3285 | 262.85 | 262.21 | -0.64 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 1.15 | 760.22 | 760.83 | +0.61 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 0.114125 | 97.60 | 96.42 | -1.17 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 0.4265 | 286.12 | 284.96 | -1.16 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 1.35 | 839.43 | 838.90 | -0.53 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 0.028375 | 17.49 | 15.78 | -1.71 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 0.16925 | 99.05 | 97.89 | -1.17 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 0.65 | 390.18 | 389.80 | -0.38 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.052875 | -14.05 | -15.16 | -1.11 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.21825 | 83.81 | 83.09 | -0.71 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.85 | 465.68 | 466.11 | +0.43 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.089625 | -21.44 | -22.17 | -0.73 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.3285 | 122.40 | 121.86 | -0.55 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 1.15 | 614.40 | 614.64 | +0.24 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 0.114125 | -66.72 | -68.42 | -1.70 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 0.4265 | 122.72 | 121.28 | -1.44 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 1.35 | 669.28 | 668.03 | -1.25 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 0.028375 | -168.23 | -170.45 | -2.21 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 0.16925 | -84.68 | -86.27 | -1.59 | 4 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 0.65 | 206.34 | 205.83 | -0.51 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.150875 | 0.114125 | 265.48 | 265.11 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.150875 | 0.4265 | 455.91 | 455.57 | -0.34 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.150875 | 1.35 | 1016.66 | 1017.64 | +0.98 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.175375 | 0.028375 | 203.39 | 202.35 | -1.04 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.175375 | 0.16925 | 285.50 | 284.99 | -0.51 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.175375 | 0.65 | 580.16 | 580.18 | +0.02 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.212125 | 0.052875 | 198.17 | 197.10 | -1.07 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.212125 | 0.21825 | 296.42 | 295.80 | -0.62 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.212125 | 0.85 | 684.33 | 684.43 | +0.10 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.236625 | 0.089625 | 207.17 | 206.56 | -0.61 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.236625 | 0.3285 | 351.96 | 351.39 | -0.57 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.236625 | 1.15 | 853.68 | 854.63 | +0.95 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 0.114125 | 205.00 | 204.51 | -0.49 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 0.4265 | 395.31 | 394.89 | -0.42 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.273375 | 1.35 | 955.24 | 955.99 | +0.75 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 0.028375 | 146.71 | 145.70 | -1.00 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 0.16925 | 227.69 | 227.11 | -0.58 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.297875 | 0.65 | 521.74 | 521.90 | +0.16 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 0.052875 | 145.30 | 144.64 | -0.66 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 0.21825 | 242.40 | 241.96 | -0.44 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.334625 | 0.85 | 628.88 | 629.29 | +0.41 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 0.089625 | 156.64 | 156.35 | -0.29 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 0.3285 | 300.03 | 299.65 | -0.39 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.359125 | 1.15 | 799.61 | 800.54 | +0.93 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.114125 | 151.13 | 150.57 | -0.55 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 0.4265 | 339.91 | 339.16 | -0.75 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.41425 | 1.35 | 896.54 | 896.78 | +0.25 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.028375 | 85.63 | 84.53 | -1.10 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.16925 | 166.72 | 166.15 | -0.57 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.46325 | 0.65 | 458.74 | 458.76 | +0.02 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 0.052875 | 62.43 | 60.86 | -1.57 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 0.21825 | 159.76 | 158.57 | -1.19 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.575 | 0.85 | 543.11 | 542.72 | -0.39 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 0.089625 | 51.80 | 50.65 | -1.15 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 0.3285 | 195.21 | 194.09 | -1.13 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.675 | 1.15 | 689.47 | 689.37 | -0.10 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.114125 | 21.39 | 20.63 | -0.75 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 0.4265 | 210.18 | 209.57 | -0.61 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.825 | 1.35 | 759.69 | 759.60 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.028375 | -56.10 | -57.34 | -1.24 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.16925 | 26.05 | 25.31 | -0.74 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 0.925 | 0.65 | 316.90 | 317.13 | +0.23 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 0.052875 | -102.60 | -104.66 | -2.06 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 0.21825 | -3.88 | -5.57 | -1.69 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.15 | 0.85 | 377.27 | 376.78 | -0.49 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 0.089625 | -132.78 | -134.39 | -1.60 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 0.3285 | 12.20 | 10.87 | -1.33 | 4 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 1.35 | 1.15 | 501.93 | 501.02 | -0.92 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.09575 | 216.11 | 216.36 | +0.25 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.4265 | 347.27 | 348.02 | +0.76 | 3 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 0.04675 | 0.925 | 509.65 | 509.58 | -0.07 | 3 |
@@ -899,127 +929,146 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.575 | 58.93 | 58.30 | -0.63 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 1.15 | 224.19 | 224.18 | -0.00 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -132.89 | -131.17 | +1.72 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -217.22 | -215.98 | +1.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.675 | -463.00 | -463.69 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -217.23 | -215.99 | +1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.675 | -463.44 | -463.69 | -0.25 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 1.175 | -703.06 | -702.64 | +0.42 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -140.32 | -139.14 | +1.18 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.3285 | -268.19 | -267.32 | +0.87 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.825 | -529.34 | -529.61 | -0.28 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.325 | -762.49 | -762.17 | +0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.3285 | -268.34 | -267.33 | +1.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.825 | -529.70 | -529.60 | +0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.325 | -762.75 | -762.16 | +0.59 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -140.58 | -139.81 | +0.77 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.4265 | -310.62 | -310.80 | -0.19 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.925 | -567.59 | -568.08 | -0.49 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.425 | -797.08 | -798.05 | -0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.4265 | -311.07 | -310.81 | +0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.925 | -567.71 | -568.08 | -0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.425 | -797.95 | -798.06 | -0.11 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -94.95 | -93.18 | +1.77 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -163.06 | -162.23 | +0.83 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.575 | -384.49 | -385.92 | -1.43 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.575 | -384.96 | -385.94 | -0.98 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 1.075 | -633.93 | -634.21 | -0.28 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -93.68 | -92.36 | +1.32 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -177.29 | -176.31 | +0.98 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.675 | -425.87 | -426.88 | -1.02 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.675 | -426.05 | -426.88 | -0.83 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 1.175 | -671.11 | -671.41 | -0.29 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -101.44 | -100.60 | +0.84 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.3285 | -227.98 | -227.42 | +0.57 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.825 | -494.07 | -494.62 | -0.55 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.325 | -732.65 | -733.25 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.3285 | -228.03 | -227.43 | +0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.825 | -494.12 | -494.61 | -0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.325 | -732.99 | -733.26 | -0.27 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.114125 | -95.86 | -94.76 | +1.10 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.4265 | -264.45 | -263.34 | +1.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.925 | -527.34 | -527.43 | -0.09 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.425 | -763.60 | -764.46 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.925 | -527.35 | -527.42 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.425 | -764.23 | -764.45 | -0.22 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -42.62 | -40.88 | +1.74 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -109.75 | -108.46 | +1.28 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.575 | -331.04 | -331.56 | -0.51 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.075 | -587.46 | -587.75 | -0.29 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.052875 | -32.32 | -31.41 | +0.92 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -115.45 | -114.85 | +0.60 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.675 | -365.40 | -366.29 | -0.89 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.175 | -617.35 | -618.46 | -1.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.089625 | -36.39 | -36.28 | +0.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.3285 | -162.99 | -162.63 | +0.36 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.825 | -432.51 | -433.05 | -0.54 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.325 | -677.97 | -679.01 | -1.03 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -31.05 | -31.24 | -0.19 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.4265 | -200.15 | -200.15 | +0.00 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.925 | -467.06 | -468.14 | -1.08 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.425 | -710.36 | -711.08 | -0.72 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | 19.39 | 20.05 | +0.66 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -49.18 | -49.16 | +0.02 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.575 | -271.58 | -272.93 | -1.34 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.075 | -532.53 | -533.50 | -0.97 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | 30.48 | 31.59 | +1.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -54.29 | -53.62 | +0.67 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -305.97 | -306.80 | -0.83 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -562.77 | -563.11 | -0.35 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | 31.12 | 31.62 | +0.50 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -97.36 | -96.80 | +0.56 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -369.57 | -370.01 | -0.44 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -619.98 | -620.29 | -0.31 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.1815 | -210.90 | -209.56 | +1.34 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.575 | -331.05 | -331.55 | -0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.075 | -587.69 | -587.74 | -0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.052875 | -32.59 | -31.40 | +1.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -115.69 | -114.85 | +0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.675 | -365.49 | -366.28 | -0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.175 | -618.16 | -618.46 | -0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.089625 | -36.99 | -36.27 | +0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.3285 | -163.61 | -162.61 | +1.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.825 | -432.72 | -433.05 | -0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.325 | -678.76 | -679.01 | -0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -31.84 | -31.24 | +0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.4265 | -201.00 | -200.15 | +0.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.925 | -467.82 | -468.11 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.425 | -711.03 | -711.07 | -0.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | 18.62 | 20.04 | +1.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -49.86 | -49.14 | +0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.575 | -272.34 | -272.92 | -0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.075 | -533.35 | -533.50 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | 29.89 | 31.61 | +1.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -54.75 | -53.63 | +1.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -306.70 | -306.80 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -563.37 | -563.10 | +0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | 30.66 | 31.63 | +0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -97.67 | -96.77 | +0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -370.06 | -370.00 | +0.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -620.44 | -620.29 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.1815 | -210.92 | -209.56 | +1.36 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -407.09 | -406.72 | +0.37 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.175 | -564.20 | -563.30 | +0.91 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.3285 | -265.13 | -265.16 | -0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.175 | -564.22 | -563.30 | +0.93 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.3285 | -265.16 | -265.15 | +0.01 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -448.42 | -448.10 | +0.32 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 1.325 | -597.49 | -596.73 | +0.77 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.4265 | -294.13 | -295.53 | -1.40 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -469.00 | -469.46 | -0.46 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 1.425 | -613.59 | -613.66 | -0.07 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.0835 | -139.94 | -140.42 | -0.49 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -345.18 | -346.05 | -0.86 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.075 | -508.82 | -509.17 | -0.35 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -173.62 | -173.66 | -0.05 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -369.44 | -369.97 | -0.52 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.175 | -526.64 | -526.68 | -0.05 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.3285 | -228.51 | -229.73 | -1.22 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -410.66 | -410.94 | -0.28 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 1.325 | -559.81 | -559.79 | +0.02 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.4265 | -251.62 | -252.65 | -1.03 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -424.88 | -424.67 | +0.22 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 1.425 | -569.39 | -568.83 | +0.55 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -88.52 | -88.15 | +0.37 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -294.16 | -294.67 | -0.50 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.075 | -456.22 | -455.93 | +0.29 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.1815 | -106.38 | -104.85 | +1.53 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -301.96 | -301.47 | +0.49 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.175 | -457.72 | -456.59 | +1.14 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -147.98 | -148.00 | -0.02 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -329.42 | -328.70 | +0.72 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 1.325 | -477.44 | -476.34 | +1.10 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -158.39 | -158.94 | -0.56 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -330.79 | -330.57 | +0.23 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 1.425 | -474.38 | -473.82 | +0.57 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | 6.34 | 6.56 | +0.22 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -197.12 | -197.61 | -0.49 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.075 | -358.36 | -357.97 | +0.39 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.1815 | -259.43 | -258.21 | +1.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 1.325 | -597.53 | -596.72 | +0.81 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.4265 | -294.17 | -295.53 | -1.36 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -469.02 | -469.46 | -0.44 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 1.425 | -613.61 | -613.66 | -0.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.0835 | -140.00 | -140.42 | -0.42 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -345.24 | -346.05 | -0.81 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.075 | -508.86 | -509.17 | -0.31 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -173.70 | -173.66 | +0.03 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -369.52 | -369.97 | -0.45 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.175 | -526.66 | -526.68 | -0.02 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.3285 | -228.59 | -229.73 | -1.14 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -410.72 | -410.94 | -0.22 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 1.325 | -559.84 | -559.79 | +0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.4265 | -251.67 | -252.65 | -0.98 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -424.90 | -424.67 | +0.24 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 1.425 | -569.43 | -568.83 | +0.59 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -88.62 | -88.15 | +0.47 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -294.20 | -294.67 | -0.47 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.075 | -456.23 | -455.93 | +0.30 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.1815 | -106.47 | -104.78 | +1.70 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -301.98 | -301.47 | +0.50 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.175 | -457.74 | -456.59 | +1.15 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -148.05 | -148.00 | +0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -329.46 | -328.70 | +0.76 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 1.325 | -477.46 | -476.34 | +1.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -158.41 | -158.94 | -0.53 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -330.88 | -330.56 | +0.31 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 1.425 | -474.43 | -473.82 | +0.61 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | 6.34 | 6.56 | +0.23 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -197.14 | -197.61 | -0.47 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.075 | -358.43 | -357.97 | +0.46 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.052875 | -188.74 | -187.22 | +1.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.21825 | -278.97 | -278.25 | +0.71 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.675 | -526.34 | -526.48 | -0.14 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 1.35 | -864.31 | -864.76 | -0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.089625 | -198.65 | -197.81 | +0.84 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.3285 | -329.53 | -328.52 | +1.01 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.825 | -595.34 | -594.88 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.114125 | -200.38 | -199.69 | +0.68 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.4265 | -371.17 | -370.40 | +0.76 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.925 | -635.09 | -634.85 | +0.25 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.0835 | -178.92 | -176.55 | +2.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.028375 | -148.61 | -146.65 | +1.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.16925 | -224.48 | -223.89 | +0.59 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.575 | -445.42 | -445.50 | -0.08 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.114125 | 1.15 | -741.22 | -742.08 | -0.86 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.1815 | -220.86 | -219.34 | +1.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.052875 | -150.42 | -148.60 | +1.82 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.21825 | -240.22 | -239.36 | +0.86 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.675 | -488.25 | -488.32 | -0.06 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.16925 | 1.35 | -829.58 | -830.43 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.089625 | -161.59 | -160.62 | +0.97 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.3285 | -291.62 | -290.86 | +0.75 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.825 | -559.03 | -558.85 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.114125 | -159.93 | -159.10 | +0.83 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.4265 | -328.81 | -327.69 | +1.11 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.925 | -595.35 | -594.74 | +0.61 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.0835 | -133.27 | -131.13 | +2.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.028375 | -103.68 | -101.95 | +1.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.16925 | -177.82 | -176.91 | +0.91 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.575 | -396.60 | -395.96 | +0.64 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.4265 | 1.15 | -696.87 | -697.52 | -0.65 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.1815 | -161.64 | -160.05 | +1.59 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.675 | -427.24 | -425.70 | +1.54 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.65 | 1.35 | -774.62 | -774.78 | -0.16 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.3285 | -221.19 | -219.61 | +1.58 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.825 | -488.38 | -487.33 | +1.04 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.4265 | -249.16 | -248.04 | +1.12 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.925 | -516.34 | -516.13 | +0.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.0835 | -49.89 | -47.89 | +2.00 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.575 | -315.40 | -313.70 | +1.70 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 1.15 | -618.07 | -618.63 | -0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.575 | 0.052875 | -99.28 | -98.23 | +1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.575 | 0.21825 | -187.40 | -187.12 | +0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.575 | 0.675 | -433.81 | -433.58 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.575 | 1.35 | -780.78 | -782.07 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.675 | 0.089625 | -108.15 | -107.96 | +0.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.675 | 0.3285 | -236.36 | -235.78 | +0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.675 | 0.825 | -503.59 | -503.71 | -0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.825 | 0.114125 | -107.18 | -107.00 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.825 | 0.4265 | -274.81 | -274.29 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.825 | 0.925 | -541.98 | -542.25 | -0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.925 | 0.028375 | -52.95 | -51.38 | +1.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.925 | 0.16925 | -128.17 | -128.06 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.925 | 0.575 | -346.13 | -345.81 | +0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.925 | 1.15 | -648.78 | -649.70 | -0.92 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.052875 | -47.39 | -45.84 | +1.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.21825 | -137.02 | -136.40 | +0.62 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.675 | -383.21 | -382.13 | +1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.15 | 1.35 | -733.35 | -733.96 | -0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.089625 | -52.03 | -51.30 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.3285 | -182.17 | -181.24 | +0.93 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.825 | -449.14 | -448.76 | +0.38 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -251.50 | -250.59 | +0.91 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -370.13 | -368.62 | +1.50 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.925 | -526.27 | -524.74 | +1.52 | 6 |
@@ -1158,40 +1207,40 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.41425 | -116.52 | -115.05 | +1.46 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.6625 | -211.66 | -211.35 | +0.31 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 1.35 | 1.075 | -336.38 | -336.80 | -0.42 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.052875 | 803.07 | 802.25 | -0.82 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.21825 | 887.57 | 887.04 | -0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.052875 | 802.97 | 802.26 | -0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 0.21825 | 887.53 | 887.05 | -0.48 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.0835 | 1.2 | 1444.84 | 1444.19 | -0.65 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.1815 | 0.089625 | 776.00 | 774.46 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.1815 | 0.089625 | 775.68 | 774.50 | -1.18 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.1815 | 0.3285 | 903.96 | 902.43 | -1.53 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.114125 | 740.81 | 739.83 | -0.98 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.114125 | 740.48 | 739.85 | -0.64 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.4265 | 911.20 | 910.44 | -0.76 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.028375 | 681.85 | 680.27 | -1.58 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.16925 | 750.51 | 749.43 | -1.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.028375 | 681.81 | 680.27 | -1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.16925 | 750.41 | 749.44 | -0.98 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.8 | 1104.95 | 1103.64 | -1.31 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.052875 | 665.32 | 664.11 | -1.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.21825 | 749.85 | 748.89 | -0.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.052875 | 665.23 | 664.12 | -1.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.21825 | 749.68 | 748.91 | -0.77 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 1.2 | 1307.10 | 1306.05 | -1.05 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.089625 | 665.72 | 664.86 | -0.86 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.3285 | 793.88 | 792.80 | -1.08 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.114125 | 653.88 | 653.07 | -0.80 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.4265 | 824.41 | 823.68 | -0.73 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.028375 | 598.62 | 597.19 | -1.43 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.16925 | 667.20 | 666.36 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.089625 | 665.40 | 664.87 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.3285 | 793.60 | 792.82 | -0.78 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.114125 | 653.51 | 653.09 | -0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5375 | 0.4265 | 824.29 | 823.69 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.028375 | 598.58 | 597.19 | -1.39 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.16925 | 667.03 | 666.37 | -0.66 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.5875 | 0.8 | 1021.82 | 1020.59 | -1.23 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 0.052875 | 587.00 | 585.86 | -1.14 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 0.21825 | 671.20 | 670.67 | -0.53 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.6625 | 1.2 | 1228.99 | 1228.12 | -0.87 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.7125 | 0.089625 | 589.90 | 589.39 | -0.51 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.7125 | 0.3285 | 717.92 | 717.39 | -0.53 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 573.19 | 572.09 | -1.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 573.12 | 572.09 | -1.03 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 743.72 | 742.50 | -1.22 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 509.13 | 507.15 | -1.98 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 577.59 | 576.14 | -1.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 577.42 | 576.16 | -1.26 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.925 | 0.8 | 932.23 | 930.42 | -1.81 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.052875 | 485.22 | 483.75 | -1.47 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.21825 | 569.42 | 568.32 | -1.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 0.21825 | 569.35 | 568.32 | -1.03 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.075 | 1.2 | 1127.22 | 1126.11 | -1.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.089625 | 481.03 | 480.15 | -0.88 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.089625 | 481.00 | 480.16 | -0.84 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.175 | 0.3285 | 608.80 | 607.83 | -0.97 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.114125 | 463.18 | 462.64 | -0.54 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.325 | 0.4265 | 633.36 | 632.81 | -0.55 | 3 |
@@ -1215,10 +1264,10 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.212125 | 1.175 | 688.85 | 689.11 | +0.27 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 0.3285 | 365.42 | 366.01 | +0.59 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 0.825 | 561.21 | 561.94 | +0.73 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 1.325 | 727.69 | 727.75 | +0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.236625 | 1.325 | 727.57 | 727.75 | +0.18 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.4265 | 389.90 | 389.90 | +0.00 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.925 | 579.36 | 579.26 | -0.10 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 740.98 | 740.33 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 740.70 | 740.34 | -0.36 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.0835 | 226.39 | 226.86 | +0.46 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.575 | 436.09 | 436.08 | -0.01 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 615.76 | 615.60 | -0.15 | 3 |
@@ -1250,10 +1299,10 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.1815 | 0.8 | 1410.64 | 1409.11 | -1.53 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.29175 | 1.2 | 1583.12 | 1582.42 | -0.71 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.34075 | 0.157 | 991.82 | 990.87 | -0.96 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.353 | 1072.48 | 1072.01 | -0.47 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.8 | 1301.23 | 1300.32 | -0.90 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 1486.66 | 1484.99 | -1.68 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 885.11 | 883.36 | -1.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.353 | 1072.36 | 1072.00 | -0.35 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.8 | 1301.02 | 1300.33 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 1486.58 | 1485.00 | -1.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 885.00 | 883.37 | -1.63 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.353 | 951.84 | 951.16 | -0.68 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 1172.33 | 1171.39 | -0.94 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.075 | 1.2 | 1357.32 | 1356.77 | -0.55 | 3 |
@@ -1308,46 +1357,46 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.04675 | 166.35 | 167.73 | +1.38 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.3285 | 272.12 | 271.96 | -0.15 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.825 | 442.58 | 442.82 | +0.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.052875 | 836.41 | 836.14 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.052875 | 836.34 | 836.14 | -0.20 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.21825 | 915.16 | 914.98 | -0.19 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.85 | 1249.27 | 1248.68 | -0.59 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.089625 | 808.66 | 807.35 | -1.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.089625 | 808.49 | 807.36 | -1.13 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.3285 | 927.28 | 925.53 | -1.75 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.1815 | 1.15 | 1367.58 | 1366.36 | -1.22 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.114125 | 772.57 | 771.97 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.114125 | 772.50 | 771.98 | -0.51 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.4265 | 930.74 | 929.65 | -1.09 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.29175 | 1.35 | 1428.97 | 1428.39 | -0.58 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.028375 | 715.14 | 714.59 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.028375 | 715.11 | 714.59 | -0.52 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.16925 | 780.20 | 779.51 | -0.68 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.65 | 1030.66 | 1029.46 | -1.19 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.052875 | 698.74 | 698.02 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.052875 | 698.62 | 698.02 | -0.60 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.21825 | 777.55 | 776.83 | -0.71 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.85 | 1111.50 | 1110.52 | -0.98 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.089625 | 698.45 | 697.73 | -0.72 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.3285 | 817.14 | 815.90 | -1.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 1.15 | 1257.33 | 1256.70 | -0.64 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.114125 | 685.71 | 685.15 | -0.56 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.4265 | 843.83 | 842.78 | -1.05 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 1.35 | 1342.20 | 1341.62 | -0.58 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.028375 | 631.82 | 631.42 | -0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.85 | 1111.47 | 1110.52 | -0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.089625 | 698.27 | 697.74 | -0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.3285 | 817.06 | 815.92 | -1.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.46325 | 1.15 | 1257.21 | 1256.69 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.114125 | 685.63 | 685.16 | -0.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 0.4265 | 843.64 | 842.79 | -0.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5375 | 1.35 | 1341.92 | 1341.61 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.028375 | 631.70 | 631.41 | -0.29 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.16925 | 696.90 | 696.31 | -0.59 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.65 | 947.23 | 946.16 | -1.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.5875 | 0.65 | 947.15 | 946.17 | -0.98 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.052875 | 619.97 | 619.54 | -0.43 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.21825 | 698.76 | 698.29 | -0.47 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.6625 | 0.85 | 1032.67 | 1031.88 | -0.79 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 0.089625 | 622.25 | 621.88 | -0.36 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 0.3285 | 740.78 | 739.98 | -0.81 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7125 | 1.15 | 1181.17 | 1180.93 | -0.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 0.114125 | 613.36 | 613.04 | -0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 0.114125 | 613.39 | 613.04 | -0.34 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 0.4265 | 771.22 | 770.52 | -0.70 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.7875 | 1.35 | 1270.03 | 1269.90 | -0.13 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.028375 | 562.08 | 561.99 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.028375 | 562.15 | 561.98 | -0.16 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.16925 | 627.07 | 626.57 | -0.50 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.8375 | 0.65 | 877.25 | 876.34 | -0.91 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.052875 | 553.70 | 553.48 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.052875 | 553.85 | 553.48 | -0.38 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.21825 | 632.41 | 631.95 | -0.45 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9125 | 0.85 | 966.37 | 965.64 | -0.73 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 0.089625 | 558.19 | 557.92 | -0.27 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 0.089625 | 558.25 | 557.92 | -0.33 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 0.3285 | 676.60 | 675.74 | -0.85 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.9625 | 1.15 | 1117.24 | 1117.08 | -0.16 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.075 | 0.114125 | 544.66 | 543.72 | -0.95 | 3 |
@@ -1362,61 +1411,61 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.089625 | 463.17 | 462.65 | -0.52 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.3285 | 581.00 | 579.86 | -1.13 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.425 | 1.15 | 1020.82 | 1020.40 | -0.42 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.052875 | 965.90 | 966.79 | +0.89 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.21825 | 1047.16 | 1048.36 | +1.19 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.46325 | 1134.25 | 1134.49 | +0.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.925 | 1258.20 | 1258.64 | +0.44 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.089625 | 942.98 | 941.84 | -1.14 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.29175 | 1032.29 | 1031.80 | -0.49 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.575 | 1122.54 | 1122.38 | -0.16 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 1.15 | 1265.08 | 1265.59 | +0.51 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.114125 | 908.66 | 908.14 | -0.52 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.34075 | 1002.64 | 1002.68 | +0.04 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.675 | 1103.04 | 1103.38 | +0.34 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.35 | 1261.09 | 1262.22 | +1.13 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.028375 | 840.57 | 841.12 | +0.56 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.16925 | 915.42 | 916.27 | +0.86 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.41425 | 1008.46 | 1008.31 | -0.15 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.825 | 1123.28 | 1123.34 | +0.06 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.052875 | 828.93 | 829.43 | +0.50 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.21825 | 910.21 | 911.00 | +0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.052875 | 965.80 | 966.79 | +0.99 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.21825 | 1047.12 | 1048.35 | +1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.46325 | 1134.21 | 1134.49 | +0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.925 | 1258.09 | 1258.64 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.089625 | 942.65 | 941.85 | -0.80 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.29175 | 1032.21 | 1031.81 | -0.41 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.575 | 1122.45 | 1122.38 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.1815 | 1.15 | 1264.90 | 1265.58 | +0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.114125 | 908.33 | 908.15 | -0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.34075 | 1002.46 | 1002.68 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.675 | 1102.84 | 1103.38 | +0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.35 | 1261.01 | 1262.21 | +1.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.028375 | 840.52 | 841.13 | +0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.16925 | 915.32 | 916.28 | +0.96 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.41425 | 1008.38 | 1008.31 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.825 | 1123.16 | 1123.34 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.052875 | 828.90 | 829.43 | +0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.21825 | 910.08 | 910.99 | +0.91 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.46325 | 997.21 | 997.13 | -0.09 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.925 | 1121.14 | 1121.26 | +0.12 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.089625 | 833.40 | 833.06 | -0.34 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.29175 | 922.89 | 923.00 | +0.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.575 | 1013.05 | 1013.55 | +0.50 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.15 | 1155.40 | 1156.55 | +1.16 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.114125 | 812.04 | 810.75 | -1.29 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.34075 | 906.10 | 905.31 | -0.79 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.675 | 1006.50 | 1006.01 | -0.49 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.35 | 1164.17 | 1164.41 | +0.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.028375 | 733.86 | 733.72 | -0.14 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.16925 | 808.56 | 808.87 | +0.31 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.925 | 1121.10 | 1121.26 | +0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.089625 | 833.28 | 833.06 | -0.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.29175 | 922.70 | 923.00 | +0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.575 | 1012.96 | 1013.56 | +0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.15 | 1155.33 | 1156.55 | +1.23 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.114125 | 811.76 | 810.77 | -0.99 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.34075 | 906.02 | 905.31 | -0.71 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.675 | 1006.28 | 1006.02 | -0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.35 | 1164.00 | 1164.40 | +0.40 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.028375 | 733.79 | 733.70 | -0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.16925 | 808.41 | 808.87 | +0.46 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.41425 | 901.69 | 900.87 | -0.81 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.825 | 1016.36 | 1015.78 | -0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.825 | 1016.27 | 1015.78 | -0.49 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.052875 | 708.66 | 708.68 | +0.01 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.21825 | 789.71 | 790.22 | +0.51 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.21825 | 789.68 | 790.21 | +0.53 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.46325 | 876.72 | 876.29 | -0.43 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.925 | 1000.23 | 999.97 | -0.26 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.089625 | 705.16 | 704.51 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.089625 | 705.09 | 704.51 | -0.58 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.29175 | 794.40 | 794.35 | -0.05 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.575 | 884.31 | 884.66 | +0.35 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 1.15 | 1026.17 | 1027.06 | +0.89 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.114125 | 683.44 | 682.99 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.114125 | 683.28 | 683.00 | -0.28 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.34075 | 777.30 | 777.30 | +0.00 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.675 | 877.20 | 877.53 | +0.33 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.075 | 1.35 | 1034.67 | 1035.88 | +1.21 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.028375 | 612.61 | 613.30 | +0.69 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.16925 | 687.48 | 688.42 | +0.94 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.16925 | 687.41 | 688.42 | +1.01 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.41425 | 780.28 | 780.09 | -0.19 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.825 | 894.52 | 894.48 | -0.04 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.052875 | 597.09 | 597.75 | +0.66 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.21825 | 678.26 | 679.24 | +0.97 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.46325 | 764.94 | 764.93 | -0.01 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.925 | 888.29 | 888.41 | +0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.925 | 888.27 | 888.42 | +0.15 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.089625 | 598.84 | 598.78 | -0.05 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.29175 | 688.27 | 688.54 | +0.27 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.575 | 777.97 | 778.63 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.575 | 777.91 | 778.63 | +0.72 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.425 | 1.15 | 920.04 | 921.45 | +1.40 | 3 |
 
 ## Runs of each table
@@ -1425,8 +1474,8 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | nominal | 40 | 0 | 40 | 0 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | unseen | 220 | 0 | 220 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | nominal | 44 | 0 | 44 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | unseen | 275 | 0 | 275 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | unseen | 230 | 0 | 230 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | nominal | 44 | 0 | 44 | 0 |
@@ -1453,18 +1502,18 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | unseen | 290 | 0 | 290 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 190 | 0 | 190 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | unseen | 215 | 0 | 215 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 134 | 0 | 134 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | nominal | 56 | 0 | 56 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | unseen | 336 | 0 | 336 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | unseen | 427 | 0 | 427 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | unseen | 240 | 0 | 240 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | unseen | 424 | 0 | 424 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | unseen | 392 | 0 | 392 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | unseen | 388 | 351 | 37 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | unseen | 388 | 0 | 388 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | nominal | 56 | 0 | 56 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | unseen | 836 | 0 | 836 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | nominal | 48 | 0 | 48 | 0 |
@@ -1474,7 +1523,7 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | nominal | 64 | 0 | 64 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | unseen | 288 | 0 | 288 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | unseen | 151 | 0 | 151 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | unseen | 152 | 0 | 152 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | nominal | 64 | 0 | 64 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | unseen | 338 | 0 | 338 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | nominal | 72 | 0 | 72 | 0 |

@@ -4,8 +4,8 @@
 
 Characterisation runs:
 
-- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
-- commit 399ca89195b9, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 5 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 4 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
@@ -18,22 +18,22 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high | 0.01 | 0.01 | -19.33 | -63.01 | 43.68 | 406.70 | 4.99 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | -342.43 | -379.05 | 36.61 | 944.20 | 4.98 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | -342.43 | -379.05 | 36.61 | 944.18 | 4.97 |
 | D | setup | fall | RESET_B high | 0.01 | 0.01 | 179.32 | 112.28 | 67.04 | 338.30 | 4.99 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 337.23 | 217.22 | 120.02 | 865.71 | 4.98 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 337.23 | 217.22 | 120.02 | 865.72 | 4.99 |
 | D | hold | rise | RESET_B high | 0.01 | 0.01 | 99.07 | 80.57 | 18.50 | 338.31 | 5.00 |
 | D | hold | rise | RESET_B high | 1.5 | 1.5 | 469.72 | 419.13 | 50.59 | 865.91 | 5.01 |
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -22.53 | -59.82 | 37.29 | 406.70 | 4.98 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -147.81 | -164.18 | 16.37 | 944.07 | 4.96 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -147.81 | -164.18 | 16.37 | 944.06 | 4.96 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 1635 | 0 | 290 | 10 | 0 | 1592 |
-| D | setup | fall | refined | 72 | 0 | 0 | 0 | 0 | 1485 | 0 | 257 | 8 | 0 | 1410 |
-| D | hold | rise | refined | 81 | 0 | 0 | 0 | 0 | 1683 | 0 | 292 | 5 | 0 | 1576 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1769 | 0 | 322 | 10 | 0 | 1740 |
+| D | setup | rise | refined | 90 | 0 | 0 | 0 | 0 | 1450 | 0 | 587 | 5 | 0 | 2274 |
+| D | setup | fall | refined | 90 | 0 | 0 | 0 | 0 | 1628 | 0 | 633 | 5 | 0 | 2366 |
+| D | hold | rise | refined | 81 | 0 | 0 | 0 | 0 | 1097 | 0 | 464 | 0 | 0 | 1900 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1178 | 0 | 507 | 0 | 0 | 2070 |
 
 Delay tables:
 
@@ -59,10 +59,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 88 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 80 | 0 | 0 | 0 | 0 | 106 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 74 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 64 | 0 | 0 | 0 | 0 | 87 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1191 | 0 | 472 | 0 | 0 | 1808 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1094 | 0 | 457 | 0 | 0 | 1874 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 746 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1158 | 0 | 461 | 0 | 0 | 1786 |
 
 Delay tables:
 
@@ -88,10 +88,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 80 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 42 | 0 | 0 | 0 | 0 | 59 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 71 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 56 | 0 | 0 | 0 | 0 | 72 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 752 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 789 | 0 | 299 | 5 | 0 | 1194 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 736 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 744 | 0 | 307 | 0 | 0 | 1286 |
 
 Delay tables:
 
@@ -117,10 +117,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 63 | 0 | 0 | 0 | 0 | 98 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 80 | 0 | 0 | 0 | 0 | 107 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 56 | 0 | 0 | 0 | 0 | 109 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 72 | 0 | 0 | 0 | 0 | 97 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 865 | 0 | 350 | 0 | 0 | 1456 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1096 | 0 | 457 | 0 | 0 | 1874 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 782 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 978 | 0 | 407 | 0 | 0 | 1678 |
 
 Delay tables:
 
@@ -133,19 +133,19 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 172.93 | 107.47 | 65.46 | 292.04 | 4.97 |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 351.91 | 311.84 | 40.07 | 478.27 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 351.91 | 311.84 | 40.07 | 478.26 | 5.00 |
 | D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 312.16 | 273.40 | 38.76 | 321.04 | 4.97 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 738.38 | 705.63 | 32.75 | 499.83 | 4.99 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -84.56 | -95.61 | 11.05 | 321.12 | 5.00 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -293.22 | -303.20 | 9.98 | 499.80 | 4.99 |
-| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -91.01 | -213.15 | 122.14 | 292.10 | 4.99 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 738.38 | 705.63 | 32.75 | 499.82 | 4.99 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -84.59 | -95.61 | 11.02 | 321.17 | 5.01 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -293.24 | -303.20 | 9.96 | 499.83 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -91.38 | -213.15 | 121.77 | 292.19 | 5.02 |
 | D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -516.70 | -644.39 | 127.69 | 478.10 | 4.96 |
 | SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 302.83 | 218.51 | 84.31 | 292.04 | 5.00 |
 | SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 464.88 | 428.05 | 36.83 | 478.09 | 5.00 |
 | SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 426.25 | 387.38 | 38.88 | 321.19 | 4.96 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 814.48 | 784.01 | 30.47 | 500.11 | 5.03 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 814.48 | 784.01 | 30.47 | 500.08 | 5.02 |
 | SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -172.44 | -191.75 | 19.31 | 321.18 | 4.96 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -403.44 | -412.48 | 9.04 | 499.84 | 4.97 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -403.44 | -412.48 | 9.04 | 499.87 | 4.98 |
 | SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -133.11 | -296.81 | 163.70 | 292.01 | 4.99 |
 | SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -577.80 | -711.39 | 133.59 | 477.96 | 4.98 |
 | SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 392.70 | 354.19 | 38.51 | 321.11 | 4.99 |
@@ -214,18 +214,18 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 3406 | 0 | 301 | 0 | 0 | 1574 |
-| D | setup | fall | refined | 99 | 0 | 0 | 0 | 0 | 2322 | 0 | 386 | 15 | 0 | 2020 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 2553 | 0 | 203 | 0 | 0 | 1078 |
-| D | hold | fall | refined | 80 | 0 | 0 | 0 | 0 | 3090 | 0 | 305 | 5 | 0 | 1590 |
-| SCD | setup | rise | refined | 70 | 0 | 0 | 0 | 0 | 1635 | 0 | 258 | 0 | 0 | 1356 |
-| SCD | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 1105 | 0 | 138 | 0 | 0 | 756 |
-| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1197 | 0 | 174 | 0 | 0 | 936 |
-| SCD | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 1178 | 0 | 174 | 0 | 0 | 936 |
-| SCE | setup | rise | refined | 80 | 0 | 0 | 0 | 0 | 3275 | 0 | 298 | 5 | 0 | 1576 |
-| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 2008 | 0 | 169 | 0 | 0 | 914 |
-| SCE | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1664 | 0 | 273 | 5 | 0 | 1430 |
-| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 1314 | 0 | 199 | 5 | 0 | 1090 |
+| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 2138 | 0 | 464 | 0 | 0 | 1900 |
+| D | setup | fall | refined | 99 | 0 | 0 | 0 | 0 | 1567 | 0 | 578 | 0 | 0 | 2344 |
+| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 1513 | 0 | 307 | 0 | 0 | 1286 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 2548 | 0 | 564 | 0 | 0 | 2184 |
+| SCD | setup | rise | refined | 70 | 0 | 0 | 0 | 0 | 1135 | 0 | 393 | 0 | 0 | 1626 |
+| SCD | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 733 | 0 | 207 | 0 | 0 | 894 |
+| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 813 | 0 | 264 | 0 | 0 | 1116 |
+| SCD | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 822 | 0 | 264 | 0 | 0 | 1116 |
+| SCE | setup | rise | refined | 80 | 0 | 0 | 0 | 0 | 4185 | 0 | 736 | 5 | 0 | 2452 |
+| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 2522 | 0 | 411 | 0 | 0 | 1398 |
+| SCE | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1155 | 0 | 407 | 0 | 0 | 1678 |
+| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 921 | 0 | 307 | 0 | 0 | 1286 |
 
 Delay tables:
 

@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hd__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 5 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 4 --library lib/sky130_fd_sc_hd__CORNER.lib --report reports/hd/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,35 +15,44 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 70 | +2.08 | 0.29175 | 0.052875 | pass |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 64 | -2.01 | 0.04675 | 0.21825 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 56 | -2.20 | 0.21825 | 0.04675 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 64 | +2.65 | 0.04675 | 0.09575 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 49 | +1.37 | 0.3285 | 0.34075 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 72 | +1.48 | 1.425 | 0.3285 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 72 | +2.24 | 0.04675 | 0.21825 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 56 | +1.83 | 1.35 | 0.0835 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 42 | -1.56 | 0.925 | 0.3285 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 63 | -1.94 | 0.16925 | 0.09575 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 48 | +1.97 | 0.028375 | 0.4265 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | +1.78 | 0.028375 | 1.35 | pass |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 42 | +1.77 | 0.4265 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 42 | +1.42 | 0.85 | 0.089625 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 30 | -1.45 | 0.04675 | 0.1815 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 35 | +1.69 | 0.114125 | 1.15 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 42 | +1.68 | 0.925 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 56 | -2.12 | 0.16925 | 1.425 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 42 | -1.45 | 0.925 | 0.3285 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 63 | -1.96 | 0.675 | 0.04675 | pass |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 48 | +1.82 | 0.028375 | 0.4265 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 63 | -2.06 | 0.675 | 0.575 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 42 | -1.80 | 0.114125 | 1.15 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 70 | +1.78 | 0.028375 | 0.052875 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 42 | -1.76 | 0.114125 | 1.15 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 36 | -1.75 | 0.85 | 0.825 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 36 | -1.61 | 0.114125 | 0.04675 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 42 | +1.55 | 0.575 | 0.1815 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 56 | -1.85 | 0.65 | 0.34075 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 80 | -1.74 | 0.114125 | 0.028375 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 64 | -1.72 | 0.16925 | 0.09575 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 80 | -1.60 | 0.114125 | 0.028375 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 64 | -1.67 | 0.16925 | 0.09575 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 28 | -1.19 | 0.3285 | 1.425 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 54 | +1.80 | 0.052875 | 1.15 | pass |
 
-- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +8.34 ps against 3 ps (clock 0.236625 ns, data 0.0835 ns; 11 of its 63 points missed, from -6.50 to +8.34 ps), make libs at commit 0ffc7c7, so the arc is left out of the tt_025C_1v80 library. Its two side states cross inside the grid (D&!SCD is the greater at the short data transitions, !D&SCD at the long ones), and the refinement probed the first state alone (Design review, finding 48)
-- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_fall: the refined table missed its unseen-point check by -5.56 ps against 3 ps (clock 1.15 ns, data 0.1815 ns; 3 of its 35 points missed, from -4.72 to -5.56 ps), make libs at commit 0ffc7c7, so the arc is left out of the tt_025C_1v80 library. Its two side states cross inside the grid, and the refinement probed the state that was the greater at more of the four corner points alone (Design review, finding 48)
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +8.33 ps against 3 ps (clock 0.236625 ns, data 0.0835 ns; 11 of its 63 points missed, from -6.50 to +8.33 ps), make libs at commit COMMIT, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_fall: the refined table missed its unseen-point check by -5.58 ps against 3 ps (clock 1.15 ns, data 0.1815 ns; 3 of its 35 points missed, from -4.75 to -5.58 ps), make libs at commit COMMIT, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
 
 Verdict: PASS
+
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 35 | -5.58 | 1.15 | 0.1815 | FAIL |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 63 | +8.33 | 0.236625 | 0.0835 | FAIL |
 
 ## Points
 
@@ -121,19 +130,19 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 1.35 | 1.325 | -132.25 | -131.53 | +0.71 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.052875 | 99.15 | 97.14 | -2.01 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.21825 | 64.34 | 62.34 | -2.01 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.46325 | 38.89 | 37.60 | -1.29 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.46325 | 38.84 | 37.60 | -1.24 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.04675 | 0.925 | 18.75 | 17.65 | -1.11 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.089625 | 108.88 | 107.40 | -1.47 | 6 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.29175 | 75.05 | 73.81 | -1.25 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.575 | 52.62 | 51.12 | -1.50 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 0.575 | 52.52 | 51.12 | -1.41 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.09575 | 1.15 | 37.18 | 35.38 | -1.79 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.114125 | 135.03 | 134.45 | -0.57 | 6 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.34075 | 101.29 | 100.85 | -0.44 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.675 | 78.90 | 77.99 | -0.90 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 0.675 | 78.86 | 78.00 | -0.86 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.16925 | 1.35 | 68.00 | 66.70 | -1.30 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.028375 | 183.84 | 183.13 | -0.71 | 6 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.16925 | 146.58 | 145.47 | -1.12 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.41425 | 116.03 | 115.74 | -0.29 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.41425 | 116.01 | 115.74 | -0.27 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.21825 | 0.825 | 94.44 | 93.83 | -0.61 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.052875 | 207.27 | 207.06 | -0.21 | 6 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 0.29175 | 0.21825 | 170.56 | 170.14 | -0.42 | 4 |
@@ -183,126 +192,150 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.16925 | 516.91 | 516.37 | -0.54 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.41425 | 485.56 | 485.70 | +0.15 | 4 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 1.425 | 0.825 | 462.44 | 462.43 | -0.01 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.09575 | 201.22 | 199.86 | -1.36 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.4265 | 351.84 | 352.60 | +0.77 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.925 | 542.28 | 543.03 | +0.75 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 1.425 | 696.43 | 696.92 | +0.49 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.16925 | 213.29 | 212.47 | -0.82 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.575 | 392.41 | 393.26 | +0.85 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 1.075 | 569.44 | 569.69 | +0.26 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 0.21825 | 207.10 | 206.29 | -0.81 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 0.675 | 401.52 | 402.04 | +0.52 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.16925 | 1.175 | 569.94 | 569.56 | -0.38 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.04675 | 111.40 | 109.20 | -2.20 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.3285 | 239.50 | 240.09 | +0.58 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 0.825 | 437.81 | 437.78 | -0.03 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.21825 | 1.325 | 595.67 | 595.25 | -0.42 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.09575 | 109.02 | 107.89 | -1.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.052875 | 181.41 | 180.39 | -1.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.21825 | 257.95 | 257.46 | -0.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 0.675 | 453.08 | 454.28 | +1.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.04675 | 1.175 | 622.48 | 623.01 | +0.53 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.089625 | 176.18 | 175.23 | -0.94 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.3285 | 286.54 | 287.03 | +0.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 0.825 | 486.27 | 486.81 | +0.53 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.09575 | 1.325 | 645.52 | 645.71 | +0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 0.114125 | 164.47 | 164.22 | -0.24 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 0.4265 | 307.17 | 308.31 | +1.15 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 0.925 | 496.77 | 497.46 | +0.69 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.150875 | 1.425 | 650.35 | 650.63 | +0.29 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.028375 | 117.27 | 116.41 | -0.85 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.16925 | 181.11 | 180.95 | -0.16 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 0.575 | 359.58 | 360.89 | +1.31 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.175375 | 1.075 | 535.72 | 536.18 | +0.46 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.052875 | 114.70 | 114.08 | -0.62 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.21825 | 191.06 | 191.03 | -0.04 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 0.675 | 384.75 | 386.07 | +1.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.212125 | 1.175 | 552.56 | 552.99 | +0.43 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 0.089625 | 122.78 | 122.57 | -0.21 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 0.3285 | 232.56 | 233.84 | +1.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 0.825 | 430.54 | 431.28 | +0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.236625 | 1.325 | 588.17 | 588.51 | +0.35 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.114125 | 116.83 | 116.40 | -0.44 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.4265 | 258.34 | 259.40 | +1.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.925 | 445.95 | 446.34 | +0.39 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 0.925 | 446.04 | 446.34 | +0.30 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.29175 | 1.425 | 597.65 | 597.78 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.028375 | 64.12 | 63.22 | -0.90 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.16925 | 127.67 | 127.33 | -0.34 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 0.575 | 304.41 | 305.47 | +1.05 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 1.075 | 478.23 | 478.56 | +0.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.34075 | 1.075 | 478.42 | 478.56 | +0.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.052875 | 53.39 | 52.73 | -0.66 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.21825 | 129.38 | 129.19 | -0.19 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 0.675 | 321.04 | 322.13 | +1.09 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 1.175 | 486.38 | 486.76 | +0.39 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.04675 | 37.94 | 36.58 | -1.36 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.41425 | 1.175 | 486.46 | 486.77 | +0.31 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.089625 | 56.27 | 55.94 | -0.32 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.3285 | 165.39 | 166.57 | +1.17 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.825 | 361.03 | 361.64 | +0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 0.825 | 361.06 | 361.64 | +0.57 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.46325 | 1.325 | 516.28 | 516.53 | +0.25 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.09575 | 31.29 | 29.73 | -1.56 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.114125 | 39.17 | 38.28 | -0.89 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.4265 | 180.05 | 180.78 | +0.74 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 0.925 | 365.42 | 365.36 | -0.06 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.575 | 1.425 | 514.95 | 514.34 | -0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 0.028375 | -23.70 | -25.18 | -1.48 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 0.16925 | 40.55 | 39.80 | -0.75 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 0.575 | 216.29 | 216.93 | +0.64 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.675 | 1.075 | 387.96 | 387.71 | -0.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 0.052875 | -47.99 | -49.06 | -1.07 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 0.21825 | 29.13 | 28.70 | -0.43 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 0.675 | 219.46 | 220.37 | +0.91 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.825 | 1.175 | 382.69 | 382.66 | -0.03 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.04675 | -71.70 | -73.64 | -1.94 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.089625 | -53.29 | -53.92 | -0.63 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.3285 | 56.98 | 58.02 | +1.04 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 0.825 | 250.80 | 251.29 | +0.49 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 0.925 | 1.325 | 403.80 | 403.60 | -0.20 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.09575 | -80.91 | -82.23 | -1.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.114125 | -73.06 | -73.53 | -0.47 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.4265 | 68.68 | 69.98 | +1.30 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 0.925 | 252.34 | 252.87 | +0.53 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.075 | 1.425 | 399.46 | 399.46 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.028375 | -131.41 | -132.50 | -1.10 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.16925 | -66.81 | -67.10 | -0.30 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 0.575 | 109.16 | 110.19 | +1.04 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.175 | 1.075 | 279.15 | 279.37 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.052875 | -149.77 | -150.58 | -0.81 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.21825 | -72.24 | -72.35 | -0.10 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 0.675 | 117.92 | 119.01 | +1.09 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.325 | 1.175 | 279.62 | 279.88 | +0.26 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.04675 | -169.98 | -171.77 | -1.80 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.089625 | -151.89 | -152.28 | -0.39 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.3285 | -41.14 | -39.66 | +1.48 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 0.825 | 152.04 | 152.83 | +0.79 | 3 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 1.425 | 1.325 | 303.60 | 303.62 | +0.01 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.09575 | -7.89 | -5.24 | +2.65 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.34075 | 53.08 | 54.98 | +1.90 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.675 | 101.92 | 104.10 | +2.18 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 1.175 | 145.66 | 147.40 | +1.74 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.16925 | -9.02 | -7.19 | +1.84 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.41425 | 44.05 | 45.40 | +1.35 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.825 | 95.54 | 97.02 | +1.49 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 1.325 | 132.09 | 133.32 | +1.23 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.21825 | -31.22 | -30.24 | +0.97 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.46325 | 17.47 | 17.97 | +0.50 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.925 | 70.02 | 70.71 | +0.68 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 1.425 | 102.58 | 103.00 | +0.42 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.04675 | -107.15 | -105.88 | +1.27 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.29175 | -37.90 | -37.12 | +0.78 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.575 | 9.02 | 10.11 | +1.09 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 1.075 | 58.25 | 58.68 | +0.43 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.09575 | -125.81 | -125.10 | +0.71 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.34075 | -62.71 | -62.54 | +0.17 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.675 | -13.27 | -12.61 | +0.66 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 1.175 | 30.34 | 30.43 | +0.09 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.16925 | -126.26 | -126.00 | +0.26 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.41425 | -71.77 | -71.78 | -0.01 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.825 | -19.78 | -19.46 | +0.32 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 1.325 | 16.65 | 16.62 | -0.03 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.21825 | -145.32 | -145.15 | +0.17 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.46325 | -96.09 | -96.17 | -0.07 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.925 | -43.01 | -42.75 | +0.27 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 1.425 | -10.55 | -10.62 | -0.08 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.04675 | -217.35 | -216.32 | +1.03 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.29175 | -148.33 | -148.32 | +0.01 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.575 | -101.01 | -100.40 | +0.60 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 1.075 | -51.56 | -51.50 | +0.06 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.09575 | -241.83 | -242.16 | -0.33 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.34075 | -180.21 | -181.40 | -1.19 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.675 | -130.61 | -131.17 | -0.56 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 1.175 | -86.94 | -88.01 | -1.07 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.16925 | -254.83 | -255.61 | -0.78 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.41425 | -202.19 | -203.46 | -1.28 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.825 | -150.31 | -151.05 | -0.74 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 1.325 | -113.94 | -115.08 | -1.14 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.21825 | -290.95 | -291.35 | -0.40 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.46325 | -243.78 | -244.58 | -0.80 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.925 | -191.24 | -191.66 | -0.43 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 1.425 | -159.07 | -159.82 | -0.75 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.04675 | -369.76 | -368.87 | +0.89 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.29175 | -304.55 | -305.17 | -0.63 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.575 | -259.35 | -259.23 | +0.11 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 1.075 | -210.46 | -211.01 | -0.56 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.09575 | -395.15 | -394.25 | +0.90 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.34075 | -337.73 | -338.12 | -0.39 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.675 | -290.64 | -290.35 | +0.29 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 1.175 | -247.94 | -248.13 | -0.19 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.16925 | -400.53 | -400.51 | +0.02 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.41425 | -351.95 | -352.45 | -0.50 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.825 | -302.42 | -302.38 | +0.04 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 1.325 | -267.05 | -267.27 | -0.22 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.21825 | -426.47 | -426.32 | +0.16 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.46325 | -382.95 | -383.32 | -0.37 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.925 | -333.12 | -332.89 | +0.23 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 1.425 | -301.90 | -301.99 | -0.09 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.04675 | -497.21 | -495.32 | +1.88 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.29175 | -435.34 | -435.43 | -0.09 | 4 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.575 | -393.26 | -392.75 | +0.51 | 3 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 1.075 | -346.93 | -346.80 | +0.13 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.052875 | -20.93 | -19.65 | +1.28 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.21825 | 26.54 | 28.78 | +2.24 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.46325 | 74.25 | 75.91 | +1.67 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 0.925 | 127.03 | 128.91 | +1.88 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.04675 | 1.425 | 159.67 | 161.25 | +1.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.089625 | -32.02 | -31.11 | +0.91 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.29175 | 20.94 | 22.63 | +1.70 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 0.575 | 67.14 | 69.06 | +1.92 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.09575 | 1.075 | 116.42 | 117.74 | +1.33 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.114125 | -59.96 | -59.89 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.34075 | -3.88 | -3.16 | +0.72 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 0.675 | 44.98 | 46.05 | +1.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.16925 | 1.175 | 88.61 | 89.14 | +0.53 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.028375 | -112.88 | -112.66 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.16925 | -68.50 | -67.76 | +0.74 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.41425 | -14.17 | -13.79 | +0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 0.825 | 37.41 | 38.02 | +0.61 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.21825 | 1.325 | 73.86 | 74.22 | +0.37 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.052875 | -139.11 | -139.12 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.21825 | -90.47 | -89.98 | +0.49 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.46325 | -41.02 | -41.01 | +0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 0.925 | 11.79 | 12.05 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.29175 | 1.425 | 44.29 | 44.28 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.089625 | -149.40 | -149.66 | -0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.29175 | -95.64 | -95.38 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 0.575 | -48.35 | -47.55 | +0.79 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.34075 | 1.075 | 1.00 | 1.14 | +0.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.114125 | -173.95 | -174.27 | -0.32 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.34075 | -117.85 | -117.82 | +0.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 0.675 | -68.09 | -67.51 | +0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.41425 | 1.175 | -24.42 | -24.40 | +0.02 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.028375 | -223.06 | -223.26 | -0.20 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.16925 | -178.71 | -178.47 | +0.24 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.41425 | -124.68 | -124.76 | -0.08 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 0.825 | -72.33 | -72.14 | +0.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.46325 | 1.325 | -35.96 | -36.07 | -0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.052875 | -255.02 | -256.21 | -1.19 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.21825 | -207.20 | -208.14 | -0.94 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.46325 | -158.67 | -159.89 | -1.22 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 0.925 | -105.44 | -106.35 | -0.90 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.575 | 1.425 | -73.06 | -74.31 | -1.25 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.089625 | -277.25 | -278.52 | -1.27 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.29175 | -225.56 | -226.50 | -0.94 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 0.575 | -179.01 | -179.26 | -0.24 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.675 | 1.075 | -129.40 | -130.43 | -1.03 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.114125 | -317.82 | -318.76 | -0.94 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.34075 | -265.04 | -265.42 | -0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 0.675 | -216.43 | -216.31 | +0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.825 | 1.175 | -172.85 | -173.43 | -0.58 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.028375 | -375.13 | -375.70 | -0.57 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.16925 | -332.72 | -333.08 | -0.36 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.41425 | -282.28 | -282.76 | -0.48 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 0.825 | -231.14 | -231.44 | -0.30 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 0.925 | 1.325 | -195.18 | -195.78 | -0.60 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.052875 | -407.47 | -407.56 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.21825 | -362.65 | -362.73 | -0.08 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.46325 | -317.53 | -317.79 | -0.26 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 0.925 | -266.02 | -266.13 | -0.11 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.075 | 1.425 | -234.30 | -234.68 | -0.38 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.089625 | -421.46 | -421.83 | -0.37 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.29175 | -373.39 | -373.73 | -0.34 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 0.575 | -329.89 | -329.49 | +0.40 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.175 | 1.075 | -282.16 | -282.29 | -0.14 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.114125 | -451.56 | -451.74 | -0.18 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.34075 | -402.42 | -402.62 | -0.20 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 0.675 | -356.99 | -356.52 | +0.47 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.325 | 1.175 | -315.30 | -315.23 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.028375 | -502.33 | -502.12 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.16925 | -461.54 | -461.27 | +0.27 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.41425 | -414.58 | -414.89 | -0.31 | 4 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 0.825 | -366.67 | -366.44 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 1.425 | 1.325 | -332.00 | -332.05 | -0.05 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.1815 | -82.52 | -83.00 | -0.48 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.46325 | -185.64 | -185.45 | +0.18 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.028375 | 0.925 | -300.32 | -300.44 | -0.12 | 3 |
@@ -324,34 +357,41 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.21825 | 0.29175 | -76.42 | -75.76 | +0.66 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -171.10 | -171.30 | -0.20 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -300.17 | -301.15 | -0.99 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.3285 | 0.34075 | -75.62 | -74.25 | +1.37 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -182.51 | -181.87 | +0.64 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -309.21 | -309.10 | +0.11 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.4265 | 0.0835 | 46.63 | 47.62 | +1.00 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.4265 | 0.41425 | -87.35 | -86.01 | +1.34 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -210.61 | -209.88 | +0.73 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -331.21 | -331.32 | -0.12 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 0.1815 | 22.40 | 22.30 | -0.11 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 0.46325 | -85.64 | -84.93 | +0.71 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -220.02 | -219.54 | +0.48 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -338.70 | -338.58 | +0.12 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 0.29175 | -13.83 | -13.23 | +0.60 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -110.78 | -111.05 | -0.27 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -248.57 | -248.21 | +0.36 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 0.34075 | -19.59 | -19.32 | +0.26 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -128.38 | -128.80 | -0.43 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -260.84 | -260.78 | +0.06 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.0835 | 95.28 | 95.89 | +0.60 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.41425 | -38.92 | -38.65 | +0.28 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -164.22 | -164.31 | -0.08 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -289.46 | -289.43 | +0.03 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.1815 | 64.31 | 65.15 | +0.85 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.46325 | -43.47 | -42.22 | +1.25 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.925 | -178.94 | -178.23 | +0.70 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 1.425 | -300.61 | -299.91 | +0.70 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.29175 | 27.48 | 28.56 | +1.08 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | -69.58 | -69.17 | +0.41 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -208.38 | -207.76 | +0.62 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.29175 | 0.34075 | -80.47 | -80.34 | +0.12 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.29175 | 0.675 | -187.14 | -187.64 | -0.49 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.29175 | 1.175 | -313.31 | -313.81 | -0.50 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.34075 | 0.0835 | 35.09 | 34.59 | -0.50 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.34075 | 0.41425 | -98.58 | -98.32 | +0.26 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.34075 | 0.825 | -221.05 | -221.41 | -0.35 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.34075 | 1.325 | -340.42 | -340.94 | -0.52 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.41425 | 0.1815 | 3.40 | 2.43 | -0.97 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.41425 | 0.46325 | -104.28 | -104.19 | +0.09 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.41425 | 0.925 | -237.35 | -237.66 | -0.31 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.41425 | 1.425 | -354.04 | -354.41 | -0.37 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.46325 | 0.29175 | -36.34 | -36.35 | -0.01 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.46325 | 0.575 | -132.85 | -133.55 | -0.70 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.46325 | 1.075 | -269.20 | -269.21 | -0.02 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 0.34075 | -42.55 | -41.96 | +0.59 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 0.675 | -150.82 | -150.85 | -0.03 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.575 | 1.175 | -281.94 | -281.52 | +0.42 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 0.0835 | 75.60 | 76.20 | +0.60 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 0.41425 | -59.04 | -58.40 | +0.64 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 0.825 | -183.70 | -183.48 | +0.22 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.675 | 1.325 | -307.72 | -307.48 | +0.24 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 0.1815 | 45.42 | 45.08 | -0.35 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 0.46325 | -62.82 | -62.49 | +0.33 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 0.925 | -197.99 | -198.08 | -0.08 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.825 | 1.425 | -318.73 | -318.73 | +0.00 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.29175 | 6.40 | 6.65 | +0.25 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 0.575 | -91.02 | -91.45 | -0.43 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 0.925 | 1.075 | -229.61 | -229.54 | +0.07 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.34075 | -0.10 | 0.96 | +1.06 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 0.675 | -109.14 | -108.58 | +0.56 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.15 | 1.175 | -242.25 | -241.41 | +0.84 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.0835 | 115.01 | 116.84 | +1.83 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.41425 | -17.56 | -16.57 | +0.99 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 0.825 | -142.80 | -142.14 | +0.66 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 1.35 | 1.325 | -268.99 | -268.16 | +0.83 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.09575 | -59.01 | -59.76 | -0.75 | 7 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.4265 | -120.89 | -122.06 | -1.17 | 6 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 0.028375 | 0.925 | -161.54 | -161.65 | -0.11 | 6 |
@@ -458,53 +498,61 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 1.425 | 0.575 | 193.78 | 194.69 | +0.91 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 1.425 | 1.075 | 364.71 | 364.95 | +0.24 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 0.09575 | 110.65 | 112.09 | +1.44 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 0.4265 | 183.86 | 185.84 | +1.97 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 0.925 | 240.76 | 241.63 | +0.87 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 0.34075 | 170.65 | 171.39 | +0.74 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 0.675 | 217.03 | 218.26 | +1.23 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.028375 | 1.35 | 266.59 | 268.37 | +1.78 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.052875 | 0.16925 | 122.25 | 123.16 | +0.91 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.052875 | 0.575 | 195.68 | 197.02 | +1.33 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.052875 | 1.15 | 245.89 | 247.63 | +1.74 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.052875 | 0.41425 | 173.74 | 174.28 | +0.54 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.052875 | 0.825 | 222.60 | 223.49 | +0.90 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.089625 | 0.21825 | 121.77 | 122.35 | +0.58 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.089625 | 0.675 | 193.90 | 194.58 | +0.68 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.089625 | 1.35 | 243.05 | 244.07 | +1.02 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.089625 | 0.46325 | 167.87 | 167.92 | +0.05 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.089625 | 0.925 | 217.51 | 217.69 | +0.18 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 0.04675 | 64.03 | 64.63 | +0.60 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 0.3285 | 136.00 | 137.61 | +1.60 | 3 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 0.825 | 200.52 | 200.75 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 0.29175 | 130.44 | 130.63 | +0.19 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 0.575 | 173.96 | 174.68 | +0.73 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.114125 | 1.15 | 223.31 | 224.53 | +1.21 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 0.09575 | 68.53 | 68.39 | -0.15 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 0.4265 | 139.57 | 139.62 | +0.05 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 0.925 | 194.41 | 193.40 | -1.02 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 0.34075 | 126.86 | 125.68 | -1.18 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 0.675 | 171.67 | 171.02 | -0.65 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.16925 | 1.35 | 219.16 | 219.00 | -0.16 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.21825 | 0.16925 | 81.33 | 80.94 | -0.40 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.21825 | 0.575 | 150.40 | 149.82 | -0.58 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.21825 | 1.15 | 197.55 | 197.73 | +0.18 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.21825 | 0.41425 | 129.66 | 128.43 | -1.23 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.21825 | 0.825 | 175.79 | 174.96 | -0.82 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.29175 | 0.21825 | 83.13 | 83.52 | +0.39 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.29175 | 0.675 | 149.59 | 149.72 | +0.13 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.29175 | 1.35 | 194.69 | 195.41 | +0.72 | 3 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.29175 | 0.46325 | 125.62 | 125.20 | -0.43 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 171.22 | 171.02 | -0.20 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 0.04675 | 30.27 | 31.24 | +0.97 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 0.3285 | 98.57 | 99.96 | +1.39 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 0.825 | 157.53 | 157.49 | -0.04 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 0.29175 | 93.47 | 93.53 | +0.06 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 133.36 | 133.68 | +0.31 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 178.31 | 179.12 | +0.81 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 0.09575 | 40.73 | 41.99 | +1.26 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 0.4265 | 107.63 | 109.03 | +1.40 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 0.925 | 157.86 | 158.07 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 0.34075 | 95.96 | 96.21 | +0.25 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 137.02 | 137.62 | +0.60 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 180.16 | 181.31 | +1.15 | 3 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.46325 | 0.16925 | 58.28 | 59.03 | +0.75 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.46325 | 0.575 | 123.33 | 123.99 | +0.66 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.46325 | 1.15 | 166.68 | 167.82 | +1.13 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.46325 | 0.41425 | 104.09 | 104.14 | +0.05 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 146.75 | 147.04 | +0.29 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.575 | 0.21825 | 64.82 | 65.06 | +0.25 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.575 | 0.675 | 128.04 | 128.09 | +0.05 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.575 | 1.35 | 169.51 | 169.93 | +0.42 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.575 | 0.46325 | 105.51 | 105.08 | -0.43 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 148.16 | 147.86 | -0.30 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 0.04675 | 14.66 | 15.49 | +0.83 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 0.3285 | 80.87 | 82.29 | +1.42 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 0.825 | 136.90 | 136.68 | -0.22 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 0.29175 | 76.00 | 76.06 | +0.05 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 114.20 | 114.41 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 155.95 | 156.64 | +0.70 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 0.09575 | 26.98 | 28.08 | +1.10 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 0.4265 | 91.92 | 93.29 | +1.36 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 0.925 | 139.52 | 139.58 | +0.05 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 0.34075 | 80.66 | 80.91 | +0.25 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 120.06 | 120.43 | +0.38 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 159.90 | 160.78 | +0.89 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.925 | 0.16925 | 45.64 | 46.19 | +0.56 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.925 | 0.575 | 108.80 | 109.29 | +0.49 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.925 | 1.15 | 149.37 | 150.37 | +1.00 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.925 | 0.41425 | 90.31 | 90.32 | +0.00 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 130.94 | 131.03 | +0.09 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.15 | 0.21825 | 56.60 | 56.36 | -0.24 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.15 | 0.675 | 117.93 | 117.64 | -0.29 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.15 | 1.35 | 156.62 | 156.82 | +0.21 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.15 | 0.46325 | 96.38 | 95.66 | -0.71 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 136.92 | 136.28 | -0.64 | 4 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 0.04675 | 12.57 | 13.12 | +0.56 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 0.3285 | 76.71 | 77.81 | +1.10 | 4 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 0.825 | 130.82 | 130.31 | -0.51 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 0.29175 | 71.95 | 71.60 | -0.35 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 109.20 | 109.13 | -0.07 | 4 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 148.62 | 149.03 | +0.41 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.028375 | 0.09575 | -19.13 | -19.31 | -0.18 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.028375 | 0.4265 | -120.86 | -122.47 | -1.61 | 3 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 0.028375 | 0.925 | -222.90 | -223.19 | -0.29 | 3 |
@@ -589,36 +637,41 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | -12.00 | -11.90 | +0.10 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -55.35 | -55.26 | +0.09 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -74.41 | -74.77 | -0.36 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.04675 | 0.1815 | 146.15 | 144.70 | -1.45 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.04675 | 0.675 | 324.02 | 323.24 | -0.78 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.04675 | 1.35 | 500.59 | 500.89 | +0.30 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.09575 | 0.3285 | 189.98 | 190.56 | +0.58 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.09575 | 0.825 | 350.91 | 350.18 | -0.74 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.4265 | 205.54 | 206.16 | +0.63 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.925 | 356.30 | 355.75 | -0.55 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.0835 | 57.95 | 56.97 | -0.98 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.575 | 243.60 | 243.72 | +0.12 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 1.15 | 400.46 | 401.09 | +0.62 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.1815 | 81.13 | 80.64 | -0.50 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.675 | 253.63 | 252.69 | -0.94 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 1.35 | 427.25 | 426.78 | -0.46 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.3285 | 124.08 | 124.07 | -0.01 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.825 | 280.90 | 280.05 | -0.85 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 139.94 | 140.44 | +0.49 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 287.91 | 287.71 | -0.21 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.675 | 0.0835 | -3.69 | -3.68 | +0.01 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 178.00 | 178.10 | +0.10 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.675 | 1.15 | 332.93 | 333.76 | +0.83 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.825 | 0.1815 | 25.03 | 26.21 | +1.18 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 194.31 | 194.82 | +0.52 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.825 | 1.35 | 366.39 | 367.43 | +1.03 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 74.49 | 75.39 | +0.90 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 229.04 | 229.21 | +0.17 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 96.04 | 95.89 | -0.15 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 242.50 | 241.62 | -0.89 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.35 | 0.0835 | -43.99 | -44.69 | -0.70 | 4 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 134.43 | 134.27 | -0.15 | 3 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.35 | 1.15 | 288.06 | 288.40 | +0.34 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.028375 | 0.1815 | 151.33 | 150.90 | -0.43 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.028375 | 0.675 | 329.72 | 330.21 | +0.48 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.028375 | 1.35 | 506.74 | 508.30 | +1.57 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.052875 | 0.3285 | 202.46 | 203.56 | +1.10 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.052875 | 0.825 | 364.49 | 364.67 | +0.19 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.089625 | 0.4265 | 226.87 | 228.47 | +1.60 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 379.01 | 379.41 | +0.40 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.114125 | 0.0835 | 81.68 | 81.11 | -0.57 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 269.70 | 270.64 | +0.94 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 427.58 | 429.27 | +1.69 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 111.11 | 111.10 | -0.01 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 285.92 | 285.82 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 460.35 | 460.75 | +0.40 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.61 | 159.32 | +0.72 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 317.31 | 316.87 | -0.44 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.4265 | 174.15 | 173.89 | -0.26 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.3285 | 0.925 | 323.56 | 322.31 | -1.25 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.0835 | 24.63 | 23.63 | -0.99 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 0.575 | 207.87 | 207.33 | -0.55 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.4265 | 1.15 | 363.71 | 363.62 | -0.09 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.1815 | 47.99 | 48.77 | +0.78 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 0.675 | 218.51 | 218.74 | +0.23 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.575 | 1.35 | 391.37 | 392.06 | +0.70 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.675 | 0.3285 | 95.12 | 95.69 | +0.57 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.675 | 0.825 | 250.46 | 250.33 | -0.13 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.825 | 0.4265 | 116.27 | 117.01 | +0.74 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.825 | 0.925 | 263.36 | 263.43 | +0.08 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.925 | 0.0835 | -23.60 | -23.24 | +0.36 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.925 | 0.575 | 156.80 | 157.29 | +0.49 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 0.925 | 1.15 | 311.09 | 312.30 | +1.20 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.15 | 0.1815 | 5.68 | 5.97 | +0.30 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.15 | 0.675 | 173.77 | 173.30 | -0.48 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.15 | 1.35 | 345.18 | 345.35 | +0.17 | 3 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.35 | 0.3285 | 52.80 | 52.77 | -0.03 | 4 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 1.35 | 0.825 | 206.31 | 205.55 | -0.76 | 3 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.028375 | 0.09575 | 75.52 | 75.82 | +0.30 | 6 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 134.38 | 135.28 | +0.90 | 4 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 177.51 | 177.83 | +0.32 | 4 |
@@ -870,111 +923,118 @@ Verdict: PASS
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.04675 | 13.82 | 14.43 | +0.60 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.3285 | 74.82 | 75.70 | +0.88 | 4 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 1.35 | 0.825 | 124.00 | 123.51 | -0.49 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -100.40 | -98.76 | +1.64 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -164.89 | -164.09 | +0.80 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.46325 | -249.13 | -248.98 | +0.15 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.925 | -365.57 | -365.27 | +0.30 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 1.425 | -465.63 | -464.84 | +0.79 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -107.36 | -105.87 | +1.49 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.29175 | -187.18 | -186.79 | +0.39 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.575 | -275.50 | -275.86 | -0.36 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.075 | -394.46 | -393.72 | +0.74 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -110.12 | -109.66 | +0.46 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.34075 | -199.06 | -199.57 | -0.52 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.675 | -298.10 | -299.40 | -1.30 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.175 | -413.23 | -413.56 | -0.33 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -76.78 | -75.90 | +0.88 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -129.67 | -129.41 | +0.26 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.41425 | -222.18 | -222.52 | -0.34 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.825 | -335.08 | -336.23 | -1.15 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 1.325 | -444.21 | -444.38 | -0.17 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -80.44 | -79.89 | +0.55 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -145.82 | -145.56 | +0.26 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.46325 | -235.13 | -235.60 | -0.48 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.925 | -358.79 | -359.94 | -1.15 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 1.425 | -465.98 | -466.42 | -0.44 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -90.58 | -90.34 | +0.25 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.29175 | -172.13 | -172.80 | -0.66 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.575 | -266.65 | -268.50 | -1.85 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.075 | -393.93 | -395.04 | -1.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -100.53 | -98.76 | +1.78 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -164.99 | -164.08 | +0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.46325 | -249.81 | -248.97 | +0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 0.7125 | -317.10 | -316.06 | +1.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.028375 | 1.175 | -418.39 | -417.26 | +1.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -107.40 | -105.86 | +1.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.29175 | -187.31 | -186.79 | +0.53 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.5375 | -266.49 | -265.45 | +1.04 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 0.825 | -339.48 | -338.75 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.052875 | 1.325 | -444.75 | -443.47 | +1.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -110.31 | -109.67 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.34075 | -199.17 | -199.55 | -0.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.5875 | -275.83 | -275.98 | -0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 0.925 | -359.41 | -359.86 | -0.45 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.089625 | 1.425 | -462.58 | -462.68 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -77.14 | -75.91 | +1.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -129.97 | -129.41 | +0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.41425 | -222.32 | -222.51 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 0.6625 | -294.94 | -295.19 | -0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.114125 | 1.075 | -392.66 | -392.98 | -0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -80.82 | -79.88 | +0.93 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -145.94 | -145.56 | +0.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.46325 | -235.40 | -235.59 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 0.7125 | -307.14 | -307.30 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.16925 | 1.175 | -415.09 | -415.57 | -0.48 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -90.76 | -90.34 | +0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.29175 | -172.16 | -172.80 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.5375 | -257.01 | -257.30 | -0.29 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 0.825 | -335.27 | -336.03 | -0.77 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.21825 | 1.325 | -447.92 | -448.47 | -0.54 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.114125 | -93.80 | -93.18 | +0.62 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.34075 | -185.28 | -185.80 | -0.52 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.675 | -294.29 | -296.05 | -1.76 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.175 | -418.64 | -419.38 | -0.74 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -57.88 | -56.87 | +1.01 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -110.56 | -109.91 | +0.65 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.41425 | -208.49 | -209.14 | -0.65 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.825 | -335.97 | -337.16 | -1.18 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.325 | -453.76 | -454.65 | -0.90 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.34075 | -185.36 | -185.78 | -0.42 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.5875 | -269.86 | -270.60 | -0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 0.925 | -360.68 | -361.38 | -0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.3285 | 1.425 | -471.90 | -472.39 | -0.49 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -57.88 | -56.87 | +1.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -110.62 | -109.90 | +0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.41425 | -208.59 | -209.14 | -0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 0.6625 | -291.34 | -292.09 | -0.75 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.4265 | 1.075 | -398.13 | -398.88 | -0.76 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.052875 | -58.73 | -57.75 | +0.97 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -123.58 | -123.08 | +0.50 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.46325 | -221.40 | -221.66 | -0.26 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.925 | -362.95 | -364.90 | -1.94 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.425 | -479.36 | -480.93 | -1.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.21825 | -123.73 | -123.08 | +0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.46325 | -221.48 | -221.65 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 0.7125 | -304.88 | -305.64 | -0.76 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.575 | 1.175 | -424.77 | -425.78 | -1.01 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.089625 | -67.77 | -67.13 | +0.64 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.29175 | -149.77 | -149.56 | +0.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.575 | -257.05 | -259.11 | -2.06 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.075 | -402.55 | -404.18 | -1.64 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -72.09 | -71.63 | +0.45 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.34075 | -164.87 | -164.70 | +0.16 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.675 | -287.94 | -289.62 | -1.68 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.175 | -429.34 | -430.99 | -1.64 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | -38.26 | -37.43 | +0.83 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -91.58 | -91.28 | +0.31 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.41425 | -191.86 | -191.94 | -0.08 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.825 | -334.38 | -335.68 | -1.30 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.325 | -466.89 | -468.51 | -1.61 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | -42.36 | -41.18 | +1.19 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -108.10 | -107.43 | +0.66 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.46325 | -208.14 | -207.70 | +0.44 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.925 | -363.15 | -364.14 | -0.98 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.425 | -493.59 | -495.57 | -1.98 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | -53.41 | -52.71 | +0.70 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.29175 | -136.33 | -135.88 | +0.44 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.575 | -247.46 | -248.78 | -1.32 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.075 | -406.18 | -407.09 | -0.90 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.09575 | -109.83 | -108.40 | +1.44 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.34075 | -178.15 | -177.55 | +0.59 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -231.09 | -230.90 | +0.18 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.35 | -283.67 | -283.94 | -0.27 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.16925 | -127.62 | -127.42 | +0.20 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.41425 | -186.98 | -186.38 | +0.60 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -242.23 | -241.90 | +0.34 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.21825 | -135.67 | -136.38 | -0.70 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.29175 | -149.84 | -149.56 | +0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.5375 | -245.40 | -245.84 | -0.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 0.825 | -336.25 | -337.92 | -1.67 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.675 | 1.325 | -461.75 | -462.54 | -0.79 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.114125 | -72.21 | -71.63 | +0.58 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.34075 | -164.95 | -164.70 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.5875 | -259.57 | -259.85 | -0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 0.925 | -364.24 | -365.58 | -1.33 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.825 | 1.425 | -488.17 | -488.99 | -0.82 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.028375 | -38.49 | -37.42 | +1.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.16925 | -91.85 | -91.27 | +0.59 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.41425 | -192.03 | -191.94 | +0.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 0.6625 | -283.59 | -283.73 | -0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 0.925 | 1.075 | -405.14 | -406.35 | -1.21 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.052875 | -42.73 | -41.19 | +1.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -108.43 | -107.44 | +0.99 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.46325 | -208.23 | -207.70 | +0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 0.7125 | -298.16 | -297.82 | +0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -432.56 | -433.49 | -0.93 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.089625 | -53.78 | -52.72 | +1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.29175 | -136.72 | -135.89 | +0.83 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.5375 | -235.01 | -234.77 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -332.50 | -333.20 | -0.70 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -472.25 | -473.30 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.09575 | -109.87 | -108.40 | +1.47 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.34075 | -178.19 | -177.55 | +0.64 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -231.10 | -230.90 | +0.20 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.028375 | 1.35 | -283.72 | -283.94 | -0.22 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.16925 | -127.64 | -127.42 | +0.22 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.41425 | -186.99 | -186.38 | +0.61 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -242.28 | -241.89 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.21825 | -135.68 | -136.38 | -0.69 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.46325 | -188.99 | -189.03 | -0.04 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -245.39 | -245.78 | -0.39 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.04675 | -78.06 | -77.93 | +0.12 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.29175 | -151.80 | -152.08 | -0.28 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -202.52 | -203.48 | -0.97 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.15 | -258.80 | -260.60 | -1.80 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.09575 | -90.79 | -90.42 | +0.37 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.34075 | -158.12 | -158.09 | +0.03 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -211.30 | -211.90 | -0.60 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -267.19 | -268.77 | -1.58 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.16925 | -111.33 | -111.82 | -0.49 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.41425 | -169.50 | -169.38 | +0.13 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -225.51 | -225.83 | -0.32 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.21825 | -122.07 | -122.09 | -0.01 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.46325 | -174.17 | -173.54 | +0.64 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -231.38 | -231.12 | +0.26 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.04675 | -66.19 | -65.67 | +0.53 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.29175 | -138.78 | -138.66 | +0.11 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -188.53 | -188.77 | -0.24 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -246.50 | -247.54 | -1.04 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.09575 | -84.16 | -82.86 | +1.30 | 7 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.34075 | -150.24 | -149.28 | +0.96 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -202.42 | -201.69 | +0.72 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.35 | -260.43 | -260.48 | -0.05 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.16925 | -110.37 | -109.85 | +0.53 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.41425 | -167.55 | -166.43 | +1.12 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -222.52 | -221.66 | +0.86 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -245.44 | -245.78 | -0.33 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.04675 | -78.07 | -77.93 | +0.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.29175 | -151.82 | -152.08 | -0.26 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -202.55 | -203.48 | -0.93 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.114125 | 1.15 | -258.84 | -260.60 | -1.76 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.09575 | -90.79 | -90.43 | +0.37 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.34075 | -158.13 | -158.09 | +0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -211.36 | -211.90 | -0.53 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -267.21 | -268.77 | -1.56 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.16925 | -111.34 | -111.82 | -0.48 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.41425 | -169.52 | -169.38 | +0.14 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -225.56 | -225.83 | -0.27 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.21825 | -122.10 | -122.09 | +0.01 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.46325 | -174.20 | -173.53 | +0.67 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -231.40 | -231.12 | +0.28 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.04675 | -66.22 | -65.67 | +0.55 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.29175 | -138.82 | -138.66 | +0.16 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -188.57 | -188.77 | -0.19 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -246.51 | -247.54 | -1.03 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.09575 | -84.19 | -82.86 | +1.33 | 7 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.34075 | -150.28 | -149.28 | +1.00 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -202.45 | -201.69 | +0.76 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.65 | 1.35 | -260.44 | -260.48 | -0.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.16925 | -110.39 | -109.85 | +0.55 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.41425 | -167.58 | -166.43 | +1.15 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -222.55 | -221.66 | +0.89 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.21825 | -132.20 | -132.35 | -0.15 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.46325 | -183.70 | -183.28 | +0.42 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -239.78 | -239.65 | +0.13 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.46325 | -183.71 | -183.28 | +0.43 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -239.80 | -239.65 | +0.14 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.04675 | -86.38 | -86.11 | +0.27 | 7 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.29175 | -157.91 | -158.00 | -0.09 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -207.06 | -207.43 | -0.37 | 6 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -264.36 | -265.41 | -1.05 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.29175 | -157.92 | -158.00 | -0.07 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -207.07 | -207.43 | -0.36 | 6 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -264.36 | -265.41 | -1.04 | 6 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.1815 | -191.13 | -190.30 | +0.83 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.675 | -344.11 | -343.95 | +0.16 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 0.028375 | 1.175 | -462.84 | -461.85 | +0.99 | 3 |
@@ -1153,51 +1213,51 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 0.3285 | 419.83 | 419.28 | -0.55 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 0.825 | 623.22 | 624.09 | +0.86 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.052875 | 1.325 | 793.58 | 793.83 | +0.25 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.114125 | 318.27 | 317.19 | -1.08 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.4265 | 448.42 | 447.37 | -1.05 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.925 | 647.32 | 647.71 | +0.39 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 1.425 | 811.44 | 811.33 | -0.12 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.028375 | 280.35 | 278.60 | -1.74 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.16925 | 332.86 | 331.63 | -1.22 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.575 | 503.06 | 502.85 | -0.20 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 1.075 | 692.62 | 692.63 | +0.02 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.052875 | 278.78 | 277.66 | -1.12 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.21825 | 343.43 | 342.66 | -0.77 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.675 | 534.89 | 535.27 | +0.39 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 1.175 | 716.63 | 716.90 | +0.27 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.089625 | 286.53 | 285.99 | -0.54 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.3285 | 384.59 | 383.88 | -0.71 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.825 | 588.46 | 589.26 | +0.79 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 1.325 | 759.46 | 759.66 | +0.19 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.114125 | 289.10 | 288.78 | -0.33 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.4265 | 419.47 | 419.04 | -0.42 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.114125 | 318.21 | 317.19 | -1.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.4265 | 448.37 | 447.37 | -1.00 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 0.925 | 647.30 | 647.71 | +0.41 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.089625 | 1.425 | 811.38 | 811.33 | -0.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.028375 | 280.20 | 278.60 | -1.60 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.16925 | 332.74 | 331.64 | -1.11 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 0.575 | 502.93 | 502.86 | -0.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.114125 | 1.075 | 692.56 | 692.64 | +0.07 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.052875 | 278.64 | 277.66 | -0.98 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.21825 | 343.32 | 342.66 | -0.66 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 0.675 | 534.74 | 535.27 | +0.53 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.150875 | 1.175 | 716.51 | 716.91 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.089625 | 286.54 | 286.00 | -0.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.3285 | 384.54 | 383.89 | -0.65 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 0.825 | 588.42 | 589.25 | +0.84 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.175375 | 1.325 | 759.39 | 759.65 | +0.26 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.114125 | 289.12 | 288.78 | -0.35 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.4265 | 419.45 | 419.04 | -0.41 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 0.925 | 618.70 | 619.67 | +0.96 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.212125 | 1.425 | 783.38 | 783.81 | +0.43 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.028375 | 254.85 | 253.83 | -1.02 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.16925 | 307.35 | 306.86 | -0.49 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.028375 | 254.83 | 253.83 | -1.00 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.16925 | 307.31 | 306.87 | -0.45 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 0.575 | 477.76 | 478.30 | +0.54 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.236625 | 1.075 | 667.63 | 668.25 | +0.62 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 255.49 | 254.26 | -1.23 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 320.09 | 319.28 | -0.81 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 255.40 | 254.27 | -1.13 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 320.01 | 319.28 | -0.73 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 0.675 | 511.59 | 511.99 | +0.41 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.29175 | 1.175 | 693.64 | 693.92 | +0.28 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 262.52 | 261.77 | -0.75 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 360.43 | 359.68 | -0.75 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 262.48 | 261.77 | -0.71 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 360.39 | 359.68 | -0.71 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 0.825 | 564.31 | 565.02 | +0.71 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.34075 | 1.325 | 735.79 | 735.95 | +0.16 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 264.03 | 263.55 | -0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 264.01 | 263.55 | -0.46 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.4265 | 394.25 | 393.80 | -0.44 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 0.925 | 593.46 | 594.31 | +0.84 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.41425 | 1.425 | 758.79 | 759.07 | +0.28 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 229.14 | 228.04 | -1.09 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 229.09 | 228.04 | -1.05 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.16925 | 281.60 | 281.05 | -0.55 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 0.575 | 451.90 | 452.39 | +0.50 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.46325 | 1.075 | 641.82 | 642.30 | +0.48 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 228.87 | 227.33 | -1.54 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 228.77 | 227.34 | -1.43 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.21825 | 293.51 | 292.38 | -1.13 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 0.675 | 484.76 | 484.82 | +0.06 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.575 | 1.175 | 666.93 | 666.85 | -0.08 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 235.33 | 234.28 | -1.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 235.28 | 234.29 | -1.00 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.3285 | 333.40 | 332.35 | -1.05 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 0.825 | 536.84 | 537.19 | +0.34 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 0.675 | 1.325 | 708.63 | 708.49 | -0.14 | 4 |
@@ -1225,82 +1285,82 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.16925 | 244.87 | 244.29 | -0.58 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 0.575 | 414.70 | 415.25 | +0.55 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 1.425 | 1.075 | 603.42 | 603.75 | +0.34 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.09575 | 194.89 | 195.10 | +0.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.34075 | 268.23 | 268.83 | +0.59 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.675 | 335.00 | 336.21 | +1.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 1.175 | 399.96 | 400.57 | +0.61 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.16925 | 208.98 | 209.58 | +0.61 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.41425 | 276.14 | 276.36 | +0.22 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.825 | 347.90 | 348.72 | +0.83 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 1.325 | 404.52 | 404.82 | +0.30 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.21825 | 210.72 | 210.26 | -0.46 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.46325 | 273.41 | 272.93 | -0.48 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.925 | 347.73 | 348.01 | +0.28 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 1.425 | 399.60 | 399.38 | -0.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.04675 | 146.17 | 145.41 | -0.76 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.29175 | 224.06 | 223.77 | -0.29 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.575 | 286.37 | 286.92 | +0.56 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 1.075 | 357.77 | 357.84 | +0.06 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.09575 | 150.83 | 149.11 | -1.72 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.34075 | 224.67 | 223.57 | -1.09 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.675 | 290.82 | 290.28 | -0.54 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 1.175 | 355.09 | 354.14 | -0.95 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.16925 | 166.72 | 165.72 | -1.00 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.41425 | 233.35 | 232.28 | -1.07 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.825 | 304.16 | 303.41 | -0.75 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 1.325 | 359.72 | 358.65 | -1.06 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.21825 | 172.79 | 172.51 | -0.28 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.46325 | 233.62 | 233.38 | -0.24 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.925 | 306.06 | 306.13 | +0.07 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 356.65 | 356.26 | -0.39 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.04675 | 113.21 | 112.60 | -0.61 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.29175 | 189.58 | 189.34 | -0.24 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.575 | 249.21 | 249.81 | +0.60 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 318.14 | 318.10 | -0.03 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.09575 | 126.30 | 126.00 | -0.30 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.34075 | 197.47 | 197.59 | +0.12 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.675 | 260.17 | 260.76 | +0.59 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 1.175 | 321.94 | 322.15 | +0.21 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.16925 | 148.53 | 148.85 | +0.32 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.41425 | 212.00 | 211.95 | -0.05 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.825 | 279.22 | 279.42 | +0.20 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 1.325 | 332.51 | 332.62 | +0.11 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.21825 | 161.96 | 161.86 | -0.10 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.46325 | 219.59 | 219.04 | -0.55 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.925 | 288.19 | 287.67 | -0.51 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 1.425 | 336.24 | 335.61 | -0.63 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.04675 | 106.90 | 106.43 | -0.46 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.29175 | 181.56 | 181.38 | -0.18 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.575 | 237.73 | 237.95 | +0.22 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 1.075 | 302.61 | 302.13 | -0.48 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.09575 | 125.26 | 125.08 | -0.18 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.34075 | 194.34 | 194.51 | +0.17 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.675 | 253.34 | 253.90 | +0.56 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 1.175 | 311.18 | 311.19 | +0.01 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.16925 | 150.68 | 151.15 | +0.47 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.41425 | 211.80 | 211.82 | +0.02 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.825 | 274.86 | 275.11 | +0.25 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 1.325 | 324.84 | 324.71 | -0.13 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.21825 | 171.77 | 171.71 | -0.06 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.46325 | 227.38 | 226.81 | -0.57 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.925 | 291.85 | 291.45 | -0.40 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.09575 | 194.78 | 195.10 | +0.32 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.34075 | 268.10 | 268.83 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 0.675 | 334.96 | 336.21 | +1.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.028375 | 1.175 | 399.94 | 400.57 | +0.63 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.16925 | 208.73 | 209.58 | +0.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.41425 | 275.82 | 276.36 | +0.54 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 0.825 | 347.87 | 348.72 | +0.85 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.052875 | 1.325 | 404.47 | 404.82 | +0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.21825 | 210.45 | 210.27 | -0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.46325 | 273.07 | 272.93 | -0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 0.925 | 347.67 | 348.02 | +0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.089625 | 1.425 | 399.48 | 399.38 | -0.10 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.04675 | 146.04 | 145.41 | -0.63 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.29175 | 223.93 | 223.77 | -0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 0.575 | 286.26 | 286.92 | +0.66 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.114125 | 1.075 | 357.73 | 357.84 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.09575 | 150.78 | 149.11 | -1.67 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.34075 | 224.63 | 223.57 | -1.06 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 0.675 | 290.74 | 290.28 | -0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.16925 | 1.175 | 355.00 | 354.14 | -0.86 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.16925 | 166.56 | 165.72 | -0.84 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.41425 | 233.34 | 232.28 | -1.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 0.825 | 303.97 | 303.41 | -0.56 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.21825 | 1.325 | 359.55 | 358.66 | -0.89 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.21825 | 172.53 | 172.51 | -0.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.46325 | 233.56 | 233.38 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 0.925 | 305.97 | 306.13 | +0.16 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 356.52 | 356.26 | -0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.04675 | 113.00 | 112.60 | -0.40 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.29175 | 189.41 | 189.34 | -0.07 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 0.575 | 249.08 | 249.81 | +0.73 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 318.10 | 318.11 | +0.01 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.09575 | 126.13 | 126.01 | -0.13 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.34075 | 197.42 | 197.59 | +0.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 0.675 | 260.09 | 260.76 | +0.67 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.41425 | 1.175 | 321.91 | 322.15 | +0.24 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.16925 | 148.40 | 148.85 | +0.45 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.41425 | 211.96 | 211.95 | -0.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 0.825 | 279.15 | 279.42 | +0.27 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.46325 | 1.325 | 332.49 | 332.63 | +0.13 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.21825 | 161.85 | 161.86 | +0.01 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.46325 | 219.54 | 219.04 | -0.50 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 0.925 | 288.16 | 287.67 | -0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.575 | 1.425 | 336.22 | 335.61 | -0.60 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.04675 | 106.82 | 106.44 | -0.38 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.29175 | 181.46 | 181.38 | -0.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 0.575 | 237.69 | 237.95 | +0.26 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.675 | 1.075 | 302.60 | 302.13 | -0.46 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.09575 | 125.21 | 125.08 | -0.12 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.34075 | 194.24 | 194.51 | +0.27 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 0.675 | 253.30 | 253.90 | +0.59 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.825 | 1.175 | 311.16 | 311.19 | +0.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.16925 | 150.65 | 151.15 | +0.50 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.41425 | 211.72 | 211.82 | +0.10 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 0.825 | 274.81 | 275.11 | +0.30 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 0.925 | 1.325 | 324.82 | 324.71 | -0.11 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.21825 | 171.75 | 171.71 | -0.04 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.46325 | 227.32 | 226.81 | -0.51 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 0.925 | 291.83 | 291.45 | -0.38 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.15 | 1.425 | 336.99 | 336.19 | -0.80 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.04675 | 124.57 | 124.07 | -0.50 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.29175 | 197.99 | 197.80 | -0.19 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.575 | 252.02 | 252.17 | +0.15 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.04675 | 124.54 | 124.07 | -0.48 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.29175 | 197.94 | 197.80 | -0.14 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 0.575 | 251.99 | 252.17 | +0.18 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 1.35 | 1.075 | 313.24 | 312.74 | -0.51 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.028375 | 0.353 | 543.54 | 543.57 | +0.04 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.028375 | 1.175 | 829.41 | 829.65 | +0.24 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.052875 | 0.65 | 640.04 | 640.90 | +0.86 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.052875 | 1.325 | 866.49 | 866.61 | +0.12 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 0.85 | 697.64 | 698.41 | +0.77 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 1.425 | 883.91 | 883.56 | -0.35 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 0.157 | 442.06 | 442.34 | +0.28 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 1.075 | 767.27 | 766.98 | -0.30 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 0.353 | 500.99 | 499.89 | -1.10 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.175 | 787.33 | 786.43 | -0.89 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.65 | 598.42 | 598.39 | -0.03 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 1.325 | 825.43 | 824.69 | -0.75 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 0.85 | 697.59 | 698.41 | +0.82 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.089625 | 1.425 | 883.86 | 883.56 | -0.29 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 0.157 | 441.95 | 442.34 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.114125 | 1.075 | 767.15 | 766.98 | -0.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 0.353 | 500.87 | 499.89 | -0.99 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.175 | 787.19 | 786.43 | -0.76 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.65 | 598.37 | 598.39 | +0.02 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.21825 | 1.325 | 825.37 | 824.69 | -0.69 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.3285 | 0.85 | 654.61 | 654.53 | -0.08 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.3285 | 1.425 | 841.67 | 840.48 | -1.19 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.4265 | 0.157 | 395.97 | 395.61 | -0.36 | 4 |
@@ -1314,37 +1374,37 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.157 | 365.36 | 366.00 | +0.63 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 0.925 | 1.075 | 691.45 | 691.62 | +0.17 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.15 | 0.353 | 431.47 | 430.33 | -1.15 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.175 | 718.78 | 718.05 | -0.74 | 4 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.65 | 535.05 | 534.71 | -0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.175 | 718.77 | 718.05 | -0.72 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.65 | 535.01 | 534.70 | -0.31 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 1.35 | 1.325 | 763.10 | 762.39 | -0.70 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.09575 | 317.26 | 318.70 | +1.43 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.4265 | 386.48 | 387.09 | +0.61 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.4265 | 386.44 | 387.09 | +0.65 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.028375 | 0.925 | 466.56 | 467.29 | +0.73 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 0.16925 | 324.46 | 324.55 | +0.09 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 0.16925 | 324.37 | 324.54 | +0.17 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 0.575 | 403.55 | 404.36 | +0.82 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.052875 | 1.15 | 482.84 | 484.64 | +1.80 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 0.21825 | 321.29 | 320.79 | -0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 0.21825 | 321.08 | 320.79 | -0.29 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 0.675 | 406.34 | 406.63 | +0.29 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.089625 | 1.35 | 490.86 | 491.99 | +1.13 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.04675 | 273.33 | 274.79 | +1.46 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.3285 | 335.44 | 335.32 | -0.12 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.3285 | 335.35 | 335.32 | -0.03 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.114125 | 0.825 | 420.96 | 421.00 | +0.04 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.09575 | 275.65 | 276.42 | +0.77 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.4265 | 344.37 | 344.63 | +0.25 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.4265 | 344.49 | 344.63 | +0.13 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.150875 | 0.925 | 424.33 | 424.47 | +0.14 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 0.16925 | 287.16 | 286.79 | -0.37 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 0.575 | 365.46 | 366.18 | +0.72 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 0.575 | 365.75 | 366.19 | +0.44 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.175375 | 1.15 | 445.13 | 446.46 | +1.33 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.21825 | 290.35 | 290.13 | -0.22 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.675 | 374.90 | 375.54 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.21825 | 290.28 | 290.13 | -0.15 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 0.675 | 375.02 | 375.53 | +0.52 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.212125 | 1.35 | 459.42 | 460.79 | +1.37 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.04675 | 246.47 | 248.18 | +1.72 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.3285 | 308.69 | 308.91 | +0.22 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.3285 | 308.58 | 308.91 | +0.32 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.236625 | 0.825 | 393.51 | 393.90 | +0.39 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 252.53 | 253.00 | +0.47 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 321.46 | 321.27 | -0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 321.39 | 321.26 | -0.13 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 400.12 | 400.10 | -0.02 | 3 |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 264.80 | 264.15 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 264.77 | 264.16 | -0.61 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 343.01 | 343.24 | +0.23 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 421.24 | 422.34 | +1.11 | 3 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 269.61 | 269.34 | -0.27 | 3 |
@@ -1372,6 +1432,109 @@ Verdict: PASS
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.575 | 349.69 | 349.78 | +0.10 | 4 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 1.35 | 1.15 | 424.18 | 424.98 | +0.80 | 4 |
 
+## Points of withheld tables
+
+| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.028375 | 0.1815 | 382.07 | 381.34 | -0.73 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.028375 | 0.675 | 550.45 | 550.79 | +0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.028375 | 1.35 | 750.89 | 752.45 | +1.55 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.052875 | 0.3285 | 421.69 | 421.08 | -0.61 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.052875 | 0.825 | 589.52 | 590.04 | +0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.089625 | 0.4265 | 442.61 | 441.52 | -1.10 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.089625 | 0.925 | 607.76 | 607.71 | -0.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.114125 | 0.0835 | 319.61 | 319.11 | -0.50 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.114125 | 0.575 | 486.10 | 485.71 | -0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.114125 | 1.15 | 665.36 | 666.57 | +1.21 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.16925 | 0.1815 | 339.08 | 337.17 | -1.91 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.16925 | 0.675 | 507.70 | 506.91 | -0.79 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.16925 | 1.35 | 708.72 | 709.24 | +0.51 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.3285 | 379.45 | 377.93 | -1.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.825 | 547.61 | 547.22 | -0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.3285 | 0.4265 | 398.76 | 396.88 | -1.88 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.3285 | 0.925 | 564.34 | 563.41 | -0.93 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.4265 | 0.0835 | 272.68 | 271.58 | -1.09 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.4265 | 0.575 | 439.34 | 438.31 | -1.03 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.4265 | 1.15 | 619.53 | 620.07 | +0.53 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.1815 | 291.80 | 290.42 | -1.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.675 | 460.60 | 460.32 | -0.28 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.575 | 1.35 | 663.19 | 664.25 | +1.06 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.3285 | 334.84 | 333.66 | -1.18 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.825 | 503.26 | 503.27 | +0.01 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.4265 | 361.99 | 360.13 | -1.86 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.925 | 526.86 | 527.07 | +0.21 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.0835 | 241.80 | 241.01 | -0.79 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.575 | 409.90 | 407.81 | -2.08 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 0.925 | 1.15 | 588.68 | 590.25 | +1.57 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.1815 | 275.08 | 269.51 | -5.58 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.675 | 443.38 | 438.63 | -4.75 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.15 | 1.35 | 639.68 | 640.20 | +0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.35 | 0.3285 | 335.06 | 336.80 | +1.73 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 1.35 | 0.825 | 490.18 | 485.24 | -4.93 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.028375 | 0.1815 | 429.04 | 435.57 | +6.53 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.028375 | 0.5875 | 480.89 | 478.44 | -2.44 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.028375 | 0.925 | 555.51 | 556.48 | +0.97 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.028375 | 1.425 | 645.66 | 646.13 | +0.46 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.052875 | 0.3285 | 445.63 | 446.80 | +1.17 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.052875 | 0.6625 | 483.75 | 484.01 | +0.26 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.052875 | 1.075 | 575.62 | 576.25 | +0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.089625 | 0.4265 | 442.73 | 443.25 | +0.52 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.089625 | 0.7125 | 483.06 | 482.76 | -0.30 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.089625 | 1.175 | 580.29 | 580.36 | +0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.114125 | 0.0835 | 373.79 | 381.52 | +7.73 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.114125 | 0.5375 | 445.69 | 444.47 | -1.22 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.114125 | 0.825 | 501.38 | 501.88 | +0.50 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.114125 | 1.325 | 597.85 | 597.74 | -0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.150875 | 0.1815 | 389.32 | 395.79 | +6.47 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.150875 | 0.5875 | 439.54 | 438.34 | -1.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.150875 | 0.925 | 513.19 | 513.88 | +0.69 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.150875 | 1.425 | 603.08 | 603.28 | +0.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.3285 | 410.52 | 411.76 | +1.24 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.6625 | 446.17 | 446.17 | -0.00 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.175375 | 1.075 | 537.81 | 538.27 | +0.47 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.4265 | 413.88 | 414.99 | +1.11 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.7125 | 451.77 | 451.92 | +0.14 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.212125 | 1.175 | 548.67 | 549.22 | +0.55 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.236625 | 0.0835 | 348.75 | 357.09 | +8.33 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.236625 | 0.5375 | 419.88 | 419.94 | +0.05 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.236625 | 0.825 | 473.92 | 474.80 | +0.88 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.236625 | 1.325 | 569.85 | 570.23 | +0.38 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.1815 | 366.33 | 372.77 | +6.44 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.5875 | 415.84 | 415.25 | -0.59 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.925 | 488.64 | 489.00 | +0.36 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.425 | 577.81 | 577.73 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.3285 | 386.63 | 387.83 | +1.19 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.6625 | 422.45 | 422.16 | -0.28 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.34075 | 1.075 | 513.04 | 513.22 | +0.18 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.4265 | 389.04 | 390.05 | +1.01 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.7125 | 428.94 | 428.87 | -0.07 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.41425 | 1.175 | 524.32 | 524.69 | +0.37 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.0835 | 323.44 | 331.77 | +8.33 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.5375 | 395.65 | 394.44 | -1.21 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.825 | 451.65 | 452.21 | +0.57 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.325 | 545.90 | 546.08 | +0.19 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.1815 | 340.27 | 346.42 | +6.15 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.5875 | 395.31 | 388.90 | -6.41 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.925 | 468.94 | 468.74 | -0.20 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.425 | 556.18 | 555.53 | -0.65 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.3285 | 360.04 | 360.92 | +0.88 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.6625 | 407.85 | 407.32 | -0.52 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.675 | 1.075 | 495.61 | 495.27 | -0.34 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.4265 | 363.08 | 363.24 | +0.16 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.7125 | 419.94 | 419.59 | -0.34 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.825 | 1.175 | 511.56 | 511.67 | +0.11 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.0835 | 297.29 | 305.43 | +8.15 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.5375 | 378.04 | 375.97 | -2.08 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.825 | 445.89 | 446.28 | +0.39 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 0.925 | 1.325 | 536.16 | 536.20 | +0.05 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.15 | 0.1815 | 316.90 | 322.38 | +5.48 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.15 | 0.5875 | 396.71 | 396.31 | -0.40 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.15 | 0.925 | 472.44 | 472.22 | -0.22 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.15 | 1.425 | 555.54 | 554.90 | -0.64 | 3 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.3285 | 346.88 | 340.38 | -6.50 | 5 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.6625 | 423.50 | 423.05 | -0.45 | 4 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 1.35 | 1.075 | 507.09 | 506.65 | -0.44 | 4 |
+
 ## Runs of each table
 
 Decks of the unseen points and of the shared nominal runs of their rows.
@@ -1382,24 +1545,24 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | unseen | 252 | 0 | 252 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | nominal | 32 | 0 | 32 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | unseen | 277 | 0 | 277 | 0 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | unseen | 168 | 0 | 168 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | unseen | 216 | 0 | 216 | 0 |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | unseen | 203 | 0 | 203 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 147 | 0 | 147 | 0 |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | unseen | 228 | 0 | 228 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | unseen | 274 | 0 | 274 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | unseen | 252 | 0 | 252 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 178 | 0 | 178 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | unseen | 207 | 0 | 207 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | unseen | 127 | 0 | 127 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | nominal | 24 | 0 | 24 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_rise | unseen | 187 | 0 | 187 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 24 | 0 | 24 | 0 |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 111 | 0 | 111 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | unseen | 129 | 0 | 129 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | unseen | 181 | 0 | 181 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | nominal | 32 | 0 | 32 | 0 |
@@ -1411,7 +1574,7 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | nominal | 32 | 0 | 32 | 0 |
 | sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | unseen | 175 | 0 | 175 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | unseen | 378 | 0 | 378 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | unseen | 420 | 0 | 420 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | unseen | 480 | 0 | 480 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | nominal | 48 | 0 | 48 | 0 |
@@ -1430,3 +1593,7 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | unseen | 277 | 0 | 277 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | nominal | 72 | 0 | 72 | 0 |
 | sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | unseen | 371 | 0 | 371 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | unseen | 486 | 0 | 486 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | nominal | 72 | 0 | 72 | 0 |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | unseen | 883 | 0 | 883 | 0 |

@@ -3,7 +3,7 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_150C_1v60
 
-Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`.
+Characterisation run: commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,10 +27,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 48 | 0 | 0 | 0 | 0 | 64 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 70 | 0 | 0 | 0 | 0 | 115 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 36 | 0 | 0 | 0 | 0 | 53 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 36 | 0 | 0 | 0 | 0 | 48 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 636 | 0 | 257 | 0 | 0 | 1090 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 976 | 0 | 393 | 0 | 0 | 1626 |
+| D | hold | rise | refined | 36 | 0 | 0 | 0 | 0 | 466 | 0 | 185 | 0 | 0 | 802 |
+| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1793 | 0 | 639 | 18 | 0 | 2214 |
 
 Delay tables:
 
@@ -56,10 +56,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 95 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 42 | 0 | 0 | 0 | 0 | 56 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 54 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 36 | 0 | 0 | 0 | 0 | 49 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 768 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 785 | 0 | 299 | 5 | 0 | 1194 |
+| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 538 | 0 | 221 | 0 | 0 | 946 |
+| D | hold | fall | refined | 36 | 0 | 0 | 0 | 0 | 462 | 0 | 185 | 0 | 0 | 802 |
 
 Delay tables:
 

@@ -5,8 +5,8 @@
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_150C_1v60.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,46 +15,83 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 25 | +1.83 | 0.4265 | 0.157 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 56 | +1.74 | 0.675 | 0.028375 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.47 | 0.65 | 0.925 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | +1.61 | 1.325 | 0.85 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 35 | +1.56 | 0.04675 | 0.1815 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 25 | +1.26 | 1.15 | 0.1815 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.47 | 0.65 | 0.21825 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 30 | -1.15 | 0.34075 | 0.157 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 35 | +1.68 | 0.04675 | 0.353 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.13 | 0.46325 | 0.3285 | pass |
 
 Verdict: PASS
+
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+None.
 
 ## Points
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.0835 | 0.353 | -138.82 | -137.74 | +1.08 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.0835 | 0.925 | -318.30 | -317.73 | +0.57 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.0835 | 1.425 | -442.12 | -440.77 | +1.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.1815 | 0.575 | -186.63 | -185.97 | +0.65 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.1815 | 1.075 | -333.80 | -332.71 | +1.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.052875 | -44.53 | -43.62 | +0.91 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -101.05 | -100.84 | +0.22 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -253.82 | -254.70 | -0.88 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -392.05 | -392.51 | -0.45 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -43.30 | -42.71 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -125.51 | -125.88 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -285.45 | -286.22 | -0.77 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -414.85 | -415.09 | -0.24 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | -32.74 | -32.27 | +0.47 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -139.60 | -139.55 | +0.05 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -294.82 | -295.38 | -0.56 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -420.19 | -420.43 | -0.24 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.028375 | 5.96 | 7.04 | +1.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.16925 | -39.47 | -39.03 | +0.44 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -176.42 | -176.75 | -0.33 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -323.90 | -324.16 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.052875 | 24.74 | 26.24 | +1.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.21825 | -31.06 | -30.08 | +0.98 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -183.05 | -182.68 | +0.37 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -325.76 | -325.48 | +0.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.157 | 10.91 | 12.74 | +1.83 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 35.03 | 36.15 | +1.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -46.97 | -46.20 | +0.77 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -207.55 | -207.23 | +0.32 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -342.90 | -342.77 | +0.13 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.353 | -24.95 | -24.98 | -0.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 56.81 | 57.75 | +0.94 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -50.19 | -49.69 | +0.50 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -207.53 | -207.30 | +0.23 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -339.18 | -339.31 | -0.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.028375 | 104.38 | 106.12 | +1.74 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 55.77 | 56.49 | +0.72 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -81.24 | -81.02 | +0.22 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -231.89 | -231.60 | +0.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.052875 | 122.21 | 123.40 | +1.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 63.82 | 64.21 | +0.39 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -88.58 | -88.67 | -0.09 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -234.13 | -234.28 | -0.15 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.157 | 101.28 | 101.56 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 125.33 | 125.96 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 41.34 | 41.45 | +0.11 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -119.75 | -120.06 | -0.31 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -258.18 | -258.35 | -0.18 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.353 | 64.61 | 64.88 | +0.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.925 | -118.93 | -118.36 | +0.57 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 1.425 | -253.39 | -252.59 | +0.80 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | 15.13 | 15.74 | +0.62 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -136.25 | -135.83 | +0.42 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 138.51 | 139.02 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.4265 | 29.70 | 29.68 | -0.02 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.925 | -128.06 | -128.46 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.425 | -262.33 | -262.52 | -0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.028375 | 181.69 | 183.16 | +1.47 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 132.42 | 132.74 | +0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.575 | -6.13 | -6.31 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.075 | -157.45 | -157.69 | -0.25 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.052875 | 193.19 | 194.23 | +1.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 134.32 | 134.57 | +0.25 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.675 | -19.27 | -19.58 | -0.31 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.175 | -165.72 | -166.01 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 192.79 | 193.22 | +0.43 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 108.21 | 108.02 | -0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.825 | -53.72 | -54.28 | -0.55 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.325 | -193.27 | -193.46 | -0.19 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.1815 | -128.49 | -128.03 | +0.46 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.675 | -238.19 | -237.60 | +0.59 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -334.67 | -335.33 | -0.66 | 4 |
@@ -224,36 +261,41 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | 36.92 | 37.29 | +0.37 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -32.62 | -32.76 | -0.14 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -90.53 | -91.05 | -0.52 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.0835 | 0.353 | 297.35 | 297.67 | +0.32 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.0835 | 0.925 | 471.13 | 471.42 | +0.29 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.0835 | 1.425 | 598.69 | 599.35 | +0.66 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.1815 | 0.575 | 335.62 | 334.48 | -1.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.1815 | 1.075 | 478.32 | 477.60 | -0.73 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.675 | 330.77 | 331.32 | +0.55 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 1.175 | 468.70 | 468.81 | +0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.157 | 149.30 | 148.16 | -1.15 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.825 | 360.67 | 360.85 | +0.18 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.325 | 491.36 | 491.54 | +0.18 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.353 | 196.34 | 197.09 | +0.75 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.925 | 368.80 | 369.04 | +0.24 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.425 | 494.61 | 494.95 | +0.34 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.575 | 256.36 | 256.88 | +0.52 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 1.075 | 396.33 | 396.72 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.675 | 262.26 | 262.12 | -0.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 1.175 | 396.85 | 396.51 | -0.34 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.157 | 76.88 | 75.92 | -0.96 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.825 | 284.55 | 284.22 | -0.34 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.325 | 412.40 | 411.94 | -0.46 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.353 | 114.73 | 115.85 | +1.12 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.925 | 283.38 | 283.40 | +0.02 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.425 | 406.58 | 406.55 | -0.04 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.575 | 168.42 | 168.89 | +0.47 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.075 | 304.91 | 305.07 | +0.16 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.675 | 164.09 | 163.41 | -0.68 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.175 | 295.23 | 294.38 | -0.85 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.157 | -25.64 | -26.21 | -0.57 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.825 | 177.55 | 176.63 | -0.92 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.325 | 302.09 | 301.38 | -0.71 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.353 | 309.40 | 311.08 | +1.68 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.925 | 483.19 | 484.37 | +1.18 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 1.425 | 610.96 | 611.88 | +0.92 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 0.575 | 363.72 | 364.94 | +1.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 1.075 | 506.62 | 507.69 | +1.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 369.01 | 369.10 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.175 | 507.81 | 507.90 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.157 | 184.44 | 182.83 | -1.60 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 397.01 | 396.95 | -0.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 1.325 | 529.03 | 528.98 | -0.05 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.353 | 228.10 | 228.85 | +0.75 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 402.43 | 402.55 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 1.425 | 529.58 | 529.65 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 286.77 | 287.41 | +0.64 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.075 | 428.58 | 428.74 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 298.00 | 298.56 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.175 | 434.25 | 434.62 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.157 | 119.43 | 118.71 | -0.72 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.825 | 329.16 | 329.53 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 1.325 | 458.59 | 458.97 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.353 | 161.55 | 161.82 | +0.26 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 332.13 | 331.71 | -0.43 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 1.425 | 456.92 | 456.27 | -0.65 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 212.71 | 212.61 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.075 | 350.85 | 350.46 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 214.42 | 214.73 | +0.31 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.175 | 347.30 | 347.39 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.157 | 33.69 | 33.74 | +0.04 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 239.44 | 239.58 | +0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.325 | 365.83 | 366.02 | +0.19 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.353 | 65.45 | 66.05 | +0.60 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 232.08 | 231.14 | -0.94 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.425 | 353.90 | 353.00 | -0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 107.74 | 107.13 | -0.61 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.075 | 241.99 | 241.15 | -0.83 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.09575 | 158.48 | 158.23 | -0.25 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.4265 | 228.84 | 228.65 | -0.19 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.925 | 303.47 | 303.26 | -0.21 | 3 |
@@ -303,8 +345,8 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 20 | 0 | 20 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 75 | 0 | 75 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 142 | 0 | 142 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
@@ -315,7 +357,7 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 75 | 0 | 75 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 90 | 0 | 90 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 24 | 0 | 24 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 90 | 0 | 90 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 28 | 0 | 28 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 105 | 0 | 105 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 129 | 0 | 129 | 0 |

@@ -3,7 +3,11 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_n55C_1v60
 
-Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`.
+Characterisation runs:
+
+- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`
+
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -27,10 +31,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 42 | 0 | 0 | 0 | 0 | 65 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 48 | 0 | 0 | 0 | 0 | 67 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 36 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 80 | 0 | 0 | 0 | 0 | 109 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 42 | 0 | 0 | 0 | 0 | 557 | 0 | 221 | 0 | 0 | 946 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 887 | 0 | 335 | 5 | 0 | 1338 |
+| D | hold | rise | refined | 36 | 0 | 0 | 0 | 0 | 476 | 0 | 185 | 0 | 0 | 802 |
+| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1376 | 0 | 564 | 0 | 0 | 2184 |
 
 Delay tables:
 
@@ -56,15 +60,121 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 49 | 0 | 0 | 0 | 0 | 67 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 86 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 57 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 80 | 0 | 0 | 0 | 0 | 97 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 49 | 0 | 0 | 0 | 0 | 646 | 0 | 264 | 0 | 0 | 1116 |
+| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 853 | 0 | 350 | 0 | 0 | 1456 |
+| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 542 | 0 | 221 | 0 | 0 | 946 |
+| D | hold | fall | refined | 80 | 0 | 0 | 0 | 0 | 1070 | 0 | 457 | 0 | 0 | 1874 |
 
 Delay tables:
 
 - CLK to Q: SET_B high, the only state in which the clock sets Q
 - SET_B to Q (preset): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hdll__sdfrtp_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 374.78 | 216.35 | 158.43 | 575.91 | 5.03 |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | 526.20 | 452.53 | 73.67 | 953.81 | 5.02 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 956.41 | 867.68 | 88.73 | 657.85 | 4.96 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1217.52 | 1137.90 | 79.62 | 1033.08 | 5.04 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -151.57 | -167.61 | 16.04 | 657.92 | 4.97 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -404.67 | -426.02 | 21.35 | 1032.38 | 4.97 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.19 | -718.74 | 579.55 | 575.02 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | -577.56 | -1021.86 | 444.30 | 953.21 | 4.99 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 517.22 | 338.42 | 178.81 | 575.22 | 5.00 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 608.97 | 519.19 | 89.79 | 952.53 | 5.04 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1247.94 | 1158.27 | 89.67 | 658.04 | 4.99 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1509.84 | 1428.19 | 81.65 | 1032.69 | 5.00 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -241.45 | -263.91 | 22.47 | 657.90 | 4.97 |
+| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -463.36 | -485.24 | 21.89 | 1032.53 | 4.98 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -196.16 | -946.93 | 750.77 | 575.44 | 5.00 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -658.22 | -1247.82 | 589.60 | 952.21 | 4.97 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 1145.60 | 1055.79 | 89.81 | 657.99 | 4.98 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 1154.81 | 1072.79 | 82.02 | 1032.63 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 993.06 | 904.57 | 88.48 | 658.01 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1213.84 | 1133.20 | 80.65 | 1032.98 | 5.03 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -71.35 | -861.76 | 790.41 | 575.03 | 4.96 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -379.73 | -941.69 | 561.97 | 953.43 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -179.47 | -751.08 | 571.61 | 575.38 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -580.31 | -1011.20 | 430.88 | 952.39 | 4.99 |
+
+Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
+
+| pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
+| --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 372.80, SCD&!SCE 374.78 | SCD&!SCE alone |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 819.43, SCD&!SCE 820.92 | SCD&!SCE alone |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 84.11, SCD&!SCE 84.43 | SCD&!SCE alone |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 526.20, SCD&!SCE 526.56 | SCD&!SCE alone |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 956.41, SCD&!SCE 956.38 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1586.65, SCD&!SCE 1586.63 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 587.67, SCD&!SCE 587.66 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1217.94, SCD&!SCE 1217.90 | !SCD&!SCE alone |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -151.57, SCD&!SCE -151.57 | the greater at each point |
+| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -576.40, SCD&!SCE -576.39 | the greater at each point |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 16.23, SCD&!SCE 16.23 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -404.73, SCD&!SCE -404.72 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -139.19, SCD&!SCE -139.21 | !SCD&!SCE alone |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -733.68, SCD&!SCE -733.71 | !SCD&!SCE alone |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 34.79, SCD&!SCE 34.78 | !SCD&!SCE alone |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -577.71, SCD&!SCE -577.76 | !SCD&!SCE alone |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 511.00, D&SCE 517.22 | D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 899.41, D&SCE 905.02 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 211.46, D&SCE 219.16 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 602.81, D&SCE 609.62 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1220.73, D&SCE 1247.94 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1849.58, D&SCE 1877.41 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 853.14, D&SCE 880.87 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1481.58, D&SCE 1510.06 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -243.01, D&SCE -241.49 | the greater at each point |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -617.35, D&SCE -612.90 | the greater at each point |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -82.08, D&SCE -85.40 | the greater at each point |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -463.36, D&SCE -465.12 | the greater at each point |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -196.16, D&SCE -211.67 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -807.66, D&SCE -826.90 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -43.10, D&SCE -65.91 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -658.88, D&SCE -681.20 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 483.61, D&!SCD 1145.60 | D&!SCD alone |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 938.07, D&!SCD 1522.85 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 188.83, D&!SCD 778.62 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 643.21, D&!SCD 1155.03 | D&!SCD alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 993.06, D&!SCD 616.65 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1584.61, D&!SCD 1302.99 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 623.28, D&!SCD 327.79 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1214.05, D&!SCD 1010.25 | !D&SCD alone |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -214.81, D&!SCD -71.35 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -641.07, D&!SCD -534.27 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -58.78, D&!SCD 80.58 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.95, D&!SCD -380.17 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -179.47, D&!SCD -393.47 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -756.38, D&!SCD -1078.44 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 1.50, D&!SCD -226.11 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -580.43, D&!SCD -907.80 | !D&SCD alone |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 40 | 0 | 0 | 0 | 0 | 1428 | 0 | 319 | 0 | 0 | 1118 |
+| D | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2063 | 0 | 537 | 15 | 0 | 1806 |
+| D | hold | rise | refined | 35 | 0 | 0 | 0 | 0 | 2171 | 0 | 293 | 0 | 0 | 1006 |
+| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2050 | 0 | 519 | 5 | 0 | 1730 |
+| SCD | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 1714 | 0 | 394 | 0 | 0 | 1364 |
+| SCD | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2151 | 0 | 582 | 15 | 0 | 1896 |
+| SCD | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 2310 | 0 | 351 | 0 | 0 | 1206 |
+| SCD | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2045 | 0 | 517 | 10 | 0 | 1746 |
+| SCE | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 2273 | 0 | 590 | 5 | 0 | 1956 |
+| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 1692 | 0 | 380 | 15 | 0 | 1396 |
+| SCE | hold | rise | refined | 63 | 0 | 0 | 0 | 0 | 2228 | 0 | 576 | 0 | 0 | 1908 |
+| SCE | hold | fall | refined | 48 | 0 | 0 | 0 | 0 | 1766 | 0 | 408 | 10 | 0 | 1432 |
+
+Delay tables:
+
+- CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:SCD&!SCE, SCD:!D&SCE)
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high
 
 ## Device models
 

@@ -5,8 +5,8 @@
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_n55C_1v60 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --corner ss_n55C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,16 +15,34 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 63 | -1.98 | 0.04675 | 0.85 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 70 | +1.83 | 1.175 | 0.0145938 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.21 | 0.65 | 0.925 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 35 | -2.05 | 1.15 | 0.09575 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 40 | -1.90 | 0.4265 | 0.04675 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 30 | +1.27 | 0.41425 | 0.1815 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 63 | -1.72 | 0.04675 | 0.85 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.35 | 0.04675 | 0.925 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | -1.92 | 1.35 | 0.028375 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 36 | -1.52 | 0.09575 | 0.16925 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 42 | +1.93 | 0.65 | 0.052875 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 24 | -1.39 | 0.16925 | 0.353 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 42 | +1.56 | 0.65 | 0.0314375 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 30 | +1.31 | 0.028375 | 0.4265 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 35 | +1.95 | 0.4265 | 0.3285 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 48 | +1.70 | 1.35 | 0.575 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 42 | -2.01 | 0.675 | 0.028375 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 28 | +1.73 | 1.425 | 0.65 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 42 | -2.03 | 0.675 | 0.0191875 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 35 | -1.66 | 0.1815 | 0.16925 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 35 | -1.87 | 0.575 | 0.85 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 48 | +1.71 | 0.1815 | 1.15 | pass |
 
 Verdict: PASS
+
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+None.
 
 ## Points
 
@@ -33,66 +51,73 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0207188 | 1.95 | 1.67 | -0.27 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.0620625 | -14.44 | -13.75 | +0.69 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -81.33 | -80.83 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.85 | -346.55 | -348.54 | -1.98 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.425 | -559.47 | -559.41 | +0.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -276.34 | -276.07 | +0.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -472.79 | -473.21 | -0.42 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.0299063 | 14.33 | 14.20 | -0.12 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -10.15 | -9.55 | +0.60 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -112.39 | -111.90 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.075 | -419.96 | -420.48 | -0.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -321.74 | -321.95 | -0.22 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -510.04 | -510.04 | -0.00 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.0360313 | 35.87 | 36.08 | +0.21 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | 3.07 | 3.33 | +0.26 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -130.71 | -130.20 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.175 | -434.97 | -435.48 | -0.51 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -338.99 | -339.40 | -0.41 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -522.80 | -523.10 | -0.30 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0145938 | 61.10 | 61.47 | +0.37 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0498125 | 46.11 | 46.28 | +0.17 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.16925 | -5.22 | -5.05 | +0.17 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.65 | -209.37 | -210.46 | -1.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.325 | -475.82 | -476.22 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -178.65 | -178.50 | +0.15 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -383.66 | -384.23 | -0.57 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0207188 | 95.18 | 96.22 | +1.04 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.0620625 | 76.17 | 76.85 | +0.68 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.21825 | 7.42 | 8.05 | +0.63 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.85 | -260.74 | -261.49 | -0.75 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.425 | -483.58 | -484.81 | -1.23 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -188.05 | -187.31 | +0.75 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -391.82 | -392.51 | -0.69 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.0299063 | 123.09 | 124.14 | +1.05 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 94.58 | 95.21 | +0.63 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -10.55 | -9.60 | +0.95 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.075 | -325.99 | -326.16 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -222.78 | -222.31 | +0.46 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -423.23 | -424.10 | -0.87 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.0360313 | 166.35 | 167.05 | +0.70 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 127.35 | 127.90 | +0.55 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -10.66 | -9.85 | +0.80 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.175 | -327.17 | -327.08 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -224.43 | -223.97 | +0.46 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -424.84 | -425.16 | -0.32 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0145938 | 207.79 | 208.62 | +0.83 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0498125 | 188.47 | 188.99 | +0.52 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 129.84 | 130.11 | +0.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.65 | -80.39 | -80.26 | +0.13 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.325 | -361.84 | -361.94 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -48.47 | -47.78 | +0.69 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -261.17 | -261.01 | +0.16 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0207188 | 249.11 | 249.74 | +0.63 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.0620625 | 224.31 | 224.51 | +0.19 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 147.20 | 147.33 | +0.13 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.85 | -128.97 | -129.40 | -0.43 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.425 | -365.68 | -365.81 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -54.19 | -53.75 | +0.44 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -265.71 | -265.84 | -0.13 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.0299063 | 272.71 | 273.00 | +0.30 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 236.30 | 236.37 | +0.07 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 122.39 | 122.48 | +0.10 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.075 | -201.09 | -201.14 | -0.05 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -95.11 | -94.92 | +0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -303.26 | -303.39 | -0.13 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.0360313 | 310.94 | 311.84 | +0.90 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 262.09 | 262.05 | -0.04 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.4265 | 114.29 | 114.31 | +0.02 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.175 | -208.59 | -208.69 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.925 | -103.63 | -103.60 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.425 | -309.67 | -309.85 | -0.18 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0145938 | 350.05 | 351.88 | +1.83 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.0498125 | 328.91 | 329.13 | +0.22 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 258.23 | 257.99 | -0.24 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.65 | 38.54 | 37.95 | -0.59 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.325 | -247.95 | -248.11 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.575 | 70.81 | 71.03 | +0.22 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.075 | -145.02 | -145.12 | -0.10 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0207188 | 385.70 | 387.06 | +1.36 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.0620625 | 359.07 | 359.85 | +0.78 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 269.06 | 268.78 | -0.28 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.85 | -16.05 | -17.00 | -0.95 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.425 | -256.37 | -256.54 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.675 | 59.49 | 59.55 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.175 | -154.67 | -154.81 | -0.14 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.0299063 | 405.63 | 406.88 | +1.25 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 365.58 | 364.71 | -0.87 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 238.46 | 237.90 | -0.56 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.075 | -92.15 | -92.23 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.825 | 14.91 | 14.85 | -0.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.325 | -195.49 | -195.64 | -0.15 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.1815 | -122.89 | -122.05 | +0.84 | 10 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.675 | -263.98 | -262.98 | +1.00 | 10 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -413.79 | -413.96 | -0.17 | 9 |
@@ -148,11 +173,16 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.04675 | -14.47 | -16.19 | -1.71 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.3285 | 109.62 | 109.15 | -0.47 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 482.57 | 482.90 | +0.34 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.09575 | -42.34 | -44.39 | -2.05 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.4265 | 106.42 | 105.17 | -1.24 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 523.17 | 522.78 | -0.40 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.16925 | -51.73 | -53.00 | -1.27 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.65 | 167.08 | 166.34 | -0.74 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.09575 | -27.18 | -28.30 | -1.12 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.4265 | 121.37 | 120.98 | -0.39 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 538.39 | 538.90 | +0.51 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.16925 | -16.54 | -16.97 | -0.42 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.65 | 201.98 | 201.91 | -0.07 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.21825 | -25.47 | -25.79 | -0.32 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.85 | 262.00 | 262.02 | +0.02 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.04675 | -120.79 | -122.17 | -1.38 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.3285 | 4.73 | 4.42 | -0.31 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 376.51 | 377.21 | +0.69 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.1815 | 274.38 | 274.96 | +0.58 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 0.675 | 420.92 | 420.25 | -0.67 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.0835 | 1.35 | 584.46 | 584.26 | -0.21 | 3 |
@@ -360,6 +390,457 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.04675 | -99.76 | -99.69 | +0.06 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.3285 | -21.31 | -21.09 | +0.22 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.825 | 85.86 | 85.57 | -0.29 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.052875 | -146.12 | -144.92 | +1.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.21825 | -207.50 | -206.52 | +0.98 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.675 | -401.13 | -400.83 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 1.35 | -670.59 | -671.81 | -1.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.089625 | -150.53 | -149.75 | +0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.3285 | -245.50 | -244.34 | +1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.825 | -457.03 | -457.05 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.114125 | -149.24 | -148.57 | +0.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.4265 | -276.75 | -275.88 | +0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.925 | -488.69 | -488.79 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.028375 | -115.79 | -114.43 | +1.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.16925 | -164.49 | -163.86 | +0.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.575 | -334.66 | -334.26 | +0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 1.15 | -572.48 | -573.79 | -1.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.052875 | -112.78 | -111.09 | +1.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.21825 | -173.49 | -172.64 | +0.86 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.675 | -367.58 | -367.04 | +0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 1.35 | -641.21 | -642.36 | -1.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.089625 | -116.66 | -115.48 | +1.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.3285 | -210.73 | -209.86 | +0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.825 | -423.36 | -423.66 | -0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.114125 | -110.46 | -109.70 | +0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.4265 | -236.68 | -235.18 | +1.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.925 | -450.11 | -450.10 | +0.00 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.028375 | -71.62 | -70.51 | +1.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.16925 | -119.26 | -118.27 | +0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.575 | -287.59 | -286.31 | +1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 1.15 | -529.29 | -530.49 | -1.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.052875 | -54.63 | -52.70 | +1.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.21825 | -114.47 | -112.85 | +1.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.675 | -306.32 | -304.42 | +1.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 1.35 | -586.35 | -586.92 | -0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.089625 | -46.31 | -45.05 | +1.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.3285 | -139.65 | -137.97 | +1.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.825 | -351.06 | -350.15 | +0.91 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.114125 | -27.76 | -26.84 | +0.92 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.4265 | -153.71 | -152.55 | +1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.925 | -367.58 | -367.20 | +0.39 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.028375 | 16.81 | 18.33 | +1.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.16925 | -32.45 | -31.39 | +1.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.575 | -200.77 | -199.87 | +0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 1.15 | -445.62 | -446.59 | -0.96 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.353 | -260.80 | -261.78 | -0.98 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.925 | -430.92 | -430.50 | +0.42 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.575 | -324.26 | -324.36 | -0.10 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 1.15 | -479.12 | -480.04 | -0.92 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.675 | -343.88 | -344.35 | -0.47 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 1.35 | -517.29 | -518.64 | -1.35 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.157 | -171.35 | -172.48 | -1.13 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.825 | -380.99 | -381.26 | -0.26 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.353 | -227.60 | -228.99 | -1.39 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.925 | -397.89 | -397.92 | -0.02 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.575 | -291.55 | -292.07 | -0.52 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 1.15 | -445.86 | -447.06 | -1.20 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.675 | -306.41 | -306.66 | -0.25 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 1.35 | -478.36 | -479.03 | -0.66 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.157 | -127.04 | -128.13 | -1.09 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.825 | -336.54 | -336.45 | +0.09 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.353 | -170.08 | -170.95 | -0.87 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.925 | -339.67 | -339.00 | +0.66 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.575 | -222.81 | -222.57 | +0.24 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 1.15 | -375.74 | -376.21 | -0.47 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.675 | -226.39 | -226.53 | -0.14 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 1.35 | -396.78 | -397.59 | -0.81 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.157 | -44.30 | -45.14 | -0.84 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.825 | -252.73 | -252.74 | -0.01 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.0314375 | -196.93 | -196.00 | +0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.114125 | -230.32 | -229.77 | +0.55 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.4265 | -362.71 | -362.48 | +0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 1.35 | -742.67 | -743.31 | -0.65 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.0498125 | -195.73 | -195.25 | +0.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.16925 | -246.21 | -245.75 | +0.45 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.65 | -449.07 | -448.85 | +0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.0620625 | -190.53 | -189.82 | +0.71 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.21825 | -257.03 | -256.35 | +0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.85 | -523.10 | -522.75 | +0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.0191875 | -169.75 | -168.29 | +1.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.089625 | -196.26 | -195.48 | +0.79 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.3285 | -297.93 | -297.36 | +0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 1.15 | -640.28 | -640.79 | -0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.0314375 | -163.43 | -161.91 | +1.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.114125 | -196.62 | -195.54 | +1.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.4265 | -329.08 | -328.37 | +0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 1.35 | -710.59 | -710.84 | -0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.0498125 | -162.28 | -161.37 | +0.91 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.16925 | -212.41 | -211.66 | +0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.65 | -415.39 | -414.86 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.0620625 | -154.11 | -152.99 | +1.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.21825 | -219.51 | -218.52 | +0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.85 | -485.45 | -484.61 | +0.84 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.0191875 | -129.62 | -128.42 | +1.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.089625 | -155.41 | -154.53 | +0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.3285 | -255.25 | -254.36 | +0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 1.15 | -598.54 | -598.92 | -0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.0314375 | -113.42 | -111.87 | +1.56 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.114125 | -145.55 | -144.79 | +0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.65 | 0.4265 | -275.84 | -274.39 | +1.45 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.65 | 1.35 | -659.62 | -659.08 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.0498125 | -103.00 | -102.12 | +0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.16925 | -152.25 | -151.73 | +0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.85 | 0.65 | -352.54 | -351.25 | +1.29 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.0620625 | -85.04 | -84.26 | +0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.21825 | -150.60 | -150.05 | +0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.15 | 0.85 | -413.26 | -412.51 | +0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.0191875 | -56.29 | -54.93 | +1.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.089625 | -82.75 | -81.98 | +0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.35 | 0.3285 | -183.04 | -182.77 | +0.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.35 | 1.15 | -524.26 | -524.85 | -0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -262.29 | -261.83 | +0.47 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -353.33 | -352.02 | +1.31 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 1.35 | -573.81 | -573.45 | +0.35 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.16925 | -275.72 | -274.70 | +1.01 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.65 | -401.92 | -402.54 | -0.62 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.21825 | -279.20 | -278.81 | +0.40 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.85 | -441.53 | -442.79 | -1.26 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.04675 | -223.54 | -224.21 | -0.67 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.3285 | -303.82 | -303.46 | +0.36 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 1.15 | -506.53 | -507.35 | -0.82 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.09575 | -230.29 | -230.52 | -0.23 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.4265 | -321.13 | -320.53 | +0.60 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 1.35 | -541.57 | -541.98 | -0.41 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -245.48 | -245.08 | +0.40 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.65 | -371.26 | -372.35 | -1.09 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -245.95 | -246.04 | -0.10 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.85 | -408.45 | -409.76 | -1.30 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.04675 | -183.83 | -184.85 | -1.02 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.3285 | -265.02 | -264.87 | +0.14 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 1.15 | -469.03 | -469.83 | -0.80 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.09575 | -177.39 | -176.70 | +0.69 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.4265 | -269.69 | -268.66 | +1.02 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 1.35 | -493.47 | -494.22 | -0.75 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.16925 | -180.92 | -179.65 | +1.27 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.65 | -309.57 | -310.18 | -0.61 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -169.90 | -169.19 | +0.71 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.85 | -336.49 | -337.55 | -1.06 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.04675 | -104.44 | -104.90 | -0.46 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -185.61 | -184.89 | +0.72 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 1.15 | -394.56 | -395.32 | -0.76 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.09575 | -201.96 | -200.83 | +1.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.4265 | -326.90 | -325.95 | +0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 1.35 | -692.86 | -693.63 | -0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.16925 | -219.74 | -219.05 | +0.69 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.65 | -408.82 | -408.88 | -0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.21825 | -227.21 | -226.38 | +0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.85 | -479.61 | -480.22 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.04675 | -160.84 | -159.85 | +0.98 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.3285 | -263.58 | -262.38 | +1.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 1.15 | -592.54 | -593.12 | -0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.09575 | -165.59 | -163.96 | +1.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.4265 | -290.70 | -289.43 | +1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 1.35 | -659.19 | -659.51 | -0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.16925 | -182.08 | -181.30 | +0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.65 | -371.79 | -371.36 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.21825 | -183.86 | -182.53 | +1.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.85 | -436.64 | -436.21 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.04675 | -113.17 | -112.33 | +0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.3285 | -213.34 | -211.39 | +1.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 1.15 | -543.15 | -543.39 | -0.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.09575 | -111.65 | -110.59 | +1.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.575 | 0.4265 | -233.69 | -232.09 | +1.60 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.575 | 1.35 | -603.51 | -604.13 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.16925 | -125.82 | -125.11 | +0.71 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.675 | 0.65 | -312.23 | -310.97 | +1.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.21825 | -128.26 | -127.82 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.825 | 0.85 | -378.23 | -377.85 | +0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.04675 | -59.88 | -59.36 | +0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.925 | 0.3285 | -160.29 | -159.37 | +0.92 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.925 | 1.15 | -489.09 | -489.76 | -0.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.09575 | -56.03 | -54.63 | +1.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.4265 | -178.66 | -177.31 | +1.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 1.35 | -548.91 | -548.99 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.16925 | -64.80 | -63.74 | +1.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.65 | -251.80 | -250.07 | +1.73 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.052875 | -89.84 | -90.09 | -0.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.21825 | -163.32 | -163.88 | -0.56 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.675 | -324.22 | -325.70 | -1.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 1.175 | -457.42 | -457.97 | -0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.089625 | -101.28 | -101.21 | +0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.3285 | -197.87 | -196.99 | +0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.825 | -361.17 | -362.02 | -0.85 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 1.325 | -483.50 | -483.93 | -0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.114125 | -103.61 | -103.37 | +0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.4265 | -223.88 | -222.42 | +1.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.925 | -378.52 | -378.94 | -0.42 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 1.425 | -494.99 | -495.16 | -0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.028375 | -55.38 | -55.53 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.16925 | -122.35 | -122.72 | -0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.575 | -269.00 | -270.38 | -1.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.075 | -410.99 | -411.16 | -0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.052875 | -60.01 | -59.97 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.21825 | -133.97 | -134.47 | -0.50 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.675 | -291.75 | -292.65 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.175 | -425.03 | -425.04 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.089625 | -72.06 | -72.03 | +0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.3285 | -168.16 | -168.33 | -0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.825 | -329.02 | -329.43 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 1.325 | -451.46 | -451.43 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.114125 | -70.91 | -70.63 | +0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.4265 | -188.40 | -188.17 | +0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.925 | -342.45 | -343.08 | -0.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 1.425 | -459.75 | -459.42 | +0.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.028375 | -17.17 | -17.52 | -0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.16925 | -84.32 | -84.87 | -0.56 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.575 | -226.64 | -227.75 | -1.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.075 | -370.07 | -370.60 | -0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.052875 | -9.65 | -9.24 | +0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.21825 | -83.89 | -83.94 | -0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.65 | 0.675 | -237.60 | -237.78 | -0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.65 | 1.175 | -373.17 | -373.09 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.089625 | -11.03 | -10.65 | +0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.3285 | -106.25 | -107.53 | -1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.85 | 0.825 | -264.65 | -265.16 | -0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.85 | 1.325 | -390.33 | -390.19 | +0.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.114125 | 1.01 | 1.35 | +0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.4265 | -114.99 | -115.81 | -0.82 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.15 | 0.925 | -267.90 | -268.59 | -0.69 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.15 | 1.425 | -388.41 | -388.43 | -0.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.028375 | 59.25 | 58.81 | -0.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.16925 | -8.59 | -9.10 | -0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.35 | 0.575 | -148.71 | -147.00 | +1.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.35 | 1.075 | -292.57 | -292.93 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.0835 | 0.052875 | 943.80 | 942.81 | -0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.0835 | 0.21825 | 1005.21 | 1004.46 | -0.74 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.0835 | 0.85 | 1275.63 | 1275.09 | -0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.1815 | 0.089625 | 922.44 | 922.76 | +0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.1815 | 0.3285 | 1017.30 | 1017.33 | +0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.1815 | 1.15 | 1373.89 | 1374.46 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.114125 | 894.43 | 893.82 | -0.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.4265 | 1021.77 | 1021.00 | -0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 1.35 | 1425.30 | 1424.90 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.028375 | 850.64 | 849.48 | -1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.16925 | 899.75 | 899.00 | -0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.65 | 1102.39 | 1101.66 | -0.73 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.052875 | 835.31 | 834.36 | -0.94 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.21825 | 896.76 | 896.02 | -0.74 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.85 | 1167.20 | 1166.63 | -0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.089625 | 833.21 | 832.59 | -0.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.3285 | 928.20 | 927.15 | -1.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 1.15 | 1284.71 | 1284.31 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.114125 | 812.38 | 810.85 | -1.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.4265 | 939.73 | 938.01 | -1.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 1.35 | 1343.22 | 1341.93 | -1.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.028375 | 758.87 | 756.86 | -2.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.16925 | 808.04 | 806.40 | -1.64 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.65 | 1010.59 | 1009.06 | -1.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.052875 | 730.44 | 729.04 | -1.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.21825 | 791.81 | 790.69 | -1.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.85 | 1062.24 | 1061.31 | -0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.089625 | 720.55 | 719.65 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.3285 | 815.33 | 814.19 | -1.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 1.15 | 1172.01 | 1171.35 | -0.66 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.075 | 0.114125 | 698.48 | 697.64 | -0.84 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.075 | 0.4265 | 825.59 | 824.81 | -0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.075 | 1.35 | 1229.33 | 1228.78 | -0.55 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.175 | 0.028375 | 651.29 | 649.89 | -1.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.175 | 0.16925 | 700.05 | 699.09 | -0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.175 | 0.65 | 902.66 | 901.80 | -0.86 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.325 | 0.052875 | 630.71 | 629.68 | -1.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.325 | 0.21825 | 691.61 | 691.13 | -0.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.325 | 0.85 | 962.21 | 961.51 | -0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.425 | 0.089625 | 625.18 | 624.60 | -0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.425 | 0.3285 | 719.65 | 718.92 | -0.73 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.425 | 1.15 | 1076.34 | 1075.99 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.0835 | 0.353 | 463.27 | 464.27 | +1.00 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.0835 | 1.175 | 709.70 | 708.61 | -1.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.1815 | 0.65 | 521.52 | 522.15 | +0.64 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.1815 | 1.325 | 714.08 | 712.54 | -1.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.85 | 544.28 | 545.29 | +1.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 1.425 | 702.46 | 702.04 | -0.42 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.157 | 310.58 | 311.26 | +0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 1.075 | 596.11 | 595.91 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.353 | 358.09 | 359.63 | +1.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 1.175 | 604.89 | 605.29 | +0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.65 | 441.40 | 442.59 | +1.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 1.325 | 633.33 | 633.31 | -0.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.85 | 479.24 | 479.75 | +0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 1.425 | 636.42 | 635.55 | -0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.157 | 240.93 | 241.80 | +0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 1.075 | 526.03 | 525.68 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.353 | 282.07 | 283.45 | +1.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 1.175 | 528.17 | 528.21 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.65 | 361.65 | 363.01 | +1.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 1.325 | 552.36 | 552.10 | -0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.075 | 0.85 | 401.10 | 402.53 | +1.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.075 | 1.425 | 556.83 | 556.74 | -0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.175 | 0.157 | 168.33 | 169.34 | +1.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.175 | 1.075 | 453.63 | 453.89 | +0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.325 | 0.353 | 218.09 | 219.57 | +1.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.325 | 1.175 | 463.07 | 463.44 | +0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.425 | 0.65 | 302.02 | 303.75 | +1.73 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.425 | 1.325 | 490.93 | 491.07 | +0.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.0835 | 0.0314375 | 1229.73 | 1229.08 | -0.66 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.0835 | 0.114125 | 1263.31 | 1263.15 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.0835 | 0.4265 | 1398.23 | 1398.20 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.1815 | 0.0498125 | 1203.13 | 1203.73 | +0.59 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.1815 | 0.16925 | 1254.12 | 1254.88 | +0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.1815 | 0.8 | 1523.28 | 1523.86 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.29175 | 0.0620625 | 1171.50 | 1171.08 | -0.42 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.29175 | 0.21825 | 1238.92 | 1238.69 | -0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.29175 | 1.2 | 1655.67 | 1655.23 | -0.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.34075 | 0.0191875 | 1140.60 | 1139.40 | -1.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.34075 | 0.089625 | 1167.40 | 1166.99 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.34075 | 0.3285 | 1270.73 | 1270.67 | -0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.0314375 | 1122.09 | 1121.18 | -0.92 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.114125 | 1155.62 | 1155.31 | -0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.41425 | 0.4265 | 1290.29 | 1290.27 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.0498125 | 1114.59 | 1114.10 | -0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.16925 | 1165.51 | 1165.27 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.46325 | 0.8 | 1434.48 | 1434.24 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 0.0620625 | 1089.98 | 1088.70 | -1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 0.21825 | 1157.42 | 1156.31 | -1.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 1574.12 | 1572.85 | -1.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.0191875 | 1049.45 | 1047.42 | -2.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.089625 | 1076.21 | 1075.04 | -1.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.3285 | 1179.56 | 1178.73 | -0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.0314375 | 1017.90 | 1016.67 | -1.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.114125 | 1051.41 | 1050.81 | -0.60 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.4265 | 1186.21 | 1185.78 | -0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.0498125 | 1002.75 | 1002.10 | -0.65 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.16925 | 1053.68 | 1053.27 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 1322.71 | 1322.24 | -0.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.075 | 0.0620625 | 976.92 | 976.46 | -0.45 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.075 | 0.21825 | 1044.41 | 1044.08 | -0.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.075 | 1.2 | 1460.98 | 1460.62 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.175 | 0.0191875 | 942.31 | 941.13 | -1.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.175 | 0.089625 | 969.15 | 968.71 | -0.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.175 | 0.3285 | 1072.51 | 1072.39 | -0.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.325 | 0.0314375 | 918.34 | 917.47 | -0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.325 | 0.114125 | 951.92 | 951.60 | -0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.325 | 0.4265 | 1086.63 | 1086.56 | -0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.425 | 0.0498125 | 907.27 | 906.87 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.425 | 0.16925 | 958.20 | 958.04 | -0.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.425 | 0.8 | 1227.23 | 1227.00 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.0835 | 0.09575 | 518.39 | 517.71 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.0835 | 0.4265 | 609.48 | 608.02 | -1.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.0835 | 1.35 | 842.69 | 841.77 | -0.92 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.1815 | 0.16925 | 505.05 | 503.39 | -1.66 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.1815 | 0.65 | 632.65 | 631.55 | -1.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.21825 | 481.56 | 481.23 | -0.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.85 | 647.03 | 647.49 | +0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.04675 | 416.21 | 416.70 | +0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.3285 | 497.09 | 496.65 | -0.45 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 707.76 | 708.25 | +0.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.09575 | 412.50 | 412.75 | +0.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.4265 | 504.05 | 503.38 | -0.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 736.92 | 737.30 | +0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.16925 | 422.96 | 422.49 | -0.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.65 | 550.97 | 550.77 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.21825 | 414.28 | 413.25 | -1.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.85 | 580.00 | 579.20 | -0.80 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.04675 | 344.63 | 344.87 | +0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.3285 | 425.77 | 424.90 | -0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 636.01 | 635.95 | -0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.09575 | 334.91 | 335.37 | +0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.4265 | 426.76 | 426.28 | -0.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 658.79 | 659.59 | +0.80 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.16925 | 341.62 | 341.20 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.65 | 470.00 | 470.04 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.075 | 0.21825 | 333.71 | 333.35 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.075 | 0.85 | 500.55 | 500.80 | +0.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.175 | 0.04675 | 268.56 | 269.25 | +0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.175 | 0.3285 | 350.44 | 350.36 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.175 | 1.15 | 562.48 | 563.26 | +0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.325 | 0.09575 | 266.11 | 266.70 | +0.59 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.325 | 0.4265 | 358.70 | 358.68 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.325 | 1.35 | 592.59 | 593.73 | +1.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.16925 | 276.99 | 276.84 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.425 | 0.65 | 406.63 | 407.12 | +0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.09575 | 995.71 | 995.00 | -0.71 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.0835 | 0.4265 | 1119.38 | 1118.48 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.0835 | 1.35 | 1497.26 | 1496.85 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.16925 | 987.74 | 988.14 | +0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.1815 | 0.65 | 1175.70 | 1175.36 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.21825 | 968.95 | 968.36 | -0.59 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.85 | 1220.34 | 1219.19 | -1.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.04675 | 894.05 | 893.51 | -0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.3285 | 995.20 | 994.29 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 1.15 | 1328.12 | 1327.49 | -0.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.09575 | 887.53 | 886.53 | -0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.4265 | 1010.83 | 1010.05 | -0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 1.35 | 1388.86 | 1388.40 | -0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.16925 | 898.73 | 897.97 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.65 | 1086.34 | 1085.18 | -1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.21825 | 887.03 | 885.35 | -1.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.85 | 1138.07 | 1136.20 | -1.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.04675 | 802.29 | 800.90 | -1.39 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.3285 | 903.49 | 901.66 | -1.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 1.15 | 1236.09 | 1234.86 | -1.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.09575 | 782.45 | 781.16 | -1.29 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.4265 | 905.77 | 904.64 | -1.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 1.35 | 1283.66 | 1282.91 | -0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.16925 | 785.62 | 784.90 | -0.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.65 | 973.28 | 972.00 | -1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.075 | 0.21825 | 772.35 | 771.77 | -0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.075 | 0.85 | 1023.58 | 1022.46 | -1.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.175 | 0.04675 | 693.92 | 693.20 | -0.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.175 | 0.3285 | 794.79 | 793.78 | -1.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.175 | 1.15 | 1127.53 | 1126.83 | -0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.325 | 0.09575 | 681.69 | 680.80 | -0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.325 | 0.4265 | 804.84 | 803.78 | -1.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.325 | 1.35 | 1182.67 | 1182.15 | -0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.16925 | 689.15 | 688.59 | -0.56 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.425 | 0.65 | 876.70 | 875.22 | -1.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.052875 | 1142.18 | 1142.67 | +0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.21825 | 1209.42 | 1209.99 | +0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.46325 | 1284.45 | 1284.41 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.0835 | 0.925 | 1390.13 | 1390.29 | +0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.089625 | 1125.91 | 1126.94 | +1.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.29175 | 1201.18 | 1202.40 | +1.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.1815 | 0.575 | 1278.95 | 1280.29 | +1.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.1815 | 1.15 | 1400.24 | 1401.95 | +1.71 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.3285 | 0.114125 | 1089.12 | 1087.71 | -1.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.3285 | 0.34075 | 1169.14 | 1168.11 | -1.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.3285 | 0.675 | 1255.35 | 1254.47 | -0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.3285 | 1.35 | 1389.87 | 1389.33 | -0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.4265 | 0.028375 | 1019.72 | 1019.00 | -0.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.4265 | 0.16925 | 1081.03 | 1080.10 | -0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.4265 | 0.41425 | 1160.87 | 1159.59 | -1.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.4265 | 0.825 | 1259.06 | 1257.90 | -1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.052875 | 990.72 | 990.41 | -0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.21825 | 1058.01 | 1057.60 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.46325 | 1132.98 | 1131.99 | -0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.925 | 1238.64 | 1237.87 | -0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.089625 | 982.40 | 981.76 | -0.64 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.29175 | 1057.75 | 1057.23 | -0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.575 | 1135.38 | 1135.12 | -0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 1.15 | 1256.64 | 1256.81 | +0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.114125 | 957.56 | 957.22 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.34075 | 1037.61 | 1037.60 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.675 | 1123.73 | 1123.94 | +0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 1.35 | 1258.18 | 1258.75 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.028375 | 896.16 | 896.51 | +0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.16925 | 957.38 | 957.61 | +0.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.41425 | 1037.21 | 1037.12 | -0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.825 | 1135.50 | 1135.42 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.052875 | 877.81 | 878.17 | +0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.21825 | 944.93 | 945.36 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.46325 | 1019.74 | 1019.78 | +0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.075 | 0.925 | 1125.54 | 1125.63 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.089625 | 875.42 | 875.42 | +0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.29175 | 950.67 | 950.88 | +0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.175 | 0.575 | 1028.24 | 1028.76 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.175 | 1.15 | 1149.29 | 1150.32 | +1.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.114125 | 858.22 | 858.09 | -0.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.34075 | 938.19 | 938.41 | +0.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.325 | 0.675 | 1024.32 | 1024.71 | +0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.325 | 1.35 | 1158.19 | 1159.14 | +0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.028375 | 801.05 | 801.64 | +0.59 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.16925 | 862.21 | 862.70 | +0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.41425 | 942.02 | 942.12 | +0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.425 | 0.825 | 1040.08 | 1040.22 | +0.14 | 3 |
 
 ## Runs of each table
 
@@ -368,11 +849,11 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 189 | 0 | 189 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 210 | 0 | 210 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 231 | 0 | 231 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 140 | 0 | 140 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 170 | 0 | 170 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 24 | 0 | 24 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 90 | 0 | 90 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
@@ -383,3 +864,27 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 177 | 0 | 177 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 24 | 0 | 24 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 108 | 0 | 108 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | unseen | 289 | 0 | 289 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | unseen | 336 | 0 | 336 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | unseen | 338 | 0 | 338 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | unseen | 712 | 0 | 712 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | unseen | 807 | 0 | 807 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | unseen | 168 | 0 | 168 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | unseen | 504 | 0 | 504 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | unseen | 245 | 0 | 245 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | unseen | 563 | 0 | 563 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | unseen | 797 | 0 | 797 | 0 |

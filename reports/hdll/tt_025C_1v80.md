@@ -2,7 +2,11 @@
 
 # Setup and hold criteria of hdll at tt_025C_1v80
 
-Characterisation run: commit 399ca89195b9, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`.
+Characterisation runs:
+
+- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 4 --refine --seeds lib/seeds`
+
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -26,10 +30,10 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 75 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 63 | 0 | 0 | 0 | 0 | 81 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 66 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 49 | 0 | 0 | 0 | 0 | 68 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 748 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1132 | 0 | 443 | 5 | 0 | 1746 |
+| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 550 | 0 | 221 | 0 | 0 | 946 |
+| D | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 647 | 0 | 264 | 0 | 0 | 1116 |
 
 Delay tables:
 
@@ -55,12 +59,118 @@ Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | seeded | 56 | 0 | 0 | 0 | 0 | 84 | 0 | 0 | 0 | 0 |  |
-| D | setup | fall | seeded | 54 | 0 | 0 | 0 | 0 | 83 | 0 | 0 | 0 | 0 |  |
-| D | hold | rise | seeded | 42 | 0 | 0 | 0 | 0 | 59 | 0 | 0 | 0 | 0 |  |
-| D | hold | fall | seeded | 49 | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 0 |  |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 756 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 736 | 0 | 293 | 0 | 0 | 1234 |
+| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 544 | 0 | 221 | 0 | 0 | 946 |
+| D | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 641 | 0 | 264 | 0 | 0 | 1116 |
 
 Delay tables:
 
 - CLK to Q: SET_B high, the only state in which the clock sets Q
 - SET_B to Q (preset): an arc with the clock low and one with the clock high
+
+## sky130_fd_sc_hdll__sdfrtp_1
+
+The extracted netlist was simulated, and pushout is the offset at which clock-to-Q has grown by 5 % over nominal.
+
+| pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 193.79 | 117.47 | 76.32 | 325.01 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | 326.79 | 286.65 | 40.14 | 501.31 | 4.95 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 376.67 | 333.95 | 42.72 | 359.16 | 4.99 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 726.40 | 692.37 | 34.03 | 533.12 | 4.96 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -91.14 | -102.88 | 11.74 | 359.17 | 4.99 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -265.41 | -276.09 | 10.68 | 533.15 | 4.96 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -108.27 | -263.50 | 155.23 | 325.02 | 5.00 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -484.16 | -627.54 | 143.39 | 501.34 | 4.96 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 333.95 | 237.74 | 96.21 | 324.82 | 4.99 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 435.94 | 395.43 | 40.51 | 501.13 | 4.99 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 517.39 | 474.83 | 42.56 | 359.37 | 5.00 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 823.00 | 789.90 | 33.10 | 533.22 | 4.95 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -185.87 | -206.59 | 20.71 | 359.53 | 5.05 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -368.19 | -377.50 | 9.31 | 533.39 | 4.98 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -155.84 | -362.84 | 207.00 | 324.76 | 4.97 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -536.61 | -705.22 | 168.61 | 501.11 | 4.99 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 472.95 | 430.28 | 42.67 | 359.14 | 4.98 |
+| SCE | setup | rise | RESET_B high; !D&SCD | 1.5 | 1.5 | 530.36 | 480.90 | 49.45 | 500.94 | 4.96 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 400.60 | 358.06 | 42.54 | 359.51 | 5.04 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 675.90 | 641.39 | 34.50 | 533.43 | 4.99 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -109.46 | -331.91 | 222.45 | 325.13 | 4.99 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -247.02 | -360.28 | 113.25 | 501.61 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -130.77 | -286.81 | 156.04 | 324.71 | 4.97 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -438.09 | -576.39 | 138.30 | 501.07 | 4.98 |
+
+Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
+
+| pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
+| --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 193.78, SCD&!SCE 193.79 | the greater at each point |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 429.97, SCD&!SCE 429.97 | the greater at each point |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 112.54, SCD&!SCE 112.54 | the greater at each point |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 326.63, SCD&!SCE 326.62 | the greater at each point |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 376.67, SCD&!SCE 376.67 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 853.68, SCD&!SCE 853.67 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 248.91, SCD&!SCE 248.90 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 726.25, SCD&!SCE 726.23 | !SCD&!SCE alone |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -91.14, SCD&!SCE -91.14 | the greater at each point |
+| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -291.51, SCD&!SCE -291.50 | the greater at each point |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -69.89, SCD&!SCE -69.89 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -265.44, SCD&!SCE -265.43 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -108.27, SCD&!SCE -108.30 | the greater at each point |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -478.66, SCD&!SCE -478.70 | the greater at each point |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -51.92, SCD&!SCE -51.91 | the greater at each point |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -485.25, SCD&!SCE -485.26 | the greater at each point |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 333.95, D&SCE 333.70 | !D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 536.64, D&SCE 533.47 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 240.99, D&SCE 240.19 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 436.04, D&SCE 432.17 | !D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 499.46, D&SCE 517.39 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 926.91, D&SCE 947.25 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 381.05, D&SCE 392.14 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 810.14, D&SCE 822.91 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -193.90, D&SCE -185.87 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -375.48, D&SCE -361.22 | D&SCE alone |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -186.78, D&SCE -185.15 | D&SCE alone |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -374.12, D&SCE -368.21 | D&SCE alone |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -155.84, D&SCE -171.13 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -524.73, D&SCE -548.34 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -142.32, D&SCE -162.45 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -535.82, D&SCE -563.01 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 306.36, D&!SCD 472.91 | the greater at each point |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 639.16, D&!SCD 587.67 | the greater at each point |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 214.95, D&!SCD 348.04 | the greater at each point |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 530.37, D&!SCD 461.36 | the greater at each point |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 400.60, D&!SCD 305.44 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 802.54, D&!SCD 723.03 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 272.53, D&!SCD 223.73 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 675.90, D&!SCD 639.57 | !D&SCD alone |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -160.23, D&!SCD -109.46 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -448.86, D&!SCD -272.99 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -155.92, D&!SCD -98.11 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -441.23, D&!SCD -246.86 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -130.77, D&!SCD -201.76 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -463.99, D&!SCD -616.48 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD -71.35, D&!SCD -180.03 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -438.54, D&!SCD -594.94 | !D&SCD alone |
+
+Runs simulated for each table, by part:
+
+| pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| D | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 2584 | 0 | 394 | 0 | 0 | 1364 |
+| D | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2049 | 0 | 518 | 10 | 0 | 1748 |
+| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 2392 | 0 | 351 | 0 | 0 | 1206 |
+| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2933 | 0 | 533 | 5 | 0 | 1758 |
+| SCD | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 1859 | 0 | 450 | 0 | 0 | 1572 |
+| SCD | setup | fall | refined | 21 | 0 | 0 | 0 | 0 | 945 | 0 | 160 | 0 | 0 | 572 |
+| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1720 | 0 | 426 | 0 | 0 | 1440 |
+| SCD | hold | fall | refined | 30 | 0 | 0 | 0 | 0 | 1125 | 0 | 248 | 0 | 0 | 856 |
+| SCE | setup | rise | refined | 54 | 0 | 0 | 0 | 0 | 2839 | 0 | 452 | 5 | 0 | 1572 |
+| SCE | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 1471 | 0 | 320 | 5 | 0 | 1140 |
+| SCE | hold | rise | refined | 48 | 0 | 0 | 0 | 0 | 1715 | 0 | 427 | 5 | 0 | 1450 |
+| SCE | hold | fall | refined | 42 | 0 | 0 | 0 | 0 | 1499 | 0 | 369 | 5 | 0 | 1262 |
+
+Delay tables:
+
+- CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:!SCD&!SCE, D:SCD&!SCE, SCD:!D&SCE)
+- RESET_B to Q (clear): an arc with the clock low and one with the clock high

@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hdll__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`
-Library commit: 399ca89195b9
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md` at commit 399ca89195b9
+Library commit: 44a13cb3161e
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,14 +15,35 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 36 | +2.03 | 1.35 | 0.0835 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 30 | +1.30 | 0.65 | 0.21825 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 48 | -2.30 | 1.35 | 0.04675 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | -1.74 | 0.675 | 0.04675 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | +1.52 | 0.04675 | 0.4265 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | +1.07 | 1.15 | 1.425 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.27 | 0.65 | 0.675 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 40 | -1.81 | 1.35 | 0.0835 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.45 | 0.052875 | 1.15 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 42 | -1.90 | 1.35 | 1.325 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 30 | -1.56 | 0.21825 | 0.3285 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 20 | +1.43 | 0.8 | 0.353 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 36 | -1.10 | 1.35 | 0.04675 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 30 | -1.46 | 1.35 | 1.15 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 35 | -1.87 | 1.2 | 0.575 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 42 | -1.91 | 0.21825 | 0.028375 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 35 | +1.36 | 0.04675 | 1.35 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 12 | -0.91 | 0.3285 | 0.353 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 42 | -1.48 | 0.16925 | 0.21825 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 28 | -1.94 | 0.16925 | 0.4265 | pass |
+
+- skipped, pending: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +14.67 ps against 3 ps (clock 0.175375 ns, data 0.157 ns; 15 of its 40 points missed, from -7.86 to +14.67 ps), make libs at commit COMMIT, so the arc is left out of the tt_025C_1v80 library. The states of SCE cross inside the grid, as in hd, and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
 
 Verdict: PASS
+
+## Withheld tables
+
+Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
+
+| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 40 | +14.67 | 0.175375 | 0.157 | FAIL |
 
 ## Points
 
@@ -136,12 +157,18 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.16925 | 56.68 | 56.19 | -0.50 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.575 | 198.52 | 198.63 | +0.11 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 372.42 | 373.78 | +1.37 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.21825 | 61.38 | 60.08 | -1.30 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 0.675 | 217.28 | 216.40 | -0.88 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.15 | 1.35 | 412.19 | 412.50 | +0.31 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.04675 | -9.83 | -12.13 | -2.30 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.3285 | 90.26 | 89.70 | -0.56 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.35 | 0.825 | 253.30 | 252.49 | -0.81 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.21825 | 64.74 | 64.42 | -0.32 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.675 | 220.83 | 220.96 | +0.13 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 416.01 | 417.35 | +1.35 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.04675 | -1.79 | -3.14 | -1.35 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.3285 | 98.13 | 98.44 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.825 | 261.78 | 261.86 | +0.09 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.09575 | 7.37 | 6.51 | -0.87 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.4265 | 124.70 | 125.27 | +0.56 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.925 | 283.72 | 283.92 | +0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.16925 | 29.02 | 28.82 | -0.19 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.575 | 169.93 | 170.26 | +0.33 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 341.93 | 343.49 | +1.56 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.09575 | 116.92 | 117.50 | +0.58 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.4265 | 180.57 | 182.09 | +1.52 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.925 | 236.98 | 237.46 | +0.48 | 3 |
@@ -332,6 +359,403 @@ Verdict: PASS
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 28.05 | 27.82 | -0.23 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 73.58 | 73.52 | -0.05 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 102.27 | 102.53 | +0.26 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.09575 | -126.61 | -124.99 | +1.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.4265 | -228.49 | -229.53 | -1.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.925 | -358.04 | -358.62 | -0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 1.425 | -461.76 | -461.58 | +0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.16925 | -142.42 | -141.57 | +0.85 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.575 | -266.75 | -267.56 | -0.81 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 1.075 | -387.16 | -387.39 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.21825 | -151.57 | -150.87 | +0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.675 | -288.46 | -289.18 | -0.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 1.175 | -404.68 | -404.90 | -0.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.04675 | -99.28 | -97.55 | +1.73 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.3285 | -183.72 | -184.12 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.825 | -324.55 | -325.04 | -0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 1.325 | -434.72 | -434.75 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.09575 | -107.68 | -106.25 | +1.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.4265 | -211.28 | -212.11 | -0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.925 | -346.14 | -346.82 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 1.425 | -454.22 | -454.47 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.16925 | -125.91 | -125.38 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.575 | -253.30 | -254.54 | -1.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 1.075 | -379.97 | -380.38 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.21825 | -136.92 | -136.62 | +0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.675 | -278.14 | -279.52 | -1.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 1.175 | -401.42 | -402.18 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.04675 | -84.98 | -83.40 | +1.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.3285 | -169.59 | -169.69 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.825 | -317.00 | -317.93 | -0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 1.325 | -433.93 | -434.91 | -0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.09575 | -91.56 | -90.42 | +1.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.4265 | -195.80 | -196.15 | -0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.925 | -340.93 | -342.61 | -1.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 1.425 | -457.32 | -458.20 | -0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.16925 | -107.51 | -107.20 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.575 | -238.02 | -238.95 | -0.94 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 1.075 | -378.81 | -380.57 | -1.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -116.84 | -116.31 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -264.37 | -264.58 | -0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -404.06 | -405.94 | -1.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.04675 | -64.21 | -62.41 | +1.81 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -149.65 | -149.14 | +0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -307.38 | -308.46 | -1.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -441.38 | -443.28 | -1.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.1815 | -130.86 | -130.79 | +0.07 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -219.22 | -219.55 | -0.32 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 1.35 | -277.66 | -278.44 | -0.78 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.3285 | -158.20 | -159.45 | -1.26 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -231.39 | -231.42 | -0.03 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.4265 | -170.51 | -171.96 | -1.45 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -235.10 | -235.38 | -0.28 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.0835 | -91.70 | -92.08 | -0.38 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -191.26 | -192.01 | -0.75 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 1.15 | -249.88 | -251.42 | -1.54 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -112.16 | -112.59 | -0.43 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -199.58 | -199.95 | -0.37 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -259.02 | -260.17 | -1.15 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.3285 | -141.28 | -142.84 | -1.56 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -213.46 | -213.62 | -0.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.4265 | -154.83 | -155.78 | -0.95 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -218.48 | -218.19 | +0.29 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -77.53 | -77.74 | -0.21 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -175.17 | -175.34 | -0.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -233.52 | -234.34 | -0.82 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.1815 | -100.70 | -100.52 | +0.18 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -186.00 | -185.32 | +0.68 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 1.35 | -245.34 | -245.27 | +0.07 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -132.93 | -133.58 | -0.65 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -203.08 | -202.28 | +0.80 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -154.13 | -155.28 | -1.16 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -215.92 | -215.75 | +0.16 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | -84.83 | -85.20 | -0.36 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -181.05 | -181.33 | -0.28 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -237.82 | -238.70 | -0.88 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.353 | -251.57 | -251.87 | -0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.925 | -399.38 | -399.43 | -0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.575 | -308.59 | -308.81 | -0.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 1.15 | -444.33 | -445.09 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.675 | -329.18 | -329.26 | -0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 1.35 | -482.43 | -483.10 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.157 | -181.96 | -182.23 | -0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.825 | -364.44 | -364.38 | +0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.353 | -235.51 | -235.21 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.925 | -385.98 | -386.01 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.575 | -296.21 | -296.51 | -0.29 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 1.15 | -435.72 | -436.87 | -1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.675 | -320.81 | -321.15 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 1.35 | -479.59 | -480.95 | -1.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.157 | -172.42 | -172.61 | -0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.825 | -358.80 | -358.93 | -0.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.353 | -231.95 | -230.52 | +1.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.925 | -387.84 | -386.99 | +0.85 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 0.575 | -299.65 | -300.01 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 1.15 | -448.33 | -449.33 | -1.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -199.31 | -199.01 | +0.29 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -251.52 | -250.98 | +0.55 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.925 | -309.99 | -309.05 | +0.93 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.16925 | -207.57 | -206.52 | +1.06 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.575 | -266.35 | -265.77 | +0.58 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 1.15 | -324.63 | -324.73 | -0.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.21825 | -210.08 | -209.77 | +0.31 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.675 | -273.05 | -273.14 | -0.09 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 1.35 | -335.49 | -336.24 | -0.75 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.04675 | -176.95 | -178.03 | -1.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.3285 | -224.66 | -224.78 | -0.12 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.825 | -287.58 | -287.56 | +0.02 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.09575 | -184.01 | -184.57 | -0.55 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.4265 | -236.23 | -236.32 | -0.10 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.925 | -295.06 | -294.94 | +0.12 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -195.66 | -195.36 | +0.30 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.575 | -254.49 | -254.66 | -0.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 1.15 | -313.41 | -314.19 | -0.78 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -201.87 | -201.40 | +0.47 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.675 | -265.26 | -265.26 | +0.00 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 1.35 | -328.70 | -329.33 | -0.63 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.04675 | -170.40 | -171.45 | -1.05 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.3285 | -218.09 | -217.94 | +0.15 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.825 | -281.97 | -281.87 | +0.10 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.09575 | -182.29 | -182.34 | -0.05 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.4265 | -234.69 | -234.02 | +0.67 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.925 | -294.98 | -294.36 | +0.62 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.16925 | -198.76 | -197.95 | +0.81 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.575 | -258.31 | -258.02 | +0.30 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 1.15 | -319.12 | -319.54 | -0.42 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -213.47 | -213.05 | +0.42 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.675 | -278.20 | -278.29 | -0.09 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 1.35 | -343.83 | -344.58 | -0.75 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.04675 | -188.20 | -189.30 | -1.10 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -236.38 | -236.16 | +0.21 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.825 | -302.05 | -302.01 | +0.05 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.1815 | -170.99 | -170.64 | +0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.675 | -295.32 | -295.34 | -0.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 1.35 | -433.57 | -433.93 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.3285 | -203.77 | -203.78 | -0.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.825 | -323.90 | -323.84 | +0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.4265 | -223.17 | -223.50 | -0.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.925 | -339.76 | -339.67 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.0835 | -130.27 | -130.47 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.575 | -257.46 | -257.55 | -0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 1.15 | -382.77 | -383.75 | -0.98 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.1815 | -150.38 | -149.49 | +0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.675 | -276.81 | -276.86 | -0.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 1.35 | -418.76 | -419.75 | -0.99 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.3285 | -185.39 | -185.04 | +0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.825 | -308.36 | -308.49 | -0.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.4265 | -206.25 | -206.13 | +0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.925 | -326.48 | -326.41 | +0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.0835 | -112.70 | -112.41 | +0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.575 | -240.75 | -240.83 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 1.15 | -371.29 | -372.19 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.1815 | -130.97 | -129.94 | +1.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.675 | -259.63 | -259.98 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 1.35 | -409.69 | -410.78 | -1.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.3285 | -163.76 | -162.97 | +0.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.825 | -292.37 | -292.77 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.4265 | -183.40 | -182.83 | +0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.925 | -311.81 | -311.98 | -0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.0835 | -92.22 | -92.79 | -0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.575 | -219.54 | -219.22 | +0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 1.15 | -361.07 | -362.53 | -1.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.09575 | -130.75 | -131.50 | -0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.4265 | -194.51 | -196.06 | -1.55 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.925 | -246.78 | -247.30 | -0.52 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 1.425 | -268.03 | -267.82 | +0.22 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.16925 | -143.51 | -144.06 | -0.56 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.575 | -210.77 | -211.93 | -1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 1.075 | -250.37 | -250.44 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.21825 | -147.48 | -147.67 | -0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.675 | -216.29 | -217.05 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 1.175 | -249.41 | -249.28 | +0.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.04675 | -104.97 | -105.51 | -0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.3285 | -164.90 | -164.08 | +0.82 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.825 | -227.35 | -227.72 | -0.37 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.325 | -252.51 | -252.43 | +0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.09575 | -116.67 | -117.63 | -0.96 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.4265 | -178.78 | -179.28 | -0.50 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.925 | -231.01 | -231.32 | -0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.425 | -252.18 | -252.07 | +0.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.16925 | -132.78 | -133.54 | -0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.575 | -197.62 | -198.71 | -1.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 1.075 | -237.57 | -237.68 | -0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.21825 | -140.48 | -141.14 | -0.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.675 | -206.43 | -207.48 | -1.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 1.175 | -239.64 | -239.75 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.04675 | -99.13 | -100.09 | -0.97 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.3285 | -158.46 | -157.20 | +1.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.825 | -218.79 | -219.30 | -0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.325 | -243.83 | -243.78 | +0.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.09575 | -116.39 | -116.41 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.4265 | -176.67 | -175.99 | +0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.925 | -225.83 | -226.91 | -1.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 1.425 | -245.51 | -246.42 | -0.91 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 0.16925 | -138.91 | -139.81 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 0.575 | -199.66 | -201.53 | -1.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 1.075 | -234.70 | -235.96 | -1.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.052875 | 376.09 | 374.53 | -1.56 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.21825 | 424.61 | 423.32 | -1.29 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.85 | 634.44 | 633.68 | -0.76 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.089625 | 371.43 | 370.08 | -1.34 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.3285 | 446.03 | 444.57 | -1.46 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 1.15 | 718.24 | 718.96 | +0.73 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.114125 | 360.95 | 359.19 | -1.76 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.4265 | 460.84 | 459.02 | -1.82 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 1.35 | 764.39 | 764.98 | +0.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.028375 | 329.55 | 327.65 | -1.91 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.16925 | 368.57 | 366.98 | -1.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.65 | 526.50 | 525.20 | -1.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 324.11 | 323.01 | -1.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 372.59 | 371.80 | -0.79 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.85 | 582.71 | 582.35 | -0.36 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 327.79 | 327.07 | -0.73 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 402.43 | 401.56 | -0.87 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 1.15 | 675.12 | 676.46 | +1.34 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 327.04 | 326.50 | -0.54 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.4265 | 426.99 | 426.35 | -0.64 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 1.35 | 731.02 | 732.56 | +1.54 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 300.25 | 299.24 | -1.01 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.16925 | 339.30 | 338.58 | -0.71 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.65 | 497.29 | 496.90 | -0.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 297.58 | 296.36 | -1.22 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.21825 | 346.09 | 345.02 | -1.07 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.85 | 556.21 | 555.69 | -0.52 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 300.37 | 299.53 | -0.85 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.3285 | 374.91 | 373.90 | -1.01 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 1.15 | 647.55 | 648.72 | +1.17 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 298.62 | 297.97 | -0.65 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 398.48 | 397.82 | -0.66 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 1.35 | 702.25 | 703.64 | +1.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 271.47 | 270.39 | -1.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 310.44 | 309.69 | -0.75 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.65 | 468.47 | 468.09 | -0.38 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.052875 | 269.23 | 267.44 | -1.79 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.21825 | 317.69 | 316.22 | -1.47 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.85 | 527.87 | 526.98 | -0.89 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.089625 | 272.98 | 271.55 | -1.43 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.3285 | 347.64 | 346.13 | -1.51 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 1.15 | 620.03 | 620.61 | +0.58 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.1815 | 226.55 | 227.17 | +0.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.675 | 325.56 | 326.14 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 1.35 | 404.30 | 405.66 | +1.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.3285 | 246.11 | 246.62 | +0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.825 | 332.90 | 332.69 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.4265 | 248.57 | 248.00 | -0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.925 | 327.31 | 326.43 | -0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.0835 | 158.18 | 157.22 | -0.96 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.575 | 266.47 | 266.34 | -0.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 1.15 | 341.56 | 342.11 | +0.55 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.1815 | 171.48 | 171.67 | +0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.675 | 270.60 | 271.03 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 1.35 | 348.58 | 349.56 | +0.98 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.3285 | 200.22 | 200.85 | +0.64 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.825 | 286.08 | 286.20 | +0.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.4265 | 213.98 | 214.92 | +0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.925 | 291.08 | 291.38 | +0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.0835 | 131.24 | 131.63 | +0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.575 | 237.53 | 238.36 | +0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 1.15 | 310.72 | 312.05 | +1.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.1815 | 151.71 | 151.54 | -0.17 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.675 | 247.45 | 247.36 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 1.35 | 322.70 | 323.23 | +0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.3285 | 182.31 | 182.65 | +0.34 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.825 | 264.01 | 263.67 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.4265 | 199.19 | 200.03 | +0.84 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.925 | 271.83 | 271.74 | -0.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.0835 | 121.90 | 122.20 | +0.30 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.575 | 224.26 | 224.82 | +0.57 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 1.15 | 292.93 | 294.11 | +1.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.1815 | 149.29 | 149.36 | +0.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.675 | 240.52 | 240.30 | -0.22 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 1.35 | 310.89 | 310.96 | +0.07 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.3285 | 185.49 | 186.06 | +0.57 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.825 | 262.63 | 262.07 | -0.56 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.04675 | 0.353 | 607.14 | 606.71 | -0.43 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.09575 | 0.8 | 722.02 | 721.49 | -0.52 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.2 | 819.45 | 819.10 | -0.35 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.157 | 509.45 | 509.69 | +0.25 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.3285 | 0.353 | 552.56 | 551.65 | -0.91 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.4265 | 0.8 | 671.62 | 670.75 | -0.88 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 773.91 | 774.22 | +0.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 465.87 | 466.72 | +0.85 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.353 | 514.70 | 514.96 | +0.26 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 639.22 | 639.36 | +0.14 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.2 | 746.48 | 746.33 | -0.14 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.157 | 439.43 | 439.83 | +0.40 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.09575 | 340.85 | 341.72 | +0.87 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.4265 | 394.81 | 394.13 | -0.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.925 | 464.43 | 464.61 | +0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.16925 | 340.03 | 339.33 | -0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.575 | 402.62 | 401.66 | -0.96 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 1.15 | 474.50 | 475.00 | +0.50 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.21825 | 329.42 | 327.94 | -1.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.675 | 398.14 | 396.88 | -1.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 1.35 | 476.00 | 475.99 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.04675 | 287.15 | 287.42 | +0.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.3285 | 336.18 | 335.03 | -1.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.825 | 407.71 | 407.05 | -0.66 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 284.70 | 285.14 | +0.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 338.60 | 338.23 | -0.37 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 407.54 | 407.37 | -0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 291.94 | 291.47 | -0.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 354.38 | 354.28 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 425.73 | 426.52 | +0.79 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 292.12 | 291.86 | -0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.675 | 360.95 | 361.16 | +0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 438.06 | 439.00 | +0.94 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.04675 | 256.28 | 257.44 | +1.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.3285 | 305.41 | 305.17 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.825 | 376.81 | 376.98 | +0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.09575 | 260.29 | 260.22 | -0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.4265 | 314.31 | 313.28 | -1.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.925 | 382.66 | 381.89 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.16925 | 269.63 | 268.70 | -0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.575 | 331.93 | 331.29 | -0.63 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 402.16 | 402.34 | +0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.21825 | 273.77 | 273.31 | -0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.675 | 341.91 | 341.94 | +0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 417.33 | 417.93 | +0.60 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.04675 | 241.08 | 242.20 | +1.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.3285 | 290.13 | 289.86 | -0.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.825 | 360.34 | 360.45 | +0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.09575 | 253.19 | 253.04 | -0.15 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.4265 | 306.98 | 305.90 | -1.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.925 | 373.84 | 373.05 | -0.79 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.16925 | 270.26 | 269.21 | -1.04 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.575 | 331.97 | 331.26 | -0.71 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 1.15 | 400.27 | 400.25 | -0.02 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.1815 | 434.37 | 433.55 | -0.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.85 | 617.12 | 616.22 | -0.90 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 0.3285 | 458.88 | 457.32 | -1.56 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 1.15 | 684.75 | 685.04 | +0.29 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 0.4265 | 467.77 | 465.84 | -1.94 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 1.35 | 720.56 | 720.48 | -0.07 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.0835 | 368.28 | 368.00 | -0.28 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.65 | 520.47 | 519.07 | -1.41 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.1815 | 382.40 | 381.99 | -0.41 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.85 | 565.30 | 564.86 | -0.44 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.3285 | 415.26 | 414.24 | -1.02 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 1.15 | 641.45 | 642.27 | +0.82 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.4265 | 433.83 | 433.06 | -0.77 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 1.35 | 687.08 | 688.13 | +1.05 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.0835 | 338.83 | 339.53 | +0.70 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.65 | 491.13 | 490.65 | -0.48 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.1815 | 355.64 | 355.05 | -0.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.85 | 538.62 | 538.00 | -0.62 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.3285 | 387.46 | 386.36 | -1.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 1.15 | 613.87 | 614.51 | +0.64 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.4265 | 405.04 | 404.23 | -0.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 1.35 | 658.64 | 659.57 | +0.94 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.0835 | 309.85 | 310.37 | +0.51 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.65 | 462.04 | 461.55 | -0.49 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.1815 | 327.05 | 325.91 | -1.15 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.85 | 510.08 | 508.99 | -1.09 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.35 | 0.3285 | 359.92 | 358.21 | -1.71 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.35 | 1.15 | 586.48 | 586.53 | +0.05 | 4 |
+
+## Points of withheld tables
+
+| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 0.353 | 519.14 | 528.92 | +9.77 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 0.925 | 566.12 | 565.82 | -0.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 1.425 | 616.71 | 616.90 | +0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.09575 | 0.575 | 534.17 | 533.60 | -0.56 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.09575 | 1.075 | 560.83 | 555.54 | -5.29 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.150875 | 0.675 | 526.16 | 526.18 | +0.03 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.150875 | 1.175 | 553.83 | 547.01 | -6.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.157 | 452.98 | 467.65 | +14.67 | 8 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.825 | 528.61 | 529.00 | +0.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 1.325 | 565.34 | 565.58 | +0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.353 | 478.78 | 489.32 | +10.54 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.925 | 525.59 | 526.07 | +0.48 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 1.425 | 572.80 | 573.19 | +0.39 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.236625 | 0.575 | 504.12 | 504.49 | +0.37 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.236625 | 1.075 | 529.75 | 526.28 | -3.46 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.675 | 503.36 | 503.29 | -0.07 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.175 | 528.63 | 520.77 | -7.86 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.157 | 429.67 | 444.28 | +14.61 | 8 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.825 | 505.16 | 505.48 | +0.32 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 1.325 | 538.08 | 538.08 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.353 | 454.57 | 465.06 | +10.49 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.925 | 501.24 | 501.63 | +0.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 1.425 | 544.80 | 544.99 | +0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.575 | 479.26 | 479.53 | +0.27 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.075 | 503.95 | 501.06 | -2.89 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.675 | 477.34 | 477.05 | -0.29 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.175 | 502.01 | 494.43 | -7.58 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.157 | 402.91 | 417.38 | +14.47 | 8 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.825 | 478.26 | 478.36 | +0.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 1.325 | 512.16 | 511.66 | -0.50 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.353 | 426.85 | 437.31 | +10.47 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.925 | 473.48 | 473.70 | +0.22 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 1.425 | 521.06 | 520.91 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.575 | 451.23 | 451.40 | +0.17 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 1.075 | 478.01 | 472.88 | -5.13 | 5 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.15 | 0.675 | 449.83 | 449.21 | -0.63 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.15 | 1.175 | 484.00 | 479.35 | -4.65 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.157 | 376.40 | 390.52 | +14.12 | 8 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.825 | 451.85 | 451.23 | -0.62 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 1.325 | 504.55 | 503.74 | -0.81 | 3 |
 
 ## Runs of each table
 
@@ -343,8 +767,8 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 108 | 0 | 108 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 223 | 0 | 223 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 192 | 0 | 192 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 216 | 0 | 216 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 0 | 151 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 24 | 0 | 24 | 0 |
@@ -355,3 +779,27 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 154 | 0 | 154 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 177 | 0 | 177 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | unseen | 252 | 0 | 252 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | unseen | 342 | 0 | 342 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | nominal | 40 | 0 | 40 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | unseen | 160 | 0 | 160 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | unseen | 433 | 0 | 433 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | unseen | 497 | 0 | 497 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | nominal | 40 | 0 | 40 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | unseen | 537 | 0 | 537 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | unseen | 336 | 0 | 336 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | unseen | 232 | 0 | 232 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | unseen | 152 | 0 | 152 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | unseen | 260 | 0 | 260 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | nominal | 56 | 0 | 56 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | unseen | 440 | 0 | 440 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | nominal | 64 | 0 | 64 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | unseen | 555 | 0 | 555 | 0 |
