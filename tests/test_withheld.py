@@ -188,3 +188,29 @@ def test_lattice_of_one_cell_leaves_out_its_corners():
     assert (1.125, 0.01) in found and (1.25, 0.07125) not in found
     assert (1.0, 0.01) not in found and (1.5, 0.255) not in found
     assert (1.5, 0.07125) in found
+
+
+@pytest.mark.parametrize("point, outside", [((1.5, 1.5), False), ((1.5001, 0.3), True),
+                                            ((0.3, 0.0099), True)])
+def test_named_point_just_past_the_axes_fails(tmp_path, monkeypatch, point, outside):
+    from twin_margin import pool
+    result_file(tmp_path)
+    monkeypatch.setattr(pool, "enter_run_folder", lambda: None)
+    monkeypatch.setattr(pool, "simulator", lambda use_cache: type("S", (), {})())
+    monkeypatch.setattr(unseen, "direct_bench", lambda *args: type("B", (), {"cell": CELL})())
+    monkeypatch.setattr(unseen.release, "made_at", lambda path: None)
+    monkeypatch.setattr(unseen.tables, "Nominals", lambda *args, **keywords: lambda x: None)
+    measured = []
+    monkeypatch.setattr(unseen, "direct", lambda simulator, bench, table, x, y, *rest:
+                        measured.append((x, y)) or Measured(CELL, table.arc, x, y, 0.1, 0.1, 1))
+    monkeypatch.setattr(unseen.ngspice, "runs", lambda simulator: {})
+
+    rows, error, _ = unseen.check_table("hd", CORNER, unseen.ROOT / "tests" / "cases" /
+                                        "unseen_library.lib", CELL, "setup_D_fall",
+                                        results_root=tmp_path, extra=[point])
+
+    if outside:
+        assert error is not None and "lies outside the table's axes" in error
+        assert measured == []
+    else:
+        assert error is None and measured[-1] == point and len(rows) == 4 + 1
