@@ -77,7 +77,7 @@ unseen:
 
 # the search fault remakes one table at one corner, then only what the pushout check reads
 fault-search:
-	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS) --seeds $(SEEDS)
+	$(TM) characterise --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --arc $(FAULT_ARC) --jobs $(JOBS)
 	$(TM) liberty --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 	$(TM) merge --kit $(KIT) $(call cells,$(SAMPLE_CELLS)) $(call corners,$(FAULT_CORNER)) --made-by "make sample"
 

@@ -1222,3 +1222,17 @@ misses), and nothing else, and hunted faults with concrete cases.
        offsets. The two tables lost their seeds and are refined from the
        shipped axes.
      - tests/test_seeds.py (the seed of a table of two states).
+   * - 71
+     - A seeded pass no longer runs the searches that a search fault breaks.
+     - With seeds taken from the values that a confirming search returns,
+       every seeded point meets its target at its first run, so under the
+       ``pushout_reference_last`` patch ``make fault-search`` wrote the same
+       table and ``make validate-fault`` printed ``PUSHOUT CHECK PASS``
+       (``signoff run signoff/hd.toml`` at commit 4507b05). Found by the run,
+       not by the reviewer.
+     - high
+     - ``make fault-search`` searches the fault's table in full on the shipped
+       axes, without seeds, as when the fault was added (finding 20). Under
+       the patch every setup rise search fails, and the check names the
+       missing table; the clean tree passes.
+     - The ``pushout_reference_last`` fault of the hd configuration in CI.
