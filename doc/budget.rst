@@ -1162,6 +1162,20 @@ to show beside the spread between runs: the same steps took 5 min 26 s and
 took 57 min 33 s, so this run took 45 % less time on the same sample. The run was
 green.
 
+The clean clone of commit f3c25cc, the release refined again with the quarter
+probes and hdll sdfrtp_1, took 20 min 23 s (``CI=true HOME=$(mktemp -d)
+taskset -c 4,5 bash .ci/run``), on the 8-core machine beside a signoff run of
+the hd faults on four other cores. Its steps took 2 min 30 s for the tests
+(1291 of them), 3 min 6 s for the hd sample, 3 min 16 s and 1 min 34 s for its
+unseen points and pushout re-simulation, 3 min 31 s for the hdll sample, 1 min
+47 s and 59 s for its checks, 2 min 13 s for signoff of hd with its seven
+faults, and 1 min 19 s for the other three signoff runs. The samples took about
+60 % of the time of commit ab523e6: the seeds now hold the offsets that the
+confirming search returns (Design review, finding 70), so the known pushout
+offset of a seeded point meets its target at its first run, and a constraint
+table of the sample costs about one run a point with its row nominals (63 to 101
+runs a table at tt_025C_1v80 and ss_n55C_1v60). The run was green.
+
 .. list-table:: CI on two cores, clean clone of commit ee11fbc
    :header-rows: 1
 
