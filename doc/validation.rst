@@ -865,6 +865,174 @@ setup_D_rise at tt_025C_1v80, clock 0.01 ns: 489.30 ps at 0.01 ns, 488.79 ps
 at 0.5 ns), so its worst errors of 0.25 % are that difference with the pushout
 tolerance. The bound is 0.5 %.
 
+Direct search on one clock
+--------------------------
+
+``python3 -m twin_margin.direct`` searches one written setup or hold table at
+given points on a testbench of its own, whose decks are written apart from the
+characterisation decks. The clock is periodic with period ``T`` and a 50 %
+duty cycle, and starts at its inactive level. Every clock edge is a straight
+ramp of the table's clock transition, stretched to the full ramp as the
+characterisation does (Characterisation method, Stimulus). The first active
+edge loads the starting value and the second is measured. D is a straight ramp
+of the data transition, the output drives 0.5 fF, and every other input is
+held at the level that ``--level PIN=0`` or ``--level PIN=1`` gives. The
+cell's port order is read from the ``.subckt`` line of the netlist, and each
+port must be a pin or supply pin of the cell in the library.
+
+The nominal clock-to-Q is taken with D switching ``T / 2`` before the measured
+edge (the specification, The method). The first period is 4 ns, or twice the
+sum of both full ramps where that is longer. The nominal is run at ``T`` and
+at ``2 T``, and ``T`` is doubled, at most twice, until the two agree within
+0.1 %, or the search fails with both figures. Every later run uses that clock
+and moves D alone. The pass-fail offset is bisected between ``-T / 2`` and
+``T / 2`` to 0.5 ps. The pushout offset is bisected between the pass-fail
+offset and ``T / 2`` to 0.05 ps, at the offset where clock-to-Q is ``(1 + f)``
+times the nominal, with ``f`` read from the group's
+``violation_delay_degrade_pct``, and the end of the last bracket on the
+``T / 2`` side is the result. A hold run takes D to the captured value
+``T / 2`` before the edge and makes the transition under test at the offset
+after it, so a negative hold is found where the cell allows it.
+
+A run passes when Q crosses 50 % after the measured edge in the expected
+direction and ends within 10 % of the far rail. Q must lie within 10 % of its
+starting rail from the inactive edge after loading to the measured edge, or
+the search fails. A search is bounded at 64 runs. The runs share one
+libngspice session with one thread, which loads the circuit once and alters
+the sources for each run, at ``method=trap reltol=1e-6 trtol=1`` and a largest
+step of half the corner's constraint step (12.5 ps at ss_n55C_1v60).
+
+The table value is Liberty's bilinear interpolation of the written table at
+the point, and the error is the direct value less the table value, as in the
+unseen-point check, so a positive error is a table that is optimistic. A
+failed or unfinished run, a library that cannot be read or whose
+``nom_voltage`` or ``nom_temperature`` differs from the run's, a missing or
+garbled table and a point outside the table's axes each end the command with
+exit status 1 before any figure of that point is printed.
+
+.. list-table:: Options
+   :header-rows: 1
+   :widths: 30 70
+
+   * - option
+     - use
+   * - ``--library``, ``--cell``, ``--arc``
+     - the written library, the full cell name and the arc
+       (``setup_D_rise``)
+   * - ``--point CLOCK:DATA``
+     - clock and data transition in ns, repeatable
+   * - ``--level PIN=0``
+     - an input held at a level
+   * - ``--corner``
+     - the corner, by default ``$SIGNOFF_CORNER``
+   * - ``--header``
+     - models and temperature, by default ``$SIGNOFF_HEADER``, else the
+       combined device models at the corner's process section and temperature
+   * - ``--netlist``
+     - the netlist, by default ``$SIGNOFF_NETLIST``, else the project's
+       extraction
+   * - ``--folder``
+     - the work folder, by default ``$SIGNOFF_DIR``, else
+       ``build/direct/CORNER/CELL/ARC``
+   * - ``--constraint-step PS``
+     - the constraint step of a corner without a step study, of which the
+       largest step is half
+   * - ``--period NS``
+     - the first period, 4 ns by default
+
+Each point prints ``ARC_NAME = number`` lines (``setup_D_rise_error_ps``)
+with the names below, and the last deck is written to the work folder.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+   :widths: 30 70
+
+   * - name
+     - figure
+   * - ``clock_ns``, ``data_ns``
+     - the point
+   * - ``period_ns``
+     - the period of every run after the nominal check
+   * - ``nominal_ps``, ``nominal_double_ps``
+     - nominal clock-to-Q at ``T`` and at ``2 T``
+   * - ``pass_fail_ps``, ``direct_ps``
+     - pass-fail and pushout offset of the direct search
+   * - ``table_ps``, ``error_ps``
+     - bilinear table value, and the direct value less it
+   * - ``runs``
+     - simulations of the point, the nominal runs included
+
+``signoff/hd_release.toml`` runs the command as the bench ``direct_setup``
+for dfxtp_1 setup_D_rise at clock 0.01 ns and data 0.255 ns, against
+``$libdir/sky130_fd_sc_hd__$SIGNOFF_CORNER.lib`` with signoff's own header and
+extraction. Its spec row ``direct_setup_error`` holds ``setup_D_rise_error_ps``
+within -3 ps and +3 ps, the bound on direct runs at unseen offsets and slews
+(the specification, How we will know it works), at ss_n55C_1v60 alone, where
+clock-to-Q still grows with the time that the clock has been inactive.
+
+The figures below were run from a work tree of commit 45ec805 in which the
+bench was not yet committed, on the released library made by ``make libs`` at
+commit 44a13cb. The first row is ``signoff sim signoff/hd_release.toml
+direct_setup --corner ss_n55C_1v60``. The others are ``python3 -m
+twin_margin.direct --library lib/sky130_fd_sc_hd__ss_n55C_1v60.lib --cell
+sky130_fd_sc_hd__dfxtp_1 --arc setup_D_rise --point 0.01:0.255 --corner
+ss_n55C_1v60 --netlist build/netlists/hd/sky130_fd_sc_hd__dfxtp_1.spice``
+with the header made from the combined models, the last with
+``--constraint-step 12.5`` for a largest step of 6.25 ps. The table value is
+302.43 ps in every row.
+
+.. list-table:: dfxtp_1 setup_D_rise at ss_n55C_1v60, clock 0.01 ns, data 0.255 ns
+   :header-rows: 1
+
+   * - run
+     - largest step (ps)
+     - period (ns)
+     - nominal at T, 2T (ps)
+     - pass-fail (ps)
+     - direct (ps)
+     - error (ps)
+     - runs
+   * - signoff, its extraction
+     - 12.5
+     - 16
+     - 497.23, 497.56
+     - 189.45
+     - 305.65
+     - +3.225
+     - 38
+   * - command, the project's extraction
+     - 12.5
+     - 16
+     - 497.23, 497.56
+     - 189.45
+     - 305.65
+     - +3.225
+     - 38
+   * - command, the project's extraction
+     - 6.25
+     - 16
+     - 497.23, 497.55
+     - 189.45
+     - 305.68
+     - +3.255
+     - 38
+
+The nominals at 4 ns and 8 ns differed from those at twice the period by more
+than 0.1 %, so the period settled at 16 ns in every run. Both extractions give
+the same figures. ``signoff run signoff/hd_release.toml --only spec`` ended
+with ``SIGNOFF FAIL``, the row failing at 3.225 ps against the bound of 3 ps,
+so the released table is optimistic at this point by that much. One bench run
+took 39 s to 42 s of wall time in three runs under ``signoff sim`` and
+``signoff run``, two of them beside another run on a second core.
+
+The check judges one point of one table at one corner. It searches no side
+state but the levels given, so it does not pick the slower state of a scan
+cell, and it assumes that the passing offsets form one interval. The period
+is settled on the nominal clock-to-Q alone, so the movement of the pushout
+offset with the period is not bounded by it. The direct value lies up to
+0.05 ps on the passing side of the crossing, and at -55 C it rests on
+extrapolated device models.
+
 Medians against the kit
 -----------------------
 
