@@ -428,8 +428,9 @@ charge that the source delivers over that transition divided by the swing.
 Window timing
 -------------
 
-The window of a constraint deck is set from the search's estimate of
-clock-to-Q, so that it is only as long as the offset needs. The clock starts
+Every run of one lead shares one clock. The nominal run, the flatness run at
+``L / 2`` and every offset that a search, probe or unseen point tries at that
+lead see the same clock wave, and only D moves. The clock starts
 inactive and D starts at its first level.
 
 .. list-table:: Constraint deck window
@@ -445,16 +446,21 @@ inactive and D starts at its first level.
    * - clock active phase, between ramps
      - three times the estimate plus the fast ramp
    * - clock inactive phase, between ramps
-     - the larger of three times the estimate and the sum of the offset
-       (setup) or ``L`` (hold), half the full D ramp and the estimate, less half
-       the full clock ramp
+     - 1.5 ``L`` (3 ``L`` in the flatness run on the stretched clock)
    * - observation, after the measured edge
      - three times the estimate plus the full clock ramp
 
-The inactive phase places the start of D's ramp at least one estimate after
-the clock has reached its inactive level. In a setup deck it grows with the
-offset, so the window shrinks as the search moves the offset towards and past
-the edge. The window of a hold deck is set by ``L``.
+Because ``L`` is at least three times the estimate plus three full D ramps, an
+inactive phase of 1.5 ``L`` places the start of D's ramp at least one estimate
+after the clock has reached its inactive level at any setup offset up to ``L``,
+and at the first D switch of a hold deck. A deck whose D ramp would start
+before the clock reaches its inactive level is refused by name. Every search
+bounds its offsets by ``L``.
+
+The clock is fixed by the lead because clock-to-Q can still move with the time
+that the clock has spent inactive, most at the cold corner. A nominal taken on
+another phase than the searches would put the pushout target off the curve that
+the searches follow.
 
 Lead and flatness
 -----------------
@@ -470,10 +476,14 @@ first nominal. The estimate is then doubled and the nominal run again, at most
 twice, before the search fails (hdll dfrtp_4 at ss_n40C_1v44 on the discrete
 models, whose Q falls 1.75 ns after the clock).
 
-The nominal run is then repeated at ``L / 2``. The lead is flat when that run
-passes and its clock-to-Q lies within 0.1 % of the nominal. Otherwise ``L`` is
-doubled and the nominal run again, at most twice. A point that is still not
-flat fails its search with both figures.
+Two flatness runs follow the nominal. The first moves D to ``L / 2`` on the
+nominal's own clock, and the second keeps D at ``L`` on a clock whose inactive
+phase is doubled. The lead is flat when both runs pass and the clock-to-Q of
+each lies within 0.1 % of the nominal. The second run is made only when the
+first is flat. Otherwise ``L`` is doubled, which doubles the inactive phase too,
+and the nominal is run again, at most twice. A point that is still not flat
+fails its search with the figures of the runs made. The run on the stretched
+clock is no point of the search: its offset is never a bracket end.
 
 Pass and fail
 -------------
@@ -493,7 +503,7 @@ Each constraint arc is searched at every grid point in three steps.
 
 1. Nominal. The offset is ``L`` and Q must transition. The reference
    clock-to-Q is that of the first successful run at the final ``L``, which is
-   the nominal run.
+   the nominal run. It runs on the clock of every later step of the search.
 2. Pass-fail. Bisection runs between a failing and a passing offset, both
    simulated before it starts. At the first point of a table row the bracket
    is ``[-L, L]``. At later points of the row it starts at the row's trend
@@ -665,9 +675,10 @@ A release build (``--refine``) refines every constraint table. Nominal
 clock-to-Q depends on the clock transition and the Q edge only, because D has
 settled ``L`` before the edge. It is therefore simulated once for each clock
 transition of a table, at the lead of the table's longest data ramp, with its
-``L / 2`` flatness check, and every search, probe and unseen point of that row
-takes it as its own nominal run. A row whose flatness check fails after its
-lead doublings has no shared nominal, and each of its points runs its own.
+flatness runs, and every search, probe and unseen point of that row takes it
+as its own nominal run, with its lead, estimate and so its clock. A row whose
+flatness check fails after its lead doublings has no shared nominal, and each
+of its points runs its own.
 
 The table is first searched at every point of the shipped axes, cold at the
 first point of a row and from the row's trend after it (10 ps either side).

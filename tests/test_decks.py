@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from twin_margin import decks, kits, tables
+from twin_margin import CharacterisationError, decks, kits, tables
 from twin_margin.search import CONSTRAINT_LOAD
 
 PS = 1e-12
@@ -120,6 +120,83 @@ def test_hold_switches_cancel_at_minus_the_lead(setting):
 
     levels = {round(volts, 9) for _, volts in total(waves["vdata"], waves["vreturn"])}
     assert levels == {0.0}
+
+
+def clock_line(text):
+    return next(line for line in text.splitlines() if line.lower().startswith("vclk"))
+
+
+def test_every_run_of_a_lead_shares_one_clock(setting):
+    bench, _ = setting
+    lead, estimate = 3 * (0.5 * NS + 0.01 * NS / 0.6 + 1.5 * NS / 0.6), 0.5 * NS
+    runs = [("setup", "rise", offset, data) for offset in (lead, lead / 2, 0.1 * NS, -0.2 * NS)
+            for data in (0.01 * NS, 1.5 * NS)]
+    runs += [("hold", "fall", offset, 0.255 * NS) for offset in (lead, -lead, 0.05 * NS)]
+
+    lines = {clock_line(decks.constraint_deck(bench, kind, bench.data_pin, sense, offset, lead,
+                                              estimate, 0.01 * NS, data, CONSTRAINT_LOAD).text)
+             for kind, sense, offset, data in runs}
+
+    assert len(lines) == 1
+
+
+def inactive_phase(deck, vdd):
+    """Time from the clock's last inactive edge to the measured edge, at 50 %."""
+    edges = crossings(sources(deck.text)["vclk"], vdd / 2)
+    falls = [time for time, sense in edges if sense < 0]
+    return deck.edge - falls[-1]
+
+
+@pytest.mark.parametrize("clock_transition", [0.01 * NS, 1.5 * NS])
+def test_stretch_doubles_the_inactive_phase(setting, clock_transition):
+    bench, _ = setting
+    lead, estimate = 6 * NS, 0.5 * NS
+    plain, stretched = (decks.constraint_deck(bench, "setup", bench.data_pin, "rise", lead, lead,
+                                              estimate, clock_transition, 0.5 * NS,
+                                              CONSTRAINT_LOAD, stretch=stretch)
+                        for stretch in (1, 2))
+    load_ramp = min(bench.full_ramp(clock_transition), bench.full_ramp(decks.LOAD_TRANSITION))
+    between_ramps = 1.5 * lead
+
+    # 50 % to 50 %: half the fast ramp, the phase between ramps, half the measured ramp
+    extra = load_ramp / 2 + bench.full_ramp(clock_transition) / 2
+    assert inactive_phase(plain, bench.vdd) == pytest.approx(between_ramps + extra, abs=0.01 * PS)
+    assert inactive_phase(stretched, bench.vdd) == pytest.approx(2 * between_ramps + extra,
+                                                                 abs=0.01 * PS)
+    assert stretched.stop - stretched.edge == pytest.approx(plain.stop - plain.edge, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("estimate, clock_transition, data_transition",
+                         [(0.5 * NS, 0.01 * NS, 0.01 * NS), (0.2 * NS, 1.5 * NS, 1.5 * NS),
+                          (1.5 * NS, 0.01 * NS, 1.5 * NS)])
+def test_data_at_the_least_lead_starts_an_estimate_into_the_inactive_phase(
+        setting, kind, estimate, clock_transition, data_transition):
+    bench, _ = setting
+    lead = 3 * (estimate + bench.full_ramp(clock_transition) + bench.full_ramp(data_transition))
+    deck = decks.constraint_deck(bench, kind, bench.data_pin, "rise", lead, lead, estimate,
+                                 clock_transition, data_transition, CONSTRAINT_LOAD)
+    waves = sources(deck.text)
+
+    # the fifth corner of the clock is where it reaches its inactive level before the edge
+    (_, before), (inactive, level) = waves["vclk"][3:5]
+    assert (before, level) == (bench.vdd, 0.0)
+    data_start = [time for time, _ in waves["vdata"]][1]
+    assert data_start - inactive >= estimate - 0.01 * PS
+
+
+@pytest.mark.parametrize("kind, offset, fails", [("setup", 1.4, False), ("setup", 1.6, True),
+                                                 ("hold", 1.6, False)])
+def test_data_before_the_inactive_phase_is_refused(setting, kind, offset, fails):
+    bench, _ = setting
+    lead = 3 * NS
+    make = lambda: decks.constraint_deck(bench, kind, bench.data_pin, "rise", offset * lead, lead,
+                                         0.01 * NS, 0.01 * NS, 0.01 * NS, CONSTRAINT_LOAD)
+    if fails:
+        with pytest.raises(CharacterisationError, match="before the clock's inactive level"):
+            make()
+    else:
+        make()
 
 
 @pytest.mark.parametrize("transition, load", [(1.5 * NS, 0.01025 * PF), (1.5 * NS, 0.0767756 * PF),

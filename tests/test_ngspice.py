@@ -296,6 +296,11 @@ def test_real_decks_alter_only_the_stimulus(bench):
 
     commands = alterations(passing, failing)
 
-    assert [command.split()[1] for command in commands] == ["@vclk[pwl]", "@vdata[pwl]"]
+    # both offsets of one lead run on one clock
+    assert [command.split()[1] for command in commands] == ["@vdata[pwl]"]
+    stretched = decks.constraint_deck(bench, "setup", "D", "rise", LEAD, LEAD, ESTIMATE,
+                                      TRANSITION, TRANSITION, LOAD, stretch=2)
+    assert [command.split()[1] for command in alterations(passing, split_deck(stretched.text)[0])] \
+        == ["@vclk[pwl]", "@vdata[pwl]"]
     assert alterations(passing, split_deck(hold.text)[0]) is None
     assert alterations(passing, split_deck(setup_deck(bench, LEAD, "fall").text)[0]) is None

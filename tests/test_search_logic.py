@@ -26,9 +26,9 @@ BENCH = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(
 
 
 def fake_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition, data_transition,
-              load, state=None):
+              load, state=None, stretch=1):
     expect = 1 if (kind == "setup") == (sense == "rise") else -1
-    return decks.Deck((offset, lead, expect), 0.0, EDGE, expect, ("v(clk)", "v(q)"))
+    return decks.Deck((offset, lead, expect, stretch), 0.0, EDGE, expect, ("v(clk)", "v(q)"))
 
 
 @pytest.fixture(autouse=True)
@@ -37,13 +37,18 @@ def no_decks(monkeypatch):
 
 
 class Model:
-    def __init__(self, clock_to_q, start_level=None):
+    def __init__(self, clock_to_q, start_level=None, phase=None):
         self.clock_to_q = clock_to_q
         self.start_level = start_level
+        # clock-to-Q times phase(lead, stretch) models a cell that still moves with the
+        # inactive clock phase
+        self.phase = phase
 
     def run(self, deck, vectors):
-        offset, lead, expect = deck
+        offset, lead, expect, *rest = deck
         delay = self.clock_to_q(offset, lead)
+        if delay is not None and self.phase is not None:
+            delay *= self.phase(lead, rest[0] if rest else 1)
 
         # output rails
         start = 0.0 if expect > 0 else VDD
@@ -114,8 +119,9 @@ def test_pass_fail_within_resolution():
 
     check_pass_fail(result, S0)
     assert (-result.lead, False, None) in result.tried
-    assert [(offset, passed) for offset, passed, _ in result.tried if offset == result.lead] == \
-        [(result.lead, True)]
+    # the nominal, then the flatness run on the stretched clock
+    assert [(o.offset, o.passed, o.stretch) for o in search.tried if o.offset == result.lead] == \
+        [(result.lead, True, 1), (result.lead, True, 2)]
     assert result.lead == pytest.approx(LEAD)
 
 
@@ -260,7 +266,8 @@ def test_lead_flat_within_a_tenth_of_a_percent(step):
 
     assert search.nominal() == pytest.approx(C0, rel=1e-9)
     assert search.lead == pytest.approx(LEAD)
-    assert [o.offset for o in search.tried] == pytest.approx([LEAD, LEAD / 2])
+    assert [o.offset for o in search.tried] == pytest.approx([LEAD, LEAD / 2, LEAD])
+    assert [o.stretch for o in search.tried] == [1, 1, 2]
 
 
 @pytest.mark.parametrize("step", [0.0011, -0.0011])
@@ -288,7 +295,58 @@ def test_lead_doubled_until_flat():
 
     assert search.nominal() == pytest.approx(C0)
     assert search.lead == pytest.approx(2 * LEAD)
-    assert [o.offset for o in search.tried] == pytest.approx([LEAD, LEAD / 2, 2 * LEAD, LEAD])
+    assert [o.offset for o in search.tried] == pytest.approx(
+        [LEAD, LEAD / 2, 2 * LEAD, LEAD, 2 * LEAD])
+    assert [o.stretch for o in search.tried] == [1, 1, 1, 1, 2]
+
+
+def searcher_with_phase(phase):
+    return Search(Model(hyperbola(), phase=phase), BENCH, SETUP_RISE, TRANSITION, TRANSITION,
+                  estimate=C0)
+
+
+@pytest.mark.parametrize("step", [0.0009, -0.0009])
+def test_phase_flat_within_a_tenth_of_a_percent(step):
+    search = searcher_with_phase(lambda lead, stretch: 1 + step * (stretch - 1))
+
+    assert search.nominal() == pytest.approx(hyperbola()(LEAD, LEAD), rel=1e-9)
+    assert search.lead == pytest.approx(LEAD)
+    assert len(search.tried) == 3
+
+
+@pytest.mark.parametrize("step", [0.0011, -0.0011])
+def test_phase_never_flat_fails_with_its_figure(step):
+    search = searcher_with_phase(lambda lead, stretch: 1 + step * (stretch - 1))
+
+    with pytest.raises(SearchFailed, match="not flat") as error:
+        search.nominal()
+
+    stretched = search.tried[-1]
+    assert stretched.stretch == 2 and stretched.offset == pytest.approx(4 * LEAD)
+    assert f"{stretched.clock_to_q / PS:.3f} ps on the doubled inactive phase" in str(error.value)
+    # L, L/2 and the stretched run at each of three leads
+    assert len(search.tried) == 9
+
+
+def test_phase_settling_doubles_the_lead():
+    # clock-to-Q still grows until the inactive phase reaches twice the first lead's
+    def phase(lead, stretch):
+        return 1.0 if stretch * lead >= 1.9 * LEAD else 0.9989
+
+    search = searcher_with_phase(phase)
+
+    search.nominal()
+    assert search.lead == pytest.approx(2 * LEAD)
+    assert [o.stretch for o in search.tried] == [1, 1, 2, 1, 1, 2]
+
+
+def test_run_on_a_stretched_clock_is_no_point_of_the_search():
+    search = searcher(hyperbola())
+
+    search.nominal()
+
+    assert [o.offset for o in search.successes] == pytest.approx([LEAD, LEAD / 2])
+    assert search.reference() == search.tried[0].clock_to_q
 
 
 def test_no_transition_at_half_the_lead_fails():
@@ -432,7 +490,7 @@ def test_warm_pushout_within_its_bracket_takes_few_runs(miss):
 
     check_pushout(warm_result, model)
     assert warm_result.pushout == pytest.approx(cold.pushout, abs=0.6 * PS)
-    assert warm_result.simulations <= 9 < cold.simulations
+    assert warm_result.simulations <= 10 < cold.simulations
 
 
 @pytest.mark.parametrize("miss", [3 * PS, -3 * PS, 40 * PS, -25 * PS])
@@ -471,8 +529,8 @@ def test_confirm_searches_the_pushout_without_running_the_pass_fail_offset():
     check_pushout(again, model)
     assert again.pass_fail == cold.pass_fail
     assert cold.pass_fail not in [offset for offset, _, _ in again.tried]
-    # nominal, flatness, two bracket ends and at most two steps
-    assert again.simulations <= 6
+    # nominal, two flatness runs, two bracket ends and at most two steps
+    assert again.simulations <= 7
 
 
 def test_confirm_runs_the_pass_fail_offset_when_the_bracket_reaches_it():
@@ -514,8 +572,8 @@ def test_confirm_keeps_a_known_pushout_that_meets_the_target_in_three_runs():
     again = searcher(model).confirm(cold.pass_fail, cold.pushout, 0.5 * PS)
 
     assert again.pushout == cold.pushout
-    # nominal at the lead, flatness at half of it, the known offset
-    assert again.simulations == 3
+    # nominal at the lead, flatness at half of it and on the stretched clock, the known offset
+    assert again.simulations == 4
     assert [offset for offset, _, _ in again.tried][-1] == cold.pushout
 
 
@@ -533,9 +591,9 @@ def test_confirm_keeps_the_known_offset_only_within_the_tolerance(side, share, k
 
     check_pushout(again, model)
     assert (again.pushout == known) is kept
-    assert (again.simulations == 3) is kept
+    assert (again.simulations == 4) is kept
     # a missed known run is one bracket end: no more runs than the bracket of the earlier pass
-    assert again.simulations <= 6
+    assert again.simulations <= 7
 
 
 def test_confirm_with_a_known_pushout_where_the_output_fails_stops():
@@ -625,7 +683,7 @@ def windowed(monkeypatch, slow):
     def deck(bench, kind, pin, sense, offset, lead, estimate, *rest):
         found = fake_deck(bench, kind, pin, sense, offset, lead, estimate, *rest)
         seen = 3 * estimate > slow
-        found.text = (offset, lead if seen else None, found.expect)
+        found.text = (offset, lead if seen else None, found.expect, *found.text[3:])
         return found
     monkeypatch.setattr(decks, "constraint_deck", deck)
     model = hyperbola(c0=slow)

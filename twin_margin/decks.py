@@ -15,6 +15,10 @@ CONSTRAINT_OPTIONS = "method=trap reltol=1e-6 trtol=1"
 SETTLE = 50e-12
 RAMP_SHARE = 0.6
 LOAD_TRANSITION = 10e-12
+# the inactive phase of a constraint deck is 1.5 leads, which holds D's ramp at any offset up to
+# the lead with an estimate to spare, because the lead is at least three estimates and three
+# full D ramps
+INACTIVE_SHARE = 1.5
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
@@ -159,13 +163,11 @@ def full_ramp(transition):
     return transition / RAMP_SHARE
 
 
-def constraint_window(kind, offset, lead, estimate, clock_ramp, data_ramp, load_ramp=None):
-    load_ramp = clock_ramp if load_ramp is None else load_ramp
+def constraint_window(lead, estimate, clock_ramp, load_ramp, stretch=1):
+    """Clock of every run of one lead: the nominal and each searched offset share it, so that
+    clock-to-Q does not move with the phase between them."""
     high = 3 * estimate + load_ramp
-    if kind == "setup":
-        low = max(3 * estimate, offset + data_ramp / 2 - clock_ramp / 2 + estimate)
-    else:
-        low = max(3 * estimate, lead + data_ramp / 2 - clock_ramp / 2 + estimate)
+    low = stretch * INACTIVE_SHARE * lead
     first = SETTLE
     fall = first + load_ramp + high
     rise = fall + load_ramp + low
@@ -186,14 +188,21 @@ def clock_points(bench, starts, clock_ramp, ramps=None):
 
 
 def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
-                    data_transition, load, state=None):
+                    data_transition, load, state=None, stretch=1):
     """Setup or hold deck for a rising or falling edge (sense) of the constrained pin, with the
-    other pins at the levels of its side state; in an inverting state Q takes the complement."""
+    other pins at the levels of its side state; in an inverting state Q takes the complement.
+    stretch lengthens the inactive clock phase for the flatness check."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     # the two edges before the measured one only load the cell, so they are fast
     load_ramp = min(clock_ramp, bench.full_ramp(LOAD_TRANSITION))
-    first, fall, rise, edge, stop = constraint_window(kind, offset, lead, estimate, clock_ramp,
-                                                      data_ramp, load_ramp)
+    first, fall, rise, edge, stop = constraint_window(lead, estimate, clock_ramp, load_ramp,
+                                                      stretch)
+    earliest = edge - (offset if kind == "setup" else lead) - data_ramp / 2
+    if earliest < fall + load_ramp:
+        raise CharacterisationError(
+            f"{bench.cell} {kind} {pin} {sense}: D would switch {(fall + load_ramp - earliest) * 1e12:.2f} ps "
+            f"before the clock's inactive level at an offset of {offset * 1e12:.2f} ps and a lead "
+            f"of {lead * 1e12:.2f} ps")
     clock = wave(clock_points(bench, (first, fall, rise), clock_ramp,
                               (load_ramp, load_ramp, clock_ramp)))
     vdd = bench.vdd

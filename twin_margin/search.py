@@ -43,6 +43,7 @@ class Outcome:
     offset: float
     passed: bool
     clock_to_q: float | None
+    stretch: float = 1
 
 
 @dataclass
@@ -114,22 +115,23 @@ class Search:
         offsets = ", ".join(f"{o.offset * 1e12:.2f}" for o in self.tried)
         raise SearchFailed(f"{self.label()}: {reason}; offsets tried (ps): {offsets}")
 
-    def simulate(self, offset):
+    def simulate(self, offset, stretch=1):
         if self.count >= LIMIT:
             self.fail(f"no result within {LIMIT} simulations")
         deck = decks.constraint_deck(
             self.bench, self.arc.kind, self.arc.pin, self.arc.sense, offset, self.lead,
             self.estimate, self.clock_transition, self.data_transition, self.load,
-            self.arc.state)
+            self.arc.state, stretch)
         figures = ngspice.measure(self.simulator, deck.text, deck.vectors,
                                   lambda data: self.judge(deck, data))
         if not figures["started"]:
             self.fail(f"the output was not at its starting rail before the edge at {offset * 1e12:.2f} ps")
         passed, delay = figures["passed"], figures["clock_to_q"]
         self.count += 1
-        outcome = Outcome(offset, passed, delay)
+        outcome = Outcome(offset, passed, delay, stretch)
         self.tried.append(outcome)
-        if passed:
+        # a run on a stretched clock is no point of the search
+        if passed and stretch == 1:
             self.successes.append(outcome)
         return outcome
 
@@ -169,7 +171,8 @@ class Search:
         return self.reference()
 
     def nominal(self):
-        """Clock-to-Q with D a lead ahead, the lead doubled until L and L/2 agree."""
+        """Clock-to-Q with D a lead ahead, the lead doubled until neither D at L/2 nor a doubled
+        inactive phase moves it."""
         ramps = self.bench.full_ramp(self.clock_transition) + self.bench.full_ramp(self.data_transition)
         self.lead = 3 * (self.estimate + ramps)
         first = self.simulate(self.lead)
@@ -192,10 +195,18 @@ class Search:
             first = self.simulate(self.lead)
             if not first.passed:
                 self.fail("the output did not transition at the lead")
+
+        # the searches share the nominal's clock, so both D's lead and that clock's inactive
+        # phase must leave clock-to-Q still
+        def flat(run):
+            return run.passed and abs(run.clock_to_q - first.clock_to_q) <= FLATNESS * first.clock_to_q
+
         for _ in range(LEAD_DOUBLINGS + 1):
-            half = self.simulate(self.lead / 2)
-            if half.passed and abs(half.clock_to_q - first.clock_to_q) <= FLATNESS * first.clock_to_q:
-                return first.clock_to_q
+            checks = [self.simulate(self.lead / 2)]
+            if flat(checks[0]):
+                checks.append(self.simulate(self.lead, stretch=2))
+                if flat(checks[1]):
+                    return first.clock_to_q
             if self.lead >= 3 * (self.estimate + ramps) * 2 ** LEAD_DOUBLINGS:
                 break
             self.lead *= 2
@@ -203,9 +214,11 @@ class Search:
             first = self.simulate(self.lead)
             if not first.passed:
                 self.fail("the output did not transition at the doubled lead")
-        figures = f"{first.clock_to_q * 1e12:.3f} ps at L, " + (
-            f"{half.clock_to_q * 1e12:.3f} ps at L/2" if half.passed else "no transition at L/2")
-        self.fail(f"clock-to-Q is not flat in the lead ({figures})")
+        figures = [f"{first.clock_to_q * 1e12:.3f} ps at L"]
+        for run, name in zip(checks, ("at L/2", "on the doubled inactive phase")):
+            figures.append(f"{run.clock_to_q * 1e12:.3f} ps {name}" if run.passed
+                           else f"no transition {name}")
+        self.fail(f"clock-to-Q is not flat in the lead ({', '.join(figures)})")
 
     def pass_fail(self, prediction=None, width=WARM_WIDTH):
         """Bisection between a failing and a passing offset, both simulated, to the resolution."""

@@ -54,7 +54,10 @@ out of the library that the build writes and named in its comment, and its table
 from its result file in a section of the unseen-point report; CI fails when such a table now
 passes, so that its row leaves the list. The unseen check records in the seeds where a table
 missed, and the next build splits those cells. `python3 -m twin_margin.unseen` measures one
-table at given points or on a lattice in one grid cell. `python3 -m twin_margin.cornercompare` puts the released corners side by side
+table at given points or on a lattice in one grid cell. `python3 -m twin_margin.direct` searches one
+written table at given points on decks of its own, on one periodic clock, and signoff runs it
+through `signoff/hd_release.toml` for hd dfxtp_1 setup_D_rise at ss_n55C_1v60 (Validation, Direct
+search on one clock). `python3 -m twin_margin.cornercompare` puts the released corners side by side
 (Validation, What the hot corner does).
 
 `make study` characterises the released cells at the kits' own corners next to the targets
