@@ -1236,3 +1236,82 @@ misses), and nothing else, and hunted faults with concrete cases.
        the patch every setup rise search fails, and the check names the
        missing table; the clean tree passes.
      - The ``pushout_reference_last`` fault of the hd configuration in CI.
+
+Review of the shared clock
+--------------------------
+
+A fresh reviewer read the specification and the changed plan (Characterisation
+method, Window timing, Lead and flatness, Searches and Refinement, as changed
+so that every run of one lead shares one clock), and nothing else, and hunted
+faults with concrete cases on benches of its own.
+
+.. list-table:: Findings of the review of the shared clock
+   :header-rows: 1
+   :widths: 4 18 24 7 25 22
+
+   * - no.
+     - finding
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run
+   * - 72
+     - Nominal and searches ran on different inactive phases.
+     - hd dfxtp_1 setup_D_rise, ss_n55C_1v60, clock 0.01 ns, data 0.255 ns:
+       3.2 ps optimistic.
+     - high
+     - One clock for every run of a lead.
+     - Spec row ``direct_setup_error``.
+   * - 73
+     - The stated cause did not reproduce on the reviewer's benches.
+     - Batch ngspice at ss_n55C_1v60 with D 1 ns ahead gave 497.97 ps at
+       inactive phases of 2.7, 13.5 and 27 ns.
+     - high
+     - No fault in the plan: those benches ran without the kit's ngspice
+       settings. With the kit's ``.spiceinit`` (``ngbehavior=hsa``,
+       ``ng_nomodcheck``), as the session runs, the same decks give 496.23,
+       497.40 and 497.65 ps in batch ngspice and in the session alike.
+     - The project's setup deck at those phases in batch ngspice with and
+       without the kit's ``.spiceinit``, and in the session, by a script
+       outside the project (Validation, Direct search on one clock).
+   * - 74
+     - Longer windows cost run time, and the budget was not recomputed.
+     - A constraint run at ss_n55C_1v60 takes about 1.75 times the CPU of one
+       on the earlier windows; windows grow from 4.6 to 16.7 ns at the fastest
+       clock.
+     - medium
+     - Measured (Budget, The shared clock) on the rebuild and on CI. A phase of
+       exactly ``L`` plus half the longest D ramp and an estimate would be
+       about a fifth shorter, but needs the row's longest ramp in every result
+       file and re-simulation, so 1.5 ``L``, a function of ``L`` alone, is
+       kept.
+     - doc/budget.rst and the CI time of the landing.
+   * - 75
+     - In a hold deck, the flatness run at ``L / 2`` moves only the return,
+       which often lies past the window, so it tests nothing.
+     - ss_n55C_1v60, hold rise, clock 0.01 ns, data 1.5 ns, ``L`` = 9.25 ns:
+       the return at ``L / 2`` lies 3.37 ns after the edge and the window ends
+       1.72 ns after it; the run gave the nominal's 566.247 ps.
+     - low
+     - A hold deck's flatness also moves its first D switch to ``L / 2``
+       before the edge on the same clock.
+     - tests/test_search_logic.py (hold flatness), tests/test_decks.py (the
+       moved first switch).
+   * - 76
+     - Clock-to-Q keeps creeping with the phase, so the stretched run does not
+       bound the drift.
+     - tt_025C_1v80, clock and data 0.01 ns: +0.056 % at 3 ``L``, +0.117 % at
+       12 ``L``.
+     - low
+     - Kept: the run bounds each doubling, and because the nominal and the
+       searches share one clock a common drift moves the pushout by about
+       0.03 ps.
+     - tests/test_search_logic.py (phase flatness).
+   * - 77
+     - The row nominal runs with the row's longest D ramp, not the point's.
+     - ss_n55C_1v60, rising Q, clock 0.01 ns: 497.844 ps against 497.964 ps
+       with the point's own ramp, pushout +0.25 ps (pessimistic).
+     - low
+     - Kept and measured (Budget, Shared nominal: at most 0.57 ps); the
+       unseen-point check holds the written tables to 3 ps.
+     - The unseen-point reports of the release.

@@ -457,10 +457,10 @@ and at the first D switch of a hold deck. A deck whose D ramp would start
 before the clock reaches its inactive level is refused by name. Every search
 bounds its offsets by ``L``.
 
-The clock is fixed by the lead because clock-to-Q can still move with the time
-that the clock has spent inactive, most at the cold corner. A nominal taken on
-another phase than the searches would put the pushout target off the curve that
-the searches follow.
+The clock is fixed by the lead because, with the kit's ngspice settings
+(``ngbehavior=hsa``), clock-to-Q can still move with the time that the clock has
+spent inactive. A nominal taken on another phase than the searches would put
+the pushout target off the curve that the searches follow.
 
 Lead and flatness
 -----------------
@@ -476,14 +476,16 @@ first nominal. The estimate is then doubled and the nominal run again, at most
 twice, before the search fails (hdll dfrtp_4 at ss_n40C_1v44 on the discrete
 models, whose Q falls 1.75 ns after the clock).
 
-Two flatness runs follow the nominal. The first moves D to ``L / 2`` on the
-nominal's own clock, and the second keeps D at ``L`` on a clock whose inactive
-phase is doubled. The lead is flat when both runs pass and the clock-to-Q of
-each lies within 0.1 % of the nominal. The second run is made only when the
-first is flat. Otherwise ``L`` is doubled, which doubles the inactive phase too,
-and the nominal is run again, at most twice. A point that is still not flat
-fails its search with the figures of the runs made. The run on the stretched
-clock is no point of the search: its offset is never a bracket end.
+Flatness runs follow the nominal, each made only when the one before it is
+flat. The first moves the offset to ``L / 2`` on the nominal's own clock. In a
+hold deck that offset is the return after the edge, so a second run moves the
+first D switch to ``L / 2`` before the edge with the return at ``L``. The last
+keeps D at ``L`` on a clock whose inactive phase is doubled. The lead is flat
+when every run passes with a clock-to-Q within 0.1 % of the nominal. Otherwise
+``L`` is doubled, which doubles the inactive phase too, and the nominal is run
+again, at most twice. A point that is still not flat fails its search with the
+figures of the runs made. The runs with the moved first switch or the stretched
+clock are no points of the search, so their offsets are never bracket ends.
 
 Pass and fail
 -------------
@@ -948,7 +950,8 @@ two at a time (``--jobs``). Its circuit is that of
 the hold template, with the second D source held at 0 V for setup points. Each
 point is set with ``alter`` commands on the sources and the load capacitor,
 using ``L``, the estimate and the load from the search's result file, so that
-its stimulus is that of the search. Clock-to-Q is measured by ``.meas`` from
+its stimulus is that of the search, and the nominal and pushout runs of a point
+share the clock of its lead. Clock-to-Q is measured by ``.meas`` from
 the clock's 50 % crossing at the second active edge to the last 50 % crossing
 of Q in the expected direction.
 

@@ -111,6 +111,20 @@ def test_hold_data_settles_at_the_captured_level_a_lead_before_the_edge(setting)
     assert deck.edge - falls[0] == pytest.approx(lead, abs=0.01 * PS)
 
 
+def test_moved_first_switch_keeps_the_clock(setting):
+    bench, _ = setting
+    lead = 6 * NS
+    nominal, moved = (decks.constraint_deck(bench, "hold", bench.data_pin, "rise", lead, lead,
+                                            0.3 * NS, 0.5 * NS, 0.5 * NS, CONSTRAINT_LOAD,
+                                            switch=switch)
+                      for switch in (None, lead / 2))
+    data = total(sources(moved.text)["vdata"], sources(moved.text)["vreturn"])
+
+    falls = [time for time, sense in crossings(data, bench.vdd / 2) if sense < 0]
+    assert moved.edge - falls[0] == pytest.approx(lead / 2, abs=0.01 * PS)
+    assert clock_line(moved.text) == clock_line(nominal.text)
+
+
 def test_hold_switches_cancel_at_minus_the_lead(setting):
     bench, _ = setting
     lead = 3 * NS

@@ -26,9 +26,10 @@ BENCH = SimpleNamespace(cell="sky130_fd_sc_hd__dfxtp_1", corner=SimpleNamespace(
 
 
 def fake_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition, data_transition,
-              load, state=None, stretch=1):
+              load, state=None, stretch=1, switch=None):
     expect = 1 if (kind == "setup") == (sense == "rise") else -1
-    return decks.Deck((offset, lead, expect, stretch), 0.0, EDGE, expect, ("v(clk)", "v(q)"))
+    return decks.Deck((offset, lead, expect, stretch, switch), 0.0, EDGE, expect,
+                      ("v(clk)", "v(q)"))
 
 
 @pytest.fixture(autouse=True)
@@ -37,18 +38,23 @@ def no_decks(monkeypatch):
 
 
 class Model:
-    def __init__(self, clock_to_q, start_level=None, phase=None):
+    def __init__(self, clock_to_q, start_level=None, phase=None, settled=None):
         self.clock_to_q = clock_to_q
         self.start_level = start_level
         # clock-to-Q times phase(lead, stretch) models a cell that still moves with the
-        # inactive clock phase
+        # inactive clock phase, and times settled(switch) one that moves with the time since
+        # the first D switch of a hold deck
         self.phase = phase
+        self.settled = settled
 
     def run(self, deck, vectors):
         offset, lead, expect, *rest = deck
+        stretch, switch = (rest + [1, None])[:2]
         delay = self.clock_to_q(offset, lead)
         if delay is not None and self.phase is not None:
-            delay *= self.phase(lead, rest[0] if rest else 1)
+            delay *= self.phase(lead, stretch)
+        if delay is not None and self.settled is not None:
+            delay *= self.settled(lead if switch is None else switch)
 
         # output rails
         start = 0.0 if expect > 0 else VDD
@@ -338,6 +344,46 @@ def test_phase_settling_doubles_the_lead():
     search.nominal()
     assert search.lead == pytest.approx(2 * LEAD)
     assert [o.stretch for o in search.tried] == [1, 1, 2, 1, 1, 2]
+
+
+def test_hold_flatness_moves_the_first_switch():
+    search = searcher(hyperbola(), Arc("hold", "D", "rise"))
+
+    search.nominal()
+
+    assert [o.offset for o in search.tried] == pytest.approx([LEAD, LEAD / 2, LEAD, LEAD])
+    assert [o.stretch for o in search.tried] == [1, 1, 1, 2]
+    assert [o.switch for o in search.tried] == [None, None, pytest.approx(LEAD / 2), None]
+    assert [o.offset for o in search.successes] == pytest.approx([LEAD, LEAD / 2])
+
+
+@pytest.mark.parametrize("arc, doubled", [(Arc("hold", "D", "rise"), True),
+                                          (Arc("setup", "D", "rise"), False)])
+def test_first_switch_still_settling_doubles_the_hold_lead(arc, doubled):
+    # clock-to-Q 0.11 % slower while D's first switch lies less than 0.75 of the first lead
+    # before the edge, which only a hold deck's moved switch shows
+    def settled(switch):
+        return 1.0011 if switch < 0.75 * LEAD else 1.0
+
+    search = Search(Model(hyperbola(), settled=settled), BENCH, arc, TRANSITION, TRANSITION,
+                    estimate=C0)
+
+    search.nominal()
+
+    assert search.lead == pytest.approx(2 * LEAD if doubled else LEAD)
+
+
+def test_first_switch_never_settling_fails_with_its_figure():
+    # halving the time since the first switch slows clock-to-Q by 0.11 % at any lead
+    exponent = math.log2(1.0011)
+    search = Search(Model(hyperbola(), settled=lambda switch: (LEAD / switch) ** exponent),
+                    BENCH, Arc("hold", "D", "fall"), TRANSITION, TRANSITION, estimate=C0)
+
+    with pytest.raises(SearchFailed, match="with D first switched at L/2") as error:
+        search.nominal()
+
+    assert search.tried[-1].switch == pytest.approx(2 * LEAD)
+    assert "on the doubled inactive phase" not in str(error.value)
 
 
 def test_run_on_a_stretched_clock_is_no_point_of_the_search():

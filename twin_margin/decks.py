@@ -188,16 +188,18 @@ def clock_points(bench, starts, clock_ramp, ramps=None):
 
 
 def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_transition,
-                    data_transition, load, state=None, stretch=1):
+                    data_transition, load, state=None, stretch=1, switch=None):
     """Setup or hold deck for a rising or falling edge (sense) of the constrained pin, with the
     other pins at the levels of its side state; in an inverting state Q takes the complement.
-    stretch lengthens the inactive clock phase for the flatness check."""
+    For the flatness checks, stretch lengthens the inactive clock phase and switch moves the
+    first D switch of a hold deck from the lead."""
     clock_ramp, data_ramp = bench.full_ramp(clock_transition), bench.full_ramp(data_transition)
     # the two edges before the measured one only load the cell, so they are fast
     load_ramp = min(clock_ramp, bench.full_ramp(LOAD_TRANSITION))
     first, fall, rise, edge, stop = constraint_window(lead, estimate, clock_ramp, load_ramp,
                                                       stretch)
-    earliest = edge - (offset if kind == "setup" else lead) - data_ramp / 2
+    switch = lead if switch is None else switch
+    earliest = edge - (offset if kind == "setup" else switch) - data_ramp / 2
     if earliest < fall + load_ramp:
         raise CharacterisationError(
             f"{bench.cell} {kind} {pin} {sense}: D would switch {(fall + load_ramp - earliest) * 1e12:.2f} ps "
@@ -217,7 +219,7 @@ def constraint_deck(bench, kind, pin, sense, offset, lead, estimate, clock_trans
     elif kind == "hold":
         captured = 0.0 if sense == "rise" else vdd
         start = vdd - captured
-        data = wave([(0.0, start)] + ramp(start, captured, edge - lead, data_ramp))
+        data = wave([(0.0, start)] + ramp(start, captured, edge - switch, data_ramp))
         back = wave([(0.0, 0.0)] + ramp(0.0, start - captured, edge + offset, data_ramp))
         text = bench.fill("hold", pin=pin.lower(), sense=sense, clock_wave=clock,
                           data_wave=data, return_wave=back, side=side,

@@ -44,6 +44,7 @@ class Outcome:
     passed: bool
     clock_to_q: float | None
     stretch: float = 1
+    switch: float | None = None
 
 
 @dataclass
@@ -115,23 +116,23 @@ class Search:
         offsets = ", ".join(f"{o.offset * 1e12:.2f}" for o in self.tried)
         raise SearchFailed(f"{self.label()}: {reason}; offsets tried (ps): {offsets}")
 
-    def simulate(self, offset, stretch=1):
+    def simulate(self, offset, stretch=1, switch=None):
         if self.count >= LIMIT:
             self.fail(f"no result within {LIMIT} simulations")
         deck = decks.constraint_deck(
             self.bench, self.arc.kind, self.arc.pin, self.arc.sense, offset, self.lead,
             self.estimate, self.clock_transition, self.data_transition, self.load,
-            self.arc.state, stretch)
+            self.arc.state, stretch, switch)
         figures = ngspice.measure(self.simulator, deck.text, deck.vectors,
                                   lambda data: self.judge(deck, data))
         if not figures["started"]:
             self.fail(f"the output was not at its starting rail before the edge at {offset * 1e12:.2f} ps")
         passed, delay = figures["passed"], figures["clock_to_q"]
         self.count += 1
-        outcome = Outcome(offset, passed, delay, stretch)
+        outcome = Outcome(offset, passed, delay, stretch, switch)
         self.tried.append(outcome)
-        # a run on a stretched clock is no point of the search
-        if passed and stretch == 1:
+        # a run on a stretched clock or a moved first switch is no point of the search
+        if passed and stretch == 1 and switch is None:
             self.successes.append(outcome)
         return outcome
 
@@ -197,16 +198,23 @@ class Search:
                 self.fail("the output did not transition at the lead")
 
         # the searches share the nominal's clock, so both D's lead and that clock's inactive
-        # phase must leave clock-to-Q still
+        # phase must leave clock-to-Q still; in a hold deck the lead is the first D switch
         def flat(run):
             return run.passed and abs(run.clock_to_q - first.clock_to_q) <= FLATNESS * first.clock_to_q
 
+        checks = [(lambda: self.simulate(self.lead / 2), "at L/2")]
+        if self.arc.kind == "hold":
+            checks.append((lambda: self.simulate(self.lead, switch=self.lead / 2),
+                           "with D first switched at L/2"))
+        checks.append((lambda: self.simulate(self.lead, stretch=2), "on the doubled inactive phase"))
         for _ in range(LEAD_DOUBLINGS + 1):
-            checks = [self.simulate(self.lead / 2)]
-            if flat(checks[0]):
-                checks.append(self.simulate(self.lead, stretch=2))
-                if flat(checks[1]):
-                    return first.clock_to_q
+            made = []
+            for check, name in checks:
+                made.append((check(), name))
+                if not flat(made[-1][0]):
+                    break
+            else:
+                return first.clock_to_q
             if self.lead >= 3 * (self.estimate + ramps) * 2 ** LEAD_DOUBLINGS:
                 break
             self.lead *= 2
@@ -215,7 +223,7 @@ class Search:
             if not first.passed:
                 self.fail("the output did not transition at the doubled lead")
         figures = [f"{first.clock_to_q * 1e12:.3f} ps at L"]
-        for run, name in zip(checks, ("at L/2", "on the doubled inactive phase")):
+        for run, name in made:
             figures.append(f"{run.clock_to_q * 1e12:.3f} ps {name}" if run.passed
                            else f"no transition {name}")
         self.fail(f"clock-to-Q is not flat in the lead ({', '.join(figures)})")
