@@ -967,6 +967,92 @@ took decks from the cache of earlier runs and are not given.
 The searches of the study asked 21.5 runs a point at the written criterion and
 3.9 more for the kit's (Validation, Constraints like for like).
 
+The shared clock
+----------------
+
+Every run of a lead has an inactive clock phase of 1.5 ``L`` (Characterisation
+method, Window timing), so a window grows with the lead. At ss_n55C_1v60 the
+lead of hd dfxtp_1 setup_D_rise at clock 0.01 ns is 9.35 ns, and the window of
+a run grows from 4.63 ns to 17.15 ns. The libngspice session loads a circuit
+once and runs the transient alone for each offset, so the transient is the
+cost of a run. ngspice's ``rusage trantime`` gave the times below for the
+project's setup deck of that point at data 0.255 ns, run in batch ngspice with
+the kit's ``.spiceinit``, with a lead of 9.35 ns and an estimate of 0.5 ns,
+seven times at each offset on the windows of commit 3f6228f and of commit
+45ec805, by a script outside the project, while five workers of the release
+checks shared the 8-core machine.
+
+.. list-table:: Transient time of one setup run, hd dfxtp_1 at ss_n55C_1v60 (s, median)
+   :header-rows: 1
+
+   * - offset (ps)
+     - earlier window
+     - shared clock
+     - ratio
+   * - 300
+     - 0.208
+     - 0.304
+     - 1.46
+   * - 190
+     - 0.181
+     - 0.273
+     - 1.51
+
+The quiet phase costs little: a window 3.7 times as long takes about 1.5
+times the transient time.
+
+The release was built again with ``make release-kit KIT=hd JOBS=5`` and ``make
+release-kit KIT=hdll JOBS=3`` at commit 3f6228f, side by side. Every constraint
+table was refined again from its committed seed. The cache held the runs of a
+first start of the same build at commit 7242e3c, stopped after about an hour,
+whose decks differ only in the flatness run of a hold lead, so the served
+column counts those.
+
+.. include:: budget_runs_shared_clock.rst
+
+The table counts 107,738 runs simulated for the 113 written tables (hd 69,296
+for 66 tables, hdll 38,442 for 47) and 43,876 served. The rows of hd dfxtp_1 at
+tt_025C_1v80 and ss_n55C_1v60 and of hdll dfrtp_4 at tt_025C_1v80 count served
+runs alone (the note of the table); the build's log gives them 149 (hd) and 57
+(hdll) simulated runs, the rest served by the first start. Every table of
+dfxtp_1, dfrtp_4, dfstp_2 and dfrtn_1 met the sum of its parts. All 45 tables
+of sdfrtp_1 took more, 1.06 to 2.13 times it (median 1.56): the followed state
+is searched in full at the points that the other state holds, and the unseen
+check measures both states at every point. They stand on ``signoff/pending``
+as a budget row.
+
+.. list-table:: Wall time of the rebuild on the shared clock
+   :header-rows: 1
+
+   * - step
+     - hd (5 workers)
+     - hdll (3 workers)
+   * - refinement of the cells of every corner
+     - 44 min 48 s
+     - 38 min 41 s
+   * - refinement of the cells of two corners, tt_025C_1v80
+     - 57 min 16 s (sdfrtp_1, dfrtn_1)
+     - 57 min 10 s (sdfrtp_1)
+   * - refinement of the cells of two corners, ss_n55C_1v60
+     - 65 min 36 s
+     - 70 min 29 s
+   * - unseen points, tt_025C_1v80 (part served by the first start)
+     - 24 min 38 s
+     - 18 min 34 s
+   * - unseen points, ss_n55C_1v60
+     - 50 min 4 s
+     - 49 min 22 s
+   * - unseen points, ss_150C_1v60
+     - 8 min 40 s
+     - 8 min 9 s
+   * - pushout re-simulation, three corners
+     - 19 min 47 s
+     - 18 min 28 s
+
+The two kits ran side by side on the 8-core machine, eight workers in all. The
+first start had served the refinement of the cells of every corner with 26,677
+runs in hd and 16,660 in hdll, so that step is not the cost of an empty cache.
+
 Wall time
 ---------
 

@@ -1273,7 +1273,7 @@ faults with concrete cases on benches of its own.
        497.40 and 497.65 ps in batch ngspice and in the session alike.
      - The project's setup deck at those phases in batch ngspice with and
        without the kit's ``.spiceinit``, and in the session, by a script
-       outside the project (Validation, Direct search on one clock).
+       outside the project.
    * - 74
      - Longer windows cost run time, and the budget was not recomputed.
      - A constraint run at ss_n55C_1v60 takes about 1.75 times the CPU of one

@@ -567,26 +567,29 @@ in the release of commit aa60a59 (Unseen points of the release below).
 Unseen points of the release
 ----------------------------
 
-The release of commit 44a13cb holds every refined table refined again with the
-quarter probes (Refinement at the quarter points), hdll sdfrtp_1 at
-tt_025C_1v80 and ss_n55C_1v60, and hd dfxtp_1 setup_D_fall at ss_150C_1v60
-again. Its unseen-point check shares the nominal run of each row as refinement
-does, at half the constraint step, and measures each point by the bracket code
-of refinement. Every written table passed, 5,155 points over 113 tables, worst
--2.69 ps (hd dfrtp_4 hold_D_fall at ss_n55C_1v60, clock 0.575 ns, data
-1.425 ns). At ss_150C_1v60 the worst was -2.02 ps in hd (dfxtp_1
-setup_D_fall) and +1.74 ps in hdll (dfrtp_4 hold_D_fall). hdll sdfrtp_1 passed
-in 23 of its 24 tables, worst -2.03 ps (setup_SCD_fall at ss_n55C_1v60). The
-figures are read from the committed reports by ``python3 -m
-twin_margin.budget``.
+The release of commit 3f6228f holds every refined table refined again from
+its seed on the shared clock (Characterisation method, Window timing). Its
+unseen-point check shares the nominal run of each row as refinement does, at
+half the constraint step, and measures each point by the bracket code of
+refinement on the same clock. Every written table passed, 5,202 points over
+113 tables, worst -2.67 ps (hd dfrtp_4 hold_D_fall at ss_n55C_1v60, clock
+0.575 ns, data 1.425 ns). At ss_150C_1v60 the worst was -2.03 ps in hd
+(dfxtp_1 setup_D_fall) and +1.93 ps in hdll (dfrtp_4 setup_D_rise). sdfrtp_1
+passed in 22 tables of hd, worst +2.02 ps (hold_SCD_fall at ss_n55C_1v60), and
+in 23 of hdll, worst -1.99 ps (setup_SCD_fall at ss_n55C_1v60). hd dfxtp_1
+setup_D_rise, the table of the direct search (Direct search on one clock),
+passed at +1.91, +1.21 and +1.80 ps at the three corners. The figures are read
+from the committed reports by ``python3 -m twin_margin.budget``.
 
 Three tables of tt_025C_1v80 stand on ``signoff/pending`` by their full keys
-and are left out of their libraries: setup_SCE_rise and setup_SCE_fall of hd
-sdfrtp_1 (+8.33 ps, 11 of 63 points past 3 ps; -5.58 ps, 3 of 35) and
-setup_SCE_rise of hdll sdfrtp_1 (+14.67 ps, 15 of 40 points, from -7.86 to
-+14.67 ps). Each is judged from its result file in the withheld section of its
-report, and its misses are in its seed for the next build to split. In each,
-the two states of SCE cross inside the grid (below).
+and are left out of their libraries. The refinement of setup_SCE_rise failed in
+both kits: its check missed by 8.33 ps with 10 by 8 points in hd and by
+14.67 ps with 9 by 6 points in hdll, and the splits at those misses need 19 by
+11 and 17 by 8 points against the cap of 16, so no table of either is written.
+setup_SCE_fall of hd sdfrtp_1 was judged from its result file in the withheld
+section of its report and missed at one of its 65 points, by -3.07 ps (clock
+1.425 ns, data 0.04675 ns); the miss is in its seed for the next build to
+split. In each, the two states of SCE cross inside the grid (below).
 
 .. include:: unseen_release.rst
 
@@ -643,10 +646,9 @@ which the states of SCE cross inside the grid.
 The two misses were found by the unseen check of ``make libs`` at commit
 0ffc7c7, whose tables are those of commit 399ca89. Both arcs stand on
 ``signoff/pending`` by their full keys, now with the figures of the release of
-commit 44a13cb above, so the tt_025C_1v80
-library leaves them out and names them in its ``comment``, and sdfrtp_1 keeps
-its SCE setup at ss_n55C_1v60, where one state was the greater at all four
-corner points. In setup_SCE_rise, ``D&!SCD`` (Q falls) is the greater by 51 to
+commit 3f6228f above, so the tt_025C_1v80 library leaves them out and names
+them in its ``comment``, and sdfrtp_1 keeps its SCE setup at ss_n55C_1v60,
+where one state was the greater at all four corner points. In setup_SCE_rise, ``D&!SCD`` (Q falls) is the greater by 51 to
 116 ps at the short data transitions and ``!D&SCD`` by 160 to 197 ps at the
 long ones. The refinement followed ``!D&SCD`` and its probes judged that
 state alone, so the kink where the two surfaces cross was never probed, and
@@ -811,7 +813,7 @@ Pushout re-simulation of the release
 ------------------------------------
 
 The pushout check re-ran the nominal and every written pushout point of the
-release libraries made by ``make libs`` at commit 44a13cb on their refined
+release libraries made by ``make libs`` at commit 3f6228f on their refined
 axes, each point in its own side state, with ``twin-margin validate --kit KIT
 --cell ... --corner CORNER --library lib/LIBRARY`` (run by ``make libs``, with
 the reports in ``reports/KIT/CORNER.pushout.md``). Every point passed.
@@ -828,34 +830,35 @@ the reports in ``reports/KIT/CORNER.pushout.md``). Every point passed.
      - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1 (10 of 12 tables), dfrtn_1
      - tt_025C_1v80
      - 1776
-     - 0.248
+     - 0.249
    * - hd
      - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1, dfrtn_1
      - ss_n55C_1v60
-     - 1838
+     - 1861
      - 0.197
    * - hd
      - dfxtp_1, dfrtp_4, dfstp_2
      - ss_150C_1v60
-     - 798
-     - 0.119
+     - 823
+     - 0.124
    * - hdll
      - dfrtp_4, dfstp_2, sdfrtp_1 (11 of 12 tables)
      - tt_025C_1v80
      - 906
-     - 0.202
+     - 0.199
    * - hdll
      - dfrtp_4, dfstp_2, sdfrtp_1
      - ss_n55C_1v60
      - 1065
-     - 0.158
+     - 0.143
    * - hdll
      - dfrtp_4, dfstp_2
      - ss_150C_1v60
-     - 408
-     - 0.104
+     - 414
+     - 0.085
 
-sdfrtp_1 gave 0.077 % to 0.088 % at worst in both kits, and dfrtn_1 0.066 %.
+sdfrtp_1 gave 0.062 % to 0.083 % at worst in both kits, and dfrtn_1 0.054 %
+to 0.067 %.
 The release of commit 3210f5a had 0.050 % at worst, the pushout tolerance
 itself. The batch deck runs each point's nominal at the lead of its own data
 ramp, while the written pushout targets ``(1 + f)`` times the shared nominal
@@ -970,16 +973,14 @@ within -3 ps and +3 ps, the bound on direct runs at unseen offsets and slews
 (the specification, How we will know it works), at ss_n55C_1v60 alone, where
 clock-to-Q still grows with the time that the clock has been inactive.
 
-The figures below were run from a work tree of commit 45ec805 in which the
-bench was not yet committed, on the released library made by ``make libs`` at
-commit 44a13cb. The first row is ``signoff sim signoff/hd_release.toml
-direct_setup --corner ss_n55C_1v60``. The others are ``python3 -m
-twin_margin.direct --library lib/sky130_fd_sc_hd__ss_n55C_1v60.lib --cell
-sky130_fd_sc_hd__dfxtp_1 --arc setup_D_rise --point 0.01:0.255 --corner
-ss_n55C_1v60 --netlist build/netlists/hd/sky130_fd_sc_hd__dfxtp_1.spice``
-with the header made from the combined models, the last with
-``--constraint-step 12.5`` for a largest step of 6.25 ps. The table value is
-302.43 ps in every row.
+The figures below are of the library made by ``make libs`` at commit 3f6228f.
+The first row is ``signoff sim signoff/hd_release.toml direct_setup --corner
+ss_n55C_1v60``. The others are ``python3 -m twin_margin.direct --library
+lib/sky130_fd_sc_hd__ss_n55C_1v60.lib --cell sky130_fd_sc_hd__dfxtp_1 --arc
+setup_D_rise --point 0.01:0.255 --corner ss_n55C_1v60 --netlist
+build/netlists/hd/sky130_fd_sc_hd__dfxtp_1.spice`` with the header made from
+the combined models, the last with ``--constraint-step 12.5`` for a largest
+step of 6.25 ps. The table value is 306.04 ps in every row.
 
 .. list-table:: dfxtp_1 setup_D_rise at ss_n55C_1v60, clock 0.01 ns, data 0.255 ns
    :header-rows: 1
@@ -998,7 +999,7 @@ with the header made from the combined models, the last with
      - 497.23, 497.56
      - 189.45
      - 305.65
-     - +3.225
+     - -0.386
      - 38
    * - command, the project's extraction
      - 12.5
@@ -1006,7 +1007,7 @@ with the header made from the combined models, the last with
      - 497.23, 497.56
      - 189.45
      - 305.65
-     - +3.225
+     - -0.386
      - 38
    * - command, the project's extraction
      - 6.25
@@ -1014,16 +1015,18 @@ with the header made from the combined models, the last with
      - 497.23, 497.55
      - 189.45
      - 305.68
-     - +3.255
+     - -0.356
      - 38
 
 The nominals at 4 ns and 8 ns differed from those at twice the period by more
 than 0.1 %, so the period settled at 16 ns in every run. Both extractions give
-the same figures. ``signoff run signoff/hd_release.toml --only spec`` ended
-with ``SIGNOFF FAIL``, the row failing at 3.225 ps against the bound of 3 ps,
-so the released table is optimistic at this point by that much. One bench run
-took 39 s to 42 s of wall time in three runs under ``signoff sim`` and
-``signoff run``, two of them beside another run on a second core.
+the same figures. The table lies 0.39 ps on the pessimistic side of the direct
+search, within the bound, and ``signoff run signoff/hd_release.toml`` passed
+the row ``direct_setup_error`` at -0.3856 ps. The bench took 44 s of wall time
+under ``signoff sim``, beside the release checks on the other cores. The session
+sets ``ngbehavior=hsa`` and ``ng_nomodcheck``, as the kit's ``.spiceinit``
+does. Without them this deck's clock-to-Q does not move with the inactive
+phase (Design review, finding 73).
 
 The check judges one point of one table at one corner. It searches no side
 state but the levels given, so it does not pick the slower state of a scan
@@ -1040,15 +1043,11 @@ signoff's reference check compares the delay and transition tables of the
 shipped corner with the kit's, and records the constraint median under the
 ``[[goal]]`` of each configuration. The figures below come from ``signoff run
 signoff/CONFIGURATION.toml`` on the release libraries made by ``make libs`` at
-commit 44a13cb (as said below the table), and from ``signoff run
-signoff/CONFIGURATION.toml`` on the sample made by ``make sample`` at that
-commit, from the release's new seeds. The hdll sample rose from 15.08 % to
-15.90 %; the one table of it that changed is setup_D_fall of dfrtp_4 at
-tt_025C_1v80, which gained the clock point 1.25 ns. Its goal of 16 stands.
-Each goal is the measured constraint median of its cells rounded up
-to the next whole percent, so that a later build of the same cells cannot
-drift past it unseen. The bound stays above the specification's 10 % because
-the kit's constraint definition matches none of the method's criteria
+commit 3f6228f, and on the sample made by ``make sample`` at that commit from
+the release's seeds. Each goal is the measured constraint median of its cells
+rounded up to the next whole percent, so that a later build of the same cells
+cannot drift past it unseen. The bound stays above the specification's 10 %
+because the kit's constraint definition matches none of the method's criteria
 (Constraints like for like), and below the class bound of 20 %.
 
 .. list-table:: Median error at tt_025C_1v80 (%)
@@ -1072,48 +1071,77 @@ the kit's constraint definition matches none of the method's criteria
    * - hd_release
      - dfxtp_1, dfrtp_4, dfstp_2, sdfrtp_1, dfrtn_1
      - 5.08
-     - 16.86
-     - 17
+     - 17.02
+     - 18
    * - hdll_release
      - dfrtp_4, dfstp_2, sdfrtp_1
      - 4.40
-     - 15.57
+     - 15.61
      - 16
 
-The two release rows come from ``signoff run signoff/hd_release.toml`` and
-``signoff run signoff/hdll_release.toml`` on the libraries made by ``make libs``
-at commit 44a13cb, refined again with the quarter probes. The release of
-commit 399ca89 measured 16.89 % for hd_release, the release of commit cfa1f6f,
-without sdfrtp_1 and dfrtn_1, 4.88 % and 18.04 % under a goal of 19, and
-hdll_release without sdfrtp_1 4.50 % and 16.30 % under a goal of 17. From
-signoff's ``models/reference.tt_025C_1v80.csv`` of these runs, sdfrtp_1 of hd
-lies 14.01 % from the kit's constraint tables at the median (setup 7.24 %,
-hold 26.28 %, with setup_SCE_rise and setup_SCE_fall left out) and 5.48 % from
-its delays and transitions, dfrtn_1 17.62 % (setup 12.15 %, hold 28.75 %) and
-6.13 %, and sdfrtp_1 of hdll 14.63 % (setup 12.42 %, hold 23.03 %, with
-setup_SCE_rise left out) and 4.21 %. The hdll_release goal was tightened to 16
-with it. Both runs end in ``SIGNOFF OPEN``: the liberty check fails only on
+On the shared clock the constraint entries at tt_025C_1v80 moved by up to
+2.91 ps, setup mostly up and hold down, and so setup further from the kit's,
+which lies below the project's. hd_release rose from 16.86 % (the release of commit 44a13cb)
+to 17.02 %, past its goal of 17, so the goal is 18, the measured median
+rounded up as for every goal; hdll_release rose from 15.57 % to 15.61 %. From
+signoff's ``models/reference.tt_025C_1v80.csv`` of these runs, setup and hold
+of each cell lie at the medians below, with setup_SCE_rise and setup_SCE_fall
+of hd sdfrtp_1 and setup_SCE_rise of hdll sdfrtp_1 left out.
+
+.. list-table:: Constraint median of each released cell at tt_025C_1v80 (%)
+   :header-rows: 1
+
+   * - kit
+     - cell
+     - setup
+     - hold
+   * - hd
+     - dfxtp_1
+     - 20.83
+     - 16.20
+   * - hd
+     - dfrtp_4
+     - 17.93
+     - 14.53
+   * - hd
+     - dfstp_2
+     - 21.14
+     - 16.37
+   * - hd
+     - sdfrtp_1
+     - 7.32
+     - 26.28
+   * - hd
+     - dfrtn_1
+     - 12.15
+     - 28.75
+   * - hdll
+     - dfrtp_4
+     - 16.90
+     - 14.43
+   * - hdll
+     - dfstp_2
+     - 20.21
+     - 14.08
+   * - hdll
+     - sdfrtp_1
+     - 12.42
+     - 23.03
+
+Both release runs end in ``SIGNOFF OPEN``: the liberty check fails only on
 the cells that the ss_150C_1v60 libraries do not yet hold, sdfrtp_1 and
 dfrtn_1 of hd and sdfrtp_1 of hdll, each on ``signoff/pending`` as
 ``KIT_release:liberty:CELL/ss_150C_1v60/present``. signoff judges every cell
 of a configuration at each of its corners, and a library may not hold a cell
 that its configuration does not list, so the verdicts stay open until those
-cells are built at ss_150C_1v60.
-
-The release goals were 18 (hd) and 16 (hdll) while the release held dfxtp_1
-and dfrtp_4 (17.35 % and 15.08 %). dfstp_2 measures 19.6 % in hd (setup
-21.7 %, hold 16.4 %) and 17.0 % in hdll (setup 20.3 %, hold 14.0 %), from
-signoff's ``models/reference.tt_025C_1v80.csv`` of the same runs, so each
-release goal rose by one point with it. The cells that were released before
-measure as they did (hd dfxtp_1 and dfrtp_4 together 17.35 %, hdll dfrtp_4
-15.08 %). dfstp_2 was not searched at the kit's own criterion, so its
-like-for-like figure is not known.
+cells are built at ss_150C_1v60. dfstp_2 was not searched at the kit's own
+criterion, so its like-for-like figure is not known.
 
 What the hot corner does
 ------------------------
 
 The table below puts the three released corners side by side for every cell,
-from the libraries of ``make libs`` at commit 44a13cb (``python3 -m
+from the libraries of ``make libs`` at commit 3f6228f (``python3 -m
 twin_margin.cornercompare --kit hd --kit hdll --corner tt_025C_1v80 --corner
 ss_n55C_1v60 --corner ss_150C_1v60 --ratio ss_150C_1v60/ss_n55C_1v60
 --library-dir lib``). The ratio is ss_150C_1v60 over ss_n55C_1v60. The worst
@@ -1164,7 +1192,13 @@ characterised hd dfxtp_1 and dfrtp_4, and hdll dfrtp_4, on the shipped axes
 (3 by 3 constraints, 7 by 7 delays) at every studied corner with the combined
 models, and at commits 4e84f6831a5b (hd) and fcdfe3d65726 (hdll) with the
 discrete models, each with constraints at the
-written 5 % and at the kit's own 10 %. signoff's reference check (``signoff run
+written 5 % and at the kit's own 10 %. The study and its scan cells (below) ran on the
+windows before commit 7242e3c, whose nominal run had a longer inactive clock
+phase than the searches, and were not run again on the shared clock, so their
+setup and hold figures, and the setup and hold biases of
+``twin_margin/bias.json`` that the libraries' comments quote, are those of the
+earlier windows. Their delay and transition figures do not depend on the
+windows. signoff's reference check (``signoff run
 signoff/study_KIT.toml --only reference``) compared each library with the kit's
 tables of the same corner. The tables come from its
 ``models/reference.CORNER.csv`` through ``python3 -m twin_margin.kitcompare
@@ -1343,8 +1377,10 @@ Temperature
 ``python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner
 ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60
 --corner ss_150C_1v60 --models combined --models discrete --kit-corner
-ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 2`` (1,341 s
-on two workers, its data in ``twin_margin/models_hd.json``) searched setup and
+ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 3`` at
+commit 3f6228f (its data in ``twin_margin/models_hd.json``; 1 min 50 s, most
+runs served by the cache of the same command on two workers at commit 7242e3c,
+which took 24 min) searched setup and
 hold and ran clock-to-Q of dfxtp_1 at the smallest and largest slews at 1.60 V
 on the ss process, with both model sets, and read the kit's own tables at
 -40 C and 100 C. ``python3 -m twin_margin.figures temperature`` drew the
@@ -1369,10 +1405,10 @@ Model spread at the target corners
 The same runs give the spread of the two model sets at ss_n55C_1v60 and
 ss_150C_1v60 for hd dfxtp_1. For hdll dfrtp_4 they come from ``python3 -m
 twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner
-ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2``
-at commit 2416fb0 (382 s, ``twin_margin/models_hdll.json``). That run served its
-ss_n55C_1v60 searches from the cache of the earlier run at that corner alone,
-and every figure of the earlier run came out the same. Each report of a target
+ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 3``
+at commit 3f6228f (``twin_margin/models_hdll.json``; 3 min 32 s, most runs
+served by the cache of the same command on two workers at commit 7242e3c, which
+took 13 min). Each report of a target
 corner gives every figure, and each library's comment the least and greatest
 difference.
 
@@ -1387,17 +1423,17 @@ difference.
    * - hd dfxtp_1
      - ss_n55C_1v60
      - +1.8 to +96.7
-     - -12.5 to +22.5
+     - -12.6 to +22.5
      - +23.9 to +159.9
    * - hd dfxtp_1
      - ss_150C_1v60
-     - +5.2 to +50.4
-     - -1.7 to +43.3
+     - +5.3 to +50.5
+     - -1.8 to +43.3
      - +64.5 to +152.5
    * - hdll dfrtp_4
      - ss_n55C_1v60
      - -4.4 to +116.6
-     - -20.9 to +13.2
+     - -21.0 to +13.2
      - +63.0 to +125.9
    * - hdll dfrtp_4
      - ss_150C_1v60

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__ss_150C_1v60") {
-    comment : "twin-margin: make libs at commit 44a13cb3161e. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
+    comment : "twin-margin: make libs at commit 3f6228f00f5a. Made with extracted netlists and the combined device models. The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corner, median signed error of ss_n40C_1v44 (make study at commit 4b4bd0f06345): cell_rise -6.5 %, cell_fall +1.0 %, rise_transition -1.4 %, fall_transition -9.2 %, clear -17.8 %, setup +2.0 %, hold +11.0 %. Spread of the discrete against the combined device models here for dfrtp_4, at the smallest and largest slews: setup +0.8 to +51.5 ps, hold -4.2 to +31.8 ps, clock-to-Q +68.6 to +169.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -56,6 +56,12 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6");
         index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_7_6_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6");
     }
     lu_table_template ("vio_8_6_1") {
         variable_1 : "related_pin_transition";
@@ -125,13 +131,13 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                 rise_constraint ("vio_8_6_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1955262527, 0.2654681345, 0.3249462233, 0.3777060989, 0.4226065463, 0.4987380858", \
-                        "0.1536747590, 0.2237697413, 0.2834514978, 0.3368891787, 0.3817096411, 0.4580618765", \
-                        "0.1189613452, 0.1894699658, 0.2490725172, 0.3018252523, 0.3465627360, 0.4213418578", \
+                    values("0.1961775582, 0.2662701167, 0.3249462233, 0.3786341197, 0.4236407318, 0.4987380858", \
+                        "0.1536747590, 0.2237697413, 0.2834514978, 0.3368891787, 0.3825070050, 0.4580618765", \
+                        "0.1189613452, 0.1894699658, 0.2490725172, 0.3018252523, 0.3465627360, 0.4220774934", \
                         "0.0935836375, 0.1647713068, 0.2238282920, 0.2755296882, 0.3194066555, 0.3932463926", \
-                        "0.0745211653, 0.1461858113, 0.2046884061, 0.2556615582, 0.2986535929, 0.3711540758", \
+                        "0.0745211653, 0.1461858113, 0.2046884061, 0.2556615582, 0.2990475985, 0.3711540758", \
                         "0.0464177766, 0.1177188364, 0.1758888279, 0.2257018013, 0.2678352378, 0.3381031146", \
-                        "0.0254812603, 0.0962700841, 0.1543321435, 0.2036819708, 0.2450876888, 0.3137551490", \
+                        "0.0254812603, 0.0966184850, 0.1543321435, 0.2036819708, 0.2450876888, 0.3137551490", \
                         "-0.0050340003, 0.0651081370, 0.1224047651, 0.1713116827, 0.2120880301, 0.2793562221");
                 }
                 fall_constraint ("vio_10_7_1") {
@@ -139,7 +145,7 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                     index_2("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.5000000000, 1.0000000000, 1.5000000000");
                     values("0.2677469801, 0.2863690287, 0.3075756596, 0.3517417621, 0.4419882814, 0.6216769541, 0.7876657224", \
                         "0.2241995837, 0.2431463763, 0.2640164318, 0.3081421089, 0.3983442944, 0.5789178115, 0.7463304325", \
-                        "0.1878326762, 0.2061625092, 0.2277383253, 0.2717566616, 0.3620146811, 0.5426232951, 0.7085168588", \
+                        "0.1878326762, 0.2061625092, 0.2273909543, 0.2717566616, 0.3620146811, 0.5426232951, 0.7085168588", \
                         "0.1559815367, 0.1743206639, 0.1955161716, 0.2393309294, 0.3297630774, 0.5097441578, 0.6744135462", \
                         "0.1280683723, 0.1463579940, 0.1673944013, 0.2112204303, 0.3012968010, 0.4805549274, 0.6440385858", \
                         "0.1027459098, 0.1206621660, 0.1419838382, 0.1857727370, 0.2757280546, 0.4537429202, 0.6165265051", \
@@ -353,10 +359,10 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1469084238, 0.1802758028, 0.2077852299, 0.2547596604, 0.2928793120, 0.3249798559, 0.3775913870", \
-                        "0.1073921582, 0.1410950552, 0.1683129488, 0.2153462018, 0.2536785340, 0.2852120296, 0.3385279131", \
+                    values("0.1469084238, 0.1802758028, 0.2077852299, 0.2547596604, 0.2928793120, 0.3249798559, 0.3782809128", \
+                        "0.1077972707, 0.1410950552, 0.1687359300, 0.2157972822, 0.2536785340, 0.2857870296, 0.3385279131", \
                         "0.0817425521, 0.1162232658, 0.1434034496, 0.1893315788, 0.2264935561, 0.2570478278, 0.3081070099", \
-                        "0.0635272761, 0.0979792600, 0.1255499054, 0.1709902070, 0.2073363065, 0.2368820745, 0.2867934006", \
+                        "0.0635272761, 0.0979792600, 0.1255499054, 0.1709902070, 0.2073363065, 0.2375272901, 0.2867934006", \
                         "0.0494312935, 0.0835467687, 0.1112108951, 0.1564242515, 0.1923662489, 0.2220106866, 0.2699797913", \
                         "0.0264635845, 0.0606752677, 0.0883599938, 0.1332436252, 0.1687343215, 0.1974398824, 0.2442199626", \
                         "0.0085897239, 0.0424971107, 0.0700090924, 0.1145629990, 0.1501105744, 0.1786190782, 0.2244517486", \
@@ -391,14 +397,15 @@ library ("sky130_fd_sc_hdll__ss_150C_1v60") {
                         "0.0604481339, 0.0271914974, 0.0004285790, -0.0410200849, -0.0719670861, -0.0964115260, -0.1335742310", \
                         "0.0849617161, 0.0523941303, 0.0261681305, -0.0156400992, -0.0469806898, -0.0717546674, -0.1100024089");
                 }
-                fall_constraint ("vio_6_6_1") {
-                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
+                fall_constraint ("vio_7_6_1") {
+                    index_1("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("0.0132317036, -0.0589886662, -0.1248819014, -0.1808429922, -0.2300713078, -0.3122607142", \
                         "0.0857081882, 0.0090356963, -0.0570328926, -0.1133622583, -0.1626358065, -0.2476712472", \
                         "0.1468107667, 0.0688515288, 0.0015658821, -0.0558688412, -0.1062084883, -0.1938328587", \
                         "0.1961742297, 0.1177980411, 0.0495930776, -0.0082198172, -0.0588991789, -0.1477658679", \
-                        "0.2375136637, 0.1587056772, 0.0904666394, 0.0319177096, -0.0190286744, -0.1085994165", \
+                        "0.2369386637, 0.1587056772, 0.0904666394, 0.0319177096, -0.0190286744, -0.1085994165", \
+                        "0.2723541191, 0.1939191224, 0.1252182411, 0.0667448164, 0.0157070872, -0.0742358692", \
                         "0.3037285392, 0.2252836647, 0.1563673968, 0.0979092615, 0.0468103089, -0.0438454488");
                 }
             }

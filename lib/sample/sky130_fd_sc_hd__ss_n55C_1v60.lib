@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__ss_n55C_1v60") {
-    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.5 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
+    comment : "twin-margin: make sample at commit 3f6228f00f5a. Made with extracted netlists and the combined device models. The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C. Bias of the combined device models against the kit at the nearest shipped corners, median signed error of ss_n40C_1v60 / ss_100C_1v60 (make study at commit 4b4bd0f06345): cell_rise -12.0 / -13.0 %, cell_fall -6.8 / -12.1 %, rise_transition -4.9 / -10.5 %, fall_transition -12.7 / -17.1 %, clear -18.6 / -19.0 %, setup -3.1 / +6.7 %, hold +9.5 / +7.5 %. Spread of the discrete against the combined device models here for dfxtp_1, at the smallest and largest slews: setup +1.8 to +96.7 ps, hold -12.6 to +22.5 ps, clock-to-Q +23.9 to +159.9 ps";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -110,13 +110,13 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1962809176, 0.2527032851, 0.3024281598, 0.3940988016, 0.4768451932, 0.5512306817, 0.6866591909", \
-                        "0.1307096459, 0.1871470069, 0.2375474497, 0.3298610429, 0.4120933574, 0.4872454827, 0.6224407299", \
-                        "0.0766513898, 0.1343399827, 0.1855736820, 0.2778302984, 0.3592658506, 0.4329619060, 0.5675714831", \
-                        "0.0334870708, 0.0907362067, 0.1427613618, 0.2355582197, 0.3167338742, 0.3902658312, 0.5233148120", \
-                        "-0.0004485778, 0.0563459724, 0.1076474909, 0.1999566024, 0.2809406042, 0.3543628186, 0.4866194537", \
-                        "-0.0564042698, -0.0000001402, 0.0503912827, 0.1412581300, 0.2213584561, 0.2942017651, 0.4255158621", \
-                        "-0.1024368501, -0.0464172099, 0.0034698927, 0.0922529198, 0.1720884271, 0.2440886423, 0.3744845070", \
+                    values("0.1994068819, 0.2557821950, 0.3060387041, 0.3975978705, 0.4796039712, 0.5540823212, 0.6885841909", \
+                        "0.1330794688, 0.1895119240, 0.2399270293, 0.3322615256, 0.4144503455, 0.4891704827, 0.6241125367", \
+                        "0.0781633485, 0.1358293091, 0.1870398272, 0.2790549218, 0.3603843526, 0.4344731218, 0.5684097433", \
+                        "0.0345307349, 0.0917877247, 0.1437586545, 0.2362590649, 0.3174248296, 0.3911146802, 0.5242220631", \
+                        "-0.0000222708, 0.0567919249, 0.1084057083, 0.2006821332, 0.2816621687, 0.3550469074, 0.4875308141", \
+                        "-0.0564042698, -0.0000001402, 0.0507037810, 0.1412581300, 0.2217058586, 0.2942017651, 0.4258452694", \
+                        "-0.1024368501, -0.0461518014, 0.0034698927, 0.0926454886, 0.1720884271, 0.2443449351, 0.3747615953", \
                         "-0.1803601094, -0.1249042861, -0.0758658675, 0.0109809484, 0.0889695483, 0.1602204761, 0.2891281561");
                 }
                 fall_constraint ("vio_10_7_1") {
@@ -144,10 +144,10 @@ library ("sky130_fd_sc_hd__ss_n55C_1v60") {
                     values("-0.0585784074, -0.1149441534, -0.1645849083, -0.2479707005, -0.3212769139, -0.3871880373, -0.5046417070", \
                         "-0.0316381671, -0.0892768865, -0.1391380210, -0.2219390536, -0.2947063017, -0.3603225700, -0.4777258698", \
                         "-0.0109085888, -0.0688428872, -0.1189548819, -0.2012986266, -0.2734458033, -0.3386292529, -0.4554991576", \
-                        "0.0220471245, -0.0347641576, -0.0848606947, -0.1673403811, -0.2391351919, -0.3038904000, -0.4201260694", \
+                        "0.0220471245, -0.0347641576, -0.0848883867, -0.1673403811, -0.2391351919, -0.3038904000, -0.4201260694", \
                         "0.0756900201, 0.0198485824, -0.0289306722, -0.1113042500, -0.1830830268, -0.2477798372, -0.3639475109", \
-                        "0.1652072725, 0.1101911473, 0.0625301776, -0.0183593584, -0.0897707831, -0.1543364644, -0.2706340389", \
-                        "0.2415674921, 0.1870654588, 0.1399317209, 0.0596590702, -0.0108730601, -0.0752640001, -0.1913040991");
+                        "0.1652072725, 0.1101911473, 0.0625301776, -0.0183899098, -0.0897707831, -0.1543734457, -0.2706340389", \
+                        "0.2415674921, 0.1870654588, 0.1398873361, 0.0596201412, -0.0109048839, -0.0752640001, -0.1913040991");
                 }
                 fall_constraint ("vio_9_8_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 3f6228f00f5a. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -110,14 +110,14 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                 rise_constraint ("vio_9_7_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.0921280759, 0.1321464863, 0.1621847096, 0.2027933087, 0.2304811249, 0.2504232523, 0.2759029528", \
-                        "0.0655280641, 0.1056925901, 0.1363831546, 0.1772955329, 0.2054299647, 0.2252940228, 0.2504729731", \
-                        "0.0461321042, 0.0863347939, 0.1158434934, 0.1555674552, 0.1827915770, 0.2021621141, 0.2267944048", \
-                        "0.0253122169, 0.0646305097, 0.0926853891, 0.1299060730, 0.1554606442, 0.1735821991, 0.1966499169", \
-                        "0.0145068018, 0.0533489103, 0.0805784982, 0.1164009842, 0.1406965914, 0.1578571482, 0.1792141690", \
+                    values("0.0931687091, 0.1329429743, 0.1632027117, 0.2036520270, 0.2312788923, 0.2510913149, 0.2764779528", \
+                        "0.0662499273, 0.1064160834, 0.1371296471, 0.1780599977, 0.2058479220, 0.2256580090, 0.2504729731", \
+                        "0.0464729169, 0.0865678176, 0.1162321745, 0.1560378458, 0.1832189641, 0.2026187294, 0.2271836653", \
+                        "0.0253122169, 0.0649109984, 0.0928915595, 0.1301000587, 0.1554606442, 0.1738974703, 0.1966499169", \
+                        "0.0145068018, 0.0535305216, 0.0807422170, 0.1164009842, 0.1406965914, 0.1578571482, 0.1792141690", \
                         "0.0079778964, 0.0464998294, 0.0732581196, 0.1081862052, 0.1317290110, 0.1482194285, 0.1684683371", \
                         "0.0012297925, 0.0389484713, 0.0652193905, 0.0992390435, 0.1218341615, 0.1376010356, 0.1565459807", \
-                        "-0.0006098452, 0.0365517421, 0.0624098522, 0.0960238318, 0.1178607682, 0.1332563281, 0.1514603251", \
+                        "-0.0006098452, 0.0365517421, 0.0624098522, 0.0960238318, 0.1180697185, 0.1332563281, 0.1514603251", \
                         "0.0043830822, 0.0405325114, 0.0659222116, 0.0989046803, 0.1202867184, 0.1348485347, 0.1519920326");
                 }
                 fall_constraint ("vio_10_8_1") {
@@ -145,11 +145,11 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
                     values("-0.0299809631, -0.0690375148, -0.0935069607, -0.1233413047, -0.1411083211, -0.1515895668, -0.1590476231", \
                         "-0.0126710431, -0.0515448711, -0.0752472065, -0.1044725352, -0.1220160905, -0.1326058456, -0.1406593548", \
                         "-0.0014254177, -0.0398787554, -0.0633765069, -0.0920139390, -0.1092709363, -0.1197402278, -0.1280988649", \
-                        "0.0122202387, -0.0254614154, -0.0488569186, -0.0771902616, -0.0942924051, -0.1046745525, -0.1132331166", \
+                        "0.0122202387, -0.0254614154, -0.0488569186, -0.0771902616, -0.0942924051, -0.1047277462, -0.1132331166", \
                         "0.0260893471, -0.0104717244, -0.0338787043, -0.0620480690, -0.0790377301, -0.0894493537, -0.0982689758", \
                         "0.0317791910, -0.0040085489, -0.0273917665, -0.0556452070, -0.0726094522, -0.0830611710, -0.0920453098", \
-                        "0.0327988060, -0.0024497963, -0.0257749674, -0.0540943028, -0.0711391383, -0.0815883623, -0.0907148296", \
-                        "0.0264939899, -0.0079995838, -0.0311834164, -0.0596785587, -0.0768001614, -0.0873394701, -0.0966407206");
+                        "0.0327988060, -0.0024497963, -0.0258026167, -0.0541248975, -0.0711391383, -0.0815883623, -0.0907148296", \
+                        "0.0264939899, -0.0080269039, -0.0312097117, -0.0596785587, -0.0768332179, -0.0873394701, -0.0966407206");
                 }
                 fall_constraint ("vio_9_8_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");

@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hdll__tt_025C_1v80") {
-    comment : "twin-margin: make sample at commit 44a13cb3161e. Made with extracted netlists and the combined device models";
+    comment : "twin-margin: make sample at commit 3f6228f00f5a. Made with extracted netlists and the combined device models";
     define(violation_delay_degrade_pct,timing,float);
     technology("cmos");
     delay_model : "table_lookup";
@@ -113,14 +113,14 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                 rise_constraint ("vio_8_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
-                    values("0.1059473471, 0.1374945652, 0.1634869514, 0.2034298454, 0.2324466947, 0.2542828742, 0.2862325230", \
-                        "0.0687256721, 0.1005357033, 0.1269469672, 0.1672775055, 0.1964627451, 0.2184927220, 0.2500695866", \
-                        "0.0449771135, 0.0768761933, 0.1026608533, 0.1414293760, 0.1697229467, 0.1912369046, 0.2221196523", \
-                        "0.0312012943, 0.0628507393, 0.0883579705, 0.1258485582, 0.1531030209, 0.1739346796, 0.2036703124", \
-                        "0.0223671788, 0.0539345052, 0.0788418220, 0.1156770148, 0.1421999109, 0.1624383247, 0.1911996346", \
-                        "0.0118828267, 0.0430568846, 0.0674753954, 0.1034300044, 0.1290097541, 0.1483318290, 0.1757885369", \
-                        "0.0070813759, 0.0378340194, 0.0619460988, 0.0974591200, 0.1222905245, 0.1414580959, 0.1679674525", \
-                        "0.0064947825, 0.0363503329, 0.0599330546, 0.0949298170, 0.1194939507, 0.1379169700, 0.1637384230");
+                    values("0.1064223471, 0.1379370136, 0.1640619514, 0.2040282605, 0.2329073984, 0.2549778502, 0.2862325230", \
+                        "0.0691754911, 0.1009056713, 0.1274219672, 0.1677349691, 0.1967822524, 0.2188871578, 0.2500695866", \
+                        "0.0449771135, 0.0768761933, 0.1030576914, 0.1418772162, 0.1700483950, 0.1915803111, 0.2221196523", \
+                        "0.0312012943, 0.0631835804, 0.0885678928, 0.1261019157, 0.1531030209, 0.1741945377, 0.2036703124", \
+                        "0.0223671788, 0.0539345052, 0.0790876463, 0.1156770148, 0.1421999109, 0.1624383247, 0.1911996346", \
+                        "0.0120252514, 0.0430568846, 0.0676506084, 0.1034300044, 0.1290097541, 0.1483318290, 0.1757885369", \
+                        "0.0070813759, 0.0378340194, 0.0619460988, 0.0974591200, 0.1225133663, 0.1414580959, 0.1679674525", \
+                        "0.0064947825, 0.0365177218, 0.0599330546, 0.0949298170, 0.1194939507, 0.1379169700, 0.1637384230");
                 }
                 fall_constraint ("vio_10_7_1") {
                     index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.2550000000, 0.3775000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
@@ -148,17 +148,17 @@ library ("sky130_fd_sc_hdll__tt_025C_1v80") {
                     index_2("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     values("-0.0408046468, -0.0723187462, -0.0969027006, -0.1302384479, -0.1531252243, -0.1695966630, -0.1904644573", \
                         "-0.0157604810, -0.0477865073, -0.0715947190, -0.1034184197, -0.1254278237, -0.1413188670, -0.1615538087", \
-                        "-0.0020791597, -0.0336548402, -0.0572632620, -0.0884923686, -0.1099323302, -0.1253671101, -0.1450510277", \
-                        "0.0132533694, -0.0174368172, -0.0407087702, -0.0717838958, -0.0928612757, -0.1079890800, -0.1272399068", \
-                        "0.0255327790, -0.0040772322, -0.0267330288, -0.0578713308, -0.0788342983, -0.0938085668, -0.1128393812", \
-                        "0.0258720817, -0.0031274259, -0.0252578211, -0.0563920989, -0.0774574760, -0.0924095702, -0.1113889999");
+                        "-0.0020791597, -0.0336548402, -0.0572632620, -0.0885262021, -0.1099323302, -0.1253671101, -0.1450510277", \
+                        "0.0132533694, -0.0174652514, -0.0407087702, -0.0717838958, -0.0928612757, -0.1079890800, -0.1272917313", \
+                        "0.0255327790, -0.0041075985, -0.0267330288, -0.0578713308, -0.0788342983, -0.0938085668, -0.1128393812", \
+                        "0.0258720817, -0.0031274259, -0.0252578211, -0.0564344586, -0.0774574760, -0.0924095702, -0.1113889999");
                 }
                 fall_constraint ("vio_7_7_1") {
                     index_1("0.0100000000, 0.1325000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.5000000000");
                     index_2("0.0100000000, 0.2550000000, 0.5000000000, 0.7500000000, 1.0000000000, 1.2500000000, 1.5000000000");
                     values("-0.0159712634, -0.0978219443, -0.1736018576, -0.2374277805, -0.2912944931, -0.3368794084, -0.3794279454", \
                         "0.0131010020, -0.0680683769, -0.1438942039, -0.2093802996, -0.2655118485, -0.3134606638, -0.3573184150", \
-                        "0.0399224857, -0.0435826589, -0.1204405980, -0.1871818644, -0.2461552261, -0.2989010060, -0.3456040231", \
+                        "0.0399224857, -0.0435826589, -0.1204405980, -0.1871818644, -0.2461552261, -0.2989010060, -0.3465102807", \
                         "0.0771470304, -0.0087117949, -0.0862839207, -0.1542210121, -0.2152202767, -0.2701771234, -0.3211566326", \
                         "0.1030511384, 0.0167679703, -0.0610520769, -0.1297095636, -0.1909928958, -0.2471559151, -0.2993825388", \
                         "0.1220267521, 0.0360854555, -0.0423445845, -0.1111098770, -0.1727449152, -0.2292571495, -0.2814724025", \

@@ -3,7 +3,7 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 
 # Setup and hold criteria of hd at ss_150C_1v60
 
-Characterisation run: commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation run: commit 3f6228f00f5a, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,23 +14,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 169.53 | 101.58 | 67.95 | 668.90 | 5.00 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 280.69 | 224.66 | 56.03 | 1097.72 | 5.00 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 214.08 | 162.71 | 51.37 | 813.12 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 464.31 | 424.99 | 39.32 | 1230.04 | 5.01 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -79.80 | -90.39 | 10.60 | 813.23 | 5.01 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -200.08 | -213.22 | 13.13 | 1229.84 | 4.99 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -23.64 | -99.30 | 75.66 | 669.05 | 5.02 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -227.71 | -343.35 | 115.64 | 1097.74 | 5.00 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 170.10 | 101.58 | 68.52 | 668.96 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 280.69 | 224.66 | 56.03 | 1097.96 | 5.02 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 214.08 | 162.71 | 51.37 | 813.25 | 5.01 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 464.31 | 424.99 | 39.32 | 1230.23 | 5.03 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -79.80 | -90.39 | 10.60 | 813.20 | 5.01 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -200.08 | -213.22 | 13.13 | 1229.71 | 4.98 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -23.64 | -99.30 | 75.66 | 669.10 | 5.02 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -227.71 | -343.35 | 115.64 | 1097.74 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 744 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 88 | 0 | 0 | 0 | 0 | 1224 | 0 | 507 | 0 | 0 | 2070 |
-| D | hold | rise | refined | 64 | 0 | 0 | 0 | 0 | 856 | 0 | 357 | 0 | 0 | 1482 |
-| D | hold | fall | refined | 63 | 0 | 0 | 0 | 0 | 1020 | 0 | 400 | 5 | 0 | 1576 |
+| D | setup | rise | refined | 64 | 0 | 0 | 0 | 0 | 1099 | 0 | 414 | 0 | 0 | 1596 |
+| D | setup | fall | refined | 88 | 0 | 0 | 0 | 0 | 1264 | 0 | 507 | 0 | 0 | 2070 |
+| D | hold | rise | refined | 64 | 36 | 0 | 0 | 0 | 900 | 0 | 357 | 0 | 36 | 1518 |
+| D | hold | fall | refined | 63 | 41 | 0 | 0 | 0 | 890 | 0 | 350 | 0 | 41 | 1497 |
 
 Delay tables:
 
@@ -43,23 +43,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 133.89 | 97.76 | 36.14 | 850.12 | 4.99 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 189.13 | 154.18 | 34.95 | 1269.62 | 4.98 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 161.60 | 77.90 | 83.70 | 610.81 | 4.98 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 248.71 | 178.70 | 70.01 | 1029.15 | 4.98 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -52.57 | -96.73 | 44.16 | 610.84 | 4.99 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -115.55 | -160.15 | 44.60 | 1029.10 | 4.97 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 26.40 | -66.69 | 93.10 | 849.95 | 4.97 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | 14.60 | -159.91 | 174.51 | 1269.70 | 4.99 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 133.89 | 97.76 | 36.14 | 850.62 | 5.05 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 189.13 | 154.18 | 34.95 | 1269.84 | 4.99 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 161.60 | 77.90 | 83.70 | 610.86 | 4.99 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 248.71 | 178.70 | 70.01 | 1029.13 | 4.97 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -52.57 | -96.73 | 44.16 | 610.83 | 4.98 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -115.55 | -160.15 | 44.60 | 1029.07 | 4.97 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 26.40 | -66.69 | 93.10 | 849.96 | 4.97 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | 14.60 | -159.91 | 174.51 | 1269.72 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 851 | 0 | 350 | 0 | 0 | 1456 |
-| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 850 | 0 | 350 | 0 | 0 | 1456 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 738 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 81 | 0 | 0 | 0 | 0 | 1095 | 0 | 464 | 0 | 0 | 1900 |
+| D | setup | rise | refined | 72 | 124 | 75 | 944 | 84 | 22 | 0 | 472 | 0 | 1227 | 1932 |
+| D | setup | fall | refined | 63 | 123 | 0 | 700 | 63 | 3 | 0 | 350 | 0 | 886 | 1579 |
+| D | hold | rise | refined | 56 | 124 | 0 | 614 | 62 | 4 | 0 | 307 | 0 | 800 | 1410 |
+| D | hold | fall | refined | 81 | 165 | 0 | 928 | 84 | 5 | 0 | 464 | 0 | 1177 | 2065 |
 
 Delay tables:
 
@@ -72,23 +72,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 169.44 | 89.18 | 80.26 | 466.37 | 4.98 |
-| D | setup | rise | none | 1.5 | 1.5 | 264.65 | 201.25 | 63.39 | 893.64 | 4.98 |
+| D | setup | rise | none | 0.01 | 0.01 | 170.75 | 89.18 | 81.56 | 466.47 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 264.65 | 201.25 | 63.39 | 893.90 | 5.00 |
 | D | setup | fall | none | 0.01 | 0.01 | 221.93 | 168.64 | 53.30 | 497.31 | 4.96 |
-| D | setup | fall | none | 1.5 | 1.5 | 465.03 | 426.95 | 38.08 | 911.43 | 4.98 |
+| D | setup | fall | none | 1.5 | 1.5 | 465.03 | 426.95 | 38.08 | 911.41 | 4.98 |
 | D | hold | rise | none | 0.01 | 0.01 | -65.81 | -76.47 | 10.67 | 497.32 | 4.96 |
-| D | hold | rise | none | 1.5 | 1.5 | -175.82 | -186.95 | 11.13 | 911.46 | 4.99 |
-| D | hold | fall | none | 0.01 | 0.01 | -20.58 | -123.61 | 103.03 | 466.44 | 5.00 |
-| D | hold | fall | none | 1.5 | 1.5 | -239.27 | -376.81 | 137.54 | 893.81 | 5.00 |
+| D | hold | rise | none | 1.5 | 1.5 | -175.82 | -186.95 | 11.13 | 911.45 | 4.98 |
+| D | hold | fall | none | 0.01 | 0.01 | -20.58 | -123.61 | 103.03 | 466.48 | 5.00 |
+| D | hold | fall | none | 1.5 | 1.5 | -239.27 | -376.81 | 137.54 | 893.83 | 5.00 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 748 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1729 | 0 | 642 | 14 | 0 | 2300 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 738 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1170 | 0 | 465 | 5 | 0 | 1814 |
+| D | setup | rise | refined | 64 | 0 | 0 | 0 | 0 | 1144 | 0 | 414 | 0 | 0 | 1596 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1135 | 0 | 457 | 0 | 0 | 1874 |
+| D | hold | rise | refined | 56 | 31 | 0 | 0 | 0 | 767 | 0 | 307 | 0 | 31 | 1317 |
+| D | hold | fall | refined | 72 | 41 | 0 | 0 | 0 | 1015 | 0 | 407 | 0 | 41 | 1719 |
 
 Delay tables:
 
@@ -108,19 +108,19 @@ The libraries use the combined device models. The shipped-corner study (make stu
 | setup | -3.1 | +6.7 |
 | hold | +9.5 | +7.5 |
 
-The spread between the two model sets at ss_150C_1v60 for sky130_fd_sc_hd__dfxtp_1, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60 --corner ss_150C_1v60 --models combined --models discrete --kit-corner ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 2 --out build/study/temperature_hd.json`).
+The spread between the two model sets at ss_150C_1v60 for sky130_fd_sc_hd__dfxtp_1, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60 --corner ss_150C_1v60 --models combined --models discrete --kit-corner ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 3 --out build/study/temperature_hd.json`).
 
 | figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
 | --- | --- | --- | --- | --- |
-| setup rise | 0.01 | 169.84 | 190.28 | +20.44 |
-| setup fall | 0.01 | 221.87 | 272.30 | +50.44 |
-| hold rise | 0.01 | -65.71 | -67.39 | -1.69 |
-| hold fall | 0.01 | -19.81 | -20.72 | -0.91 |
+| setup rise | 0.01 | 170.32 | 190.71 | +20.39 |
+| setup fall | 0.01 | 221.86 | 272.34 | +50.48 |
+| hold rise | 0.01 | -65.71 | -67.47 | -1.76 |
+| hold fall | 0.01 | -19.83 | -20.75 | -0.92 |
 | clock-to-Q rise | 0.01 | 444.17 | 528.16 | +83.99 |
 | clock-to-Q fall | 0.01 | 473.75 | 538.25 | +64.50 |
-| setup rise | 1.5 | 264.52 | 282.13 | +17.61 |
-| setup fall | 1.5 | 465.08 | 470.30 | +5.22 |
-| hold rise | 1.5 | -175.77 | -176.76 | -0.98 |
-| hold fall | 1.5 | -238.52 | -195.24 | +43.28 |
+| setup rise | 1.5 | 264.68 | 282.13 | +17.45 |
+| setup fall | 1.5 | 465.07 | 470.37 | +5.30 |
+| hold rise | 1.5 | -175.77 | -176.77 | -1.00 |
+| hold fall | 1.5 | -238.55 | -195.28 | +43.27 |
 | clock-to-Q rise | 1.5 | 851.32 | 1003.80 | +152.47 |
 | clock-to-Q fall | 1.5 | 868.17 | 1003.87 | +135.70 |

@@ -2,23 +2,23 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__ss_150C_1v60
 
-Library `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__ss_150C_1v60.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 63 | 0.056 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 64 | 0.047 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 88 | 0.049 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | 0.064 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 81 | 0.119 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.057 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 63 | 0.042 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 63 | 0.116 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.043 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.048 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.048 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 56 | 0.051 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 63 | 0.059 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 64 | 0.048 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 88 | 0.044 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 64 | 0.050 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 81 | 0.124 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.060 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 63 | 0.039 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 72 | 0.112 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.045 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.049 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.049 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 64 | 0.048 | pass |
 
 Verdict: PASS

@@ -5,8 +5,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Characterisation runs:
 
-- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
-- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner ss_n55C_1v60 --jobs 5 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
@@ -20,21 +20,21 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high | 0.01 | 0.01 | -89.10 | -178.03 | 88.93 | 829.75 | 4.98 |
 | D | setup | rise | RESET_B high | 1.5 | 1.5 | -501.22 | -567.98 | 66.76 | 1772.62 | 4.98 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 415.75 | 302.46 | 113.29 | 713.87 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 415.75 | 302.46 | 113.29 | 713.87 | 5.01 |
 | D | setup | fall | RESET_B high | 1.5 | 1.5 | 587.51 | 506.05 | 81.46 | 1659.78 | 5.01 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | 237.09 | 210.01 | 27.08 | 713.74 | 4.99 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | 237.09 | 210.01 | 27.08 | 713.76 | 4.99 |
 | D | hold | rise | RESET_B high | 1.5 | 1.5 | 692.19 | 623.98 | 68.22 | 1659.63 | 5.00 |
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -176.96 | -231.01 | 54.05 | 829.70 | 4.97 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -388.69 | -430.22 | 41.53 | 1772.66 | 4.99 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -388.69 | -430.22 | 41.53 | 1772.67 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 88 | 0 | 0 | 0 | 0 | 1182 | 0 | 507 | 0 | 0 | 2070 |
-| D | setup | fall | refined | 84 | 0 | 0 | 0 | 0 | 1156 | 0 | 479 | 0 | 0 | 1966 |
-| D | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 961 | 0 | 407 | 0 | 0 | 1678 |
-| D | hold | fall | refined | 108 | 0 | 0 | 0 | 0 | 1941 | 0 | 763 | 5 | 0 | 2842 |
+| D | setup | rise | refined | 88 | 110 | 0 | 1014 | 88 | 4 | 0 | 507 | 0 | 1212 | 2180 |
+| D | setup | fall | refined | 84 | 168 | 0 | 958 | 84 | 3 | 0 | 479 | 0 | 1210 | 2134 |
+| D | hold | rise | refined | 72 | 145 | 0 | 814 | 72 | 4 | 0 | 407 | 0 | 1031 | 1823 |
+| D | hold | fall | refined | 108 | 225 | 0 | 1270 | 108 | 5 | 0 | 635 | 0 | 1603 | 2791 |
 
 Delay tables:
 
@@ -47,23 +47,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 198.65 | 95.56 | 103.09 | 700.91 | 5.00 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.34 | 249.48 | 55.86 | 1261.61 | 4.98 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.57 | 220.80 | 50.78 | 973.08 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.02 | 627.88 | 38.13 | 1523.33 | 4.98 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.46 | -74.89 | 6.42 | 973.05 | 4.99 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -226.92 | 15.84 | 1523.39 | 4.98 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.66 | -144.26 | 123.61 | 701.17 | 5.04 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.97 | -557.95 | 177.98 | 1261.98 | 5.01 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 200.18 | 95.56 | 104.63 | 700.98 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 305.34 | 249.48 | 55.86 | 1261.96 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 271.57 | 220.80 | 50.78 | 973.15 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 666.02 | 627.88 | 38.13 | 1523.61 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -68.46 | -74.89 | 6.42 | 973.04 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -211.08 | -226.92 | 15.84 | 1522.99 | 4.95 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -20.66 | -144.26 | 123.61 | 701.26 | 5.04 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -379.97 | -557.95 | 177.98 | 1262.00 | 5.01 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 749 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 863 | 0 | 350 | 0 | 0 | 1456 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 784 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1199 | 0 | 507 | 0 | 0 | 2070 |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 886 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 891 | 0 | 350 | 0 | 0 | 1456 |
+| D | hold | rise | refined | 56 | 36 | 0 | 0 | 0 | 804 | 0 | 307 | 0 | 36 | 1322 |
+| D | hold | fall | refined | 88 | 36 | 0 | 0 | 0 | 1214 | 0 | 507 | 0 | 36 | 2106 |
 
 Delay tables:
 
@@ -76,23 +76,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 117.98 | 85.04 | 32.94 | 1023.74 | 4.99 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.09 | 143.82 | 39.27 | 1574.61 | 4.97 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 222.48 | 140.10 | 82.38 | 679.76 | 4.97 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 117.98 | 85.04 | 32.94 | 1023.75 | 4.99 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 183.09 | 143.82 | 39.27 | 1574.64 | 4.98 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 222.48 | 140.10 | 82.38 | 679.77 | 4.97 |
 | D | setup | fall | SET_B high | 1.5 | 1.5 | 575.34 | 524.76 | 50.58 | 1235.44 | 5.00 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -54.81 | -79.61 | 24.80 | 679.76 | 4.97 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.77 | -145.96 | 31.19 | 1235.19 | 4.98 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -114.77 | -145.96 | 31.19 | 1235.20 | 4.98 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 2.47 | -123.08 | 125.55 | 1023.86 | 5.00 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -302.52 | -506.99 | 204.47 | 1575.05 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -302.52 | -506.99 | 204.47 | 1575.06 | 5.00 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 746 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 950 | 0 | 393 | 0 | 0 | 1626 |
-| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 641 | 0 | 264 | 0 | 0 | 1116 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1178 | 0 | 507 | 0 | 0 | 2070 |
+| D | setup | rise | refined | 56 | 66 | 0 | 490 | 0 | 227 | 0 | 307 | 0 | 556 | 1352 |
+| D | setup | fall | refined | 70 | 107 | 0 | 774 | 0 | 116 | 0 | 393 | 0 | 881 | 1733 |
+| D | hold | rise | refined | 49 | 106 | 0 | 528 | 8 | 63 | 0 | 264 | 0 | 642 | 1222 |
+| D | hold | fall | refined | 88 | 145 | 0 | 1014 | 88 | 5 | 0 | 507 | 0 | 1247 | 2215 |
 
 Delay tables:
 
@@ -105,23 +105,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 196.28 | 83.96 | 112.32 | 522.10 | 5.00 |
-| D | setup | rise | none | 1.5 | 1.5 | 289.13 | 236.13 | 53.00 | 1078.15 | 4.98 |
-| D | setup | fall | none | 0.01 | 0.01 | 282.96 | 233.33 | 49.63 | 594.80 | 4.98 |
-| D | setup | fall | none | 1.5 | 1.5 | 663.98 | 626.88 | 37.09 | 1141.87 | 4.98 |
-| D | hold | rise | none | 0.01 | 0.01 | -58.58 | -64.01 | 5.44 | 594.90 | 5.00 |
-| D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.70 | 17.39 | 1142.09 | 5.00 |
-| D | hold | fall | none | 0.01 | 0.01 | -26.32 | -175.34 | 149.02 | 521.89 | 4.96 |
-| D | hold | fall | none | 1.5 | 1.5 | -406.55 | -587.71 | 181.16 | 1077.91 | 4.95 |
+| D | setup | rise | none | 0.01 | 0.01 | 199.41 | 83.96 | 115.45 | 522.17 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 289.13 | 236.13 | 53.00 | 1078.69 | 5.02 |
+| D | setup | fall | none | 0.01 | 0.01 | 282.96 | 233.33 | 49.63 | 594.85 | 4.99 |
+| D | setup | fall | none | 1.5 | 1.5 | 663.98 | 626.88 | 37.09 | 1142.09 | 5.00 |
+| D | hold | rise | none | 0.01 | 0.01 | -58.58 | -64.01 | 5.44 | 594.84 | 4.99 |
+| D | hold | rise | none | 1.5 | 1.5 | -191.30 | -208.70 | 17.39 | 1141.87 | 4.98 |
+| D | hold | fall | none | 0.01 | 0.01 | -26.32 | -175.34 | 149.02 | 522.00 | 4.96 |
+| D | hold | fall | none | 1.5 | 1.5 | -406.55 | -587.71 | 181.16 | 1077.96 | 4.95 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 792 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1134 | 0 | 443 | 5 | 0 | 1746 |
-| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 677 | 0 | 264 | 0 | 0 | 1116 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 981 | 0 | 407 | 0 | 0 | 1678 |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 909 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 997 | 0 | 393 | 0 | 0 | 1626 |
+| D | hold | rise | refined | 49 | 31 | 0 | 0 | 0 | 686 | 0 | 264 | 0 | 31 | 1147 |
+| D | hold | fall | refined | 72 | 41 | 0 | 0 | 0 | 1013 | 0 | 407 | 0 | 41 | 1719 |
 
 Delay tables:
 
@@ -133,100 +133,100 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 326.53 | 197.17 | 129.36 | 535.41 | 4.98 |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 567.67 | 513.37 | 54.30 | 989.82 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 326.53 | 197.17 | 129.36 | 535.43 | 4.98 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 567.67 | 513.37 | 54.30 | 989.80 | 5.00 |
 | D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 818.04 | 731.61 | 86.43 | 606.67 | 4.99 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1213.80 | 1141.95 | 71.84 | 1056.80 | 5.00 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1213.80 | 1141.95 | 71.84 | 1056.84 | 5.00 |
 | D | hold | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.86 | -157.22 | 17.36 | 606.43 | 4.95 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -463.56 | -488.64 | 25.08 | 1056.66 | 5.00 |
-| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -121.83 | -599.50 | 477.67 | 535.05 | 5.00 |
-| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -692.62 | -1044.59 | 351.97 | 989.40 | 4.98 |
-| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 460.99 | 309.31 | 151.68 | 535.45 | 4.96 |
-| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 634.57 | 573.98 | 60.59 | 989.10 | 5.01 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1054.90 | 967.02 | 87.89 | 606.35 | 4.97 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1435.55 | 1361.51 | 74.04 | 1056.36 | 4.97 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -223.93 | -249.39 | 25.45 | 606.50 | 4.99 |
-| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -520.51 | -544.92 | 24.41 | 1056.34 | 4.96 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -174.26 | -795.81 | 621.55 | 534.96 | 5.01 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -785.33 | -1225.89 | 440.56 | 988.55 | 4.97 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -463.56 | -488.64 | 25.08 | 1056.59 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -121.83 | -599.50 | 477.67 | 535.13 | 5.00 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -692.62 | -1044.59 | 351.97 | 989.45 | 4.99 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 460.99 | 309.31 | 151.68 | 535.48 | 4.97 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 634.57 | 573.98 | 60.59 | 989.09 | 5.01 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1054.90 | 967.02 | 87.89 | 606.44 | 4.98 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1435.55 | 1361.51 | 74.04 | 1056.48 | 4.98 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -223.93 | -249.39 | 25.45 | 606.51 | 4.99 |
+| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -520.51 | -544.92 | 24.41 | 1056.26 | 4.95 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -174.26 | -795.81 | 621.55 | 535.03 | 5.02 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -785.33 | -1225.89 | 440.56 | 988.60 | 4.98 |
 | SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 972.80 | 884.84 | 87.97 | 606.55 | 4.97 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 981.80 | 908.81 | 72.99 | 1056.67 | 4.99 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 851.15 | 764.71 | 86.44 | 606.55 | 5.00 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1197.15 | 1124.54 | 72.61 | 1056.38 | 4.97 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 981.80 | 908.81 | 72.99 | 1056.65 | 4.98 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 851.15 | 764.71 | 86.44 | 606.65 | 5.02 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1197.15 | 1124.54 | 72.61 | 1056.46 | 4.98 |
 | SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -84.12 | -723.05 | 638.93 | 535.97 | 5.05 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -430.13 | -805.32 | 375.19 | 989.93 | 4.99 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -156.50 | -629.74 | 473.25 | 534.76 | 5.00 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -693.88 | -1023.50 | 329.63 | 988.39 | 4.97 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -430.13 | -805.32 | 375.19 | 989.93 | 4.98 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -156.50 | -629.74 | 473.25 | 534.85 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -693.88 | -1023.50 | 329.63 | 988.44 | 4.97 |
 
 Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
 
 | pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 326.53, SCD&!SCE 324.98 | !SCD&!SCE alone |
-| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 883.85, SCD&!SCE 882.85 | !SCD&!SCE alone |
-| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 25.38, SCD&!SCE 25.27 | !SCD&!SCE alone |
-| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 567.55, SCD&!SCE 567.41 | !SCD&!SCE alone |
-| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 818.04, SCD&!SCE 817.90 | !SCD&!SCE alone |
-| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1649.72, SCD&!SCE 1649.61 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 383.16, SCD&!SCE 383.04 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1213.91, SCD&!SCE 1213.79 | !SCD&!SCE alone |
-| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -139.86, SCD&!SCE -139.86 | the greater at each point |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 326.56, SCD&!SCE 326.62 | SCD&!SCE alone |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 883.99, SCD&!SCE 884.05 | SCD&!SCE alone |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 25.39, SCD&!SCE 25.41 | SCD&!SCE alone |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 567.55, SCD&!SCE 567.58 | SCD&!SCE alone |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 818.04, SCD&!SCE 817.98 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1649.71, SCD&!SCE 1649.67 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 383.15, SCD&!SCE 383.10 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1213.91, SCD&!SCE 1213.85 | !SCD&!SCE alone |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -139.93, SCD&!SCE -139.87 | the greater at each point |
 | D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -660.37, SCD&!SCE -660.37 | the greater at each point |
-| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 52.18, SCD&!SCE 52.28 | the greater at each point |
-| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -463.66, SCD&!SCE -463.55 | the greater at each point |
-| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -121.80, SCD&!SCE -121.83 | the greater at each point |
-| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -852.72, SCD&!SCE -852.63 | the greater at each point |
-| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 80.70, SCD&!SCE 80.78 | the greater at each point |
-| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -694.61, SCD&!SCE -694.53 | the greater at each point |
-| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 452.79, D&SCE 460.99 | D&SCE alone |
-| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 945.66, D&SCE 951.78 | D&SCE alone |
-| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 138.29, D&SCE 143.99 | D&SCE alone |
-| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 630.30, D&SCE 634.73 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1040.29, D&SCE 1054.90 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1857.56, D&SCE 1872.68 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 602.97, D&SCE 618.39 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1419.86, D&SCE 1435.70 | D&SCE alone |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 52.18, SCD&!SCE 52.27 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -463.66, SCD&!SCE -463.56 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -121.80, SCD&!SCE -121.77 | SCD&!SCE alone |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -852.71, SCD&!SCE -852.65 | SCD&!SCE alone |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 80.75, SCD&!SCE 80.80 | SCD&!SCE alone |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -694.64, SCD&!SCE -694.54 | SCD&!SCE alone |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 454.70, D&SCE 461.06 | D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 947.15, D&SCE 951.99 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 138.50, D&SCE 143.99 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 630.41, D&SCE 634.73 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1040.38, D&SCE 1055.00 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1857.58, D&SCE 1872.71 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 603.03, D&SCE 618.45 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1419.92, D&SCE 1435.42 | D&SCE alone |
 | SCD | hold | rise | 0.01 | 0.01 | !D&SCE -225.81, D&SCE -223.89 | the greater at each point |
 | SCD | hold | rise | 0.01 | 1.5 | !D&SCE -693.93, D&SCE -687.84 | the greater at each point |
-| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -41.67, D&SCE -45.20 | the greater at each point |
-| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -520.54, D&SCE -521.84 | the greater at each point |
-| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -174.26, D&SCE -187.35 | !D&SCE alone |
-| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -943.91, D&SCE -965.35 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 0.01 | !D&SCE 1.11, D&SCE -20.72 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -785.28, D&SCE -811.74 | !D&SCE alone |
-| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 426.98, D&!SCD 972.80 | D&!SCD alone |
-| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 991.63, D&!SCD 1418.06 | D&!SCD alone |
-| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 119.48, D&!SCD 536.67 | D&!SCD alone |
-| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 674.06, D&!SCD 981.79 | D&!SCD alone |
-| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 851.15, D&!SCD 524.56 | !D&SCD alone |
-| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1635.62, D&!SCD 1388.45 | !D&SCD alone |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -41.68, D&SCE -45.21 | the greater at each point |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -520.56, D&SCE -521.85 | the greater at each point |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -174.16, D&SCE -188.39 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -943.91, D&SCE -965.37 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE 1.11, D&SCE -20.75 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -785.32, D&SCE -811.66 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 428.80, D&!SCD 972.80 | D&!SCD alone |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 993.11, D&!SCD 1418.06 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 119.67, D&!SCD 536.67 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 674.31, D&!SCD 981.78 | D&!SCD alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 851.23, D&!SCD 524.61 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1635.68, D&!SCD 1388.45 | !D&SCD alone |
 | SCE | setup | fall | 1.5 | 0.01 | !D&SCD 414.66, D&!SCD 222.94 | !D&SCD alone |
-| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1197.07, D&!SCD 1084.13 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1197.14, D&!SCD 1084.13 | !D&SCD alone |
 | SCE | hold | rise | 0.01 | 0.01 | !D&SCD -198.84, D&!SCD -84.12 | D&!SCD alone |
 | SCE | hold | rise | 0.01 | 1.5 | !D&SCD -715.38, D&!SCD -605.51 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -21.73, D&!SCD 91.63 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -545.47, D&!SCD -430.43 | D&!SCD alone |
-| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -156.50, D&!SCD -336.67 | !D&SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -21.75, D&!SCD 91.67 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -545.49, D&!SCD -430.43 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -156.42, D&!SCD -336.67 | !D&SCD alone |
 | SCE | hold | fall | 0.01 | 1.5 | !D&SCD -884.60, D&!SCD -1200.35 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 53.28, D&!SCD -144.04 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -694.82, D&!SCD -1004.72 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 53.31, D&!SCD -144.04 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -694.87, D&!SCD -1004.72 | !D&SCD alone |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1059 | 0 | 350 | 0 | 0 | 1456 |
-| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 933 | 0 | 293 | 0 | 0 | 1234 |
-| D | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1566 | 0 | 264 | 0 | 0 | 1116 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1762 | 0 | 407 | 0 | 0 | 1678 |
-| SCD | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 1024 | 0 | 350 | 0 | 0 | 1456 |
-| SCD | setup | fall | refined | 24 | 0 | 0 | 0 | 0 | 518 | 0 | 107 | 0 | 0 | 502 |
-| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1539 | 0 | 264 | 0 | 0 | 1116 |
-| SCD | hold | fall | refined | 64 | 0 | 0 | 0 | 0 | 1562 | 0 | 510 | 14 | 0 | 1844 |
-| SCE | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1179 | 0 | 407 | 0 | 0 | 1678 |
-| SCE | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1146 | 0 | 393 | 0 | 0 | 1626 |
-| SCE | hold | rise | refined | 77 | 0 | 0 | 0 | 0 | 1206 | 0 | 436 | 0 | 0 | 1796 |
-| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 938 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | rise | refined | 70 | 145 | 1292 | 884 | 69 | 19 | 0 | 442 | 0 | 2390 | 1869 |
+| D | setup | fall | refined | 54 | 132 | 188 | 586 | 56 | 3 | 0 | 293 | 0 | 962 | 1366 |
+| D | hold | rise | refined | 49 | 151 | 416 | 528 | 49 | 9 | 0 | 264 | 0 | 1144 | 1267 |
+| D | hold | fall | refined | 72 | 172 | 780 | 814 | 72 | 16 | 0 | 407 | 0 | 1838 | 1850 |
+| SCD | setup | rise | refined | 63 | 132 | 170 | 700 | 69 | 3 | 0 | 350 | 0 | 1071 | 1588 |
+| SCD | setup | fall | refined | 24 | 117 | 196 | 214 | 24 | 3 | 0 | 107 | 0 | 551 | 619 |
+| SCD | hold | rise | refined | 49 | 145 | 757 | 528 | 51 | 7 | 0 | 264 | 0 | 1481 | 1261 |
+| SCD | hold | fall | refined | 64 | 155 | 170 | 714 | 64 | 4 | 0 | 357 | 0 | 1103 | 1637 |
+| SCE | setup | rise | refined | 72 | 117 | 187 | 814 | 72 | 3 | 0 | 407 | 0 | 1190 | 1795 |
+| SCE | setup | fall | refined | 70 | 147 | 176 | 786 | 70 | 3 | 0 | 393 | 0 | 1179 | 1773 |
+| SCE | hold | rise | refined | 77 | 135 | 186 | 872 | 77 | 4 | 0 | 436 | 0 | 1270 | 1931 |
+| SCE | hold | fall | refined | 72 | 172 | 310 | 1014 | 56 | 52 | 0 | 504 | 5 | 1552 | 2064 |
 
 Delay tables:
 
@@ -247,19 +247,19 @@ The libraries use the combined device models. The shipped-corner study (make stu
 | setup | -3.1 | +6.7 |
 | hold | +9.5 | +7.5 |
 
-The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hd__dfxtp_1, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60 --corner ss_150C_1v60 --models combined --models discrete --kit-corner ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 2 --out build/study/temperature_hd.json`).
+The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hd__dfxtp_1, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hd --cell dfxtp_1 --corner ss_n55C_1v60 --corner ss_n40C_1v60 --corner ss_025C_1v60 --corner ss_100C_1v60 --corner ss_150C_1v60 --models combined --models discrete --kit-corner ss_n40C_1v60 --kit-corner ss_100C_1v60 --constraint-step 25 --jobs 3 --out build/study/temperature_hd.json`).
 
 | figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
 | --- | --- | --- | --- | --- |
-| setup rise | 0.01 | 198.58 | 220.63 | +22.05 |
-| setup fall | 0.01 | 282.96 | 379.65 | +96.69 |
+| setup rise | 0.01 | 199.36 | 221.52 | +22.16 |
+| setup fall | 0.01 | 282.96 | 379.66 | +96.70 |
 | hold rise | 0.01 | -58.55 | -54.23 | +4.33 |
-| hold fall | 0.01 | -26.32 | -38.84 | -12.53 |
+| hold fall | 0.01 | -26.49 | -39.05 | -12.56 |
 | clock-to-Q rise | 0.01 | 496.79 | 588.10 | +91.31 |
 | clock-to-Q fall | 0.01 | 566.53 | 590.43 | +23.90 |
-| setup rise | 1.5 | 289.07 | 290.86 | +1.78 |
-| setup fall | 1.5 | 664.00 | 691.56 | +27.56 |
-| hold rise | 1.5 | -191.31 | -175.50 | +15.81 |
-| hold fall | 1.5 | -407.00 | -384.55 | +22.45 |
+| setup rise | 1.5 | 289.25 | 291.06 | +1.81 |
+| setup fall | 1.5 | 664.06 | 691.63 | +27.57 |
+| hold rise | 1.5 | -191.32 | -175.52 | +15.81 |
+| hold fall | 1.5 | -407.04 | -384.58 | +22.46 |
 | clock-to-Q rise | 1.5 | 1027.21 | 1187.08 | +159.86 |
 | clock-to-Q fall | 1.5 | 1087.77 | 1179.68 | +91.91 |

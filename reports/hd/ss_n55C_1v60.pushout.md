@@ -2,39 +2,39 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__ss_n55C_1v60.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 108 | 0.054 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 72 | 0.048 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 84 | 0.047 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 72 | 0.047 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 84 | 0.046 | pass |
 | sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 88 | 0.042 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 88 | 0.071 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 56 | 0.047 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 63 | 0.049 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | 0.108 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 88 | 0.077 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 56 | 0.049 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 63 | 0.042 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 56 | 0.077 | pass |
 | sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 88 | 0.191 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 49 | 0.058 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 70 | 0.056 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 49 | 0.054 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 70 | 0.057 | pass |
 | sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.197 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.065 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 49 | 0.049 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 70 | 0.049 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 56 | 0.062 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 72 | 0.082 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 49 | 0.050 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 64 | 0.033 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 49 | 0.048 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 56 | 0.076 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.072 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 49 | 0.048 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 70 | 0.043 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 56 | 0.037 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 72 | 0.083 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 49 | 0.049 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 64 | 0.034 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 49 | 0.050 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 72 | 0.077 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 77 | 0.044 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 54 | 0.050 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 63 | 0.070 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 24 | 0.044 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 63 | 0.069 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 70 | 0.050 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 72 | 0.048 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 54 | 0.043 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 70 | 0.071 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 24 | 0.042 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 63 | 0.057 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_fall | 70 | 0.043 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCE_rise | 72 | 0.047 | pass |
 
 Verdict: PASS

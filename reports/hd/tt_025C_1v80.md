@@ -4,8 +4,8 @@
 
 Characterisation runs:
 
-- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
-- commit 44a13cb3161e, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 4 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hd --cell dfxtp_1 --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 5 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hd --cell sdfrtp_1 --cell dfrtn_1 --corner tt_025C_1v80 --jobs 5 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hd --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hd`.
 
@@ -19,21 +19,21 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | D | setup | rise | RESET_B high | 0.01 | 0.01 | -19.33 | -63.01 | 43.68 | 406.70 | 4.99 |
 | D | setup | rise | RESET_B high | 1.5 | 1.5 | -342.43 | -379.05 | 36.61 | 944.18 | 4.97 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 179.32 | 112.28 | 67.04 | 338.30 | 4.99 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 337.23 | 217.22 | 120.02 | 865.72 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | 99.07 | 80.57 | 18.50 | 338.31 | 5.00 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | 469.72 | 419.13 | 50.59 | 865.91 | 5.01 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 179.75 | 112.28 | 67.47 | 338.34 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 337.23 | 217.22 | 120.02 | 865.84 | 5.00 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | 99.07 | 80.57 | 18.50 | 338.32 | 4.99 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | 469.72 | 419.13 | 50.59 | 865.92 | 5.01 |
 | D | hold | fall | RESET_B high | 0.01 | 0.01 | -22.53 | -59.82 | 37.29 | 406.70 | 4.98 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -147.81 | -164.18 | 16.37 | 944.06 | 4.96 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -147.81 | -164.18 | 16.37 | 944.08 | 4.96 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 90 | 0 | 0 | 0 | 0 | 1450 | 0 | 587 | 5 | 0 | 2274 |
-| D | setup | fall | refined | 90 | 0 | 0 | 0 | 0 | 1628 | 0 | 633 | 5 | 0 | 2366 |
-| D | hold | rise | refined | 81 | 0 | 0 | 0 | 0 | 1097 | 0 | 464 | 0 | 0 | 1900 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1178 | 0 | 507 | 0 | 0 | 2070 |
+| D | setup | rise | refined | 90 | 124 | 0 | 1042 | 90 | 4 | 0 | 521 | 0 | 1256 | 2246 |
+| D | setup | fall | refined | 90 | 139 | 0 | 1042 | 101 | 4 | 0 | 521 | 0 | 1282 | 2261 |
+| D | hold | rise | refined | 81 | 165 | 0 | 928 | 83 | 5 | 0 | 464 | 0 | 1176 | 2065 |
+| D | hold | fall | refined | 88 | 145 | 0 | 1014 | 88 | 5 | 0 | 507 | 0 | 1247 | 2215 |
 
 Delay tables:
 
@@ -46,23 +46,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 90.07 | 46.44 | 43.63 | 388.96 | 5.02 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.15 | 125.23 | 37.92 | 623.98 | 5.00 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 90.65 | 46.44 | 44.21 | 388.88 | 4.99 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.15 | 125.23 | 37.92 | 624.11 | 5.02 |
 | D | setup | fall | RESET_B high | 0.01 | 0.01 | 118.90 | 96.02 | 22.88 | 488.70 | 4.99 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 485.82 | 459.25 | 26.57 | 713.84 | 5.00 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 485.82 | 459.25 | 26.57 | 713.83 | 5.00 |
 | D | hold | rise | RESET_B high | 0.01 | 0.01 | -36.29 | -40.36 | 4.07 | 488.62 | 4.98 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.26 | -118.59 | 6.34 | 713.56 | 4.96 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.90 | -60.64 | 44.74 | 389.07 | 5.05 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -112.26 | -118.59 | 6.34 | 713.60 | 4.96 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.90 | -60.64 | 44.74 | 389.09 | 5.05 |
 | D | hold | fall | RESET_B high | 1.5 | 1.5 | -302.68 | -396.62 | 93.94 | 623.97 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1191 | 0 | 472 | 0 | 0 | 1808 |
-| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1094 | 0 | 457 | 0 | 0 | 1874 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 746 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1158 | 0 | 461 | 0 | 0 | 1786 |
+| D | setup | rise | refined | 72 | 0 | 0 | 0 | 0 | 1085 | 0 | 407 | 0 | 0 | 1678 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1135 | 0 | 457 | 0 | 0 | 1874 |
+| D | hold | rise | refined | 56 | 36 | 0 | 0 | 0 | 782 | 0 | 307 | 0 | 36 | 1322 |
+| D | hold | fall | refined | 72 | 41 | 0 | 0 | 0 | 1015 | 0 | 407 | 0 | 41 | 1719 |
 
 Delay tables:
 
@@ -75,23 +75,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 56.15 | 44.23 | 11.92 | 512.60 | 5.00 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.10 | 90.79 | 17.31 | 739.48 | 4.97 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 56.15 | 44.23 | 11.92 | 512.88 | 5.05 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 108.10 | 90.79 | 17.31 | 739.60 | 4.98 |
 | D | setup | fall | SET_B high | 0.01 | 0.01 | 82.44 | 51.80 | 30.64 | 373.19 | 4.99 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 363.64 | 323.41 | 40.23 | 601.19 | 4.97 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -28.81 | -44.18 | 15.37 | 373.22 | 5.00 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.84 | -96.83 | 16.99 | 601.43 | 5.01 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 7.73 | -46.51 | 54.24 | 512.60 | 5.00 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -183.89 | -308.59 | 124.70 | 739.45 | 4.97 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 363.64 | 323.41 | 40.23 | 601.20 | 4.97 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -28.81 | -44.18 | 15.37 | 373.21 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -79.84 | -96.83 | 16.99 | 601.42 | 5.01 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 7.73 | -46.51 | 54.24 | 512.62 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -183.89 | -308.59 | 124.70 | 739.46 | 4.97 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 752 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 789 | 0 | 299 | 5 | 0 | 1194 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 736 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 744 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 788 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 675 | 0 | 257 | 0 | 0 | 1090 |
+| D | hold | rise | refined | 56 | 31 | 0 | 0 | 0 | 769 | 0 | 307 | 0 | 31 | 1317 |
+| D | hold | fall | refined | 56 | 75 | 0 | 280 | 0 | 465 | 0 | 307 | 0 | 355 | 1361 |
 
 Delay tables:
 
@@ -104,23 +104,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | none | 0.01 | 0.01 | 92.13 | 41.14 | 50.99 | 285.60 | 5.00 |
-| D | setup | rise | none | 1.5 | 1.5 | 151.99 | 110.38 | 41.61 | 518.78 | 5.00 |
-| D | setup | fall | none | 0.01 | 0.01 | 123.35 | 98.54 | 24.81 | 301.31 | 4.98 |
-| D | setup | fall | none | 1.5 | 1.5 | 487.67 | 461.00 | 26.67 | 523.93 | 4.96 |
+| D | setup | rise | none | 0.01 | 0.01 | 93.17 | 41.14 | 52.03 | 285.60 | 5.00 |
+| D | setup | rise | none | 1.5 | 1.5 | 151.99 | 110.38 | 41.61 | 518.91 | 5.02 |
+| D | setup | fall | none | 0.01 | 0.01 | 123.35 | 98.54 | 24.81 | 301.36 | 5.00 |
+| D | setup | fall | none | 1.5 | 1.5 | 487.67 | 461.00 | 26.67 | 523.97 | 4.97 |
 | D | hold | rise | none | 0.01 | 0.01 | -29.98 | -34.25 | 4.27 | 301.33 | 4.99 |
-| D | hold | rise | none | 1.5 | 1.5 | -96.64 | -101.99 | 5.35 | 524.00 | 4.97 |
-| D | hold | fall | none | 0.01 | 0.01 | -17.12 | -75.12 | 57.99 | 285.65 | 5.02 |
-| D | hold | fall | none | 1.5 | 1.5 | -314.03 | -422.72 | 108.69 | 518.74 | 4.99 |
+| D | hold | rise | none | 1.5 | 1.5 | -96.64 | -101.99 | 5.35 | 523.88 | 4.95 |
+| D | hold | fall | none | 0.01 | 0.01 | -17.12 | -75.12 | 57.99 | 285.67 | 5.02 |
+| D | hold | fall | none | 1.5 | 1.5 | -314.03 | -422.72 | 108.69 | 518.75 | 4.99 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 865 | 0 | 350 | 0 | 0 | 1456 |
-| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1096 | 0 | 457 | 0 | 0 | 1874 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 782 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 978 | 0 | 407 | 0 | 0 | 1678 |
+| D | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 956 | 0 | 350 | 0 | 0 | 1456 |
+| D | setup | fall | refined | 80 | 0 | 0 | 0 | 0 | 1137 | 0 | 457 | 0 | 0 | 1874 |
+| D | hold | rise | refined | 56 | 36 | 0 | 0 | 0 | 796 | 0 | 307 | 0 | 36 | 1322 |
+| D | hold | fall | refined | 72 | 41 | 0 | 0 | 0 | 1015 | 0 | 407 | 0 | 41 | 1719 |
 
 Delay tables:
 
@@ -132,102 +132,99 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 172.93 | 107.47 | 65.46 | 292.04 | 4.97 |
-| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 351.91 | 311.84 | 40.07 | 478.26 | 5.00 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 312.16 | 273.40 | 38.76 | 321.04 | 4.97 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 738.38 | 705.63 | 32.75 | 499.82 | 4.99 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -84.59 | -95.61 | 11.02 | 321.17 | 5.01 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -293.24 | -303.20 | 9.96 | 499.83 | 4.99 |
-| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -91.38 | -213.15 | 121.77 | 292.19 | 5.02 |
-| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -516.70 | -644.39 | 127.69 | 478.10 | 4.96 |
-| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 302.83 | 218.51 | 84.31 | 292.04 | 5.00 |
-| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 464.88 | 428.05 | 36.83 | 478.09 | 5.00 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 426.25 | 387.38 | 38.88 | 321.19 | 4.96 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 814.48 | 784.01 | 30.47 | 500.08 | 5.02 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 173.64 | 107.47 | 66.17 | 292.15 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 351.91 | 311.84 | 40.07 | 478.40 | 5.02 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 312.16 | 273.40 | 38.76 | 321.14 | 5.00 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 738.38 | 705.63 | 32.75 | 499.90 | 5.01 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -84.59 | -95.61 | 11.02 | 321.18 | 5.02 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -293.24 | -303.20 | 9.96 | 499.81 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -91.38 | -213.15 | 121.77 | 292.21 | 5.02 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -516.70 | -644.39 | 127.69 | 478.11 | 4.96 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 304.65 | 218.51 | 86.14 | 292.05 | 5.00 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 464.88 | 428.05 | 36.83 | 478.22 | 5.03 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 426.09 | 387.38 | 38.72 | 321.29 | 5.00 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 814.48 | 784.01 | 30.47 | 500.09 | 5.02 |
 | SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -172.44 | -191.75 | 19.31 | 321.18 | 4.96 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -403.44 | -412.48 | 9.04 | 499.87 | 4.98 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -133.11 | -296.81 | 163.70 | 292.01 | 4.99 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -577.80 | -711.39 | 133.59 | 477.96 | 4.98 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 392.70 | 354.19 | 38.51 | 321.11 | 4.99 |
-| SCE | setup | rise | RESET_B high; !D&SCD | 1.5 | 1.5 | 576.81 | 530.42 | 46.39 | 477.97 | 4.98 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 333.47 | 294.86 | 38.61 | 321.27 | 4.99 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 676.33 | 643.19 | 33.14 | 499.91 | 4.98 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -101.02 | -275.34 | 174.32 | 292.23 | 4.98 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -214.95 | -296.75 | 81.80 | 478.24 | 4.98 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -111.45 | -234.12 | 122.67 | 291.97 | 4.99 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -460.96 | -583.77 | 122.80 | 477.99 | 4.99 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -403.44 | -412.48 | 9.04 | 499.86 | 4.97 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -133.11 | -296.81 | 163.70 | 292.03 | 4.99 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -577.80 | -711.39 | 133.59 | 477.98 | 4.98 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 333.47 | 294.86 | 38.61 | 321.26 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 676.33 | 643.19 | 33.14 | 499.89 | 4.98 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -101.02 | -275.34 | 174.32 | 292.25 | 4.98 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -214.95 | -296.75 | 81.80 | 478.25 | 4.98 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -111.45 | -234.12 | 122.67 | 292.00 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -460.96 | -583.77 | 122.80 | 478.00 | 4.99 |
 
 Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
 
 | pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 172.93, SCD&!SCE 172.93 | the greater at each point |
-| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 437.56, SCD&!SCE 437.56 | the greater at each point |
-| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 117.39, SCD&!SCE 117.39 | the greater at each point |
-| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 351.81, SCD&!SCE 351.81 | the greater at each point |
-| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 312.16, SCD&!SCE 312.15 | !SCD&!SCE alone |
-| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 863.51, SCD&!SCE 863.50 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 185.28, SCD&!SCE 185.27 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 738.44, SCD&!SCE 738.43 | !SCD&!SCE alone |
-| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -84.59, SCD&!SCE -84.59 | the greater at each point |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 173.87, SCD&!SCE 173.86 | !SCD&!SCE alone |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 437.98, SCD&!SCE 437.97 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 117.45, SCD&!SCE 117.45 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 351.94, SCD&!SCE 351.93 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 312.27, SCD&!SCE 312.26 | the greater at each point |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 863.56, SCD&!SCE 863.55 | the greater at each point |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 185.34, SCD&!SCE 185.34 | the greater at each point |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 738.47, SCD&!SCE 738.47 | the greater at each point |
+| D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -84.59, SCD&!SCE -84.58 | the greater at each point |
 | D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -295.97, SCD&!SCE -295.97 | the greater at each point |
-| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -79.68, SCD&!SCE -79.71 | the greater at each point |
-| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -293.24, SCD&!SCE -293.22 | the greater at each point |
-| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -91.38, SCD&!SCE -91.38 | the greater at each point |
-| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -480.91, SCD&!SCE -480.89 | the greater at each point |
-| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -23.45, SCD&!SCE -23.46 | the greater at each point |
-| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -516.68, SCD&!SCE -516.67 | the greater at each point |
-| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 302.83, D&SCE 301.68 | !D&SCE alone |
-| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 538.97, D&SCE 533.13 | !D&SCE alone |
-| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 239.42, D&SCE 238.56 | !D&SCE alone |
-| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 464.99, D&SCE 459.54 | !D&SCE alone |
-| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 415.28, D&SCE 426.25 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 918.96, D&SCE 936.29 | D&SCE alone |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -79.72, SCD&!SCE -79.72 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -293.24, SCD&!SCE -293.24 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -91.35, SCD&!SCE -91.35 | the greater at each point |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -480.94, SCD&!SCE -480.89 | the greater at each point |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -23.45, SCD&!SCE -23.43 | the greater at each point |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -516.66, SCD&!SCE -516.63 | the greater at each point |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 304.68, D&SCE 303.32 | !D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 539.46, D&SCE 533.65 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 239.49, D&SCE 238.63 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 465.09, D&SCE 459.63 | !D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 415.26, D&SCE 426.21 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 918.95, D&SCE 936.29 | D&SCE alone |
 | SCD | setup | fall | 1.5 | 0.01 | !D&SCE 296.25, D&SCE 301.42 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 805.73, D&SCE 814.47 | D&SCE alone |
-| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -180.69, D&SCE -172.44 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 805.73, D&SCE 814.48 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 0.01 | !D&SCE -180.68, D&SCE -172.44 | D&SCE alone |
 | SCD | hold | rise | 0.01 | 1.5 | !D&SCE -387.67, D&SCE -370.74 | D&SCE alone |
 | SCD | hold | rise | 1.5 | 0.01 | !D&SCE -192.32, D&SCE -191.32 | D&SCE alone |
-| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -410.01, D&SCE -403.46 | D&SCE alone |
-| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -133.11, D&SCE -146.01 | !D&SCE alone |
-| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -531.77, D&SCE -556.96 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -117.63, D&SCE -132.05 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -577.40, D&SCE -605.85 | !D&SCE alone |
-| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 277.08, D&!SCD 392.67 | the greater at each point |
-| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 665.01, D&!SCD 504.99 | the greater at each point |
-| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 216.08, D&!SCD 267.79 | the greater at each point |
-| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 576.73, D&!SCD 379.38 | the greater at each point |
-| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 333.47, D&!SCD 263.56 | the greater at each point |
-| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 799.74, D&!SCD 699.24 | the greater at each point |
-| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 206.64, D&!SCD 207.43 | the greater at each point |
-| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 676.33, D&!SCD 641.52 | the greater at each point |
-| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -148.23, D&!SCD -101.02 | D&!SCD alone |
-| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -473.68, D&!SCD -256.50 | D&!SCD alone |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -410.00, D&SCE -403.46 | D&SCE alone |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -133.05, D&SCE -145.95 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -531.75, D&SCE -556.98 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -117.65, D&SCE -132.05 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -577.40, D&SCE -605.86 | !D&SCE alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 333.46, D&!SCD 264.29 | the greater at each point |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 799.75, D&!SCD 699.56 | the greater at each point |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 206.65, D&!SCD 207.49 | the greater at each point |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 676.33, D&!SCD 641.58 | the greater at each point |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -148.23, D&!SCD -100.98 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -473.69, D&!SCD -256.50 | D&!SCD alone |
 | SCE | hold | rise | 1.5 | 0.01 | !D&SCD -164.45, D&!SCD -81.42 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.85, D&!SCD -215.05 | D&!SCD alone |
-| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -111.45, D&!SCD -174.41 | !D&SCD alone |
-| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -466.82, D&!SCD -606.55 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 0.01 | !D&SCD -40.41, D&!SCD -168.53 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -461.31, D&!SCD -601.38 | !D&SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.85, D&!SCD -215.07 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -111.41, D&!SCD -174.41 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -466.84, D&!SCD -606.55 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD -40.39, D&!SCD -168.54 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -461.32, D&!SCD -601.38 | !D&SCD alone |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 81 | 0 | 0 | 0 | 0 | 2138 | 0 | 464 | 0 | 0 | 1900 |
-| D | setup | fall | refined | 99 | 0 | 0 | 0 | 0 | 1567 | 0 | 578 | 0 | 0 | 2344 |
-| D | hold | rise | refined | 56 | 0 | 0 | 0 | 0 | 1513 | 0 | 307 | 0 | 0 | 1286 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 2548 | 0 | 564 | 0 | 0 | 2184 |
-| SCD | setup | rise | refined | 70 | 0 | 0 | 0 | 0 | 1135 | 0 | 393 | 0 | 0 | 1626 |
-| SCD | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 733 | 0 | 207 | 0 | 0 | 894 |
-| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 813 | 0 | 264 | 0 | 0 | 1116 |
-| SCD | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 822 | 0 | 264 | 0 | 0 | 1116 |
-| SCE | setup | rise | refined | 80 | 0 | 0 | 0 | 0 | 4185 | 0 | 736 | 5 | 0 | 2452 |
-| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 2522 | 0 | 411 | 0 | 0 | 1398 |
-| SCE | hold | rise | refined | 72 | 0 | 0 | 0 | 0 | 1155 | 0 | 407 | 0 | 0 | 1678 |
-| SCE | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 921 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | rise | refined | 81 | 159 | 987 | 928 | 171 | 8 | 0 | 464 | 0 | 2245 | 2059 |
+| D | setup | fall | refined | 99 | 164 | 174 | 1156 | 103 | 4 | 0 | 578 | 0 | 1597 | 2508 |
+| D | hold | rise | refined | 56 | 162 | 750 | 614 | 58 | 10 | 0 | 307 | 0 | 1584 | 1448 |
+| D | hold | fall | refined | 88 | 186 | 1114 | 1014 | 88 | 10 | 0 | 507 | 0 | 2402 | 2256 |
+| SCD | setup | rise | refined | 70 | 149 | 168 | 786 | 166 | 4 | 0 | 393 | 0 | 1269 | 1775 |
+| SCD | setup | fall | refined | 40 | 119 | 183 | 414 | 42 | 4 | 0 | 207 | 0 | 758 | 1013 |
+| SCD | hold | rise | refined | 49 | 137 | 162 | 528 | 51 | 5 | 0 | 264 | 0 | 878 | 1253 |
+| SCD | hold | fall | refined | 49 | 137 | 171 | 528 | 49 | 5 | 0 | 264 | 0 | 885 | 1253 |
+| SCE | setup | fall | refined | 81 | 167 | 1164 | 968 | 56 | 4 | 0 | 476 | 12 | 2355 | 2139 |
+| SCE | hold | rise | refined | 72 | 157 | 185 | 814 | 72 | 5 | 0 | 407 | 0 | 1228 | 1835 |
+| SCE | hold | fall | refined | 56 | 157 | 167 | 614 | 56 | 5 | 0 | 307 | 0 | 994 | 1443 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:!SCD&!SCE, D:SCD&!SCE, SCD:!D&SCE)
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+Not characterised:
+
+- setup_SCE_rise: search failed (setup_SCE_rise.failed: the check missed by 8.33 ps with 10 by 8 points, and its splits need 19 by 11 against a cap of 16)

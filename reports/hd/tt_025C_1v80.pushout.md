@@ -2,38 +2,38 @@
 
 # Pushout re-simulation of sky130_fd_sc_hd__tt_025C_1v80
 
-Library `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hd__tt_025C_1v80.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 88 | 0.064 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 81 | 0.052 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 90 | 0.049 | pass |
-| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 90 | 0.066 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 72 | 0.080 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 56 | 0.049 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_fall | 88 | 0.065 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | hold_D_rise | 81 | 0.053 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_fall | 90 | 0.048 | pass |
+| sky130_fd_sc_hd__dfrtn_1 | setup_D_rise | 90 | 0.067 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_fall | 72 | 0.083 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | hold_D_rise | 56 | 0.051 | pass |
 | sky130_fd_sc_hd__dfrtp_4 | setup_D_fall | 80 | 0.049 | pass |
-| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 72 | 0.067 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 56 | 0.248 | pass |
-| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.063 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 48 | 0.072 | pass |
-| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.234 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.056 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.047 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.050 | pass |
-| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 63 | 0.072 | pass |
+| sky130_fd_sc_hd__dfrtp_4 | setup_D_rise | 72 | 0.092 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_fall | 56 | 0.249 | pass |
+| sky130_fd_sc_hd__dfstp_2 | hold_D_rise | 56 | 0.065 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_fall | 48 | 0.074 | pass |
+| sky130_fd_sc_hd__dfstp_2 | setup_D_rise | 56 | 0.187 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_fall | 72 | 0.059 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | hold_D_rise | 56 | 0.048 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_fall | 80 | 0.047 | pass |
+| sky130_fd_sc_hd__dfxtp_1 | setup_D_rise | 63 | 0.046 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_D_fall | 88 | 0.062 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 56 | 0.048 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 49 | 0.042 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_D_rise | 56 | 0.051 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_fall | 49 | 0.041 | pass |
 | sky130_fd_sc_hd__sdfrtp_1 | hold_SCD_rise | 49 | 0.048 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 56 | 0.053 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 72 | 0.046 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 99 | 0.045 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 81 | 0.088 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 40 | 0.048 | pass |
-| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 70 | 0.065 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_fall | 56 | 0.051 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | hold_SCE_rise | 72 | 0.045 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_fall | 99 | 0.044 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_D_rise | 81 | 0.059 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_fall | 40 | 0.049 | pass |
+| sky130_fd_sc_hd__sdfrtp_1 | setup_SCD_rise | 70 | 0.048 | pass |
 
-- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +8.33 ps against 3 ps (clock 0.236625 ns, data 0.0835 ns; 11 of its 63 points missed, from -6.50 to +8.33 ps), make libs at commit COMMIT, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
-- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_fall: the refined table missed its unseen-point check by -5.58 ps against 3 ps (clock 1.15 ns, data 0.1815 ns; 3 of its 35 points missed, from -4.75 to -5.58 ps), make libs at commit COMMIT, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +8.33 ps against 3 ps (clock 0.236625 ns, data 0.0835 ns; 11 of its 63 points missed, from -6.50 to +8.33 ps), make libs at commit 44a13cb, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
+- skipped, pending: sky130_fd_sc_hd__sdfrtp_1 setup_SCE_fall: the refined table missed its unseen-point check by -5.58 ps against 3 ps (clock 1.15 ns, data 0.1815 ns; 3 of its 35 points missed, from -4.75 to -5.58 ps), make libs at commit 44a13cb, with the quarter probes, refined from the shipped axes because its seed held the followed state's offsets (Design review, finding 70). The states of SCE cross inside the grid and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
 
 Verdict: PASS

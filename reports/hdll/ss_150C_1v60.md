@@ -3,7 +3,7 @@ The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified 
 
 # Setup and hold criteria of hdll at ss_150C_1v60
 
-Characterisation run: commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`.
+Characterisation run: commit 3f6228f00f5a, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`.
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
 Each arc is given at its smallest and its largest slews. The gap is pushout minus pass-fail, and the CSV beside this file holds every grid point.
@@ -14,23 +14,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 195.53 | 113.87 | 81.66 | 768.98 | 4.97 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 279.36 | 223.56 | 55.79 | 1129.68 | 4.98 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 267.75 | 209.70 | 58.05 | 965.33 | 5.00 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 475.58 | 433.55 | 42.04 | 1319.02 | 5.00 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -89.04 | -100.48 | 11.44 | 965.24 | 4.98 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -196.60 | -210.33 | 13.74 | 1318.94 | 4.99 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -41.29 | -134.82 | 93.53 | 769.08 | 4.98 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -228.52 | -349.95 | 121.43 | 1129.69 | 4.98 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 196.18 | 113.87 | 82.31 | 769.26 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 279.36 | 223.56 | 55.79 | 1130.02 | 5.01 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 267.75 | 209.70 | 58.05 | 965.30 | 4.99 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 475.58 | 433.55 | 42.04 | 1318.97 | 4.99 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -89.04 | -100.48 | 11.44 | 965.22 | 4.98 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -196.60 | -210.33 | 13.74 | 1318.90 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -41.29 | -134.82 | 93.53 | 769.13 | 4.98 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -228.52 | -349.95 | 121.43 | 1129.71 | 4.98 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 636 | 0 | 257 | 0 | 0 | 1090 |
-| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 976 | 0 | 393 | 0 | 0 | 1626 |
-| D | hold | rise | refined | 36 | 0 | 0 | 0 | 0 | 466 | 0 | 185 | 0 | 0 | 802 |
-| D | hold | fall | refined | 72 | 0 | 0 | 0 | 0 | 1793 | 0 | 639 | 18 | 0 | 2214 |
+| D | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 695 | 0 | 257 | 0 | 0 | 1090 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1001 | 0 | 393 | 0 | 0 | 1626 |
+| D | hold | rise | refined | 36 | 26 | 0 | 0 | 0 | 490 | 0 | 185 | 0 | 26 | 828 |
+| D | hold | fall | refined | 72 | 36 | 0 | 0 | 0 | 998 | 0 | 407 | 0 | 36 | 1714 |
 
 Delay tables:
 
@@ -43,23 +43,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 146.91 | 110.15 | 36.76 | 1018.39 | 4.97 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 194.31 | 162.17 | 32.14 | 1368.27 | 4.99 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 207.62 | 106.58 | 101.04 | 692.15 | 4.98 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 320.09 | 241.86 | 78.23 | 1047.84 | 5.04 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 146.91 | 110.15 | 36.76 | 1018.98 | 5.02 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 194.31 | 162.17 | 32.14 | 1368.63 | 5.02 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 207.62 | 106.58 | 101.04 | 692.12 | 4.97 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 320.09 | 241.86 | 78.23 | 1047.81 | 5.03 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -56.45 | -108.86 | 52.41 | 692.10 | 4.97 |
 | D | hold | rise | SET_B high | 1.5 | 1.5 | -110.00 | -166.43 | 56.43 | 1047.87 | 5.04 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | 13.23 | -94.71 | 107.95 | 1018.54 | 4.98 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -43.85 | -224.79 | 180.95 | 1368.73 | 5.03 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | 13.23 | -94.71 | 107.95 | 1018.58 | 4.98 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -43.85 | -224.79 | 180.95 | 1368.77 | 5.03 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 768 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 785 | 0 | 299 | 5 | 0 | 1194 |
-| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 538 | 0 | 221 | 0 | 0 | 946 |
-| D | hold | fall | refined | 36 | 0 | 0 | 0 | 0 | 462 | 0 | 185 | 0 | 0 | 802 |
+| D | setup | rise | refined | 56 | 6 | 0 | 28 | 0 | 764 | 0 | 307 | 0 | 34 | 1292 |
+| D | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 673 | 0 | 257 | 0 | 0 | 1090 |
+| D | hold | rise | refined | 42 | 86 | 0 | 430 | 0 | 76 | 0 | 221 | 0 | 516 | 1032 |
+| D | hold | fall | refined | 42 | 121 | 46 | 532 | 39 | 25 | 0 | 263 | 5 | 738 | 1171 |
 
 Delay tables:
 
@@ -80,19 +80,19 @@ The libraries use the combined device models. The shipped-corner study (make stu
 | setup | +2.0 |
 | hold | +11.0 |
 
-The spread between the two model sets at ss_150C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2 --out build/study/spread_hdll.json`).
+The spread between the two model sets at ss_150C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 3 --out build/study/spread_hdll.json`).
 
 | figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
 | --- | --- | --- | --- | --- |
-| setup rise | 0.01 | 195.13 | 196.82 | +1.69 |
-| setup fall | 0.01 | 267.83 | 319.31 | +51.49 |
-| hold rise | 0.01 | -88.99 | -88.15 | +0.83 |
-| hold fall | 0.01 | -39.86 | -44.03 | -4.17 |
+| setup rise | 0.01 | 195.41 | 197.09 | +1.67 |
+| setup fall | 0.01 | 267.81 | 319.34 | +51.53 |
+| hold rise | 0.01 | -88.99 | -88.16 | +0.83 |
+| hold fall | 0.01 | -39.87 | -44.04 | -4.17 |
 | clock-to-Q rise | 0.01 | 732.66 | 801.27 | +68.61 |
 | clock-to-Q fall | 0.01 | 919.14 | 1036.60 | +117.47 |
-| setup rise | 1.5 | 279.43 | 280.20 | +0.77 |
-| setup fall | 1.5 | 475.67 | 478.54 | +2.87 |
-| hold rise | 1.5 | -196.56 | -189.02 | +7.54 |
-| hold fall | 1.5 | -228.83 | -197.05 | +31.78 |
+| setup rise | 1.5 | 279.59 | 280.37 | +0.78 |
+| setup fall | 1.5 | 475.65 | 478.61 | +2.96 |
+| hold rise | 1.5 | -196.56 | -189.04 | +7.52 |
+| hold fall | 1.5 | -228.87 | -197.08 | +31.80 |
 | clock-to-Q rise | 1.5 | 1076.19 | 1197.20 | +121.01 |
 | clock-to-Q fall | 1.5 | 1256.09 | 1426.01 | +169.93 |

@@ -2,19 +2,19 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__ss_150C_1v60
 
-Library `lib/sky130_fd_sc_hdll__ss_150C_1v60.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__ss_150C_1v60.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 72 | 0.047 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 36 | 0.048 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 70 | 0.048 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 48 | 0.053 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | 0.096 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.050 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | 0.042 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.104 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 72 | 0.050 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 36 | 0.046 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 70 | 0.046 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 48 | 0.049 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 42 | 0.085 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.051 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 48 | 0.047 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.065 | pass |
 
 Verdict: PASS

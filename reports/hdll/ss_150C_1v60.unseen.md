@@ -5,8 +5,8 @@
 The device models extrapolate at ss_150C_1v60: 150 C lies outside the qualified range of -40 C to 125 C.
 
 Library: `lib/sky130_fd_sc_hdll__ss_150C_1v60.lib`
-Library commit: 44a13cb3161e
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
+Library commit: 3f6228f00f5a
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner ss_150C_1v60 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 3f6228f00f5a
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -15,14 +15,14 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 56 | +1.74 | 0.675 | 0.028375 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.47 | 0.65 | 0.925 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | +1.61 | 1.325 | 0.85 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 35 | +1.56 | 0.04675 | 0.1815 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 25 | +1.26 | 1.15 | 0.1815 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.47 | 0.65 | 0.21825 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 35 | +1.68 | 0.04675 | 0.353 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.13 | 0.46325 | 0.3285 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 56 | +1.73 | 0.675 | 0.028375 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 25 | +1.48 | 0.65 | 0.925 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | +1.58 | 1.325 | 0.85 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 35 | +1.93 | 0.04675 | 1.35 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 30 | -1.02 | 1.425 | 1.15 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.46 | 0.65 | 0.21825 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 35 | +1.66 | 0.04675 | 0.353 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.32 | 0.46325 | 0.3285 | pass |
 
 Verdict: PASS
 
@@ -36,308 +36,313 @@ None.
 
 | cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.052875 | -44.53 | -43.62 | +0.91 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -101.05 | -100.84 | +0.22 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -253.82 | -254.70 | -0.88 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.052875 | -44.53 | -43.60 | +0.93 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.21825 | -101.05 | -100.82 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -253.82 | -254.69 | -0.87 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -392.05 | -392.51 | -0.45 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -43.30 | -42.71 | +0.58 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -125.51 | -125.88 | -0.37 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -285.45 | -286.22 | -0.77 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -414.85 | -415.09 | -0.24 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | -32.74 | -32.27 | +0.47 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -139.60 | -139.55 | +0.05 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -294.82 | -295.38 | -0.56 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -420.19 | -420.43 | -0.24 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.028375 | 5.96 | 7.04 | +1.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.089625 | -43.30 | -42.73 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -125.51 | -125.90 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -285.45 | -286.24 | -0.79 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -414.85 | -415.11 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.114125 | -32.74 | -32.25 | +0.49 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -139.60 | -139.53 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -294.82 | -295.36 | -0.54 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -420.19 | -420.45 | -0.25 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.028375 | 5.96 | 7.03 | +1.08 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.16925 | -39.47 | -39.03 | +0.44 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -176.42 | -176.75 | -0.33 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -323.90 | -324.16 | -0.26 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.052875 | 24.74 | 26.24 | +1.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -176.42 | -176.76 | -0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -323.90 | -324.19 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.052875 | 24.74 | 26.24 | +1.51 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.21825 | -31.06 | -30.08 | +0.98 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -183.05 | -182.68 | +0.37 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -325.76 | -325.48 | +0.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 35.03 | 36.15 | +1.12 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -46.97 | -46.20 | +0.77 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -207.55 | -207.23 | +0.32 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -342.90 | -342.77 | +0.13 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 56.81 | 57.75 | +0.94 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -50.19 | -49.69 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -207.53 | -207.30 | +0.23 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -339.18 | -339.31 | -0.12 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.028375 | 104.38 | 106.12 | +1.74 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 55.77 | 56.49 | +0.72 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -183.05 | -182.69 | +0.36 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -325.76 | -325.48 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.089625 | 35.03 | 36.12 | +1.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -46.97 | -46.22 | +0.75 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -207.55 | -207.25 | +0.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -342.90 | -342.78 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.114125 | 56.81 | 57.76 | +0.94 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -50.19 | -49.68 | +0.51 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -207.53 | -207.31 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -339.18 | -339.30 | -0.11 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.028375 | 104.38 | 106.11 | +1.73 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.16925 | 55.77 | 56.50 | +0.73 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -81.24 | -81.02 | +0.22 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -231.89 | -231.60 | +0.30 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.052875 | 122.21 | 123.40 | +1.19 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 63.82 | 64.21 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -88.58 | -88.67 | -0.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -234.13 | -234.28 | -0.15 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 125.33 | 125.96 | +0.63 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 41.34 | 41.45 | +0.11 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -119.75 | -120.06 | -0.31 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -258.18 | -258.35 | -0.18 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 138.51 | 139.02 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -231.89 | -231.61 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.052875 | 122.21 | 123.38 | +1.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.21825 | 63.82 | 64.21 | +0.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -88.58 | -88.68 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -234.13 | -234.31 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.089625 | 125.33 | 125.94 | +0.61 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 41.34 | 41.43 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -119.75 | -120.08 | -0.33 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -258.18 | -258.39 | -0.21 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.114125 | 138.51 | 139.00 | +0.49 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.4265 | 29.70 | 29.68 | -0.02 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.925 | -128.06 | -128.46 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 0.925 | -128.06 | -128.48 | -0.42 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.075 | 1.425 | -262.33 | -262.52 | -0.19 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.028375 | 181.69 | 183.16 | +1.47 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 132.42 | 132.74 | +0.32 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.575 | -6.13 | -6.31 | -0.18 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.075 | -157.45 | -157.69 | -0.25 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.052875 | 193.19 | 194.23 | +1.03 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 134.32 | 134.57 | +0.25 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.675 | -19.27 | -19.58 | -0.31 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.175 | -165.72 | -166.01 | -0.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 192.79 | 193.22 | +0.43 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 108.21 | 108.02 | -0.19 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.825 | -53.72 | -54.28 | -0.55 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.325 | -193.27 | -193.46 | -0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.028375 | 181.69 | 183.15 | +1.45 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.16925 | 132.42 | 132.71 | +0.30 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 0.575 | -6.13 | -6.33 | -0.20 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.175 | 1.075 | -157.45 | -157.71 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.052875 | 193.19 | 194.21 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.21825 | 134.32 | 134.55 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 0.675 | -19.27 | -19.61 | -0.34 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.325 | 1.175 | -165.72 | -166.03 | -0.31 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.089625 | 192.79 | 193.20 | +0.41 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.3285 | 108.21 | 108.01 | -0.20 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 0.825 | -53.72 | -54.30 | -0.57 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.425 | 1.325 | -193.27 | -193.47 | -0.20 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.1815 | -128.49 | -128.03 | +0.46 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.675 | -238.19 | -237.60 | +0.59 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -334.67 | -335.33 | -0.66 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.3285 | -153.90 | -153.89 | +0.00 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.825 | -250.44 | -249.83 | +0.61 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.4265 | -160.35 | -161.25 | -0.89 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.925 | -248.90 | -248.72 | +0.18 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 1.35 | -334.67 | -335.32 | -0.65 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.3285 | -153.90 | -153.90 | +0.00 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.825 | -250.44 | -249.84 | +0.60 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.4265 | -160.35 | -161.24 | -0.89 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.925 | -248.90 | -248.72 | +0.19 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.0835 | -62.40 | -63.31 | -0.91 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.575 | -181.83 | -182.12 | -0.29 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.575 | -181.83 | -182.11 | -0.29 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 1.15 | -269.34 | -270.21 | -0.87 | 4 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.1815 | -75.07 | -75.55 | -0.48 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.675 | -183.44 | -183.01 | +0.42 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 1.35 | -276.62 | -276.52 | +0.10 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.3285 | -100.69 | -101.11 | -0.42 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.675 | -183.44 | -183.01 | +0.43 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 1.35 | -276.62 | -276.61 | +0.00 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.3285 | -100.69 | -101.10 | -0.42 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.825 | -195.06 | -194.47 | +0.58 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.4265 | -100.55 | -100.02 | +0.53 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.925 | -187.08 | -185.61 | +1.47 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.0835 | 4.81 | 5.25 | +0.44 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.4265 | -100.55 | -100.02 | +0.54 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.925 | -187.08 | -185.60 | +1.48 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.0835 | 4.81 | 5.25 | +0.43 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.575 | -113.19 | -112.57 | +0.62 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 1.15 | -198.52 | -198.25 | +0.27 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.1815 | -1.57 | -2.15 | -0.58 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.675 | -108.89 | -109.02 | -0.14 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 1.35 | -200.02 | -200.44 | -0.42 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.3285 | -27.00 | -27.42 | -0.41 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.3285 | -27.00 | -27.42 | -0.42 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.825 | -121.18 | -120.95 | +0.22 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.052875 | 267.79 | 267.12 | -0.67 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.21825 | 325.42 | 325.27 | -0.14 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.85 | 554.86 | 555.89 | +1.03 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 0.089625 | 262.40 | 261.93 | -0.47 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 0.3285 | 348.29 | 347.98 | -0.31 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 1.15 | 641.84 | 642.98 | +1.14 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.114125 | 246.81 | 246.11 | -0.70 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 360.38 | 359.85 | -0.53 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 1.35 | 684.90 | 685.95 | +1.05 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.028375 | 204.30 | 202.95 | -1.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 251.84 | 251.14 | -0.70 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.65 | 427.09 | 427.94 | +0.85 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.052875 | 191.11 | 190.24 | -0.87 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 248.84 | 248.34 | -0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.85 | 478.63 | 480.01 | +1.38 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.089625 | 190.27 | 189.77 | -0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 276.17 | 275.82 | -0.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 1.15 | 569.12 | 570.52 | +1.40 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.114125 | 180.74 | 180.38 | -0.36 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 294.13 | 293.90 | -0.23 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 1.35 | 616.01 | 617.28 | +1.28 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.028375 | 141.93 | 140.97 | -0.97 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 188.98 | 188.59 | -0.39 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.65 | 363.68 | 364.85 | +1.17 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.052875 | 133.20 | 132.62 | -0.57 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.21825 | 190.44 | 190.17 | -0.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.85 | 418.85 | 420.28 | +1.43 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 0.089625 | 134.74 | 134.66 | -0.08 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 0.3285 | 220.40 | 220.11 | -0.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 1.15 | 510.68 | 511.95 | +1.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.6625 | 0.114125 | 128.69 | 128.57 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.052875 | 267.79 | 267.11 | -0.67 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.21825 | 325.42 | 325.25 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.04675 | 0.85 | 554.86 | 555.88 | +1.02 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 0.089625 | 262.40 | 261.93 | -0.48 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 0.3285 | 348.29 | 347.96 | -0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.09575 | 1.15 | 641.84 | 642.96 | +1.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.114125 | 246.74 | 246.08 | -0.65 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 360.38 | 359.83 | -0.55 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 1.35 | 684.90 | 685.93 | +1.03 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.028375 | 204.30 | 202.94 | -1.36 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 251.67 | 251.13 | -0.54 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.65 | 427.09 | 427.93 | +0.84 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.052875 | 191.11 | 190.21 | -0.90 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 248.77 | 248.32 | -0.45 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.85 | 478.63 | 479.99 | +1.36 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.089625 | 190.23 | 189.76 | -0.47 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 276.17 | 275.81 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 1.15 | 569.12 | 570.49 | +1.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.114125 | 180.74 | 180.37 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 294.13 | 293.89 | -0.24 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 1.35 | 616.01 | 617.27 | +1.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.028375 | 141.93 | 140.96 | -0.98 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 188.98 | 188.58 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.65 | 363.68 | 364.83 | +1.15 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.052875 | 133.20 | 132.61 | -0.59 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.21825 | 190.44 | 190.16 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5375 | 0.85 | 418.85 | 420.27 | +1.42 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 0.089625 | 134.74 | 134.68 | -0.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 0.3285 | 220.40 | 220.12 | -0.29 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.5875 | 1.15 | 510.68 | 511.94 | +1.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.6625 | 0.114125 | 128.69 | 128.60 | -0.10 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.6625 | 0.4265 | 241.80 | 241.62 | -0.18 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.6625 | 1.35 | 560.30 | 561.49 | +1.19 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.7125 | 0.028375 | 92.13 | 91.18 | -0.95 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.7125 | 0.16925 | 138.97 | 138.71 | -0.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.7125 | 0.65 | 312.72 | 313.99 | +1.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.052875 | 80.40 | 79.33 | -1.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.7125 | 0.16925 | 138.97 | 138.71 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.7125 | 0.65 | 312.72 | 313.98 | +1.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.052875 | 80.40 | 79.32 | -1.07 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.21825 | 137.52 | 136.75 | -0.76 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.85 | 363.95 | 365.05 | +1.11 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.089625 | 75.99 | 75.51 | -0.49 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.3285 | 161.30 | 160.68 | -0.62 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 448.24 | 449.06 | +0.82 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.114125 | 61.67 | 61.41 | -0.27 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.4265 | 174.07 | 173.92 | -0.16 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 488.18 | 489.23 | +1.05 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.028375 | 19.80 | 18.74 | -1.06 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.16925 | 67.05 | 66.68 | -0.37 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.65 | 238.97 | 240.31 | +1.34 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.052875 | 7.06 | 6.36 | -0.70 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.21825 | 64.51 | 64.27 | -0.24 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.85 | 288.04 | 289.66 | +1.61 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.089625 | 6.31 | 6.12 | -0.20 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.3285 | 91.64 | 91.59 | -0.05 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 374.60 | 375.73 | +1.13 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.1815 | 231.96 | 233.52 | +1.56 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.675 | 349.57 | 350.65 | +1.08 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 1.35 | 463.68 | 465.12 | +1.45 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.3285 | 254.17 | 254.71 | +0.54 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.825 | 362.59 | 363.19 | +0.61 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.4265 | 255.24 | 254.44 | -0.80 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.925 | 357.73 | 357.43 | -0.30 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.0835 | 150.49 | 150.46 | -0.03 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.575 | 275.27 | 274.94 | -0.33 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 1.15 | 379.68 | 380.50 | +0.81 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.1815 | 160.85 | 161.62 | +0.77 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.675 | 278.21 | 278.34 | +0.14 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 1.35 | 390.56 | 391.53 | +0.97 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.3285 | 189.95 | 190.16 | +0.22 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.825 | 296.66 | 296.57 | -0.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.4265 | 200.42 | 200.95 | +0.53 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.925 | 300.10 | 300.32 | +0.22 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.0835 | 101.70 | 102.76 | +1.07 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.575 | 225.79 | 226.40 | +0.62 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 1.15 | 326.75 | 328.04 | +1.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.1815 | 116.18 | 116.73 | +0.55 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.675 | 231.49 | 231.38 | -0.10 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 1.35 | 339.69 | 340.04 | +0.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.3285 | 143.74 | 143.92 | +0.18 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.825 | 247.41 | 247.08 | -0.33 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.4265 | 151.98 | 152.58 | +0.60 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.925 | 248.44 | 248.49 | +0.05 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.0835 | 53.04 | 53.95 | +0.90 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.575 | 175.65 | 176.13 | +0.48 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 1.15 | 272.66 | 273.73 | +1.07 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.1815 | 65.74 | 66.33 | +0.59 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.675 | 179.21 | 178.96 | -0.25 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 1.35 | 282.96 | 283.20 | +0.24 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.3285 | 91.71 | 92.00 | +0.28 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.825 | 193.31 | 192.94 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.85 | 363.95 | 365.06 | +1.11 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.089625 | 75.99 | 75.48 | -0.51 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.3285 | 161.30 | 160.65 | -0.65 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 448.24 | 449.05 | +0.81 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.114125 | 61.67 | 61.39 | -0.28 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.4265 | 174.07 | 173.90 | -0.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 488.18 | 489.18 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.028375 | 19.80 | 18.73 | -1.07 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.16925 | 67.05 | 66.67 | -0.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.65 | 238.97 | 240.29 | +1.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.052875 | 7.06 | 6.35 | -0.71 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.21825 | 64.51 | 64.25 | -0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.85 | 288.04 | 289.63 | +1.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.089625 | 6.31 | 6.10 | -0.22 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.3285 | 91.64 | 91.57 | -0.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 374.60 | 375.72 | +1.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.1815 | 232.49 | 234.26 | +1.77 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.675 | 350.03 | 351.38 | +1.36 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 1.35 | 463.96 | 465.89 | +1.93 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.3285 | 254.33 | 255.39 | +1.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.825 | 363.04 | 363.90 | +0.86 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.4265 | 255.24 | 255.04 | -0.20 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.925 | 358.12 | 358.04 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.0835 | 150.49 | 150.96 | +0.47 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.575 | 275.27 | 275.46 | +0.19 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 1.15 | 380.00 | 381.06 | +1.06 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.1815 | 160.85 | 162.03 | +1.18 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.675 | 278.21 | 278.78 | +0.57 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 1.35 | 390.92 | 392.02 | +1.09 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.3285 | 189.95 | 190.53 | +0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.825 | 296.66 | 296.98 | +0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.4265 | 200.42 | 201.27 | +0.85 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.925 | 300.18 | 300.68 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.0835 | 101.70 | 103.04 | +1.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.575 | 225.79 | 226.70 | +0.91 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 1.15 | 326.94 | 328.39 | +1.45 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.1815 | 116.18 | 116.97 | +0.79 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.675 | 231.49 | 231.66 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 1.35 | 339.77 | 340.36 | +0.59 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.3285 | 143.74 | 144.13 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.825 | 247.44 | 247.33 | -0.11 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.4265 | 152.01 | 152.77 | +0.75 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.925 | 248.44 | 248.70 | +0.26 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.0835 | 53.12 | 54.13 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.575 | 175.65 | 176.29 | +0.65 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 1.15 | 272.66 | 273.93 | +1.27 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.1815 | 65.91 | 66.48 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.675 | 179.21 | 179.12 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 1.35 | 282.96 | 283.38 | +0.42 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.3285 | 91.79 | 92.14 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.825 | 193.31 | 193.09 | -0.22 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.0835 | 0.1815 | -16.51 | -16.63 | -0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.0835 | 0.675 | -143.78 | -143.59 | +0.19 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.0835 | 1.35 | -267.97 | -267.66 | +0.31 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.1815 | 0.3285 | -31.18 | -31.57 | -0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.1815 | 0.825 | -148.38 | -147.54 | +0.84 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.4265 | -19.52 | -19.67 | -0.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.925 | -130.83 | -130.44 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.0835 | 105.21 | 106.15 | +0.95 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.575 | -33.14 | -33.06 | +0.08 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.15 | -149.19 | -149.75 | -0.56 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.1815 | 106.96 | 107.35 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.675 | -24.31 | -24.27 | +0.04 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.35 | -153.61 | -154.14 | -0.52 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.3285 | 82.74 | 82.33 | -0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.825 | -37.69 | -37.28 | +0.41 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.4265 | 82.32 | 81.55 | -0.77 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.925 | -31.71 | -31.62 | +0.09 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.0835 | 201.51 | 202.04 | +0.53 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.575 | 60.71 | 60.04 | -0.67 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.15 | -57.80 | -58.71 | -0.91 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.1815 | 202.29 | 203.55 | +1.26 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.675 | 69.27 | 69.84 | +0.56 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 1.35 | -62.20 | -61.87 | +0.33 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.3285 | 184.70 | 184.97 | +0.27 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.825 | 62.80 | 63.77 | +0.97 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.0835 | 0.675 | -143.78 | -143.60 | +0.18 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.0835 | 1.35 | -267.97 | -267.68 | +0.29 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.1815 | 0.3285 | -31.18 | -31.57 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.1815 | 0.825 | -148.38 | -147.56 | +0.82 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.4265 | -19.52 | -19.68 | -0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.925 | -130.83 | -130.45 | +0.38 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.0835 | 105.21 | 106.15 | +0.94 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.575 | -33.14 | -33.07 | +0.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.15 | -149.19 | -149.77 | -0.58 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.1815 | 106.96 | 107.33 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.675 | -24.31 | -24.29 | +0.02 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.35 | -153.61 | -154.16 | -0.54 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.3285 | 82.74 | 82.32 | -0.42 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.825 | -37.69 | -37.29 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.4265 | 82.32 | 81.53 | -0.79 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.925 | -31.71 | -31.66 | +0.05 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.0835 | 201.23 | 202.03 | +0.80 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.575 | 60.71 | 60.03 | -0.67 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.15 | -57.80 | -58.73 | -0.94 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 0.1815 | 192.76 | 192.84 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 0.675 | 59.92 | 59.26 | -0.66 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.075 | 1.35 | -71.39 | -72.34 | -0.96 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.3285 | 162.79 | 161.89 | -0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.175 | 0.825 | 40.99 | 40.91 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.4265 | 155.19 | 154.30 | -0.89 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.325 | 0.925 | 40.35 | 40.20 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 0.0835 | 270.78 | 271.60 | +0.82 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 0.575 | 129.48 | 128.78 | -0.70 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.425 | 1.15 | 10.35 | 9.33 | -1.02 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.09575 | -71.20 | -70.62 | +0.58 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.4265 | -136.54 | -136.44 | +0.10 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.925 | -195.80 | -195.29 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.16925 | -77.86 | -77.35 | +0.51 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -145.86 | -145.52 | +0.35 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 1.15 | -202.53 | -203.03 | -0.50 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -73.59 | -73.48 | +0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.675 | -142.88 | -142.80 | +0.08 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 1.35 | -202.18 | -202.60 | -0.42 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -21.76 | -21.48 | +0.28 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.16925 | -77.86 | -77.36 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -145.86 | -145.52 | +0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 1.15 | -202.53 | -203.06 | -0.53 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -73.59 | -73.47 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.675 | -142.88 | -142.79 | +0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 1.35 | -202.18 | -202.58 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -21.76 | -21.49 | +0.26 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.3285 | -85.33 | -86.48 | -1.15 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -150.78 | -150.38 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -20.39 | -19.61 | +0.78 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -150.78 | -150.39 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -20.39 | -19.61 | +0.79 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -86.46 | -86.57 | -0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -145.56 | -144.41 | +1.15 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -27.26 | -26.56 | +0.71 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -96.14 | -95.72 | +0.42 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -152.33 | -152.33 | -0.01 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -18.11 | -16.64 | +1.47 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -88.55 | -87.50 | +1.06 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -147.62 | -147.08 | +0.54 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 39.36 | 40.30 | +0.94 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -145.56 | -144.42 | +1.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -27.26 | -26.58 | +0.68 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -96.14 | -95.74 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -152.33 | -152.35 | -0.02 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -18.11 | -16.65 | +1.46 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -88.55 | -87.51 | +1.04 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -147.62 | -147.10 | +0.52 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 39.36 | 40.29 | +0.93 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -23.39 | -23.28 | +0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -90.28 | -89.20 | +1.08 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 44.67 | 44.88 | +0.21 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | -20.94 | -21.55 | -0.61 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -81.65 | -81.29 | +0.36 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | 36.92 | 37.29 | +0.37 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -32.62 | -32.76 | -0.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -90.53 | -91.05 | -0.52 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.353 | 309.40 | 311.08 | +1.68 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.925 | 483.19 | 484.37 | +1.18 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 1.425 | 610.96 | 611.88 | +0.92 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 0.575 | 363.72 | 364.94 | +1.23 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 1.075 | 506.62 | 507.69 | +1.08 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 369.01 | 369.10 | +0.09 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.175 | 507.81 | 507.90 | +0.08 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.157 | 184.44 | 182.83 | -1.60 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 397.01 | 396.95 | -0.06 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 1.325 | 529.03 | 528.98 | -0.05 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.353 | 228.10 | 228.85 | +0.75 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 402.43 | 402.55 | +0.12 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 1.425 | 529.58 | 529.65 | +0.07 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 286.77 | 287.41 | +0.64 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.075 | 428.58 | 428.74 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -90.28 | -89.21 | +1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 44.67 | 44.86 | +0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | -20.94 | -21.56 | -0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -81.65 | -81.31 | +0.34 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | 36.92 | 37.30 | +0.38 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -32.62 | -32.75 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -90.53 | -91.04 | -0.52 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.353 | 309.40 | 311.06 | +1.66 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 0.925 | 483.19 | 484.34 | +1.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.04675 | 1.425 | 610.96 | 611.86 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 0.575 | 363.72 | 364.94 | +1.22 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.09575 | 1.075 | 506.62 | 507.68 | +1.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 369.01 | 369.12 | +0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.175 | 507.81 | 507.91 | +0.10 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.157 | 184.44 | 182.82 | -1.61 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 397.01 | 396.93 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 1.325 | 529.03 | 528.95 | -0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.353 | 228.10 | 228.82 | +0.72 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 402.43 | 402.51 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 1.425 | 529.58 | 529.63 | +0.04 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 286.77 | 287.37 | +0.60 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.075 | 428.58 | 428.70 | +0.13 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 298.00 | 298.56 | +0.56 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.175 | 434.25 | 434.62 | +0.37 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.157 | 119.43 | 118.71 | -0.72 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.825 | 329.16 | 329.53 | +0.37 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 1.325 | 458.59 | 458.97 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.353 | 161.55 | 161.82 | +0.26 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 332.13 | 331.71 | -0.43 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 1.425 | 456.92 | 456.27 | -0.65 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 212.71 | 212.61 | -0.10 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.075 | 350.85 | 350.46 | -0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 214.42 | 214.73 | +0.31 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.175 | 347.30 | 347.39 | +0.09 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.157 | 33.69 | 33.74 | +0.04 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 239.44 | 239.58 | +0.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.325 | 365.83 | 366.02 | +0.19 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.353 | 65.45 | 66.05 | +0.60 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 232.08 | 231.14 | -0.94 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.425 | 353.90 | 353.00 | -0.90 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 107.74 | 107.13 | -0.61 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.075 | 241.99 | 241.15 | -0.83 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.09575 | 158.48 | 158.23 | -0.25 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.4265 | 228.84 | 228.65 | -0.19 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.925 | 303.47 | 303.26 | -0.21 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.16925 | 161.04 | 160.33 | -0.71 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.575 | 238.65 | 238.49 | -0.17 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 1.15 | 313.07 | 313.64 | +0.57 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.21825 | 152.68 | 152.17 | -0.50 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.675 | 234.13 | 233.68 | -0.45 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 1.35 | 313.61 | 313.65 | +0.04 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.04675 | 99.71 | 99.67 | -0.04 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.3285 | 164.75 | 164.93 | +0.18 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.825 | 243.90 | 243.28 | -0.63 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.09575 | 100.41 | 100.82 | +0.41 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.4265 | 170.09 | 170.87 | +0.78 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.925 | 241.92 | 242.06 | +0.13 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 0.16925 | 111.69 | 111.64 | -0.05 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 0.575 | 187.47 | 188.09 | +0.62 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 1.15 | 258.01 | 259.03 | +1.03 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 0.21825 | 112.97 | 113.13 | +0.16 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 0.675 | 191.98 | 192.68 | +0.70 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 1.35 | 266.95 | 267.94 | +0.99 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.04675 | 63.93 | 64.15 | +0.23 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.3285 | 129.10 | 130.23 | +1.13 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.825 | 205.74 | 206.15 | +0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 66.44 | 66.66 | +0.21 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 135.94 | 136.58 | +0.64 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 205.83 | 205.70 | -0.13 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 75.84 | 75.90 | +0.06 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 150.89 | 151.37 | +0.48 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 218.95 | 219.70 | +0.75 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 74.56 | 74.77 | +0.21 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 152.49 | 153.09 | +0.60 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 224.34 | 225.20 | +0.86 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.04675 | 24.15 | 24.61 | +0.46 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.3285 | 88.91 | 89.88 | +0.97 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.825 | 164.27 | 164.58 | +0.31 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.09575 | 23.99 | 23.93 | -0.05 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.4265 | 92.64 | 93.03 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.925 | 161.39 | 161.11 | -0.29 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 31.16 | 30.92 | -0.24 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 105.13 | 105.39 | +0.27 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 171.84 | 172.41 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.175 | 434.25 | 434.61 | +0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.157 | 119.43 | 118.68 | -0.75 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.825 | 329.16 | 329.51 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 1.325 | 458.59 | 458.95 | +0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.353 | 161.55 | 161.78 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 332.13 | 331.67 | -0.46 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 1.425 | 456.92 | 456.25 | -0.67 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 212.71 | 212.62 | -0.10 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.075 | 350.85 | 350.45 | -0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 214.42 | 214.70 | +0.29 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.175 | 347.30 | 347.37 | +0.06 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.157 | 33.69 | 33.72 | +0.03 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 239.44 | 239.56 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 1.325 | 365.83 | 365.98 | +0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.353 | 65.45 | 66.01 | +0.56 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 232.08 | 231.10 | -0.98 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 1.425 | 353.90 | 352.97 | -0.93 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 107.74 | 107.12 | -0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.075 | 241.99 | 241.16 | -0.83 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.09575 | 158.52 | 158.69 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.4265 | 228.97 | 229.11 | +0.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.04675 | 0.925 | 303.59 | 303.79 | +0.20 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.16925 | 161.13 | 160.75 | -0.38 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 0.575 | 238.87 | 238.93 | +0.05 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.09575 | 1.15 | 313.42 | 314.13 | +0.71 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.21825 | 152.89 | 152.51 | -0.38 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.675 | 234.22 | 234.08 | -0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 1.35 | 313.73 | 314.09 | +0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.04675 | 99.80 | 99.96 | +0.16 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.3285 | 164.88 | 165.21 | +0.33 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.825 | 243.96 | 243.63 | -0.33 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.09575 | 100.41 | 101.06 | +0.65 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.4265 | 170.09 | 171.11 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.29175 | 0.925 | 242.06 | 242.35 | +0.29 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 0.16925 | 111.69 | 112.14 | +0.46 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 0.575 | 187.47 | 188.33 | +0.86 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.34075 | 1.15 | 258.32 | 259.34 | +1.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 0.21825 | 112.97 | 113.61 | +0.64 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 0.675 | 191.98 | 192.91 | +0.93 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.41425 | 1.35 | 267.09 | 268.24 | +1.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.04675 | 63.93 | 64.62 | +0.69 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.3285 | 129.10 | 130.42 | +1.32 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.46325 | 0.825 | 205.80 | 206.39 | +0.59 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 66.44 | 66.84 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 135.94 | 136.76 | +0.83 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 205.83 | 205.93 | +0.10 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 75.84 | 76.07 | +0.23 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 150.89 | 151.54 | +0.65 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 218.95 | 219.90 | +0.95 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 74.56 | 74.93 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 152.49 | 153.27 | +0.78 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 224.34 | 225.41 | +1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.04675 | 24.15 | 24.77 | +0.62 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.3285 | 88.91 | 90.04 | +1.13 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.825 | 164.27 | 164.76 | +0.49 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.09575 | 23.99 | 24.10 | +0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.4265 | 92.64 | 93.18 | +0.54 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.925 | 161.39 | 161.29 | -0.11 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 31.16 | 31.07 | -0.09 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 105.13 | 105.55 | +0.42 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 171.84 | 172.58 | +0.74 | 3 |
 
 ## Runs of each table
 
@@ -345,19 +350,19 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 168 | 0 | 168 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 142 | 0 | 142 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 162 | 0 | 162 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 105 | 0 | 105 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 20 | 0 | 20 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 75 | 0 | 75 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 90 | 0 | 90 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 105 | 0 | 105 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 129 | 0 | 129 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 56 | 56 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 168 | 168 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 40 | 40 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 144 | 144 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 54 | 54 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 162 | 162 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 42 | 42 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 105 | 105 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 48 | 48 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 90 | 90 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 40 | 40 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 90 | 90 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 42 | 42 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 105 | 105 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 42 | 42 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 126 | 126 | 0 | 0 |

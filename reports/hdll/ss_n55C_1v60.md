@@ -5,8 +5,8 @@ The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified 
 
 Characterisation runs:
 
-- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
-- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner ss_n55C_1v60 --jobs 4 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner ss_n55C_1v60 --jobs 3 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
@@ -18,23 +18,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 243.43 | 105.74 | 137.68 | 762.95 | 5.00 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 299.53 | 226.79 | 72.74 | 1220.20 | 5.02 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.49 | 193.09 | 36.40 | 1087.38 | 4.97 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.20 | 484.21 | 31.99 | 1535.02 | 4.97 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.39 | -81.97 | 5.59 | 1087.75 | 5.01 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.89 | -203.78 | 11.89 | 1535.51 | 5.01 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.27 | -127.72 | 121.45 | 762.97 | 5.00 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.63 | -416.83 | 166.20 | 1219.81 | 4.99 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 245.23 | 105.74 | 139.49 | 763.03 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 300.01 | 226.79 | 73.21 | 1220.03 | 5.00 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 229.49 | 193.09 | 36.40 | 1087.39 | 4.97 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 516.20 | 484.21 | 31.99 | 1535.14 | 4.98 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -76.39 | -81.97 | 5.59 | 1087.77 | 5.01 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -191.89 | -203.78 | 11.89 | 1535.30 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -6.27 | -127.72 | 121.45 | 763.06 | 5.00 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -250.63 | -416.83 | 166.20 | 1219.83 | 4.98 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 42 | 0 | 0 | 0 | 0 | 557 | 0 | 221 | 0 | 0 | 946 |
-| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 887 | 0 | 335 | 5 | 0 | 1338 |
-| D | hold | rise | refined | 36 | 0 | 0 | 0 | 0 | 476 | 0 | 185 | 0 | 0 | 802 |
-| D | hold | fall | refined | 88 | 0 | 0 | 0 | 0 | 1376 | 0 | 564 | 0 | 0 | 2184 |
+| D | setup | rise | refined | 42 | 0 | 0 | 0 | 0 | 682 | 0 | 221 | 0 | 0 | 946 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 768 | 0 | 293 | 0 | 0 | 1234 |
+| D | hold | rise | refined | 36 | 26 | 0 | 0 | 0 | 492 | 0 | 185 | 0 | 26 | 828 |
+| D | hold | fall | refined | 88 | 36 | 0 | 0 | 0 | 1214 | 0 | 507 | 0 | 36 | 2106 |
 
 Delay tables:
 
@@ -47,23 +47,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 135.89 | 90.81 | 45.08 | 1054.33 | 4.98 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.86 | 141.37 | 41.49 | 1502.36 | 4.98 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 223.45 | 157.45 | 66.00 | 796.11 | 4.98 |
-| D | setup | fall | SET_B high | 1.5 | 1.5 | 506.74 | 462.88 | 43.86 | 1247.14 | 4.96 |
-| D | hold | rise | SET_B high | 0.01 | 0.01 | -71.31 | -86.24 | 14.93 | 796.01 | 4.96 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.01 | -141.80 | 16.79 | 1247.69 | 5.01 |
-| D | hold | fall | SET_B high | 0.01 | 0.01 | -1.40 | -143.49 | 142.09 | 1054.34 | 4.98 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 136.57 | 90.81 | 45.76 | 1054.62 | 5.00 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 182.86 | 141.37 | 41.49 | 1502.82 | 5.01 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 223.45 | 157.45 | 66.00 | 796.15 | 4.99 |
+| D | setup | fall | SET_B high | 1.5 | 1.5 | 506.74 | 462.88 | 43.86 | 1247.28 | 4.97 |
+| D | hold | rise | SET_B high | 0.01 | 0.01 | -71.31 | -86.24 | 14.93 | 796.02 | 4.97 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -125.01 | -141.80 | 16.79 | 1247.43 | 4.99 |
+| D | hold | fall | SET_B high | 0.01 | 0.01 | -1.40 | -143.49 | 142.09 | 1054.39 | 4.98 |
 | D | hold | fall | SET_B high | 1.5 | 1.5 | -249.54 | -447.19 | 197.65 | 1502.02 | 4.96 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 49 | 0 | 0 | 0 | 0 | 646 | 0 | 264 | 0 | 0 | 1116 |
-| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 853 | 0 | 350 | 0 | 0 | 1456 |
-| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 542 | 0 | 221 | 0 | 0 | 946 |
-| D | hold | fall | refined | 80 | 0 | 0 | 0 | 0 | 1070 | 0 | 457 | 0 | 0 | 1874 |
+| D | setup | rise | refined | 49 | 0 | 0 | 0 | 0 | 702 | 0 | 264 | 0 | 0 | 1116 |
+| D | setup | fall | refined | 63 | 0 | 0 | 0 | 0 | 893 | 0 | 350 | 0 | 0 | 1456 |
+| D | hold | rise | refined | 42 | 26 | 0 | 0 | 0 | 572 | 0 | 221 | 0 | 26 | 972 |
+| D | hold | fall | refined | 80 | 66 | 0 | 362 | 0 | 716 | 0 | 457 | 0 | 428 | 1940 |
 
 Delay tables:
 
@@ -76,100 +76,100 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 374.78 | 216.35 | 158.43 | 575.91 | 5.03 |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 374.78 | 216.35 | 158.43 | 575.95 | 5.04 |
 | D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | 526.20 | 452.53 | 73.67 | 953.81 | 5.02 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 956.41 | 867.68 | 88.73 | 657.85 | 4.96 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1217.52 | 1137.90 | 79.62 | 1033.08 | 5.04 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -151.57 | -167.61 | 16.04 | 657.92 | 4.97 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -404.67 | -426.02 | 21.35 | 1032.38 | 4.97 |
-| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.19 | -718.74 | 579.55 | 575.02 | 4.99 |
-| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | -577.56 | -1021.86 | 444.30 | 953.21 | 4.99 |
-| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 517.22 | 338.42 | 178.81 | 575.22 | 5.00 |
-| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 608.97 | 519.19 | 89.79 | 952.53 | 5.04 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1247.94 | 1158.27 | 89.67 | 658.04 | 4.99 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1509.84 | 1428.19 | 81.65 | 1032.69 | 5.00 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -241.45 | -263.91 | 22.47 | 657.90 | 4.97 |
-| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -463.36 | -485.24 | 21.89 | 1032.53 | 4.98 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -196.16 | -946.93 | 750.77 | 575.44 | 5.00 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -658.22 | -1247.82 | 589.60 | 952.21 | 4.97 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 1145.60 | 1055.79 | 89.81 | 657.99 | 4.98 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 1154.81 | 1072.79 | 82.02 | 1032.63 | 4.99 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 993.06 | 904.57 | 88.48 | 658.01 | 4.99 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1213.84 | 1133.20 | 80.65 | 1032.98 | 5.03 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -71.35 | -861.76 | 790.41 | 575.03 | 4.96 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -379.73 | -941.69 | 561.97 | 953.43 | 5.00 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 956.41 | 867.68 | 88.73 | 657.92 | 4.97 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 1217.52 | 1137.90 | 79.62 | 1033.11 | 5.05 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -151.57 | -167.61 | 16.04 | 657.93 | 4.97 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -404.67 | -426.02 | 21.35 | 1032.27 | 4.96 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -139.19 | -718.74 | 579.55 | 575.15 | 4.99 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | -577.56 | -1021.86 | 444.30 | 953.29 | 5.00 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 519.52 | 338.42 | 181.11 | 575.19 | 4.98 |
+| SCD | setup | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 609.80 | 519.19 | 90.62 | 952.25 | 5.00 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 1248.35 | 1158.27 | 90.08 | 658.12 | 5.00 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 1509.84 | 1428.19 | 81.65 | 1032.72 | 5.00 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -241.45 | -263.91 | 22.47 | 657.92 | 4.97 |
+| SCD | hold | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -463.36 | -485.24 | 21.89 | 1032.56 | 4.98 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -196.16 | -946.93 | 750.77 | 575.45 | 5.00 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -658.22 | -1247.82 | 589.60 | 952.24 | 4.97 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 1145.60 | 1055.79 | 89.81 | 658.15 | 5.01 |
+| SCE | setup | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | 1154.81 | 1072.79 | 82.02 | 1032.67 | 5.00 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 993.06 | 904.57 | 88.48 | 658.10 | 5.00 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 1213.84 | 1133.20 | 80.65 | 1033.02 | 5.04 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -71.35 | -861.76 | 790.41 | 575.15 | 4.97 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -379.73 | -941.69 | 561.97 | 953.50 | 5.00 |
 | SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -179.47 | -751.08 | 571.61 | 575.38 | 5.00 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -580.31 | -1011.20 | 430.88 | 952.39 | 4.99 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -580.31 | -1011.20 | 430.88 | 952.41 | 5.00 |
 
 Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
 
 | pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 372.80, SCD&!SCE 374.78 | SCD&!SCE alone |
-| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 819.43, SCD&!SCE 820.92 | SCD&!SCE alone |
-| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 84.11, SCD&!SCE 84.43 | SCD&!SCE alone |
-| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 526.20, SCD&!SCE 526.56 | SCD&!SCE alone |
-| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 956.41, SCD&!SCE 956.38 | !SCD&!SCE alone |
-| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1586.65, SCD&!SCE 1586.63 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 587.67, SCD&!SCE 587.66 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1217.94, SCD&!SCE 1217.90 | !SCD&!SCE alone |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 374.96, SCD&!SCE 374.87 | !SCD&!SCE alone |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 821.54, SCD&!SCE 821.43 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 84.48, SCD&!SCE 84.44 | !SCD&!SCE alone |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 526.61, SCD&!SCE 526.56 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 956.47, SCD&!SCE 956.44 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 1586.69, SCD&!SCE 1586.66 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 587.71, SCD&!SCE 587.69 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 1217.99, SCD&!SCE 1217.96 | !SCD&!SCE alone |
 | D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -151.57, SCD&!SCE -151.57 | the greater at each point |
-| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -576.40, SCD&!SCE -576.39 | the greater at each point |
-| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 16.23, SCD&!SCE 16.23 | the greater at each point |
-| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -404.73, SCD&!SCE -404.72 | the greater at each point |
-| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -139.19, SCD&!SCE -139.21 | !SCD&!SCE alone |
-| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -733.68, SCD&!SCE -733.71 | !SCD&!SCE alone |
-| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 34.79, SCD&!SCE 34.78 | !SCD&!SCE alone |
-| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -577.71, SCD&!SCE -577.76 | !SCD&!SCE alone |
-| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 511.00, D&SCE 517.22 | D&SCE alone |
-| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 899.41, D&SCE 905.02 | D&SCE alone |
-| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 211.46, D&SCE 219.16 | D&SCE alone |
-| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 602.81, D&SCE 609.62 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1220.73, D&SCE 1247.94 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1849.58, D&SCE 1877.41 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 853.14, D&SCE 880.87 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1481.58, D&SCE 1510.06 | D&SCE alone |
+| D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -576.39, SCD&!SCE -576.39 | the greater at each point |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE 16.22, SCD&!SCE 16.21 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -404.74, SCD&!SCE -404.73 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -139.10, SCD&!SCE -139.21 | the greater at each point |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -733.70, SCD&!SCE -733.69 | the greater at each point |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE 34.81, SCD&!SCE 34.77 | the greater at each point |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -577.67, SCD&!SCE -577.71 | the greater at each point |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 511.32, D&SCE 519.46 | D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 900.49, D&SCE 907.23 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 211.45, D&SCE 219.65 | D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 602.80, D&SCE 610.08 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 1220.91, D&SCE 1248.41 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 1849.62, D&SCE 1877.43 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 853.18, D&SCE 880.87 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 1481.63, D&SCE 1510.12 | D&SCE alone |
 | SCD | hold | rise | 0.01 | 0.01 | !D&SCE -243.01, D&SCE -241.49 | the greater at each point |
-| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -617.35, D&SCE -612.90 | the greater at each point |
-| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -82.08, D&SCE -85.40 | the greater at each point |
-| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -463.36, D&SCE -465.12 | the greater at each point |
-| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -196.16, D&SCE -211.67 | !D&SCE alone |
-| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -807.66, D&SCE -826.90 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -43.10, D&SCE -65.91 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -658.88, D&SCE -681.20 | !D&SCE alone |
-| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 483.61, D&!SCD 1145.60 | D&!SCD alone |
-| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 938.07, D&!SCD 1522.85 | D&!SCD alone |
-| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 188.83, D&!SCD 778.62 | D&!SCD alone |
-| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 643.21, D&!SCD 1155.03 | D&!SCD alone |
-| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 993.06, D&!SCD 616.65 | !D&SCD alone |
-| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1584.61, D&!SCD 1302.99 | !D&SCD alone |
-| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 623.28, D&!SCD 327.79 | !D&SCD alone |
-| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1214.05, D&!SCD 1010.25 | !D&SCD alone |
-| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -214.81, D&!SCD -71.35 | D&!SCD alone |
-| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -641.07, D&!SCD -534.27 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -58.78, D&!SCD 80.58 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.95, D&!SCD -380.17 | D&!SCD alone |
-| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -179.47, D&!SCD -393.47 | !D&SCD alone |
-| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -756.38, D&!SCD -1078.44 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 1.50, D&!SCD -226.11 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -580.43, D&!SCD -907.80 | !D&SCD alone |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -617.35, D&SCE -612.89 | the greater at each point |
+| SCD | hold | rise | 1.5 | 0.01 | !D&SCE -82.09, D&SCE -85.41 | the greater at each point |
+| SCD | hold | rise | 1.5 | 1.5 | !D&SCE -463.38, D&SCE -465.14 | the greater at each point |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -196.15, D&SCE -211.48 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -807.67, D&SCE -826.89 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -43.11, D&SCE -65.91 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -658.89, D&SCE -681.19 | !D&SCE alone |
+| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 483.87, D&!SCD 1145.76 | D&!SCD alone |
+| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 938.95, D&!SCD 1522.89 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 188.83, D&!SCD 778.68 | D&!SCD alone |
+| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 643.21, D&!SCD 1155.08 | D&!SCD alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 993.14, D&!SCD 618.57 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 1584.64, D&!SCD 1304.12 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 623.33, D&!SCD 328.08 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 1214.11, D&!SCD 1010.59 | !D&SCD alone |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -214.81, D&!SCD -71.24 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -641.07, D&!SCD -534.28 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -58.79, D&!SCD 80.60 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 1.5 | !D&SCD -490.97, D&!SCD -380.20 | D&!SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -179.46, D&!SCD -393.47 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -756.35, D&!SCD -1078.44 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 0.01 | !D&SCD 1.49, D&!SCD -226.12 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -580.43, D&!SCD -907.87 | !D&SCD alone |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 40 | 0 | 0 | 0 | 0 | 1428 | 0 | 319 | 0 | 0 | 1118 |
-| D | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2063 | 0 | 537 | 15 | 0 | 1806 |
-| D | hold | rise | refined | 35 | 0 | 0 | 0 | 0 | 2171 | 0 | 293 | 0 | 0 | 1006 |
-| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2050 | 0 | 519 | 5 | 0 | 1730 |
-| SCD | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 1714 | 0 | 394 | 0 | 0 | 1364 |
-| SCD | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2151 | 0 | 582 | 15 | 0 | 1896 |
-| SCD | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 2310 | 0 | 351 | 0 | 0 | 1206 |
-| SCD | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2045 | 0 | 517 | 10 | 0 | 1746 |
-| SCE | setup | rise | refined | 63 | 0 | 0 | 0 | 0 | 2273 | 0 | 590 | 5 | 0 | 1956 |
-| SCE | setup | fall | refined | 48 | 0 | 0 | 0 | 0 | 1692 | 0 | 380 | 15 | 0 | 1396 |
-| SCE | hold | rise | refined | 63 | 0 | 0 | 0 | 0 | 2228 | 0 | 576 | 0 | 0 | 1908 |
-| SCE | hold | fall | refined | 48 | 0 | 0 | 0 | 0 | 1766 | 0 | 408 | 10 | 0 | 1432 |
+| D | setup | rise | refined | 40 | 118 | 840 | 414 | 49 | 4 | 0 | 207 | 0 | 1421 | 1012 |
+| D | setup | fall | refined | 56 | 117 | 182 | 614 | 64 | 3 | 0 | 307 | 0 | 977 | 1403 |
+| D | hold | rise | refined | 35 | 156 | 585 | 356 | 37 | 9 | 0 | 178 | 0 | 1134 | 932 |
+| D | hold | fall | refined | 56 | 135 | 188 | 614 | 59 | 4 | 0 | 307 | 0 | 996 | 1421 |
+| SCD | setup | rise | refined | 48 | 117 | 204 | 514 | 158 | 3 | 0 | 257 | 0 | 993 | 1207 |
+| SCD | setup | fall | refined | 56 | 117 | 193 | 614 | 64 | 3 | 0 | 307 | 0 | 988 | 1403 |
+| SCD | hold | rise | refined | 42 | 140 | 669 | 442 | 48 | 5 | 0 | 221 | 0 | 1299 | 1086 |
+| SCD | hold | fall | refined | 56 | 135 | 188 | 614 | 56 | 4 | 0 | 307 | 0 | 993 | 1421 |
+| SCE | setup | rise | refined | 63 | 102 | 194 | 700 | 70 | 3 | 0 | 350 | 0 | 1066 | 1558 |
+| SCE | setup | fall | refined | 48 | 117 | 196 | 514 | 54 | 3 | 0 | 257 | 0 | 881 | 1207 |
+| SCE | hold | rise | refined | 63 | 135 | 205 | 700 | 63 | 4 | 0 | 350 | 0 | 1103 | 1591 |
+| SCE | hold | fall | refined | 48 | 155 | 185 | 514 | 48 | 4 | 0 | 257 | 0 | 902 | 1245 |
 
 Delay tables:
 
@@ -190,19 +190,19 @@ The libraries use the combined device models. The shipped-corner study (make stu
 | setup | +2.0 |
 | hold | +11.0 |
 
-The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 2 --out build/study/spread_hdll.json`).
+The spread between the two model sets at ss_n55C_1v60 for sky130_fd_sc_hdll__dfrtp_4, which a designer may carry as a model margin, is given below. Setup and hold are the pushout offsets and clock-to-Q is taken at the smallest load (`python3 -m twin_margin.temperature --kit hdll --cell dfrtp_4 --corner ss_n55C_1v60 --corner ss_150C_1v60 --models combined --models discrete --constraint-step 25 --jobs 3 --out build/study/spread_hdll.json`).
 
 | figure | slew (ns) | combined (ps) | discrete (ps) | discrete minus combined (ps) |
 | --- | --- | --- | --- | --- |
-| setup rise | 0.01 | 244.26 | 259.85 | +15.59 |
-| setup fall | 0.01 | 229.49 | 346.04 | +116.55 |
-| hold rise | 0.01 | -76.39 | -72.24 | +4.15 |
-| hold fall | 0.01 | -6.27 | -27.22 | -20.95 |
+| setup rise | 0.01 | 244.76 | 260.27 | +15.51 |
+| setup fall | 0.01 | 229.49 | 346.05 | +116.55 |
+| hold rise | 0.01 | -76.39 | -72.24 | +4.14 |
+| hold fall | 0.01 | -6.28 | -27.23 | -20.95 |
 | clock-to-Q rise | 0.01 | 726.65 | 789.66 | +63.01 |
 | clock-to-Q fall | 0.01 | 1035.76 | 1112.54 | +76.78 |
-| setup rise | 1.5 | 300.15 | 295.74 | -4.41 |
-| setup fall | 1.5 | 516.28 | 558.80 | +42.52 |
-| hold rise | 1.5 | -191.89 | -181.32 | +10.57 |
-| hold fall | 1.5 | -250.71 | -237.49 | +13.22 |
+| setup rise | 1.5 | 300.43 | 295.98 | -4.45 |
+| setup fall | 1.5 | 516.27 | 558.85 | +42.58 |
+| hold rise | 1.5 | -191.88 | -181.34 | +10.54 |
+| hold fall | 1.5 | -250.74 | -237.49 | +13.24 |
 | clock-to-Q rise | 1.5 | 1162.41 | 1273.31 | +110.90 |
 | clock-to-Q fall | 1.5 | 1462.35 | 1588.25 | +125.91 |

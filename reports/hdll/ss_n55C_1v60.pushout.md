@@ -2,31 +2,31 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__ss_n55C_1v60
 
-Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__ss_n55C_1v60.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 The device models extrapolate at ss_n55C_1v60: -55 C lies outside the qualified range of -40 C to 125 C.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 88 | 0.064 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 36 | 0.050 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | 0.048 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | 0.077 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 80 | 0.135 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 88 | 0.069 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 36 | 0.049 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | 0.050 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | 0.057 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 80 | 0.143 | pass |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.051 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 63 | 0.051 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 49 | 0.158 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 56 | 0.069 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 35 | 0.077 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 56 | 0.035 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 42 | 0.054 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 63 | 0.047 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 49 | 0.118 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 56 | 0.070 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 35 | 0.048 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 56 | 0.045 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 42 | 0.040 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 48 | 0.065 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 63 | 0.033 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 56 | 0.049 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 40 | 0.043 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 56 | 0.043 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 48 | 0.041 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 48 | 0.049 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 56 | 0.044 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 48 | 0.045 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 48 | 0.052 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 63 | 0.050 | pass |
 
 Verdict: PASS

@@ -4,8 +4,8 @@
 
 Characterisation runs:
 
-- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 4 --refine --seeds lib/seeds`
-- commit 44a13cb3161e, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 4 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hdll --cell dfrtp_4 --cell dfstp_2 --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --jobs 3 --refine --seeds lib/seeds`
+- commit 3f6228f00f5a, command `twin-margin characterise --kit hdll --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 3 --refine --seeds lib/seeds`
 
 Report command: `python3 -m twin_margin.report --kit hdll --corner tt_025C_1v80 --corner ss_n55C_1v60 --corner ss_150C_1v60 --out-dir reports/hdll`.
 
@@ -17,23 +17,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high | 0.01 | 0.01 | 105.95 | 51.93 | 54.02 | 436.00 | 4.98 |
-| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.74 | 125.95 | 37.79 | 649.49 | 4.96 |
-| D | setup | fall | RESET_B high | 0.01 | 0.01 | 125.34 | 103.45 | 21.89 | 556.80 | 4.98 |
-| D | setup | fall | RESET_B high | 1.5 | 1.5 | 432.73 | 407.56 | 25.17 | 765.07 | 4.99 |
-| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.80 | -44.86 | 4.06 | 556.83 | 4.99 |
-| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.39 | -117.64 | 6.25 | 765.13 | 4.99 |
-| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.97 | -66.44 | 50.47 | 436.25 | 5.04 |
-| D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.25 | -347.56 | 91.31 | 649.51 | 4.96 |
+| D | setup | rise | RESET_B high | 0.01 | 0.01 | 106.42 | 51.93 | 54.49 | 436.10 | 5.00 |
+| D | setup | rise | RESET_B high | 1.5 | 1.5 | 163.74 | 125.95 | 37.79 | 649.67 | 4.98 |
+| D | setup | fall | RESET_B high | 0.01 | 0.01 | 125.34 | 103.45 | 21.89 | 556.88 | 4.99 |
+| D | setup | fall | RESET_B high | 1.5 | 1.5 | 432.73 | 407.56 | 25.17 | 765.21 | 5.01 |
+| D | hold | rise | RESET_B high | 0.01 | 0.01 | -40.80 | -44.86 | 4.06 | 556.81 | 4.98 |
+| D | hold | rise | RESET_B high | 1.5 | 1.5 | -111.39 | -117.64 | 6.25 | 765.07 | 4.99 |
+| D | hold | fall | RESET_B high | 0.01 | 0.01 | -15.97 | -66.44 | 50.47 | 436.27 | 5.05 |
+| D | hold | fall | RESET_B high | 1.5 | 1.5 | -256.25 | -347.56 | 91.31 | 649.52 | 4.96 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 748 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 1132 | 0 | 443 | 5 | 0 | 1746 |
-| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 550 | 0 | 221 | 0 | 0 | 946 |
-| D | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 647 | 0 | 264 | 0 | 0 | 1116 |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 836 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 70 | 0 | 0 | 0 | 0 | 997 | 0 | 393 | 0 | 0 | 1626 |
+| D | hold | rise | refined | 42 | 26 | 0 | 0 | 0 | 576 | 0 | 221 | 0 | 26 | 972 |
+| D | hold | fall | refined | 49 | 31 | 0 | 0 | 0 | 679 | 0 | 264 | 0 | 31 | 1147 |
 
 Delay tables:
 
@@ -46,23 +46,23 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | SET_B high | 0.01 | 0.01 | 61.70 | 48.74 | 12.97 | 580.44 | 4.98 |
-| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.62 | 92.55 | 19.07 | 785.58 | 5.01 |
-| D | setup | fall | SET_B high | 0.01 | 0.01 | 90.91 | 60.85 | 30.06 | 424.65 | 4.99 |
+| D | setup | rise | SET_B high | 0.01 | 0.01 | 61.70 | 48.74 | 12.97 | 580.77 | 5.03 |
+| D | setup | rise | SET_B high | 1.5 | 1.5 | 111.62 | 92.55 | 19.07 | 785.76 | 5.03 |
+| D | setup | fall | SET_B high | 0.01 | 0.01 | 90.91 | 60.85 | 30.06 | 424.66 | 4.99 |
 | D | setup | fall | SET_B high | 1.5 | 1.5 | 361.49 | 324.14 | 37.35 | 635.21 | 4.96 |
 | D | hold | rise | SET_B high | 0.01 | 0.01 | -33.71 | -48.26 | 14.55 | 424.59 | 4.98 |
-| D | hold | rise | SET_B high | 1.5 | 1.5 | -81.26 | -97.35 | 16.09 | 635.44 | 5.00 |
+| D | hold | rise | SET_B high | 1.5 | 1.5 | -81.26 | -97.35 | 16.09 | 635.42 | 5.00 |
 | D | hold | fall | SET_B high | 0.01 | 0.01 | 4.02 | -55.57 | 59.59 | 580.47 | 4.98 |
-| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.13 | -311.68 | 120.55 | 785.51 | 5.00 |
+| D | hold | fall | SET_B high | 1.5 | 1.5 | -191.13 | -311.68 | 120.55 | 785.53 | 5.00 |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 756 | 0 | 307 | 0 | 0 | 1286 |
-| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 736 | 0 | 293 | 0 | 0 | 1234 |
-| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 544 | 0 | 221 | 0 | 0 | 946 |
-| D | hold | fall | refined | 49 | 0 | 0 | 0 | 0 | 641 | 0 | 264 | 0 | 0 | 1116 |
+| D | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 799 | 0 | 307 | 0 | 0 | 1286 |
+| D | setup | fall | refined | 54 | 0 | 0 | 0 | 0 | 768 | 0 | 293 | 0 | 0 | 1234 |
+| D | hold | rise | refined | 42 | 26 | 0 | 0 | 0 | 570 | 0 | 221 | 0 | 26 | 972 |
+| D | hold | fall | refined | 49 | 31 | 0 | 0 | 0 | 674 | 0 | 264 | 0 | 31 | 1147 |
 
 Delay tables:
 
@@ -75,102 +75,99 @@ The extracted netlist was simulated, and pushout is the offset at which clock-to
 
 | pin | group | data edge | side state | clock transition (ns) | data transition (ns) | pushout (ps) | pass-fail (ps) | gap (ps) | clock-to-Q at pushout (ps) | growth over nominal (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 193.79 | 117.47 | 76.32 | 325.01 | 5.00 |
-| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | 326.79 | 286.65 | 40.14 | 501.31 | 4.95 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 376.67 | 333.95 | 42.72 | 359.16 | 4.99 |
-| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 726.40 | 692.37 | 34.03 | 533.12 | 4.96 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -91.14 | -102.88 | 11.74 | 359.17 | 4.99 |
-| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -265.41 | -276.09 | 10.68 | 533.15 | 4.96 |
-| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -108.27 | -263.50 | 155.23 | 325.02 | 5.00 |
-| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -484.16 | -627.54 | 143.39 | 501.34 | 4.96 |
-| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 333.95 | 237.74 | 96.21 | 324.82 | 4.99 |
-| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 435.94 | 395.43 | 40.51 | 501.13 | 4.99 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 517.39 | 474.83 | 42.56 | 359.37 | 5.00 |
-| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 823.00 | 789.90 | 33.10 | 533.22 | 4.95 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -185.87 | -206.59 | 20.71 | 359.53 | 5.05 |
-| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -368.19 | -377.50 | 9.31 | 533.39 | 4.98 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -155.84 | -362.84 | 207.00 | 324.76 | 4.97 |
-| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -536.61 | -705.22 | 168.61 | 501.11 | 4.99 |
-| SCE | setup | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | 472.95 | 430.28 | 42.67 | 359.14 | 4.98 |
-| SCE | setup | rise | RESET_B high; !D&SCD | 1.5 | 1.5 | 530.36 | 480.90 | 49.45 | 500.94 | 4.96 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 400.60 | 358.06 | 42.54 | 359.51 | 5.04 |
-| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 675.90 | 641.39 | 34.50 | 533.43 | 4.99 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -109.46 | -331.91 | 222.45 | 325.13 | 4.99 |
-| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -247.02 | -360.28 | 113.25 | 501.61 | 5.00 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -130.77 | -286.81 | 156.04 | 324.71 | 4.97 |
-| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -438.09 | -576.39 | 138.30 | 501.07 | 4.98 |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | 194.97 | 117.47 | 77.50 | 325.03 | 5.00 |
+| D | setup | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | 326.79 | 286.65 | 40.14 | 501.52 | 4.99 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | 376.67 | 333.95 | 42.72 | 359.26 | 5.01 |
+| D | setup | fall | RESET_B high, SCE low; !SCD&!SCE | 1.5 | 1.5 | 726.40 | 692.37 | 34.03 | 533.17 | 4.96 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 0.01 | 0.01 | -91.14 | -102.88 | 11.74 | 359.18 | 4.99 |
+| D | hold | rise | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -265.41 | -276.09 | 10.68 | 533.14 | 4.96 |
+| D | hold | fall | RESET_B high, SCE low; !SCD&!SCE | 0.01 | 0.01 | -108.27 | -263.50 | 155.23 | 325.06 | 5.01 |
+| D | hold | fall | RESET_B high, SCE low; SCD&!SCE | 1.5 | 1.5 | -484.16 | -627.54 | 143.39 | 501.35 | 4.96 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | 336.25 | 237.74 | 98.51 | 324.83 | 4.99 |
+| SCD | setup | rise | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | 435.94 | 395.43 | 40.51 | 501.34 | 5.03 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | 517.39 | 474.83 | 42.56 | 359.31 | 4.98 |
+| SCD | setup | fall | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | 822.82 | 789.90 | 32.92 | 533.47 | 5.00 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 0.01 | 0.01 | -185.87 | -206.59 | 20.71 | 359.52 | 5.05 |
+| SCD | hold | rise | RESET_B high, SCE high; D&SCE | 1.5 | 1.5 | -368.19 | -377.50 | 9.31 | 533.41 | 4.99 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 0.01 | 0.01 | -155.84 | -362.84 | 207.00 | 324.79 | 4.98 |
+| SCD | hold | fall | RESET_B high, SCE high; !D&SCE | 1.5 | 1.5 | -536.61 | -705.22 | 168.61 | 501.13 | 4.99 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | 400.60 | 358.06 | 42.54 | 359.50 | 5.04 |
+| SCE | setup | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | 675.90 | 641.39 | 34.50 | 533.40 | 4.99 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 0.01 | 0.01 | -109.46 | -331.91 | 222.45 | 325.17 | 5.00 |
+| SCE | hold | rise | RESET_B high; D&!SCD | 1.5 | 1.5 | -247.02 | -360.28 | 113.25 | 501.62 | 5.00 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 0.01 | 0.01 | -130.77 | -286.81 | 156.04 | 324.76 | 4.98 |
+| SCE | hold | fall | RESET_B high; !D&SCD | 1.5 | 1.5 | -438.09 | -576.39 | 138.30 | 501.09 | 4.98 |
 
 Side states: each was searched at the four corner points of the shipped axes (pushout, ps). A state that is the greater at all four was searched alone at the other points; otherwise every state was searched at every point and the greater kept, and the CSV names the state of each point.
 
 | pin | group | data edge | clock (ns) | data (ns) | pushout by state (ps) | kept |
 | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 193.78, SCD&!SCE 193.79 | the greater at each point |
-| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 429.97, SCD&!SCE 429.97 | the greater at each point |
-| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 112.54, SCD&!SCE 112.54 | the greater at each point |
-| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 326.63, SCD&!SCE 326.62 | the greater at each point |
-| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 376.67, SCD&!SCE 376.67 | !SCD&!SCE alone |
-| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 853.68, SCD&!SCE 853.67 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 248.91, SCD&!SCE 248.90 | !SCD&!SCE alone |
-| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 726.25, SCD&!SCE 726.23 | !SCD&!SCE alone |
+| D | setup | rise | 0.01 | 0.01 | !SCD&!SCE 194.96, SCD&!SCE 194.96 | the greater at each point |
+| D | setup | rise | 0.01 | 1.5 | !SCD&!SCE 430.66, SCD&!SCE 430.67 | the greater at each point |
+| D | setup | rise | 1.5 | 0.01 | !SCD&!SCE 112.64, SCD&!SCE 112.63 | the greater at each point |
+| D | setup | rise | 1.5 | 1.5 | !SCD&!SCE 326.77, SCD&!SCE 326.76 | the greater at each point |
+| D | setup | fall | 0.01 | 0.01 | !SCD&!SCE 376.76, SCD&!SCE 376.75 | !SCD&!SCE alone |
+| D | setup | fall | 0.01 | 1.5 | !SCD&!SCE 853.73, SCD&!SCE 853.72 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 0.01 | !SCD&!SCE 248.97, SCD&!SCE 248.95 | !SCD&!SCE alone |
+| D | setup | fall | 1.5 | 1.5 | !SCD&!SCE 726.31, SCD&!SCE 726.29 | !SCD&!SCE alone |
 | D | hold | rise | 0.01 | 0.01 | !SCD&!SCE -91.14, SCD&!SCE -91.14 | the greater at each point |
 | D | hold | rise | 0.01 | 1.5 | !SCD&!SCE -291.51, SCD&!SCE -291.50 | the greater at each point |
-| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -69.89, SCD&!SCE -69.89 | the greater at each point |
-| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -265.44, SCD&!SCE -265.43 | the greater at each point |
-| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -108.27, SCD&!SCE -108.30 | the greater at each point |
-| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -478.66, SCD&!SCE -478.70 | the greater at each point |
-| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -51.92, SCD&!SCE -51.91 | the greater at each point |
-| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -485.25, SCD&!SCE -485.26 | the greater at each point |
-| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 333.95, D&SCE 333.70 | !D&SCE alone |
-| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 536.64, D&SCE 533.47 | !D&SCE alone |
-| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 240.99, D&SCE 240.19 | !D&SCE alone |
-| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 436.04, D&SCE 432.17 | !D&SCE alone |
-| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 499.46, D&SCE 517.39 | D&SCE alone |
-| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 926.91, D&SCE 947.25 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 381.05, D&SCE 392.14 | D&SCE alone |
-| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 810.14, D&SCE 822.91 | D&SCE alone |
+| D | hold | rise | 1.5 | 0.01 | !SCD&!SCE -69.90, SCD&!SCE -69.90 | the greater at each point |
+| D | hold | rise | 1.5 | 1.5 | !SCD&!SCE -265.45, SCD&!SCE -265.44 | the greater at each point |
+| D | hold | fall | 0.01 | 0.01 | !SCD&!SCE -108.22, SCD&!SCE -108.22 | SCD&!SCE alone |
+| D | hold | fall | 0.01 | 1.5 | !SCD&!SCE -478.69, SCD&!SCE -478.66 | SCD&!SCE alone |
+| D | hold | fall | 1.5 | 0.01 | !SCD&!SCE -51.91, SCD&!SCE -51.89 | SCD&!SCE alone |
+| D | hold | fall | 1.5 | 1.5 | !SCD&!SCE -485.27, SCD&!SCE -485.25 | SCD&!SCE alone |
+| SCD | setup | rise | 0.01 | 0.01 | !D&SCE 336.25, D&SCE 335.73 | !D&SCE alone |
+| SCD | setup | rise | 0.01 | 1.5 | !D&SCE 537.55, D&SCE 534.30 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 0.01 | !D&SCE 241.11, D&SCE 240.32 | !D&SCE alone |
+| SCD | setup | rise | 1.5 | 1.5 | !D&SCE 436.20, D&SCE 432.34 | !D&SCE alone |
+| SCD | setup | fall | 0.01 | 0.01 | !D&SCE 499.45, D&SCE 517.33 | D&SCE alone |
+| SCD | setup | fall | 0.01 | 1.5 | !D&SCE 926.92, D&SCE 947.26 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 0.01 | !D&SCE 381.04, D&SCE 392.13 | D&SCE alone |
+| SCD | setup | fall | 1.5 | 1.5 | !D&SCE 810.15, D&SCE 822.91 | D&SCE alone |
 | SCD | hold | rise | 0.01 | 0.01 | !D&SCE -193.90, D&SCE -185.87 | D&SCE alone |
-| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -375.48, D&SCE -361.22 | D&SCE alone |
+| SCD | hold | rise | 0.01 | 1.5 | !D&SCE -375.48, D&SCE -361.21 | D&SCE alone |
 | SCD | hold | rise | 1.5 | 0.01 | !D&SCE -186.78, D&SCE -185.15 | D&SCE alone |
 | SCD | hold | rise | 1.5 | 1.5 | !D&SCE -374.12, D&SCE -368.21 | D&SCE alone |
-| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -155.84, D&SCE -171.13 | !D&SCE alone |
-| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -524.73, D&SCE -548.34 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -142.32, D&SCE -162.45 | !D&SCE alone |
-| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -535.82, D&SCE -563.01 | !D&SCE alone |
-| SCE | setup | rise | 0.01 | 0.01 | !D&SCD 306.36, D&!SCD 472.91 | the greater at each point |
-| SCE | setup | rise | 0.01 | 1.5 | !D&SCD 639.16, D&!SCD 587.67 | the greater at each point |
-| SCE | setup | rise | 1.5 | 0.01 | !D&SCD 214.95, D&!SCD 348.04 | the greater at each point |
-| SCE | setup | rise | 1.5 | 1.5 | !D&SCD 530.37, D&!SCD 461.36 | the greater at each point |
-| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 400.60, D&!SCD 305.44 | !D&SCD alone |
-| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 802.54, D&!SCD 723.03 | !D&SCD alone |
-| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 272.53, D&!SCD 223.73 | !D&SCD alone |
-| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 675.90, D&!SCD 639.57 | !D&SCD alone |
-| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -160.23, D&!SCD -109.46 | D&!SCD alone |
-| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -448.86, D&!SCD -272.99 | D&!SCD alone |
-| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -155.92, D&!SCD -98.11 | D&!SCD alone |
+| SCD | hold | fall | 0.01 | 0.01 | !D&SCE -155.75, D&SCE -171.04 | !D&SCE alone |
+| SCD | hold | fall | 0.01 | 1.5 | !D&SCE -524.72, D&SCE -548.33 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 0.01 | !D&SCE -142.31, D&SCE -162.50 | !D&SCE alone |
+| SCD | hold | fall | 1.5 | 1.5 | !D&SCE -535.78, D&SCE -563.11 | !D&SCE alone |
+| SCE | setup | fall | 0.01 | 0.01 | !D&SCD 400.91, D&!SCD 306.41 | !D&SCD alone |
+| SCE | setup | fall | 0.01 | 1.5 | !D&SCD 802.55, D&!SCD 723.12 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 0.01 | !D&SCD 272.53, D&!SCD 223.82 | !D&SCD alone |
+| SCE | setup | fall | 1.5 | 1.5 | !D&SCD 675.90, D&!SCD 639.67 | !D&SCD alone |
+| SCE | hold | rise | 0.01 | 0.01 | !D&SCD -160.23, D&!SCD -109.38 | D&!SCD alone |
+| SCE | hold | rise | 0.01 | 1.5 | !D&SCD -448.86, D&!SCD -273.04 | D&!SCD alone |
+| SCE | hold | rise | 1.5 | 0.01 | !D&SCD -155.92, D&!SCD -98.05 | D&!SCD alone |
 | SCE | hold | rise | 1.5 | 1.5 | !D&SCD -441.23, D&!SCD -246.86 | D&!SCD alone |
-| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -130.77, D&!SCD -201.76 | !D&SCD alone |
-| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -463.99, D&!SCD -616.48 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 0.01 | !D&SCD -130.72, D&!SCD -201.76 | !D&SCD alone |
+| SCE | hold | fall | 0.01 | 1.5 | !D&SCD -464.00, D&!SCD -616.48 | !D&SCD alone |
 | SCE | hold | fall | 1.5 | 0.01 | !D&SCD -71.35, D&!SCD -180.03 | !D&SCD alone |
-| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -438.54, D&!SCD -594.94 | !D&SCD alone |
+| SCE | hold | fall | 1.5 | 1.5 | !D&SCD -438.56, D&!SCD -594.94 | !D&SCD alone |
 
 Runs simulated for each table, by part:
 
 | pin | group | data edge | table | points | nominal | grid | probes | confirming | served | retried | probe brackets | measured probes | simulated | goal |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| D | setup | rise | refined | 48 | 0 | 0 | 0 | 0 | 2584 | 0 | 394 | 0 | 0 | 1364 |
-| D | setup | fall | refined | 56 | 0 | 0 | 0 | 0 | 2049 | 0 | 518 | 10 | 0 | 1748 |
-| D | hold | rise | refined | 42 | 0 | 0 | 0 | 0 | 2392 | 0 | 351 | 0 | 0 | 1206 |
-| D | hold | fall | refined | 56 | 0 | 0 | 0 | 0 | 2933 | 0 | 533 | 5 | 0 | 1758 |
-| SCD | setup | rise | refined | 56 | 0 | 0 | 0 | 0 | 1859 | 0 | 450 | 0 | 0 | 1572 |
-| SCD | setup | fall | refined | 21 | 0 | 0 | 0 | 0 | 945 | 0 | 160 | 0 | 0 | 572 |
-| SCD | hold | rise | refined | 49 | 0 | 0 | 0 | 0 | 1720 | 0 | 426 | 0 | 0 | 1440 |
-| SCD | hold | fall | refined | 30 | 0 | 0 | 0 | 0 | 1125 | 0 | 248 | 0 | 0 | 856 |
-| SCE | setup | rise | refined | 54 | 0 | 0 | 0 | 0 | 2839 | 0 | 452 | 5 | 0 | 1572 |
-| SCE | setup | fall | refined | 40 | 0 | 0 | 0 | 0 | 1471 | 0 | 320 | 5 | 0 | 1140 |
-| SCE | hold | rise | refined | 48 | 0 | 0 | 0 | 0 | 1715 | 0 | 427 | 5 | 0 | 1450 |
-| SCE | hold | fall | refined | 42 | 0 | 0 | 0 | 0 | 1499 | 0 | 369 | 5 | 0 | 1262 |
+| D | setup | rise | refined | 48 | 141 | 677 | 514 | 106 | 8 | 0 | 257 | 0 | 1438 | 1231 |
+| D | setup | fall | refined | 56 | 119 | 158 | 614 | 66 | 4 | 0 | 307 | 0 | 957 | 1405 |
+| D | hold | rise | refined | 42 | 162 | 558 | 442 | 48 | 10 | 0 | 221 | 0 | 1210 | 1108 |
+| D | hold | fall | refined | 56 | 157 | 510 | 614 | 56 | 10 | 0 | 307 | 0 | 1337 | 1443 |
+| SCD | setup | rise | refined | 56 | 119 | 158 | 614 | 158 | 4 | 0 | 307 | 0 | 1049 | 1405 |
+| SCD | setup | fall | refined | 21 | 104 | 175 | 184 | 33 | 4 | 0 | 92 | 0 | 496 | 540 |
+| SCD | hold | rise | refined | 49 | 137 | 161 | 528 | 49 | 5 | 0 | 264 | 0 | 875 | 1253 |
+| SCD | hold | fall | refined | 30 | 117 | 167 | 298 | 30 | 5 | 0 | 149 | 0 | 612 | 775 |
+| SCE | setup | fall | refined | 40 | 119 | 168 | 414 | 52 | 4 | 0 | 207 | 0 | 753 | 1013 |
+| SCE | hold | rise | refined | 48 | 117 | 180 | 514 | 48 | 5 | 0 | 257 | 0 | 859 | 1207 |
+| SCE | hold | fall | refined | 42 | 137 | 162 | 442 | 42 | 5 | 0 | 221 | 0 | 783 | 1083 |
 
 Delay tables:
 
 - CLK to Q: RESET_B high, the slowest of 4 states at each point and edge (D switching in !SCD&!SCE, D switching in SCD&!SCE, SCD switching in !D&SCE, SCD switching in D&SCE; kept: D:!SCD&!SCE, D:SCD&!SCE, SCD:!D&SCE)
 - RESET_B to Q (clear): an arc with the clock low and one with the clock high
+
+Not characterised:
+
+- setup_SCE_rise: search failed (setup_SCE_rise.failed: the check missed by 14.67 ps with 9 by 6 points, and its splits need 17 by 8 against a cap of 16)

@@ -2,30 +2,30 @@
 
 # Pushout re-simulation of sky130_fd_sc_hdll__tt_025C_1v80
 
-Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit 44a13cb3161e. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
+Library `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`, made at commit 3f6228f00f5a. Each written pushout point and its nominal were run again in one batch ngspice deck per table, outside the libngspice session. A point passes when its clock-to-Q lies within 0.5 % of (1 + f) times the nominal.
 
 | cell | table | points | worst error (%) | verdict |
 | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 49 | 0.055 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 42 | 0.049 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 70 | 0.049 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 56 | 0.088 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 49 | 0.194 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.057 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 54 | 0.064 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.202 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 56 | 0.077 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 42 | 0.049 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 30 | 0.055 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 49 | 0.050 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 42 | 0.051 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 48 | 0.028 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 56 | 0.048 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 48 | 0.086 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 21 | 0.049 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 56 | 0.050 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 40 | 0.050 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 49 | 0.058 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 42 | 0.044 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 70 | 0.038 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 56 | 0.070 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 49 | 0.199 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 42 | 0.060 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 54 | 0.065 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 56 | 0.180 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 56 | 0.079 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 42 | 0.050 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 30 | 0.053 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 49 | 0.043 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 42 | 0.049 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 48 | 0.029 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 56 | 0.047 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 48 | 0.043 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 21 | 0.048 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 56 | 0.041 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 40 | 0.048 | pass |
 
-- skipped, pending: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +14.67 ps against 3 ps (clock 0.175375 ns, data 0.157 ns; 15 of its 40 points missed, from -7.86 to +14.67 ps), make libs at commit COMMIT, so the arc is left out of the tt_025C_1v80 library. The states of SCE cross inside the grid, as in hd, and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
+- skipped, pending: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +14.67 ps against 3 ps (clock 0.175375 ns, data 0.157 ns; 15 of its 40 points missed, from -7.86 to +14.67 ps), make libs at commit 44a13cb, so the arc is left out of the tt_025C_1v80 library. The states of SCE cross inside the grid, as in hd, and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
 
 Verdict: PASS

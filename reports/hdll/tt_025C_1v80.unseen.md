@@ -3,8 +3,8 @@
 # Setup and hold at unseen points of sky130_fd_sc_hdll__tt_025C_1v80.lib
 
 Library: `lib/sky130_fd_sc_hdll__tt_025C_1v80.lib`
-Library commit: 44a13cb3161e
-Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 4 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 44a13cb3161e
+Library commit: 3f6228f00f5a
+Run: `twin-margin unseen --kit hdll --cell dfrtp_4 --cell dfstp_2 --cell sdfrtp_1 --corner tt_025C_1v80 --jobs 3 --library lib/sky130_fd_sc_hdll__CORNER.lib --report reports/hdll/CORNER.unseen.md --seeds lib/seeds` at commit 3f6228f00f5a
 Bound: 3 ps
 
 Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cell. Its direct value is the pushout offset at the table's violation_delay_degrade_pct, searched by bracket from the table value 3 ps to either side, at half the largest step that the table was made at. The error is the direct value less Liberty's bilinear interpolation of the written table.
@@ -13,27 +13,27 @@ Each point lies at 0.3 or 0.7 of an interval of both axes, one in every grid cel
 
 | cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 36 | +2.03 | 1.35 | 0.0835 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 36 | +2.01 | 1.35 | 0.0835 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 30 | +1.30 | 0.65 | 0.21825 | pass |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | -1.74 | 0.675 | 0.04675 | pass |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 54 | +1.78 | 0.089625 | 1.35 | pass |
 | sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 42 | +1.52 | 0.04675 | 0.4265 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | +1.07 | 1.15 | 1.425 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.27 | 0.65 | 0.675 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 40 | -1.81 | 1.35 | 0.0835 | pass |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.45 | 0.052875 | 1.15 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 42 | -1.90 | 1.35 | 1.325 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 36 | +1.06 | 1.15 | 1.425 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 30 | +1.21 | 0.65 | 0.675 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 40 | -1.82 | 1.35 | 0.0835 | pass |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 42 | +1.52 | 0.052875 | 1.15 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 42 | -1.92 | 1.35 | 1.325 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 30 | -1.56 | 0.21825 | 0.3285 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 20 | +1.43 | 0.8 | 0.353 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 20 | +1.47 | 0.8 | 0.353 | pass |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 36 | -1.10 | 1.35 | 0.04675 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 30 | -1.46 | 1.35 | 1.15 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 35 | -1.87 | 1.2 | 0.575 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 42 | -1.91 | 0.21825 | 0.028375 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 35 | +1.36 | 0.04675 | 1.35 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 12 | -0.91 | 0.3285 | 0.353 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 42 | -1.48 | 0.16925 | 0.21825 | pass |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 28 | -1.94 | 0.16925 | 0.4265 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 30 | -1.48 | 1.35 | 1.15 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 35 | -1.84 | 1.2 | 0.575 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 42 | -1.83 | 0.21825 | 0.028375 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 35 | +1.67 | 0.46325 | 1.15 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 12 | +0.88 | 0.675 | 0.157 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 42 | +1.44 | 0.46325 | 0.04675 | pass |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 28 | -1.81 | 0.16925 | 0.4265 | pass |
 
-- skipped, pending: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +14.67 ps against 3 ps (clock 0.175375 ns, data 0.157 ns; 15 of its 40 points missed, from -7.86 to +14.67 ps), make libs at commit COMMIT, so the arc is left out of the tt_025C_1v80 library. The states of SCE cross inside the grid, as in hd, and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
+- skipped, pending: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the refined table missed its unseen-point check by +14.67 ps against 3 ps (clock 0.175375 ns, data 0.157 ns; 15 of its 40 points missed, from -7.86 to +14.67 ps), make libs at commit 44a13cb, so the arc is left out of the tt_025C_1v80 library. The states of SCE cross inside the grid, as in hd, and the probes judge the followed state alone (Design review, finding 48); the misses are in its seed for the next build to split
 
 Verdict: PASS
 
@@ -41,9 +41,7 @@ Verdict: PASS
 
 Tables that their row of signoff/pending keeps out of the library, judged from their result files at the unseen points of their own axes, with the same searches. A table that passes may leave the list; one that misses keeps its row, which gives its worst error as here. Each is measured too at the points that its row names as misses. The verdict above does not count them.
 
-| cell | table | points | worst error (ps) | clock (ns) | data (ns) | verdict |
-| --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 40 | +14.67 | 0.175375 | 0.157 | FAIL |
+- failed in its build: sky130_fd_sc_hdll__sdfrtp_1 setup_SCE_rise: the check missed by 14.67 ps with 9 by 6 points, and its splits need 17 by 8 against a cap of 16
 
 ## Points
 
@@ -51,411 +49,411 @@ Tables that their row of signoff/pending keeps out of the library, judged from t
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.1815 | -64.40 | -63.55 | +0.85 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 0.675 | -209.72 | -209.82 | -0.10 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -315.97 | -315.50 | +0.46 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -99.74 | -100.08 | -0.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -234.43 | -234.05 | +0.38 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -333.53 | -332.58 | +0.95 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -114.02 | -114.51 | -0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -242.61 | -242.98 | -0.37 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -340.39 | -341.31 | -0.92 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0835 | 7.03 | 8.07 | +1.04 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -147.39 | -147.55 | -0.16 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -267.35 | -267.74 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.04675 | 1.175 | -315.97 | -315.48 | +0.48 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.3285 | -99.74 | -100.07 | -0.34 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 0.825 | -234.43 | -234.03 | +0.40 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.09575 | 1.325 | -333.53 | -332.55 | +0.97 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.4265 | -114.02 | -114.52 | -0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 0.925 | -242.61 | -242.99 | -0.38 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.16925 | 1.425 | -340.58 | -341.31 | -0.73 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.0835 | 7.03 | 8.06 | +1.02 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 0.575 | -147.39 | -147.55 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.21825 | 1.075 | -267.35 | -267.78 | -0.43 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.1815 | -7.86 | -6.77 | +1.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -157.16 | -156.43 | +0.73 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 0.675 | -157.16 | -156.44 | +0.73 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.3285 | 1.175 | -274.26 | -273.75 | +0.51 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.3285 | -42.38 | -41.91 | +0.47 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -182.23 | -181.53 | +0.70 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -293.70 | -293.59 | +0.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 0.825 | -182.23 | -181.51 | +0.71 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.4265 | 1.325 | -293.78 | -293.59 | +0.20 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.4265 | -55.42 | -55.58 | -0.16 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 0.925 | -189.63 | -189.23 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -299.22 | -299.13 | +0.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0835 | 69.43 | 70.55 | +1.12 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -89.15 | -89.33 | -0.17 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -215.00 | -214.69 | +0.31 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.1815 | 48.42 | 48.94 | +0.52 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -103.52 | -103.81 | -0.29 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -224.91 | -224.81 | +0.10 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 6.82 | 6.41 | -0.41 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.575 | 1.425 | -299.22 | -299.13 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.0835 | 69.43 | 70.56 | +1.12 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 0.575 | -89.15 | -89.32 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.675 | 1.075 | -215.00 | -214.68 | +0.32 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.1815 | 48.42 | 48.92 | +0.50 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 0.675 | -103.52 | -103.84 | -0.31 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.825 | 1.175 | -224.91 | -224.83 | +0.08 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.3285 | 6.82 | 6.40 | -0.42 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 0.825 | -135.15 | -135.21 | -0.06 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -250.29 | -250.30 | -0.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 0.925 | 1.325 | -250.29 | -250.31 | -0.01 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.4265 | -10.73 | -10.31 | +0.42 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 0.925 | -146.37 | -145.60 | +0.77 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.15 | 1.425 | -258.19 | -257.69 | +0.50 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.0835 | 114.51 | 116.55 | +2.03 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | -44.23 | -43.84 | +0.39 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -171.47 | -170.65 | +0.81 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.0835 | 114.51 | 116.53 | +2.01 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 0.575 | -44.23 | -43.86 | +0.37 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | 1.35 | 1.075 | -171.47 | -170.67 | +0.79 | 3 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.09575 | -55.46 | -54.51 | +0.95 | 9 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.4265 | -112.33 | -112.25 | +0.08 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.04675 | 0.925 | -156.22 | -155.50 | +0.73 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.16925 | -62.36 | -61.72 | +0.64 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.575 | -118.15 | -117.41 | +0.73 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 0.575 | -118.15 | -117.41 | +0.74 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.09575 | 1.15 | -155.93 | -155.81 | +0.12 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.21825 | -60.17 | -60.24 | -0.07 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 0.675 | -114.23 | -114.12 | +0.11 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.16925 | 1.35 | -150.58 | -150.85 | -0.27 | 6 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.04675 | -15.70 | -15.66 | +0.04 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.3285 | -70.98 | -71.89 | -0.91 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.825 | -119.25 | -118.98 | +0.27 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.3285 | -70.99 | -71.89 | -0.90 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.21825 | 0.825 | -119.25 | -118.99 | +0.27 | 7 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.09575 | -19.40 | -19.08 | +0.32 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.4265 | -74.12 | -74.35 | -0.23 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.925 | -115.55 | -114.76 | +0.79 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.16925 | -29.31 | -29.02 | +0.30 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.575 | -83.15 | -82.89 | +0.27 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 1.15 | -119.02 | -119.14 | -0.12 | 6 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.21825 | -29.59 | -28.29 | +1.30 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.675 | -82.34 | -81.07 | +1.27 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 1.35 | -117.16 | -116.34 | +0.82 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.04675 | 12.87 | 13.82 | +0.95 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.3285 | -40.26 | -40.21 | +0.05 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.825 | -87.55 | -86.26 | +1.29 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.09575 | 5.04 | 5.10 | +0.07 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.4265 | -48.09 | -48.62 | -0.53 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.925 | -88.90 | -88.41 | +0.48 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.16925 | -10.10 | -9.80 | +0.30 | 9 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.575 | -63.15 | -63.12 | +0.03 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 1.15 | -98.53 | -98.92 | -0.39 | 7 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 149.28 | 147.64 | -1.64 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 269.02 | 268.47 | -0.55 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.925 | 437.19 | 437.38 | +0.19 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 168.52 | 167.76 | -0.76 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.575 | 315.23 | 315.41 | +0.18 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 1.15 | 496.07 | 497.70 | +1.63 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 177.59 | 177.40 | -0.19 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.675 | 340.57 | 341.24 | +0.67 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 1.35 | 542.42 | 544.17 | +1.74 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 112.12 | 110.91 | -1.21 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 212.64 | 212.81 | +0.17 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.825 | 384.25 | 384.97 | +0.72 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 117.58 | 116.20 | -1.38 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 237.21 | 237.15 | -0.05 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.925 | 403.70 | 403.94 | +0.24 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 133.82 | 133.05 | -0.77 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.575 | 279.66 | 279.91 | +0.25 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 1.15 | 458.38 | 459.82 | +1.45 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 138.93 | 138.39 | -0.54 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.675 | 300.06 | 300.25 | +0.19 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 1.35 | 499.64 | 501.04 | +1.40 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.04675 | 71.87 | 70.29 | -1.59 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 171.42 | 171.39 | -0.03 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.825 | 340.50 | 340.71 | +0.21 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.09575 | 78.16 | 77.07 | -1.09 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 196.50 | 196.73 | +0.23 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.925 | 360.39 | 360.74 | +0.34 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 97.73 | 97.30 | -0.43 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.575 | 241.67 | 242.08 | +0.41 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 1.15 | 418.18 | 419.82 | +1.63 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.21825 | 103.82 | 102.96 | -0.87 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.675 | 262.46 | 262.25 | -0.20 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 460.07 | 461.00 | +0.93 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.04675 | 34.37 | 32.63 | -1.74 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.3285 | 133.68 | 133.40 | -0.28 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.825 | 299.88 | 299.69 | -0.20 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.09575 | 38.16 | 37.02 | -1.14 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.4265 | 155.59 | 155.73 | +0.14 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.925 | 316.70 | 316.71 | +0.01 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.16925 | 56.68 | 56.19 | -0.50 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.575 | 198.52 | 198.63 | +0.11 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 372.42 | 373.78 | +1.37 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.21825 | 64.74 | 64.42 | -0.32 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.675 | 220.83 | 220.96 | +0.13 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 416.01 | 417.35 | +1.35 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.04675 | -1.79 | -3.14 | -1.35 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.3285 | 98.13 | 98.44 | +0.31 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.825 | 261.78 | 261.86 | +0.09 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.09575 | 7.37 | 6.51 | -0.87 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.4265 | 124.70 | 125.27 | +0.56 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.925 | 283.72 | 283.92 | +0.20 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.16925 | 29.02 | 28.82 | -0.19 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.575 | 169.93 | 170.26 | +0.33 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 341.93 | 343.49 | +1.56 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.09575 | 116.92 | 117.50 | +0.58 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.4265 | 180.57 | 182.09 | +1.52 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.925 | 236.98 | 237.46 | +0.48 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.16925 | 119.51 | 119.16 | -0.35 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.575 | 186.86 | 187.49 | +0.63 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 1.15 | 238.74 | 240.03 | +1.30 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.21825 | 111.79 | 111.02 | -0.77 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.675 | 179.77 | 179.38 | -0.38 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 1.35 | 232.27 | 232.37 | +0.09 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.04675 | 61.66 | 60.98 | -0.68 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.3285 | 121.72 | 122.51 | +0.80 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.825 | 184.25 | 183.69 | -0.55 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.09575 | 63.12 | 63.19 | +0.06 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 125.24 | 126.39 | +1.15 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 179.65 | 179.64 | -0.01 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.16925 | 74.74 | 74.79 | +0.05 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 138.79 | 139.23 | +0.44 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 188.15 | 189.04 | +0.89 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.21825 | 77.90 | 78.18 | +0.28 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 141.72 | 142.06 | +0.34 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 191.10 | 192.09 | +0.99 | 3 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.04675 | 34.50 | 34.79 | +0.29 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 92.81 | 94.20 | +1.40 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 151.60 | 151.64 | +0.05 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.09575 | 41.24 | 41.24 | +0.00 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 101.03 | 101.69 | +0.66 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 152.22 | 151.60 | -0.61 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.16925 | 53.69 | 53.60 | -0.09 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 114.86 | 114.80 | -0.06 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 160.92 | 161.27 | +0.35 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.21825 | 58.52 | 58.72 | +0.20 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 119.39 | 119.65 | +0.27 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 165.29 | 165.98 | +0.69 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.04675 | 17.79 | 18.09 | +0.30 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 74.30 | 75.52 | +1.22 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 130.07 | 130.16 | +0.09 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.09575 | 28.24 | 28.12 | -0.13 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 86.09 | 86.53 | +0.44 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 134.71 | 134.08 | -0.64 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.16925 | 43.92 | 43.63 | -0.29 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 103.08 | 103.01 | -0.07 | 4 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 146.79 | 147.02 | +0.24 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.1815 | -41.86 | -41.97 | -0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.675 | -173.88 | -174.16 | -0.28 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 1.175 | -273.69 | -273.29 | +0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.3285 | -73.76 | -74.59 | -0.82 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.825 | -194.48 | -194.37 | +0.11 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 1.325 | -288.55 | -287.67 | +0.88 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.4265 | -83.85 | -84.61 | -0.76 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.925 | -199.07 | -199.21 | -0.14 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 1.425 | -291.23 | -291.58 | -0.35 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.0835 | 31.67 | 31.30 | -0.37 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.575 | -111.74 | -111.90 | -0.16 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 1.075 | -219.66 | -219.68 | -0.02 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.1815 | 17.90 | 18.44 | +0.54 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.675 | -117.26 | -116.38 | +0.88 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 1.175 | -222.18 | -221.19 | +1.00 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.4265 | -74.14 | -74.36 | -0.22 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.3285 | 0.925 | -115.55 | -114.77 | +0.78 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.16925 | -29.33 | -29.02 | +0.31 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 0.575 | -83.16 | -82.89 | +0.27 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.4265 | 1.15 | -119.03 | -119.14 | -0.11 | 6 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.21825 | -29.60 | -28.30 | +1.30 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 0.675 | -82.34 | -81.08 | +1.26 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.65 | 1.35 | -117.19 | -116.34 | +0.84 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.04675 | 12.86 | 13.81 | +0.95 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.3285 | -40.26 | -40.22 | +0.05 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 0.85 | 0.825 | -87.55 | -86.27 | +1.28 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.09575 | 5.02 | 5.09 | +0.07 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.4265 | -48.10 | -48.63 | -0.53 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.15 | 0.925 | -88.90 | -88.42 | +0.48 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.16925 | -10.11 | -9.81 | +0.30 | 9 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 0.575 | -63.17 | -63.13 | +0.04 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | 1.35 | 1.15 | -98.53 | -98.92 | -0.40 | 7 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.09575 | 149.28 | 147.67 | -1.60 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.4265 | 269.02 | 268.51 | -0.51 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.028375 | 0.925 | 437.19 | 437.42 | +0.23 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.16925 | 168.52 | 167.80 | -0.72 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 0.575 | 315.23 | 315.45 | +0.22 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.052875 | 1.15 | 496.07 | 497.73 | +1.66 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.21825 | 177.59 | 177.44 | -0.14 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 0.675 | 340.57 | 341.28 | +0.71 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.089625 | 1.35 | 542.42 | 544.20 | +1.78 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.04675 | 112.12 | 110.96 | -1.16 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.3285 | 212.64 | 212.86 | +0.21 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.114125 | 0.825 | 384.25 | 385.01 | +0.76 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.09575 | 117.58 | 116.25 | -1.34 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.4265 | 237.21 | 237.20 | -0.01 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.16925 | 0.925 | 403.70 | 403.99 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.16925 | 133.82 | 133.09 | -0.73 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 0.575 | 279.66 | 279.95 | +0.29 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.21825 | 1.15 | 458.38 | 459.86 | +1.49 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.21825 | 138.93 | 138.44 | -0.50 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 0.675 | 300.06 | 300.30 | +0.24 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.29175 | 1.35 | 499.64 | 501.08 | +1.44 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.04675 | 71.87 | 70.33 | -1.54 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.3285 | 171.42 | 171.44 | +0.02 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.34075 | 0.825 | 340.50 | 340.75 | +0.26 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.09575 | 78.16 | 77.11 | -1.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.4265 | 196.50 | 196.77 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.41425 | 0.925 | 360.39 | 360.78 | +0.39 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.16925 | 97.73 | 97.35 | -0.39 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 0.575 | 241.67 | 242.13 | +0.45 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.46325 | 1.15 | 418.18 | 419.86 | +1.67 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.21825 | 103.82 | 103.00 | -0.82 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 0.675 | 262.46 | 262.30 | -0.16 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.575 | 1.35 | 460.07 | 461.05 | +0.98 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.04675 | 34.37 | 32.67 | -1.70 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.3285 | 133.68 | 133.45 | -0.23 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.675 | 0.825 | 299.88 | 299.73 | -0.15 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.09575 | 38.16 | 37.07 | -1.09 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.4265 | 155.59 | 155.77 | +0.18 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.825 | 0.925 | 316.70 | 316.76 | +0.06 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.16925 | 56.68 | 56.24 | -0.45 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 0.575 | 198.52 | 198.68 | +0.16 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 0.925 | 1.15 | 372.42 | 373.83 | +1.42 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.21825 | 64.74 | 64.47 | -0.27 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 0.675 | 220.83 | 221.01 | +0.18 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.075 | 1.35 | 416.01 | 417.40 | +1.39 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.04675 | -1.79 | -3.09 | -1.30 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.3285 | 98.13 | 98.49 | +0.36 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.175 | 0.825 | 261.78 | 261.92 | +0.14 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.09575 | 7.37 | 6.56 | -0.81 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.4265 | 124.70 | 125.32 | +0.62 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.325 | 0.925 | 283.72 | 283.97 | +0.25 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.16925 | 29.02 | 28.88 | -0.14 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 0.575 | 169.93 | 170.31 | +0.38 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | 1.425 | 1.15 | 341.93 | 343.53 | +1.60 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.09575 | 117.35 | 118.04 | +0.69 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.4265 | 181.12 | 182.63 | +1.52 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.04675 | 0.925 | 237.53 | 238.01 | +0.49 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.16925 | 119.93 | 119.62 | -0.31 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 0.575 | 187.32 | 187.95 | +0.63 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.09575 | 1.15 | 239.08 | 240.51 | +1.43 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.21825 | 112.19 | 111.36 | -0.83 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 0.675 | 180.13 | 179.74 | -0.39 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.16925 | 1.35 | 232.39 | 232.74 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.04675 | 61.79 | 61.24 | -0.55 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.3285 | 122.15 | 122.79 | +0.64 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.21825 | 0.825 | 184.58 | 184.00 | -0.58 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.09575 | 63.19 | 63.39 | +0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.4265 | 125.61 | 126.62 | +1.00 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.29175 | 0.925 | 179.94 | 179.90 | -0.04 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.16925 | 74.98 | 74.97 | -0.01 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 0.575 | 139.04 | 139.45 | +0.41 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.34075 | 1.15 | 188.35 | 189.28 | +0.94 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.21825 | 78.13 | 78.33 | +0.20 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 0.675 | 141.77 | 142.24 | +0.47 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.41425 | 1.35 | 191.15 | 192.31 | +1.16 | 3 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.04675 | 34.52 | 34.92 | +0.40 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.3285 | 92.99 | 94.36 | +1.36 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.46325 | 0.825 | 151.62 | 151.82 | +0.21 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.09575 | 41.25 | 41.36 | +0.11 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.4265 | 101.10 | 101.82 | +0.72 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.575 | 0.925 | 152.22 | 151.76 | -0.46 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.16925 | 53.75 | 53.70 | -0.05 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 0.575 | 114.86 | 114.92 | +0.06 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.675 | 1.15 | 160.92 | 161.42 | +0.50 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.21825 | 58.60 | 58.80 | +0.19 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 0.675 | 119.43 | 119.74 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.825 | 1.35 | 165.29 | 166.09 | +0.80 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.04675 | 17.82 | 18.17 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.3285 | 74.34 | 75.60 | +1.26 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 0.925 | 0.825 | 130.18 | 130.25 | +0.07 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.09575 | 28.28 | 28.18 | -0.10 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.4265 | 86.09 | 86.60 | +0.51 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.15 | 0.925 | 134.76 | 134.17 | -0.59 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.16925 | 44.00 | 43.68 | -0.32 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 0.575 | 103.10 | 103.08 | -0.03 | 4 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | 1.35 | 1.15 | 146.79 | 147.11 | +0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.1815 | -41.86 | -41.99 | -0.13 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 0.675 | -173.88 | -174.18 | -0.30 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.04675 | 1.175 | -273.69 | -273.35 | +0.33 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.3285 | -73.76 | -74.60 | -0.84 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 0.825 | -194.48 | -194.37 | +0.10 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.09575 | 1.325 | -288.55 | -287.68 | +0.86 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.4265 | -83.85 | -84.62 | -0.77 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 0.925 | -199.07 | -199.23 | -0.16 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.16925 | 1.425 | -291.23 | -291.60 | -0.37 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.0835 | 31.67 | 31.31 | -0.36 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 0.575 | -111.74 | -111.89 | -0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.21825 | 1.075 | -219.66 | -219.67 | -0.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.1815 | 17.90 | 18.43 | +0.53 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 0.675 | -117.26 | -116.39 | +0.87 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.3285 | 1.175 | -222.18 | -221.20 | +0.99 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.3285 | -12.91 | -13.09 | -0.18 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.825 | -137.07 | -136.22 | +0.85 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.325 | -237.30 | -236.50 | +0.80 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.4265 | -21.83 | -22.56 | -0.73 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.925 | -140.58 | -140.21 | +0.36 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.425 | -238.79 | -238.39 | +0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.0835 | 95.64 | 96.05 | +0.42 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.575 | -50.44 | -50.43 | +0.01 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 1.075 | -161.70 | -161.30 | +0.40 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.1815 | 75.95 | 75.69 | -0.26 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.675 | -61.00 | -61.15 | -0.15 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 1.175 | -168.52 | -168.33 | +0.19 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.3285 | 37.91 | 36.95 | -0.97 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.825 | -87.64 | -87.62 | +0.03 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.325 | -190.06 | -189.89 | +0.17 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.4265 | 23.93 | 24.00 | +0.06 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.925 | -95.50 | -94.55 | +0.96 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 1.425 | -195.34 | -194.27 | +1.07 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 0.825 | -137.07 | -136.23 | +0.84 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.4265 | 1.325 | -237.30 | -236.52 | +0.77 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.4265 | -21.83 | -22.58 | -0.76 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 0.925 | -140.58 | -140.24 | +0.33 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.575 | 1.425 | -238.79 | -238.44 | +0.35 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.0835 | 95.64 | 96.04 | +0.41 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 0.575 | -50.44 | -50.45 | -0.00 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.675 | 1.075 | -161.70 | -161.31 | +0.39 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.1815 | 75.95 | 75.68 | -0.27 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 0.675 | -61.00 | -61.17 | -0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.825 | 1.175 | -168.52 | -168.35 | +0.17 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.3285 | 37.91 | 36.93 | -0.98 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 0.825 | -87.64 | -87.63 | +0.01 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 0.925 | 1.325 | -190.06 | -189.90 | +0.15 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.4265 | 23.93 | 23.98 | +0.05 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 0.925 | -95.50 | -94.55 | +0.95 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.15 | 1.425 | -195.34 | -194.28 | +1.06 | 3 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.0835 | 140.92 | 141.98 | +1.06 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.575 | -4.30 | -3.70 | +0.60 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 1.075 | -116.22 | -115.30 | +0.92 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.09575 | -46.66 | -46.30 | +0.36 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.4265 | -92.16 | -91.81 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 0.575 | -4.30 | -3.72 | +0.59 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | 1.35 | 1.075 | -116.22 | -115.32 | +0.90 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.09575 | -46.66 | -46.29 | +0.37 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.4265 | -92.16 | -91.81 | +0.36 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.04675 | 0.925 | -122.92 | -122.04 | +0.89 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.16925 | -51.68 | -51.13 | +0.55 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -94.47 | -93.56 | +0.90 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 0.575 | -94.47 | -93.56 | +0.91 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.09575 | 1.15 | -118.76 | -118.52 | +0.24 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -48.47 | -48.56 | -0.08 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.21825 | -48.47 | -48.55 | -0.08 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 0.675 | -89.23 | -88.97 | +0.26 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.16925 | 1.35 | -110.99 | -111.17 | -0.18 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -9.81 | -10.37 | -0.56 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.04675 | -9.81 | -10.29 | -0.47 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.3285 | -56.35 | -57.05 | -0.70 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.21825 | 0.825 | -91.53 | -91.18 | +0.35 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.09575 | -13.29 | -13.43 | -0.13 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -57.89 | -58.00 | -0.11 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -87.24 | -86.49 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.4265 | -57.89 | -58.01 | -0.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.3285 | 0.925 | -87.23 | -86.49 | +0.73 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.16925 | -21.93 | -21.72 | +0.21 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -64.10 | -63.76 | +0.34 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -87.51 | -87.67 | -0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 0.575 | -64.07 | -63.75 | +0.32 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.4265 | 1.15 | -87.51 | -87.66 | -0.16 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.21825 | -22.17 | -21.04 | +1.13 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -62.87 | -61.60 | +1.27 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 0.675 | -62.81 | -61.60 | +1.21 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.65 | 1.35 | -84.15 | -83.41 | +0.75 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.04675 | 14.44 | 14.69 | +0.25 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -30.90 | -30.80 | +0.09 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -66.22 | -64.99 | +1.23 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 6.22 | 5.81 | -0.41 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.3285 | -30.90 | -30.81 | +0.09 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 0.85 | 0.825 | -66.19 | -64.99 | +1.20 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.09575 | 6.22 | 5.82 | -0.40 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.4265 | -37.71 | -38.05 | -0.34 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.15 | 0.925 | -67.36 | -66.86 | +0.50 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.16925 | -7.88 | -7.64 | +0.25 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -50.00 | -49.85 | +0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 0.575 | -50.00 | -49.94 | +0.07 | 6 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | 1.35 | 1.15 | -73.78 | -74.10 | -0.32 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.1815 | 147.60 | 146.02 | -1.58 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.675 | 313.14 | 313.34 | +0.20 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 1.35 | 491.62 | 492.78 | +1.15 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.3285 | 192.85 | 193.12 | +0.27 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.825 | 350.14 | 350.27 | +0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.1815 | 147.60 | 146.01 | -1.59 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 0.675 | 313.14 | 313.33 | +0.19 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.028375 | 1.35 | 491.62 | 492.77 | +1.15 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.3285 | 192.85 | 193.11 | +0.26 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.052875 | 0.825 | 350.14 | 350.25 | +0.11 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.4265 | 217.85 | 218.86 | +1.01 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 368.20 | 368.68 | +0.48 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.089625 | 0.925 | 368.20 | 368.69 | +0.49 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.0835 | 91.46 | 89.85 | -1.61 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 260.93 | 261.68 | +0.75 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 419.67 | 421.45 | +1.78 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 116.03 | 114.81 | -1.22 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 279.91 | 280.22 | +0.32 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 456.17 | 457.16 | +0.98 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.35 | 158.87 | +0.52 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 313.12 | 313.20 | +0.08 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.4265 | 179.02 | 179.70 | +0.68 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 0.575 | 260.93 | 261.69 | +0.75 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.114125 | 1.15 | 419.67 | 421.44 | +1.77 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.1815 | 116.03 | 114.80 | -1.23 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 0.675 | 279.91 | 280.22 | +0.31 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.16925 | 1.35 | 456.17 | 457.15 | +0.98 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.3285 | 158.35 | 158.88 | +0.53 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.21825 | 0.825 | 313.12 | 313.21 | +0.09 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.4265 | 179.02 | 179.72 | +0.70 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.29175 | 0.925 | 326.67 | 326.83 | +0.16 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.0835 | 52.53 | 50.82 | -1.71 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 218.83 | 219.15 | +0.32 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.15 | 375.16 | 376.58 | +1.41 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.1815 | 77.62 | 76.95 | -0.68 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 238.27 | 238.67 | +0.40 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.35 | 412.33 | 413.75 | +1.41 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.3285 | 122.54 | 123.35 | +0.81 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.0835 | 52.53 | 50.83 | -1.70 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 0.575 | 218.83 | 219.16 | +0.33 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.34075 | 1.15 | 375.16 | 376.58 | +1.42 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.1815 | 77.62 | 76.94 | -0.68 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 0.675 | 238.27 | 238.67 | +0.39 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.41425 | 1.35 | 412.33 | 413.74 | +1.41 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.3285 | 122.54 | 123.35 | +0.82 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.46325 | 0.825 | 274.49 | 274.80 | +0.31 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 143.39 | 143.64 | +0.25 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 288.73 | 288.48 | -0.25 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.0835 | 15.65 | 14.22 | -1.44 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.4265 | 143.39 | 143.63 | +0.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.575 | 0.925 | 288.73 | 288.49 | -0.24 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.0835 | 15.65 | 14.22 | -1.43 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 0.575 | 180.01 | 179.87 | -0.13 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.15 | 334.29 | 335.30 | +1.01 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.1815 | 38.04 | 37.54 | -0.50 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 196.12 | 196.18 | +0.06 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.35 | 368.15 | 369.21 | +1.07 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 81.09 | 81.85 | +0.76 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.675 | 1.15 | 334.29 | 335.07 | +0.78 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.1815 | 38.04 | 37.55 | -0.49 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 0.675 | 196.12 | 196.19 | +0.08 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.825 | 1.35 | 368.15 | 369.22 | +1.08 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.3285 | 81.09 | 81.86 | +0.76 | 4 |
 | sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 0.925 | 0.825 | 230.29 | 230.34 | +0.05 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 99.77 | 99.63 | -0.15 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 242.70 | 241.90 | -0.80 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.0835 | -27.09 | -28.90 | -1.81 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 134.96 | 134.42 | -0.54 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.15 | 286.95 | 287.51 | +0.56 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.09575 | 76.85 | 77.45 | +0.61 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 128.90 | 129.74 | +0.84 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 172.38 | 172.82 | +0.44 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.16925 | 85.55 | 85.46 | -0.08 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.575 | 138.22 | 138.76 | +0.54 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 1.15 | 176.99 | 178.44 | +1.45 | 3 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.21825 | 86.03 | 86.14 | +0.11 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 138.00 | 138.29 | +0.28 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 175.80 | 176.52 | +0.72 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 46.31 | 47.11 | +0.80 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 96.85 | 97.68 | +0.83 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.77 | 143.81 | +0.05 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 50.48 | 50.85 | +0.37 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.50 | 100.82 | +0.32 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 140.40 | 139.57 | -0.82 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.16925 | 60.01 | 59.87 | -0.14 | 6 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 108.97 | 108.77 | -0.20 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 143.32 | 143.35 | +0.03 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.21825 | 59.53 | 58.96 | -0.57 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 106.85 | 106.13 | -0.72 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 138.99 | 138.34 | -0.65 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.04675 | 18.94 | 19.21 | +0.26 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.72 | 68.20 | +0.48 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 109.65 | 108.87 | -0.79 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 23.56 | 24.22 | +0.67 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 71.33 | 72.09 | +0.76 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 106.81 | 106.60 | -0.21 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 34.92 | 34.96 | +0.05 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 81.45 | 81.62 | +0.16 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 111.69 | 112.18 | +0.49 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 39.23 | 39.41 | +0.19 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 84.62 | 84.93 | +0.31 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 113.34 | 113.99 | +0.65 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.04675 | 4.32 | 5.21 | +0.90 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.3285 | 51.58 | 52.79 | +1.21 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.825 | 91.89 | 91.97 | +0.08 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.09575 | 14.17 | 14.52 | +0.35 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.4265 | 60.76 | 61.25 | +0.49 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.925 | 94.97 | 94.44 | -0.53 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 28.05 | 27.82 | -0.23 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 73.58 | 73.52 | -0.05 | 4 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 102.27 | 102.53 | +0.26 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.09575 | -126.61 | -124.99 | +1.62 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.4265 | -228.49 | -229.53 | -1.04 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.925 | -358.04 | -358.62 | -0.58 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 1.425 | -461.76 | -461.58 | +0.17 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.16925 | -142.42 | -141.57 | +0.85 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.575 | -266.75 | -267.56 | -0.81 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 1.075 | -387.16 | -387.39 | -0.24 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.21825 | -151.57 | -150.87 | +0.70 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.675 | -288.46 | -289.18 | -0.72 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 1.175 | -404.68 | -404.90 | -0.22 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.04675 | -99.28 | -97.55 | +1.73 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.3285 | -183.72 | -184.12 | -0.40 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.825 | -324.55 | -325.04 | -0.49 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.4265 | 99.77 | 99.63 | -0.14 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.15 | 0.925 | 242.70 | 242.17 | -0.53 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.0835 | -27.09 | -28.91 | -1.82 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 0.575 | 134.96 | 134.41 | -0.55 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | 1.35 | 1.15 | 286.95 | 287.24 | +0.29 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.09575 | 76.93 | 77.63 | +0.71 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.4265 | 129.04 | 129.94 | +0.90 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.028375 | 0.925 | 172.60 | 173.08 | +0.48 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.16925 | 85.58 | 85.63 | +0.05 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 0.575 | 138.41 | 138.98 | +0.57 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.052875 | 1.15 | 177.18 | 178.70 | +1.52 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.21825 | 86.04 | 86.28 | +0.23 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 0.675 | 138.20 | 138.49 | +0.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.089625 | 1.35 | 175.85 | 177.00 | +1.14 | 3 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.04675 | 46.35 | 47.23 | +0.88 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.3285 | 96.90 | 97.81 | +0.91 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.114125 | 0.825 | 143.92 | 144.00 | +0.07 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.09575 | 50.57 | 50.94 | +0.38 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.4265 | 100.57 | 100.93 | +0.35 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.16925 | 0.925 | 140.44 | 139.74 | -0.70 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.16925 | 60.05 | 59.96 | -0.09 | 6 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 0.575 | 109.02 | 108.89 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.21825 | 1.15 | 143.32 | 143.53 | +0.21 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.21825 | 59.53 | 59.05 | -0.49 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 0.675 | 106.85 | 106.24 | -0.61 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.3285 | 1.35 | 138.99 | 138.48 | -0.51 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.04675 | 18.94 | 19.28 | +0.33 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.3285 | 67.72 | 68.27 | +0.55 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.4265 | 0.825 | 109.65 | 108.97 | -0.69 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.09575 | 23.56 | 24.29 | +0.73 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.4265 | 71.33 | 72.17 | +0.84 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.575 | 0.925 | 106.81 | 106.69 | -0.13 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.16925 | 34.92 | 35.03 | +0.12 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 0.575 | 81.45 | 81.70 | +0.25 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.675 | 1.15 | 111.69 | 112.28 | +0.59 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.21825 | 39.23 | 39.48 | +0.25 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 0.675 | 84.62 | 85.01 | +0.39 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.825 | 1.35 | 113.34 | 114.10 | +0.76 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.04675 | 4.32 | 5.29 | +0.97 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.3285 | 51.58 | 52.86 | +1.28 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 0.925 | 0.825 | 91.89 | 92.05 | +0.16 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.09575 | 14.17 | 14.58 | +0.42 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.4265 | 60.76 | 61.32 | +0.56 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.15 | 0.925 | 94.97 | 94.52 | -0.45 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.16925 | 28.05 | 27.88 | -0.17 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 0.575 | 73.58 | 73.59 | +0.01 | 4 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | 1.35 | 1.15 | 102.27 | 102.61 | +0.34 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.09575 | -126.61 | -124.92 | +1.69 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.4265 | -228.49 | -229.49 | -1.00 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 0.925 | -358.04 | -358.57 | -0.53 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.028375 | 1.425 | -461.76 | -461.58 | +0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.16925 | -142.42 | -141.51 | +0.91 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 0.575 | -266.75 | -267.51 | -0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.052875 | 1.075 | -387.16 | -387.36 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.21825 | -151.57 | -150.82 | +0.74 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 0.675 | -288.46 | -289.14 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.089625 | 1.175 | -404.68 | -404.87 | -0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.04675 | -99.28 | -97.50 | +1.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.3285 | -183.72 | -184.08 | -0.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 0.825 | -324.55 | -325.01 | -0.46 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.114125 | 1.325 | -434.72 | -434.75 | -0.03 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.09575 | -107.68 | -106.25 | +1.43 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.4265 | -211.28 | -212.11 | -0.83 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.925 | -346.14 | -346.82 | -0.68 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 1.425 | -454.22 | -454.47 | -0.24 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.16925 | -125.91 | -125.38 | +0.53 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.575 | -253.30 | -254.54 | -1.24 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 1.075 | -379.97 | -380.38 | -0.41 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.21825 | -136.92 | -136.62 | +0.30 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.675 | -278.14 | -279.52 | -1.38 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 1.175 | -401.42 | -402.18 | -0.76 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.04675 | -84.98 | -83.40 | +1.57 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.3285 | -169.59 | -169.69 | -0.10 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.825 | -317.00 | -317.93 | -0.93 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 1.325 | -433.93 | -434.91 | -0.99 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.09575 | -91.56 | -90.42 | +1.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.09575 | -107.68 | -106.21 | +1.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.4265 | -211.28 | -212.08 | -0.80 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 0.925 | -346.14 | -346.76 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.16925 | 1.425 | -454.22 | -454.44 | -0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.16925 | -125.91 | -125.34 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 0.575 | -253.30 | -254.50 | -1.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.21825 | 1.075 | -379.97 | -380.37 | -0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.21825 | -136.92 | -136.59 | +0.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 0.675 | -278.14 | -279.51 | -1.37 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.3285 | 1.175 | -401.42 | -402.17 | -0.75 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.04675 | -84.98 | -83.39 | +1.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.3285 | -169.59 | -169.66 | -0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 0.825 | -317.00 | -317.90 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.4265 | 1.325 | -433.93 | -434.90 | -0.97 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.09575 | -91.56 | -90.40 | +1.16 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.4265 | -195.80 | -196.15 | -0.35 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.925 | -340.93 | -342.61 | -1.68 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 1.425 | -457.32 | -458.20 | -0.88 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.16925 | -107.51 | -107.20 | +0.31 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.575 | -238.02 | -238.95 | -0.94 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 1.075 | -378.81 | -380.57 | -1.76 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -116.84 | -116.31 | +0.53 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -264.37 | -264.58 | -0.21 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -404.06 | -405.94 | -1.89 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.04675 | -64.21 | -62.41 | +1.81 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -149.65 | -149.14 | +0.51 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -307.38 | -308.46 | -1.07 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -441.38 | -443.28 | -1.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 0.925 | -340.93 | -342.60 | -1.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.65 | 1.425 | -457.32 | -458.21 | -0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.16925 | -107.51 | -107.17 | +0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 0.575 | -238.02 | -238.92 | -0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 0.85 | 1.075 | -378.81 | -380.53 | -1.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.21825 | -116.84 | -116.30 | +0.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 0.675 | -264.37 | -264.57 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.15 | 1.175 | -404.06 | -405.91 | -1.86 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.04675 | -64.21 | -62.43 | +1.78 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.3285 | -149.65 | -149.16 | +0.49 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 0.825 | -307.38 | -308.49 | -1.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | 1.35 | 1.325 | -441.38 | -443.30 | -1.92 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.1815 | -130.86 | -130.79 | +0.07 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 0.675 | -219.22 | -219.55 | -0.32 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.028375 | 1.35 | -277.66 | -278.44 | -0.78 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.3285 | -158.20 | -159.45 | -1.26 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -231.39 | -231.42 | -0.03 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.052875 | 0.825 | -231.39 | -231.41 | -0.02 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.4265 | -170.51 | -171.96 | -1.45 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -235.10 | -235.38 | -0.28 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.089625 | 0.925 | -235.10 | -235.39 | -0.29 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.0835 | -91.70 | -92.08 | -0.38 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -191.26 | -192.01 | -0.75 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 0.575 | -191.26 | -192.02 | -0.76 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.114125 | 1.15 | -249.88 | -251.42 | -1.54 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -112.16 | -112.59 | -0.43 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -199.58 | -199.95 | -0.37 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -259.02 | -260.17 | -1.15 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.1815 | -112.16 | -112.60 | -0.43 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 0.675 | -199.59 | -199.95 | -0.36 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.16925 | 1.35 | -259.02 | -260.18 | -1.16 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.3285 | -141.28 | -142.84 | -1.56 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -213.46 | -213.62 | -0.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.21825 | 0.825 | -213.49 | -213.62 | -0.13 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.4265 | -154.83 | -155.78 | -0.95 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -218.48 | -218.19 | +0.29 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -77.53 | -77.74 | -0.21 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -175.17 | -175.34 | -0.17 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -233.52 | -234.34 | -0.82 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.3285 | 0.925 | -218.50 | -218.20 | +0.30 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.0835 | -77.53 | -77.75 | -0.21 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 0.575 | -175.18 | -175.35 | -0.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.4265 | 1.15 | -233.52 | -234.41 | -0.89 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.1815 | -100.70 | -100.52 | +0.18 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -186.00 | -185.32 | +0.68 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 0.675 | -186.00 | -185.33 | +0.67 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.65 | 1.35 | -245.34 | -245.27 | +0.07 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -132.93 | -133.58 | -0.65 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -203.08 | -202.28 | +0.80 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -154.13 | -155.28 | -1.16 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -215.92 | -215.75 | +0.16 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | -84.83 | -85.20 | -0.36 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -181.05 | -181.33 | -0.28 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -237.82 | -238.70 | -0.88 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.353 | -251.57 | -251.87 | -0.30 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.925 | -399.38 | -399.43 | -0.04 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.575 | -308.59 | -308.81 | -0.22 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 1.15 | -444.33 | -445.09 | -0.76 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.675 | -329.18 | -329.26 | -0.07 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 1.35 | -482.43 | -483.10 | -0.68 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.157 | -181.96 | -182.23 | -0.28 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.825 | -364.44 | -364.38 | +0.06 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.353 | -235.51 | -235.21 | +0.31 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.925 | -385.98 | -386.01 | -0.03 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.575 | -296.21 | -296.51 | -0.29 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 1.15 | -435.72 | -436.87 | -1.16 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.675 | -320.81 | -321.15 | -0.34 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 1.35 | -479.59 | -480.95 | -1.36 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.157 | -172.42 | -172.61 | -0.19 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.825 | -358.80 | -358.93 | -0.13 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.353 | -231.95 | -230.52 | +1.43 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.925 | -387.84 | -386.99 | +0.85 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 0.575 | -299.65 | -300.01 | -0.36 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 1.15 | -448.33 | -449.33 | -1.01 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -199.31 | -199.01 | +0.29 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -251.52 | -250.98 | +0.55 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.3285 | -132.93 | -133.59 | -0.66 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 0.85 | 0.825 | -203.09 | -202.28 | +0.81 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.4265 | -154.13 | -155.30 | -1.17 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.15 | 0.925 | -215.96 | -215.76 | +0.20 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.0835 | -84.83 | -85.21 | -0.37 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 0.575 | -181.05 | -181.34 | -0.28 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | 1.35 | 1.15 | -237.87 | -238.71 | -0.84 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.353 | -251.57 | -251.81 | -0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.028375 | 0.925 | -399.38 | -399.39 | -0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 0.575 | -308.59 | -308.75 | -0.16 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.052875 | 1.15 | -444.33 | -445.11 | -0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 0.675 | -329.18 | -329.22 | -0.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.089625 | 1.35 | -482.43 | -483.12 | -0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.157 | -181.96 | -182.15 | -0.20 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.114125 | 0.825 | -364.44 | -364.33 | +0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.353 | -235.51 | -235.20 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.16925 | 0.925 | -385.98 | -386.03 | -0.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 0.575 | -296.21 | -296.49 | -0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.21825 | 1.15 | -435.72 | -436.86 | -1.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 0.675 | -320.81 | -321.07 | -0.26 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.3285 | 1.35 | -479.59 | -480.94 | -1.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.157 | -172.42 | -172.56 | -0.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.4265 | 0.825 | -358.80 | -358.89 | -0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.353 | -231.95 | -230.48 | +1.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 0.8 | 0.925 | -387.84 | -386.98 | +0.86 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 0.575 | -299.65 | -300.02 | -0.37 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | 1.2 | 1.15 | -448.33 | -449.36 | -1.03 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.09575 | -199.31 | -199.02 | +0.29 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.4265 | -251.52 | -250.98 | +0.54 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.028375 | 0.925 | -309.99 | -309.05 | +0.93 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.16925 | -207.57 | -206.52 | +1.06 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.575 | -266.35 | -265.77 | +0.58 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 0.575 | -266.35 | -265.77 | +0.57 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.052875 | 1.15 | -324.63 | -324.73 | -0.10 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.21825 | -210.08 | -209.77 | +0.31 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.089625 | 0.675 | -273.05 | -273.14 | -0.09 | 4 |
@@ -465,297 +463,252 @@ Tables that their row of signoff/pending keeps out of the library, judged from t
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.114125 | 0.825 | -287.58 | -287.56 | +0.02 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.09575 | -184.01 | -184.57 | -0.55 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.4265 | -236.23 | -236.32 | -0.10 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.925 | -295.06 | -294.94 | +0.12 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -195.66 | -195.36 | +0.30 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.575 | -254.49 | -254.66 | -0.17 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 1.15 | -313.41 | -314.19 | -0.78 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -201.87 | -201.40 | +0.47 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.675 | -265.26 | -265.26 | +0.00 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.16925 | 0.925 | -295.06 | -294.95 | +0.12 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.16925 | -195.66 | -195.35 | +0.31 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 0.575 | -254.49 | -254.65 | -0.16 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.21825 | 1.15 | -313.41 | -314.19 | -0.77 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.21825 | -201.87 | -201.41 | +0.46 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 0.675 | -265.26 | -265.27 | -0.00 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.3285 | 1.35 | -328.70 | -329.33 | -0.63 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.04675 | -170.40 | -171.45 | -1.05 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.3285 | -218.09 | -217.94 | +0.15 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.4265 | 0.825 | -281.97 | -281.87 | +0.10 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.09575 | -182.29 | -182.34 | -0.05 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.4265 | -234.69 | -234.02 | +0.67 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.925 | -294.98 | -294.36 | +0.62 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.65 | 0.925 | -294.98 | -294.37 | +0.61 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.16925 | -198.76 | -197.95 | +0.81 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 0.575 | -258.31 | -258.02 | +0.30 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 0.85 | 1.15 | -319.12 | -319.54 | -0.42 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -213.47 | -213.05 | +0.42 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.675 | -278.20 | -278.29 | -0.09 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.21825 | -213.47 | -213.04 | +0.42 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 0.675 | -278.20 | -278.29 | -0.10 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.15 | 1.35 | -343.83 | -344.58 | -0.75 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.04675 | -188.20 | -189.30 | -1.10 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -236.38 | -236.16 | +0.21 | 6 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.3285 | -236.38 | -236.17 | +0.21 | 6 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | 1.35 | 0.825 | -302.05 | -302.01 | +0.05 | 6 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.1815 | -170.99 | -170.64 | +0.36 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.675 | -295.32 | -295.34 | -0.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.1815 | -170.99 | -170.59 | +0.40 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 0.675 | -295.32 | -295.31 | +0.01 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.028375 | 1.35 | -433.57 | -433.93 | -0.36 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.3285 | -203.77 | -203.78 | -0.02 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.825 | -323.90 | -323.84 | +0.06 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.4265 | -223.17 | -223.50 | -0.33 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.925 | -339.76 | -339.67 | +0.09 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.0835 | -130.27 | -130.47 | -0.20 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.575 | -257.46 | -257.55 | -0.09 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 1.15 | -382.77 | -383.75 | -0.98 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.1815 | -150.38 | -149.49 | +0.89 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.675 | -276.81 | -276.86 | -0.05 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 1.35 | -418.76 | -419.75 | -0.99 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.3285 | -185.39 | -185.04 | +0.35 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.825 | -308.36 | -308.49 | -0.13 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.4265 | -206.25 | -206.13 | +0.11 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.925 | -326.48 | -326.41 | +0.07 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.0835 | -112.70 | -112.41 | +0.30 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.575 | -240.75 | -240.83 | -0.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.3285 | -203.77 | -203.76 | +0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.052875 | 0.825 | -323.90 | -323.80 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.4265 | -223.17 | -223.47 | -0.30 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.089625 | 0.925 | -339.76 | -339.64 | +0.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.0835 | -130.27 | -130.42 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 0.575 | -257.46 | -257.53 | -0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.114125 | 1.15 | -382.77 | -383.72 | -0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.1815 | -150.38 | -149.45 | +0.93 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 0.675 | -276.81 | -276.81 | +0.00 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.16925 | 1.35 | -418.76 | -419.74 | -0.98 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.3285 | -185.39 | -185.00 | +0.39 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.21825 | 0.825 | -308.36 | -308.47 | -0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.4265 | -206.25 | -206.10 | +0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.3285 | 0.925 | -326.48 | -326.38 | +0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.0835 | -112.70 | -112.38 | +0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 0.575 | -240.75 | -240.79 | -0.04 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.4265 | 1.15 | -371.29 | -372.19 | -0.90 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.1815 | -130.97 | -129.94 | +1.04 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.675 | -259.63 | -259.98 | -0.34 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 1.35 | -409.69 | -410.78 | -1.09 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.3285 | -163.76 | -162.97 | +0.78 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.825 | -292.37 | -292.77 | -0.41 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.4265 | -183.40 | -182.83 | +0.57 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.925 | -311.81 | -311.98 | -0.17 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.0835 | -92.22 | -92.79 | -0.58 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.575 | -219.54 | -219.22 | +0.32 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 1.15 | -361.07 | -362.53 | -1.46 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.09575 | -130.75 | -131.50 | -0.75 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.4265 | -194.51 | -196.06 | -1.55 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.925 | -246.78 | -247.30 | -0.52 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 1.425 | -268.03 | -267.82 | +0.22 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.16925 | -143.51 | -144.06 | -0.56 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.575 | -210.77 | -211.93 | -1.16 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 1.075 | -250.37 | -250.44 | -0.08 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.21825 | -147.48 | -147.67 | -0.19 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.675 | -216.29 | -217.05 | -0.76 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 1.175 | -249.41 | -249.28 | +0.14 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.04675 | -104.97 | -105.51 | -0.54 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.3285 | -164.90 | -164.08 | +0.82 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.825 | -227.35 | -227.72 | -0.37 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.325 | -252.51 | -252.43 | +0.08 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.09575 | -116.67 | -117.63 | -0.96 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.4265 | -178.78 | -179.28 | -0.50 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.925 | -231.01 | -231.32 | -0.31 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.425 | -252.18 | -252.07 | +0.12 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.16925 | -132.78 | -133.54 | -0.75 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.575 | -197.62 | -198.71 | -1.10 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 1.075 | -237.57 | -237.68 | -0.11 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.21825 | -140.48 | -141.14 | -0.67 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.675 | -206.43 | -207.48 | -1.05 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 1.175 | -239.64 | -239.75 | -0.10 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.04675 | -99.13 | -100.09 | -0.97 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.3285 | -158.46 | -157.20 | +1.26 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.825 | -218.79 | -219.30 | -0.51 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.325 | -243.83 | -243.78 | +0.05 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.09575 | -116.39 | -116.41 | -0.01 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.4265 | -176.67 | -175.99 | +0.68 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.925 | -225.83 | -226.91 | -1.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.1815 | -130.97 | -129.90 | +1.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 0.675 | -259.63 | -259.95 | -0.32 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.65 | 1.35 | -409.69 | -410.71 | -1.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.3285 | -163.76 | -162.94 | +0.81 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 0.85 | 0.825 | -292.37 | -292.73 | -0.36 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.4265 | -183.40 | -182.82 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.15 | 0.925 | -311.81 | -311.96 | -0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.0835 | -92.22 | -92.81 | -0.59 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 0.575 | -219.54 | -219.23 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | 1.35 | 1.15 | -361.07 | -362.54 | -1.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.09575 | -130.75 | -131.45 | -0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.4265 | -194.51 | -196.05 | -1.54 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 0.925 | -246.78 | -247.29 | -0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.028375 | 1.425 | -268.03 | -267.81 | +0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.16925 | -143.51 | -143.97 | -0.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 0.575 | -210.77 | -211.85 | -1.08 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.052875 | 1.075 | -250.37 | -250.41 | -0.05 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.21825 | -147.48 | -147.65 | -0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 0.675 | -216.29 | -217.07 | -0.77 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.089625 | 1.175 | -249.41 | -249.30 | +0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.04675 | -104.97 | -105.43 | -0.45 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.3285 | -164.90 | -164.01 | +0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 0.825 | -227.35 | -227.69 | -0.34 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.114125 | 1.325 | -252.51 | -252.41 | +0.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.09575 | -116.67 | -117.56 | -0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.4265 | -178.78 | -179.21 | -0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 0.925 | -231.01 | -231.29 | -0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.16925 | 1.425 | -252.18 | -252.04 | +0.15 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.16925 | -132.78 | -133.46 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 0.575 | -197.62 | -198.64 | -1.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.21825 | 1.075 | -237.57 | -237.63 | -0.06 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.21825 | -140.48 | -141.09 | -0.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 0.675 | -206.43 | -207.47 | -1.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.3285 | 1.175 | -239.64 | -239.73 | -0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.04675 | -99.13 | -100.02 | -0.89 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.3285 | -158.46 | -157.11 | +1.35 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 0.825 | -218.79 | -219.26 | -0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.4265 | 1.325 | -243.83 | -243.73 | +0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.09575 | -116.39 | -116.38 | +0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.4265 | -176.67 | -175.97 | +0.70 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 0.925 | -225.83 | -226.90 | -1.07 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 0.8 | 1.425 | -245.51 | -246.42 | -0.91 | 3 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 0.16925 | -138.91 | -139.81 | -0.90 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 0.575 | -199.66 | -201.53 | -1.87 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 1.075 | -234.70 | -235.96 | -1.26 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.052875 | 376.09 | 374.53 | -1.56 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.21825 | 424.61 | 423.32 | -1.29 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.85 | 634.44 | 633.68 | -0.76 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.089625 | 371.43 | 370.08 | -1.34 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.3285 | 446.03 | 444.57 | -1.46 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 1.15 | 718.24 | 718.96 | +0.73 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.114125 | 360.95 | 359.19 | -1.76 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.4265 | 460.84 | 459.02 | -1.82 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 1.35 | 764.39 | 764.98 | +0.59 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.028375 | 329.55 | 327.65 | -1.91 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.16925 | 368.57 | 366.98 | -1.59 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.65 | 526.50 | 525.20 | -1.31 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 324.11 | 323.01 | -1.10 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 372.59 | 371.80 | -0.79 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.85 | 582.71 | 582.35 | -0.36 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 327.79 | 327.07 | -0.73 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 402.43 | 401.56 | -0.87 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 1.15 | 675.12 | 676.46 | +1.34 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 327.04 | 326.50 | -0.54 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.4265 | 426.99 | 426.35 | -0.64 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 1.35 | 731.02 | 732.56 | +1.54 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 300.25 | 299.24 | -1.01 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.16925 | 339.30 | 338.58 | -0.71 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.65 | 497.29 | 496.90 | -0.39 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 297.58 | 296.36 | -1.22 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.21825 | 346.09 | 345.02 | -1.07 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.85 | 556.21 | 555.69 | -0.52 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 300.37 | 299.53 | -0.85 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.3285 | 374.91 | 373.90 | -1.01 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 1.15 | 647.55 | 648.72 | +1.17 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 298.62 | 297.97 | -0.65 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 398.48 | 397.82 | -0.66 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 1.35 | 702.25 | 703.64 | +1.39 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 271.47 | 270.39 | -1.08 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 310.44 | 309.69 | -0.75 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.65 | 468.47 | 468.09 | -0.38 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.052875 | 269.23 | 267.44 | -1.79 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.21825 | 317.69 | 316.22 | -1.47 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.85 | 527.87 | 526.98 | -0.89 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.089625 | 272.98 | 271.55 | -1.43 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.3285 | 347.64 | 346.13 | -1.51 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 1.15 | 620.03 | 620.61 | +0.58 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.1815 | 226.55 | 227.17 | +0.62 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.675 | 325.56 | 326.14 | +0.58 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 1.35 | 404.30 | 405.66 | +1.36 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.3285 | 246.11 | 246.62 | +0.51 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.825 | 332.90 | 332.69 | -0.20 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.4265 | 248.57 | 248.00 | -0.57 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.925 | 327.31 | 326.43 | -0.88 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.0835 | 158.18 | 157.22 | -0.96 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.575 | 266.47 | 266.34 | -0.13 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 1.15 | 341.56 | 342.11 | +0.55 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.1815 | 171.48 | 171.67 | +0.19 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.675 | 270.60 | 271.03 | +0.43 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 1.35 | 348.58 | 349.56 | +0.98 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.3285 | 200.22 | 200.85 | +0.64 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.825 | 286.08 | 286.20 | +0.12 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.4265 | 213.98 | 214.92 | +0.95 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.925 | 291.08 | 291.38 | +0.30 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.0835 | 131.24 | 131.63 | +0.40 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.575 | 237.53 | 238.36 | +0.83 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 1.15 | 310.72 | 312.05 | +1.33 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.1815 | 151.71 | 151.54 | -0.17 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.675 | 247.45 | 247.36 | -0.10 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 1.35 | 322.70 | 323.23 | +0.53 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.3285 | 182.31 | 182.65 | +0.34 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.825 | 264.01 | 263.67 | -0.34 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.4265 | 199.19 | 200.03 | +0.84 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.925 | 271.83 | 271.74 | -0.08 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.0835 | 121.90 | 122.20 | +0.30 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.575 | 224.26 | 224.82 | +0.57 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 1.15 | 292.93 | 294.11 | +1.17 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.1815 | 149.29 | 149.36 | +0.08 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.675 | 240.52 | 240.30 | -0.22 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 1.35 | 310.89 | 310.96 | +0.07 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.3285 | 185.49 | 186.06 | +0.57 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.825 | 262.63 | 262.07 | -0.56 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.04675 | 0.353 | 607.14 | 606.71 | -0.43 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.09575 | 0.8 | 722.02 | 721.49 | -0.52 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.2 | 819.45 | 819.10 | -0.35 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.157 | 509.45 | 509.69 | +0.25 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.3285 | 0.353 | 552.56 | 551.65 | -0.91 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.4265 | 0.8 | 671.62 | 670.75 | -0.88 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 773.91 | 774.22 | +0.31 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 465.87 | 466.72 | +0.85 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.353 | 514.70 | 514.96 | +0.26 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 639.22 | 639.36 | +0.14 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.2 | 746.48 | 746.33 | -0.14 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.157 | 439.43 | 439.83 | +0.40 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.09575 | 340.85 | 341.72 | +0.87 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.4265 | 394.81 | 394.13 | -0.67 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.925 | 464.43 | 464.61 | +0.17 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.16925 | 340.03 | 339.33 | -0.70 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.575 | 402.62 | 401.66 | -0.96 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 1.15 | 474.50 | 475.00 | +0.50 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.21825 | 329.42 | 327.94 | -1.48 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.675 | 398.14 | 396.88 | -1.25 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 1.35 | 476.00 | 475.99 | -0.01 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.04675 | 287.15 | 287.42 | +0.27 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.3285 | 336.18 | 335.03 | -1.15 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.825 | 407.71 | 407.05 | -0.66 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 284.70 | 285.14 | +0.44 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 338.60 | 338.23 | -0.37 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 407.54 | 407.37 | -0.18 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 291.94 | 291.47 | -0.48 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 354.38 | 354.28 | -0.10 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 425.73 | 426.52 | +0.79 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 292.12 | 291.86 | -0.26 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.675 | 360.95 | 361.16 | +0.21 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 438.06 | 439.00 | +0.94 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.04675 | 256.28 | 257.44 | +1.16 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.3285 | 305.41 | 305.17 | -0.24 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.825 | 376.81 | 376.98 | +0.17 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.09575 | 260.29 | 260.22 | -0.07 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.4265 | 314.31 | 313.28 | -1.03 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.925 | 382.66 | 381.89 | -0.76 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.16925 | 269.63 | 268.70 | -0.93 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.575 | 331.93 | 331.29 | -0.63 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 402.16 | 402.34 | +0.18 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.21825 | 273.77 | 273.31 | -0.46 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.675 | 341.91 | 341.94 | +0.03 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 417.33 | 417.93 | +0.60 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.04675 | 241.08 | 242.20 | +1.12 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.3285 | 290.13 | 289.86 | -0.27 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.825 | 360.34 | 360.45 | +0.11 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.09575 | 253.19 | 253.04 | -0.15 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.4265 | 306.98 | 305.90 | -1.08 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.925 | 373.84 | 373.05 | -0.79 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.16925 | 270.26 | 269.21 | -1.04 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.575 | 331.97 | 331.26 | -0.71 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 1.15 | 400.27 | 400.25 | -0.02 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.1815 | 434.37 | 433.55 | -0.81 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.85 | 617.12 | 616.22 | -0.90 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 0.3285 | 458.88 | 457.32 | -1.56 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 1.15 | 684.75 | 685.04 | +0.29 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 0.4265 | 467.77 | 465.84 | -1.94 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 1.35 | 720.56 | 720.48 | -0.07 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.0835 | 368.28 | 368.00 | -0.28 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.65 | 520.47 | 519.07 | -1.41 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.1815 | 382.40 | 381.99 | -0.41 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.85 | 565.30 | 564.86 | -0.44 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 0.575 | -199.66 | -201.50 | -1.84 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | 1.2 | 1.075 | -234.70 | -235.98 | -1.27 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.052875 | 376.05 | 374.61 | -1.43 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.21825 | 424.60 | 423.40 | -1.20 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.04675 | 0.85 | 634.44 | 633.75 | -0.69 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.089625 | 371.30 | 370.15 | -1.14 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 0.3285 | 446.03 | 444.65 | -1.38 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.09575 | 1.15 | 718.20 | 719.01 | +0.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.114125 | 360.83 | 359.26 | -1.57 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 0.4265 | 460.84 | 459.09 | -1.76 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.16925 | 1.35 | 764.30 | 765.02 | +0.72 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.028375 | 329.54 | 327.71 | -1.83 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.16925 | 368.53 | 367.04 | -1.49 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.21825 | 0.65 | 526.50 | 525.27 | -1.23 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.052875 | 324.11 | 323.08 | -1.03 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.21825 | 372.59 | 371.87 | -0.73 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.29175 | 0.85 | 582.71 | 582.41 | -0.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.089625 | 327.79 | 327.12 | -0.67 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 0.3285 | 402.43 | 401.62 | -0.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.34075 | 1.15 | 675.12 | 676.50 | +1.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.114125 | 327.01 | 326.56 | -0.45 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 0.4265 | 426.99 | 426.41 | -0.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.41425 | 1.35 | 730.98 | 732.60 | +1.61 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.028375 | 300.25 | 299.32 | -0.94 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.16925 | 339.21 | 338.65 | -0.56 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.46325 | 0.65 | 497.29 | 496.97 | -0.32 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.052875 | 297.58 | 296.42 | -1.16 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.21825 | 346.05 | 345.08 | -0.97 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.575 | 0.85 | 556.21 | 555.74 | -0.47 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.089625 | 300.36 | 299.58 | -0.77 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 0.3285 | 374.91 | 373.96 | -0.95 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.675 | 1.15 | 647.54 | 648.77 | +1.23 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.114125 | 298.62 | 298.03 | -0.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 0.4265 | 398.48 | 397.88 | -0.59 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.825 | 1.35 | 702.25 | 703.69 | +1.44 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.028375 | 271.47 | 270.45 | -1.02 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.16925 | 310.44 | 309.75 | -0.69 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 0.925 | 0.65 | 468.47 | 468.15 | -0.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.052875 | 269.23 | 267.50 | -1.72 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.21825 | 317.69 | 316.28 | -1.41 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.15 | 0.85 | 527.87 | 527.04 | -0.83 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.089625 | 272.98 | 271.61 | -1.37 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 0.3285 | 347.64 | 346.19 | -1.45 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | 1.35 | 1.15 | 620.03 | 620.66 | +0.64 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.1815 | 227.41 | 228.24 | +0.83 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 0.675 | 326.59 | 327.50 | +0.91 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.04675 | 1.35 | 404.90 | 406.38 | +1.48 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.3285 | 246.76 | 247.56 | +0.80 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.09575 | 0.825 | 333.64 | 333.76 | +0.12 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.4265 | 249.01 | 248.73 | -0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.16925 | 0.925 | 327.89 | 327.29 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.0835 | 158.42 | 157.77 | -0.65 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 0.575 | 266.97 | 267.01 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.21825 | 1.15 | 341.99 | 342.75 | +0.76 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.1815 | 171.86 | 172.11 | +0.24 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 0.675 | 271.11 | 271.57 | +0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.29175 | 1.35 | 348.92 | 350.06 | +1.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.3285 | 200.64 | 201.25 | +0.62 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.34075 | 0.825 | 286.54 | 286.72 | +0.17 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.4265 | 214.31 | 215.27 | +0.97 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.41425 | 0.925 | 291.40 | 291.82 | +0.43 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.0835 | 131.33 | 131.91 | +0.58 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 0.575 | 237.80 | 238.70 | +0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.46325 | 1.15 | 310.82 | 312.48 | +1.67 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.1815 | 151.71 | 151.77 | +0.06 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 0.675 | 247.55 | 247.64 | +0.10 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.575 | 1.35 | 322.73 | 323.61 | +0.88 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.3285 | 182.40 | 182.85 | +0.45 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.675 | 0.825 | 264.07 | 263.93 | -0.13 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.4265 | 199.34 | 200.21 | +0.87 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.825 | 0.925 | 271.95 | 271.96 | +0.01 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.0835 | 121.90 | 122.34 | +0.44 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 0.575 | 224.32 | 224.99 | +0.67 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 0.925 | 1.15 | 292.99 | 294.29 | +1.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.1815 | 149.29 | 149.48 | +0.19 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 0.675 | 240.52 | 240.44 | -0.08 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.15 | 1.35 | 310.89 | 311.14 | +0.25 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.3285 | 185.49 | 186.16 | +0.67 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | 1.35 | 0.825 | 262.63 | 262.19 | -0.43 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.04675 | 0.353 | 607.09 | 606.67 | -0.41 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.09575 | 0.8 | 721.88 | 721.50 | -0.38 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.16925 | 1.2 | 819.31 | 819.09 | -0.23 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.21825 | 0.157 | 509.39 | 509.70 | +0.31 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.3285 | 0.353 | 552.51 | 551.64 | -0.86 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.4265 | 0.8 | 671.46 | 670.75 | -0.71 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.575 | 1.2 | 773.75 | 774.22 | +0.47 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.675 | 0.157 | 465.85 | 466.72 | +0.88 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.825 | 0.353 | 514.70 | 514.97 | +0.27 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 0.925 | 0.8 | 639.22 | 639.35 | +0.13 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.15 | 1.2 | 746.44 | 746.34 | -0.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | 1.35 | 0.157 | 439.43 | 439.82 | +0.39 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.09575 | 342.76 | 343.70 | +0.94 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.4265 | 396.88 | 396.89 | +0.01 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.04675 | 0.925 | 465.85 | 466.06 | +0.21 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.16925 | 341.38 | 340.94 | -0.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 0.575 | 404.04 | 403.76 | -0.28 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.09575 | 1.15 | 475.38 | 476.06 | +0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.21825 | 330.22 | 329.12 | -1.11 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 0.675 | 399.34 | 398.55 | -0.79 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.16925 | 1.35 | 476.70 | 476.80 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.04675 | 287.90 | 288.29 | +0.38 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.3285 | 337.08 | 336.05 | -1.02 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.21825 | 0.825 | 409.00 | 408.35 | -0.65 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.09575 | 285.37 | 285.84 | +0.46 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.4265 | 339.54 | 339.03 | -0.51 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.29175 | 0.925 | 408.65 | 408.42 | -0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.16925 | 292.57 | 292.10 | -0.47 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 0.575 | 355.28 | 355.05 | -0.23 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.34075 | 1.15 | 426.62 | 427.33 | +0.72 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.21825 | 292.53 | 292.40 | -0.14 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 0.675 | 361.63 | 361.81 | +0.18 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.41425 | 1.35 | 438.68 | 439.63 | +0.95 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.04675 | 256.45 | 257.90 | +1.44 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.3285 | 305.60 | 305.68 | +0.07 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.46325 | 0.825 | 377.37 | 377.62 | +0.25 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.09575 | 260.29 | 260.60 | +0.31 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.4265 | 314.31 | 313.70 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.575 | 0.925 | 382.82 | 382.40 | -0.41 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.16925 | 269.63 | 269.02 | -0.61 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 0.575 | 332.06 | 331.63 | -0.42 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.675 | 1.15 | 402.20 | 402.78 | +0.57 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.21825 | 273.77 | 273.58 | -0.19 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 0.675 | 342.18 | 342.22 | +0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.825 | 1.35 | 417.40 | 418.30 | +0.90 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.04675 | 241.08 | 242.42 | +1.33 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.3285 | 290.13 | 290.09 | -0.04 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 0.925 | 0.825 | 360.63 | 360.72 | +0.09 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.09575 | 253.22 | 253.22 | +0.00 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.4265 | 306.98 | 306.08 | -0.90 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.15 | 0.925 | 373.94 | 373.25 | -0.68 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.16925 | 270.26 | 269.37 | -0.89 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 0.575 | 332.01 | 331.42 | -0.60 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | 1.35 | 1.15 | 400.30 | 400.43 | +0.14 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.1815 | 434.31 | 433.55 | -0.77 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.04675 | 0.85 | 617.07 | 616.22 | -0.85 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 0.3285 | 458.76 | 457.32 | -1.44 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.09575 | 1.15 | 684.62 | 685.04 | +0.42 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 0.4265 | 467.65 | 465.84 | -1.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.16925 | 1.35 | 720.42 | 720.48 | +0.06 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.0835 | 368.22 | 368.01 | -0.22 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.21825 | 0.65 | 520.42 | 519.07 | -1.35 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.1815 | 382.40 | 381.99 | -0.42 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.29175 | 0.85 | 565.30 | 564.85 | -0.45 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 0.3285 | 415.26 | 414.24 | -1.02 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.34075 | 1.15 | 641.45 | 642.27 | +0.82 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.4265 | 433.83 | 433.06 | -0.77 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 0.4265 | 433.81 | 433.06 | -0.75 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.41425 | 1.35 | 687.08 | 688.13 | +1.05 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.0835 | 338.83 | 339.53 | +0.70 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.0835 | 338.78 | 339.53 | +0.75 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.46325 | 0.65 | 491.13 | 490.65 | -0.48 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.1815 | 355.64 | 355.05 | -0.59 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.85 | 538.62 | 538.00 | -0.62 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.3285 | 387.46 | 386.36 | -1.10 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.1815 | 355.52 | 355.05 | -0.48 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.575 | 0.85 | 538.62 | 538.01 | -0.62 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 0.3285 | 387.41 | 386.35 | -1.06 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.675 | 1.15 | 613.87 | 614.51 | +0.64 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.4265 | 405.04 | 404.23 | -0.81 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 0.4265 | 405.04 | 404.23 | -0.80 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.825 | 1.35 | 658.64 | 659.57 | +0.94 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.0835 | 309.85 | 310.37 | +0.51 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 0.925 | 0.65 | 462.04 | 461.55 | -0.49 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.1815 | 327.05 | 325.91 | -1.15 | 4 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.1815 | 327.05 | 325.91 | -1.14 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.15 | 0.85 | 510.08 | 508.99 | -1.09 | 4 |
 | sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.35 | 0.3285 | 359.92 | 358.21 | -1.71 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.35 | 1.15 | 586.48 | 586.53 | +0.05 | 4 |
-
-## Points of withheld tables
-
-| cell | table | clock (ns) | data (ns) | table (ps) | direct (ps) | error (ps) | runs |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 0.353 | 519.14 | 528.92 | +9.77 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 0.925 | 566.12 | 565.82 | -0.31 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.04675 | 1.425 | 616.71 | 616.90 | +0.19 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.09575 | 0.575 | 534.17 | 533.60 | -0.56 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.09575 | 1.075 | 560.83 | 555.54 | -5.29 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.150875 | 0.675 | 526.16 | 526.18 | +0.03 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.150875 | 1.175 | 553.83 | 547.01 | -6.81 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.157 | 452.98 | 467.65 | +14.67 | 8 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 0.825 | 528.61 | 529.00 | +0.39 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.175375 | 1.325 | 565.34 | 565.58 | +0.24 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.353 | 478.78 | 489.32 | +10.54 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 0.925 | 525.59 | 526.07 | +0.48 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.212125 | 1.425 | 572.80 | 573.19 | +0.39 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.236625 | 0.575 | 504.12 | 504.49 | +0.37 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.236625 | 1.075 | 529.75 | 526.28 | -3.46 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.29175 | 0.675 | 503.36 | 503.29 | -0.07 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.29175 | 1.175 | 528.63 | 520.77 | -7.86 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.157 | 429.67 | 444.28 | +14.61 | 8 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 0.825 | 505.16 | 505.48 | +0.32 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.34075 | 1.325 | 538.08 | 538.08 | -0.01 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.353 | 454.57 | 465.06 | +10.49 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 0.925 | 501.24 | 501.63 | +0.39 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.41425 | 1.425 | 544.80 | 544.99 | +0.19 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.46325 | 0.575 | 479.26 | 479.53 | +0.27 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.46325 | 1.075 | 503.95 | 501.06 | -2.89 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 0.675 | 477.34 | 477.05 | -0.29 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.575 | 1.175 | 502.01 | 494.43 | -7.58 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.157 | 402.91 | 417.38 | +14.47 | 8 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 0.825 | 478.26 | 478.36 | +0.10 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.675 | 1.325 | 512.16 | 511.66 | -0.50 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.353 | 426.85 | 437.31 | +10.47 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 0.925 | 473.48 | 473.70 | +0.22 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.825 | 1.425 | 521.06 | 520.91 | -0.15 | 3 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 0.575 | 451.23 | 451.40 | +0.17 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 0.925 | 1.075 | 478.01 | 472.88 | -5.13 | 5 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.15 | 0.675 | 449.83 | 449.21 | -0.63 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.15 | 1.175 | 484.00 | 479.35 | -4.65 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.157 | 376.40 | 390.52 | +14.12 | 8 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 0.825 | 451.85 | 451.23 | -0.62 | 4 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | 1.35 | 1.325 | 504.55 | 503.74 | -0.81 | 3 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | 1.35 | 1.15 | 586.48 | 586.52 | +0.04 | 4 |
 
 ## Runs of each table
 
@@ -763,43 +716,41 @@ Decks of the unseen points and of the shared nominal runs of their rows.
 
 | cell | table | part | requested | simulated | served | retried |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | nominal | 48 | 0 | 48 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_fall | unseen | 108 | 0 | 108 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | nominal | 40 | 0 | 40 | 0 |
 | sky130_fd_sc_hdll__dfrtp_4 | hold_D_rise | unseen | 223 | 0 | 223 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 36 | 0 | 36 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 216 | 0 | 216 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 0 | 151 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 24 | 0 | 24 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | nominal | 54 | 54 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_fall | unseen | 216 | 216 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | nominal | 42 | 42 | 0 | 0 |
+| sky130_fd_sc_hdll__dfrtp_4 | setup_D_rise | unseen | 151 | 151 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | nominal | 48 | 0 | 48 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_fall | unseen | 108 | 0 | 108 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 20 | 0 | 20 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | nominal | 40 | 0 | 40 | 0 |
 | sky130_fd_sc_hdll__dfstp_2 | hold_D_rise | unseen | 142 | 0 | 142 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 32 | 0 | 32 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 154 | 0 | 154 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 28 | 0 | 28 | 0 |
-| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 177 | 0 | 177 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | nominal | 48 | 0 | 48 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | nominal | 48 | 48 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_fall | unseen | 155 | 155 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | nominal | 42 | 42 | 0 | 0 |
+| sky130_fd_sc_hdll__dfstp_2 | setup_D_rise | unseen | 176 | 176 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | nominal | 96 | 0 | 96 | 0 |
 | sky130_fd_sc_hdll__sdfrtp_1 | hold_D_fall | unseen | 252 | 0 | 252 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | unseen | 342 | 0 | 342 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | nominal | 40 | 0 | 40 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | unseen | 160 | 0 | 160 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | unseen | 433 | 0 | 433 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | unseen | 497 | 0 | 497 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | nominal | 40 | 0 | 40 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | unseen | 537 | 0 | 537 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | unseen | 336 | 0 | 336 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | unseen | 232 | 0 | 232 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | nominal | 48 | 0 | 48 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | unseen | 152 | 0 | 152 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | unseen | 260 | 0 | 260 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | nominal | 56 | 0 | 56 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | unseen | 440 | 0 | 440 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | nominal | 64 | 0 | 64 | 0 |
-| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_rise | unseen | 555 | 0 | 555 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | nominal | 96 | 0 | 96 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_D_rise | unseen | 344 | 0 | 344 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | nominal | 80 | 29 | 51 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_fall | unseen | 160 | 64 | 96 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | nominal | 96 | 16 | 80 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCD_rise | unseen | 433 | 103 | 330 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | nominal | 96 | 96 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_fall | unseen | 494 | 494 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | nominal | 80 | 60 | 20 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | hold_SCE_rise | unseen | 537 | 425 | 112 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | nominal | 84 | 84 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_fall | unseen | 336 | 336 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | nominal | 84 | 84 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_D_rise | unseen | 232 | 232 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | nominal | 72 | 72 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_fall | unseen | 151 | 151 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | nominal | 84 | 84 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCD_rise | unseen | 258 | 258 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | nominal | 84 | 84 | 0 | 0 |
+| sky130_fd_sc_hdll__sdfrtp_1 | setup_SCE_fall | unseen | 437 | 437 | 0 | 0 |
