@@ -1053,6 +1053,36 @@ The two kits ran side by side on the 8-core machine, eight workers in all. The
 first start had served the refinement of the cells of every corner with 26,677
 runs in hd and 16,660 in hdll, so that step is not the cost of an empty cache.
 
+The clean clone of commit 50eea42, the release on the shared clock, took
+42 min 31 s (``CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run``), green,
+beside a signoff fault run for its first ten minutes.
+
+.. list-table:: CI of the release on the shared clock, two cores
+   :header-rows: 1
+
+   * - step
+     - time
+   * - tests (``pytest -n 2``)
+     - 4 min 30 s
+   * - hd sample (dfxtp_1, two corners)
+     - 6 min 22 s
+   * - hd unseen points
+     - 8 min 3 s
+   * - hd pushout re-simulation
+     - 3 min 18 s
+   * - hdll sample (dfrtp_4, tt_025C_1v80)
+     - 7 min 6 s
+   * - hdll unseen points
+     - 4 min 25 s
+   * - hdll pushout re-simulation
+     - 1 min 54 s
+   * - ``signoff run`` of hd with seven faults
+     - 4 min 15 s
+   * - ``signoff run`` of hdll, hd_release and hdll_release
+     - 2 min 17 s
+   * - total
+     - 42 min 31 s
+
 Wall time
 ---------
 

@@ -648,7 +648,8 @@ The two misses were found by the unseen check of ``make libs`` at commit
 ``signoff/pending`` by their full keys, now with the figures of the release of
 commit 3f6228f above, so the tt_025C_1v80 library leaves them out and names
 them in its ``comment``, and sdfrtp_1 keeps its SCE setup at ss_n55C_1v60,
-where one state was the greater at all four corner points. In setup_SCE_rise, ``D&!SCD`` (Q falls) is the greater by 51 to
+where one state was the greater at all four corner points. In setup_SCE_rise,
+``D&!SCD`` (Q falls) is the greater by 51 to
 116 ps at the short data transitions and ``!D&SCD`` by 160 to 197 ps at the
 long ones. The refinement followed ``!D&SCD`` and its probes judged that
 state alone, so the kink where the two surfaces cross was never probed, and
@@ -1079,14 +1080,9 @@ because the kit's constraint definition matches none of the method's criteria
      - 15.61
      - 16
 
-On the shared clock the constraint entries at tt_025C_1v80 moved by up to
-2.91 ps, setup mostly up and hold down, and so setup further from the kit's,
-which lies below the project's. hd_release rose from 16.86 % (the release of commit 44a13cb)
-to 17.02 %, past its goal of 17, so the goal is 18, the measured median
-rounded up as for every goal; hdll_release rose from 15.57 % to 15.61 %. From
-signoff's ``models/reference.tt_025C_1v80.csv`` of these runs, setup and hold
-of each cell lie at the medians below, with setup_SCE_rise and setup_SCE_fall
-of hd sdfrtp_1 and setup_SCE_rise of hdll sdfrtp_1 left out.
+From signoff's ``models/reference.tt_025C_1v80.csv`` of the release runs,
+setup and hold of each cell lie at the medians below, with setup_SCE_rise and
+setup_SCE_fall of hd sdfrtp_1 and setup_SCE_rise of hdll sdfrtp_1 left out.
 
 .. list-table:: Constraint median of each released cell at tt_025C_1v80 (%)
    :header-rows: 1
